@@ -1,0 +1,112 @@
+# ==============================================================================
+# spice.py -- ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice prints these and still exits 0 on ASAP7
+FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|unable to open|singular matrix|"
+                   r"too (few|many) parameters for subcircuit|undefined parameter|"
+                   r"could not find a valid modelname|unknown subckt|gmin stepping failed|"
+                   r"source stepping failed|doanalyses: .*failed")
+FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, stopped early or left out a result."""
+
+
+class Corner:
+    """The corner a command bench runs at, from signoff's environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+        if missing := [name for name in needed if not environment.get(name)]:
+            raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+        self.name = environment["SIGNOFF_CORNER"]
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.temp = float(environment["SIGNOFF_TEMP"])
+        self.params = {name: float(environment[f"SIGNOFF_{name.upper()}"])
+                       for name in ("rscale", "cscale", "cwire", "wirefactor")}
+        self.header = Path(environment["SIGNOFF_HEADER"])
+        self.netlist = Path(environment["SIGNOFF_NETLIST"])
+        self.folder = Path(environment.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="havrix-"))
+        self.seed = environment.get("SIGNOFF_SEED") or ""
+
+
+def check_log(text, name="ngspice"):
+    """Raise on any sign that a run failed, whatever its exit code."""
+    if match := FATAL.search(text):
+        line = text[max(0, text.rfind("\n", 0, match.start()) + 1):].split("\n", 1)[0].strip()
+        raise SimulationError(f"{name}: {line[:200]}")
+    if failed := [first or second for first, second in FAILED_MEASURE.findall(text)]:
+        raise SimulationError(f"{name}: measure {', '.join(failed)} failed")
+
+
+def values(text):
+    """The 'name = number' lines of a log, last value of each name."""
+    found = {}
+    for line in text.split("\n"):
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+class Runner:
+    """Runs decks in one folder and keeps the CPU time that ngspice used."""
+
+    def __init__(self, folder, header_lines, params=None, minutes=30):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = header_lines
+        # after the body, because the last .param wins and a deck may hold defaults for hand runs
+        self.trailer = "\n".join(f".param {name}={value}" for name, value in (params or {}).items())
+        self.minutes = minutes
+        self.cpu_seconds = {}
+
+    def run(self, name, body, expect=()):
+        """Run a deck body and return (log text, values). expect names values that must be present."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {name}\n{self.header}\n{body}\n{self.trailer}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            try:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                      stderr=subprocess.STDOUT, timeout=self.minutes * 60)
+            except subprocess.TimeoutExpired:
+                raise SimulationError(f"{name}: ngspice had not finished after {self.minutes} minutes") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = log.read_text(errors="replace")
+        check_log(text, name)
+        if done.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
+        if "Doing analysis" not in text and "No. of Data Rows" not in text:
+            raise SimulationError(f"{name}: ngspice ran no analysis")
+        found = values(text)
+        if missing := [key for key in expect if key.lower() not in found or not np.isfinite(found[key.lower()])]:
+            raise SimulationError(f"{name}: no value for {', '.join(missing)}")
+        return text, found
+
+    def table(self, name, columns):
+        """Read a wrdata file written by a deck: one time (or frequency) column per vector pair."""
+        path = self.folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
+            raise SimulationError(f"{name}: expected {columns} vectors, found {data.shape[1] / 2:g} or values that are not numbers")
+        return data[:, 0], data[:, 1::2]

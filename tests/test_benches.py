@@ -1,0 +1,127 @@
+# ==============================================================================
+# test_benches.py -- stimulus, mismatch draws and ngspice log checks
+# ==============================================================================
+
+import unittest
+
+import numpy as np
+
+from benches import netlist, spice, stimulus
+
+UI = stimulus.UI
+
+
+class Stimulus(unittest.TestCase):
+
+    def test_edge_is_20_ps_between_20_and_80_percent(self):
+        points = stimulus.nrz([0, 1], 0.7, 0.0, 100e-12)
+        grid = np.linspace(0, 300e-12, 300001)
+        wave = stimulus.levels(points, grid)
+        rise_20 = grid[np.argmax(wave >= 0.14)]
+        rise_80 = grid[np.argmax(wave >= 0.56)]
+        self.assertAlmostEqual((rise_80 - rise_20) * 1e12, 20.0, delta=0.05)
+
+    def test_bits_land_in_their_unit_interval(self):
+        bits = [1, 0, 0, 1, 1, 0, 1]
+        points = stimulus.nrz(bits, 0.7, 0.0, 100e-12)
+        middle = 100e-12 + (np.arange(len(bits)) + 0.7) * UI
+        self.assertEqual(list((stimulus.levels(points, middle) > 0.35).astype(int)), bits)
+
+    def test_levels_are_the_driver_levels(self):
+        points = stimulus.nrz([1, 0], 0.7, 0.0, 0.0)
+        self.assertEqual({volts for _, volts in points}, {0.7, 0.0})
+
+    def test_clock_rises_first_at_start(self):
+        points = stimulus.clock(3, 0.7, 0.0, 50e-12)
+        self.assertEqual(points[0][1], 0.0)
+        rising = [time for (time, volts), (_, after) in zip(points, points[1:]) if after > volts]
+        self.assertAlmostEqual(rising[0], 50e-12)
+        self.assertAlmostEqual(rising[1] - rising[0], 2 * UI)
+
+    def test_bad_bits_fail(self):
+        with self.assertRaises(ValueError):
+            stimulus.nrz([], 0.7, 0.0, 0.0)
+        with self.assertRaises(ValueError):
+            stimulus.nrz([0, 2], 0.7, 0.0, 0.0)
+
+
+CELLS = """
+.subckt summer a b vdd vss
+Nin1 x a s vss nmos_slvt l=20n nfin=16
+Nin2 y b s vss nmos_slvt l=20n
++ nfin=4
+R1 vdd x {100*rscale}
+.ends summer
+.subckt slicer a vss
+Nx a a vss vss nmos_lvt l=20n nfin=1 nf=4
+.ends slicer
+.subckt error_slicer a vss
+Ny a a vss vss nmos_lvt l=20n nfin=2
+.ends error_slicer
+.subckt ctle a vss
+Nz a a vss vss nmos_lvt l=20n nfin=8
+.ends ctle
+"""
+
+
+class Mismatch(unittest.TestCase):
+
+    def test_sigma_follows_fins(self):
+        self.assertAlmostEqual(netlist.device_sigma("N1 d g s b nmos_lvt l=20n nfin=16"), 0.010)
+        self.assertAlmostEqual(netlist.device_sigma("N1 d g s b nmos_lvt l=20n nfin=1 nf=4"), 0.020)
+        self.assertAlmostEqual(netlist.device_sigma("N1 d g s b nmos_lvt l=20n"), 0.040)
+
+    def test_every_instance_gets_its_own_draw(self):
+        text, draws = netlist.drawn(CELLS, 7)
+        self.assertEqual(set(draws), {copy for copy, _ in netlist.INSTANCES.values()})
+        self.assertNotEqual(draws["summer_even"], draws["summer_odd"])
+        self.assertIn(".subckt slicer_even a vss", text)
+        self.assertEqual(text.count("delvtrand="), sum(map(len, draws.values())))
+
+    def test_draws_are_seeded_and_of_the_stated_sigma(self):
+        first = netlist.drawn(CELLS, 3)[1]
+        self.assertEqual(first, netlist.drawn(CELLS, 3)[1])
+        self.assertNotEqual(first, netlist.drawn(CELLS, 4)[1])
+        values = [value / sigma for seed in range(300)
+                  for _, value, sigma in netlist.drawn(CELLS, seed)[1]["summer_even"][:1]]
+        self.assertAlmostEqual(float(np.std(values)), 1.0, delta=0.12)
+
+    def test_no_seed_draws_nothing(self):
+        text, draws = netlist.drawn(CELLS, None)
+        self.assertNotIn("delvtrand", text)
+        self.assertTrue(all(not found for found in draws.values()))
+
+    def test_missing_cell_or_bad_netlist_fails(self):
+        with self.assertRaises(netlist.NetlistError):
+            netlist.drawn(CELLS.replace("ctle", "other"), 1)
+        with self.assertRaises(netlist.NetlistError):
+            netlist.drawn(".subckt summer a\nN1 a a 0 0 nmos_lvt nfin=2\n", 1)
+        with self.assertRaises(netlist.NetlistError):
+            netlist.device_sigma("N1 d g s b nmos_lvt nfin=0")
+
+    def test_slice_top_uses_the_copies(self):
+        top = netlist.slice_top()
+        self.assertIn("summer_even", top)
+        self.assertIn("error_slicer_dummy", top)
+        self.assertNotRegex(top, r"(?m) summer$")
+
+
+class Logs(unittest.TestCase):
+
+    def test_clean_log_passes(self):
+        spice.check_log("Doing analysis at TEMP = 25\nyh = 1.0e-3\n")
+
+    def test_failures_that_exit_0_are_caught(self):
+        for text in ("Error: unknown subckt: xfoo", "doAnalyses: TRAN:  Timestep too small",
+                     "simulation(s) aborted", "meas tran q find v(a) at=1e-9 failed!",
+                     "Error on line 3 : blah"):
+            with self.assertRaises(spice.SimulationError):
+                spice.check_log(text)
+
+    def test_values_keeps_the_last(self):
+        found = spice.values("a = 1.0\nb = 2e-3 at= 1\na = 3.5\n")
+        self.assertEqual(found, {"a": 3.5, "b": 2e-3})
+
+
+if __name__ == "__main__":
+    unittest.main()
