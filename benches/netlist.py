@@ -28,8 +28,10 @@ class NetlistError(ValueError):
 
 
 def _logical_lines(text):
+    """Lines with their continuations joined and inline comments ($ or ;) taken off."""
     lines = []
     for line in text.split("\n"):
+        line = re.sub(r"(\s\$|;).*", "", line)
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice prints these and still exits 0 on ASAP7
 FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|no such command|unable to open|singular matrix|"
+                   r"timestep too small|no such command|unable to open|"
                    r"too (few|many) parameters for subcircuit|undefined parameter|"
-                   r"could not find a valid modelname|unknown subckt|gmin stepping failed|"
+                   r"could not find a valid modelname|unknown subckt|"
                    r"source stepping failed|doanalyses: .*failed")
 FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")

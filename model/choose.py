@@ -29,16 +29,17 @@ def choose_vref(meas, channel):
 # CTLE
 # ------------------------------------------------------------------------------
 
-def ctle_pulse(meas, channel, ctle_code):
-    """The pad pulse through one code's small-signal CTLE response, on the pad pulse's time grid.
+def ctle_pulse(meas, channel, ctle_code, pulse=None):
+    """A pad pulse (the victim's own by default) through one code's small-signal CTLE response.
 
-    The response is interpolated in magnitude and unwrapped phase, held at its first value down to
-    DC, and taken as zero above the highest frequency measured.
+    The result is on the pad pulse's time grid. The response is interpolated in magnitude and
+    unwrapped phase, held at its first value down to DC, and taken as zero above the highest
+    frequency measured.
     """
     m = measurements(meas)
     pad = m.pad(channel)
     freq, gains = m.ctle()
-    rise, dt = pad["rise"], pad["dt"]
+    rise, dt = pad["rise"] if pulse is None else pulse, pad["dt"]
     size = 1 << int(np.ceil(np.log2(4 * rise.size)))
     grid = np.fft.rfftfreq(size, dt)
     gain = gains[ctle_code]
@@ -51,21 +52,24 @@ def ctle_pulse(meas, channel, ctle_code):
     return response[:2 * rise.size], dt
 
 
-def ctle_eye(samples, dt, ui, taps):
+def ctle_eye(samples, dt, ui, taps, crosstalk=()):
     """Best peak-distortion eye height over the phase.
 
     The positive parts of the first taps post-cursors count as cancelled, since a tap code can only
     subtract. samples is the response to an isolated one, so a cursor of the +-1 form is half a
-    sample.
+    sample. Each neighbour's pulse in crosstalk adds the sum of its cursors' magnitudes at the
+    same phase, since its bits are unrelated to the victim's.
     """
     best = -np.inf
     count = int(samples.size * dt / ui)
+    grid = np.arange(samples.size) * dt
     for phase in np.arange(PHASE_STEPS_PER_UI) * ui / PHASE_STEPS_PER_UI:
         times = phase + np.arange(count) * ui
-        cursors = np.interp(times, np.arange(samples.size) * dt, samples) / 2
+        cursors = np.interp(times, grid, samples) / 2
         main = int(np.argmax(cursors))
         cancelled = np.maximum(cursors[main + 1:main + 1 + taps], 0).sum()
         spread = np.abs(cursors).sum() - abs(cursors[main]) - cancelled
+        spread += sum(np.abs(np.interp(times, grid, pulse) / 2).sum() for pulse in crosstalk)
         best = max(best, 2 * (cursors[main] - spread))
     return best
 
@@ -73,8 +77,9 @@ def ctle_eye(samples, dt, ui, taps):
 def choose_ctle(meas, channel):
     """The CTLE code with the best eye: after the DFE on the long channel, with it off on the short.
 
-    The DFE is taken as ideal here, cancelling post-cursors 1 and 2 whatever their size, because the
-    tap steps are measured after this choice. Training reports a tap that ends at a range end.
+    The DFE is taken as ideal here, cancelling the positive parts of post-cursors 1 and 2, because
+    the tap steps are measured after this choice. Crosstalk from the neighbours counts at its peak,
+    so that boost which lifts their far-end pulses more than the victim's is not chosen for free.
     """
     m = measurements(meas)
     m.channel(channel)
@@ -82,7 +87,8 @@ def choose_ctle(meas, channel):
     heights = []
     for ctle_code in range(CTLE_CODES):
         samples, dt = ctle_pulse(m, channel, ctle_code)
-        heights.append(ctle_eye(samples, dt, m.ui, taps))
+        crosstalk = [ctle_pulse(m, channel, ctle_code, pulse)[0] for pulse in m.pad(channel)["aggressors"]]
+        heights.append(ctle_eye(samples, dt, m.ui, taps, crosstalk))
     return int(np.argmax(heights))
 
 

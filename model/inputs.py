@@ -154,7 +154,14 @@ class Measurements:
             rise = vector(self.tree, f"{base}.rise")
             if rise.ndim != 1 or rise.size * dt < 4 * self.ui:
                 raise ModelError(f"measurements: {base}.rise must cover at least 4 UI")
-            return {"dt": dt, "zero": zero, "one": one, "rise": rise}
+            aggressors = np.zeros((0, rise.size))
+            if "aggressors" in _get(self.tree, base):
+                aggressors = vector(self.tree, f"{base}.aggressors")
+                if aggressors.size == 0:
+                    aggressors = np.zeros((0, rise.size))
+                elif aggressors.ndim != 2 or aggressors.shape[1] != rise.size:
+                    raise ModelError(f"measurements: {base}.aggressors must be a list of pulses as long as rise")
+            return {"dt": dt, "zero": zero, "one": one, "rise": rise, "aggressors": aggressors}
         return self._once(("pad", channel), build)
 
     def frontend(self, channel):

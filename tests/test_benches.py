@@ -47,7 +47,7 @@ class Stimulus(unittest.TestCase):
 
 CELLS = """
 .subckt summer a b vdd vss
-Nin1 x a s vss nmos_slvt l=20n nfin=16
+Nin1 x a s vss nmos_slvt l=20n nfin=16   $ input pair
 Nin2 y b s vss nmos_slvt l=20n
 + nfin=4
 R1 vdd x {100*rscale}
@@ -77,6 +77,7 @@ class Mismatch(unittest.TestCase):
         self.assertNotEqual(draws["summer_even"], draws["summer_odd"])
         self.assertIn(".subckt slicer_even a vss", text)
         self.assertEqual(text.count("delvtrand="), sum(map(len, draws.values())))
+        self.assertRegex(text, r"(?m)^Nin1 x a s vss nmos_slvt l=20n nfin=16 delvtrand=\S+$")
 
     def test_draws_are_seeded_and_of_the_stated_sigma(self):
         first = netlist.drawn(CELLS, 3)[1]

@@ -231,6 +231,34 @@ class Choices(unittest.TestCase):
         self.assertAlmostEqual(float(high.max() / low.max()), 2.0, places=6)
         self.assertEqual(model.choose_ctle(meas, "short"), 5)
 
+    def test_crosstalk_counts_at_its_peak(self):
+        ui = 1 / 12e9
+        dt, step = ui / 100, 100
+        victim = np.zeros(40 * step)
+        victim[10 * step:11 * step] = 0.2
+        victim[11 * step:12 * step] = 0.06
+        neighbour = np.zeros_like(victim)
+        neighbour[12 * step:13 * step] = 0.02
+        neighbour[13 * step:14 * step] = -0.01
+        alone = model.choose.ctle_eye(victim, dt, ui, 0)
+        self.assertAlmostEqual(alone, 0.2 - 0.06, places=9)
+        crossed = model.choose.ctle_eye(victim, dt, ui, 0, [neighbour])
+        self.assertAlmostEqual(crossed, 0.2 - 0.06 - 0.03, places=9)
+        self.assertAlmostEqual(model.choose.ctle_eye(victim, dt, ui, 1, [neighbour, -neighbour]),
+                               0.2 - 0.06, places=9)
+
+    def test_crosstalk_moves_the_ctle_choice(self):
+        meas = synthetic()
+        frequencies = np.array(meas["ctle"]["freq_hz"])
+        for index in range(8):
+            gain = 1.0 + 0.5 * index * (frequencies > 4e9)
+            meas["ctle"]["gain"][str(index)] = np.column_stack([gain, 0 * gain]).tolist()
+        rise = np.array(meas["pad"]["long"]["rise"])
+        meas["pad"]["long"]["aggressors"] = []
+        quiet = model.choose_ctle(meas, "long")
+        meas["pad"]["long"]["aggressors"] = [(0.5 * np.gradient(rise) * 83).tolist()] * 2
+        self.assertLess(model.choose_ctle(meas, "long"), quiet)
+
     def test_dly_centres_a_triangle(self):
         meas = known_measurements([0.2])
         self.assertEqual(model.choose_dly(meas, "short"), 32)

@@ -1,0 +1,388 @@
+# ==============================================================================
+# blocks.py -- block measurements that the model reads
+# ==============================================================================
+
+import numpy as np
+
+from benches import decks, measure, stimulus
+from benches.decks import UI, bus, nodes
+from benches.spice import SimulationError
+
+TERMINATION_CODES = 32
+VREF_CODES = 64
+CTLE_CODES = 8
+DLY_CODES = 64
+DLY_PROBES = (0, 16, 32, 48, 63)
+PULSE_WINDOW = 20
+CROSSTALK_WINDOW = 12
+LEVEL_PROBE = 8
+# pad offset from vref for the trim step, inside the received swing at every corner
+SHIFT = 0.17
+LONGEST_FLIGHT = 2.0e-9
+
+
+# ------------------------------------------------------------------------------
+# Termination and reference
+# ------------------------------------------------------------------------------
+
+def termination(runner, vdd):
+    """Resistance of the termination per odt code, at the pad's mean level."""
+    pad = 0.722 * vdd
+    lines = [f"xterm pad vddterm 0 {nodes('odt', 5)} termination", decks.supplies(vdd), f"Vpad pad 0 {pad}",
+             bus("odt", 5, 0, vdd), ".control"]
+    for code in range(TERMINATION_CODES):
+        lines += [f"alter Vodt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += ["op", f"let g_{code} = i(Vpad)/{vdd - pad}", f"print g_{code}"]
+    lines.append(".endc")
+    _, found = runner.run("termination", "\n".join(lines), [f"g_{code}" for code in range(TERMINATION_CODES)])
+    conductance = np.array([found[f"g_{code}"] for code in range(TERMINATION_CODES)])
+    return [float(1 / value) if value > 1e-6 else float("inf") for value in conductance]
+
+
+def reference(runner, vdd):
+    """vref per code, loaded by the CTLE's reference input."""
+    lines = [f"xvref vrefn vdd 0 {nodes('vref_code', 6)} vref", decks.supplies(vdd), bus("vref_code", 6, 0, vdd),
+             "Cw vrefn 0 {cwire}", ".control"]
+    for code in range(VREF_CODES):
+        lines += [f"alter Vvref_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ["op", f"let v_{code} = v(vrefn)", f"print v_{code}"]
+    lines.append(".endc")
+    _, found = runner.run("vref", "\n".join(lines), [f"v_{code}" for code in range(VREF_CODES)])
+    return [found[f"v_{code}"] for code in range(VREF_CODES)]
+
+
+# ------------------------------------------------------------------------------
+# Patterns of the pulse decks
+# ------------------------------------------------------------------------------
+
+def pulse_patterns(channel):
+    """Victim and neighbour bits of the two pulse decks, and where each pulse is launched (in bits).
+
+    The first deck starts settled at zero: an isolated one, then, on the long channel, an isolated
+    one on each neighbour while the victim stays at zero. The second starts settled at one and
+    holds an isolated zero. Launches are a window apart, so each response has died away before
+    the next one arrives.
+    """
+    window, short = PULSE_WINDOW, CROSSTALK_WINDOW
+    rise = {"victim": [0] * 4 + [1] + [0] * (window - 1), "aggressors": [[], []], "marks": {"rise": 4}}
+    rise["aggressors"] = [[0] * len(rise["victim"]), [0] * len(rise["victim"])]
+    if channel == "long":
+        for index in range(2):
+            rise["marks"][f"aggressor{index}"] = len(rise["victim"])
+            rise["victim"] += [0] * short
+            for other in range(2):
+                rise["aggressors"][other] += [1 if other == index else 0] + [0] * (short - 1)
+    fall = {"victim": [1] * 4 + [0] + [1] * (window - 1), "marks": {"fall": 4}}
+    fall["aggressors"] = [[0] * len(fall["victim"]), [0] * len(fall["victim"])]
+    return {"rise": rise, "fall": fall}
+
+
+# ------------------------------------------------------------------------------
+# Pad and front end
+# ------------------------------------------------------------------------------
+
+def _driven(channel, victim, aggressors, vdd, start):
+    lines = [stimulus.pwl_source("Vdq", "dq_level", stimulus.nrz(victim, vdd, 0.0, start)),
+             "xdrv dq_level dq_line 0 dram_driver", decks.channel_line(channel, "dq_line", "pad")]
+    if channel == "long":
+        for index, bits in enumerate(aggressors):
+            lines.append(stimulus.pwl_source(f"Va{index + 1}", f"agg{index + 1}_level", stimulus.nrz(bits, vdd, 0.0, start)))
+    return lines
+
+
+def pad_pulse(runner, channel, codes, vdd):
+    """The pad's DC levels and its responses to an isolated one, with the termination and CTLE on it.
+
+    rise is the victim's own pulse; on the long channel aggressors holds each neighbour's far-end
+    pulse at the victim's pad. lead_s is the time from launch to a few UI before the pulse
+    arrives; the front-end records start there, since nothing reaches the pad earlier.
+    """
+    pattern = pulse_patterns(channel)["rise"]
+    start = 100e-12
+    length = LONGEST_FLIGHT + PULSE_WINDOW * UI
+    stop = start + len(pattern["victim"]) * UI + LONGEST_FLIGHT
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd, ctle_only=True),
+             *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
+             f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
+    runner.run(f"pad_{channel}", "\n".join(lines))
+    time, (pad,) = decks.wave(runner.table(f"pad_{channel}.dat", 1), 1)
+    zero = pad[0]
+    one = _dc_level(runner, channel, codes, vdd)
+    grid = np.arange(0, length, 1e-12)
+    rise = measure.sample(time, pad, start + pattern["marks"]["rise"] * UI + grid) - zero
+    if rise.max() < 0.05 * (one - zero):
+        raise SimulationError(f"pad pulse on the {channel} channel: no pulse arrived within {length * 1e9:.1f} ns")
+    arrival = grid[np.argmax(rise > 0.02 * rise.max())]
+    lead = max(0.0, np.floor(arrival / UI - 3)) * UI
+    if arrival + PULSE_WINDOW * UI / 2 > length:
+        raise SimulationError(f"pad pulse on the {channel} channel arrives too late for its record")
+    found = {"dt_s": 1e-12, "zero_v": float(zero), "one_v": float(one), "rise": rise.tolist(), "lead_s": float(lead),
+             "aggressors": []}
+    for index in range(2 if channel == "long" else 0):
+        window = lead + np.arange(0, CROSSTALK_WINDOW * UI - 1e-12 / 2, 1e-12)
+        pulse = np.zeros(rise.size)
+        part = measure.sample(time, pad, start + pattern["marks"][f"aggressor{index}"] * UI + window) - zero
+        pulse[int(round(lead / 1e-12)):int(round(lead / 1e-12)) + part.size] = part
+        found["aggressors"].append(pulse.tolist())
+    return found
+
+
+def _dc_level(runner, channel, codes, vdd):
+    """The pad with the DRAM holding a one (its source at VDD)."""
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd, ctle_only=True), f"Vdq dq_level 0 {vdd}",
+             "xdrv dq_level dq_line 0 dram_driver", decks.channel_line(channel, "dq_line", "pad"),
+             *(["Va1 agg1_level 0 0", "Va2 agg2_level 0 0"] if channel == "long" else []),
+             ".control", "op", "let pad_one = v(pad)", "print pad_one", ".endc"]
+    _, found = runner.run(f"pad_one_{channel}", "\n".join(lines), ["pad_one"])
+    return found["pad_one"]
+
+
+def ctle_response(runner, codes, vdd, pad_level, frequencies):
+    """Small-signal y / v(pad) of CTLE and even summer per CTLE code, with the real loads."""
+    lines = [decks.supplies(vdd), decks.front_end(codes | {"ctle_code": 0}, vdd), decks.slicers(codes, vdd),
+             f"Vpad pad 0 dc {pad_level} ac 1", "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", ".control"]
+    for code in range(CTLE_CODES):
+        lines += [f"alter Vctle_code{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+        lines += [f"ac lin {len(frequencies)} {frequencies[0]:.6e} {frequencies[-1]:.6e}",
+                  f"let yr = real(v(sum_e_p)-v(sum_e_n))", f"let yi = imag(v(sum_e_p)-v(sum_e_n))",
+                  f"wrdata ctle_ac_{code}.dat yr yi"]
+    lines.append(".endc")
+    runner.run("ctle_ac", "\n".join(lines))
+    gains = {}
+    for code in range(CTLE_CODES):
+        freq, (real, imag) = decks.wave(runner.table(f"ctle_ac_{code}.dat", 2), 2)
+        gains[str(code)] = np.column_stack([real, imag]).tolist()
+    return {"freq_hz": freq.tolist(), "gain": gains}
+
+
+def front_end_pulse(runner, channel, codes, vdd, lead):
+    """Summer-output pulses of both polarities and of each neighbour, taps off, at the codes given.
+
+    Each record starts at its launch; its first lead seconds, before anything arrives, are zero.
+    """
+    records = {}
+    for name, pattern in pulse_patterns(channel).items():
+        start = 100e-12
+        stop = start + len(pattern["victim"]) * UI + lead
+        cycles = int(stop / (2 * UI)) + 1
+        lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
+                 decks.slicers(codes, vdd, halves=("even",)), decks.clocks(vdd, cycles),
+                 *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
+                 f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
+                 f"wrdata {name}_{channel}.dat y", ".endc"]
+        runner.run(f"{name}_{channel}", "\n".join(lines))
+        time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)
+        for mark, launch in pattern["marks"].items():
+            length = PULSE_WINDOW if mark in ("rise", "fall") else CROSSTALK_WINDOW
+            grid = lead + np.arange(0, length * UI - 1e-12 / 2, 1e-12)
+            records[mark] = (float(y[0]), measure.sample(time, y, start + launch * UI + grid))
+    before = np.zeros(int(round(lead / 1e-12)))
+    zeros, ones = records["rise"][0], records["fall"][0]
+    found = {"ctle_code": codes["ctle_code"], "dt_s": 1e-12, "zeros_v": zeros, "ones_v": ones,
+             "rise": np.concatenate([before, records["rise"][1] - zeros]).tolist(),
+             "fall": np.concatenate([before, ones - records["fall"][1]]).tolist(), "aggressors": []}
+    if channel == "long":
+        padding = np.zeros(int(round((PULSE_WINDOW - CROSSTALK_WINDOW) * UI / 1e-12)))
+        found["aggressors"] = [np.concatenate([before, records[f"aggressor{index}"][1] - zeros, padding]).tolist()
+                               for index in range(2)]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Clock path
+# ------------------------------------------------------------------------------
+
+def clock_phases(runner, channel, vdd):
+    """Per delay code, the time from a strobe rising edge at the DRAM to clk0 (clk180) rising at the slicers.
+
+    Codes between the probed ones are interpolated. Times are modulo two UI.
+    """
+    segment, lead = 3, 10
+    cycles = lead + segment * len(DLY_PROBES) + 1
+    start = 100e-12
+    stop = start + 2 * UI * cycles
+    strobe = stimulus.clock(cycles, vdd, 0.0, start)
+    strobe_bar = stimulus.clock(cycles, vdd, 0.0, start, rising_first=False)
+    lines = [decks.supplies(vdd), "xbias vdd 0 nbias bias",
+             stimulus.pwl_source("Vwp", "wp_level", strobe), stimulus.pwl_source("Vwn", "wn_level", strobe_bar),
+             "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
+             f"xcp wp_line wckp channel_{channel}{'_single' if channel == 'long' else ''}",
+             f"xcn wn_line wckn channel_{channel}{'_single' if channel == 'long' else ''}",
+             "Cpp wckp 0 250f", "Cpn wckn 0 250f",
+             "xwck wckp wckn clk_in vddterm nbias vdd 0 strobe_rx",
+             f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 delay_line",
+             "xdiv clk0 clk_3g clk_1g5 vdd 0 divider",
+             f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
+             "Vde d_e 0 0", "Vdo d_o 0 0", "Vee e_even 0 0",
+             *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk_3g", "clk_1g5")),
+             "Vcm_p sum_e_p 0 0.5", "Vcm_n sum_e_n 0 0.49", "Vcm_op sum_o_p 0 0.5", "Vcm_on sum_o_n 0 0.49",
+             decks.slicers({}, vdd, outputs=("q_e", "q_eb", "q_o", "q_ob", "q_x"))]
+    # code bits step between segments
+    for bit in range(6):
+        points, level = [(0.0, 0.0)], 0.0
+        for index, code in enumerate(DLY_PROBES):
+            target = vdd if code >> bit & 1 else 0.0
+            edge = start + (lead + index * segment) * 2 * UI - 20e-12
+            if target != level:
+                points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
+                level = target
+        lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
+    lines += [f".tran 2p {stop:.4e}", ".control", "run", f"wrdata clock_{channel}.dat v(clk0) v(clk180)", ".endc"]
+    runner.run(f"clock_{channel}", "\n".join(lines))
+    time, (clk0, clk180) = decks.wave(runner.table(f"clock_{channel}.dat", 2), 2)
+    even, odd = [], []
+    for index, code in enumerate(DLY_PROBES):
+        first = start + (lead + index * segment + 1) * 2 * UI
+        last = start + (lead + (index + 1) * segment) * 2 * UI
+        for wave, found in ((clk0, even), (clk180, odd)):
+            edges = measure.crossings(time, wave, vdd / 2, rising=True)
+            edges = edges[(edges > first) & (edges <= last)]
+            if not edges.size:
+                raise SimulationError(f"clock path: no rising clock edge at delay code {code}")
+            phases = np.mod(edges - start, 2 * UI)
+            found.append(float(np.angle(np.mean(np.exp(2j * np.pi * phases / (2 * UI)))) % (2 * np.pi) / (2 * np.pi) * 2 * UI))
+    codes = np.arange(DLY_CODES)
+    return {"sample_even_s": _unwrapped_interp(codes, DLY_PROBES, even), "sample_odd_s": _unwrapped_interp(codes, DLY_PROBES, odd)}
+
+
+def _unwrapped_interp(codes, probes, phases):
+    period = 2 * UI
+    unwrapped = np.unwrap(np.asarray(phases) * 2 * np.pi / period) * period / (2 * np.pi)
+    return (np.interp(codes, probes, unwrapped) % period).tolist()
+
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+
+def tap_steps(runner, codes, vdd):
+    """Change of y per h1 and h2 code on each summer, from operating points at full scale."""
+    taps = f"{nodes('h1_', 6)} {nodes('h2_', 5)} tap_en nbias vdd 0"
+    lines = [decks.supplies(vdd), decks.front_end(codes | {"cal_short": 1, "odt": 31}, vdd, ctle_only=True),
+             "Cidle pad 0 1f",
+             f"xsum_e ctle_p ctle_n sum_e_p sum_e_n t1 t1b t2 t2b {taps} summer_even",
+             f"xsum_o ctle_p ctle_n sum_o_p sum_o_n t1 t1b t2 t2b {taps} summer_odd",
+             decks.slicers(codes, vdd), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
+             bus("h1_", 6, 0, vdd), bus("h2_", 5, 0, vdd), f"Vtap_en tap_en 0 {vdd}",
+             "Vt1 t1 0 0", f"Vt1b t1b 0 {vdd}", "Vt2 t2 0 0", f"Vt2b t2b 0 {vdd}", ".control"]
+    cases = {"h1": (63, 0, "Vt1", "Vt1b"), "h2": (0, 31, "Vt2", "Vt2b")}
+    for name, (h1, h2, high, low) in cases.items():
+        lines += [f"alter Vh1_{bit} dc = {vdd if h1 >> bit & 1 else 0}" for bit in range(6)]
+        lines += [f"alter Vh2_{bit} dc = {vdd if h2 >> bit & 1 else 0}" for bit in range(5)]
+        for level, tag in ((vdd, "one"), (0, "zero")):
+            lines += [f"alter {high} dc = {level}", f"alter {low} dc = {vdd - level}", "op",
+                      f"let {name}_{tag}_e = v(sum_e_p)-v(sum_e_n)", f"let {name}_{tag}_o = v(sum_o_p)-v(sum_o_n)",
+                      f"print {name}_{tag}_e {name}_{tag}_o"]
+        lines += [f"alter {high} dc = 0", f"alter {low} dc = {vdd}"]
+    lines.append(".endc")
+    wanted = [f"{name}_{tag}_{half}" for name in cases for tag in ("one", "zero") for half in "eo"]
+    _, found = runner.run("taps", "\n".join(lines), wanted)
+    steps = {}
+    for name, (h1, h2, _, _) in cases.items():
+        full = h1 or h2
+        steps[f"{name}_step_v"] = {half: (found[f"{name}_zero_{tag}"] - found[f"{name}_one_{tag}"]) / (2 * full)
+                                   for half, tag in (("even", "e"), ("odd", "o"))}
+    for name, halves in steps.items():
+        if min(halves.values()) <= 0:
+            raise SimulationError(f"{name}: a tap with its decision high must lower y; got {halves}")
+    return steps
+
+
+# ------------------------------------------------------------------------------
+# Slicer thresholds
+# ------------------------------------------------------------------------------
+
+def _decisions(runner, name, codes, vdd, pad_source):
+    """One evaluation of each slicer at the trim and level codes given. Returns {slicer: 0 or 1}."""
+    cycles = 3
+    stop = decks.CLOCK_START + 4.9 * UI
+    even_at, odd_at = decks.CLOCK_START + 3.8 * UI, decks.CLOCK_START + 4.8 * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, cycles),
+             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
+             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
+    _, found = runner.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
+    return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "odd", "error")}
+
+
+def trim_search(runner, name, codes, vdd, pad_source, slicers=("even", "odd", "error")):
+    """Successive approximation of each slicer's trim: the highest code whose decision is still one."""
+    keys = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
+    found = {slicer: 0 for slicer in slicers}
+    for bit in reversed(range(7)):
+        trial = {slicer: found[slicer] | 1 << bit for slicer in slicers}
+        decided = _decisions(runner, f"{name}_b{bit}", codes | {keys[slicer]: trial[slicer] for slicer in slicers}, vdd, pad_source)
+        for slicer in slicers:
+            if decided[slicer]:
+                found[slicer] = trial[slicer]
+    return found
+
+
+def inside(codes, what):
+    """Codes of a trim search, none of which may have ended at either end of the range."""
+    for slicer, code in codes.items():
+        if code in (0, 127):
+            raise SimulationError(f"trim search of the {slicer} slicer {what} ended at code {code}: beyond the trim range")
+    return codes
+
+
+def dc_gain(runner, codes, vdd, pad_level, delta):
+    """y per volt at the pad around pad_level, through the real input path."""
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd),
+             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", f"Vsrc src 0 {pad_level}", "Rsrc src pad 50", ".control"]
+    for tag, level in (("low", pad_level - delta), ("high", pad_level + delta)):
+        lines += [f"alter Vsrc dc = {level}", "op", f"let y_{tag} = v(sum_e_p)-v(sum_e_n)", f"let pad_{tag} = v(pad)",
+                  f"print y_{tag} pad_{tag}"]
+    lines.append(".endc")
+    _, found = runner.run("dc_gain", "\n".join(lines), ["y_low", "y_high", "pad_low", "pad_high"])
+    return (found["y_high"] - found["y_low"]) / (found["pad_high"] - found["pad_low"])
+
+
+def slicer_offsets(runner, codes, vdd, vref_volts):
+    """Offset and trim step of each slicer referred to y, and the error slicer's level step.
+
+    The offset comes from a search under calibration conditions (termination off, driver idle, pad
+    tied to vref inside the CTLE). The step comes from two searches with the pad driven from 50 ohm
+    SHIFT above and below vref, through the real input path, and the level step from a third with
+    the pad above vref and the error slicer at a level code of LEVEL_PROBE.
+    """
+    off = codes | {"odt": 31, "cal_short": 1, "tap_en": 0, "level": 0}
+    at_zero = inside(trim_search(runner, "cal", off, vdd, "Cidle pad 0 1f"), "under calibration")
+    gain = dc_gain(runner, off | {"cal_short": 0}, vdd, vref_volts, SHIFT)
+    driven = off | {"cal_short": 0}
+    points = {0.0: at_zero}
+    for shift in (SHIFT, -SHIFT):
+        points[shift] = trim_search(runner, "above" if shift > 0 else "below", driven, vdd,
+                                    f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
+    found = {}
+    for slicer in ("even", "odd", "error"):
+        # the widest pair of pad levels whose searches stayed inside the range
+        usable = sorted(shift for shift, codes in points.items() if 0 < codes[slicer] < 127)
+        low, high = usable[0], usable[-1]
+        moved = points[high][slicer] - points[low][slicer]
+        if high == low or moved <= 0:
+            raise SimulationError(f"the {slicer} slicer's trim does not raise its threshold with the pad "
+                                  f"({', '.join(f'{shift:+.2f} V: {codes[slicer]}' for shift, codes in sorted(points.items()))})")
+        step = gain * (high - low) / moved
+        found[slicer] = {"offset_v": -(at_zero[slicer] + 0.5 - 64) * step, "trim_step_v": step}
+    # the level lowers the code, so the pad is raised with it if the error slicer's code allows
+    shift = SHIFT if 0 < points[SHIFT]["error"] < 127 else 0.0
+    level = inside(trim_search(runner, "level", (driven if shift else off) | {"level": LEVEL_PROBE}, vdd,
+                               f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50" if shift else "Cidle pad 0 1f",
+                               slicers=("error",)), "with the level on")
+    found["error"]["level_step_v"] = (points[shift]["error"] - level["error"]) * found["error"]["trim_step_v"] / LEVEL_PROBE
+    return found, gain
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise(runner, codes, vdd, pad_level):
+    """rms noise of y over 0.1 to 40 GHz, front end and summer, taps off."""
+    lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd), decks.slicers(codes, vdd),
+             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", f"Vsrc src 0 dc {pad_level} ac 1", "Rsrc src pad 40",
+             ".noise v(sum_e_p, sum_e_n) Vsrc dec 20 1e8 4e10", ".control", "run", "setplot noise2",
+             "let noise_rms = onoise_total", "print noise_rms", ".endc"]
+    _, found = runner.run("noise", "\n".join(lines), ["noise_rms"])
+    return found["noise_rms"]

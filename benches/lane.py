@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py -- block runs, model training and the transistor lane
+# ==============================================================================
+
+import argparse
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import model  # noqa: E402
+from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
+from benches.decks import UI, bus  # noqa: E402
+
+MISMATCH_SEED = 1
+VICTIM_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x35, 0x5A)
+PREAMBLE = 40
+COMPARED = 256
+TRAINING_SEED = 3
+START = 100e-12
+TAIL = 1.6e-9
+MOST_LATENCY = 48
+# eout is checked only where y lies this far from the level, beyond the level's measurement error
+EOUT_DEAD_BAND = 10e-3
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def measure_blocks(runner, corner, log):
+    """Every figure that the model reads, from short decks at the corner, with the codes they imply."""
+    vdd = corner.vdd
+    found = {"corner": corner.name, "vdd": vdd, "ui_s": UI, "jitter_s_rms": 0.5e-12}
+
+    found["termination"] = {"ohms": blocks.termination(runner, vdd)}
+    odt = model.choose_odt(found)
+    found["vref"] = {"volts": blocks.reference(runner, vdd)}
+    log(f"termination code {odt}: {found['termination']['ohms'][odt]:.1f} ohm")
+
+    codes = {"odt": odt, "vref_code": 0, "ctle_code": 0}
+    found["pad"] = {}
+    for channel in ("long", "short"):
+        found["pad"][channel] = blocks.pad_pulse(runner, channel, codes | {"vref_code": 32}, vdd)
+    vref_code = model.choose_vref(found, "long")
+    codes["vref_code"] = vref_code
+    vref_volts = found["vref"]["volts"][vref_code]
+    log(f"vref code {vref_code}: {vref_volts * 1e3:.1f} mV")
+
+    found["ctle"] = blocks.ctle_response(runner, codes, vdd, vref_volts, np.linspace(1e8, 48e9, 480))
+    found["frontend"] = {}
+    for channel in ("long", "short"):
+        ctle_code = model.choose_ctle(found, channel)
+        found["frontend"][channel] = blocks.front_end_pulse(runner, channel, codes | {"ctle_code": ctle_code}, vdd,
+                                                            found["pad"][channel]["lead_s"])
+        log(f"{channel} channel: ctle code {ctle_code}")
+
+    found["clocks"] = {channel: blocks.clock_phases(runner, channel, vdd) for channel in ("long", "short")}
+    long_codes = codes | {"ctle_code": found["frontend"]["long"]["ctle_code"]}
+    found["taps"] = blocks.tap_steps(runner, long_codes, vdd)
+    found["taps"]["f1"] = tap1_fractions(runner, corner)
+    found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
+    front_noise = blocks.noise(runner, long_codes, vdd, vref_volts)
+    found["noise"] = {"frontend_v_rms": front_noise}
+    found["codes"] = long_codes
+    return found
+
+
+def tap1_fractions(runner, corner):
+    """Settled share of tap-1 one UI after the launching edge, per half, from the tap-1 bench deck."""
+    deck = spice.ROOT / "benches" / "tap1.sp"
+    lines = [line for line in deck.read_text().split("\n")[1:] if not line.lower().startswith(".end")
+             or line.lower().startswith(".endc")]
+    _, found = runner.run("tap1", "\n".join(lines), ["f1_even", "f1_odd"])
+    return {"even": found["f1_even"], "odd": found["f1_odd"]}
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def on(found, channel):
+    """The measurements as the model reads them for one channel: that channel's clock phases."""
+    return found | {"clock": found["clocks"][channel]}
+
+
+def train_both(found, log):
+    results = {}
+    for channel in ("long", "short"):
+        results[channel] = model.train(on(found, channel), channel, TRAINING_SEED, trim=True)
+        flags = [name for name, value in results[channel]["flags"].items() if value]
+        log(f"{channel} channel training: {', '.join(flags) or 'no time-out'}, codes {results[channel]['codes']}")
+    untrimmed = model.train(on(found, "long"), "long", TRAINING_SEED, trim=False)
+    for name, result in (("with trim", results["long"]), ("without trim", untrimmed)):
+        taps = result["codes"]
+        log(f"converged taps {name}: h1 {taps['h1']}, h2 {taps['h2']}, level {taps['level']}")
+    return results, untrimmed
+
+
+def model_figures(found, results):
+    long_codes = found["codes"] | results["long"]["codes"] | {"dly": results["long"]["dly"]}
+    short_codes = found["codes"] | results["short"]["codes"] | {"ctle_code": found["frontend"]["short"]["ctle_code"],
+                                                                "dly": results["short"]["dly"]}
+    victim = model.prbs7(VICTIM_SEED, 1016)
+    short_eye = model.eye(on(found, "short"), "short", short_codes, victim, [], dfe=False)
+    estimate = model.margin(on(found, "long"), "long", long_codes, TRAINING_SEED)
+    figures = {"short_eye_width_ui": short_eye["eye_width_ui"]}
+    for channel in ("long", "short"):
+        if results[channel]["time_us"] is not None:
+            figures[f"train_{channel}_us"] = results[channel]["time_us"]
+    figures |= {"timing_margin_ui": estimate["timing_margin_ui"], "noise_mv_rms": estimate["noise_v_rms"] * 1e3,
+                "jitter_ps_rms": estimate["jitter_s_rms"] * 1e12}
+    return figures, long_codes
+
+
+# ------------------------------------------------------------------------------
+# Whole lane
+# ------------------------------------------------------------------------------
+
+def lane_deck(corner, codes, folder):
+    vdd = corner.vdd
+    count = PREAMBLE + COMPARED + int(TAIL / UI) + 8
+    victim = model.prbs7(VICTIM_SEED, count)
+    aggressors = [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS]
+    stop = START + count * UI
+    cycles = int(stop / (2 * UI)) + 2
+    (folder / "rx_slice.sp").write_text(netlist.slice_top())
+    lines = [
+        f".include {folder / 'rx_slice.sp'}", decks.supplies(vdd),
+        stimulus.pwl_source("Vdq", "dq_level", stimulus.nrz(victim, vdd, 0.0, START)),
+        "xdrv dq_level dq_line 0 dram_driver", decks.channel_line("long", "dq_line", "dq"),
+        *(stimulus.pwl_source(f"Va{index + 1}", f"agg{index + 1}_level", stimulus.nrz(bits, vdd, 0.0, START))
+          for index, bits in enumerate(aggressors)),
+        stimulus.pwl_source("Vwp", "wp_level", stimulus.clock(cycles, vdd, 0.0, START)),
+        stimulus.pwl_source("Vwn", "wn_level", stimulus.clock(cycles, vdd, 0.0, START, rising_first=False)),
+        "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
+        "xcp wp_line wckp channel_long_single", "xcn wn_line wckn channel_long_single",
+        bus("odt", 5, codes["odt"], vdd), bus("vref_code", 6, codes["vref_code"], vdd),
+        bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
+        bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
+        bus("te", 7, codes["trim_even"], vdd), bus("to", 7, codes["trim_odd"], vdd), bus("tx", 7, codes["trim_err"], vdd),
+        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", bus("dly", 6, codes["dly"], vdd),
+        "xslice dq wckp wckn " + " ".join([
+            decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
+            decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("te", 7), decks.nodes("to", 7),
+            decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
+            decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
+        *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
+        # steps of up to 3 ps where the truncation error allows; 2 ps throughout moved the eye by
+        # about 1 mV at tt and cost a quarter more
+        f".tran 2p {stop:.4e} 0 3p", ".control", "run",
+        "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
+        "let supply = -i(Vdd)",
+        "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
+        "wrdata lane_words.dat " + " ".join(f"v({net})" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
+        "rusage totalcputime", ".endc",
+    ]
+    return "\n".join(lines), victim, aggressors
+
+
+def lane_figures(runner, corner, found, codes, log):
+    """Run the whole slice on the long channel and compare it with what was sent."""
+    vdd = corner.vdd
+    deck, victim, aggressors = lane_deck(corner, codes, runner.folder)
+    runner.run("lane", deck)
+    time, (ye, yo, clk0, clk180, supply) = decks.wave(runner.table("lane_analog.dat", 5), 5)
+    word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)
+
+    # bits out of the deserialiser
+    word_edges = measure.crossings(word_time, words[9], vdd / 2, rising=True)
+    word_edges = word_edges[word_edges > START + 4 * UI]
+    sampled = np.array([measure.logic_levels(measure.sample(word_time, words[column], word_edges), vdd) for column in range(9)])
+    # columns are dout7..dout0: place in the word is 7 - column
+    received = measure.serialise(sampled[:8].T, [7 - column for column in range(8)])
+    first_bit = (word_edges[0] - START) / UI
+    offsets = range(int(first_bit) - MOST_LATENCY, int(first_bit) + 1)
+    errors, bits, latency = measure.compare(received, victim, PREAMBLE, COMPARED, offsets)
+    log(f"lane: {errors} errors in {bits} bits, received bit j carries sent bit j + {latency}")
+
+    # eye at the summer outputs, at the slicers' clock crossings
+    halves, instants, threshold = {}, {}, {}
+    slicers = found["slicers"]
+    for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
+        edges = measure.crossings(time, clock, vdd / 2, rising=True)
+        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
+        instants[half] = edges
+    sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
+    for half, wave in (("even", ye), ("odd", yo)):
+        index = np.floor((instants[half] - START) / UI).astype(int) - sample_latency
+        keep = (index >= PREAMBLE) & (index < PREAMBLE + COMPARED) & (instants[half] + UI < time[-1])
+        instants[half], sent = instants[half][keep], np.asarray(victim)[index[keep]]
+        halves[half] = (measure.sample(time, wave, instants[half]), sent)
+    height, worst = measure.eye_height(halves)
+    widths = [measure.eye_width(time, wave, instants[half], halves[half][1], threshold[half], UI, 1e-12)
+              for half, wave in (("even", ye), ("odd", yo))]
+
+    # each eout against its own bit's summer output and level
+    level = codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
+        (codes["trim_err"] - 64) * slicers["error"]["trim_step_v"]
+    checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
+                                      sample_latency, level)
+
+    start = START + (PREAMBLE + 8) * UI
+    energy = measure.energy_per_bit(time, supply, vdd, start, start + COMPARED * UI, 1 / UI)
+    modelled = model.eye(on(found, "long"), "long", codes, victim, aggressors, dfe=True)
+    gap = abs(modelled["eye_height_v"] - height) / abs(height) * 100 if height else float("inf")
+    log(f"eye height {height * 1e3:.1f} mV (worse half {worst}), model {modelled['eye_height_v'] * 1e3:.1f} mV")
+    return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "eye_width_ui": min(widths),
+            "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches}
+
+
+def _sample_latency(time, ye, yo, instants, threshold, victim):
+    """The bit delay from the DRAM to the slicers' sampling instants that best explains their signs."""
+    victim = np.asarray(victim)
+    best, most = None, -1
+    for latency in range(0, 40):
+        agree = 0
+        for half, wave in (("even", ye), ("odd", yo)):
+            index = np.floor((instants[half] - START) / UI).astype(int) - latency
+            keep = (index >= PREAMBLE) & (index < PREAMBLE + COMPARED) & (instants[half] < time[-1])
+            decided = measure.sample(time, wave, instants[half][keep]) > threshold[half]
+            agree += int(np.count_nonzero(decided == (victim[index[keep]] == 1)))
+        if agree > most:
+            best, most = latency, agree
+    return best
+
+
+def _check_eout(sampled, word_edges, latency, even_instants, even_values, victim, sample_latency, level):
+    """Compare each eout with the sign of y - level of the even bit in dout6 of its word."""
+    by_bit = {int(np.floor((instant - START) / UI)) - sample_latency: value
+              for instant, value in zip(even_instants, even_values)}
+    checked = mismatches = 0
+    for word in range(sampled.shape[1]):
+        bit = word * 8 + 6 + latency
+        if bit not in by_bit or abs(by_bit[bit] - level) < EOUT_DEAD_BAND:
+            continue
+        checked += 1
+        mismatches += int(sampled[8, word] != int(by_bit[bit] > level))
+    if not checked:
+        raise measure.MeasurementError("no eout could be checked against its bit")
+    return checked, mismatches
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Havrix block runs, model and transistor lane")
+    parser.add_argument("bench", choices=("blocks", "lane"))
+    arguments = parser.parse_args()
+    corner = spice.Corner()
+    notes = []
+
+    def log(text):
+        notes.append(text)
+        print(f"# {text}", flush=True)
+
+    text, draws = netlist.drawn(corner.netlist.read_text(), MISMATCH_SEED)
+    cells = corner.folder / "cells_drawn.spice"
+    cells.write_text(text)
+    runner = spice.Runner(corner.folder, decks.includes(corner.header, cells), {"vdd": corner.vdd} | corner.params)
+    log(f"mismatch draw {MISMATCH_SEED}: {sum(map(len, draws.values()))} devices drawn")
+
+    found = measure_blocks(runner, corner, log)
+    (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
+    results, _ = train_both(found, log)
+    figures, codes = model_figures(found, results)
+    block_seconds = sum(runner.cpu_seconds.values())
+    log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
+        ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))
+
+    if arguments.bench == "lane":
+        figures = lane_figures(runner, corner, found, codes, log)
+        seconds = runner.cpu_seconds["lane"]
+        log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
+        figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
+    figures["block_cpu_s"] = block_seconds
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    log(f"script: {own.ru_utime + own.ru_stime:.0f} CPU s in Python")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, model.ModelError, OSError) as error:
+        print(f"lane.py failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# offset.py -- slicer offset before and after trim, seed loop
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
+from benches.decks import UI  # noqa: E402
+
+SEEDS = range(101, 121)
+SLICERS = ("even", "odd", "error")
+RAMP_CYCLES = 12
+RAMP_STEPS = 2.5
+# second ramp over most of the received swing, for a slicer that the first one missed
+WIDE_SPAN = 0.25
+
+
+def reference_codes(vdd):
+    """Codes of a calibrated slice: the reference nearest 0.722 VDD, a middle CTLE code, no taps."""
+    return {"odt": 31, "vref_code": 0, "ctle_code": 4, "cal_short": 1, "tap_en": 0, "level": 0}
+
+
+def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
+    """Each slicer's threshold referred to y, from one slow ramp of the pad through 50 ohm.
+
+    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles. A slicer's
+    threshold is placed half way between the last pad level decided as zero and the first as one.
+    A slicer that never flips inside the ramp gets the ramp's end (a bound, with its sign), which is
+    returned with found = False.
+    """
+    start = decks.CLOCK_START
+    stop = start + 2 * UI * (RAMP_CYCLES + 0.5)
+    ramp = [(0.0, centre - span), (start, centre - span), (start + 2 * UI * RAMP_CYCLES, centre + span), (stop, centre + span)]
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd),
+             decks.clocks(vdd, RAMP_CYCLES + 1), stimulus.pwl_source("Vsrc", "src", ramp), "Rsrc src pad 50",
+             f".tran 2p {stop:.4e}", ".control", "run", "wrdata ramp.dat v(pad) v(d_e) v(d_o) v(e_even) v(clk0) v(clk180)",
+             ".endc"]
+    runner.run(name, "\n".join(lines))
+    time, (pad, even, odd, error, clk0, clk180) = decks.wave(runner.table("ramp.dat", 6), 6)
+    found = {}
+    for slicer, decision, clock in (("even", even, clk0), ("odd", odd, clk180), ("error", error, clk0)):
+        edges = measure.crossings(time, clock, vdd / 2, rising=True)
+        edges = edges[(edges > start) & (edges + UI < time[-1])]
+        levels = measure.sample(time, pad, edges)
+        decided = measure.logic_levels(measure.sample(time, decision, edges + UI * 0.9), vdd)
+        if np.any(np.diff(decided) < 0):
+            raise spice.SimulationError(f"{name}: the {slicer} slicer flips back inside the ramp")
+        if decided.all() or not decided.any():
+            # never flipped: all ones means the threshold lies below the ramp
+            found[slicer] = ((levels[0] if decided.all() else levels[-1]) - centre) * gain, False
+            continue
+        flip = int(np.argmax(decided))
+        found[slicer] = ((levels[flip - 1] + levels[flip]) / 2 - centre) * gain, True
+    return found
+
+
+def main():
+    corner = spice.Corner()
+    vdd = corner.vdd
+    raw, residual, draws = [], [], []
+    for seed in SEEDS:
+        text, drawn = netlist.drawn(corner.netlist.read_text(), seed)
+        draws += [value / sigma for copy in drawn.values() for _, value, sigma in copy]
+        folder = corner.folder / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = folder / "cells_drawn.spice"
+        cells.write_text(text)
+        runner = spice.Runner(folder, decks.includes(corner.header, cells, channels=False), {"vdd": vdd} | corner.params)
+
+        if seed == SEEDS[0]:
+            volts = blocks.reference(runner, vdd)
+            vref_code = int(np.argmin(np.abs(np.array(volts) - 0.722 * vdd)))
+            codes = reference_codes(vdd) | {"vref_code": vref_code}
+            vref_volts = volts[vref_code]
+
+        # trim under calibration conditions; a search that ends at a rail leaves its slicer untrimmed
+        # as far as the range allows, and the residual below shows what is left
+        at_zero = blocks.trim_search(runner, "cal", codes, vdd, "Cidle pad 0 1f")
+        gain = blocks.dc_gain(runner, codes | {"cal_short": 0}, vdd, vref_volts, 0.02)
+        if seed == SEEDS[0]:
+            found, _ = blocks.slicer_offsets(runner, codes, vdd, vref_volts)
+            step = {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}
+        trimmed = codes | {"trim_even": at_zero["even"], "trim_odd": at_zero["odd"], "trim_err": at_zero["error"]}
+        raw += [-(at_zero[slicer] + 0.5 - 64) * step[slicer] for slicer in SLICERS]
+
+        # residual through the real input path: calibration switch open, pad from 50 ohm
+        span = RAMP_STEPS * max(step.values()) / gain
+        thresholds = ramp_thresholds(runner, "residual", trimmed | {"cal_short": 0}, vdd, vref_volts, span, gain)
+        if not all(flipped for _, flipped in thresholds.values()):
+            wide = ramp_thresholds(runner, "residual_wide", trimmed | {"cal_short": 0}, vdd, vref_volts,
+                                   WIDE_SPAN * vdd, gain)
+            thresholds = {slicer: wide[slicer] if not flipped else (value, flipped)
+                          for slicer, (value, flipped) in thresholds.items()}
+        residual += [value for value, _ in thresholds.values()]
+        print(f"# seed {seed}: trims {at_zero}, residual mV " + ", ".join(
+            f"{slicer} {value * 1e3:.2f}{'' if flipped else ' (no flip in the ramp: a bound)'}"
+            for slicer, (value, flipped) in thresholds.items()), flush=True)
+
+    raw, residual = np.array(raw), np.array(residual)
+    print(f"residual_mv = {np.max(np.abs(residual)) * 1e3:.4g}")
+    print(f"samples = {len(SEEDS)}")
+    print(f"sigma_1fin_mv = {netlist.SIGMA_1FIN * 1e3:.4g}")
+    print(f"sigma_1fin_drawn_mv = {np.std(draws) * netlist.SIGMA_1FIN * 1e3:.4g}")
+    print(f"raw_sigma_mv = {np.std(raw) * 1e3:.4g}")
+    print(f"raw_max_mv = {np.max(np.abs(raw)) * 1e3:.4g}")
+    print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, OSError) as error:
+        print(f"offset.py failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,75 @@
+* ==============================================================================
+* rx_slice.sp -- one Havrix receiver slice, blocks joined
+* ==============================================================================
+* Included by the benches, never listed as a cell: a listed parent would hide
+* its children from sign-off.
+
+.subckt rx_slice dq wckp wckn
++ odt4 odt3 odt2 odt1 odt0
++ vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ ctle_code2 ctle_code1 ctle_code0 cal_short
++ h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en
++ te6 te5 te4 te3 te2 te1 te0
++ to6 to5 to4 to3 to2 to1 to0
++ tx6 tx5 tx4 tx3 tx2 tx1 tx0
++ level5 level4 level3 level2 level1 level0 err_en
++ dly5 dly4 dly3 dly2 dly1 dly0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word
++ vdd vddterm vss
+
+* ------------------------------------------------------------------------------
+* Pads
+* ------------------------------------------------------------------------------
+
+Cpad_dq   dq   vss 250f
+Cpad_wckp wckp vss 250f
+Cpad_wckn wckn vss 250f
+
+* ------------------------------------------------------------------------------
+* Front end
+* ------------------------------------------------------------------------------
+
+xterm  dq vddterm vss odt4 odt3 odt2 odt1 odt0  termination
+xvref  vrefn vdd vss vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0  vref
+Cw_vrefn vrefn vss {cwire}
+xbias  vdd vss nbias  bias
+xctle  dq vrefn ctle_p ctle_n cal_short ctle_code2 ctle_code1 ctle_code0 nbias vdd vss  ctle
+
+* ------------------------------------------------------------------------------
+* Even half
+* ------------------------------------------------------------------------------
+
+xsum_e ctle_p ctle_n sum_e_p sum_e_n d_o d_ob d_e d_eb
++ h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd vss  summer
+xslc_e sum_e_p sum_e_n clk0 d_e d_eb te6 te5 te4 te3 te2 te1 te0 nbias vdd vss  slicer
+xerr   sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
++ tx6 tx5 tx4 tx3 tx2 tx1 tx0 err_en nbias vdd vss  error_slicer
+
+* ------------------------------------------------------------------------------
+* Odd half
+* ------------------------------------------------------------------------------
+
+xsum_o ctle_p ctle_n sum_o_p sum_o_n d_e d_eb d_o d_ob
++ h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd vss  summer
+xslc_o sum_o_p sum_o_n clk180 d_o d_ob to6 to5 to4 to3 to2 to1 to0 nbias vdd vss  slicer
+
+* same load and kickback as the even half's error slicer
+xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
++ tx6 tx5 tx4 tx3 tx2 tx1 tx0 err_en nbias vdd vss  error_slicer
+
+* ------------------------------------------------------------------------------
+* Clock path
+* ------------------------------------------------------------------------------
+
+xwck   wckp wckn clk_in vddterm nbias vdd vss  strobe_rx
+xdly   clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd vss  delay_line
+xdiv   clk0 clk_3g clk_1g5 vdd vss  divider
+
+* ------------------------------------------------------------------------------
+* Deserialiser
+* ------------------------------------------------------------------------------
+
+xdes   d_e d_o e_even clk0 clk180 clk_3g clk_1g5
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word vdd vss  deserialiser
+
+.ends rx_slice

@@ -1,0 +1,98 @@
+=================================
+Havrix design review findings
+=================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is a fault shown by a worked case, with its severity, the
+fix taken into the design and the test or run that covers it. A case that is
+covered by a part not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_hot the first plan's tap-1 loop summed to 79 ps against 70 ps,
+       and the even summer carried the error slicer as well as its data
+       slicer, so it settled slower than the odd one and an h1 adapted on
+       the even half over-corrected the odd half.
+     - Breaks tap1_settle
+     - Summer time constant of at most 5.5 ps at tt with the even half's
+       loads, a single-stage SR latch driven by both StrongARM outputs, and
+       a clocked dummy of the error slicer on the odd summer (a second
+       error_slicer instance in the slice).
+     - Bench ``tap1`` measures both halves at ss_hot and ss_cold and prints
+       the worse; the model reads the settled tap-1 fraction per half from
+       the same deck in the ``blocks`` and ``lane`` runs.
+   * - DR2
+     - With no noise every trim code gives a count of ones of zero or all,
+       so a final check for half fails every good slicer, while a
+       calibration that times out still finishes inside the 40 us rows.
+     - Blocks training and makes the time rows dishonest
+     - A trim is accepted when the counts at the final code and its
+       neighbour lie on opposite sides of half, a search that ends at a range
+       end with a one-sided count raises ``cal_timeout``, the model has
+       seeded noise at its decisions, and a training time is printed only
+       when no time-out flag is set.
+     - Model tests with and without noise, the cannot-succeed case (offset
+       beyond the trim range) whose time figure is left out, and a trim
+       polarity fault. The logic's own cases come with the logic.
+   * - DR3
+     - Each slice's word clock has its own phase, so a core clock divided
+       from one slice samples other slices' words mid-change, and cycle
+       limits counted on a strobe-derived clock hang when the strobe stops.
+     - Blocks the byte lane
+     - Logic on the controller clock, a Gray-pointer FIFO per slice, word
+       clocks constrained at 0.6667 ns.
+     - Open: the logic is not built yet.
+   * - DR4
+     - The first trim spanned only the slicer input pair's sigma, about 2.9
+       sigma of the whole drawn chain, and a capacitive trim loses reach at
+       ss_cold.
+     - Breaks offset_residual
+     - Trim of at least 4.5 sigma of the whole chain at ss_cold, 7 bits, a
+       step of 2 mV or less at every corner, set by a current through a
+       resistor.
+     - Bench ``offset`` at every corner prints the raw sigma and raw
+       maximum beside the residual.
+   * - DR5
+     - With the termination on and the line idle, the calibration short
+       carries the termination current, and the switch drop is trimmed as
+       if it were slicer offset.
+     - Breaks offset_residual
+     - Calibration with the termination off and the driver idle, so the pad
+       settles to VREF through the CTLE's switch with no DC current.
+     - Bench ``offset`` trims in that state and measures the residual
+       through the real input path, switch open, pad driven from 50 ohm
+       near VREF.
+   * - DR6
+     - On a run of zeros at ss the pad settles at 0.296 V, and a
+       degenerated pair with current sources clips only on that side.
+     - Degrades margin, risks model_agreement
+     - Every stack checked at both ends of the received swing, the CTLE
+       kept linear over it, and the model's pulse response built from
+       pulses of both polarities.
+     - Bench ``ctle`` prints the boost at both ends of the swing; the
+       ``blocks`` and ``lane`` runs give the model rise and fall pulses.
+   * - DR7
+     - With rscale and cscale at 0.85 the degeneration zero and pole move
+       up, so a top code of 6 dB at tt gives about 5 dB at ff.
+     - Breaks ctle_boost_max
+     - Top code placed for at least 6 dB at every corner, about 7 dB at tt,
+       and the lowest code checked at ff and ss_hot.
+     - Bench ``ctle`` at all four corners.
+   * - DR8
+     - The first CPU table left out the planted faults and repeated block
+       measurements in every lane run, near 110 minutes on two cores.
+     - Risks the CI time limit
+     - Lane benches measure only what the model reads, in short decks;
+       faults aim at short benches.
+     - The ``blocks`` and ``lane`` runs print their CPU seconds.
