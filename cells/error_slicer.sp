@@ -1,0 +1,157 @@
+* ==============================================================================
+* error_slicer.sp -- trimmed StrongARM error slicer with level pair
+* ==============================================================================
+
+.subckt error_slicer inp inn clk e level5 level4 level3 level2 level1 level0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 en nbias vdd vss
+
+* nbias is on the port list of every slicer and is not used here.
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+
+* As the data slicer, with the level pair on a third tail of its own. Each tail
+* has its own enable device, so that no common node ties the tails together.
+Ntail         tail         clk  foot         vss  nmos_slvt l=20n nfin=24   $ as the data slicer
+Ntrim_tail    trim_tail    clk  trim_foot    vss  nmos_slvt l=20n nfin=24   $ as the data slicer
+Nlevel_tail   level_tail   clk  level_foot   vss  nmos_slvt l=20n nfin=30   $ same tail fins per pair fin as Ntail
+Nenable       foot         en   vss          vss  nmos_slvt l=20n nfin=48   $ twice the tail, so it costs little speed
+Nenable_trim  trim_foot    en   vss          vss  nmos_slvt l=20n nfin=48   $ as Nenable
+Nenable_level level_foot   en   vss          vss  nmos_slvt l=20n nfin=48   $ as Nenable
+Nin_p     int_p  inp      tail         vss  nmos_slvt l=20n nfin=32   $ as the data slicer, for the same summer load
+Nin_n     int_n  inn      tail         vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
+Ntrim_p   int_p  trim_p   trim_tail    vss  nmos_slvt l=20n nfin=32   $ as the data slicer
+Ntrim_n   int_n  trim_n   trim_tail    vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
+Nlevel_p  int_p  level_p  level_tail   vss  nmos_slvt l=20n nfin=40   $ 1.25 times the input pair, where L stays near linear at tt
+Nlevel_n  int_n  level_n  level_tail   vss  nmos_slvt l=20n nfin=40   $ matched to Nlevel_p
+Ncross_p  out_p  out_n    int_p vss  nmos_slvt l=20n nfin=8    $ as the data slicer
+Ncross_n  out_n  out_p    int_n vss  nmos_slvt l=20n nfin=8    $ matched to Ncross_p
+Nload_p   out_p  out_n    vdd   vdd  pmos_slvt l=20n nfin=8    $ as the data slicer
+Nload_n   out_n  out_p    vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
+Nreset_p  out_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data slicer
+Nreset_n  out_n  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nreset_p
+Nclear_p  int_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data slicer
+Nclear_n  int_n  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclear_p
+
+* Clock charge against the kick, as the data slicer. The three tails pull the
+* integration nodes down faster, so the kick on the summer is larger, and
+* 1.4 fF removes the decision-dependent shift it causes in the data slicer.
+Ckick_p  clk  inp  {1.4f*cscale}
+Ckick_n  clk  inn  {1.4f*cscale}
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+
+Ninv_p_dn  set_p  out_p  vss  vss  nmos_slvt l=20n nfin=1   $ as the data slicer
+Ninv_p_up  set_p  out_p  vdd  vdd  pmos_slvt l=20n nfin=2   $ as the data slicer
+Ninv_n_dn  set_n  out_n  vss  vss  nmos_slvt l=20n nfin=1   $ matched to Ninv_p_dn
+Ninv_n_up  set_n  out_n  vdd  vdd  pmos_slvt l=20n nfin=2   $ matched to Ninv_p_up
+Npull_e    e      out_p  vdd  vdd  pmos_slvt l=20n nfin=8   $ as the data slicer
+Npull_eb   eb     out_n  vdd  vdd  pmos_slvt l=20n nfin=8   $ matched to Npull_e
+Npush_e    e      set_n  vss  vss  nmos_slvt l=20n nfin=4   $ as the data slicer
+Npush_eb   eb     set_p  vss  vss  nmos_slvt l=20n nfin=4   $ matched to Npush_e
+Nkeep_e_dn  e   eb  vss  vss  nmos_slvt l=20n nfin=1        $ weak keeper
+Nkeep_e_up  e   eb  vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
+Nkeep_eb_dn eb  e   vss  vss  nmos_slvt l=20n nfin=1        $ weak keeper
+Nkeep_eb_up eb  e   vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
+
+* With en low the StrongARM never evaluates and eb is held high, so the keeper
+* pulls e low.
+Nforce    eb  en  vdd  vdd  pmos_slvt l=20n nfin=2           $ twice the keeper it overrides
+
+* ------------------------------------------------------------------------------
+* Trim DAC
+* ------------------------------------------------------------------------------
+
+* as the data slicer
+Rterm     trim_rung0  vss         {400k*rscale}
+Rbit0     trim0       trim_rung0  {400k*rscale}
+Rrung01   trim_rung0  trim_rung1  {200k*rscale}
+Rbit1     trim1       trim_rung1  {400k*rscale}
+Rrung12   trim_rung1  trim_rung2  {200k*rscale}
+Rbit2     trim2       trim_rung2  {400k*rscale}
+Rrung23   trim_rung2  trim_rung3  {200k*rscale}
+Rbit3     trim3       trim_rung3  {400k*rscale}
+Rrung34   trim_rung3  trim_rung4  {200k*rscale}
+Rbit4     trim4       trim_rung4  {400k*rscale}
+Rrung45   trim_rung4  trim_rung5  {200k*rscale}
+Rbit5     trim5       trim_rung5  {400k*rscale}
+Rrung56   trim_rung5  trim_n      {200k*rscale}
+Rbit6     trim6       trim_n      {400k*rscale}
+Rlift_n   vdd         trim_n      {85.6k*rscale}
+Rsink_n   trim_n      vss         {729k*rscale}
+
+Rmid_up   vdd         trim_p      {400k*rscale}
+Rmid_dn   trim_p      vss         {400k*rscale}
+Rlift_p   vdd         trim_p      {85.6k*rscale}
+Rsink_p   trim_p      vss         {729k*rscale}
+
+* kickback filters
+Chold_p   trim_p  vss  {100f*cscale}
+Chold_n   trim_n  vss  {100f*cscale}
+
+* ------------------------------------------------------------------------------
+* Level DAC
+* ------------------------------------------------------------------------------
+
+* Same ladder on six bits, lifted so that level_n runs from 0.64*vdd up by
+* 0.18 of the ladder swing. level_p is the level-0 point, so L is zero at
+* code 0 whatever the lift.
+Rlterm     level_rung0  vss          {400k*rscale}
+Rlbit0     level0       level_rung0  {400k*rscale}
+Rlrung01   level_rung0  level_rung1  {200k*rscale}
+Rlbit1     level1       level_rung1  {400k*rscale}
+Rlrung12   level_rung1  level_rung2  {200k*rscale}
+Rlbit2     level2       level_rung2  {400k*rscale}
+Rlrung23   level_rung2  level_rung3  {200k*rscale}
+Rlbit3     level3       level_rung3  {400k*rscale}
+Rlrung34   level_rung3  level_rung4  {200k*rscale}
+Rlbit4     level4       level_rung4  {400k*rscale}
+Rlrung45   level_rung4  level_n      {200k*rscale}
+Rlbit5     level5       level_n      {400k*rscale}
+Rllift_n   vdd          level_n      {55.6k*rscale}
+Rlsink_n   level_n      vss          {196k*rscale}
+
+Rlzero     level_p      vss          {200k*rscale}
+Rllift_p   vdd          level_p      {55.6k*rscale}
+Rlsink_p   level_p      vss          {196k*rscale}
+
+Clhold_p   level_p  vss  {100f*cscale}
+Clhold_n   level_n  vss  {100f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cw_tail         tail         vss  {cwire}
+Cw_trim_tail    trim_tail    vss  {cwire}
+Cw_level_tail   level_tail   vss  {cwire}
+Cw_foot         foot         vss  {cwire}
+Cw_trim_foot    trim_foot    vss  {cwire}
+Cw_level_foot   level_foot   vss  {cwire}
+Cw_int_p        int_p        vss  {cwire}
+Cw_int_n        int_n        vss  {cwire}
+Cw_out_p        out_p        vss  {cwire}
+Cw_out_n        out_n        vss  {cwire}
+Cw_set_p        set_p        vss  {cwire}
+Cw_set_n        set_n        vss  {cwire}
+Cw_eb           eb           vss  {cwire}
+Cw_trim_p       trim_p       vss  {cwire}
+Cw_trim_n       trim_n       vss  {cwire}
+Cw_trim_rung0   trim_rung0   vss  {cwire}
+Cw_trim_rung1   trim_rung1   vss  {cwire}
+Cw_trim_rung2   trim_rung2   vss  {cwire}
+Cw_trim_rung3   trim_rung3   vss  {cwire}
+Cw_trim_rung4   trim_rung4   vss  {cwire}
+Cw_trim_rung5   trim_rung5   vss  {cwire}
+Cw_level_p      level_p      vss  {cwire}
+Cw_level_n      level_n      vss  {cwire}
+Cw_level_rung0  level_rung0  vss  {cwire}
+Cw_level_rung1  level_rung1  vss  {cwire}
+Cw_level_rung2  level_rung2  vss  {cwire}
+Cw_level_rung3  level_rung3  vss  {cwire}
+Cw_level_rung4  level_rung4  vss  {cwire}
+
+.ends error_slicer

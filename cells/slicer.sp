@@ -1,0 +1,112 @@
+* ==============================================================================
+* slicer.sp -- trimmed StrongARM data slicer with SR latch
+* ==============================================================================
+
+.subckt slicer inp inn clk q qb trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd vss
+
+* nbias is on the port list of every slicer and is not used here.
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+
+* The trim pair has its own tail. On a shared tail it turns on before or after
+* the input pair by an amount set by the two common modes, and its weight then
+* follows the summer's output common mode (a factor of 2.6 over 0.43 to 0.55 V).
+Ntail       tail       clk     vss   vss  nmos_slvt l=20n nfin=24   $ pulls the common source down within a few ps
+Ntrim_tail  trim_tail  clk     vss   vss  nmos_slvt l=20n nfin=24   $ a copy of Ntail
+Nin_p     int_p  inp     tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hold the pair's offset sigma near 10 mV
+Nin_n     int_n  inn     tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
+Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=32   $ a copy of the input pair, so both compress alike at large trims
+Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
+Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=8    $ regeneration, a quarter of the input pair
+Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=8    $ matched to Ncross_p
+Nload_p   out_p  out_n   vdd   vdd  pmos_slvt l=20n nfin=8    $ restores the losing output to vdd
+Nload_n   out_n  out_p   vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
+Nreset_p  out_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharge within the 83 ps reset phase
+Nreset_n  out_n  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nreset_p
+Nclear_p  int_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharges the integration node in the reset phase
+Nclear_n  int_n  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclear_p
+
+* The clock edge puts back about the charge that the input pair draws from
+* the summer as the tail turns on. Without it the common-mode kick meets the
+* unequal loads of the summer's tap pairs and becomes a threshold shift of
+* up to 27 mV that follows the last two decisions.
+Ckick_p  clk  inp  {0.55f*cscale}
+Ckick_n  clk  inn  {0.55f*cscale}
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+
+* One stage: each StrongARM output pulls its own latch output up directly and,
+* through a small inverter, pulls the other one down.
+Ninv_p_dn  set_p  out_p  vss  vss  nmos_slvt l=20n nfin=1   $ inverter drives only one pull-down
+Ninv_p_up  set_p  out_p  vdd  vdd  pmos_slvt l=20n nfin=2   $ balanced with Ninv_p_dn
+Ninv_n_dn  set_n  out_n  vss  vss  nmos_slvt l=20n nfin=1   $ matched to Ninv_p_dn
+Ninv_n_up  set_n  out_n  vdd  vdd  pmos_slvt l=20n nfin=2   $ matched to Ninv_p_up
+Npull_q    q      out_p  vdd  vdd  pmos_slvt l=20n nfin=8   $ drives the tap pair gates and the wire
+Npull_qb   qb     out_n  vdd  vdd  pmos_slvt l=20n nfin=8   $ matched to Npull_q
+Npush_q    q      set_n  vss  vss  nmos_slvt l=20n nfin=4   $ three times the PMOS drive per fin
+Npush_qb   qb     set_p  vss  vss  nmos_slvt l=20n nfin=4   $ matched to Npush_q
+Nkeep_q_dn  q   qb  vss  vss  nmos_slvt l=20n nfin=1        $ weak keeper, overridden by the drivers
+Nkeep_q_up  q   qb  vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
+Nkeep_qb_dn qb  q   vss  vss  nmos_slvt l=20n nfin=1        $ weak keeper
+Nkeep_qb_up qb  q   vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
+
+* ------------------------------------------------------------------------------
+* Trim DAC
+* ------------------------------------------------------------------------------
+
+* R-2R ladder driven straight from the code bits, which therefore see 400 k
+* loads. trim_n moves by 0.277*vdd/128 a code and trim_p sits at the code-64
+* point through the same network, both near 0.79*vdd where the trim pair is
+* velocity saturated.
+Rterm     trim_rung0  vss         {400k*rscale}
+Rbit0     trim0       trim_rung0  {400k*rscale}
+Rrung01   trim_rung0  trim_rung1  {200k*rscale}
+Rbit1     trim1       trim_rung1  {400k*rscale}
+Rrung12   trim_rung1  trim_rung2  {200k*rscale}
+Rbit2     trim2       trim_rung2  {400k*rscale}
+Rrung23   trim_rung2  trim_rung3  {200k*rscale}
+Rbit3     trim3       trim_rung3  {400k*rscale}
+Rrung34   trim_rung3  trim_rung4  {200k*rscale}
+Rbit4     trim4       trim_rung4  {400k*rscale}
+Rrung45   trim_rung4  trim_rung5  {200k*rscale}
+Rbit5     trim5       trim_rung5  {400k*rscale}
+Rrung56   trim_rung5  trim_n      {200k*rscale}
+Rbit6     trim6       trim_n      {400k*rscale}
+Rlift_n   vdd         trim_n      {85.6k*rscale}
+Rsink_n   trim_n      vss         {729k*rscale}
+
+Rmid_up   vdd         trim_p      {400k*rscale}
+Rmid_dn   trim_p      vss         {400k*rscale}
+Rlift_p   vdd         trim_p      {85.6k*rscale}
+Rsink_p   trim_p      vss         {729k*rscale}
+
+* kickback filters
+Chold_p   trim_p  vss  {100f*cscale}
+Chold_n   trim_n  vss  {100f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cw_tail        tail        vss  {cwire*wirefactor}
+Cw_trim_tail   trim_tail   vss  {cwire*wirefactor}
+Cw_int_p       int_p       vss  {cwire*wirefactor}
+Cw_int_n       int_n       vss  {cwire*wirefactor}
+Cw_out_p       out_p       vss  {cwire*wirefactor}
+Cw_out_n       out_n       vss  {cwire*wirefactor}
+Cw_set_p       set_p       vss  {cwire*wirefactor}
+Cw_set_n       set_n       vss  {cwire*wirefactor}
+Cw_trim_p      trim_p      vss  {cwire*wirefactor}
+Cw_trim_n      trim_n      vss  {cwire*wirefactor}
+Cw_trim_rung0  trim_rung0  vss  {cwire*wirefactor}
+Cw_trim_rung1  trim_rung1  vss  {cwire*wirefactor}
+Cw_trim_rung2  trim_rung2  vss  {cwire*wirefactor}
+Cw_trim_rung3  trim_rung3  vss  {cwire*wirefactor}
+Cw_trim_rung4  trim_rung4  vss  {cwire*wirefactor}
+Cw_trim_rung5  trim_rung5  vss  {cwire*wirefactor}
+
+.ends slicer
