@@ -60,10 +60,25 @@ def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
     return found
 
 
+def nominal(corner, vdd):
+    """Reference code, its volts and each slicer's trim step, on the slice with no draw."""
+    folder = corner.folder / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_drawn.spice"
+    cells.write_text(netlist.drawn(corner.netlist.read_text(), None)[0])
+    runner = spice.Runner(folder, decks.includes(corner.header, cells, channels=False), {"vdd": vdd} | corner.params)
+    volts = blocks.reference(runner, vdd)
+    vref_code = int(np.argmin(np.abs(np.array(volts) - 0.722 * vdd)))
+    codes = reference_codes(vdd) | {"vref_code": vref_code}
+    found, _ = blocks.slicer_offsets(runner, codes, vdd, volts[vref_code])
+    return codes, volts[vref_code], {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}
+
+
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    raw, residual, draws = [], [], []
+    codes, vref_volts, step = nominal(corner, vdd)
+    raw, residual, draws, railed = [], [], [], 0
     for seed in SEEDS:
         text, drawn = netlist.drawn(corner.netlist.read_text(), seed)
         draws += [value / sigma for copy in drawn.values() for _, value, sigma in copy]
@@ -73,19 +88,11 @@ def main():
         cells.write_text(text)
         runner = spice.Runner(folder, decks.includes(corner.header, cells, channels=False), {"vdd": vdd} | corner.params)
 
-        if seed == SEEDS[0]:
-            volts = blocks.reference(runner, vdd)
-            vref_code = int(np.argmin(np.abs(np.array(volts) - 0.722 * vdd)))
-            codes = reference_codes(vdd) | {"vref_code": vref_code}
-            vref_volts = volts[vref_code]
-
         # trim under calibration conditions; a search that ends at a rail leaves its slicer untrimmed
         # as far as the range allows, and the residual below shows what is left
         at_zero = blocks.trim_search(runner, "cal", codes, vdd, "Cidle pad 0 1f")
         gain = blocks.dc_gain(runner, codes | {"cal_short": 0}, vdd, vref_volts, 0.02)
-        if seed == SEEDS[0]:
-            found, _ = blocks.slicer_offsets(runner, codes, vdd, vref_volts)
-            step = {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}
+        railed += sum(code in (0, 127) for code in at_zero.values())
         trimmed = codes | {"trim_even": at_zero["even"], "trim_odd": at_zero["odd"], "trim_err": at_zero["error"]}
         raw += [-(at_zero[slicer] + 0.5 - 64) * step[slicer] for slicer in SLICERS]
 
@@ -110,6 +117,8 @@ def main():
     print(f"raw_sigma_mv = {np.std(raw) * 1e3:.4g}")
     print(f"raw_max_mv = {np.max(np.abs(raw)) * 1e3:.4g}")
     print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
+    # a trim at a rail gives its raw offset only as a bound, so the raw figures are then lower bounds
+    print(f"trims_at_range_end = {railed}")
 
 
 if __name__ == "__main__":
