@@ -19,6 +19,8 @@ LEVEL_PROBE = 8
 # pad offset from vref for the trim step, inside the received swing at every corner
 SHIFT = 0.17
 LONGEST_FLIGHT = 2.0e-9
+# y this long before a clock edge is taken as free of that edge's kickback
+KICK_LEAD = 20e-12
 
 
 # ------------------------------------------------------------------------------
@@ -164,9 +166,9 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
     for name, pattern in pulse_patterns(channel).items():
         start = 100e-12
         stop = start + len(pattern["victim"]) * UI + lead
-        cycles = int(stop / (2 * UI)) + 1
+        # slicers held in reset load the summer; their kickback is measured on the clock path's decks
         lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
-                 decks.slicers(codes, vdd, halves=("even",)), decks.clocks(vdd, cycles),
+                 decks.slicers(codes, vdd, halves=("even",)), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
                  f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
@@ -188,14 +190,30 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
     return found
 
 
+def kickback(time, y, clock, vdd, first, last):
+    """Mean change of y from KICK_LEAD before each rising clock crossing to the crossing, in a window.
+
+    With the input steady this is the slicer's own kickback at its clock's 50 % point.
+    """
+    edges = measure.crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[(edges - KICK_LEAD > first) & (edges < last)]
+    if edges.size < 2:
+        raise SimulationError("kickback: fewer than two clock edges before the pulse arrives")
+    return float(np.mean(measure.sample(time, y, edges) - measure.sample(time, y, edges - KICK_LEAD)))
+
+
 # ------------------------------------------------------------------------------
 # Clock path
 # ------------------------------------------------------------------------------
 
-def clock_phases(runner, channel, vdd):
+def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     """Per delay code, the time from a strobe rising edge at the DRAM to clk0 (clk180) rising at the slicers.
 
-    Codes between the probed ones are interpolated. Times are modulo two UI.
+    Codes between the probed ones are interpolated, and times are modulo two UI. The slicers sit
+    on the real summers with the pad held pad_shift from vref, trimmed by codes, so that their
+    decisions are steady; the change of each summer's y over KICK_LEAD up to each clock crossing
+    is its slicer's kickback for that decision, returned as kick_v (towards zero, positive) with the
+    decision it belongs to.
     """
     segment, lead = 3, 10
     cycles = lead + segment * len(DLY_PROBES) + 1
@@ -203,20 +221,19 @@ def clock_phases(runner, channel, vdd):
     stop = start + 2 * UI * cycles
     strobe = stimulus.clock(cycles, vdd, 0.0, start)
     strobe_bar = stimulus.clock(cycles, vdd, 0.0, start, rising_first=False)
-    lines = [decks.supplies(vdd), "xbias vdd 0 nbias bias",
+    copy = f"channel_{channel}{'_single' if channel == 'long' else ''}"
+    lines = [decks.supplies(vdd), decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
+             f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50",
              stimulus.pwl_source("Vwp", "wp_level", strobe), stimulus.pwl_source("Vwn", "wn_level", strobe_bar),
              "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
-             f"xcp wp_line wckp channel_{channel}{'_single' if channel == 'long' else ''}",
-             f"xcn wn_line wckn channel_{channel}{'_single' if channel == 'long' else ''}",
-             "Cpp wckp 0 250f", "Cpn wckn 0 250f",
+             f"xcp wp_line wckp {copy}", f"xcn wn_line wckn {copy}", "Cpp wckp 0 250f", "Cpn wckn 0 250f",
              "xwck wckp wckn clk_in vddterm nbias vdd 0 strobe_rx",
              f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 delay_line",
              "xdiv clk0 clk_3g clk_1g5 vdd 0 divider",
              f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
-             "Vde d_e 0 0", "Vdo d_o 0 0", "Vee e_even 0 0",
              *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk_3g", "clk_1g5")),
-             "Vcm_p sum_e_p 0 0.5", "Vcm_n sum_e_n 0 0.49", "Vcm_op sum_o_p 0 0.5", "Vcm_on sum_o_n 0 0.49",
-             decks.slicers({}, vdd, outputs=("q_e", "q_eb", "q_o", "q_ob", "q_x"))]
+             *(f"Cload_{net} {net} 0 1f" for net in [*nodes("dout", 8).split(), "eout", "clk_word"]),
+             decks.slicers(codes, vdd)]
     # code bits step between segments
     for bit in range(6):
         points, level = [(0.0, 0.0)], 0.0
@@ -227,9 +244,10 @@ def clock_phases(runner, channel, vdd):
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
         lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
-    lines += [f".tran 2p {stop:.4e}", ".control", "run", f"wrdata clock_{channel}.dat v(clk0) v(clk180)", ".endc"]
+    lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
+              f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
     runner.run(f"clock_{channel}", "\n".join(lines))
-    time, (clk0, clk180) = decks.wave(runner.table(f"clock_{channel}.dat", 2), 2)
+    time, (clk0, clk180, ye, yo, q_even, q_odd) = decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
     even, odd = [], []
     for index, code in enumerate(DLY_PROBES):
         first = start + (lead + index * segment + 1) * 2 * UI
@@ -241,8 +259,19 @@ def clock_phases(runner, channel, vdd):
                 raise SimulationError(f"clock path: no rising clock edge at delay code {code}")
             phases = np.mod(edges - start, 2 * UI)
             found.append(float(np.angle(np.mean(np.exp(2j * np.pi * phases / (2 * UI)))) % (2 * np.pi) / (2 * np.pi) * 2 * UI))
-    codes = np.arange(DLY_CODES)
-    return {"sample_even_s": _unwrapped_interp(codes, DLY_PROBES, even), "sample_odd_s": _unwrapped_interp(codes, DLY_PROBES, odd)}
+    probes = np.arange(DLY_CODES)
+    kicks = {}
+    for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
+        settled = start + lead * 2 * UI
+        change = kickback(time, y, clock, vdd, settled, time[-1] - UI)
+        edges = measure.crossings(time, clock, vdd / 2, rising=True)
+        edges = edges[(edges - KICK_LEAD > settled) & (edges < time[-1] - UI)]
+        decided = measure.logic_levels(measure.sample(time, decision, edges + 0.9 * UI), vdd)
+        if decided.min() != decided.max():
+            raise SimulationError(f"clock path: the {half} slicer's decision was not steady with the pad held")
+        kicks[half] = {"decision": int(decided[0]), "change_v": change}
+    return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even),
+            "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd), "kicks": kicks}
 
 
 def _unwrapped_interp(codes, probes, phases):
@@ -354,24 +383,44 @@ def slicer_offsets(runner, codes, vdd, vref_volts):
     for shift in (SHIFT, -SHIFT):
         points[shift] = trim_search(runner, "above" if shift > 0 else "below", driven, vdd,
                                     f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
+    # the level lowers the code, so the pad is raised with it if the error slicer's code allows
+    shift = SHIFT if 0 < points[SHIFT]["error"] < 127 else 0.0
+    level = inside(trim_search(runner, "level", (driven if shift else off) | {"level": LEVEL_PROBE}, vdd,
+                               f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50" if shift else "Cidle pad 0 1f",
+                               slicers=("error",)), "with the level on")
+    found = offsets_from_searches(points, gain, level["error"], shift)
+    return found, gain
+
+
+def offsets_from_searches(points, gain, level_code, level_shift):
+    """Offsets, trim steps and the level step from trim searches at known pad shifts.
+
+    points maps a pad shift from vref (V, 0 for calibration) to each slicer's code; a code is the
+    highest trim whose decision is still one. gain is y per volt at the pad. level_code is the error
+    slicer's code at LEVEL_PROBE with the pad at level_shift. Offsets are referred to y at trim 64.
+    """
+    if 0.0 not in points or level_shift not in points:
+        raise SimulationError("trim searches: the calibration point or the level's pad shift is missing")
+    if not gain > 0:
+        raise SimulationError(f"trim searches: the front end's gain is {gain}, not positive")
     found = {}
     for slicer in ("even", "odd", "error"):
         # the widest pair of pad levels whose searches stayed inside the range
         usable = sorted(shift for shift, codes in points.items() if 0 < codes[slicer] < 127)
+        if 0.0 not in usable:
+            raise SimulationError(f"trim search of the {slicer} slicer under calibration ended at a range end")
         low, high = usable[0], usable[-1]
         moved = points[high][slicer] - points[low][slicer]
         if high == low or moved <= 0:
             raise SimulationError(f"the {slicer} slicer's trim does not raise its threshold with the pad "
                                   f"({', '.join(f'{shift:+.2f} V: {codes[slicer]}' for shift, codes in sorted(points.items()))})")
         step = gain * (high - low) / moved
-        found[slicer] = {"offset_v": -(at_zero[slicer] + 0.5 - 64) * step, "trim_step_v": step}
-    # the level lowers the code, so the pad is raised with it if the error slicer's code allows
-    shift = SHIFT if 0 < points[SHIFT]["error"] < 127 else 0.0
-    level = inside(trim_search(runner, "level", (driven if shift else off) | {"level": LEVEL_PROBE}, vdd,
-                               f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50" if shift else "Cidle pad 0 1f",
-                               slicers=("error",)), "with the level on")
-    found["error"]["level_step_v"] = (points[shift]["error"] - level["error"]) * found["error"]["trim_step_v"] / LEVEL_PROBE
-    return found, gain
+        found[slicer] = {"offset_v": -(points[0.0][slicer] + 0.5 - 64) * step, "trim_step_v": step}
+    levelled = points[level_shift]["error"] - level_code
+    if levelled <= 0:
+        raise SimulationError("the error slicer's level does not raise its threshold")
+    found["error"]["level_step_v"] = levelled * found["error"]["trim_step_v"] / LEVEL_PROBE
+    return found
 
 
 # ------------------------------------------------------------------------------

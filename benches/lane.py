@@ -28,6 +28,8 @@ TAIL = 1.6e-9
 MOST_LATENCY = 48
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
+# pad offset from vref that holds each slicer's decision on the clock decks
+KICK_SHIFT = 0.10
 
 
 # ------------------------------------------------------------------------------
@@ -61,11 +63,25 @@ def measure_blocks(runner, corner, log):
                                                             found["pad"][channel]["lead_s"])
         log(f"{channel} channel: ctle code {ctle_code}")
 
-    found["clocks"] = {channel: blocks.clock_phases(runner, channel, vdd) for channel in ("long", "short")}
     long_codes = codes | {"ctle_code": found["frontend"]["long"]["ctle_code"]}
+    found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
+    trimmed = long_codes | {key: int(round(64 - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
+                            for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
+
+    # the two clock decks hold the pad on either side of vref, so each half's slicer kicks both ways
+    found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift)
+                       for channel, shift in (("long", KICK_SHIFT), ("short", -KICK_SHIFT))}
+    for half in ("even", "odd"):
+        changes = {found["clocks"][channel]["kicks"][half]["decision"]: found["clocks"][channel]["kicks"][half]["change_v"]
+                   for channel in ("long", "short")}
+        if set(changes) != {0, 1}:
+            raise spice.SimulationError(f"the {half} slicer did not decide both ways on the clock decks")
+        found["slicers"][half]["kick_v"] = (changes[0] - changes[1]) / 2
+    log("kickback at the clock's 50 % point: " + ", ".join(f"{half} {found['slicers'][half]['kick_v'] * 1e3:.1f} mV"
+                                                         for half in ("even", "odd")))
+
     found["taps"] = blocks.tap_steps(runner, long_codes, vdd)
     found["taps"]["f1"] = tap1_fractions(runner, corner)
-    found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
     front_noise = blocks.noise(runner, long_codes, vdd, vref_volts)
     found["noise"] = {"frontend_v_rms": front_noise}
     found["codes"] = long_codes
@@ -75,8 +91,7 @@ def measure_blocks(runner, corner, log):
 def tap1_fractions(runner, corner):
     """Settled share of tap-1 one UI after the launching edge, per half, from the tap-1 bench deck."""
     deck = spice.ROOT / "benches" / "tap1.sp"
-    lines = [line for line in deck.read_text().split("\n")[1:] if not line.lower().startswith(".end")
-             or line.lower().startswith(".endc")]
+    lines = [line for line in deck.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
     _, found = runner.run("tap1", "\n".join(lines), ["f1_even", "f1_odd"])
     return {"even": found["f1_even"], "odd": found["f1_odd"]}
 
@@ -154,23 +169,25 @@ def lane_deck(corner, codes, folder):
         *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         # steps of up to 3 ps where the truncation error allows; 2 ps throughout moved the eye by
         # about 1 mV at tt and cost a quarter more
-        f".tran 2p {stop:.4e} 0 3p", ".control", "run",
+        f".tran 2p {stop:.9e} 0 3p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
         "wrdata lane_words.dat " + " ".join(f"v({net})" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         "rusage totalcputime", ".endc",
     ]
-    return "\n".join(lines), victim, aggressors
+    return "\n".join(lines), victim, aggressors, stop
 
 
 def lane_figures(runner, corner, found, codes, log):
     """Run the whole slice on the long channel and compare it with what was sent."""
     vdd = corner.vdd
-    deck, victim, aggressors = lane_deck(corner, codes, runner.folder)
+    deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder)
     runner.run("lane", deck)
     time, (ye, yo, clk0, clk180, supply) = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)
+    if min(time[-1], word_time[-1]) < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"lane: the transient stopped at {min(time[-1], word_time[-1]) * 1e9:.3f} ns of {stop * 1e9:.3f}")
 
     # bits out of the deserialiser
     word_edges = measure.crossings(word_time, words[9], vdd / 2, rising=True)
@@ -181,7 +198,7 @@ def lane_figures(runner, corner, found, codes, log):
     first_bit = (word_edges[0] - START) / UI
     offsets = range(int(first_bit) - MOST_LATENCY, int(first_bit) + 1)
     errors, bits, latency = measure.compare(received, victim, PREAMBLE, COMPARED, offsets)
-    log(f"lane: {errors} errors in {bits} bits, received bit j carries sent bit j + {latency}")
+    log(f"lane: {errors} errors in {bits} bits, received bit j carries sent bit j {latency:+d}")
 
     # eye at the summer outputs, at the slicers' clock crossings
     halves, instants, threshold = {}, {}, {}
@@ -272,6 +289,7 @@ def main():
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
     results, _ = train_both(found, log)
     figures, codes = model_figures(found, results)
+    log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))

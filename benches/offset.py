@@ -27,12 +27,9 @@ def reference_codes(vdd):
 
 
 def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
-    """Each slicer's threshold referred to y, from one slow ramp of the pad through 50 ohm.
+    """Each slicer's (threshold referred to y, flipped), from one ramp of the pad through 50 ohm.
 
-    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles. A slicer's
-    threshold is placed half way between the last pad level decided as zero and the first as one.
-    A slicer that never flips inside the ramp gets the ramp's end (a bound, with its sign), which is
-    returned with found = False.
+    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles.
     """
     start = decks.CLOCK_START
     stop = start + 2 * UI * (RAMP_CYCLES + 0.5)
@@ -49,15 +46,30 @@ def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
         edges = edges[(edges > start) & (edges + UI < time[-1])]
         levels = measure.sample(time, pad, edges)
         decided = measure.logic_levels(measure.sample(time, decision, edges + UI * 0.9), vdd)
-        if np.any(np.diff(decided) < 0):
-            raise spice.SimulationError(f"{name}: the {slicer} slicer flips back inside the ramp")
-        if decided.all() or not decided.any():
-            # never flipped: all ones means the threshold lies below the ramp
-            found[slicer] = ((levels[0] if decided.all() else levels[-1]) - centre) * gain, False
-            continue
-        flip = int(np.argmax(decided))
-        found[slicer] = ((levels[flip - 1] + levels[flip]) / 2 - centre) * gain, True
+        found[slicer] = threshold_from_ramp(levels, decided, centre, gain, f"{name}, {slicer} slicer")
     return found
+
+
+def threshold_from_ramp(levels, decided, centre, gain, what):
+    """(threshold referred to y, flipped) from the pad levels of a rising ramp and the decisions there.
+
+    Near its threshold a StrongARM can answer both ways, because its last decision moves it by a few
+    mV, so the count of zeros places the flip where a clean step would put it. A slicer that never
+    flips gets the ramp's end as a bound (flipped False). One that answers one at the bottom and zero
+    at the top fails.
+    """
+    levels, decided = np.asarray(levels, float), np.asarray(decided)
+    if levels.size < 2 or levels.shape != decided.shape or np.any(np.diff(levels) <= 0):
+        raise spice.SimulationError(f"{what}: the ramp's levels must rise, one decision each")
+    if not set(np.unique(decided)) <= {0, 1}:
+        raise spice.SimulationError(f"{what}: decisions must be 0 or 1")
+    if decided[0] == 1 and decided[-1] == 0:
+        raise spice.SimulationError(f"{what}: decides against the ramp")
+    if decided[0] == decided[-1]:
+        # all ones means the threshold lies below the ramp
+        return ((levels[0] if decided[0] else levels[-1]) - centre) * gain, False
+    flip = int(np.count_nonzero(decided == 0))
+    return ((levels[flip - 1] + levels[flip]) / 2 - centre) * gain, True
 
 
 def nominal(corner, vdd):

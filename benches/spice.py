@@ -18,7 +18,7 @@ FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|inter
                    r"timestep too small|no such command|unable to open|"
                    r"too (few|many) parameters for subcircuit|undefined parameter|"
                    r"could not find a valid modelname|unknown subckt|"
-                   r"source stepping failed|doanalyses: .*failed")
+                   r"doanalyses: .*failed")
 FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 

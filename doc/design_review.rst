@@ -8,7 +8,9 @@ Havrix design review findings
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is a fault shown by a worked case, with its severity, the
 fix taken into the design and the test or run that covers it. A case that is
-covered by a part not built yet says so.
+covered by a part not built yet says so. A second reading of the plan added
+the cases R2.1 and R2.2, which were found by reading alone and are entered
+here as they held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,31 @@ covered by a part not built yet says so.
      - Lane benches measure only what the model reads, in short decks;
        faults aim at short benches.
      - The ``blocks`` and ``lane`` runs print their CPU seconds.
+   * - R2.1
+     - The plan did not say which data bit the one error bit of a word
+       belongs to. A deserialiser that returns the newest even bit's error,
+       read by logic that assumes the first even bit, correlates each error
+       with unrelated bits, so h1 and h2 get no drive. No bench compared eout
+       with its bit.
+     - Leaves the taps untrained on silicon
+     - The word order is fixed: dout0 is the oldest bit, even bits sit on even
+       indices, and eout is the error of the even bit in dout6, with the same
+       latency, so d[n], d[n-1] and d[n-2] are dout6, dout5 and dout4 of the
+       same word. The model's adaptation reads exactly that word.
+     - The ``lane`` bench compares every eout with the sign of the even
+       summer's output less the level at that bit's own clock instant and
+       prints ``eout_mismatches``, held at zero by a row of the project's own
+       configuration.
+   * - R2.2
+     - Adaptation could start on an idle line. With the termination on, every
+       decision is one, so L, h1 and h2 rise together and then dither, which
+       the completion rule takes for convergence, and adapt_done is raised
+       with meaningless taps.
+     - Reports a false training result
+     - After calibration the sequencer holds until the controller asserts
+       pattern-ready, with a time-out, and adaptation is accepted only while
+       the received data shows PRBS7 activity (shares of ones and of
+       transitions near half). Otherwise a flag is raised and no training time
+       is given.
+     - Model tests of an idle line and of a late pattern. The logic is not
+       built yet, and carries the same rule when it is.

@@ -106,7 +106,8 @@ def eye(meas, channel, codes, bits_victim, bits_aggressors, dfe=True):
     """Noise-free eye height and width of the worse half on the bits given.
 
     During the width scan the taps keep the decisions made at the clock instant and tap-1 keeps its
-    settled share. Bits before the sequence count as zeros.
+    settled share. The height is taken at the clock instant, less each half's measured kickback of
+    its slicer there. Bits before the sequence count as zeros.
     """
     codes = trained_codes(codes, dfe)
     receiver = _receiver(meas, channel, codes)
@@ -116,7 +117,7 @@ def eye(meas, channel, codes, bits_victim, bits_aggressors, dfe=True):
     window = receiver.complete(victim.size)
 
     ff = receiver.feedforward(victim, aggressors)
-    _, y = receiver.decide(ff, limits, codes["h1"], codes["h2"])
+    decisions, y = receiver.decide(ff, limits, codes["h1"], codes["h2"])
     feedback = y - ff
 
     step = receiver.ui / WIDTH_STEPS_PER_UI
@@ -130,7 +131,9 @@ def eye(meas, channel, codes, bits_victim, bits_aggressors, dfe=True):
         ones, zeros = index[victim[index] == 1], index[victim[index] == 0]
         if not ones.size or not zeros.size:
             raise ModelError(f"the {half.name} half sees no ones or no zeros in the bits given")
-        heights[half.name] = float(y[ones].min() - y[zeros].max())
+        # by the clock's 50 % point the slicer's own kickback has pulled y back towards zero
+        at_clock = y - half.slicer.get("kick", 0.0) * (2 * decisions.astype(float) - 1)
+        heights[half.name] = float(at_clock[ones].min() - at_clock[zeros].max())
         threshold = limits[half.name]
         open_at = [bool((scan[ones] > threshold).all() and (scan[zeros] < threshold).all()) for scan in scans]
         widths[half.name] = longest_run(open_at) * step / receiver.ui

@@ -209,7 +209,9 @@ class Measurements:
                 if step == 0:
                     raise ModelError(f"measurements: slicers.{slicer}.trim_step_v is zero")
                 found[slicer] = {"offset": scalar(self.tree, f"slicers.{slicer}.offset_v", -0.5, 0.5),
-                                 "trim_step": step}
+                                 "trim_step": step, "kick": 0.0}
+                if "kick_v" in _get(self.tree, f"slicers.{slicer}"):
+                    found[slicer]["kick"] = scalar(self.tree, f"slicers.{slicer}.kick_v", -0.2, 0.2)
             found["error"]["level_step"] = scalar(self.tree, "slicers.error.level_step_v", high=0.05, above=0.0)
             return found
         return self._once("slicers", build)

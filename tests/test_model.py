@@ -289,6 +289,16 @@ class KnownPulse(unittest.TestCase):
         found = model.eye(self.meas, "long", {**CENTRED, "h1": 10}, self.bits, [], dfe=True)
         self.assertAlmostEqual(found["eye_height_v"], 0.100 - 2 * 0.010, delta=1e-9)
 
+    def test_kickback_closes_the_height_at_the_clock(self):
+        meas = known_measurements(CURSORS)
+        for half in ("even", "odd"):
+            meas["slicers"][half]["kick_v"] = 0.004 if half == "even" else 0.009
+        found = model.eye(meas, "long", CENTRED, self.bits, [], dfe=True)
+        self.assertAlmostEqual(found["eye_height_v"], 0.100 - 2 * 0.009, delta=1e-9)
+        self.assertEqual(found["worse_half_height"], "odd")
+        meas["slicers"]["even"]["kick_v"], meas["slicers"]["odd"]["kick_v"] = 0.009, 0.004
+        self.assertEqual(model.eye(meas, "long", CENTRED, self.bits, [], dfe=True)["worse_half_height"], "even")
+
     def test_width_of_a_triangle_at_a_quarter(self):
         # ones stay above a quarter of the swing out to 0.75 UI, zeros below it only to 0.25 UI
         meas = known_measurements([0.2], offsets=(-0.05, -0.05, 0.0), trim_step=1e-3)

@@ -1,0 +1,43 @@
+# ==============================================================================
+# Makefile -- Havrix receiver slice
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+CONFIG  := signoff/havrix.toml
+
+.PHONY: lane test unit signoff pending channels plots
+
+# ------------------------------------------------------------------------------
+# Main job: the lane at typical
+# ------------------------------------------------------------------------------
+
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Generated sources and plots
+# ------------------------------------------------------------------------------
+
+channels:
+	$(PYTHON) channels/fit.py
+
+plots:
+	$(PYTHON) channels/plot.py
