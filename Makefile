@@ -20,7 +20,9 @@ lane:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff pending
+# the open items are printed whatever sign-off's verdict, which decides the exit status
+test: unit
+	status=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -167,9 +167,10 @@ def lane_deck(corner, codes, folder):
             decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
         *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
-        # steps of up to 3 ps where the truncation error allows; 2 ps throughout moved the eye by
-        # about 1 mV at tt and cost a quarter more
-        f".tran 2p {stop:.9e} 0 3p", ".control", "run",
+        # steps of up to 2.5 ps where the truncation error allows; 2 ps throughout moved the eye by
+        # about 1 mV at tt and cost a quarter more, and 3 ps stopped on a time step too small on the
+        # pad node at ff
+        f".tran 2p {stop:.9e} 0 2.5p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
@@ -191,7 +192,9 @@ def lane_figures(runner, corner, found, codes, log):
 
     # bits out of the deserialiser
     word_edges = measure.crossings(word_time, words[9], vdd / 2, rising=True)
-    word_edges = word_edges[word_edges > START + 4 * UI]
+    # the first word is latched while the divider starts, by latches that held no clocked data
+    # before, and it carries only preamble bits
+    word_edges = word_edges[word_edges > START + 4 * UI][1:]
     sampled = np.array([measure.logic_levels(measure.sample(word_time, words[column], word_edges), vdd) for column in range(9)])
     # columns are dout7..dout0: place in the word is 7 - column
     received = measure.serialise(sampled[:8].T, [7 - column for column in range(8)])

@@ -26,10 +26,12 @@ def reference_codes(vdd):
     return {"odt": 31, "vref_code": 0, "ctle_code": 4, "cal_short": 1, "tap_en": 0, "level": 0}
 
 
-def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
+def ramp_thresholds(runner, name, codes, vdd, centre, span, gain, slicers=SLICERS):
     """Each slicer's (threshold referred to y, flipped), from one ramp of the pad through 50 ohm.
 
-    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles.
+    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles. The first
+    evaluation after the clocks start is left out, as in the trim search: no kick has yet moved the
+    summer's outputs to where every later evaluation finds them.
     """
     start = decks.CLOCK_START
     stop = start + 2 * UI * (RAMP_CYCLES + 0.5)
@@ -42,8 +44,10 @@ def ramp_thresholds(runner, name, codes, vdd, centre, span, gain):
     time, (pad, even, odd, error, clk0, clk180) = decks.wave(runner.table("ramp.dat", 6), 6)
     found = {}
     for slicer, decision, clock in (("even", even, clk0), ("odd", odd, clk180), ("error", error, clk0)):
+        if slicer not in slicers:
+            continue
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        edges = edges[(edges > start) & (edges + UI < time[-1])]
+        edges = edges[(edges > start) & (edges + UI < time[-1])][1:]
         levels = measure.sample(time, pad, edges)
         decided = measure.logic_levels(measure.sample(time, decision, edges + UI * 0.9), vdd)
         found[slicer] = threshold_from_ramp(levels, decided, centre, gain, f"{name}, {slicer} slicer")
@@ -111,9 +115,9 @@ def main():
         # residual through the real input path: calibration switch open, pad from 50 ohm
         span = RAMP_STEPS * max(step.values()) / gain
         thresholds = ramp_thresholds(runner, "residual", trimmed | {"cal_short": 0}, vdd, vref_volts, span, gain)
-        if not all(flipped for _, flipped in thresholds.values()):
+        if missed := [slicer for slicer, (_, flipped) in thresholds.items() if not flipped]:
             wide = ramp_thresholds(runner, "residual_wide", trimmed | {"cal_short": 0}, vdd, vref_volts,
-                                   WIDE_SPAN * vdd, gain)
+                                   WIDE_SPAN * vdd, gain, missed)
             thresholds = {slicer: wide[slicer] if not flipped else (value, flipped)
                           for slicer, (value, flipped) in thresholds.items()}
         residual += [value for value, _ in thresholds.values()]

@@ -14,19 +14,19 @@
 * As the data slicer, with the level pair on a third tail of its own. Each tail
 * has its own enable device, so that no common node ties the tails together.
 Ntail         tail         clk  foot         vss  nmos_slvt l=20n nfin=24   $ as the data slicer
-Ntrim_tail    trim_tail    clk  trim_foot    vss  nmos_slvt l=20n nfin=24   $ as the data slicer
+Ntrim_tail    trim_tail    clk  trim_foot    vss  nmos_slvt l=20n nfin=36   $ same tail fins per pair fin as Ntail
 Nlevel_tail   level_tail   clk  level_foot   vss  nmos_slvt l=20n nfin=30   $ same tail fins per pair fin as Ntail
 Nenable       foot         en   vss          vss  nmos_slvt l=20n nfin=48   $ twice the tail, so it costs little speed
-Nenable_trim  trim_foot    en   vss          vss  nmos_slvt l=20n nfin=48   $ as Nenable
+Nenable_trim  trim_foot    en   vss          vss  nmos_slvt l=20n nfin=72   $ twice its tail
 Nenable_level level_foot   en   vss          vss  nmos_slvt l=20n nfin=48   $ as Nenable
 Nin_p     int_p  inp      tail         vss  nmos_slvt l=20n nfin=32   $ as the data slicer, for the same summer load
 Nin_n     int_n  inn      tail         vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
-Ntrim_p   int_p  trim_p   trim_tail    vss  nmos_slvt l=20n nfin=32   $ as the data slicer
-Ntrim_n   int_n  trim_n   trim_tail    vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
+Ntrim_p   int_p  trim_p   trim_tail    vss  nmos_slvt l=20n nfin=48   $ 1.5 times the input pair, for the error slicer's wider spread
+Ntrim_n   int_n  trim_n   trim_tail    vss  nmos_slvt l=20n nfin=48   $ matched to Ntrim_p
 Nlevel_p  int_p  level_p  level_tail   vss  nmos_slvt l=20n nfin=40   $ 1.25 times the input pair, where L stays near linear at tt
 Nlevel_n  int_n  level_n  level_tail   vss  nmos_slvt l=20n nfin=40   $ matched to Nlevel_p
-Ncross_p  out_p  out_n    int_p vss  nmos_slvt l=20n nfin=8    $ as the data slicer
-Ncross_n  out_n  out_p    int_n vss  nmos_slvt l=20n nfin=8    $ matched to Ncross_p
+Ncross_p  out_p  out_n    int_p vss  nmos_slvt l=20n nfin=32   $ as the data slicer
+Ncross_n  out_n  out_p    int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n    vdd   vdd  pmos_slvt l=20n nfin=8    $ as the data slicer
 Nload_n   out_n  out_p    vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
 Nreset_p  out_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data slicer
@@ -80,13 +80,13 @@ Rrung45   trim_rung4  trim_rung5  {200k*rscale}
 Rbit5     trim5       trim_rung5  {400k*rscale}
 Rrung56   trim_rung5  trim_n      {200k*rscale}
 Rbit6     trim6       trim_n      {400k*rscale}
-Rlift_n   vdd         trim_n      {85.6k*rscale}
-Rsink_n   trim_n      vss         {729k*rscale}
+Rlift_n   vdd         trim_n      {135.6k*rscale}
+Rsink_n   trim_n      vss         {8meg*rscale}
 
 Rmid_up   vdd         trim_p      {400k*rscale}
 Rmid_dn   trim_p      vss         {400k*rscale}
-Rlift_p   vdd         trim_p      {85.6k*rscale}
-Rsink_p   trim_p      vss         {729k*rscale}
+Rlift_p   vdd         trim_p      {135.6k*rscale}
+Rsink_p   trim_p      vss         {8meg*rscale}
 
 * kickback filters
 Chold_p   trim_p  vss  {100f*cscale}

@@ -19,8 +19,8 @@ Nin_p     int_p  inp     tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hol
 Nin_n     int_n  inn     tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
 Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=32   $ a copy of the input pair, so both compress alike at large trims
 Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
-Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=8    $ regeneration, a quarter of the input pair
-Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=8    $ matched to Ncross_p
+Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=32    $ regeneration; at 8 fins its mismatch was the largest share of the offset
+Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=32    $ matched to Ncross_p
 Nload_p   out_p  out_n   vdd   vdd  pmos_slvt l=20n nfin=8    $ restores the losing output to vdd
 Nload_n   out_n  out_p   vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
 Nreset_p  out_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharge within the 83 ps reset phase
@@ -59,7 +59,7 @@ Nkeep_qb_up qb  q   vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
 * ------------------------------------------------------------------------------
 
 * R-2R ladder driven straight from the code bits, which therefore see 400 k
-* loads. trim_n moves by 0.277*vdd/128 a code and trim_p sits at the code-64
+* loads. trim_n moves by 0.40*vdd/128 a code and trim_p sits at the code-64
 * point through the same network, both near 0.79*vdd where the trim pair is
 * velocity saturated.
 Rterm     trim_rung0  vss         {400k*rscale}
@@ -76,13 +76,13 @@ Rrung45   trim_rung4  trim_rung5  {200k*rscale}
 Rbit5     trim5       trim_rung5  {400k*rscale}
 Rrung56   trim_rung5  trim_n      {200k*rscale}
 Rbit6     trim6       trim_n      {400k*rscale}
-Rlift_n   vdd         trim_n      {85.6k*rscale}
-Rsink_n   trim_n      vss         {729k*rscale}
+Rlift_n   vdd         trim_n      {135.6k*rscale}
+Rsink_n   trim_n      vss         {8meg*rscale}
 
 Rmid_up   vdd         trim_p      {400k*rscale}
 Rmid_dn   trim_p      vss         {400k*rscale}
-Rlift_p   vdd         trim_p      {85.6k*rscale}
-Rsink_p   trim_p      vss         {729k*rscale}
+Rlift_p   vdd         trim_p      {135.6k*rscale}
+Rsink_p   trim_p      vss         {8meg*rscale}
 
 * kickback filters
 Chold_p   trim_p  vss  {100f*cscale}

@@ -121,9 +121,21 @@ The spike itself is open in the slicer design.
 
 The offset bench's first run at tt gave a raw sigma of 43 mV over the drawn
 chain, where the plan budgets about 20 mV, and 5 of 60 trims ended at a range
-end. The largest draws sit on the one- and two-fin inverters and keepers of
-the SR latch, which decide the latch before the StrongARM has regenerated.
-Open in the slicer design.
+end. The first reading blamed the SR latch's one- and two-fin devices, because
+their draws were the largest; that was a guess from the size of the draws, and
+it was wrong. A scan at tt that shifted one device at a time by its own sigma
+and repeated the trim search showed the effect of each: the StrongARM's
+cross-coupled NMOS (8 fins) about 16 mV each in a data slicer and 23 mV in the
+error slicer, the summer's input pair about 11 mV each, the input, trim and
+reset devices about 7 mV each, the error slicer's level pair 9 mV each, and
+the SR latch less than one trim step. The cross-coupled NMOS are now 32 fins,
+the trim DAC spans 0.40 VDD instead of 0.277 VDD, and the error slicer's trim
+pair is 1.5 times its input pair, because its level pair and larger
+cross-coupled share leave it with the widest spread. The trim range at tt is
+now about +-143 mV for a data slicer (2.2 mV a code) and +-205 mV for the
+error slicer (3.25 mV a code). The offset bench's runs of the four corners
+then gave raw sigmas of 32 to 35 mV, no trim at a range end, and residuals of
+3.3 to 7.5 mV; the residual at ff is the closest to the 8 mV row.
 
 3.7 Warnings of the operating point taken as failures
 -----------------------------------------------------
@@ -131,6 +143,46 @@ Open in the slicer design.
 The first log check failed a run on ngspice's warnings that gmin or source
 stepping had failed, although the operating point then converged by a later
 method. Only errors, aborts and failed analyses fail a run now.
+
+3.8 Residual larger at ff than the step explains
+------------------------------------------------
+
+At ff nearly every residual is positive, up to 7.5 mV, against at most one
+trim step (2.5 mV for a data slicer) from the search alone. For seed 118 at ff
+a trim search with the pad driven from 50 ohm at vref ends two codes away from
+the search under calibration, while the operating points of the two states
+give the same summer output to within 2 uV, so the difference is dynamic and
+not a DC error of the calibration switch. Its cause is not found yet.
+
+3.9 First decision after the clocks start
+-----------------------------------------
+
+The residual ramp counted the first evaluation after the clocks started,
+before any kick had moved the summer outputs to where every later evaluation
+finds them. At ff the first decision of a trimmed slicer came out one on a
+ramp whose every other decision was zero, and the bench stopped on a slicer
+that seemed to decide against its input. The ramp now leaves out the first
+evaluation, as the trim search does, and the wider second ramp reads only the
+slicers that the first one missed.
+
+3.10 First deserialiser word caught between levels
+--------------------------------------------------
+
+At ss_hot the lane bench stopped because dout7 was at 0.16 V (0.24 VDD) at the
+first word-clock edge. That word is latched while the divider starts, by
+latches that held no clocked data before, and it carries only preamble bits.
+Every later word was at full levels, with its outputs changing 183 to 470 ps
+after the word edge of a 667 ps word. The bench now starts its bit comparison
+and its level check at the second word.
+
+3.11 Time step too small on the pad node
+----------------------------------------
+
+After the slicers were resized, the lane deck at ff and at tt with doubled
+wire loads stopped with a time step too small on the pad node, at 1.5 ns and
+4.5 ns. The Gear method stopped in the same way; the trapezoidal method with
+steps of at most 2.5 ps instead of 3 ps ran through at ff. The lane deck now
+limits the step to 2.5 ps.
 
 4 Front end
 ===========

@@ -60,11 +60,15 @@ here as they held for the plan.
        sigma of the whole drawn chain, and a capacitive trim loses reach at
        ss_cold.
      - Breaks offset_residual
-     - Trim of at least 4.5 sigma of the whole chain at ss_cold, 7 bits, a
-       step of 2 mV or less at every corner, set by a current through a
-       resistor.
-     - Bench ``offset`` at every corner prints the raw sigma and raw
-       maximum beside the residual.
+     - A 7-bit trim on a pair of its own tail, driven from an R-2R ladder
+       that spans 0.40 VDD, sized by a one-device-at-a-time scan of the whole
+       drawn chain (CTLE, summer, slicer). At tt it reaches about +-143 mV
+       in steps of 2.2 mV on a data slicer, about 4.3 times the raw sigma
+       of 33 mV, and +-205 mV in steps of 3.25 mV on the error slicer. The
+       plan's step of 2 mV or less is not kept: the residual row is met with
+       the larger step, and the step sets the smallest residual.
+     - Bench ``offset`` at every corner prints the raw sigma, the raw
+       maximum and the count of trims at a range end beside the residual.
    * - DR5
      - With the termination on and the line idle, the calibration short
        carries the termination current, and the switch drop is trimmed as
