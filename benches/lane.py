@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -26,6 +27,10 @@ TRAINING_SEED = 3
 START = 100e-12
 TAIL = 1.6e-9
 MOST_LATENCY = 48
+# largest time steps of the lane transient, tried in turn while ngspice stops on a time step too
+# small. 2 ps throughout moved the eye by about 1 mV at tt against 3 ps and cost a quarter more;
+# 3 ps and 2.5 ps each stopped on the pad node at ff after a slicer change, where 2 ps ran through.
+MAX_STEPS = (2.5e-12, 2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
 # pad offset from vref that holds each slicer's decision on the clock decks
@@ -138,7 +143,7 @@ def model_figures(found, results):
 # Whole lane
 # ------------------------------------------------------------------------------
 
-def lane_deck(corner, codes, folder):
+def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
     vdd = corner.vdd
     count = PREAMBLE + COMPARED + int(TAIL / UI) + 8
     victim = model.prbs7(VICTIM_SEED, count)
@@ -167,10 +172,7 @@ def lane_deck(corner, codes, folder):
             decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
         *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
-        # steps of up to 2.5 ps where the truncation error allows; 2 ps throughout moved the eye by
-        # about 1 mV at tt and cost a quarter more, and 3 ps stopped on a time step too small on the
-        # pad node at ff
-        f".tran 2p {stop:.9e} 0 2.5p", ".control", "run",
+        f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
@@ -183,8 +185,20 @@ def lane_deck(corner, codes, folder):
 def lane_figures(runner, corner, found, codes, log):
     """Run the whole slice on the long channel and compare it with what was sent."""
     vdd = corner.vdd
-    deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder)
-    runner.run("lane", deck)
+    for max_step in MAX_STEPS:
+        deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step)
+        try:
+            runner.run("lane", deck)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
+                raise
+            # the log line leaves out ngspice's own words, which read as a failure wherever printed
+            where = re.search(r"time = (\S+?),.*node \"([^\"]+)\"", str(error))
+            log(f"lane: with steps of at most {max_step * 1e12:g} ps ngspice could not go on" +
+                (f" at {float(where[1]) * 1e9:.3f} ns on node {where[2]}" if where else "") +
+                "; run again with smaller steps")
+    log(f"lane: transient with steps of at most {max_step * 1e12:g} ps")
     time, (ye, yo, clk0, clk180, supply) = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)
     if min(time[-1], word_time[-1]) < stop * (1 - 1e-6):

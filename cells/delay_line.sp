@@ -146,13 +146,13 @@ Cmid       mid   vss   {20f*cscale}
 * clk0 takes one inversion from s15 and clk180 two (N16 and the driver). The
 * resistor in front of the clk0 driver delays it by about the N16 stage delay,
 * so the two rising edges are half a period apart.
-N16_p     s16    s15     vdd  vdd  pmos_slvt  l=20n nfin=3   $ light stage, its delay is matched by Rmatch
-N16_n     s16    s15     vss  vss  nmos_slvt  l=20n nfin=3   $ see N16_p
-Rmatch    s15   s15_d  {3.3k*rscale}
-Nclk0_p    clk0       s15_d   vdd  vdd  pmos_slvt  l=20n nfin=10  $ two slicer clocks, the divider and the deserialiser
-Nclk0_n    clk0       s15_d   vss  vss  nmos_slvt  l=20n nfin=8   $ equal rise and fall into that load
-Nclk180_p  clk180     s16     vdd  vdd  pmos_slvt  l=20n nfin=10  $ matched to Nclk0_p
-Nclk180_n  clk180     s16     vss  vss  nmos_slvt  l=20n nfin=8   $ matched to Nclk0_n
+N16_p     s16    s15     vdd  vdd  pmos_slvt  l=20n nfin=5   $ light stage, its delay is matched by Rmatch
+N16_n     s16    s15     vss  vss  nmos_slvt  l=20n nfin=5   $ see N16_p
+Rmatch    s15   s15_d  {2k*rscale}
+Nclk0_p    clk0       s15_d   vdd  vdd  pmos_slvt  l=20n nfin=16  $ a data slicer, an error slicer, the divider and the deserialiser; 10 fins lost the word clock at ss_hot
+Nclk0_n    clk0       s15_d   vss  vss  nmos_slvt  l=20n nfin=13  $ equal rise and fall into that load
+Nclk180_p  clk180     s16     vdd  vdd  pmos_slvt  l=20n nfin=16  $ matched to Nclk0_p
+Nclk180_n  clk180     s16     vss  vss  nmos_slvt  l=20n nfin=13  $ matched to Nclk0_n
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -35,10 +35,13 @@ Nclear_p  int_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data sli
 Nclear_n  int_n  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclear_p
 
 * Clock charge against the kick, as the data slicer. The three tails pull the
-* integration nodes down faster, so the kick on the summer is larger, and
-* 1.4 fF removes the decision-dependent shift it causes in the data slicer.
-Ckick_p  clk  inp  {1.4f*cscale}
-Ckick_n  clk  inn  {1.4f*cscale}
+* integration nodes down faster, so the kick on the summer is larger. 1.4 fF
+* removed the decision-dependent shift in the data slicer but left the summer
+* output pulled at the sampling instant; 3.8 fF flattened the summer but moved
+* this slicer's own threshold by up to 11.6 mV between calibration and use at
+* ss_hot. 2.6 fF sits between the two.
+Ckick_p  clk  inp  {2.6f*cscale}
+Ckick_n  clk  inn  {2.6f*cscale}
 
 * ------------------------------------------------------------------------------
 * SR latch

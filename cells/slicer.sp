@@ -31,9 +31,12 @@ Nclear_n  int_n  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclea
 * The clock edge puts back about the charge that the input pair draws from
 * the summer as the tail turns on. Without it the common-mode kick meets the
 * unequal loads of the summer's tap pairs and becomes a threshold shift of
-* up to 27 mV that follows the last two decisions.
-Ckick_p  clk  inp  {0.55f*cscale}
-Ckick_n  clk  inn  {0.55f*cscale}
+* up to 27 mV that follows the last two decisions. 1.5 fF also keeps the
+* summer output flat through the clock's 50 % crossing: with 0.55 fF the
+* kick pulled y by up to 14 mV there on transitions at ff (about 5 mV per
+* decision of the other half and 6 mV against the bit being decided).
+Ckick_p  clk  inp  {1.5f*cscale}
+Ckick_n  clk  inn  {1.5f*cscale}
 
 * ------------------------------------------------------------------------------
 * SR latch

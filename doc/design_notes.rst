@@ -114,7 +114,7 @@ carries no such spike, misses by more than 20 %. The first attempt measured
 the kick on the pulse decks with a bench clock, whose sharper edge moved the
 spike away from the crossing (3 mV). The pulse decks now hold the slicers in
 reset, and the kick is measured on the clock path's decks with the real clock.
-The spike itself is open in the slicer design.
+The spike itself is reduced in the slicer design (note 5.6).
 
 3.6 Slicer offset spread twice the plan's budget
 ------------------------------------------------
@@ -181,8 +181,16 @@ and its level check at the second word.
 After the slicers were resized, the lane deck at ff and at tt with doubled
 wire loads stopped with a time step too small on the pad node, at 1.5 ns and
 4.5 ns. The Gear method stopped in the same way; the trapezoidal method with
-steps of at most 2.5 ps instead of 3 ps ran through at ff. The lane deck now
-limits the step to 2.5 ps.
+steps of at most 2.5 ps instead of 3 ps ran through at ff. After the clock
+drivers were resized the ff deck stopped again at 2.5 ps (4.3 ns, on the pad,
+while an edge arrived through the bulk delay line). A 1 fF capacitor at the
+open end of the via stub, a tighter truncation tolerance, a shunt
+conductance, a tighter relative tolerance and the T lines' default breakpoint
+tolerance did not help (the last moved the stop to 10.5 ns); steps of at most
+2 ps ran through. The cause is not found. The lane bench now runs its
+transient with steps of at most 2.5 ps and, when ngspice stops on a time step
+too small, runs it again at 2 ps and then 1.5 ps, logging each rerun and
+counting the CPU time of every attempt.
 
 4 Front end
 ===========
@@ -257,7 +265,8 @@ start-up. About 2 fF per fin on each leg gate holds them.
 About 130 mV of common-mode kick met the unequal loads of the tap pairs in
 their two states and moved the threshold by up to 27 mV with the decisions.
 Capacitors from the clock to the inputs (0.55 fF on the data slicer, 1.4 fF on
-the error slicer) leave about 2.5 mV.
+the error slicer) leave about 2.5 mV. They are now 1.5 fF and 3.8 fF (note
+5.6).
 
 5.4 Trim weight followed the summer common mode
 -----------------------------------------------
@@ -272,6 +281,42 @@ tried and dropped, because its step spread 1.3 times between ff and ss_cold.
 
 With 32 fins the level L turned back down above code 40, and with 48 fins it
 grew faster than linear. 40 fins is close to linear at tt.
+
+5.6 Kick pulled the summer output at the sampling instant
+---------------------------------------------------------
+
+With the slicers resized, the lane at ff gave an eye of 35.9 mV at the clock's
+50 % crossing against 52.6 mV 5 ps earlier, and the model (54.9 mV) missed it
+by 53 %. Averaging the lane's summer output around each even crossing by the
+bit being decided and the bit before showed a spike that started at the
+crossing and was gone 10 ps later: transitions were pulled back towards the
+previous level by 9 to 14 mV, and a fit gave about 5 mV per decision of the
+other half, about 6 mV against the bit being decided and 3 mV common. The
+decision of the other half enters because the common-mode kick meets the
+summer's tap-1 pair, whose state that decision sets (note 5.3). Removing the
+clock capacitors made it worse (an eye of 7 mV at the crossing), and raising
+them gave 41.8, 46.2, 50.0 and 51.6 mV at 0.8, 1.1, 1.5 and 2.0 fF on the
+same deck, with the output dipping before the crossing at 2.0 fF (each run
+with the error slicer's capacitor scaled by the same factor). These were runs
+of the ff lane deck with its drawn cells edited, outside sign-off. The data
+slicer now has 1.5 fF, which keeps the output flat from the crossing to 10 ps
+after it.
+
+The error slicer, on the same summer, needs more for the summer's sake than
+for its own threshold. With 3.8 fF the ff eye was 48.6 mV, but the offset
+bench at ss_hot gave the error slicer residuals of +6.7 to +11.6 mV on 8 of
+its 20 draws (the data slicers' largest on those draws was 3.8 mV), and the
+extra clock load lost
+the word clock at ss_hot (note 6.7). With 1.4 fF the residuals were within
+6.3 mV, but the ff eye fell to 41.1 mV, the model missed it by 26 %, and 3 of
+24 error bits disagreed with their own bit with doubled wire loads. 2.6 fF
+gave an ff eye of 45.6 mV (model within 11 %), no disagreeing error bit and
+error-slicer residuals up to 7.4 mV at ss_hot. The residual that grows with
+the capacitor is likely the decision-dependent shift of note 5.3: during a
+trim search the data slicers decide on their own trial codes, during the
+residual ramp they flip together with the error slicer, and a kick that is
+not cancelled meets the tap pairs in different states. This is not yet
+measured on its own, and 7.4 mV leaves little room under the 8 mV row.
 
 6 Clock path and deserialiser
 =============================
@@ -319,3 +364,13 @@ as 100 mohm) shorted the latches until it was written as meg.
 
 A 20 kohm by 20 fF input coupling in the strobe receiver held off the first
 clock edge until about 0.9 ns. 5 kohm brings it to about 100 ps.
+
+6.7 Clock drivers too small for the slicer load
+-----------------------------------------------
+
+With more clock capacitance on the slicers (note 5.6) clk0 and clk180 swung
+only from 0.03 to 0.62 V at ss_hot (0.665 V supply), and the divider gave word
+clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
+(from 10 and 8), the splitter stage 5 fins (from 3) and the matching resistor
+2 kohm (from 3.3 kohm), and the clocks swing rail to rail at ss_hot with
+periods of 666 to 673 ps.

@@ -1,0 +1,121 @@
+# Havrix
+
+Havrix is the read-receiver slice of a GDDR-style DRAM interface. One slice receives a 12 Gb/s
+single-ended NRZ data line and a forwarded 6 GHz strobe on ASAP7 FinFETs at 0.7 V ±5 %, from 0 to
+105 °C. The receiver is a half-rate direct-feedback DFE with two taps. Its taps and error level are
+adapted by sign-sign LMS after the offset of every slicer has been trimmed. The design is pre-layout,
+on the kit's predictive models, and every block of the data path is a hand-written transistor
+netlist.
+
+## 1 Block diagram
+
+The data path and the clock path of one slice are shown below. Register codes are static CMOS
+levels written by the logic.
+
+```
+                                               tap-2 (own)   tap-1 (other half)
+                                                    |          |
+ DQ pad --+-- termination --- CTLE (DQ vs VREF) --+-- summer E --+-- slicer E ---------+
+ 250 fF   |   to vddterm          ^               |              +-- error slicer      +-- deserialiser 1:8
+          |                      vref             +-- summer O --+-- slicer O ---------+   8 b + err at 1.5 GHz
+          |                                                      +-- dummy error slicer
+ WCK pads --- strobe receiver --- delay line (dly) --- clk0 / clk180 --- divider /2 /4
+ 250 fF each
+```
+
+| Block | Cell | Role |
+|---|---|---|
+| Termination | `cells/termination.sp` | 5-bit PMOS-switched legs to `vddterm`, 50 Ω |
+| Reference | `cells/vref.sp` | 6-bit reference, 0.60 to 0.85 VDD |
+| Bias | `cells/bias.sp` | resistor-referenced NMOS bias `nbias` |
+| CTLE | `cells/ctle.sp` | pseudo-differential CTLE, pad against vref, 3-bit boost |
+| Summer | `cells/summer.sp` | current-mode summer with tap-1 and tap-2 DACs (one per half) |
+| Data slicer | `cells/slicer.sp` | StrongARM, one-stage SR latch, 7-bit trim (one per half) |
+| Error slicer | `cells/error_slicer.sp` | data slicer plus a 6-bit level pair (even half, dummy on odd) |
+| Strobe receiver | `cells/strobe_rx.sp` | terminated differential strobe to CMOS clock |
+| Delay line | `cells/delay_line.sp` | 6-bit switched-load delay, clk0 and clk180 |
+| Divider | `cells/divider.sp` | 3 GHz and 1.5 GHz clocks |
+| Deserialiser | `cells/deserialiser.sp` | 1:8 with the error bit, word clock at 1.5 GHz |
+
+`cells/rx_slice.sp` joins the blocks and is included by the benches. The model in `model/`
+computes the codes that the lane uses: the termination, reference, CTLE and strobe-delay codes from
+block runs, and the trims, taps and level by running the offset calibration and the sign-sign LMS
+that the logic will carry. In each deserialiser word `dout0` is the oldest bit, even bits sit on
+even indices, and `eout` is the error sample of the even bit in `dout6`.
+
+## 2 Results
+
+All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 8` of
+2026-12-20 (SIGNOFF OPEN: every failure is listed in `signoff/pending`). "Schematic" means the
+hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7 models, with no
+layout; "model" means the Python model of `model/`, built from block runs of the schematic at the
+same corner. The four corners are tt (0.70 V, 25 °C), ff (0.735 V, 0 °C), ss_hot (0.665 V, 105 °C)
+and ss_cold (0.665 V, 0 °C); the lane runs carry one fixed mismatch draw (seed 1) on the CTLE,
+summers and slicers.
+
+| Row | Limit | Figure | From | Status |
+|---|---|---|---|---|
+| PRBS7 errors, long channel, every corner | 0 | 0 errors in 256 bits at each corner, also with doubled wire loads | schematic, bench `lane` | met |
+| Eye height at the summer output, long channel, slow corners | at least 50 mV | 29.3 mV (ss_cold), 30.0 mV (ss_hot); 41.6 mV at tt, 45.3 mV at ff | schematic, bench `lane` | **missed**, pending |
+| Model against transistors, eye height | at most 20 % | 0.4 to 9.5 % (worst ss_hot) | model and schematic, bench `lane` | met |
+| Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.262 pJ | schematic, bench `lane` | met |
+| Eye width, long channel (stretch) | at least 0.45 UI | 0.636 UI (ss_hot) | schematic, bench `lane` | met |
+| CTLE boost at 6 GHz, highest code | at least 6 dB | 6.44 dB (ss_cold) to 7.02 dB | schematic, bench `ctle` | met |
+| CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.10 dB (ss_cold) | schematic, bench `ctle` | met |
+| 20 mV resolved and tap 1 settled at the summer | at most 70 ps | 34.0 ps (ss_hot) | schematic, bench `tap1` | met |
+| Slicer offset after trim, 20 draws, 3 slicers | at most 8 mV | 7.36 mV (ss_hot), 4.2 mV at best corner | schematic, bench `offset` | met |
+| Slicer offset before trim (stretch) | printed | sigma 30.3 to 35.2 mV, largest 127 mV | schematic, bench `offset` | printed |
+| Eye width, short channel, DFE off | at least 0.55 UI | 0.805 UI (tt) | model, bench `blocks` | met |
+| Calibration and adaptation, long / short channel | at most 40 us | 11.7 us / 12.1 us | model, bench `blocks` | met |
+| Timing margin at 1e-12, long channel (stretch) | at least 0.15 UI | 0 UI (ss_hot) to 0.14 UI, an estimate with 1.6 to 1.9 mV rms noise and 0.5 ps rms jitter | model, bench `blocks` | **missed**, listed |
+| Error bit against its own even bit (project row) | 0 mismatches, at least 8 checked | 0 of 14 to 22 at each corner | schematic, bench `lane` | met |
+| Channel loss at 6 GHz, short / long | 3 to 3.5 dB / 10 to 10.5 dB | 3.26 dB / 10.32 dB | channel models, bench `channel` | met |
+| Far-end coupling of each neighbour, long channel | at least -35 dB | -27.0 dB | channel models, bench `channel` | met |
+| Ladder pulse against the inverse FFT of its S21 | at most 5 % | 0.52 % | channel models, bench `channel` | met |
+
+The lane's codes at tt, all chosen or trained on the model, were odt 11, vref_code 39, ctle_code 7,
+dly 53, trims 64, 62 and 50, level 12, h1 2 and h2 0 (h1 1 to 3 and h2 0 over the corners). The
+technique's own figure, printed by every `blocks` and `lane` run: at tt sign-sign LMS on the model
+converged to h1 2, h2 0 and level 12 after offset trim, and to h1 0, h2 0 and level 0 without it. A
+transistor lane run at tt cost 126 CPU s for 256 compared bits (0.49 CPU s a bit) after 118 CPU s of
+block runs; at ff its first transient stopped on a time step too small and was run again with
+smaller steps, 203 CPU s in all (0.79 CPU s a bit). The eye of the typical lane at the summer
+outputs is `doc/lane_eye_tt.png`; the channels' loss is `doc/channel_loss.png`.
+
+Not built yet, and listed in `signoff/pending`: the byte lane's SystemVerilog logic with its cocotb
+testbench and OpenROAD flow, short-channel mode and its bench, the report of margins with doubled
+wire loads, the datasheet and the four planted faults.
+
+## 3 Getting started
+
+On a fresh machine of the project's kind (ngspice 45 with OSDI, the ASAP7 kit under
+`$PDK_ROOT` and the `signoff` command on the path), two commands cover the work:
+
+| Command | What it does |
+|---|---|
+| `make lane` | runs the lane at typical: block runs, model training and the whole transistor slice on the long channel, and prints its figures and rows |
+| `.ci/run` | installs what the project uses, regenerates the channels, runs the project's tests, then `signoff run` whole, and prints the open items |
+
+`make test` runs the same tests and sign-off without the installs. `make plots` redraws
+`doc/channel_loss.png`; `python3 benches/plot_eye.py RUN_FOLDER` redraws the eye from a lane run.
+
+## 4 Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this
+repository. `signoff run signoff/havrix.toml` runs every bench of `signoff/havrix.toml` at every
+corner and holds each figure to the specification's limits, which are kept unchanged in
+`signoff/havrix.limits.toml`. Its last line decides: only `SIGNOFF PASS` is signed off. A run that
+ends with `SIGNOFF OPEN` has every failure listed in `signoff/pending`, which names each unmet row
+and each part of the specification not built yet, with its reason.
+
+## 5 Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a block, and `rx_slice.sp`; `cells/behavioural/` holds views with the same ports, used only to close the lane before the transistor blocks existed and never signed off |
+| `channels/` | channel fit (`fit.py`), the generated ladders, the `channel` bench and its plot |
+| `benches/` | ngspice decks and the command benches (`lane.py`, `offset.py`) with their measurement code |
+| `model/` | the link model, calibration, adaptation and the error-rate estimate (see `model/README.rst`) |
+| `tests/` | the project's own tests, inputs in `tests/cases/` |
+| `doc/` | design review, design notes, attempts and plots |
+| `signoff/` | sign-off configuration, locked limits and the open items |
