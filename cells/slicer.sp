@@ -19,8 +19,8 @@ Nin_p     int_p  inp     tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hol
 Nin_n     int_n  inn     tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
 Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=32   $ a copy of the input pair, so both compress alike at large trims
 Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
-Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=32    $ regeneration; at 8 fins its mismatch was the largest share of the offset
-Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=32    $ matched to Ncross_p
+Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=32   $ regeneration; at 8 fins its mismatch was the largest share of the offset
+Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n   vdd   vdd  pmos_slvt l=20n nfin=8    $ restores the losing output to vdd
 Nload_n   out_n  out_p   vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
 Nreset_p  out_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharge within the 83 ps reset phase

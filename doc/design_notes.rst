@@ -4,6 +4,12 @@ Havrix design notes
 
 Each note records a design failure met while the first lane was built, with
 its cause and the fix taken. They are grouped by the part where they showed.
+Every figure here comes from the schematic (the netlists of cells/ in ngspice
+on the ASAP7 models, no layout) unless a note says it comes from the model.
+Where a note names no run, its figures come from single-bench runs
+(``signoff sim signoff/havrix.toml BENCH --corner C``) or from copies of a
+bench's decks, run at the time the note was written; the notes of sections 3.6
+to 3.11, 5.6 and 6.7 name their runs.
 
 1 Channels
 ==========
@@ -119,11 +125,12 @@ The spike itself is reduced in the slicer design (note 5.6).
 3.6 Slicer offset spread twice the plan's budget
 ------------------------------------------------
 
-The offset bench's first run at tt gave a raw sigma of 43 mV over the drawn
-chain, where the plan budgets about 20 mV, and 5 of 60 trims ended at a range
+The offset bench in the whole sign-off run that opened the session of
+2026-12-20 gave at tt a raw sigma of 43 mV over the drawn chain, where the plan budgets about 20 mV, and 5 of 60 trims ended at a range
 end. The first reading blamed the SR latch's one- and two-fin devices, because
 their draws were the largest; that was a guess from the size of the draws, and
-it was wrong. A scan at tt that shifted one device at a time by its own sigma
+it was wrong. A scan at tt (a script outside the repository, on the offset
+bench's calibration deck) that shifted one device at a time by its own sigma
 and repeated the trim search showed the effect of each: the StrongARM's
 cross-coupled NMOS (8 fins) about 16 mV each in a data slicer and 23 mV in the
 error slicer, the summer's input pair about 11 mV each, the input, trim and
@@ -131,11 +138,15 @@ reset devices about 7 mV each, the error slicer's level pair 9 mV each, and
 the SR latch less than one trim step. The cross-coupled NMOS are now 32 fins,
 the trim DAC spans 0.40 VDD instead of 0.277 VDD, and the error slicer's trim
 pair is 1.5 times its input pair, because its level pair and larger
-cross-coupled share leave it with the widest spread. The trim range at tt is
-now about +-143 mV for a data slicer (2.2 mV a code) and +-205 mV for the
-error slicer (3.25 mV a code). The offset bench's runs of the four corners
-then gave raw sigmas of 32 to 35 mV, no trim at a range end, and residuals of
-3.3 to 7.5 mV; the residual at ff is the closest to the 8 mV row.
+cross-coupled share leave it with the widest spread. On the same scan's
+undrawn slice the data slicer's step became 2.2 mV a code (about +-143 mV of
+range) at tt. Single-bench offset runs at the four corners (``signoff sim``,
+before the change of note 5.6) then gave raw sigmas of 32 to 35 mV, no trim at
+a range end, and residuals of 3.3 to 7.5 mV. The whole sign-off run of
+2026-12-20 that closes the session, with the capacitors of note 5.6, gives
+raw sigmas of 30.3 to 35.2 mV, no trim at a range end, residuals of 4.2 to
+7.4 mV (ss_hot the worst) and a largest step, the error slicer's, of 3.2 to
+3.7 mV.
 
 3.7 Warnings of the operating point taken as failures
 -----------------------------------------------------
@@ -147,8 +158,10 @@ method. Only errors, aborts and failed analyses fail a run now.
 3.8 Residual larger at ff than the step explains
 ------------------------------------------------
 
-At ff nearly every residual is positive, up to 7.5 mV, against at most one
-trim step (2.5 mV for a data slicer) from the search alone. For seed 118 at ff
+In the single-bench offset run at ff of note 3.6 nearly every residual is
+positive, up to 7.5 mV, against at most one trim step (2.5 mV for a data
+slicer) from the search alone. For seed 118 at ff, in trim searches and
+operating points run by a script on that run's drawn netlist,
 a trim search with the pad driven from 50 ohm at vref ends two codes away from
 the search under calibration, while the operating points of the two states
 give the same summer output to within 2 uV, so the difference is dynamic and
@@ -168,7 +181,8 @@ slicers that the first one missed.
 3.10 First deserialiser word caught between levels
 --------------------------------------------------
 
-At ss_hot the lane bench stopped because dout7 was at 0.16 V (0.24 VDD) at the
+In the whole sign-off run that opened the session of 2026-12-20, the lane
+bench at ss_hot stopped because dout7 was at 0.16 V (0.24 VDD) at the
 first word-clock edge. That word is latched while the divider starts, by
 latches that held no clocked data before, and it carries only preamble bits.
 Every later word was at full levels, with its outputs changing 183 to 470 ps
@@ -179,15 +193,16 @@ and its level check at the second word.
 ----------------------------------------
 
 After the slicers were resized, the lane deck at ff and at tt with doubled
-wire loads stopped with a time step too small on the pad node, at 1.5 ns and
+wire loads (single-bench ``signoff sim`` runs) stopped with a time step too small on the pad node, at 1.5 ns and
 4.5 ns. The Gear method stopped in the same way; the trapezoidal method with
-steps of at most 2.5 ps instead of 3 ps ran through at ff. After the clock
-drivers were resized the ff deck stopped again at 2.5 ps (4.3 ns, on the pad,
+steps of at most 2.5 ps instead of 3 ps ran through at ff (copies of the ff
+lane deck run by hand). After the clock drivers were resized the ff deck of a
+whole sign-off run stopped again at 2.5 ps (4.3 ns, on the pad,
 while an edge arrived through the bulk delay line). A 1 fF capacitor at the
 open end of the via stub, a tighter truncation tolerance, a shunt
 conductance, a tighter relative tolerance and the T lines' default breakpoint
 tolerance did not help (the last moved the stop to 10.5 ns); steps of at most
-2 ps ran through. The cause is not found. The lane bench now runs its
+2 ps ran through (copies of that deck, each with one change). The cause is not found. The lane bench now runs its
 transient with steps of at most 2.5 ps and, when ngspice stops on a time step
 too small, runs it again at 2 ps and then 1.5 ps, logging each rerun and
 counting the CPU time of every attempt.
@@ -285,7 +300,8 @@ grew faster than linear. 40 fins is close to linear at tt.
 5.6 Kick pulled the summer output at the sampling instant
 ---------------------------------------------------------
 
-With the slicers resized, the lane at ff gave an eye of 35.9 mV at the clock's
+With the slicers resized, the lane at ff (a single-bench ``signoff sim`` run)
+gave an eye of 35.9 mV at the clock's
 50 % crossing against 52.6 mV 5 ps earlier, and the model (54.9 mV) missed it
 by 53 %. Averaging the lane's summer output around each even crossing by the
 bit being decided and the bit before showed a spike that started at the
@@ -303,20 +319,23 @@ slicer now has 1.5 fF, which keeps the output flat from the crossing to 10 ps
 after it.
 
 The error slicer, on the same summer, needs more for the summer's sake than
-for its own threshold. With 3.8 fF the ff eye was 48.6 mV, but the offset
-bench at ss_hot gave the error slicer residuals of +6.7 to +11.6 mV on 8 of
-its 20 draws (the data slicers' largest on those draws was 3.8 mV), and the
-extra clock load lost
-the word clock at ss_hot (note 6.7). With 1.4 fF the residuals were within
-6.3 mV, but the ff eye fell to 41.1 mV, the model missed it by 26 %, and 3 of
-24 error bits disagreed with their own bit with doubled wire loads. 2.6 fF
-gave an ff eye of 45.6 mV (model within 11 %), no disagreeing error bit and
-error-slicer residuals up to 7.4 mV at ss_hot. The residual that grows with
-the capacitor is likely the decision-dependent shift of note 5.3: during a
-trim search the data slicers decide on their own trial codes, during the
-residual ramp they flip together with the error slicer, and a kick that is
-not cancelled meets the tap pairs in different states. This is not yet
-measured on its own, and 7.4 mV leaves little room under the 8 mV row.
+for its own threshold. With 3.8 fF the ff eye was 48.6 mV, but the whole
+sign-off run with that value gave, in the offset bench at ss_hot, the error
+slicer residuals of +6.7 to +11.6 mV on 8 of its 20 draws (the data slicers'
+largest on those draws was 3.8 mV), and the extra clock load lost the word
+clock at ss_hot (note 6.7). In single-bench runs (``signoff sim``, lane and
+offset at ff and ss_hot) with 1.4 fF the residuals were within 6.3 mV, but the
+ff eye fell to 41.1 mV, the model missed it by 26 %, and 3 of 24 error bits
+disagreed with their own bit with doubled wire loads. 2.6 fF gave, in the same
+kind of runs, an ff eye of 45.6 mV (model within 11 %), no disagreeing error
+bit and error-slicer residuals up to 7.4 mV at ss_hot; the whole sign-off run
+that closes the session gives 45.3 mV at ff with the model within 7.7 %, and
+7.36 mV as the worst residual. The residual that grows with the capacitor is
+likely the decision-dependent shift of note 5.3: during a trim search the data
+slicers decide on their own trial codes, during the residual ramp they flip
+together with the error slicer, and a kick that is not cancelled meets the tap
+pairs in different states. This is not yet measured on its own, and 7.4 mV
+leaves little room under the 8 mV row.
 
 6 Clock path and deserialiser
 =============================
@@ -368,9 +387,9 @@ clock edge until about 0.9 ns. 5 kohm brings it to about 100 ps.
 6.7 Clock drivers too small for the slicer load
 -----------------------------------------------
 
-With more clock capacitance on the slicers (note 5.6) clk0 and clk180 swung
-only from 0.03 to 0.62 V at ss_hot (0.665 V supply), and the divider gave word
+With more clock capacitance on the slicers (note 5.6), in the whole sign-off
+run after that change, clk0 and clk180 swung only from 0.03 to 0.62 V at ss_hot (0.665 V supply), and the divider gave word
 clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
 (from 10 and 8), the splitter stage 5 fins (from 3) and the matching resistor
-2 kohm (from 3.3 kohm), and the clocks swing rail to rail at ss_hot with
-periods of 666 to 673 ps.
+2 kohm (from 3.3 kohm), and in a single-bench lane run at ss_hot (``signoff
+sim``) the clocks swing rail to rail with word periods of 666 to 673 ps.

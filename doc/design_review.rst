@@ -10,7 +10,9 @@ Each finding below is a fault shown by a worked case, with its severity, the
 fix taken into the design and the test or run that covers it. A case that is
 covered by a part not built yet says so. A second reading of the plan added
 the cases R2.1 and R2.2, which were found by reading alone and are entered
-here as they held for the plan.
+here as they held for the plan. The figures in the failing cases are the
+review's worked cases on the plan, not runs of this design; a figure of this
+design names its run.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +65,14 @@ here as they held for the plan.
      - A 7-bit trim on a pair of its own tail, driven from an R-2R ladder
        that spans 0.40 VDD, sized by a one-device-at-a-time scan of the whole
        drawn chain (CTLE, summer, slicer). At tt it reaches about +-143 mV
-       in steps of 2.2 mV on a data slicer, about 4.3 times the raw sigma
-       of 33 mV, and +-205 mV in steps of 3.25 mV on the error slicer. The
-       plan's step of 2 mV or less is not kept: the residual row is met with
-       the larger step, and the step sets the smallest residual.
+       in steps of 2.2 mV on a data slicer (the scan's undrawn slice), about
+       4.3 times the raw sigma of 32.9 mV that the offset bench gives at tt
+       in the whole sign-off run closing 2026-12-20 (schematic); the error
+       slicer's trim pair is 1.5 times larger, and that run's largest step,
+       the error slicer's, is 3.2 to 3.7 mV over the corners. The plan's
+       step of 2 mV or less is not kept: the residual row is met with the
+       larger step (7.36 mV worst, ss_hot), and the step sets the smallest
+       residual.
      - Bench ``offset`` at every corner prints the raw sigma, the raw
        maximum and the count of trims at a range end beside the residual.
    * - DR5
