@@ -112,7 +112,7 @@ and each part of the specification not built yet, with its reason.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a block, and `rx_slice.sp`; `cells/behavioural/` holds views with the same ports, used only to close the lane before the transistor blocks existed and never signed off |
+| `cells/` | one subcircuit a block, and `rx_slice.sp`, which joins them |
 | `channels/` | channel fit (`fit.py`), the generated ladders, the `channel` bench and its plot |
 | `benches/` | ngspice decks and the command benches (`lane.py`, `offset.py`) with their measurement code |
 | `model/` | the link model, calibration, adaptation and the error-rate estimate (see `model/README.rst`) |
