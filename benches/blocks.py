@@ -5,8 +5,9 @@
 import numpy as np
 
 from benches import decks, measure, stimulus
-from benches.decks import UI, bus, nodes
+from benches.decks import TRIM_BITS, UI, bus, nodes
 from benches.spice import SimulationError
+from model.receiver import TRIM_CENTRE, TRIM_MAX
 
 TERMINATION_CODES = 32
 VREF_CODES = 64
@@ -338,7 +339,7 @@ def trim_search(runner, name, codes, vdd, pad_source, slicers=("even", "odd", "e
     """Successive approximation of each slicer's trim: the highest code whose decision is still one."""
     keys = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
     found = {slicer: 0 for slicer in slicers}
-    for bit in reversed(range(7)):
+    for bit in reversed(range(TRIM_BITS)):
         trial = {slicer: found[slicer] | 1 << bit for slicer in slicers}
         decided = _decisions(runner, f"{name}_b{bit}", codes | {keys[slicer]: trial[slicer] for slicer in slicers}, vdd, pad_source)
         for slicer in slicers:
@@ -350,7 +351,7 @@ def trim_search(runner, name, codes, vdd, pad_source, slicers=("even", "odd", "e
 def inside(codes, what):
     """Codes of a trim search, none of which may have ended at either end of the range."""
     for slicer, code in codes.items():
-        if code in (0, 127):
+        if code in (0, TRIM_MAX):
             raise SimulationError(f"trim search of the {slicer} slicer {what} ended at code {code}: beyond the trim range")
     return codes
 
@@ -384,7 +385,7 @@ def slicer_offsets(runner, codes, vdd, vref_volts):
         points[shift] = trim_search(runner, "above" if shift > 0 else "below", driven, vdd,
                                     f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
     # the level lowers the code, so the pad is raised with it if the error slicer's code allows
-    shift = SHIFT if 0 < points[SHIFT]["error"] < 127 else 0.0
+    shift = SHIFT if 0 < points[SHIFT]["error"] < TRIM_MAX else 0.0
     level = inside(trim_search(runner, "level", (driven if shift else off) | {"level": LEVEL_PROBE}, vdd,
                                f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50" if shift else "Cidle pad 0 1f",
                                slicers=("error",)), "with the level on")
@@ -397,7 +398,7 @@ def offsets_from_searches(points, gain, level_code, level_shift):
 
     points maps a pad shift from vref (V, 0 for calibration) to each slicer's code; a code is the
     highest trim whose decision is still one. gain is y per volt at the pad. level_code is the error
-    slicer's code at LEVEL_PROBE with the pad at level_shift. Offsets are referred to y at trim 64.
+    slicer's code at LEVEL_PROBE with the pad at level_shift. Offsets are referred to y at the centre code.
     """
     if 0.0 not in points or level_shift not in points:
         raise SimulationError("trim searches: the calibration point or the level's pad shift is missing")
@@ -406,7 +407,7 @@ def offsets_from_searches(points, gain, level_code, level_shift):
     found = {}
     for slicer in ("even", "odd", "error"):
         # the widest pair of pad levels whose searches stayed inside the range
-        usable = sorted(shift for shift, codes in points.items() if 0 < codes[slicer] < 127)
+        usable = sorted(shift for shift, codes in points.items() if 0 < codes[slicer] < TRIM_MAX)
         if 0.0 not in usable:
             raise SimulationError(f"trim search of the {slicer} slicer under calibration ended at a range end")
         low, high = usable[0], usable[-1]
@@ -415,7 +416,7 @@ def offsets_from_searches(points, gain, level_code, level_shift):
             raise SimulationError(f"the {slicer} slicer's trim does not raise its threshold with the pad "
                                   f"({', '.join(f'{shift:+.2f} V: {codes[slicer]}' for shift, codes in sorted(points.items()))})")
         step = gain * (high - low) / moved
-        found[slicer] = {"offset_v": -(points[0.0][slicer] + 0.5 - 64) * step, "trim_step_v": step}
+        found[slicer] = {"offset_v": -(points[0.0][slicer] + 0.5 - TRIM_CENTRE) * step, "trim_step_v": step}
     levelled = points[level_shift]["error"] - level_code
     if levelled <= 0:
         raise SimulationError("the error slicer's level does not raise its threshold")

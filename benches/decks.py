@@ -5,10 +5,12 @@
 import numpy as np
 
 from benches import stimulus
+from model.receiver import TRIM_CENTRE, TRIM_MAX
 from benches.spice import ROOT, SimulationError
 
 UI = stimulus.UI
 CLOCK_START = 60e-12
+TRIM_BITS = TRIM_MAX.bit_length()
 
 
 # ------------------------------------------------------------------------------
@@ -73,18 +75,25 @@ def slicers(codes, vdd, outputs=("d_e", "d_eb", "d_o", "d_ob", "e_even"), halves
     """The two data slicers, the error slicer and the odd half's dummy, on the summers."""
     even, even_bar, odd, odd_bar, error = outputs
     lines = [
-        f"xslc_e sum_e_p sum_e_n clk0 {even} {even_bar} {nodes('te', 7)} nbias vdd 0 slicer_even",
-        f"xslc_o sum_o_p sum_o_n clk180 {odd} {odd_bar} {nodes('to', 7)} nbias vdd 0 slicer_odd",
-        f"xerr sum_e_p sum_e_n clk0 {error} {nodes('level', 6)} {nodes('tx', 7)} err_en nbias vdd 0 error_slicer_main",
-        f"xdummy sum_o_p sum_o_n clk180 e_dummy {nodes('level', 6)} {nodes('tx', 7)} err_en nbias vdd 0 error_slicer_dummy",
-        bus("te", 7, codes.get("trim_even", 64), vdd), bus("to", 7, codes.get("trim_odd", 64), vdd),
-        bus("tx", 7, codes.get("trim_err", 64), vdd), bus("level", 6, codes.get("level", 0), vdd),
+        f"xslc_e sum_e_p sum_e_n clk0 {even} {even_bar} {nodes('trim_even', TRIM_BITS)} nbias vdd 0 slicer_even",
+        f"xslc_o sum_o_p sum_o_n clk180 {odd} {odd_bar} {nodes('trim_odd', TRIM_BITS)} nbias vdd 0 slicer_odd",
+        f"xerr sum_e_p sum_e_n clk0 {error} {nodes('level', 6)} {nodes('trim_error', TRIM_BITS)} err_en nbias vdd 0 "
+        "error_slicer_main",
+        f"xdummy sum_o_p sum_o_n clk180 e_dummy {nodes('level', 6)} {nodes('trim_error', TRIM_BITS)} err_en nbias vdd 0 "
+        "error_slicer_dummy",
+        trims(codes, vdd), bus("level", 6, codes.get("level", 0), vdd),
         f"Verr_en err_en 0 {vdd}",
     ]
     if "odd" not in halves:
         lines = [line for line in lines if not line.startswith(("xslc_o", "xdummy"))]
         lines += [f"Rq_{node} {node} 0 1meg" for node in (odd, odd_bar)]
     return "\n".join(lines)
+
+
+def trims(codes, vdd):
+    """The three trim buses at the codes given, the centre code where a code is not given."""
+    return "\n".join(bus(node, TRIM_BITS, codes.get(key, TRIM_CENTRE), vdd)
+                     for node, key in (("trim_even", "trim_even"), ("trim_odd", "trim_odd"), ("trim_error", "trim_err")))
 
 
 def includes(header, cells, channels=True):

@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
 from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
-from benches.decks import UI, bus  # noqa: E402
+from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
+from model.receiver import TRIM_CENTRE  # noqa: E402
 
 MISMATCH_SEED = 1
 VICTIM_SEED = 0x7F
@@ -70,7 +71,7 @@ def measure_blocks(runner, corner, log):
 
     long_codes = codes | {"ctle_code": found["frontend"]["long"]["ctle_code"]}
     found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
-    trimmed = long_codes | {key: int(round(64 - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
+    trimmed = long_codes | {key: int(round(TRIM_CENTRE - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
                             for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
 
     # the two clock decks hold the pad on either side of vref, so each half's slicer kicks both ways
@@ -164,12 +165,12 @@ def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
         bus("odt", 5, codes["odt"], vdd), bus("vref_code", 6, codes["vref_code"], vdd),
         bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
         bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
-        bus("te", 7, codes["trim_even"], vdd), bus("to", 7, codes["trim_odd"], vdd), bus("tx", 7, codes["trim_err"], vdd),
+        decks.trims(codes, vdd),
         bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", bus("dly", 6, codes["dly"], vdd),
         "xslice dq wckp wckn " + " ".join([
             decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
-            decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("te", 7), decks.nodes("to", 7),
-            decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
+            decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("trim_even", TRIM_BITS),
+            decks.nodes("trim_odd", TRIM_BITS), decks.nodes("trim_error", TRIM_BITS), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
         *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
@@ -222,7 +223,7 @@ def lane_figures(runner, corner, found, codes, log):
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
+        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - TRIM_CENTRE) * slicers[half]["trim_step_v"]
         instants[half] = edges
     sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
     for half, wave in (("even", ye), ("odd", yo)):
@@ -236,7 +237,7 @@ def lane_figures(runner, corner, found, codes, log):
 
     # each eout against its own bit's summer output and level
     level = codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
-        (codes["trim_err"] - 64) * slicers["error"]["trim_step_v"]
+        (codes["trim_err"] - TRIM_CENTRE) * slicers["error"]["trim_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
 from benches.decks import UI  # noqa: E402
+from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
 SEEDS = range(101, 121)
 SLICERS = ("even", "odd", "error")
@@ -87,13 +88,14 @@ def nominal(corner, vdd):
     vref_code = int(np.argmin(np.abs(np.array(volts) - 0.722 * vdd)))
     codes = reference_codes(vdd) | {"vref_code": vref_code}
     found, _ = blocks.slicer_offsets(runner, codes, vdd, volts[vref_code])
-    return codes, volts[vref_code], {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}
+    return codes, volts[vref_code], {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}, runner
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    codes, vref_volts, step = nominal(corner, vdd)
+    codes, vref_volts, step, runner = nominal(corner, vdd)
+    cpu = dict(runner.cpu_seconds)
     raw, residual, draws, railed = [], [], [], 0
     for seed in SEEDS:
         text, drawn = netlist.drawn(corner.netlist.read_text(), seed)
@@ -108,9 +110,9 @@ def main():
         # as far as the range allows, and the residual below shows what is left
         at_zero = blocks.trim_search(runner, "cal", codes, vdd, "Cidle pad 0 1f")
         gain = blocks.dc_gain(runner, codes | {"cal_short": 0}, vdd, vref_volts, 0.02)
-        railed += sum(code in (0, 127) for code in at_zero.values())
+        railed += sum(code in (0, TRIM_MAX) for code in at_zero.values())
         trimmed = codes | {"trim_even": at_zero["even"], "trim_odd": at_zero["odd"], "trim_err": at_zero["error"]}
-        raw += [-(at_zero[slicer] + 0.5 - 64) * step[slicer] for slicer in SLICERS]
+        raw += [-(at_zero[slicer] + 0.5 - TRIM_CENTRE) * step[slicer] for slicer in SLICERS]
 
         # residual through the real input path: calibration switch open, pad from 50 ohm
         span = RAMP_STEPS * max(step.values()) / gain
@@ -121,6 +123,8 @@ def main():
             thresholds = {slicer: wide[slicer] if not flipped else (value, flipped)
                           for slicer, (value, flipped) in thresholds.items()}
         residual += [value for value, _ in thresholds.values()]
+        for name, seconds in runner.cpu_seconds.items():
+            cpu[name] = cpu.get(name, 0.0) + seconds
         print(f"# seed {seed}: trims {at_zero}, residual mV " + ", ".join(
             f"{slicer} {value * 1e3:.2f}{'' if flipped else ' (no flip in the ramp: a bound)'}"
             for slicer, (value, flipped) in thresholds.items()), flush=True)
@@ -135,6 +139,8 @@ def main():
     print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
     # a trim at a rail gives its raw offset only as a bound, so the raw figures are then lower bounds
     print(f"trims_at_range_end = {railed}")
+    print("# ngspice CPU s by deck: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])))
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
 
 
 if __name__ == "__main__":

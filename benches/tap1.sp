@@ -111,9 +111,10 @@ Cw_sum_in_o_n  sum_in_o_n  0  {cwire}
 
 xsum_e  sum_in_e_p sum_in_e_n sum_e_p sum_e_n d_o d_ob d_e d_eb
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd 0  summer
-xslc_e  sum_e_p sum_e_n clk0 d_e d_eb trim_e6 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 nbias vdd 0  slicer
+xslc_e  sum_e_p sum_e_n clk0 d_e d_eb
++ trim_even7 trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 nbias vdd 0  slicer
 xerr    sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
-+ trim_x6 trim_x5 trim_x4 trim_x3 trim_x2 trim_x1 trim_x0 err_en nbias vdd 0  error_slicer
++ trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd 0  error_slicer
 
 * ------------------------------------------------------------------------------
 * Odd half
@@ -121,9 +122,10 @@ xerr    sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
 
 xsum_o  sum_in_o_p sum_in_o_n sum_o_p sum_o_n d_e d_eb d_o d_ob
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd 0  summer
-xslc_o  sum_o_p sum_o_n clk180 d_o d_ob trim_o6 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 nbias vdd 0  slicer
+xslc_o  sum_o_p sum_o_n clk180 d_o d_ob
++ trim_odd7 trim_odd6 trim_odd5 trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 nbias vdd 0  slicer
 xdummy  sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
-+ trim_x6 trim_x5 trim_x4 trim_x3 trim_x2 trim_x1 trim_x0 err_en nbias vdd 0  error_slicer
++ trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd 0  error_slicer
 
 * ------------------------------------------------------------------------------
 * Decision loads
@@ -170,27 +172,30 @@ Vh2_1  h2_1  0  0
 Vh2_0  h2_0  0  0
 Vtap_en  tap_en  0  {vdd}
 
-Vtrim_e6  trim_e6  0  {vdd}
-Vtrim_e5  trim_e5  0  0
-Vtrim_e4  trim_e4  0  0
-Vtrim_e3  trim_e3  0  0
-Vtrim_e2  trim_e2  0  0
-Vtrim_e1  trim_e1  0  0
-Vtrim_e0  trim_e0  0  0
-Vtrim_o6  trim_o6  0  {vdd}
-Vtrim_o5  trim_o5  0  0
-Vtrim_o4  trim_o4  0  0
-Vtrim_o3  trim_o3  0  0
-Vtrim_o2  trim_o2  0  0
-Vtrim_o1  trim_o1  0  0
-Vtrim_o0  trim_o0  0  0
-Vtrim_x6  trim_x6  0  {vdd}
-Vtrim_x5  trim_x5  0  0
-Vtrim_x4  trim_x4  0  0
-Vtrim_x3  trim_x3  0  0
-Vtrim_x2  trim_x2  0  0
-Vtrim_x1  trim_x1  0  0
-Vtrim_x0  trim_x0  0  0
+Vtrim_even7   trim_even7    0  {vdd}
+Vtrim_even6   trim_even6    0  0
+Vtrim_even5   trim_even5    0  0
+Vtrim_even4   trim_even4    0  0
+Vtrim_even3   trim_even3    0  0
+Vtrim_even2   trim_even2    0  0
+Vtrim_even1   trim_even1    0  0
+Vtrim_even0   trim_even0    0  0
+Vtrim_odd7    trim_odd7     0  {vdd}
+Vtrim_odd6    trim_odd6     0  0
+Vtrim_odd5    trim_odd5     0  0
+Vtrim_odd4    trim_odd4     0  0
+Vtrim_odd3    trim_odd3     0  0
+Vtrim_odd2    trim_odd2     0  0
+Vtrim_odd1    trim_odd1     0  0
+Vtrim_odd0    trim_odd0     0  0
+Vtrim_error7  trim_error7   0  {vdd}
+Vtrim_error6  trim_error6   0  0
+Vtrim_error5  trim_error5   0  0
+Vtrim_error4  trim_error4   0  0
+Vtrim_error3  trim_error3   0  0
+Vtrim_error2  trim_error2   0  0
+Vtrim_error1  trim_error1   0  0
+Vtrim_error0  trim_error0   0  0
 Vlevel5  level5  0  {vdd}
 Vlevel4  level4  0  0
 Vlevel3  level3  0  0

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt error_slicer inp inn clk e level5 level4 level3 level2 level1 level0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 en nbias vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 en nbias vdd vss
 
 * nbias is on the port list of every slicer and is not used here.
 
@@ -81,8 +81,10 @@ Rrung34   trim_rung3  trim_rung4  {200k*rscale}
 Rbit4     trim4       trim_rung4  {400k*rscale}
 Rrung45   trim_rung4  trim_rung5  {200k*rscale}
 Rbit5     trim5       trim_rung5  {400k*rscale}
-Rrung56   trim_rung5  trim_n      {200k*rscale}
-Rbit6     trim6       trim_n      {400k*rscale}
+Rrung56   trim_rung5  trim_rung6  {200k*rscale}
+Rbit6     trim6       trim_rung6  {400k*rscale}
+Rrung67   trim_rung6  trim_n      {200k*rscale}
+Rbit7     trim7       trim_n      {400k*rscale}
 Rlift_n   vdd         trim_n      {135.6k*rscale}
 Rsink_n   trim_n      vss         {8meg*rscale}
 
@@ -149,6 +151,7 @@ Cw_trim_rung2   trim_rung2   vss  {cwire}
 Cw_trim_rung3   trim_rung3   vss  {cwire}
 Cw_trim_rung4   trim_rung4   vss  {cwire}
 Cw_trim_rung5   trim_rung5   vss  {cwire}
+Cw_trim_rung6   trim_rung6   vss  {cwire}
 Cw_level_p      level_p      vss  {cwire}
 Cw_level_n      level_n      vss  {cwire}
 Cw_level_rung0  level_rung0  vss  {cwire}

@@ -9,9 +9,9 @@
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + ctle_code2 ctle_code1 ctle_code0 cal_short
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en
-+ te6 te5 te4 te3 te2 te1 te0
-+ to6 to5 to4 to3 to2 to1 to0
-+ tx6 tx5 tx4 tx3 tx2 tx1 tx0
++ trim_even7 trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0
++ trim_odd7 trim_odd6 trim_odd5 trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0
++ trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0
 + level5 level4 level3 level2 level1 level0 err_en
 + dly5 dly4 dly3 dly2 dly1 dly0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word
@@ -41,9 +41,10 @@ xctle  dq vrefn ctle_p ctle_n cal_short ctle_code2 ctle_code1 ctle_code0 nbias v
 
 xsum_e ctle_p ctle_n sum_e_p sum_e_n d_o d_ob d_e d_eb
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd vss  summer
-xslc_e sum_e_p sum_e_n clk0 d_e d_eb te6 te5 te4 te3 te2 te1 te0 nbias vdd vss  slicer
+xslc_e sum_e_p sum_e_n clk0 d_e d_eb
++ trim_even7 trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 nbias vdd vss  slicer
 xerr   sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
-+ tx6 tx5 tx4 tx3 tx2 tx1 tx0 err_en nbias vdd vss  error_slicer
++ trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd vss  error_slicer
 
 * ------------------------------------------------------------------------------
 * Odd half
@@ -51,11 +52,12 @@ xerr   sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
 
 xsum_o ctle_p ctle_n sum_o_p sum_o_n d_e d_eb d_o d_ob
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd vss  summer
-xslc_o sum_o_p sum_o_n clk180 d_o d_ob to6 to5 to4 to3 to2 to1 to0 nbias vdd vss  slicer
+xslc_o sum_o_p sum_o_n clk180 d_o d_ob
++ trim_odd7 trim_odd6 trim_odd5 trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 nbias vdd vss  slicer
 
 * same load and kickback as the even half's error slicer
 xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
-+ tx6 tx5 tx4 tx3 tx2 tx1 tx0 err_en nbias vdd vss  error_slicer
++ trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd vss  error_slicer
 
 * ------------------------------------------------------------------------------
 * Clock path

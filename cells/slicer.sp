@@ -2,7 +2,7 @@
 * slicer.sp -- trimmed StrongARM data slicer with SR latch
 * ==============================================================================
 
-.subckt slicer inp inn clk q qb trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd vss
+.subckt slicer inp inn clk q qb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd vss
 
 * nbias is on the port list of every slicer and is not used here.
 
@@ -62,7 +62,7 @@ Nkeep_qb_up qb  q   vdd  vdd  pmos_slvt l=20n nfin=1        $ weak keeper
 * ------------------------------------------------------------------------------
 
 * R-2R ladder driven straight from the code bits, which therefore see 400 k
-* loads. trim_n moves by 0.40*vdd/128 a code and trim_p sits at the code-64
+* loads. trim_n moves by 0.40*vdd/256 a code and trim_p sits at the code-128
 * point through the same network, both near 0.79*vdd where the trim pair is
 * velocity saturated.
 Rterm     trim_rung0  vss         {400k*rscale}
@@ -77,8 +77,10 @@ Rrung34   trim_rung3  trim_rung4  {200k*rscale}
 Rbit4     trim4       trim_rung4  {400k*rscale}
 Rrung45   trim_rung4  trim_rung5  {200k*rscale}
 Rbit5     trim5       trim_rung5  {400k*rscale}
-Rrung56   trim_rung5  trim_n      {200k*rscale}
-Rbit6     trim6       trim_n      {400k*rscale}
+Rrung56   trim_rung5  trim_rung6  {200k*rscale}
+Rbit6     trim6       trim_rung6  {400k*rscale}
+Rrung67   trim_rung6  trim_n      {200k*rscale}
+Rbit7     trim7       trim_n      {400k*rscale}
 Rlift_n   vdd         trim_n      {135.6k*rscale}
 Rsink_n   trim_n      vss         {8meg*rscale}
 
@@ -111,5 +113,6 @@ Cw_trim_rung2  trim_rung2  vss  {cwire*wirefactor}
 Cw_trim_rung3  trim_rung3  vss  {cwire*wirefactor}
 Cw_trim_rung4  trim_rung4  vss  {cwire*wirefactor}
 Cw_trim_rung5  trim_rung5  vss  {cwire*wirefactor}
+Cw_trim_rung6  trim_rung6  vss  {cwire*wirefactor}
 
 .ends slicer

@@ -10,7 +10,7 @@ from unittest import mock
 import numpy as np
 
 import model
-from model import training
+from model import receiver, training
 from model.inputs import ModelError
 from tests.test_model import CURSORS, known_measurements, synthetic
 
@@ -51,7 +51,7 @@ class Calibration(unittest.TestCase):
             self.assertLessEqual(abs(found["residual_v"]), 1.45e-3)
 
     def test_offset_beyond_range_refused(self):
-        for offset, end in ((0.150, 0), (-0.150, 127)):
+        for offset, end in ((0.150, 0), (-0.150, receiver.TRIM_MAX)):
             found = training.calibrate(slicer(offset), SIGMA, SAMPLES, np.random.default_rng(1))
             with self.subTest(offset=offset):
                 self.assertFalse(found["accepted"])
@@ -62,7 +62,7 @@ class Calibration(unittest.TestCase):
             found = training.calibrate(slicer(offset, -1.45e-3), SIGMA, SAMPLES, np.random.default_rng(1))
             with self.subTest(offset=offset):
                 self.assertFalse(found["accepted"])
-                self.assertIn(found["trim"], (0, 127))
+                self.assertIn(found["trim"], (0, receiver.TRIM_MAX))
 
 
 # ------------------------------------------------------------------------------
@@ -129,7 +129,7 @@ class KnownTaps(unittest.TestCase):
         self.assertAlmostEqual(untrimmed["codes"]["level"], 20 / 3, delta=2)
         self.assertIsNone(untrimmed["calibration"])
         self.assertEqual(untrimmed["cycles"]["calibration"], 0)
-        self.assertEqual([untrimmed["codes"][name] for name in ("trim_even", "trim_odd", "trim_err")], [64, 64, 64])
+        self.assertEqual([untrimmed["codes"][name] for name in ("trim_even", "trim_odd", "trim_err")], [receiver.TRIM_CENTRE] * 3)
 
 
 # ------------------------------------------------------------------------------

@@ -8,13 +8,14 @@ import numpy as np
 
 from benches import blocks, offset
 from benches.spice import SimulationError
+from model.receiver import TRIM_CENTRE, TRIM_MAX
 
 
 def searches(step, offsets, gain, level_step, shift=blocks.SHIFT):
     """Codes that ideal slicers of the given offsets (at y) reach at pad shifts 0 and +-shift."""
     def code(offset_y, input_y):
-        # highest code whose threshold offset + (code - 64) * step lies below the input
-        return int(np.clip(np.floor((input_y - offset_y) / step + 64 - 1e-9), 0, 127))
+        # highest code whose threshold offset + (code - centre) * step lies below the input
+        return int(np.clip(np.floor((input_y - offset_y) / step + TRIM_CENTRE - 1e-9), 0, TRIM_MAX))
 
     points = {pad: {slicer: code(offsets[slicer], gain * pad) for slicer in offsets} for pad in (0.0, shift, -shift)}
     level = code(offsets["error"] + blocks.LEVEL_PROBE * level_step, gain * shift)
@@ -39,12 +40,12 @@ class Searches(unittest.TestCase):
         self.assertLess(found["odd"]["offset_v"], -0.025)
 
     def test_a_railed_shift_is_left_out(self):
-        # with a step of 1 mV, an offset of -50 mV puts the search with the pad above vref at code 127
+        # with a step of 0.5 mV, an offset of -50 mV puts the search with the pad above vref at the top code
         offsets = {"even": 0.0, "odd": -0.050, "error": 0.0}
-        points, level = searches(1.0e-3, offsets, 0.2, 3.0e-3)
-        self.assertEqual(points[blocks.SHIFT]["odd"], 127)
+        points, level = searches(0.5e-3, offsets, 0.2, 3.0e-3)
+        self.assertEqual(points[blocks.SHIFT]["odd"], TRIM_MAX)
         found = blocks.offsets_from_searches(points, 0.2, level, blocks.SHIFT)
-        self.assertAlmostEqual(found["odd"]["trim_step_v"], 1.0e-3, delta=0.05e-3)
+        self.assertAlmostEqual(found["odd"]["trim_step_v"], 0.5e-3, delta=0.025e-3)
         self.assertAlmostEqual(found["odd"]["offset_v"], -0.050, delta=0.6e-3)
 
     def test_wrong_polarity_or_missing_point_fails(self):
@@ -58,7 +59,7 @@ class Searches(unittest.TestCase):
         with self.assertRaises(SimulationError):
             blocks.offsets_from_searches(points, -0.2, level, blocks.SHIFT)
         railed = {shift: dict(codes) for shift, codes in points.items()}
-        railed[0.0]["even"] = 127
+        railed[0.0]["even"] = TRIM_MAX
         with self.assertRaises(SimulationError):
             blocks.offsets_from_searches(railed, 0.2, level, blocks.SHIFT)
 
