@@ -3,6 +3,7 @@
 # offset.py -- slicer offset before and after trim, seed loop
 # ==============================================================================
 
+import resource
 import sys
 from pathlib import Path
 
@@ -16,10 +17,21 @@ from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
 SEEDS = range(101, 121)
 SLICERS = ("even", "odd", "error")
-RAMP_CYCLES = 12
-RAMP_STEPS = 2.5
-# second ramp over most of the received swing, for a slicer that the first one missed
-WIDE_SPAN = 0.25
+KEYS = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
+RAMP_CYCLES = 10
+# half-span of the residual ramp at y; a slicer that it misses is read on the windows beside it
+RAMP_SPAN_Y = 7.5e-3
+MORE_WINDOWS = 3
+# first clock edge of the offset decks
+START = 20e-12
+# y change between the two pad levels of the trim step, and the pad's largest excursion from vref
+STEP_SPAN_Y = 0.1
+PAD_SHIFT_MAX = 0.17
+
+# The operating point goes straight to source stepping, which takes about 90 iterations here
+# against 600 for ngspice's default route through dynamic gmin stepping. A deck whose operating
+# point fails that way runs again with the default.
+QUICK_OP = ".option noopiter gminsteps=0"
 
 
 def reference_codes(vdd):
@@ -27,22 +39,94 @@ def reference_codes(vdd):
     return {"odt": 31, "vref_code": 0, "ctle_code": 4, "cal_short": 1, "tap_en": 0, "level": 0}
 
 
-def ramp_thresholds(runner, name, codes, vdd, centre, span, gain, slicers=SLICERS):
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+class Decks:
+    """Runs the offset decks of one slice, each first with the quick operating point."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.retried = []
+
+    def run(self, name, body, expect=()):
+        try:
+            return self.runner.run(name, f"{QUICK_OP}\n{body}", expect)
+        except spice.SimulationError:
+            self.retried.append(name)
+            return self.runner.run(name, body, expect)
+
+
+def decisions(slice_decks, name, codes, vdd, pad_source):
+    """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
+
+    The first evaluation after the clocks start is left out, as in the calibration: no kick has yet
+    moved the summer outputs to where every later one finds them. The even half's second decision is
+    read 1.8 UI after its edge and the odd half's 1 UI after, where the deck ends.
+    """
+    even_at, odd_at = START + 3.8 * UI, START + 4.0 * UI
+    stop = START + 4.05 * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, START),
+             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
+             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
+    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
+    return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in SLICERS}
+
+
+def search(slice_decks, name, codes, vdd, pad_source):
+    """Successive approximation of the three trims at once: each the highest code that still decides one."""
+    found = {slicer: 0 for slicer in SLICERS}
+    for bit in reversed(range(decks.TRIM_BITS)):
+        trial = {slicer: found[slicer] | 1 << bit for slicer in SLICERS}
+        decided = decisions(slice_decks, f"{name}_b{bit}", codes | {KEYS[slicer]: trial[slicer] for slicer in SLICERS},
+                            vdd, pad_source)
+        for slicer in SLICERS:
+            if decided[slicer]:
+                found[slicer] = trial[slicer]
+    return found
+
+
+def trim_steps(above, below, y_span):
+    """Each slicer's trim step (y per code) from searches with the pad above and below vref.
+
+    y_span is the change of y from the lower pad level to the upper one. Both searches must end
+    inside the range, and the upper one on the higher code.
+    """
+    if not y_span > 0:
+        raise spice.SimulationError(f"trim step: the pad levels give a y span of {y_span}, not positive")
+    steps = {}
+    for slicer in SLICERS:
+        if slicer not in above or slicer not in below:
+            raise spice.SimulationError(f"trim step: no search result for the {slicer} slicer")
+        if {above[slicer], below[slicer]} & {0, TRIM_MAX}:
+            raise spice.SimulationError(f"trim step: a search of the {slicer} slicer ended at a range end "
+                                        f"({below[slicer]} below vref, {above[slicer]} above)")
+        if above[slicer] <= below[slicer]:
+            raise spice.SimulationError(f"trim step: the {slicer} slicer's trim does not raise its threshold "
+                                        f"({below[slicer]} below vref, {above[slicer]} above)")
+        steps[slicer] = y_span / (above[slicer] - below[slicer])
+    return steps
+
+
+def ramp_thresholds(slice_decks, name, codes, vdd, centre, span, gain, slicers=SLICERS, reference=None):
     """Each slicer's (threshold referred to y, flipped), from one ramp of the pad through 50 ohm.
 
-    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles. The first
-    evaluation after the clocks start is left out, as in the trim search: no kick has yet moved the
-    summer's outputs to where every later evaluation finds them.
+    The pad ramps from centre - span to centre + span over RAMP_CYCLES clock cycles, and thresholds
+    are taken from the pad level reference (centre unless given). The first evaluation after the
+    clocks start is left out, as in the trim search: no kick has yet moved the summer's outputs to
+    where every later evaluation finds them.
     """
-    start = decks.CLOCK_START
+    start = START
     stop = start + 2 * UI * (RAMP_CYCLES + 0.5)
     ramp = [(0.0, centre - span), (start, centre - span), (start + 2 * UI * RAMP_CYCLES, centre + span), (stop, centre + span)]
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd),
-             decks.clocks(vdd, RAMP_CYCLES + 1), stimulus.pwl_source("Vsrc", "src", ramp), "Rsrc src pad 50",
+             decks.clocks(vdd, RAMP_CYCLES + 1, START), stimulus.pwl_source("Vsrc", "src", ramp), "Rsrc src pad 50",
              f".tran 2p {stop:.4e}", ".control", "run", "wrdata ramp.dat v(pad) v(d_e) v(d_o) v(e_even) v(clk0) v(clk180)",
              ".endc"]
-    runner.run(name, "\n".join(lines))
-    time, (pad, even, odd, error, clk0, clk180) = decks.wave(runner.table("ramp.dat", 6), 6)
+    slice_decks.run(name, "\n".join(lines))
+    time, (pad, even, odd, error, clk0, clk180) = decks.wave(slice_decks.runner.table("ramp.dat", 6), 6)
     found = {}
     for slicer, decision, clock in (("even", even, clk0), ("odd", odd, clk180), ("error", error, clk0)):
         if slicer not in slicers:
@@ -51,8 +135,37 @@ def ramp_thresholds(runner, name, codes, vdd, centre, span, gain, slicers=SLICER
         edges = edges[(edges > start) & (edges + UI < time[-1])][1:]
         levels = measure.sample(time, pad, edges)
         decided = measure.logic_levels(measure.sample(time, decision, edges + UI * 0.9), vdd)
-        found[slicer] = threshold_from_ramp(levels, decided, centre, gain, f"{name}, {slicer} slicer")
+        found[slicer] = threshold_from_ramp(levels, decided, centre if reference is None else reference, gain,
+                                            f"{name}, {slicer} slicer")
     return found
+
+
+def residuals(slice_decks, codes, vdd, centre, gain):
+    """Each trimmed slicer's (threshold referred to y, flipped) through the real input path.
+
+    A slicer that does not flip on the first ramp is read on the windows beside it, one at a time
+    in the direction of its bound, and is left as a bound after MORE_WINDOWS of them.
+    """
+    span = RAMP_SPAN_Y / gain
+    found = ramp_thresholds(slice_decks, "residual", codes, vdd, centre, span, gain)
+    for window in range(1, MORE_WINDOWS + 1):
+        for direction, slicers in missed_by_direction(found).items():
+            side = "above" if direction > 0 else "below"
+            found |= ramp_thresholds(slice_decks, f"residual_{side}{window}", codes, vdd,
+                                     centre + direction * 2 * window * span, span, gain, slicers, centre)
+    return found
+
+
+def missed_by_direction(found):
+    """Slicers of a ramp that gave only a bound, by the side of the ramp their threshold lies on."""
+    sides = {}
+    for slicer, (value, flipped) in found.items():
+        if flipped:
+            continue
+        if value == 0:
+            raise spice.SimulationError(f"the {slicer} slicer's bound lies on the ramp's centre")
+        sides.setdefault(1 if value > 0 else -1, []).append(slicer)
+    return sides
 
 
 def threshold_from_ramp(levels, decided, centre, gain, what):
@@ -78,24 +191,40 @@ def threshold_from_ramp(levels, decided, centre, gain, what):
 
 
 def nominal(corner, vdd):
-    """Reference code, its volts and each slicer's trim step, on the slice with no draw."""
+    """Codes, vref, front-end gain and each slicer's trim step (y per code) on the slice with no draw.
+
+    The trim step comes from two searches with the pad driven from 50 ohm on either side of vref, far
+    enough apart to move y by STEP_SPAN_Y at the measured gain.
+    """
     folder = corner.folder / "nominal"
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells_drawn.spice"
     cells.write_text(netlist.drawn(corner.netlist.read_text(), None)[0])
     runner = spice.Runner(folder, decks.includes(corner.header, cells, channels=False), {"vdd": vdd} | corner.params)
-    volts = blocks.reference(runner, vdd)
+    slice_decks = Decks(runner)
+    volts = blocks.reference(slice_decks, vdd)
     vref_code = int(np.argmin(np.abs(np.array(volts) - 0.722 * vdd)))
+    vref_volts = volts[vref_code]
     codes = reference_codes(vdd) | {"vref_code": vref_code}
-    found, _ = blocks.slicer_offsets(runner, codes, vdd, volts[vref_code])
-    return codes, volts[vref_code], {slicer: found[slicer]["trim_step_v"] for slicer in SLICERS}, runner
+    driven = codes | {"cal_short": 0}
+
+    gain = blocks.dc_gain(slice_decks, driven, vdd, vref_volts, 0.02)
+    if not gain > 0:
+        raise spice.SimulationError(f"nominal slice: the front end's gain is {gain}, not positive")
+    shift = min(STEP_SPAN_Y / 2 / gain, PAD_SHIFT_MAX)
+    above = search(slice_decks, "above", driven, vdd, f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
+    below = search(slice_decks, "below", driven, vdd, f"Vsrc src 0 {vref_volts - shift}\nRsrc src pad 50")
+    step = trim_steps(above, below, 2 * shift * gain)
+    return codes, vref_volts, gain, step, slice_decks
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    codes, vref_volts, step, runner = nominal(corner, vdd)
-    cpu = dict(runner.cpu_seconds)
+    codes, vref_volts, nominal_gain, step, slice_decks = nominal(corner, vdd)
+    print(f"# nominal slice: vref {vref_volts * 1e3:.1f} mV, gain {nominal_gain:.4f}, trim steps mV " +
+          ", ".join(f"{slicer} {value * 1e3:.3f}" for slicer, value in step.items()), flush=True)
+    cpu, retried = dict(slice_decks.runner.cpu_seconds), list(slice_decks.retried)
     raw, residual, draws, railed = [], [], [], 0
     for seed in SEEDS:
         text, drawn = netlist.drawn(corner.netlist.read_text(), seed)
@@ -105,31 +234,29 @@ def main():
         cells = folder / "cells_drawn.spice"
         cells.write_text(text)
         runner = spice.Runner(folder, decks.includes(corner.header, cells, channels=False), {"vdd": vdd} | corner.params)
+        seed_decks = Decks(runner)
 
         # trim under calibration conditions; a search that ends at a rail leaves its slicer untrimmed
         # as far as the range allows, and the residual below shows what is left
-        at_zero = blocks.trim_search(runner, "cal", codes, vdd, "Cidle pad 0 1f")
-        gain = blocks.dc_gain(runner, codes | {"cal_short": 0}, vdd, vref_volts, 0.02)
+        at_zero = search(seed_decks, "cal", codes, vdd, "Cidle pad 0 1f")
+        gain = blocks.dc_gain(seed_decks, codes | {"cal_short": 0}, vdd, vref_volts, 0.02)
         railed += sum(code in (0, TRIM_MAX) for code in at_zero.values())
-        trimmed = codes | {"trim_even": at_zero["even"], "trim_odd": at_zero["odd"], "trim_err": at_zero["error"]}
+        trimmed = codes | {KEYS[slicer]: at_zero[slicer] for slicer in SLICERS}
         raw += [-(at_zero[slicer] + 0.5 - TRIM_CENTRE) * step[slicer] for slicer in SLICERS]
 
         # residual through the real input path: calibration switch open, pad from 50 ohm
-        span = RAMP_STEPS * max(step.values()) / gain
-        thresholds = ramp_thresholds(runner, "residual", trimmed | {"cal_short": 0}, vdd, vref_volts, span, gain)
-        if missed := [slicer for slicer, (_, flipped) in thresholds.items() if not flipped]:
-            wide = ramp_thresholds(runner, "residual_wide", trimmed | {"cal_short": 0}, vdd, vref_volts,
-                                   WIDE_SPAN * vdd, gain, missed)
-            thresholds = {slicer: wide[slicer] if not flipped else (value, flipped)
-                          for slicer, (value, flipped) in thresholds.items()}
+        thresholds = residuals(seed_decks, trimmed | {"cal_short": 0}, vdd, vref_volts, gain)
         residual += [value for value, _ in thresholds.values()]
         for name, seconds in runner.cpu_seconds.items():
             cpu[name] = cpu.get(name, 0.0) + seconds
+        retried += [f"seed{seed}/{name}" for name in seed_decks.retried]
         print(f"# seed {seed}: trims {at_zero}, residual mV " + ", ".join(
             f"{slicer} {value * 1e3:.2f}{'' if flipped else ' (no flip in the ramp: a bound)'}"
             for slicer, (value, flipped) in thresholds.items()), flush=True)
 
     raw, residual = np.array(raw), np.array(residual)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice = sum(cpu.values())
     print(f"residual_mv = {np.max(np.abs(residual)) * 1e3:.4g}")
     print(f"samples = {len(SEEDS)}")
     print(f"sigma_1fin_mv = {netlist.SIGMA_1FIN * 1e3:.4g}")
@@ -137,10 +264,14 @@ def main():
     print(f"raw_sigma_mv = {np.std(raw) * 1e3:.4g}")
     print(f"raw_max_mv = {np.max(np.abs(raw)) * 1e3:.4g}")
     print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
-    # a trim at a rail gives its raw offset only as a bound, so the raw figures are then lower bounds
+    print(f"trim_range_mv = {min(step.values()) * TRIM_CENTRE * 1e3:.4g}")
+    # a trim at a range end gives its raw offset only as a bound, so the raw figures are then lower bounds
     print(f"trims_at_range_end = {railed}")
-    print("# ngspice CPU s by deck: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])))
-    print(f"cpu_s = {sum(cpu.values()):.0f}")
+    if retried:
+        print(f"# operating point by the default route in {len(retried)} decks: {', '.join(retried)}")
+    print("# ngspice CPU s by deck: " + ", ".join(f"{name} {seconds:.0f}"
+                                                for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])[:8]))
+    print(f"cpu_s = {ngspice + own.ru_utime + own.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -98,6 +98,49 @@ class Ramp(unittest.TestCase):
             offset.threshold_from_ramp(self.levels, np.full(13, 2), 0.5, 0.25, "test")
 
 
+class TrimSteps(unittest.TestCase):
+
+    def test_known_steps(self):
+        above = {"even": TRIM_CENTRE + 40, "odd": TRIM_CENTRE + 25, "error": TRIM_CENTRE + 10}
+        below = {"even": TRIM_CENTRE - 40, "odd": TRIM_CENTRE - 55, "error": TRIM_CENTRE - 30}
+        steps = offset.trim_steps(above, below, 0.1)
+        self.assertAlmostEqual(steps["even"], 0.1 / 80)
+        self.assertAlmostEqual(steps["odd"], 0.1 / 80)
+        self.assertAlmostEqual(steps["error"], 0.1 / 40)
+
+    def test_swapped_searches_fail(self):
+        above = {"even": TRIM_CENTRE + 40, "odd": TRIM_CENTRE + 40, "error": TRIM_CENTRE + 40}
+        below = {"even": TRIM_CENTRE - 40, "odd": TRIM_CENTRE - 40, "error": TRIM_CENTRE - 40}
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(below, above, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(above, below, -0.1)
+
+    def test_range_end_or_missing_slicer_fails(self):
+        above = {"even": TRIM_MAX, "odd": TRIM_CENTRE + 40, "error": TRIM_CENTRE + 40}
+        below = {"even": TRIM_CENTRE - 40, "odd": 0, "error": TRIM_CENTRE - 40}
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(above, {**below, "odd": TRIM_CENTRE - 40}, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps({**above, "even": TRIM_CENTRE + 40}, below, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps({"even": TRIM_CENTRE + 40}, {"even": TRIM_CENTRE - 40}, 0.1)
+
+
+class Windows(unittest.TestCase):
+
+    def test_sides_of_the_bounds(self):
+        found = {"even": (0.004, True), "odd": (0.0075, False), "error": (-0.0075, False)}
+        self.assertEqual(offset.missed_by_direction(found), {1: ["odd"], -1: ["error"]})
+        swapped = {"even": (-0.0075, False), "odd": (-0.0075, False), "error": (0.0075, False)}
+        self.assertEqual(offset.missed_by_direction(swapped), {-1: ["even", "odd"], 1: ["error"]})
+        self.assertEqual(offset.missed_by_direction({"even": (0.001, True)}), {})
+
+    def test_bound_on_the_centre_fails(self):
+        with self.assertRaises(SimulationError):
+            offset.missed_by_direction({"even": (0.0, False)})
+
+
 class Kickback(unittest.TestCase):
 
     def test_known_kick_at_each_edge(self):
