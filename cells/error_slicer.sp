@@ -130,34 +130,34 @@ Clhold_n   level_n  vss  {100f*cscale}
 * Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_tail         tail         vss  {cwire}
-Cw_trim_tail    trim_tail    vss  {cwire}
-Cw_level_tail   level_tail   vss  {cwire}
-Cw_foot         foot         vss  {cwire}
-Cw_trim_foot    trim_foot    vss  {cwire}
-Cw_level_foot   level_foot   vss  {cwire}
-Cw_int_p        int_p        vss  {cwire}
-Cw_int_n        int_n        vss  {cwire}
-Cw_out_p        out_p        vss  {cwire}
-Cw_out_n        out_n        vss  {cwire}
-Cw_set_p        set_p        vss  {cwire}
-Cw_set_n        set_n        vss  {cwire}
-Cw_eb           eb           vss  {cwire}
-Cw_trim_p       trim_p       vss  {cwire}
-Cw_trim_n       trim_n       vss  {cwire}
-Cw_trim_rung0   trim_rung0   vss  {cwire}
-Cw_trim_rung1   trim_rung1   vss  {cwire}
-Cw_trim_rung2   trim_rung2   vss  {cwire}
-Cw_trim_rung3   trim_rung3   vss  {cwire}
-Cw_trim_rung4   trim_rung4   vss  {cwire}
-Cw_trim_rung5   trim_rung5   vss  {cwire}
-Cw_trim_rung6   trim_rung6   vss  {cwire}
-Cw_level_p      level_p      vss  {cwire}
-Cw_level_n      level_n      vss  {cwire}
-Cw_level_rung0  level_rung0  vss  {cwire}
-Cw_level_rung1  level_rung1  vss  {cwire}
-Cw_level_rung2  level_rung2  vss  {cwire}
-Cw_level_rung3  level_rung3  vss  {cwire}
-Cw_level_rung4  level_rung4  vss  {cwire}
+Cw_tail         tail         vss  {cwire*wirefactor}
+Cw_trim_tail    trim_tail    vss  {cwire*wirefactor}
+Cw_level_tail   level_tail   vss  {cwire*wirefactor}
+Cw_foot         foot         vss  {cwire*wirefactor}
+Cw_trim_foot    trim_foot    vss  {cwire*wirefactor}
+Cw_level_foot   level_foot   vss  {cwire*wirefactor}
+Cw_int_p        int_p        vss  {cwire*wirefactor}
+Cw_int_n        int_n        vss  {cwire*wirefactor}
+Cw_out_p        out_p        vss  {cwire*wirefactor}
+Cw_out_n        out_n        vss  {cwire*wirefactor}
+Cw_set_p        set_p        vss  {cwire*wirefactor}
+Cw_set_n        set_n        vss  {cwire*wirefactor}
+Cw_eb           eb           vss  {cwire*wirefactor}
+Cw_trim_p       trim_p       vss  {cwire*wirefactor}
+Cw_trim_n       trim_n       vss  {cwire*wirefactor}
+Cw_trim_rung0   trim_rung0   vss  {cwire*wirefactor}
+Cw_trim_rung1   trim_rung1   vss  {cwire*wirefactor}
+Cw_trim_rung2   trim_rung2   vss  {cwire*wirefactor}
+Cw_trim_rung3   trim_rung3   vss  {cwire*wirefactor}
+Cw_trim_rung4   trim_rung4   vss  {cwire*wirefactor}
+Cw_trim_rung5   trim_rung5   vss  {cwire*wirefactor}
+Cw_trim_rung6   trim_rung6   vss  {cwire*wirefactor}
+Cw_level_p      level_p      vss  {cwire*wirefactor}
+Cw_level_n      level_n      vss  {cwire*wirefactor}
+Cw_level_rung0  level_rung0  vss  {cwire*wirefactor}
+Cw_level_rung1  level_rung1  vss  {cwire*wirefactor}
+Cw_level_rung2  level_rung2  vss  {cwire*wirefactor}
+Cw_level_rung3  level_rung3  vss  {cwire*wirefactor}
+Cw_level_rung4  level_rung4  vss  {cwire*wirefactor}
 
 .ends error_slicer
