@@ -15,9 +15,11 @@ xbias    vdd  0  nbias  bias
 * ------------------------------------------------------------------------------
 * Pad, driver and termination
 * ------------------------------------------------------------------------------
-* The DRAM driver is a 40 ohm source. Its level is moved between 0 (pad at the
-* low end of the swing), vdd/2 (pad near vref) and vdd (pad at the high end).
-* Termination code 20 is 50 ohm at tt.
+* The DRAM driver is a 40 ohm source. Its level is moved between the low end
+* of the swing, vdd/2 (pad near vref) and vdd (pad at the high end). The low
+* end is set so that the pad sits at 0.444 vdd, the level of a long run of
+* zeros into an exact 50 ohm, because termination code 20 is 50 ohm only at
+* tt.
 
 Vdrive   drive  0     dc 0 ac 1
 Rdrive   drive  pad   40
@@ -51,11 +53,12 @@ xctle  pad vref outp outn cal code2 code1 code0 nbias vdd_ctle 0  ctle
 * Both summers with tap codes at zero. Their outputs carry a few femtofarads
 * for the slicer inputs.
 
+Vddsum    vdd_sum  0  {vdd}
 Vtap_on   tap_on   0  {vdd}
 xsum_e  outp outn sum_e_p sum_e_n tap_on 0 tap_on 0
-+ 0 0 0 0 0 0 0 0 0 0 0 tap_on nbias vdd 0  summer
++ 0 0 0 0 0 0 0 0 0 0 0 tap_on nbias vdd_sum 0  summer
 xsum_o  outp outn sum_o_p sum_o_n tap_on 0 tap_on 0
-+ 0 0 0 0 0 0 0 0 0 0 0 tap_on nbias vdd 0  summer
++ 0 0 0 0 0 0 0 0 0 0 0 tap_on nbias vdd_sum 0  summer
 Cslicer_e_p  sum_e_p  0  4f
 Cslicer_e_n  sum_e_n  0  4f
 Cslicer_o_p  sum_o_p  0  4f
@@ -83,12 +86,34 @@ let drive_level = vector(3)
 let drive_level[1] = vdd_level/2
 let drive_level[2] = vdd_level
 
+* pad at 0.444 vdd for the low end, one secant step from the driver at zero
+alter vdrive dc = 0
+op
+let pad_zero = v(pad)
+set pad_zero_value = "$&pad_zero"
+alter vdrive dc = -0.1
+op
+let pad_below = v(pad)
+set pad_below_value = "$&pad_below"
+setplot const
+destroy all
+let pad_zero = $pad_zero_value
+let pad_below = $pad_below_value
+let drive_level[0] = -0.1*(pad_zero - 0.4444*vdd_level)/(pad_zero - pad_below)
+
 let boost = vector(8)
 let point_gain = vector(3)
 let point_boost_max = vector(3)
 let point_boost_min = vector(3)
 let out_cm = 0
 let ctle_power = 0
+let summer_cm = 0
+let summer_power = 0
+let point_pad = vector(3)
+let point_summer = vector(3)
+let point_sink = vector(3)
+let point_tail_e = vector(3)
+let point_tail_o = vector(3)
 
 let point = 0
 while point < 3
@@ -109,8 +134,26 @@ while point < 3
       op
       let supply = -i(vddctle)
       let cm = (v(outp) + v(outn))/2
+      let sum_supply = -i(vddsum)
+      let sum_cm = (v(sum_e_p) + v(sum_e_n))/2
+      let pad_now = v(pad)
+      let y_now = v(sum_e_p) - v(sum_e_n)
+      let sink = v(xctle.source_in) - @n.xctle.nsink_in[vdssat]
+      let tail_ep = v(xsum_e.source_p) - @n.xsum_e.ntail_p[vdssat]
+      let tail_en = v(xsum_e.source_n) - @n.xsum_e.ntail_n[vdssat]
+      let tail_e = tail_ep*(tail_ep lt tail_en) + tail_en*(tail_ep ge tail_en)
+      let tail_op = v(xsum_o.source_p) - @n.xsum_o.ntail_p[vdssat]
+      let tail_on = v(xsum_o.source_n) - @n.xsum_o.ntail_n[vdssat]
+      let tail_o = tail_op*(tail_op lt tail_on) + tail_on*(tail_op ge tail_on)
       set supply_value = "$&supply"
       set cm_value = "$&cm"
+      set sum_supply_value = "$&sum_supply"
+      set sum_cm_value = "$&sum_cm"
+      set pad_value = "$&pad_now"
+      set y_value = "$&y_now"
+      set sink_value = "$&sink"
+      set tail_e_value = "$&tail_e"
+      set tail_o_value = "$&tail_o"
       ac lin 1 1k 1k
       let gain = mag(v(outp) - v(outn))/mag(v(pad) - v(vref))
       set gain_dc_value = "$&gain"
@@ -128,9 +171,16 @@ while point < 3
       if code eq 0
         let point_gain[point] = gain_dc
         let point_boost_min[point] = boost_db
+        let point_pad[point] = $pad_value
+        let point_summer[point] = $y_value
+        let point_sink[point] = $sink_value
+        let point_tail_e[point] = $tail_e_value
+        let point_tail_o[point] = $tail_o_value
         if point eq 1
           let out_cm = $cm_value
           let ctle_power = $supply_value*vdd_level
+          let summer_cm = $sum_cm_value
+          let summer_power = $sum_supply_value*vdd_level
         end
       end
       if code eq 7
@@ -183,6 +233,37 @@ echo "gain_ratio_low = $&ratio_low"
 echo "gain_ratio_high = $&ratio_high"
 echo "output_cm_v = $&out_cm"
 echo "power_mw = $&power_mw"
+
+* pad to summer, and the room under every current source at both swing ends
+let frontend_gain = (point_summer[2] - point_summer[0])/(point_pad[2] - point_pad[0])
+let frontend_gain_db = db(frontend_gain)
+let pad_low = point_pad[0]
+let pad_high = point_pad[2]
+let summer_power_mw = summer_power*1000
+echo "frontend_gain_dc_db = $&frontend_gain_db"
+echo "pad_low_v = $&pad_low"
+echo "pad_high_v = $&pad_high"
+echo "summer_cm_v = $&summer_cm"
+echo "summer_power_mw = $&summer_power_mw"
+let margin_min = 1
+foreach end 0 2
+  if $end eq 0
+    set end_name = low
+  else
+    set end_name = high
+  end
+  let sink_mv = 1000*point_sink[$end]
+  let tail_e_mv = 1000*point_tail_e[$end]
+  let tail_o_mv = 1000*point_tail_o[$end]
+  echo "sat_margin_ctle_sink_{$end_name}_mv = $&sink_mv"
+  echo "sat_margin_summer_even_tail_{$end_name}_mv = $&tail_e_mv"
+  echo "sat_margin_summer_odd_tail_{$end_name}_mv = $&tail_o_mv"
+  let margin_min = margin_min*(margin_min lt point_sink[$end]) + point_sink[$end]*(margin_min ge point_sink[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_e[$end]) + point_tail_e[$end]*(margin_min ge point_tail_e[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_o[$end]) + point_tail_o[$end]*(margin_min ge point_tail_o[$end])
+end
+let margin_min_mv = 1000*margin_min
+echo "sat_margin_min_mv = $&margin_min_mv"
 .endc
 
 .end

@@ -17,9 +17,9 @@
 .param tclk   = 40p
 .param tbuf   = 12p
 .param edge   = 20p
-.param xcm    = {vdd - 0.23}
+.param xcm    = {vdd - 0.19}
 .param xsetup = 0.15
-.param rsrc   = 400
+.param rsrc   = 300
 
 * input levels for a one and a zero on each half, set by the control block
 .param xe_p = -0.05  xe_n = 0.05  xo_p = 0.14  xo_n = -0.14
@@ -206,10 +206,10 @@ set noaskquit
 * Calibration run
 * --------------------------------------------------------------------------
 * Two input levels per half and polarity, aimed at 40 mV and 28 mV of slicer
-* input from a nominal gain of 0.9 and h1 of 85 mV. The secant through the two
+* input from a nominal gain of 1.6 and h1 of 85 mV. The secant through the two
 * sampled values gives the input for 20 mV at the sampling instant.
 
-let gain = 0.9
+let gain = 1.6
 let h1 = 0.085
 let ya = 0.040
 let yb = 0.028

@@ -4,19 +4,25 @@
 
 .subckt ctle in vref outp outn cal_short ctle_code2 ctle_code1 ctle_code0 nbias vdd vss
 
+* nbias stays on the port list and is not used here.
+
 * ------------------------------------------------------------------------------
 * Input attenuator
 * ------------------------------------------------------------------------------
 
-* Compensated 0.6 divider centred on vref. The gate sees 0.6 of the pad swing,
-* so its source stays about 0.15 V above vss at the low end of the swing and
-* Nsink_in stays saturated. No current flows when in = vref, so the calibration
-* short carries none, and vref takes 0.1 uA at either end of the swing. Ctop is
-* 7 fF over the plain ratio to cancel the gate capacitance of Nfollow.
-Rtop    in       gate_in  {800k*rscale}
-Ctop    in       gate_in  {127f*cscale}
-Rbottom gate_in  vref     {1.2meg*rscale}
-Cbottom gate_in  vss      {80f*cscale}
+* Compensated 0.75 divider from the pad towards vdd. Taking it to vdd rather
+* than vref lifts the low end of the gate swing (0.39 V at ss_cold for a pad
+* at 0.296 V), so Nsink_in stays saturated there, and loses less gain than a
+* 0.6 divider to vref. The reference side goes through the same ratio
+* (gate_ref), so the pad at vref still gives no current in Rdegen.
+Rtop    in       gate_in  {500k*rscale}
+Ctop    in       gate_in  {235f*cscale}
+Rbottom gate_in  vdd      {1.5meg*rscale}
+Cbottom gate_in  vss      {63f*cscale}
+
+Rtop_ref    vref      gate_ref  {500k*rscale}
+Rbottom_ref gate_ref  vdd       {1.5meg*rscale}
+Cgate_ref   gate_ref  vss       {300f*cscale}
 
 * ------------------------------------------------------------------------------
 * Input follower
@@ -26,43 +32,52 @@ Cbottom gate_in  vss      {80f*cscale}
 * device out of saturation, and the bias is a current sink rather than a
 * resistor, so its gm holds up as the source falls at the low end.
 Nfollow  vdd        gate_in  source_in  vss  nmos_slvt l=20n nfin=550  $ low Vgs at 2 uA/fin keeps source_in up at the low end
-Nsink_in source_in  nbias    vss        vss  nmos_lvt  l=20n nfin=110  $ 1.1 mA, same density as Ncommon
+Nsink_in source_in  sink_bias  vss      vss  nmos_slvt l=20n nfin=320  $ 1 mA at 3 uA/fin, Vdsat near 0.1 V at ss_cold
+
+* Own low-density bias for the sink. The slice's nbias runs at 10 uA/fin
+* (Vdsat 0.16 V at ss_cold), which leaves no room under source_in at the low
+* end of the swing.
+Rsink_bias  vdd        sink_bias  {9.6k*rscale}
+Nsink_bias  sink_bias  sink_bias  vss  vss  nmos_slvt l=20n nfin=16  $ 48 uA, a twentieth of the sink
+Csink_bias  sink_bias  vss        {500f*cscale}
 
 * ------------------------------------------------------------------------------
 * Degeneration and boost
 * ------------------------------------------------------------------------------
 
 * Each boost branch is a capacitor in series with a resistor and its switch.
-* The resistor caps what a branch can add at 6 GHz, which keeps the top codes
-* at 6.4 dB or more at ff and the low steps under 1.5 dB at ss_hot, where plain
-* capacitors give 1.8 dB. The weights are not binary because the boost in dB
-* grows slower than the branch conductance. Each switch is about a third of
-* its branch resistance and counts in the weight. Larger switches add enough
-* off capacitance to lift code 0 to within 0.1 dB of zero.
+* The resistor caps what a branch can add at 6 GHz, which keeps the top code
+* at 6 dB or more at ss_hot while the low steps stay under 1.5 dB at tt. The
+* weights are not binary because the boost in dB grows slower than the branch
+* conductance. Each switch is part of its branch resistance and counts in the
+* weight. Ctop sits above the plain divider ratio to lift every code by the
+* same amount, so that code 0 is just under 0 dB at ss_cold.
 Rdegen   source_in   source_ref  {520*rscale}
 
-Cboost0  source_in   boost_cap0  {35f*cscale}
-Rboost0  boost_cap0  boost_sw0   {1.68k*rscale}
-Nboost0  boost_sw0   ctle_code0  source_ref  vss  nmos_slvt l=20n nfin=16  $ 0.45 kohm on at tt, part of the branch
-Cboost1  source_in   boost_cap1  {61f*cscale}
-Rboost1  boost_cap1  boost_sw1   {650*rscale}
-Nboost1  boost_sw1   ctle_code1  source_ref  vss  nmos_slvt l=20n nfin=32  $ 0.22 kohm on at tt, part of the branch
-Cboost2  source_in   boost_cap2  {128f*cscale}
-Rboost2  boost_cap2  boost_sw2   {265*rscale}
-Nboost2  boost_sw2   ctle_code2  source_ref  vss  nmos_slvt l=20n nfin=64  $ 0.11 kohm on at tt, part of the branch
+Cboost0  source_in  boost_cap0  {37.8f*cscale}
+Rboost0  boost_cap0  boost_sw0  {1.55k*rscale}
+Nboost0  boost_sw0   ctle_code0  source_ref  vss  nmos_slvt l=20n nfin=18  $ about 0.5 kohm on at tt, part of the branch
+Cboost1  source_in  boost_cap1  {65.1f*cscale}
+Rboost1  boost_cap1  boost_sw1  {609*rscale}
+Nboost1  boost_sw1   ctle_code1  source_ref  vss  nmos_slvt l=20n nfin=34  $ about 0.25 kohm on at tt, part of the branch
+Cboost2  source_in  boost_cap2  {143f*cscale}
+Rboost2  boost_cap2  boost_sw2  {238*rscale}
+Nboost2  boost_sw2   ctle_code2  source_ref  vss  nmos_slvt l=20n nfin=71  $ about 0.12 kohm on at tt, part of the branch
 
 * ------------------------------------------------------------------------------
 * Common-gate output stage
 * ------------------------------------------------------------------------------
 
 * The signal current through Rdegen is taken by the common-gate device, so
-* outp rises with the pad while its source stays near vref - Vgs. A resistor
-* tail rather than a mirror keeps the output offset of this single-sided stage
-* near 3 mV rms, because the tail current then depends on Vt only through the
-* 0.28 V across Rtail.
-Ncommon  outp        vref        source_ref  vss  nmos_slvt l=20n nfin=480  $ same density as Nfollow, so no dc current in Rdegen at vref
-Rtail    source_ref  vss         {290*rscale}
-Rload_p  vdd         outp        {250*rscale}
+* outp rises with the pad while its source stays near gate_ref - Vgs. A
+* resistor tail rather than a mirror keeps the output offset of this
+* single-sided stage low, because the tail current then depends on Vt only
+* through the drop across Rtail. The stage runs at two thirds of the
+* follower's current, so Rload can be large for gain while outp stays near
+* 0.5 V at ss, where the summer's input pair and tails have room.
+Ncommon  outp        gate_ref    source_ref  vss  nmos_slvt l=20n nfin=370  $ 0.67 mA, same density as Nfollow, so no dc current in Rdegen at vref
+Rtail    source_ref  vss         {500*rscale}
+Rload_p  vdd         outp        {300*rscale}
 
 * ------------------------------------------------------------------------------
 * Reference output
@@ -70,9 +85,9 @@ Rload_p  vdd         outp        {250*rscale}
 
 * Quarter-scale copy of the common-gate stage that sets outn at the output
 * common mode of outp with the pad at vref.
-Nreplica outn        vref        source_rep  vss  nmos_slvt l=20n nfin=120  $ quarter of Ncommon at the same density
-Rtail_rep source_rep vss         {1.17k*rscale}
-Rload_n  vdd         outn        {1k*rscale}
+Nreplica outn        gate_ref    source_rep  vss  nmos_slvt l=20n nfin=92  $ quarter of Ncommon at the same density
+Rtail_rep source_rep vss         {2k*rscale}
+Rload_n  vdd         outn        {1.2k*rscale}
 
 * ------------------------------------------------------------------------------
 * Calibration short
@@ -91,6 +106,8 @@ Ncal        in     cal_b      vref  vdd  pmos_rvt l=20n nfin=200  $ 150 ohm on, 
 * ------------------------------------------------------------------------------
 
 Cw_gate_in     gate_in     vss  {cwire}
+Cw_gate_ref    gate_ref    vss  {cwire}
+Cw_sink_bias   sink_bias   vss  {cwire}
 Cw_source_in   source_in   vss  {cwire}
 Cw_source_ref  source_ref  vss  {cwire}
 Cw_source_rep  source_rep  vss  {cwire}
