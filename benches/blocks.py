@@ -16,8 +16,9 @@ DLY_PROBES = (0, 16, 32, 48, 63)
 PULSE_WINDOW = 20
 CROSSTALK_WINDOW = 12
 LEVEL_PROBE = 8
-# pad offset from vref for the trim step, inside the received swing at every corner
-SHIFT = 0.17
+# pad offset from vref for the trim step, inside the received swing at every corner and, at the
+# front end's gain of about 0.5, inside the trim range at y
+SHIFT = 0.06
 LONGEST_FLIGHT = 2.0e-9
 # y this long before a clock edge is taken as free of that edge's kickback
 KICK_LEAD = 20e-12

@@ -61,6 +61,11 @@ def measure_blocks(runner, corner, log):
     log(f"vref code {vref_code}: {vref_volts * 1e3:.1f} mV")
 
     found["ctle"] = blocks.ctle_response(runner, codes, vdd, vref_volts, np.linspace(1e8, 48e9, 480))
+    # the CTLE choice reads the DFE as built and each code's noise
+    found["taps"] = blocks.tap_steps(runner, codes, vdd)
+    found["taps"]["f1"] = tap1_fractions(runner, corner)
+    found["noise"] = {"codes_v_rms": [blocks.noise(runner, codes | {"ctle_code": ctle_code}, vdd, vref_volts)
+                                      for ctle_code in range(blocks.CTLE_CODES)]}
     found["frontend"] = {}
     for channel in ("long", "short"):
         ctle_code = model.choose_ctle(found, channel)
@@ -85,10 +90,7 @@ def measure_blocks(runner, corner, log):
     log("kickback at the clock's 50 % point: " + ", ".join(f"{half} {found['slicers'][half]['kick_v'] * 1e3:.1f} mV"
                                                          for half in ("even", "odd")))
 
-    found["taps"] = blocks.tap_steps(runner, long_codes, vdd)
-    found["taps"]["f1"] = tap1_fractions(runner, corner)
-    front_noise = blocks.noise(runner, long_codes, vdd, vref_volts)
-    found["noise"] = {"frontend_v_rms": front_noise}
+    found["noise"]["frontend_v_rms"] = found["noise"]["codes_v_rms"][long_codes["ctle_code"]]
     found["codes"] = long_codes
     return found
 
@@ -137,6 +139,20 @@ def model_figures(found, results):
     figures |= {"timing_margin_ui": estimate["timing_margin_ui"], "noise_mv_rms": estimate["noise_v_rms"] * 1e3,
                 "jitter_ps_rms": estimate["jitter_s_rms"] * 1e12}
     return figures, long_codes
+
+
+def dfe_figures(found, codes, log):
+    """The long channel's eye in the model with the DFE on and off, and each tap beside its post-cursor."""
+    count = PREAMBLE + COMPARED + 8
+    report = model.dfe_report(on(found, "long"), "long", codes, model.prbs7(VICTIM_SEED, count),
+                              [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS])
+    even = report["halves"]["even"]
+    log(f"DFE in the model, long channel: eye {report['eye_on_v'] * 1e3:.1f} mV on, {report['eye_off_v'] * 1e3:.1f} mV off; "
+        f"h1 {report['h1']} is {even['tap1_v'] * 1e3:.1f} mV against post-cursor 1 of {even['post1_v'] * 1e3:.1f} mV, "
+        f"h2 {report['h2']} is {even['tap2_v'] * 1e3:.1f} mV against post-cursor 2 of {even['post2_v'] * 1e3:.1f} mV (even half)")
+    return {"dfe_on_eye_mv": report["eye_on_v"] * 1e3, "dfe_off_eye_mv": report["eye_off_v"] * 1e3,
+            "tap1_mv": even["tap1_v"] * 1e3, "post1_mv": even["post1_v"] * 1e3,
+            "tap2_mv": even["tap2_v"] * 1e3, "post2_mv": even["post2_v"] * 1e3}
 
 
 # ------------------------------------------------------------------------------
@@ -306,6 +322,7 @@ def main():
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
     results, _ = train_both(found, log)
     figures, codes = model_figures(found, results)
+    figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +

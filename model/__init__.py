@@ -3,10 +3,10 @@
 # ==============================================================================
 
 from model.choose import choose_ctle, choose_dly, choose_odt, choose_vref
-from model.estimate import eye, margin
+from model.estimate import dfe_report, eye, margin
 from model.inputs import ModelError, load
 from model.prbs import prbs7
 from model.training import train
 
-__all__ = ["ModelError", "choose_ctle", "choose_dly", "choose_odt", "choose_vref", "eye", "load", "margin",
-           "prbs7", "train"]
+__all__ = ["ModelError", "choose_ctle", "choose_dly", "choose_odt", "choose_vref", "dfe_report", "eye", "load",
+           "margin", "prbs7", "train"]

@@ -5,8 +5,8 @@
 import numpy as np
 
 from model.estimate import worse, worst_case
-from model.inputs import CTLE_CODES, DLY_CODES
-from model.receiver import H1_MAX, H2_MAX, FrontEnd, Receiver, measurements
+from model.inputs import CTLE_CODES, DLY_CODES, HALVES, ModelError, vector
+from model.receiver import H1_MAX, H2_MAX, SLICER_NOISE_V, FrontEnd, Receiver, measurements
 
 TERMINATION_OHMS = 50.0
 PHASE_STEPS_PER_UI = 64
@@ -52,13 +52,46 @@ def ctle_pulse(meas, channel, ctle_code, pulse=None):
     return response[:2 * rise.size], dt
 
 
-def ctle_eye(samples, dt, ui, taps, crosstalk=()):
-    """Best peak-distortion eye height over the phase.
+# 1e-12 lies this many sigma out on a Gaussian tail
+Q_TARGET = 7.034
 
-    The positive parts of the first taps post-cursors count as cancelled, since a tap code can only
-    subtract. samples is the response to an isolated one, so a cursor of the +-1 form is half a
-    sample. Each neighbour's pulse in crosstalk adds the sum of its cursors' magnitudes at the
-    same phase, since its bits are unrelated to the victim's.
+
+class Dfe:
+    """The DFE as built: tap steps, ranges and settled tap-1 share per half.
+
+    Both halves share one h1 and one h2 code, adapted on the even half where the error slicer sits,
+    and each code can only subtract. A post-cursor is therefore cancelled to within half a step on
+    the even half, not at all when it is negative, and only up to the code's range.
+    """
+
+    def __init__(self, taps):
+        self.halves = {half: (taps[half]["f1"] * taps[half]["h1_step"], taps[half]["h2_step"]) for half in HALVES}
+
+    @classmethod
+    def from_measurements(cls, meas):
+        return cls(measurements(meas).taps())
+
+    def codes(self, post1, post2):
+        """h1 and h2 that sign-sign LMS settles to on the even half."""
+        tap1, tap2 = self.halves["even"]
+        h1 = int(np.clip(np.rint(post1 / tap1), 0, H1_MAX))
+        h2 = int(np.clip(np.rint(post2 / tap2), 0, H2_MAX))
+        return h1, h2
+
+    def residuals(self, post1, post2):
+        """Post-cursors 1 and 2 left on each half after the taps."""
+        h1, h2 = self.codes(post1, post2)
+        return {half: (post1 - h1 * tap1, post2 - h2 * tap2) for half, (tap1, tap2) in self.halves.items()}
+
+
+def ctle_eye(samples, dt, ui, dfe=None, crosstalk=(), noise=0.0):
+    """Best peak-distortion eye height over the phase, for the worse half.
+
+    samples is the response to an isolated one, so a cursor of the +-1 form is half a sample.
+    Post-cursors 1 and 2 count as what the DFE leaves of them, or in full without one. Each
+    neighbour's pulse in crosstalk adds the sum of its cursors' magnitudes at the same phase,
+    since its bits are unrelated to the victim's. The eye closes by Q_TARGET times the rms noise
+    on each side.
     """
     best = -np.inf
     count = int(samples.size * dt / ui)
@@ -67,28 +100,43 @@ def ctle_eye(samples, dt, ui, taps, crosstalk=()):
         times = phase + np.arange(count) * ui
         cursors = np.interp(times, grid, samples) / 2
         main = int(np.argmax(cursors))
-        cancelled = np.maximum(cursors[main + 1:main + 1 + taps], 0).sum()
-        spread = np.abs(cursors).sum() - abs(cursors[main]) - cancelled
-        spread += sum(np.abs(np.interp(times, grid, pulse) / 2).sum() for pulse in crosstalk)
-        best = max(best, 2 * (cursors[main] - spread))
+        post = np.append(cursors[main + 1:main + 3], [0.0, 0.0])[:2]
+        rest = np.abs(cursors).sum() - abs(cursors[main]) - np.abs(post).sum()
+        rest += sum(np.abs(np.interp(times, grid, pulse) / 2).sum() for pulse in crosstalk)
+        if dfe is None:
+            left = [np.abs(post).sum()]
+        else:
+            left = [abs(first) + abs(second) for first, second in dfe.residuals(*post).values()]
+        best = max(best, 2 * (cursors[main] - rest - max(left) - Q_TARGET * noise))
     return best
 
 
-def choose_ctle(meas, channel):
-    """The CTLE code with the best eye: after the DFE on the long channel, with it off on the short.
+def code_noise(meas):
+    """rms noise at y per CTLE code, the front end's from .noise runs with the slicer's added."""
+    front = vector(measurements(meas).tree, "noise.codes_v_rms", CTLE_CODES)
+    if (front < 0).any() or (front > 0.1).any():
+        raise ModelError("measurements: noise.codes_v_rms must lie in 0..0.1 V")
+    return np.hypot(front, SLICER_NOISE_V)
 
-    The DFE is taken as ideal here, cancelling the positive parts of post-cursors 1 and 2, because
-    the tap steps are measured after this choice. Crosstalk from the neighbours counts at its peak,
-    so that boost which lifts their far-end pulses more than the victim's is not chosen for free.
+
+def choose_ctle(meas, channel):
+    """The CTLE code with the best eye: after the DFE as built on the long channel, with it off on the short.
+
+    On the long channel the taps are those that adaptation would reach (even half, subtract only,
+    quantised and clipped to their ranges, tap-1 at its settled share), so boost is bought only
+    where the DFE cannot cancel a post-cursor. Crosstalk from the neighbours counts at its peak,
+    so that boost which lifts their far-end pulses more than the victim's is not chosen for free,
+    and each code's own noise closes its eye by Q_TARGET sigma.
     """
     m = measurements(meas)
     m.channel(channel)
-    taps = 2 if channel == "long" else 0
+    dfe = Dfe.from_measurements(m) if channel == "long" else None
+    noise = code_noise(m)
     heights = []
     for ctle_code in range(CTLE_CODES):
         samples, dt = ctle_pulse(m, channel, ctle_code)
         crosstalk = [ctle_pulse(m, channel, ctle_code, pulse)[0] for pulse in m.pad(channel)["aggressors"]]
-        heights.append(ctle_eye(samples, dt, m.ui, taps, crosstalk))
+        heights.append(ctle_eye(samples, dt, m.ui, dfe, crosstalk, noise[ctle_code]))
     return int(np.argmax(heights))
 
 

@@ -336,3 +336,41 @@ def _counted_errors(receiver, limits, codes, sigma, jitter, seed):
     decisions, _ = receiver.decide(ff, limits, codes["h1"], codes["h2"], slicer_noise=noise)
     window = receiver.complete(CHECK_BITS)
     return int(np.count_nonzero(decisions[window] != victim[window])), window.stop - window.start
+
+
+# ------------------------------------------------------------------------------
+# DFE on and off
+# ------------------------------------------------------------------------------
+
+def post_cursors(receiver, half):
+    """Post-cursors 1 and 2 of a half in volts at y, in the +-1 form that a tap cancels.
+
+    Each is taken through the level map around the middle of the eye, as adaptation sees it.
+    """
+    front_end = receiver.front_end
+    samples = front_end.linear(half.times())
+    cursor = -half.first_k
+    main, post1, post2 = samples[cursor], samples[cursor + 1], samples[cursor + 2]
+    middle = main + (samples.sum() - main - post1 - post2 + front_end.tail) / 2
+    return tuple((front_end.level(middle + post) - front_end.level(middle)) / 2 for post in (post1, post2))
+
+
+def dfe_report(meas, channel, codes, bits_victim, bits_aggressors):
+    """Eye with the DFE on and off on the bits given, and each adapted tap beside its post-cursor.
+
+    Both eyes are the noise-free height of the worse half at the trained codes and phase; with the
+    DFE off h1 and h2 are zero and nothing else changes. Taps are in volts at y as each half feels
+    them at its sampling instant (tap-1 at its settled share), post-cursors as post_cursors gives
+    them, so that a tap equal to its post-cursor cancels it.
+    """
+    codes = trained_codes(codes)
+    receiver = _receiver(meas, channel, codes)
+    on = eye(meas, channel, codes, bits_victim, bits_aggressors, dfe=True)
+    off = eye(meas, channel, codes, bits_victim, bits_aggressors, dfe=False)
+    halves = {}
+    for half in receiver.halves.values():
+        tap1, tap2 = half.feedback(codes["h1"], codes["h2"])
+        post1, post2 = post_cursors(receiver, half)
+        halves[half.name] = {"tap1_v": tap1, "tap2_v": tap2, "post1_v": post1, "post2_v": post2}
+    return {"eye_on_v": on["eye_height_v"], "eye_off_v": off["eye_height_v"], "h1": codes["h1"], "h2": codes["h2"],
+            "halves": halves}

@@ -207,6 +207,70 @@ class SyntheticCase(unittest.TestCase):
 # Register choices
 # ------------------------------------------------------------------------------
 
+def fine_dfe(f1=(1.0, 1.0), h1_step=1e-3, h2_step=1e-3):
+    taps = {"even": {"f1": f1[0], "h1_step": h1_step, "h2_step": h2_step},
+            "odd": {"f1": f1[1], "h1_step": h1_step, "h2_step": h2_step}}
+    return model.choose.Dfe(taps)
+
+
+class DfeAsBuilt(unittest.TestCase):
+    """Post-cursors 1 and 2 as the built DFE leaves them, in volts of the +-1 form."""
+
+    def test_positive_cursors_cancelled_to_half_a_step(self):
+        found = fine_dfe(h1_step=2e-3, h2_step=1e-3).residuals(0.0203, 0.0084)
+        self.assertEqual(fine_dfe(h1_step=2e-3, h2_step=1e-3).codes(0.0203, 0.0084), (10, 8))
+        for half in ("even", "odd"):
+            self.assertAlmostEqual(found[half][0], 0.0003, places=9)
+            self.assertAlmostEqual(found[half][1], 0.0004, places=9)
+
+    def test_negative_cursor_stays(self):
+        found = fine_dfe().residuals(0.010, -0.006)
+        self.assertEqual(fine_dfe().codes(0.010, -0.006), (10, 0))
+        self.assertAlmostEqual(found["even"][1], -0.006, places=9)
+        self.assertAlmostEqual(found["even"][0], 0.0, places=9)
+
+    def test_range_end_leaves_the_rest(self):
+        found = fine_dfe(h1_step=1e-4, h2_step=1e-4).residuals(0.010, 0.005)
+        self.assertAlmostEqual(found["even"][0], 0.010 - 63e-4, places=9)
+        self.assertAlmostEqual(found["even"][1], 0.005 - 31e-4, places=9)
+
+    def test_settled_share_per_half_in_both_orders(self):
+        # h1 is adapted on the even half, so the odd half keeps what its own share leaves
+        for f1, odd in (((0.5, 1.0), -0.010), ((1.0, 0.5), 0.005)):
+            with self.subTest(f1=f1):
+                found = fine_dfe(f1=f1).residuals(0.010, 0.0)
+                self.assertAlmostEqual(found["even"][0], 0.0, places=9)
+                self.assertAlmostEqual(found["odd"][0], odd, places=9)
+
+    def test_dfe_instead_of_boost_on_the_long_channel(self):
+        meas = synthetic()
+        frequencies = np.array(meas["ctle"]["freq_hz"])
+        for index in range(8):
+            gain = 1.0 + 0.5 * index * (frequencies > 4e9)
+            meas["ctle"]["gain"][str(index)] = np.column_stack([gain, 0 * gain]).tolist()
+        chosen = model.choose_ctle(meas, "long")
+        short_reach = copy.deepcopy(meas)
+        short_reach["taps"]["h1_step_v"] = {"even": 1e-5, "odd": 1e-5}
+        short_reach["taps"]["h2_step_v"] = {"even": 1e-5, "odd": 1e-5}
+        self.assertLess(chosen, model.choose_ctle(short_reach, "long"))
+
+    def test_a_code_with_more_noise_loses(self):
+        meas = synthetic()
+        chosen = model.choose_ctle(meas, "long")
+        meas["noise"]["codes_v_rms"][chosen] = 0.05
+        self.assertNotEqual(model.choose_ctle(meas, "long"), chosen)
+
+    def test_missing_or_garbled_inputs_refused(self):
+        for setter in (lambda m: m["noise"].pop("codes_v_rms"), lambda m: m["noise"]["codes_v_rms"].pop(),
+                       lambda m: m["noise"]["codes_v_rms"].__setitem__(2, "1e-3"),
+                       lambda m: m["noise"]["codes_v_rms"].__setitem__(2, -1e-3),
+                       lambda m: m.pop("taps"), lambda m: m["taps"]["f1"].pop("odd")):
+            meas = synthetic()
+            setter(meas)
+            with self.subTest(setter=setter), self.assertRaises(ModelError):
+                model.choose_ctle(meas, "long")
+
+
 class Choices(unittest.TestCase):
 
     def test_termination_closest_to_50_ohm(self):
@@ -240,11 +304,11 @@ class Choices(unittest.TestCase):
         neighbour = np.zeros_like(victim)
         neighbour[12 * step:13 * step] = 0.02
         neighbour[13 * step:14 * step] = -0.01
-        alone = model.choose.ctle_eye(victim, dt, ui, 0)
+        alone = model.choose.ctle_eye(victim, dt, ui)
         self.assertAlmostEqual(alone, 0.2 - 0.06, places=9)
-        crossed = model.choose.ctle_eye(victim, dt, ui, 0, [neighbour])
+        crossed = model.choose.ctle_eye(victim, dt, ui, None, [neighbour])
         self.assertAlmostEqual(crossed, 0.2 - 0.06 - 0.03, places=9)
-        self.assertAlmostEqual(model.choose.ctle_eye(victim, dt, ui, 1, [neighbour, -neighbour]),
+        self.assertAlmostEqual(model.choose.ctle_eye(victim, dt, ui, fine_dfe(), [neighbour, -neighbour]),
                                0.2 - 0.06, places=9)
 
     def test_crosstalk_moves_the_ctle_choice(self):
@@ -258,6 +322,15 @@ class Choices(unittest.TestCase):
         quiet = model.choose_ctle(meas, "long")
         meas["pad"]["long"]["aggressors"] = [(0.5 * np.gradient(rise) * 83).tolist()] * 2
         self.assertLess(model.choose_ctle(meas, "long"), quiet)
+
+    def test_noise_closes_the_eye_by_q_sigma(self):
+        ui = 1 / 12e9
+        dt, step = ui / 100, 100
+        victim = np.zeros(40 * step)
+        victim[10 * step:11 * step] = 0.2
+        quiet = model.choose.ctle_eye(victim, dt, ui)
+        noisy = model.choose.ctle_eye(victim, dt, ui, noise=2e-3)
+        self.assertAlmostEqual(quiet - noisy, 2 * 7.034 * 2e-3, places=9)
 
     def test_dly_centres_a_triangle(self):
         meas = known_measurements([0.2])
@@ -332,6 +405,35 @@ class KnownPulse(unittest.TestCase):
         self.assertGreater(slice_.front_end.tail, 0.05)
         level = slice_.feedforward(np.ones(600), [np.zeros(600)] * 2)[-1]
         self.assertAlmostEqual(level, meas["frontend"]["long"]["ones_v"], delta=0.01 * slice_.front_end.swing)
+
+
+class DfeReport(unittest.TestCase):
+
+    def setUp(self):
+        self.bits = model.prbs7(0x7F, 300)
+
+    def test_taps_beside_their_cursors(self):
+        found = model.dfe_report(known_measurements(CURSORS), "long", CENTRED, self.bits, [])
+        self.assertAlmostEqual(found["eye_on_v"], 0.100, delta=1e-9)
+        self.assertAlmostEqual(found["eye_off_v"], 0.044, delta=1e-9)
+        even = found["halves"]["even"]
+        for name, value in (("tap1_v", 0.020), ("post1_v", 0.020), ("tap2_v", 0.008), ("post2_v", 0.008)):
+            self.assertAlmostEqual(even[name], value, delta=1e-9)
+        self.assertEqual((found["h1"], found["h2"]), (20, 16))
+
+    def test_settled_share_in_both_orders(self):
+        for f1, even, odd in (((0.5, 1.0), 0.010, 0.020), ((1.0, 0.5), 0.020, 0.010)):
+            with self.subTest(f1=f1):
+                found = model.dfe_report(known_measurements(CURSORS, f1=f1), "long", CENTRED, self.bits, [])
+                self.assertAlmostEqual(found["halves"]["even"]["tap1_v"], even, delta=1e-9)
+                self.assertAlmostEqual(found["halves"]["odd"]["tap1_v"], odd, delta=1e-9)
+                self.assertAlmostEqual(found["eye_off_v"], 0.044, delta=1e-9)
+
+    def test_bad_codes_refused(self):
+        meas = known_measurements(CURSORS)
+        for codes in ({key: value for key, value in CENTRED.items() if key != "h1"}, {**CENTRED, "h2": 32}):
+            with self.subTest(codes=codes), self.assertRaises(ModelError):
+                model.dfe_report(meas, "long", codes, self.bits, [])
 
 
 class WorseHalf(unittest.TestCase):

@@ -41,9 +41,9 @@ class Searches(unittest.TestCase):
     def test_a_railed_shift_is_left_out(self):
         # with a step of 1 mV, an offset of -50 mV puts the search with the pad above vref at code 127
         offsets = {"even": 0.0, "odd": -0.050, "error": 0.0}
-        points, level = searches(1.0e-3, offsets, 0.2, 3.0e-3)
+        points, level = searches(1.0e-3, offsets, 0.5, 3.0e-3)
         self.assertEqual(points[blocks.SHIFT]["odd"], 127)
-        found = blocks.offsets_from_searches(points, 0.2, level, blocks.SHIFT)
+        found = blocks.offsets_from_searches(points, 0.5, level, blocks.SHIFT)
         self.assertAlmostEqual(found["odd"]["trim_step_v"], 1.0e-3, delta=0.05e-3)
         self.assertAlmostEqual(found["odd"]["offset_v"], -0.050, delta=0.6e-3)
 

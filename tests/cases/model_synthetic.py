@@ -103,6 +103,11 @@ def build():
         found["pad"][channel] = {"dt_s": DT, "zero_v": PAD_ZERO, "one_v": VDD,
                                  "rise": rounded((VDD - PAD_ZERO) * pulse)}
 
+    # the CTLE choice reads the DFE as built and each code's noise
+    found["taps"] = {"h1_step_v": {"even": 1.60e-3, "odd": 1.52e-3}, "h2_step_v": {"even": 1.00e-3, "odd": 0.96e-3},
+                     "f1": {"even": 0.88, "odd": 0.93}}
+    found["noise"] = {"codes_v_rms": rounded(1.1e-3 + 0.06e-3 * np.arange(8))}
+
     found["frontend"] = {}
     for channel, setting in CHANNELS.items():
         index = model.choose_ctle(found, channel)
@@ -119,12 +124,10 @@ def build():
     even = (40e-12 + 1.55e-12 * codes) % (2 * UI)
     odd = (even + UI + 1.2e-12) % (2 * UI)
     found["clock"] = {"sample_even_s": rounded(even, 6), "sample_odd_s": rounded(odd, 6)}
-    found["taps"] = {"h1_step_v": {"even": 1.60e-3, "odd": 1.52e-3}, "h2_step_v": {"even": 1.00e-3, "odd": 0.96e-3},
-                     "f1": {"even": 0.88, "odd": 0.93}}
     found["slicers"] = {"even": {"offset_v": 11.0e-3, "trim_step_v": 1.45e-3},
                         "odd": {"offset_v": -6.0e-3, "trim_step_v": 1.50e-3},
                         "error": {"offset_v": 17.0e-3, "trim_step_v": 1.55e-3, "level_step_v": 3.15e-3}}
-    found["noise"] = {"frontend_v_rms": 1.3e-3}
+    found["noise"]["frontend_v_rms"] = 1.3e-3
     return found
 
 
