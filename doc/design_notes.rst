@@ -256,6 +256,140 @@ moved vref by 1.14 mV peak to peak at ff with 2 pF of decoupling; 3 pF gives
 0.78 mV. The attenuator had a 0.36 dB shelf from the follower's gate
 capacitance, which 7 fF more on the top capacitor removes.
 
+4.7 Front end attenuated the long channel's eye
+-----------------------------------------------
+
+The first lane's pad-to-summer DC gain was 0.141 (-17 dB) at ss_cold, and its
+eye at the summer output 29.3 mV (ss_cold) and 30.0 mV (ss_hot) against the
+50 mV row. The 0.6 divider to vref, the follower, a common-gate stage whose
+load was half its degeneration and a summer of gain near 1 all lost signal,
+and the summer tails sat in triode because the CTLE's output common mode was
+0.40 to 0.51 V. The divider now goes 0.75 towards vdd, the common-gate load is
+300 ohm on 520 ohm of degeneration at two thirds of the follower's current,
+and the summer pair (64 fins at 4 uA a fin, 250 ohm between the sources)
+gives a gain near 1.7. The table gives the ``ctle`` bench's figures of the
+new front end at each corner (single-bench ``signoff sim`` runs of
+2026-12-20, schematic).
+
+.. list-table:: Front end from the ``ctle`` bench
+   :header-rows: 1
+
+   * - Corner
+     - Pad to summer DC gain (dB)
+     - CTLE DC gain (dB)
+     - Least Vds less Vdsat (mV)
+     - Boost at code 7 (dB)
+     - Boost at code 0 (dB)
+   * - tt
+     - -4.49
+     - -10.52
+     - 110.5
+     - 6.51 to 6.67
+     - -0.31 to -0.22
+   * - ss_hot
+     - -6.45
+     - -11.21
+     - 86.1
+     - 6.10 to 6.26
+     - -0.25 to -0.19
+   * - ss_cold
+     - -5.99
+     - -10.90
+     - 65.7
+     - 6.22 to 6.35
+     - -0.09 to -0.04
+   * - ff
+     - -3.69
+     - -10.26
+     - 132.3
+     - 6.32 to 6.51
+     - -0.36 to -0.26
+
+The least room under a current source is that of the follower's sink at the
+low end of the swing (pad at 0.444 vdd); the summer tails keep 101 mV there at
+ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). The table
+below gives the single-bench lane runs of the same day (``signoff sim ...
+lane``, schematic, 256 compared bits each, mismatch draw 1).
+
+.. list-table:: Long channel at the slow corners, ``lane`` bench
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye height (mV)
+     - Eye width (UI)
+     - Model gap (%)
+     - Eye height, doubled wire loads (mV)
+   * - ss_hot
+     - 0
+     - 92.0
+     - 0.516
+     - 2.0
+     - 91.4
+   * - ss_cold
+     - 0
+     - 102.2
+     - 0.516
+     - 2.9
+     - 102.5
+
+4.8 Follower sink in triode at the low end of the swing
+-------------------------------------------------------
+
+An operating point of the first lane's CTLE at ss_cold (a hand-run copy of
+the ``ctle`` bench's deck) put the follower's source at 0.155 V with the pad
+at 0.313 V, against a Vdsat of 0.16 V for the sink, which ran from the
+slice's nbias at 10 uA a fin. The follower's current moved from 0.72 to
+1.23 mA over the swing. The sink and the summer tails now run at about
+3 uA a fin from their own resistor-referenced diodes inside the CTLE and the
+summer, where Vdsat is near 0.1 V, and nbias is left to the strobe receiver.
+
+4.9 Boost fell with the common-gate current
+-------------------------------------------
+
+Halving the common-gate stage's current for a larger load raised its 1/gm,
+which sits in series with the degeneration, so the top code gave only 5.3 dB
+at ss_cold with the first lane's boost branches. Larger branches brought the
+top back but gave steps of 1.6 to 1.8 dB at the low codes at tt. The stage
+now runs at 0.67 mA, the branches of code bits 0, 1 and 2 have 1.08, 1.07
+and 1.11 times the first lane's admittance, and Ctop was raised from 204 fF
+to 235 fF, which lifts every code alike until code 0 is just under 0 dB at
+ss_cold. A wider summer pair (96 fins) took 0.3 dB off every code through
+its input capacitance and was dropped.
+
+4.10 Bench amplitudes set for the first lane's gain
+---------------------------------------------------
+
+With the new gain, the ``tap1`` bench's calibration decisions no longer
+followed its pattern (it aimed 40 mV at the slicer from a gain of 0.9 and a
+CTLE common mode of vdd - 0.23 V), and the trim searches of the block runs
+ended at a range end with the pad 0.17 V from vref. The ``tap1`` bench now
+aims from a gain of 1.6, a common mode of vdd - 0.19 V and the CTLE's 300 ohm
+source, and the trim searches move the pad by 0.06 V (about 30 mV at the
+summer). The ``tap1`` row then gave 31.1 ps at ss_hot and 29.3 ps at ss_cold.
+
+4.11 CTLE code chosen before the taps were known
+------------------------------------------------
+
+The first lane chose the CTLE code for an ideal DFE that cancelled only the
+positive parts of post-cursors 1 and 2, because the tap steps were measured
+after the choice. At ss_cold its top code left post-cursor 1 at 3.5 mV, and
+h1 adapted to 1 or 2 codes. The block runs now measure the tap steps, the
+settled tap-1 share and every code's noise first, and the choice counts what
+the built taps leave (even-half adaptation, subtract only, one step, their
+ranges) with crosstalk and 7.03 sigma of each code's noise. At ss_cold the
+long channel's code is 6, h1 adapts to 9 codes (9.6 mV against a post-cursor
+of 9.1 mV) and h2 to 0 against a post-cursor 2 of -2.9 mV. The model's eye on
+the lane's bits is 99.3 mV with the DFE on and 87.0 mV with it off. At ss_hot
+the code is 4, h1 is 9 codes (11.8 mV against 11.1 mV), post-cursor 2 is
+-1.1 mV, and the eye is 93.8 mV on and 75.8 mV off.
+
+Post-cursor 2 stays negative after the choice, so tap-2 adapts to 0. At
+ss_cold it is the largest residual on the even half (-3.0 mV against a
+pre-cursor of 2.6 mV), and on the odd half the pre-cursor leads (4.0 mV). A
+signed tap-2 would open the eye by at most about 6 mV there and was not
+built.
+
 5 Summer and slicers
 ====================
 
