@@ -42,9 +42,9 @@ class Searches(unittest.TestCase):
     def test_a_railed_shift_is_left_out(self):
         # with a step of 0.5 mV, an offset of -50 mV puts the search with the pad above vref at the top code
         offsets = {"even": 0.0, "odd": -0.050, "error": 0.0}
-        points, level = searches(0.5e-3, offsets, 0.2, 3.0e-3)
+        points, level = searches(0.5e-3, offsets, 0.5, 3.0e-3)
         self.assertEqual(points[blocks.SHIFT]["odd"], TRIM_MAX)
-        found = blocks.offsets_from_searches(points, 0.2, level, blocks.SHIFT)
+        found = blocks.offsets_from_searches(points, 0.5, level, blocks.SHIFT)
         self.assertAlmostEqual(found["odd"]["trim_step_v"], 0.5e-3, delta=0.025e-3)
         self.assertAlmostEqual(found["odd"]["offset_v"], -0.050, delta=0.6e-3)
 
