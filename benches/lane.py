@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
 from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
-from benches.decks import UI, bus  # noqa: E402
+from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
+from model.receiver import TRIM_CENTRE  # noqa: E402
 
 MISMATCH_SEED = 1
 VICTIM_SEED = 0x7F
@@ -61,6 +62,11 @@ def measure_blocks(runner, corner, log):
     log(f"vref code {vref_code}: {vref_volts * 1e3:.1f} mV")
 
     found["ctle"] = blocks.ctle_response(runner, codes, vdd, vref_volts, np.linspace(1e8, 48e9, 480))
+    # the CTLE choice reads the DFE as built and each code's noise
+    found["taps"] = blocks.tap_steps(runner, codes, vdd)
+    found["taps"]["f1"] = tap1_fractions(runner, corner)
+    found["noise"] = {"codes_v_rms": [blocks.noise(runner, codes | {"ctle_code": ctle_code}, vdd, vref_volts)
+                                      for ctle_code in range(blocks.CTLE_CODES)]}
     found["frontend"] = {}
     for channel in ("long", "short"):
         ctle_code = model.choose_ctle(found, channel)
@@ -70,7 +76,7 @@ def measure_blocks(runner, corner, log):
 
     long_codes = codes | {"ctle_code": found["frontend"]["long"]["ctle_code"]}
     found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
-    trimmed = long_codes | {key: int(round(64 - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
+    trimmed = long_codes | {key: int(round(TRIM_CENTRE - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
                             for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
 
     # the two clock decks hold the pad on either side of vref, so each half's slicer kicks both ways
@@ -85,10 +91,7 @@ def measure_blocks(runner, corner, log):
     log("kickback at the clock's 50 % point: " + ", ".join(f"{half} {found['slicers'][half]['kick_v'] * 1e3:.1f} mV"
                                                          for half in ("even", "odd")))
 
-    found["taps"] = blocks.tap_steps(runner, long_codes, vdd)
-    found["taps"]["f1"] = tap1_fractions(runner, corner)
-    front_noise = blocks.noise(runner, long_codes, vdd, vref_volts)
-    found["noise"] = {"frontend_v_rms": front_noise}
+    found["noise"]["frontend_v_rms"] = found["noise"]["codes_v_rms"][long_codes["ctle_code"]]
     found["codes"] = long_codes
     return found
 
@@ -139,6 +142,20 @@ def model_figures(found, results):
     return figures, long_codes
 
 
+def dfe_figures(found, codes, log):
+    """The long channel's eye in the model with the DFE on and off, and each tap beside its post-cursor."""
+    count = PREAMBLE + COMPARED + 8
+    report = model.dfe_report(on(found, "long"), "long", codes, model.prbs7(VICTIM_SEED, count),
+                              [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS])
+    even = report["halves"]["even"]
+    log(f"DFE in the model, long channel: eye {report['eye_on_v'] * 1e3:.1f} mV on, {report['eye_off_v'] * 1e3:.1f} mV off; "
+        f"h1 {report['h1']} is {even['tap1_v'] * 1e3:.1f} mV against post-cursor 1 of {even['post1_v'] * 1e3:.1f} mV, "
+        f"h2 {report['h2']} is {even['tap2_v'] * 1e3:.1f} mV against post-cursor 2 of {even['post2_v'] * 1e3:.1f} mV (even half)")
+    return {"dfe_on_eye_mv": report["eye_on_v"] * 1e3, "dfe_off_eye_mv": report["eye_off_v"] * 1e3,
+            "tap1_mv": even["tap1_v"] * 1e3, "post1_mv": even["post1_v"] * 1e3,
+            "tap2_mv": even["tap2_v"] * 1e3, "post2_mv": even["post2_v"] * 1e3}
+
+
 # ------------------------------------------------------------------------------
 # Whole lane
 # ------------------------------------------------------------------------------
@@ -164,12 +181,12 @@ def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
         bus("odt", 5, codes["odt"], vdd), bus("vref_code", 6, codes["vref_code"], vdd),
         bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
         bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
-        bus("te", 7, codes["trim_even"], vdd), bus("to", 7, codes["trim_odd"], vdd), bus("tx", 7, codes["trim_err"], vdd),
+        decks.trims(codes, vdd),
         bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", bus("dly", 6, codes["dly"], vdd),
         "xslice dq wckp wckn " + " ".join([
             decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
-            decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("te", 7), decks.nodes("to", 7),
-            decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
+            decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("trim_even", TRIM_BITS),
+            decks.nodes("trim_odd", TRIM_BITS), decks.nodes("trim_error", TRIM_BITS), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
         *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
@@ -222,7 +239,7 @@ def lane_figures(runner, corner, found, codes, log):
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
+        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - TRIM_CENTRE) * slicers[half]["trim_step_v"]
         instants[half] = edges
     sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
     for half, wave in (("even", ye), ("odd", yo)):
@@ -236,7 +253,7 @@ def lane_figures(runner, corner, found, codes, log):
 
     # each eout against its own bit's summer output and level
     level = codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
-        (codes["trim_err"] - 64) * slicers["error"]["trim_step_v"]
+        (codes["trim_err"] - TRIM_CENTRE) * slicers["error"]["trim_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 
@@ -306,6 +323,7 @@ def main():
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
     results, _ = train_both(found, log)
     figures, codes = model_figures(found, results)
+    figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +

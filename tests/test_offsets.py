@@ -8,13 +8,14 @@ import numpy as np
 
 from benches import blocks, offset
 from benches.spice import SimulationError
+from model.receiver import TRIM_CENTRE, TRIM_MAX
 
 
 def searches(step, offsets, gain, level_step, shift=blocks.SHIFT):
     """Codes that ideal slicers of the given offsets (at y) reach at pad shifts 0 and +-shift."""
     def code(offset_y, input_y):
-        # highest code whose threshold offset + (code - 64) * step lies below the input
-        return int(np.clip(np.floor((input_y - offset_y) / step + 64 - 1e-9), 0, 127))
+        # highest code whose threshold offset + (code - centre) * step lies below the input
+        return int(np.clip(np.floor((input_y - offset_y) / step + TRIM_CENTRE - 1e-9), 0, TRIM_MAX))
 
     points = {pad: {slicer: code(offsets[slicer], gain * pad) for slicer in offsets} for pad in (0.0, shift, -shift)}
     level = code(offsets["error"] + blocks.LEVEL_PROBE * level_step, gain * shift)
@@ -39,12 +40,12 @@ class Searches(unittest.TestCase):
         self.assertLess(found["odd"]["offset_v"], -0.025)
 
     def test_a_railed_shift_is_left_out(self):
-        # with a step of 1 mV, an offset of -50 mV puts the search with the pad above vref at code 127
+        # with a step of 0.5 mV, an offset of -50 mV puts the search with the pad above vref at the top code
         offsets = {"even": 0.0, "odd": -0.050, "error": 0.0}
-        points, level = searches(1.0e-3, offsets, 0.2, 3.0e-3)
-        self.assertEqual(points[blocks.SHIFT]["odd"], 127)
-        found = blocks.offsets_from_searches(points, 0.2, level, blocks.SHIFT)
-        self.assertAlmostEqual(found["odd"]["trim_step_v"], 1.0e-3, delta=0.05e-3)
+        points, level = searches(0.5e-3, offsets, 0.5, 3.0e-3)
+        self.assertEqual(points[blocks.SHIFT]["odd"], TRIM_MAX)
+        found = blocks.offsets_from_searches(points, 0.5, level, blocks.SHIFT)
+        self.assertAlmostEqual(found["odd"]["trim_step_v"], 0.5e-3, delta=0.025e-3)
         self.assertAlmostEqual(found["odd"]["offset_v"], -0.050, delta=0.6e-3)
 
     def test_wrong_polarity_or_missing_point_fails(self):
@@ -58,7 +59,7 @@ class Searches(unittest.TestCase):
         with self.assertRaises(SimulationError):
             blocks.offsets_from_searches(points, -0.2, level, blocks.SHIFT)
         railed = {shift: dict(codes) for shift, codes in points.items()}
-        railed[0.0]["even"] = 127
+        railed[0.0]["even"] = TRIM_MAX
         with self.assertRaises(SimulationError):
             blocks.offsets_from_searches(railed, 0.2, level, blocks.SHIFT)
 
@@ -95,6 +96,49 @@ class Ramp(unittest.TestCase):
             offset.threshold_from_ramp(self.levels[::-1], np.ones(13, int), 0.5, 0.25, "test")
         with self.assertRaises(SimulationError):
             offset.threshold_from_ramp(self.levels, np.full(13, 2), 0.5, 0.25, "test")
+
+
+class TrimSteps(unittest.TestCase):
+
+    def test_known_steps(self):
+        above = {"even": TRIM_CENTRE + 40, "odd": TRIM_CENTRE + 25, "error": TRIM_CENTRE + 10}
+        below = {"even": TRIM_CENTRE - 40, "odd": TRIM_CENTRE - 55, "error": TRIM_CENTRE - 30}
+        steps = offset.trim_steps(above, below, 0.1)
+        self.assertAlmostEqual(steps["even"], 0.1 / 80)
+        self.assertAlmostEqual(steps["odd"], 0.1 / 80)
+        self.assertAlmostEqual(steps["error"], 0.1 / 40)
+
+    def test_swapped_searches_fail(self):
+        above = {"even": TRIM_CENTRE + 40, "odd": TRIM_CENTRE + 40, "error": TRIM_CENTRE + 40}
+        below = {"even": TRIM_CENTRE - 40, "odd": TRIM_CENTRE - 40, "error": TRIM_CENTRE - 40}
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(below, above, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(above, below, -0.1)
+
+    def test_range_end_or_missing_slicer_fails(self):
+        above = {"even": TRIM_MAX, "odd": TRIM_CENTRE + 40, "error": TRIM_CENTRE + 40}
+        below = {"even": TRIM_CENTRE - 40, "odd": 0, "error": TRIM_CENTRE - 40}
+        with self.assertRaises(SimulationError):
+            offset.trim_steps(above, {**below, "odd": TRIM_CENTRE - 40}, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps({**above, "even": TRIM_CENTRE + 40}, below, 0.1)
+        with self.assertRaises(SimulationError):
+            offset.trim_steps({"even": TRIM_CENTRE + 40}, {"even": TRIM_CENTRE - 40}, 0.1)
+
+
+class Windows(unittest.TestCase):
+
+    def test_sides_of_the_bounds(self):
+        found = {"even": (0.004, True), "odd": (0.0075, False), "error": (-0.0075, False)}
+        self.assertEqual(offset.missed_by_direction(found), {1: ["odd"], -1: ["error"]})
+        swapped = {"even": (-0.0075, False), "odd": (-0.0075, False), "error": (0.0075, False)}
+        self.assertEqual(offset.missed_by_direction(swapped), {-1: ["even", "odd"], 1: ["error"]})
+        self.assertEqual(offset.missed_by_direction({"even": (0.001, True)}), {})
+
+    def test_bound_on_the_centre_fails(self):
+        with self.assertRaises(SimulationError):
+            offset.missed_by_direction({"even": (0.0, False)})
 
 
 class Kickback(unittest.TestCase):
