@@ -127,6 +127,7 @@ Vdes     vdd_des   0  {vdd}
 Vbias    vdd_bias  0  {vdd}
 Vterm    vddterm   0  {vdd}
 Vbench   vdd_tb    0  {vdd}
+Vwck_en  wck_en    0  {vdd}
 
 * delay code, static register levels
 Vdly5    dly5  0  0
@@ -214,7 +215,7 @@ Cpad_n   wckn    0      250f
 * ------------------------------------------------------------------------------
 
 Xbias    vdd_bias 0 nbias  bias
-Xwck     wckp wckn clk_in vddterm nbias vdd_srx 0  strobe_rx
+Xwck     wckp wckn wck_en clk_in vddterm nbias vdd_srx 0  strobe_rx
 Xdly     clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd_dly 0  delay_line
 Xdiv     clk0 clk_3g clk_1g5 vdd_div 0  divider
 Xdes     d_even d_odd e_even clk0 clk180 clk_3g clk_1g5
@@ -302,17 +303,17 @@ Xlaunch_x  pat_x  clk0    e_even  vdd_tb 0  data_launch
 Ctap_e   d_even  0  1f
 Ctap_o   d_odd   0  1f
 
-* logic inputs on the word outputs
-Cin7     dout7     0  0.5f
-Cin6     dout6     0  0.5f
-Cin5     dout5     0  0.5f
-Cin4     dout4     0  0.5f
-Cin3     dout3     0  0.5f
-Cin2     dout2     0  0.5f
-Cin1     dout1     0  0.5f
-Cin0     dout0     0  0.5f
-Cine     eout      0  0.5f
-Cinw     clk_word  0  1f
+* logic input pin and wire on each word output
+Cin7     dout7     0  10f
+Cin6     dout6     0  10f
+Cin5     dout5     0  10f
+Cin4     dout4     0  10f
+Cin3     dout3     0  10f
+Cin2     dout2     0  10f
+Cin1     dout1     0  10f
+Cin0     dout0     0  10f
+Cine     eout      0  10f
+Cinw     clk_word  0  10f
 
 * ------------------------------------------------------------------------------
 * Runs

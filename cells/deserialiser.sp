@@ -89,16 +89,16 @@ Ne_s3_s15_cp    e_s3_s15    clk_1g5_b   e_s3_s15_up vdd  pmos_lvt  l=20n nfin=1 
 Ne_s3_s15_cn    e_s3_s15    clk_1g5     e_s3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 Ne_s3_s15_dn    e_s3_s15_dn e_s3_m15    vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_s3_t15_dp    e_s3_t15_up e_s3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
-Ne_s3_t15_cp    dout4       clk_1g5_b   e_s3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
-Ne_s3_t15_cn    dout4       clk_1g5     e_s3_t15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
+Ne_s3_t15_cp    q4          clk_1g5_b   e_s3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
+Ne_s3_t15_cn    q4          clk_1g5     e_s3_t15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 Ne_s3_t15_dn    e_s3_t15_dn e_s3        vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_t3_m15_dp    e_t3_m15_up e_t3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_t3_m15_cp    e_t3_m15    clk_1g5     e_t3_m15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
 Ne_t3_m15_cn    e_t3_m15    clk_1g5_b   e_t3_m15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 Ne_t3_m15_dn    e_t3_m15_dn e_t3        vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_t3_s15_dp    e_t3_s15_up e_t3_m15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
-Ne_t3_s15_cp    dout2       clk_1g5_b   e_t3_s15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
-Ne_t3_s15_cn    dout2       clk_1g5     e_t3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
+Ne_t3_s15_cp    q2          clk_1g5_b   e_t3_s15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
+Ne_t3_s15_cn    q2          clk_1g5     e_t3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 Ne_t3_s15_dn    e_t3_s15_dn e_t3_m15    vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_t3_t15_dp    e_t3_t15_up e_t3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Ne_t3_t15_cp    e_t3_t15    clk_1g5_b   e_t3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
@@ -109,8 +109,8 @@ No_s3_m15_cp    o_s3_m15    clk_1g5     o_s3_m15_up vdd  pmos_lvt  l=20n nfin=1 
 No_s3_m15_cn    o_s3_m15    clk_1g5_b   o_s3_m15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 No_s3_m15_dn    o_s3_m15_dn o_s3        vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 No_s3_s15_dp    o_s3_s15_up o_s3_m15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
-No_s3_s15_cp    dout1       clk_1g5_b   o_s3_s15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
-No_s3_s15_cn    dout1       clk_1g5     o_s3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
+No_s3_s15_cp    q1          clk_1g5_b   o_s3_s15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
+No_s3_s15_cn    q1          clk_1g5     o_s3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 No_s3_s15_dn    o_s3_s15_dn o_s3_m15    vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 No_s3_t15_dp    o_s3_t15_up o_s3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 No_s3_t15_cp    o_s3_t15    clk_1g5_b   o_s3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
@@ -125,8 +125,8 @@ No_t3_s15_cp    o_t3_s15    clk_1g5_b   o_t3_s15_up vdd  pmos_lvt  l=20n nfin=1 
 No_t3_s15_cn    o_t3_s15    clk_1g5     o_t3_s15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 No_t3_s15_dn    o_t3_s15_dn o_t3_m15    vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 No_t3_t15_dp    o_t3_t15_up o_t3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
-No_t3_t15_cp    dout7       clk_1g5_b   o_t3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
-No_t3_t15_cn    dout7       clk_1g5     o_t3_t15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
+No_t3_t15_cp    q7          clk_1g5_b   o_t3_t15_up vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
+No_t3_t15_cn    q7          clk_1g5     o_t3_t15_dn vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 No_t3_t15_dn    o_t3_t15_dn o_t3        vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Nx_t15_dp       x_t15_up    x_t3        vdd         vdd  pmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
 Nx_t15_cp       x_t15       clk_1g5_b   x_t15_up    vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
@@ -138,16 +138,35 @@ Nx_t15_dn       x_t15_dn    x_t3        vss         vss  nmos_lvt  l=20n nfin=1 
 * ------------------------------------------------------------------------------
 
 * Every latch inverts, so the five paths with an odd count get an inverter.
-Nout0_p         dout0       e_s3_s15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout0_n         dout0       e_s3_s15    vss         vss  nmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout3_p         dout3       o_t3_s15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout3_n         dout3       o_t3_s15    vss         vss  nmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout5_p         dout5       o_s3_t15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout5_n         dout5       o_s3_t15    vss         vss  nmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout6_p         dout6       e_t3_t15    vdd         vdd  pmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Nout6_n         dout6       e_t3_t15    vss         vss  nmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Noute_p         eout        x_t15       vdd         vdd  pmos_lvt  l=20n nfin=1   $ restores polarity, minimum
-Noute_n         eout        x_t15       vss         vss  nmos_lvt  l=20n nfin=1   $ restores polarity, minimum
+Nout0_p         dout0       e_s3_s15    vdd         vdd  pmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout0_n         dout0       e_s3_s15    vss         vss  nmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout3_p         dout3       o_t3_s15    vdd         vdd  pmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout3_n         dout3       o_t3_s15    vss         vss  nmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout5_p         dout5       o_s3_t15    vdd         vdd  pmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout5_n         dout5       o_s3_t15    vss         vss  nmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout6_p         dout6       e_t3_t15    vdd         vdd  pmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Nout6_n         dout6       e_t3_t15    vss         vss  nmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Noute_p         eout        x_t15       vdd         vdd  pmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+Noute_n         eout        x_t15       vss         vss  nmos_lvt  l=20n nfin=4   $ restores polarity, drives the logic pin and wire
+
+* The latches of these four outputs hold their bit on the output node, so each
+* gets two static stages in front of the 10 fF of the logic's pin and wire.
+Nbuf1_ap         qb1         q1          vdd         vdd  pmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf1_an         qb1         q1          vss         vss  nmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf1_bp         dout1       qb1         vdd         vdd  pmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf1_bn         dout1       qb1         vss         vss  nmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf2_ap         qb2         q2          vdd         vdd  pmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf2_an         qb2         q2          vss         vss  nmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf2_bp         dout2       qb2         vdd         vdd  pmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf2_bn         dout2       qb2         vss         vss  nmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf4_ap         qb4         q4          vdd         vdd  pmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf4_an         qb4         q4          vss         vss  nmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf4_bp         dout4       qb4         vdd         vdd  pmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf4_bn         dout4       qb4         vss         vss  nmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf7_ap         qb7         q7          vdd         vdd  pmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf7_an         qb7         q7          vss         vss  nmos_lvt  l=20n nfin=1   $ light load on the storage node
+Nbuf7_bp         dout7       qb7         vdd         vdd  pmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
+Nbuf7_bn         dout7       qb7         vss         vss  nmos_lvt  l=20n nfin=4   $ drives the logic pin and wire
 
 * ------------------------------------------------------------------------------
 * Word clock
@@ -160,8 +179,8 @@ Nword_dp        word_up     clk_1g5_b   vdd         vdd  pmos_lvt  l=20n nfin=1 
 Nword_cp        word_n      clk_3g_b    word_up     vdd  pmos_lvt  l=20n nfin=1   $ in series with the data device
 Nword_cn        word_n      clk_3g      word_dn     vss  nmos_lvt  l=20n nfin=1   $ in series with the data device
 Nword_dn        word_dn     clk_1g5_b   vss         vss  nmos_lvt  l=20n nfin=1   $ minimum, 1.5 GHz
-Nword_buf_p     clk_word    word_n      vdd         vdd  pmos_lvt  l=20n nfin=2   $ drives the word clock wire
-Nword_buf_n     clk_word    word_n      vss         vss  nmos_lvt  l=20n nfin=2   $ drives the word clock wire
+Nword_buf_p     clk_word    word_n      vdd         vdd  pmos_lvt  l=20n nfin=4   $ drives the logic's word clock pin and wire
+Nword_buf_n     clk_word    word_n      vss         vss  nmos_lvt  l=20n nfin=4   $ drives the logic's word clock pin and wire
 
 * ------------------------------------------------------------------------------
 * Storage node bleeds
@@ -183,16 +202,16 @@ Rbleed_o_t3        o_t3        vss  {30meg*rscale}
 Rbleed_x_t3        x_t3        vss  {30meg*rscale}
 Rbleed_e_s3_m15    e_s3_m15    vss  {30meg*rscale}
 Rbleed_e_s3_s15    e_s3_s15    vss  {30meg*rscale}
-Rbleed_dout4       dout4       vss  {30meg*rscale}
+Rbleed_q4          q4          vss  {30meg*rscale}
 Rbleed_e_t3_m15    e_t3_m15    vss  {30meg*rscale}
-Rbleed_dout2       dout2       vss  {30meg*rscale}
+Rbleed_q2          q2          vss  {30meg*rscale}
 Rbleed_e_t3_t15    e_t3_t15    vss  {30meg*rscale}
 Rbleed_o_s3_m15    o_s3_m15    vss  {30meg*rscale}
-Rbleed_dout1       dout1       vss  {30meg*rscale}
+Rbleed_q1          q1          vss  {30meg*rscale}
 Rbleed_o_s3_t15    o_s3_t15    vss  {30meg*rscale}
 Rbleed_o_t3_m15    o_t3_m15    vss  {30meg*rscale}
 Rbleed_o_t3_s15    o_t3_s15    vss  {30meg*rscale}
-Rbleed_dout7       dout7       vss  {30meg*rscale}
+Rbleed_q7          q7          vss  {30meg*rscale}
 Rbleed_x_t15       x_t15       vss  {30meg*rscale}
 Rbleed_word_n      word_n      vss  {30meg*rscale}
 
@@ -284,13 +303,13 @@ Cw_e_s3_s15_dn   e_s3_s15_dn vss  {cwire}
 Cw_e_s3_s15      e_s3_s15    vss  {cwire}
 Cw_e_s3_t15_up   e_s3_t15_up vss  {cwire}
 Cw_e_s3_t15_dn   e_s3_t15_dn vss  {cwire}
-Cw_dout4         dout4       vss  {cwire}
+Cw_q4            q4          vss  {cwire}
 Cw_e_t3_m15_up   e_t3_m15_up vss  {cwire}
 Cw_e_t3_m15_dn   e_t3_m15_dn vss  {cwire}
 Cw_e_t3_m15      e_t3_m15    vss  {cwire}
 Cw_e_t3_s15_up   e_t3_s15_up vss  {cwire}
 Cw_e_t3_s15_dn   e_t3_s15_dn vss  {cwire}
-Cw_dout2         dout2       vss  {cwire}
+Cw_q2            q2          vss  {cwire}
 Cw_e_t3_t15_up   e_t3_t15_up vss  {cwire}
 Cw_e_t3_t15_dn   e_t3_t15_dn vss  {cwire}
 Cw_e_t3_t15      e_t3_t15    vss  {cwire}
@@ -299,7 +318,7 @@ Cw_o_s3_m15_dn   o_s3_m15_dn vss  {cwire}
 Cw_o_s3_m15      o_s3_m15    vss  {cwire}
 Cw_o_s3_s15_up   o_s3_s15_up vss  {cwire}
 Cw_o_s3_s15_dn   o_s3_s15_dn vss  {cwire}
-Cw_dout1         dout1       vss  {cwire}
+Cw_q1            q1          vss  {cwire}
 Cw_o_s3_t15_up   o_s3_t15_up vss  {cwire}
 Cw_o_s3_t15_dn   o_s3_t15_dn vss  {cwire}
 Cw_o_s3_t15      o_s3_t15    vss  {cwire}
@@ -311,7 +330,7 @@ Cw_o_t3_s15_dn   o_t3_s15_dn vss  {cwire}
 Cw_o_t3_s15      o_t3_s15    vss  {cwire}
 Cw_o_t3_t15_up   o_t3_t15_up vss  {cwire}
 Cw_o_t3_t15_dn   o_t3_t15_dn vss  {cwire}
-Cw_dout7         dout7       vss  {cwire}
+Cw_q7            q7          vss  {cwire}
 Cw_x_t15_up      x_t15_up    vss  {cwire}
 Cw_x_t15_dn      x_t15_dn    vss  {cwire}
 Cw_x_t15         x_t15       vss  {cwire}
@@ -320,6 +339,14 @@ Cw_dout3         dout3       vss  {cwire}
 Cw_dout5         dout5       vss  {cwire}
 Cw_dout6         dout6       vss  {cwire}
 Cw_eout          eout        vss  {cwire}
+Cw_qb1           qb1         vss  {cwire}
+Cw_dout1         dout1       vss  {cwire}
+Cw_qb2           qb2         vss  {cwire}
+Cw_dout2         dout2       vss  {cwire}
+Cw_qb4           qb4         vss  {cwire}
+Cw_dout4         dout4       vss  {cwire}
+Cw_qb7           qb7         vss  {cwire}
+Cw_dout7         dout7       vss  {cwire}
 Cw_word_up       word_up     vss  {cwire}
 Cw_word_dn       word_dn     vss  {cwire}
 Cw_word_n        word_n      vss  {cwire}

@@ -12,7 +12,7 @@
 + te6 te5 te4 te3 te2 te1 te0
 + to6 to5 to4 to3 to2 to1 to0
 + tx6 tx5 tx4 tx3 tx2 tx1 tx0
-+ level5 level4 level3 level2 level1 level0 err_en
++ level5 level4 level3 level2 level1 level0 err_en wck_en
 + dly5 dly4 dly3 dly2 dly1 dly0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word
 + vdd vddterm vss
@@ -61,7 +61,7 @@ xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
 * Clock path
 * ------------------------------------------------------------------------------
 
-xwck   wckp wckn clk_in vddterm nbias vdd vss  strobe_rx
+xwck   wckp wckn wck_en clk_in vddterm nbias vdd vss  strobe_rx
 xdly   clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd vss  delay_line
 xdiv   clk0 clk_3g clk_1g5 vdd vss  divider
 
@@ -71,5 +71,36 @@ xdiv   clk0 clk_3g clk_1g5 vdd vss  divider
 
 xdes   d_e d_o e_even clk0 clk180 clk_3g clk_1g5
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word vdd vss  deserialiser
+
+* ------------------------------------------------------------------------------
+* Wires between blocks
+* ------------------------------------------------------------------------------
+
+* Summer outputs, decisions and the error bit scale with wirefactor, as the
+* blocks they join do. Each decision also carries a separate crossing wire to
+* the other half's tap-1 pair.
+Cw_sum_e_p     sum_e_p   vss  {cwire*wirefactor}
+Cw_sum_e_n     sum_e_n   vss  {cwire*wirefactor}
+Cw_sum_o_p     sum_o_p   vss  {cwire*wirefactor}
+Cw_sum_o_n     sum_o_n   vss  {cwire*wirefactor}
+Cw_d_e         d_e       vss  {cwire*wirefactor}
+Cw_d_eb        d_eb      vss  {cwire*wirefactor}
+Cw_d_o         d_o       vss  {cwire*wirefactor}
+Cw_d_ob        d_ob      vss  {cwire*wirefactor}
+Cw_tap1_d_e    d_e       vss  {cwire*wirefactor}
+Cw_tap1_d_eb   d_eb      vss  {cwire*wirefactor}
+Cw_tap1_d_o    d_o       vss  {cwire*wirefactor}
+Cw_tap1_d_ob   d_ob      vss  {cwire*wirefactor}
+Cw_e_even      e_even    vss  {cwire*wirefactor}
+Cw_e_dummy     e_dummy   vss  {cwire*wirefactor}
+
+Cw_nbias       nbias     vss  {cwire}
+Cw_ctle_p      ctle_p    vss  {cwire}
+Cw_ctle_n      ctle_n    vss  {cwire}
+Cw_clk_in      clk_in    vss  {cwire}
+Cw_clk0        clk0      vss  {cwire}
+Cw_clk180      clk180    vss  {cwire}
+Cw_clk_3g      clk_3g    vss  {cwire}
+Cw_clk_1g5     clk_1g5   vss  {cwire}
 
 .ends rx_slice

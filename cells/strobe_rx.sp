@@ -2,7 +2,7 @@
 * strobe_rx.sp -- forwarded strobe receiver, differential to CMOS
 * ==============================================================================
 
-.subckt strobe_rx wckp wckn clk_out vddterm nbias vdd vss
+.subckt strobe_rx wckp wckn wck_en clk_out vddterm nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Terminations
@@ -12,42 +12,71 @@ Rterm_p   vddterm  wckp  {50*rscale}
 Rterm_n   vddterm  wckn  {50*rscale}
 
 * ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+
+Nen_p     en_b   wck_en  vdd   vdd  pmos_lvt   l=20n nfin=1
+Nen_n     en_b   wck_en  vss   vss  nmos_lvt   l=20n nfin=1
+Npass     tgate  wck_en  nbias vss  nmos_lvt   l=20n nfin=2    $ passes the mirror gate while enabled
+Nshut     tgate  en_b    vss   vss  nmos_lvt   l=20n nfin=2    $ tail off while disabled
+Ctgate    tgate  vss     {20f*cscale}
+
+* ------------------------------------------------------------------------------
 * Input amplifier
 * ------------------------------------------------------------------------------
 
-Ntail     tail   nbias  vss   vss  nmos_lvt   l=20n nfin=32   $ about 300 uA at tt from the bias mirror
-Nin_p     amp_n  wckp   tail  vss  nmos_slvt  l=20n nfin=10   $ about 150 mV at amp_p from the long channel
-Nin_n     amp_p  wckn   tail  vss  nmos_slvt  l=20n nfin=10   $ matched to Nin_p
-Rload_p   vdd    amp_p  {1.6k*rscale}
-Rload_n   vdd    amp_n  {1.6k*rscale}
+* The pair's threshold offset sets the duty cycle of the whole clock path. The
+* pads cross at about 6 mV/ps at tt from the long channel, and the spacing
+* error is twice the edge shift, so 512 fins a side give 0.8 ps per sigma.
+Ntail     tail   tgate  vss   vss  nmos_lvt   l=20n nfin=48   $ about 480 uA at tt from the bias mirror
+Nin_p     amp_n  wckp   tail  vss  nmos_slvt  l=20n nfin=512  $ 2.5 mV sigma across the pair
+Nin_n     amp_p  wckn   tail  vss  nmos_slvt  l=20n nfin=512  $ matched to Nin_p
+Rload_p   vdd    amp_p  {1k*rscale}
+Rload_n   vdd    amp_n  {1k*rscale}
 
 * ------------------------------------------------------------------------------
-* Threshold-centred CMOS conversion
+* Differential to CMOS conversion
 * ------------------------------------------------------------------------------
 
-* amp_p is AC coupled onto the first inverter and biased at that inverter's
-* own switching threshold, taken from a diode-connected replica, so that the
-* clock crosses exactly at the middle of the received sine. The 100 ps
-* coupling time constant lets the bias settle within the first nanosecond.
-Ccouple   amp_p   gate    {20f*cscale}
-Rbias     thresh  gate    {5k*rscale}
-Nref_p    thresh  thresh  vdd   vdd  pmos_slvt  l=20n nfin=1    $ half of Nconv_p, same ratio
-Nref_n    thresh  thresh  vss   vss  nmos_slvt  l=20n nfin=1    $ half of Nconv_n, same ratio
-Nconv_p   mid     gate    vdd   vdd  pmos_slvt  l=20n nfin=2    $ small, drives only the output stage
-Nconv_n   mid     gate    vss   vss  nmos_slvt  l=20n nfin=2    $ equal fins keep the replica ratio
-Nout_p    clk_out mid     vdd   vdd  pmos_slvt  l=20n nfin=4    $ drives the delay line input
-Nout_n    clk_out mid     vss   vss  nmos_slvt  l=20n nfin=4    $ equal fins keep the replica ratio
+* Self-biased complementary amplifier. Both halves see both inputs, so its
+* crossing follows the differential crossing of amp_p and amp_n rather than
+* a single-ended threshold. While disabled both inputs sit at vdd and conv is
+* pulled low, which also pulls bias and the NMOS tail gate low: no device
+* conducts.
+Nsb_top   ptop   bias    vdd   vdd  pmos_slvt  l=20n nfin=48   $ tails of the self-biased stage
+Nsb_bot   nbot   bias    vss   vss  nmos_slvt  l=20n nfin=40   $ see Nsb_top
+Nsb_pp    bias   amp_p   ptop  vdd  pmos_slvt  l=20n nfin=48   $ large for its offset, which the first stage's gain divides
+Nsb_pn    conv   amp_n   ptop  vdd  pmos_slvt  l=20n nfin=48   $ matched to Nsb_pp
+Nsb_np    bias   amp_p   nbot  vss  nmos_slvt  l=20n nfin=40   $ see Nsb_pp
+Nsb_nn    conv   amp_n   nbot  vss  nmos_slvt  l=20n nfin=40   $ matched to Nsb_np
+Npark     conv   en_b    vss   vss  nmos_lvt   l=20n nfin=4    $ parks conv low while disabled
+
+* ------------------------------------------------------------------------------
+* Gate and output
+* ------------------------------------------------------------------------------
+
+Ngate_pa  gated  conv    vdd   vdd  pmos_slvt  l=20n nfin=8
+Ngate_pe  gated  wck_en  vdd   vdd  pmos_slvt  l=20n nfin=8
+Ngate_na  gated  conv    gmid  vss  nmos_slvt  l=20n nfin=12   $ two in series against one pull-up
+Ngate_ne  gmid   wck_en  vss   vss  nmos_slvt  l=20n nfin=12   $ see Ngate_na
+Nout_p    clk_out gated  vdd   vdd  pmos_slvt  l=20n nfin=24   $ drives the delay line's 64-fin input stage
+Nout_n    clk_out gated  vss   vss  nmos_slvt  l=20n nfin=20   $ equal rise and fall into that load
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
+Cw_en_b     en_b     vss  {cwire}
+Cw_tgate    tgate    vss  {cwire}
 Cw_tail     tail     vss  {cwire}
 Cw_amp_p    amp_p    vss  {cwire}
 Cw_amp_n    amp_n    vss  {cwire}
-Cw_gate     gate     vss  {cwire}
-Cw_thresh   thresh   vss  {cwire}
-Cw_mid      mid      vss  {cwire}
+Cw_ptop     ptop     vss  {cwire}
+Cw_nbot     nbot     vss  {cwire}
+Cw_bias     bias     vss  {cwire}
+Cw_conv     conv     vss  {cwire}
+Cw_gated    gated    vss  {cwire}
+Cw_gmid     gmid     vss  {cwire}
 Cw_clk_out  clk_out  vss  {cwire}
 
 .ends strobe_rx
