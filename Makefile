@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane test unit signoff pending channels plots
+.PHONY: lane test unit signoff pending channels plots clock-spacing
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -43,3 +43,11 @@ channels:
 
 plots:
 	$(PYTHON) channels/plot.py
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+# clk0 to clk180 spacing of the drawn clock path over 20 mismatch draws at typical
+clock-spacing:
+	$(PYTHON) benches/clock_spacing.py --corner tt --seeds 20 --out build/clock_spacing_tt

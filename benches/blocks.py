@@ -206,6 +206,71 @@ def kickback(time, y, clock, vdd, first, last):
 # Clock path
 # ------------------------------------------------------------------------------
 
+# drawn copies of the clock path, as the lane carries them
+STROBE_RX = "strobe_rx_drawn"
+DELAY_LINE = "delay_line_drawn"
+# strobe periods from its start to its arrival at the pads, and to steady clocks
+FLIGHT_CYCLES = {"long": 8, "short": 2}
+SETTLE_CYCLES = 3
+# strobe periods at each probed delay code. Only the last is measured, because an edge that was
+# inside the line when the code changed comes out between the two codes' phases, and at the
+# highest codes the line holds about two periods.
+SEGMENT = 3
+# the logic's input pin and wire on each deserialiser output
+LOGIC_LOAD = 10e-15
+SUPPLY_STEP = 0.010
+# wck_en rises this long after the start, before the strobe reaches the pads
+ENABLE_RISE = 50e-12
+# idle strobe: driver noise at the pads, and its record
+IDLE_NOISE = 0.010
+IDLE_NOISE_STEP = 20e-12
+IDLE_STOP = 0.6e-9
+IDLE_SETTLE = 0.1e-9
+IDLE_SEED = 13
+
+
+def strobe(channel, vdd, cycles, start):
+    """The complementary strobe from two DRAM drivers through copies of the data channel to the pads.
+
+    Both drivers idle near half the supply before start. Idling at opposite levels leaves a
+    difference at the pads that the long channel's tail takes nanoseconds to lose, and until then
+    the crossings are not half a period apart (about 14 ps short 2 ns after the start at tt). The
+    two idle 4 % of the supply apart, so that an enabled receiver holds a level until the strobe
+    arrives.
+    """
+    copy = f"channel_{channel}{'_single' if channel == 'long' else ''}"
+    true, complement = [1, 0] * cycles, [0, 1] * cycles
+    return "\n".join([
+        stimulus.pwl_source("Vwp", "wp_level", stimulus.nrz(true, vdd, 0.0, start, idle=0.48 * vdd)),
+        stimulus.pwl_source("Vwn", "wn_level", stimulus.nrz(complement, vdd, 0.0, start, idle=0.52 * vdd)),
+        "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
+        f"xcp wp_line wckp {copy}", f"xcn wn_line wckn {copy}", "Cpp wckp 0 250f", "Cpn wckn 0 250f"])
+
+
+def enable(vdd, rise=ENABLE_RISE):
+    """wck_en from the logic, low at the operating point and raised at rise.
+
+    The operating point is found with the clock path parked. Enabled with the pads near their
+    crossing, the receiver and the delay line sit at their trip points, and ngspice can fail to
+    find a solution there.
+    """
+    return f"Vwck_en wck_en 0 PWL(0 0 {rise:.4e} 0 {rise + 20e-12:.4e} {vdd})"
+
+
+def clock_path(supply="vdd"):
+    """Strobe receiver, delay line, divider and deserialiser on one supply, with the logic's loads.
+
+    The slicers of the deck take d_e, d_o and e_even from clk0 and clk180.
+    """
+    return "\n".join([
+        f"xwck wckp wckn wck_en clk_in vddterm nbias {supply} 0 {STROBE_RX}",
+        f"xdly clk_in clk0 clk180 {nodes('dly', 6)} {supply} 0 {DELAY_LINE}",
+        f"xdiv clk0 clk_3g clk_1g5 {supply} 0 divider",
+        f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word {supply} 0 deserialiser",
+        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5")),
+        *(f"Cload_{net} {net} 0 {LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"])])
+
+
 def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     """Per delay code, the time from a strobe rising edge at the DRAM to clk0 (clk180) rising at the slicers.
 
@@ -213,33 +278,26 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     on the real summers with the pad held pad_shift from vref, trimmed by codes, so that their
     decisions are steady; the change of each summer's y over KICK_LEAD up to each clock crossing
     is its slicer's kickback for that decision, returned as kick_v (towards zero, positive) with the
-    decision it belongs to.
+    decision it belongs to. A last segment at the highest code runs with the supply SUPPLY_STEP
+    lower, and the clk0 edge's move gives supply_s_per_v.
     """
-    segment, lead = 3, 10
-    cycles = lead + segment * len(DLY_PROBES) + 1
+    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES
+    cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
     start = 100e-12
     stop = start + 2 * UI * cycles
-    strobe = stimulus.clock(cycles, vdd, 0.0, start)
-    strobe_bar = stimulus.clock(cycles, vdd, 0.0, start, rising_first=False)
-    copy = f"channel_{channel}{'_single' if channel == 'long' else ''}"
-    lines = [decks.supplies(vdd), decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
-             f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50",
-             stimulus.pwl_source("Vwp", "wp_level", strobe), stimulus.pwl_source("Vwn", "wn_level", strobe_bar),
-             "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
-             f"xcp wp_line wckp {copy}", f"xcn wn_line wckn {copy}", "Cpp wckp 0 250f", "Cpn wckn 0 250f",
-             "xwck wckp wckn clk_in vddterm nbias vdd 0 strobe_rx",
-             f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 delay_line",
-             "xdiv clk0 clk_3g clk_1g5 vdd 0 divider",
-             f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
-             *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk_3g", "clk_1g5")),
-             *(f"Cload_{net} {net} 0 1f" for net in [*nodes("dout", 8).split(), "eout", "clk_word"]),
-             decks.slicers(codes, vdd)]
-    # code bits step between segments
+    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
+    lowered = segment_start[-1] - 20e-12
+    lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
+             f"Vddterm vddterm 0 {vdd}",
+             decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
+             f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50", strobe(channel, vdd, cycles, start),
+             clock_path(), enable(vdd), decks.slicers(codes, vdd)]
+    # code bits step between segments; the supply segment keeps the last code
     for bit in range(6):
         points, level = [(0.0, 0.0)], 0.0
         for index, code in enumerate(DLY_PROBES):
             target = vdd if code >> bit & 1 else 0.0
-            edge = start + (lead + index * segment) * 2 * UI - 20e-12
+            edge = segment_start[index] - 20e-12
             if target != level:
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
@@ -248,30 +306,107 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
     runner.run(f"clock_{channel}", "\n".join(lines))
     time, (clk0, clk180, ye, yo, q_even, q_odd) = decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
-    even, odd = [], []
-    for index, code in enumerate(DLY_PROBES):
-        first = start + (lead + index * segment + 1) * 2 * UI
-        last = start + (lead + (index + 1) * segment) * 2 * UI
+
+    even, odd, held = [], [], []
+    for index in range(len(DLY_PROBES) + 1):
+        last = segment_start[index] + SEGMENT * 2 * UI
+        first = last - 2 * UI
         for wave, found in ((clk0, even), (clk180, odd)):
-            edges = measure.crossings(time, wave, vdd / 2, rising=True)
-            edges = edges[(edges > first) & (edges <= last)]
+            edges = rising_edges(time, wave, vdd, first, last)
             if not edges.size:
-                raise SimulationError(f"clock path: no rising clock edge at delay code {code}")
-            phases = np.mod(edges - start, 2 * UI)
-            found.append(float(np.angle(np.mean(np.exp(2j * np.pi * phases / (2 * UI)))) % (2 * np.pi) / (2 * np.pi) * 2 * UI))
-    probes = np.arange(DLY_CODES)
+                raise SimulationError(f"clock path: no rising clock edge in segment {index}")
+            found.append(mean_phase(edges - start))
+    supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
+
     kicks = {}
+    settled, last = start + lead * 2 * UI, lowered - 2 * UI
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
-        settled = start + lead * 2 * UI
-        change = kickback(time, y, clock, vdd, settled, time[-1] - UI)
+        change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        edges = edges[(edges - KICK_LEAD > settled) & (edges < time[-1] - UI)]
+        edges = edges[(edges - KICK_LEAD > settled) & (edges < last)]
         decided = measure.logic_levels(measure.sample(time, decision, edges + 0.9 * UI), vdd)
         if decided.min() != decided.max():
             raise SimulationError(f"clock path: the {half} slicer's decision was not steady with the pad held")
         kicks[half] = {"decision": int(decided[0]), "change_v": change}
-    return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even),
-            "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd), "kicks": kicks}
+    probes = np.arange(DLY_CODES)
+    return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:-1]),
+            "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:-1]), "kicks": kicks,
+            "supply_s_per_v": supply}
+
+
+def mean_phase(times):
+    """Circular mean of times modulo two UI."""
+    phases = np.mod(np.asarray(times), 2 * UI)
+    return float(np.angle(np.mean(np.exp(2j * np.pi * phases / (2 * UI)))) % (2 * np.pi) / (2 * np.pi) * 2 * UI)
+
+
+def phase_shift(before, after):
+    """after - before modulo two UI, taken in -UI .. UI."""
+    return float((after - before + UI) % (2 * UI) - UI)
+
+
+def idle_strobe(runner, codes, vdd):
+    """Clock edges and clock-path supply current with wck_en low and both pads held at VDD by idle drivers.
+
+    The drivers carry IDLE_NOISE rms of seeded noise, which an enabled receiver would amplify. The
+    record is judged from IDLE_SETTLE on.
+    """
+    generator = np.random.default_rng(IDLE_SEED)
+    steps = np.arange(0.0, IDLE_STOP + IDLE_NOISE_STEP, IDLE_NOISE_STEP)
+    noise = {side: vdd + generator.normal(0.0, IDLE_NOISE, steps.size) for side in ("p", "n")}
+    clocks = ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5", "clk_word")
+    lines = [decks.supplies(vdd), f"Vclk vdd_clk 0 {vdd}",
+             decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
+             f"Vsrc src 0 {vdd}", "Rsrc src pad 50",
+             *(stimulus.pwl_source(f"Vw{side}", f"w{side}_level", list(zip(steps, noise[side]))) for side in ("p", "n")),
+             "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
+             "xcp wp_line wckp channel_short", "xcn wn_line wckn channel_short", "Cpp wckp 0 250f", "Cpn wckn 0 250f",
+             clock_path("vdd_clk"), "Vwck_en wck_en 0 0", bus("dly", 6, codes.get("dly", 0), vdd),
+             decks.slicers(codes, vdd), f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
+             "wrdata idle.dat supply " + " ".join(f"v({net})" for net in clocks), ".endc"]
+    runner.run("idle", "\n".join(lines))
+    time, (supply, *waves) = decks.wave(runner.table("idle.dat", 1 + len(clocks)), 1 + len(clocks))
+    keep = time >= IDLE_SETTLE
+    return {"edges": edge_count(time[keep], [wave[keep] for wave in waves], vdd),
+            "supply_a": float(np.trapezoid(supply[keep], time[keep]) / (time[keep][-1] - time[keep][0]))}
+
+
+def rising_edges(time, wave, vdd, first, last):
+    """Rising crossings of half the supply inside (first, last]."""
+    edges = measure.crossings(time, wave, vdd / 2, rising=True)
+    return edges[(edges > first) & (edges <= last)]
+
+
+def clock_spacing(time, clk0, clk180, vdd, first, last):
+    """Mean time from each clk0 rising edge to the next clk180 rising edge, and the mean clk0 period.
+
+    Only clk0 edges inside (first, last] with a clk180 edge after them within one period count.
+    """
+    early = rising_edges(time, clk0, vdd, first, last)
+    late = rising_edges(time, clk180, vdd, first, time[-1])
+    if early.size < 2:
+        raise SimulationError("clock spacing: fewer than two clk0 edges in the window")
+    period = float(np.mean(np.diff(early)))
+    gaps = []
+    for edge in early:
+        after = late[late > edge]
+        if after.size and after[0] - edge < period:
+            gaps.append(after[0] - edge)
+    if len(gaps) < 2:
+        raise SimulationError("clock spacing: clk180 does not follow clk0 within a period")
+    return float(np.mean(gaps)), period
+
+
+def edge_count(time, waves, vdd):
+    """Crossings of half the supply, both ways, summed over the waves."""
+    return int(sum(measure.crossings(time, wave, vdd / 2, rising=True).size +
+                   measure.crossings(time, wave, vdd / 2, rising=False).size for wave in waves))
+
+
+def clock_figures(found):
+    """The clock path's printed figures: supply sensitivity and the idle strobe."""
+    return {"clock_ps_per_mv": found["clocks"]["long"]["supply_s_per_v"] * 1e12 * 1e-3,
+            "idle_clock_edges": found["idle"]["edges"], "idle_clock_supply_ua": found["idle"]["supply_a"] * 1e6}
 
 
 def _unwrapped_interp(codes, probes, phases):

@@ -84,6 +84,7 @@ def measure_blocks(runner, corner, log):
         found["slicers"][half]["kick_v"] = (changes[0] - changes[1]) / 2
     log("kickback at the clock's 50 % point: " + ", ".join(f"{half} {found['slicers'][half]['kick_v'] * 1e3:.1f} mV"
                                                          for half in ("even", "odd")))
+    found["idle"] = blocks.idle_strobe(runner, trimmed, vdd)
 
     found["taps"] = blocks.tap_steps(runner, long_codes, vdd)
     found["taps"]["f1"] = tap1_fractions(runner, corner)
@@ -135,7 +136,9 @@ def model_figures(found, results):
         if results[channel]["time_us"] is not None:
             figures[f"train_{channel}_us"] = results[channel]["time_us"]
     figures |= {"timing_margin_ui": estimate["timing_margin_ui"], "noise_mv_rms": estimate["noise_v_rms"] * 1e3,
-                "jitter_ps_rms": estimate["jitter_s_rms"] * 1e12}
+                "jitter_ps_rms": estimate["jitter_s_rms"] * 1e12,
+                "supply_noise_mv_rms": estimate["supply_noise_v_rms"] * 1e3,
+                "supply_jitter_ps_rms": estimate["supply_jitter_s_rms"] * 1e12}
     return figures, long_codes
 
 
@@ -165,13 +168,14 @@ def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
         bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
         bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
         bus("te", 7, codes["trim_even"], vdd), bus("to", 7, codes["trim_odd"], vdd), bus("tx", 7, codes["trim_err"], vdd),
-        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", bus("dly", 6, codes["dly"], vdd),
+        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", f"Vwck_en wck_en 0 {vdd}",
+        bus("dly", 6, codes["dly"], vdd),
         "xslice dq wckp wckn " + " ".join([
             decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
             decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("te", 7), decks.nodes("to", 7),
-            decks.nodes("tx", 7), decks.nodes("level", 6), "err_en", decks.nodes("dly", 6),
+            decks.nodes("tx", 7), decks.nodes("level", 6), "err_en wck_en", decks.nodes("dly", 6),
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
-        *(f"Cload_{net} {net} 0 1f" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
+        *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
@@ -316,6 +320,7 @@ def main():
         seconds = runner.cpu_seconds["lane"]
         log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
         figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
+    figures |= blocks.clock_figures(found)
     figures["block_cpu_s"] = block_seconds
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

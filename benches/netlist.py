@@ -20,7 +20,12 @@ INSTANCES = {
     "xslc_o":  ("slicer_odd",         "slicer"),
     "xerr":    ("error_slicer_main",  "error_slicer"),
     "xdummy":  ("error_slicer_dummy", "error_slicer"),
+    "xwck":    ("strobe_rx_drawn",    "strobe_rx"),
+    "xdly":    ("delay_line_drawn",   "delay_line"),
 }
+
+# drawn only where the netlist holds them: the offset bench's netlist has no clock path
+CLOCK_PATH = ("xwck", "xdly")
 
 
 class NetlistError(ValueError):
@@ -78,12 +83,16 @@ def device_sigma(line):
 def drawn(text, seed):
     """The netlist with a copy of each drawn cell per instance, each FinFET given a threshold draw.
 
-    seed None gives the copies with no draw. Returns (text, {copy: [(device, delvtrand, sigma)]}).
+    seed None gives the copies with no draw. The clock path is drawn after the data path, so that
+    a seed gives the data path the same draw with or without it. Returns (text, {copy: [(device,
+    delvtrand, sigma)]}).
     """
     cells = subcircuits(text)
     generator = None if seed is None else np.random.default_rng(seed)
     extra, draws = [], {}
     for instance, (copy, original) in INSTANCES.items():
+        if original not in cells and instance in CLOCK_PATH:
+            continue
         if original not in cells:
             raise NetlistError(f"the netlist has no .subckt {original}")
         ports, body = cells[original]

@@ -7,7 +7,7 @@ import numbers
 
 import numpy as np
 
-from model.inputs import HALVES, ModelError, code
+from model.inputs import HALVES, ModelError, code, scalar
 from model.prbs import PERIOD, prbs7
 from model.receiver import (H1_MAX, H2_MAX, SLICER_NOISE_V, TRIM_MAX, Receiver, measurements,
                             slicer_threshold)
@@ -17,6 +17,9 @@ WIDTH_STEPS_PER_UI = 128
 BATHTUB_STEPS_PER_UI = 256
 CHECK_BITS = 1 << 17
 CHECK_VICTIM_SEED = 0x7F
+
+# supply noise on the clock path's VDD, rms, that the estimate assumes
+SUPPLY_NOISE_V_RMS = 5e-3
 
 # crosstalk levels are binned at this share of the noise sigma
 CROSSTALK_BIN = 0.1
@@ -280,6 +283,9 @@ def _edge(offsets, rates, side):
 def margin(meas, channel, codes, seed):
     """Estimated timing margin at 1e-12 for the worse half, with the noise and jitter it assumes.
 
+    The jitter is the strobe path's random jitter and the clock path's supply sensitivity times
+    SUPPLY_NOISE_V_RMS, added in quadrature.
+
     The margin is the smaller distance from the chosen phase to the 1e-12 contour of the half's
     bathtub, and zero when the chosen phase itself is above 1e-12. A seeded run of the same receiver
     counts errors beside the estimate, which checks it only where the rate is high enough to count.
@@ -291,7 +297,8 @@ def margin(meas, channel, codes, seed):
     receiver = _receiver(m, channel, codes)
     limits = thresholds(receiver, codes)
     sigma = math.hypot(m.frontend_noise(), SLICER_NOISE_V)
-    jitter = m.jitter()
+    supply_jitter = abs(scalar(m.tree, "clock.supply_s_per_v", -1e-9, 1e-9)) * SUPPLY_NOISE_V_RMS
+    jitter = math.hypot(m.jitter(), supply_jitter)
 
     step = receiver.ui / BATHTUB_STEPS_PER_UI
     weights = _jitter_weights(jitter, step)
@@ -318,6 +325,7 @@ def margin(meas, channel, codes, seed):
     errors, bits = _counted_errors(receiver, limits, codes, sigma, jitter, seed)
     at_phase = {half: float(rates[half][centre]) for half in HALVES}
     return {"timing_margin_ui": timing_margin, "noise_v_rms": sigma, "jitter_s_rms": jitter,
+            "supply_noise_v_rms": SUPPLY_NOISE_V_RMS, "supply_jitter_s_rms": supply_jitter,
             "worse_half": worst_half, "margin_ui": margins, "ber_at_phase": at_phase,
             "ber_estimate": (at_phase["even"] + at_phase["odd"]) / 2,
             "errors_counted": errors, "bits_counted": bits,

@@ -73,7 +73,8 @@ class Mismatch(unittest.TestCase):
 
     def test_every_instance_gets_its_own_draw(self):
         text, draws = netlist.drawn(CELLS, 7)
-        self.assertEqual(set(draws), {copy for copy, _ in netlist.INSTANCES.values()})
+        self.assertEqual(set(draws), {copy for instance, (copy, _) in netlist.INSTANCES.items()
+                                      if instance not in netlist.CLOCK_PATH})
         self.assertNotEqual(draws["summer_even"], draws["summer_odd"])
         self.assertIn(".subckt slicer_even a vss", text)
         self.assertEqual(text.count("delvtrand="), sum(map(len, draws.values())))

@@ -44,7 +44,8 @@ def known_measurements(cursors, pre=(), bend=0.0, f1=(1.0, 1.0), noise=1e-3, jit
     even = (start + (codes - 32) * 1.5e-12) % (2 * UI)
     return {"corner": "tt", "vdd": 0.7, "ui_s": UI, "jitter_s_rms": jitter,
             "frontend": {"long": front_end, "short": copy.deepcopy(front_end)},
-            "clock": {"sample_even_s": even.tolist(), "sample_odd_s": ((even + UI) % (2 * UI)).tolist()},
+            "clock": {"sample_even_s": even.tolist(), "sample_odd_s": ((even + UI) % (2 * UI)).tolist(),
+                      "supply_s_per_v": 0.0},
             "taps": {"h1_step_v": {"even": 1e-3, "odd": 1e-3}, "h2_step_v": {"even": 0.5e-3, "odd": 0.5e-3},
                      "f1": {"even": f1[0], "odd": f1[1]}},
             "slicers": {"even": {"offset_v": offsets[0], "trim_step_v": trim_step},

@@ -1,0 +1,177 @@
+# ==============================================================================
+# test_clock.py -- clock spacing, edge count and supply sensitivity
+# ==============================================================================
+
+import unittest
+
+import numpy as np
+
+from benches import blocks, netlist
+from benches.spice import SimulationError
+
+PERIOD = 2 / 12e9
+VDD = 0.7
+
+
+def square(time, rise, high, period=PERIOD, vdd=VDD):
+    """A clock whose rising edges reach half of vdd at rise + k*period, high for high seconds."""
+    ramp = 4e-12
+    phase = np.mod(time - rise + ramp / 2, period)
+    wave = np.where(phase < high, vdd, 0.0)
+    wave = np.where(phase < ramp, vdd * phase / ramp, wave)
+    falling = (phase >= high) & (phase < high + ramp)
+    return np.where(falling, vdd * (1 - (phase - high) / ramp), wave)
+
+
+TIME = np.arange(0, 2e-9, 0.1e-12)
+
+
+class Spacing(unittest.TestCase):
+
+    def test_known_spacing(self):
+        clk0 = square(TIME, 10e-12, PERIOD / 2)
+        clk180 = square(TIME, 10e-12 + 90e-12, PERIOD / 2)
+        spacing, period = blocks.clock_spacing(TIME, clk0, clk180, VDD, 0.2e-9, 1.6e-9)
+        self.assertAlmostEqual(spacing * 1e12, 90.0, delta=0.05)
+        self.assertAlmostEqual(period * 1e12, PERIOD * 1e12, delta=0.05)
+
+    def test_swapped_clocks_give_the_other_gap(self):
+        clk0 = square(TIME, 10e-12, PERIOD / 2)
+        clk180 = square(TIME, 10e-12 + 70e-12, PERIOD / 2)
+        forward, _ = blocks.clock_spacing(TIME, clk0, clk180, VDD, 0.2e-9, 1.6e-9)
+        backward, _ = blocks.clock_spacing(TIME, clk180, clk0, VDD, 0.2e-9, 1.6e-9)
+        self.assertAlmostEqual(forward * 1e12, 70.0, delta=0.05)
+        self.assertAlmostEqual(backward * 1e12, PERIOD * 1e12 - 70.0, delta=0.05)
+
+    def test_stopped_clock_fails(self):
+        clk0 = square(TIME, 10e-12, PERIOD / 2)
+        with self.assertRaises(SimulationError):
+            blocks.clock_spacing(TIME, clk0, np.zeros_like(TIME), VDD, 0.2e-9, 1.6e-9)
+        with self.assertRaises(SimulationError):
+            blocks.clock_spacing(TIME, np.full_like(TIME, VDD), clk0, VDD, 0.2e-9, 1.6e-9)
+
+    def test_garbled_wave_fails(self):
+        clk0 = square(TIME, 10e-12, PERIOD / 2)
+        clk0[100] = np.nan
+        with self.assertRaises(ValueError):
+            blocks.clock_spacing(TIME, clk0, clk0, VDD, 0.2e-9, 1.6e-9)
+
+
+class Edges(unittest.TestCase):
+
+    def test_counts_both_directions(self):
+        clk = square(TIME, 10e-12, PERIOD / 2)
+        # 12 whole periods in 2 ns, each with one rising and one falling crossing
+        self.assertEqual(blocks.edge_count(TIME, [clk], VDD), 24)
+        self.assertEqual(blocks.edge_count(TIME, [clk, clk], VDD), 48)
+
+    def test_parked_clock_has_no_edges(self):
+        self.assertEqual(blocks.edge_count(TIME, [np.zeros_like(TIME), np.full_like(TIME, VDD)], VDD), 0)
+
+    def test_ripple_below_half_supply_is_no_edge(self):
+        ripple = 0.3 * VDD + 0.1 * VDD * np.sin(2 * np.pi * TIME / PERIOD)
+        self.assertEqual(blocks.edge_count(TIME, [ripple], VDD), 0)
+
+
+class Phase(unittest.TestCase):
+
+    def test_mean_phase_of_steady_edges(self):
+        edges = 30e-12 + np.arange(6) * PERIOD
+        self.assertAlmostEqual(blocks.mean_phase(edges) * 1e12, 30.0, delta=1e-6)
+
+    def test_mean_phase_across_the_wrap(self):
+        edges = np.array([PERIOD - 1e-12, PERIOD + 1e-12, 3 * PERIOD - 1e-12, 3 * PERIOD + 1e-12])
+        phase = blocks.mean_phase(edges)
+        self.assertAlmostEqual(min(phase, PERIOD - phase) * 1e12, 0.0, delta=1e-6)
+
+    def test_shift_sign_both_ways(self):
+        self.assertAlmostEqual(blocks.phase_shift(30e-12, 32.6e-12) * 1e12, 2.6, delta=1e-6)
+        self.assertAlmostEqual(blocks.phase_shift(32.6e-12, 30e-12) * 1e12, -2.6, delta=1e-6)
+
+    def test_shift_across_the_wrap(self):
+        self.assertAlmostEqual(blocks.phase_shift(PERIOD - 1e-12, 1.6e-12) * 1e12, 2.6, delta=1e-3)
+        self.assertAlmostEqual(blocks.phase_shift(1.6e-12, PERIOD - 1e-12) * 1e12, -2.6, delta=1e-3)
+
+
+CELLS = """
+.subckt ctle a vss
+N1 a a vss vss nmos_lvt l=20n nfin=4
+.ends ctle
+.subckt summer a vss
+N1 a a vss vss nmos_lvt l=20n nfin=4
+.ends summer
+.subckt slicer a vss
+N1 a a vss vss nmos_lvt l=20n nfin=4
+.ends slicer
+.subckt error_slicer a vss
+N1 a a vss vss nmos_lvt l=20n nfin=4
+.ends error_slicer
+"""
+
+CLOCK_CELLS = """
+.subckt strobe_rx a vss
+Nin a a vss vss nmos_slvt l=20n nfin=192
+.ends strobe_rx
+.subckt delay_line a vss
+N1 a a vss vss nmos_slvt l=20n nfin=9
+.ends delay_line
+"""
+
+
+class ClockDraw(unittest.TestCase):
+
+    def test_clock_path_drawn_when_present(self):
+        _, draws = netlist.drawn(CELLS + CLOCK_CELLS, 5)
+        self.assertEqual(len(draws["strobe_rx_drawn"]), 1)
+        self.assertAlmostEqual(draws["strobe_rx_drawn"][0][2], 0.040 / np.sqrt(192))
+
+    def test_data_path_draw_unchanged_by_the_clock_path(self):
+        _, alone = netlist.drawn(CELLS, 5)
+        _, both = netlist.drawn(CELLS + CLOCK_CELLS, 5)
+        for copy, devices in alone.items():
+            self.assertEqual(devices, both[copy])
+
+    def test_netlist_without_clock_path_draws_the_data_path(self):
+        _, draws = netlist.drawn(CELLS, 5)
+        self.assertNotIn("strobe_rx_drawn", draws)
+        self.assertIn("slicer_even", draws)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class SupplyJitter(unittest.TestCase):
+
+    def setUp(self):
+        from tests.test_model import CENTRED, CURSORS, known_measurements
+        self.codes = CENTRED
+        self.meas = known_measurements(CURSORS, noise=4e-3, jitter=0.5e-12)
+
+    def margin(self, sensitivity):
+        import model
+        self.meas["clock"]["supply_s_per_v"] = sensitivity
+        return model.margin(self.meas, "long", self.codes, 1)
+
+    def test_supply_term_added_in_quadrature(self):
+        found = self.margin(0.26e-12 / 1e-3)
+        self.assertAlmostEqual(found["supply_noise_v_rms"], 5e-3)
+        self.assertAlmostEqual(found["supply_jitter_s_rms"] * 1e12, 1.3, delta=1e-9)
+        self.assertAlmostEqual(found["jitter_s_rms"] * 1e12, np.hypot(0.5, 1.3), delta=1e-9)
+
+    def test_either_sign_adds_jitter(self):
+        later = self.margin(0.26e-9)
+        earlier = self.margin(-0.26e-9)
+        self.assertAlmostEqual(later["jitter_s_rms"], earlier["jitter_s_rms"])
+        self.assertLessEqual(later["timing_margin_ui"], self.margin(0.0)["timing_margin_ui"])
+
+    def test_missing_or_garbled_sensitivity_fails(self):
+        import model
+        for value in (None, "0.26", float("nan")):
+            with self.subTest(value=value):
+                if value is None:
+                    del self.meas["clock"]["supply_s_per_v"]
+                else:
+                    self.meas["clock"]["supply_s_per_v"] = value
+                with self.assertRaises(model.ModelError):
+                    model.margin(self.meas, "long", self.codes, 1)
