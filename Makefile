@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane test unit signoff pending channels plots
+.PHONY: lane test unit signoff pending channels plots crossed draws
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -33,6 +33,20 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI, two cores, results recorded in doc/
+# ------------------------------------------------------------------------------
+
+OUT ?= build/robust
+
+# block benches at the crossed corners; writes doc/crossed_corners.rst
+crossed:
+	$(PYTHON) benches/crossed.py $(OUT)/crossed --jobs 2
+
+# the lane at four more mismatch draws and with PRBS15 at ss_hot
+draws:
+	$(PYTHON) benches/draws.py $(OUT)/draws --jobs 2
 
 # ------------------------------------------------------------------------------
 # Generated sources and plots

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from benches import decks, measure, stimulus
+from benches import decks, measure, sizing, stimulus
 from benches.decks import UI, bus, nodes
 from benches.spice import SimulationError
 
@@ -16,7 +16,8 @@ DLY_PROBES = (0, 16, 32, 48, 63)
 PULSE_WINDOW = 20
 CROSSTALK_WINDOW = 12
 LEVEL_PROBE = 8
-# pad offset from vref for the trim step, inside the received swing at every corner
+# pad offset from vref for the trim step where the received swing is not measured, inside it at
+# every corner
 SHIFT = 0.17
 LONGEST_FLIGHT = 2.0e-9
 # y this long before a clock edge is taken as free of that edge's kickback
@@ -367,28 +368,40 @@ def dc_gain(runner, codes, vdd, pad_level, delta):
     return (found["y_high"] - found["y_low"]) / (found["pad_high"] - found["pad_low"])
 
 
-def slicer_offsets(runner, codes, vdd, vref_volts):
+def slicer_offsets(runner, codes, vdd, vref_volts, room=SHIFT, searches=None):
     """Offset and trim step of each slicer referred to y, and the error slicer's level step.
 
     The offset comes from a search under calibration conditions (termination off, driver idle, pad
     tied to vref inside the CTLE). The step comes from two searches with the pad driven from 50 ohm
-    SHIFT above and below vref, through the real input path, and the level step from a third with
-    the pad above vref and the error slicer at a level code of LEVEL_PROBE.
+    room above and below vref, through the real input path, and the level step from a third with
+    the pad above vref and the error slicer at a level code of LEVEL_PROBE. room is the largest pad
+    shift inside the received swing; it is halved while a slicer's searches on both sides end at a
+    range end. searches, when given, receives each search's codes by pad shift.
     """
     off = codes | {"odt": 31, "cal_short": 1, "tap_en": 0, "level": 0}
     at_zero = inside(trim_search(runner, "cal", off, vdd, "Cidle pad 0 1f"), "under calibration")
-    gain = dc_gain(runner, off | {"cal_short": 0}, vdd, vref_volts, SHIFT)
+    gain = dc_gain(runner, off | {"cal_short": 0}, vdd, vref_volts, room)
     driven = off | {"cal_short": 0}
-    points = {0.0: at_zero}
-    for shift in (SHIFT, -SHIFT):
-        points[shift] = trim_search(runner, "above" if shift > 0 else "below", driven, vdd,
-                                    f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
+
+    # step searches, halved while a slicer rails on both sides
+    shift = room
+    for halving in range(sizing.SHIFT_HALVINGS + 1):
+        points = {0.0: at_zero}
+        for sign, name in ((1, "above"), (-1, "below")):
+            points[sign * shift] = trim_search(runner, name + (f"_{halving}" if halving else ""), driven, vdd,
+                                               f"Vsrc src 0 {vref_volts + sign * shift}\nRsrc src pad 50")
+        if not sizing.railed(points, 127) or halving == sizing.SHIFT_HALVINGS:
+            break
+        shift /= 2
+
     # the level lowers the code, so the pad is raised with it if the error slicer's code allows
-    shift = SHIFT if 0 < points[SHIFT]["error"] < 127 else 0.0
-    level = inside(trim_search(runner, "level", (driven if shift else off) | {"level": LEVEL_PROBE}, vdd,
-                               f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50" if shift else "Cidle pad 0 1f",
+    level_shift = shift if 0 < points[shift]["error"] < 127 else 0.0
+    level = inside(trim_search(runner, "level", (driven if level_shift else off) | {"level": LEVEL_PROBE}, vdd,
+                               f"Vsrc src 0 {vref_volts + level_shift}\nRsrc src pad 50" if level_shift else "Cidle pad 0 1f",
                                slicers=("error",)), "with the level on")
-    found = offsets_from_searches(points, gain, level["error"], shift)
+    found = offsets_from_searches(points, gain, level["error"], level_shift)
+    if searches is not None:
+        searches.update(points)
     return found, gain
 
 

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
-from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
+from benches import blocks, decks, measure, netlist, sizing, spice, stimulus  # noqa: E402
 from benches.decks import UI, bus  # noqa: E402
 
 MISMATCH_SEED = 1
@@ -27,14 +27,14 @@ TRAINING_SEED = 3
 START = 100e-12
 TAIL = 1.6e-9
 MOST_LATENCY = 48
-# largest time steps of the lane transient, tried in turn while ngspice stops on a time step too
-# small. 2 ps throughout moved the eye by about 1 mV at tt against 3 ps and cost a quarter more;
-# 3 ps and 2.5 ps each stopped on the pad node at ff after a slicer change, where 2 ps ran through.
-MAX_STEPS = (2.5e-12, 2e-12, 1.5e-12)
+# largest time step of the lane transient by process. 2 ps throughout moved the eye by about 1 mV at
+# tt against 3 ps and cost a quarter more; 3 ps and 2.5 ps each stopped on the pad node at ff after
+# a slicer change, where 2 ps ran through, so ff starts at 2 ps.
+MAX_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2e-12}
+# smaller steps, tried in turn only while ngspice still stops on a time step too small
+FALLBACK_STEPS = (2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
-# pad offset from vref that holds each slicer's decision on the clock decks
-KICK_SHIFT = 0.10
 
 
 # ------------------------------------------------------------------------------
@@ -69,13 +69,20 @@ def measure_blocks(runner, corner, log):
         log(f"{channel} channel: ctle code {ctle_code}")
 
     long_codes = codes | {"ctle_code": found["frontend"]["long"]["ctle_code"]}
-    found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts)
+    room = min(sizing.pad_room(vref_volts, found["pad"][channel]["zero_v"], found["pad"][channel]["one_v"])
+               for channel in ("long", "short"))
+    searches = {}
+    found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts, room, searches)
+    log("trim searches: " + ", ".join(f"{shift * 1e3:+.0f} mV {found_codes}" for shift, found_codes in sorted(searches.items())))
     trimmed = long_codes | {key: int(round(64 - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
                             for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
 
     # the two clock decks hold the pad on either side of vref, so each half's slicer kicks both ways
+    kick_shift, cut = sizing.kick_shift(found["dc_gain"], room, found["slicers"], searches, 127)
+    log(f"clock decks: pad held {kick_shift * 1e3:.0f} mV from vref" +
+        (", all the received swing allows and less than the trims' measured error asks" if cut else ""))
     found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift)
-                       for channel, shift in (("long", KICK_SHIFT), ("short", -KICK_SHIFT))}
+                       for channel, shift in (("long", kick_shift), ("short", -kick_shift))}
     for half in ("even", "odd"):
         changes = {found["clocks"][channel]["kicks"][half]["decision"]: found["clocks"][channel]["kicks"][half]["change_v"]
                    for channel in ("long", "short")}
@@ -143,10 +150,38 @@ def model_figures(found, results):
 # Whole lane
 # ------------------------------------------------------------------------------
 
-def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
+def lane_steps(corner):
+    """The lane transient's largest time steps for the corner's process, first choice first."""
+    process = corner.name.split("_")[0]
+    if process not in MAX_STEPS:
+        raise spice.SimulationError(f"lane: no time step is set for the process of corner {corner.name}")
+    return [MAX_STEPS[process]] + [step for step in FALLBACK_STEPS if step < MAX_STEPS[process]]
+
+
+def prbs15(seed, count):
+    """count bits of PRBS15, x^15 + x^14 + 1, from the nonzero 15-bit start state seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed < 1 << 15:
+        raise measure.MeasurementError(f"prbs15 seed {seed!r} must be a nonzero 15-bit state")
+    state, bits = seed, []
+    for _ in range(count):
+        bit = (state >> 14 ^ state >> 13) & 1
+        state = (state << 1 | bit) & 0x7FFF
+        bits.append(bit)
+    return bits
+
+
+def victim_bits(pattern, count):
+    if pattern == "prbs7":
+        return model.prbs7(VICTIM_SEED, count)
+    if pattern == "prbs15":
+        return prbs15(VICTIM_SEED, count)
+    raise measure.MeasurementError(f"no data pattern {pattern!r}")
+
+
+def lane_deck(corner, codes, folder, max_step, pattern="prbs7"):
     vdd = corner.vdd
     count = PREAMBLE + COMPARED + int(TAIL / UI) + 8
-    victim = model.prbs7(VICTIM_SEED, count)
+    victim = victim_bits(pattern, count)
     aggressors = [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS]
     stop = START + count * UI
     cycles = int(stop / (2 * UI)) + 2
@@ -182,16 +217,17 @@ def lane_deck(corner, codes, folder, max_step=MAX_STEPS[0]):
     return "\n".join(lines), victim, aggressors, stop
 
 
-def lane_figures(runner, corner, found, codes, log):
+def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     """Run the whole slice on the long channel and compare it with what was sent."""
     vdd = corner.vdd
-    for max_step in MAX_STEPS:
-        deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step)
+    steps = lane_steps(corner)
+    for max_step in steps:
+        deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step, pattern)
         try:
             runner.run("lane", deck)
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or max_step == steps[-1]:
                 raise
             # the log line leaves out ngspice's own words, which read as a failure wherever printed
             where = re.search(r"time = (\S+?),.*node \"([^\"]+)\"", str(error))
@@ -288,6 +324,8 @@ def _check_eout(sampled, word_edges, latency, even_instants, even_values, victim
 def main():
     parser = argparse.ArgumentParser(description="Havrix block runs, model and transistor lane")
     parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("--draw", type=int, default=MISMATCH_SEED, help="seed of the fixed mismatch draw")
+    parser.add_argument("--pattern", choices=("prbs7", "prbs15"), default="prbs7", help="data sent in the lane")
     arguments = parser.parse_args()
     corner = spice.Corner()
     notes = []
@@ -296,11 +334,11 @@ def main():
         notes.append(text)
         print(f"# {text}", flush=True)
 
-    text, draws = netlist.drawn(corner.netlist.read_text(), MISMATCH_SEED)
+    text, draws = netlist.drawn(corner.netlist.read_text(), arguments.draw)
     cells = corner.folder / "cells_drawn.spice"
     cells.write_text(text)
     runner = spice.Runner(corner.folder, decks.includes(corner.header, cells), {"vdd": corner.vdd} | corner.params)
-    log(f"mismatch draw {MISMATCH_SEED}: {sum(map(len, draws.values()))} devices drawn")
+    log(f"mismatch draw {arguments.draw}: {sum(map(len, draws.values()))} devices drawn")
 
     found = measure_blocks(runner, corner, log)
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
@@ -312,20 +350,25 @@ def main():
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))
 
     if arguments.bench == "lane":
-        figures = lane_figures(runner, corner, found, codes, log)
+        figures = lane_figures(runner, corner, found, codes, log, arguments.pattern)
         seconds = runner.cpu_seconds["lane"]
         log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
         figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
     figures["block_cpu_s"] = block_seconds
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    python_seconds = own.ru_utime + own.ru_stime
+    log(f"script: {python_seconds:.0f} CPU s in Python")
+    if arguments.bench == "lane":
+        figures["run_cpu_s"] = block_seconds + figures["lane_cpu_s"] + python_seconds
+        log(f"lane run: {figures['run_cpu_s']:.0f} CPU s with its block runs and Python")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    log(f"script: {own.ru_utime + own.ru_stime:.0f} CPU s in Python")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, model.ModelError, OSError) as error:
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, model.ModelError, sizing.SizingError,
+            OSError) as error:
         print(f"lane.py failed: {error}", file=sys.stderr)
         sys.exit(1)

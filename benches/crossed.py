@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossed.py -- block benches at the crossed corners
+# ==============================================================================
+
+import argparse
+import datetime
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/havrix.toml"
+DOCUMENT = ROOT / "doc" / "crossed_corners.rst"
+
+# name, locked corner, settings on top of it, what it crosses
+CROSSINGS = (
+    ("slow_cold_high", "ss_cold", {"vdd": 0.735}, "slow process at 0 C with the high supply"),
+    ("fast_hot_low", "ff", {"vdd": 0.665, "temp": 105}, "fast process at 105 C with the low supply"),
+    ("fast_passives", "ss_hot", {"rscale": 0.85, "cscale": 0.85}, "fast resistors and capacitors on slow transistors"),
+    ("slow_passives", "ff", {"rscale": 1.15, "cscale": 1.15}, "slow resistors and capacitors on fast transistors"),
+)
+
+# bench, the blocks it is the shortest run of, the crossings it runs at
+BENCHES = (
+    ("ctle", "CTLE", None),
+    ("tap1", "summers, data slicers and the tap-1 path", None),
+    ("blocks", "termination, reference, bias, strobe receiver, delay line, divider, deserialiser, trim step", None),
+    # the trim's reach is least at slow-cold, and the spread referred to the slicers is largest with
+    # high resistors on fast transistors; the offset bench costs about 700 CPU s a run
+    ("offset", "trim range and residual after trim", ("slow_cold_high", "slow_passives")),
+)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def runs():
+    for crossing, corner, settings, _ in CROSSINGS:
+        for bench, _, only in BENCHES:
+            if only is None or crossing in only:
+                yield crossing, corner, settings, bench
+
+
+def command(folder, crossing, corner, settings, bench):
+    out = folder / f"{crossing}_{bench}"
+    line = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
+    for name, value in settings.items():
+        line += ["--at", f"{name}={value}"]
+    return line, out
+
+
+def run(folder, crossing, corner, settings, bench):
+    line, out = command(folder, crossing, corner, settings, bench)
+    log = folder / f"{crossing}_{bench}.txt"
+    with open(log, "w") as stream:
+        stream.write(" ".join(line) + "\n")
+        stream.flush()
+        done = subprocess.run(line, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    return {"crossing": crossing, "bench": bench, "status": done.returncode, "log": log, "text": text,
+            "table": table_rows(out / "spec" / "table.md")}
+
+
+def table_rows(path):
+    """The rows of the table that signoff sim leaves, as lists of cells; none if it left no table."""
+    if not path.is_file():
+        return None
+    rows = []
+    for line in path.read_text().split("\n")[2:]:
+        if line.startswith("|"):
+            rows.append([cell.strip() for cell in line.strip().strip("|").split("|")])
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Results document
+# ------------------------------------------------------------------------------
+
+def failure(result):
+    """Why a run gave no figures, from its log."""
+    lines = [line.strip() for line in result["text"].split("\n") if line.strip()]
+    for line in reversed(lines):
+        if "failed" in line.lower() or "error" in line.lower():
+            return line
+    return lines[-1] if lines else "no output"
+
+
+def figures(result):
+    """The figure line that signoff sim prints for the run."""
+    for line in result["text"].split("\n"):
+        if ": " in line and "=" in line and line.startswith(result["bench"] + " "):
+            return line.split(": ", 1)[1]
+    return ""
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def document(folder, results, started, finished):
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    title = "Havrix crossed corners"
+    lines = ["=" * len(title), title, "=" * len(title), "",
+             "This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is",
+             "not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of",
+             "cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,",
+             f"in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}, from "
+             f"{started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC on the tree {revision.stdout.strip() or 'unknown'}.",
+             "Causes and remedies of the failures are kept in the design notes, section",
+             "Lane benches, note Crossed corners.", ""]
+
+    lines += ["1 Crossings", "===========", "",
+              "Each crossing is a locked corner with some of its settings moved to the other end",
+              "of the specification's range, as the table gives.", ""]
+    lines += rst_table(["Crossing", "Corner", "Settings", "Crosses"],
+                       [[name, corner, ", ".join(f"{key} {value}" for key, value in settings.items()), about]
+                        for name, corner, settings, about in CROSSINGS])
+    lines += ["", "The benches and the blocks that each is the shortest run of are these.", ""]
+    lines += rst_table(["Bench", "Blocks", "Crossings"],
+                       [[bench, blocks, "all" if only is None else ", ".join(only)] for bench, blocks, only in BENCHES])
+
+    lines += ["", "2 Rows", "======", "",
+              "The table holds every row that signoff judged on each run, with its status as",
+              "signoff gave it. A run that stopped has no rows and is listed in section 3.", ""]
+    rows = []
+    for result in results:
+        for row in result["table"] or []:
+            name, limit, worst, unit, _, _, _, status = (row + [""] * 8)[:8]
+            rows.append([result["crossing"], result["bench"], name, limit, f"{worst} {unit}".strip(), status])
+    lines += rst_table(["Crossing", "Bench", "Row", "Limit", "Worst", "Status"], rows) if rows else ["No row was judged."]
+
+    lines += ["", "3 Runs", "======", "",
+              "Every run is listed with its exit status and what it printed or why it stopped.", ""]
+    for result in results:
+        head = f"{result['crossing']}, {result['bench']}"
+        lines += [head, "-" * len(head), ""]
+        if result["status"] == 0 and result["table"] is not None:
+            lines += ["Ran through. Figures:", "", "::", "", "    " + (figures(result) or "(none printed)"), ""]
+        else:
+            lines += [f"Stopped (exit status {result['status']}):", "", "::", "", "    " + failure(result), ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Havrix block benches at the crossed corners")
+    parser.add_argument("folder", type=Path, help="folder for the runs")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once, one core each")
+    parser.add_argument("--document", type=Path, default=DOCUMENT, help="results file to write")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    started = datetime.datetime.now(datetime.timezone.utc)
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(lambda item: run(folder, *item), runs()))
+    finished = datetime.datetime.now(datetime.timezone.utc)
+    arguments.document.write_text(document(folder, results, started, finished))
+
+    stopped = [result for result in results if result["status"] != 0 or result["table"] is None]
+    for result in results:
+        state = "stopped" if result in stopped else "ran"
+        print(f"{result['crossing']:16s} {result['bench']:7s} {state}")
+    print(f"results written to {arguments.document}")
+    if stopped:
+        print(f"{len(stopped)} of {len(results)} runs stopped", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
