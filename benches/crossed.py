@@ -7,11 +7,13 @@ import argparse
 import datetime
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/havrix.toml"
+LIMITS = "signoff/havrix.limits.toml"
 DOCUMENT = ROOT / "doc" / "crossed_corners.rst"
 
 # name, locked corner, settings on top of it, what it crosses
@@ -44,23 +46,53 @@ def runs():
                 yield crossing, corner, settings, bench
 
 
+def configuration(folder):
+    """The project's configuration with each crossing added as a corner of its own.
+
+    A crossing is a corner and not an --at on a locked one, because signoff refuses rscale and
+    cscale in --at on a deck that names them only inside the cells.
+    """
+    locked = {corner["name"]: corner for corner in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+    lines = [f'include = "{CONFIG}"', ""]
+    for crossing, corner, settings, _ in CROSSINGS:
+        if corner not in locked:
+            raise SystemExit(f"crossed.py: no locked corner {corner}")
+        base = locked[corner]
+        params = base.get("params", {}) | {name: value for name, value in settings.items() if name not in ("vdd", "temp")}
+        lines += ["[[corner]]", f'name    = "{crossing}"', f'process = "{base["process"]}"',
+                  f"vdd     = {settings.get('vdd', base['vdd'])}", f"temp    = {settings.get('temp', base['temp'])}",
+                  "params  = { " + ", ".join(f"{name} = {value}" for name, value in params.items()) + " }", ""]
+    path = folder / "crossed.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
 def command(folder, crossing, corner, settings, bench):
     out = folder / f"{crossing}_{bench}"
-    line = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
-    for name, value in settings.items():
-        line += ["--at", f"{name}={value}"]
+    line = ["signoff", "sim", str(folder / "crossed.toml"), bench, "--corner", crossing, "--out", str(out), "-j", "1"]
     return line, out
 
 
-def run(folder, crossing, corner, settings, bench):
+def run(folder, crossing, corner, settings, bench, again=True):
+    """One bench at one crossing; with again false, the result of an earlier run in folder."""
     line, out = command(folder, crossing, corner, settings, bench)
     log = folder / f"{crossing}_{bench}.txt"
-    with open(log, "w") as stream:
-        stream.write(" ".join(line) + "\n")
-        stream.flush()
-        done = subprocess.run(line, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    if again:
+        with open(log, "w") as stream:
+            stream.write(" ".join(line) + "\n")
+            stream.flush()
+            done = subprocess.run(line, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        (folder / f"{crossing}_{bench}.status").write_text(f"{done.returncode}\n")
+    status = folder / f"{crossing}_{bench}.status"
+    if not log.is_file():
+        return {"crossing": crossing, "bench": bench, "status": "not run", "log": log, "text": "not run", "table": None}
     text = log.read_text(errors="replace")
-    return {"crossing": crossing, "bench": bench, "status": done.returncode, "log": log, "text": text,
+    if status.is_file():
+        code = int(status.read_text())
+    else:
+        # a run whose exit status was not kept counts as stopped unless signoff closed it normally
+        code = 0 if text.rstrip().split("\n")[-1].startswith("Not a sign-off") else "unknown"
+    return {"crossing": crossing, "bench": bench, "status": code, "log": log, "text": text,
             "table": table_rows(out / "spec" / "table.md")}
 
 
@@ -88,12 +120,13 @@ def failure(result):
     return lines[-1] if lines else "no output"
 
 
-def figures(result):
-    """The figure line that signoff sim prints for the run."""
-    for line in result["text"].split("\n"):
-        if ": " in line and "=" in line and line.startswith(result["bench"] + " "):
-            return line.split(": ", 1)[1]
-    return ""
+def printed(result):
+    """The row lines that signoff sim prints for the run, or its figure line where it judged no row."""
+    lines = result["text"].split("\n")
+    rows = [line.strip() for line in lines if line.startswith("row ")]
+    if rows:
+        return rows
+    return [line.split(": ", 1)[1] for line in lines if line.startswith(result["bench"] + " ") and ": " in line][:1]
 
 
 def rst_table(header, rows):
@@ -142,7 +175,9 @@ def document(folder, results, started, finished):
         head = f"{result['crossing']}, {result['bench']}"
         lines += [head, "-" * len(head), ""]
         if result["status"] == 0 and result["table"] is not None:
-            lines += ["Ran through. Figures:", "", "::", "", "    " + (figures(result) or "(none printed)"), ""]
+            lines += ["Ran through, and signoff printed:", "", "::", ""]
+            lines += ["    " + line for line in printed(result) or ["(nothing)"]]
+            lines.append("")
         else:
             lines += [f"Stopped (exit status {result['status']}):", "", "::", "", "    " + failure(result), ""]
     return "\n".join(lines).rstrip() + "\n"
@@ -157,14 +192,21 @@ def main():
     parser.add_argument("folder", type=Path, help="folder for the runs")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, one core each")
     parser.add_argument("--document", type=Path, default=DOCUMENT, help="results file to write")
+    parser.add_argument("--report", action="store_true", help="write the results of the runs already in folder")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    configuration(folder)
     started = datetime.datetime.now(datetime.timezone.utc)
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda item: run(folder, *item), runs()))
+        results = list(pool.map(lambda item: run(folder, *item, again=not arguments.report), runs()))
     finished = datetime.datetime.now(datetime.timezone.utc)
+    if arguments.report:
+        logs = [result["log"].stat().st_mtime for result in results if result["log"].is_file()]
+        if logs:
+            started = datetime.datetime.fromtimestamp(min(logs), datetime.timezone.utc)
+            finished = datetime.datetime.fromtimestamp(max(logs), datetime.timezone.utc)
     arguments.document.write_text(document(folder, results, started, finished))
 
     stopped = [result for result in results if result["status"] != 0 or result["table"] is None]

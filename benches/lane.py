@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import os
 import re
 import resource
 import sys
@@ -152,9 +153,9 @@ def model_figures(found, results):
 
 def lane_steps(corner):
     """The lane transient's largest time steps for the corner's process, first choice first."""
-    process = corner.name.split("_")[0]
+    process = os.environ.get("SIGNOFF_PROCESS", "")
     if process not in MAX_STEPS:
-        raise spice.SimulationError(f"lane: no time step is set for the process of corner {corner.name}")
+        raise spice.SimulationError(f"lane: no time step is set for process {process!r} of corner {corner.name}")
     return [MAX_STEPS[process]] + [step for step in FALLBACK_STEPS if step < MAX_STEPS[process]]
 
 
