@@ -1,0 +1,24 @@
+// ==============================================================================
+// havrix_reset_sync.sv -- reset asserted at once, released on the clock
+// ==============================================================================
+`timescale 1ps/1fs
+
+module havrix_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_out_n
+);
+
+    logic stage;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage     <= 1'b0;
+            rst_out_n <= 1'b0;
+        end else begin
+            stage     <= 1'b1;
+            rst_out_n <= stage;
+        end
+    end
+
+endmodule

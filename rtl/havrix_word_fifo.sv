@@ -1,0 +1,122 @@
+// ==============================================================================
+// havrix_word_fifo.sv -- word pairing and crossing to the controller clock
+// ==============================================================================
+`timescale 1ps/1fs
+
+module havrix_word_fifo (
+    input  logic        word_clk,
+    input  logic        rst_n,
+    input  logic [7:0]  dout,
+    input  logic        eout,
+    input  logic        clk,
+    input  logic        clk_rst_n,
+    output logic [17:0] pair,
+    output logic        pair_valid,
+    output logic        filled
+);
+
+    localparam int ADDRESS_BITS = 3;
+    localparam int DEPTH        = 1 << ADDRESS_BITS;
+    localparam int START_LEVEL  = DEPTH / 2;
+
+    function automatic logic [ADDRESS_BITS:0] to_gray(input logic [ADDRESS_BITS:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [ADDRESS_BITS:0] from_gray(input logic [ADDRESS_BITS:0] value);
+        logic [ADDRESS_BITS:0] result;
+        result[ADDRESS_BITS] = value[ADDRESS_BITS];
+        for (int i = ADDRESS_BITS - 1; i >= 0; i--)
+            result[i] = result[i + 1] ^ value[i];
+        return result;
+    endfunction
+
+    logic [17:0] memory [DEPTH];
+
+    // ---------------------------------------------------------------------------
+    // Write side, on the slice's word clock
+    // ---------------------------------------------------------------------------
+
+    logic                  word_rst_n;
+    logic [4:0]            warm;
+    logic                  running;
+    logic                  second;
+    logic [8:0]            held;
+    logic [ADDRESS_BITS:0] write_bin, write_gray;
+    logic [ADDRESS_BITS:0] read_gray_word, read_bin_word;
+    logic                  full;
+    logic [ADDRESS_BITS:0] read_gray;
+
+    havrix_reset_sync word_reset (.clk(word_clk), .rst_n(rst_n), .rst_out_n(word_rst_n));
+    havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) read_pointer_sync (
+        .clk(word_clk), .rst_n(word_rst_n), .d(read_gray), .q(read_gray_word));
+
+    // the write side starts only after 16 word clocks, so a divider still starting is never written
+    assign running       = warm[4];
+    assign read_bin_word = from_gray(read_gray_word);
+    assign full          = (write_bin - read_bin_word) == (ADDRESS_BITS + 1)'(DEPTH);
+
+    always_ff @(posedge word_clk or negedge word_rst_n) begin
+        if (!word_rst_n) begin
+            warm       <= '0;
+            second     <= 1'b0;
+            held       <= '0;
+            write_bin  <= '0;
+            write_gray <= '0;
+        end else if (!running) begin
+            warm <= warm + 5'd1;
+        end else if (!second) begin
+            held   <= {eout, dout};
+            second <= 1'b1;
+        end else begin
+            second <= 1'b0;
+            if (!full) begin
+                write_bin  <= write_bin + 1'b1;
+                write_gray <= to_gray(write_bin + 1'b1);
+            end
+        end
+    end
+
+    // pair: 16 data bits oldest first, then the older word's eout, then the newer's
+    always_ff @(posedge word_clk) begin
+        if (running && second && !full)
+            memory[write_bin[ADDRESS_BITS-1:0]] <= {eout, held[8], dout, held[7:0]};
+    end
+
+    // ---------------------------------------------------------------------------
+    // Read side, on the controller clock
+    // ---------------------------------------------------------------------------
+
+    logic [ADDRESS_BITS:0] read_bin;
+    logic [ADDRESS_BITS:0] write_gray_clk, write_bin_clk, stored;
+
+    havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) write_pointer_sync (
+        .clk(clk), .rst_n(clk_rst_n), .d(write_gray), .q(write_gray_clk));
+
+    assign write_bin_clk = from_gray(write_gray_clk);
+    assign stored        = write_bin_clk - read_bin;
+
+    // reading starts at half full and stops when the FIFO runs dry, so stale words are never read
+    always_ff @(posedge clk or negedge clk_rst_n) begin
+        if (!clk_rst_n) begin
+            read_bin   <= '0;
+            read_gray  <= '0;
+            pair       <= '0;
+            pair_valid <= 1'b0;
+            filled     <= 1'b0;
+        end else begin
+            pair_valid <= 1'b0;
+            if (!filled) begin
+                filled <= stored >= (ADDRESS_BITS + 1)'(START_LEVEL);
+            end else if (stored == '0) begin
+                filled <= 1'b0;
+            end else begin
+                pair       <= memory[read_bin[ADDRESS_BITS-1:0]];
+                pair_valid <= 1'b1;
+                read_bin   <= read_bin + 1'b1;
+                read_gray  <= to_gray(read_bin + 1'b1);
+            end
+        end
+    end
+
+endmodule
