@@ -10,8 +10,8 @@ from numpy.lib.stride_tricks import sliding_window_view
 from model.inputs import HALVES, DLY_CODES, Measurements, ModelError, code
 
 SLICER_NOISE_V = 1.0e-3
-TRIM_CENTRE = 64
-TRIM_MAX = 127
+TRIM_CENTRE = 128
+TRIM_MAX = 255
 H1_MAX = 63
 H2_MAX = 31
 LEVEL_MAX = 63

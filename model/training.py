@@ -19,15 +19,20 @@ BITS_PER_CYCLE = 16
 WORD_BITS = 8
 WORDS_PER_CYCLE = BITS_PER_CYCLE // WORD_BITS
 
-# calibration
-CAL_STEPS = 8
+# 1 us settling waits after the calibration switch closes and after the termination returns
+SETTLE_WAIT_CYCLES = 750
+
+# calibration: a search step a trim bit, and one more for the other code of the final pair
+TRIM_BITS = (TRIM_MAX + 1).bit_length() - 1
+CAL_STEPS = TRIM_BITS + 1
 CAL_STEP_CYCLES = 320
 CAL_SETTLE_CYCLES = 64
 CAL_SAMPLES_PER_CYCLE = {"even": 8, "odd": 8, "error": WORDS_PER_CYCLE}
 CAL_BAND_SIGMAS = 3.0
 
-# wait for the pattern
+# wait for the pattern, after its settling wait, in windows of 512 bits
 WAIT_LIMIT_CYCLES = 2048
+WINDOW_CYCLES = 32
 ACTIVITY_LOW, ACTIVITY_HIGH = 0.375, 0.625
 IDLE_STEP_LIMIT = 16
 
@@ -52,8 +57,8 @@ def microseconds(cycles):
 def calibrate(slicer, sigma, samples, generator):
     """Successive approximation of one slicer's trim on the count of ones at zero input.
 
-    Seven steps find the highest code whose count is above half, and the eighth counts the other
-    code of the pair (that code and the next), or code 127 again at the top of the range.
+    TRIM_BITS steps find the highest code whose count is above half, and the last step counts the
+    other code of the pair (that code and the next), or the top code again at the top of the range.
     """
     half = samples / 2
     band = CAL_BAND_SIGMAS * math.sqrt(samples) / 2
@@ -68,7 +73,7 @@ def calibrate(slicer, sigma, samples, generator):
 
     # successive approximation
     trim = 0
-    for bit in reversed(range(7)):
+    for bit in reversed(range(TRIM_BITS)):
         trial = trim | 1 << bit
         if count(trial) > half:
             trim = trial
@@ -78,15 +83,13 @@ def calibrate(slicer, sigma, samples, generator):
     other = pair[1] if trim % 2 else pair[0]
     count(min(other, TRIM_MAX))
 
-    # A code on the threshold itself can fall on either side of half with noise, so a code counted
-    # on both sides, or within three binomial sigmas of half, passes as well as a straddling pair.
+    # A code on the threshold itself can fall on either side of half with noise, so a count within
+    # three binomial sigmas of half passes as well as a straddling pair.
     candidates = [value for value in pair if value <= TRIM_MAX]
-    seen = {value: [found for code, found in counts if code == value] for value in candidates}
-    last = {value: seen[value][-1] for value in candidates}
+    last = {value: [found for code, found in counts if code == value][-1] for value in candidates}
     opposite = len(candidates) == 2 and last[pair[0]] > half >= last[pair[1]]
-    straddles = any(min(seen[value]) <= half < max(seen[value]) for value in candidates)
     near = any(abs(last[value] - half) <= band for value in candidates)
-    accepted = opposite or straddles or near
+    accepted = opposite or near
     chosen = min(candidates, key=lambda value: abs(last[value] - half))
     return {"trim": chosen, "accepted": accepted, "counts": [list(entry) for entry in counts],
             "residual_v": slicer_threshold(slicer, chosen)}
@@ -98,7 +101,7 @@ def calibrate_all(receiver, sigma, generator):
         slicer = receiver.error if name == "error" else receiver.halves[name].slicer
         samples = CAL_SAMPLES_PER_CYCLE[name] * (CAL_STEP_CYCLES - CAL_SETTLE_CYCLES)
         results[name] = calibrate(slicer, sigma, samples, generator)
-    return results, len(SLICERS) * CAL_STEPS * CAL_STEP_CYCLES
+    return results, SETTLE_WAIT_CYCLES + len(SLICERS) * CAL_STEPS * CAL_STEP_CYCLES
 
 
 # ------------------------------------------------------------------------------
@@ -220,12 +223,25 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
 # Whole sequence
 # ------------------------------------------------------------------------------
 
+def pattern_wait(ready_after, prbs_after):
+    """Cycles from the end of calibration to the first window that ends with pattern-ready set and
+    lies wholly on PRBS7, or None past the limit."""
+    if ready_after is None or prbs_after is None:
+        return None
+    end = SETTLE_WAIT_CYCLES + WINDOW_CYCLES
+    while end - SETTLE_WAIT_CYCLES <= WAIT_LIMIT_CYCLES:
+        if end >= ready_after and end - WINDOW_CYCLES >= prbs_after:
+            return end
+        end += WINDOW_CYCLES
+    return None
+
+
 def train(meas, channel, seed, trim=True, ready_after=0, prbs_after=0):
     """Calibration, the wait for pattern-ready and adaptation, as the sequencer runs them.
 
     ready_after and prbs_after count controller cycles after calibration until pattern-ready is
     asserted and until the DRAM starts PRBS7 (None for never). With trim False calibration is left
-    out and the trims stay at 64.
+    out and the trims stay at the centre code.
     """
     if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or seed < 0:
         raise ModelError(f"seed {seed!r} must be a count")
@@ -251,19 +267,18 @@ def train(meas, channel, seed, trim=True, ready_after=0, prbs_after=0):
         trims = {name: TRIM_CENTRE for name in SLICERS}
     codes = {"trim_even": trims["even"], "trim_odd": trims["odd"], "trim_err": trims["error"], **START_CODES}
 
-    # wait for pattern-ready
+    # wait for pattern-ready and PRBS7 on the line, checked at the end of each window
     if not flags["cal_timeout"]:
-        if ready_after is None or ready_after > WAIT_LIMIT_CYCLES:
-            flags["pattern_timeout"] = True
-            cycles["wait"] = WAIT_LIMIT_CYCLES
-        else:
-            cycles["wait"] = ready_after
+        cycles["wait"] = pattern_wait(ready_after, prbs_after)
+        flags["pattern_timeout"] = cycles["wait"] is None
+        if flags["pattern_timeout"]:
+            cycles["wait"] = SETTLE_WAIT_CYCLES + WAIT_LIMIT_CYCLES
 
     # adaptation
     if not flags["cal_timeout"] and not flags["pattern_timeout"]:
         limits = {half: slicer_threshold(receiver.halves[half].slicer, trims[half]) for half in HALVES}
         limits["error"] = slicer_threshold(receiver.error, trims["error"])
-        idle = None if prbs_after is None else max(prbs_after - ready_after, 0) * BITS_PER_CYCLE
+        idle = max(prbs_after - cycles["wait"], 0) * BITS_PER_CYCLE
         start_state = seed % PERIOD + 1
         first = cycles["calibration"] + cycles["wait"]
         adapted, cycles["adaptation"], raised = adapt(receiver, limits, generator, start_state, idle, trace, first)

@@ -53,7 +53,7 @@ def known_measurements(cursors, pre=(), bend=0.0, f1=(1.0, 1.0), noise=1e-3, jit
             "noise": {"frontend_v_rms": noise}}
 
 
-CENTRED = {"dly": 32, "trim_even": 64, "trim_odd": 64, "h1": 20, "h2": 16}
+CENTRED = {"dly": 32, "trim_even": receiver.TRIM_CENTRE, "trim_odd": receiver.TRIM_CENTRE, "h1": 20, "h2": 16}
 CURSORS = (0.100, 0.040, 0.016)
 
 
@@ -106,7 +106,7 @@ class GarbledInputs(unittest.TestCase):
 
     def setUp(self):
         self.good = synthetic()
-        self.codes = {"dly": 30, "trim_even": 64, "trim_odd": 64, "h1": 10, "h2": 4}
+        self.codes = {"dly": 30, "trim_even": receiver.TRIM_CENTRE, "trim_odd": receiver.TRIM_CENTRE, "h1": 10, "h2": 4}
         self.victim = model.prbs7(0x7F, 300)
         self.aggressors = [model.prbs7(0x35, 300), model.prbs7(0x5A, 300)]
 

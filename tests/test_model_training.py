@@ -10,7 +10,7 @@ from unittest import mock
 import numpy as np
 
 import model
-from model import training
+from model import receiver, training
 from model.inputs import ModelError
 from tests.test_model import CURSORS, known_measurements, synthetic
 
@@ -51,7 +51,8 @@ class Calibration(unittest.TestCase):
             self.assertLessEqual(abs(found["residual_v"]), 1.45e-3)
 
     def test_offset_beyond_range_refused(self):
-        for offset, end in ((0.150, 0), (-0.150, 127)):
+        beyond = (receiver.TRIM_CENTRE + 10) * 1.45e-3
+        for offset, end in ((beyond, 0), (-beyond, receiver.TRIM_MAX)):
             found = training.calibrate(slicer(offset), SIGMA, SAMPLES, np.random.default_rng(1))
             with self.subTest(offset=offset):
                 self.assertFalse(found["accepted"])
@@ -62,7 +63,7 @@ class Calibration(unittest.TestCase):
             found = training.calibrate(slicer(offset, -1.45e-3), SIGMA, SAMPLES, np.random.default_rng(1))
             with self.subTest(offset=offset):
                 self.assertFalse(found["accepted"])
-                self.assertIn(found["trim"], (0, 127))
+                self.assertIn(found["trim"], (0, receiver.TRIM_MAX))
 
 
 # ------------------------------------------------------------------------------
@@ -129,7 +130,8 @@ class KnownTaps(unittest.TestCase):
         self.assertAlmostEqual(untrimmed["codes"]["level"], 20 / 3, delta=2)
         self.assertIsNone(untrimmed["calibration"])
         self.assertEqual(untrimmed["cycles"]["calibration"], 0)
-        self.assertEqual([untrimmed["codes"][name] for name in ("trim_even", "trim_odd", "trim_err")], [64, 64, 64])
+        self.assertEqual([untrimmed["codes"][name] for name in ("trim_even", "trim_odd", "trim_err")],
+                         [receiver.TRIM_CENTRE] * 3)
 
 
 # ------------------------------------------------------------------------------
@@ -154,7 +156,7 @@ class Sequence(unittest.TestCase):
             with self.subTest(channel=channel):
                 self.assertFalse(any(found["flags"].values()))
                 cycles = found["cycles"]
-                self.assertEqual(cycles["calibration"], 3 * 8 * 320)
+                self.assertEqual(cycles["calibration"], 750 + 3 * 9 * 320)
                 self.assertEqual(cycles["total"], cycles["calibration"] + cycles["wait"] + cycles["adaptation"])
                 self.assertAlmostEqual(found["time_us"], cycles["total"] / 750.0, places=9)
                 self.assertLess(found["time_us"], 40)
@@ -169,7 +171,7 @@ class Sequence(unittest.TestCase):
 
     def test_cannot_succeed_calibration(self):
         meas = copy.deepcopy(self.meas)
-        meas["slicers"]["odd"]["offset_v"] = 0.150
+        meas["slicers"]["odd"]["offset_v"] = 0.250
         found = model.train(meas, "long", 3)
         self.assert_failed(found, "cal_timeout")
         self.assertFalse(found["calibration"]["odd"]["accepted"])
@@ -182,31 +184,33 @@ class Sequence(unittest.TestCase):
         self.assert_failed(model.train(meas, "long", 3), "cal_timeout")
 
     def test_idle_line(self):
+        # adaptation never starts on an idle line, whose votes would push every code up
         found = model.train(self.meas, "long", 3, prbs_after=None)
-        self.assert_failed(found, "no_activity")
+        self.assert_failed(found, "pattern_timeout")
         self.assertFalse(found["flags"]["adapt_timeout"])
-        self.assertEqual(len(found["trace"]), training.IDLE_STEP_LIMIT)
-        self.assertFalse(any(step["active"] for step in found["trace"]))
+        self.assertEqual(found["trace"], [])
         self.assertEqual({name: found["codes"][name] for name in ("level", "h1", "h2")}, training.START_CODES)
 
     def test_pattern_ready_late_within_the_limit(self):
         found = model.train(self.meas, "long", 3, ready_after=1500)
         self.assertFalse(any(found["flags"].values()))
-        self.assertEqual(found["cycles"]["wait"], 1500)
+        # the first window end at or after 1,500 cycles: 750 + 24 x 32
+        self.assertEqual(found["cycles"]["wait"], 1518)
         self.assertAlmostEqual(found["time_us"], found["cycles"]["total"] / 750.0, places=9)
 
     def test_pattern_ready_too_late(self):
-        for ready in (training.WAIT_LIMIT_CYCLES + 1, None):
+        for ready in (training.SETTLE_WAIT_CYCLES + training.WAIT_LIMIT_CYCLES + 1, None):
             found = model.train(self.meas, "long", 3, ready_after=ready)
             with self.subTest(ready=ready):
                 self.assert_failed(found, "pattern_timeout")
                 self.assertEqual(found["trace"], [])
 
     def test_prbs_a_few_steps_after_ready(self):
-        found = model.train(self.meas, "long", 3, ready_after=0, prbs_after=100)
+        # the wait ends with the first window wholly on PRBS7: 750 + 9 x 32 - 32 >= 1,000
+        found = model.train(self.meas, "long", 3, ready_after=0, prbs_after=1000)
         self.assertFalse(any(found["flags"].values()))
-        self.assertFalse(found["trace"][0]["active"])
-        self.assertTrue(found["trace"][-1]["active"])
+        self.assertEqual(found["cycles"]["wait"], 1038)
+        self.assertTrue(all(step["active"] for step in found["trace"]))
 
     def test_adaptation_time_out(self):
         with mock.patch.object(training, "STEP_LIMIT", 20):
