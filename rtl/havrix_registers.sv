@@ -154,6 +154,20 @@ module havrix_registers #(
     assign read_slice = reg_addr[6:4];
     assign read_index = reg_addr[3:0];
 
+    logic [CODES-1:0][CODE_BITS-1:0] slice_codes;
+    logic [4:0]                      slice_control;
+
+    always_comb begin
+        slice_codes   = code_value[0];
+        slice_control = control[0];
+        for (int s = 1; s < SLICES; s++) begin
+            if (read_slice == 3'(s)) begin
+                slice_codes   = code_value[s];
+                slice_control = control[s];
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reg_rdata <= '0;
@@ -161,13 +175,13 @@ module havrix_registers #(
             reg_rdata <= '0;
         end else begin
             case (read_index)
-                CONTROL:      reg_rdata <= 16'({control[read_slice][3:1], 1'b0});
+                CONTROL:      reg_rdata <= 16'({slice_control[3:1], 1'b0});
                 STATUS:       reg_rdata <= status[read_slice];
                 PRBS_ERRORS:  reg_rdata <= prbs_errors[read_slice];
                 TRAIN_CYCLES: reg_rdata <= train_cycles[read_slice];
                 default:
                     if (read_index < 4'(CODES))
-                        reg_rdata <= 16'(code_value[read_slice][read_index]);
+                        reg_rdata <= 16'(slice_codes[read_index]);
                     else
                         reg_rdata <= '0;
             endcase
