@@ -34,6 +34,8 @@ LOOK_FS = 100
 CONTROLLER_HZ = 750e6
 CYCLE_LIMIT = 40000
 PRBS_START = 0x2B
+# the checker locks after 64 error-free cycles; injects wait a little longer
+LOOPBACK_LOCK_CYCLES = 128
 
 # ------------------------------------------------------------------------------
 # Register map
@@ -132,8 +134,9 @@ class SliceRun:
         self.flipped = 0
         self.injects_left = scene.loopback_injects
         self.stopped_strobe = False
-        self.trace = []
         self.pending_writes = list(scene.writes)
+        self.control = 0
+        self.loopback_from = None
 
 
 # ------------------------------------------------------------------------------
@@ -167,6 +170,11 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print):
     await Timer(FIRST_EDGE_FS + 8 * CYCLE_FS + LOOK_FS, unit="fs")
     dut.rst_n.value = 1
     dut.word_run.value = sum(1 << run.index for run in active if run.scene.strobe)
+
+    # the harness counts chunks from its own start, which an earlier run in the same simulation moved
+    loaded = split(int(dut.chunks_loaded.value), 16)
+    for run in active:
+        run.written = loaded[run.index]
 
     def queue_write(register_address, value):
         host["queue"].append((register_address, value, True))
@@ -317,16 +325,28 @@ def _act(run, cycle, queue_write):
             run.source.start_pattern(PRBS_START + run.index)
             run.pattern_started = True
         if not run.ready_written and scene.ready_after is not None and since >= scene.ready_after:
-            queue_write(address(run.index, CONTROL), PATTERN_READY)
+            run.control |= PATTERN_READY
+            queue_write(address(run.index, CONTROL), run.control)
             run.ready_written = True
     for write in list(run.pending_writes):
         phase, delay, register, value = write
         if run.phase_since.get(phase) is not None and cycle - run.phase_since[phase] >= delay:
+            # control writes set bits, so that pattern_ready and short_mode are never cleared by another
+            if register == CONTROL:
+                run.control |= value
+                value = run.control
             queue_write(address(run.index, register), value)
             run.pending_writes.remove(write)
-    if run.phase == "mission" and run.lock_seen is not None and run.injects_left > 0:
-        queue_write(address(run.index, CONTROL), PATTERN_READY | LOOPBACK | INJECT)
-        run.injects_left -= 1
+
+    # generator loopback: the checker locks again on the generator, then each inject counts once
+    if run.phase == "mission" and run.injects_left > 0:
+        if run.loopback_from is None:
+            run.control |= LOOPBACK
+            queue_write(address(run.index, CONTROL), run.control)
+            run.loopback_from = cycle
+        elif cycle - run.loopback_from >= LOOPBACK_LOCK_CYCLES:
+            queue_write(address(run.index, CONTROL), run.control | INJECT)
+            run.injects_left -= 1
 
 
 def _done(run, cycle):

@@ -24,22 +24,21 @@ module havrix_activity (
     logic [9:0] ones, transitions;
     logic       first;
     logic       last_bit;
-
-    logic [4:0] ones_now, transitions_now;
     logic [9:0] ones_total, transitions_total;
+    logic [15:0] changes;
 
-    always_comb begin
-        ones_now        = '0;
-        transitions_now = '0;
-        for (int i = 0; i < 16; i++)
-            ones_now = ones_now + 5'(bits[i]);
-        for (int i = 1; i < 16; i++)
-            transitions_now = transitions_now + 5'(bits[i] ^ bits[i - 1]);
-        if (!first)
-            transitions_now = transitions_now + 5'(bits[0] ^ last_bit);
-        ones_total        = ones + 10'(ones_now);
-        transitions_total = transitions + 10'(transitions_now);
-    end
+    assign changes = {bits[15:1] ^ bits[14:0], !first && (bits[0] ^ last_bit)};
+
+    // sums written out, which simulate far faster than a loop
+    assign ones_total = ones +
+        10'(bits[0])  + 10'(bits[1])  + 10'(bits[2])  + 10'(bits[3])  + 10'(bits[4])  + 10'(bits[5])  +
+        10'(bits[6])  + 10'(bits[7])  + 10'(bits[8])  + 10'(bits[9])  + 10'(bits[10]) + 10'(bits[11]) +
+        10'(bits[12]) + 10'(bits[13]) + 10'(bits[14]) + 10'(bits[15]);
+    assign transitions_total = transitions +
+        10'(changes[0])  + 10'(changes[1])  + 10'(changes[2])  + 10'(changes[3])  + 10'(changes[4])  +
+        10'(changes[5])  + 10'(changes[6])  + 10'(changes[7])  + 10'(changes[8])  + 10'(changes[9])  +
+        10'(changes[10]) + 10'(changes[11]) + 10'(changes[12]) + 10'(changes[13]) + 10'(changes[14]) +
+        10'(changes[15]);
 
     assign window_end    = valid && !restart && cycles == 5'(WINDOW_CYCLES - 1);
     assign window_active = ones_total >= 10'(ONES_LOW) && ones_total <= 10'(ONES_HIGH) &&
@@ -54,10 +53,12 @@ module havrix_activity (
             first       <= 1'b1;
             last_bit    <= 1'b0;
         end else if (restart) begin
-            cycles      <= '0;
-            ones        <= '0;
-            transitions <= '0;
-            first       <= 1'b1;
+            if (!first) begin
+                cycles      <= '0;
+                ones        <= '0;
+                transitions <= '0;
+                first       <= 1'b1;
+            end
         end else if (valid) begin
             last_bit <= bits[15];
             if (window_end) begin

@@ -25,43 +25,37 @@ module havrix_adaptation (
     localparam int H1_MAX         = 63;
     localparam int H2_MAX         = 31;
 
-    logic       settling;
-    logic [4:0] settle;
-    logic [7:0] steps;
-    logic [4:0] idle_steps;
-    logic       check;
-
-    logic signed [7:0] level_votes, h1_votes, h2_votes;
-
     // ---------------------------------------------------------------------------
     // Votes of one pair
     // ---------------------------------------------------------------------------
 
-    // each word of the pair: d[n] = dout6, d[n-1] = dout5, d[n-2] = dout4, e = eout
+    // each word: d[n] = dout6, d[n-1] = dout5, d[n-2] = dout4, e = eout; only d[n] = 1 votes
+    logic [7:0]        older, newer;
+    logic              older_error, newer_error;
     logic signed [2:0] level_now, h1_now, h2_now;
-    logic [7:0]        word;
-    logic              error_bit;
 
-    always_comb begin
-        level_now = '0;
-        h1_now    = '0;
-        h2_now    = '0;
-        for (int w = 0; w < 2; w++) begin
-            word      = pair[8 * w +: 8];
-            error_bit = pair[16 + w];
-            if (word[6]) begin
-                level_now = level_now + (error_bit ? 3'sd1 : -3'sd1);
-                h1_now    = h1_now + ((error_bit == word[5]) ? 3'sd1 : -3'sd1);
-                h2_now    = h2_now + ((error_bit == word[4]) ? 3'sd1 : -3'sd1);
-            end
-        end
-    end
+    assign older       = pair[7:0];
+    assign newer       = pair[15:8];
+    assign older_error = pair[16];
+    assign newer_error = pair[17];
+
+    assign level_now = (older[6] ? (older_error ? 3'sd1 : -3'sd1) : 3'sd0) +
+                       (newer[6] ? (newer_error ? 3'sd1 : -3'sd1) : 3'sd0);
+    assign h1_now    = (older[6] ? ((older_error == older[5]) ? 3'sd1 : -3'sd1) : 3'sd0) +
+                       (newer[6] ? ((newer_error == newer[5]) ? 3'sd1 : -3'sd1) : 3'sd0);
+    assign h2_now    = (older[6] ? ((older_error == older[4]) ? 3'sd1 : -3'sd1) : 3'sd0) +
+                       (newer[6] ? ((newer_error == newer[4]) ? 3'sd1 : -3'sd1) : 3'sd0);
 
     // ---------------------------------------------------------------------------
     // Step boundaries and activity
     // ---------------------------------------------------------------------------
 
-    logic counting, window_end, window_active;
+    logic       settling;
+    logic [4:0] settle;
+    logic [7:0] steps;
+    logic [4:0] idle_steps;
+    logic       check;
+    logic       counting, window_end, window_active;
 
     assign counting = run && !done && !timeout && !settling;
 
@@ -73,64 +67,59 @@ module havrix_adaptation (
     // Code moves at the end of a step
     // ---------------------------------------------------------------------------
 
+    logic signed [7:0] level_votes, h1_votes, h2_votes;
     logic signed [7:0] level_sum, h1_sum, h2_sum;
+    logic              level_move, h1_move, h2_move;
     logic [5:0]        level_next, h1_next;
     logic [4:0]        h2_next;
-    logic              level_move, h1_move, h2_move;
 
-    function automatic logic crossed(input logic signed [7:0] sum);
-        return sum >= 8'sd16 || sum <= -8'sd16;
-    endfunction
+    assign level_sum  = level_votes + 8'(level_now);
+    assign h1_sum     = h1_votes + 8'(h1_now);
+    assign h2_sum     = h2_votes + 8'(h2_now);
+    assign level_move = level_sum >= 8'(VOTE_THRESHOLD) || level_sum <= -8'(VOTE_THRESHOLD);
+    assign h1_move    = h1_sum >= 8'(VOTE_THRESHOLD) || h1_sum <= -8'(VOTE_THRESHOLD);
+    assign h2_move    = h2_sum >= 8'(VOTE_THRESHOLD) || h2_sum <= -8'(VOTE_THRESHOLD);
 
-    always_comb begin
-        level_sum  = level_votes + 8'(level_now);
-        h1_sum     = h1_votes + 8'(h1_now);
-        h2_sum     = h2_votes + 8'(h2_now);
-        level_move = crossed(level_sum);
-        h1_move    = crossed(h1_sum);
-        h2_move    = crossed(h2_sum);
-
-        level_next = level;
-        if (level_move && !level_sum[7] && level != 6'(LEVEL_MAX)) level_next = level + 6'd1;
-        if (level_move &&  level_sum[7] && level != '0)            level_next = level - 6'd1;
-        h1_next = h1;
-        if (h1_move && !h1_sum[7] && h1 != 6'(H1_MAX)) h1_next = h1 + 6'd1;
-        if (h1_move &&  h1_sum[7] && h1 != '0)         h1_next = h1 - 6'd1;
-        h2_next = h2;
-        if (h2_move && !h2_sum[7] && h2 != 5'(H2_MAX)) h2_next = h2 + 5'd1;
-        if (h2_move &&  h2_sum[7] && h2 != '0)         h2_next = h2 - 5'd1;
-    end
+    // a code moves one step towards the sign of an accumulator that reached the threshold
+    assign level_next = !level_move ? level :
+                        !level_sum[7] ? (level == 6'(LEVEL_MAX) ? level : level + 6'd1) :
+                        (level == '0 ? level : level - 6'd1);
+    assign h1_next    = !h1_move ? h1 :
+                        !h1_sum[7] ? (h1 == 6'(H1_MAX) ? h1 : h1 + 6'd1) :
+                        (h1 == '0 ? h1 : h1 - 6'd1);
+    assign h2_next    = !h2_move ? h2 :
+                        !h2_sum[7] ? (h2 == 5'(H2_MAX) ? h2 : h2 + 5'd1) :
+                        (h2 == '0 ? h2 : h2 - 5'd1);
 
     // ---------------------------------------------------------------------------
     // History of the last 16 active steps
     // ---------------------------------------------------------------------------
 
-    logic [5:0] level_history [STABLE_STEPS];
-    logic [5:0] h1_history    [STABLE_STEPS];
-    logic [4:0] h2_history    [STABLE_STEPS];
-    logic [4:0] history_fill;
-    logic       stable;
+    logic [STABLE_STEPS-1:0][5:0] level_history, h1_history;
+    logic [STABLE_STEPS-1:0][4:0] h2_history;
+    logic [4:0]                   history_fill;
+    logic                         stable;
 
-    always_comb begin
-        logic [5:0] level_low, level_high, h1_low, h1_high;
-        logic [4:0] h2_low, h2_high;
-        level_low  = level_history[0];
-        level_high = level_history[0];
-        h1_low     = h1_history[0];
-        h1_high    = h1_history[0];
-        h2_low     = h2_history[0];
-        h2_high    = h2_history[0];
+    function automatic logic dithered(input logic [STABLE_STEPS-1:0][5:0] history);
+        logic [5:0] low, high;
+        low  = history[0];
+        high = history[0];
         for (int i = 1; i < STABLE_STEPS; i++) begin
-            if (level_history[i] < level_low)  level_low  = level_history[i];
-            if (level_history[i] > level_high) level_high = level_history[i];
-            if (h1_history[i] < h1_low)        h1_low     = h1_history[i];
-            if (h1_history[i] > h1_high)       h1_high    = h1_history[i];
-            if (h2_history[i] < h2_low)        h2_low     = h2_history[i];
-            if (h2_history[i] > h2_high)       h2_high    = h2_history[i];
+            if (history[i] < low)  low  = history[i];
+            if (history[i] > high) high = history[i];
         end
-        stable = history_fill == 5'(STABLE_STEPS) && level_high - level_low <= 6'd2 &&
-                 h1_high - h1_low <= 6'd2 && h2_high - h2_low <= 5'd2;
-    end
+        return high - low <= 6'd2;
+    endfunction
+
+    function automatic logic [STABLE_STEPS-1:0][5:0] widened(input logic [STABLE_STEPS-1:0][4:0] history);
+        logic [STABLE_STEPS-1:0][5:0] result;
+        for (int i = 0; i < STABLE_STEPS; i++)
+            result[i] = 6'(history[i]);
+        return result;
+    endfunction
+
+    assign stable = history_fill == 5'(STABLE_STEPS) && dithered(level_history) && dithered(h1_history) &&
+                    dithered(widened(h2_history));
 
     // ---------------------------------------------------------------------------
     // Steps
@@ -138,44 +127,44 @@ module havrix_adaptation (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            level        <= '0;
-            h1           <= '0;
-            h2           <= '0;
-            level_votes  <= '0;
-            h1_votes     <= '0;
-            h2_votes     <= '0;
-            settling     <= 1'b0;
-            settle       <= '0;
-            steps        <= '0;
-            idle_steps   <= '0;
-            check        <= 1'b0;
-            history_fill <= '0;
-            done         <= 1'b0;
-            timeout      <= 1'b0;
-            for (int i = 0; i < STABLE_STEPS; i++) begin
-                level_history[i] <= '0;
-                h1_history[i]    <= '0;
-                h2_history[i]    <= '0;
-            end
+            level         <= '0;
+            h1            <= '0;
+            h2            <= '0;
+            level_votes   <= '0;
+            h1_votes      <= '0;
+            h2_votes      <= '0;
+            settling      <= 1'b0;
+            settle        <= '0;
+            steps         <= '0;
+            idle_steps    <= '0;
+            check         <= 1'b0;
+            history_fill  <= '0;
+            done          <= 1'b0;
+            timeout       <= 1'b0;
+            level_history <= '0;
+            h1_history    <= '0;
+            h2_history    <= '0;
         end else if (!run) begin
-            level        <= '0;
-            h1           <= '0;
-            h2           <= '0;
-            level_votes  <= '0;
-            h1_votes     <= '0;
-            h2_votes     <= '0;
-            settling     <= 1'b0;
-            settle       <= '0;
-            steps        <= '0;
-            idle_steps   <= '0;
-            check        <= 1'b0;
-            history_fill <= '0;
-            done         <= 1'b0;
-            timeout      <= 1'b0;
+            if (steps != '0 || done || timeout || level_votes != '0 || h1_votes != '0 || h2_votes != '0) begin
+                level        <= '0;
+                h1           <= '0;
+                h2           <= '0;
+                level_votes  <= '0;
+                h1_votes     <= '0;
+                h2_votes     <= '0;
+                settling     <= 1'b0;
+                settle       <= '0;
+                steps        <= '0;
+                idle_steps   <= '0;
+                check        <= 1'b0;
+                history_fill <= '0;
+                done         <= 1'b0;
+                timeout      <= 1'b0;
+            end
         end else if (!done && !timeout) begin
             // one cycle after a step, when the history holds it
-            check <= 1'b0;
             if (check) begin
+                check <= 1'b0;
                 if (stable)
                     done <= 1'b1;
                 else if (idle_steps == 5'(IDLE_LIMIT) || steps == 8'(STEP_LIMIT))
@@ -195,21 +184,16 @@ module havrix_adaptation (
                     steps <= steps + 8'd1;
                     check <= 1'b1;
                     if (window_active) begin
-                        idle_steps  <= '0;
-                        level       <= level_next;
-                        h1          <= h1_next;
-                        h2          <= h2_next;
-                        level_votes <= level_move ? '0 : level_sum;
-                        h1_votes    <= h1_move ? '0 : h1_sum;
-                        h2_votes    <= h2_move ? '0 : h2_sum;
-                        for (int i = STABLE_STEPS - 1; i > 0; i--) begin
-                            level_history[i] <= level_history[i - 1];
-                            h1_history[i]    <= h1_history[i - 1];
-                            h2_history[i]    <= h2_history[i - 1];
-                        end
-                        level_history[0] <= level_next;
-                        h1_history[0]    <= h1_next;
-                        h2_history[0]    <= h2_next;
+                        idle_steps    <= '0;
+                        level         <= level_next;
+                        h1            <= h1_next;
+                        h2            <= h2_next;
+                        level_votes   <= level_move ? '0 : level_sum;
+                        h1_votes      <= h1_move ? '0 : h1_sum;
+                        h2_votes      <= h2_move ? '0 : h2_sum;
+                        level_history <= {level_history[STABLE_STEPS-2:0], level_next};
+                        h1_history    <= {h1_history[STABLE_STEPS-2:0], h1_next};
+                        h2_history    <= {h2_history[STABLE_STEPS-2:0], h2_next};
                         if (history_fill != 5'(STABLE_STEPS))
                             history_fill <= history_fill + 5'd1;
                         if (level_next != level || h1_next != h1 || h2_next != h2) begin

@@ -48,16 +48,11 @@ module havrix_calibration #(
     // Code under test
     // ---------------------------------------------------------------------------
 
-    logic [TRIM_BITS-1:0] probe;
+    logic [TRIM_BITS-1:0] probe, trial;
 
-    always_comb begin
-        if (step < 4'(TRIM_BITS))
-            probe = search | (TRIM_BITS'(1) << (TRIM_BITS - 1 - int'(step)));
-        else if (last_above && search != TOP)
-            probe = search + 1'b1;
-        else
-            probe = search;
-    end
+    assign trial = search | (TRIM_BITS'(1) << (TRIM_BITS - 1 - int'(step)));
+    assign probe = (step < 4'(TRIM_BITS)) ? trial :
+                   (last_above && search != TOP) ? search + 1'b1 : search;
 
     assign trim_even  = (run && !done && slicer == EVEN)  ? probe : found_even;
     assign trim_odd   = (run && !done && slicer == ODD)   ? probe : found_odd;
@@ -67,18 +62,18 @@ module havrix_calibration #(
     // Count of ones
     // ---------------------------------------------------------------------------
 
+    logic [7:0]  even_bits, odd_bits;
     logic [3:0]  ones_now;
     logic [11:0] count_total;
 
-    always_comb begin
-        ones_now = '0;
-        case (slicer)
-            EVEN:    for (int i = 0; i < 16; i += 2) ones_now = ones_now + 4'(pair[i]);
-            ODD:     for (int i = 1; i < 16; i += 2) ones_now = ones_now + 4'(pair[i]);
-            default: ones_now = 4'(pair[16]) + 4'(pair[17]);
-        endcase
-        count_total = count + 12'(ones_now);
-    end
+    assign even_bits   = {pair[14], pair[12], pair[10], pair[8], pair[6], pair[4], pair[2], pair[0]};
+    assign odd_bits    = {pair[15], pair[13], pair[11], pair[9], pair[7], pair[5], pair[3], pair[1]};
+    logic [7:0] counted;
+
+    assign counted  = (slicer == EVEN) ? even_bits : (slicer == ODD) ? odd_bits : {6'b0, pair[17:16]};
+    assign ones_now = 4'(counted[0]) + 4'(counted[1]) + 4'(counted[2]) + 4'(counted[3]) +
+                      4'(counted[4]) + 4'(counted[5]) + 4'(counted[6]) + 4'(counted[7]);
+    assign count_total = count + 12'(ones_now);
 
     // ---------------------------------------------------------------------------
     // Acceptance of the final pair of codes
@@ -91,28 +86,21 @@ module havrix_calibration #(
     logic                 opposite, near, pair_accepted;
     logic [TRIM_BITS-1:0] chosen;
 
-    always_comb begin
-        half = (slicer == ERROR) ? HALF_ERROR : HALF_DATA;
-        band = (slicer == ERROR) ? BAND_ERROR : BAND_DATA;
+    assign half = (slicer == ERROR) ? HALF_ERROR : HALF_DATA;
+    assign band = (slicer == ERROR) ? BAND_ERROR : BAND_DATA;
 
-        // the last count of the search fell on the code whose side the final step left open
-        if (last_above) begin
-            has_high   = search != TOP;
-            count_low  = has_high ? last_count : count_total;
-            count_high = count_total;
-        end else begin
-            has_high   = 1'b1;
-            count_low  = count_total;
-            count_high = last_count;
-        end
-        distance_low  = (count_low  > half) ? count_low  - half : half - count_low;
-        distance_high = (count_high > half) ? count_high - half : half - count_high;
+    // the last count of the search fell on the code whose side the final step left open
+    assign has_high   = !last_above || search != TOP;
+    assign count_low  = (last_above && has_high) ? last_count : count_total;
+    assign count_high = last_above ? count_total : last_count;
 
-        opposite      = has_high && count_low > half && count_high <= half;
-        near          = distance_low <= band || (has_high && distance_high <= band);
-        pair_accepted = opposite || near;
-        chosen        = (!has_high || distance_low <= distance_high) ? search : search + 1'b1;
-    end
+    assign distance_low  = (count_low  > half) ? count_low  - half : half - count_low;
+    assign distance_high = (count_high > half) ? count_high - half : half - count_high;
+
+    assign opposite      = has_high && count_low > half && count_high <= half;
+    assign near          = distance_low <= band || (has_high && distance_high <= band);
+    assign pair_accepted = opposite || near;
+    assign chosen        = (!has_high || distance_low <= distance_high) ? search : search + 1'b1;
 
     // ---------------------------------------------------------------------------
     // Search
@@ -134,18 +122,20 @@ module havrix_calibration #(
             done        <= 1'b0;
             accepted    <= 1'b1;
         end else if (!run) begin
-            slicer      <= EVEN;
-            step        <= '0;
-            settle      <= '0;
-            samples     <= '0;
-            count       <= '0;
-            search      <= '0;
-            last_above  <= 1'b0;
-            done        <= 1'b0;
-            accepted    <= 1'b1;
-            found_even  <= CENTRE;
-            found_odd   <= CENTRE;
-            found_error <= CENTRE;
+            if (step != '0 || slicer != EVEN || done || settle != '0) begin
+                slicer      <= EVEN;
+                step        <= '0;
+                settle      <= '0;
+                samples     <= '0;
+                count       <= '0;
+                search      <= '0;
+                last_above  <= 1'b0;
+                done        <= 1'b0;
+                accepted    <= 1'b1;
+                found_even  <= CENTRE;
+                found_odd   <= CENTRE;
+                found_error <= CENTRE;
+            end
         end else if (!done) begin
             if (settle != 7'(SETTLE_CYCLES)) begin
                 settle <= settle + 7'd1;

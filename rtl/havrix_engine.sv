@@ -81,6 +81,8 @@ module havrix_engine #(
     localparam int CAL_LIMIT      = 12288;
     localparam int WAIT_LIMIT     = SETTLE_CYCLES + 2048;
     localparam int ADAPT_LIMIT    = 12288;
+    // a strobe that stops mid-training ends the phase after this many cycles without a pair
+    localparam int STARVED_LIMIT  = 256;
 
     localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, CALIBRATE = 3'd2, PATTERN = 3'd3,
                            ADAPT = 3'd4, MISSION = 3'd5, STOPPED = 3'd6;
@@ -89,19 +91,41 @@ module havrix_engine #(
     logic [13:0] phase_cycles;
     logic        settled;
 
+    logic [8:0]  starved;
+
     assign training = phase == STROBE || phase == CALIBRATE || phase == PATTERN || phase == ADAPT;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            starved <= '0;
+        else if (pair_valid || phase == IDLE || phase == STROBE || phase == MISSION || phase == STOPPED)
+            starved <= '0;
+        else if (starved != 9'(STARVED_LIMIT))
+            starved <= starved + 9'd1;
+    end
     assign settled  = phase_cycles >= 14'(SETTLE_CYCLES);
 
     // ---------------------------------------------------------------------------
     // Calibration, activity and adaptation
     // ---------------------------------------------------------------------------
 
+    // each block sees the pairs only in its own phase, so the others stay still
+    logic [17:0] cal_pair, pattern_pair, adapt_pair;
+    logic        cal_valid, pattern_valid, adapt_valid;
+
+    assign cal_pair      = phase == CALIBRATE ? pair : '0;
+    assign pattern_pair  = phase == PATTERN   ? pair : '0;
+    assign adapt_pair    = phase == ADAPT     ? pair : '0;
+    assign cal_valid     = phase == CALIBRATE && pair_valid;
+    assign pattern_valid = phase == PATTERN   && pair_valid;
+    assign adapt_valid   = phase == ADAPT     && pair_valid;
+
     logic [TRIM_BITS-1:0] cal_even, cal_odd, cal_error;
     logic                 cal_finished, cal_accepted;
 
     havrix_calibration #(.TRIM_BITS(TRIM_BITS)) calibration (
         .clk(clk), .rst_n(rst_n), .run(phase == CALIBRATE && settled),
-        .pair(pair), .pair_valid(pair_valid),
+        .pair(cal_pair), .pair_valid(cal_valid),
         .trim_even(cal_even), .trim_odd(cal_odd), .trim_error(cal_error),
         .done(cal_finished), .accepted(cal_accepted));
 
@@ -109,7 +133,7 @@ module havrix_engine #(
 
     havrix_activity pattern_activity (
         .clk(clk), .rst_n(rst_n), .restart(!(phase == PATTERN && settled)),
-        .bits(pair[15:0]), .valid(pair_valid),
+        .bits(pattern_pair[15:0]), .valid(pattern_valid),
         .window_end(window_end), .window_active(window_active));
 
     logic [5:0] adapt_level, adapt_h1;
@@ -118,7 +142,7 @@ module havrix_engine #(
 
     havrix_adaptation adaptation (
         .clk(clk), .rst_n(rst_n), .run(phase == ADAPT),
-        .pair(pair), .pair_valid(pair_valid),
+        .pair(adapt_pair), .pair_valid(adapt_valid),
         .level(adapt_level), .h1(adapt_h1), .h2(adapt_h2),
         .done(adapt_finished), .timeout(adapt_expired));
 
@@ -190,17 +214,17 @@ module havrix_engine #(
                 CALIBRATE:
                     if (cal_finished)
                         phase_next = cal_accepted ? PATTERN : STOPPED;
-                    else if (phase_cycles == 14'(CAL_LIMIT - 1))
+                    else if (phase_cycles == 14'(CAL_LIMIT - 1) || starved == 9'(STARVED_LIMIT))
                         phase_next = STOPPED;
                 PATTERN:
                     if (window_end && window_active && pattern_ready)
                         phase_next = ADAPT;
-                    else if (phase_cycles == 14'(WAIT_LIMIT - 1))
+                    else if (phase_cycles == 14'(WAIT_LIMIT - 1) || starved == 9'(STARVED_LIMIT))
                         phase_next = STOPPED;
                 ADAPT:
                     if (adapt_finished)
                         phase_next = MISSION;
-                    else if (adapt_expired || phase_cycles == 14'(ADAPT_LIMIT - 1))
+                    else if (adapt_expired || phase_cycles == 14'(ADAPT_LIMIT - 1) || starved == 9'(STARVED_LIMIT))
                         phase_next = STOPPED;
                 default: ;
             endcase
@@ -277,15 +301,28 @@ module havrix_engine #(
     // Mission data and PRBS
     // ---------------------------------------------------------------------------
 
-    logic [15:0] generated;
+    logic [15:0] generated, checked;
+    logic        checked_valid;
+    logic        loopback_held;
+
+    assign checked       = phase != MISSION ? '0 : prbs_loopback ? generated : pair[15:0];
+    assign checked_valid = phase == MISSION && (prbs_loopback || pair_valid);
+
+    // the checker starts again whenever its source changes between the line and the generator
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            loopback_held <= 1'b0;
+        else
+            loopback_held <= prbs_loopback;
+    end
 
     havrix_prbs_gen prbs_generator (
         .clk(clk), .rst_n(rst_n), .enable(phase == MISSION && prbs_loopback), .inject(prbs_inject),
         .bits(generated));
 
     havrix_prbs_check prbs_checker (
-        .clk(clk), .rst_n(rst_n), .enable(phase == MISSION),
-        .bits(prbs_loopback ? generated : pair[15:0]), .valid(prbs_loopback || pair_valid),
+        .clk(clk), .rst_n(rst_n), .enable(phase == MISSION && prbs_loopback == loopback_held),
+        .bits(checked), .valid(checked_valid),
         .lock(prbs_lock), .errors(prbs_errors));
 
     always_ff @(posedge clk or negedge rst_n) begin

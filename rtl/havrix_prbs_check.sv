@@ -16,25 +16,27 @@ module havrix_prbs_check (
     localparam int LOCK_CYCLES = 64;
 
     logic [6:0]  state, predicted_state, received_state;
-    logic [15:0] predicted;
+    logic [22:0] line;
+    logic [15:0] wrong_bits;
     logic [4:0]  wrong;
     logic        seeded;
     logic [6:0]  clean_cycles;
 
-    // prediction from the own register, so that one wrong bit counts once
-    always_comb begin
-        predicted_state = state;
-        for (int i = 0; i < 16; i++) begin
-            predicted[i]    = predicted_state[6] ^ predicted_state[5];
-            predicted_state = {predicted_state[5:0], predicted[i]};
-        end
-        wrong = '0;
-        for (int i = 0; i < 16; i++)
-            wrong = wrong + 5'(predicted[i] ^ bits[i]);
-        // the last seven bits received, newest at bit 0, are the state that follows them
-        for (int i = 0; i < 7; i++)
-            received_state[i] = bits[15 - i];
+    // prediction from the own register, so that one wrong bit counts once: with the state's bits
+    // oldest first, each bit is the xor of the bits seven and six before it
+    assign line[6:0] = {state[0], state[1], state[2], state[3], state[4], state[5], state[6]};
+    for (genvar n = 7; n < 23; n++) begin : next_bit
+        assign line[n] = line[n - 7] ^ line[n - 6];
     end
+    assign predicted_state = {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
+    assign wrong_bits      = line[22:7] ^ bits;
+    assign wrong = 5'(wrong_bits[0])  + 5'(wrong_bits[1])  + 5'(wrong_bits[2])  + 5'(wrong_bits[3])  +
+                   5'(wrong_bits[4])  + 5'(wrong_bits[5])  + 5'(wrong_bits[6])  + 5'(wrong_bits[7])  +
+                   5'(wrong_bits[8])  + 5'(wrong_bits[9])  + 5'(wrong_bits[10]) + 5'(wrong_bits[11]) +
+                   5'(wrong_bits[12]) + 5'(wrong_bits[13]) + 5'(wrong_bits[14]) + 5'(wrong_bits[15]);
+
+    // the last seven bits received, newest at bit 0, are the state that follows them
+    assign received_state = {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,10 +46,12 @@ module havrix_prbs_check (
             lock         <= 1'b0;
             errors       <= '0;
         end else if (!enable) begin
-            seeded       <= 1'b0;
-            clean_cycles <= '0;
-            lock         <= 1'b0;
-            errors       <= '0;
+            if (seeded) begin
+                seeded       <= 1'b0;
+                clean_cycles <= '0;
+                lock         <= 1'b0;
+                errors       <= '0;
+            end
         end else if (valid) begin
             // an all-zero state would predict zeros for ever, and PRBS7 never holds it
             if (!seeded) begin

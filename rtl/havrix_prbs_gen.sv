@@ -11,16 +11,14 @@ module havrix_prbs_gen (
     output logic [15:0] bits
 );
 
-    // x^7 + x^6 + 1: each new bit is state[6] ^ state[5], shifted in at state[0]
-    logic [6:0]  state, state_next;
-    logic [15:0] sequence_now;
+    // x^7 + x^6 + 1: with the state's bits oldest first, each new bit is the xor of the bits seven
+    // and six before it; the state after 16 bits is the last seven, newest at bit 0
+    logic [6:0]  state;
+    logic [22:0] line;
 
-    always_comb begin
-        state_next = state;
-        for (int i = 0; i < 16; i++) begin
-            sequence_now[i] = state_next[6] ^ state_next[5];
-            state_next      = {state_next[5:0], sequence_now[i]};
-        end
+    assign line[6:0] = {state[0], state[1], state[2], state[3], state[4], state[5], state[6]};
+    for (genvar n = 7; n < 23; n++) begin : next_bit
+        assign line[n] = line[n - 7] ^ line[n - 6];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -28,8 +26,8 @@ module havrix_prbs_gen (
             state <= 7'h7f;
             bits  <= '0;
         end else if (enable) begin
-            state <= state_next;
-            bits  <= {sequence_now[15:1], sequence_now[0] ^ inject};
+            state <= {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
+            bits  <= {line[22:8], line[7] ^ inject};
         end
     end
 

@@ -73,42 +73,51 @@ module havrix_registers #(
         // Codes: a write during training waits for mission
         // ---------------------------------------------------------------------
 
-        for (genvar c = 0; c < CODES; c++) begin : code
-            logic                 written, found;
-            logic [CODE_BITS-1:0] trained, value, pending;
-            logic                 waiting;
+        logic [CODES-1:0][CODE_BITS-1:0] value, pending;
+        logic [CODES-1:0]                waiting;
+        logic [3:0]                      index;
+        logic [CODE_BITS-1:0]            written;
 
-            assign written = slice_write && reg_addr[3:0] == 4'(c);
+        assign index   = reg_addr[3:0];
+        assign written = CODE_BITS'(reg_wdata) & code_mask(int'(index));
 
-            if (c == 4)      begin : even  assign found = trims_found[s]; assign trained = CODE_BITS'(found_even[s]);  end
-            else if (c == 5) begin : odd   assign found = trims_found[s]; assign trained = CODE_BITS'(found_odd[s]);   end
-            else if (c == 6) begin : error assign found = trims_found[s]; assign trained = CODE_BITS'(found_error[s]); end
-            else if (c == 7) begin : tap1  assign found = taps_found[s];  assign trained = CODE_BITS'(found_h1[s]);    end
-            else if (c == 8) begin : tap2  assign found = taps_found[s];  assign trained = CODE_BITS'(found_h2[s]);    end
-            else if (c == 9) begin : slope assign found = taps_found[s];  assign trained = CODE_BITS'(found_level[s]); end
-            else             begin : set   assign found = 1'b0;           assign trained = '0;                         end
-
-            always_ff @(posedge clk or negedge rst_n) begin
-                if (!rst_n) begin
-                    value   <= (c >= 4 && c <= 6) ? CODE_BITS'(1) << (TRIM_BITS - 1) : '0;
-                    pending <= '0;
-                    waiting <= 1'b0;
-                end else if (written && training[s]) begin
-                    pending <= CODE_BITS'(reg_wdata) & code_mask(c);
-                    waiting <= 1'b1;
-                end else if (written) begin
-                    value   <= CODE_BITS'(reg_wdata) & code_mask(c);
-                    waiting <= 1'b0;
-                end else if (found) begin
-                    value <= trained;
-                end else if (waiting && !training[s]) begin
-                    value   <= pending;
-                    waiting <= 1'b0;
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                value   <= '0;
+                pending <= '0;
+                waiting <= '0;
+                for (int c = 4; c <= 6; c++)
+                    value[c] <= CODE_BITS'(1) << (TRIM_BITS - 1);
+            end else begin
+                if (trims_found[s]) begin
+                    value[4] <= CODE_BITS'(found_even[s]);
+                    value[5] <= CODE_BITS'(found_odd[s]);
+                    value[6] <= CODE_BITS'(found_error[s]);
+                end
+                if (taps_found[s]) begin
+                    value[7] <= CODE_BITS'(found_h1[s]);
+                    value[8] <= CODE_BITS'(found_h2[s]);
+                    value[9] <= CODE_BITS'(found_level[s]);
+                end
+                if (waiting != '0 && !training[s] && !trims_found[s] && !taps_found[s]) begin
+                    for (int c = 0; c < CODES; c++)
+                        if (waiting[c])
+                            value[c] <= pending[c];
+                    waiting <= '0;
+                end
+                if (slice_write && index < 4'(CODES)) begin
+                    if (training[s]) begin
+                        pending[index] <= written;
+                        waiting[index] <= 1'b1;
+                    end else begin
+                        value[index]   <= written;
+                        waiting[index] <= 1'b0;
+                    end
                 end
             end
-
-            assign code_value[s][c] = value;
         end
+
+        assign code_value[s] = value;
 
         assign odt[s]       = code_value[s][0][4:0];
         assign vref_code[s] = code_value[s][1][5:0];

@@ -15,20 +15,13 @@ module havrix_word_fifo (
     output logic        filled
 );
 
+    // the pointer decodes below are written out for four-bit pointers
     localparam int ADDRESS_BITS = 3;
     localparam int DEPTH        = 1 << ADDRESS_BITS;
     localparam int START_LEVEL  = DEPTH / 2;
 
     function automatic logic [ADDRESS_BITS:0] to_gray(input logic [ADDRESS_BITS:0] value);
         return value ^ (value >> 1);
-    endfunction
-
-    function automatic logic [ADDRESS_BITS:0] from_gray(input logic [ADDRESS_BITS:0] value);
-        logic [ADDRESS_BITS:0] result;
-        result[ADDRESS_BITS] = value[ADDRESS_BITS];
-        for (int i = ADDRESS_BITS - 1; i >= 0; i--)
-            result[i] = result[i + 1] ^ value[i];
-        return result;
     endfunction
 
     logic [17:0] memory [DEPTH];
@@ -53,7 +46,7 @@ module havrix_word_fifo (
 
     // the write side starts only after 16 word clocks, so a divider still starting is never written
     assign running       = warm[4];
-    assign read_bin_word = from_gray(read_gray_word);
+    assign read_bin_word = {read_gray_word[3], ^read_gray_word[3:2], ^read_gray_word[3:1], ^read_gray_word};
     assign full          = (write_bin - read_bin_word) == (ADDRESS_BITS + 1)'(DEPTH);
 
     always_ff @(posedge word_clk or negedge word_rst_n) begin
@@ -93,7 +86,7 @@ module havrix_word_fifo (
     havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) write_pointer_sync (
         .clk(clk), .rst_n(clk_rst_n), .d(write_gray), .q(write_gray_clk));
 
-    assign write_bin_clk = from_gray(write_gray_clk);
+    assign write_bin_clk = {write_gray_clk[3], ^write_gray_clk[3:2], ^write_gray_clk[3:1], ^write_gray_clk};
     assign stored        = write_bin_clk - read_bin;
 
     // reading starts at half full and stops when the FIFO runs dry, so stale words are never read

@@ -1,0 +1,270 @@
+# ==============================================================================
+# test_lane.py -- cocotb cases of the lane's RTL around the model
+# ==============================================================================
+
+import copy
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import model  # noqa: E402
+from benches.closed_loop import (CONTROL, LOOK_FS, SHORT_MODE, SLICES, SliceScene,  # noqa: E402
+                                 run_lane)
+
+MEASUREMENTS = ROOT / "tests" / "cases" / "logic_measurements.json"
+PHASE_SEED = 2026
+WORD_PERIOD_FS = 666667
+HALF_WORD_FS = 333333
+TIME_LIMIT_US = 40.0
+# the RTL and the reference draw their noise differently, so codes near a threshold may differ
+TRIM_TOLERANCE = 1
+TAP_TOLERANCE = 2
+
+
+# ------------------------------------------------------------------------------
+# Verdicts
+# ------------------------------------------------------------------------------
+
+class Verdicts:
+    """Named cases of one cocotb test, written to the file the bench reads as they are decided.
+
+    Every case is written as failed before the run, so that a crash leaves it failed.
+    """
+
+    def __init__(self, names):
+        self.path = Path(os.environ.get("HAVRIX_VERDICTS", ROOT / "build" / "logic_verdicts.json"))
+        self.found = json.loads(self.path.read_text()) if self.path.exists() else {}
+        for name in names:
+            self.found[name] = {"passed": False, "message": "not run to the end"}
+        self.names = names
+        self._write()
+
+    def _write(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.write_text(json.dumps(self.found, indent=1))
+
+    def judge(self, name, problems):
+        self.found[name] = {"passed": not problems, "message": "; ".join(problems) or None}
+        self._write()
+
+    def failed(self):
+        return [f"{name}: {self.found[name]['message']}" for name in self.names if not self.found[name]["passed"]]
+
+
+def measurements():
+    return json.loads(MEASUREMENTS.read_text())
+
+
+def word_delays(count):
+    """Random phases of the word clocks, clear of the instants the testbench looks at the lane."""
+    generator = np.random.default_rng(PHASE_SEED)
+    delays = []
+    while len(delays) < count:
+        delay = int(generator.integers(0, WORD_PERIOD_FS))
+        edge = (delay + HALF_WORD_FS) % WORD_PERIOD_FS
+        if abs(edge - LOOK_FS) > 5000:
+            delays.append(delay)
+    return delays
+
+
+def trained(result, problems, label):
+    if result["flags"]["cal_timeout"] or result["flags"]["adapt_timeout"]:
+        problems.append(f"{label}: time-out flags {result['flags']}")
+    elif not result["flags"]["adapt_done"] or result["time_us"] is None:
+        problems.append(f"{label}: training did not finish ({result['reason']})")
+    elif result["time_us"] > TIME_LIMIT_US:
+        problems.append(f"{label}: {result['time_us']:.2f} us")
+
+
+def timed_out(result, flag, problems, label):
+    if not result["flags"][flag]:
+        problems.append(f"{label}: {flag} not raised, flags {result['flags']}")
+    if result["time_us"] is not None:
+        problems.append(f"{label}: a training time of {result['time_us']:.2f} us was given")
+    if result["flags"]["adapt_done"]:
+        problems.append(f"{label}: adapt_done raised")
+
+
+def against_reference(result, meas, scene, problems, label, ready_after=0, prbs_after=0):
+    reference = model.train(meas, scene.channel, scene.seed, ready_after=ready_after, prbs_after=prbs_after)
+    for name in ("trim_even", "trim_odd", "trim_err", "h1", "h2", "level"):
+        tolerance = TRIM_TOLERANCE if name.startswith("trim") else TAP_TOLERANCE
+        if abs(result["codes"][name] - reference["codes"][name]) > tolerance:
+            problems.append(f"{label}: {name} {result['codes'][name]} against the reference's "
+                            f"{reference['codes'][name]}")
+    return reference
+
+
+def log_results(dut, outcome):
+    for result in outcome["slices"]:
+        if result is not None:
+            dut._log.info(f"slice {result['slice']} ({result['channel']}, seed {result['seed']}): {result['flags']}, "
+                          f"codes {result['codes']}, cycles {result['train_cycles']}, time {result['time_us']}, "
+                          f"prbs errors {result['prbs_errors']} ({result['flipped']} flipped)")
+    dut._log.info(f"{outcome['cycles']} controller cycles")
+
+
+# ------------------------------------------------------------------------------
+# Training on both channels, time-outs and strobes
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def training(dut):
+    verdicts = Verdicts(["channels_trained", "line_at_vdd", "noise_seeds", "reference_codes", "pattern_late",
+                         "pattern_never", "timeout_offset_beyond_range", "strobe_stopped", "random_word_phases"])
+    meas = measurements()
+    beyond = copy.deepcopy(meas)
+    beyond["slicers"]["even"]["offset_v"] = 0.250
+    delays = word_delays(SLICES)
+    scenes = [
+        SliceScene(meas, "long", 11, line_at_vdd=True, delay_fs=delays[0]),
+        SliceScene(meas, "short", 12, line_at_vdd=True, delay_fs=delays[1]),
+        SliceScene(meas, "long", 13, noise=False, delay_fs=delays[2]),
+        SliceScene(meas, "long", 14, delay_fs=delays[3], pattern_after=600, ready_after=1200),
+        SliceScene(meas, "long", 15, delay_fs=delays[4], ready_after=None),
+        SliceScene(beyond, "long", 16, delay_fs=delays[5]),
+        SliceScene(meas, "long", 17, delay_fs=delays[6], strobe=False),
+        SliceScene(meas, "short", 18, delay_fs=delays[7], stop_in=("adapt", 200)),
+    ]
+    outcome = await run_lane(dut, scenes, log=dut._log.info)
+    log_results(dut, outcome)
+    results = outcome["slices"]
+
+    problems = []
+    trained(results[0], problems, "long")
+    trained(results[1], problems, "short")
+    verdicts.judge("channels_trained", problems)
+
+    # a line that sat at VDD settles within the 1 us wait, so the trims match the reference's
+    problems = []
+    for index in (0, 1):
+        trained(results[index], problems, f"slice {index}")
+        against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
+    verdicts.judge("line_at_vdd", problems)
+
+    problems = []
+    for index in (0, 1, 2, 3):
+        trained(results[index], problems, f"slice {index} seed {scenes[index].seed}")
+    verdicts.judge("noise_seeds", problems)
+
+    problems = []
+    for index in (0, 1, 2):
+        against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
+    verdicts.judge("reference_codes", problems)
+
+    problems = []
+    trained(results[3], problems, "late pattern")
+    if results[3]["train_cycles"] <= results[0]["train_cycles"]:
+        problems.append(f"late pattern trained in {results[3]['train_cycles']} cycles, "
+                        f"no later than {results[0]['train_cycles']}")
+    verdicts.judge("pattern_late", problems)
+
+    problems = []
+    timed_out(results[4], "adapt_timeout", problems, "pattern never ready")
+    if not results[4]["flags"]["cal_done"]:
+        problems.append("pattern never ready: calibration did not finish")
+    verdicts.judge("pattern_never", problems)
+
+    problems = []
+    timed_out(results[5], "cal_timeout", problems, "offset beyond range")
+    if results[5]["flags"]["cal_done"]:
+        problems.append("offset beyond range: cal_done raised")
+    if "adapt" in results[5]["phase_seen"]:
+        problems.append("offset beyond range: adaptation ran")
+    verdicts.judge("timeout_offset_beyond_range", problems)
+
+    problems = []
+    timed_out(results[6], "cal_timeout", problems, "strobe never running")
+    timed_out(results[7], "adapt_timeout", problems, "strobe stopped in adaptation")
+    if outcome["hung"]:
+        problems.append("the lane hung")
+    verdicts.judge("strobe_stopped", problems)
+
+    problems = []
+    if len(set(delays)) != SLICES:
+        problems.append("the word clocks did not get their own phases")
+    for index in (0, 1, 2, 3):
+        trained(results[index], problems, f"slice {index} at {delays[index]} fs")
+    verdicts.judge("random_word_phases", problems)
+
+    assert not verdicts.failed(), verdicts.failed()
+
+
+# ------------------------------------------------------------------------------
+# Writes during training, short-channel mode and PRBS
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def mission(dut):
+    verdicts = Verdicts(["writes_during_training", "short_mode_keeps_codes", "prbs_injected_errors",
+                         "prbs_generator_loopback", "timeout_trim_polarity"])
+    meas = measurements()
+    flipped = copy.deepcopy(meas)
+    flipped["slicers"]["odd"]["trim_step_v"] *= -1
+    delays = word_delays(SLICES)
+    scenes = [
+        SliceScene(meas, "long", 21, delay_fs=delays[0],
+                   writes=[("calibrate", 100, CONTROL, SHORT_MODE), ("calibrate", 300, 9, 20), ("adapt", 64, 7, 9)]),
+        SliceScene(meas, "long", 22, delay_fs=delays[1], writes=[("mission", 64, CONTROL, SHORT_MODE)]),
+        SliceScene(meas, "long", 23, noise=False, delay_fs=delays[2], flips=5, mission_cycles=400),
+        SliceScene(meas, "long", 24, noise=False, delay_fs=delays[3], loopback_injects=3, mission_cycles=400),
+        SliceScene(flipped, "long", 25, delay_fs=delays[4]),
+        None, None, None,
+    ]
+    outcome = await run_lane(dut, scenes, log=dut._log.info)
+    log_results(dut, outcome)
+    results = outcome["slices"]
+
+    # a write in training waits for mission, so neither loop is left open
+    problems = []
+    result = results[0]
+    trained(result, problems, "writes in training")
+    for name, expected in (("h1", 9), ("level", 20)):
+        if result["codes"][name] != expected or result["ports"][name] != expected:
+            problems.append(f"{name} register {result['codes'][name]}, port {result['ports'][name]}, written {expected}")
+    if (result["ports"]["ctle_code"], result["ports"]["tap_en"], result["ports"]["err_en"]) != (0, 0, 0):
+        problems.append(f"short mode not in force in mission: {result['ports']}")
+    verdicts.judge("writes_during_training", problems)
+
+    # short-channel mode: CTLE code 0, taps and error slicer off, every trained code kept
+    problems = []
+    result = results[1]
+    trained(result, problems, "short mode")
+    if (result["ports"]["ctle_code"], result["ports"]["tap_en"], result["ports"]["err_en"]) != (0, 0, 0):
+        problems.append(f"ports in short mode: {result['ports']}")
+    for name in ("odt", "vref_code", "dly", "trim_even", "trim_odd", "trim_err", "h1", "h2", "level"):
+        if result["ports"][name] != result["codes"][name]:
+            problems.append(f"{name} port {result['ports'][name]} against its register {result['codes'][name]}")
+    if result["codes"]["ctle_code"] != scenes[1].codes["ctle_code"]:
+        problems.append(f"the CTLE register lost its code: {result['codes']['ctle_code']}")
+    against_reference(result, meas, scenes[1], problems, "short mode")
+    verdicts.judge("short_mode_keeps_codes", problems)
+
+    problems = []
+    result = results[2]
+    trained(result, problems, "injected errors")
+    if not result["flags"]["prbs_lock"]:
+        problems.append("the checker did not lock")
+    if result["flipped"] != 5 or result["prbs_errors"] != result["flipped"]:
+        problems.append(f"{result['prbs_errors']} errors counted for {result['flipped']} flipped bits")
+    verdicts.judge("prbs_injected_errors", problems)
+
+    problems = []
+    result = results[3]
+    trained(result, problems, "loopback")
+    if not result["flags"]["prbs_lock"] or result["prbs_errors"] != 3:
+        problems.append(f"lock {result['flags']['prbs_lock']}, {result['prbs_errors']} errors for 3 injected")
+    verdicts.judge("prbs_generator_loopback", problems)
+
+    problems = []
+    timed_out(results[4], "cal_timeout", problems, "odd trim of the wrong polarity")
+    verdicts.judge("timeout_trim_polarity", problems)
+
+    assert not verdicts.failed(), verdicts.failed()
