@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane test unit signoff pending channels plots
+.PHONY: lane logic test unit signoff pending channels plots
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -15,6 +15,10 @@ CONFIG  := signoff/havrix.toml
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# the lane's RTL around the model in Icarus, and its reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py -- the logic testbench around the model and the reset test
+# ==============================================================================
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import closed_loop  # noqa: E402
+
+CASES_MODULE = "test_lane"
+RESET_MODULE = "test_reset"
+# cases whose calibration cannot succeed carry this prefix
+TIMEOUT_PREFIX = "timeout_"
+
+
+class BenchError(RuntimeError):
+    """A run whose results can't be read: the bench fails."""
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def count_cases(verdicts, tests):
+    """Figures from the cases' verdicts and the cocotb tests that decided them.
+
+    verdicts maps a case to {"passed", "message"}; tests is the list read from the results file. A
+    cocotb test that failed with every one of its cases passed counts as one more failure, so that a
+    crash after the verdicts is never lost.
+    """
+    if not isinstance(verdicts, dict) or not verdicts:
+        raise BenchError("the testbench decided no case")
+    misses = {}
+    for name, verdict in verdicts.items():
+        if not isinstance(verdict, dict) or not isinstance(verdict.get("passed"), bool):
+            raise BenchError(f"case {name!r} has no verdict")
+        if not verdict["passed"]:
+            misses[name] = verdict.get("message") or "failed"
+    if not tests:
+        raise BenchError("the simulator ran no cocotb test")
+    failed_tests = [test["name"] for test in tests if not test["passed"]]
+    extra = 1 if failed_tests and not misses else 0
+    return {"failures": len(misses) + extra, "cases": len(verdicts),
+            "timeout_cases": sum(1 for name, verdict in verdicts.items()
+                                 if name.startswith(TIMEOUT_PREFIX) and verdict["passed"]),
+            "misses": misses, "failed_tests": failed_tests}
+
+
+def reset_unknowns(report):
+    """Output bits found unknown after reset, from the reset test's report."""
+    if not isinstance(report, dict) or "unknown_outputs" not in report or "by_level" not in report:
+        raise BenchError("the reset test's report is incomplete")
+    count = report["unknown_outputs"]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise BenchError(f"the reset test's count {count!r} is not a count")
+    if sorted(report["by_level"]) != ["0", "1", "X"]:
+        raise BenchError(f"the reset test ran the levels {sorted(report['by_level'])}, not 0, 1 and X")
+    return count
+
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"{what} can't be read: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_cases(folder):
+    verdicts = folder / "verdicts.json"
+    if verdicts.exists():
+        verdicts.unlink()
+    runner = closed_loop.build(folder / "lane")
+    results = closed_loop.simulate(runner, folder / "lane", CASES_MODULE, {"HAVRIX_VERDICTS": str(verdicts)},
+                                   log_name="cases.log")
+    return read_json(verdicts, "the cases' verdicts"), closed_loop.read_results(results)
+
+
+def run_reset(folder):
+    from cocotb_tools.runner import get_runner
+    report = folder / "reset_report.json"
+    if report.exists():
+        report.unlink()
+    build = folder / "reset"
+    runner = get_runner("icarus")
+    runner.build(sources=[str(path) for path in closed_loop.RTL], hdl_toplevel="havrix_lane", build_args=["-g2012"],
+                 build_dir=str(build), timescale=("1ps", "1fs"), always=True, log_file=str(build / "build.log"))
+    results = build / "reset.results.xml"
+    runner.test(hdl_toplevel="havrix_lane", test_module=RESET_MODULE, test_dir=str(closed_loop.LOGIC_TESTS),
+                build_dir=str(build), results_xml=str(results), extra_env={"HAVRIX_RESET_REPORT": str(report)},
+                log_file=str(build / "reset.log"), timescale=("1ps", "1fs"))
+    closed_loop.read_results(results)
+    return reset_unknowns(read_json(report, "the reset test's report"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Havrix logic testbench around the model")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"),
+                        help="folder for builds and logs")
+    arguments = parser.parse_args()
+    folder = Path(arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    verdicts, tests = run_cases(folder)
+    figures = count_cases(verdicts, tests)
+    unknown = run_reset(folder)
+
+    for name, verdict in verdicts.items():
+        print(f"# case {name}: {'passed' if verdict['passed'] else 'MISSED, ' + (verdict['message'] or '')}")
+    for name in figures["failed_tests"]:
+        print(f"# cocotb test {name} failed")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"# logs in {folder}; {cpu:.1f} CPU s, {time.time() - started:.1f} s")
+    print(f"failures = {figures['failures']}")
+    print(f"cases = {figures['cases']}")
+    print(f"timeout_cases = {figures['timeout_cases']}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, closed_loop.LoopError, RuntimeError, OSError, ImportError) as error:
+        print(f"logic.py failed: {error}", file=sys.stderr)
+        sys.exit(1)
