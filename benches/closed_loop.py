@@ -439,14 +439,18 @@ def train_rtl(found, channel, seed, folder=None, log=print):
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     own_before = resource.getrusage(resource.RUSAGE_SELF)
-    folder = Path(folder or tempfile.mkdtemp(prefix="havrix_loop_"))
+    if folder is None:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "closed_loop" if os.environ.get("SIGNOFF_DIR") else \
+            Path(tempfile.mkdtemp(prefix="havrix_loop_"))
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     request = folder / f"train_{channel}.json"
     answer = folder / f"train_{channel}.answer.json"
     if answer.exists():
         answer.unlink()
     scene = {"channel": channel, "seed": int(seed)}
-    request.write_text(json.dumps({"measurements": found, "scene": scene}))
+    request.write_text(json.dumps({"measurements": found, "scene": scene},
+                                  default=lambda value: value.tolist() if hasattr(value, "tolist") else str(value)))
     runner = build(folder / "build")
     cases = read_results(simulate(runner, folder / "build", "loop_entry",
                                   {"HAVRIX_LOOP_REQUEST": str(request), "HAVRIX_LOOP_ANSWER": str(answer)},

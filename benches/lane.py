@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
-from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E402
+from benches import blocks, closed_loop, decks, measure, netlist, spice, stimulus  # noqa: E402
 from benches.decks import UI, bus  # noqa: E402
 
 MISMATCH_SEED = 1
@@ -111,11 +111,21 @@ def on(found, channel):
 
 
 def train_both(found, log):
-    results = {}
+    """Training by the logic's RTL around the model, with the model's own training as the reference."""
+    results, cpu = {}, 0.0
     for channel in ("long", "short"):
-        results[channel] = model.train(on(found, channel), channel, TRAINING_SEED, trim=True)
-        flags = [name for name, value in results[channel]["flags"].items() if value]
-        log(f"{channel} channel training: {', '.join(flags) or 'no time-out'}, codes {results[channel]['codes']}")
+        reference = model.train(on(found, channel), channel, TRAINING_SEED, trim=True)
+        logic = closed_loop.train_rtl(on(found, channel), channel, TRAINING_SEED)
+        cpu += logic["cpu_s"]
+        for name, result in (("logic", logic), ("reference", reference)):
+            flags = [flag for flag, value in result["flags"].items()
+                     if value is True and flag not in ("cal_done", "adapt_done", "prbs_lock")]
+            cycles = result["cycles"] if name == "logic" else result["cycles"]["total"]
+            log(f"{channel} channel training, {name}: {', '.join(flags) or 'no time-out'}, {cycles} cycles, "
+                f"codes {result['codes']}" + (f", {result['reason']}" if result["reason"] else ""))
+        results[channel] = {"codes": logic["codes"], "dly": logic["dly"], "time_us": logic["time_us"],
+                            "reason": logic["reason"], "reference": reference}
+    log(f"closed loop of the logic in Icarus: {cpu:.1f} CPU s for both channels")
     untrimmed = model.train(on(found, "long"), "long", TRAINING_SEED, trim=False)
     for name, result in (("with trim", results["long"]), ("without trim", untrimmed)):
         taps = result["codes"]
@@ -131,9 +141,12 @@ def model_figures(found, results):
     short_eye = model.eye(on(found, "short"), "short", short_codes, victim, [], dfe=False)
     estimate = model.margin(on(found, "long"), "long", long_codes, TRAINING_SEED)
     figures = {"short_eye_width_ui": short_eye["eye_width_ui"]}
+    # the logic's own cycle count, left out with its reason when a time-out flag is set
     for channel in ("long", "short"):
         if results[channel]["time_us"] is not None:
             figures[f"train_{channel}_us"] = results[channel]["time_us"]
+        else:
+            print(f"# train_{channel}_us left out: {results[channel]['reason']}", flush=True)
     figures |= {"timing_margin_ui": estimate["timing_margin_ui"], "noise_mv_rms": estimate["noise_v_rms"] * 1e3,
                 "jitter_ps_rms": estimate["jitter_s_rms"] * 1e12}
     return figures, long_codes
@@ -326,6 +339,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, model.ModelError, OSError) as error:
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError, model.ModelError,
+            closed_loop.LoopError, OSError) as error:
         print(f"lane.py failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,207 @@
+# ==============================================================================
+# test_logic_bench.py -- logic bench results, closed-loop decoding and word source
+# ==============================================================================
+
+import copy
+import json
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from benches import closed_loop, logic
+from model.inputs import ModelError
+from model.receiver import TRIM_CENTRE
+from model.words import WordSource, pack
+from tests.logic.test_reset import unknown_bits
+
+CASES = Path(__file__).resolve().parent / "cases"
+JUNIT = """<testsuites><testsuite name="x">
+<testcase name="training" classname="test_lane"/>
+<testcase name="mission" classname="test_lane"><failure message="slice 2 missed"/></testcase>
+</testsuite></testsuites>"""
+
+
+def measurements():
+    return json.loads((CASES / "logic_measurements.json").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+class Figures(unittest.TestCase):
+
+    def test_counts(self):
+        verdicts = {"channels_trained": {"passed": True, "message": None},
+                    "timeout_offset": {"passed": True, "message": None},
+                    "timeout_polarity": {"passed": False, "message": "no flag"},
+                    "pattern_never": {"passed": False, "message": "late"}}
+        tests = [{"name": "training", "passed": False}]
+        found = logic.count_cases(verdicts, tests)
+        self.assertEqual((found["failures"], found["cases"], found["timeout_cases"]), (2, 4, 1))
+        self.assertEqual(found["misses"], {"timeout_polarity": "no flag", "pattern_never": "late"})
+
+    def test_counts_in_either_order(self):
+        verdicts = {"a": {"passed": False, "message": "x"}, "timeout_b": {"passed": True, "message": None}}
+        reversed_verdicts = dict(reversed(list(verdicts.items())))
+        tests = [{"name": "one", "passed": True}, {"name": "two", "passed": False}]
+        for order in (verdicts, reversed_verdicts):
+            found = logic.count_cases(order, list(reversed(tests)))
+            self.assertEqual((found["failures"], found["cases"], found["timeout_cases"]), (1, 2, 1))
+
+    def test_crash_after_every_case_passed_counts(self):
+        verdicts = {"a": {"passed": True, "message": None}}
+        found = logic.count_cases(verdicts, [{"name": "training", "passed": False}])
+        self.assertEqual(found["failures"], 1)
+
+    def test_garbled_verdicts_fail(self):
+        for verdicts in ({}, None, {"a": {"message": "x"}}, {"a": {"passed": "yes"}}, {"a": True}):
+            with self.subTest(verdicts=verdicts), self.assertRaises(logic.BenchError):
+                logic.count_cases(verdicts, [{"name": "t", "passed": True}])
+        with self.assertRaises(logic.BenchError):
+            logic.count_cases({"a": {"passed": True}}, [])
+
+    def test_reset_report(self):
+        report = {"unknown_outputs": 3, "by_level": {"0": [], "1": [], "X": ["h1[0]", "h1[1]", "rx_valid[2]"]}}
+        self.assertEqual(logic.reset_unknowns(report), 3)
+        for broken in ({"unknown_outputs": -1, "by_level": report["by_level"]},
+                       {"unknown_outputs": 0, "by_level": {"0": [], "1": []}},
+                       {"unknown_outputs": "0", "by_level": report["by_level"]}, {"by_level": {}}, []):
+            with self.subTest(report=broken), self.assertRaises(logic.BenchError):
+                logic.reset_unknowns(broken)
+
+    def test_unknown_bits(self):
+        class Port:
+            def __init__(self, text):
+                self.value = text
+
+        class Lane:
+            def __getattr__(self, name):
+                return Port({"h1": "0x1100", "rx_valid": "z0000000"}.get(name, "0101"))
+
+        self.assertEqual(unknown_bits(Lane()), {"h1[4]", "rx_valid[7]"})
+
+
+# ------------------------------------------------------------------------------
+# Results file and register decoding
+# ------------------------------------------------------------------------------
+
+class Decoding(unittest.TestCase):
+
+    def test_results_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "results.xml"
+            path.write_text(JUNIT)
+            found = closed_loop.read_results(path)
+            self.assertEqual([(case["name"], case["passed"]) for case in found], [("training", True), ("mission", False)])
+            self.assertEqual(found[1]["message"], "slice 2 missed")
+            for text in ("<testsuites>", "<testsuites></testsuites>", ""):
+                path.write_text(text)
+                with self.subTest(text=text), self.assertRaises(closed_loop.LoopError):
+                    closed_loop.read_results(path)
+            with self.assertRaises(closed_loop.LoopError):
+                closed_loop.read_results(Path(folder) / "missing.xml")
+
+    def test_packed_fields(self):
+        # slice 0 in the lowest bits: 5-bit fields 3 and 17
+        self.assertEqual(closed_loop.split(3 | 17 << 5, 5, 2), [3, 17])
+        self.assertEqual(closed_loop.split(17 | 3 << 5, 5, 2), [17, 3])
+
+    def test_status(self):
+        found = closed_loop.decode_status(0b101 << 8 | 0b10101)
+        self.assertEqual(found["phase"], "mission")
+        self.assertEqual([found[name] for name in closed_loop.FLAGS], [True, False, True, False, True])
+        self.assertEqual(closed_loop.decode_status(0b10 | 0b110 << 8)["phase"], "stopped")
+        self.assertTrue(closed_loop.decode_status(0b10)["cal_timeout"])
+
+
+# ------------------------------------------------------------------------------
+# Word source
+# ------------------------------------------------------------------------------
+
+CENTRED = {"trim_even": TRIM_CENTRE, "trim_odd": TRIM_CENTRE, "trim_err": TRIM_CENTRE, "h1": 0, "h2": 0,
+           "level": 0, "cal_short": 1, "tap_en": 0, "err_en": 1}
+
+
+class Words(unittest.TestCase):
+
+    def source(self, **offsets):
+        meas = measurements()
+        for slicer, offset in offsets.items():
+            meas["slicers"][slicer]["offset_v"] = offset
+        return WordSource(meas, "long", 1, noise=False)
+
+    def test_pack(self):
+        self.assertEqual(pack([[1, 0, 0, 0, 0, 0, 0, 0, 1]]).tolist(), [257])
+        self.assertEqual(pack([[0, 0, 0, 0, 0, 0, 0, 1, 0], [0, 0, 0, 0, 0, 0, 1, 0, 0]]).tolist(), [128, 64])
+        with self.assertRaises(ModelError):
+            pack([[1, 0, 1]])
+
+    def test_shorted_input_against_each_threshold(self):
+        # zero input: a slicer decides one exactly when its threshold lies below zero
+        words = self.source(even=-5e-3, odd=5e-3, error=-5e-3).words(4, CENTRED)
+        self.assertTrue((words[:, 0:8:2] == 1).all())
+        self.assertTrue((words[:, 1:8:2] == 0).all())
+        self.assertTrue((words[:, 8] == 1).all())
+        words = self.source(even=5e-3, odd=-5e-3, error=5e-3).words(4, CENTRED)
+        self.assertTrue((words[:, 0:8:2] == 0).all())
+        self.assertTrue((words[:, 1:8:2] == 1).all())
+        self.assertTrue((words[:, 8] == 0).all())
+
+    def test_trim_moves_the_threshold(self):
+        # 5 mV at 1.45 mV a code: four codes down put the even threshold below zero
+        source = self.source(even=5e-3)
+        self.assertTrue((source.words(2, CENTRED)[:, 0:8:2] == 0).all())
+        self.assertTrue((source.words(2, CENTRED | {"trim_even": TRIM_CENTRE - 4})[:, 0:8:2] == 1).all())
+        self.assertTrue((source.words(2, CENTRED | {"trim_even": TRIM_CENTRE - 3})[:, 0:8:2] == 0).all())
+
+    def test_error_slicer_off(self):
+        words = self.source(error=-5e-3).words(2, CENTRED | {"err_en": 0})
+        self.assertTrue((words[:, 8] == 0).all())
+
+    def test_line_dump_decays(self):
+        meas = measurements()
+        source = WordSource(meas, "long", 1, noise=False, line_at_vdd=True)
+        first = source.words(2, CENTRED | {"trim_even": TRIM_CENTRE})
+        # after 1 us (6,000 words) the dump has died away and the even slicer sees its own offset
+        source.words(6000, CENTRED)
+        later = source.words(2, CENTRED)
+        self.assertTrue((first[:, 0:8:2] == 1).all())
+        self.assertTrue((later[:, 0:8:2] == 0).all())
+
+    def test_pattern_is_prbs7(self):
+        # taps off and a wide eye: the decisions are PRBS7, each seven predicting the next
+        meas = measurements()
+        for slicer in ("even", "odd", "error"):
+            meas["slicers"][slicer]["offset_v"] = 0.0
+        source = WordSource(meas, "short", 1, noise=False)
+        source.start_pattern(0x2B)
+        codes = CENTRED | {"cal_short": 0}
+        bits = source.words(64, codes)[:, :8].reshape(-1)[64:]
+        predicted = bits[:-7] ^ bits[1:-6]
+        self.assertTrue((predicted == bits[7:]).all())
+        self.assertEqual(int(bits[:127].sum()), 64)
+
+    def test_bad_codes(self):
+        source = self.source()
+        for change in ({"trim_even": 256}, {"h2": 32}, {"level": -1}, {"cal_short": 2}, {"h1": 1.5}):
+            with self.subTest(change=change), self.assertRaises(ModelError):
+                source.words(1, CENTRED | change)
+        broken = copy.deepcopy(CENTRED)
+        del broken["tap_en"]
+        with self.assertRaises(ModelError):
+            source.words(1, broken)
+
+    def test_same_seed_same_words(self):
+        meas = measurements()
+        first = WordSource(meas, "long", 7).words(16, CENTRED)
+        second = WordSource(meas, "long", 7).words(16, CENTRED)
+        other = WordSource(meas, "long", 8).words(16, CENTRED)
+        self.assertTrue(np.array_equal(first, second))
+        self.assertIsInstance(other, np.ndarray)
+
+
+if __name__ == "__main__":
+    unittest.main()
