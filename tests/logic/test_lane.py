@@ -204,7 +204,7 @@ async def training(dut):
 @cocotb.test()
 async def mission(dut):
     verdicts = Verdicts(["writes_during_training", "short_mode_keeps_codes", "prbs_injected_errors",
-                         "prbs_generator_loopback", "timeout_trim_polarity"])
+                         "prbs_generator_loopback", "timeout_trim_polarity", "noise_more_seeds"])
     meas = measurements()
     flipped = copy.deepcopy(meas)
     flipped["slicers"]["odd"]["trim_step_v"] *= -1
@@ -216,7 +216,9 @@ async def mission(dut):
         SliceScene(meas, "long", 23, noise=False, delay_fs=delays[2], flips=5, mission_cycles=400),
         SliceScene(meas, "long", 24, noise=False, delay_fs=delays[3], loopback_injects=3, mission_cycles=400),
         SliceScene(flipped, "long", 25, delay_fs=delays[4]),
-        None, None, None,
+        SliceScene(meas, "long", 26, delay_fs=delays[5]),
+        SliceScene(meas, "short", 27, delay_fs=delays[6]),
+        SliceScene(meas, "short", 28, delay_fs=delays[7], line_at_vdd=True),
     ]
     outcome = await run_lane(dut, scenes, log=dut._log.info)
     log_results(dut, outcome)
@@ -266,5 +268,12 @@ async def mission(dut):
     problems = []
     timed_out(results[4], "cal_timeout", problems, "odd trim of the wrong polarity")
     verdicts.judge("timeout_trim_polarity", problems)
+
+    # three more seeds with the model's noise, where a strict acceptance rule would time out by chance
+    problems = []
+    for index in (5, 6, 7):
+        trained(results[index], problems, f"slice {index} seed {scenes[index].seed}")
+        against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
+    verdicts.judge("noise_more_seeds", problems)
 
     assert not verdicts.failed(), verdicts.failed()
