@@ -393,3 +393,55 @@ clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
 (from 10 and 8), the splitter stage 5 fins (from 3) and the matching resistor
 2 kohm (from 3.3 kohm), and in a single-bench lane run at ss_hot (``signoff
 sim``) the clocks swing rail to rail with word periods of 666 to 673 ps.
+
+7 Logic
+=======
+
+The notes below come from the byte lane's RTL in Icarus 13 under cocotb
+(logic), in hand runs and in single-bench runs of the logic bench
+(``signoff sim signoff/havrix.toml logic``) on 2026-12-20.
+
+7.1 The lane simulated at 4 ms a controller cycle
+-------------------------------------------------
+
+Every slice's calibration, activity, adaptation and PRBS blocks saw every pair
+from its FIFO and ran their counting loops again on each one, in every phase.
+Eight busy slices took 37.6 CPU s for 10,000 controller cycles in Icarus, and
+the first cocotb training of eight slices 107 CPU s, against 150 CPU s for the
+whole logic bench. Each block now sees the pairs only in its own phase, the
+counts are written out as sums, the PRBS prediction is a chain of XOR gates,
+and the register block has one process a slice. The same 10,000 cycles take
+3.5 CPU s, and the whole bench 53 CPU s.
+
+7.2 A stopped strobe held the testbench for the whole phase limit
+-----------------------------------------------------------------
+
+A slice whose strobe stopped 200 cycles into adaptation ran on to the
+adaptation limit, 22,461 cycles after the start of calibration, and every
+slice of the run waited for it. A phase in training now also ends, with its
+flag, after 256 cycles without a pair, and that slice stops at 10,640 cycles.
+
+7.3 The second test of a simulation sent no words
+-------------------------------------------------
+
+The harness counts the chunks of words that each slice has taken from the
+start of the simulation, and the testbench's own count restarted with each
+test. In the second test the counts never agreed, no words were sent, and
+every slice timed out in calibration. The testbench now takes the harness's
+count when it resets the lane.
+
+7.4 Tests held the centre code of the 7-bit trim
+------------------------------------------------
+
+With the trim at 8 bits (centre 128, top 255), model tests that wrote 64 as
+the centre code failed, and so did training tests that expected eight search
+steps or a refused offset of 150 mV, which the wider range now reaches. The
+tests take the centre and top codes from the model, and the refused offset
+lies ten codes beyond the range.
+
+7.5 Icarus refused a register read with two variable indices
+------------------------------------------------------------
+
+Indexing the packed code array by slice and by register in one expression
+read in Yosys but did not elaborate in Icarus 13. The read multiplexer now
+picks the slice's codes first and the register from them.
