@@ -208,7 +208,7 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print):
             host["read"] = None
             if key[0] == "status":
                 run = runs[key[1]]
-                _observe(run, decode_status(int(value)), cycle, queue_write)
+                _observe(run, decode_status(int(value)), cycle)
 
         # strobes stopped on purpose
         for run in active:
@@ -306,7 +306,7 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print):
     return {"slices": results, "cycles": cycle, "hung": finishing is None}
 
 
-def _observe(run, status, cycle, queue_write):
+def _observe(run, status, cycle):
     if status["phase"] != run.phase:
         run.phase = status["phase"]
         run.phase_since.setdefault(run.phase, cycle)
@@ -314,7 +314,6 @@ def _observe(run, status, cycle, queue_write):
         run.cal_seen = cycle
     if status["prbs_lock"] and run.lock_seen is None:
         run.lock_seen = cycle
-    run.status = status
 
 
 def _act(run, cycle, queue_write):
