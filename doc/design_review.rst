@@ -48,7 +48,8 @@ design names its run.
        when no time-out flag is set.
      - Model tests with and without noise, the cannot-succeed case (offset
        beyond the trim range) whose time figure is left out, and a trim
-       polarity fault. The logic's own cases come with the logic.
+       polarity fault. Logic bench cases ``noise_seeds``,
+       ``timeout_offset_beyond_range`` and ``timeout_trim_polarity``.
    * - DR3
      - Each slice's word clock has its own phase, so a core clock divided
        from one slice samples other slices' words mid-change, and cycle
@@ -56,7 +57,8 @@ design names its run.
      - Blocks the byte lane
      - Logic on the controller clock, a Gray-pointer FIFO per slice, word
        clocks constrained at 0.6667 ns.
-     - Open: the logic is not built yet.
+     - Logic bench cases ``random_word_phases`` and ``strobe_stopped``; the
+       word-clock constraint belongs to the flow, not built yet.
    * - DR4
      - The first trim spanned only the slicer input pair's sigma, about 2.9
        sigma of the whole drawn chain, and a capacitive trim loses reach at
@@ -134,5 +136,5 @@ design names its run.
        the received data shows PRBS7 activity (shares of ones and of
        transitions near half). Otherwise a flag is raised and no training time
        is given.
-     - Model tests of an idle line and of a late pattern. The logic is not
-       built yet, and carries the same rule when it is.
+     - Model tests of an idle line and of a late pattern, and logic bench
+       cases ``pattern_late`` and ``pattern_never``.
