@@ -100,15 +100,18 @@ module havrix_adaptation (
     logic [4:0]                   history_fill;
     logic                         stable;
 
+    // lowest and highest of the history by a tree of pairs, four levels deep
     function automatic logic dithered(input logic [STABLE_STEPS-1:0][5:0] history);
-        logic [5:0] low, high;
-        low  = history[0];
-        high = history[0];
-        for (int i = 1; i < STABLE_STEPS; i++) begin
-            if (history[i] < low)  low  = history[i];
-            if (history[i] > high) high = history[i];
+        logic [STABLE_STEPS-1:0][5:0] low, high;
+        low  = history;
+        high = history;
+        for (int width = STABLE_STEPS / 2; width >= 1; width = width / 2) begin
+            for (int i = 0; i < width; i++) begin
+                low[i]  = (low[2 * i] < low[2 * i + 1])   ? low[2 * i]  : low[2 * i + 1];
+                high[i] = (high[2 * i] > high[2 * i + 1]) ? high[2 * i] : high[2 * i + 1];
+            end
         end
-        return high - low <= 6'd2;
+        return high[0] - low[0] <= 6'd2;
     endfunction
 
     function automatic logic [STABLE_STEPS-1:0][5:0] widened(input logic [STABLE_STEPS-1:0][4:0] history);
