@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane test unit signoff pending channels plots clock-spacing crossed draws
+.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -21,6 +21,10 @@ lane:
 	@$(SIGNOFF) sim $(CONFIG) lane --corner tt --at wirefactor=1 --out build/lane_tt -j 1 > build/lane_tt.log 2>&1; \
 	cat build/lane_tt.log; \
 	grep -q '^lane .*errors=' build/lane_tt.log || { echo "make lane: the typical lane printed no figures" >&2; exit 1; }
+
+# the lane's RTL around the model in Icarus, and its reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,79 @@
+// ==============================================================================
+// havrix_prbs_check.sv -- self-seeding PRBS7 checker with error count
+// ==============================================================================
+`timescale 1ps/1fs
+
+module havrix_prbs_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic [15:0] bits,
+    input  logic        valid,
+    output logic        lock,
+    output logic [15:0] errors
+);
+
+    localparam int LOCK_CYCLES = 64;
+
+    logic [6:0]  state, predicted_state, received_state;
+    logic [22:0] line;
+    logic [15:0] wrong_bits;
+    logic [4:0]  wrong;
+    logic        seeded;
+    logic [6:0]  clean_cycles;
+
+    // prediction from the own register, so that one wrong bit counts once: with the state's bits
+    // oldest first, each bit is the xor of the bits seven and six before it
+    assign line[6:0] = {state[0], state[1], state[2], state[3], state[4], state[5], state[6]};
+    for (genvar n = 7; n < 23; n++) begin : next_bit
+        assign line[n] = line[n - 7] ^ line[n - 6];
+    end
+    assign predicted_state = {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
+    assign wrong_bits      = line[22:7] ^ bits;
+    assign wrong = 5'(wrong_bits[0])  + 5'(wrong_bits[1])  + 5'(wrong_bits[2])  + 5'(wrong_bits[3])  +
+                   5'(wrong_bits[4])  + 5'(wrong_bits[5])  + 5'(wrong_bits[6])  + 5'(wrong_bits[7])  +
+                   5'(wrong_bits[8])  + 5'(wrong_bits[9])  + 5'(wrong_bits[10]) + 5'(wrong_bits[11]) +
+                   5'(wrong_bits[12]) + 5'(wrong_bits[13]) + 5'(wrong_bits[14]) + 5'(wrong_bits[15]);
+
+    // the last seven bits received, newest at bit 0, are the state that follows them
+    assign received_state = {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= '0;
+            seeded       <= 1'b0;
+            clean_cycles <= '0;
+            lock         <= 1'b0;
+            errors       <= '0;
+        end else if (!enable) begin
+            if (seeded) begin
+                seeded       <= 1'b0;
+                clean_cycles <= '0;
+                lock         <= 1'b0;
+                errors       <= '0;
+            end
+        end else if (valid) begin
+            // an all-zero state would predict zeros for ever, and PRBS7 never holds it
+            if (!seeded) begin
+                state  <= received_state;
+                seeded <= received_state != '0;
+            end else if (lock) begin
+                state <= predicted_state;
+                if (errors > 16'hffff - 16'(wrong))
+                    errors <= 16'hffff;
+                else
+                    errors <= errors + 16'(wrong);
+            end else if (wrong != '0) begin
+                state        <= received_state;
+                seeded       <= received_state != '0;
+                clean_cycles <= '0;
+            end else begin
+                state        <= predicted_state;
+                clean_cycles <= clean_cycles + 7'd1;
+                if (clean_cycles == 7'(LOCK_CYCLES - 1))
+                    lock <= 1'b1;
+            end
+        end
+    end
+
+endmodule
