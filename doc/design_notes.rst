@@ -445,3 +445,17 @@ lies ten codes beyond the range.
 Indexing the packed code array by slice and by register in one expression
 read in Yosys but did not elaborate in Icarus 13. The read multiplexer now
 picks the slice's codes first and the register from them.
+
+7.6 The history of adapted codes took most of the lane's cells
+--------------------------------------------------------------
+
+Keeping the last 16 values of each adapted code and finding their span took
+about 3,300 of the 5,100 generic cells of a slice's engine in Yosys, 52,700
+for the lane. A code moves at most one LSB a step, so each code now keeps
+only the steps since it was last one, two and three LSB above and below its
+present value, counted up to 16, and a window fits a band of 2 LSB when both
+edges of that band were last crossed 16 or more steps ago. On 20,000 random
+walks of 300 steps with cleared histories and 200,000 of 40 steps, checked
+in Python by hand, this gave the same verdict as the stored history at every
+step. The logic bench gives the same codes and cycles for all 16 trained
+slices as before, and the lane takes 39,500 cells.

@@ -92,37 +92,28 @@ module havrix_adaptation (
                         (h2 == '0 ? h2 : h2 - 5'd1);
 
     // ---------------------------------------------------------------------------
-    // History of the last 16 active steps
+    // Span of each code over the last 16 active steps
     // ---------------------------------------------------------------------------
 
-    logic [STABLE_STEPS-1:0][5:0] level_history, h1_history;
-    logic [STABLE_STEPS-1:0][4:0] h2_history;
-    logic [4:0]                   history_fill;
-    logic                         stable;
+    logic [4:0] history_fill;
+    logic       push, fresh;
+    logic       level_settled, h1_settled, h2_settled;
+    logic       stable;
 
-    // lowest and highest of the history by a tree of pairs, four levels deep
-    function automatic logic dithered(input logic [STABLE_STEPS-1:0][5:0] history);
-        logic [STABLE_STEPS-1:0][5:0] low, high;
-        low  = history;
-        high = history;
-        for (int width = STABLE_STEPS / 2; width >= 1; width = width / 2) begin
-            for (int i = 0; i < width; i++) begin
-                low[i]  = (low[2 * i] < low[2 * i + 1])   ? low[2 * i]  : low[2 * i + 1];
-                high[i] = (high[2 * i] > high[2 * i + 1]) ? high[2 * i] : high[2 * i + 1];
-            end
-        end
-        return high[0] - low[0] <= 6'd2;
-    endfunction
+    assign push  = run && !done && !timeout && !settling && pair_valid && window_end && window_active;
+    assign fresh = history_fill == '0;
 
-    function automatic logic [STABLE_STEPS-1:0][5:0] widened(input logic [STABLE_STEPS-1:0][4:0] history);
-        logic [STABLE_STEPS-1:0][5:0] result;
-        for (int i = 0; i < STABLE_STEPS; i++)
-            result[i] = 6'(history[i]);
-        return result;
-    endfunction
+    havrix_dither level_dither (
+        .clk(clk), .rst_n(rst_n), .push(push), .fresh(fresh),
+        .rise(level_next > level), .fall(level_next < level), .settled(level_settled));
+    havrix_dither h1_dither (
+        .clk(clk), .rst_n(rst_n), .push(push), .fresh(fresh),
+        .rise(h1_next > h1), .fall(h1_next < h1), .settled(h1_settled));
+    havrix_dither h2_dither (
+        .clk(clk), .rst_n(rst_n), .push(push), .fresh(fresh),
+        .rise(h2_next > h2), .fall(h2_next < h2), .settled(h2_settled));
 
-    assign stable = history_fill == 5'(STABLE_STEPS) && dithered(level_history) && dithered(h1_history) &&
-                    dithered(widened(h2_history));
+    assign stable = history_fill == 5'(STABLE_STEPS) && level_settled && h1_settled && h2_settled;
 
     // ---------------------------------------------------------------------------
     // Steps
@@ -144,9 +135,6 @@ module havrix_adaptation (
             history_fill  <= '0;
             done          <= 1'b0;
             timeout       <= 1'b0;
-            level_history <= '0;
-            h1_history    <= '0;
-            h2_history    <= '0;
         end else if (!run) begin
             if (steps != '0 || done || timeout || level_votes != '0 || h1_votes != '0 || h2_votes != '0) begin
                 level        <= '0;
@@ -194,9 +182,6 @@ module havrix_adaptation (
                         level_votes   <= level_move ? '0 : level_sum;
                         h1_votes      <= h1_move ? '0 : h1_sum;
                         h2_votes      <= h2_move ? '0 : h2_sum;
-                        level_history <= {level_history[STABLE_STEPS-2:0], level_next};
-                        h1_history    <= {h1_history[STABLE_STEPS-2:0], h1_next};
-                        h2_history    <= {h2_history[STABLE_STEPS-2:0], h2_next};
                         if (history_fill != 5'(STABLE_STEPS))
                             history_fill <= history_fill + 5'd1;
                         if (level_next != level || h1_next != h1 || h2_next != h2) begin
