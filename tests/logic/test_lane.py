@@ -122,10 +122,14 @@ async def training(dut):
     meas = measurements()
     beyond = copy.deepcopy(meas)
     beyond["slicers"]["even"]["offset_v"] = 0.250
+    # An even slicer just above the centre code's threshold: charge dumped from a line at VDD pushes
+    # the first search step the wrong way, and the search then ends on a pair it must refuse.
+    near_centre = copy.deepcopy(meas)
+    near_centre["slicers"]["even"]["offset_v"] = 1.0e-3
     delays = word_delays(SLICES)
     scenes = [
-        SliceScene(meas, "long", 11, line_at_vdd=True, delay_fs=delays[0]),
-        SliceScene(meas, "short", 12, line_at_vdd=True, delay_fs=delays[1]),
+        SliceScene(near_centre, "long", 11, line_at_vdd=True, delay_fs=delays[0]),
+        SliceScene(near_centre, "short", 12, line_at_vdd=True, delay_fs=delays[1]),
         SliceScene(meas, "long", 13, noise=False, delay_fs=delays[2]),
         SliceScene(meas, "long", 14, delay_fs=delays[3], pattern_after=600, ready_after=1200),
         SliceScene(meas, "long", 15, delay_fs=delays[4], ready_after=None),
@@ -146,7 +150,7 @@ async def training(dut):
     problems = []
     for index in (0, 1):
         trained(results[index], problems, f"slice {index}")
-        against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
+        against_reference(results[index], near_centre, scenes[index], problems, f"slice {index}")
     verdicts.judge("line_at_vdd", problems)
 
     problems = []
@@ -156,7 +160,7 @@ async def training(dut):
 
     problems = []
     for index in (0, 1, 2):
-        against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
+        against_reference(results[index], scenes[index].meas, scenes[index], problems, f"slice {index}")
     verdicts.judge("reference_codes", problems)
 
     problems = []
