@@ -459,3 +459,14 @@ walks of 300 steps with cleared histories and 200,000 of 40 steps, checked
 in Python by hand, this gave the same verdict as the stored history at every
 step. The logic bench gives the same codes and cycles for all 16 trained
 slices as before, and the lane takes 39,500 cells.
+
+7.7 The line-at-VDD case passed without its settling wait
+---------------------------------------------------------
+
+On a copy with both settling waits cut to 10 cycles, every case still
+passed, so the case for a line at VDD did not guard the wait. Its even
+slicer sat 95 mV off, where the dumped charge pushes the first search step
+the way it goes anyway. The case now uses an even slicer 1 mV above the
+centre code's threshold, where the charge turns the first step and the
+search ends on a pair that it refuses. Without the waits both of its slices
+raise cal_timeout, and with them they trim to code 127 like the reference.
