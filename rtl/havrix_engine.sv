@@ -90,11 +90,12 @@ module havrix_engine #(
     logic [2:0]  phase_next;
     logic [13:0] phase_cycles;
     logic        settled;
-
     logic [8:0]  starved;
 
     assign training = phase == STROBE || phase == CALIBRATE || phase == PATTERN || phase == ADAPT;
+    assign settled  = phase_cycles >= 14'(SETTLE_CYCLES);
 
+    // cycles without a pair in calibration, the pattern wait and adaptation
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             starved <= '0;
@@ -103,7 +104,6 @@ module havrix_engine #(
         else if (starved != 9'(STARVED_LIMIT))
             starved <= starved + 9'd1;
     end
-    assign settled  = phase_cycles >= 14'(SETTLE_CYCLES);
 
     // ---------------------------------------------------------------------------
     // Calibration, activity and adaptation
