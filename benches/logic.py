@@ -6,7 +6,9 @@
 import argparse
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -67,6 +69,23 @@ def reset_unknowns(report):
     return count
 
 
+def synth_warnings(log):
+    """Warnings of a Yosys run that read the RTL with read_slang and synthesised it.
+
+    The front end's own count comes from its summary line, and each Yosys warning is a line that
+    starts with "Warning:". ABC's remarks start with "ABC:" and are not Yosys warnings.
+    """
+    if "End of script." not in log:
+        raise BenchError("the synthesis log has no end of script: Yosys stopped")
+    summary = re.findall(r"^Build succeeded: (\d+) errors?, (\d+) warnings?$", log, re.M)
+    if len(summary) != 1:
+        raise BenchError("the synthesis log has no single summary of read_slang")
+    errors, front = (int(value) for value in summary[0])
+    if errors:
+        raise BenchError(f"read_slang reported {errors} errors")
+    return front + len(re.findall(r"^Warning:", log, re.M))
+
+
 def read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -105,6 +124,19 @@ def run_reset(folder):
     return reset_unknowns(read_json(report, "the reset test's report"))
 
 
+def run_synthesis(folder):
+    log = folder / "synth.log"
+    sources = " ".join(str(path) for path in closed_loop.RTL)
+    script = f"read_slang {sources}; synth -top havrix_lane"
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"Yosys can't run: {error}") from None
+    if done.returncode:
+        raise BenchError(f"Yosys exited with status {done.returncode}: {done.stderr.strip()[-400:]}")
+    return synth_warnings(log.read_text())
+
+
 def main():
     parser = argparse.ArgumentParser(description="Havrix logic testbench around the model")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"),
@@ -117,6 +149,7 @@ def main():
     verdicts, tests = run_cases(folder)
     figures = count_cases(verdicts, tests)
     unknown = run_reset(folder)
+    warnings = run_synthesis(folder)
 
     for name, verdict in verdicts.items():
         print(f"# case {name}: {'passed' if verdict['passed'] else 'MISSED, ' + (verdict['message'] or '')}")
@@ -130,6 +163,7 @@ def main():
     print(f"cases = {figures['cases']}")
     print(f"timeout_cases = {figures['timeout_cases']}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"synth_warnings = {warnings}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -205,3 +205,44 @@ class Words(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ------------------------------------------------------------------------------
+# Synthesis log
+# ------------------------------------------------------------------------------
+
+SYNTH_CLEAN = """-- Running command `read_slang a.sv; synth -top havrix_lane' --
+Build succeeded: 0 errors, 0 warnings
+ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").
+
+End of script. Logfile hash: 0, time: 1s
+"""
+
+
+class Synthesis(unittest.TestCase):
+
+    def test_clean_log(self):
+        self.assertEqual(logic.synth_warnings(SYNTH_CLEAN), 0)
+
+    def test_warnings_of_both_front_end_and_yosys(self):
+        text = SYNTH_CLEAN.replace("0 warnings", "2 warnings") + \
+            "Warning: Replacing memory \\words with list of registers.\nWarning: wire x is used but has no driver.\n"
+        self.assertEqual(logic.synth_warnings(text), 4)
+
+    def test_abc_remark_not_counted(self):
+        text = SYNTH_CLEAN + "ABC: Warning: another remark\n"
+        self.assertEqual(logic.synth_warnings(text), 0)
+
+    def test_stopped_run_fails(self):
+        with self.assertRaises(logic.BenchError):
+            logic.synth_warnings(SYNTH_CLEAN.replace("End of script.", "ERROR: something"))
+
+    def test_front_end_errors_fail(self):
+        with self.assertRaises(logic.BenchError):
+            logic.synth_warnings(SYNTH_CLEAN.replace("0 errors", "1 errors"))
+
+    def test_garbled_summary_fails(self):
+        for text in (SYNTH_CLEAN.replace("Build succeeded", "Build done"), ""):
+            with self.subTest(text=text[:20]):
+                with self.assertRaises(logic.BenchError):
+                    logic.synth_warnings(text)
