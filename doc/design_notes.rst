@@ -307,11 +307,14 @@ new front end at each corner (single-bench ``signoff sim`` runs of
 
 The least room under a current source is that of the follower's sink at the
 low end of the swing (pad at 0.444 vdd); the summer tails keep 101 mV there at
-ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). The table
-below gives the single-bench lane runs of the same day (``signoff sim ...
+ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). At tt the CTLE
+draws 1.31 mW and both summers 0.70 mW with their taps off. The summer
+output's time constant with the even half's loads is 4.5 ps at tt, against
+5.0 ps before, taken from the -3 dB point of the differential output
+impedance in a hand-run copy of the ``tap1`` deck. The table below gives the single-bench lane runs of the same day (``signoff sim ...
 lane``, schematic, 256 compared bits each, mismatch draw 1).
 
-.. list-table:: Long channel at the slow corners, ``lane`` bench
+.. list-table:: Long channel, ``lane`` bench
    :header-rows: 1
 
    * - Corner
@@ -320,6 +323,12 @@ lane``, schematic, 256 compared bits each, mismatch draw 1).
      - Eye width (UI)
      - Model gap (%)
      - Eye height, doubled wire loads (mV)
+   * - tt
+     - 0
+     - 125.0
+     - 0.552
+     - 2.3
+     - 123.2
    * - ss_hot
      - 0
      - 92.0
@@ -332,6 +341,15 @@ lane``, schematic, 256 compared bits each, mismatch draw 1).
      - 0.516
      - 2.9
      - 102.5
+   * - ff
+     - 0
+     - 138.0
+     - 0.564
+     - 9.2
+     - 137.9
+
+Every run with doubled wire loads had no error either. Energy per bit at tt
+is 0.245 pJ, against 0.262 pJ before.
 
 4.8 Follower sink in triode at the low end of the swing
 -------------------------------------------------------
