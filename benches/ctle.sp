@@ -112,8 +112,10 @@ let summer_power = 0
 let point_pad = vector(3)
 let point_summer = vector(3)
 let point_sink = vector(3)
-let point_tail_e = vector(3)
-let point_tail_o = vector(3)
+let point_tail_ep = vector(3)
+let point_tail_en = vector(3)
+let point_tail_op = vector(3)
+let point_tail_on = vector(3)
 
 let point = 0
 while point < 3
@@ -141,10 +143,8 @@ while point < 3
       let sink = v(xctle.source_in) - @n.xctle.nsink_in[vdssat]
       let tail_ep = v(xsum_e.source_p) - @n.xsum_e.ntail_p[vdssat]
       let tail_en = v(xsum_e.source_n) - @n.xsum_e.ntail_n[vdssat]
-      let tail_e = tail_ep*(tail_ep lt tail_en) + tail_en*(tail_ep ge tail_en)
       let tail_op = v(xsum_o.source_p) - @n.xsum_o.ntail_p[vdssat]
       let tail_on = v(xsum_o.source_n) - @n.xsum_o.ntail_n[vdssat]
-      let tail_o = tail_op*(tail_op lt tail_on) + tail_on*(tail_op ge tail_on)
       set supply_value = "$&supply"
       set cm_value = "$&cm"
       set sum_supply_value = "$&sum_supply"
@@ -152,8 +152,10 @@ while point < 3
       set pad_value = "$&pad_now"
       set y_value = "$&y_now"
       set sink_value = "$&sink"
-      set tail_e_value = "$&tail_e"
-      set tail_o_value = "$&tail_o"
+      set tail_ep_value = "$&tail_ep"
+      set tail_en_value = "$&tail_en"
+      set tail_op_value = "$&tail_op"
+      set tail_on_value = "$&tail_on"
       ac lin 1 1k 1k
       let gain = mag(v(outp) - v(outn))/mag(v(pad) - v(vref))
       set gain_dc_value = "$&gain"
@@ -174,8 +176,10 @@ while point < 3
         let point_pad[point] = $pad_value
         let point_summer[point] = $y_value
         let point_sink[point] = $sink_value
-        let point_tail_e[point] = $tail_e_value
-        let point_tail_o[point] = $tail_o_value
+        let point_tail_ep[point] = $tail_ep_value
+        let point_tail_en[point] = $tail_en_value
+        let point_tail_op[point] = $tail_op_value
+        let point_tail_on[point] = $tail_on_value
         if point eq 1
           let out_cm = $cm_value
           let ctle_power = $supply_value*vdd_level
@@ -253,14 +257,20 @@ foreach end 0 2
     set end_name = high
   end
   let sink_mv = 1000*point_sink[$end]
-  let tail_e_mv = 1000*point_tail_e[$end]
-  let tail_o_mv = 1000*point_tail_o[$end]
+  let tail_ep_mv = 1000*point_tail_ep[$end]
+  let tail_en_mv = 1000*point_tail_en[$end]
+  let tail_op_mv = 1000*point_tail_op[$end]
+  let tail_on_mv = 1000*point_tail_on[$end]
   echo "sat_margin_ctle_sink_{$end_name}_mv = $&sink_mv"
-  echo "sat_margin_summer_even_tail_{$end_name}_mv = $&tail_e_mv"
-  echo "sat_margin_summer_odd_tail_{$end_name}_mv = $&tail_o_mv"
+  echo "sat_margin_summer_even_tail_p_{$end_name}_mv = $&tail_ep_mv"
+  echo "sat_margin_summer_even_tail_n_{$end_name}_mv = $&tail_en_mv"
+  echo "sat_margin_summer_odd_tail_p_{$end_name}_mv = $&tail_op_mv"
+  echo "sat_margin_summer_odd_tail_n_{$end_name}_mv = $&tail_on_mv"
   let margin_min = margin_min*(margin_min lt point_sink[$end]) + point_sink[$end]*(margin_min ge point_sink[$end])
-  let margin_min = margin_min*(margin_min lt point_tail_e[$end]) + point_tail_e[$end]*(margin_min ge point_tail_e[$end])
-  let margin_min = margin_min*(margin_min lt point_tail_o[$end]) + point_tail_o[$end]*(margin_min ge point_tail_o[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_ep[$end]) + point_tail_ep[$end]*(margin_min ge point_tail_ep[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_en[$end]) + point_tail_en[$end]*(margin_min ge point_tail_en[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_op[$end]) + point_tail_op[$end]*(margin_min ge point_tail_op[$end])
+  let margin_min = margin_min*(margin_min lt point_tail_on[$end]) + point_tail_on[$end]*(margin_min ge point_tail_on[$end])
 end
 let margin_min_mv = 1000*margin_min
 echo "sat_margin_min_mv = $&margin_min_mv"

@@ -306,7 +306,7 @@ new front end at each corner (single-bench ``signoff sim`` runs of
      - -0.36 to -0.26
 
 The least room under a current source is that of the follower's sink at the
-low end of the swing (pad at 0.444 vdd); the summer tails keep 101 mV there at
+low end of the swing (pad at 0.444 vdd); the summer tails keep 84.7 mV there at
 ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). At tt the CTLE
 draws 1.31 mW and both summers 0.70 mW with their taps off. The summer
 output's time constant with the even half's loads is 4.5 ps at tt, against
