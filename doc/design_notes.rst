@@ -408,6 +408,50 @@ pre-cursor of 2.6 mV), and on the odd half the pre-cursor leads (4.0 mV). A
 signed tap-2 would open the eye by at most about 6 mV there and was not
 built.
 
+4.12 Error slicer residual at ss_hot with the 7-bit trim
+--------------------------------------------------------
+
+With the new front end and the first lane's 7-bit trims, single-bench offset
+runs of 2026-12-20 (``signoff sim ... offset``, schematic, 20 draws) gave the
+residuals, raw spreads and largest trim steps of the table below. No trim
+ended at a range end.
+
+.. list-table:: Offset bench with the front end of note 4.7
+   :header-rows: 1
+
+   * - Corner
+     - Residual (mV)
+     - Raw sigma (mV)
+     - Raw largest (mV)
+     - Largest trim step (mV)
+   * - tt
+     - 4.42
+     - 29.4
+     - 89.1
+     - 3.21
+   * - ss_hot
+     - 9.64
+     - 27.0
+     - 73.5
+     - 2.94
+   * - ss_cold
+     - 3.06
+     - 29.2
+     - 96.1
+     - 3.23
+   * - ff
+     - 3.47
+     - 31.0
+     - 88.8
+     - 3.54
+
+At ss_hot one draw (seed 107) left the error slicer 9.64 mV from its trim,
+more than three of its steps, against at most 4.63 mV on every other slicer
+and draw. The larger summer pair lowered the raw sigma from the first lane's
+30 to 35 mV, but the error slicer's residual sits where note 5.6 left it, and
+its cause is not found yet. The trims move to 8 bits with a step of at most
+2.5 mV, and the offset row must be judged again with them.
+
 5 Summer and slicers
 ====================
 
