@@ -224,7 +224,7 @@ ENABLE_RISE = 50e-12
 # idle strobe: driver noise at the pads, and its record
 IDLE_NOISE = 0.010
 IDLE_NOISE_STEP = 20e-12
-IDLE_STOP = 0.6e-9
+IDLE_STOP = 0.3e-9
 IDLE_SETTLE = 0.1e-9
 IDLE_SEED = 13
 
@@ -348,8 +348,10 @@ def phase_shift(before, after):
 def idle_strobe(runner, codes, vdd):
     """Clock edges and clock-path supply current with wck_en low and both pads held at VDD by idle drivers.
 
-    The drivers carry IDLE_NOISE rms of seeded noise, which an enabled receiver would amplify. The
-    record is judged from IDLE_SETTLE on.
+    The drivers carry IDLE_NOISE rms of seeded noise, which an enabled receiver would amplify; the
+    edges are counted from IDLE_SETTLE on. The current is the operating point's, at the record's
+    start, because the noise moves charge through the receiver's gates and a short average of it
+    is not its DC current.
     """
     generator = np.random.default_rng(IDLE_SEED)
     steps = np.arange(0.0, IDLE_STOP + IDLE_NOISE_STEP, IDLE_NOISE_STEP)
@@ -366,9 +368,10 @@ def idle_strobe(runner, codes, vdd):
              "wrdata idle.dat supply " + " ".join(f"v({net})" for net in clocks), ".endc"]
     runner.run("idle", "\n".join(lines))
     time, (supply, *waves) = decks.wave(runner.table("idle.dat", 1 + len(clocks)), 1 + len(clocks))
+    if time[0] != 0.0:
+        raise SimulationError("idle strobe: the record does not start at the operating point")
     keep = time >= IDLE_SETTLE
-    return {"edges": edge_count(time[keep], [wave[keep] for wave in waves], vdd),
-            "supply_a": float(np.trapezoid(supply[keep], time[keep]) / (time[keep][-1] - time[keep][0]))}
+    return {"edges": edge_count(time[keep], [wave[keep] for wave in waves], vdd), "supply_a": float(supply[0])}
 
 
 def rising_edges(time, wave, vdd, first, last):
