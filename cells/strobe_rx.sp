@@ -28,7 +28,7 @@ Ctgate    tgate  vss     {20f*cscale}
 * The pair's threshold offset sets the duty cycle of the whole clock path. The
 * pads cross at about 6 mV/ps at tt from the long channel, and the spacing
 * error is twice the edge shift, so 512 fins a side give 0.8 ps per sigma.
-Ntail     tail   tgate  vss   vss  nmos_lvt   l=20n nfin=48   $ about 480 uA at tt from the bias mirror
+Ntail     tail   tgate  vss   vss  nmos_lvt   l=20n nfin=48   $ six times the bias reference, about 480 uA at tt
 Nin_p     amp_n  wckp   tail  vss  nmos_slvt  l=20n nfin=512  $ 2.5 mV sigma across the pair
 Nin_n     amp_p  wckn   tail  vss  nmos_slvt  l=20n nfin=512  $ matched to Nin_p
 Rload_p   vdd    amp_p  {1k*rscale}

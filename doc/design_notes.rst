@@ -393,3 +393,215 @@ clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
 (from 10 and 8), the splitter stage 5 fins (from 3) and the matching resistor
 2 kohm (from 3.3 kohm), and in a single-bench lane run at ss_hot (``signoff
 sim``) the clocks swing rail to rail with word periods of 666 to 673 ps.
+
+6.8 Single-ended strobe conversion turned mismatch into spacing error
+---------------------------------------------------------------------
+
+The first receiver converted only one side of its input amplifier, AC
+coupled onto an inverter biased by a one-fin replica, and clk180 was clk0
+inverted, so a threshold draw on the replica moved the clk0 to clk180 spacing
+by 13.6 ps per sigma. The receiver now converts from both pads: a CML stage,
+a self-biased complementary stage that takes both of its outputs, a NAND with
+``wck_en`` and an output driver. Both the strobe receiver and the delay line
+are drawn in the lane's mismatch draw (after the data path, so that a seed
+keeps its data-path draw).
+
+Each pad swings from 0.40 to 0.57 V at tt through the long channel, so the
+pads cross at about 6 mV/ps, and a
+differential offset shifts the rising and the falling crossing in opposite
+directions, so the spacing moves by twice the offset over the slope. A first
+cut with 192 fins a side in the CML pair and the first lane's delay line gave
++3.79 ps at code 0 on seed 2 (the first four seeds of the spacing sweep,
+``benches/clock_spacing.py`` at tt). The same deck with only one block drawn
+gave +4.6 ps for the receiver and -3.9 ps at code 63 for the delay line. The
+CML pair is now 512 fins a side (2.5 mV sigma across the pair), the
+self-biased stage twice its first size, and every device and capacitor of the
+delay line's chain four times its first size, with the plate resistors a
+quarter, which keeps its delays and should halve the effect of a draw. The splitter
+and the clock drivers keep their size, because the slicers' kickback was set
+on their edge. At tt the strobe receiver takes 0.45 mW and the delay line
+1.44 mW (a hand deck with a separate supply for each block, code 53).
+
+The spacing over the draws is given in section 6.14.
+
+6.9 An idle strobe clocked the slice
+------------------------------------
+
+With both pads at VDD the first receiver, its replica and the first delay
+stage sat at the trip point with a gain of about 320 from the pads, so noise
+could clock the slicers, the divider and the deserialiser and the first
+stages drew crossing current. While ``wck_en`` is low the receiver's tail is
+off, its converter output is pulled low and the NAND holds the delay line's
+input low, so every clock sits at a rail and no device conducts. The blocks
+bench runs this case on every corner: both pads held at VDD by idle drivers
+carrying 10 mV rms of seeded noise, ``wck_en`` low, and the edges of clk_in,
+clk0, clk180, clk_3g, clk_1g5 and clk_word counted with the supply current of
+the clock path at the operating point (``idle_clock_edges``,
+``idle_clock_supply_ua``, held by two project rows at 0 edges and at most
+100 uA). The bench's idle deck, run on its own with mismatch draw 1, gave no
+edge and 9.5 uA at tt and no edge and 33.3 uA at ss_hot, which is leakage.
+In the ``signoff sim`` blocks run at tt of 2026-12-20 a second deck with
+``wck_en`` raised after the operating point drew 394 uA on average with no
+edge, which is the crossing current that the enable removes; that deck was
+then dropped to save CPU time.
+
+6.10 Operating point at the receiver's trip point
+-------------------------------------------------
+
+With ``wck_en`` high at the start and the pads near their crossing, the
+operating point of the receiver, the delay line and the divider failed for
+some draws (seed 4 at code 63, after gmin and source stepping), because every
+stage of the path sat near its trip point. The benches now find the
+operating point with ``wck_en`` low and raise it 50 ps later, as the logic
+raises it before calibration.
+
+6.11 Strobe start-up skewed the pad crossings
+---------------------------------------------
+
+The clock decks started the two strobe drivers at opposite levels. The long
+channel's tail then held a difference at the pads for nanoseconds, and 2 ns
+after the start the differential pad signal was high for 68.6 ps of a 165.6 ps
+period. On the undrawn clock path the spacing sweep's deck, measured from
+2.5 ns, read -8.28 ps (code 0) and -8.70 ps (code 63) against half a period.
+The drivers now idle near half the supply, 4 % of it apart so that the
+receiver holds a level until the strobe arrives, and the same deck, measured
+from 2.0 ns, read +0.46 ps and +0.70 ps.
+
+6.12 Deserialiser outputs for the logic's pin
+---------------------------------------------
+
+Four of the nine word outputs were the storage nodes of clocked latches, and
+the other outputs and the word clock were one- and two-fin inverters, which
+the 10 fF of the logic's input pin and wire would have slowed and, on the
+storage nodes, loaded. Each storage node now drives a one-fin and a four-fin
+inverter, every inverted output and the word clock buffer have four fins, and
+every output is static.
+
+6.13 Supply sensitivity of the clock path
+-----------------------------------------
+
+The long channel's clock deck ends with a segment at the highest delay code
+and a supply 10 mV lower, and the move of the clk0 edge gives the clock
+path's sensitivity (``clock_ps_per_mv``). In the blocks run of 6.9 it was
+0.241 ps/mV at tt (the edge comes later at the lower supply). The bias
+node's decoupling settles over nanoseconds, longer than the segment, so the
+figure is the fast response of the path. The estimate at 1e-12 now assumes
+5 mV rms of supply noise on the clock path and adds the sensitivity times
+that noise to the 0.5 ps rms of the strobe path in quadrature: 1.21 ps from
+the supply and 1.31 ps rms in all at tt. That blocks run estimated a timing
+margin of 0.073 UI at tt (model), where the run before this change, with
+0.5 ps rms and the first lane's clock path, estimated 0.096 UI.
+
+6.14 Spacing of clk0 and clk180 over mismatch draws
+---------------------------------------------------
+
+The spacing sweep (``make clock-spacing``, ``benches/clock_spacing.py`` at
+tt, run on 2026-12-20, schematic) draws the whole netlist for seeds 1 to 20,
+runs the strobe through the long channel's copy into the drawn strobe
+receiver and delay line with the divider, the deserialiser and 4 fF for the
+two slicers' clock pins on each clock, and measures the mean time from clk0
+rising to clk180 rising, less half a period, from 2 ns to the end of a
+2.8 ns run at delay codes 0 and 63. The plan asks for half a period within
++-3 ps over the draws. This is not met: 8 of the 20 draws fall outside, the
+largest by 6.24 ps. The mean over the draws is -1.49 ps at code 0 and
+-1.37 ps at code 63, the sigma 2.10 ps and 2.84 ps. The table gives every
+draw (seed 1 is the seed of the lane's draw).
+
+=========  ===========  ============
+Draw       Code 0 (ps)  Code 63 (ps)
+=========  ===========  ============
+nominal          -0.18         -0.06
+1                -1.25         -0.01
+2                +2.71         +1.43
+3                +1.06         +1.37
+4                +1.19         +1.73
+5                -3.54         -0.88
+6                +0.42         +2.90
+7                -2.92         -1.30
+8                -5.78         -6.17
+9                -1.46         -0.87
+10               -2.43         -2.14
+11               +2.13         +4.01
+12               -0.90         -0.94
+13               -1.54         -0.42
+14               -2.99         -6.24
+15               -0.64         -0.58
+16               -2.78         -3.55
+17               -3.93         -5.72
+18               -1.55         -2.15
+19               -2.93         -3.65
+20               -2.66         -4.19
+=========  ===========  ============
+
+The cause is likely the rise and fall of the single-ended CMOS stages after
+the CML stage. A draw that makes a stage's pull-up and pull-down unequal moves
+its trip point, which moves its rising and falling edges in opposite
+directions, and there are about twenty such stages between the pads and
+clk180. Seed 8, whose CML pair is matched within 0.3 sigma, is -6 ps at both
+codes, and its largest draws are the CML tail (-3.2 sigma) and the upper tail
+of the self-biased stage (-2.0 sigma). Seed 14 moves with the code, so much
+of its error is likely in the delay line. Two variants of the converter were
+tried on seed 8 in copies of the sweep's deck: four times the self-biased
+stage's tails alone gave -10.4 ps, and four times the whole self-biased stage
+with twice the gate and output stages gave -11.5 ps, each against about
+-2.7 ps without a draw. Upsizing the converter made the error larger, so it
+is not the way to close this. The fix left open is a duty-cycle correction
+that senses clk0 and clk180 at the delay line's output and trims the CML
+stage's balance, which would take out the static error of every stage after
+it.
+
+6.15 Nets between blocks carried no wire load
+---------------------------------------------
+
+In the first lane only the reference net carried a wire capacitor in the
+slice top, so the summer outputs, the decisions, the error bit and the tap-1
+feedback wires were unloaded between blocks and doubling the wire loads moved
+the eye by only 0.1 mV at tt. Every net between blocks in the slice top now
+carries ``cwire``, and those that join the summers, the slicers and the tap-1
+path carry ``cwire*wirefactor``: the four summer outputs, ``d_e``, ``d_eb``,
+``d_o``, ``d_ob``, ``e_even`` and the dummy's output, and a second capacitor on
+each decision for its crossing wire to the other half's tap-1 pair. The lane
+at tt with these loads and the clock path of 6.8 to 6.12 (``signoff sim``
+lane run of 2026-12-20, schematic, mismatch draw 1 on the data and the clock
+path) gave 0 errors in 256 bits, an eye of 41.4 mV (model 40.8 mV, 1.5 %
+apart), an eye width of 0.66 UI, 0.370 pJ per bit and 20 error bits checked
+with none unlike their own bit.
+
+6.16 CPU time of the block runs
+-------------------------------
+
+The plan gives the block runs 150 CPU s a corner; they are not within it.
+Before this change the blocks run at tt took 199 CPU s in 45 decks, the two
+clock decks 32 and 28 s. The lane run of 6.15 took 264 CPU s in 46 decks:
+61 and 54 s for the clock decks and 12 s for the idle deck of 6.9 (since cut
+to 0.3 ns), with about 137 s in decks this change does not touch (the trim
+searches alone are 28 decks of about 3 s). So even clock decks of no cost
+would leave the block runs near 150 s.
+
+The clock decks grew for three reasons. Every deck runs with steps of at most
+2 ps, so the strobe's flight through the long channel costs as much as the
+measured cycles; a longer largest step (6 ps in the clock deck, 10 ps in the
+idle deck) stopped on a time step too small at a termination leg node. Each
+probed code now holds for three strobe periods and only the last is
+measured, because an edge that is inside the line when the code changes comes
+out between the two codes' phases: in the blocks run of 6.9 the first period
+after a change read up to 54 ps off, the second up to 0.64 ps off the third.
+The new strobe receiver and delay line also cost more to simulate: the first
+3 ns of the tt lane deck took 34.1 CPU s against 29.3 CPU s with the first
+lane's two cells in their place.
+
+Every CPU figure of this section was taken while other runs shared the
+machine. Scaled to the whole deck, the 29.3 CPU s above give about twice the
+126 CPU s recorded for the first lane's deck, so the figures here are
+inflated by the load, and the comparison between them holds better than
+their size.
+
+6.17 Delay line range and step
+------------------------------
+
+Only tt was run with the delay line of 6.8. In the blocks run of 6.9 the
+long channel's clock deck gave a range of 150 ps (1.80 UI) from code 0 to 63,
+and a mean step of 2.39 ps, with 2.46 ps as the largest mean over one of the
+four 16-code spans between probes; single steps were not measured. The
+line's 54 devices against a budget of 30 and its step above 4 ps at both slow
+corners (note 6.1) are not mended.
