@@ -438,8 +438,9 @@ carrying 10 mV rms of seeded noise, ``wck_en`` low, and the edges of clk_in,
 clk0, clk180, clk_3g, clk_1g5 and clk_word counted with the supply current of
 the clock path at the operating point (``idle_clock_edges``,
 ``idle_clock_supply_ua``, held by two project rows at 0 edges and at most
-100 uA). The bench's idle deck, run on its own with mismatch draw 1, gave no
-edge and 9.5 uA at tt and no edge and 33.3 uA at ss_hot, which is leakage.
+100 uA). The bench's idle deck, run on its own with mismatch draw 1 at each
+corner, gave no edge and 9.5 uA at tt, 33.3 uA at ss_hot, 4.9 uA at ss_cold
+and 19.2 uA at ff, which is leakage.
 In the ``signoff sim`` blocks run at tt of 2026-12-20 a second deck with
 ``wck_en`` raised after the operating point drew 394 uA on average with no
 edge, which is the crossing current that the enable removes; that deck was
