@@ -491,7 +491,8 @@ figure is the fast response of the path. The estimate at 1e-12 now assumes
 that noise to the 0.5 ps rms of the strobe path in quadrature: 1.21 ps from
 the supply and 1.31 ps rms in all at tt. That blocks run estimated a timing
 margin of 0.073 UI at tt (model), where the run before this change, with
-0.5 ps rms and the first lane's clock path, estimated 0.096 UI.
+0.5 ps rms and the first lane's clock path, estimated 0.096 UI. The blocks run
+at ss_hot of the same day gave 0.312 ps/mV and 1.64 ps rms in all.
 
 6.14 Spacing of clk0 and clk180 over mismatch draws
 ---------------------------------------------------
@@ -577,7 +578,8 @@ clock decks 32 and 28 s. The lane run of 6.15 took 264 CPU s in 46 decks:
 61 and 54 s for the clock decks and 12 s for the idle deck of 6.9 (since cut
 to 0.3 ns), with about 137 s in decks this change does not touch (the trim
 searches alone are 28 decks of about 3 s). So even clock decks of no cost
-would leave the block runs near 150 s.
+would leave the block runs near 150 s. With the shorter idle deck the blocks
+runs of 2026-12-20 took 251 CPU s at tt and 266 CPU s at ss_hot.
 
 The clock decks grew for three reasons. Every deck runs with steps of at most
 2 ps, so the strobe's flight through the long channel costs as much as the
