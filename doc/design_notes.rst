@@ -567,7 +567,9 @@ at tt with these loads and the clock path of 6.8 to 6.12 (``signoff sim``
 lane run of 2026-12-20, schematic, mismatch draw 1 on the data and the clock
 path) gave 0 errors in 256 bits, an eye of 41.4 mV (model 40.8 mV, 1.5 %
 apart), an eye width of 0.66 UI, 0.370 pJ per bit and 20 error bits checked
-with none unlike their own bit.
+with none unlike their own bit. The lane run at ss_hot of the same day gave 0 errors
+in 256 bits, an eye of 31.4 mV (model 30.2 mV, 3.7 % apart), an eye width of
+0.648 UI and 14 error bits checked with none unlike their own bit.
 
 6.16 CPU time of the block runs
 -------------------------------
