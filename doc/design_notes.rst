@@ -451,8 +451,8 @@ then dropped to save CPU time.
 
 With ``wck_en`` high at the start and the pads near their crossing, the
 operating point of the receiver, the delay line and the divider failed for
-some draws (seed 4 at code 63, after gmin and source stepping), because every
-stage of the path sat near its trip point. The benches now find the
+some draws (seed 4 at code 63, after gmin and source stepping), likely
+because every stage of the path sat near its trip point. The benches now find the
 operating point with ``wck_en`` low and raise it 50 ps later, as the logic
 raises it before calibration.
 
