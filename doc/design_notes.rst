@@ -569,7 +569,9 @@ path) gave 0 errors in 256 bits, an eye of 41.4 mV (model 40.8 mV, 1.5 %
 apart), an eye width of 0.66 UI, 0.370 pJ per bit and 20 error bits checked
 with none unlike their own bit. The lane run at ss_hot of the same day gave 0 errors
 in 256 bits, an eye of 31.4 mV (model 30.2 mV, 3.7 % apart), an eye width of
-0.648 UI and 14 error bits checked with none unlike their own bit.
+0.648 UI and 14 error bits checked with none unlike their own bit. With
+doubled wire loads the same runs gave 0 errors and an eye of 40.6 mV at tt
+and 30.7 mV at ss_hot, where the first lane moved by 0.1 mV at tt.
 
 6.16 CPU time of the block runs
 -------------------------------
