@@ -62,17 +62,36 @@ def decisions(slice_decks, name, codes, vdd, pad_source):
     """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
 
     The first evaluation after the clocks start is left out, as in the calibration: no kick has yet
-    moved the summer outputs to where every later one finds them. The even half's second decision is
-    read 1.8 UI after its edge and the odd half's 1 UI after, where the deck ends.
+    moved the summer outputs to where every later one finds them. The even half's latches are read
+    1.8 UI after their edge. The deck ends just before the odd half's clock falls, so the odd
+    slicer's own StrongARM outputs give its decision. Near its threshold a StrongARM can still be
+    resolving there, and the deck then runs again up to 1.8 UI after the odd edge, where the latch
+    is read.
     """
-    even_at, odd_at = START + 3.8 * UI, START + 4.0 * UI
-    stop = START + 4.05 * UI
+    even_at, odd_at = START + 3.8 * UI, START + 3.97 * UI
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, START),
-             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
-             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
-             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
-    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
-    return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in SLICERS}
+             pad_source, f".tran 2p {START + 4.0 * UI:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
+             f"meas tran odd_p find v(xslc_o.out_p) at={odd_at:.4e}",
+             f"meas tran odd_n find v(xslc_o.out_n) at={odd_at:.4e}", ".endc"]
+    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_error", "odd_p", "odd_n"])
+    decided = {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
+    odd = strongarm_decision(found["odd_p"], found["odd_n"], vdd)
+    if odd is None:
+        lines[5] = f".tran 2p {START + 4.85 * UI:.4e}"
+        lines[-3:-1] = [f"meas tran q_odd find v(d_o) at={START + 4.8 * UI:.4e}"]
+        _, found = slice_decks.run(f"{name}_late", "\n".join(lines), ["q_odd"])
+        odd = int(measure.logic_levels([found["q_odd"]], vdd)[0])
+    return decided | {"odd": odd}
+
+
+def strongarm_decision(out_p, out_n, vdd):
+    """1 when out_p has fallen, 0 when out_n has, None while the two lie within half the supply."""
+    if not all(np.isfinite(value) and -0.1 * vdd < value < 1.1 * vdd for value in (out_p, out_n)):
+        raise spice.SimulationError(f"StrongARM outputs {out_p} and {out_n} lie outside the supply")
+    if abs(out_p - out_n) < 0.5 * vdd:
+        return None
+    return int(out_p < out_n)
 
 
 def search(slice_decks, name, codes, vdd, pad_source):
@@ -148,24 +167,49 @@ def residuals(slice_decks, codes, vdd, centre, gain):
     """
     span = RAMP_SPAN_Y / gain
     found = ramp_thresholds(slice_decks, "residual", codes, vdd, centre, span, gain)
-    for window in range(1, MORE_WINDOWS + 1):
-        for direction, slicers in missed_by_direction(found).items():
-            side = "above" if direction > 0 else "below"
-            found |= ramp_thresholds(slice_decks, f"residual_{side}{window}", codes, vdd,
-                                     centre + direction * 2 * window * span, span, gain, slicers, centre)
+    windows = {slicer: 0 for slicer in SLICERS}
+    moves = {slicer: 0 for slicer in SLICERS}
+    for attempt in range(MORE_WINDOWS):
+        targets, border = window_moves(found, windows, moves, RAMP_SPAN_Y)
+        found |= {slicer: (value, True) for slicer, value in border.items()}
+        for window in sorted(set(targets.values())):
+            slicers = [slicer for slicer, target in targets.items() if target == window]
+            found |= ramp_thresholds(slice_decks, f"residual_window{window:+d}", codes, vdd,
+                                     centre + 2 * window * span, span, gain, slicers, centre)
+        for slicer, window in targets.items():
+            moves[slicer] = window - windows[slicer]
+            windows[slicer] = window
+        # one more ramp, a fifth as wide, places a threshold found between two windows
+        for index, value in enumerate(sorted(set(border.values()))):
+            slicers = [slicer for slicer, border_value in border.items() if border_value == value]
+            fine = ramp_thresholds(slice_decks, f"residual_border{attempt}{index}", codes, vdd,
+                                   centre + value / gain, span / 5, gain, slicers, centre)
+            found |= {slicer: result for slicer, result in fine.items() if result[1]}
     return found
 
 
-def missed_by_direction(found):
-    """Slicers of a ramp that gave only a bound, by the side of the ramp their threshold lies on."""
-    sides = {}
+def window_moves(found, windows, moves, span_y):
+    """Where each slicer that gave only a bound is read next, in windows 2 span_y wide at y.
+
+    found maps a slicer to (threshold or bound referred to y, flipped), windows to the window it was
+    read on (0 centred on vref, k centred 2 k span_y above) and moves to the step that brought it
+    there. A slicer moves one window towards its bound. One whose bound points back to the window it
+    came from has its threshold between the top of the lower window and the first evaluation of the
+    upper one, which lies one ramp step above the border, and is returned in the second dict instead.
+    """
+    targets, border = {}, {}
     for slicer, (value, flipped) in found.items():
         if flipped:
             continue
-        if value == 0:
-            raise spice.SimulationError(f"the {slicer} slicer's bound lies on the ramp's centre")
-        sides.setdefault(1 if value > 0 else -1, []).append(slicer)
-    return sides
+        middle = 2 * windows[slicer] * span_y
+        if value == middle:
+            raise spice.SimulationError(f"the {slicer} slicer's bound lies on the middle of its ramp")
+        direction = 1 if value > middle else -1
+        if moves[slicer] == -direction:
+            border[slicer] = middle + direction * span_y + span_y / RAMP_CYCLES
+        else:
+            targets[slicer] = windows[slicer] + direction
+    return targets, border
 
 
 def threshold_from_ramp(levels, decided, centre, gain, what):

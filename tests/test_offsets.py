@@ -129,16 +129,48 @@ class TrimSteps(unittest.TestCase):
 
 class Windows(unittest.TestCase):
 
-    def test_sides_of_the_bounds(self):
-        found = {"even": (0.004, True), "odd": (0.0075, False), "error": (-0.0075, False)}
-        self.assertEqual(offset.missed_by_direction(found), {1: ["odd"], -1: ["error"]})
-        swapped = {"even": (-0.0075, False), "odd": (-0.0075, False), "error": (0.0075, False)}
-        self.assertEqual(offset.missed_by_direction(swapped), {-1: ["even", "odd"], 1: ["error"]})
-        self.assertEqual(offset.missed_by_direction({"even": (0.001, True)}), {})
+    def setUp(self):
+        self.start = {slicer: 0 for slicer in ("even", "odd", "error")}
 
-    def test_bound_on_the_centre_fails(self):
+    def test_bounds_on_either_side(self):
+        found = {"even": (0.004, True), "odd": (0.0075, False), "error": (-0.0075, False)}
+        targets, border = offset.window_moves(found, self.start, self.start, 0.0075)
+        self.assertEqual((targets, border), ({"odd": 1, "error": -1}, {}))
+        swapped = {"even": (-0.0075, False), "odd": (-0.0075, False), "error": (0.0075, False)}
+        targets, _ = offset.window_moves(swapped, self.start, self.start, 0.0075)
+        self.assertEqual(targets, {"even": -1, "odd": -1, "error": 1})
+
+    def test_a_bound_that_points_back_gives_the_border(self):
+        # one window up (centre 15 mV) and all ones: the threshold lies between the border at 7.5 mV
+        # and the upper window's first evaluation, 1.5 mV above it
+        targets, border = offset.window_moves({"error": (0.0076, False)}, {"error": 1}, {"error": 1}, 0.0075)
+        self.assertEqual(targets, {})
+        self.assertAlmostEqual(border["error"], 0.0075 + 0.0075 / offset.RAMP_CYCLES)
+        # one window down and all zeros: above the border at -7.5 mV
+        targets, border = offset.window_moves({"odd": (-0.0076, False)}, {"odd": -1}, {"odd": -1}, 0.0075)
+        self.assertEqual(targets, {})
+        self.assertAlmostEqual(border["odd"], -0.0075 + 0.0075 / offset.RAMP_CYCLES)
+        # one window up and all zeros moves on
+        targets, _ = offset.window_moves({"error": (0.0225, False)}, {"error": 1}, {"error": 1}, 0.0075)
+        self.assertEqual(targets, {"error": 2})
+
+    def test_bound_on_the_middle_fails(self):
         with self.assertRaises(SimulationError):
-            offset.missed_by_direction({"even": (0.0, False)})
+            offset.window_moves({"even": (0.0, False)}, self.start, self.start, 0.0075)
+
+
+class StrongArmDecision(unittest.TestCase):
+
+    def test_each_side_and_undecided(self):
+        self.assertEqual(offset.strongarm_decision(0.02, 0.69, 0.7), 1)
+        self.assertEqual(offset.strongarm_decision(0.69, 0.02, 0.7), 0)
+        self.assertIsNone(offset.strongarm_decision(0.45, 0.30, 0.7))
+        self.assertIsNone(offset.strongarm_decision(0.70, 0.70, 0.7))
+
+    def test_outside_the_supply_fails(self):
+        for values in ((float("nan"), 0.7), (0.02, 1.2), (-0.3, 0.7)):
+            with self.subTest(values=values), self.assertRaises(SimulationError):
+                offset.strongarm_decision(*values, 0.7)
 
 
 class Kickback(unittest.TestCase):
