@@ -29,10 +29,14 @@ Ncross_p  out_p  out_n    int_p vss  nmos_slvt l=20n nfin=32   $ as the data sli
 Ncross_n  out_n  out_p    int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n    vdd   vdd  pmos_slvt l=20n nfin=8    $ as the data slicer
 Nload_n   out_n  out_p    vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
-Nreset_p  out_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data slicer
-Nreset_n  out_n  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nreset_p
-Nclear_p  int_p  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ as the data slicer
-Nclear_n  int_n  clk      vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclear_p
+Nreset_p  out_p  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ twice the data slicer's
+Nreset_n  out_n  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nreset_p
+Nclear_p  int_p  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ the three pairs' drains on int_p
+Nclear_n  int_n  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nclear_p
+
+* The precharge devices are twice the data slicer's. At 4 fins the outputs
+* still held 14 mV of the last decision when the next evaluation began at
+* ss_hot, and the threshold moved by up to 9 mV with the decision before.
 
 * Clock charge against the kick, as the data slicer. The three tails pull the
 * integration nodes down faster, so the kick on the summer is larger. 1.4 fF

@@ -14,11 +14,11 @@
 * the input pair by an amount set by the two common modes, and its weight then
 * follows the summer's output common mode (a factor of 2.6 over 0.43 to 0.55 V).
 Ntail       tail       clk     vss   vss  nmos_slvt l=20n nfin=24   $ pulls the common source down within a few ps
-Ntrim_tail  trim_tail  clk     vss   vss  nmos_slvt l=20n nfin=24   $ a copy of Ntail
+Ntrim_tail  trim_tail  clk     vss   vss  nmos_slvt l=20n nfin=30   $ same fins per pair fin as Ntail
 Nin_p     int_p  inp     tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hold the pair's offset sigma near 10 mV
 Nin_n     int_n  inn     tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
-Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=32   $ a copy of the input pair, so both compress alike at large trims
-Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=32   $ matched to Ntrim_p
+Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=40   $ 1.25 times the input pair for the range, at its density so both compress alike
+Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=40   $ matched to Ntrim_p
 Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=32   $ regeneration; at 8 fins its mismatch was the largest share of the offset
 Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n   vdd   vdd  pmos_slvt l=20n nfin=8    $ restores the losing output to vdd
