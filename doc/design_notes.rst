@@ -527,3 +527,51 @@ clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
 (from 10 and 8), the splitter stage 5 fins (from 3) and the matching resistor
 2 kohm (from 3.3 kohm), and in a single-bench lane run at ss_hot (``signoff
 sim``) the clocks swing rail to rail with word periods of 666 to 673 ps.
+
+7 Slicer offset and trim
+========================
+
+The slicer trims are 8 bits with the centre at code 128. The notes of this
+section name their runs, all ``signoff sim signoff/havrix.toml offset`` on the
+schematic on 2026-12-20, and the hand decks that were run beside them.
+
+7.1 Offset bench over its CPU budget
+------------------------------------
+
+The offset bench took 722 CPU s at tt, against 400 s a corner in the plan.
+Each of its decks spent about 0.7 s of its 2.7 s in the operating point,
+because ngspice's default route failed its first Newton pass and went through
+dynamic gmin stepping (about 630 iterations). The nominal slice also ran the
+level search of the blocks bench, which the offset bench never reads, and the
+residual ramp ran 12 cycles over the whole of a wider span. The bench now
+runs its own decision decks, which go straight to source stepping (about 90
+iterations, with the default route kept for a deck that fails), measures the
+trim step from two searches only, ends each deck as soon as its last decision
+is read, and reads the residual on a ramp of 10 cycles over +-7.5 mV at y,
+with windows beside it for a slicer that the ramp misses. The trim codes of
+the first seeds at tt did not move. The same bench then took 467 CPU s at tt
+(out folder ``build/trim_off_tt3``). It is still above 400 s, see note 7.7.
+
+7.2 Odd decision still resolving when it was read
+-------------------------------------------------
+
+With the decision decks cut to end 1 UI after the odd half's second clock
+edge, the odd latch output was read at 0.15 V of 0.665 V in a trim search at
+ss_hot, and the bench stopped. Near its threshold the StrongARM takes longer
+than that to resolve at ss_hot. The deck now ends just before the odd clock
+falls and reads the odd StrongARM's own outputs, which hold no earlier
+decision. Where the two lie within half the supply of each other the deck runs
+again to 1.8 UI after the edge and the latch is read. In the ss_hot run of
+note 7.5 this happened in a few of its 176 decision decks.
+
+7.3 Residual windows read on the wrong side
+-------------------------------------------
+
+The first ss_hot run with the window search gave error slicer residuals of
+39.4 mV on two draws, as bounds. A window placed above the first ramp that
+decides one throughout puts the threshold below that window, but its bound
+was taken as a signed value against vref, which was positive, and the search
+went on upward. A hand run of the same decks showed the threshold between the
+first window and the next. The direction is now taken against the window's
+own middle, and a threshold that lies between two windows is placed by one
+more ramp a fifth as wide. The border case and both directions are unit tests.
