@@ -3,6 +3,7 @@
 # offset.py -- slicer offset before and after trim, seed loop
 # ==============================================================================
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -15,23 +16,25 @@ from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E4
 from benches.decks import UI  # noqa: E402
 from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
-SEEDS = range(101, 121)
-SLICERS = ("even", "odd", "error")
-KEYS = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
-RAMP_CYCLES = 10
+SEEDS         = range(101, 121)
+SLICERS       = ("even", "odd", "error")
+KEYS          = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
+RAMP_CYCLES   = 7
 # half-span of the residual ramp at y; a slicer that it misses is read on the windows beside it
-RAMP_SPAN_Y = 7.5e-3
-MORE_WINDOWS = 3
+RAMP_SPAN_Y   = 5e-3
+MORE_WINDOWS  = 3
 # first clock edge of the offset decks
-START = 20e-12
+START         = 20e-12
 # y change between the two pad levels of the trim step, and the pad's largest excursion from vref
-STEP_SPAN_Y = 0.1
+STEP_SPAN_Y   = 0.1
 PAD_SHIFT_MAX = 0.17
 
 # The operating point goes straight to source stepping, which takes about 90 iterations here
-# against 600 for ngspice's default route through dynamic gmin stepping. A deck whose operating
-# point fails that way runs again with the default.
-QUICK_OP = ".option noopiter gminsteps=0"
+# against 600 for ngspice's default route through dynamic gmin stepping, and the transient takes
+# steps of up to QUICK_STEP, not the 2 ps print step. A deck that fails that way runs again with
+# ngspice's defaults. 4 ps stopped on a time step too small at the termination legs.
+QUICK_OP   = ".option noopiter gminsteps=0"
+QUICK_STEP = "2.5p"
 
 
 def reference_codes(vdd):
@@ -44,15 +47,16 @@ def reference_codes(vdd):
 # ------------------------------------------------------------------------------
 
 class Decks:
-    """Runs the offset decks of one slice, each first with the quick operating point."""
+    """Runs the offset decks of one slice, each first with the quick operating point and step."""
 
     def __init__(self, runner):
         self.runner = runner
         self.retried = []
 
     def run(self, name, body, expect=()):
+        quick = re.sub(r"^(\.tran \S+ \S+)$", rf"\1 0 {QUICK_STEP}", body, flags=re.M)
         try:
-            return self.runner.run(name, f"{QUICK_OP}\n{body}", expect)
+            return self.runner.run(name, f"{QUICK_OP}\n{quick}", expect)
         except spice.SimulationError:
             self.retried.append(name)
             return self.runner.run(name, body, expect)
@@ -94,10 +98,17 @@ def strongarm_decision(out_p, out_n, vdd):
     return int(out_p < out_n)
 
 
-def search(slice_decks, name, codes, vdd, pad_source):
-    """Successive approximation of the three trims at once: each the highest code that still decides one."""
-    found = {slicer: 0 for slicer in SLICERS}
-    for bit in reversed(range(decks.TRIM_BITS)):
+# ------------------------------------------------------------------------------
+# Trim searches
+# ------------------------------------------------------------------------------
+
+def search(slice_decks, name, codes, vdd, pad_source, lowest=0, bits=decks.TRIM_BITS):
+    """Successive approximation of the three trims at once: each the highest code that still decides one.
+
+    The search covers the codes lowest to lowest + 2**bits - 1.
+    """
+    found = {slicer: lowest for slicer in SLICERS}
+    for bit in reversed(range(bits)):
         trial = {slicer: found[slicer] | 1 << bit for slicer in SLICERS}
         decided = decisions(slice_decks, f"{name}_b{bit}", codes | {KEYS[slicer]: trial[slicer] for slicer in SLICERS},
                             vdd, pad_source)
@@ -128,6 +139,10 @@ def trim_steps(above, below, y_span):
         steps[slicer] = y_span / (above[slicer] - below[slicer])
     return steps
 
+
+# ------------------------------------------------------------------------------
+# Residual ramps
+# ------------------------------------------------------------------------------
 
 def ramp_thresholds(slice_decks, name, codes, vdd, centre, span, gain, slicers=SLICERS, reference=None):
     """Each slicer's (threshold referred to y, flipped), from one ramp of the pad through 50 ohm.
@@ -179,11 +194,12 @@ def residuals(slice_decks, codes, vdd, centre, gain):
         for slicer, window in targets.items():
             moves[slicer] = window - windows[slicer]
             windows[slicer] = window
-        # one more ramp, a fifth as wide, places a threshold found between two windows
+        # A threshold found between two windows lies within one ramp step of its estimate, because
+        # each ramp leaves out its first evaluation; one more ramp, half as wide, places it.
         for index, value in enumerate(sorted(set(border.values()))):
             slicers = [slicer for slicer, border_value in border.items() if border_value == value]
             fine = ramp_thresholds(slice_decks, f"residual_border{attempt}{index}", codes, vdd,
-                                   centre + value / gain, span / 5, gain, slicers, centre)
+                                   centre + value / gain, span / 2, gain, slicers, centre)
             found |= {slicer: result for slicer, result in fine.items() if result[1]}
     return found
 
@@ -194,8 +210,9 @@ def window_moves(found, windows, moves, span_y):
     found maps a slicer to (threshold or bound referred to y, flipped), windows to the window it was
     read on (0 centred on vref, k centred 2 k span_y above) and moves to the step that brought it
     there. A slicer moves one window towards its bound. One whose bound points back to the window it
-    came from has its threshold between the top of the lower window and the first evaluation of the
-    upper one, which lies one ramp step above the border, and is returned in the second dict instead.
+    came from has its threshold between the last evaluation of the lower window and the first of the
+    upper one, whose middle lies half a ramp step above the border for either half, and is returned
+    in the second dict instead.
     """
     targets, border = {}, {}
     for slicer, (value, flipped) in found.items():
@@ -234,6 +251,10 @@ def threshold_from_ramp(levels, decided, centre, gain, what):
     return ((levels[flip - 1] + levels[flip]) / 2 - centre) * gain, True
 
 
+# ------------------------------------------------------------------------------
+# Seed loop
+# ------------------------------------------------------------------------------
+
 def nominal(corner, vdd):
     """Codes, vref, front-end gain and each slicer's trim step (y per code) on the slice with no draw.
 
@@ -256,8 +277,16 @@ def nominal(corner, vdd):
     if not gain > 0:
         raise spice.SimulationError(f"nominal slice: the front end's gain is {gain}, not positive")
     shift = min(STEP_SPAN_Y / 2 / gain, PAD_SHIFT_MAX)
-    above = search(slice_decks, "above", driven, vdd, f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
-    below = search(slice_decks, "below", driven, vdd, f"Vsrc src 0 {vref_volts - shift}\nRsrc src pad 50")
+
+    # with no draw each pad level puts its code in its own half of the range, so each search takes
+    # one step less; a code at the inner end of its half means that this did not hold
+    half = decks.TRIM_BITS - 1
+    above = search(slice_decks, "above", driven, vdd, f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50",
+                   TRIM_CENTRE, half)
+    below = search(slice_decks, "below", driven, vdd, f"Vsrc src 0 {vref_volts - shift}\nRsrc src pad 50", 0, half)
+    if inner := [slicer for slicer in SLICERS if above[slicer] == TRIM_CENTRE or below[slicer] == TRIM_CENTRE - 1]:
+        raise spice.SimulationError(f"nominal slice: the trim step's searches of the {', '.join(inner)} slicer "
+                                    f"ended at the centre ({below} below vref, {above} above)")
     step = trim_steps(above, below, 2 * shift * gain)
     return codes, vref_volts, gain, step, slice_decks
 
@@ -312,7 +341,7 @@ def main():
     # a trim at a range end gives its raw offset only as a bound, so the raw figures are then lower bounds
     print(f"trims_at_range_end = {railed}")
     if retried:
-        print(f"# operating point by the default route in {len(retried)} decks: {', '.join(retried)}")
+        print(f"# ran again with ngspice's defaults: {len(retried)} decks, {', '.join(retried)}")
     print("# ngspice CPU s by deck: " + ", ".join(f"{name} {seconds:.0f}"
                                                 for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])[:8]))
     print(f"cpu_s = {ngspice + own.ru_utime + own.ru_stime:.0f}")

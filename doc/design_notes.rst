@@ -538,19 +538,21 @@ schematic on 2026-12-20, and the hand decks that were run beside them.
 7.1 Offset bench over its CPU budget
 ------------------------------------
 
-The offset bench took 722 CPU s at tt, against 400 s a corner in the plan.
-Each of its decks spent about 0.7 s of its 2.7 s in the operating point,
-because ngspice's default route failed its first Newton pass and went through
-dynamic gmin stepping (about 630 iterations). The nominal slice also ran the
-level search of the blocks bench, which the offset bench never reads, and the
-residual ramp ran 12 cycles over the whole of a wider span. The bench now
-runs its own decision decks, which go straight to source stepping (about 90
-iterations, with the default route kept for a deck that fails), measures the
-trim step from two searches only, ends each deck as soon as its last decision
-is read, and reads the residual on a ramp of 10 cycles over +-7.5 mV at y,
-with windows beside it for a slicer that the ramp misses. The trim codes of
-the first seeds at tt did not move. The same bench then took 467 CPU s at tt
-(out folder ``build/trim_off_tt3``). It is still above 400 s, see note 7.7.
+The offset bench took 722 CPU s at tt (``build/trim_off_tt1``), against 400 s
+a corner in the plan. Each of its decks spent about 0.7 s of its 2.7 s in the
+operating point, because ngspice's default route failed its first Newton pass
+and went through dynamic gmin stepping (about 630 iterations). The nominal
+slice also ran the level search of the blocks bench, which the offset bench
+never reads, and the residual ramp ran 12 cycles. The bench now runs its own
+decision decks, which go straight to source stepping (about 90 iterations)
+and take time steps of up to 2.5 ps, with ngspice's defaults kept for a deck
+that fails that way. It measures the trim step from two searches of seven
+steps, ends each deck as soon as its last decision is read, and reads the
+residual on a ramp of 7 cycles over +-5 mV at y, with windows beside it for a
+slicer that the ramp misses. Steps of up to 3 ps moved a trim code by one on
+two of six draws at ss_cold and were not kept; 4 ps stopped on a time step
+too small. With 2.5 ps the codes and residuals of five draws at ss_hot did
+not move. Note 7.7 gives the CPU time that is left.
 
 7.2 Odd decision still resolving when it was read
 -------------------------------------------------
@@ -561,8 +563,9 @@ ss_hot, and the bench stopped. Near its threshold the StrongARM takes longer
 than that to resolve at ss_hot. The deck now ends just before the odd clock
 falls and reads the odd StrongARM's own outputs, which hold no earlier
 decision. Where the two lie within half the supply of each other the deck runs
-again to 1.8 UI after the edge and the latch is read. In the ss_hot run of
-note 7.5 this happened in a few of its 176 decision decks.
+again to 1.8 UI after the edge and the latch is read. In the next ss_hot run
+(``build/trim_off_sh2``) one of 176 decision decks ran again, and in the runs
+of the table of note 7.4 none did.
 
 7.3 Residual windows read on the wrong side
 -------------------------------------------
@@ -574,4 +577,146 @@ was taken as a signed value against vref, which was positive, and the search
 went on upward. A hand run of the same decks showed the threshold between the
 first window and the next. The direction is now taken against the window's
 own middle, and a threshold that lies between two windows is placed by one
-more ramp a fifth as wide. The border case and both directions are unit tests.
+more ramp half as wide. A ramp a fifth as wide was tried first and missed
+thresholds that lay up to a ramp step from the estimate, which the odd half's
+later first evaluation allows (the odd slicer at tt, ``build/trim_off_tt5``).
+The border case and both directions are unit tests.
+
+7.4 Data slicer trim short of 4.5 sigma after the front end's gain
+------------------------------------------------------------------
+
+After the front end's gain change (note 4.7) the raw sigma over the drawn
+chain was 27.8 mV at ss_hot, 29.3 mV at ss_cold and 30.4 mV at ff, with
+largest draws of 72 to 98 mV, about what the first lane measured at its
+attenuating front end (out folders ``build/trim_off_sh2``,
+``build/trim_off_sc1`` and ``build/trim_off_ff1``). The data slicer's trim
+reached 128 steps of 0.96 to 1.05 mV, 123 to 135 mV, against 4.5 sigma of
+137 mV. Its trim pair and tail are now 1.25 times larger (40 and 30 fins),
+which keeps the pair at the input pair's current density, so the two still
+compress alike. The table gives the offset bench at each corner with this
+trim and the precharge of note 7.5.
+
+.. list-table:: Offset bench with the 8-bit trims (schematic, 20 draws)
+   :header-rows: 1
+
+   * - Corner
+     - Raw sigma (mV)
+     - Largest raw (mV)
+     - Step, data / error (mV)
+     - Data range (mV)
+     - Residual (mV)
+     - Trims at a range end
+     - CPU s
+     - Out folder
+   * - tt
+     - 29.9
+     - 78.0
+     - 1.33 / 1.67
+     - 171
+     - 3.45
+     - 0
+     - 462
+     - ``build/trim_off_tt4``
+   * - ss_hot
+     - 28.2
+     - 68.1
+     - 1.27 / 1.56
+     - 160
+     - 3.33
+     - 0
+     - 467
+     - ``build/trim_off_sh5``
+   * - ss_cold
+     - 29.4
+     - 80.9
+     - 1.32 / 1.64
+     - 168
+     - 3.38
+     - 0
+     - 574
+     - ``build/trim_off_sc2``
+   * - ff
+     - 30.6
+     - 76.8
+     - 1.41 / 1.72
+     - 180
+     - 2.76
+     - 0
+     - 515
+     - ``build/trim_off_ff2``
+
+The largest raw sigma, 30.6 mV at ff, sets 4.5 sigma at 138 mV, inside the
+data slicer's least range of 160 mV (ss_hot). The error slicer's range is 200
+to 221 mV. The ranges are 128 times the step measured at +-50 mV of y on the
+slice with no draw. The reach at the end codes was not measured through the
+real input path, because that needs more than the front end's linear swing at
+the pad. The odd data slicer has the widest spread of the three (35 to 36 mV
+sigma at every corner, largest draw 81 mV), so its range holds about 4.5 of
+its own sigmas.
+
+7.5 Error slicer held its last decision at ss_hot
+-------------------------------------------------
+
+With the new front end the error slicer's residual at ss_hot reached about
+8 mV on two draws (seeds 107 and 111), above the other draws' 0.3 to 5.7 mV.
+In the residual deck of seed 107, run by hand with the even data slicer's
+trim forced to each end, the error slicer's threshold moved by about 5 mV
+with the data slicer's decision, and on ramps that started on either side of
+it by one more ramp step. Its outputs still held 14 mV of the last decision
+30 ps before the next rising clock edge, and its integration nodes 6 mV, so
+the reset phase at ss_hot did not end in the same state after a one and a
+zero. The error slicer's precharge devices carry the drains of three pairs
+and were the data slicer's 4 fins. At 8 fins the same two draws gave -0.3
+and -1.8 mV (a run of the offset bench on those seeds with the cell edited),
+and the whole run at ss_hot gives a worst residual of 3.3 mV with the error
+slicer within -1.8 to +1.2 mV (``build/trim_off_sh5``). The kick capacitors
+were tried first, 2.0 and 1.4 fF against 2.6 fF, and left both draws near
+8 mV.
+
+7.6 Error slicer level short of 200 mV
+--------------------------------------
+
+The error slicer's level is meant to span 0 to 200 mV at the summer output in
+its 6 bits. A hand deck of the error slicer alone, with its inputs driven
+differentially about a common mode of 0.48 V (tt) or 0.50 V (ss_hot) and its
+trim at code 128, placed its threshold by ramps of the input at each level
+code. The table gives the level L, the threshold less that at code 0.
+
+.. list-table:: Error slicer level, hand deck of the cell alone (schematic)
+   :header-rows: 1
+
+   * - Level code
+     - L at tt (mV)
+     - L at ss_hot (mV)
+   * - 16
+     - 40.0
+     - 40.0
+   * - 32
+     - 84.0
+     - 82.5
+   * - 40
+     - 111.5
+     - 110.0
+   * - 44
+     - about 140
+     - 127.0
+   * - 48
+     - about 160
+     - 150.0
+   * - 52 to 63
+     - no decision of one
+     - no decision of one
+
+Above code 48 the slicer decided zero at every input up to 450 mV, and at
+codes 44 and 48 it also decided zero again above about 0.3 V of input. The
+same turn-back shows with the trim alone: with the trim at code 64 the slicer
+decided one again below about -0.23 V. The level pair then asks for more
+imbalance than the input pair gives before that turn-back, so L stops near
+150 mV at both corners. The level's code step is 2.5 to 2.8 mV up to code 40
+and steeper above. This is not fixed: the level reaches about 150 mV, not
+200 mV. The first lane adapted the level to code 12 (about 28 mV) at tt, and
+3.5 times that gain puts it near 100 mV, about code 40, where the curve is
+still regular; that is an estimate, not a run, because the model's training
+was not rerun with the 8-bit trims (note 7.8). The turn-back at large inputs is
+not explained yet; the tail nodes, which the higher input gate holds up during
+the reset phase, are the first suspect.
