@@ -552,7 +552,13 @@ residual on a ramp of 7 cycles over +-5 mV at y, with windows beside it for a
 slicer that the ramp misses. Steps of up to 3 ps moved a trim code by one on
 two of six draws at ss_cold and were not kept; 4 ps stopped on a time step
 too small. With 2.5 ps the codes and residuals of five draws at ss_hot did
-not move. Note 7.7 gives the CPU time that is left.
+not move, but at ff (``build/trim_off_ff2`` at 2 ps against
+``build/trim_off_ff3``) codes moved by up to 4 and the nominal data step from
+1.41 to 1.33 mV, while the worst residual stayed at 2.8 and 3.1 mV and the raw
+sigma at 30.6 and 30.5 mV. The search and the residual ramp take the same
+steps, so the residual is read at the same time step as the trim was found.
+The lane takes steps of up to 2.5 ps as well. Note 7.7 gives the CPU time that
+is left.
 
 7.2 Odd decision still resolving when it was read
 -------------------------------------------------
@@ -606,48 +612,43 @@ trim and the precharge of note 7.5.
      - Data range (mV)
      - Residual (mV)
      - Trims at a range end
-     - CPU s
      - Out folder
    * - tt
-     - 29.9
+     - 30.0
      - 78.0
      - 1.33 / 1.67
      - 171
-     - 3.45
+     - 3.07
      - 0
-     - 462
-     - ``build/trim_off_tt4``
+     - ``build/trim_off_tt6``
    * - ss_hot
      - 28.2
      - 68.1
      - 1.27 / 1.56
      - 160
-     - 3.33
+     - 2.45
      - 0
-     - 467
-     - ``build/trim_off_sh5``
+     - ``build/trim_off_sh8``
    * - ss_cold
      - 29.4
-     - 80.9
+     - 79.6
      - 1.32 / 1.64
      - 168
-     - 3.38
+     - 2.51
      - 0
-     - 574
-     - ``build/trim_off_sc2``
+     - ``build/trim_off_sc5``
    * - ff
-     - 30.6
-     - 76.8
-     - 1.41 / 1.72
-     - 180
-     - 2.76
+     - 30.5
+     - 74.0
+     - 1.33 / 1.70
+     - 171
+     - 3.10
      - 0
-     - 515
-     - ``build/trim_off_ff2``
+     - ``build/trim_off_ff3``
 
-The largest raw sigma, 30.6 mV at ff, sets 4.5 sigma at 138 mV, inside the
+The largest raw sigma, 30.5 mV at ff, sets 4.5 sigma at 137 mV, inside the
 data slicer's least range of 160 mV (ss_hot). The error slicer's range is 200
-to 221 mV. The ranges are 128 times the step measured at +-50 mV of y on the
+to 217 mV. The ranges are 128 times the step measured at +-50 mV of y on the
 slice with no draw. The reach at the end codes was not measured through the
 real input path, because that needs more than the front end's linear swing at
 the pad. The odd data slicer has the widest spread of the three (35 to 36 mV
@@ -677,10 +678,11 @@ were tried first, 2.0 and 1.4 fF against 2.6 fF, and left both draws near
 --------------------------------------
 
 The error slicer's level is meant to span 0 to 200 mV at the summer output in
-its 6 bits. A hand deck of the error slicer alone, with its inputs driven
-differentially about a common mode of 0.48 V (tt) or 0.50 V (ss_hot) and its
-trim at code 128, placed its threshold by ramps of the input at each level
-code. The table gives the level L, the threshold less that at code 0.
+its 6 bits. A hand deck of the error slicer alone, with the precharge of note
+7.5, its inputs driven differentially about a common mode near the summer's
+(0.48 V at tt, 0.50 V at ss_hot, 0.53 V at ff) and its trim at code 128,
+placed its threshold by ramps of the input at each level code. The table
+gives the level L, the threshold less that at code 0.
 
 .. list-table:: Error slicer level, hand deck of the cell alone (schematic)
    :header-rows: 1
@@ -688,35 +690,85 @@ code. The table gives the level L, the threshold less that at code 0.
    * - Level code
      - L at tt (mV)
      - L at ss_hot (mV)
+     - L at ff (mV)
    * - 16
+     - 38.5
      - 40.0
-     - 40.0
+     - 42.5
    * - 32
-     - 84.0
+     - 81.5
      - 82.5
+     - 90.0
    * - 40
-     - 111.5
+     - 107.0
      - 110.0
+     - 125.5
    * - 44
-     - about 140
+     - 122.5
      - 127.0
+     - no decision of one
    * - 48
-     - about 160
+     - 145.5
      - 150.0
-   * - 52 to 63
+     - no decision of one
+   * - 52 and above
+     - no decision of one
      - no decision of one
      - no decision of one
 
-Above code 48 the slicer decided zero at every input up to 450 mV, and at
-codes 44 and 48 it also decided zero again above about 0.3 V of input. The
-same turn-back shows with the trim alone: with the trim at code 64 the slicer
-decided one again below about -0.23 V. The level pair then asks for more
-imbalance than the input pair gives before that turn-back, so L stops near
-150 mV at both corners. The level's code step is 2.5 to 2.8 mV up to code 40
-and steeper above. This is not fixed: the level reaches about 150 mV, not
-200 mV. The first lane adapted the level to code 12 (about 28 mV) at tt, and
-3.5 times that gain puts it near 100 mV, about code 40, where the curve is
-still regular; that is an estimate, not a run, because the model's training
-was not rerun with the 8-bit trims (note 7.8). The turn-back at large inputs is
-not explained yet; the tail nodes, which the higher input gate holds up during
-the reset phase, are the first suspect.
+Above these codes the slicer decided zero at every input up to 450 mV, and at
+the highest working codes it decided zero again above about 0.3 V of input.
+The same turn-back shows with the trim alone: with the trim at code 64 the
+slicer decided one again below about -0.23 V at tt. The level pair then asks
+for more imbalance than the input pair gives before that turn-back, so L stops
+near 125 mV at ff and 150 mV at the other corners. The level's code step is
+2.4 to 3.1 mV up to code 40 and steeper above. This is not fixed: the level
+does not reach 200 mV. The first lane adapted the level to code 12 (about
+28 mV) at tt, and 3.5 times that gain puts it near 100 mV, about code 40; at
+ff, where the front end's gain is highest, that is at the edge of the working
+codes. That is an estimate, not a run, because the model's training was not
+rerun with the 8-bit trims (note 7.8). The turn-back at large inputs is not
+explained yet; the tail nodes, which the higher input gate holds up during the
+reset phase, are the first suspect.
+
+7.7 Offset bench CPU time
+-------------------------
+
+The table gives the offset bench's own CPU figure (ngspice and Python) in the
+runs of the table of note 7.4, against 400 s a corner. It is met at tt,
+ss_hot and ff and missed by 5 s at ss_cold. The runs shared the machine with
+other benches, so a figure can move by some tens of seconds from run to run.
+The calibration searches take about 60 % of it (eight decks of two clock
+cycles for each draw, all three slicers in each deck) and the residual ramps
+about 20 %.
+
+.. list-table:: Offset bench CPU time (schematic, 20 draws)
+   :header-rows: 1
+
+   * - Corner
+     - CPU s
+     - Largest shares (CPU s)
+   * - tt
+     - 338
+     - residual ramps 78, each search step 25 to 26
+   * - ss_hot
+     - 285
+     - residual ramps 70, each search step 21 to 25
+   * - ss_cold
+     - 405
+     - residual ramps 91, each search step 33 to 38
+   * - ff
+     - 379
+     - residual ramps 93, each search step 29 to 34
+
+7.8 Model calibration still searches seven bits
+-----------------------------------------------
+
+With the trims at 8 bits and the centre at code 128, the model's calibration
+(``calibrate`` in model/training.py) still takes seven search steps, so it can
+reach codes 0 to 127 only. The blocks bench at tt (``build/trim_blocks_tt``)
+measured the trim steps on the slice (0.96, 1.06 and 1.54 mV, first front
+end) and then ended calibration in a time-out on both channels, and 19
+calibration and training cases of tests/test_model_training.py fail. The
+model's search must take its step count from TRIM_MAX; until it
+does, the blocks and lane benches train with wrong trims.
