@@ -338,6 +338,7 @@ def main():
     print(f"raw_max_mv = {np.max(np.abs(raw)) * 1e3:.4g}")
     print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
     print(f"trim_range_mv = {min(step.values()) * TRIM_CENTRE * 1e3:.4g}")
+    print(f"trim_range_sigmas = {min(step.values()) * TRIM_CENTRE / np.std(raw):.4g}")
     # a trim at a range end gives its raw offset only as a bound, so the raw figures are then lower bounds
     print(f"trims_at_range_end = {railed}")
     if retried:
