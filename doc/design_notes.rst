@@ -306,12 +306,15 @@ new front end at each corner (single-bench ``signoff sim`` runs of
      - -0.36 to -0.26
 
 The least room under a current source is that of the follower's sink at the
-low end of the swing (pad at 0.444 vdd); the summer tails keep 101 mV there at
-ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). The table
-below gives the single-bench lane runs of the same day (``signoff sim ...
+low end of the swing (pad at 0.444 vdd); the summer tails keep 84.7 mV there at
+ss_cold. The largest boost step is 1.49 dB (tt, code 3 to 4). At tt the CTLE
+draws 1.31 mW and both summers 0.70 mW with their taps off. The summer
+output's time constant with the even half's loads is 4.5 ps at tt, against
+5.0 ps before, taken from the -3 dB point of the differential output
+impedance in a hand-run copy of the ``tap1`` deck. The table below gives the single-bench lane runs of the same day (``signoff sim ...
 lane``, schematic, 256 compared bits each, mismatch draw 1).
 
-.. list-table:: Long channel at the slow corners, ``lane`` bench
+.. list-table:: Long channel, ``lane`` bench
    :header-rows: 1
 
    * - Corner
@@ -320,6 +323,12 @@ lane``, schematic, 256 compared bits each, mismatch draw 1).
      - Eye width (UI)
      - Model gap (%)
      - Eye height, doubled wire loads (mV)
+   * - tt
+     - 0
+     - 125.0
+     - 0.552
+     - 2.3
+     - 123.2
    * - ss_hot
      - 0
      - 92.0
@@ -332,6 +341,15 @@ lane``, schematic, 256 compared bits each, mismatch draw 1).
      - 0.516
      - 2.9
      - 102.5
+   * - ff
+     - 0
+     - 138.0
+     - 0.564
+     - 9.2
+     - 137.9
+
+Every run with doubled wire loads had no error either. Energy per bit at tt
+is 0.245 pJ, against 0.262 pJ before.
 
 4.8 Follower sink in triode at the low end of the swing
 -------------------------------------------------------
@@ -389,6 +407,50 @@ ss_cold it is the largest residual on the even half (-3.0 mV against a
 pre-cursor of 2.6 mV), and on the odd half the pre-cursor leads (4.0 mV). A
 signed tap-2 would open the eye by at most about 6 mV there and was not
 built.
+
+4.12 Error slicer residual at ss_hot with the 7-bit trim
+--------------------------------------------------------
+
+With the new front end and the first lane's 7-bit trims, single-bench offset
+runs of 2026-12-20 (``signoff sim ... offset``, schematic, 20 draws) gave the
+residuals, raw spreads and largest trim steps of the table below. No trim
+ended at a range end.
+
+.. list-table:: Offset bench with the front end of note 4.7
+   :header-rows: 1
+
+   * - Corner
+     - Residual (mV)
+     - Raw sigma (mV)
+     - Raw largest (mV)
+     - Largest trim step (mV)
+   * - tt
+     - 4.42
+     - 29.4
+     - 89.1
+     - 3.21
+   * - ss_hot
+     - 9.64
+     - 27.0
+     - 73.5
+     - 2.94
+   * - ss_cold
+     - 3.06
+     - 29.2
+     - 96.1
+     - 3.23
+   * - ff
+     - 3.47
+     - 31.0
+     - 88.8
+     - 3.54
+
+At ss_hot one draw (seed 107) left the error slicer 9.64 mV from its trim,
+more than three of its steps, against at most 4.63 mV on every other slicer
+and draw. The larger summer pair lowered the raw sigma from the first lane's
+30 to 35 mV, but the error slicer's worst residual, 7.4 mV at ss_hot in note
+5.6, grew on this draw, and its cause is not found yet. The trims move to 8 bits with a step of at most
+2.5 mV, and the offset row must be judged again with them.
 
 5 Summer and slicers
 ====================
