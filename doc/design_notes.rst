@@ -721,7 +721,8 @@ its own sigmas.
 -------------------------------------------------
 
 With the new front end the error slicer's residual at ss_hot reached about
-8 mV on two draws (seeds 107 and 111), above the other draws' 0.3 to 5.7 mV.
+8 mV on two draws (seeds 107 and 111) with the 8-bit trims, above the other
+draws' 0.3 to 5.7 mV; seed 107 is the draw of note 4.12.
 In the residual deck of seed 107, run by hand with the even data slicer's
 trim forced to each end, the error slicer's threshold moved by about 5 mV
 with the data slicer's decision, and on ramps that started on either side of
