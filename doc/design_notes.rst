@@ -800,7 +800,9 @@ reset phase, are the first suspect.
 The table gives the offset bench's own CPU figure (ngspice and Python) in the
 runs of the table of note 7.4, against 400 s a corner. It is met at tt,
 ss_hot and ff and missed by 5 s at ss_cold. The runs shared the machine with
-other benches, so a figure can move by some tens of seconds from run to run.
+other benches, so a figure can move by some tens of seconds from run to run;
+repeat runs at ss_hot and ss_cold (``build/trim_off_sh9``,
+``build/trim_off_sc6``) took 327 and 409 s with the same results.
 The calibration searches take about 60 % of it (eight decks of two clock
 cycles for each draw, all three slicers in each deck) and the residual ramps
 about 20 %.
