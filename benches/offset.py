@@ -3,6 +3,7 @@
 # offset.py -- slicer offset before and after trim, seed loop
 # ==============================================================================
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -15,23 +16,25 @@ from benches import blocks, decks, measure, netlist, spice, stimulus  # noqa: E4
 from benches.decks import UI  # noqa: E402
 from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
-SEEDS = range(101, 121)
-SLICERS = ("even", "odd", "error")
-KEYS = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
-RAMP_CYCLES = 10
+SEEDS         = range(101, 121)
+SLICERS       = ("even", "odd", "error")
+KEYS          = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
+RAMP_CYCLES   = 7
 # half-span of the residual ramp at y; a slicer that it misses is read on the windows beside it
-RAMP_SPAN_Y = 7.5e-3
-MORE_WINDOWS = 3
+RAMP_SPAN_Y   = 5e-3
+MORE_WINDOWS  = 3
 # first clock edge of the offset decks
-START = 20e-12
+START         = 20e-12
 # y change between the two pad levels of the trim step, and the pad's largest excursion from vref
-STEP_SPAN_Y = 0.1
+STEP_SPAN_Y   = 0.1
 PAD_SHIFT_MAX = 0.17
 
 # The operating point goes straight to source stepping, which takes about 90 iterations here
-# against 600 for ngspice's default route through dynamic gmin stepping. A deck whose operating
-# point fails that way runs again with the default.
-QUICK_OP = ".option noopiter gminsteps=0"
+# against 600 for ngspice's default route through dynamic gmin stepping, and the transient takes
+# steps of up to QUICK_STEP, not the 2 ps print step. A deck that fails that way runs again with
+# ngspice's defaults. 4 ps stopped on a time step too small at the termination legs.
+QUICK_OP   = ".option noopiter gminsteps=0"
+QUICK_STEP = "2.5p"
 
 
 def reference_codes(vdd):
@@ -44,15 +47,16 @@ def reference_codes(vdd):
 # ------------------------------------------------------------------------------
 
 class Decks:
-    """Runs the offset decks of one slice, each first with the quick operating point."""
+    """Runs the offset decks of one slice, each first with the quick operating point and step."""
 
     def __init__(self, runner):
         self.runner = runner
         self.retried = []
 
     def run(self, name, body, expect=()):
+        quick = re.sub(r"^(\.tran \S+ \S+)$", rf"\1 0 {QUICK_STEP}", body, flags=re.M)
         try:
-            return self.runner.run(name, f"{QUICK_OP}\n{body}", expect)
+            return self.runner.run(name, f"{QUICK_OP}\n{quick}", expect)
         except spice.SimulationError:
             self.retried.append(name)
             return self.runner.run(name, body, expect)
@@ -62,23 +66,49 @@ def decisions(slice_decks, name, codes, vdd, pad_source):
     """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
 
     The first evaluation after the clocks start is left out, as in the calibration: no kick has yet
-    moved the summer outputs to where every later one finds them. The even half's second decision is
-    read 1.8 UI after its edge and the odd half's 1 UI after, where the deck ends.
+    moved the summer outputs to where every later one finds them. The even half's latches are read
+    1.8 UI after their edge. The deck ends just before the odd half's clock falls, so the odd
+    slicer's own StrongARM outputs give its decision. Near its threshold a StrongARM can still be
+    resolving there, and the deck then runs again up to 1.8 UI after the odd edge, where the latch
+    is read.
     """
-    even_at, odd_at = START + 3.8 * UI, START + 4.0 * UI
-    stop = START + 4.05 * UI
+    even_at, odd_at = START + 3.8 * UI, START + 3.97 * UI
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, START),
-             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
-             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
-             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
-    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
-    return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in SLICERS}
+             pad_source, f".tran 2p {START + 4.0 * UI:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
+             f"meas tran odd_p find v(xslc_o.out_p) at={odd_at:.4e}",
+             f"meas tran odd_n find v(xslc_o.out_n) at={odd_at:.4e}", ".endc"]
+    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_error", "odd_p", "odd_n"])
+    decided = {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
+    odd = strongarm_decision(found["odd_p"], found["odd_n"], vdd)
+    if odd is None:
+        lines[5] = f".tran 2p {START + 4.85 * UI:.4e}"
+        lines[-3:-1] = [f"meas tran q_odd find v(d_o) at={START + 4.8 * UI:.4e}"]
+        _, found = slice_decks.run(f"{name}_late", "\n".join(lines), ["q_odd"])
+        odd = int(measure.logic_levels([found["q_odd"]], vdd)[0])
+    return decided | {"odd": odd}
 
 
-def search(slice_decks, name, codes, vdd, pad_source):
-    """Successive approximation of the three trims at once: each the highest code that still decides one."""
-    found = {slicer: 0 for slicer in SLICERS}
-    for bit in reversed(range(decks.TRIM_BITS)):
+def strongarm_decision(out_p, out_n, vdd):
+    """1 when out_p has fallen, 0 when out_n has, None while the two lie within half the supply."""
+    if not all(np.isfinite(value) and -0.1 * vdd < value < 1.1 * vdd for value in (out_p, out_n)):
+        raise spice.SimulationError(f"StrongARM outputs {out_p} and {out_n} lie outside the supply")
+    if abs(out_p - out_n) < 0.5 * vdd:
+        return None
+    return int(out_p < out_n)
+
+
+# ------------------------------------------------------------------------------
+# Trim searches
+# ------------------------------------------------------------------------------
+
+def search(slice_decks, name, codes, vdd, pad_source, lowest=0, bits=decks.TRIM_BITS):
+    """Successive approximation of the three trims at once: each the highest code that still decides one.
+
+    The search covers the codes lowest to lowest + 2**bits - 1.
+    """
+    found = {slicer: lowest for slicer in SLICERS}
+    for bit in reversed(range(bits)):
         trial = {slicer: found[slicer] | 1 << bit for slicer in SLICERS}
         decided = decisions(slice_decks, f"{name}_b{bit}", codes | {KEYS[slicer]: trial[slicer] for slicer in SLICERS},
                             vdd, pad_source)
@@ -109,6 +139,10 @@ def trim_steps(above, below, y_span):
         steps[slicer] = y_span / (above[slicer] - below[slicer])
     return steps
 
+
+# ------------------------------------------------------------------------------
+# Residual ramps
+# ------------------------------------------------------------------------------
 
 def ramp_thresholds(slice_decks, name, codes, vdd, centre, span, gain, slicers=SLICERS, reference=None):
     """Each slicer's (threshold referred to y, flipped), from one ramp of the pad through 50 ohm.
@@ -148,24 +182,51 @@ def residuals(slice_decks, codes, vdd, centre, gain):
     """
     span = RAMP_SPAN_Y / gain
     found = ramp_thresholds(slice_decks, "residual", codes, vdd, centre, span, gain)
-    for window in range(1, MORE_WINDOWS + 1):
-        for direction, slicers in missed_by_direction(found).items():
-            side = "above" if direction > 0 else "below"
-            found |= ramp_thresholds(slice_decks, f"residual_{side}{window}", codes, vdd,
-                                     centre + direction * 2 * window * span, span, gain, slicers, centre)
+    windows = {slicer: 0 for slicer in SLICERS}
+    moves = {slicer: 0 for slicer in SLICERS}
+    for attempt in range(MORE_WINDOWS):
+        targets, border = window_moves(found, windows, moves, RAMP_SPAN_Y)
+        found |= {slicer: (value, True) for slicer, value in border.items()}
+        for window in sorted(set(targets.values())):
+            slicers = [slicer for slicer, target in targets.items() if target == window]
+            found |= ramp_thresholds(slice_decks, f"residual_window{window:+d}", codes, vdd,
+                                     centre + 2 * window * span, span, gain, slicers, centre)
+        for slicer, window in targets.items():
+            moves[slicer] = window - windows[slicer]
+            windows[slicer] = window
+        # A threshold found between two windows lies within one ramp step of its estimate, because
+        # each ramp leaves out its first evaluation; one more ramp, half as wide, places it.
+        for index, value in enumerate(sorted(set(border.values()))):
+            slicers = [slicer for slicer, border_value in border.items() if border_value == value]
+            fine = ramp_thresholds(slice_decks, f"residual_border{attempt}{index}", codes, vdd,
+                                   centre + value / gain, span / 2, gain, slicers, centre)
+            found |= {slicer: result for slicer, result in fine.items() if result[1]}
     return found
 
 
-def missed_by_direction(found):
-    """Slicers of a ramp that gave only a bound, by the side of the ramp their threshold lies on."""
-    sides = {}
+def window_moves(found, windows, moves, span_y):
+    """Where each slicer that gave only a bound is read next, in windows 2 span_y wide at y.
+
+    found maps a slicer to (threshold or bound referred to y, flipped), windows to the window it was
+    read on (0 centred on vref, k centred 2 k span_y above) and moves to the step that brought it
+    there. A slicer moves one window towards its bound. One whose bound points back to the window it
+    came from has its threshold between the last evaluation of the lower window and the first of the
+    upper one, whose middle lies half a ramp step above the border for either half, and is returned
+    in the second dict instead.
+    """
+    targets, border = {}, {}
     for slicer, (value, flipped) in found.items():
         if flipped:
             continue
-        if value == 0:
-            raise spice.SimulationError(f"the {slicer} slicer's bound lies on the ramp's centre")
-        sides.setdefault(1 if value > 0 else -1, []).append(slicer)
-    return sides
+        middle = 2 * windows[slicer] * span_y
+        if value == middle:
+            raise spice.SimulationError(f"the {slicer} slicer's bound lies on the middle of its ramp")
+        direction = 1 if value > middle else -1
+        if moves[slicer] == -direction:
+            border[slicer] = middle + direction * span_y + span_y / RAMP_CYCLES
+        else:
+            targets[slicer] = windows[slicer] + direction
+    return targets, border
 
 
 def threshold_from_ramp(levels, decided, centre, gain, what):
@@ -190,6 +251,10 @@ def threshold_from_ramp(levels, decided, centre, gain, what):
     return ((levels[flip - 1] + levels[flip]) / 2 - centre) * gain, True
 
 
+# ------------------------------------------------------------------------------
+# Seed loop
+# ------------------------------------------------------------------------------
+
 def nominal(corner, vdd):
     """Codes, vref, front-end gain and each slicer's trim step (y per code) on the slice with no draw.
 
@@ -212,8 +277,16 @@ def nominal(corner, vdd):
     if not gain > 0:
         raise spice.SimulationError(f"nominal slice: the front end's gain is {gain}, not positive")
     shift = min(STEP_SPAN_Y / 2 / gain, PAD_SHIFT_MAX)
-    above = search(slice_decks, "above", driven, vdd, f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50")
-    below = search(slice_decks, "below", driven, vdd, f"Vsrc src 0 {vref_volts - shift}\nRsrc src pad 50")
+
+    # with no draw each pad level puts its code in its own half of the range, so each search takes
+    # one step less; a code at the inner end of its half means that this did not hold
+    half = decks.TRIM_BITS - 1
+    above = search(slice_decks, "above", driven, vdd, f"Vsrc src 0 {vref_volts + shift}\nRsrc src pad 50",
+                   TRIM_CENTRE, half)
+    below = search(slice_decks, "below", driven, vdd, f"Vsrc src 0 {vref_volts - shift}\nRsrc src pad 50", 0, half)
+    if inner := [slicer for slicer in SLICERS if above[slicer] == TRIM_CENTRE or below[slicer] == TRIM_CENTRE - 1]:
+        raise spice.SimulationError(f"nominal slice: the trim step's searches of the {', '.join(inner)} slicer "
+                                    f"ended at the centre ({below} below vref, {above} above)")
     step = trim_steps(above, below, 2 * shift * gain)
     return codes, vref_volts, gain, step, slice_decks
 
@@ -265,10 +338,11 @@ def main():
     print(f"raw_max_mv = {np.max(np.abs(raw)) * 1e3:.4g}")
     print(f"trim_step_mv = {max(step.values()) * 1e3:.4g}")
     print(f"trim_range_mv = {min(step.values()) * TRIM_CENTRE * 1e3:.4g}")
+    print(f"trim_range_sigmas = {min(step.values()) * TRIM_CENTRE / np.std(raw):.4g}")
     # a trim at a range end gives its raw offset only as a bound, so the raw figures are then lower bounds
     print(f"trims_at_range_end = {railed}")
     if retried:
-        print(f"# operating point by the default route in {len(retried)} decks: {', '.join(retried)}")
+        print(f"# ran again with ngspice's defaults: {len(retried)} decks, {', '.join(retried)}")
     print("# ngspice CPU s by deck: " + ", ".join(f"{name} {seconds:.0f}"
                                                 for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])[:8]))
     print(f"cpu_s = {ngspice + own.ru_utime + own.ru_stime:.0f}")

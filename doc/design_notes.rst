@@ -590,81 +590,6 @@ clock periods from 164 to 669 ps. The output drivers are now 16 and 13 fins
 2 kohm (from 3.3 kohm), and in a single-bench lane run at ss_hot (``signoff
 sim``) the clocks swing rail to rail with word periods of 666 to 673 ps.
 
-
-The notes below come from the byte lane's RTL in Icarus 13 under cocotb
-(logic), in hand runs and in single-bench runs of the logic bench
-(``signoff sim signoff/havrix.toml logic``) on 2026-12-20.
-
-7.1 The lane simulated at 4 ms a controller cycle
--------------------------------------------------
-
-Every slice's calibration, activity, adaptation and PRBS blocks saw every pair
-from its FIFO and ran their counting loops again on each one, in every phase.
-Eight busy slices took 37.6 CPU s for 10,000 controller cycles in Icarus, and
-the first cocotb training of eight slices 107 CPU s, against 150 CPU s for the
-whole logic bench. Each block now sees the pairs only in its own phase, the
-counts are written out as sums, the PRBS prediction is a chain of XOR gates,
-and the register block has one process a slice. The same 10,000 cycles take
-3.5 CPU s, and the whole bench 53 CPU s.
-
-7.2 A stopped strobe held the testbench for the whole phase limit
------------------------------------------------------------------
-
-A slice whose strobe stopped 200 cycles into adaptation ran on to the
-adaptation limit, 22,461 cycles after the start of calibration, and every
-slice of the run waited for it. A phase in training now also ends, with its
-flag, after 256 cycles without a pair, and that slice stops at 10,640 cycles.
-
-7.3 The second test of a simulation sent no words
--------------------------------------------------
-
-The harness counts the chunks of words that each slice has taken from the
-start of the simulation, and the testbench's own count restarted with each
-test. In the second test the counts never agreed, no words were sent, and
-every slice timed out in calibration. The testbench now takes the harness's
-count when it resets the lane.
-
-7.4 Tests held the centre code of the 7-bit trim
-------------------------------------------------
-
-With the trim at 8 bits (centre 128, top 255), model tests that wrote 64 as
-the centre code failed, and so did training tests that expected eight search
-steps or a refused offset of 150 mV, which the wider range now reaches. The
-tests take the centre and top codes from the model, and the refused offset
-lies ten codes beyond the range.
-
-7.5 Icarus refused a register read with two variable indices
-------------------------------------------------------------
-
-Indexing the packed code array by slice and by register in one expression
-read in Yosys but did not elaborate in Icarus 13. The read multiplexer now
-picks the slice's codes first and the register from them.
-
-7.6 The history of adapted codes took most of the lane's cells
---------------------------------------------------------------
-
-Keeping the last 16 values of each adapted code and finding their span took
-about 3,300 of the 5,100 generic cells of a slice's engine in Yosys, 52,700
-for the lane. A code moves at most one LSB a step, so each code now keeps
-only the steps since it was last one, two and three LSB above and below its
-present value, counted up to 16, and a window fits a band of 2 LSB when both
-edges of that band were last crossed 16 or more steps ago. On 20,000 random
-walks of 300 steps with cleared histories and 200,000 of 40 steps, checked
-in Python by hand, this gave the same verdict as the stored history at every
-step. The logic bench gives the same codes and cycles for all 16 trained
-slices as before, and the lane takes 39,500 cells.
-
-7.7 The line-at-VDD case passed without its settling wait
----------------------------------------------------------
-
-On a copy with both settling waits cut to 10 cycles, every case still
-passed, so the case for a line at VDD did not guard the wait. Its even
-slicer sat 95 mV off, where the dumped charge pushes the first search step
-the way it goes anyway. The case now uses an even slicer 1 mV above the
-centre code's threshold, where the charge turns the first step and the
-search ends on a pair that it refuses. Without the waits both of its slices
-raise cal_timeout, and with them they trim to code 127 like the reference.
-=======
 6.8 Single-ended strobe conversion turned mismatch into spacing error
 ---------------------------------------------------------------------
 
@@ -885,3 +810,325 @@ line's 54 devices against a budget of 30 and its step above 4 ps at both slow
 corners (note 6.1) are not mended.
 
 7 Logic
+=======
+
+The notes below come from the byte lane's RTL in Icarus 13 under cocotb
+(logic), in hand runs and in single-bench runs of the logic bench
+(``signoff sim signoff/havrix.toml logic``) on 2026-12-20.
+
+7.1 The lane simulated at 4 ms a controller cycle
+-------------------------------------------------
+
+Every slice's calibration, activity, adaptation and PRBS blocks saw every pair
+from its FIFO and ran their counting loops again on each one, in every phase.
+Eight busy slices took 37.6 CPU s for 10,000 controller cycles in Icarus, and
+the first cocotb training of eight slices 107 CPU s, against 150 CPU s for the
+whole logic bench. Each block now sees the pairs only in its own phase, the
+counts are written out as sums, the PRBS prediction is a chain of XOR gates,
+and the register block has one process a slice. The same 10,000 cycles take
+3.5 CPU s, and the whole bench 53 CPU s.
+
+7.2 A stopped strobe held the testbench for the whole phase limit
+-----------------------------------------------------------------
+
+A slice whose strobe stopped 200 cycles into adaptation ran on to the
+adaptation limit, 22,461 cycles after the start of calibration, and every
+slice of the run waited for it. A phase in training now also ends, with its
+flag, after 256 cycles without a pair, and that slice stops at 10,640 cycles.
+
+7.3 The second test of a simulation sent no words
+-------------------------------------------------
+
+The harness counts the chunks of words that each slice has taken from the
+start of the simulation, and the testbench's own count restarted with each
+test. In the second test the counts never agreed, no words were sent, and
+every slice timed out in calibration. The testbench now takes the harness's
+count when it resets the lane.
+
+7.4 Tests held the centre code of the 7-bit trim
+------------------------------------------------
+
+With the trim at 8 bits (centre 128, top 255), model tests that wrote 64 as
+the centre code failed, and so did training tests that expected eight search
+steps or a refused offset of 150 mV, which the wider range now reaches. The
+tests take the centre and top codes from the model, and the refused offset
+lies ten codes beyond the range.
+
+7.5 Icarus refused a register read with two variable indices
+------------------------------------------------------------
+
+Indexing the packed code array by slice and by register in one expression
+read in Yosys but did not elaborate in Icarus 13. The read multiplexer now
+picks the slice's codes first and the register from them.
+
+7.6 The history of adapted codes took most of the lane's cells
+--------------------------------------------------------------
+
+Keeping the last 16 values of each adapted code and finding their span took
+about 3,300 of the 5,100 generic cells of a slice's engine in Yosys, 52,700
+for the lane. A code moves at most one LSB a step, so each code now keeps
+only the steps since it was last one, two and three LSB above and below its
+present value, counted up to 16, and a window fits a band of 2 LSB when both
+edges of that band were last crossed 16 or more steps ago. On 20,000 random
+walks of 300 steps with cleared histories and 200,000 of 40 steps, checked
+in Python by hand, this gave the same verdict as the stored history at every
+step. The logic bench gives the same codes and cycles for all 16 trained
+slices as before, and the lane takes 39,500 cells.
+
+7.7 The line-at-VDD case passed without its settling wait
+---------------------------------------------------------
+
+On a copy with both settling waits cut to 10 cycles, every case still
+passed, so the case for a line at VDD did not guard the wait. Its even
+slicer sat 95 mV off, where the dumped charge pushes the first search step
+the way it goes anyway. The case now uses an even slicer 1 mV above the
+centre code's threshold, where the charge turns the first step and the
+search ends on a pair that it refuses. Without the waits both of its slices
+raise cal_timeout, and with them they trim to code 127 like the reference.
+=======
+
+8 Slicer offset and trim
+========================
+
+The slicer trims are 8 bits with the centre at code 128. The notes of this
+section name their runs, all ``signoff sim signoff/havrix.toml offset`` on the
+schematic on 2026-12-20, and the hand decks that were run beside them.
+
+8.1 Offset bench over its CPU budget
+------------------------------------
+
+The offset bench took 722 CPU s at tt (``build/trim_off_tt1``), against 400 s
+a corner in the plan. Each of its decks spent about 0.7 s of its 2.7 s in the
+operating point, because ngspice's default route failed its first Newton pass
+and went through dynamic gmin stepping (about 630 iterations). The nominal
+slice also ran the level search of the blocks bench, which the offset bench
+never reads, and the residual ramp ran 12 cycles. The bench now runs its own
+decision decks, which go straight to source stepping (about 90 iterations)
+and take time steps of up to 2.5 ps, with ngspice's defaults kept for a deck
+that fails that way. It measures the trim step from two searches of seven
+steps, ends each deck as soon as its last decision is read, and reads the
+residual on a ramp of 7 cycles over +-5 mV at y, with windows beside it for a
+slicer that the ramp misses. Steps of up to 3 ps moved a trim code by one on
+two of six draws at ss_cold and were not kept; 4 ps stopped on a time step
+too small. With 2.5 ps the codes and residuals of five draws at ss_hot did
+not move, but at ff (``build/trim_off_ff2`` at 2 ps against
+``build/trim_off_ff3``) codes moved by up to 4 and the nominal data step from
+1.41 to 1.33 mV, while the worst residual stayed at 2.8 and 3.1 mV and the raw
+sigma at 30.6 and 30.5 mV. The search and the residual ramp take the same
+steps, so the residual is read at the same time step as the trim was found.
+The lane takes steps of up to 2.5 ps as well. Note 8.7 gives the CPU time that
+is left.
+
+8.2 Odd decision still resolving when it was read
+-------------------------------------------------
+
+With the decision decks cut to end 1 UI after the odd half's second clock
+edge, the odd latch output was read at 0.15 V of 0.665 V in a trim search at
+ss_hot, and the bench stopped. Near its threshold the StrongARM takes longer
+than that to resolve at ss_hot. The deck now ends just before the odd clock
+falls and reads the odd StrongARM's own outputs, which hold no earlier
+decision. Where the two lie within half the supply of each other the deck runs
+again to 1.8 UI after the edge and the latch is read. In the next ss_hot run
+(``build/trim_off_sh2``) one of 176 decision decks ran again, and in the runs
+of the table of note 8.4 none did.
+
+8.3 Residual windows read on the wrong side
+-------------------------------------------
+
+The first ss_hot run with the window search gave error slicer residuals of
+39.4 mV on two draws, as bounds. A window placed above the first ramp that
+decides one throughout puts the threshold below that window, but its bound
+was taken as a signed value against vref, which was positive, and the search
+went on upward. A hand run of the same decks showed the threshold between the
+first window and the next. The direction is now taken against the window's
+own middle, and a threshold that lies between two windows is placed by one
+more ramp half as wide. A ramp a fifth as wide was tried first and missed
+thresholds that lay up to a ramp step from the estimate, which the odd half's
+later first evaluation allows (the odd slicer at tt, ``build/trim_off_tt5``).
+The border case and both directions are unit tests.
+
+8.4 Data slicer trim short of 4.5 sigma after the front end's gain
+------------------------------------------------------------------
+
+After the front end's gain change (note 4.7) the raw sigma over the drawn
+chain was 27.8 mV at ss_hot, 29.3 mV at ss_cold and 30.4 mV at ff, with
+largest draws of 72 to 98 mV, about what the first lane measured at its
+attenuating front end (out folders ``build/trim_off_sh2``,
+``build/trim_off_sc1`` and ``build/trim_off_ff1``). The data slicer's trim
+reached 128 steps of 0.96 to 1.05 mV, 123 to 135 mV, against 4.5 sigma of
+137 mV. Its trim pair and tail are now 1.25 times larger (40 and 30 fins),
+which keeps the pair at the input pair's current density, so the two still
+compress alike. The table gives the offset bench at each corner with this
+trim and the precharge of note 8.5.
+
+.. list-table:: Offset bench with the 8-bit trims (schematic, 20 draws)
+   :header-rows: 1
+
+   * - Corner
+     - Raw sigma (mV)
+     - Largest raw (mV)
+     - Step, data / error (mV)
+     - Data range (mV)
+     - Residual (mV)
+     - Trims at a range end
+     - Out folder
+   * - tt
+     - 30.0
+     - 78.0
+     - 1.33 / 1.67
+     - 171
+     - 3.07
+     - 0
+     - ``build/trim_off_tt6``
+   * - ss_hot
+     - 28.2
+     - 68.1
+     - 1.27 / 1.56
+     - 160
+     - 2.45
+     - 0
+     - ``build/trim_off_sh8``
+   * - ss_cold
+     - 29.4
+     - 79.6
+     - 1.32 / 1.64
+     - 168
+     - 2.51
+     - 0
+     - ``build/trim_off_sc5``
+   * - ff
+     - 30.5
+     - 74.0
+     - 1.33 / 1.70
+     - 171
+     - 3.10
+     - 0
+     - ``build/trim_off_ff3``
+
+The largest raw sigma, 30.5 mV at ff, sets 4.5 sigma at 137 mV, inside the
+data slicer's least range of 160 mV (ss_hot). The error slicer's range is 200
+to 217 mV. The ranges are 128 times the step measured at +-50 mV of y on the
+slice with no draw. The reach at the end codes was not measured through the
+real input path, because that needs more than the front end's linear swing at
+the pad. The odd data slicer has the widest spread of the three (35 to 36 mV
+sigma at every corner, largest draw 81 mV), so its range holds about 4.5 of
+its own sigmas.
+
+8.5 Error slicer held its last decision at ss_hot
+-------------------------------------------------
+
+With the new front end the error slicer's residual at ss_hot reached about
+8 mV on two draws (seeds 107 and 111) with the 8-bit trims, above the other
+draws' 0.3 to 5.7 mV; seed 107 is the draw of note 4.12.
+In the residual deck of seed 107, run by hand with the even data slicer's
+trim forced to each end, the error slicer's threshold moved by about 5 mV
+with the data slicer's decision, and on ramps that started on either side of
+it by one more ramp step. Its outputs still held 14 mV of the last decision
+30 ps before the next rising clock edge, and its integration nodes 6 mV, so
+the reset phase at ss_hot did not end in the same state after a one and a
+zero. The error slicer's precharge devices carry the drains of three pairs
+and were the data slicer's 4 fins. At 8 fins the same two draws gave -0.3
+and -1.8 mV (a run of the offset bench on those seeds with the cell edited),
+and the whole run at ss_hot gives a worst residual of 3.3 mV with the error
+slicer within -1.8 to +1.2 mV (``build/trim_off_sh5``). The kick capacitors
+were tried first, 2.0 and 1.4 fF against 2.6 fF, and left both draws near
+8 mV.
+
+8.6 Error slicer level short of 200 mV
+--------------------------------------
+
+The error slicer's level is meant to span 0 to 200 mV at the summer output in
+its 6 bits. A hand deck of the error slicer alone, with the precharge of note
+8.5, its inputs driven differentially about a common mode near the summer's
+(0.48 V at tt, 0.50 V at ss_hot, 0.53 V at ff) and its trim at code 128,
+placed its threshold by ramps of the input at each level code. The table
+gives the level L, the threshold less that at code 0.
+
+.. list-table:: Error slicer level, hand deck of the cell alone (schematic)
+   :header-rows: 1
+
+   * - Level code
+     - L at tt (mV)
+     - L at ss_hot (mV)
+     - L at ff (mV)
+   * - 16
+     - 38.5
+     - 40.0
+     - 42.5
+   * - 32
+     - 81.5
+     - 82.5
+     - 90.0
+   * - 40
+     - 107.0
+     - 110.0
+     - 125.5
+   * - 44
+     - 122.5
+     - 127.0
+     - no decision of one
+   * - 48
+     - 145.5
+     - 150.0
+     - no decision of one
+   * - 52 and above
+     - no decision of one
+     - no decision of one
+     - no decision of one
+
+Above these codes the slicer decided zero at every input up to 450 mV, and at
+the highest working codes it decided zero again above about 0.3 V of input.
+The same turn-back shows with the trim alone: with the trim at code 64 the
+slicer decided one again below about -0.23 V at tt. The level pair then asks
+for more imbalance than the input pair gives before that turn-back, so L stops
+near 125 mV at ff and 150 mV at the other corners. The level's code step is
+2.4 to 3.1 mV up to code 40 and steeper above. This is not fixed: the level
+does not reach 200 mV. The first lane adapted the level to code 12 (about
+28 mV) at tt, and 3.5 times that gain puts it near 100 mV, about code 40; at
+ff, where the front end's gain is highest, that is at the edge of the working
+codes. That is an estimate, not a run, because the model's training was not
+rerun with the 8-bit trims (note 8.8). The turn-back at large inputs is not
+explained yet; the tail nodes, which the higher input gate holds up during the
+reset phase, are the first suspect.
+
+8.7 Offset bench CPU time
+-------------------------
+
+The table gives the offset bench's own CPU figure (ngspice and Python) in the
+runs of the table of note 8.4, against 400 s a corner. It is met at tt,
+ss_hot and ff and missed by 5 s at ss_cold. The runs shared the machine with
+other benches, so a figure can move by some tens of seconds from run to run;
+repeat runs at ss_hot and ss_cold (``build/trim_off_sh9``,
+``build/trim_off_sc6``) took 327 and 409 s with the same results.
+The calibration searches take about 60 % of it (eight decks of two clock
+cycles for each draw, all three slicers in each deck) and the residual ramps
+about 20 %.
+
+.. list-table:: Offset bench CPU time (schematic, 20 draws)
+   :header-rows: 1
+
+   * - Corner
+     - CPU s
+     - Largest shares (CPU s)
+   * - tt
+     - 338
+     - residual ramps 78, each search step 25 to 26
+   * - ss_hot
+     - 285
+     - residual ramps 70, each search step 21 to 25
+   * - ss_cold
+     - 405
+     - residual ramps 91, each search step 33 to 38
+   * - ff
+     - 379
+     - residual ramps 93, each search step 29 to 34
+
+8.8 Model calibration searched seven bits
+-----------------------------------------
+
+With the trims at 8 bits and the centre at code 128, the model's calibration
+(``calibrate`` in model/training.py) first kept seven search steps, so it
+reached codes 0 to 127 only, and the blocks bench at tt
+(``build/trim_blocks_tt``) ended calibration in a time-out on both channels.
+The search now takes its step count from TRIM_MAX (eight steps and the
+neighbour's count, as the logic's calibration).
