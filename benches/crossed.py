@@ -111,6 +111,12 @@ def table_rows(path):
 # Results document
 # ------------------------------------------------------------------------------
 
+def stopped(result):
+    """A run that printed no figures; signoff also exits 1 on a missed row, which is not a stop."""
+    head = f"{result['bench']} {result['crossing']}"
+    return result["table"] is None or not any(line.startswith(head) for line in result["text"].split("\n"))
+
+
 def failure(result):
     """Why a run gave no figures, from its log."""
     lines = [line.strip() for line in result["text"].split("\n") if line.strip()]
@@ -161,21 +167,22 @@ def document(folder, results, started, finished):
 
     lines += ["", "2 Rows", "======", "",
               "The table holds every row that signoff judged on each run, with its status as",
-              "signoff gave it. A run that stopped has no rows and is listed in section 3.", ""]
+              "signoff gave it. signoff exits with status 1 when a row is missed. A run that",
+              "stopped has no rows and is listed in section 3.", ""]
     rows = []
     for result in results:
         for row in result["table"] or []:
-            name, limit, worst, unit, _, _, _, status = (row + [""] * 8)[:8]
-            rows.append([result["crossing"], result["bench"], name, limit, f"{worst} {unit}".strip(), status])
-    lines += rst_table(["Crossing", "Bench", "Row", "Limit", "Worst", "Status"], rows) if rows else ["No row was judged."]
+            name, limit, worst, unit, where, _, _, status = (row + [""] * 8)[:8]
+            rows.append([where, result["bench"], name, f"{limit} {unit}".strip(), worst, status])
+    lines += rst_table(["Where", "Bench", "Row", "Limit", "Worst", "Status"], rows) if rows else ["No row was judged."]
 
     lines += ["", "3 Runs", "======", "",
               "Every run is listed with its exit status and what it printed or why it stopped.", ""]
     for result in results:
         head = f"{result['crossing']}, {result['bench']}"
         lines += [head, "-" * len(head), ""]
-        if result["status"] == 0 and result["table"] is not None:
-            lines += ["Ran through, and signoff printed:", "", "::", ""]
+        if not stopped(result):
+            lines += [f"Ran through (exit status {result['status']}), and signoff printed:", "", "::", ""]
             lines += ["    " + line for line in printed(result) or ["(nothing)"]]
             lines.append("")
         else:
@@ -209,13 +216,14 @@ def main():
             finished = datetime.datetime.fromtimestamp(max(logs), datetime.timezone.utc)
     arguments.document.write_text(document(folder, results, started, finished))
 
-    stopped = [result for result in results if result["status"] != 0 or result["table"] is None]
+    halted = [result for result in results if stopped(result)]
     for result in results:
-        state = "stopped" if result in stopped else "ran"
+        missed = [row[0] for row in result["table"] or [] if len(row) > 7 and row[7].startswith("missed")]
+        state = "stopped" if result in halted else "ran" + (f", missed {', '.join(missed)}" if missed else "")
         print(f"{result['crossing']:16s} {result['bench']:7s} {state}")
     print(f"results written to {arguments.document}")
-    if stopped:
-        print(f"{len(stopped)} of {len(results)} runs stopped", file=sys.stderr)
+    if halted:
+        print(f"{len(halted)} of {len(results)} runs stopped", file=sys.stderr)
         sys.exit(1)
 
 
