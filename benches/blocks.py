@@ -405,6 +405,19 @@ def slicer_offsets(runner, codes, vdd, vref_volts, room=SHIFT, searches=None):
     return found, gain
 
 
+def summer_levels(runner, codes, vdd):
+    """Each summer's y under calibration conditions, the level that the offsets of a search are referred to.
+
+    The slicers are held in reset, so their kick is left out.
+    """
+    off = codes | {"odt": 31, "cal_short": 1, "tap_en": 0}
+    lines = [decks.supplies(vdd), decks.front_end(off, vdd), decks.slicers(off, vdd), "Cidle pad 0 1f",
+             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", ".control", "op",
+             "let y_even = v(sum_e_p)-v(sum_e_n)", "let y_odd = v(sum_o_p)-v(sum_o_n)", "print y_even y_odd", ".endc"]
+    _, found = runner.run("summer_levels", "\n".join(lines), ["y_even", "y_odd"])
+    return {"even": found["y_even"], "odd": found["y_odd"]}
+
+
 def offsets_from_searches(points, gain, level_code, level_shift):
     """Offsets, trim steps and the level step from trim searches at known pad shifts.
 

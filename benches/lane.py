@@ -76,6 +76,11 @@ def measure_blocks(runner, corner, log):
     searches = {}
     found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts, room, searches)
     log("trim searches: " + ", ".join(f"{shift * 1e3:+.0f} mV {found_codes}" for shift, found_codes in sorted(searches.items())))
+    # offsets are referred to each summer's own level at vref, which the lane's thresholds need
+    levels = blocks.summer_levels(runner, long_codes, vdd)
+    for slicer, half in (("even", "even"), ("odd", "odd"), ("error", "even")):
+        found["slicers"][slicer]["y_vref_v"] = levels[half]
+    log("summer output at vref: " + ", ".join(f"{half} {value * 1e3:.1f} mV" for half, value in levels.items()))
     trimmed = long_codes | {key: int(round(64 - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
                             for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
 
@@ -260,7 +265,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
+        threshold[half] = slicers[half]["y_vref_v"] + slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
         instants[half] = edges
     sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
     for half, wave in (("even", ye), ("odd", yo)):
@@ -273,7 +278,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
               for half, wave in (("even", ye), ("odd", yo))]
 
     # each eout against its own bit's summer output and level
-    level = codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
+    level = slicers["error"]["y_vref_v"] + codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
         (codes["trim_err"] - 64) * slicers["error"]["trim_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
