@@ -9,7 +9,7 @@ on the ASAP7 models, no layout) unless a note says it comes from the model.
 Where a note names no run, its figures come from single-bench runs
 (``signoff sim signoff/havrix.toml BENCH --corner C``) or from copies of a
 bench's decks, run at the time the note was written; the notes of sections 3.6
-to 3.11, 5.6 and 6.7 name their runs.
+to 3.16, 5.6 and 6.7 name their runs.
 
 1 Channels
 ==========
@@ -206,6 +206,155 @@ tolerance did not help (the last moved the stop to 10.5 ns); steps of at most
 transient with steps of at most 2.5 ps and, when ngspice stops on a time step
 too small, runs it again at 2 ps and then 1.5 ps, logging each rerun and
 counting the CPU time of every attempt.
+
+3.12 Pad shifts set in volts at the pad
+--------------------------------------
+
+The clock-phase decks held the pad 100 mV either side of vref, and the trim
+step searches 170 mV. With a front-end gain of about 0.15 at the slow corners
+100 mV is only about 15 mV at the summer, and the review of the first lane met
+a mismatch draw whose odd slicer did not decide both ways on the clock decks at
+three corners. In blocks-bench runs at ss_hot with draws 2 to 5, made before
+the change (one ``signoff sim`` run a draw, 2026-12-20), every slicer decided
+both ways, with the summer output 12 to 13 mV from its level at vref on either
+deck, and the step searches moved each code by 10 to 22 codes either side of
+the calibration code, so the measured step ranged from 1.35 to 2.54 mV. The
+review's failing draw was not found among them. Every shift is now sized from
+measurements of the same run (``benches/sizing.py``):
+
+* the room is 0.9 of the nearer half of the received swing, from the pad
+  levels of the pad decks and the chosen vref;
+* the step searches use the whole room, and halve it, at most twice, while a
+  slicer's searches on both sides end at a range end;
+* the clock decks hold the pad (2e + 6) trim steps away from vref at the
+  summer, divided by the measured gain, where e is the distance in codes
+  between the calibration code and the driven code at vref found from the two
+  step searches, plus one; with one usable side, e is the offset in codes over
+  the codes spanned, plus three. The shift never exceeds the room, and the log
+  says when the room cut it.
+
+With this rule the blocks bench at ff with draw 2 held the pad 117 mV from
+vref, and at the crossing slow_cold_high (ss_cold at 0.735 V) 137 mV, and both
+ran through (``signoff sim``, 2026-12-20). The offset bench keeps its own fixed
+steps.
+
+3.13 Lane time step chosen by process
+-------------------------------------
+
+The lane first ran its transient with steps of at most 2.5 ps and reran it at
+2 ps when ngspice stopped at ff (note 3.11), so ff paid for a failed run in
+every sign-off. The largest step is now set by process: 2 ps at ff, 2.5 ps at
+tt and 3 ps at the slow corners. The reruns at smaller steps stay as the
+fallback, and each is logged. The lane at the second draw at ss_hot with
+2.5 ps (``signoff sim`` of ``lane_draw2``, 2026-12-20) cost 233 CPU s for its
+transient (0.91 CPU s a compared bit) and 467 CPU s with its block runs, over
+the 450 CPU s allowed a lane run, which is why the slow corners now start at
+3 ps. The same lane at 3 ps cost 207 CPU s (0.81 CPU s a bit) and 457 CPU s
+in all, with an eye 0.09 mV higher and the same width. The lane at ff with
+draw 1 and 2 ps from the start (``signoff sim`` of a copy of the lane bench,
+2026-12-20) ran through with no rerun, but cost 314 CPU s for its transient
+(1.22 CPU s a bit) and 554 CPU s with its block runs. Both runs were made
+while the machine carried a load of about 7 on 8 cores; the same blocks
+stage cost 198 CPU s at ff earlier the same day under a lighter load. The
+lane run at ff stays above 450 CPU s, and the block runs alone take 230 to
+260 CPU s against the 150 CPU s of the plan, the clock-phase decks about
+100 CPU s of them.
+
+3.14 Lane over more draws and a second pattern
+----------------------------------------------
+
+``make draws`` runs the lane at ss_hot over draws 3 to 6 and, at draw 1, with
+PRBS15 in place of PRBS7 on the victim; it is not part of CI. The draw-2 lane
+is a project row (``prbs_long_draw2``) and is listed with them. Every run
+below is schematic, at ss_hot, with 3 ps steps unless marked, and compares
+256 bits after a 40-bit preamble; the folder is the run's under the
+target's output folder (``make draws OUT=build/rob_dr``, 2026-12-20), or the
+run named. The column "width as printed" is the figure the lane printed in
+that run; "width at vref" is the eye width recomputed from the same
+waveforms with the threshold referred to each summer's own output at vref
+(note 3.16), measured by an operating point of that run's drawn netlist.
+
+The lane over the draws gives these figures.
+
+==================  ======  ====  ===============  =================  =============  ======
+Run                 Errors  Bits  Eye height (mV)  Width as printed   Width at vref  CPU s
+==================  ======  ====  ===============  =================  =============  ======
+draw 2, 2.5 ps [1]  0       256   28.9             0.432              not computed   467
+draw 2 [2]          0       256   29.0             0.432              0.792          457
+draw 3              0       256   30.1             0.540              0.744          512
+draw 4              0       256   30.0             0.012              0.744          520
+draw 5              0       256   26.6             0.396              0.756          488
+draw 6              0       256   26.4             0.468              0.780          461
+draw 1, PRBS15      0       256   26.1             0.552              0.732          490
+==================  ======  ====  ===============  =================  =============  ======
+
+[1] ``signoff sim`` of ``lane_draw2``, folder build/rob_d2_sh, before the
+slow corners moved to 3 ps. [2] The same, folder build/rob_d2_sh3.
+
+No run made an error, and the eye height moved between 26.1 and 30.1 mV. The
+clock decks held the pad 119 to 152 mV from vref. The widths as printed,
+0.012 to 0.54 UI, came almost wholly from the threshold error of note 3.16,
+and at vref the widths lie between 0.732 and 0.792 UI.
+
+3.15 Crossed corners
+--------------------
+
+``make crossed`` runs the shortest bench of each block once at four crossings
+of the specification's ranges that no locked corner holds, and writes the
+results to the document Havrix crossed corners. The crossings are defined as
+corners of their own in a configuration that the script writes into its run
+folder, because signoff refuses rscale and cscale given with ``--at`` to a
+deck (ctle, tap1) that names them only inside the cells. The run of
+2026-12-20 gave these misses (schematic, ``signoff sim`` through the target).
+
+* CTLE boost at the highest code, fast process at 105 C with 0.665 V: 5.99 dB
+  with the pad at the low end of the swing (6.13 dB at vref) against 6 dB. It
+  is held by the project row ``ctle_boost_max_fast_hot_low`` and listed as
+  pending.
+* CTLE boost at the highest code, ss_hot with resistors and capacitors 15 %
+  low: 5.58 to 5.68 dB over the swing against 6 dB. Listed, because no row can
+  set rscale or cscale on the ctle deck. The share of resistors and capacitors
+  in it was not measured.
+* Tap-1 settling, ff with resistors and capacitors 15 % high: 82.6 ps against
+  70 ps. In copies of the tap1 deck with a waveform written, the even summer
+  output was within 1 mV of its final level from 30 to 10 ps before the even
+  clock's 50 % crossing, and the clock edge of its data and error slicers
+  then pulled it by 20 mV in the last 5 ps, which is more than 10 % of the
+  179 mV tap-1 step, so the bench's last exit from the band falls at 82 ps.
+  The resistors cause it: with rscale 1.15 and cscale 0.85 the figure was
+  82.6 ps, with rscale 0.85 and cscale 1.15 it was 25.2 ps, with a spike of
+  11.7 mV. This is the clock kick of note 5.6, here grown with the summer's
+  load resistance, and it reaches the sampling instant. The cure belongs to
+  the slicers' clock-to-input capacitors or the summer load, not to the
+  bench. Listed, because no row can set rscale on the tap1 deck.
+* Slicer residual after trim, ff with resistors and capacitors 15 % high:
+  11.09 mV against 8 mV. Seeds 104, 105, 110, 114 and 116 each have a slicer
+  at -10.8 to -11.1 mV, the end of the residual ramp, and seed 105's even trim
+  ends at code 127 with the largest raw offset of 153.6 mV (raw sigma 37.5 mV,
+  against 28.5 mV at slow_cold_high). Listed, because a row would rerun the
+  offset bench, about 700 CPU s, in every CI run.
+
+The timing-margin estimate, a stretch row, stays below 0.15 UI at every
+crossing, as at the locked corners.
+
+3.16 Lane thresholds not referred to the summer's level
+-------------------------------------------------------
+
+Each slicer's offset is found by a trim search with the pad at vref, so it is
+referred to the summer's output at vref, which carries the drawn offsets of
+the CTLE and of that summer. The lane took the eye width and the error
+level at the offset plus the trim alone, against the absolute summer output,
+so a summer whose output at vref was 16 mV off put the threshold at the edge
+of the eye. In the draw-4 lane at ss_hot the odd eye ran from -0.4 to
+29.6 mV, and the printed width was 0.012 UI with no error in 256 bits. The
+blocks stage now measures each summer's output at vref by an operating point
+under calibration conditions (slicers held in reset), and the lane adds it to
+the threshold and to the error slicer's level. Recomputed from the stored
+waveforms, the widths become 0.732 to 0.792 UI over the draws of note 3.14,
+and 0.792 UI for draw 1 at ff (0.684 as printed). The operating point leaves
+out the slicers' kick, about 2 to 3 mV. The model reads the same offsets
+against a pulse response whose levels are absolute summer outputs, so its
+thresholds may carry the same error; this was not checked.
 
 4 Front end
 ===========
