@@ -265,7 +265,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        threshold[half] = slicers[half]["y_vref_v"] + slicers[half]["offset_v"] + (codes[trim] - 64) * slicers[half]["trim_step_v"]
+        threshold[half] = slicer_threshold(slicers[half], codes[trim])
         instants[half] = edges
     sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
     for half, wave in (("even", ye), ("odd", yo)):
@@ -278,8 +278,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
               for half, wave in (("even", ye), ("odd", yo))]
 
     # each eout against its own bit's summer output and level
-    level = slicers["error"]["y_vref_v"] + codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
-        (codes["trim_err"] - 64) * slicers["error"]["trim_step_v"]
+    level = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 
@@ -290,6 +289,11 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     log(f"eye height {height * 1e3:.1f} mV (worse half {worst}), model {modelled['eye_height_v'] * 1e3:.1f} mV")
     return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "eye_width_ui": min(widths),
             "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches}
+
+
+def slicer_threshold(slicer, trim):
+    """A slicer's threshold on the summer output itself, at a trim code."""
+    return slicer["y_vref_v"] + slicer["offset_v"] + (trim - 64) * slicer["trim_step_v"]
 
 
 def _sample_latency(time, ye, yo, instants, threshold, victim):

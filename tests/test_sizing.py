@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_sizing.py -- bench step sizing and the second pattern
+# test_sizing.py -- bench step sizing, pattern and lane threshold
 # ==============================================================================
 
 import unittest
@@ -122,6 +122,26 @@ class SecondPattern(unittest.TestCase):
                 lane.prbs15(seed, 10)
         with self.assertRaises(lane.measure.MeasurementError):
             lane.victim_bits("prbs9", 10)
+
+
+
+class Threshold(unittest.TestCase):
+
+    def setUp(self):
+        from benches import lane
+        self.threshold = lane.slicer_threshold
+
+    def test_known_answer_holds_the_summer_level(self):
+        slicer = {"y_vref_v": 0.0159, "offset_v": 0.018, "trim_step_v": 0.0021}
+        self.assertAlmostEqual(self.threshold(slicer, 55), 0.0159 + 0.018 - 9 * 0.0021, places=12)
+
+    def test_higher_code_raises_the_threshold(self):
+        slicer = {"y_vref_v": -0.01, "offset_v": 0.0, "trim_step_v": 0.002}
+        self.assertAlmostEqual(self.threshold(slicer, 66) - self.threshold(slicer, 64), 0.004, places=12)
+
+    def test_missing_level_fails(self):
+        with self.assertRaises(KeyError):
+            self.threshold({"offset_v": 0.0, "trim_step_v": 0.002}, 64)
 
 
 if __name__ == "__main__":
