@@ -253,11 +253,14 @@ the 450 CPU s allowed a lane run, which is why the slow corners now start at
 in all, with an eye 0.09 mV higher and the same width. The lane at ff with
 draw 1 and 2 ps from the start (``signoff sim`` of a copy of the lane bench,
 2026-12-20) ran through with no rerun, but cost 314 CPU s for its transient
-(1.22 CPU s a bit) and 554 CPU s with its block runs. Both runs were made
-while the machine carried a load of about 7 on 8 cores; the same blocks
-stage cost 198 CPU s at ff earlier the same day under a lighter load. The
-lane run at ff stays above 450 CPU s, and the block runs alone take 230 to
-260 CPU s against the 150 CPU s of the plan, the clock-phase decks about
+(1.22 CPU s a bit) and 554 CPU s with its block runs; the draw-2 lane at ff,
+run later under less load, cost 228 CPU s for its transient (0.89 CPU s a
+bit) and 444 CPU s in all. These runs shared the machine with other work (a
+load of about 7 on 8 cores was seen during the draws of note 3.14), which
+raises CPU time; the blocks stage alone cost 198 to 233 CPU s at ff on the
+same day. The
+lane run at ff is near or above 450 CPU s, and the block runs alone take 210
+to 260 CPU s against the 150 CPU s of the plan, the clock-phase decks about
 100 CPU s of them.
 
 3.14 Lane over more draws and a second pattern
@@ -295,6 +298,22 @@ No run made an error, and the eye height moved between 26.1 and 30.1 mV. The
 clock decks held the pad 119 to 152 mV from vref. The widths as printed,
 0.012 to 0.54 UI, came almost wholly from the threshold error of note 3.16,
 and at vref the widths lie between 0.732 and 0.792 UI.
+
+The row ``prbs_long_draw2`` runs the draw-2 lane at ss_cold. Draw 2 was run
+at every corner (``signoff sim`` of ``lane_draw2``, 2026-12-20, the runs at
+ss_cold, tt and ff after the change of note 3.16), and the table gives its
+figures, with the ss_hot width recomputed at vref. The width is least at
+ss_cold and tt alike, and ss_cold has the lower eye, so ss_cold holds the
+row.
+
+=======  ======  ====  ===============  ==============  ======
+Corner   Errors  Bits  Eye height (mV)  Eye width (UI)  CPU s
+=======  ======  ====  ===============  ==============  ======
+tt       0       256   40.4             0.744           404
+ff       0       256   45.1             0.828           444
+ss_hot   0       256   29.0             0.792           457
+ss_cold  0       256   29.5             0.744           443
+=======  ======  ====  ===============  ==============  ======
 
 3.15 Crossed corners
 --------------------
