@@ -331,9 +331,11 @@ deck (ctle, tap1) that names them only inside the cells. The run of
   is held by the project row ``ctle_boost_max_fast_hot_low`` and listed as
   pending.
 * CTLE boost at the highest code, ss_hot with resistors and capacitors 15 %
-  low: 5.58 to 5.68 dB over the swing against 6 dB. Listed, because no row can
-  set rscale or cscale on the ctle deck. The share of resistors and capacitors
-  in it was not measured.
+  low: 5.58 to 5.68 dB over the swing against 6 dB. At ss_hot itself the
+  figure is 6.53 dB; with only the resistors 15 % low it was 5.95 dB, and with
+  only the capacitors 6.23 dB (the ctle bench at two more corners of their
+  own, ``signoff sim``, 2026-12-20), so the resistors take the larger share.
+  Listed, because no row can set rscale or cscale on the ctle deck.
 * Tap-1 settling, ff with resistors and capacitors 15 % high: 82.6 ps against
   70 ps. In copies of the tap1 deck with a waveform written, the even summer
   output was within 1 mV of its final level from 30 to 10 ps before the even
