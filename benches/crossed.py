@@ -143,15 +143,19 @@ def rst_table(header, rows):
     return lines + [rule]
 
 
-def document(folder, results, started, finished):
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+def revision():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
+def document(folder, results, started, finished, tree):
     title = "Havrix crossed corners"
     lines = ["=" * len(title), title, "=" * len(title), "",
              "This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is",
              "not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of",
              "cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,",
              f"in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}, from "
-             f"{started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC on the tree {revision.stdout.strip() or 'unknown'}.",
+             f"{started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC on the tree {tree}.",
              "Causes and remedies of the failures are kept in the design notes, section",
              "Lane benches, note Crossed corners.", ""]
 
@@ -205,6 +209,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     configuration(folder)
+    tree = revision() + (", read back later" if arguments.report else "")
     started = datetime.datetime.now(datetime.timezone.utc)
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(lambda item: run(folder, *item, again=not arguments.report), runs()))
@@ -214,7 +219,7 @@ def main():
         if logs:
             started = datetime.datetime.fromtimestamp(min(logs), datetime.timezone.utc)
             finished = datetime.datetime.fromtimestamp(max(logs), datetime.timezone.utc)
-    arguments.document.write_text(document(folder, results, started, finished))
+    arguments.document.write_text(document(folder, results, started, finished, tree))
 
     halted = [result for result in results if stopped(result)]
     for result in results:

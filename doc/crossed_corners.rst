@@ -5,7 +5,7 @@ Havrix crossed corners
 This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is
 not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of
 cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,
-in build/rob_x2/crossed, from 2026-12-20 15:47 to 16:14 UTC on the tree c5437c7-dirty.
+in build/rob_x3/crossed, from 2026-12-20 17:06 to 17:30 UTC on the tree 44a72fc-dirty.
 Causes and remedies of the failures are kept in the design notes, section
 Lane benches, note Crossed corners.
 
@@ -42,59 +42,60 @@ The table holds every row that signoff judged on each run, with its status as
 signoff gave it. signoff exits with status 1 when a row is missed. A run that
 stopped has no rows and is listed in section 3.
 
-================================  ======  ============================================================================  ================  =========  ===================================
-Where                             Bench   Row                                                                           Limit             Worst      Status
-================================  ======  ============================================================================  ================  =========  ===================================
-slow_cold_high                    ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     6.6582     met on the schematic
-slow_cold_high                    ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.099112  met on the schematic
-slow_cold_high                    tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     27.425     met on the schematic
-slow_cold_high                    blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.82031    met on the schematic
-slow_cold_high                    blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
-slow_cold_high                    blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.755     met on the schematic
-slow_cold_high                    blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.098936   missed on the schematic (stretch)
-slow_cold_high                    blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.6118     measured on the schematic (stretch)
-slow_cold_high                    blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_cold_high                    offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      3.51       met on the schematic
-slow_cold_high                    offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
-slow_cold_high                    offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
-slow_cold_high                    offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       28.54      measured on the schematic (stretch)
-slow_cold_high                    offset  Slicer offset before trim, largest magnitude                                  no limit mV       94.09      measured on the schematic (stretch)
-fast_hot_low                      ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.9899     missed on the schematic
-fast_hot_low                      ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.2505    met on the schematic
-fast_hot_low temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.9899     missed on the schematic
-fast_hot_low                      tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     25.532     met on the schematic
-fast_hot_low                      blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
-fast_hot_low                      blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
-fast_hot_low                      blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.989     met on the schematic
-fast_hot_low                      blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.078573   missed on the schematic (stretch)
-fast_hot_low                      blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.8433     measured on the schematic (stretch)
-fast_hot_low                      blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-fast_passives                     ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.577      missed on the schematic
-fast_passives                     ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.20319   met on the schematic
-fast_passives temp=105 vdd=0.665  ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.577      missed on the schematic
-fast_passives                     tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     26.171     met on the schematic
-fast_passives                     blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
-fast_passives                     blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.477     met on the schematic
-fast_passives                     blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.669     met on the schematic
-fast_passives                     blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0          missed on the schematic (stretch)
-fast_passives                     blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.7149     measured on the schematic (stretch)
-fast_passives                     blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_passives                     ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     7.7232     met on the schematic
-slow_passives                     ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.17036   met on the schematic
-slow_passives temp=105 vdd=0.665  ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     6.8376     met on the schematic
-slow_passives                     tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     82.612     missed on the schematic
-slow_passives                     blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.79688    met on the schematic
-slow_passives                     blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.819     met on the schematic
-slow_passives                     blocks  Calibration and adaptation time, short channel, model                         at most 40 us     12.352     met on the schematic
-slow_passives                     blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.11076    missed on the schematic (stretch)
-slow_passives                     blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.9734     measured on the schematic (stretch)
-slow_passives                     blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_passives                     offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      11.09      missed on the schematic
-slow_passives                     offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
-slow_passives                     offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
-slow_passives                     offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       37.52      measured on the schematic (stretch)
-slow_passives                     offset  Slicer offset before trim, largest magnitude                                  no limit mV       153.6      measured on the schematic (stretch)
-================================  ======  ============================================================================  ================  =========  ===================================
+=================================  ======  ============================================================================  ================  =========  ===================================
+Where                              Bench   Row                                                                           Limit             Worst      Status
+=================================  ======  ============================================================================  ================  =========  ===================================
+slow_cold_high                     ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     6.6582     met on the schematic
+slow_cold_high                     ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.099112  met on the schematic
+slow_cold_high temp=105 vdd=0.665  ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.9455     missed on the schematic
+slow_cold_high                     tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     27.425     met on the schematic
+slow_cold_high                     blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.82031    met on the schematic
+slow_cold_high                     blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
+slow_cold_high                     blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.755     met on the schematic
+slow_cold_high                     blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.098936   missed on the schematic (stretch)
+slow_cold_high                     blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.6118     measured on the schematic (stretch)
+slow_cold_high                     blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
+slow_cold_high                     offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      3.51       met on the schematic
+slow_cold_high                     offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
+slow_cold_high                     offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
+slow_cold_high                     offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       28.54      measured on the schematic (stretch)
+slow_cold_high                     offset  Slicer offset before trim, largest magnitude                                  no limit mV       94.09      measured on the schematic (stretch)
+fast_hot_low                       ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.9899     missed on the schematic
+fast_hot_low                       ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.2505    met on the schematic
+fast_hot_low temp=105 vdd=0.665    ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.9899     missed on the schematic
+fast_hot_low                       tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     25.532     met on the schematic
+fast_hot_low                       blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
+fast_hot_low                       blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
+fast_hot_low                       blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.989     met on the schematic
+fast_hot_low                       blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.078573   missed on the schematic (stretch)
+fast_hot_low                       blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.8433     measured on the schematic (stretch)
+fast_hot_low                       blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
+fast_passives                      ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.577      missed on the schematic
+fast_passives                      ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.20319   met on the schematic
+fast_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.577      missed on the schematic
+fast_passives                      tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     26.171     met on the schematic
+fast_passives                      blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
+fast_passives                      blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.477     met on the schematic
+fast_passives                      blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.669     met on the schematic
+fast_passives                      blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0          missed on the schematic (stretch)
+fast_passives                      blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.7149     measured on the schematic (stretch)
+fast_passives                      blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
+slow_passives                      ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     7.7232     met on the schematic
+slow_passives                      ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.17036   met on the schematic
+slow_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     6.8376     met on the schematic
+slow_passives                      tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     82.612     missed on the schematic
+slow_passives                      blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.79688    met on the schematic
+slow_passives                      blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.819     met on the schematic
+slow_passives                      blocks  Calibration and adaptation time, short channel, model                         at most 40 us     12.352     met on the schematic
+slow_passives                      blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.11076    missed on the schematic (stretch)
+slow_passives                      blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.9734     measured on the schematic (stretch)
+slow_passives                      blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
+slow_passives                      offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      11.09      missed on the schematic
+slow_passives                      offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
+slow_passives                      offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
+slow_passives                      offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       37.52      measured on the schematic (stretch)
+slow_passives                      offset  Slicer offset before trim, largest magnitude                                  no limit mV       153.6      measured on the schematic (stretch)
+=================================  ======  ============================================================================  ================  =========  ===================================
 
 3 Runs
 ======
@@ -104,12 +105,13 @@ Every run is listed with its exit status and what it printed or why it stopped.
 slow_cold_high, ctle
 --------------------
 
-Ran through (exit status 0), and signoff printed:
+Ran through (exit status 1), and signoff printed:
 
 ::
 
     row ctle_boost_max, met on the schematic: 6.65821 dB (at least 6) at slow_cold_high; 3 values from 6.6582 to 6.7265
     row ctle_boost_min, met on the schematic: -0.0991122 dB (at most 0) at slow_cold_high; 3 values from -0.11524 to -0.099112
+    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.94545 dB (at least 6) at slow_cold_high temp=105 vdd=0.665; 3 values from 5.9455 to 6.0461, 1 outside
 
 slow_cold_high, tap1
 --------------------

@@ -323,13 +323,16 @@ of the specification's ranges that no locked corner holds, and writes the
 results to the document Havrix crossed corners. The crossings are defined as
 corners of their own in a configuration that the script writes into its run
 folder, because signoff refuses rscale and cscale given with ``--at`` to a
-deck (ctle, tap1) that names them only inside the cells. The run of
-2026-12-20 gave these misses (schematic, ``signoff sim`` through the target).
+deck (ctle, tap1) that names them only inside the cells. Two runs of the
+target on 2026-12-20, the second after the changes of note 3.16, gave the same
+figures and these misses (schematic, ``signoff sim`` through the target).
 
 * CTLE boost at the highest code, fast process at 105 C with 0.665 V: 5.99 dB
   with the pad at the low end of the swing (6.13 dB at vref) against 6 dB. It
   is held by the project row ``ctle_boost_max_fast_hot_low`` and listed as
-  pending.
+  pending. The target runs that row's settings on top of every crossing too,
+  and on slow_cold_high they make ss at 105 C and 0.665 V with the resistors
+  15 % low and the capacitors 15 % high, where it gave 5.95 dB.
 * CTLE boost at the highest code, ss_hot with resistors and capacitors 15 %
   low: 5.58 to 5.68 dB over the swing against 6 dB. At ss_hot itself the
   figure is 6.53 dB; with only the resistors 15 % low it was 5.95 dB, and with
