@@ -31,10 +31,11 @@ TAIL = 1.6e-9
 MOST_LATENCY = 48
 # largest time step of the lane transient by process. 2 ps throughout moved the eye by about 1 mV at
 # tt against 3 ps and cost a quarter more; 3 ps and 2.5 ps each stopped on the pad node at ff after
-# a slicer change, where 2 ps ran through, so ff starts at 2 ps.
-MAX_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2e-12}
+# a slicer change, where 2 ps ran through, so ff starts at 2 ps. ss takes 3 ps to hold its lane run
+# near 450 CPU s, since at 2.5 ps its transient alone cost 0.91 CPU s a bit.
+MAX_STEPS = {"tt": 2.5e-12, "ss": 3e-12, "ff": 2e-12}
 # smaller steps, tried in turn only while ngspice still stops on a time step too small
-FALLBACK_STEPS = (2e-12, 1.5e-12)
+FALLBACK_STEPS = (2.5e-12, 2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
 
@@ -81,6 +82,11 @@ def measure_blocks(runner, corner, log):
     searches = {}
     found["slicers"], found["dc_gain"] = blocks.slicer_offsets(runner, long_codes, vdd, vref_volts, room, searches)
     log("trim searches: " + ", ".join(f"{shift * 1e3:+.0f} mV {found_codes}" for shift, found_codes in sorted(searches.items())))
+    # offsets are referred to each summer's own level at vref, which the lane's thresholds need
+    levels = blocks.summer_levels(runner, long_codes, vdd)
+    for slicer, half in (("even", "even"), ("odd", "odd"), ("error", "even")):
+        found["slicers"][slicer]["y_vref_v"] = levels[half]
+    log("summer output at vref: " + ", ".join(f"{half} {value * 1e3:.1f} mV" for half, value in levels.items()))
     trimmed = long_codes | {key: int(round(TRIM_CENTRE - found["slicers"][slicer]["offset_v"] / found["slicers"][slicer]["trim_step_v"] - 0.5))
                             for key, slicer in (("trim_even", "even"), ("trim_odd", "odd"), ("trim_err", "error"))}
 
@@ -294,7 +300,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
-        threshold[half] = slicers[half]["offset_v"] + (codes[trim] - TRIM_CENTRE) * slicers[half]["trim_step_v"]
+        threshold[half] = slicer_threshold(slicers[half], codes[trim])
         instants[half] = edges
     sample_latency = _sample_latency(time, ye, yo, instants, threshold, victim)
     for half, wave in (("even", ye), ("odd", yo)):
@@ -307,8 +313,7 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
               for half, wave in (("even", ye), ("odd", yo))]
 
     # each eout against its own bit's summer output and level
-    level = codes["level"] * slicers["error"]["level_step_v"] + slicers["error"]["offset_v"] + \
-        (codes["trim_err"] - TRIM_CENTRE) * slicers["error"]["trim_step_v"]
+    level = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 
@@ -319,6 +324,11 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     log(f"eye height {height * 1e3:.1f} mV (worse half {worst}), model {modelled['eye_height_v'] * 1e3:.1f} mV")
     return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "eye_width_ui": min(widths),
             "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches}
+
+
+def slicer_threshold(slicer, trim):
+    """A slicer's threshold on the summer output itself, at a trim code."""
+    return slicer["y_vref_v"] + slicer["offset_v"] + (trim - TRIM_CENTRE) * slicer["trim_step_v"]
 
 
 def _sample_latency(time, ye, yo, instants, threshold, victim):
