@@ -5,6 +5,7 @@
 import unittest
 
 from benches import sizing
+from model.receiver import TRIM_CENTRE
 
 TOP = 127
 
@@ -133,15 +134,16 @@ class Threshold(unittest.TestCase):
 
     def test_known_answer_holds_the_summer_level(self):
         slicer = {"y_vref_v": 0.0159, "offset_v": 0.018, "trim_step_v": 0.0021}
-        self.assertAlmostEqual(self.threshold(slicer, 55), 0.0159 + 0.018 - 9 * 0.0021, places=12)
+        self.assertAlmostEqual(self.threshold(slicer, TRIM_CENTRE - 9), 0.0159 + 0.018 - 9 * 0.0021, places=12)
 
     def test_higher_code_raises_the_threshold(self):
         slicer = {"y_vref_v": -0.01, "offset_v": 0.0, "trim_step_v": 0.002}
-        self.assertAlmostEqual(self.threshold(slicer, 66) - self.threshold(slicer, 64), 0.004, places=12)
+        self.assertAlmostEqual(self.threshold(slicer, TRIM_CENTRE + 2) - self.threshold(slicer, TRIM_CENTRE), 0.004,
+                               places=12)
 
     def test_missing_level_fails(self):
         with self.assertRaises(KeyError):
-            self.threshold({"offset_v": 0.0, "trim_step_v": 0.002}, 64)
+            self.threshold({"offset_v": 0.0, "trim_step_v": 0.002}, TRIM_CENTRE)
 
 
 if __name__ == "__main__":
