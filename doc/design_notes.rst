@@ -622,8 +622,9 @@ At ss_hot one draw (seed 107) left the error slicer 9.64 mV from its trim,
 more than three of its steps, against at most 4.63 mV on every other slicer
 and draw. The larger summer pair lowered the raw sigma from the first lane's
 30 to 35 mV, but the error slicer's worst residual, 7.4 mV at ss_hot in note
-5.6, grew on this draw, and its cause is not found yet. The trims move to 8 bits with a step of at most
-2.5 mV, and the offset row must be judged again with them.
+5.6, grew on this draw. The cause was the error slicer's incomplete
+precharge (note 8.5): with 8-fin precharge devices and the 8-bit trims the
+same draw is left within 2 mV, and the worst residual at ss_hot is 2.45 mV.
 
 5 Summer and slicers
 ====================

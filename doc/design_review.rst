@@ -12,7 +12,9 @@ covered by a part not built yet says so. A second reading of the plan added
 the cases R2.1 and R2.2, which were found by reading alone and are entered
 here as they held for the plan. The figures in the failing cases are the
 review's worked cases on the plan, not runs of this design; a figure of this
-design names its run.
+design names its run. The review of the first lane and of the revised plan
+added DR9 to DR21. Their failing cases are that review's runs of the first
+lane and its worked cases on the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +76,7 @@ design names its run.
        the error slicer's, is 3.2 to 3.7 mV over the corners. The plan's
        step of 2 mV or less is not kept: the residual row is met with the
        larger step (7.36 mV worst, ss_hot), and the step sets the smallest
-       residual.
+       residual. This trim was replaced by the 8-bit trim of DR18.
      - Bench ``offset`` at every corner prints the raw sigma, the raw
        maximum and the count of trims at a range end beside the residual.
    * - DR5
@@ -138,3 +140,144 @@ design names its run.
        is given.
      - Model tests of an idle line and of a late pattern, and logic bench
        cases ``pattern_late`` and ``pattern_never``.
+   * - DR9
+     - From the pad to the summer output the first lane's DC gain was -17 dB
+       at ss_cold, with the summer tails in triode under a CTLE output
+       common mode of 0.40 to 0.51 V, so the long channel's eye at the
+       summer was 29 to 30 mV at the slow corners.
+     - Breaks eye_height_slow
+     - The CTLE's input divider goes 0.75 towards vdd, the follower's sink
+       and the summer tails run from their own low-density bias, the
+       common-gate stage carries a 300 ohm load, and the summer gains about
+       1.7. Pad to summer DC gain -5.99 dB at ss_cold, least Vds less Vdsat
+       65.7 mV over every tail at both swing ends (``ctle`` bench, design
+       note 4.7).
+     - Row ``eye_height_slow`` (bench ``lane`` at ss_hot and ss_cold); the
+       ``ctle`` bench prints ``frontend_gain_dc_db`` and each tail's
+       ``sat_margin_*`` at both ends of the swing.
+   * - DR10
+     - The top CTLE code left post-cursor 1 at 3.5 mV and post-cursor 2 at
+       -2.6 mV at ss_cold, so sign-sign LMS adapted h1 to 1 or 2 codes and
+       boost did the DFE's work.
+     - Degrades margin and hides the technique
+     - The CTLE code is chosen on the eye after the DFE as built (tap signs,
+       steps, ranges and settled tap-1 fraction) with crosstalk and the
+       stated noise. h1 now adapts to 4 to 9 codes. Post-cursor 2 stays
+       negative (-1 to -4.5 mV), so tap-2 adapts to 0; a signed tap-2 would
+       add at most about 6 mV of eye and was not built (design note 4.11).
+     - The ``blocks`` and ``lane`` benches print ``dfe_on_eye_mv``,
+       ``dfe_off_eye_mv``, ``tap1_mv``, ``post1_mv``, ``tap2_mv`` and
+       ``post2_mv``.
+   * - DR11
+     - Only ``vrefn`` carried a wire load among the nets between blocks,
+       and the error slicer had no ``wirefactor``, so doubling the wire
+       loads moved the eye by at most 0.6 mV.
+     - The wire-load rows measured less than they claimed
+     - Every net of the doubled path in the slice top (summer outputs,
+       decisions, the tap-1 crossing wires, ``e_even``) carries
+       ``cwire*wirefactor``, every other net between blocks ``cwire``, and
+       the error slicer's nets ``cwire*wirefactor`` (design note 6.15).
+     - Rows ``prbs_long_wire2x`` and ``eye_height_wire2x`` (bench ``lane``
+       at ``wirefactor`` 2).
+   * - DR12
+     - The strobe receiver converted one side only and clk180 was clk0
+       inverted, so a one-sigma shift on its one-fin replica moved the
+       clk0-to-clk180 spacing by 13.6 ps, and no draw touched the clock
+       path.
+     - PRBS errors and eye width on silicon
+     - A current-mode first stage of 512 fins a side, a second stage fed
+       from both of its outputs, and the strobe receiver and delay line in
+       the lane's mismatch draw. Over 20 draws at tt the spacing still lies
+       outside +-3 ps of half a period on 8 draws (worst 6.24 ps, design
+       note 6.14), so this budget of the plan is not met.
+     - ``make clock-spacing`` (outside CI, 20 draws, recorded in design
+       note 6.14); every lane run carries the drawn clock path. The missed
+       spacing is on the open list.
+   * - DR13
+     - With the strobe idle the converter sat at its trip point with a gain
+       of 320 V/V, so noise could clock the slicers, divider and
+       deserialiser before the strobe started.
+     - Undefined start-up and burst behaviour
+     - The enable ``wck_en`` turns the receiver's tail off and parks every
+       clock node at a rail; the logic raises it before calibration.
+     - The ``blocks`` bench's idle deck (both pads at VDD with seeded noise,
+       ``wck_en`` low) and project rows ``idle_strobe_edges`` (0 edges) and
+       ``idle_strobe_supply`` (at most 100 uA); logic case
+       ``strobe_stopped``.
+   * - DR14
+     - With other fixed draws the lane stopped in its block stage, because a
+       fixed pad shift of +-100 mV was only about +-14 mV at the summer.
+     - Breaks prbs_long on silicon
+     - Every pad shift of the block stage is sized from the measured swing,
+       gain and trim searches (``benches/sizing.py``, design note 3.12), and
+       a second fixed draw runs the lane at ss_cold. The eye width's spread
+       over draws came from a threshold not referred to the summer's level
+       (design note 3.16), now mended.
+     - Project row ``prbs_long_draw2`` (bench ``lane_draw2``); ``make
+       draws`` (outside CI, four more draws and PRBS15, design note 3.14).
+   * - DR15
+     - A 10 mV supply step moved every clk0 edge by about 2.6 ps, and the
+       estimate assumed no supply term.
+     - Sampling phase error against a small margin
+     - The estimate assumes 5 mV rms of supply noise and adds the clock
+       path's measured sensitivity times that noise to its jitter (design
+       note 6.13).
+     - The ``blocks`` bench prints ``clock_ps_per_mv``,
+       ``supply_noise_mv_rms`` and ``supply_jitter_ps_rms``.
+   * - DR16
+     - Closing the calibration switch on a line that sat at VDD moves VREF by
+       about 167 mV with a 72 ns time constant, so the first search step
+       decides during the transient.
+     - Calibration time-outs on healthy slices
+     - A settling wait of 750 controller cycles (1 us) after the switch
+       closes and after the termination returns, in the logic and the
+       model.
+     - Logic case ``line_at_vdd``; with both waits cut to 10 cycles on a copy
+       its slices raise ``cal_timeout`` (``rtl/README.rst``).
+   * - DR17
+     - With 1.6 to 1.9 mV of noise against a trim step of 2 to 3.7 mV, a
+       strict opposite-sides rule refused about 4 % of error slicers.
+     - Time-outs on healthy slices
+     - A trim is also accepted when a count of the final pair lies within
+       three binomial sigmas of half, in the logic and the model.
+     - Logic cases ``noise_seeds`` and ``noise_more_seeds``.
+   * - DR18
+     - The plan sized the trim for a 20 mV sigma while the first lane
+       measured 30 to 35 mV, and the front end's new gain amplifies the
+       CTLE's and summer's offsets.
+     - Breaks offset_residual
+     - An 8-bit trim (centre 128) with the data slicers' trim pair at 40
+       fins and the error slicer's precharge doubled. The least data-slicer
+       range is 160 mV, 5.25 times the worst raw sigma, with steps of 1.27
+       to 1.70 mV (design notes 8.4 and 8.5).
+     - Bench ``offset`` at every corner and project rows
+       ``offset_trim_step``, ``offset_trim_range`` and
+       ``offset_trims_at_range_end``.
+   * - DR19
+     - A stage that takes the whole pad swing, sized at the mean input, has
+       its tail at about -0.03 V when the gate falls to 0.296 V at ss_cold.
+     - Linearity, offset and eye height
+     - The divider towards vdd lifts the gate's low end to about 0.39 V at
+       ss_cold, and the sink runs at about 3 uA a fin with its own bias, so
+       its Vdsat is near 0.1 V.
+     - The ``ctle`` bench's saturation margins at both swing ends and its
+       gain ratios at the two ends.
+   * - DR20
+     - At the first lane's measured costs the revised plan's CI came to
+       12,450 to 14,400 CPU s.
+     - Risks CI's time limit on two cores
+     - The offset bench puts the three slicers of a draw in one deck, the
+       lane's time step is set by process from the start, and the block
+       runs' clock decks are shorter. The offset bench at ss_cold (about
+       405 CPU s) and the block runs (about 180 to 260 CPU s) stay over the
+       plan's 400 and 150 CPU s.
+     - ``time`` around ``.ci/run`` on a clean clone; every bench prints its
+       CPU seconds.
+   * - DR21
+     - ``short_mode`` set before ``start`` turned the error slicer off
+       through calibration, and a code written during adaptation left its
+       loop open.
+     - False time-outs
+     - Code writes and ``short_mode`` take effect only in mission; written
+       during training they wait.
+     - Logic case ``writes_during_training``.
