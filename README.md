@@ -28,20 +28,25 @@ levels written by the logic.
 | Termination | `cells/termination.sp` | 5-bit PMOS-switched legs to `vddterm`, 50 Ω |
 | Reference | `cells/vref.sp` | 6-bit reference, 0.60 to 0.85 VDD |
 | Bias | `cells/bias.sp` | resistor-referenced NMOS bias `nbias` |
-| CTLE | `cells/ctle.sp` | pseudo-differential CTLE, pad against vref, 3-bit boost |
-| Summer | `cells/summer.sp` | current-mode summer with tap-1 and tap-2 DACs (one per half) |
-| Data slicer | `cells/slicer.sp` | StrongARM, one-stage SR latch, 7-bit trim (one per half) |
+| CTLE | `cells/ctle.sp` | pseudo-differential CTLE, pad against vref, 3-bit boost, own low-density bias |
+| Summer | `cells/summer.sp` | current-mode summer of gain about 1.7 with tap-1 and tap-2 DACs (one per half) |
+| Data slicer | `cells/slicer.sp` | StrongARM, one-stage SR latch, 8-bit trim (one per half) |
 | Error slicer | `cells/error_slicer.sp` | data slicer plus a 6-bit level pair (even half, dummy on odd) |
-| Strobe receiver | `cells/strobe_rx.sp` | terminated differential strobe to CMOS clock |
+| Strobe receiver | `cells/strobe_rx.sp` | terminated strobe, converted from both inputs, parked by `wck_en` |
 | Delay line | `cells/delay_line.sp` | 6-bit switched-load delay, clk0 and clk180 |
 | Divider | `cells/divider.sp` | 3 GHz and 1.5 GHz clocks |
 | Deserialiser | `cells/deserialiser.sp` | 1:8 with the error bit, word clock at 1.5 GHz |
 
-`cells/rx_slice.sp` joins the blocks and is included by the benches. The model in `model/`
-computes the codes that the lane uses: the termination, reference, CTLE and strobe-delay codes from
-block runs, and the trims, taps and level by running the offset calibration and the sign-sign LMS
-that the logic will carry. In each deserialiser word `dout0` is the oldest bit, even bits sit on
-even indices, and `eout` is the error sample of the even bit in `dout6`.
+`cells/rx_slice.sp` joins the blocks and is included by the benches. The byte lane's logic in
+`rtl/` (eight slices, SystemVerilog, described in `rtl/README.rst`) runs on the controller's
+750 MHz clock. It takes each slice's words through a Gray-pointer FIFO, trims every slicer's offset
+by successive approximation, adapts the level, h1 and h2 by sign-sign LMS, and checks PRBS7 in
+mission mode. The termination, reference, CTLE and strobe-delay codes are chosen by the model in
+`model/` from block runs at the corner. The trims, taps and level that the transistor lane uses are
+the ones that the RTL finds when it runs in Icarus around the model at the same corner, and the
+model's own calibration and adaptation run beside it as the reference. In each deserialiser word
+`dout0` is the oldest bit, even bits sit on even indices, and `eout` is the error sample of the
+even bit in `dout6`.
 
 ## 2 Results
 
@@ -89,15 +94,20 @@ wire loads, the datasheet and the four planted faults.
 ## 3 Getting started
 
 On a fresh machine of the project's kind (ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT` and the `signoff` command on the path), two commands cover the work:
+`$PDK_ROOT`, Icarus Verilog 13, Yosys with `read_slang` and the `signoff` command on the path), two
+commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane at typical: block runs, model training and the whole transistor slice on the long channel, and prints its figures and rows |
-| `.ci/run` | installs what the project uses, regenerates the channels, runs the project's tests, then `signoff run` whole, and prints the open items |
+| `make lane` | runs the lane at typical once: block runs, the logic's training around the model and the whole transistor slice on the long channel, and prints its figures and rows. It exits 0 when the lane ran; sign-off judges every lane row at tt there, the slow-corner rows too, so its verdict is printed only |
+| `.ci/run` | installs what the project uses (cocotb from PyPI among them), regenerates the channels, runs the project's tests, then `signoff run` whole, and prints the open items |
 
-`make test` runs the same tests and sign-off without the installs. `make plots` redraws
-`doc/channel_loss.png`; `python3 benches/plot_eye.py RUN_FOLDER` redraws the eye from a lane run.
+`make test` runs the same tests and sign-off without the installs, and `make logic` the logic
+testbench alone. Longer runs stay outside CI and record their results, failures too: `make crossed`
+(each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`), `make
+draws` (the lane over more mismatch draws and PRBS15) and `make clock-spacing` (the clk0-to-clk180
+spacing over 20 draws). `make plots` redraws `doc/channel_loss.png`; `python3 benches/plot_eye.py
+RUN_FOLDER` redraws the eye from a lane run.
 
 ## 4 Sign-off
 
@@ -114,8 +124,9 @@ and each part of the specification not built yet, with its reason.
 |---|---|
 | `cells/` | one subcircuit a block, and `rx_slice.sp`, which joins them |
 | `channels/` | channel fit (`fit.py`), the generated ladders, the `channel` bench and its plot |
-| `benches/` | ngspice decks and the command benches (`lane.py`, `offset.py`) with their measurement code |
-| `model/` | the link model, calibration, adaptation and the error-rate estimate (see `model/README.rst`) |
-| `tests/` | the project's own tests, inputs in `tests/cases/` |
+| `rtl/` | the byte lane's SystemVerilog, one module a file, with its ports, register map and testbench cases (`rtl/README.rst`) |
+| `benches/` | ngspice decks and the command benches (`lane.py`, `offset.py`, `logic.py`) with their measurement code, and the logic's closed loop around the model (`closed_loop.py`) |
+| `model/` | the link model, calibration, adaptation, the word source of the closed loop and the error-rate estimate (see `model/README.rst`) |
+| `tests/` | the project's own tests, inputs in `tests/cases/`, the cocotb testbench in `tests/logic/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, attempts and plots |
 | `signoff/` | sign-off configuration, locked limits and the open items |
