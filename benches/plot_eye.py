@@ -36,7 +36,8 @@ def main():
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True)
     instants = {"even": measure.crossings(time, clk0, options.vdd / 2),
                 "odd": measure.crossings(time, clk180, options.vdd / 2)}
-    thresholds = {half: found["slicers"][half]["offset_v"] for half in instants}
+    # the trim codes are not in the measurements, so the untrimmed threshold picks the bit latency
+    thresholds = {half: lane.slicer_threshold(found["slicers"][half], lane.TRIM_CENTRE) for half in instants}
     latency = lane._sample_latency(time, ye, yo, instants, thresholds, victim)
     offsets = np.arange(-lane.UI, lane.UI, 1e-12)
     for axis, (half, wave) in zip(axes, (("even", ye), ("odd", yo))):

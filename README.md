@@ -50,46 +50,60 @@ even bit in `dout6`.
 
 ## 2 Results
 
-All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 8` of
-2026-12-20 (SIGNOFF OPEN: every failure is listed in `signoff/pending`). "Schematic" means the
+All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 6`, started
+on 2026-12-20 at 17:38 UTC on the tree of commit 267978d, whose design files are those of this
+commit (SIGNOFF OPEN: every failure is listed in `signoff/pending`). "Schematic" means the
 hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7 models, with no
 layout; "model" means the Python model of `model/`, built from block runs of the schematic at the
-same corner. The four corners are tt (0.70 V, 25 °C), ff (0.735 V, 0 °C), ss_hot (0.665 V, 105 °C)
-and ss_cold (0.665 V, 0 °C); the lane runs carry one fixed mismatch draw (seed 1) on the CTLE,
-summers and slicers.
+same corner; "logic" means the RTL of `rtl/` in Icarus 13 under cocotb, around the model. The four
+corners are tt (0.70 V, 25 °C), ff (0.735 V, 0 °C), ss_hot (0.665 V, 105 °C) and ss_cold (0.665 V,
+0 °C). The lane runs carry one fixed mismatch draw (seed 1) on the CTLE, the summers, the slicers,
+the strobe receiver and the delay line, and the row `prbs_long_draw2` a second one (seed 2).
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | PRBS7 errors, long channel, every corner | 0 | 0 errors in 256 bits at each corner, also with doubled wire loads | schematic, bench `lane` | met |
-| Eye height at the summer output, long channel, slow corners | at least 50 mV | 29.3 mV (ss_cold), 30.0 mV (ss_hot); 41.6 mV at tt, 45.3 mV at ff | schematic, bench `lane` | **missed**, pending |
-| Model against transistors, eye height | at most 20 % | 0.4 to 9.5 % (worst ss_hot) | model and schematic, bench `lane` | met |
-| Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.262 pJ | schematic, bench `lane` | met |
-| Eye width, long channel (stretch) | at least 0.45 UI | 0.636 UI (ss_hot) | schematic, bench `lane` | met |
-| CTLE boost at 6 GHz, highest code | at least 6 dB | 6.44 dB (ss_cold) to 7.02 dB | schematic, bench `ctle` | met |
-| CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.10 dB (ss_cold) | schematic, bench `ctle` | met |
-| 20 mV resolved and tap 1 settled at the summer | at most 70 ps | 34.0 ps (ss_hot) | schematic, bench `tap1` | met |
-| Slicer offset after trim, 20 draws, 3 slicers | at most 8 mV | 7.36 mV (ss_hot), 4.2 mV at best corner | schematic, bench `offset` | met |
-| Slicer offset before trim (stretch) | printed | sigma 30.3 to 35.2 mV, largest 127 mV | schematic, bench `offset` | printed |
-| Eye width, short channel, DFE off | at least 0.55 UI | 0.805 UI (tt) | model, bench `blocks` | met |
-| Calibration and adaptation, long / short channel | at most 40 us | 11.7 us / 12.1 us | model, bench `blocks` | met |
-| Timing margin at 1e-12, long channel (stretch) | at least 0.15 UI | 0 UI (ss_hot) to 0.14 UI, an estimate with 1.6 to 1.9 mV rms noise and 0.5 ps rms jitter | model, bench `blocks` | **missed**, listed |
-| Error bit against its own even bit (project row) | 0 mismatches, at least 8 checked | 0 of 14 to 22 at each corner | schematic, bench `lane` | met |
+| PRBS7 errors at a second mismatch draw (project row) | 0 | 0 errors in 256 bits at ss_cold | schematic, bench `lane_draw2` | met |
+| Eye height at the summer output, long channel, slow corners | at least 50 mV | 95.8 mV (ss_hot), 100.6 mV (ss_cold); 123.1 mV at tt, 137.8 mV at ff | schematic, bench `lane` | met |
+| Model against transistors, eye height | at most 20 % | 1.9 to 12.8 % (worst ff) | model and schematic, bench `lane` | met |
+| Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.314 pJ | schematic, bench `lane` | met |
+| Eye width, long channel (stretch) | at least 0.45 UI | 0.756 UI (ss_cold) to 0.792 UI | schematic, bench `lane` | met |
+| Eye height with doubled wire loads (stretch) | printed | 91.6 mV (ss_hot) to 139.2 mV (ff) | schematic, bench `lane` | printed |
+| CTLE boost at 6 GHz, highest code | at least 6 dB | 6.10 dB (ss_hot, pad at the low end of the swing) to 6.67 dB | schematic, bench `ctle` | met |
+| CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.04 dB (ss_cold) | schematic, bench `ctle` | met |
+| 20 mV resolved and tap 1 settled at the summer | at most 70 ps | 31.0 ps (ss_hot), 28.9 ps (ss_cold) | schematic, bench `tap1` | met |
+| Slicer offset after trim, 20 draws, 3 slicers | at most 8 mV | 3.10 mV (ff), 2.45 mV at best corner | schematic, bench `offset` | met |
+| Slicer offset before trim (stretch) | printed | sigma 28.2 to 30.5 mV, largest 79.6 mV | schematic, bench `offset` | printed |
+| Trim step, range and trims at a range end (project rows) | at most 2.5 mV, at least 4.5 sigma, 0 | 1.56 to 1.70 mV, 5.61 to 5.73 sigma, 0 | schematic, bench `offset` | met |
+| Eye width, short channel, DFE off | at least 0.55 UI | 0.781 UI (ss_hot) | model, bench `blocks` | met |
+| Calibration and adaptation, long / short channel | at most 40 us | 15.8 to 16.2 us / 15.9 to 16.2 us, counted by the RTL | logic around the model, bench `blocks` | met |
+| Timing margin at 1e-12, long channel (stretch) | at least 0.15 UI | 0.017 UI (ss_cold), 0.035 UI (ss_hot), 0.108 UI (tt), 0.156 UI (ff), an estimate with 2.0 to 2.4 mV rms noise and 0.9 to 2.4 ps rms jitter, supply term included | model, bench `blocks` | **missed**, listed |
+| Logic testbench failures, cases, time-out cases, unknown outputs after reset | 0, at least 6, at least 1, 0 | 0, 15, 2, 0 | logic, bench `logic` | met |
+| Synthesis warnings of the RTL (project row) | 0 | 0 | Yosys with `read_slang`, bench `logic` | met |
+| Idle strobe, clock edges and clock-path current (project rows) | 0, at most 100 uA | 0 edges, 6.1 to 33.0 uA | schematic, bench `blocks` | met |
+| Error bit against its own even bit (project rows) | 0 mismatches, at least 8 checked | 0 of 32 at each corner | schematic, bench `lane` | met |
+| CTLE boost, highest code, ff at 0.665 V and 105 °C (project row) | at least 6 dB | 5.61 dB | schematic, bench `ctle` | **missed**, pending |
 | Channel loss at 6 GHz, short / long | 3 to 3.5 dB / 10 to 10.5 dB | 3.26 dB / 10.32 dB | channel models, bench `channel` | met |
 | Far-end coupling of each neighbour, long channel | at least -35 dB | -27.0 dB | channel models, bench `channel` | met |
 | Ladder pulse against the inverse FFT of its S21 | at most 5 % | 0.52 % | channel models, bench `channel` | met |
 
-The lane's codes at tt, all chosen or trained on the model, were odt 11, vref_code 39, ctle_code 7,
-dly 53, trims 64, 62 and 50, level 12, h1 2 and h2 0 (h1 1 to 3 and h2 0 over the corners). The
-technique's own figure, printed by every `blocks` and `lane` run: at tt sign-sign LMS on the model
-converged to h1 2, h2 0 and level 12 after offset trim, and to h1 0, h2 0 and level 0 without it. A
-transistor lane run at tt cost 126 CPU s for 256 compared bits (0.49 CPU s a bit) after 118 CPU s of
-block runs; at ff its first transient stopped on a time step too small and was run again with
-smaller steps, 203 CPU s in all (0.79 CPU s a bit). The eye of the typical lane at the summer
-outputs is `doc/lane_eye_tt.png`; the channels' loss is `doc/channel_loss.png`.
+The lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the model, and
+trims 150, 156 and 154, level 23, h1 6 and h2 0, found by the RTL around the model in 11,999
+controller cycles (the model's own training, run beside it, agreed within one code). Over the
+corners h1 adapts to 4 to 9 codes against post-cursors 1 of 5.8 to 11.5 mV, and h2 to 0 against
+post-cursors 2 of -2.0 to -4.5 mV that a subtracting tap cannot cancel. The model's eye with the
+DFE on is 101.0 mV at ss_hot against 82.1 mV with it off. The technique's own figure is printed by
+every `blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to h1 9, h2 0 and
+level 23 after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the
+slicers' untrimmed offsets. A lane run cost 440 to 550 CPU s with its block runs (227 to 285 CPU s
+of them) and 0.80 to 1.18 CPU s a compared bit in its transient, and the logic's closed loop 17 to
+20 CPU s for both channels. The eye of the typical lane at the summer outputs is
+`doc/lane_eye_tt.png` (from that run's tt lane, made by `benches/plot_eye.py`); the channels' loss
+is `doc/channel_loss.png`.
 
-Not built yet, and listed in `signoff/pending`: the byte lane's SystemVerilog logic with its cocotb
-testbench and OpenROAD flow, short-channel mode and its bench, the report of margins with doubled
-wire loads, the datasheet and the four planted faults.
+Not built yet, and listed in `signoff/pending`: the logic's OpenROAD flow, the `lane_short` bench
+of short-channel mode, the report of margins with doubled wire loads, the datasheet and three of
+the four planted faults (the logic fault is built).
 
 ## 3 Getting started
 
