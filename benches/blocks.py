@@ -214,6 +214,10 @@ DELAY_LINE = "delay_line_drawn"
 # strobe periods from its start to its arrival at the pads, and to steady clocks
 FLIGHT_CYCLES = {"long": 8, "short": 2}
 SETTLE_CYCLES = 3
+# a clock runs once its periods are this close to two UI; a late start runs the deck again, at most
+# this many times in all
+PERIOD_TOLERANCE = 0.1
+START_RUNS = 3
 # strobe periods at each probed delay code. Only the last is measured, because an edge that was
 # inside the line when the code changed comes out between the two codes' phases, and at the
 # highest codes the line holds about two periods.
@@ -283,31 +287,23 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     decision it belongs to. A last segment at the highest code runs with the supply SUPPLY_STEP
     lower, and the clk0 edge's move gives supply_s_per_v.
     """
-    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES
-    cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
     start = 100e-12
-    stop = start + 2 * UI * cycles
-    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
-    lowered = segment_start[-1] - 20e-12
-    lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
-             f"Vddterm vddterm 0 {vdd}",
-             decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
-             f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50", strobe(channel, vdd, cycles, start),
-             clock_path(), enable(vdd), decks.slicers(codes, vdd)]
-    # code bits step between segments; the supply segment keeps the last code
-    for bit in range(6):
-        points, level = [(0.0, 0.0)], 0.0
-        for index, code in enumerate(DLY_PROBES):
-            target = vdd if code >> bit & 1 else 0.0
-            edge = segment_start[index] - 20e-12
-            if target != level:
-                points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
-                level = target
-        lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
-    lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
-              f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
-    runner.run(f"clock_{channel}", "\n".join(lines))
-    time, (clk0, clk180, ye, yo, q_even, q_odd) = decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
+    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES
+    for attempt in range(START_RUNS):
+        segment_start, stop, waves = _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
+        time, (clk0, clk180, ye, yo, q_even, q_odd) = waves
+
+        # the code stays at its first probe until segment 1, so the clocks' start is read up to there
+        steady = segment_start[1] - 20e-12
+        running = max(clock_start(time, clock, vdd, start, steady, stop) for clock in (clk0, clk180))
+        if running + SETTLE_CYCLES * 2 * UI <= segment_start[0] + 1e-15:
+            break
+        if attempt == START_RUNS - 1:
+            raise SimulationError(f"clock path: the clocks run from {running * 1e9:.2f} ns, after the deck's "
+                                  f"settling time, in {START_RUNS} runs")
+        # a late start on this draw: the segments move behind the clocks' own start
+        lead = int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES
+        print(f"# clock_{channel}: clocks run from {running * 1e9:.2f} ns, deck run again with {lead} lead cycles", flush=True)
 
     even, odd, held = [], [], []
     for index in range(len(DLY_PROBES) + 1):
@@ -321,7 +317,7 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
 
     kicks = {}
-    settled, last = start + lead * 2 * UI, lowered - 2 * UI
+    settled, last = start + lead * 2 * UI, segment_start[-1] - 20e-12 - 2 * UI
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
         change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
@@ -334,6 +330,69 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:-1]),
             "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:-1]), "kicks": kicks,
             "supply_s_per_v": supply}
+
+
+def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead):
+    """The clock deck with lead strobe periods before its first segment: segment starts, stop and waves."""
+    cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
+    stop = start + 2 * UI * cycles
+    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
+    lowered = segment_start[-1] - 20e-12
+    lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
+             f"Vddterm vddterm 0 {vdd}",
+             decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
+             f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50", strobe(channel, vdd, cycles, start),
+             clock_path(), enable(vdd), decks.slicers(codes, vdd)]
+
+    # code bits step between segments; the supply segment keeps the last code
+    for bit in range(6):
+        points, level = [(0.0, 0.0)], 0.0
+        for index, code in enumerate(DLY_PROBES):
+            target = vdd if code >> bit & 1 else 0.0
+            edge = segment_start[index] - 20e-12
+            if target != level:
+                points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
+                level = target
+        lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
+    lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
+              f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
+    runner.run(f"clock_{channel}", "\n".join(lines))
+    return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
+
+
+def clock_running(time, wave, vdd, first, last):
+    """The first rising edge after first from which the clock runs at its period up to last.
+
+    The strobe period is two UI; a rising edge counts as running when this edge and every later one
+    up to last is within PERIOD_TOLERANCE of it from the next, and at least SETTLE_CYCLES periods follow.
+    """
+    edges = rising_edges(time, wave, vdd, first, last)
+    period = 2 * UI
+    if edges.size < SETTLE_CYCLES + 1:
+        raise SimulationError(f"clock path: {edges.size} rising clock edges from {first * 1e9:.2f} to "
+                              f"{last * 1e9:.2f} ns, fewer than {SETTLE_CYCLES + 1}")
+    good = np.abs(np.diff(edges) - period) <= PERIOD_TOLERANCE * period
+    bad = np.flatnonzero(~good)
+    begin = int(bad[-1]) + 1 if bad.size else 0
+    if edges.size - 1 - begin < SETTLE_CYCLES:
+        raise SimulationError(f"clock path: the clock does not run at its period for {SETTLE_CYCLES} periods "
+                              f"before {last * 1e9:.2f} ns")
+    return float(edges[begin])
+
+
+def clock_start(time, wave, vdd, first, last, stop):
+    """When a clock runs at its period up to last, or else its first rising edge up to stop.
+
+    A clock that is not yet running by last gives its first edge or last, whichever is later, from
+    which a longer deck starts.
+    """
+    try:
+        return clock_running(time, wave, vdd, first, last)
+    except SimulationError:
+        edges = rising_edges(time, wave, vdd, first, stop)
+        if not edges.size:
+            raise SimulationError(f"clock path: no rising clock edge after wck_en, up to {stop * 1e9:.2f} ns") from None
+        return float(max(edges[0], last))
 
 
 def mean_phase(times):

@@ -93,6 +93,49 @@ class Phase(unittest.TestCase):
         self.assertAlmostEqual(blocks.phase_shift(1.6e-12, PERIOD - 1e-12) * 1e12, -2.6, delta=1e-3)
 
 
+def late(rise, stop_glitches=()):
+    """A clock parked low until rise, with single short pulses at the glitch times before it."""
+    clk = np.where(TIME >= rise - 2e-12, square(TIME, rise, PERIOD / 2), 0.0)
+    for glitch in stop_glitches:
+        clk = np.where((TIME >= glitch) & (TIME < glitch + 20e-12), VDD, clk)
+    return clk
+
+
+class Start(unittest.TestCase):
+
+    def test_known_start(self):
+        running = blocks.clock_running(TIME, late(0.71e-9), VDD, 0.1e-9, 1.9e-9)
+        self.assertAlmostEqual(running * 1e12, 710.0, delta=0.5)
+
+    def test_ragged_start_counts_from_the_steady_edges(self):
+        clk = late(0.71e-9, stop_glitches=(0.40e-9, 0.62e-9))
+        self.assertAlmostEqual(blocks.clock_running(TIME, clk, VDD, 0.1e-9, 1.9e-9) * 1e12, 710.0, delta=0.5)
+        self.assertAlmostEqual(blocks.clock_start(TIME, clk, VDD, 0.1e-9, 1.9e-9, TIME[-1]) * 1e12, 710.0, delta=0.5)
+
+    def test_start_after_the_window_moves_the_deck(self):
+        clk = late(1.50e-9)
+        # not running within the window: the later of the first edge and the window's end
+        self.assertAlmostEqual(blocks.clock_start(TIME, clk, VDD, 0.1e-9, 1.2e-9, TIME[-1]) * 1e12, 1500.0, delta=0.5)
+        self.assertAlmostEqual(blocks.clock_start(TIME, clk, VDD, 0.1e-9, 1.6e-9, TIME[-1]) * 1e12, 1600.0, delta=0.5)
+        with self.assertRaises(SimulationError):
+            blocks.clock_running(TIME, clk, VDD, 0.1e-9, 1.6e-9)
+
+    def test_half_rate_clock_is_not_running(self):
+        clk = square(TIME, 10e-12, PERIOD, period=2 * PERIOD)
+        with self.assertRaises(SimulationError):
+            blocks.clock_running(TIME, clk, VDD, 0.1e-9, 1.9e-9)
+
+    def test_parked_clock_fails(self):
+        with self.assertRaises(SimulationError):
+            blocks.clock_start(TIME, np.zeros_like(TIME), VDD, 0.1e-9, 1.2e-9, TIME[-1])
+
+    def test_garbled_wave_fails(self):
+        clk = late(0.71e-9)
+        clk[5000] = np.nan
+        with self.assertRaises((ValueError, SimulationError)):
+            blocks.clock_running(TIME, clk, VDD, 0.1e-9, 1.9e-9)
+
+
 CELLS = """
 .subckt ctle a vss
 N1 a a vss vss nmos_lvt l=20n nfin=4
