@@ -296,13 +296,15 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
         # the code stays at its first probe until segment 1, so the clocks' start is read up to there
         steady = segment_start[1] - 20e-12
         running = max(clock_start(time, clock, vdd, start, steady, stop) for clock in (clk0, clk180))
-        if running + SETTLE_CYCLES * 2 * UI <= segment_start[0] + 1e-15:
+        # the first period measured is the last of segment 0
+        measured = segment_start[0] + (SEGMENT - 1) * 2 * UI
+        if running + SETTLE_CYCLES * 2 * UI <= measured + 1e-15:
             break
         if attempt == START_RUNS - 1:
-            raise SimulationError(f"clock path: the clocks run from {running * 1e9:.2f} ns, after the deck's "
-                                  f"settling time, in {START_RUNS} runs")
+            raise SimulationError(f"clock path: the clocks run from {running * 1e9:.2f} ns, too late for the deck's "
+                                  f"first segment, in {START_RUNS} runs")
         # a late start on this draw: the segments move behind the clocks' own start
-        lead = int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES
+        lead = max(lead, int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES - (SEGMENT - 1))
         print(f"# clock_{channel}: clocks run from {running * 1e9:.2f} ns, deck run again with {lead} lead cycles", flush=True)
 
     even, odd, held = [], [], []
@@ -317,7 +319,8 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
 
     kicks = {}
-    settled, last = start + lead * 2 * UI, segment_start[-1] - 20e-12 - 2 * UI
+    settled = max(segment_start[0], running + SETTLE_CYCLES * 2 * UI)
+    last = segment_start[-1] - 20e-12 - 2 * UI
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
         change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
