@@ -244,7 +244,7 @@ def lane_deck(corner, codes, folder, max_step, pattern="prbs7"):
         bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
         bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
         decks.trims(codes, vdd),
-        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", f"Vwck_en wck_en 0 {vdd}",
+        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", blocks.enable(vdd),
         bus("dly", 6, codes["dly"], vdd),
         "xslice dq wckp wckn " + " ".join([
             decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
