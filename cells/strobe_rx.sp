@@ -17,10 +17,7 @@ Rterm_n   vddterm  wckn  {50*rscale}
 
 Nen_p     en_b   wck_en  vdd   vdd  pmos_lvt   l=20n nfin=1
 Nen_n     en_b   wck_en  vss   vss  nmos_lvt   l=20n nfin=1
-* The pass device carries nbias, about 0.42 V at ss_cold, with only the supply
-* on its gate. An lvt device of 2 fins sat near threshold there and charged
-* the tail gate so slowly that the clock started over 1 ns late on some draws.
-Npass     tgate  wck_en  nbias vss  nmos_slvt  l=20n nfin=4    $ slvt for overdrive at ss_cold
+Npass     tgate  wck_en  nbias vss  nmos_lvt   l=20n nfin=2    $ passes the mirror gate while enabled
 Nshut     tgate  en_b    vss   vss  nmos_lvt   l=20n nfin=2    $ tail off while disabled
 Ctgate    tgate  vss     {20f*cscale}
 

@@ -380,6 +380,45 @@ out the slicers' kick, about 2 to 3 mV. The model reads the same offsets
 against a pulse response whose levels are absolute summer outputs, so its
 thresholds may carry the same error; this was not checked.
 
+3.17 Error bits checked against a level read at other trim codes
+---------------------------------------------------------------
+
+In the lane over more draws (``make draws`` at ss_hot, 2026-12-20,
+schematic) draw 3 gave 16 of 31 eout bits unlike the sign of y less the
+level at their own even bit, with no error in 256 bits, and a lane run at
+ss_hot on a tree with another CTLE gave 5 of 21. The check took the level as
+the error slicer's threshold plus the level code times the level step of the
+blocks stage. That step comes from a trim search with the pad 160 mV above
+vref, which ends near trim codes 187 to 219, far from the lane's trim code,
+and there it was 5.05 mV a code against 2.4 to 3.1 mV near the centre trim
+(note 8.6). Sorted by y, the eout bits of the ss_hot run were one from
+y = 63 mV up and zero from -35 mV down, and the mismatches were exactly those
+between 63 mV and the computed level of 85 mV, so the error slicer and the
+word order were right and the reference was wrong. The lane now measures the
+error slicer's threshold on y at its own trim and level codes. The pad is
+driven from 50 ohm with the termination off, both ends of the range (100 mV
+below vref and VDD) are decided first, the level where the decision turns
+to one is found in 9 halvings, and y is read there from an operating point
+with the slicers in reset (about 30 CPU s a run).
+
+The model still reads the level step of the blocks stage, so the level code
+that training gives puts the error slicer near half the amplitude the model
+aims for (about 47 mV against 86 mV in that ss_hot run). The sign-sign loops
+of h1 and h2 need only the sign of the error, so this moves the trained
+level, not the taps' convergence; it is not changed here.
+
+3.18 Lane operating point with the strobe receiver enabled
+----------------------------------------------------------
+
+The lane deck held ``wck_en`` high from the start, so its operating point
+was found with the strobe receiver running and the pads near their crossing,
+the case of note 6.10. With the slvt pass device tried in note 6.18, the lane
+at the second draw at ss_cold stopped on its operating point after gmin and
+source stepping had failed, and a copy of the deck converged with ``wck_en``
+low. The lane deck now finds its operating point with ``wck_en`` low and
+raises it at 50 ps, before the strobe starts at 100 ps, as the clock decks
+do.
+
 4 Front end
 ===========
 
@@ -625,6 +664,30 @@ and draw. The larger summer pair lowered the raw sigma from the first lane's
 5.6, grew on this draw. The cause was the error slicer's incomplete
 precharge (note 8.5): with 8-fin precharge devices and the 8-bit trims the
 same draw is left within 2 mV, and the worst residual at ss_hot is 2.45 mV.
+
+4.13 Top code short of 6 dB at the crossed corners
+--------------------------------------------------
+
+The crossed corners (``make crossed``, 2026-12-20, schematic) gave 5.61 dB
+on code 7 at fast_hot_low (ff at 0.665 V and 105 C) and 5.42 dB at
+fast_passives (ss_hot with rscale and cscale 0.85), because low R and C
+raise the branch corners and the switches' on-resistance takes much of the
+top code where the devices are slow and the supply low. Three attempts were
+made on a copy of the cell, each with the ctle bench at the four locked
+corners and the crossings. Reweighting the three branches, with switches
+three times wider and boost capacitors doubled, gave 6.0 dB at fast_passives
+only with a 1.59 dB step at tt, and with the weights solved for 1.47 dB steps
+it gave 5.76 dB (5.81 dB with the capacitors doubled again). Degeneration of
+560 and 600 ohm gave 5.92 and 6.04 dB, for 0.5 and 0.9 dB less DC gain and
+still a 1.59 dB step. A fourth branch (90 fF and 1 kohm) switched through two
+series devices on ctle_code2 and ctle_code1, on for codes 6 and 7 only, gave
+6.30 dB at fast_hot_low, 6.26 dB at fast_passives and 6.57 to 7.04 dB at the
+locked corners with every step at tt under 1.5 dB. Its two devices moved the
+lane's fixed mismatch draw on every later device, because the draw is given
+out in netlist order, and with that draw the lane at ff stopped in its clock
+deck (note 6.19), so the branch is not in this cell yet. The row
+``ctle_boost_max_fast_hot_low`` stays missed and on the open list, and the
+attempts are recorded in doc/attempts.
 
 5 Summer and slicers
 ====================
@@ -982,6 +1045,51 @@ and a mean step of 2.39 ps, with 2.46 ps as the largest mean over one of the
 four 16-code spans between probes; single steps were not measured. The
 line's 54 devices against a budget of 30 and its step above 4 ps at both slow
 corners (note 6.1) are not mended.
+
+6.18 Strobe receiver started late at ss_cold
+-------------------------------------------
+
+The blocks bench at the slow_cold_high crossing (``make crossed``,
+2026-12-20, schematic) stopped with "clock path: no rising clock edge in
+segment 0", and so did the lane at ss_cold with another draw of the clock
+path, where clk0 first rose at 1.69 ns, 1.6 ns after ``wck_en``. A copy of
+that deck with the receiver's inner nodes recorded placed the cause in the
+receiver's tail bias. The tail gate is fed from nbias (about 0.42 V at
+ss_cold) through an NMOS pass device with only the supply on its gate, and
+the lvt device of 2 fins sat near its threshold there. The tail gate reached
+0.31 V at 0.5 ns and 0.38 V at 2 ns, so the self-biased stage, whose bias
+node starts at ground, did not switch until about 1.6 ns. An slvt pass
+device of 4 fins brought the first clk0 edge to 0.59 ns in that deck copy,
+but with it the long-channel clock deck at ff stopped on its transient
+operating point ("timestep too small", ``signoff sim`` of the lane at ff,
+2026-12-20), so the cell keeps the lvt device and the late start at the cold
+end is not mended in the cell.
+
+The clock decks no longer take the clocks as running by a fixed time, so a
+late start costs one more run of a deck rather than stopping the bench. Each
+deck finds, for clk0 and for clk180, the first rising edge from which every
+period up to the first code change lies within 10 % of two UI. The first
+period measured must come at least three strobe periods after that edge.
+Otherwise the deck is run again with its segments moved back by the
+difference, at most three runs in all, and it stops with an error when the
+clocks still run too late or never start. On a copy of the stopped deck the
+deck found the clocks running from 1.73 ns, ran again with 11 lead periods
+in place of 5 and measured every segment, in 93 CPU s for both runs.
+
+6.19 Even slicer decisions not steady in the ff clock deck on another draw
+---------------------------------------------------------------------------
+
+With the lane's mismatch draw moved by the fourth CTLE branch of note 4.13,
+the blocks stage at ff stopped in the long-channel clock deck with "the even
+slicer's decision was not steady with the pad held" (``signoff sim`` of the
+lane at ff, 2026-12-20, schematic). With the pad held 33 mV above vref the
+even slicer decided 0 on 2 of 20 clk0 edges, both at delay code 16, with y
+steady at 36 mV 10 ps before each edge. At those two edges y at the crossing
+was 25.7 mV against 26.9 to 29.2 mV at the others, and 8 ps after the
+crossing the slicer's integration nodes were 2 to 4 mV apart the wrong way.
+The kick of the odd half's reset on the shared CTLE output, which lands at
+another time for each delay code, is the first suspect; it was not checked.
+The lane's own draw does not show it, and it is not mended.
 
 7 Logic
 =======
