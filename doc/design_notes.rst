@@ -689,6 +689,24 @@ deck (note 6.19), so the branch is not in this cell yet. The row
 ``ctle_boost_max_fast_hot_low`` stays missed and on the open list, and the
 attempts are recorded in doc/attempts.
 
+4.14 Tap-1 bench read the slicer's kickback at slow passives
+------------------------------------------------------------
+
+At the slow_passives crossing (ff with rscale and cscale 1.15, ``make
+crossed``, 2026-12-20, schematic) the tap1 bench stopped on its own checks
+(slicer input 18.7 mV, even summer at -6.3 mV after -20.4 mV at one UI). At
+ff the slicer is already deciding at the middle of its clock edge, and its
+kickback moves the summer output by 15 to 20 mV in the direction of the
+decision, where the bench reads its input and sizes its stimulus. Before the
+edge the even summer had settled to about -7 mV. On a copy of the bench that
+reads the summer where the clock starts to rise (5 % of vdd), with a second
+calibration pass of its input, every check passed at the crossings and the
+slow corners (24.9 ps at slow_passives, 39.5 ps at ss_hot, 37.4 ps at
+ss_cold, about 8 ps more than this bench because the window starts earlier).
+That reading also moves the settled tap-1 fraction that the model reads at
+every corner, so it is not taken in this round, and the crossing stays on the
+open list.
+
 5 Summer and slicers
 ====================
 
