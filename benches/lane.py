@@ -38,10 +38,6 @@ MAX_STEPS = {"tt": 2.5e-12, "ss": 3e-12, "ff": 2e-12}
 FALLBACK_STEPS = (2.5e-12, 2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
-# the error slicer's threshold is searched with the pad from this far below vref up to VDD, in so
-# many halvings (about 1 mV of pad at the last)
-LEVEL_PAD_BELOW = 0.10
-LEVEL_PAD_STEPS = 9
 
 
 # ------------------------------------------------------------------------------
@@ -316,11 +312,8 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     widths = [measure.eye_width(time, wave, instants[half], halves[half][1], threshold[half], UI, 1e-12)
               for half, wave in (("even", ye), ("odd", yo))]
 
-    # each eout against its own bit's summer output and the error slicer's measured threshold
-    level = error_threshold(runner, codes, vdd, found["vref"]["volts"][codes["vref_code"]])
-    estimate = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
-    log(f"error slicer at level code {codes['level']}: threshold {level * 1e3:.1f} mV on y, "
-        f"{estimate * 1e3:.1f} mV from the block runs' offset and level step")
+    # each eout against its own bit's summer output and level
+    level = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 
@@ -336,53 +329,6 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
 def slicer_threshold(slicer, trim):
     """A slicer's threshold on the summer output itself, at a trim code."""
     return slicer["y_vref_v"] + slicer["offset_v"] + (trim - TRIM_CENTRE) * slicer["trim_step_v"]
-
-
-def error_threshold(runner, codes, vdd, vref_volts):
-    """The error slicer's threshold on y at the lane's trims and level code.
-
-    The pad is driven from 50 ohm with the termination off and searched for the level where the
-    slicer's decision turns to one, and y is read there from an operating point with the slicers
-    held in reset. The level DAC's step is not constant over its codes, and a trim search at
-    another trim code reads another step, so the threshold is measured at the codes themselves.
-    """
-    driven = codes | {"odt": 31, "cal_short": 0, "tap_en": 0}
-
-    def decide(pad, name):
-        decided = blocks._decisions(runner, name, driven, vdd, f"Vsrc src 0 {pad:.6f}\nRsrc src pad 50")
-        return decided["error"]
-
-    pad = pad_threshold(decide, vref_volts - LEVEL_PAD_BELOW, vdd, LEVEL_PAD_STEPS)
-    lines = [decks.supplies(vdd), decks.front_end(driven, vdd), decks.slicers(driven, vdd),
-             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", f"Vsrc src 0 {pad:.6f}", "Rsrc src pad 50", ".control", "op",
-             "let y_level = v(sum_e_p)-v(sum_e_n)", "print y_level", ".endc"]
-    _, found = runner.run("error_level", "\n".join(lines), ["y_level"])
-    return found["y_level"]
-
-
-def pad_threshold(decide, low, high, steps):
-    """The pad level where decide(pad, name) turns from 0 to 1, by halving low .. high steps times.
-
-    Both ends are decided first; the search fails unless low decides 0 and high decides 1.
-    """
-    if not low < high or steps < 1:
-        raise measure.MeasurementError(f"pad search from {low} to {high} V in {steps} steps")
-    ends = {name: decide(pad, f"error_level_{name}") for name, pad in (("low", low), ("high", high))}
-    if any(value not in (0, 1) or isinstance(value, bool) for value in ends.values()):
-        raise measure.MeasurementError(f"pad search: decisions {ends} are not 0 or 1")
-    if ends != {"low": 0, "high": 1}:
-        raise measure.MeasurementError(f"pad search: the slicer decided {ends['low']} at {low:.3f} V and "
-                                       f"{ends['high']} at {high:.3f} V, so its threshold is not between them")
-    for step in range(steps):
-        middle = (low + high) / 2
-        decided = decide(middle, f"error_level_{step}")
-        if decided not in (0, 1) or isinstance(decided, bool):
-            raise measure.MeasurementError(f"pad search: decision {decided!r} at {middle:.4f} V is not 0 or 1")
-        if decided:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
 
 
 def _sample_latency(time, ye, yo, instants, threshold, victim):
