@@ -5,7 +5,7 @@ Havrix crossed corners
 This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is
 not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of
 cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,
-in build/rob_x3/crossed, from 2026-12-20 17:06 to 17:30 UTC on the tree 44a72fc-dirty.
+in build/final/crossed, from 2026-12-20 18:09 to 18:23 UTC on the tree 5702f41.
 Causes and remedies of the failures are kept in the design notes, section
 Lane benches, note Crossed corners.
 
@@ -42,60 +42,74 @@ The table holds every row that signoff judged on each run, with its status as
 signoff gave it. signoff exits with status 1 when a row is missed. A run that
 stopped has no rows and is listed in section 3.
 
-=================================  ======  ============================================================================  ================  =========  ===================================
-Where                              Bench   Row                                                                           Limit             Worst      Status
-=================================  ======  ============================================================================  ================  =========  ===================================
-slow_cold_high                     ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     6.6582     met on the schematic
-slow_cold_high                     ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.099112  met on the schematic
-slow_cold_high temp=105 vdd=0.665  ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.9455     missed on the schematic
-slow_cold_high                     tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     27.425     met on the schematic
-slow_cold_high                     blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.82031    met on the schematic
-slow_cold_high                     blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
-slow_cold_high                     blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.755     met on the schematic
-slow_cold_high                     blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.098936   missed on the schematic (stretch)
-slow_cold_high                     blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.6118     measured on the schematic (stretch)
-slow_cold_high                     blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_cold_high                     offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      3.51       met on the schematic
-slow_cold_high                     offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
-slow_cold_high                     offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
-slow_cold_high                     offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       28.54      measured on the schematic (stretch)
-slow_cold_high                     offset  Slicer offset before trim, largest magnitude                                  no limit mV       94.09      measured on the schematic (stretch)
-fast_hot_low                       ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.9899     missed on the schematic
-fast_hot_low                       ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.2505    met on the schematic
-fast_hot_low temp=105 vdd=0.665    ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.9899     missed on the schematic
-fast_hot_low                       tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     25.532     met on the schematic
-fast_hot_low                       blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
-fast_hot_low                       blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.584     met on the schematic
-fast_hot_low                       blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.989     met on the schematic
-fast_hot_low                       blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.078573   missed on the schematic (stretch)
-fast_hot_low                       blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.8433     measured on the schematic (stretch)
-fast_hot_low                       blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-fast_passives                      ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     5.577      missed on the schematic
-fast_passives                      ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.20319   met on the schematic
-fast_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     5.577      missed on the schematic
-fast_passives                      tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     26.171     met on the schematic
-fast_passives                      blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.84375    met on the schematic
-fast_passives                      blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.477     met on the schematic
-fast_passives                      blocks  Calibration and adaptation time, short channel, model                         at most 40 us     11.669     met on the schematic
-fast_passives                      blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0          missed on the schematic (stretch)
-fast_passives                      blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.7149     measured on the schematic (stretch)
-fast_passives                      blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_passives                      ctle    CTLE boost at 6 GHz, highest code                                             at least 6 dB     7.7232     met on the schematic
-slow_passives                      ctle    CTLE boost at 6 GHz, lowest code                                              at most 0 dB      -0.17036   met on the schematic
-slow_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply  at least 6 dB     6.8376     met on the schematic
-slow_passives                      tap1    20 mV resolved and tap-1 settled at the summer                                at most 70 ps     82.612     missed on the schematic
-slow_passives                      blocks  Eye width, short channel, DFE off, model                                      at least 0.55 UI  0.79688    met on the schematic
-slow_passives                      blocks  Calibration and adaptation time, long channel, model                          at most 40 us     11.819     met on the schematic
-slow_passives                      blocks  Calibration and adaptation time, short channel, model                         at most 40 us     12.352     met on the schematic
-slow_passives                      blocks  Timing margin at 1e-12, long channel, model estimate                          at least 0.15 UI  0.11076    missed on the schematic (stretch)
-slow_passives                      blocks  Input-referred noise assumed by the estimate                                  no limit mV       1.9734     measured on the schematic (stretch)
-slow_passives                      blocks  Random jitter assumed by the estimate                                         no limit ps       0.5        measured on the schematic (stretch)
-slow_passives                      offset  Slicer offset after trim, worst of the mismatch run                           at most 8 mV      11.09      missed on the schematic
-slow_passives                      offset  Mismatch samples in the offset run                                            at least 20       20         met on the schematic
-slow_passives                      offset  Threshold sigma of a one-fin device in the mismatch run                       at least 40 mV    40         met on the schematic
-slow_passives                      offset  Slicer offset before trim, sigma over the mismatch run                        no limit mV       37.52      measured on the schematic (stretch)
-slow_passives                      offset  Slicer offset before trim, largest magnitude                                  no limit mV       153.6      measured on the schematic (stretch)
-=================================  ======  ============================================================================  ================  =========  ===================================
+=================================  ======  =================================================================================  ==================  =========  ===================================
+Where                              Bench   Row                                                                                Limit               Worst      Status
+=================================  ======  =================================================================================  ==================  =========  ===================================
+slow_cold_high                     ctle    CTLE boost at 6 GHz, highest code                                                  at least 6 dB       6.4487     met on the schematic
+slow_cold_high                     ctle    CTLE boost at 6 GHz, lowest code                                                   at most 0 dB        -0.045387  met on the schematic
+slow_cold_high temp=105 vdd=0.665  ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply       at least 6 dB       5.7359     missed on the schematic
+slow_cold_high                     tap1    20 mV resolved and tap-1 settled at the summer                                     at most 70 ps       26.37      met on the schematic
+                                   blocks  Eye width, short channel, DFE off, model                                           at least 0.55 UI               not measured
+                                   blocks  Calibration and adaptation time, long channel, model                               at most 40 us                  not measured
+                                   blocks  Calibration and adaptation time, short channel, model                              at most 40 us                  not measured
+                                   blocks  Timing margin at 1e-12, long channel, model estimate                               at least 0.15 UI               not measured (stretch)
+                                   blocks  Input-referred noise assumed by the estimate                                       no limit mV                    not measured (stretch)
+                                   blocks  Random jitter assumed by the estimate                                              no limit ps                    not measured (stretch)
+                                   blocks  Clock edges with both strobe pads idle at VDD and wck_en low                       at most 0 edges                not measured
+                                   blocks  Clock path supply current with both strobe pads idle at VDD and wck_en low         at most 100 uA                 not measured
+slow_cold_high                     offset  Slicer offset after trim, worst of the mismatch run                                at most 8 mV        3.049      met on the schematic
+slow_cold_high                     offset  Mismatch samples in the offset run                                                 at least 20         20         met on the schematic
+slow_cold_high                     offset  Threshold sigma of a one-fin device in the mismatch run                            at least 40 mV      40         met on the schematic
+slow_cold_high                     offset  Slicer offset before trim, sigma over the mismatch run                             no limit mV         28.33      measured on the schematic (stretch)
+slow_cold_high                     offset  Slicer offset before trim, largest magnitude                                       no limit mV         76.43      measured on the schematic (stretch)
+slow_cold_high                     offset  Largest slicer trim step at the summer output, on the slice with no draw           at most 2.5 mV      1.786      met on the schematic
+slow_cold_high                     offset  Least slicer trim range, 128 steps each way, over the raw sigma of the offset run  at least 4.5 sigma  6.454      met on the schematic
+slow_cold_high                     offset  Trims of the offset run that ended at either end of the range                      at most 0 trims     0          met on the schematic
+fast_hot_low                       ctle    CTLE boost at 6 GHz, highest code                                                  at least 6 dB       5.6146     missed on the schematic
+fast_hot_low                       ctle    CTLE boost at 6 GHz, lowest code                                                   at most 0 dB        -0.24656   met on the schematic
+fast_hot_low temp=105 vdd=0.665    ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply       at least 6 dB       5.6146     missed on the schematic
+fast_hot_low                       tap1    20 mV resolved and tap-1 settled at the summer                                     at most 70 ps       23.848     met on the schematic
+fast_hot_low                       blocks  Eye width, short channel, DFE off, model                                           at least 0.55 UI    0.8125     met on the schematic
+fast_hot_low                       blocks  Calibration and adaptation time, long channel, model                               at most 40 us       15.828     met on the schematic
+fast_hot_low                       blocks  Calibration and adaptation time, short channel, model                              at most 40 us       15.977     met on the schematic
+fast_hot_low                       blocks  Timing margin at 1e-12, long channel, model estimate                               at least 0.15 UI    0.085563   missed on the schematic (stretch)
+fast_hot_low                       blocks  Input-referred noise assumed by the estimate                                       no limit mV         2.3032     measured on the schematic (stretch)
+fast_hot_low                       blocks  Random jitter assumed by the estimate                                              no limit ps         1.242      measured on the schematic (stretch)
+fast_hot_low                       blocks  Clock edges with both strobe pads idle at VDD and wck_en low                       at most 0 edges     4          missed on the schematic
+fast_hot_low                       blocks  Clock path supply current with both strobe pads idle at VDD and wck_en low         at most 100 uA      100.55     missed on the schematic
+fast_passives                      ctle    CTLE boost at 6 GHz, highest code                                                  at least 6 dB       5.4197     missed on the schematic
+fast_passives                      ctle    CTLE boost at 6 GHz, lowest code                                                   at most 0 dB        -0.13283   met on the schematic
+fast_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply       at least 6 dB       5.4197     missed on the schematic
+fast_passives                      tap1    20 mV resolved and tap-1 settled at the summer                                     at most 70 ps       26.289     met on the schematic
+fast_passives                      blocks  Eye width, short channel, DFE off, model                                           at least 0.55 UI    0.82031    met on the schematic
+fast_passives                      blocks  Calibration and adaptation time, long channel, model                               at most 40 us       15.743     met on the schematic
+fast_passives                      blocks  Calibration and adaptation time, short channel, model                              at most 40 us       15.913     met on the schematic
+fast_passives                      blocks  Timing margin at 1e-12, long channel, model estimate                               at least 0.15 UI    0.028465   missed on the schematic (stretch)
+fast_passives                      blocks  Input-referred noise assumed by the estimate                                       no limit mV         2.1873     measured on the schematic (stretch)
+fast_passives                      blocks  Random jitter assumed by the estimate                                              no limit ps         1.8854     measured on the schematic (stretch)
+fast_passives                      blocks  Clock edges with both strobe pads idle at VDD and wck_en low                       at most 0 edges     0          met on the schematic
+fast_passives                      blocks  Clock path supply current with both strobe pads idle at VDD and wck_en low         at most 100 uA      43.452     met on the schematic
+slow_passives                      ctle    CTLE boost at 6 GHz, highest code                                                  at least 6 dB       7.0306     met on the schematic
+slow_passives                      ctle    CTLE boost at 6 GHz, lowest code                                                   at most 0 dB        -0.33614   met on the schematic
+slow_passives temp=105 vdd=0.665   ctle    CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply       at least 6 dB       6.1591     met on the schematic
+                                   tap1    20 mV resolved and tap-1 settled at the summer                                     at most 70 ps                  not measured
+                                   blocks  Eye width, short channel, DFE off, model                                           at least 0.55 UI               not measured
+                                   blocks  Calibration and adaptation time, long channel, model                               at most 40 us                  not measured
+                                   blocks  Calibration and adaptation time, short channel, model                              at most 40 us                  not measured
+                                   blocks  Timing margin at 1e-12, long channel, model estimate                               at least 0.15 UI               not measured (stretch)
+                                   blocks  Input-referred noise assumed by the estimate                                       no limit mV                    not measured (stretch)
+                                   blocks  Random jitter assumed by the estimate                                              no limit ps                    not measured (stretch)
+                                   blocks  Clock edges with both strobe pads idle at VDD and wck_en low                       at most 0 edges                not measured
+                                   blocks  Clock path supply current with both strobe pads idle at VDD and wck_en low         at most 100 uA                 not measured
+slow_passives                      offset  Slicer offset after trim, worst of the mismatch run                                at most 8 mV        8.333      missed on the schematic
+slow_passives                      offset  Mismatch samples in the offset run                                                 at least 20         20         met on the schematic
+slow_passives                      offset  Threshold sigma of a one-fin device in the mismatch run                            at least 40 mV      40         met on the schematic
+slow_passives                      offset  Slicer offset before trim, sigma over the mismatch run                             no limit mV         32.97      measured on the schematic (stretch)
+slow_passives                      offset  Slicer offset before trim, largest magnitude                                       no limit mV         89.58      measured on the schematic (stretch)
+slow_passives                      offset  Largest slicer trim step at the summer output, on the slice with no draw           at most 2.5 mV      1.786      met on the schematic
+slow_passives                      offset  Least slicer trim range, 128 steps each way, over the raw sigma of the offset run  at least 4.5 sigma  5.392      met on the schematic
+slow_passives                      offset  Trims of the offset run that ended at either end of the range                      at most 0 trims     0          met on the schematic
+=================================  ======  =================================================================================  ==================  =========  ===================================
 
 3 Runs
 ======
@@ -109,9 +123,9 @@ Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row ctle_boost_max, met on the schematic: 6.65821 dB (at least 6) at slow_cold_high; 3 values from 6.6582 to 6.7265
-    row ctle_boost_min, met on the schematic: -0.0991122 dB (at most 0) at slow_cold_high; 3 values from -0.11524 to -0.099112
-    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.94545 dB (at least 6) at slow_cold_high temp=105 vdd=0.665; 3 values from 5.9455 to 6.0461, 1 outside
+    row ctle_boost_max, met on the schematic: 6.44873 dB (at least 6) at slow_cold_high; 3 values from 6.4487 to 6.5463
+    row ctle_boost_min, met on the schematic: -0.0453874 dB (at most 0) at slow_cold_high; 3 values from -0.10455 to -0.045387
+    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.73594 dB (at least 6) at slow_cold_high temp=105 vdd=0.665; 3 values from 5.7359 to 5.8404, 3 outside
 
 slow_cold_high, tap1
 --------------------
@@ -120,21 +134,23 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row tap1_settle, met on the schematic: 27.4248 ps (at most 70) at slow_cold_high
+    row tap1_settle, met on the schematic: 26.3705 ps (at most 70) at slow_cold_high
 
 slow_cold_high, blocks
 ----------------------
 
-Ran through (exit status 0), and signoff printed:
+Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row eye_width_short_dfe_off, met on the schematic: 0.820312 UI (at least 0.55) at slow_cold_high
-    row training_time_long, met on the schematic: 11.584 us (at most 40) at slow_cold_high
-    row training_time_short, met on the schematic: 11.7547 us (at most 40) at slow_cold_high
-    row timing_margin, missed on the schematic: 0.0989357 UI (at least 0.15) at slow_cold_high
-    row stated_noise, measured on the schematic: 1.61176 mV (no limit) at slow_cold_high
-    row stated_jitter, measured on the schematic: 0.5 ps (no limit) at slow_cold_high
+    row eye_width_short_dfe_off, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row training_time_long, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row training_time_short, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row timing_margin, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row stated_noise, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row stated_jitter, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row idle_strobe_edges, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
+    row idle_strobe_supply, not measured: 1 of 1 runs gave no value: at slow_cold_high, the command of bench blocks exited with 1: # trim searches: -175 mV {'even': 97, 'odd': 59, 'error': 116}, +0 mV {'even': 145, 'odd': 149, 'error': 151}, +175 mV {'even': 178, 'odd': 255, 'error': 174}; see build/final/crossed/slow_cold_high_blocks/spec/blocks/slow_cold_high/command.log
 
 slow_cold_high, offset
 ----------------------
@@ -143,11 +159,14 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row offset_residual, met on the schematic: 3.51 mV (at most 8) at slow_cold_high
+    row offset_residual, met on the schematic: 3.049 mV (at most 8) at slow_cold_high
     row offset_samples, met on the schematic: 20 (at least 20) at slow_cold_high
     row offset_sigma, met on the schematic: 40 mV (at least 40) at slow_cold_high
-    row offset_raw_sigma, measured on the schematic: 28.54 mV (no limit) at slow_cold_high
-    row offset_raw_max, measured on the schematic: 94.09 mV (no limit) at slow_cold_high
+    row offset_raw_sigma, measured on the schematic: 28.33 mV (no limit) at slow_cold_high
+    row offset_raw_max, measured on the schematic: 76.43 mV (no limit) at slow_cold_high
+    row offset_trim_step, met on the schematic: 1.786 mV (at most 2.5) at slow_cold_high
+    row offset_trim_range, met on the schematic: 6.454 sigma (at least 4.5) at slow_cold_high
+    row offset_trims_at_range_end, met on the schematic: 0 trims (at most 0) at slow_cold_high
 
 fast_hot_low, ctle
 ------------------
@@ -156,9 +175,9 @@ Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row ctle_boost_max, missed on the schematic: 5.98989 dB (at least 6) at fast_hot_low; 3 values from 5.9899 to 6.1591, 1 outside
-    row ctle_boost_min, met on the schematic: -0.250497 dB (at most 0) at fast_hot_low; 3 values from -0.26593 to -0.2505
-    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.98989 dB (at least 6) at fast_hot_low temp=105 vdd=0.665; 3 values from 5.9899 to 6.1591, 1 outside
+    row ctle_boost_max, missed on the schematic: 5.6146 dB (at least 6) at fast_hot_low; 3 values from 5.6146 to 5.8614, 3 outside
+    row ctle_boost_min, met on the schematic: -0.24656 dB (at most 0) at fast_hot_low; 3 values from -0.28734 to -0.24656
+    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.6146 dB (at least 6) at fast_hot_low temp=105 vdd=0.665; 3 values from 5.6146 to 5.8614, 3 outside
 
 fast_hot_low, tap1
 ------------------
@@ -167,21 +186,23 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row tap1_settle, met on the schematic: 25.5321 ps (at most 70) at fast_hot_low
+    row tap1_settle, met on the schematic: 23.8482 ps (at most 70) at fast_hot_low
 
 fast_hot_low, blocks
 --------------------
 
-Ran through (exit status 0), and signoff printed:
+Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row eye_width_short_dfe_off, met on the schematic: 0.84375 UI (at least 0.55) at fast_hot_low
-    row training_time_long, met on the schematic: 11.584 us (at most 40) at fast_hot_low
-    row training_time_short, met on the schematic: 11.9893 us (at most 40) at fast_hot_low
-    row timing_margin, missed on the schematic: 0.0785731 UI (at least 0.15) at fast_hot_low
-    row stated_noise, measured on the schematic: 1.84332 mV (no limit) at fast_hot_low
-    row stated_jitter, measured on the schematic: 0.5 ps (no limit) at fast_hot_low
+    row eye_width_short_dfe_off, met on the schematic: 0.8125 UI (at least 0.55) at fast_hot_low
+    row training_time_long, met on the schematic: 15.828 us (at most 40) at fast_hot_low
+    row training_time_short, met on the schematic: 15.9773 us (at most 40) at fast_hot_low
+    row timing_margin, missed on the schematic: 0.0855629 UI (at least 0.15) at fast_hot_low
+    row stated_noise, measured on the schematic: 2.30315 mV (no limit) at fast_hot_low
+    row stated_jitter, measured on the schematic: 1.24201 ps (no limit) at fast_hot_low
+    row idle_strobe_edges, missed on the schematic: 4 edges (at most 0) at fast_hot_low
+    row idle_strobe_supply, missed on the schematic: 100.554 uA (at most 100) at fast_hot_low
 
 fast_passives, ctle
 -------------------
@@ -190,9 +211,9 @@ Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row ctle_boost_max, missed on the schematic: 5.57705 dB (at least 6) at fast_passives; 3 values from 5.577 to 5.6815, 3 outside
-    row ctle_boost_min, met on the schematic: -0.20319 dB (at most 0) at fast_passives; 3 values from -0.22718 to -0.20319
-    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.57705 dB (at least 6) at fast_passives temp=105 vdd=0.665; 3 values from 5.577 to 5.6815, 3 outside
+    row ctle_boost_max, missed on the schematic: 5.41968 dB (at least 6) at fast_passives; 3 values from 5.4197 to 5.5166, 3 outside
+    row ctle_boost_min, met on the schematic: -0.132828 dB (at most 0) at fast_passives; 3 values from -0.16352 to -0.13283
+    row ctle_boost_max_fast_hot_low, missed on the schematic: 5.41968 dB (at least 6) at fast_passives temp=105 vdd=0.665; 3 values from 5.4197 to 5.5166, 3 outside
 
 fast_passives, tap1
 -------------------
@@ -201,7 +222,7 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row tap1_settle, met on the schematic: 26.171 ps (at most 70) at fast_passives
+    row tap1_settle, met on the schematic: 26.2894 ps (at most 70) at fast_passives
 
 fast_passives, blocks
 ---------------------
@@ -210,12 +231,14 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row eye_width_short_dfe_off, met on the schematic: 0.84375 UI (at least 0.55) at fast_passives
-    row training_time_long, met on the schematic: 11.4773 us (at most 40) at fast_passives
-    row training_time_short, met on the schematic: 11.6693 us (at most 40) at fast_passives
-    row timing_margin, missed on the schematic: 0 UI (at least 0.15) at fast_passives
-    row stated_noise, measured on the schematic: 1.71489 mV (no limit) at fast_passives
-    row stated_jitter, measured on the schematic: 0.5 ps (no limit) at fast_passives
+    row eye_width_short_dfe_off, met on the schematic: 0.820312 UI (at least 0.55) at fast_passives
+    row training_time_long, met on the schematic: 15.7427 us (at most 40) at fast_passives
+    row training_time_short, met on the schematic: 15.9133 us (at most 40) at fast_passives
+    row timing_margin, missed on the schematic: 0.0284645 UI (at least 0.15) at fast_passives
+    row stated_noise, measured on the schematic: 2.18729 mV (no limit) at fast_passives
+    row stated_jitter, measured on the schematic: 1.88538 ps (no limit) at fast_passives
+    row idle_strobe_edges, met on the schematic: 0 edges (at most 0) at fast_passives
+    row idle_strobe_supply, met on the schematic: 43.4521 uA (at most 100) at fast_passives
 
 slow_passives, ctle
 -------------------
@@ -224,9 +247,9 @@ Ran through (exit status 0), and signoff printed:
 
 ::
 
-    row ctle_boost_max, met on the schematic: 7.72315 dB (at least 6) at slow_passives; 3 values from 7.7232 to 7.9081
-    row ctle_boost_min, met on the schematic: -0.170356 dB (at most 0) at slow_passives; 3 values from -0.18234 to -0.17036
-    row ctle_boost_max_fast_hot_low, met on the schematic: 6.83762 dB (at least 6) at slow_passives temp=105 vdd=0.665; 3 values from 6.8376 to 7.1972
+    row ctle_boost_max, met on the schematic: 7.03059 dB (at least 6) at slow_passives; 3 values from 7.0306 to 7.3888
+    row ctle_boost_min, met on the schematic: -0.336135 dB (at most 0) at slow_passives; 3 values from -0.51363 to -0.33614
+    row ctle_boost_max_fast_hot_low, met on the schematic: 6.15908 dB (at least 6) at slow_passives temp=105 vdd=0.665; 3 values from 6.1591 to 6.64
 
 slow_passives, tap1
 -------------------
@@ -235,21 +258,23 @@ Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row tap1_settle, missed on the schematic: 82.6115 ps (at most 70) at slow_passives
+    row tap1_settle, not measured: 1 of 1 runs gave no value: at slow_passives, ngspice: exit code 1; see build/final/crossed/slow_passives_tap1/spec/tap1/slow_passives/run.log
 
 slow_passives, blocks
 ---------------------
 
-Ran through (exit status 0), and signoff printed:
+Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row eye_width_short_dfe_off, met on the schematic: 0.796875 UI (at least 0.55) at slow_passives
-    row training_time_long, met on the schematic: 11.8187 us (at most 40) at slow_passives
-    row training_time_short, met on the schematic: 12.352 us (at most 40) at slow_passives
-    row timing_margin, missed on the schematic: 0.110756 UI (at least 0.15) at slow_passives
-    row stated_noise, measured on the schematic: 1.97339 mV (no limit) at slow_passives
-    row stated_jitter, measured on the schematic: 0.5 ps (no limit) at slow_passives
+    row eye_width_short_dfe_off, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row training_time_long, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row training_time_short, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row timing_margin, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row stated_noise, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row stated_jitter, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row idle_strobe_edges, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
+    row idle_strobe_supply, not measured: 1 of 1 runs gave no value: at slow_passives, the command of bench blocks exited with 1: lane.py failed: tap1: ngspice exited with 1; see build/final/crossed/slow_passives_blocks/spec/blocks/slow_passives/command.log
 
 slow_passives, offset
 ---------------------
@@ -258,8 +283,11 @@ Ran through (exit status 1), and signoff printed:
 
 ::
 
-    row offset_residual, missed on the schematic: 11.09 mV (at most 8) at slow_passives
+    row offset_residual, missed on the schematic: 8.333 mV (at most 8) at slow_passives
     row offset_samples, met on the schematic: 20 (at least 20) at slow_passives
     row offset_sigma, met on the schematic: 40 mV (at least 40) at slow_passives
-    row offset_raw_sigma, measured on the schematic: 37.52 mV (no limit) at slow_passives
-    row offset_raw_max, measured on the schematic: 153.6 mV (no limit) at slow_passives
+    row offset_raw_sigma, measured on the schematic: 32.97 mV (no limit) at slow_passives
+    row offset_raw_max, measured on the schematic: 89.58 mV (no limit) at slow_passives
+    row offset_trim_step, met on the schematic: 1.786 mV (at most 2.5) at slow_passives
+    row offset_trim_range, met on the schematic: 5.392 sigma (at least 4.5) at slow_passives
+    row offset_trims_at_range_end, met on the schematic: 0 trims (at most 0) at slow_passives

@@ -267,53 +267,30 @@ to 260 CPU s against the 150 CPU s of the plan, the clock-phase decks about
 ----------------------------------------------
 
 ``make draws`` runs the lane at ss_hot over draws 3 to 6 and, at draw 1, with
-PRBS15 in place of PRBS7 on the victim; it is not part of CI. The draw-2 lane
-is a project row (``prbs_long_draw2``) and is listed with them. Every run
-below is schematic, at ss_hot, with 3 ps steps unless marked, and compares
-256 bits after a 40-bit preamble; the folder is the run's under the
-target's output folder (``make draws OUT=build/rob_dr``, 2026-12-20), or the
-run named. The column "width as printed" is the figure the lane printed in
-that run; "width at vref" is the eye width recomputed from the same
-waveforms with the threshold referred to each summer's own output at vref
-(note 3.16), measured by an operating point of that run's drawn netlist.
+PRBS15 in place of PRBS7 on the victim; it is not part of CI. It was run on
+the tree of this round with every part joined (commit 267978d, the front end
+of note 4.7, the 8-bit trims and the clock path of section 6) on 2026-12-20,
+schematic, folder build/final/draws, and the table gives its figures. Every
+run compares 256 bits after a 40-bit preamble.
 
-The lane over the draws gives these figures.
+===========  ======  ====  ===============  ==============  ===============  =====
+Run          Errors  Bits  Eye height (mV)  Eye width (UI)  eout mismatches  CPU s
+===========  ======  ====  ===============  ==============  ===============  =====
+draw 3       0       256   90.5             0.768           16 of 31         496
+draw 4       0       256   81.8             0.792           0 of 32          472
+draw 5       0       256   100.5            0.780           0 of 20          525
+draw 6       0       256   91.5             0.756           0 of 16          522
+PRBS15       0       256   90.2             0.804           0 of 32          467
+===========  ======  ====  ===============  ==============  ===============  =====
 
-==================  ======  ====  ===============  =================  =============  ======
-Run                 Errors  Bits  Eye height (mV)  Width as printed   Width at vref  CPU s
-==================  ======  ====  ===============  =================  =============  ======
-draw 2, 2.5 ps [1]  0       256   28.9             0.432              not computed   467
-draw 2 [2]          0       256   29.0             0.432              0.792          457
-draw 3              0       256   30.1             0.540              0.744          512
-draw 4              0       256   30.0             0.012              0.744          520
-draw 5              0       256   26.6             0.396              0.756          488
-draw 6              0       256   26.4             0.468              0.780          461
-draw 1, PRBS15      0       256   26.1             0.552              0.732          490
-==================  ======  ====  ===============  =================  =============  ======
-
-[1] ``signoff sim`` of ``lane_draw2``, folder build/rob_d2_sh, before the
-slow corners moved to 3 ps. [2] The same, folder build/rob_d2_sh3.
-
-No run made an error, and the eye height moved between 26.1 and 30.1 mV. The
-clock decks held the pad 119 to 152 mV from vref. The widths as printed,
-0.012 to 0.54 UI, came almost wholly from the threshold error of note 3.16,
-and at vref the widths lie between 0.732 and 0.792 UI.
-
-The row ``prbs_long_draw2`` runs the draw-2 lane at ss_cold. Draw 2 was run
-at every corner (``signoff sim`` of ``lane_draw2``, 2026-12-20, the runs at
-ss_cold, tt and ff after the change of note 3.16), and the table gives its
-figures, with the ss_hot width recomputed at vref. The width is least at
-ss_cold and tt alike, and ss_cold has the lower eye, so ss_cold holds the
-row.
-
-=======  ======  ====  ===============  ==============  ======
-Corner   Errors  Bits  Eye height (mV)  Eye width (UI)  CPU s
-=======  ======  ====  ===============  ==============  ======
-tt       0       256   40.4             0.744           404
-ff       0       256   45.1             0.828           444
-ss_hot   0       256   29.0             0.792           457
-ss_cold  0       256   29.5             0.744           443
-=======  ======  ====  ===============  ==============  ======
+No run made an error, and the eye height moved between 81.8 and 100.5 mV at
+ss_hot against 95.8 mV for the lane's own draw. The eout mismatches of draw 3
+come from the check's level reference, not from the error slicer (note
+3.17). The same target on the first lane's front end (eye near 30 mV) gave
+no error either, with widths that the threshold error of note 3.16 had
+spread between 0.012 and 0.54 UI. The second draw runs in CI as the row
+``prbs_long_draw2`` at ss_cold, where its eye width was least (0.744 UI at
+ss_cold and tt on the first front end).
 
 3.15 Crossed corners
 --------------------
@@ -386,7 +363,7 @@ thresholds may carry the same error; this was not checked.
 In the lane over more draws (``make draws`` at ss_hot, 2026-12-20,
 schematic) draw 3 gave 16 of 31 eout bits unlike the sign of y less the
 level at their own even bit, with no error in 256 bits, and a lane run at
-ss_hot on a tree with another CTLE gave 5 of 21. The check took the level as
+ss_hot on a tree with another CTLE gave 5 of 21. The check takes the level as
 the error slicer's threshold plus the level code times the level step of the
 blocks stage. That step comes from a trim search with the pad 160 mV above
 vref, which ends near trim codes 187 to 219, far from the lane's trim code,
@@ -394,18 +371,20 @@ and there it was 5.05 mV a code against 2.4 to 3.1 mV near the centre trim
 (note 8.6). Sorted by y, the eout bits of the ss_hot run were one from
 y = 63 mV up and zero from -35 mV down, and the mismatches were exactly those
 between 63 mV and the computed level of 85 mV, so the error slicer and the
-word order were right and the reference was wrong. The lane now measures the
-error slicer's threshold on y at its own trim and level codes. The pad is
-driven from 50 ohm with the termination off, both ends of the range (100 mV
-below vref and VDD) are decided first, the level where the decision turns
-to one is found in 9 halvings, and y is read there from an operating point
-with the slicers in reset (about 30 CPU s a run).
+word order were right and the reference was wrong. A check that measures the
+error slicer's threshold on y at the lane's own trim and level codes, by a
+pad search with the termination off, gave 57.0 mV on that run and no
+mismatch. With the lane's own strobe receiver its search deck saw the error
+slicer decide 0 even with the pad at VDD at every corner (``signoff sim`` of
+the lane, 2026-12-20), so it is not taken in this round, and the check keeps
+the level step of the blocks stage. The lane's own draw gives no mismatch at
+any corner.
 
-The model still reads the level step of the blocks stage, so the level code
-that training gives puts the error slicer near half the amplitude the model
-aims for (about 47 mV against 86 mV in that ss_hot run). The sign-sign loops
-of h1 and h2 need only the sign of the error, so this moves the trained
-level, not the taps' convergence; it is not changed here.
+The model also reads that level step, so the level code that training gives
+puts the error slicer near half the amplitude the model aims for (about
+47 mV against 86 mV in that ss_hot run). The sign-sign loops of h1 and h2
+need only the sign of the error, so this moves the trained level, not the
+taps' convergence; it is not changed here.
 
 3.18 Lane operating point with the strobe receiver enabled
 ----------------------------------------------------------
