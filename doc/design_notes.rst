@@ -125,8 +125,8 @@ The spike itself is reduced in the slicer design (note 5.6).
 3.6 Slicer offset spread twice the plan's budget
 ------------------------------------------------
 
-The offset bench in the whole sign-off run that opened the session of
-2026-12-20 gave at tt a raw sigma of 43 mV over the drawn chain, where the plan budgets about 20 mV, and 5 of 60 trims ended at a range
+The offset bench in the first whole sign-off run of 2026-12-20, before the
+slicer changes below, gave at tt a raw sigma of 43 mV over the drawn chain, where the plan budgets about 20 mV, and 5 of 60 trims ended at a range
 end. The first reading blamed the SR latch's one- and two-fin devices, because
 their draws were the largest; that was a guess from the size of the draws, and
 it was wrong. A scan at tt (a script outside the repository, on the offset
@@ -143,7 +143,7 @@ undrawn slice the data slicer's step became 2.2 mV a code (about +-143 mV of
 range) at tt. Single-bench offset runs at the four corners (``signoff sim``,
 before the change of note 5.6) then gave raw sigmas of 32 to 35 mV, no trim at
 a range end, and residuals of 3.3 to 7.5 mV. The whole sign-off run of
-2026-12-20 that closes the session, with the capacitors of note 5.6, gives
+2026-12-20 after those changes, with the capacitors of note 5.6, gives
 raw sigmas of 30.3 to 35.2 mV, no trim at a range end, residuals of 4.2 to
 7.4 mV (ss_hot the worst) and a largest step, the error slicer's, of 3.2 to
 3.7 mV.
@@ -181,7 +181,7 @@ slicers that the first one missed.
 3.10 First deserialiser word caught between levels
 --------------------------------------------------
 
-In the whole sign-off run that opened the session of 2026-12-20, the lane
+In the first whole sign-off run of 2026-12-20, the lane
 bench at ss_hot stopped because dout7 was at 0.16 V (0.24 VDD) at the
 first word-clock edge. That word is latched while the divider starts, by
 latches that held no clocked data before, and it carries only preamble bits.
@@ -759,7 +759,7 @@ ff eye fell to 41.1 mV, the model missed it by 26 %, and 3 of 24 error bits
 disagreed with their own bit with doubled wire loads. 2.6 fF gave, in the same
 kind of runs, an ff eye of 45.6 mV (model within 11 %), no disagreeing error
 bit and error-slicer residuals up to 7.4 mV at ss_hot; the whole sign-off run
-that closes the session gives 45.3 mV at ff with the model within 7.7 %, and
+of the first lane's final cells gives 45.3 mV at ff with the model within 7.7 %, and
 7.36 mV as the worst residual. The residual that grows with the capacitor is
 likely the decision-dependent shift of note 5.3: during a trim search the data
 slicers decide on their own trial codes, during the residual ramp they flip
