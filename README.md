@@ -95,9 +95,15 @@ post-cursors 2 of -2.0 to -4.5 mV that a subtracting tap cannot cancel. The mode
 DFE on is 101.0 mV at ss_hot against 82.1 mV with it off. The technique's own figure is printed by
 every `blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to h1 9, h2 0 and
 level 23 after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the
-slicers' untrimmed offsets. A lane run cost 440 to 550 CPU s with its block runs (227 to 285 CPU s
-of them) and 0.80 to 1.18 CPU s a compared bit in its transient, and the logic's closed loop 17 to
-20 CPU s for both channels. The eye of the typical lane at the summer outputs is
+slicers' untrimmed offsets. The logic's closed loop cost 17 to 20 CPU s for both channels in that run.
+
+The closing run of `.ci/run` on a clean clone of commit 708d025 (2026-12-20, 19:01 UTC, with an
+empty HOME) passed its 203 unit tests and ended `signoff run` with SIGNOFF OPEN, every failure on
+`signoff/pending`. Its figures agree with the table within 0.1 mV and 0.2 % (model gap 1.8 to
+12.8 %). It took 23.4 minutes on 8 cores and 7,592 CPU s (user and system, by `time`), against the
+plan's 12,000. In it a lane run cost 453 to 542 CPU s with its block runs (199 to 289 CPU s of
+them) and 0.64 to 1.17 CPU s a compared bit in its transient, the offset bench 324 to 410 CPU s a
+corner and the logic bench 89 CPU s. The eye of the typical lane at the summer outputs is
 `doc/lane_eye_tt.png` (from that run's tt lane, made by `benches/plot_eye.py`); the channels' loss
 is `doc/channel_loss.png`.
 
