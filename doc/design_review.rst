@@ -268,11 +268,12 @@ lane and its worked cases on the revised plan.
      - Risks CI's time limit on two cores
      - The offset bench puts the three slicers of a draw in one deck, the
        lane's time step is set by process from the start, and the block
-       runs' clock decks are shorter. The offset bench at ss_cold (about
-       405 CPU s) and the block runs (about 180 to 260 CPU s) stay over the
-       plan's 400 and 150 CPU s.
-     - ``time`` around ``.ci/run`` on a clean clone; every bench prints its
-       CPU seconds.
+       runs' clock decks are shorter. The offset bench at ss_cold (410 CPU
+       s) and the block runs (199 to 343 CPU s) stay over the plan's 400 and
+       150 CPU s.
+     - ``time`` around ``.ci/run`` on a clean clone: 7,592 CPU s, 23.4
+       minutes on 8 cores, in the closing run of 2026-12-20; every bench
+       prints its CPU seconds.
    * - DR21
      - ``short_mode`` set before ``start`` turned the error slicer off
        through calibration, and a code written during adaptation left its
