@@ -338,6 +338,15 @@ figures and these misses (schematic, ``signoff sim`` through the target).
 The timing-margin estimate, a stretch row, stays below 0.15 UI at every
 crossing, as at the locked corners.
 
+The figures above come from the first front end. ``make crossed`` on the
+joined tree of this round (commit 5702f41, 2026-12-20 18:09 to 18:23 UTC,
+schematic) met every row at slow_cold_high but the blocks bench, which
+stopped in its clock deck (note 6.18). It missed the CTLE's top code at
+fast_hot_low (5.61 dB) and fast_passives (5.42 dB, note 4.13), the tap1
+bench's checks at slow_passives (note 4.14), the offset residual there
+(8.33 mV), and the idle strobe at fast_hot_low (4 edges, 100.6 uA). The
+full table is doc/crossed_corners.rst, and each miss is on the open list.
+
 3.16 Lane thresholds not referred to the summer's level
 -------------------------------------------------------
 
