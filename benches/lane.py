@@ -397,7 +397,8 @@ def main():
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))
 
     if arguments.bench == "lane":
-        figures = lane_figures(runner, corner, found, codes, log, arguments.pattern)
+        # the model's figures stay beside the lane's, for the margin report
+        figures |= lane_figures(runner, corner, found, codes, log, arguments.pattern)
         seconds = runner.cpu_seconds["lane"]
         log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
         figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
