@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws
+.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -57,6 +57,16 @@ crossed:
 # the lane at four more mismatch draws and with PRBS15 at ss_hot
 draws:
 	$(PYTHON) benches/draws.py $(OUT)/draws --jobs 2
+
+# every margin at every corner with the wire loads as drawn and doubled, four runs at once;
+# writes doc/wire_margins.json and doc/wire_margins.rst, and fails when a figure is not given
+wire-margins:
+	status=0; $(PYTHON) benches/wire_margins.py run build/wire_margins --jobs 4 || status=$$?; \
+	$(PYTHON) benches/wire_margins.py report || status=1; exit $$status
+
+# the report again from the committed record
+wire-report:
+	$(PYTHON) benches/wire_margins.py report
 
 # ------------------------------------------------------------------------------
 # Generated sources and plots

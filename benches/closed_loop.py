@@ -143,7 +143,7 @@ class SliceRun:
 # Testbench loop, run inside cocotb
 # ------------------------------------------------------------------------------
 
-async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print):
+async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
     """Reset the lane, write the codes, start training and close every slice's loop on its model.
 
     scenes has one entry per slice, None for a slice left idle with its strobe stopped. Returns
@@ -221,6 +221,8 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print):
 
         # next chunk of words for every slice that took the last one
         codes = _read_codes(dut)
+        if trace is not None:
+            trace.append({"cycle": cycle, "codes": codes})
         loaded = split(int(dut.chunks_loaded.value), 16)
         changed = False
         words_value = None
@@ -430,11 +432,12 @@ def read_results(path):
 # Training for the blocks bench
 # ------------------------------------------------------------------------------
 
-def train_rtl(found, channel, seed, folder=None, log=print):
+def train_rtl(found, channel, seed, folder=None, log=print, trace=False):
     """Train one slice of the RTL on the model of found at its corner, the other slices idle.
 
     Returns the trained codes, the RTL's cycle count from the start of calibration to adapt_done, the
     time in us (None with the reason when a time-out flag is set), the flags and the CPU seconds.
+    With trace, the result also holds the code ports read at each chunk, by controller cycle.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     own_before = resource.getrusage(resource.RUSAGE_SELF)
@@ -447,7 +450,7 @@ def train_rtl(found, channel, seed, folder=None, log=print):
     answer = folder / f"train_{channel}.answer.json"
     if answer.exists():
         answer.unlink()
-    scene = {"channel": channel, "seed": int(seed)}
+    scene = {"channel": channel, "seed": int(seed)} | ({"trace": True} if trace else {})
     request.write_text(json.dumps({"measurements": found, "scene": scene},
                                   default=lambda value: value.tolist() if hasattr(value, "tolist") else str(value)))
     runner = build(folder / "build")
@@ -470,11 +473,12 @@ async def serve_request(dut):
     request = json.loads(Path(os.environ["HAVRIX_LOOP_REQUEST"]).read_text())
     scene = request["scene"]
     slice_scene = SliceScene(request["measurements"], scene["channel"], scene["seed"])
-    outcome = await run_lane(dut, [slice_scene] + [None] * (SLICES - 1), log=dut._log.info)
+    trace = [] if scene.get("trace") else None
+    outcome = await run_lane(dut, [slice_scene] + [None] * (SLICES - 1), log=dut._log.info, trace=trace)
     result = outcome["slices"][0]
     answer = {"codes": {name: result["codes"][name] for name in
                         ("trim_even", "trim_odd", "trim_err", "h1", "h2", "level")},
               "dly": slice_scene.dly, "cycles": result["train_cycles"], "time_us": result["time_us"],
               "reason": result["reason"], "flags": result["flags"], "hung": outcome["hung"],
-              "words": result["words"]}
+              "words": result["words"]} | ({"trace": trace} if trace is not None else {})
     Path(os.environ["HAVRIX_LOOP_ANSWER"]).write_text(json.dumps(answer))

@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# wire_margins.py -- slice margins with the wire loads doubled
+# ==============================================================================
+
+import argparse
+import datetime
+import json
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/havrix.toml"
+RECORD = ROOT / "doc" / "wire_margins.json"
+DOCUMENT = ROOT / "doc" / "wire_margins.rst"
+GENERATOR = "benches/wire_margins.py (make wire-margins)"
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff")
+FACTORS = (1, 2)
+
+# the CTLE deck carries cwire alone, so signoff refuses wirefactor on it
+NO_WIREFACTOR = ("ctle",)
+
+# bench, figure, label, unit, format, kind, how repeated values are folded
+FIGURES = (
+    ("lane", "errors", "Lane errors", "bits", "{:.0f}", "schematic", None),
+    ("lane", "bits", "Lane bits compared", "bits", "{:.0f}", "schematic", None),
+    ("lane", "eye_height_mv", "Eye height at the summer output", "mV", "{:.1f}", "schematic", None),
+    ("lane", "eye_width_ui", "Eye width at the summer output", "UI", "{:.3f}", "schematic", None),
+    ("lane", "model_eye_mv", "Model eye height", "mV", "{:.1f}", "model", None),
+    ("lane", "model_gap_pct", "Model against transistors, eye height gap", "%", "{:.1f}", "model", None),
+    ("lane", "energy_pj_bit", "Energy per bit", "pJ", "{:.3f}", "schematic", None),
+    ("lane", "timing_margin_ui", "Timing margin at 1e-12", "UI", "{:.3f}", "model", None),
+    ("lane", "noise_mv_rms", "Estimate's noise", "mV rms", "{:.2f}", "model", None),
+    ("lane", "jitter_ps_rms", "Estimate's jitter", "ps rms", "{:.2f}", "model", None),
+    ("lane", "supply_noise_mv_rms", "Estimate's supply noise term", "mV rms", "{:.2f}", "model", None),
+    ("lane", "supply_jitter_ps_rms", "Estimate's supply jitter term", "ps rms", "{:.2f}", "model", None),
+    ("lane", "train_long_us", "Training time, long channel", "us", "{:.2f}", "model", None),
+    ("lane", "train_short_us", "Training time, short channel", "us", "{:.2f}", "model", None),
+    ("lane", "short_eye_width_ui", "Short channel eye width, DFE off", "UI", "{:.3f}", "model", None),
+    ("lane", "dfe_on_eye_mv", "Model eye, DFE on", "mV", "{:.1f}", "model", None),
+    ("lane", "dfe_off_eye_mv", "Model eye, DFE off", "mV", "{:.1f}", "model", None),
+    ("lane", "tap1_mv", "Tap 1 at the trained code", "mV", "{:.1f}", "model", None),
+    ("lane", "post1_mv", "Post-cursor 1", "mV", "{:.1f}", "model", None),
+    ("tap1", "settle_ps", "Tap-1 settling, worse half", "ps", "{:.1f}", "schematic", None),
+    ("tap1", "settle_to_even_ps", "Tap-1 settling into the even half", "ps", "{:.1f}", "schematic", None),
+    ("tap1", "settle_to_odd_ps", "Tap-1 settling into the odd half", "ps", "{:.1f}", "schematic", None),
+    ("tap1", "f1_even", "Tap-1 settled fraction at one UI, even", "", "{:.3f}", "schematic", None),
+    ("tap1", "f1_odd", "Tap-1 settled fraction at one UI, odd", "", "{:.3f}", "schematic", None),
+    ("offset", "residual_mv", "Offset residual after trim, worst", "mV", "{:.2f}", "schematic", None),
+    ("offset", "raw_sigma_mv", "Raw offset spread, sigma", "mV", "{:.2f}", "schematic", None),
+    ("offset", "raw_max_mv", "Raw offset, largest", "mV", "{:.1f}", "schematic", None),
+    ("offset", "trim_range_sigmas", "Trim range over raw sigma", "sigma", "{:.2f}", "schematic", None),
+    ("offset", "trims_at_range_end", "Trims at a range end", "trims", "{:.0f}", "schematic", None),
+    ("offset", "samples", "Mismatch samples", "", "{:.0f}", "schematic", None),
+    # the deck prints each boost at the low, middle and high supply
+    ("ctle", "boost_max_db", "CTLE boost, highest code, least", "dB", "{:.2f}", "schematic", "least"),
+    ("ctle", "boost_min_db", "CTLE boost, lowest code, greatest", "dB", "{:.2f}", "schematic", "greatest"),
+)
+
+SECTIONS = (
+    ("lane", "schematic", "Lane on transistors"),
+    ("lane", "model", "Model figures of the lane runs"),
+    ("tap1", "schematic", "Tap-1 path"),
+    ("offset", "schematic", "Slicer offsets"),
+    ("ctle", "schematic", "CTLE"),
+)
+
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MODEL_EYE = re.compile(r"^# eye height (\S+) mV \(worse half \w+\), model (\S+) mV\s*$")
+LEFT_OUT = re.compile(r"^# (\w+) left out: (.+)$")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def wanted(bench):
+    return [entry for entry in FIGURES if entry[0] == bench]
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{name} = {text} is not finite")
+    return value
+
+
+def parse_figures(bench, text):
+    """Figures of one bench's log: the values found and, for each figure not found, why.
+
+    A wanted figure printed with a value that is not a finite number is an error, never a gap.
+    """
+    if not text.strip():
+        raise RecordError(f"the {bench} log is empty")
+    seen = {}
+    reasons = {}
+    for line in text.split("\n"):
+        found = ASSIGNMENT.match(line)
+        if found:
+            seen.setdefault(found.group(1), []).append(found.group(2))
+            continue
+        found = MODEL_EYE.match(line)
+        if found and bench == "lane":
+            seen.setdefault("model_eye_mv", []).append(found.group(2))
+            continue
+        found = LEFT_OUT.match(line)
+        if found:
+            reasons[found.group(1)] = found.group(2).strip()
+
+    figures, missing = {}, {}
+    for _, name, _, _, _, _, fold in wanted(bench):
+        if name not in seen:
+            missing[name] = reasons.get(name, "not printed")
+            continue
+        values = [number(name, value) for value in seen[name]]
+        if fold is None and len(values) > 1 and len(set(values)) > 1:
+            raise RecordError(f"{name} is printed {len(values)} times with different values")
+        figures[name] = min(values) if fold == "least" else max(values) if fold == "greatest" else values[0]
+    return figures, missing
+
+
+def run_log(out, bench):
+    """The log that the bench itself wrote in its run folder, or None."""
+    folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir()) \
+        if (out / "spec" / bench).is_dir() else []
+    if len(folders) > 1:
+        raise RecordError(f"{out}: {len(folders)} run folders for {bench}, expected one")
+    for folder in folders:
+        for name in ("command.log", "run.log"):
+            if (folder / name).is_file():
+                return folder / name
+    return None
+
+
+def stop_reason(text):
+    lines = [line.strip() for line in text.split("\n") if line.strip()]
+    for line in reversed(lines):
+        if any(word in line.lower() for word in ("failed", "error", "refuse", "never uses", "time-out", "timed out")):
+            return line
+    return lines[-1] if lines else "no output"
+
+
+def judged_rows(text):
+    return [line.strip() for line in text.split("\n") if line.startswith("row ")]
+
+
+def netlist_kind(text):
+    found = re.search(r"Not a sign-off\. (\w+) of", text)
+    return found.group(1).lower() if found else "unknown"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def plan():
+    """Every run as (bench, corner, wirefactor), longest first."""
+    found = []
+    for bench in ("lane", "offset", "tap1", "ctle"):
+        for factor in (2, 1):
+            for corner in ("ss_cold", "ss_hot", "tt", "ff"):
+                found.append((bench, corner, factor))
+    return found
+
+
+def run_id(bench, corner, factor):
+    return f"{bench}_{corner}_w{factor}"
+
+
+def command(folder, bench, corner, factor):
+    out = folder / run_id(bench, corner, factor)
+    line = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    if not (bench in NO_WIREFACTOR and factor == 1):
+        line += ["--at", f"wirefactor={factor}"]
+    return line + ["--out", str(out), "-j", "1"], out
+
+
+def revision():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
+def execute(folder, bench, corner, factor):
+    line, out = command(folder, bench, corner, factor)
+    name = run_id(bench, corner, factor)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    tree = revision()
+    with open(folder / f"{name}.txt", "w") as stream:
+        stream.write(" ".join(line) + "\n")
+        stream.flush()
+        done = subprocess.run(line, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    (folder / f"{name}.json").write_text(json.dumps({"started": f"{started:%Y-%m-%d %H:%M}", "tree": tree,
+                                                     "status": done.returncode}))
+    print(f"{name}: exit status {done.returncode}", flush=True)
+
+
+def collect(folder, bench, corner, factor):
+    """The record of one finished run, read back from its folder."""
+    line, out = command(folder, bench, corner, factor)
+    name = run_id(bench, corner, factor)
+    entry = {"run": name, "bench": bench, "corner": corner, "wirefactor": factor, "command": " ".join(line),
+             "out": str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out),
+             "started": None, "tree": None, "status": None, "netlist": None, "state": "not run", "reason": None,
+             "figures": {}, "missing": {}, "rows": []}
+    meta, output = folder / f"{name}.json", folder / f"{name}.txt"
+    if not meta.is_file() or not output.is_file():
+        entry["reason"] = "not run"
+        entry["missing"] = {figure[1]: "run not made" for figure in wanted(bench)}
+        return entry
+    entry |= json.loads(meta.read_text())
+    said = output.read_text(errors="replace")
+    entry["netlist"] = netlist_kind(said)
+    entry["rows"] = judged_rows(said)
+
+    if "never uses {wirefactor}" in said:
+        entry["state"] = "refused"
+        entry["reason"] = stop_reason(said)
+        entry["missing"] = {figure[1]: "signoff refused the run" for figure in wanted(bench)}
+        return entry
+    log = run_log(out, bench)
+    text = log.read_text(errors="replace") if log else ""
+    try:
+        if log is None:
+            raise RecordError(f"no log in {out}: {stop_reason(said)}")
+        entry["figures"], entry["missing"] = parse_figures(bench, text)
+    except RecordError as error:
+        entry["state"] = "stopped"
+        entry["reason"] = str(error)
+        entry["missing"] = {figure[1]: "run stopped" for figure in wanted(bench)}
+        return entry
+    if not entry["figures"]:
+        entry["state"] = "stopped"
+        entry["reason"] = stop_reason(text + "\n" + said)
+    else:
+        entry["state"] = "ran"
+        # signoff exits 1 on a missed row, which is a result; any other status is a stop
+        if entry["status"] not in (0, 1) or (entry["status"] == 1 and not entry["rows"]):
+            entry["state"] = "stopped"
+            entry["reason"] = stop_reason(text + "\n" + said)
+    return entry
+
+
+def record(folder, entries, started, finished):
+    return {"generator": f"written by {GENERATOR} from its runs; not edited by hand",
+            "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder),
+            "started": started, "finished": finished, "runs": entries}
+
+
+def failures(data):
+    """Runs that stopped and figures missing from runs that ran; a refusal of wirefactor is expected."""
+    found = []
+    for entry in data["runs"]:
+        if entry["state"] == "refused" and entry["bench"] in NO_WIREFACTOR:
+            continue
+        if entry["state"] != "ran":
+            found.append(f"{entry['run']}: {entry['state']}, {entry['reason']}")
+            continue
+        found += [f"{entry['run']}: {name} {reason}" for name, reason in entry["missing"].items()]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def lookup(data):
+    table = {}
+    for entry in data["runs"]:
+        table[(entry["bench"], entry["corner"], entry["wirefactor"])] = entry
+    return table
+
+
+def cell(entry, name, form):
+    if entry is None:
+        return "not run"
+    if name in entry["figures"]:
+        return form.format(entry["figures"][name])
+    return "--"
+
+
+def change(first, second, name, form):
+    if first is None or second is None or name not in first["figures"] or name not in second["figures"]:
+        return ""
+    difference = second["figures"][name] - first["figures"][name]
+    return ("+" if difference >= 0 else "") + form.format(difference)
+
+
+def report(data):
+    """The margin report as reStructuredText, from the record alone."""
+    if not data.get("runs"):
+        raise RecordError("the record holds no run")
+    runs = lookup(data)
+    title = "Havrix margins with doubled wire loads"
+    lines = ["=" * len(title), title, "=" * len(title), ""]
+    lines += [
+        "ASAP7 analog is not drawn in this project, so the wire loads of the layout are",
+        "stood in for by ``cwire`` on every local net. The nets of the summers, the data and",
+        "error slicers and the tap-1 path carry ``cwire*wirefactor``, which is 1 as drawn.",
+        "Every margin of the slice was measured again with ``wirefactor`` 2, and the lane",
+        "was rerun with it. The CTLE deck carries ``cwire`` alone.",
+        "",
+        f"This file is written by ``make wire-margins`` from the record ``doc/wire_margins.json``,",
+        f"which the same target wrote from its own ``signoff sim`` runs in ``{data['folder']}``",
+        f"between {data['started']} and {data['finished']} UTC. It is not edited by hand.",
+        "Schematic figures are ngspice runs of the netlists in cells/ on the ASAP7 models,",
+        "with no layout. Model figures are those of the Python model, fed by the block runs",
+        "of the same lane run. A rate from the model is an estimate, given with its noise",
+        "and jitter. The lane's transistor figures come with their count of bits.",
+        "",
+    ]
+
+    lines += heading("1 Runs", "=")
+    lines += ["Every run is listed with the tree it ran on and how it ended. The figures below",
+              "name their runs by the first column.", ""]
+    rows = []
+    for entry in data["runs"]:
+        rows.append([entry["run"], entry["bench"], entry["corner"], entry["wirefactor"],
+                     f"{entry['started']} UTC" if entry["started"] else "--", entry["tree"] or "--",
+                     entry["netlist"] or "--", entry["state"]])
+    lines += rst_table(["Run", "Bench", "Corner", "Wirefactor", "Started", "Tree", "Netlist", "Outcome"], rows)
+    lines.append("")
+
+    number_ = 2
+    for bench, kind, name in SECTIONS:
+        figures = [entry for entry in FIGURES if entry[0] == bench and entry[5] == kind]
+        lines += heading(f"{number_} {name}", "=")
+        lines += [f"The table gives each {kind} figure of the {bench} runs at both wire loads,",
+                  "with the change from 1 to 2. A dash marks a figure that the run did not",
+                  "give, and section 7 says why.", ""]
+        rows = []
+        for _, figure, label, unit, form, _, _ in figures:
+            for corner in CORNERS:
+                first, second = runs.get((bench, corner, 1)), runs.get((bench, corner, 2))
+                names = ", ".join(entry["run"] for entry in (first, second) if entry is not None)
+                rows.append([label, unit, corner, cell(first, figure, form), cell(second, figure, form),
+                             change(first, second, figure, form), names])
+        lines += rst_table(["Figure", "Unit", "Corner", "Wirefactor 1", "Wirefactor 2", "Change", "Runs"], rows)
+        lines.append("")
+        number_ += 1
+
+    lines += heading(f"{number_} Figures not given", "=")
+    lines += ["Every figure that a run could not give is listed with the reason seen in its log.", ""]
+    rows = []
+    for entry in data["runs"]:
+        if entry["state"] in ("stopped", "refused", "not run"):
+            rows.append([entry["run"], "all", f"{entry['state']}: {entry['reason']}"])
+            continue
+        for figure, reason in entry["missing"].items():
+            rows.append([entry["run"], figure, reason])
+    lines += rst_table(["Run", "Figure", "Reason"], rows) if rows else ["Every run gave every figure."]
+    lines.append("")
+    number_ += 1
+
+    lines += heading(f"{number_} Rows judged by signoff", "=")
+    lines += ["Each run is also judged by signoff against the rows of the configuration that",
+              "its bench, corner and wire load fall under. A missed row is a result, recorded",
+              "here as signoff printed it.", ""]
+    rows = []
+    for entry in data["runs"]:
+        for row in entry["rows"]:
+            rows.append([entry["run"], row.removeprefix("row ")])
+    lines += rst_table(["Run", "Row"], rows) if rows else ["No row was judged."]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Havrix margins with doubled wire loads")
+    parser.add_argument("step", choices=("run", "collect", "report"))
+    parser.add_argument("folder", type=Path, nargs="?", default=ROOT / "build" / "wire_margins")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once, one core each")
+    parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--document", type=Path, default=DOCUMENT)
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+
+    if arguments.step in ("run", "collect"):
+        folder.mkdir(parents=True, exist_ok=True)
+        started = datetime.datetime.now(datetime.timezone.utc)
+        if arguments.step == "run":
+            with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, 4))) as pool:
+                list(pool.map(lambda item: execute(folder, *item), plan()))
+        entries = [collect(folder, *item) for item in plan()]
+        dates = sorted(entry["started"] for entry in entries if entry["started"])
+        finished = datetime.datetime.fromtimestamp(
+            max((folder / f"{entry['run']}.txt").stat().st_mtime for entry in entries
+                if (folder / f"{entry['run']}.txt").is_file()), datetime.timezone.utc) if dates else started
+        data = record(folder, entries, dates[0] if dates else f"{started:%Y-%m-%d %H:%M}", f"{finished:%Y-%m-%d %H:%M}")
+        arguments.record.write_text(json.dumps(data, indent=1) + "\n")
+        print(f"record written to {arguments.record}")
+    else:
+        try:
+            data = json.loads(arguments.record.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise RecordError(f"record {arguments.record} can't be read: {error}") from None
+        arguments.document.write_text(report(data))
+        print(f"report written to {arguments.document}")
+
+    missed = failures(data)
+    for line in missed:
+        print(f"not given: {line}", file=sys.stderr)
+    if missed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        print(f"wire_margins.py failed: {error}", file=sys.stderr)
+        sys.exit(1)
