@@ -49,6 +49,7 @@ pending:
 # ------------------------------------------------------------------------------
 
 OUT ?= build/robust
+WIRE_JOBS ?= 4
 
 # block benches at the crossed corners; writes doc/crossed_corners.rst
 crossed:
@@ -58,10 +59,10 @@ crossed:
 draws:
 	$(PYTHON) benches/draws.py $(OUT)/draws --jobs 2
 
-# every margin at every corner with the wire loads as drawn and doubled, four runs at once;
+# every margin at every corner with the wire loads as drawn and doubled, at most four runs at once;
 # writes doc/wire_margins.json and doc/wire_margins.rst, and fails when a figure is not given
 wire-margins:
-	status=0; $(PYTHON) benches/wire_margins.py run build/wire_margins --jobs 4 || status=$$?; \
+	status=0; $(PYTHON) benches/wire_margins.py run build/wire_margins --jobs $(WIRE_JOBS) || status=$$?; \
 	$(PYTHON) benches/wire_margins.py report || status=1; exit $$status
 
 # the report again from the committed record
