@@ -69,6 +69,14 @@ wire-margins:
 wire-report:
 	$(PYTHON) benches/wire_margins.py report
 
+# model bathtub at ss_hot and the training trace at tt, from the lane runs of wire-margins
+WIRE_LANES := build/wire_margins
+wire-plots:
+	$(PYTHON) benches/plot_bathtub.py $(WIRE_LANES)/lane_ss_hot_w1/spec/lane/ss_hot_wirefactor_1.0 \
+	    $(WIRE_LANES)/lane_ss_hot_w2/spec/lane/ss_hot_wirefactor_2.0
+	$(PYTHON) benches/plot_training.py $(WIRE_LANES)/lane_tt_w1/spec/lane/tt_wirefactor_1.0 \
+	    --title "tt, long channel, wirefactor 1"
+
 # ------------------------------------------------------------------------------
 # Generated sources and plots
 # ------------------------------------------------------------------------------
