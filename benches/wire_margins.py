@@ -255,10 +255,12 @@ def collect(folder, bench, corner, factor):
     return entry
 
 
-def record(folder, entries, started, finished):
+def record(folder, entries, started, finished, step="run"):
+    written = datetime.datetime.now(datetime.timezone.utc)
     return {"generator": f"written by {GENERATOR} from its runs; not edited by hand",
             "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder),
-            "started": started, "finished": finished, "runs": entries}
+            "started": started, "finished": finished, "step": step, "written": f"{written:%Y-%m-%d %H:%M}",
+            "runs": entries}
 
 
 def failures(data):
@@ -329,6 +331,8 @@ def report(data):
         f"This file is written by ``make wire-margins`` from the record ``doc/wire_margins.json``,",
         f"which the same target wrote from its own ``signoff sim`` runs in ``{data['folder']}``",
         f"between {data['started']} and {data['finished']} UTC. It is not edited by hand.",
+        *([f"The record was read back from those run folders by the ``collect`` step at {data['written']} UTC."]
+          if data.get("step") == "collect" else []),
         "Schematic figures are ngspice runs of the netlists in cells/ on the ASAP7 models,",
         "with no layout. Model figures are those of the Python model, fed by the block runs",
         "of the same lane run. A rate from the model is an estimate, given with its noise",
@@ -415,7 +419,8 @@ def main():
         finished = datetime.datetime.fromtimestamp(
             max((folder / f"{entry['run']}.txt").stat().st_mtime for entry in entries
                 if (folder / f"{entry['run']}.txt").is_file()), datetime.timezone.utc) if dates else started
-        data = record(folder, entries, dates[0] if dates else f"{started:%Y-%m-%d %H:%M}", f"{finished:%Y-%m-%d %H:%M}")
+        data = record(folder, entries, dates[0] if dates else f"{started:%Y-%m-%d %H:%M}", f"{finished:%Y-%m-%d %H:%M}",
+                      arguments.step)
         arguments.record.write_text(json.dumps(data, indent=1) + "\n")
         print(f"record written to {arguments.record}")
     else:
