@@ -73,6 +73,12 @@ SECTIONS = (
     ("ctle", "schematic", "CTLE"),
 )
 
+# files outside cells/, channels/, model/, rtl/ and signoff/ that the benches of the runs read
+READ_BY_BENCHES = ("benches/lane.py", "benches/offset.py", "benches/blocks.py", "benches/closed_loop.py",
+                   "benches/decks.py", "benches/measure.py", "benches/netlist.py", "benches/sizing.py",
+                   "benches/spice.py", "benches/stimulus.py", "benches/drivers.sp", "benches/tap1.sp",
+                   "benches/ctle.sp", "benches/clock_path.sp")
+
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MODEL_EYE = re.compile(r"^# eye height (\S+) mV \(worse half \w+\), model (\S+) mV\s*$")
 LEFT_OUT = re.compile(r"^# (\w+) left out: (.+)$")
@@ -260,7 +266,24 @@ def record(folder, entries, started, finished, step="run"):
     return {"generator": f"written by {GENERATOR} from its runs; not edited by hand",
             "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder),
             "started": started, "finished": finished, "step": step, "written": f"{written:%Y-%m-%d %H:%M}",
-            "runs": entries}
+            "tree_changes": tree_changes(entry["tree"] for entry in entries), "runs": entries}
+
+
+def tree_changes(trees):
+    """Files changed between the first and last of the trees that the runs ran on, or None."""
+    names = sorted({tree.removesuffix("-dirty") for tree in trees if tree and tree != "unknown"})
+    if len(names) < 2:
+        return []
+    dated = []
+    for name in names:
+        found = subprocess.run(["git", "log", "-1", "--format=%ct", name], cwd=ROOT, capture_output=True, text=True)
+        if found.returncode != 0:
+            return None
+        dated.append((int(found.stdout.strip()), name))
+    dated.sort()
+    found = subprocess.run(["git", "diff", "--name-only", dated[0][1], dated[-1][1]], cwd=ROOT,
+                           capture_output=True, text=True)
+    return found.stdout.split() if found.returncode == 0 else None
 
 
 def failures(data):
@@ -350,6 +373,18 @@ def report(data):
                      entry["netlist"] or "--", entry["state"]])
     lines += rst_table(["Run", "Bench", "Corner", "Wirefactor", "Started", "Tree", "Netlist", "Outcome"], rows)
     lines.append("")
+    trees = sorted({entry["tree"] for entry in data["runs"] if entry["tree"]})
+    changes = data.get("tree_changes")
+    if any(tree.endswith("-dirty") for tree in trees):
+        lines += ["A tree marked dirty held changes that were not committed when its run started.", ""]
+    if len(trees) > 1 and changes is None:
+        lines += [f"The runs ran on {len(trees)} trees, whose differences could not be read from git.", ""]
+    elif len(trees) > 1:
+        lines += [f"The runs ran on {len(trees)} trees, committed while the runs went on. Between the",
+                  "first and the last of them only these files changed, none of which a bench reads:" if not
+                  any(name.startswith(("cells/", "channels/", "model/", "rtl/", "signoff/")) or name in READ_BY_BENCHES
+                      for name in changes) else "first and the last of them these files changed:", ""]
+        lines += [f"- ``{name}``" for name in changes] + [""]
 
     number_ = 2
     for bench, kind, name in SECTIONS:
