@@ -140,12 +140,17 @@ def parse_figures(bench, text):
     return figures, missing
 
 
-def run_log(out, bench):
-    """The log that the bench itself wrote in its run folder, or None."""
-    folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir()) \
-        if (out / "spec" / bench).is_dir() else []
+def run_log(out, bench, corner):
+    """The log that the bench itself wrote for the run's own corner, or None.
+
+    A row with settings of its own (the crossed CTLE row) adds a folder beside the corner's, which
+    is left out here.
+    """
+    top = out / "spec" / bench
+    folders = sorted(path for path in top.glob("*") if path.is_dir() and
+                     (path.name == corner or path.name.startswith(f"{corner}_wirefactor_"))) if top.is_dir() else []
     if len(folders) > 1:
-        raise RecordError(f"{out}: {len(folders)} run folders for {bench}, expected one")
+        raise RecordError(f"{out}: {len(folders)} run folders for {bench} at {corner}, expected one")
     for folder in folders:
         for name in ("command.log", "run.log"):
             if (folder / name).is_file():
@@ -238,9 +243,10 @@ def collect(folder, bench, corner, factor):
         entry["reason"] = stop_reason(said)
         entry["missing"] = {figure[1]: "signoff refused the run" for figure in wanted(bench)}
         return entry
-    log = run_log(out, bench)
-    text = log.read_text(errors="replace") if log else ""
+    text = ""
     try:
+        log = run_log(out, bench, corner)
+        text = log.read_text(errors="replace") if log else ""
         if log is None:
             raise RecordError(f"no log in {out}: {stop_reason(said)}")
         entry["figures"], entry["missing"] = parse_figures(bench, text)
@@ -418,9 +424,11 @@ def report(data):
     number_ += 1
 
     lines += heading(f"{number_} Rows judged by signoff", "=")
-    lines += ["Each run is also judged by signoff against the rows of the configuration that",
-              "its bench, corner and wire load fall under. A missed row is a result, recorded",
-              "here as signoff printed it.", ""]
+    lines += ["Each run is also judged by signoff against the rows of its bench, as signoff",
+              "printed them. ``signoff sim`` judges every row of the bench at the run's corner and",
+              "wire load, so rows that the configuration sets at other corners appear here too",
+              "(for example ``tap1_settle`` at ff), and a ctle run adds the crossed row at its",
+              "own supply and temperature. A missed row is a result and is kept.", ""]
     rows = []
     for entry in data["runs"]:
         for row in entry["rows"]:

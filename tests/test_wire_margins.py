@@ -81,11 +81,13 @@ class Parse(unittest.TestCase):
 # Runs read back
 # ------------------------------------------------------------------------------
 
-def lay_run(folder, bench, corner, factor, log=None, output="", status=0, subfolder="tt"):
+def lay_run(folder, bench, corner, factor, log=None, output="", status=0, subfolder=None):
     name = wire_margins.run_id(bench, corner, factor)
     (folder / f"{name}.json").write_text(json.dumps({"started": "2026-01-01 00:00", "tree": "abc1234",
                                                       "status": status}))
     (folder / f"{name}.txt").write_text(output)
+    if subfolder is None:
+        subfolder = corner if bench in wire_margins.NO_WIREFACTOR and factor == 1 else f"{corner}_wirefactor_{factor}.0"
     if log is not None:
         run = folder / name / "spec" / bench / subfolder
         run.mkdir(parents=True)
@@ -141,6 +143,17 @@ class Collect(unittest.TestCase):
         found = wire_margins.failures({"runs": entries})
         self.assertEqual(len(found), 1)
         self.assertTrue(found[0].startswith("tap1_tt_w2"))
+
+    def test_ctle_log_of_its_own_corner_beside_the_crossed_one(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            lay_run(folder, "ctle", "ff", 1, "boost_max_db = 6.3\nboost_min_db = -0.25\n", "row ctle_boost_max\n",
+                    status=1)
+            lay_run(folder, "ctle", "ff", 1, "boost_max_db = 5.6\nboost_min_db = -0.2\n", "row ctle_boost_max\n",
+                    status=1, subfolder="ff_temp_105_vdd_0.665")
+            entry = wire_margins.collect(folder, "ctle", "ff", 1)
+        self.assertEqual(entry["state"], "ran")
+        self.assertEqual(entry["figures"], {"boost_max_db": 6.3, "boost_min_db": -0.25})
 
     def test_ctle_runs_without_wirefactor_as_drawn(self):
         line, _ = wire_margins.command(Path("/tmp/x"), "ctle", "ff", 1)
