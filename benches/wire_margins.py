@@ -239,6 +239,7 @@ def collect(folder, bench, corner, factor):
     entry["rows"] = judged_rows(said)
 
     if "never uses {wirefactor}" in said:
+        entry["netlist"] = None
         entry["state"] = "refused"
         entry["reason"] = stop_reason(said)
         entry["missing"] = {figure[1]: "signoff refused the run" for figure in wanted(bench)}
@@ -336,16 +337,25 @@ def cell(entry, name, form):
     return "--"
 
 
+def signed(difference, form):
+    text = form.format(difference)
+    if float(text) == 0:
+        text = form.format(0.0)
+    return ("" if text.startswith("-") else "+") + text
+
+
 def change(first, second, name, form):
     if first is None or second is None or name not in first["figures"] or name not in second["figures"]:
         return ""
-    difference = second["figures"][name] - first["figures"][name]
-    return ("+" if difference >= 0 else "") + form.format(difference)
+    return signed(second["figures"][name] - first["figures"][name], form)
 
 
 def report(data):
     """The margin report as reStructuredText, from the record alone."""
-    if not data.get("runs"):
+    for key in ("folder", "started", "finished", "step", "written", "runs"):
+        if key not in data:
+            raise RecordError(f"the record has no {key}")
+    if not data["runs"]:
         raise RecordError("the record holds no run")
     runs = lookup(data)
     title = "Havrix margins with doubled wire loads"
@@ -357,11 +367,12 @@ def report(data):
         "Every margin of the slice was measured again with ``wirefactor`` 2, and the lane",
         "was rerun with it. The CTLE deck carries ``cwire`` alone.",
         "",
-        f"This file is written by ``make wire-margins`` from the record ``doc/wire_margins.json``,",
-        f"which the same target wrote from its own ``signoff sim`` runs in ``{data['folder']}``",
-        f"between {data['started']} and {data['finished']} UTC. It is not edited by hand.",
-        *([f"The record was read back from those run folders by the ``collect`` step at {data['written']} UTC."]
-          if data.get("step") == "collect" else []),
+        "This file is written by ``make wire-margins`` (``benches/wire_margins.py``) from the",
+        "record ``doc/wire_margins.json`` and is not edited by hand. The record holds the",
+        f"figures of the target's own ``signoff sim`` runs in ``{data['folder']}``, made",
+        f"between {data['started']} and {data['finished']} UTC.",
+        *(["The target's run step wrote it." if data.get("step") == "run" else
+           f"The script's ``collect`` step read it back from those run folders at {data['written']} UTC."]),
         "Schematic figures are ngspice runs of the netlists in cells/ on the ASAP7 models,",
         "with no layout. Model figures are those of the Python model, fed by the block runs",
         "of the same lane run. A rate from the model is an estimate, given with its noise",
@@ -392,13 +403,34 @@ def report(data):
                       for name in changes) else "first and the last of them these files changed:", ""]
         lines += [f"- ``{name}``" for name in changes] + [""]
 
-    number_ = 2
+    missing_section = 3 + len(SECTIONS)
+    lines += heading("2 Largest moves", "=")
+    lines += ["The table gives, for every figure given at both wire loads, the corner where it",
+              "moved most from wirefactor 1 to 2 and its range over the corners at each load.", ""]
+    rows = []
+    for bench, figure, label, unit, form, kind, _ in FIGURES:
+        pairs = [(corner, runs.get((bench, corner, 1)), runs.get((bench, corner, 2))) for corner in CORNERS]
+        pairs = [(corner, first["figures"][figure], second["figures"][figure]) for corner, first, second in pairs
+                 if first and second and figure in first["figures"] and figure in second["figures"]]
+        if not pairs:
+            continue
+        corner, first, second = max(pairs, key=lambda item: abs(item[2] - item[1]))
+        spans = []
+        for index in (1, 2):
+            values = [pair[index] for pair in pairs]
+            spans.append(f"{form.format(min(values))} to {form.format(max(values))}")
+        rows.append([label, unit, kind, signed(second - first, form), corner, *spans])
+    lines += rst_table(["Figure", "Unit", "From", "Largest change", "At", "Wirefactor 1", "Wirefactor 2"], rows) \
+        if rows else ["No figure was given at both wire loads."]
+    lines.append("")
+
+    number_ = 3
     for bench, kind, name in SECTIONS:
         figures = [entry for entry in FIGURES if entry[0] == bench and entry[5] == kind]
         lines += heading(f"{number_} {name}", "=")
         lines += [f"The table gives each {kind} figure of the {bench} runs at both wire loads,",
                   "with the change from 1 to 2. A dash marks a figure that the run did not",
-                  "give, and section 7 says why.", ""]
+                  f"give, and section {missing_section} says why.", ""]
         rows = []
         for _, figure, label, unit, form, _, _ in figures:
             for corner in CORNERS:
@@ -424,16 +456,19 @@ def report(data):
     number_ += 1
 
     lines += heading(f"{number_} Rows judged by signoff", "=")
-    lines += ["Each run is also judged by signoff against the rows of its bench, as signoff",
-              "printed them. ``signoff sim`` judges every row of the bench at the run's corner and",
-              "wire load, so rows that the configuration sets at other corners appear here too",
-              "(for example ``tap1_settle`` at ff), and a ctle run adds the crossed row at its",
-              "own supply and temperature. A missed row is a result and is kept.", ""]
+    lines += ["Each run is also judged by signoff against the rows of its bench. ``signoff sim``",
+              "judges every row of the bench at the run's corner and wire load, so rows that the",
+              "configuration sets at other corners are judged too (for example ``tap1_settle`` at",
+              "ff), and a ctle run adds the crossed row at its own supply and temperature. The",
+              "table counts the rows met or only measured, and gives every missed row as signoff",
+              "printed it.", ""]
     rows = []
     for entry in data["runs"]:
-        for row in entry["rows"]:
-            rows.append([entry["run"], row.removeprefix("row ")])
-    lines += rst_table(["Run", "Row"], rows) if rows else ["No row was judged."]
+        if not entry["rows"]:
+            continue
+        missed = [row.removeprefix("row ") for row in entry["rows"] if ", missed " in row]
+        rows.append([entry["run"], len(entry["rows"]) - len(missed), "; ".join(missed) or "none"])
+    lines += rst_table(["Run", "Met or measured", "Missed"], rows) if rows else ["No row was judged."]
     return "\n".join(lines).rstrip() + "\n"
 
 

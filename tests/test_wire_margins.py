@@ -176,6 +176,7 @@ class Report(unittest.TestCase):
 
     def setUp(self):
         self.data = {"folder": "build/wire_margins", "started": "2026-01-01 00:00", "finished": "2026-01-01 01:00",
+                     "step": "run", "written": "2026-01-01 01:00",
                      "runs": [entry("lane", "ss_hot", 1, {"eye_height_mv": 80.0, "errors": 0}),
                               entry("lane", "ss_hot", 2, {"eye_height_mv": 72.5, "errors": 3},
                                     missing={"train_long_us": "no training time: cal_timeout"},
@@ -185,9 +186,21 @@ class Report(unittest.TestCase):
     def test_known_row(self):
         text = wire_margins.report(self.data)
         rows = [line.split() for line in text.split("\n") if line.startswith("Eye height at the summer output")]
-        ss_hot = [row for row in rows if "ss_hot" in row]
+        ss_hot = [row for row in rows if "lane_ss_hot_w2" in row]
         self.assertEqual(len(ss_hot), 1)
         self.assertEqual(ss_hot[0][-5:], ["80.0", "72.5", "-7.5", "lane_ss_hot_w1,", "lane_ss_hot_w2"])
+        moves = [row for row in rows if "schematic" in row]
+        self.assertEqual(len(moves), 1)
+        self.assertEqual(moves[0][6:], ["mV", "schematic", "-7.5", "ss_hot", "80.0", "to", "80.0", "72.5", "to", "72.5"])
+
+    def test_largest_move_picks_the_corner_in_both_orders(self):
+        for first, second in ((("tt", 5.0), ("ff", -9.0)), (("tt", -9.0), ("ff", 5.0))):
+            data = dict(self.data)
+            data["runs"] = [entry("lane", corner, factor, {"eye_height_mv": 100.0 + (change if factor == 2 else 0)})
+                            for corner, change in (first, second) for factor in (1, 2)]
+            text = wire_margins.report(data)
+            line = next(line for line in text.split("\n") if line.startswith("Eye height") and "schematic" in line)
+            self.assertEqual(line.split()[8:10], ["-9.0", "ff" if second[1] == -9.0 else "tt"])
 
     def test_failures_are_written(self):
         text = wire_margins.report(self.data)
@@ -198,7 +211,14 @@ class Report(unittest.TestCase):
 
     def test_record_without_runs_fails(self):
         with self.assertRaises(wire_margins.RecordError):
-            wire_margins.report({"folder": "x", "started": "", "finished": "", "runs": []})
+            wire_margins.report(self.data | {"runs": []})
+
+    def test_record_without_its_dates_fails(self):
+        for key in ("started", "step", "runs"):
+            data = dict(self.data)
+            del data[key]
+            with self.subTest(key=key), self.assertRaises(wire_margins.RecordError):
+                wire_margins.report(data)
 
 
 # ------------------------------------------------------------------------------
