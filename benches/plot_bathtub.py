@@ -48,6 +48,12 @@ def lane_codes(text):
     return codes
 
 
+def run_name(folder):
+    """The run's own folder name above spec/BENCH/CORNER, or the folder itself."""
+    parts = Path(folder).resolve().parts
+    return parts[-4] if len(parts) > 4 and parts[-3] == "spec" else str(folder)
+
+
 def lane_inputs(folder):
     """The measurements and codes of one lane run folder."""
     folder = Path(folder)
@@ -130,6 +136,8 @@ def main():
     axis.set_xlabel("sampling phase from the trained phase (UI)")
     axis.set_ylabel("estimated error rate")
     axis.set_title(f"Model bathtub at the trained codes, {options.title}", fontsize=9)
+    figure.text(0.01, 0.01, "model estimate from the lane runs " + ", ".join(run_name(folder) for folder in
+                (options.drawn, options.doubled)), fontsize=6, color="dimgray")
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import closed_loop  # noqa: E402
+from benches import closed_loop, plot_bathtub  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "wire_training_tt.png"
@@ -65,6 +65,8 @@ def main():
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="center right")
     lower.set_xlabel("controller cycles from reset (750 MHz)")
+    figure.text(0.01, 0.01, f"logic in Icarus around the model, measurements of {plot_bathtub.run_name(options.folder)}",
+                fontsize=6, color="dimgray")
     upper.set_title(f"Training in the logic's closed loop, {options.title}, slice 0\n"
                     f"{result['cycles']} cycles from calibration to adapt_done", fontsize=9)
     figure.tight_layout()
