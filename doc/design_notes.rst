@@ -1420,3 +1420,58 @@ reached codes 0 to 127 only, and the blocks bench at tt
 (``build/trim_blocks_tt``) ended calibration in a time-out on both channels.
 The search now takes its step count from TRIM_MAX (eight steps and the
 neighbour's count, as the logic's calibration).
+
+9 Doubled wire loads
+====================
+
+The nets of the summers, the data and error slicers and the tap-1 path carry
+``cwire*wirefactor``. ``make wire-margins`` ran the lane, offset and tap1
+benches at every corner with ``wirefactor`` 1 and 2, and the ctle bench once a
+corner, on the schematic on 2026-12-20 (``build/wire_margins``). Its figures
+are in ``doc/wire_margins.rst``. With doubled loads the lane gave 0 errors in
+256 bits at every corner, the eye height at the summer output moved by -4.2 mV
+at ss_hot (95.8 to 91.6 mV) and by less than 1.5 mV elsewhere, and tap-1
+settling grew by 1.3 to 1.9 ps to at most 32.8 ps at the slow corners. The
+project row ``tap1_settle_wire2x`` holds the tap-1 loop at 70 ps with doubled
+loads at ss_hot and ss_cold, where it read 32.8 and 30.5 ps.
+
+9.1 CTLE bench refuses the wire factor
+--------------------------------------
+
+``signoff sim ... ctle --at wirefactor=2`` stopped at every corner with
+"SIGNOFF ERROR: the deck of bench ctle never uses {wirefactor}, which this
+row or its corners set". The deck loads the CTLE with both summers, whose own
+nets carry ``cwire*wirefactor``, but signoff looks for the parameter in the
+deck itself, which names ``cwire`` only. The CTLE's own nets are not among
+the doubled ones. No change was made. The CTLE boost is given at
+``wirefactor`` 1 only, and the report lists the four refused runs. The lane
+runs at ``wirefactor`` 2 carry the CTLE with its doubled summer loads.
+
+9.2 Tap-1 settling read at 81.6 ps at ff
+----------------------------------------
+
+At ff the tap1 bench gave 81.6 ps with the wire loads as drawn and 81.8 ps
+doubled, both from the even half, against 22.9 and 23.8 ps on the odd half.
+The row holds the slow corners only, so nothing failed, but ``signoff sim``
+printed the row as missed. A copy of the ff deck with extra measures
+(``build/wire_tap1_ff_probe``, wirefactor 1) showed the even summer within
+0.2 mV of its final -15.9 mV from 60 to 76 ps after the clk180 edge. clk0
+then starts to rise (3.5 % of its swing at 77.2 ps), the even slicer's
+kickback pulls the summer to -31.0 mV at 80 ps, and that leaves the 10 % band
+of the 156 mV step, so the band's last crossing falls at 81.6 ps, 1.7 ps
+before clk0 reaches half the supply. This is the kickback of note 4.14, which
+at ff already arrives inside the window. The even half's settled fraction at
+ff (1.028, and 1.043 doubled) is read at the same instant and holds part of
+that kickback, and the model reads it at ff. The bench was not changed, for
+the reason given in note 4.14.
+
+9.3 Record read-back stopped on the crossed CTLE run
+----------------------------------------------------
+
+The first read-back of ``make wire-margins`` stopped with "2 run folders for
+ctle, expected one", and the target exited with status 1 before it wrote the
+record. A ctle run also runs the project row ``ctle_boost_max_fast_hot_low``
+at its own supply and temperature, in a second folder beside the corner's.
+The script now takes the log of the corner's own folder and records a log
+that can't be read as a stopped run. The record was then read back from the
+same run folders by the script's ``collect`` step, and the report says so.
