@@ -1431,7 +1431,7 @@ corner, on the schematic on 2026-12-20 (``build/wire_margins``). Its figures
 are in ``doc/wire_margins.rst``. With doubled loads the lane gave 0 errors in
 256 bits at every corner, the eye height at the summer output moved by -4.2 mV
 at ss_hot (95.8 to 91.6 mV) and by less than 1.5 mV elsewhere, and tap-1
-settling grew by 1.3 to 1.9 ps to at most 32.8 ps at the slow corners. The
+settling grew by 1.3 to 1.9 ps at tt and the slow corners, to at most 32.8 ps. The
 project row ``tap1_settle_wire2x`` holds the tap-1 loop at 70 ps with doubled
 loads at ss_hot and ss_cold, where it read 32.8 and 30.5 ps.
 
@@ -1455,8 +1455,8 @@ doubled, both from the even half, against 22.9 and 23.8 ps on the odd half.
 The row holds the slow corners only, so nothing failed, but ``signoff sim``
 printed the row as missed. A copy of the ff deck with extra measures
 (``build/wire_tap1_ff_probe``, wirefactor 1) showed the even summer within
-0.2 mV of its final -15.9 mV from 60 to 76 ps after the clk180 edge. clk0
-then starts to rise (3.5 % of its swing at 77.2 ps), the even slicer's
+0.3 mV of its final -15.9 mV from 60 to 76 ps after the clk180 edge. clk0
+then starts to rise (35 mV at 77.2 ps), the even slicer's
 kickback pulls the summer to -31.0 mV at 80 ps, and that leaves the 10 % band
 of the 156 mV step, so the band's last crossing falls at 81.6 ps, 1.7 ps
 before clk0 reaches half the supply. This is the kickback of note 4.14, which
