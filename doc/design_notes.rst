@@ -1420,3 +1420,161 @@ reached codes 0 to 127 only, and the blocks bench at tt
 (``build/trim_blocks_tt``) ended calibration in a time-out on both channels.
 The search now takes its step count from TRIM_MAX (eight steps and the
 neighbour's count, as the logic's calibration).
+
+9 Planted faults
+================
+
+A planted fault is a patch in ``tests/faults/`` whose first lines say that
+it is a deliberate test bug. Sign-off applies it to a copy of the tree and
+reruns the row that its ``[[fault]]`` entry names, at every corner of that
+row. The fault is caught when the row fails on the copy and passes on the
+tree. A bench that stops before it prints the row's figure catches nothing.
+The table below lists the faults built so far. The fourth, in the layout,
+comes with the logic's flow.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Bench
+   * - ``logic_h1_sign``
+     - h1's sign-sign vote takes the opposite sign
+     - ``logic_failures``
+     - logic
+   * - ``ctle_boost_return``
+     - the switch of the CTLE's largest boost branch returns to vss instead
+       of source_ref
+     - ``ctle_boost_max``
+     - ctle
+   * - ``clk180_driver_gate``
+     - the clk180 driver of the delay line takes its gate from s15, as the
+       clk0 driver does, instead of from s16
+     - ``eye_width_short_dfe_off``
+     - blocks (model)
+
+The figures of notes 9.1 and 9.2 come from the sub-run that the faults check
+makes for each fault, ``signoff run signoff/havrix.toml --only =spec
+--items=ROW -j 1 --seed 0``, on a patched copy and on the tree, run on
+2026-12-20. ``signoff run --only faults`` was started as well and stopped
+after three minutes, because without the spec check in the same run it
+judges the whole specification again on the clean tree, on one core,
+before it compares (the closing CI run took 7,592 CPU s in all).
+
+9.1 CTLE boost branch returned to vss
+-------------------------------------
+
+With ctle_code2 set, the branch of Cboost2 and Rboost2 returns to vss, so
+its current no longer reaches the common-gate stage. The table gives the
+row's figure, the least of the three pad levels of the ``ctle`` bench
+(schematic), from ``build/signoff/havrix/faults/ctle_boost_return`` with the
+fault and ``build/faults_confirm_clean_ctle`` without it. The row fails at
+every corner.
+
+.. list-table:: Boost at 6 GHz, highest code (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Without (dB)
+     - With (dB)
+   * - tt
+     - 6.51
+     - 2.46
+   * - ss_hot
+     - 6.10
+     - 2.06
+   * - ss_cold
+     - 6.22
+     - 2.31
+   * - ff
+     - 6.32
+     - 2.48
+
+At tt with the pad near vref, codes 4 to 7 gave -1.12 to 2.69 dB against
+4.99 to 6.67 dB, and codes 0 to 3 did not move (runs ``build/faults_ctle_vss``
+on a copy and ``build/faults_ctle_base``). The same slip left every row of
+the ``blocks`` bench met at tt (``build/faults_boost_vss_blocks``, copy). The
+model chose CTLE code 3 for both channels, the short channel's eye width
+was 0.859 UI, and training took 16.0 and 15.9 us.
+
+9.2 clk180 driver on the clk0 driver's stage
+--------------------------------------------
+
+With the clk180 driver's gate on s15, clk180 rises on the same strobe edge
+as clk0. The clock decks measured it 4.0 to 5.7 ps ahead of clk0 at every
+probed delay code and corner, against 77 to 87 ps behind it on the tree at
+all probes but one. Every block deck ran to its end and the bench exited 0.
+The model, given these clock phases, chose delay code 28 at tt (21 on the
+tree), and its short-channel eye with the DFE off fell below 0.55 UI at
+every corner. The logic around the
+model raised adapt_timeout on the long channel at every corner and on the
+short channel at all but ff, and the bench left those training times out
+with that reason. The model's own reference training stopped with
+no_activity. The table gives the figures from
+``build/faults_confirm_clk`` (copy) and ``build/faults_confirm_clean_blocks``
+(tree). The eye widths are model figures on schematic block runs, and the
+training times are the logic's around the model.
+
+.. list-table:: Model rows of the ``blocks`` bench
+   :header-rows: 1
+
+   * - Corner
+     - Eye width without (UI)
+     - Eye width with (UI)
+     - Training without, long / short (us)
+     - Training with, long / short
+   * - tt
+     - 0.797
+     - 0.430
+     - 16.0 / 16.1
+     - left out / left out
+   * - ss_hot
+     - 0.781
+     - 0.414
+     - 16.2 / 16.2
+     - left out / left out
+   * - ss_cold
+     - 0.789
+     - 0.414
+     - 15.8 / 15.9
+     - left out / left out
+   * - ff
+     - 0.836
+     - 0.453
+     - 15.9 / 16.0
+     - left out / 19.0 us
+
+The fault's sub-run took 1,354 s on one core for the four corners, on a
+machine shared with other runs. With 17 s for the CTLE fault and 103 s for
+the logic fault, the three faults come to about 1,470 CPU s, against 2,000
+CPU s for all four faults in Havrix architecture, section 4.7.
+
+9.3 Slips tried and not taken
+-----------------------------
+
+Each slip below was run on a patched copy with the ``blocks`` bench at tt
+(schematic and model), unless it says otherwise.
+
+* The data slicer's trim ladder with its ends swapped (trim7 on the LSB
+  rung, trim0 on the MSB rung). The bench stopped in its tap-1 deck
+  ("calibration decisions do not follow the pattern"), before any model
+  figure, because that deck holds the trims at code 128, which the swapped
+  ladder turns into the weight of code 1 (``build/faults_trim_swap``).
+* The summer's tap-1 enable left off. Not run: the taps deck refuses a tap
+  step that is not positive and the tap-1 deck one under 50 mV, so the bench
+  would stop in a block deck in the same way.
+* Rtop of the CTLE at 500 ohm instead of 500 kohm. Every row was met, with
+  an eye width of 0.875 UI and training in 16.3 and 16.4 us
+  (``build/faults_rtop``).
+* The CTLE's follower sink gated from nbias instead of sink_bias. Every
+  row was met, with an eye width of 0.656 UI and training in 15.0 and
+  15.4 us (``build/faults_sink_nbias``). The summers' outputs at vref moved
+  from 23.8 and 31.8 mV to -62.8 and -61.1 mV.
+
+The model refers each slicer's threshold to a summer output of zero under
+the calibration short (``model/words.py``), while the lane adds the summer's
+output at vref (note 3.16), which was 23.8 mV (even) and 31.8 mV (odd) in the
+tree's run at tt. On transistors the trims take up a slip that only moves
+that level, so a model row that such a slip moved would be caught by this
+simplification of the model, not by the circuit, and none was taken.
