@@ -430,11 +430,13 @@ def read_results(path):
 # Training for the blocks bench
 # ------------------------------------------------------------------------------
 
-def train_rtl(found, channel, seed, folder=None, log=print):
+def train_rtl(found, channel, seed, folder=None, log=print, short_mode=False, codes=None):
     """Train one slice of the RTL on the model of found at its corner, the other slices idle.
 
     Returns the trained codes, the RTL's cycle count from the start of calibration to adapt_done, the
-    time in us (None with the reason when a time-out flag is set), the flags and the CPU seconds.
+    time in us (None with the reason when a time-out flag is set), the flags, the lane's output ports
+    at the end and the CPU seconds. short_mode writes SHORT_MODE once the slice is in mission, and
+    codes are register codes written before start in place of the scene's own.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     own_before = resource.getrusage(resource.RUSAGE_SELF)
@@ -443,17 +445,18 @@ def train_rtl(found, channel, seed, folder=None, log=print):
             Path(tempfile.mkdtemp(prefix="havrix_loop_"))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    request = folder / f"train_{channel}.json"
-    answer = folder / f"train_{channel}.answer.json"
+    name = f"train_{channel}{'_short_mode' if short_mode else ''}"
+    request = folder / f"{name}.json"
+    answer = folder / f"{name}.answer.json"
     if answer.exists():
         answer.unlink()
-    scene = {"channel": channel, "seed": int(seed)}
+    scene = {"channel": channel, "seed": int(seed), "short_mode": bool(short_mode), "codes": codes or {}}
     request.write_text(json.dumps({"measurements": found, "scene": scene},
                                   default=lambda value: value.tolist() if hasattr(value, "tolist") else str(value)))
     runner = build(folder / "build")
     cases = read_results(simulate(runner, folder / "build", "loop_entry",
                                   {"HAVRIX_LOOP_REQUEST": str(request), "HAVRIX_LOOP_ANSWER": str(answer)},
-                                  log_name=f"train_{channel}.log"))
+                                  log_name=f"{name}.log"))
     if not all(case["passed"] for case in cases) or not answer.exists():
         raise LoopError(f"the closed loop on the {channel} channel did not run: "
                         f"{'; '.join(case['message'] or '' for case in cases)}")
@@ -469,12 +472,14 @@ async def serve_request(dut):
     """The cocotb side of train_rtl: one slice trained, its answer written as JSON."""
     request = json.loads(Path(os.environ["HAVRIX_LOOP_REQUEST"]).read_text())
     scene = request["scene"]
-    slice_scene = SliceScene(request["measurements"], scene["channel"], scene["seed"])
+    writes = [("mission", 0, CONTROL, SHORT_MODE)] if scene.get("short_mode") else []
+    slice_scene = SliceScene(request["measurements"], scene["channel"], scene["seed"], writes=writes,
+                             codes=scene.get("codes"))
     outcome = await run_lane(dut, [slice_scene] + [None] * (SLICES - 1), log=dut._log.info)
     result = outcome["slices"][0]
     answer = {"codes": {name: result["codes"][name] for name in
                         ("trim_even", "trim_odd", "trim_err", "h1", "h2", "level")},
               "dly": slice_scene.dly, "cycles": result["train_cycles"], "time_us": result["time_us"],
               "reason": result["reason"], "flags": result["flags"], "hung": outcome["hung"],
-              "words": result["words"]}
+              "words": result["words"], "ports": result["ports"]}
     Path(os.environ["HAVRIX_LOOP_ANSWER"]).write_text(json.dumps(answer))
