@@ -244,13 +244,20 @@ def strobe(channel, vdd, cycles, start):
     two idle 4 % of the supply apart, so that an enabled receiver holds a level until the strobe
     arrives.
     """
-    copy = f"channel_{channel}{'_single' if channel == 'long' else ''}"
+    copy = strobe_copy(channel)
     true, complement = [1, 0] * cycles, [0, 1] * cycles
     return "\n".join([
         stimulus.pwl_source("Vwp", "wp_level", stimulus.nrz(true, vdd, 0.0, start, idle=0.48 * vdd)),
         stimulus.pwl_source("Vwn", "wn_level", stimulus.nrz(complement, vdd, 0.0, start, idle=0.52 * vdd)),
         "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
         f"xcp wp_line wckp {copy}", f"xcn wn_line wckn {copy}", "Cpp wckp 0 250f", "Cpn wckn 0 250f"])
+
+
+def strobe_copy(channel):
+    """The subcircuit that carries one strobe line: a copy of the data channel with no neighbours."""
+    if channel not in ("long", "short"):
+        raise SimulationError(f"no channel {channel!r}")
+    return f"channel_{channel}{'_single' if channel == 'long' else ''}"
 
 
 def enable(vdd, rise=ENABLE_RISE):

@@ -20,6 +20,8 @@ from benches import blocks, closed_loop, decks, measure, netlist, sizing, spice,
 from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
 from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
+from benches.closed_loop import CODE_PORTS  # noqa: E402
+
 MISMATCH_SEED = 1
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x5A)
@@ -38,6 +40,10 @@ MAX_STEPS = {"tt": 2.5e-12, "ss": 3e-12, "ff": 2e-12}
 FALLBACK_STEPS = (2.5e-12, 2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error
 EOUT_DEAD_BAND = 10e-3
+# short-channel mode: the two error slicers' supply on its own ammeter, and the tap legs probed
+METERED_INSTANCES = ("xerr", "xdummy")
+METERED_SUPPLY = "vdd_err"
+SUMMERS = ("xsum_e", "xsum_o")
 
 
 # ------------------------------------------------------------------------------
@@ -186,6 +192,26 @@ def dfe_figures(found, codes, log):
             "tap2_mv": even["tap2_v"] * 1e3, "post2_mv": even["post2_v"] * 1e3}
 
 
+def train_short_mode(found, log):
+    """The logic trained on the short channel around the model and put in short-channel mode in
+    mission: the codes and enables that its output ports drive."""
+    preset = {name: found["codes"][name] for name in ("odt", "vref_code")}
+    result = closed_loop.train_rtl(on(found, "short"), "short", TRAINING_SEED, short_mode=True, codes=preset)
+    if result["hung"] or result["time_us"] is None:
+        raise closed_loop.LoopError(f"the short channel's training did not end in mission: "
+                                    f"{result['reason'] or 'the lane hangs'}")
+    ports = result["ports"]
+    log(f"short channel training, logic: {result['cycles']} cycles, {result['time_us']:.2f} us, "
+        f"closed loop {result['cpu_s']:.1f} CPU s; ports in short-channel mode " +
+        ", ".join(f"{name} {value}" for name, value in ports.items()))
+    expected = {"ctle_code": 0, "tap_en": 0, "err_en": 0, "cal_short": 0, "wck_en": 1}
+    if wrong := [name for name, value in expected.items() if ports[name] != value]:
+        raise closed_loop.LoopError(f"short-channel mode is not in force on the ports: {', '.join(wrong)}")
+    if kept := [name for name in result["codes"] if ports[name] != result["codes"][name]]:
+        raise closed_loop.LoopError(f"short-channel mode lost trained codes: {', '.join(kept)}")
+    return {name: ports[name] for name in (*CODE_PORTS, "tap_en", "err_en")}
+
+
 # ------------------------------------------------------------------------------
 # Whole lane
 # ------------------------------------------------------------------------------
@@ -218,53 +244,138 @@ def victim_bits(pattern, count):
     raise measure.MeasurementError(f"no data pattern {pattern!r}")
 
 
-def lane_deck(corner, codes, folder, max_step, pattern="prbs7"):
+def lane_deck(corner, codes, folder, max_step, pattern="prbs7", channel="long", legs=()):
+    """The whole slice's deck. On the short channel the error slicers' supply has its own ammeter and
+    the tap legs' resistor voltages are written out, for the powered-down figures."""
     vdd = corner.vdd
+    short = channel == "short"
     count = PREAMBLE + COMPARED + int(TAIL / UI) + 8
     victim = victim_bits(pattern, count)
-    aggressors = [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS]
+    aggressors = [] if short else [model.prbs7(seed, count) for seed in AGGRESSOR_SEEDS]
     stop = START + count * UI
     cycles = int(stop / (2 * UI)) + 2
-    (folder / "rx_slice.sp").write_text(netlist.slice_top())
+    copy = blocks.strobe_copy(channel)
+    (folder / "rx_slice.sp").write_text(metered_top(netlist.slice_top()) if short else netlist.slice_top())
     lines = [
         f".include {folder / 'rx_slice.sp'}", decks.supplies(vdd),
         stimulus.pwl_source("Vdq", "dq_level", stimulus.nrz(victim, vdd, 0.0, START)),
-        "xdrv dq_level dq_line 0 dram_driver", decks.channel_line("long", "dq_line", "dq"),
+        "xdrv dq_level dq_line 0 dram_driver", decks.channel_line(channel, "dq_line", "dq"),
         *(stimulus.pwl_source(f"Va{index + 1}", f"agg{index + 1}_level", stimulus.nrz(bits, vdd, 0.0, START))
           for index, bits in enumerate(aggressors)),
         stimulus.pwl_source("Vwp", "wp_level", stimulus.clock(cycles, vdd, 0.0, START)),
         stimulus.pwl_source("Vwn", "wn_level", stimulus.clock(cycles, vdd, 0.0, START, rising_first=False)),
         "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
-        "xcp wp_line wckp channel_long_single", "xcn wn_line wckn channel_long_single",
+        f"xcp wp_line wckp {copy}", f"xcn wn_line wckn {copy}",
         bus("odt", 5, codes["odt"], vdd), bus("vref_code", 6, codes["vref_code"], vdd),
         bus("ctle_code", 3, codes["ctle_code"], vdd), "Vcal cal_short 0 0",
-        bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd), f"Vtap_en tap_en 0 {vdd}",
+        bus("h1_", 6, codes["h1"], vdd), bus("h2_", 5, codes["h2"], vdd),
+        f"Vtap_en tap_en 0 {vdd if codes.get('tap_en', 1) else 0}",
         decks.trims(codes, vdd),
-        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd}", blocks.enable(vdd),
-        bus("dly", 6, codes["dly"], vdd),
+        bus("level", 6, codes["level"], vdd), f"Verr_en err_en 0 {vdd if codes.get('err_en', 1) else 0}",
+        blocks.enable(vdd), bus("dly", 6, codes["dly"], vdd),
         "xslice dq wckp wckn " + " ".join([
             decks.nodes("odt", 5), decks.nodes("vref_code", 6), decks.nodes("ctle_code", 3), "cal_short",
             decks.nodes("h1_", 6), decks.nodes("h2_", 5), "tap_en", decks.nodes("trim_even", TRIM_BITS),
             decks.nodes("trim_odd", TRIM_BITS), decks.nodes("trim_error", TRIM_BITS), decks.nodes("level", 6), "err_en wck_en",
             decks.nodes("dly", 6),
-            decks.nodes("dout", 8), "eout clk_word vdd vddterm 0 rx_slice"]),
+            decks.nodes("dout", 8), "eout clk_word vdd vddterm 0" + (f" {METERED_SUPPLY}" if short else "") + " rx_slice"]),
         *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
+        *([f"Vmeter_err vdd {METERED_SUPPLY} 0"] if short else []),
         f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
         "wrdata lane_words.dat " + " ".join(f"v({net})" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
+        *([f"wrdata lane_probes.dat i(Vmeter_err) " + " ".join(f"v(xslice.{summer}.{net})" for summer in SUMMERS
+                                                                for net in legs)] if short else []),
         "rusage totalcputime", ".endc",
     ]
     return "\n".join(lines), victim, aggressors, stop
 
 
-def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
-    """Run the whole slice on the long channel and compare it with what was sent."""
-    vdd = corner.vdd
+def metered_top(text):
+    """A bench copy of the slice top whose error slicer and dummy take their supply from a port of their own."""
+    lines, metered, opened = [], set(), False
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "rx_slice":
+            line, opened = f"{line} {METERED_SUPPLY}", True
+        elif words and words[0].lower() in METERED_INSTANCES:
+            if [word.lower() for word in words[-3:-1]] != ["vdd", "vss"]:
+                raise netlist.NetlistError(f"{words[0]} in rx_slice.sp does not end on vdd vss")
+            line = " ".join(words[:-3] + [METERED_SUPPLY] + words[-2:])
+            metered.add(words[0].lower())
+        lines.append(line)
+    if not opened or metered != set(METERED_INSTANCES):
+        raise netlist.NetlistError("rx_slice.sp: the error slicers' supply could not be metered")
+    return "\n".join(lines)
+
+
+def leg_resistors(text):
+    """{leg net: ohms at rscale 1} of the summer's tap legs, from the cell's Rleg resistors."""
+    cells = netlist.subcircuits(text)
+    if "summer" not in cells:
+        raise netlist.NetlistError("the netlist has no .subckt summer")
+    found = {}
+    for line in cells["summer"][1]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("rleg"):
+            continue
+        match = re.fullmatch(r"\{([0-9.]+)([a-z]*)\*rscale\}", words[3].lower()) if len(words) == 4 else None
+        scale = {"": 1.0, "k": 1e3, "meg": 1e6}.get(match[2]) if match else None
+        if scale is None or words[2].lower() not in ("vss", "0"):
+            raise netlist.NetlistError(f"can't read the tap leg resistor: {line.strip()}")
+        found[words[1]] = float(match[1]) * scale
+    if not found:
+        raise netlist.NetlistError("the summer has no tap leg resistors")
+    return found
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)) \
+            or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("a waveform needs increasing times and finite values of the same length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasurementError("the averaging window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def tap_current(time, legs, resistors, rscale, start, stop):
+    """Mean current of every tap leg in the window, from the voltage across its resistor.
+
+    legs is {name: waveform}; every name needs its resistance at rscale 1 in resistors.
+    """
+    if rscale <= 0:
+        raise measure.MeasurementError(f"rscale {rscale} must be positive")
+    if not legs:
+        raise measure.MeasurementError("no tap leg was probed")
+    total = 0.0
+    for name, wave in legs.items():
+        if name not in resistors or resistors[name] <= 0:
+            raise measure.MeasurementError(f"no resistor for tap leg {name}")
+        total += window_mean(time, wave, start, stop) / (resistors[name] * rscale)
+    return total
+
+
+def supply_share(part, whole):
+    """part of a supply current as a percentage of the whole; both flow out of the supply."""
+    if not (np.isfinite(part) and np.isfinite(whole)) or whole <= 0:
+        raise measure.MeasurementError(f"supply current {whole} must be positive")
+    if part > whole:
+        raise measure.MeasurementError(f"a block draws {part} A of a {whole} A supply")
+    return part / whole * 100
+
+
+def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=()):
+    """The whole slice's transient, run again with smaller steps while ngspice stops on its step."""
     steps = lane_steps(corner)
     for max_step in steps:
-        deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step, pattern)
+        deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step, pattern, channel, legs)
         try:
             runner.run("lane", deck)
             break
@@ -277,12 +388,15 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
                 (f" at {float(where[1]) * 1e9:.3f} ns on node {where[2]}" if where else "") +
                 "; run again with smaller steps")
     log(f"lane: transient with steps of at most {max_step * 1e12:g} ps")
-    time, (ye, yo, clk0, clk180, supply) = decks.wave(runner.table("lane_analog.dat", 5), 5)
+    time, analog = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)
     if min(time[-1], word_time[-1]) < stop * (1 - 1e-6):
         raise spice.SimulationError(f"lane: the transient stopped at {min(time[-1], word_time[-1]) * 1e9:.3f} ns of {stop * 1e9:.3f}")
+    return victim, aggressors, time, analog, word_time, words
 
-    # bits out of the deserialiser
+
+def received_bits(word_time, words, victim, vdd, log):
+    """The deserialiser's words as bits, compared with what was sent after the preamble."""
     word_edges = measure.crossings(word_time, words[9], vdd / 2, rising=True)
     # the first word is latched while the divider starts, by latches that held no clocked data
     # before, and it carries only preamble bits
@@ -294,8 +408,11 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     offsets = range(int(first_bit) - MOST_LATENCY, int(first_bit) + 1)
     errors, bits, latency = measure.compare(received, victim, PREAMBLE, COMPARED, offsets)
     log(f"lane: {errors} errors in {bits} bits, received bit j carries sent bit j {latency:+d}")
+    return sampled, word_edges, errors, bits, latency
 
-    # eye at the summer outputs, at the slicers' clock crossings
+
+def summer_eye(time, ye, yo, clk0, clk180, found, codes, victim, vdd):
+    """Each half's summer output at its slicer's clock crossings, with the bits sent there."""
     halves, instants, threshold = {}, {}, {}
     slicers = found["slicers"]
     for half, wave, clock, trim in (("even", ye, clk0, "trim_even"), ("odd", yo, clk180, "trim_odd")):
@@ -308,6 +425,19 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
         keep = (index >= PREAMBLE) & (index < PREAMBLE + COMPARED) & (instants[half] + UI < time[-1])
         instants[half], sent = instants[half][keep], np.asarray(victim)[index[keep]]
         halves[half] = (measure.sample(time, wave, instants[half]), sent)
+    return halves, instants, threshold, sample_latency
+
+
+def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
+    """Run the whole slice on the long channel and compare it with what was sent."""
+    vdd = corner.vdd
+    victim, aggressors, time, (ye, yo, clk0, clk180, supply), word_time, words = run_lane(runner, corner, codes, log,
+                                                                                          pattern)
+    sampled, word_edges, errors, bits, latency = received_bits(word_time, words, victim, vdd, log)
+
+    # eye at the summer outputs, at the slicers' clock crossings
+    halves, instants, threshold, sample_latency = summer_eye(time, ye, yo, clk0, clk180, found, codes, victim, vdd)
+    slicers = found["slicers"]
     height, worst = measure.eye_height(halves)
     widths = [measure.eye_width(time, wave, instants[half], halves[half][1], threshold[half], UI, 1e-12)
               for half, wave in (("even", ye), ("odd", yo))]
@@ -317,13 +447,48 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
                                       sample_latency, level)
 
-    start = START + (PREAMBLE + 8) * UI
-    energy = measure.energy_per_bit(time, supply, vdd, start, start + COMPARED * UI, 1 / UI)
+    start, stop = compared_window()
+    energy = measure.energy_per_bit(time, supply, vdd, start, stop, 1 / UI)
     modelled = model.eye(on(found, "long"), "long", codes, victim, aggressors, dfe=True)
     gap = abs(modelled["eye_height_v"] - height) / abs(height) * 100 if height else float("inf")
     log(f"eye height {height * 1e3:.1f} mV (worse half {worst}), model {modelled['eye_height_v'] * 1e3:.1f} mV")
     return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "eye_width_ui": min(widths),
             "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches}
+
+
+def compared_window():
+    """The stretch of the run that carries the compared bits, for supply figures."""
+    start = START + (PREAMBLE + 8) * UI
+    return start, start + COMPARED * UI
+
+
+def short_lane_figures(runner, corner, found, codes, log):
+    """Run the whole slice on the short channel in short-channel mode: bits, energy and what the
+    powered-down blocks still draw."""
+    vdd = corner.vdd
+    resistors = leg_resistors(corner.netlist.read_text())
+    legs = sorted(resistors)
+    victim, _, time, (ye, yo, clk0, clk180, supply), word_time, words = run_lane(runner, corner, codes, log,
+                                                                                 channel="short", legs=legs)
+    _, _, errors, bits, _ = received_bits(word_time, words, victim, vdd, log)
+    halves, *_ = summer_eye(time, ye, yo, clk0, clk180, found, codes, victim, vdd)
+    height, worst = measure.eye_height(halves)
+    log(f"eye height {height * 1e3:.1f} mV (worse half {worst})")
+
+    start, stop = compared_window()
+    energy = measure.energy_per_bit(time, supply, vdd, start, stop, 1 / UI)
+    probe_time, probes = decks.wave(runner.table("lane_probes.dat", 1 + len(SUMMERS) * len(legs)),
+                                    1 + len(SUMMERS) * len(legs))
+    error_current = -window_mean(probe_time, probes[0], start, stop)
+    slice_current = window_mean(time, supply, start, stop)
+    tap = {summer: tap_current(probe_time, dict(zip(legs, probes[1 + index * len(legs):1 + (index + 1) * len(legs)])),
+                               resistors, corner.params["rscale"], start, stop)
+           for index, summer in enumerate(SUMMERS)}
+    log("short-channel mode: tap DAC current " + ", ".join(f"{summer} {current * 1e6:.4f} uA" for summer, current in tap.items()) +
+        f"; error slicers {error_current * 1e6:.2f} uA of the slice's {slice_current * 1e6:.0f} uA")
+    return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "energy_pj_bit": energy * 1e12,
+            "tap_current_ua": sum(tap.values()) * 1e6, "error_slicer_supply_ua": error_current * 1e6,
+            "error_slicer_supply_pct": supply_share(error_current, slice_current)}
 
 
 def slicer_threshold(slicer, trim):
@@ -369,7 +534,7 @@ def _check_eout(sampled, word_edges, latency, even_instants, even_values, victim
 
 def main():
     parser = argparse.ArgumentParser(description="Havrix block runs, model and transistor lane")
-    parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("bench", choices=("blocks", "lane", "lane_short"))
     parser.add_argument("--draw", type=int, default=MISMATCH_SEED, help="seed of the fixed mismatch draw")
     parser.add_argument("--pattern", choices=("prbs7", "prbs15"), default="prbs7", help="data sent in the lane")
     arguments = parser.parse_args()
@@ -388,17 +553,24 @@ def main():
 
     found = measure_blocks(runner, corner, log)
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
-    results, _ = train_both(found, log)
-    figures, codes = model_figures(found, results)
-    figures |= dfe_figures(found, codes, log)
+    if arguments.bench == "lane_short":
+        # the long channel's training and the model's figures are no part of this run
+        figures, codes = {}, train_short_mode(found, log)
+    else:
+        results, _ = train_both(found, log)
+        figures, codes = model_figures(found, results)
+        figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))
 
-    if arguments.bench == "lane":
+    if arguments.bench != "blocks":
         # the model's figures stay beside the lane's, for the margin report
-        figures |= lane_figures(runner, corner, found, codes, log, arguments.pattern)
+        if arguments.bench == "lane":
+            figures |= lane_figures(runner, corner, found, codes, log, arguments.pattern)
+        else:
+            figures |= short_lane_figures(runner, corner, found, codes, log)
         seconds = runner.cpu_seconds["lane"]
         log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
         figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
@@ -410,6 +582,11 @@ def main():
     if arguments.bench == "lane":
         figures["run_cpu_s"] = block_seconds + figures["lane_cpu_s"] + python_seconds
         log(f"lane run: {figures['run_cpu_s']:.0f} CPU s with its block runs and Python")
+    elif arguments.bench == "lane_short":
+        # every child counts here, the Icarus closed loop and its build too
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["run_cpu_s"] = python_seconds + children.ru_utime + children.ru_stime
+        log(f"lane run: {figures['run_cpu_s']:.0f} CPU s with its block runs, the closed loop and Python")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
