@@ -366,7 +366,7 @@ def supply_share(part, whole):
     """part of a supply current as a percentage of the whole; both flow out of the supply."""
     if not (np.isfinite(part) and np.isfinite(whole)) or whole <= 0:
         raise measure.MeasurementError(f"supply current {whole} must be positive")
-    if part > whole:
+    if not 0 <= part <= whole:
         raise measure.MeasurementError(f"a block draws {part} A of a {whole} A supply")
     return part / whole * 100
 
@@ -479,7 +479,8 @@ def short_lane_figures(runner, corner, found, codes, log):
     energy = measure.energy_per_bit(time, supply, vdd, start, stop, 1 / UI)
     probe_time, probes = decks.wave(runner.table("lane_probes.dat", 1 + len(SUMMERS) * len(legs)),
                                     1 + len(SUMMERS) * len(legs))
-    error_current = -window_mean(probe_time, probes[0], start, stop)
+    # the ammeter's current runs from vdd into the error slicers, positive as drawn
+    error_current = window_mean(probe_time, probes[0], start, stop)
     slice_current = window_mean(time, supply, start, stop)
     tap = {summer: tap_current(probe_time, dict(zip(legs, probes[1 + index * len(legs):1 + (index + 1) * len(legs)])),
                                resistors, corner.params["rscale"], start, stop)

@@ -126,6 +126,8 @@ class SupplyShare(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             lane.supply_share(3e-3, 2e-3)
         with self.assertRaises(MeasurementError):
+            lane.supply_share(-5e-6, 2e-3)
+        with self.assertRaises(MeasurementError):
             lane.supply_share(float("nan"), 2e-3)
 
 
