@@ -345,21 +345,41 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
-def tap_current(time, legs, resistors, rscale, start, stop):
-    """Mean current of every tap leg in the window, from the voltage across its resistor.
-
-    legs is {name: waveform}; every name needs its resistance at rscale 1 in resistors.
-    """
+def leg_current(voltages, resistors, rscale):
+    """Current of the tap legs from the voltage across each leg's resistor; voltages is {leg: volts}."""
     if rscale <= 0:
         raise measure.MeasurementError(f"rscale {rscale} must be positive")
-    if not legs:
+    if not voltages:
         raise measure.MeasurementError("no tap leg was probed")
     total = 0.0
-    for name, wave in legs.items():
+    for name, volts in voltages.items():
         if name not in resistors or resistors[name] <= 0:
             raise measure.MeasurementError(f"no resistor for tap leg {name}")
-        total += window_mean(time, wave, start, stop) / (resistors[name] * rscale)
+        if not np.isfinite(volts):
+            raise measure.MeasurementError(f"tap leg {name} has no voltage")
+        total += volts / (resistors[name] * rscale)
     return total
+
+
+def tap_current(time, legs, resistors, rscale, start, stop):
+    """Mean current of every tap leg in the window; legs is {leg: waveform}."""
+    return leg_current({name: window_mean(time, wave, start, stop) for name, wave in legs.items()}, resistors, rscale)
+
+
+def tap_dac_currents(runner, codes, vdd, resistors, rscale):
+    """Both summers' tap DAC current at full-scale h1 and h2, with tap_en low and high, at the operating point."""
+    found = {}
+    for enable in (0, 1):
+        full = codes | {"h1": 63, "h2": 31, "tap_en": enable, "cal_short": 0}
+        names = {f"leg_{summer}_{net}": (summer, net) for summer in SUMMERS for net in sorted(resistors)}
+        lines = [decks.supplies(vdd), decks.front_end(full, vdd), decks.slicers(full, vdd),
+                 "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", ".control", "op",
+                 *(f"let {name} = v({summer}.{net})" for name, (summer, net) in names.items()),
+                 "print " + " ".join(names), ".endc"]
+        _, values = runner.run(f"tap_dac_{enable}", "\n".join(lines), list(names))
+        found[enable] = leg_current({name: values[name.lower()] for name in names},
+                                    {name: resistors[net] for name, (_, net) in names.items()}, rscale)
+    return found[0], found[1]
 
 
 def supply_share(part, whole):
@@ -487,8 +507,13 @@ def short_lane_figures(runner, corner, found, codes, log):
            for index, summer in enumerate(SUMMERS)}
     log("short-channel mode: tap DAC current " + ", ".join(f"{summer} {current * 1e6:.4f} uA" for summer, current in tap.items()) +
         f"; error slicers {error_current * 1e6:.2f} uA of the slice's {slice_current * 1e6:.0f} uA")
+
+    # the trained taps can be at code 0, so the enable is also shown at full-scale codes
+    off, on_current = tap_dac_currents(runner, codes, vdd, resistors, corner.params["rscale"])
+    log(f"tap DACs at full-scale codes, both summers: {off * 1e6:.4f} uA with tap_en low, {on_current * 1e6:.1f} uA with it high")
     return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "energy_pj_bit": energy * 1e12,
-            "tap_current_ua": sum(tap.values()) * 1e6, "error_slicer_supply_ua": error_current * 1e6,
+            "tap_current_ua": sum(tap.values()) * 1e6, "tap_full_scale_off_ua": off * 1e6,
+            "tap_full_scale_on_ua": on_current * 1e6, "error_slicer_supply_ua": error_current * 1e6,
             "error_slicer_supply_pct": supply_share(error_current, slice_current)}
 
 

@@ -54,6 +54,23 @@ class LegResistors(unittest.TestCase):
             lane.leg_resistors(SUMMER.replace("tap1_leg1  vss", "tap1_leg1  vdd"))
 
 
+class LegCurrent(unittest.TestCase):
+
+    def test_known_answer(self):
+        resistors = {"tap1_leg1": 55e3, "tap1_leg0": 110e3}
+        current = lane.leg_current({"tap1_leg1": 0.11, "tap1_leg0": 0.11}, resistors, 1.0)
+        self.assertAlmostEqual(current * 1e6, 2.0 + 1.0)
+        self.assertAlmostEqual(lane.leg_current({"tap1_leg0": 0.11}, resistors, 0.85) * 1e6, 1.0 / 0.85)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(MeasurementError):
+            lane.leg_current({"tap1_leg2": 0.1}, {"tap1_leg1": 55e3}, 1.0)
+        with self.assertRaises(MeasurementError):
+            lane.leg_current({"tap1_leg1": float("nan")}, {"tap1_leg1": 55e3}, 1.0)
+        with self.assertRaises(MeasurementError):
+            lane.leg_current({}, {"tap1_leg1": 55e3}, 1.0)
+
+
 class TapCurrent(unittest.TestCase):
 
     def setUp(self):
