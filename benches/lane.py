@@ -18,9 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model  # noqa: E402
 from benches import blocks, closed_loop, decks, measure, netlist, sizing, spice, stimulus  # noqa: E402
 from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
-from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
-
 from benches.closed_loop import CODE_PORTS  # noqa: E402
+from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
 
 MISMATCH_SEED = 1
 VICTIM_SEED = 0x7F

@@ -1420,3 +1420,109 @@ reached codes 0 to 127 only, and the blocks bench at tt
 (``build/trim_blocks_tt``) ended calibration in a time-out on both channels.
 The search now takes its step count from TRIM_MAX (eight steps and the
 neighbour's count, as the logic's calibration).
+
+9 Short-channel mode
+====================
+
+In short-channel mode the CTLE runs at code 0, ``tap_en`` and ``err_en`` are
+low and every trained code is kept. The ``lane_short`` bench makes the same
+block runs as the lane, trains one slice of the RTL on the short channel
+around the model at the corner, writes ``short_mode`` once the slice is in
+mission, and drives the whole transistor slice with the lane's own output
+ports at the end of that run. The short channel has no neighbours, and the
+strobe reaches the pads through two copies of it. The error slicer and its
+dummy take their supply through a 0 V source in a bench copy of the slice
+top, and the tap legs' resistor voltages are written out, so that the
+powered-down blocks are measured in the same transient. The notes of this
+section name their runs, all ``signoff sim signoff/havrix.toml lane_short
+--corner C --out build/short_C -j 1`` on the schematic on 2026-12-20.
+
+The table gives each corner's run. Bits are the PRBS7 bits compared after the
+40-bit preamble. Tap current is the mean of both summers' tap legs over the
+compared bits, and the error slicers' current is the mean through their
+ammeter over the same bits, with its share of the slice's supply.
+
+.. list-table:: lane_short runs (schematic, mismatch draw 1, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Errors in bits
+     - Eye height (mV)
+     - Energy (pJ/bit)
+     - Tap current (nA)
+     - Error slicers (uA, %)
+     - Run
+   * - tt
+     - 0 in 256
+     - 121.7
+     - 0.305
+     - 12.8
+     - 21.0, 0.40
+     - ``build/short_tt``
+   * - ss_hot
+     - 0 in 256
+     - 92.6
+     - 0.228
+     - 127
+     - 20.1, 0.49
+     - ``build/short_ss_hot_first``
+   * - ss_cold
+     - 0 in 256
+     - 94.1
+     - 0.260
+     - 2.3
+     - 23.5, 0.50
+     - ``build/short_ss_cold_first``
+   * - ff
+     - 0 in 256
+     - 131.3
+     - 0.422
+     - 6.2
+     - 25.8, 0.37
+     - ``build/short_ff``
+
+The logic trained the short channel at the model's CTLE code (7 at tt,
+ss_cold and ff, 5 at ss_hot) in 11,935 to 12,127 controller cycles, and its
+ports then gave ``ctle_code`` 0, ``tap_en`` and ``err_en`` low, and the
+trims, level and delay code of training. The error slicers' remaining
+current is their trim and level ladders, which hold their codes. Eye height
+is the least summer output over ones less the greatest over zeros at the
+slicers' clock crossings, the worse half.
+
+9.1 Error slicers' supply read with the wrong sign
+--------------------------------------------------
+
+The first run at tt (``build/short_tt_first``) printed -21.0 uA for the error
+slicers, -0.40 % of the slice. ngspice counts a source's current from its
+positive node through the source, so the ammeter between ``vdd`` and the
+error slicers' supply reads positive where the slice's supply source reads
+negative. The ammeter is now read as drawn, and a share below zero or above
+the whole supply stops the bench.
+
+9.2 Trained taps at code 0 hide the enable
+------------------------------------------
+
+At the short channel's CTLE code the sign-sign loops took h1 and h2 to code 0
+at every corner. The model puts both post-cursors below zero at that code
+(post-cursor 1 at -18.0 mV and post-cursor 2 at -13.5 mV at tt, -5.2 and
+-8.1 mV at ss_hot, from the runs' own block measurements), and a subtracting
+tap cannot cancel a negative post-cursor. With those codes every leg's gate sits at 0 V, so
+the lane's tap current of 2 to 127 nA would be the same with ``tap_en`` high.
+The bench therefore also finds the operating point of both summers at
+full-scale h1 and h2 with ``tap_en`` low and high. At tt this gave 0.096 uA
+and 321.2 uA, and at ff 0.060 uA and 314.5 uA.
+
+9.3 lane_short over its CPU budget
+----------------------------------
+
+A ``lane_short`` run took 513 to 601 CPU s against 450 s (tt 513, ss_hot 567,
+ss_cold 601, ff 525, counted by the bench over ngspice, the Icarus closed
+loop with its build, and Python). Its block runs took 246 to 365 CPU s, of
+which the two clock decks took 103 to 186 s (the short channel's clock deck
+was run again for a late clock start at ss_hot and ss_cold). The transient
+took 219 to 268 CPU s, 0.86 to 1.05 CPU s a compared bit, and the closed loop
+8 to 10 CPU s. The run trains only the short channel and leaves out the
+model's own trainings and figures. The block runs are those of the lane,
+because the short channel's training reads every one of them (the long
+channel's clock deck gives the kickback of the other decision), so the
+budget is missed by 63 to 151 CPU s a run.
