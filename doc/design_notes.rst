@@ -1485,7 +1485,9 @@ The logic trained the short channel at the model's CTLE code (7 at tt,
 ss_cold and ff, 5 at ss_hot) in 11,935 to 12,127 controller cycles, and its
 ports then gave ``ctle_code`` 0, ``tap_en`` and ``err_en`` low, and the
 trims, level and delay code of training. The error slicers' remaining
-current is their trim and level ladders, which hold their codes. Eye height
+current is close to what their trim and level ladders draw from ``vdd`` at
+the kept codes (about 10 uA a slicer at 0.7 V, estimated by hand from the
+ladders' resistors), since their StrongARM tails no longer conduct. Eye height
 is the least summer output over ones less the greatest over zeros at the
 slicers' clock crossings, the worse half.
 
@@ -1506,9 +1508,9 @@ At the short channel's CTLE code the sign-sign loops took h1 and h2 to code 0
 at every corner. The model puts both post-cursors below zero at that code
 (post-cursor 1 at -18.0 mV and post-cursor 2 at -13.5 mV at tt, -5.2 and
 -8.1 mV at ss_hot, from the runs' own block measurements), and a subtracting
-tap cannot cancel a negative post-cursor. With those codes every leg's gate sits at 0 V, so
-the lane's tap current of 2 to 127 nA would be the same with ``tap_en`` high.
-The bench therefore also finds the operating point of both summers at
+tap cannot cancel a negative post-cursor. With those codes every leg's gate
+sits at 0 V, so the lane's tap current (2 to 127 nA) shows the codes and not
+the enable. The bench therefore also finds the operating point of both summers at
 full-scale h1 and h2 with ``tap_en`` low and high. At tt this gave 0.096 uA
 and 321.2 uA, and at ff 0.060 uA and 314.5 uA.
 
