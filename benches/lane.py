@@ -49,8 +49,11 @@ SUMMERS = ("xsum_e", "xsum_o")
 # Block runs
 # ------------------------------------------------------------------------------
 
-def measure_blocks(runner, corner, log):
-    """Every figure that the model reads, from short decks at the corner, with the codes they imply."""
+def measure_blocks(runner, corner, log, idle_strobe=True):
+    """Every figure that the model reads, from short decks at the corner, with the codes they imply.
+
+    idle_strobe False leaves out the idle strobe's deck, which only the clock path's figures read.
+    """
     vdd = corner.vdd
     found = {"corner": corner.name, "vdd": vdd, "ui_s": UI, "jitter_s_rms": 0.5e-12}
 
@@ -109,7 +112,8 @@ def measure_blocks(runner, corner, log):
         found["slicers"][half]["kick_v"] = (changes[0] - changes[1]) / 2
     log("kickback at the clock's 50 % point: " + ", ".join(f"{half} {found['slicers'][half]['kick_v'] * 1e3:.1f} mV"
                                                          for half in ("even", "odd")))
-    found["idle"] = blocks.idle_strobe(runner, trimmed, vdd)
+    if idle_strobe:
+        found["idle"] = blocks.idle_strobe(runner, trimmed, vdd)
 
     found["noise"]["frontend_v_rms"] = found["noise"]["codes_v_rms"][long_codes["ctle_code"]]
     found["codes"] = long_codes
@@ -576,7 +580,7 @@ def main():
     runner = spice.Runner(corner.folder, decks.includes(corner.header, cells), {"vdd": corner.vdd} | corner.params)
     log(f"mismatch draw {arguments.draw}: {sum(map(len, draws.values()))} devices drawn")
 
-    found = measure_blocks(runner, corner, log)
+    found = measure_blocks(runner, corner, log, idle_strobe=arguments.bench != "lane_short")
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
     if arguments.bench == "lane_short":
         # the long channel's training and the model's figures are no part of this run
@@ -599,7 +603,8 @@ def main():
         seconds = runner.cpu_seconds["lane"]
         log(f"lane deck: {seconds:.0f} CPU s, {seconds / figures['bits']:.2f} CPU s per compared bit")
         figures |= {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / figures["bits"]}
-    figures |= blocks.clock_figures(found)
+    if arguments.bench != "lane_short":
+        figures |= blocks.clock_figures(found)
     figures["block_cpu_s"] = block_seconds
     own = resource.getrusage(resource.RUSAGE_SELF)
     python_seconds = own.ru_utime + own.ru_stime
