@@ -595,8 +595,8 @@ def main():
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))
 
     if arguments.bench != "blocks":
-        # the model's figures stay beside the lane's, for the margin report
         if arguments.bench == "lane":
+            # the model's figures stay beside the lane's, for the margin report
             figures |= lane_figures(runner, corner, found, codes, log, arguments.pattern)
         else:
             figures |= short_lane_figures(runner, corner, found, codes, log)
