@@ -1433,9 +1433,9 @@ ports at the end of that run. The short channel has no neighbours, and the
 strobe reaches the pads through two copies of it. The error slicer and its
 dummy take their supply through a 0 V source in a bench copy of the slice
 top, and the tap legs' resistor voltages are written out, so that the
-powered-down blocks are measured in the same transient. The notes of this
-section name their runs, all ``signoff sim signoff/havrix.toml lane_short
---corner C --out build/short_C -j 1`` on the schematic on 2026-12-20.
+powered-down blocks are measured in the same transient. The runs of this
+section are ``signoff sim signoff/havrix.toml lane_short --corner C --out
+FOLDER -j 1`` on the schematic on 2026-12-20, each named by its folder.
 
 The table gives each corner's run. Bits are the PRBS7 bits compared after the
 40-bit preamble. Tap current is the mean of both summers' tap legs over the
@@ -1458,28 +1458,28 @@ ammeter over the same bits, with its share of the slice's supply.
      - 0.305
      - 12.8
      - 21.0, 0.40
-     - ``build/short_tt``
+     - ``build/short_tt_final``
    * - ss_hot
      - 0 in 256
      - 92.6
      - 0.228
      - 127
      - 20.1, 0.49
-     - ``build/short_ss_hot_first``
+     - ``build/short_ss_hot_final``
    * - ss_cold
      - 0 in 256
      - 94.1
      - 0.260
      - 2.3
      - 23.5, 0.50
-     - ``build/short_ss_cold_first``
+     - ``build/short_ss_cold``
    * - ff
      - 0 in 256
      - 131.3
      - 0.422
      - 6.2
      - 25.8, 0.37
-     - ``build/short_ff``
+     - ``build/short_ff_final``
 
 The logic trained the short channel at the model's CTLE code (7 at tt,
 ss_cold and ff, 5 at ss_hot) in 11,935 to 12,127 controller cycles, and its
@@ -1507,24 +1507,49 @@ the whole supply stops the bench.
 At the short channel's CTLE code the sign-sign loops took h1 and h2 to code 0
 at every corner. The model puts both post-cursors below zero at that code
 (post-cursor 1 at -18.0 mV and post-cursor 2 at -13.5 mV at tt, -5.2 and
--8.1 mV at ss_hot, from the runs' own block measurements), and a subtracting
-tap cannot cancel a negative post-cursor. With those codes every leg's gate
-sits at 0 V, so the lane's tap current (2 to 127 nA) shows the codes and not
-the enable. The bench therefore also finds the operating point of both summers at
-full-scale h1 and h2 with ``tap_en`` low and high. At tt this gave 0.096 uA
-and 321.2 uA, and at ff 0.060 uA and 314.5 uA.
+-8.1 mV at ss_hot, from the model's DFE report run by hand on the block
+measurements of ``build/short_tt`` and ``build/short_ss_hot_first``), and a
+subtracting tap cannot cancel a negative post-cursor. With those codes every
+leg's gate sits at 0 V, so the lane's tap current (2 to 127 nA) shows the
+codes and not the enable. The bench therefore also finds the operating point
+of both summers at full-scale h1 and h2 with ``tap_en`` low and high, which
+gave the currents of the table below (runs of the first table).
+
+.. list-table:: Tap DAC current of both summers at full-scale codes (schematic, operating point)
+   :header-rows: 1
+
+   * - Corner
+     - tap_en low (uA)
+     - tap_en high (uA)
+   * - tt
+     - 0.096
+     - 321.2
+   * - ss_hot
+     - 0.599
+     - 212.2
+   * - ss_cold
+     - 0.019
+     - 228.1
+   * - ff
+     - 0.060
+     - 314.5
 
 9.3 lane_short over its CPU budget
 ----------------------------------
 
-A ``lane_short`` run took 513 to 601 CPU s against 450 s (tt 513, ss_hot 567,
-ss_cold 601, ff 525, counted by the bench over ngspice, the Icarus closed
-loop with its build, and Python). Its block runs took 246 to 365 CPU s, of
-which the two clock decks took 103 to 186 s (the short channel's clock deck
-was run again for a late clock start at ss_hot and ss_cold). The transient
-took 219 to 268 CPU s, 0.86 to 1.05 CPU s a compared bit, and the closed loop
-8 to 10 CPU s. The run trains only the short channel and leaves out the
-model's own trainings and figures. The block runs are those of the lane,
-because the short channel's training reads every one of them (the long
-channel's clock deck gives the kickback of the other decision), so the
-budget is missed by 63 to 151 CPU s a run.
+The runs of the first table took 398 (tt), 528 (ss_hot), 460 (ss_cold) and
+526 CPU s (ff) against 450 s a run, counted by the bench over ngspice, the
+Icarus closed loop with its build, and Python. The budget is met at tt and
+missed by 78, 10 and 76 CPU s at ss_hot, ss_cold and ff, and by 112 CPU s
+(6 %) over the four runs. The block runs took 218 to 304 CPU s, of which the
+two clock decks took 78 to 174 s (the short channel's clock deck runs again
+for a late clock start at ss_hot and ss_cold), the transient 154 to 266 CPU s
+(0.60 to 1.04 CPU s a compared bit, ff at its 2 ps step), and the closed loop
+6 to 9 CPU s. Earlier runs at the same corners, which still ran the idle
+strobe's deck (8 to 17 CPU s) and shared the machine with other benches,
+took up to 30 % more (513 CPU s at tt in ``build/short_tt``, 601 CPU s at
+ss_cold in ``build/short_ss_cold_first``) with the same figures. The run trains only the short channel and
+leaves out the model's own trainings, the model's figures and the idle
+strobe's deck. The other block runs are those of the lane, because the short
+channel's training reads every one of them (the long channel's clock deck
+gives each slicer's kickback for the other decision).
