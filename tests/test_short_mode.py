@@ -148,6 +148,20 @@ class SupplyShare(unittest.TestCase):
             lane.supply_share(float("nan"), 2e-3)
 
 
+class StrobeCopy(unittest.TestCase):
+
+    def test_each_channel(self):
+        from benches import blocks
+        self.assertEqual(blocks.strobe_copy("short"), "channel_short")
+        self.assertEqual(blocks.strobe_copy("long"), "channel_long_single")
+
+    def test_unknown_channel_fails(self):
+        from benches import blocks
+        from benches.spice import SimulationError
+        with self.assertRaises(SimulationError):
+            blocks.strobe_copy("medium")
+
+
 class MeteredTop(unittest.TestCase):
 
     def test_error_slicers_on_their_own_supply(self):
