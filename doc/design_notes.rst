@@ -1633,3 +1633,136 @@ output at vref (note 3.16), which was 23.8 mV (even) and 31.8 mV (odd) in the
 tree's run at tt. On transistors the trims take up a slip that only moves
 that level, so a model row that such a slip moved would be caught by this
 simplification of the model, not by the circuit, and none was taken.
+
+11 Short-channel mode
+=====================
+
+In short-channel mode the CTLE runs at code 0, ``tap_en`` and ``err_en`` are
+low and every trained code is kept. The ``lane_short`` bench makes the same
+block runs as the lane, trains one slice of the RTL on the short channel
+around the model at the corner, writes ``short_mode`` once the slice is in
+mission, and drives the whole transistor slice with the lane's own output
+ports at the end of that run. The short channel has no neighbours, and the
+strobe reaches the pads through two copies of it. The error slicer and its
+dummy take their supply through a 0 V source in a bench copy of the slice
+top, and the tap legs' resistor voltages are written out, so that the
+powered-down blocks are measured in the same transient. The runs of this
+section are ``signoff sim signoff/havrix.toml lane_short --corner C --out
+FOLDER -j 1`` on the schematic on 2026-12-20, each named by its folder.
+
+The table gives each corner's run. Bits are the PRBS7 bits compared after the
+40-bit preamble. Tap current is the mean of both summers' tap legs over the
+compared bits, and the error slicers' current is the mean through their
+ammeter over the same bits, with its share of the slice's supply.
+
+.. list-table:: lane_short runs (schematic, mismatch draw 1, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Errors in bits
+     - Eye height (mV)
+     - Energy (pJ/bit)
+     - Tap current (nA)
+     - Error slicers (uA, %)
+     - Run
+   * - tt
+     - 0 in 256
+     - 121.7
+     - 0.305
+     - 12.8
+     - 21.0, 0.40
+     - ``build/short_tt_final``
+   * - ss_hot
+     - 0 in 256
+     - 92.6
+     - 0.228
+     - 127
+     - 20.1, 0.49
+     - ``build/short_ss_hot_final``
+   * - ss_cold
+     - 0 in 256
+     - 94.1
+     - 0.260
+     - 2.3
+     - 23.5, 0.50
+     - ``build/short_ss_cold``
+   * - ff
+     - 0 in 256
+     - 131.3
+     - 0.422
+     - 6.2
+     - 25.8, 0.37
+     - ``build/short_ff_final``
+
+The logic trained the short channel at the model's CTLE code (7 at tt,
+ss_cold and ff, 5 at ss_hot) in 11,935 to 12,127 controller cycles, and its
+ports then gave ``ctle_code`` 0, ``tap_en`` and ``err_en`` low, and the
+trims, level and delay code of training. The error slicers' remaining
+current is close to what their trim and level ladders draw from ``vdd`` at
+the kept codes (about 10 uA a slicer at 0.7 V, estimated by hand from the
+ladders' resistors), since their StrongARM tails no longer conduct. Eye height
+is the least summer output over ones less the greatest over zeros at the
+slicers' clock crossings, the worse half.
+
+11.1 Error slicers' supply read with the wrong sign
+---------------------------------------------------
+
+The first run at tt (``build/short_tt_first``) printed -21.0 uA for the error
+slicers, -0.40 % of the slice. ngspice counts a source's current from its
+positive node through the source, so the ammeter between ``vdd`` and the
+error slicers' supply reads positive where the slice's supply source reads
+negative. The ammeter is now read as drawn, and a share below zero or above
+the whole supply stops the bench.
+
+11.2 Trained taps at code 0 hide the enable
+-------------------------------------------
+
+At the short channel's CTLE code the sign-sign loops took h1 and h2 to code 0
+at every corner. The model puts both post-cursors below zero at that code
+(post-cursor 1 at -18.0 mV and post-cursor 2 at -13.5 mV at tt, -5.2 and
+-8.1 mV at ss_hot, from the model's DFE report run by hand on the block
+measurements of ``build/short_tt`` and ``build/short_ss_hot_first``), and a
+subtracting tap cannot cancel a negative post-cursor. With those codes every
+leg's gate sits at 0 V, so the lane's tap current (2 to 127 nA) shows the
+codes and not the enable. The bench therefore also finds the operating point
+of both summers at full-scale h1 and h2 with ``tap_en`` low and high, which
+gave the currents of the table below (runs of the first table).
+
+.. list-table:: Tap DAC current of both summers at full-scale codes (schematic, operating point)
+   :header-rows: 1
+
+   * - Corner
+     - tap_en low (uA)
+     - tap_en high (uA)
+   * - tt
+     - 0.096
+     - 321.2
+   * - ss_hot
+     - 0.599
+     - 212.2
+   * - ss_cold
+     - 0.019
+     - 228.1
+   * - ff
+     - 0.060
+     - 314.5
+
+11.3 lane_short over its CPU budget
+-----------------------------------
+
+The runs of the first table took 398 (tt), 528 (ss_hot), 460 (ss_cold) and
+526 CPU s (ff) against 450 s a run, counted by the bench over ngspice, the
+Icarus closed loop with its build, and Python. The budget is met at tt and
+missed by 78, 10 and 76 CPU s at ss_hot, ss_cold and ff, and by 112 CPU s
+(6 %) over the four runs. The block runs took 218 to 304 CPU s, of which the
+two clock decks took 78 to 174 s (the short channel's clock deck runs again
+for a late clock start at ss_hot and ss_cold), the transient 154 to 266 CPU s
+(0.60 to 1.04 CPU s a compared bit, ff at its 2 ps step), and the closed loop
+6 to 9 CPU s. Earlier runs at the same corners, which still ran the idle
+strobe's deck (8 to 17 CPU s) and shared the machine with other benches,
+took up to 30 % more (513 CPU s at tt in ``build/short_tt``, 601 CPU s at
+ss_cold in ``build/short_ss_cold_first``) with the same figures. The run trains only the short channel and
+leaves out the model's own trainings, the model's figures and the idle
+strobe's deck. The other block runs are those of the lane, because the short
+channel's training reads every one of them (the long channel's clock deck
+gives each slicer's kickback for the other decision).
