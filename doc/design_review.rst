@@ -111,7 +111,10 @@ lane and its worked cases on the revised plan.
      - Risks the CI time limit
      - Lane benches measure only what the model reads, in short decks;
        faults aim at short benches.
-     - The ``blocks`` and ``lane`` runs print their CPU seconds.
+     - The ``blocks`` and ``lane`` runs print their CPU seconds. The two
+       circuit faults rerun the ``ctle`` bench (about 17 CPU s in all) and
+       the ``blocks`` bench (about 1,350 CPU s over four corners), the
+       logic fault the ``logic`` bench (design notes section 10).
    * - R2.1
      - The plan did not say which data bit the one error bit of a word
        belongs to. A deserialiser that returns the newest even bit's error,
@@ -178,7 +181,9 @@ lane and its worked cases on the revised plan.
        ``cwire*wirefactor``, every other net between blocks ``cwire``, and
        the error slicer's nets ``cwire*wirefactor`` (design note 6.15).
      - Rows ``prbs_long_wire2x`` and ``eye_height_wire2x`` (bench ``lane``
-       at ``wirefactor`` 2).
+       at ``wirefactor`` 2) and ``tap1_settle_wire2x`` (bench ``tap1`` at
+       ``wirefactor`` 2, slow corners). ``make wire-margins`` measures every
+       margin at both wire loads and writes ``doc/wire_margins.rst``.
    * - DR12
      - The strobe receiver converted one side only and clk180 was clk0
        inverted, so a one-sigma shift on its one-fin replica moved the
@@ -281,4 +286,6 @@ lane and its worked cases on the revised plan.
      - False time-outs
      - Code writes and ``short_mode`` take effect only in mission; written
        during training they wait.
-     - Logic case ``writes_during_training``.
+     - Logic case ``writes_during_training``. Bench ``lane_short`` writes
+       ``short_mode`` in mission after the RTL's training on the short
+       channel and drives the transistor slice with the lane's ports.

@@ -79,43 +79,43 @@ first and the last of them only these files changed, none of which a bench reads
 The table gives, for every figure given at both wire loads, the corner where it
 moved most from wirefactor 1 to 2 and its range over the corners at each load.
 
-=========================================  ======  =========  ==============  =======  ==============  ==============
-Figure                                     Unit    From       Largest change  At       Wirefactor 1    Wirefactor 2
-=========================================  ======  =========  ==============  =======  ==============  ==============
-Lane errors                                bits    schematic  +0              tt       0 to 0          0 to 0
-Lane bits compared                         bits    schematic  +0              tt       256 to 256      256 to 256
-Eye height at the summer output            mV      schematic  -4.2            ss_hot   95.8 to 137.8   91.6 to 139.2
-Eye width at the summer output             UI      schematic  +0.012          tt       0.756 to 0.792  0.768 to 0.804
-Model eye height                           mV      model      -3.5            ss_hot   101.1 to 155.4  97.6 to 154.6
-Model against transistors, eye height gap  %       model      -1.7            ff       1.8 to 12.8     1.2 to 11.1
-Energy per bit                             pJ      schematic  +0.001          ff       0.238 to 0.434  0.239 to 0.435
-Timing margin at 1e-12                     UI      model      -0.003          ff       0.017 to 0.156  0.015 to 0.153
-Estimate's noise                           mV rms  model      -0.01           tt       2.03 to 2.35    2.03 to 2.35
-Estimate's jitter                          ps rms  model      +0.00           ss_hot   0.90 to 2.35    0.90 to 2.35
-Estimate's supply noise term               mV rms  model      +0.00           tt       5.00 to 5.00    5.00 to 5.00
-Estimate's supply jitter term              ps rms  model      +0.00           ss_hot   0.74 to 2.30    0.75 to 2.29
-Training time, long channel                us      model      -0.17           ss_hot   15.83 to 16.19  15.83 to 16.02
-Training time, short channel               us      model      -0.26           ss_hot   15.91 to 16.17  15.91 to 16.15
-Short channel eye width, DFE off           UI      model      +0.008          ss_cold  0.781 to 0.836  0.781 to 0.836
-Model eye, DFE on                          mV      model      -3.5            ss_hot   101.1 to 155.4  97.6 to 154.6
-Model eye, DFE off                         mV      model      -4.1            ss_hot   82.2 to 145.4   78.1 to 144.6
-Tap 1 at the trained code                  mV      model      +0.1            ss_hot   6.2 to 11.7     6.3 to 11.9
-Post-cursor 1                              mV      model      +0.1            tt       5.8 to 11.5     5.9 to 11.4
-Tap 2 at the trained code                  mV      model      +0.0            tt       0.0 to 0.0      0.0 to 0.0
-Post-cursor 2                              mV      model      +0.9            ss_hot   -4.5 to -2.0    -4.5 to -1.1
-Tap-1 settling, worse half                 ps      schematic  +1.9            ss_hot   26.5 to 81.6    27.8 to 81.8
-Tap-1 settling into the even half          ps      schematic  +1.9            ss_hot   23.2 to 81.6    24.6 to 81.8
-Tap-1 settling into the odd half           ps      schematic  +1.9            ss_hot   22.9 to 31.0    23.8 to 32.8
-Tap-1 settled fraction at one UI, even             schematic  +0.015          ff       0.991 to 1.028  1.000 to 1.043
-Tap-1 settled fraction at one UI, odd              schematic  +0.002          tt       0.992 to 1.003  0.993 to 1.003
-Offset residual after trim, worst          mV      schematic  +0.71           tt       2.45 to 3.10    2.51 to 3.78
-Raw offset spread, sigma                   mV      schematic  -0.55           tt       28.22 to 30.45  27.88 to 30.29
-Raw offset, largest                        mV      schematic  -1.7            tt       68.1 to 79.6    67.7 to 79.3
-Trim step, largest                         mV      schematic  +0.059          ff       1.562 to 1.695  1.562 to 1.754
-Trim range over raw sigma                  sigma   schematic  +0.18           tt       5.61 to 5.73    5.71 to 5.89
-Trims at a range end                       trims   schematic  +0              tt       0 to 0          0 to 0
-Mismatch samples                                   schematic  +0              tt       20 to 20        20 to 20
-=========================================  ======  =========  ==============  =======  ==============  ==============
+====================================================  ======  =========  ==============  =======  ==============  ==============
+Figure                                                Unit    From       Largest change  At       Wirefactor 1    Wirefactor 2
+====================================================  ======  =========  ==============  =======  ==============  ==============
+Lane errors                                           bits    schematic  +0              tt       0 to 0          0 to 0
+Lane bits compared                                    bits    schematic  +0              tt       256 to 256      256 to 256
+Eye height at the summer output                       mV      schematic  -4.2            ss_hot   95.8 to 137.8   91.6 to 139.2
+Eye width at the summer output                        UI      schematic  +0.012          tt       0.756 to 0.792  0.768 to 0.804
+Model eye height                                      mV      model      -3.5            ss_hot   101.1 to 155.4  97.6 to 154.6
+Model against transistors, eye height gap             %       model      -1.7            ff       1.8 to 12.8     1.2 to 11.1
+Energy per bit                                        pJ      schematic  +0.001          ff       0.238 to 0.434  0.239 to 0.435
+Timing margin at 1e-12                                UI      model      -0.003          ff       0.017 to 0.156  0.015 to 0.153
+Estimate's noise                                      mV rms  model      -0.01           tt       2.03 to 2.35    2.03 to 2.35
+Estimate's jitter                                     ps rms  model      +0.00           ss_hot   0.90 to 2.35    0.90 to 2.35
+Estimate's supply noise term                          mV rms  model      +0.00           tt       5.00 to 5.00    5.00 to 5.00
+Estimate's supply jitter term                         ps rms  model      +0.00           ss_hot   0.74 to 2.30    0.75 to 2.29
+Training time, long channel, logic around the model   us      model      -0.17           ss_hot   15.83 to 16.19  15.83 to 16.02
+Training time, short channel, logic around the model  us      model      -0.26           ss_hot   15.91 to 16.17  15.91 to 16.15
+Short channel eye width, DFE off                      UI      model      +0.008          ss_cold  0.781 to 0.836  0.781 to 0.836
+Model eye, DFE on                                     mV      model      -3.5            ss_hot   101.1 to 155.4  97.6 to 154.6
+Model eye, DFE off                                    mV      model      -4.1            ss_hot   82.2 to 145.4   78.1 to 144.6
+Tap 1 at the trained code                             mV      model      +0.1            ss_hot   6.2 to 11.7     6.3 to 11.9
+Post-cursor 1                                         mV      model      +0.1            tt       5.8 to 11.5     5.9 to 11.4
+Tap 2 at the trained code                             mV      model      +0.0            tt       0.0 to 0.0      0.0 to 0.0
+Post-cursor 2                                         mV      model      +0.9            ss_hot   -4.5 to -2.0    -4.5 to -1.1
+Tap-1 settling, worse half                            ps      schematic  +1.9            ss_hot   26.5 to 81.6    27.8 to 81.8
+Tap-1 settling into the even half                     ps      schematic  +1.9            ss_hot   23.2 to 81.6    24.6 to 81.8
+Tap-1 settling into the odd half                      ps      schematic  +1.9            ss_hot   22.9 to 31.0    23.8 to 32.8
+Tap-1 settled fraction at one UI, even                        schematic  +0.015          ff       0.991 to 1.028  1.000 to 1.043
+Tap-1 settled fraction at one UI, odd                         schematic  +0.002          tt       0.992 to 1.003  0.993 to 1.003
+Offset residual after trim, worst                     mV      schematic  +0.71           tt       2.45 to 3.10    2.51 to 3.78
+Raw offset spread, sigma                              mV      schematic  -0.55           tt       28.22 to 30.45  27.88 to 30.29
+Raw offset, largest                                   mV      schematic  -1.7            tt       68.1 to 79.6    67.7 to 79.3
+Trim step, largest                                    mV      schematic  +0.059          ff       1.562 to 1.695  1.562 to 1.754
+Trim range over raw sigma                             sigma   schematic  +0.18           tt       5.61 to 5.73    5.71 to 5.89
+Trims at a range end                                  trims   schematic  +0              tt       0 to 0          0 to 0
+Mismatch samples                                              schematic  +0              tt       20 to 20        20 to 20
+====================================================  ======  =========  ==============  =======  ==============  ==============
 
 3 Lane on transistors
 =====================
@@ -156,74 +156,74 @@ The table gives each model figure of the lane runs at both wire loads,
 with the change from 1 to 2. A dash marks a figure that the run did not
 give, and section 8 says why.
 
-=========================================  ======  =======  ============  ============  ======  ================================
-Figure                                     Unit    Corner   Wirefactor 1  Wirefactor 2  Change  Runs
-=========================================  ======  =======  ============  ============  ======  ================================
-Model eye height                           mV      tt       134.7         132.9         -1.8    lane_tt_w1, lane_tt_w2
-Model eye height                           mV      ss_hot   101.1         97.6          -3.5    lane_ss_hot_w1, lane_ss_hot_w2
-Model eye height                           mV      ss_cold  102.5         101.8         -0.7    lane_ss_cold_w1, lane_ss_cold_w2
-Model eye height                           mV      ff       155.4         154.6         -0.8    lane_ff_w1, lane_ff_w2
-Model against transistors, eye height gap  %       tt       9.5           8.3           -1.2    lane_tt_w1, lane_tt_w2
-Model against transistors, eye height gap  %       ss_hot   5.6           6.5           +1.0    lane_ss_hot_w1, lane_ss_hot_w2
-Model against transistors, eye height gap  %       ss_cold  1.8           1.2           -0.6    lane_ss_cold_w1, lane_ss_cold_w2
-Model against transistors, eye height gap  %       ff       12.8          11.1          -1.7    lane_ff_w1, lane_ff_w2
-Timing margin at 1e-12                     UI      tt       0.108         0.106         -0.002  lane_tt_w1, lane_tt_w2
-Timing margin at 1e-12                     UI      ss_hot   0.035         0.037         +0.002  lane_ss_hot_w1, lane_ss_hot_w2
-Timing margin at 1e-12                     UI      ss_cold  0.017         0.015         -0.002  lane_ss_cold_w1, lane_ss_cold_w2
-Timing margin at 1e-12                     UI      ff       0.156         0.153         -0.003  lane_ff_w1, lane_ff_w2
-Estimate's noise                           mV rms  tt       2.30          2.29          -0.01   lane_tt_w1, lane_tt_w2
-Estimate's noise                           mV rms  ss_hot   2.35          2.35          -0.01   lane_ss_hot_w1, lane_ss_hot_w2
-Estimate's noise                           mV rms  ss_cold  2.03          2.03          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Estimate's noise                           mV rms  ff       2.30          2.30          +0.00   lane_ff_w1, lane_ff_w2
-Estimate's jitter                          ps rms  tt       1.33          1.33          +0.00   lane_tt_w1, lane_tt_w2
-Estimate's jitter                          ps rms  ss_hot   2.03          2.02          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
-Estimate's jitter                          ps rms  ss_cold  2.35          2.35          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Estimate's jitter                          ps rms  ff       0.90          0.90          +0.00   lane_ff_w1, lane_ff_w2
-Estimate's supply noise term               mV rms  tt       5.00          5.00          +0.00   lane_tt_w1, lane_tt_w2
-Estimate's supply noise term               mV rms  ss_hot   5.00          5.00          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
-Estimate's supply noise term               mV rms  ss_cold  5.00          5.00          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Estimate's supply noise term               mV rms  ff       5.00          5.00          +0.00   lane_ff_w1, lane_ff_w2
-Estimate's supply jitter term              ps rms  tt       1.24          1.24          +0.00   lane_tt_w1, lane_tt_w2
-Estimate's supply jitter term              ps rms  ss_hot   1.96          1.96          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
-Estimate's supply jitter term              ps rms  ss_cold  2.30          2.29          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Estimate's supply jitter term              ps rms  ff       0.74          0.75          +0.00   lane_ff_w1, lane_ff_w2
-Training time, long channel                us      tt       16.00         15.93         -0.06   lane_tt_w1, lane_tt_w2
-Training time, long channel                us      ss_hot   16.19         16.02         -0.17   lane_ss_hot_w1, lane_ss_hot_w2
-Training time, long channel                us      ss_cold  15.83         15.83         +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Training time, long channel                us      ff       15.89         15.83         -0.06   lane_ff_w1, lane_ff_w2
-Training time, short channel               us      tt       16.15         16.15         +0.00   lane_tt_w1, lane_tt_w2
-Training time, short channel               us      ss_hot   16.17         15.91         -0.26   lane_ss_hot_w1, lane_ss_hot_w2
-Training time, short channel               us      ss_cold  15.91         15.91         +0.00   lane_ss_cold_w1, lane_ss_cold_w2
-Training time, short channel               us      ff       15.98         15.98         +0.00   lane_ff_w1, lane_ff_w2
-Short channel eye width, DFE off           UI      tt       0.797         0.797         +0.000  lane_tt_w1, lane_tt_w2
-Short channel eye width, DFE off           UI      ss_hot   0.781         0.781         +0.000  lane_ss_hot_w1, lane_ss_hot_w2
-Short channel eye width, DFE off           UI      ss_cold  0.789         0.797         +0.008  lane_ss_cold_w1, lane_ss_cold_w2
-Short channel eye width, DFE off           UI      ff       0.836         0.836         +0.000  lane_ff_w1, lane_ff_w2
-Model eye, DFE on                          mV      tt       134.7         132.9         -1.9    lane_tt_w1, lane_tt_w2
-Model eye, DFE on                          mV      ss_hot   101.1         97.6          -3.5    lane_ss_hot_w1, lane_ss_hot_w2
-Model eye, DFE on                          mV      ss_cold  102.5         101.8         -0.7    lane_ss_cold_w1, lane_ss_cold_w2
-Model eye, DFE on                          mV      ff       155.4         154.6         -0.8    lane_ff_w1, lane_ff_w2
-Model eye, DFE off                         mV      tt       119.0         118.1         -0.9    lane_tt_w1, lane_tt_w2
-Model eye, DFE off                         mV      ss_hot   82.2          78.1          -4.1    lane_ss_hot_w1, lane_ss_hot_w2
-Model eye, DFE off                         mV      ss_cold  86.8          86.1          -0.7    lane_ss_cold_w1, lane_ss_cold_w2
-Model eye, DFE off                         mV      ff       145.4         144.6         -0.9    lane_ff_w1, lane_ff_w2
-Tap 1 at the trained code                  mV      tt       8.4           8.5           +0.1    lane_tt_w1, lane_tt_w2
-Tap 1 at the trained code                  mV      ss_hot   11.7          11.9          +0.1    lane_ss_hot_w1, lane_ss_hot_w2
-Tap 1 at the trained code                  mV      ss_cold  8.5           8.6           +0.1    lane_ss_cold_w1, lane_ss_cold_w2
-Tap 1 at the trained code                  mV      ff       6.2           6.3           +0.1    lane_ff_w1, lane_ff_w2
-Post-cursor 1                              mV      tt       8.8           8.9           +0.1    lane_tt_w1, lane_tt_w2
-Post-cursor 1                              mV      ss_hot   11.5          11.4          -0.1    lane_ss_hot_w1, lane_ss_hot_w2
-Post-cursor 1                              mV      ss_cold  7.9           8.0           +0.1    lane_ss_cold_w1, lane_ss_cold_w2
-Post-cursor 1                              mV      ff       5.8           5.9           +0.1    lane_ff_w1, lane_ff_w2
-Tap 2 at the trained code                  mV      tt       0.0           0.0           +0.0    lane_tt_w1, lane_tt_w2
-Tap 2 at the trained code                  mV      ss_hot   0.0           0.0           +0.0    lane_ss_hot_w1, lane_ss_hot_w2
-Tap 2 at the trained code                  mV      ss_cold  0.0           0.0           +0.0    lane_ss_cold_w1, lane_ss_cold_w2
-Tap 2 at the trained code                  mV      ff       0.0           0.0           +0.0    lane_ff_w1, lane_ff_w2
-Post-cursor 2                              mV      tt       -4.5          -4.5          +0.0    lane_tt_w1, lane_tt_w2
-Post-cursor 2                              mV      ss_hot   -2.0          -1.1          +0.9    lane_ss_hot_w1, lane_ss_hot_w2
-Post-cursor 2                              mV      ss_cold  -2.9          -2.9          +0.0    lane_ss_cold_w1, lane_ss_cold_w2
-Post-cursor 2                              mV      ff       -4.1          -4.1          +0.0    lane_ff_w1, lane_ff_w2
-=========================================  ======  =======  ============  ============  ======  ================================
+====================================================  ======  =======  ============  ============  ======  ================================
+Figure                                                Unit    Corner   Wirefactor 1  Wirefactor 2  Change  Runs
+====================================================  ======  =======  ============  ============  ======  ================================
+Model eye height                                      mV      tt       134.7         132.9         -1.8    lane_tt_w1, lane_tt_w2
+Model eye height                                      mV      ss_hot   101.1         97.6          -3.5    lane_ss_hot_w1, lane_ss_hot_w2
+Model eye height                                      mV      ss_cold  102.5         101.8         -0.7    lane_ss_cold_w1, lane_ss_cold_w2
+Model eye height                                      mV      ff       155.4         154.6         -0.8    lane_ff_w1, lane_ff_w2
+Model against transistors, eye height gap             %       tt       9.5           8.3           -1.2    lane_tt_w1, lane_tt_w2
+Model against transistors, eye height gap             %       ss_hot   5.6           6.5           +1.0    lane_ss_hot_w1, lane_ss_hot_w2
+Model against transistors, eye height gap             %       ss_cold  1.8           1.2           -0.6    lane_ss_cold_w1, lane_ss_cold_w2
+Model against transistors, eye height gap             %       ff       12.8          11.1          -1.7    lane_ff_w1, lane_ff_w2
+Timing margin at 1e-12                                UI      tt       0.108         0.106         -0.002  lane_tt_w1, lane_tt_w2
+Timing margin at 1e-12                                UI      ss_hot   0.035         0.037         +0.002  lane_ss_hot_w1, lane_ss_hot_w2
+Timing margin at 1e-12                                UI      ss_cold  0.017         0.015         -0.002  lane_ss_cold_w1, lane_ss_cold_w2
+Timing margin at 1e-12                                UI      ff       0.156         0.153         -0.003  lane_ff_w1, lane_ff_w2
+Estimate's noise                                      mV rms  tt       2.30          2.29          -0.01   lane_tt_w1, lane_tt_w2
+Estimate's noise                                      mV rms  ss_hot   2.35          2.35          -0.01   lane_ss_hot_w1, lane_ss_hot_w2
+Estimate's noise                                      mV rms  ss_cold  2.03          2.03          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Estimate's noise                                      mV rms  ff       2.30          2.30          +0.00   lane_ff_w1, lane_ff_w2
+Estimate's jitter                                     ps rms  tt       1.33          1.33          +0.00   lane_tt_w1, lane_tt_w2
+Estimate's jitter                                     ps rms  ss_hot   2.03          2.02          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
+Estimate's jitter                                     ps rms  ss_cold  2.35          2.35          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Estimate's jitter                                     ps rms  ff       0.90          0.90          +0.00   lane_ff_w1, lane_ff_w2
+Estimate's supply noise term                          mV rms  tt       5.00          5.00          +0.00   lane_tt_w1, lane_tt_w2
+Estimate's supply noise term                          mV rms  ss_hot   5.00          5.00          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
+Estimate's supply noise term                          mV rms  ss_cold  5.00          5.00          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Estimate's supply noise term                          mV rms  ff       5.00          5.00          +0.00   lane_ff_w1, lane_ff_w2
+Estimate's supply jitter term                         ps rms  tt       1.24          1.24          +0.00   lane_tt_w1, lane_tt_w2
+Estimate's supply jitter term                         ps rms  ss_hot   1.96          1.96          +0.00   lane_ss_hot_w1, lane_ss_hot_w2
+Estimate's supply jitter term                         ps rms  ss_cold  2.30          2.29          +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Estimate's supply jitter term                         ps rms  ff       0.74          0.75          +0.00   lane_ff_w1, lane_ff_w2
+Training time, long channel, logic around the model   us      tt       16.00         15.93         -0.06   lane_tt_w1, lane_tt_w2
+Training time, long channel, logic around the model   us      ss_hot   16.19         16.02         -0.17   lane_ss_hot_w1, lane_ss_hot_w2
+Training time, long channel, logic around the model   us      ss_cold  15.83         15.83         +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Training time, long channel, logic around the model   us      ff       15.89         15.83         -0.06   lane_ff_w1, lane_ff_w2
+Training time, short channel, logic around the model  us      tt       16.15         16.15         +0.00   lane_tt_w1, lane_tt_w2
+Training time, short channel, logic around the model  us      ss_hot   16.17         15.91         -0.26   lane_ss_hot_w1, lane_ss_hot_w2
+Training time, short channel, logic around the model  us      ss_cold  15.91         15.91         +0.00   lane_ss_cold_w1, lane_ss_cold_w2
+Training time, short channel, logic around the model  us      ff       15.98         15.98         +0.00   lane_ff_w1, lane_ff_w2
+Short channel eye width, DFE off                      UI      tt       0.797         0.797         +0.000  lane_tt_w1, lane_tt_w2
+Short channel eye width, DFE off                      UI      ss_hot   0.781         0.781         +0.000  lane_ss_hot_w1, lane_ss_hot_w2
+Short channel eye width, DFE off                      UI      ss_cold  0.789         0.797         +0.008  lane_ss_cold_w1, lane_ss_cold_w2
+Short channel eye width, DFE off                      UI      ff       0.836         0.836         +0.000  lane_ff_w1, lane_ff_w2
+Model eye, DFE on                                     mV      tt       134.7         132.9         -1.9    lane_tt_w1, lane_tt_w2
+Model eye, DFE on                                     mV      ss_hot   101.1         97.6          -3.5    lane_ss_hot_w1, lane_ss_hot_w2
+Model eye, DFE on                                     mV      ss_cold  102.5         101.8         -0.7    lane_ss_cold_w1, lane_ss_cold_w2
+Model eye, DFE on                                     mV      ff       155.4         154.6         -0.8    lane_ff_w1, lane_ff_w2
+Model eye, DFE off                                    mV      tt       119.0         118.1         -0.9    lane_tt_w1, lane_tt_w2
+Model eye, DFE off                                    mV      ss_hot   82.2          78.1          -4.1    lane_ss_hot_w1, lane_ss_hot_w2
+Model eye, DFE off                                    mV      ss_cold  86.8          86.1          -0.7    lane_ss_cold_w1, lane_ss_cold_w2
+Model eye, DFE off                                    mV      ff       145.4         144.6         -0.9    lane_ff_w1, lane_ff_w2
+Tap 1 at the trained code                             mV      tt       8.4           8.5           +0.1    lane_tt_w1, lane_tt_w2
+Tap 1 at the trained code                             mV      ss_hot   11.7          11.9          +0.1    lane_ss_hot_w1, lane_ss_hot_w2
+Tap 1 at the trained code                             mV      ss_cold  8.5           8.6           +0.1    lane_ss_cold_w1, lane_ss_cold_w2
+Tap 1 at the trained code                             mV      ff       6.2           6.3           +0.1    lane_ff_w1, lane_ff_w2
+Post-cursor 1                                         mV      tt       8.8           8.9           +0.1    lane_tt_w1, lane_tt_w2
+Post-cursor 1                                         mV      ss_hot   11.5          11.4          -0.1    lane_ss_hot_w1, lane_ss_hot_w2
+Post-cursor 1                                         mV      ss_cold  7.9           8.0           +0.1    lane_ss_cold_w1, lane_ss_cold_w2
+Post-cursor 1                                         mV      ff       5.8           5.9           +0.1    lane_ff_w1, lane_ff_w2
+Tap 2 at the trained code                             mV      tt       0.0           0.0           +0.0    lane_tt_w1, lane_tt_w2
+Tap 2 at the trained code                             mV      ss_hot   0.0           0.0           +0.0    lane_ss_hot_w1, lane_ss_hot_w2
+Tap 2 at the trained code                             mV      ss_cold  0.0           0.0           +0.0    lane_ss_cold_w1, lane_ss_cold_w2
+Tap 2 at the trained code                             mV      ff       0.0           0.0           +0.0    lane_ff_w1, lane_ff_w2
+Post-cursor 2                                         mV      tt       -4.5          -4.5          +0.0    lane_tt_w1, lane_tt_w2
+Post-cursor 2                                         mV      ss_hot   -2.0          -1.1          +0.9    lane_ss_hot_w1, lane_ss_hot_w2
+Post-cursor 2                                         mV      ss_cold  -2.9          -2.9          +0.0    lane_ss_cold_w1, lane_ss_cold_w2
+Post-cursor 2                                         mV      ff       -4.1          -4.1          +0.0    lane_ff_w1, lane_ff_w2
+====================================================  ======  =======  ============  ============  ======  ================================
 
 5 Tap-1 path
 ============
