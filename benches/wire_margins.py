@@ -14,6 +14,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.crossed import revision, rst_table  # noqa: E402
+
 CONFIG = "signoff/havrix.toml"
 RECORD = ROOT / "doc" / "wire_margins.json"
 DOCUMENT = ROOT / "doc" / "wire_margins.rst"
@@ -201,11 +206,6 @@ def command(folder, bench, corner, factor):
     return line + ["--out", str(out), "-j", "1"], out
 
 
-def revision():
-    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return found.stdout.strip() or "unknown"
-
-
 def execute(folder, bench, corner, factor):
     line, out = command(folder, bench, corner, factor)
     name = run_id(bench, corner, factor)
@@ -309,14 +309,6 @@ def failures(data):
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
 
 def heading(text, mark):
     return [text, mark * len(text), ""]
