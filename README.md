@@ -50,8 +50,8 @@ even bit in `dout6`.
 
 ## 2 Results
 
-All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 6`, started
-on 2026-12-20 at 17:38 UTC on the tree of commit 267978d, whose design files are those of this
+All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 8`, started
+on 2026-12-20 at 21:31 UTC on the tree of commit 58eaedb, whose design files are those of this
 commit (SIGNOFF OPEN: every failure is listed in `signoff/pending`). "Schematic" means the
 hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7 models, with no
 layout; "model" means the Python model of `model/`, built from block runs of the schematic at the
@@ -63,15 +63,19 @@ the strobe receiver and the delay line, and the row `prbs_long_draw2` a second o
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | PRBS7 errors, long channel, every corner | 0 | 0 errors in 256 bits at each corner, also with doubled wire loads | schematic, bench `lane` | met |
+| PRBS7 errors, short channel, short-channel mode, every corner | 0 | 0 errors in 256 bits at each corner | schematic, bench `lane_short` | met |
+| Bits compared in each short-channel run | at least 256 | 256 | schematic, bench `lane_short` | met |
 | PRBS7 errors at a second mismatch draw (project row) | 0 | 0 errors in 256 bits at ss_cold | schematic, bench `lane_draw2` | met |
 | Eye height at the summer output, long channel, slow corners | at least 50 mV | 95.8 mV (ss_hot), 100.6 mV (ss_cold); 123.1 mV at tt, 137.8 mV at ff | schematic, bench `lane` | met |
 | Model against transistors, eye height | at most 20 % | 1.9 to 12.8 % (worst ff) | model and schematic, bench `lane` | met |
 | Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.314 pJ | schematic, bench `lane` | met |
 | Eye width, long channel (stretch) | at least 0.45 UI | 0.756 UI (ss_cold) to 0.792 UI | schematic, bench `lane` | met |
 | Eye height with doubled wire loads (stretch) | printed | 91.6 mV (ss_hot) to 139.2 mV (ff) | schematic, bench `lane` | printed |
+| Energy per bit, short-channel mode (stretch) | printed | 0.228 pJ (ss_hot) to 0.422 pJ (ff), 0.305 pJ at tt | schematic, bench `lane_short` | printed |
 | CTLE boost at 6 GHz, highest code | at least 6 dB | 6.10 dB (ss_hot, pad at the low end of the swing) to 6.67 dB | schematic, bench `ctle` | met |
 | CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.04 dB (ss_cold) | schematic, bench `ctle` | met |
 | 20 mV resolved and tap 1 settled at the summer | at most 70 ps | 31.0 ps (ss_hot), 28.9 ps (ss_cold) | schematic, bench `tap1` | met |
+| Tap 1 settled with doubled wire loads (project row) | at most 70 ps | 32.8 ps (ss_hot), 30.5 ps (ss_cold) | schematic, bench `tap1` at wirefactor 2 | met |
 | Slicer offset after trim, 20 draws, 3 slicers | at most 8 mV | 3.10 mV (ff), 2.45 mV at best corner | schematic, bench `offset` | met |
 | Slicer offset before trim (stretch) | printed | sigma 28.2 to 30.5 mV, largest 79.6 mV | schematic, bench `offset` | printed |
 | Trim step, range and trims at a range end (project rows) | at most 2.5 mV, at least 4.5 sigma, 0 | 1.56 to 1.70 mV, 5.61 to 5.73 sigma, 0 | schematic, bench `offset` | met |
@@ -83,6 +87,7 @@ the strobe receiver and the delay line, and the row `prbs_long_draw2` a second o
 | Idle strobe, clock edges and clock-path current (project rows) | 0, at most 100 uA | 0 edges, 6.1 to 33.0 uA | schematic, bench `blocks` | met |
 | Error bit against its own even bit (project rows) | 0 mismatches, at least 8 checked | 0 of 32 at each corner | schematic, bench `lane` | met |
 | CTLE boost, highest code, ff at 0.665 V and 105 °C (project row) | at least 6 dB | 5.61 dB | schematic, bench `ctle` | **missed**, pending |
+| Planted faults: each fails a row that passes without it | 3 of 3 caught | `logic_h1_sign` fails `logic_failures`, `ctle_boost_return` fails `ctle_boost_max`, `clk180_driver_gate` fails `eye_width_short_dfe_off` | sign-off's faults check on patched copies | met (the layout fault comes with the flow) |
 | Channel loss at 6 GHz, short / long | 3 to 3.5 dB / 10 to 10.5 dB | 3.26 dB / 10.32 dB | channel models, bench `channel` | met |
 | Far-end coupling of each neighbour, long channel | at least -35 dB | -27.0 dB | channel models, bench `channel` | met |
 | Ladder pulse against the inverse FFT of its S21 | at most 5 % | 0.52 % | channel models, bench `channel` | met |
@@ -97,6 +102,34 @@ every `blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to
 level 23 after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the
 slicers' untrimmed offsets. The logic's closed loop cost 17 to 20 CPU s for both channels in that run.
 
+Short-channel mode was run on the whole transistor slice by the bench `lane_short` in the same
+run. At each corner the RTL trained one slice on the short channel around the model, and
+`short_mode` was then written in mission. The slice was driven with the lane's own ports: CTLE code
+0, `tap_en` and `err_en` low, and the trained trims, level and delay code kept. Every corner gave 0
+errors in 256 compared PRBS7 bits. In the mode the summers' tap legs carried 2 to 127 nA in all,
+and the two error slicers drew 20.1 to 25.8 uA, 0.4 to 0.5 % of the slice's supply. With the tap
+codes forced to full scale the tap DACs drew 0.02 to 0.60 uA with `tap_en` low against 212 to 321
+uA with it high. The short channel trains its taps to code 0, because the model picks a high CTLE
+code there, so the mode saves little energy at tt (0.305 pJ against the long lane's 0.314 pJ).
+A run took 513 to 571 CPU s with its block runs, against the plan's 450 (design notes section 11).
+
+`make wire-margins` ran the lane, offset and tap1 benches at every corner with wirefactor 1 and 2,
+and the ctle bench once a corner (schematic and model, `build/wire_margins`, 2026-12-20, on the
+trees fef4de3 to 375ad5d, whose design files are those of this commit). `doc/wire_margins.rst`
+gives every figure with its run. With the wire loads of the summers, slicers and tap-1 path
+doubled, the lane gave 0 errors in 256 bits at every corner. The eye height at the summer output
+was 91.6 mV (ss_hot, from 95.8 mV) to 139.2 mV (ff), the eye width 0.768 to 0.804 UI, and the model
+stayed within 1.2 to 11.1 % of the transistors. Tap 1 settled in 32.8 ps (ss_hot) and 30.5 ps
+(ss_cold), 1.6 to 1.9 ps more than as drawn. The slicer residual after trim was at most 3.78 mV,
+the raw sigma 27.9 to 30.3 mV, and no trim ended at a range end. The training time moved by at
+most 0.3 us. The model's estimate of the timing margin at 1e-12 moved by at most 0.003 UI, to
+0.015 UI (ss_cold), 0.037 UI (ss_hot), 0.106 UI (tt) and 0.153 UI (ff), with 2.0 to 2.4 mV rms
+noise and 0.9 to 2.4 ps rms jitter (supply term 0.75 to 2.29 ps). The CTLE boost is given as drawn
+only, because sign-off refuses the wire factor on the ctle deck, whose own nets carry `cwire`
+alone. `doc/wire_bathtub_ss_hot.png` is the model's bathtub at ss_hot from the lane runs
+`lane_ss_hot_w1` and `lane_ss_hot_w2`, and `doc/wire_training_tt.png` the logic's training trace
+at tt on the measurements of `lane_tt_w1` (`make wire-plots`).
+
 The closing run of `.ci/run` on a clean clone of commit 708d025 (2026-12-20, 19:01 UTC, with an
 empty HOME) passed its 203 unit tests and ended `signoff run` with SIGNOFF OPEN, every failure on
 `signoff/pending`. Its figures agree with the table within 0.1 mV and 0.2 % (model gap 1.8 to
@@ -107,9 +140,8 @@ corner and the logic bench 89 CPU s. The eye of the typical lane at the summer o
 `doc/lane_eye_tt.png` (from that run's tt lane, made by `benches/plot_eye.py`); the channels' loss
 is `doc/channel_loss.png`.
 
-Not built yet, and listed in `signoff/pending`: the logic's OpenROAD flow, the `lane_short` bench
-of short-channel mode, the report of margins with doubled wire loads, the datasheet and three of
-the four planted faults (the logic fault is built).
+Not built yet, and listed in `signoff/pending`: the logic's OpenROAD flow with its planted layout
+fault, and the datasheet.
 
 ## 3 Getting started
 
@@ -126,8 +158,10 @@ commands cover the work:
 testbench alone. Longer runs stay outside CI and record their results, failures too: `make crossed`
 (each block's shortest bench at the crossed corners, written to `doc/crossed_corners.rst`), `make
 draws` (the lane over more mismatch draws and PRBS15) and `make clock-spacing` (the clk0-to-clk180
-spacing over 20 draws). `make plots` redraws `doc/channel_loss.png`; `python3 benches/plot_eye.py
-RUN_FOLDER` redraws the eye from a lane run.
+spacing over 20 draws) and `make wire-margins` (every margin at every corner with the wire loads
+as drawn and doubled, written to `doc/wire_margins.rst`). `make plots` redraws
+`doc/channel_loss.png`, `make wire-plots` the model's bathtub and the training trace from the runs
+of `make wire-margins`, and `python3 benches/plot_eye.py RUN_FOLDER` the eye from a lane run.
 
 ## 4 Sign-off
 
