@@ -13,7 +13,7 @@ import numpy as np
 from benches import closed_loop, plot_bathtub, plot_training, wire_margins
 
 CASES = Path(__file__).resolve().parent / "cases"
-LANE_LOG = (CASES / "wire_lane.log").read_text()
+LANE_LOG = (CASES / "wire_lane_output.txt").read_text()
 
 
 # ------------------------------------------------------------------------------
