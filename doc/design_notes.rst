@@ -208,7 +208,7 @@ too small, runs it again at 2 ps and then 1.5 ps, logging each rerun and
 counting the CPU time of every attempt.
 
 3.12 Pad shifts set in volts at the pad
---------------------------------------
+---------------------------------------
 
 The clock-phase decks held the pad 100 mV either side of vref, and the trim
 step searches 170 mV. With a front-end gain of about 0.15 at the slow corners
@@ -367,7 +367,7 @@ against a pulse response whose levels are absolute summer outputs, so its
 thresholds may carry the same error; this was not checked.
 
 3.17 Error bits checked against a level read at other trim codes
----------------------------------------------------------------
+----------------------------------------------------------------
 
 In the lane over more draws (``make draws`` at ss_hot, 2026-12-20,
 schematic) draw 3 gave 16 of 31 eout bits unlike the sign of y less the
@@ -1053,7 +1053,7 @@ line's 54 devices against a budget of 30 and its step above 4 ps at both slow
 corners (note 6.1) are not mended.
 
 6.18 Strobe receiver started late at ss_cold
--------------------------------------------
+--------------------------------------------
 
 The blocks bench at the slow_cold_high crossing (``make crossed``,
 2026-12-20, schematic) stopped with "clock path: no rising clock edge in
