@@ -277,8 +277,10 @@ lane and its worked cases on the revised plan.
        s) and the block runs (199 to 343 CPU s) stay over the plan's 400 and
        150 CPU s.
      - ``time`` around ``.ci/run`` on a clean clone: 7,592 CPU s, 23.4
-       minutes on 8 cores, in the closing run of 2026-12-20; every bench
-       prints its CPU seconds.
+       minutes on 8 cores, in the closing run of 2026-12-20 before
+       ``lane_short`` and the circuit faults, and 12,759 CPU s, 41.5 minutes
+       with them (commit 3696dcc), over the plan's 12,000 and 30 minutes and
+       listed as open; every bench prints its CPU seconds.
    * - DR21
      - ``short_mode`` set before ``start`` turned the error slicer off
        through calibration, and a code written during adaptation left its

@@ -130,14 +130,19 @@ alone. `doc/wire_bathtub_ss_hot.png` is the model's bathtub at ss_hot from the l
 `lane_ss_hot_w1` and `lane_ss_hot_w2`, and `doc/wire_training_tt.png` the logic's training trace
 at tt on the measurements of `lane_tt_w1` (`make wire-plots`).
 
-The closing run of `.ci/run` on a clean clone of commit 708d025 (2026-12-20, 19:01 UTC, with an
-empty HOME) passed its 203 unit tests and ended `signoff run` with SIGNOFF OPEN, every failure on
-`signoff/pending`. Its figures agree with the table within 0.1 mV and 0.2 % (model gap 1.8 to
-12.8 %). It took 23.4 minutes on 8 cores and 7,592 CPU s (user and system, by `time`), against the
-plan's 12,000. In it a lane run cost 453 to 542 CPU s with its block runs (199 to 289 CPU s of
-them) and 0.64 to 1.17 CPU s a compared bit in its transient, the offset bench 324 to 410 CPU s a
-corner and the logic bench 89 CPU s. The eye of the typical lane at the summer outputs is
-`doc/lane_eye_tt.png` (from that run's tt lane, made by `benches/plot_eye.py`); the channels' loss
+The closing run of `.ci/run` on a clean clone of commit 3696dcc (2026-12-20, 22:13 UTC, with
+`../shared` beside it and an empty HOME) passed its 248 unit tests and ended `signoff run` with
+SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3. Its 136 figures
+equal those of the table's run. It took 41.5 minutes on 8 cores and 12,759 CPU s (user and
+system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so both are missed and listed
+as open items. The same work cost 11,475 CPU s and 39.6 minutes in the table's run, and every
+bench took 5 to 20 % more CPU in the closing run. In it a lane run cost 554 to 661 CPU s with its
+block runs (240 to 390 CPU s of them) and 0.99 to 1.41 CPU s a compared bit in its transient, a
+`lane_short` run 590 to 647 CPU s, the offset bench 371 to 479 CPU s a corner, the logic bench
+110 CPU s, and the faults check 634 s of wall time, most of it the `blocks` bench of the fault
+`clk180_driver_gate`, which sign-off runs at two corners at a time. The eye of the typical lane at
+the summer outputs is `doc/lane_eye_tt.png` (made by `benches/plot_eye.py` from the tt lane of the
+closing CI run on commit 708d025, whose lane figures are those of the table); the channels' loss
 is `doc/channel_loss.png`.
 
 Not built yet, and listed in `signoff/pending`: the logic's OpenROAD flow with its planted layout
