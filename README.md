@@ -67,7 +67,7 @@ the strobe receiver and the delay line, and the row `prbs_long_draw2` a second o
 | Bits compared in each short-channel run | at least 256 | 256 | schematic, bench `lane_short` | met |
 | PRBS7 errors at a second mismatch draw (project row) | 0 | 0 errors in 256 bits at ss_cold | schematic, bench `lane_draw2` | met |
 | Eye height at the summer output, long channel, slow corners | at least 50 mV | 95.8 mV (ss_hot), 100.6 mV (ss_cold); 123.1 mV at tt, 137.8 mV at ff | schematic, bench `lane` | met |
-| Model against transistors, eye height | at most 20 % | 1.9 to 12.8 % (worst ff) | model and schematic, bench `lane` | met |
+| Model against transistors, eye height | at most 20 % | 1.8 to 12.8 % (worst ff) | model and schematic, bench `lane` | met |
 | Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.314 pJ | schematic, bench `lane` | met |
 | Eye width, long channel (stretch) | at least 0.45 UI | 0.756 UI (ss_cold) to 0.792 UI | schematic, bench `lane` | met |
 | Eye height with doubled wire loads (stretch) | printed | 91.6 mV (ss_hot) to 139.2 mV (ff) | schematic, bench `lane` | printed |
