@@ -136,7 +136,9 @@ SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3.
 equal those of the table's run. It took 41.5 minutes on 8 cores and 12,759 CPU s (user and
 system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so both are missed and listed
 as open items. The same work cost 11,475 CPU s and 39.6 minutes in the table's run, and every
-bench took 5 to 20 % more CPU in the closing run. In it a lane run cost 554 to 661 CPU s with its
+bench took 5 to 20 % more CPU in the closing run. A last run of `.ci/run` on a clean clone of
+commit 8c11bda (2026-12-20, 23:09 UTC, documents changed only) exited 0 with the same 136 figures
+and SIGNOFF OPEN, in 38.1 minutes and 11,422 CPU s. In it a lane run cost 554 to 661 CPU s with its
 block runs (240 to 390 CPU s of them) and 0.99 to 1.41 CPU s a compared bit in its transient, a
 `lane_short` run 590 to 647 CPU s, the offset bench 371 to 479 CPU s a corner, the logic bench
 110 CPU s, and the faults check 634 s of wall time, most of it the `blocks` bench of the fault
