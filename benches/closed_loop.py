@@ -364,7 +364,7 @@ def _done(run, cycle):
 
 def _read_codes(dut):
     found = {}
-    for name in ("trim_even", "trim_odd", "trim_err", "h1", "h2", "level"):
+    for name in ("odt", "trim_even", "trim_odd", "trim_err", "h1", "h2", "level"):
         found[name] = split(int(getattr(dut, name).value), CODE_PORTS[name])
     for name in ("cal_short", "tap_en", "err_en"):
         found[name] = split(int(getattr(dut, name).value), 1)

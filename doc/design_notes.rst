@@ -1173,7 +1173,23 @@ the way it goes anyway. The case now uses an even slicer 1 mV above the
 centre code's threshold, where the charge turns the first step and the
 search ends on a pair that it refuses. Without the waits both of its slices
 raise cal_timeout, and with them they trim to code 127 like the reference.
-=======
+
+7.8 Termination left on through calibration
+-------------------------------------------
+
+The engine drove odt code 0 during calibration, read as termination off.
+Every termination leg is a PMOS switch that conducts while its bit is low,
+so code 0 turns all five legs on (32.3 ohm at tt in the block runs of the
+whole sign-off run of 2026-12-20 21:31 UTC) and code 31 turns them off.
+Calibration would then have run with the pad pulled towards ``vddterm``
+against the calibration short. Nothing caught it: the offset bench and the
+block runs trim at code 31, and the word source of the closed loop did not
+read odt. The engine now drives code 31 while ``cal_short`` is high, and the
+word source refuses a calibration word with any other odt code, because the
+slicers' input with the termination on is not modelled. The closed loop now
+reads odt from the lane's ports. On a copy with the engine's old code 0, the
+logic bench (``python3 benches/logic.py``, 2026-12-21) stops every case on the word source's refusal (15 failures of 15); with code 31 it
+gives 0 failures in 15 cases.
 
 8 Slicer offset and trim
 ========================

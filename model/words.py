@@ -20,7 +20,10 @@ LINE_DUMP_TAU_S = 72e-9
 # the periodic part of the feed-forward starts once this many bits of PRBS7 have been sent
 MOST_SETTLING_BITS = 20000
 
-CODE_LIMITS = {"trim_even": TRIM_MAX, "trim_odd": TRIM_MAX, "trim_err": TRIM_MAX,
+# every termination leg is a PMOS switch, so the highest code turns them all off
+ODT_OFF = 31
+
+CODE_LIMITS = {"odt": ODT_OFF, "trim_even": TRIM_MAX, "trim_odd": TRIM_MAX, "trim_err": TRIM_MAX,
                "h1": H1_MAX, "h2": H2_MAX, "level": LEVEL_MAX}
 SWITCHES = ("cal_short", "tap_en", "err_en")
 
@@ -114,6 +117,11 @@ class WordSource:
         for name in SWITCHES:
             if codes.get(name) not in (0, 1, True, False):
                 raise ModelError(f"{name} = {codes.get(name)!r} must be 0 or 1")
+        # The offsets are those of the front end shorted to vref with the termination off. A
+        # termination left on pulls the pad towards vddterm against the short, which is not modelled.
+        if codes["cal_short"] and codes["odt"] != ODT_OFF:
+            raise ModelError(f"termination code {codes['odt']} is on against the calibration short "
+                             f"(code {ODT_OFF} turns it off)")
 
         size = count * WORD_BITS
         bits = self.first_bit + self.position + np.arange(size)

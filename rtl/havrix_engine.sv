@@ -269,7 +269,7 @@ module havrix_engine #(
             wck_en    <= phase != IDLE;
             case (phase)
                 CALIBRATE: begin
-                    odt       <= '0;
+                    odt       <= '1;
                     trim_even <= cal_even;
                     trim_odd  <= cal_odd;
                     trim_err  <= cal_error;

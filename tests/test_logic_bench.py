@@ -121,7 +121,7 @@ class Decoding(unittest.TestCase):
 # Word source
 # ------------------------------------------------------------------------------
 
-CENTRED = {"trim_even": TRIM_CENTRE, "trim_odd": TRIM_CENTRE, "trim_err": TRIM_CENTRE, "h1": 0, "h2": 0,
+CENTRED = {"odt": 31, "trim_even": TRIM_CENTRE, "trim_odd": TRIM_CENTRE, "trim_err": TRIM_CENTRE, "h1": 0, "h2": 0,
            "level": 0, "cal_short": 1, "tap_en": 0, "err_en": 1}
 
 
@@ -160,6 +160,13 @@ class Words(unittest.TestCase):
     def test_error_slicer_off(self):
         words = self.source(error=-5e-3).words(2, CENTRED | {"err_en": 0})
         self.assertTrue((words[:, 8] == 0).all())
+
+    def test_termination_on_against_the_short(self):
+        # code 0 turns every leg on, code 30 only the smallest
+        for odt in (0, 30):
+            with self.assertRaises(ModelError):
+                self.source().words(2, CENTRED | {"odt": odt})
+        self.source().words(2, CENTRED | {"odt": 0, "cal_short": 0})
 
     def test_line_dump_decays(self):
         meas = measurements()
