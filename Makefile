@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots
+.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots \
+        datasheet-record datasheet
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -94,3 +95,20 @@ plots:
 # clk0 to clk180 spacing of the drawn clock path over 20 mismatch draws at typical
 clock-spacing:
 	$(PYTHON) benches/clock_spacing.py --corner tt --seeds 20 --out build/clock_spacing_tt
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# A whole sign-off run's output is recorded in doc/signoff_record.json. Give RUN the
+# run's command, start and tree, and RUN_CPU its CPU seconds by time, when known.
+RECORD_FROM ?= build/signoff/havrix
+RUN         ?= whole sign-off run in $(RECORD_FROM), recorded $(shell date -u '+%Y-%m-%d %H:%M') UTC on the tree $(shell git describe --always --dirty)
+RUN_CPU     ?=
+
+datasheet-record:
+	$(PYTHON) benches/datasheet.py record $(RECORD_FROM) --run "$(RUN)" $(if $(RUN_CPU),--cpu-seconds $(RUN_CPU))
+
+# the generated parts of doc/datasheet.rst and README.md section 2, from the record and signoff/pending
+datasheet:
+	$(PYTHON) benches/datasheet.py write

@@ -1,0 +1,694 @@
+=====================================
+Havrix read-receiver slice datasheet
+=====================================
+
+Havrix is the read-receiver slice of a GDDR-style DRAM interface. One slice receives a 12 Gb/s
+single-ended NRZ data line and a forwarded 6 GHz strobe on ASAP7 FinFETs at 0.7 V ±5 %, from 0 to
+105 °C. The receiver is a half-rate direct-feedback DFE with two taps, whose taps and error level
+are adapted by sign-sign LMS after the offset of every slicer has been trimmed. Eight slices form a
+byte lane, and the lane's logic trains them on the controller's 750 MHz clock and delivers 16 bits
+a slice a cycle. The slice is a pre-layout design of hand-written transistor netlists on the kit's
+predictive models. Its channels are the project's own models, and no compliance with a standard is
+claimed.
+
+Every figure in this datasheet names its run and says whether it comes from the model, the
+schematic, the logic or the layout. The tables of sections 4, 6, 8, 9 and 11 between the comments
+marked as generated are written by ``make datasheet`` from the committed sign-off record and the
+open list, and are not edited by hand.
+
+1 Description
+=============
+
+1.1 Slice
+---------
+
+The data pad carries 250 fF of pad and ESD load and is terminated to its own supply ``vddterm`` by
+a register-coded termination. A pseudo-differential CTLE compares the pad with the reference VREF
+and adds a register-set boost. Each half of the DFE has a current-mode summer that adds the CTLE
+output to two feedback terms: tap 1 from the latched decision of the other half and tap 2 from its
+own, both fed straight into the summer with no retiming. A StrongARM slicer with a one-stage SR
+latch and an 8-bit offset trim decides each half. One error slicer on the even half compares the
+summer output with an adaptive level, and a clocked dummy of it loads the odd summer, so both
+halves see the same load and kickback. A 1:8 deserialiser hands 8 data bits and the error bit to
+the logic on a 1.5 GHz word clock.
+
+The forwarded strobe is terminated and converted to CMOS from both of its inputs. A 6-bit
+switched-load delay line places the sampling clocks clk0 and clk180, and a divider makes the
+3 GHz and 1.5 GHz clocks of the deserialiser. While ``wck_en`` is low the clock path is parked at a
+rail, so an idle or absent strobe cannot clock the slicers, the divider or the deserialiser.
+
+The blocks of the slice are listed below. Each is one SPICE subcircuit, and ``cells/rx_slice.sp``
+joins them.
+
+================  =========================  ==============================================================
+Block             Cell                       Function
+================  =========================  ==============================================================
+Termination       ``cells/termination.sp``   five binary PMOS-switched legs to ``vddterm``, 50 Ω
+Reference         ``cells/vref.sp``          6-bit divider, 0.60 to 0.85 VDD
+Bias              ``cells/bias.sp``          resistor-referenced NMOS bias
+CTLE              ``cells/ctle.sp``          pad against VREF, 3-bit boost, calibration switch
+Summer (2)        ``cells/summer.sp``        gain about 1.7, tap-1 (6-bit) and tap-2 (5-bit) DACs
+Data slicer (2)   ``cells/slicer.sp``        StrongARM, one-stage SR latch, 8-bit trim
+Error slicer (2)  ``cells/error_slicer.sp``  data slicer with a 6-bit level pair, a clocked dummy on the odd half
+Strobe receiver   ``cells/strobe_rx.sp``     50 Ω terminations, differential to CMOS, parked by ``wck_en``
+Delay line        ``cells/delay_line.sp``    14 loaded inverter stages, 6-bit code, clk0 and clk180
+Divider           ``cells/divider.sp``       3 GHz and 1.5 GHz clocks
+Deserialiser      ``cells/deserialiser.sp``  1:8 with the error bit, outputs for 10 fF of pin and wire
+================  =========================  ==============================================================
+
+1.2 Byte-lane logic
+-------------------
+
+The logic in ``rtl/`` is synthesisable SystemVerilog, one module a file, with ``havrix_lane`` as
+its top. Each slice's words enter a FIFO in their own word-clock domain, paired into 18 bits (16
+data bits and two error bits), through Gray-coded pointers and two-stage synchronisers. The
+controller clock reads one pair a cycle, which is the last 2:1 step to 16 bits. A slice's write
+side starts only after 16 word clocks, and its read side once four pairs are stored, so a slice
+whose strobe is absent stays empty and never returns stale words. The register block, the eight
+training engines, calibration, adaptation and the PRBS7 generator and checker run on the controller
+clock, and every cycle limit counts controller cycles, so a stopped strobe ends in a time-out and
+never a hang.
+
+In each word ``dout0`` is the oldest bit, even bits sit on even indices, and ``eout`` is the error
+sample of the even bit in ``dout6``. Adaptation therefore reads d[n], d[n-1] and d[n-2] as
+``dout6``, ``dout5`` and ``dout4`` of one word.
+
+2 Pins
+======
+
+2.1 Slice
+---------
+
+The pins of ``rx_slice`` are listed below. Every code pin is a static CMOS level written by the
+logic on the controller clock, and changes only between phases of training or by a register write
+in mission.
+
+=========================  =========  =====  ==================  ===============================================================
+Pin                        Direction  Width  Clock domain        Meaning
+=========================  =========  =====  ==================  ===============================================================
+``dq``                     in         1      12 Gb/s data        data pad, 250 fF
+``wckp``, ``wckn``         in         2      6 GHz strobe        forwarded strobe pads, 250 fF each, 50 Ω to ``vddterm``
+``odt[4:0]``               in         5      static              termination legs, each on while its bit is low: code 31 is off, code 0 all legs on
+``vref_code[5:0]``         in         6      static              reference, rising with the code from 0.60 to 0.85 VDD
+``ctle_code[2:0]``         in         3      static              CTLE boost, code 0 lowest, code 7 highest
+``cal_short``              in         1      static              high ties the CTLE's pad input to VREF for offset calibration
+``h1[5:0]``, ``h2[4:0]``   in         11     static              tap-1 and tap-2 weights of both summers
+``tap_en``                 in         1      static              high powers the tap DACs
+``trim_even[7:0]``         in         8      static              even data slicer trim, centre code 128
+``trim_odd[7:0]``          in         8      static              odd data slicer trim, centre code 128
+``trim_error[7:0]``        in         8      static              error slicer trim (and its dummy's), centre code 128
+``level[5:0]``             in         6      static              error slicer level, rising with the code
+``err_en``                 in         1      static              high enables the error slicer and its dummy
+``wck_en``                 in         1      static              high enables the strobe receiver, low parks the clock path
+``dly[5:0]``               in         6      static              strobe delay, placing clk0 and clk180
+``dout[7:0]``              out        8      ``clk_word``        deserialised word, ``dout0`` oldest, even bits on even indices
+``eout``                   out        1      ``clk_word``        error sample of the even bit in ``dout6``
+``clk_word``               out        1      1.5 GHz             word clock, of unknown phase against the controller clock
+``vdd``                    supply     1                          0.7 V ±5 %
+``vddterm``                supply     1                          supply of the data and strobe terminations, outside the energy per bit
+``vss``                    supply     1                          ground
+=========================  =========  =====  ==================  ===============================================================
+
+2.2 Byte-lane logic
+-------------------
+
+The ports of ``havrix_lane`` are listed below. A bus of the eight slices is packed with slice 0 in
+its lowest bits (``trim_even`` of slice s is bits 8s+7 to 8s). ``TRIM_BITS`` is 8. Every output is
+a register, so the static levels to the slices never glitch.
+
+========================================================  =========  =================  ============  ============================================================
+Port                                                      Direction  Width              Clock domain  Meaning
+========================================================  =========  =================  ============  ============================================================
+``clk``                                                   in         1                  own           controller clock, 750 MHz
+``rst_n``                                                 in         1                  async         reset, asserted low, released on the clock in every domain
+``word_clk``                                              in         8                  own           each slice's word clock, 1.5 GHz
+``dout``                                                  in         8 x 8              ``word_clk``  each slice's word
+``eout``                                                  in         8                  ``word_clk``  each slice's error bit
+``odt``, ``vref_code``, ``ctle_code``, ``dly``            out        5, 6, 3, 6 x 8     ``clk``       register-set codes, odt 0 in calibration, ctle_code 0 in short-channel mode
+``trim_even``, ``trim_odd``, ``trim_err``                 out        8 x 8 each         ``clk``       slicer trims, 128 after reset, found by calibration
+``h1``, ``h2``, ``level``                                 out        6, 5, 6 x 8        ``clk``       tap and level codes, found by adaptation
+``cal_short``, ``tap_en``, ``err_en``, ``wck_en``         out        8 each             ``clk``       static controls, all low after reset
+``reg_addr``, ``reg_wdata``, ``reg_write``                in         8, 16, 1           ``clk``       register port, one access a cycle
+``reg_rdata``                                             out        16                 ``clk``       read data, one cycle after the address
+``rx_data``                                               out        16 x 8             ``clk``       received bits in mission, oldest at bit 0
+``rx_valid``                                              out        8                  ``clk``       one valid a slice, low while a slice's FIFO is empty
+========================================================  =========  =================  ============  ============================================================
+
+3 Register map
+==============
+
+Each slice has a block of 16 addresses at 16·s, with ``reg_addr[7]`` low, ``reg_addr[6:4]`` the
+slice and ``reg_addr[3:0]`` the offset. A write to address 0x80 writes the control register of every
+slice at once, so that the eight engines start together. Addresses with ``reg_addr[7]`` set, and
+offsets 0xE and 0xF, read 0. Every register is on the controller clock and is reset by ``rst_n``.
+The registers of slice s are listed below.
+
+==========  ====================================  =====  =====  =============================================================================================
+Offset      Field                                 Width  Reset  Meaning
+==========  ====================================  =====  =====  =============================================================================================
+0x0         ``odt``                               5      0      termination code, read and write
+0x1         ``vref_code``                         6      0      reference code, read and write
+0x2         ``ctle_code``                         3      0      CTLE code, read and write
+0x3         ``dly``                               6      0      strobe delay code, read and write
+0x4         ``trim_even``                         8      128    read and write, loaded by calibration
+0x5         ``trim_odd``                          8      128    read and write, loaded by calibration
+0x6         ``trim_err``                          8      128    read and write, loaded by calibration
+0x7         ``h1``                                6      0      read and write, loaded by adaptation
+0x8         ``h2``                                5      0      read and write, loaded by adaptation
+0x9         ``level``                             6      0      read and write, loaded by adaptation
+0xA bit 0   ``start``                             1      0      pulse: restarts training from any phase, reads 0
+0xA bit 1   ``pattern_ready``                     1      0      level: the DRAM sends PRBS7, adaptation may start
+0xA bit 2   ``short_mode``                        1      0      level: short-channel mode, acts in mission only
+0xA bit 3   ``prbs_loopback``                     1      0      level: the checker takes the slice's PRBS7 generator
+0xA bit 4   ``prbs_inject``                       1      0      pulse: inverts one generated bit, reads 0
+0xB bit 0   ``cal_done``                          1      0      read only, the three trims were accepted
+0xB bit 1   ``cal_timeout``                       1      0      read only, strobe or calibration ended without accepted trims
+0xB bit 2   ``adapt_done``                        1      0      read only, adaptation converged
+0xB bit 3   ``adapt_timeout``                     1      0      read only, pattern wait or adaptation ended without convergence
+0xB bit 4   ``prbs_lock``                         1      0      read only, the checker has locked
+0xB 10:8    phase                                 3      0      read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
+0xC         ``prbs_errors``                       16     0      read only, wrong bits since lock, saturating
+0xD         ``train_cycles``                      16     0      read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out
+==========  ====================================  =====  =====  =============================================================================================
+
+A write is masked to the field's width. A write to the control register sets all five bits, so
+``pattern_ready``, ``short_mode`` and ``prbs_loopback`` must be written again with each ``start``.
+A code written while its slice is in training (strobe to adaptation) is held and takes effect when
+the slice enters mission or stops, over the trained value, and until then the register reads its
+old value. Trained codes are loaded at the clock edge that leaves calibration or adaptation, so the
+codes to the slice never fall back to the old register values for a cycle.
+
+4 Training
+==========
+
+4.1 Sequence
+------------
+
+A write of ``start`` puts a slice into the strobe phase from any phase, clears its flags and
+``train_cycles``, and raises ``wck_en``, which stays high until reset. Each phase has its own
+cycle limit. Calibration, the pattern wait and adaptation also stop, with their phase's flag, after
+256 cycles without a pair from the FIFO. A slice that times out goes to the stopped phase (6) with
+its codes from the registers. The phases are listed below.
+
+==============  ================================================================  ===================================================  ======================================  ==================
+Phase           Slice state                                                       Ends when                                            Limit (controller cycles)               Flag on time-out
+==============  ================================================================  ===================================================  ======================================  ==================
+Strobe          ``wck_en`` high, FIFO filling                                     the FIFO holds four pairs                            1,024                                   ``cal_timeout``
+Calibration     odt 0, ``cal_short`` and ``err_en`` high, taps and level at 0     the three searches end, and ``cal_done`` is set      12,288                                  ``cal_timeout``
+Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          a 512-bit window is active with ``pattern_ready``    750 + 2,048                             ``adapt_timeout``
+Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code within 2 LSB for 16 active steps          12,288, 192 steps, or 16 idle steps     ``adapt_timeout``
+Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
+==============  ================================================================  ===================================================  ======================================  ==================
+
+Calibration and the pattern wait each begin with a settling wait of 750 cycles (1 µs), because
+closing the calibration switch on a line that sat at VDD dumps the line's charge onto VREF, and
+the termination's return moves the pad again.
+
+Calibration searches the even, odd and error slicers in turn with the pad input shorted to VREF.
+A step sets the code under test, waits 64 cycles and counts ones over the next 256 pairs: 8 data
+bits a pair (2,048, half 1,024) or the 2 error bits of a pair (512, half 256). Eight steps of
+successive approximation find the highest code whose count lies above half. A ninth step counts the
+next code up (or the top code again at the top of the range). The pair of codes is accepted when
+their counts lie on opposite sides of half, or when either count lies within three binomial sigmas
+of half (67 for a data slicer, 33 for the error slicer), and the code whose count lies nearer half
+is kept (the lower on a tie). A search that ends at a range end with one-sided counts is refused,
+and a refusal raises ``cal_timeout`` once the three searches have ended. With the FIFO streaming,
+calibration takes 750 + 3 × 9 × 320 = 9,390 cycles (12.5 µs).
+
+A 512-bit window (32 pairs) is active when its count of ones lies between 192 and 320 and its count
+of transitions between neighbouring bits between 192 and 319. An idle line gives all ones and is
+never active, so adaptation cannot start or converge on it.
+
+Adaptation takes a vote from each word whose ``dout6`` is one, with s = +1 when ``eout`` is one and
+-1 otherwise: the level by s, h1 by s times d[n-1] (``dout5``) and h2 by s times d[n-2]
+(``dout4``), each bit taken as +1 or -1. A step is one window of 32 pairs. At the end of an active
+step each code whose accumulator has reached 16 in magnitude moves one LSB towards its sign (held
+at 0 and at its top code, 63 for the level and h1, 31 for h2), and the 16 cycles after a move are
+not used. An inactive window clears the accumulators and the history of codes. Adaptation ends with
+``adapt_done`` when the last 16 active steps hold each code within a span of 2 LSB.
+
+In mission the PRBS7 checker (x^7 + x^6 + 1) seeds itself from the last seven received bits,
+predicts every following bit from its own register so that one wrong bit counts once, sets
+``prbs_lock`` after 64 error-free cycles and counts wrong bits in ``prbs_errors``. Before lock an
+error seeds it again. ``short_mode`` in mission sets ``ctle_code`` to 0 and drops ``tap_en`` and
+``err_en``, while every code register, the trained ones included, keeps its value.
+
+Note that the logic drives ``odt`` 0 during calibration, while on the termination cell code 0
+turns every leg on (about 32 Ω at tt) and code 31 turns the termination off. The offset bench
+trims with code 31, as the plan's calibration state asks, and the closed loop of the logic around
+the model does not model the termination during calibration, so no run covers the slice with the
+logic's own calibration codes. This disagreement between the logic and the cell is not resolved.
+
+4.2 Training times
+------------------
+
+``train_cycles`` counts controller cycles through calibration, the pattern wait and adaptation. A
+training time (``train_cycles`` × 1.3333 ns) is valid only with ``adapt_done`` set and no time-out
+flag, and a run that ends in a time-out prints no time, so its row fails.
+
+.. begin training, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
+
+The training times of the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on
+2026-12-20 at 21:31 UTC on the tree of commit 58eaedb are given below. Each is the logic's own count
+of controller cycles from the start of calibration to ``adapt_done``, in Icarus around the model at
+the corner, against a limit of 40 us.
+
+=======  ============  =============
+Corner   Long channel  Short channel
+=======  ============  =============
+tt       16.00 us      16.15 us
+ss_hot   16.19 us      16.17 us
+ss_cold  15.83 us      15.91 us
+ff       15.89 us      15.98 us
+=======  ============  =============
+
+.. end training
+
+5 Operating conditions
+======================
+
+The slice is specified over the conditions below.
+
+=========================  =====================================================================
+Condition                  Value
+=========================  =====================================================================
+Supply ``vdd``             0.665 to 0.735 V (0.7 V ±5 %)
+Junction temperature       0 to 105 °C
+Data rate                  12 Gb/s, NRZ, single-ended, unit interval 83.3 ps
+Strobe                     6 GHz complementary pair, edge-aligned with the data
+Controller clock           750 MHz (1.3333 ns)
+Word clock                 1.5 GHz (0.6667 ns), mesochronous, any phase
+Driver (bench model)       40 Ω pull-down from 0.7 V, 20 ps edges (20 to 80 %)
+Short channel              package and soldered trace, 3 dB at 6 GHz
+Long channel               longer trace with a via stub, 10 dB at 6 GHz, two driven neighbours
+Pad and ESD load           250 fF at each end
+Wire load                  0.15 fF on every local net (``cwire``)
+=========================  =====================================================================
+
+Every row is run at the four corners below unless the row names its own. Resistors and capacitors
+are ideal with a 15 % spread, taken in the direction that hurts, and ``wirefactor`` doubles the
+wire loads of the summers, data slicers and tap-1 path for the rows that ask for it.
+
+=========  =======  ========  ===========  ======  ======  ==========
+Corner     Process  VDD (V)   Temp (°C)    rscale  cscale  wirefactor
+=========  =======  ========  ===========  ======  ======  ==========
+tt         tt       0.70      25           1.00    1.00    1
+ss_hot     ss       0.665     105          1.15    1.15    1
+ss_cold    ss       0.665     0            0.85    1.15    1
+ff         ff       0.735     0            0.85    0.85    1
+=========  =======  ========  ===========  ======  ======  ==========
+
+The project row ``ctle_boost_max_fast_hot_low`` adds fast devices at 105 °C on the low supply
+(ff at 0.665 V), which no locked corner combines, on the CTLE bench. Four more crossings of the
+corners were run once outside CI with each block's shortest bench on the schematic (``make
+crossed``, 2026-12-20 18:09 to 18:23 UTC, tree 5702f41), and their figures are in "Havrix crossed
+corners". Their results are summarised below.
+
+==============  =========================================  ==================================================================================
+Crossing        Settings                                   Result
+==============  =========================================  ==================================================================================
+slow_cold_high  ss_cold with 0.735 V                       ctle, tap1 and offset met; the blocks bench stopped in its clock deck
+fast_hot_low    ff with 0.665 V and 105 °C                 CTLE top code 5.61 dB; idle strobe 4 edges and 100.6 uA; tap1 and blocks met
+fast_passives   ss_hot with rscale and cscale 0.85         CTLE top code 5.42 dB; tap1 and blocks met
+slow_passives   ff with rscale and cscale 1.15             ctle met; slicer residual 8.33 mV; the tap1 and blocks benches stopped
+==============  =========================================  ==================================================================================
+
+6 Electrical and logic characteristics
+======================================
+
+Each row below is held by sign-off to the specification's limit, or to the project's own for a
+project row. A stretch row is printed and gates nothing. "Range over corners" gives the least and
+the greatest figure over every run of the row, and "From" names the source and the bench.
+
+.. begin characteristics, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
+
+The figures are those of the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on
+2026-12-20 at 21:31 UTC on the tree of commit 58eaedb. It ended SIGNOFF OPEN, with the faults check
+at 3 of 3 caught, and 8 rows whose bench was not in the run. Every row of the specification and
+every project row is listed below.
+
+==================================================================================  ==================  =================================  ================================================================  ===============================  ===================================
+Row                                                                                 Limit               Worst                              Range over corners                                                From                             Status
+==================================================================================  ==================  =================================  ================================================================  ===============================  ===================================
+Short channel insertion loss at 6 GHz                                               3 to 3.5 dB         3.257 dB at tt                     3.257 dB at tt                                                    channel models (channel)         met
+Long channel insertion loss at 6 GHz                                                10 to 10.5 dB       10.31 dB at tt                     10.31 dB at tt                                                    channel models (channel)         met
+Far-end coupling of each neighbour at 6 GHz, long channel                           at least -35 dB     -27.01 dB at tt                    -27.01 dB at tt                                                   channel models (channel)         met
+Ladder pulse against the inverse FFT of its S21, of peak                            at most 5 %         0.5152 % at tt                     0.5152 % at tt                                                    channel models (channel)         met
+PRBS7 errors, long channel, typical, transistors                                    at most 0 bits      0 bits at tt                       0 bits at tt                                                      schematic (lane)                 met
+PRBS7 errors, long channel, every corner, transistors                               at most 0 bits      0 bits at tt                       0 bits at all 4 corners                                           schematic (lane)                 met
+Bits compared in each long-channel transistor run                                   at least 256 bits   256 bits at tt                     256 bits at all 4 corners                                         schematic (lane)                 met
+Eye height at the summer output, long channel, transistors                          at least 50 mV      95.77 mV at ss_hot                 95.77 mV (ss_hot) to 100.6 mV (ss_cold)                           schematic (lane)                 met
+Energy per bit excluding termination, transistors                                   at most 1.5 pJ      0.3142 pJ at tt                    0.3142 pJ at tt                                                   schematic (lane)                 met
+Model against transistors, eye height at the summer output                          at most 20 %        12.76 % at ff                      1.829 % (ss_cold) to 12.76 % (ff)                                 model against schematic (lane)   met
+Eye width, long channel, transistors                                                at least 0.45 UI    0.756 UI at ss_cold                0.756 UI (ss_cold) to 0.792 UI (ss_hot)                           schematic (lane)                 met (stretch)
+PRBS7 errors with doubled wire loads, transistors                                   at most 0 bits      0 bits at tt wirefactor=2          0 bits at all 4 corners                                           schematic (lane)                 met
+Eye height with doubled wire loads, transistors                                     none, printed       —                                  91.61 mV (ss_hot wirefactor=2) to 139.2 mV (ff wirefactor=2)      schematic (lane)                 printed (stretch)
+PRBS7 errors, short channel, short-channel mode, transistors                        at most 0 bits      0 bits at tt                       0 bits at all 4 corners                                           schematic (lane_short)           met
+Bits compared in each short-channel transistor run                                  at least 256 bits   256 bits at tt                     256 bits at all 4 corners                                         schematic (lane_short)           met
+Energy per bit in short-channel mode, transistors                                   none, printed       —                                  0.2285 pJ (ss_hot) to 0.4222 pJ (ff)                              schematic (lane_short)           printed (stretch)
+CTLE boost at 6 GHz, highest code                                                   at least 6 dB       6.101 dB at ss_hot                 6.101 dB (ss_hot) to 6.665 dB (tt)                                schematic (ctle)                 met
+CTLE boost at 6 GHz, lowest code                                                    at most 0 dB        -0.03945 dB at ss_cold             -0.3569 dB (ff) to -0.03945 dB (ss_cold)                          schematic (ctle)                 met
+20 mV resolved and tap-1 settled at the summer                                      at most 70 ps       30.95 ps at ss_hot                 28.85 ps (ss_cold) to 30.95 ps (ss_hot)                           schematic (tap1)                 met
+Slicer offset after trim, worst of the mismatch run                                 at most 8 mV        3.098 mV at ff                     2.451 mV (ss_hot) to 3.098 mV (ff)                                schematic (offset)               met
+Mismatch samples in the offset run                                                  at least 20         20 at tt                           20 at all 4 corners                                               schematic (offset)               met
+Threshold sigma of a one-fin device in the mismatch run                             at least 40 mV      40 mV at tt                        40 mV at all 4 corners                                            schematic (offset)               met
+Slicer offset before trim, sigma over the mismatch run                              none, printed       —                                  28.22 mV (ss_hot) to 30.45 mV (ff)                                schematic (offset)               printed (stretch)
+Slicer offset before trim, largest magnitude                                        none, printed       —                                  68.12 mV (ss_hot) to 79.61 mV (ss_cold)                           schematic (offset)               printed (stretch)
+Eye width, short channel, DFE off, model                                            at least 0.55 UI    0.7812 UI at ss_hot                0.7812 UI (ss_hot) to 0.8359 UI (ff)                              model (blocks)                   met
+Calibration and adaptation time, long channel, model                                at most 40 us       16.19 us at ss_hot                 15.83 us (ss_cold) to 16.19 us (ss_hot)                           logic around the model (blocks)  met
+Calibration and adaptation time, short channel, model                               at most 40 us       16.17 us at ss_hot                 15.91 us (ss_cold) to 16.17 us (ss_hot)                           logic around the model (blocks)  met
+Timing margin at 1e-12, long channel, model estimate                                at least 0.15 UI    0.01672 UI at ss_cold              0.01672 UI (ss_cold) to 0.1557 UI (ff)                            model (blocks)                   **missed** (stretch, gates nothing)
+Input-referred noise assumed by the estimate                                        none, printed       —                                  2.027 mV (ss_cold) to 2.353 mV (ss_hot)                           model (blocks)                   printed (stretch)
+Random jitter assumed by the estimate                                               none, printed       —                                  0.8961 ps (ff) to 2.352 ps (ss_cold)                              model (blocks)                   printed (stretch)
+Failed cases of the logic testbench around the model                                at most 0           0 at tt                            0 at tt                                                           logic (logic)                    met
+Cases run by the logic testbench                                                    at least 6          15 at tt                           15 at tt                                                          logic (logic)                    met
+Cases where calibration cannot succeed and times out                                at least 1          2 at tt                            2 at tt                                                           logic (logic)                    met
+Outputs unknown after reset in Icarus                                               at most 0           0 at tt                            0 at tt                                                           logic (logic)                    met
+Controller clock period constrained in the flow                                     at most 1.3334 ns   not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Deserialiser word clock period constrained in the flow                              at most 0.6667 ns   not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+On-chip derate, early and late                                                      at least 5 %        not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Setup slack, slow corner                                                            at least 0 ns       not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Hold slack, slow corner                                                             at least 0 ns       not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Setup slack, fast corner                                                            at least 0 ns       not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Hold slack, fast corner                                                             at least 0 ns       not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Violations after detailed routing                                                   at most 0           not in this run                    not in this run                                                   flow (layout) (flow)             not in this run
+Error bits unlike the sign of y less the level at their own even bit                at most 0 bits      0 bits at tt                       0 bits at all 4 corners                                           schematic (lane)                 met
+Error bits compared with their own even bit in each lane run                        at least 8 bits     32 bits at tt                      32 bits at all 4 corners                                          schematic (lane)                 met
+Largest slicer trim step at the summer output, on the slice with no draw            at most 2.5 mV      1.695 mV at ff                     1.562 mV (ss_hot) to 1.695 mV (ff)                                schematic (offset)               met
+Least slicer trim range, 128 steps each way, over the raw sigma of the offset run   at least 4.5 sigma  5.605 sigma at ff                  5.605 sigma (ff) to 5.726 sigma (ss_cold)                         schematic (offset)               met
+Trims of the offset run that ended at either end of the range                       at most 0 trims     0 trims at tt                      0 trims at all 4 corners                                          schematic (offset)               met
+Clock edges with both strobe pads idle at VDD and wck_en low                        at most 0 edges     0 edges at tt                      0 edges at all 4 corners                                          schematic (blocks)               met
+Clock path supply current with both strobe pads idle at VDD and wck_en low          at most 100 uA      32.98 uA at ss_hot                 6.073 uA (tt) to 32.98 uA (ss_hot)                                schematic (blocks)               met
+PRBS7 errors through the long channel at a second fixed mismatch draw, transistors  at most 0 bits      0 bits at ss_cold                  0 bits at ss_cold                                                 schematic (lane_draw2)           met
+Bits compared in the lane at the second mismatch draw                               at least 256 bits   256 bits at ss_cold                256 bits at ss_cold                                               schematic (lane_draw2)           met
+Warnings of read_slang and Yosys synthesis of the lane's RTL                        at most 0           0 at tt                            0 at tt                                                           logic (logic)                    met
+20 mV resolved and tap-1 settled at the summer, doubled wire loads                  at most 70 ps       32.8 ps at ss_hot wirefactor=2     30.46 ps (ss_cold wirefactor=2) to 32.8 ps (ss_hot wirefactor=2)  schematic (tap1)                 met
+CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply        at least 6 dB       5.615 dB at ff temp=105 vdd=0.665  5.615 to 5.861 dB at ff temp=105 vdd=0.665                        schematic (ctle)                 **missed**, on the open list
+==================================================================================  ==================  =================================  ================================================================  ===============================  ===================================
+
+Each planted fault is applied to a copy by sign-off's faults check, which reruns the row that the
+fault must fail. The results are listed below.
+
+==================  =======================  =====================================  ======
+Planted fault       Row it must fail         Figure with the fault                  Result
+==================  =======================  =====================================  ======
+ctle_boost_return   ctle_boost_max           2.06141 dB (at least 6) at ss_hot      caught
+logic_h1_sign       logic_failures           4 (at most 0) at tt                    caught
+clk180_driver_gate  eye_width_short_dfe_off  0.414062 UI (at least 0.55) at ss_hot  caught
+==================  =======================  =====================================  ======
+
+.. end characteristics
+
+7 Margins with doubled wire loads
+=================================
+
+The wire loads of the layout are stood in for by ``cwire`` on every local net. The nets of the
+summers, the data and error slicers and the tap-1 path carry ``cwire*wirefactor``. Every margin
+was measured again with ``wirefactor`` 2 by ``make wire-margins``, whose runs (``signoff sim`` of
+the lane, offset and tap1 benches at every corner and both wire loads, and of the ctle bench) were
+made from 2026-12-20 20:25 to 21:10 UTC on the trees fef4de3 to 375ad5d, and all figures are in
+"Havrix margins with doubled wire loads". The largest moves are given below.
+
+=========================================  =========  ================================  ================================
+Figure                                     From       Wirefactor 1                      Wirefactor 2
+=========================================  =========  ================================  ================================
+Lane errors, 256 bits a corner             schematic  0 at every corner                 0 at every corner
+Eye height at the summer output            schematic  95.8 (ss_hot) to 137.8 mV (ff)    91.6 (ss_hot) to 139.2 mV (ff)
+Eye width at the summer output             schematic  0.756 to 0.792 UI                 0.768 to 0.804 UI
+Model against transistors, eye height      model      1.8 to 12.8 %                     1.2 to 11.1 %
+Tap-1 settling, worse half, slow corners   schematic  31.0 ps (ss_hot)                  32.8 ps (ss_hot)
+Slicer residual after trim, worst          schematic  3.10 mV                           3.78 mV (tt)
+Timing margin at 1e-12, estimate           model      0.017 to 0.156 UI                 0.015 to 0.153 UI
+Energy per bit                             schematic  0.238 to 0.434 pJ                 0.239 to 0.435 pJ
+=========================================  =========  ================================  ================================
+
+The estimate of the timing margin assumes 2.0 to 2.4 mV rms of noise and 0.9 to 2.4 ps rms of
+jitter at both wire loads. The training time moved by at most 0.3 µs. The CTLE boost is given as
+drawn only, because sign-off refuses the wire factor on the CTLE deck, whose own nets carry
+``cwire`` alone. At ff the tap1 bench read 81.6 and 81.8 ps on the even half, because the even
+slicer's kickback at the next clock edge already falls inside its window there (design notes,
+section 9.2). The row holds the slow corners only.
+
+8 Energy and area
+=================
+
+Energy per bit is the slice's supply ``vdd`` over the lane's transistor run, excluding the
+termination's supply ``vddterm``. The logic's cell count and core area come from the logic's
+OpenROAD flow.
+
+.. begin energy, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
+
+Energy and area in the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on
+2026-12-20 at 21:31 UTC on the tree of commit 58eaedb are given below.
+
+=========================================================  =======  ===============  ======================
+Quantity                                                   Corner   Figure           From
+=========================================================  =======  ===============  ======================
+Energy per bit, long channel, excluding termination        tt       0.3142 pJ        schematic (lane)
+Energy per bit, short-channel mode, excluding termination  tt       0.305 pJ         schematic (lane_short)
+Energy per bit, short-channel mode, excluding termination  ss_hot   0.2285 pJ        schematic (lane_short)
+Energy per bit, short-channel mode, excluding termination  ss_cold  0.2596 pJ        schematic (lane_short)
+Energy per bit, short-channel mode, excluding termination  ff       0.4222 pJ        schematic (lane_short)
+Logic cells after routing                                  —        not in this run  flow (layout)
+Logic core area                                            —        not in this run  flow (layout)
+=========================================================  =======  ===============  ======================
+
+.. end energy
+
+9 CPU time of CI
+================
+
+CI builds everything from source and runs ``signoff run`` whole on every landing. The plan budgets
+it at 12,000 CPU s, 30 minutes on 8 cores and 120 minutes on 2.
+
+.. begin cpu, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
+
+The CPU and wall time of the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on
+2026-12-20 at 21:31 UTC on the tree of commit 58eaedb are given below against the plan's budget. Its
+wall time is that of sign-off's checks, 26.9 minutes in its spec check and 12.7 minutes in its
+faults check.
+
+====================  ======  ============
+Run                   CPU s   Wall minutes
+====================  ======  ============
+Plan budget, 8 cores  12,000  30
+The record's run      11,475  39.6
+====================  ======  ============
+
+.. end cpu
+
+The runs of ``.ci/run`` on a clean clone, measured by ``time`` around it (user and system), are
+given below.
+
+===========================  ==========  ======  ============  =====================
+Run                          Commit      CPU s   Wall minutes  Sign-off verdict
+===========================  ==========  ======  ============  =====================
+2026-12-20 22:13 UTC         3696dcc     12,759  41.5          SIGNOFF OPEN
+2026-12-20 23:09 UTC         8c11bda     11,422  38.1          SIGNOFF OPEN
+===========================  ==========  ======  ============  =====================
+
+The last clean-clone run is inside the plan's 12,000 CPU s and over its 30 minutes. CI's CPU time
+varies by about a tenth between runs of the same work, and the block runs (240 to 390 CPU s a run
+against 150) and the lane transients (0.99 to 1.41 CPU s a compared bit against 0.5 to 0.8) are
+what is over the plan.
+
+10 Plots
+========
+
+The channels' loss and far-end coupling are shown below (channel models, an ngspice AC run of the
+ladders by ``make plots``, 2026-12-19, on the channel models as they stand).
+
+.. figure:: channel_loss.png
+
+   Insertion loss of both channels and far-end coupling of the long channel's neighbours (channel
+   models).
+
+The eye at both summer outputs of the typical lane is shown below (schematic, the tt lane of the
+closing CI run of 2026-12-20 on commit 708d025, 256 compared bits, drawn by
+``benches/plot_eye.py``).
+
+.. figure:: lane_eye_tt.png
+
+   Summer-output eye of the lane at tt on the long channel, both halves (schematic).
+
+The model's bathtub at ss_hot with the wire loads as drawn and doubled is shown below (model, fed by
+the lane runs ``lane_ss_hot_w1`` and ``lane_ss_hot_w2`` of ``make wire-margins``, 2026-12-20).
+
+.. figure:: wire_bathtub_ss_hot.png
+
+   Model bathtub at the trained codes, ss_hot, long channel, wirefactor 1 and 2 (model, an
+   estimate with its stated noise and jitter).
+
+The logic's training trace at tt is shown below (logic around the model, on the measurements of
+the lane run ``lane_tt_w1`` of ``make wire-margins``, 2026-12-20).
+
+.. figure:: wire_training_tt.png
+
+   Calibration and adaptation of slice 0 in the logic's closed loop around the model, tt, long
+   channel (logic).
+
+The routed logic block is shown below (layout, from the final layout of the logic's OpenROAD flow).
+
+.. figure:: flow_layout.png
+
+   The byte lane's logic after detailed routing (layout). The run that made this plot comes with
+   the flow.
+
+11 Unmet and out of reach
+=========================
+
+No release is cut while a binding row or a part of the specification stands on the open list. A
+row that analysis and three recorded attempts show out of reach stays printed as unmet with its
+best figure.
+
+.. begin unmet, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
+
+The open items below are generated from the open list of the sign-off configuration, with each row's
+figure from the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on 2026-12-20 at
+21:31 UTC on the tree of commit 58eaedb. A row under a key of the project's own (stretch, tool,
+crossed, draws, budget) is printed and gates nothing.
+
+.. list-table:: Rows that sign-off fails
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - ctle_boost_max_fast_hot_low
+     - 5.615 dB at ff temp=105 vdd=0.665
+     - 5.61 dB against 6 dB on the CTLE's highest code at ff with 0.665 V and 105 C (bench ctle, pad at the low end of the swing): where fast devices meet the low supply and the hot end the switches' on-resistance and the low R and C take the top code. Three attempts are recorded in doc/attempts/ctle_boost_max_fast_hot_low.rst; the third, a decoded fourth branch, meets it (6.30 dB) but moves the lane's mismatch draw, with which the ff lane stopped in its clock deck (design notes 4.13 and 6.19). Attempts are recorded in "Attempts: CTLE top code at the crossed corners".
+   * - flow_period
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_word_period
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_derate
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_setup_slow
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_hold_slow
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_setup_fast
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_hold_fast
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+   * - flow_route_violations
+     - not in this run
+     - the logic's OpenROAD flow is not built yet
+
+.. list-table:: Stretch rows missed
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - timing_margin
+     - 0.01672 UI at ss_cold
+     - the model's estimate of the opening at 1e-12 is 0.017 UI (ss_cold), 0.035 UI (ss_hot) and 0.108 UI (tt) against 0.15 UI, met at ff (0.156 UI), with the estimate's 2.0 to 2.4 mV rms noise and 0.9 to 2.4 ps rms jitter, which holds 0.5 ps of strobe jitter and the clock path's 0.15 to 0.46 ps/mV times 5 mV rms of supply noise
+
+.. list-table:: Where sign-off cannot hold a case
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - crossed_passives_rows
+     - —
+     - signoff refuses rscale and cscale in the at of a row whose bench is a deck that uses them only inside the cells ("SIGNOFF ERROR: the deck of bench ctle never uses {cscale}, which this row or its corners set"), so passives crossed against transistors can't be held as a project row on the ctle or tap1 bench; make crossed, which runs each crossing as a corner of a generated configuration and writes doc/crossed_corners.rst, stands in
+
+.. list-table:: Crossed corners missed
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - ctle_fast_passives
+     - —
+     - CTLE highest code 5.42 dB against 6 dB at ss_hot with rscale and cscale 0.85; the attempts of doc/attempts/ctle_boost_max_fast_hot_low.rst hold for this crossing too (the decoded branch gave 6.26 dB)
+   * - tap1_slow_passives
+     - —
+     - the tap1 bench stops on its own checks at ff with rscale and cscale 1.15, and the blocks bench with it, because it reads the summer where the slicer is already deciding at ff and its kickback has moved the output by 15 to 20 mV; a reading at 5 % of the clock edge passed there (24.9 ps) on a copy, and is not taken because it also moves the settled tap-1 fraction that the model reads at every corner (design note 4.14)
+   * - offset_slow_passives
+     - —
+     - slicer residual after trim 8.33 mV against 8 mV at ff with rscale and cscale 1.15 (20 draws, no trim at a range end); not mended
+   * - idle_strobe_fast_hot_low
+     - —
+     - with the strobe idle and wck_en low the clock path gave 4 edges and 100.6 uA at ff with 0.665 V and 105 C, against 0 edges and 100 uA at the locked corners; leakage at the fast hot end lifts a parked node, cause not found
+   * - clock_cold_high
+     - —
+     - the blocks bench at ss with 0.735 V and 0 C stops in its clock deck: the clocks are found running, then clk0 gives no edge in the first segment's measured period (make crossed and a rerun of that bench, 2026-12-20); cause not found. On another draw at ss_cold the strobe receiver started 1.6 ns after wck_en because its tail-bias pass device (lvt, 2 fins) sits near threshold; an slvt device started it at 0.59 ns but the ff clock deck then lost its operating point, so it is not taken (design note 6.18)
+
+.. list-table:: Mismatch draws outside CI
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - eout_reference
+     - —
+     - on draw 3 at ss_hot (make draws) 16 of 31 eout bits disagree with the check's level, which takes the level step from a trim search far from the lane's trim code; the error slicer and word order are right (design note 3.17), and the lane's own draws give no mismatch
+
+.. list-table:: Budgets of the plan not met
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - clock_spacing
+     - —
+     - clk0-to-clk180 spacing outside +-3 ps of half a period on 8 of 20 mismatch draws at tt, worst 6.24 ps (make clock-spacing, design note 6.14)
+   * - block_runs_cpu
+     - —
+     - the block runs take 217 to 390 CPU s a corner against 150 (whole sign-off run of 2026-12-20 21:31 UTC and closing .ci/run), the two clock decks 90 to 190 of them, and the short channel's clock deck runs twice at both slow corners because the clocks start late (design notes 6.16 and 6.18)
+   * - offset_cpu
+     - —
+     - the offset bench takes 325 to 408 CPU s a corner in the whole sign-off run of 2026-12-20 21:31 UTC and 371 to 479 in the closing .ci/run, against 400 (design note 8.7)
+   * - lane_cpu
+     - —
+     - a lane run with its block runs took 503 to 573 CPU s in the whole sign-off run of 2026-12-20 21:31 UTC and 554 to 661 CPU s in the closing .ci/run against 450
+   * - error_level_range
+     - —
+     - the error slicer's level decides up to about 150 mV at the summer output (about 125 mV at ff) against 0 to 200 mV; the trained level sits at codes 19 to 25 (design note 8.6)
+   * - delay_line
+     - —
+     - 54 devices against 30, and a step above 4 ps at both slow corners (design notes 6.1 and 6.17)
+   * - lane_short_cpu
+     - —
+     - a lane_short run with its block runs took 513 to 571 CPU s in the whole sign-off run of 2026-12-20 21:31 UTC and 590 to 647 CPU s in the closing .ci/run (398 to 528 CPU s in single runs) against 450; its block runs are 237 to 379 CPU s of that, the two clock decks 78 to 174 s (design note 11.3)
+   * - ci_wall_time
+     - —
+     - the closing .ci/run on a clean clone of commit 3696dcc took 41.5 minutes on 8 cores against the plan's 30 (38.1 on commit 8c11bda, 39.6 in the whole sign-off run of 2026-12-20 21:31 UTC): its spec stage took 30 minutes, and its faults stage 10.6 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
+   * - ci_cpu
+     - —
+     - CI's CPU time sits at the plan's 12,000 CPU s and varies by about a tenth between runs of the same work: 12,759 CPU s (user and system, by time) in the .ci/run on a clean clone of commit 3696dcc, 11,422 in the one on commit 8c11bda and 11,475 in the whole sign-off run of 2026-12-20 21:31 UTC, with the same figures. The block runs (240 to 390 CPU s a run against 150, in 21 runs with the fault's) and the lane transients (0.99 to 1.41 CPU s a bit against 0.5 to 0.8) are what is over
+
+.. list-table:: Parts of the specification not built
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - logic_flow
+     - —
+     - the logic's stock OpenROAD flow script with slow and fast corners and a 5 % derate is not written yet
+   * - datasheet
+     - —
+     - the datasheet that closes the work is not written yet
+   * - fault_layout
+     - —
+     - the planted fault in the logic flow's layout comes with the flow
+
+.. end unmet

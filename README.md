@@ -50,57 +50,103 @@ even bit in `dout6`.
 
 ## 2 Results
 
-All figures below come from one whole sign-off run, `signoff run signoff/havrix.toml -j 8`, started
-on 2026-12-20 at 21:31 UTC on the tree of commit 58eaedb, whose design files are those of this
-commit (SIGNOFF OPEN: every failure is listed in `signoff/pending`). "Schematic" means the
-hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7 models, with no
-layout; "model" means the Python model of `model/`, built from block runs of the schematic at the
-same corner; "logic" means the RTL of `rtl/` in Icarus 13 under cocotb, around the model. The four
-corners are tt (0.70 V, 25 °C), ff (0.735 V, 0 °C), ss_hot (0.665 V, 105 °C) and ss_cold (0.665 V,
-0 °C). The lane runs carry one fixed mismatch draw (seed 1) on the CTLE, the summers, the slicers,
-the strobe receiver and the delay line, and the row `prbs_long_draw2` a second one (seed 2).
+The table below is generated from `doc/signoff_record.json`, the record of one whole sign-off run,
+by `make datasheet`, and the datasheet (`doc/datasheet.rst`, section 6) carries the same table.
+"Schematic" means the hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7
+models, with no layout; "model" means the Python model of `model/`, built from block runs of the
+schematic at the same corner; "logic" means the RTL of `rtl/` in Icarus 13 under cocotb, alone or
+around the model; "flow (layout)" means the logic's OpenROAD flow; "channel models" means the
+project's RLGC ladders. The four corners are tt (0.70 V, 25 °C), ff (0.735 V, 0 °C), ss_hot
+(0.665 V, 105 °C) and ss_cold (0.665 V, 0 °C). The lane runs carry one fixed mismatch draw (seed 1)
+on the CTLE, the summers, the slicers, the strobe receiver and the delay line, and the row
+`prbs_long_draw2` a second one (seed 2).
 
-| Row | Limit | Figure | From | Status |
-|---|---|---|---|---|
-| PRBS7 errors, long channel, every corner | 0 | 0 errors in 256 bits at each corner, also with doubled wire loads | schematic, bench `lane` | met |
-| PRBS7 errors, short channel, short-channel mode, every corner | 0 | 0 errors in 256 bits at each corner | schematic, bench `lane_short` | met |
-| Bits compared in each short-channel run | at least 256 | 256 | schematic, bench `lane_short` | met |
-| PRBS7 errors at a second mismatch draw (project row) | 0 | 0 errors in 256 bits at ss_cold | schematic, bench `lane_draw2` | met |
-| Eye height at the summer output, long channel, slow corners | at least 50 mV | 95.8 mV (ss_hot), 100.6 mV (ss_cold); 123.1 mV at tt, 137.8 mV at ff | schematic, bench `lane` | met |
-| Model against transistors, eye height | at most 20 % | 1.8 to 12.8 % (worst ff) | model and schematic, bench `lane` | met |
-| Energy per bit, typical, excluding termination | at most 1.5 pJ | 0.314 pJ | schematic, bench `lane` | met |
-| Eye width, long channel (stretch) | at least 0.45 UI | 0.756 UI (ss_cold) to 0.792 UI | schematic, bench `lane` | met |
-| Eye height with doubled wire loads (stretch) | printed | 91.6 mV (ss_hot) to 139.2 mV (ff) | schematic, bench `lane` | printed |
-| Energy per bit, short-channel mode (stretch) | printed | 0.228 pJ (ss_hot) to 0.422 pJ (ff), 0.305 pJ at tt | schematic, bench `lane_short` | printed |
-| CTLE boost at 6 GHz, highest code | at least 6 dB | 6.10 dB (ss_hot, pad at the low end of the swing) to 6.67 dB | schematic, bench `ctle` | met |
-| CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.04 dB (ss_cold) | schematic, bench `ctle` | met |
-| 20 mV resolved and tap 1 settled at the summer | at most 70 ps | 31.0 ps (ss_hot), 28.9 ps (ss_cold) | schematic, bench `tap1` | met |
-| Tap 1 settled with doubled wire loads (project row) | at most 70 ps | 32.8 ps (ss_hot), 30.5 ps (ss_cold) | schematic, bench `tap1` at wirefactor 2 | met |
-| Slicer offset after trim, 20 draws, 3 slicers | at most 8 mV | 3.10 mV (ff), 2.45 mV at best corner | schematic, bench `offset` | met |
-| Slicer offset before trim (stretch) | printed | sigma 28.2 to 30.5 mV, largest 79.6 mV | schematic, bench `offset` | printed |
-| Trim step, range and trims at a range end (project rows) | at most 2.5 mV, at least 4.5 sigma, 0 | 1.56 to 1.70 mV, 5.61 to 5.73 sigma, 0 | schematic, bench `offset` | met |
-| Eye width, short channel, DFE off | at least 0.55 UI | 0.781 UI (ss_hot) | model, bench `blocks` | met |
-| Calibration and adaptation, long / short channel | at most 40 us | 15.8 to 16.2 us / 15.9 to 16.2 us, counted by the RTL | logic around the model, bench `blocks` | met |
-| Timing margin at 1e-12, long channel (stretch) | at least 0.15 UI | 0.017 UI (ss_cold), 0.035 UI (ss_hot), 0.108 UI (tt), 0.156 UI (ff), an estimate with 2.0 to 2.4 mV rms noise and 0.9 to 2.4 ps rms jitter, supply term included | model, bench `blocks` | **missed**, listed |
-| Logic testbench failures, cases, time-out cases, unknown outputs after reset | 0, at least 6, at least 1, 0 | 0, 15, 2, 0 | logic, bench `logic` | met |
-| Synthesis warnings of the RTL (project row) | 0 | 0 | Yosys with `read_slang`, bench `logic` | met |
-| Idle strobe, clock edges and clock-path current (project rows) | 0, at most 100 uA | 0 edges, 6.1 to 33.0 uA | schematic, bench `blocks` | met |
-| Error bit against its own even bit (project rows) | 0 mismatches, at least 8 checked | 0 of 32 at each corner | schematic, bench `lane` | met |
-| CTLE boost, highest code, ff at 0.665 V and 105 °C (project row) | at least 6 dB | 5.61 dB | schematic, bench `ctle` | **missed**, pending |
-| Planted faults: each fails a row that passes without it | 3 of 3 caught | `logic_h1_sign` fails `logic_failures`, `ctle_boost_return` fails `ctle_boost_max`, `clk180_driver_gate` fails `eye_width_short_dfe_off` | sign-off's faults check on patched copies | met (the layout fault comes with the flow) |
-| Channel loss at 6 GHz, short / long | 3 to 3.5 dB / 10 to 10.5 dB | 3.26 dB / 10.32 dB | channel models, bench `channel` | met |
-| Far-end coupling of each neighbour, long channel | at least -35 dB | -27.0 dB | channel models, bench `channel` | met |
-| Ladder pulse against the inverse FFT of its S21 | at most 5 % | 0.52 % | channel models, bench `channel` | met |
+<!-- begin results, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit -->
 
-The lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the model, and
+The figures are those of the whole sign-off run (signoff run signoff/havrix.toml -j 8) started on
+2026-12-20 at 21:31 UTC on the tree of commit 58eaedb. It ended SIGNOFF OPEN, with the faults check
+at 3 of 3 caught, and 8 rows whose bench was not in the run. Every row of the specification and
+every project row is listed below.
+
+| Row | Limit | Worst | Range over corners | From | Status |
+|---|---|---|---|---|---|
+| Short channel insertion loss at 6 GHz | 3 to 3.5 dB | 3.257 dB at tt | 3.257 dB at tt | channel models (channel) | met |
+| Long channel insertion loss at 6 GHz | 10 to 10.5 dB | 10.31 dB at tt | 10.31 dB at tt | channel models (channel) | met |
+| Far-end coupling of each neighbour at 6 GHz, long channel | at least -35 dB | -27.01 dB at tt | -27.01 dB at tt | channel models (channel) | met |
+| Ladder pulse against the inverse FFT of its S21, of peak | at most 5 % | 0.5152 % at tt | 0.5152 % at tt | channel models (channel) | met |
+| PRBS7 errors, long channel, typical, transistors | at most 0 bits | 0 bits at tt | 0 bits at tt | schematic (lane) | met |
+| PRBS7 errors, long channel, every corner, transistors | at most 0 bits | 0 bits at tt | 0 bits at all 4 corners | schematic (lane) | met |
+| Bits compared in each long-channel transistor run | at least 256 bits | 256 bits at tt | 256 bits at all 4 corners | schematic (lane) | met |
+| Eye height at the summer output, long channel, transistors | at least 50 mV | 95.77 mV at ss_hot | 95.77 mV (ss_hot) to 100.6 mV (ss_cold) | schematic (lane) | met |
+| Energy per bit excluding termination, transistors | at most 1.5 pJ | 0.3142 pJ at tt | 0.3142 pJ at tt | schematic (lane) | met |
+| Model against transistors, eye height at the summer output | at most 20 % | 12.76 % at ff | 1.829 % (ss_cold) to 12.76 % (ff) | model against schematic (lane) | met |
+| Eye width, long channel, transistors | at least 0.45 UI | 0.756 UI at ss_cold | 0.756 UI (ss_cold) to 0.792 UI (ss_hot) | schematic (lane) | met (stretch) |
+| PRBS7 errors with doubled wire loads, transistors | at most 0 bits | 0 bits at tt wirefactor=2 | 0 bits at all 4 corners | schematic (lane) | met |
+| Eye height with doubled wire loads, transistors | none, printed | — | 91.61 mV (ss_hot wirefactor=2) to 139.2 mV (ff wirefactor=2) | schematic (lane) | printed (stretch) |
+| PRBS7 errors, short channel, short-channel mode, transistors | at most 0 bits | 0 bits at tt | 0 bits at all 4 corners | schematic (lane_short) | met |
+| Bits compared in each short-channel transistor run | at least 256 bits | 256 bits at tt | 256 bits at all 4 corners | schematic (lane_short) | met |
+| Energy per bit in short-channel mode, transistors | none, printed | — | 0.2285 pJ (ss_hot) to 0.4222 pJ (ff) | schematic (lane_short) | printed (stretch) |
+| CTLE boost at 6 GHz, highest code | at least 6 dB | 6.101 dB at ss_hot | 6.101 dB (ss_hot) to 6.665 dB (tt) | schematic (ctle) | met |
+| CTLE boost at 6 GHz, lowest code | at most 0 dB | -0.03945 dB at ss_cold | -0.3569 dB (ff) to -0.03945 dB (ss_cold) | schematic (ctle) | met |
+| 20 mV resolved and tap-1 settled at the summer | at most 70 ps | 30.95 ps at ss_hot | 28.85 ps (ss_cold) to 30.95 ps (ss_hot) | schematic (tap1) | met |
+| Slicer offset after trim, worst of the mismatch run | at most 8 mV | 3.098 mV at ff | 2.451 mV (ss_hot) to 3.098 mV (ff) | schematic (offset) | met |
+| Mismatch samples in the offset run | at least 20 | 20 at tt | 20 at all 4 corners | schematic (offset) | met |
+| Threshold sigma of a one-fin device in the mismatch run | at least 40 mV | 40 mV at tt | 40 mV at all 4 corners | schematic (offset) | met |
+| Slicer offset before trim, sigma over the mismatch run | none, printed | — | 28.22 mV (ss_hot) to 30.45 mV (ff) | schematic (offset) | printed (stretch) |
+| Slicer offset before trim, largest magnitude | none, printed | — | 68.12 mV (ss_hot) to 79.61 mV (ss_cold) | schematic (offset) | printed (stretch) |
+| Eye width, short channel, DFE off, model | at least 0.55 UI | 0.7812 UI at ss_hot | 0.7812 UI (ss_hot) to 0.8359 UI (ff) | model (blocks) | met |
+| Calibration and adaptation time, long channel, model | at most 40 us | 16.19 us at ss_hot | 15.83 us (ss_cold) to 16.19 us (ss_hot) | logic around the model (blocks) | met |
+| Calibration and adaptation time, short channel, model | at most 40 us | 16.17 us at ss_hot | 15.91 us (ss_cold) to 16.17 us (ss_hot) | logic around the model (blocks) | met |
+| Timing margin at 1e-12, long channel, model estimate | at least 0.15 UI | 0.01672 UI at ss_cold | 0.01672 UI (ss_cold) to 0.1557 UI (ff) | model (blocks) | **missed** (stretch, gates nothing) |
+| Input-referred noise assumed by the estimate | none, printed | — | 2.027 mV (ss_cold) to 2.353 mV (ss_hot) | model (blocks) | printed (stretch) |
+| Random jitter assumed by the estimate | none, printed | — | 0.8961 ps (ff) to 2.352 ps (ss_cold) | model (blocks) | printed (stretch) |
+| Failed cases of the logic testbench around the model | at most 0 | 0 at tt | 0 at tt | logic (logic) | met |
+| Cases run by the logic testbench | at least 6 | 15 at tt | 15 at tt | logic (logic) | met |
+| Cases where calibration cannot succeed and times out | at least 1 | 2 at tt | 2 at tt | logic (logic) | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 at tt | 0 at tt | logic (logic) | met |
+| Controller clock period constrained in the flow | at most 1.3334 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Deserialiser word clock period constrained in the flow | at most 0.6667 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| On-chip derate, early and late | at least 5 % | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Setup slack, slow corner | at least 0 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Hold slack, slow corner | at least 0 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Setup slack, fast corner | at least 0 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Hold slack, fast corner | at least 0 ns | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Violations after detailed routing | at most 0 | not in this run | not in this run | flow (layout) (flow) | not in this run |
+| Error bits unlike the sign of y less the level at their own even bit | at most 0 bits | 0 bits at tt | 0 bits at all 4 corners | schematic (lane) | met |
+| Error bits compared with their own even bit in each lane run | at least 8 bits | 32 bits at tt | 32 bits at all 4 corners | schematic (lane) | met |
+| Largest slicer trim step at the summer output, on the slice with no draw | at most 2.5 mV | 1.695 mV at ff | 1.562 mV (ss_hot) to 1.695 mV (ff) | schematic (offset) | met |
+| Least slicer trim range, 128 steps each way, over the raw sigma of the offset run | at least 4.5 sigma | 5.605 sigma at ff | 5.605 sigma (ff) to 5.726 sigma (ss_cold) | schematic (offset) | met |
+| Trims of the offset run that ended at either end of the range | at most 0 trims | 0 trims at tt | 0 trims at all 4 corners | schematic (offset) | met |
+| Clock edges with both strobe pads idle at VDD and wck_en low | at most 0 edges | 0 edges at tt | 0 edges at all 4 corners | schematic (blocks) | met |
+| Clock path supply current with both strobe pads idle at VDD and wck_en low | at most 100 uA | 32.98 uA at ss_hot | 6.073 uA (tt) to 32.98 uA (ss_hot) | schematic (blocks) | met |
+| PRBS7 errors through the long channel at a second fixed mismatch draw, transistors | at most 0 bits | 0 bits at ss_cold | 0 bits at ss_cold | schematic (lane_draw2) | met |
+| Bits compared in the lane at the second mismatch draw | at least 256 bits | 256 bits at ss_cold | 256 bits at ss_cold | schematic (lane_draw2) | met |
+| Warnings of read_slang and Yosys synthesis of the lane's RTL | at most 0 | 0 at tt | 0 at tt | logic (logic) | met |
+| 20 mV resolved and tap-1 settled at the summer, doubled wire loads | at most 70 ps | 32.8 ps at ss_hot wirefactor=2 | 30.46 ps (ss_cold wirefactor=2) to 32.8 ps (ss_hot wirefactor=2) | schematic (tap1) | met |
+| CTLE boost at 6 GHz, highest code, fast process at 105 C with the low supply | at least 6 dB | 5.615 dB at ff temp=105 vdd=0.665 | 5.615 to 5.861 dB at ff temp=105 vdd=0.665 | schematic (ctle) | **missed**, on the open list |
+
+Each planted fault is applied to a copy by sign-off's faults check, which reruns the row that the
+fault must fail. The results are listed below.
+
+| Planted fault | Row it must fail | Figure with the fault | Result |
+|---|---|---|---|
+| ctle_boost_return | ctle_boost_max | 2.06141 dB (at least 6) at ss_hot | caught |
+| logic_h1_sign | logic_failures | 4 (at most 0) at tt | caught |
+| clk180_driver_gate | eye_width_short_dfe_off | 0.414062 UI (at least 0.55) at ss_hot | caught |
+
+<!-- end results -->
+
+In the whole sign-off run of 2026-12-20 21:31 UTC on commit 58eaedb, which the committed record
+holds, the lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the model, and
 trims 150, 156 and 154, level 23, h1 6 and h2 0, found by the RTL around the model in 11,999
 controller cycles (the model's own training, run beside it, agreed within one code). Over the
 corners h1 adapts to 4 to 9 codes against post-cursors 1 of 5.8 to 11.5 mV, and h2 to 0 against
 post-cursors 2 of -2.0 to -4.5 mV that a subtracting tap cannot cancel. The model's eye with the
-DFE on is 101.0 mV at ss_hot against 82.1 mV with it off. The technique's own figure is printed by
+DFE on is 101.1 mV at ss_hot against 82.2 mV with it off. The technique's own figure is printed by
 every `blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to h1 9, h2 0 and
 level 23 after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the
-slicers' untrimmed offsets. The logic's closed loop cost 17 to 20 CPU s for both channels in that run.
+slicers' untrimmed offsets. The logic's closed loop cost 13.0 to 17.6 CPU s for both channels in that run's `blocks` and
+`lane` runs.
 
 Short-channel mode was run on the whole transistor slice by the bench `lane_short` in the same
 run. At each corner the RTL trained one slice on the short channel around the model, and
@@ -133,9 +179,9 @@ at tt on the measurements of `lane_tt_w1` (`make wire-plots`).
 The closing run of `.ci/run` on a clean clone of commit 3696dcc (2026-12-20, 22:13 UTC, with
 `../shared` beside it and an empty HOME) passed its 248 unit tests and ended `signoff run` with
 SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3. Its 136 figures
-equal those of the table's run. It took 41.5 minutes on 8 cores and 12,759 CPU s (user and
+equal those of the recorded run. It took 41.5 minutes on 8 cores and 12,759 CPU s (user and
 system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so both are missed and listed
-as open items. The same work cost 11,475 CPU s and 39.6 minutes in the table's run, and every
+as open items. The same work cost 11,475 CPU s and 39.6 minutes in the recorded run, and every
 bench took 5 to 20 % more CPU in the closing run. A last run of `.ci/run` on a clean clone of
 commit 8c11bda (2026-12-20, 23:09 UTC, documents changed only) exited 0 with the same 136 figures
 and SIGNOFF OPEN, in 38.1 minutes and 11,422 CPU s. In it a lane run cost 554 to 661 CPU s with its
@@ -144,11 +190,12 @@ block runs (240 to 390 CPU s of them) and 0.99 to 1.41 CPU s a compared bit in i
 110 CPU s, and the faults check 634 s of wall time, most of it the `blocks` bench of the fault
 `clk180_driver_gate`, which sign-off runs at two corners at a time. The eye of the typical lane at
 the summer outputs is `doc/lane_eye_tt.png` (made by `benches/plot_eye.py` from the tt lane of the
-closing CI run on commit 708d025, whose lane figures are those of the table); the channels' loss
+closing CI run on commit 708d025, whose lane figures are those of the recorded run); the channels' loss
 is `doc/channel_loss.png`.
 
 Not built yet, and listed in `signoff/pending`: the logic's OpenROAD flow with its planted layout
-fault, and the datasheet.
+fault. The datasheet, `doc/datasheet.rst`, gives the slice's pins, register map, training
+sequence, conditions and every figure of the record.
 
 ## 3 Getting started
 
