@@ -52,7 +52,7 @@ FIGURE_SOURCES = {
 }
 
 # extra figures that the flow bench prints beside its rows
-FLOW_CELLS = "cell_count"
+FLOW_CELLS = "cells"
 FLOW_AREA = "core_area_um2"
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 
@@ -470,7 +470,7 @@ def block_energy(record, style):
     rows += [["Energy per bit, short-channel mode, excluding termination", corner, figure(value, short["unit"]),
               source_text(short)] for corner, value in short["corners"].items()]
     flow = record.get("flow_figures", {})
-    for label, key, unit in (("Logic cells after routing", FLOW_CELLS, ""), ("Logic core area", FLOW_AREA, "um2")):
+    for label, key, unit in (("Logic cell count", FLOW_CELLS, ""), ("Logic core area", FLOW_AREA, "um2")):
         shown = figure(flow[key], unit) if key in flow else "not in this run"
         rows.append([label, "—", shown, "flow (layout)"])
     lines = [*prose(f"Energy and area in the {record['run']} are given below."), ""]

@@ -11,8 +11,8 @@ a slice a cycle. The slice is a pre-layout design of hand-written transistor net
 predictive models. Its channels are the project's own models, and no compliance with a standard is
 claimed.
 
-Every figure in this datasheet names its run and says whether it comes from the model, the
-schematic, the logic or the layout. The tables of sections 4, 6, 8, 9 and 11 between the comments
+Every measured figure in this datasheet names its run and says whether it comes from the model,
+the schematic, the logic or the layout. The tables of sections 4, 6, 8, 9 and 11 between the comments
 marked as generated are written by ``make datasheet`` from the committed sign-off record and the
 open list, and are not edited by hand.
 
@@ -131,7 +131,7 @@ Port                                                      Direction  Width      
 ``reg_addr``, ``reg_wdata``, ``reg_write``                in         8, 16, 1           ``clk``       register port, one access a cycle
 ``reg_rdata``                                             out        16                 ``clk``       read data, one cycle after the address
 ``rx_data``                                               out        16 x 8             ``clk``       received bits in mission, oldest at bit 0
-``rx_valid``                                              out        8                  ``clk``       one valid a slice, low while a slice's FIFO is empty
+``rx_valid``                                              out        8                  ``clk``       one valid a slice, high in mission on each cycle that delivers a pair
 ========================================================  =========  =================  ============  ============================================================
 
 3 Register map
@@ -168,7 +168,7 @@ Offset      Field                                 Width  Reset  Meaning
 0xB bit 4   ``prbs_lock``                         1      0      read only, the checker has locked
 0xB 10:8    phase                                 3      0      read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
 0xC         ``prbs_errors``                       16     0      read only, wrong bits since lock, saturating
-0xD         ``train_cycles``                      16     0      read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out
+0xD         ``train_cycles``                      16     0      read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out, saturating
 ==========  ====================================  =====  =====  =============================================================================================
 
 A write is masked to the field's width. A write to the control register sets all five bits, so
@@ -194,7 +194,7 @@ its codes from the registers. The phases are listed below.
 Phase           Slice state                                                       Ends when                                            Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
 Strobe          ``wck_en`` high, FIFO filling                                     the FIFO holds four pairs                            1,024                                   ``cal_timeout``
-Calibration     odt 0, ``cal_short`` and ``err_en`` high, taps and level at 0     the three searches end, and ``cal_done`` is set      12,288                                  ``cal_timeout``
+Calibration     odt 0, ``cal_short`` and ``err_en`` high, taps and level at 0     the three searches end, accepted (``cal_done``)      12,288                                  ``cal_timeout``
 Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          a 512-bit window is active with ``pattern_ready``    750 + 2,048                             ``adapt_timeout``
 Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code within 2 LSB for 16 active steps          12,288, 192 steps, or 16 idle steps     ``adapt_timeout``
 Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
@@ -208,7 +208,8 @@ Calibration searches the even, odd and error slicers in turn with the pad input 
 A step sets the code under test, waits 64 cycles and counts ones over the next 256 pairs: 8 data
 bits a pair (2,048, half 1,024) or the 2 error bits of a pair (512, half 256). Eight steps of
 successive approximation find the highest code whose count lies above half. A ninth step counts the
-next code up (or the top code again at the top of the range). The pair of codes is accepted when
+other code of the final pair (the code found and the next one up), or the top code again at the top
+of the range. The pair of codes is accepted when
 their counts lie on opposite sides of half, or when either count lies within three binomial sigmas
 of half (67 for a data slicer, 33 for the error slicer), and the code whose count lies nearer half
 is kept (the lower on a tie). A search that ends at a range end with one-sided counts is refused,
@@ -273,7 +274,7 @@ The slice is specified over the conditions below.
 Condition                  Value
 =========================  =====================================================================
 Supply ``vdd``             0.665 to 0.735 V (0.7 V ±5 %)
-Junction temperature       0 to 105 °C
+Temperature                0 to 105 °C
 Data rate                  12 Gb/s, NRZ, single-ended, unit interval 83.3 ps
 Strobe                     6 GHz complementary pair, edge-aligned with the data
 Controller clock           750 MHz (1.3333 ns)
@@ -308,7 +309,7 @@ corners". Their results are summarised below.
 Crossing        Settings                                   Result
 ==============  =========================================  ==================================================================================
 slow_cold_high  ss_cold with 0.735 V                       ctle, tap1 and offset met; the blocks bench stopped in its clock deck
-fast_hot_low    ff with 0.665 V and 105 °C                 CTLE top code 5.61 dB; idle strobe 4 edges and 100.6 uA; tap1 and blocks met
+fast_hot_low    ff with 0.665 V and 105 °C                 CTLE top code 5.61 dB; idle strobe 4 edges and 100.6 uA; tap1 and other rows met
 fast_passives   ss_hot with rscale and cscale 0.85         CTLE top code 5.42 dB; tap1 and blocks met
 slow_passives   ff with rscale and cscale 1.15             ctle met; slicer residual 8.33 mV; the tap1 and blocks benches stopped
 ==============  =========================================  ==================================================================================
@@ -432,8 +433,9 @@ section 9.2). The row holds the slow corners only.
 8 Energy and area
 =================
 
-Energy per bit is the slice's supply ``vdd`` over the lane's transistor run, excluding the
-termination's supply ``vddterm``. The logic's cell count and core area come from the logic's
+Energy per bit is the mean power drawn from the slice's supply ``vdd`` over the compared bits of
+a lane's transistor run, divided by the bit rate. The termination's supply ``vddterm`` is
+excluded. The logic's cell count and core area come from the logic's
 OpenROAD flow.
 
 .. begin energy, generated by make datasheet (python3 benches/datasheet.py write) from doc/signoff_record.json; do not edit
@@ -449,7 +451,7 @@ Energy per bit, short-channel mode, excluding termination  tt       0.305 pJ    
 Energy per bit, short-channel mode, excluding termination  ss_hot   0.2285 pJ        schematic (lane_short)
 Energy per bit, short-channel mode, excluding termination  ss_cold  0.2596 pJ        schematic (lane_short)
 Energy per bit, short-channel mode, excluding termination  ff       0.4222 pJ        schematic (lane_short)
-Logic cells after routing                                  —        not in this run  flow (layout)
+Logic cell count                                           —        not in this run  flow (layout)
 Logic core area                                            —        not in this run  flow (layout)
 =========================================================  =======  ===============  ======================
 

@@ -116,6 +116,23 @@ class Record(unittest.TestCase):
         self.assertEqual(datasheet.fault_parts(found["faults"]["items"][0]),
                          ("boost_max", "2.06 dB (at least 6) at ss_hot", "caught"))
 
+    def test_flow_figures_read_when_the_flow_ran(self):
+        folder = run_folder(self.folder.name)
+        self.assertEqual(datasheet.read_flow_figures(folder), {})
+        (folder / "spec" / "flow" / "tt").mkdir(parents=True)
+        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.log"))
+        figures = datasheet.read_flow_figures(folder)
+        self.assertEqual(figures[datasheet.FLOW_CELLS], 18250)
+        self.assertEqual(figures[datasheet.FLOW_AREA], 5120.5)
+        self.assertEqual(figures["hold_slack_slow_ns"], 0.0105)
+
+    def test_garbled_flow_figure_fails(self):
+        folder = run_folder(self.folder.name)
+        (folder / "spec" / "flow" / "tt").mkdir(parents=True)
+        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.log").replace("= 18250", "= 18k"))
+        with self.assertRaises(datasheet.RecordError):
+            datasheet.read_flow_figures(folder)
+
     def test_missing_file_fails(self):
         for name in ("spec/values.csv", "spec/table.md", "report.json"):
             with self.subTest(name=name), tempfile.TemporaryDirectory() as base:
@@ -206,6 +223,19 @@ class Write(unittest.TestCase):
         self.assertIn("   * - margin\n     - 0.017 UI at ss_cold\n", text)
         self.assertIn("   * - flow_period\n     - not in this run\n", text)
         self.assertIn("Parts of the specification not built", text)
+
+    def test_area_from_the_flow_or_not_in_this_run(self):
+        self.record["rows"] = [row for row in self.record["rows"] if not row["name"].startswith("train")]
+        for row in self.record["rows"][:2]:
+            self.record["rows"].append(dict(row, name=f"energy_per_bit{'_short' if row['name'] == 'residual' else ''}",
+                                            unit="pJ"))
+        without = "\n".join(datasheet.block_energy(self.record, "rst"))
+        self.assertEqual(without.count("not in this run"), 2)
+        self.record["flow_figures"] = {"cells": 18250, "core_area_um2": 5120.5}
+        text = "\n".join(datasheet.block_energy(self.record, "rst"))
+        self.assertIn("18250", text)
+        self.assertIn("5120 um2", text)
+        self.assertNotIn("not in this run", text)
 
     def test_garbled_pending_fails(self):
         with tempfile.TemporaryDirectory() as base:

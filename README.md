@@ -137,16 +137,16 @@ fault must fail. The results are listed below.
 <!-- end results -->
 
 In the whole sign-off run of 2026-12-20 21:31 UTC on commit 58eaedb, which the committed record
-holds, the lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the model, and
-trims 150, 156 and 154, level 23, h1 6 and h2 0, found by the RTL around the model in 11,999
-controller cycles (the model's own training, run beside it, agreed within one code). Over the
+holds, the lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the
+model, and trims 150, 156 and 154, level 23, h1 6 and h2 0, found by the RTL around the model in
+11,999 controller cycles (the model's own training, run beside it, agreed within one code). Over the
 corners h1 adapts to 4 to 9 codes against post-cursors 1 of 5.8 to 11.5 mV, and h2 to 0 against
-post-cursors 2 of -2.0 to -4.5 mV that a subtracting tap cannot cancel. The model's eye with the
-DFE on is 101.1 mV at ss_hot against 82.2 mV with it off. The technique's own figure is printed by
-every `blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to h1 9, h2 0 and
-level 23 after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the
-slicers' untrimmed offsets. The logic's closed loop cost 13.0 to 17.6 CPU s for both channels in that run's `blocks` and
-`lane` runs.
+post-cursors 2 of -2.0 to -4.5 mV that a subtracting tap cannot cancel. The model's eye with the DFE
+on is 101.1 mV at ss_hot against 82.2 mV with it off. The technique's own figure is printed by every
+`blocks` and `lane` run: at ss_hot sign-sign LMS on the model converged to h1 9, h2 0 and level 23
+after offset trim, and to h1 6, h2 17 and level 26 without it, a tap-2 biased by the slicers'
+untrimmed offsets. The logic's closed loop cost 13.0 to 17.6 CPU s for both channels in that run's
+`blocks` and `lane` runs.
 
 Short-channel mode was run on the whole transistor slice by the bench `lane_short` in the same
 run. At each corner the RTL trained one slice on the short channel around the model, and
