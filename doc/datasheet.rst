@@ -506,8 +506,7 @@ ladders by ``make plots``, 2026-12-19, on the channel models as they stand).
    models).
 
 The eye at both summer outputs of the typical lane is shown below (schematic, the tt lane of the
-closing CI run of 2026-12-20 on commit 708d025, 256 compared bits, drawn by
-``benches/plot_eye.py``).
+closing CI run of 2026-12-20 on commit 708d025, drawn by ``benches/plot_eye.py``).
 
 .. figure:: lane_eye_tt.png
 

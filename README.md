@@ -52,6 +52,8 @@ even bit in `dout6`.
 
 The table below is generated from `doc/signoff_record.json`, the record of one whole sign-off run,
 by `make datasheet`, and the datasheet (`doc/datasheet.rst`, section 6) carries the same table.
+`make datasheet-record RUN="..." RUN_CPU=...` records a new run from `build/signoff/havrix`, and a
+unit test fails while either table differs from the record or the open list.
 "Schematic" means the hand-written transistor netlists of `cells/` in ngspice 45 on the kit's ASAP7
 models, with no layout; "model" means the Python model of `model/`, built from block runs of the
 schematic at the same corner; "logic" means the RTL of `rtl/` in Icarus 13 under cocotb, alone or
