@@ -92,21 +92,15 @@ def load_config(path):
         raise RecordError(f"{path}: {error}") from error
     rows = []
     included = data.get("include", [])
+    # sign-off takes an include from the project's root
     for name in [included] if isinstance(included, str) else included:
-        rows += load_config(_included(path, name))
+        rows += load_config(ROOT / name)
     return rows + data.get("spec", [])
-
-
-def _included(path, name):
-    for base in (ROOT, path.parent, path.parent.parent):
-        if (base / name).is_file():
-            return base / name
-    raise RecordError(f"{path}: included file {name} not found")
 
 
 def limit_words(low, high):
     """The limit as sign-off writes it in its table."""
-    words = [f"at {word} {bar:.7g}" for word, bar in (("least", low), ("most", high)) if bar is not None]
+    words = [f"at {word} {value:.7g}" for word, value in (("least", low), ("most", high)) if value is not None]
     return ", ".join(words) or "no limit"
 
 
@@ -245,7 +239,7 @@ def _row(entry, shown, printed, items, notes):
     low, high = entry.get("min"), entry.get("max")
     unit = entry.get("unit", "")
     stretch = bool(entry.get("stretch", False))
-    bench, _, quantity = entry.get("figure", "").rpartition(".")
+    bench = entry.get("figure", "").rpartition(".")[0]
     if shown["about"] != entry.get("about", name):
         raise RecordError(f"table.md gives {shown['about']!r} where {name} is {entry.get('about')!r}")
     if shown["limit"] != limit_words(low, high):
@@ -532,7 +526,7 @@ def _attempts(name, folder):
     return f" Attempts are recorded in \"{titles[0].strip()}\"." if titles else ""
 
 
-def block_unmet(record, style, pending, attempts=ROOT / ATTEMPTS):
+def block_unmet(record, pending, attempts=ROOT / ATTEMPTS):
     rows_by_name = {row["name"]: row for row in record["rows"]}
     grouped = {}
     for key, reason in pending:
@@ -553,12 +547,9 @@ def block_unmet(record, style, pending, attempts=ROOT / ATTEMPTS):
     for _, title in GROUPS:
         if title not in grouped:
             continue
-        if style == "rst":
-            lines += [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 20 20 60", ""]
-            for cells in [["Item", "Figure in the record's run", "Reason"], *grouped[title]]:
-                lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
-        else:
-            lines += [f"**{title}**", ""] + md_table(["Item", "Figure in the record's run", "Reason"], grouped[title])
+        lines += [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 20 20 60", ""]
+        for cells in [["Item", "Figure in the record's run", "Reason"], *grouped[title]]:
+            lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
         lines.append("")
     return lines[:-1]
 
@@ -574,7 +565,7 @@ def render(record, pending, style):
                    "training": block_training(record, style),
                    "energy": block_energy(record, style),
                    "cpu": block_cpu(record, style),
-                   "unmet": block_unmet(record, style, pending)}
+                   "unmet": block_unmet(record, pending)}
     return {name: "\n".join(lines) for name, lines in blocks.items()}
 
 

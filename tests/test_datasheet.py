@@ -219,7 +219,7 @@ class Write(unittest.TestCase):
 
     def test_unmet_items_carry_their_figure(self):
         pending = datasheet.read_pending(CASES / "datasheet_pending")
-        text = "\n".join(datasheet.block_unmet(self.record, "rst", pending, CASES))
+        text = "\n".join(datasheet.block_unmet(self.record, pending, CASES))
         self.assertIn("   * - margin\n     - 0.017 UI at ss_cold\n", text)
         self.assertIn("   * - flow_period\n     - not in this run\n", text)
         self.assertIn("Parts of the specification not built", text)
