@@ -124,7 +124,7 @@ Port                                                      Direction  Width      
 ``word_clk``                                              in         8                  own           each slice's word clock, 1.5 GHz
 ``dout``                                                  in         8 x 8              ``word_clk``  each slice's word
 ``eout``                                                  in         8                  ``word_clk``  each slice's error bit
-``odt``, ``vref_code``, ``ctle_code``, ``dly``            out        5, 6, 3, 6 x 8     ``clk``       register-set codes, odt 0 in calibration, ctle_code 0 in short-channel mode
+``odt``, ``vref_code``, ``ctle_code``, ``dly``            out        5, 6, 3, 6 x 8     ``clk``       register-set codes, odt 31 in calibration, ctle_code 0 in short-channel mode
 ``trim_even``, ``trim_odd``, ``trim_err``                 out        8 x 8 each         ``clk``       slicer trims, 128 after reset, found by calibration
 ``h1``, ``h2``, ``level``                                 out        6, 5, 6 x 8        ``clk``       tap and level codes, found by adaptation
 ``cal_short``, ``tap_en``, ``err_en``, ``wck_en``         out        8 each             ``clk``       static controls, all low after reset
@@ -194,7 +194,7 @@ its codes from the registers. The phases are listed below.
 Phase           Slice state                                                       Ends when                                            Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
 Strobe          ``wck_en`` high, FIFO filling                                     the FIFO holds four pairs                            1,024                                   ``cal_timeout``
-Calibration     odt 0, ``cal_short`` and ``err_en`` high, taps and level at 0     the three searches end, accepted (``cal_done``)      12,288                                  ``cal_timeout``
+Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    the three searches end, accepted (``cal_done``)      12,288                                  ``cal_timeout``
 Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          a 512-bit window is active with ``pattern_ready``    750 + 2,048                             ``adapt_timeout``
 Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code within 2 LSB for 16 active steps          12,288, 192 steps, or 16 idle steps     ``adapt_timeout``
 Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
@@ -234,11 +234,9 @@ predicts every following bit from its own register so that one wrong bit counts 
 error seeds it again. ``short_mode`` in mission sets ``ctle_code`` to 0 and drops ``tap_en`` and
 ``err_en``, while every code register, the trained ones included, keeps its value.
 
-Note that the logic drives ``odt`` 0 during calibration, while on the termination cell code 0
-turns every leg on (about 32 Ω at tt) and code 31 turns the termination off. The offset bench
-trims with code 31, as the plan's calibration state asks, and the closed loop of the logic around
-the model does not model the termination during calibration, so no run covers the slice with the
-logic's own calibration codes. This disagreement between the logic and the cell is not resolved.
+During calibration the logic drives ``odt`` to 31, which turns every termination leg off (code 0
+turns them all on, about 32 Ω at tt). The offset bench and the block runs trim with code 31 too,
+and the closed loop's word source refuses a calibration word with any other code.
 
 4.2 Training times
 ------------------
@@ -685,9 +683,6 @@ crossed, draws, budget) is printed and gates nothing.
    * - logic_flow
      - —
      - the logic's stock OpenROAD flow script with slow and fast corners and a 5 % derate is not written yet
-   * - datasheet
-     - —
-     - the datasheet that closes the work is not written yet
    * - fault_layout
      - —
      - the planted fault in the logic flow's layout comes with the flow

@@ -1187,9 +1187,10 @@ block runs trim at code 31, and the word source of the closed loop did not
 read odt. The engine now drives code 31 while ``cal_short`` is high, and the
 word source refuses a calibration word with any other odt code, because the
 slicers' input with the termination on is not modelled. The closed loop now
-reads odt from the lane's ports. On a copy with the engine's old code 0, the
-logic bench (``python3 benches/logic.py``, 2026-12-21) stops every case on the word source's refusal (15 failures of 15); with code 31 it
-gives 0 failures in 15 cases.
+reads odt from the lane's ports. On a copy with the engine's old code 0,
+the logic bench (``python3 benches/logic.py``, 2026-12-21) stopped every
+case on the word source's refusal (15 failures of 15), and with code 31 it
+gave 0 failures in 15 cases.
 
 8 Slicer offset and trim
 ========================
