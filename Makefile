@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots
+.PHONY: lane logic flow flow-plot test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -25,6 +25,10 @@ lane:
 # the lane's RTL around the model in Icarus, and its reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic's OpenROAD flow, in a clean build folder
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow_tt -j 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -86,6 +90,12 @@ channels:
 
 plots:
 	$(PYTHON) channels/plot.py
+
+# doc/flow_layout.png from the layout that make flow left; the GDS is streamed there first
+FLOW_WORK ?= build/flow_tt/spec/flow/tt/orfs
+flow-plot:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) gds
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.gds doc/flow_layout.png
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -1,0 +1,91 @@
+# ==============================================================================
+# config.mk -- OpenROAD flow settings of the byte-lane logic
+# ==============================================================================
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+export PLATFORM           = asap7
+export DESIGN_NAME        = havrix_lane
+export DESIGN_NICKNAME    = havrix_lane
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/havrix_*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# synthesis maps on the slow library; the flow repairs at slow and fast alike
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+
+# The calibration's count, compare and choose take 2.06 ns at the slow corner when the adders
+# are the kit's full-adder cells, which ripple, against a 1.33 ns period. On plain gates with
+# prefix adders they take 0.92 ns on SLVT cells (mapped for area, before placement). Mapping
+# for speed instead costs ABC 250 CPU s against 40.
+export ASAP7_USE_VT   = SLVT
+export ABC_AREA       = 1
+export ADDER_MAP_FILE =
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# The floorplan's setup repair meets the unbuffered reset net's recovery paths (7,800 ends at
+# -865 ps) and spends 100 s on them to no effect. The net is buffered when the design is
+# repaired after placement, so the floorplan only takes out the synthesis buffers.
+export REMOVE_ABC_BUFFERS = 1
+
+export POST_PDN_TCL = $(FLOW_DIR)/place_pins.tcl
+
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export ENABLE_DPO             = 0
+
+# ------------------------------------------------------------------------------
+# Timing repair
+# ------------------------------------------------------------------------------
+
+# margins in ps, the library's unit
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0
+
+# repair after the tree runs in post_cts.tcl, with the SDC read again on the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export HAVRIX_SDC             = $(FLOW_DIR)/constraint.sdc
+
+# Timing is repaired once, on the built tree with HOLD_SLACK_MARGIN, and not again after global
+# routing, which would run the repair on every net a second time.
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+
+# ------------------------------------------------------------------------------
+# Routing and run cost
+# ------------------------------------------------------------------------------
+
+export MIN_ROUTING_LAYER = M2
+export MAX_ROUTING_LAYER = M7
+
+export SKIP_REPORT_METRICS = 1
+export NUM_CORES           = 3
+
+# no drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -1,0 +1,50 @@
+# ==============================================================================
+# report.tcl -- slack of the routed logic at one corner
+# ==============================================================================
+# openroad -exit report.tcl, with HAVRIX_RESULTS (the flow's results folder),
+# HAVRIX_CORNER (slow or fast), HAVRIX_LIBS and HAVRIX_SDC in the environment.
+
+set results $::env(HAVRIX_RESULTS)
+set corner  $::env(HAVRIX_CORNER)
+
+# ------------------------------------------------------------------------------
+# Design, one corner
+# ------------------------------------------------------------------------------
+
+# Generated clocks mix the corners of one session, so each corner is judged in
+# a session of its own.
+foreach library $::env(HAVRIX_LIBS) {
+    read_liberty $library
+}
+read_db $results/6_final.odb
+
+set ::clock_tree_built 1
+read_sdc $::env(HAVRIX_SDC)
+read_spef $results/6_final.spef
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+puts "havrix_report corner $corner"
+report_units
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_tns -digits 4
+
+set block [ord::get_db_block]
+set logic 0
+set physical 0
+foreach instance [$block getInsts] {
+    if {[[$instance getMaster] isCoreAutoPlaceable] && [[$instance getMaster] getType] eq "CORE"} {
+        incr logic
+    } else {
+        incr physical
+    }
+}
+set core [$block getCoreArea]
+set dbu  [$block getDbUnitsPerMicron]
+puts "havrix_cells $logic"
+puts "havrix_physical_cells $physical"
+puts [format "havrix_core_area_um2 %.1f" [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]
+puts "havrix_report end"
