@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -72,6 +73,15 @@ def run_reports(flow_home, work):
     return reports
 
 
+def step_cpu(logs):
+    """User and system CPU seconds that the flow's steps logged, for a build read with --reports-only."""
+    total = 0.0
+    for log in sorted(Path(logs).glob("*.log")):
+        for user, system in re.findall(r"CPU time: user (\S+) sys (\S+)", log.read_text(errors="replace")):
+            total += float(user) + float(system)
+    return total
+
+
 def read_text(path, what):
     try:
         return Path(path).read_text(errors="replace")
@@ -83,6 +93,8 @@ def main():
     parser = argparse.ArgumentParser(description="Havrix logic through the OpenROAD flow")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow_bench"),
                         help="folder for the flow's build")
+    parser.add_argument("--reports-only", action="store_true",
+                        help="read the reports of a build that the flow finished in OUT, running no flow")
     arguments = parser.parse_args()
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -93,7 +105,8 @@ def main():
     work = Path(arguments.out).resolve() / "orfs"
     started = time.time()
 
-    run_flow(flow_home, work)
+    if not arguments.reports_only:
+        run_flow(flow_home, work)
     reports = run_reports(flow_home, work)
     results = work / "results" / FOLDER
     found = figures(read_text(results / "6_final.sdc", "the final SDC"), reports,
@@ -101,7 +114,8 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime
-    print(f"# flow in {work}; {cpu:.1f} CPU s in the flow's processes, {time.time() - started:.1f} s")
+    print(f"# flow in {work}; {cpu:.1f} CPU s in this run's processes, {time.time() - started:.1f} s")
+    print(f"# the flow's steps logged {step_cpu(work / 'logs' / FOLDER):.1f} CPU s")
     for name in ("period_ns", "word_period_ns", "derate_pct"):
         print(f"{name} = {found[name]:.4f}")
     for corner in CORNERS:

@@ -37,14 +37,14 @@ def _unit(text, pattern, what):
     return _number(scale or "1", f"{what}'s unit scale") * UNITS_NS[unit]
 
 
-def constraints(sdc):
+def constraints(sdc, scale):
     """Controller and word clock periods in ns, and the least derate in %, from the flow's final SDC.
 
-    The SDC is the one OpenSTA writes, in the library's time unit (set_units -time). The derate is
-    the smaller of the early and late ones, each taken where it is least over every set_timing_derate
-    line, so an early or a late derate that is missing fails.
+    The SDC is the one OpenSTA writes, in the session's time unit, which is scale ns and is read
+    from a report of the same libraries. The derate is the smaller of the early and late ones, each
+    taken where it is least over every set_timing_derate line, so an early or a late derate that is
+    missing fails.
     """
-    scale = _unit(sdc, r"^set_units\b.*-time\s+(\d*\.?\d*)(fs|ps|ns)\b", "final SDC")
     periods = {}
     for name, period in re.findall(r"^create_clock\s+-name\s+\{?(\S+?)\}?\s+-period\s+(\S+)", sdc, re.M):
         if name in periods:
@@ -73,6 +73,11 @@ def constraints(sdc):
 # One corner's slack and the layout's size
 # ------------------------------------------------------------------------------
 
+def time_unit(text, corner):
+    """The session's time unit in ns, from report_units in report.tcl's log."""
+    return _unit(text, r"^\s*time\s+(\d*\.?\d*)(fs|ps|ns)\s*$", f"{corner} report")
+
+
 def corner_report(text, corner):
     """Setup and hold slack in ns at one corner, with the cell count and core area, from report.tcl's log."""
     heads = re.findall(r"^havrix_report corner (\S+)$", text, re.M)
@@ -80,7 +85,7 @@ def corner_report(text, corner):
         raise ReportError(f"the {corner} report is headed {heads}, not once for its own corner")
     if not re.search(r"^havrix_report end$", text, re.M):
         raise ReportError(f"the {corner} report has no end: the session stopped")
-    scale = _unit(text, r"^\s*time\s+(\d*\.?\d*)(fs|ps|ns)\s*$", f"{corner} report")
+    scale = time_unit(text, corner)
     result = {}
     for side, name in (("max", "setup"), ("min", "hold")):
         found = re.findall(rf"^worst slack {side} (\S+)$", text, re.M)
@@ -127,11 +132,15 @@ def route_violations(log):
 
 def figures(sdc, reports, route_log):
     """Every figure of the flow bench; reports maps slow and fast to their report text."""
-    result = constraints(sdc)
-    sizes = {}
     for corner in CORNERS:
         if corner not in reports:
             raise ReportError(f"no {corner} report")
+    scales = {time_unit(reports[corner], corner) for corner in CORNERS}
+    if len(scales) != 1:
+        raise ReportError("the two corners' reports use different time units")
+    result = constraints(sdc, scales.pop())
+    sizes = {}
+    for corner in CORNERS:
         found = corner_report(reports[corner], corner)
         result[f"setup_slack_{corner}_ns"] = found["setup_slack_ns"]
         result[f"hold_slack_{corner}_ns"] = found["hold_slack_ns"]

@@ -17,10 +17,11 @@ foreach library $::env(HAVRIX_LIBS) {
     read_liberty $library
 }
 read_db $results/6_final.odb
+read_spef $results/6_final.spef
 
+# the SDC's port budgets count from the clock arrival, which needs the parasitics first
 set ::clock_tree_built 1
 read_sdc $::env(HAVRIX_SDC)
-read_spef $results/6_final.spef
 
 # ------------------------------------------------------------------------------
 # Report
