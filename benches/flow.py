@@ -66,7 +66,8 @@ def run_reports(flow_home, work):
     reports = {}
     for corner in CORNERS:
         log = work / f"report_{corner}.log"
-        environment = dict(os.environ, HAVRIX_RESULTS=str(results), HAVRIX_CORNER=corner, HAVRIX_SDC=str(SDC),
+        environment = dict(os.environ, HAVRIX_LAYOUT=str(results / "6_final.odb"),
+                           HAVRIX_SPEF=str(results / "6_final.spef"), HAVRIX_CORNER=corner, HAVRIX_SDC=str(SDC),
                            HAVRIX_LIBS=make_variable(flow_home, work, LIBRARIES[corner]))
         run(["openroad", "-no_init", "-exit", str(REPORT_SCRIPT)], log, env=environment, cwd=work)
         reports[corner] = log.read_text(errors="replace")

@@ -1766,3 +1766,260 @@ leaves out the model's own trainings, the model's figures and the idle
 strobe's deck. The other block runs are those of the lane, because the short
 channel's training reads every one of them (the long channel's clock deck
 gives each slicer's kickback for the other decision).
+
+12 Logic flow
+=============
+
+The byte-lane logic (``rtl/``, top ``havrix_lane``) goes through the stock
+OpenROAD flow scripts on the ASAP7 platform with the settings of
+``flow/config.mk``, the constraints of ``flow/constraint.sdc`` and a step
+after clock tree synthesis (``flow/post_cts.tcl``) that sets the tree's flag,
+reads the SDC again and repairs setup and hold on the built tree. The flow
+bench (``benches/flow.py``, bench ``flow``, ``make flow``) builds in a clean
+folder under its own output folder and never in the flow's own tree. It then
+reads the routed layout once at each corner in a session of its own
+(``flow/report.tcl``, with the extracted parasitics of the final report) and
+prints the rows' figures with the cell count, the core area and the CPU time
+of its processes. Synthesis maps on the slow library (``CORNER = WC``), and
+placement, the tree and the repair time the slow and fast corners together
+(``CORNERS = slow fast``, the platform's WC and BC NLDM libraries). The slow
+library is the platform's 0.63 V, 100 C view and the fast one its 0.77 V,
+25 C view. The flow's ``make lvs`` fails as installed and is not used.
+
+The clocks and port budgets below are those of the SDC. Times are in ps in the
+SDC and in ns here.
+
+.. list-table:: Constraints of the logic flow
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - ``clk``
+     - 1.3333 ns
+     - controller clock, 750 MHz
+   * - ``word_clk[s]``
+     - 0.6667 ns each
+     - each slice's word clock, 1.5 GHz, of unknown phase to ``clk``
+   * - Derate
+     - 0.95 early, 1.05 late, cells and nets
+     - on-chip variation
+   * - ``reg_addr``, ``reg_wdata``, ``reg_write``
+     - 30 % of the period at most, 0 at least, from the mean clock arrival
+     - the controller's registers drive the port, and the address decode
+       takes most of the cycle (12.5)
+   * - ``reg_rdata``, ``rx_data``, ``rx_valid``
+     - 40 % of the period at most, 0 at least, from the mean clock arrival
+     - captured by the controller's registers on ``clk``
+   * - Codes and controls to the slices
+     - as the controller's outputs
+     - static levels, held to the same budget so that no slow path hides
+   * - ``dout``, ``eout`` of slice s
+     - 40 % of the word period at most, 0 at least, on ``word_clk[s]``
+     - the deserialiser's register and the wire to the logic
+   * - FIFO crossings, both ways
+     - one word period of data path, no hold check
+     - Gray pointers into two-stage synchronisers, entries read only after
+       their pointer has crossed
+   * - ``rst_n``
+     - one word period of data path, no removal check
+     - asserted at once, released through each domain's synchroniser
+
+Budgets from the mean clock arrival use ``at_mean_arrival`` of the sign-off
+tool's SDC library, which gives ``-clock clk`` before the tree and adds a
+reference register near the mean arrival after it, at each corner. The word
+inputs count from the clock port, and hold repair pads them for the word
+clock's two-buffer tree.
+
+The flow's settings that are not the platform's defaults are listed below.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``ASAP7_USE_VT``, ``ABC_AREA``, ``ADDER_MAP_FILE``
+     - SLVT, 1, empty
+     - the calibration's arithmetic meets the period only on prefix adders
+       of plain gates and SLVT cells (12.3)
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 50 %, 0.60
+     - a floorplan that routes in one pass
+   * - ``REMOVE_ABC_BUFFERS``
+     - 1
+     - no setup repair in the floorplan (12.2)
+   * - ``POST_PDN_TCL``
+     - ``flow/place_pins.tcl``
+     - pins placed with the grid, so that the placement without pins is skipped
+   * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``, ``ENABLE_DPO``
+     - 0, 0, 0
+     - run cost
+   * - ``HOLD_SLACK_MARGIN``
+     - 20 ps
+     - cover for routed parasitics, since repair runs on placement estimates
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - repair with the budgets counted from the built tree
+   * - ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_LAST_GASP``
+     - 1, 1
+     - one repair, after the tree
+   * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
+     - 1, empty, empty
+     - no metric reports and no drop analysis
+   * - ``NUM_CORES``
+     - 3
+     - threads of the placer and routers
+
+12.1 Word buses named as two-dimensional ports
+----------------------------------------------
+
+The first SDC named a slice's word as ``dout[s][*]``, as the RTL packs it.
+The synthesised netlist has flat ports ``dout[0]`` to ``dout[63]``, so OpenSTA
+stopped on the name ("stoi") when the flow read the SDC. The SDC now lists bits
+8s to 8s+7 of ``dout`` for slice s.
+
+12.2 Floorplan repair spent on the reset net
+--------------------------------------------
+
+The floorplan's setup repair (``repair_timing -setup`` before placement) met
+7,800 recovery ends of the synchronised reset at -865 ps after sizing, since
+the net is not buffered until the design is repaired after placement, and
+spent 102 s on them to no effect. ``REMOVE_ABC_BUFFERS = 1`` replaces that
+repair with the removal of the synthesis buffers. The reset net is buffered
+after placement and its recovery ends are met.
+
+12.3 Calibration arithmetic at twice the period
+-----------------------------------------------
+
+With the platform's defaults (RVT cells, ABC mapped for area, the kit's
+full-adder cells for adders) the worst controller path ran from a slice's
+phase register through the count of ones, the running count, the distance
+from half and the choice of trim to ``found_odd`` in 2.63 ns at the slow
+corner after placement, against 1.29 ns required: the adders ripple through
+full-adder and half-adder cells. Before placement the same netlist gave
+2.06 ns. Mapping for speed gave 1.41 ns on RVT but took ABC 196 CPU s
+against 37. Prefix adders of plain gates (``ADDER_MAP_FILE`` empty) on SLVT
+cells, mapped for area, gave 0.92 ns before placement, and are taken. The RTL
+is not changed.
+
+12.4 Port hold repair against the tree
+--------------------------------------
+
+With port budgets counted from the clock port, the first repair on the built
+tree found 2,114 hold ends at -152 ps at worst, most of them registers that
+``reg_wdata`` writes, since the controller tree's latency (five buffers deep,
+5,789 sinks) was counted against data that arrives with no delay. The repair
+was stopped after 120 iterations at -100 ps. The controller's budgets now count
+from the mean clock arrival at the registers, as the registers at the other
+end sit at the end of a tree too. The next repair found 721 hold ends at
+-110 ps at worst, the word inputs into the FIFO entries, and met them with 974
+buffers in 64 s.
+
+12.5 Register read decode over its input budget
+-----------------------------------------------
+
+With 40 % of the period given to the controller's side of ``reg_addr``, the
+read data path (address buffer tree, decode to every register of the block,
+read multiplexer) missed setup by 242 ps after placement, and by 17 ps after
+the repair on the tree. The controller's side of the register port is now
+30 % of the period. The repair on the tree then met setup at +0.27 ps.
+
+12.6 Pin layers not seen in the power-grid step
+-----------------------------------------------
+
+``flow/place_pins.tcl`` first named the platform's pin layers by their
+variables (``IO_PLACER_H``, ``IO_PLACER_V``), which the flow clears before the
+power-grid step, and the step stopped. The script now names M4 and M5.
+
+12.7 CPU time and the unfinished route
+--------------------------------------
+
+The flow bench run of 2026-12-21 (``signoff sim signoff/havrix.toml flow
+--corner tt --out build/flow_check``, started 01:28 UTC, three threads)
+reached detailed routing and was stopped there. Its steps logged the CPU
+times below (user and system, from the flow's own step logs), against the
+plan's 900 CPU s for the whole flow.
+
+.. list-table:: CPU time of the flow's steps, run of 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - CPU s
+     - Wall time
+   * - Synthesis (Yosys, ABC, netlist read in)
+     - 124
+     - 1 min 55 s
+   * - Floorplan, tap cells, power grid
+     - 61
+     - 53 s
+   * - Placement (global, repair, detailed)
+     - 217
+     - 2 min 55 s
+   * - Clock tree and repair after it
+     - 243
+     - 2 min 16 s
+   * - Global routing (pin access 2,215 s of it)
+     - 2,369
+     - 13 min 47 s
+   * - Detailed routing, stopped at 20 % of its first pass
+     - 1,416
+     - 8 min 16 s
+
+Up to global routing the flow took 3,014 CPU s, more than three times the
+budget, and pin access alone (2,215 CPU s, 12 min 24 s on three threads) took
+more than twice the budget. The netlist holds 48,225 cells after synthesis
+and 49,364 placed cells with 7,463 tap, tie and filler-free physical cells
+before routing, of which 5,779 tie cells hold the unused set inputs of the
+kit's only asynchronous flip-flop (DFFASRHQNx1) high. The detailed router
+was run first with ``-no_pin_access`` to take the access points from global
+routing. Its memory grew to 8.8 GB at 20 % of the first pass (4.8 GB at
+10 %), and it was stopped at 10.6 GB to keep the shared machine clear. It was
+not run again without the option before the deadline, so no run has reached a
+routed layout, the final report or the slack at both corners after routing.
+
+The table below gives ``flow/report.tcl`` on the globally routed layout of
+that run (``5_1_grt.odb``, parasitics estimated from global routing, one
+corner in each session). These are figures of a layout that is not yet
+routed in detail and none of them stands for a row.
+
+.. list-table:: Figures on the globally routed layout, run of 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - -0.044
+     - 0.259
+   * - Hold slack (ns)
+     - 0.031
+     - 0.018
+   * - Cells
+     - 49,364
+     - 49,364
+   * - Core area (um2)
+     - 12,884
+     - 12,884
+
+The repair after the tree met setup at +0.27 ps on placement parasitics with
+no setup margin, and the longer wires of global routing took the slow corner
+to -44 ps, on the adaptation's dither counts, the calibration's choice and the
+register read data. A setup margin on that repair, or the repair after global
+routing, would be the next step. The CPU budget is not met with this RTL on
+this flow: the register count (9,000 flip-flops, 5,789 of them on ``clk``)
+and the tie cells set the pin-access work, and no flow setting tried here
+takes it near 900 CPU s.
+
+12.8 Planted fault in the layout
+--------------------------------
+
+The fault ``flow_clock_tree_flag`` (``tests/faults/flow_clock_tree_flag.patch``)
+drops ``set ::clock_tree_built 1`` from ``flow/post_cts.tcl``. The SDC read
+again after the tree then leaves every clock ideal, and the repair on the tree
+sees no latency. In the run above, that repair met 721 hold ends at -110 ps
+at worst (20 ps margin included), the word inputs into the FIFO entries, with
+974 buffers, so the planted copy is expected to end with negative hold slack
+at the slow corner (row ``flow_hold_slow``) and with fewer cells to route. The
+patched copy has not been run: a run of the flow did not finish before the
+deadline, so the catch is not shown.

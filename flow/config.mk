@@ -83,10 +83,6 @@ export SKIP_LAST_GASP          = 1
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
 
-# Pin access took 2,200 CPU s in global routing, which stores it with the layout, so the
-# detailed router takes it from there instead of running it again.
-export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
-
 export SKIP_REPORT_METRICS = 1
 export NUM_CORES           = 3
 

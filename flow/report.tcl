@@ -1,11 +1,12 @@
 # ==============================================================================
 # report.tcl -- slack of the routed logic at one corner
 # ==============================================================================
-# openroad -exit report.tcl, with HAVRIX_RESULTS (the flow's results folder),
-# HAVRIX_CORNER (slow or fast), HAVRIX_LIBS and HAVRIX_SDC in the environment.
+# openroad -exit report.tcl, with HAVRIX_LAYOUT (the flow's 6_final.odb),
+# HAVRIX_SPEF (its 6_final.spef), HAVRIX_CORNER (slow or fast), HAVRIX_LIBS and
+# HAVRIX_SDC in the environment. An empty HAVRIX_SPEF estimates the parasitics
+# from global routing, for a layout that is not yet routed in detail.
 
-set results $::env(HAVRIX_RESULTS)
-set corner  $::env(HAVRIX_CORNER)
+set corner $::env(HAVRIX_CORNER)
 
 # ------------------------------------------------------------------------------
 # Design, one corner
@@ -16,8 +17,13 @@ set corner  $::env(HAVRIX_CORNER)
 foreach library $::env(HAVRIX_LIBS) {
     read_liberty $library
 }
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
+read_db $::env(HAVRIX_LAYOUT)
+if {$::env(HAVRIX_SPEF) ne ""} {
+    read_spef $::env(HAVRIX_SPEF)
+} else {
+    source $::env(FLOW_HOME)/platforms/asap7/setRC.tcl
+    estimate_parasitics -global_routing
+}
 
 # the SDC's port budgets count from the clock arrival, which needs the parasitics first
 set ::clock_tree_built 1
