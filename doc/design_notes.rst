@@ -1845,7 +1845,7 @@ The flow's settings that are not the platform's defaults are listed below.
        of plain gates and SLVT cells (12.3)
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 50 %, 0.60
-     - a floorplan that routes in one pass
+     - room for the hold buffers and the router (routing not yet shown, 12.7)
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - no setup repair in the floorplan (12.2)
@@ -1898,8 +1898,8 @@ phase register through the count of ones, the running count, the distance
 from half and the choice of trim to ``found_odd`` in 2.63 ns at the slow
 corner after placement, against 1.29 ns required: the adders ripple through
 full-adder and half-adder cells. Before placement the same netlist gave
-2.06 ns. Mapping for speed gave 1.41 ns on RVT but took ABC 196 CPU s
-against 37. Prefix adders of plain gates (``ADDER_MAP_FILE`` empty) on SLVT
+2.06 ns. Mapping for speed with prefix adders of plain gates gave 1.41 ns on
+RVT before placement, but took ABC 196 CPU s against 37. Prefix adders of plain gates (``ADDER_MAP_FILE`` empty) on SLVT
 cells, mapped for area, gave 0.92 ns before placement, and are taken. The RTL
 is not changed.
 
@@ -1907,7 +1907,7 @@ is not changed.
 --------------------------------------
 
 With port budgets counted from the clock port, the first repair on the built
-tree found 2,114 hold ends at -152 ps at worst, most of them registers that
+tree found 2,114 hold ends at -152 ps at worst, the worst of them registers that
 ``reg_wdata`` writes, since the controller tree's latency (five buffers deep,
 5,789 sinks) was counted against data that arrives with no delay. The repair
 was stopped after 120 iterations at -100 ps. The controller's budgets now count
@@ -1955,7 +1955,7 @@ plan's 900 CPU s for the whole flow.
      - 53 s
    * - Placement (global, repair, detailed)
      - 217
-     - 2 min 55 s
+     - 2 min 54 s
    * - Clock tree and repair after it
      - 243
      - 2 min 16 s
@@ -1969,9 +1969,9 @@ plan's 900 CPU s for the whole flow.
 Up to global routing the flow took 3,014 CPU s, more than three times the
 budget, and pin access alone (2,215 CPU s, 12 min 24 s on three threads) took
 more than twice the budget. The netlist holds 48,225 cells after synthesis
-and 49,364 placed cells with 7,463 tap, tie and filler-free physical cells
-before routing, of which 5,779 tie cells hold the unused set inputs of the
-kit's only asynchronous flip-flop (DFFASRHQNx1) high. The detailed router
+and 49,364 cells of logic with 7,463 others (tap cells and 5,779 tie cells)
+before routing. The tie cells hold high the unused set or reset inputs of the
+kit's only flip-flop with an asynchronous reset (DFFASRHQNx1). The detailed router
 was run first with ``-no_pin_access`` to take the access points from global
 routing. Its memory grew to 8.8 GB at 20 % of the first pass (4.8 GB at
 10 %), and it was stopped at 10.6 GB to keep the shared machine clear. It was
@@ -2007,7 +2007,7 @@ no setup margin, and the longer wires of global routing took the slow corner
 to -44 ps, on the adaptation's dither counts, the calibration's choice and the
 register read data. A setup margin on that repair, or the repair after global
 routing, would be the next step. The CPU budget is not met with this RTL on
-this flow: the register count (9,000 flip-flops, 5,789 of them on ``clk``)
+this flow: the register count (7,317 clock sinks, 5,789 of them on ``clk``)
 and the tie cells set the pin-access work, and no flow setting tried here
 takes it near 900 CPU s.
 
