@@ -1975,8 +1975,13 @@ kit's only flip-flop with an asynchronous reset (DFFASRHQNx1). The detailed rout
 was run first with ``-no_pin_access`` to take the access points from global
 routing. Its memory grew to 8.8 GB at 20 % of the first pass (4.8 GB at
 10 %), and it was stopped at 10.6 GB to keep the shared machine clear. It was
-not run again without the option before the deadline, so no run has reached a
-routed layout, the final report or the slack at both corners after routing.
+then run again from the same global routing with the flow's own arguments
+(the option is not kept). Its own pin access took 1,959 CPU s (10 min 53 s),
+and its memory again reached 8.8 GB at 20 % of the first pass, so it was
+stopped too, after 3,630 CPU s. At about 0.4 GB for each percent of the first
+pass the router would not finish that pass in the machine's 23 GB. No run has
+reached a routed layout, the final report or the slack at both corners after
+routing.
 
 The table below gives ``flow/report.tcl`` on the globally routed layout of
 that run (``5_1_grt.odb``, parasitics estimated from global routing, one
