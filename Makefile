@@ -7,8 +7,8 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/havrix.toml
 
-.PHONY: lane logic test unit signoff pending channels plots clock-spacing crossed draws wire-margins wire-report wire-plots \
-        datasheet-record datasheet
+.PHONY: lane logic flow flow-plot test unit signoff pending channels plots clock-spacing crossed draws wire-margins \
+        wire-report wire-plots datasheet-record datasheet
 
 # ------------------------------------------------------------------------------
 # Main job: the lane at typical
@@ -26,6 +26,11 @@ lane:
 # the lane's RTL around the model in Icarus, and its reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# The logic's OpenROAD flow in a clean build folder, outside CI and sign-off until its
+# detailed routing finishes (design note 12.7).
+flow:
+	$(PYTHON) benches/flow.py --out build/flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -87,6 +92,12 @@ channels:
 
 plots:
 	$(PYTHON) channels/plot.py
+
+# doc/flow_layout.png from the layout that make flow left; the GDS is streamed there first
+FLOW_WORK ?= build/flow/orfs
+flow-plot:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) gds
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.gds doc/flow_layout.png
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -559,28 +559,28 @@ crossed, draws, budget) is printed and gates nothing.
      - 5.61 dB against 6 dB on the CTLE's highest code at ff with 0.665 V and 105 C (bench ctle, pad at the low end of the swing): where fast devices meet the low supply and the hot end the switches' on-resistance and the low R and C take the top code. Three attempts are recorded in doc/attempts/ctle_boost_max_fast_hot_low.rst; the third, a decoded fourth branch, meets it (6.30 dB) but moves the lane's mismatch draw, with which the ff lane stopped in its clock deck (design notes 4.13 and 6.19). Attempts are recorded in "Attempts: CTLE top code at the crossed corners".
    * - flow_period
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_word_period
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_derate
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_setup_slow
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_hold_slow
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_setup_fast
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_hold_fast
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
    * - flow_route_violations
      - not in this run
-     - the logic's OpenROAD flow is not built yet
+     - the logic's OpenROAD flow (flow/, make flow) reaches global routing, and its detailed routing was stopped at 20 % of the first pass with its memory at 8.8 GB and growing about 0.4 GB a percent, in two runs; no routed layout, so the flow bench is not in the sign-off configuration (design notes 12.7 and 12.9)
 
 .. list-table:: Stretch rows missed
    :header-rows: 1
@@ -666,6 +666,9 @@ crossed, draws, budget) is printed and gates nothing.
    * - lane_short_cpu
      - —
      - a lane_short run with its block runs took 513 to 571 CPU s in the whole sign-off run of 2026-12-20 21:31 UTC and 590 to 647 CPU s in the closing .ci/run (398 to 528 CPU s in single runs) against 450; its block runs are 237 to 379 CPU s of that, the two clock decks 78 to 174 s (design note 11.3)
+   * - flow_cpu
+     - —
+     - the flow took 3,014 CPU s to the end of global routing (pin access 2,215 s of it) against 900 for the whole flow, in the run of 2026-12-21 (design note 12.7)
    * - ci_wall_time
      - —
      - the closing .ci/run on a clean clone of commit 3696dcc took 41.5 minutes on 8 cores against the plan's 30 (38.1 on commit 8c11bda, 39.6 in the whole sign-off run of 2026-12-20 21:31 UTC): its spec stage took 30 minutes, and its faults stage 10.6 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
@@ -682,9 +685,9 @@ crossed, draws, budget) is printed and gates nothing.
      - Reason
    * - logic_flow
      - —
-     - the logic's stock OpenROAD flow script with slow and fast corners and a 5 % derate is not written yet
+     - the flow script, constraints and report reader are built (flow/, benches/flow.py) but the flow does not route: 48,225 cells after synthesis, pin access alone 2,215 CPU s on three threads, and the detailed router's memory outgrows the machine's 23 GB (design note 12.7)
    * - fault_layout
      - —
-     - the planted fault in the logic flow's layout comes with the flow
+     - the layout's planted fault needs a met flow row to turn into a failing one, and no flow row is met while the flow does not route; the slip chosen is in design note 12.8
 
 .. end unmet
