@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import decks, measure, sizing, stimulus
 from benches.decks import TRIM_BITS, UI, bus, nodes
-from benches.spice import SimulationError
+from benches.spice import KLU, SimulationError
 from model.receiver import TRIM_CENTRE, TRIM_MAX
 
 TERMINATION_CODES = 32
@@ -107,7 +107,7 @@ def pad_pulse(runner, channel, codes, vdd):
     stop = start + len(pattern["victim"]) * UI + LONGEST_FLIGHT
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd, ctle_only=True),
              *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-             f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
+             KLU, f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
     runner.run(f"pad_{channel}", "\n".join(lines))
     time, (pad,) = decks.wave(runner.table(f"pad_{channel}.dat", 1), 1)
     zero = pad[0]
@@ -137,7 +137,7 @@ def _dc_level(runner, channel, codes, vdd):
              "xdrv dq_level dq_line 0 dram_driver", decks.channel_line(channel, "dq_line", "pad"),
              *(["Va1 agg1_level 0 0", "Va2 agg2_level 0 0"] if channel == "long" else []),
              ".control", "op", "let pad_one = v(pad)", "print pad_one", ".endc"]
-    _, found = runner.run(f"pad_one_{channel}", "\n".join(lines), ["pad_one"])
+    _, found = runner.run_quick(f"pad_one_{channel}", "\n".join(lines), ["pad_one"])
     return found["pad_one"]
 
 
@@ -172,7 +172,7 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
         lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
                  decks.slicers(codes, vdd, halves=("even",)), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-                 f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
+                 KLU, f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
         runner.run(f"{name}_{channel}", "\n".join(lines))
         time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)
@@ -214,6 +214,10 @@ DELAY_LINE = "delay_line_drawn"
 # strobe periods from its start to its arrival at the pads, and to steady clocks
 FLIGHT_CYCLES = {"long": 8, "short": 2}
 SETTLE_CYCLES = 3
+# lead periods added by channel and process. At ss the strobe receiver's tail bias comes up late
+# (clocks running from 0.79 ns at ss_hot and 1.41 ns at ss_cold), so the short channel's deck with
+# the plain lead ran a second time at both slow corners.
+LATE_START_CYCLES = {("short", "ss"): 4}
 # a clock runs once its periods are this close to two UI; a late start runs the deck again, at most
 # this many times in all
 PERIOD_TOLERANCE = 0.1
@@ -284,7 +288,7 @@ def clock_path(supply="vdd"):
         *(f"Cload_{net} {net} 0 {LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"])])
 
 
-def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
+def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process=""):
     """Per delay code, the time from a strobe rising edge at the DRAM to clk0 (clk180) rising at the slicers.
 
     Codes between the probed ones are interpolated, and times are modulo two UI. The slicers sit
@@ -295,7 +299,7 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
     lower, and the clk0 edge's move gives supply_s_per_v.
     """
     start = 100e-12
-    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES
+    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES + LATE_START_CYCLES.get((channel, process), 0)
     for attempt in range(START_RUNS):
         segment_start, stop, waves = _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
         time, (clk0, clk180, ye, yo, q_even, q_odd) = waves
@@ -364,9 +368,9 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
         lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
-    lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
+    lines += [KLU, f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
-    runner.run(f"clock_{channel}", "\n".join(lines))
+    runner.run_quick(f"clock_{channel}", "\n".join(lines))
     return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
 
 
@@ -435,7 +439,7 @@ def idle_strobe(runner, codes, vdd):
              "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
              "xcp wp_line wckp channel_short", "xcn wn_line wckn channel_short", "Cpp wckp 0 250f", "Cpn wckn 0 250f",
              clock_path("vdd_clk"), "Vwck_en wck_en 0 0", bus("dly", 6, codes.get("dly", 0), vdd),
-             decks.slicers(codes, vdd), f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
+             decks.slicers(codes, vdd), KLU, f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
              "wrdata idle.dat supply " + " ".join(f"v({net})" for net in clocks), ".endc"]
     runner.run("idle", "\n".join(lines))
     time, (supply, *waves) = decks.wave(runner.table("idle.dat", 1 + len(clocks)), 1 + len(clocks))
@@ -514,7 +518,7 @@ def tap_steps(runner, codes, vdd):
         lines += [f"alter {high} dc = 0", f"alter {low} dc = {vdd}"]
     lines.append(".endc")
     wanted = [f"{name}_{tag}_{half}" for name in cases for tag in ("one", "zero") for half in "eo"]
-    _, found = runner.run("taps", "\n".join(lines), wanted)
+    _, found = runner.run_quick("taps", "\n".join(lines), wanted)
     steps = {}
     for name, (h1, h2, _, _) in cases.items():
         full = h1 or h2
@@ -539,7 +543,7 @@ def _decisions(runner, name, codes, vdd, pad_source):
              pad_source, f".tran 2p {stop:.4e}", ".control", "run",
              f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
              f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
-    _, found = runner.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
+    _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
     return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "odd", "error")}
 
 
@@ -572,7 +576,7 @@ def dc_gain(runner, codes, vdd, pad_level, delta):
         lines += [f"alter Vsrc dc = {level}", "op", f"let y_{tag} = v(sum_e_p)-v(sum_e_n)", f"let pad_{tag} = v(pad)",
                   f"print y_{tag} pad_{tag}"]
     lines.append(".endc")
-    _, found = runner.run("dc_gain", "\n".join(lines), ["y_low", "y_high", "pad_low", "pad_high"])
+    _, found = runner.run_quick("dc_gain", "\n".join(lines), ["y_low", "y_high", "pad_low", "pad_high"])
     return (found["y_high"] - found["y_low"]) / (found["pad_high"] - found["pad_low"])
 
 
@@ -622,7 +626,7 @@ def summer_levels(runner, codes, vdd):
     lines = [decks.supplies(vdd), decks.front_end(off, vdd), decks.slicers(off, vdd), "Cidle pad 0 1f",
              "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", ".control", "op",
              "let y_even = v(sum_e_p)-v(sum_e_n)", "let y_odd = v(sum_o_p)-v(sum_o_n)", "print y_even y_odd", ".endc"]
-    _, found = runner.run("summer_levels", "\n".join(lines), ["y_even", "y_odd"])
+    _, found = runner.run_quick("summer_levels", "\n".join(lines), ["y_even", "y_odd"])
     return {"even": found["y_even"], "odd": found["y_odd"]}
 
 
@@ -667,5 +671,5 @@ def noise(runner, codes, vdd, pad_level):
              "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", f"Vsrc src 0 dc {pad_level} ac 1", "Rsrc src pad 40",
              ".noise v(sum_e_p, sum_e_n) Vsrc dec 20 1e8 4e10", ".control", "run", "setplot noise2",
              "let noise_rms = onoise_total", "print noise_rms", ".endc"]
-    _, found = runner.run("noise", "\n".join(lines), ["noise_rms"])
+    _, found = runner.run_quick("noise", "\n".join(lines), ["noise_rms"])
     return found["noise_rms"]

@@ -102,7 +102,8 @@ def measure_blocks(runner, corner, log, idle_strobe=True):
     kick_shift, cut = sizing.kick_shift(found["dc_gain"], room, found["slicers"], searches, TRIM_MAX)
     log(f"clock decks: pad held {kick_shift * 1e3:.0f} mV from vref" +
         (", all the received swing allows and less than the trims' measured error asks" if cut else ""))
-    found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift)
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift, process)
                        for channel, shift in (("long", kick_shift), ("short", -kick_shift))}
     for half in ("even", "odd"):
         changes = {found["clocks"][channel]["kicks"][half]["decision"]: found["clocks"][channel]["kicks"][half]["change_v"]
@@ -284,7 +285,7 @@ def lane_deck(corner, codes, folder, max_step, pattern="prbs7", channel="long", 
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0" + (f" {METERED_SUPPLY}" if short else "") + " rx_slice"]),
         *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         *([f"Vmeter_err vdd {METERED_SUPPLY} 0"] if short else []),
-        f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
+        spice.KLU, f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",

@@ -22,6 +22,14 @@ FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|inter
 FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
+# KLU for the transients of the decks with a channel or the clock path. It gave the clock and lane
+# waveforms of Sparse 1.3 to within 20 uV and 0.001 ps for about a fifth less CPU, but it breaks
+# .noise and can fail an operating point, so the small decks keep Sparse.
+KLU = ".options klu"
+# source stepping straight away: about 120 Newton iterations to the operating point against 550 to
+# 900 by ngspice's own route through dynamic gmin stepping
+QUICK_OP = ".option noopiter gminsteps=0"
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, stopped early or left out a result."""
@@ -75,6 +83,7 @@ class Runner:
         self.trailer = "\n".join(f".param {name}={value}" for name, value in (params or {}).items())
         self.minutes = minutes
         self.cpu_seconds = {}
+        self.retried = []
 
     def run(self, name, body, expect=()):
         """Run a deck body and return (log text, values). expect names values that must be present."""
@@ -100,6 +109,15 @@ class Runner:
         if missing := [key for key in expect if key.lower() not in found or not np.isfinite(found[key.lower()])]:
             raise SimulationError(f"{name}: no value for {', '.join(missing)}")
         return text, found
+
+    def run_quick(self, name, body, expect=()):
+        """As run, with the operating point found by source stepping; a deck that fails so runs again
+        with ngspice's defaults, and its name is kept in retried."""
+        try:
+            return self.run(name, f"{QUICK_OP}\n{body}", expect)
+        except SimulationError:
+            self.retried.append(name)
+            return self.run(name, body, expect)
 
     def table(self, name, columns):
         """Read a wrdata file written by a deck: one time (or frequency) column per vector pair."""
