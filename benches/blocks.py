@@ -226,6 +226,8 @@ START_RUNS = 3
 # inside the line when the code changed comes out between the two codes' phases, and at the
 # highest codes the line holds about two periods.
 SEGMENT = 3
+# the delay code and the supply step change this long before each segment starts
+CHANGE_LEAD = 20e-12
 # the logic's input pin and wire on each deserialiser output
 LOGIC_LOAD = 10e-15
 SUPPLY_STEP = 0.010
@@ -305,7 +307,7 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process="")
         time, (clk0, clk180, ye, yo, q_even, q_odd) = waves
 
         # the code stays at its first probe until segment 1, so the clocks' start is read up to there
-        steady = segment_start[1] - 20e-12
+        steady = segment_start[1] - CHANGE_LEAD
         running = max(clock_start(time, clock, vdd, start, steady, stop) for clock in (clk0, clk180))
         # the first period measured is the last of segment 0
         measured = segment_start[0] + (SEGMENT - 1) * 2 * UI
@@ -318,20 +320,13 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process="")
         lead = max(lead, int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES - (SEGMENT - 1))
         print(f"# clock_{channel}: clocks run from {running * 1e9:.2f} ns, deck run again with {lead} lead cycles", flush=True)
 
-    even, odd, held = [], [], []
-    for index in range(len(DLY_PROBES) + 1):
-        last = segment_start[index] + SEGMENT * 2 * UI
-        first = last - 2 * UI
-        for wave, found in ((clk0, even), (clk180, odd)):
-            edges = rising_edges(time, wave, vdd, first, last)
-            if not edges.size:
-                raise SimulationError(f"clock path: no rising clock edge in segment {index}")
-            found.append(mean_phase(edges - start))
+    even = [segment_phase(time, clk0, vdd, segment_start, index, start) for index in range(len(DLY_PROBES) + 1)]
+    odd = [segment_phase(time, clk180, vdd, segment_start, index, start) for index in range(len(DLY_PROBES) + 1)]
     supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
 
     kicks = {}
     settled = max(segment_start[0], running + SETTLE_CYCLES * 2 * UI)
-    last = segment_start[-1] - 20e-12 - 2 * UI
+    last = segment_start[-1] - CHANGE_LEAD - 2 * UI
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
         change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
@@ -351,7 +346,7 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
     cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
     stop = start + 2 * UI * cycles
     segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
-    lowered = segment_start[-1] - 20e-12
+    lowered = segment_start[-1] - CHANGE_LEAD
     lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
              f"Vddterm vddterm 0 {vdd}",
              decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
@@ -363,7 +358,7 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
         points, level = [(0.0, 0.0)], 0.0
         for index, code in enumerate(DLY_PROBES):
             target = vdd if code >> bit & 1 else 0.0
-            edge = segment_start[index] - 20e-12
+            edge = segment_start[index] - CHANGE_LEAD
             if target != level:
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
@@ -372,6 +367,19 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
     runner.run_quick(f"clock_{channel}", "\n".join(lines))
     return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
+
+
+def segment_phase(time, wave, vdd, segment_start, index, start):
+    """Phase after start, modulo two UI, of a clock's rising edges in the last period of a segment.
+
+    The period ends where the next code change begins, since an edge still inside the line at
+    the change can come out within CHANGE_LEAD of it, earlier than its code's phase.
+    """
+    last = segment_start[index] + SEGMENT * 2 * UI - CHANGE_LEAD
+    edges = rising_edges(time, wave, vdd, last - 2 * UI, last)
+    if not edges.size:
+        raise SimulationError(f"clock path: no rising clock edge in segment {index}")
+    return mean_phase(edges - start)
 
 
 def clock_running(time, wave, vdd, first, last):

@@ -93,6 +93,33 @@ class Phase(unittest.TestCase):
         self.assertAlmostEqual(blocks.phase_shift(1.6e-12, PERIOD - 1e-12) * 1e12, -2.6, delta=1e-3)
 
 
+class Segment(unittest.TestCase):
+
+    SEGMENTS = [0.2e-9 + index * blocks.SEGMENT * PERIOD for index in range(3)]
+
+    def phase(self, clk, index):
+        return blocks.segment_phase(TIME, clk, VDD, self.SEGMENTS, index, 0.1e-9)
+
+    def test_known_phase_of_each_code(self):
+        # 30 ps at the first code, 70 ps from the second segment on
+        clk = np.where(TIME < self.SEGMENTS[1] - blocks.CHANGE_LEAD, square(TIME, 30e-12, PERIOD / 2),
+                       square(TIME, 70e-12, PERIOD / 2))
+        self.assertAlmostEqual(self.phase(clk, 0) * 1e12, 30.0 - 100.0 + PERIOD * 1e12, delta=0.5)
+        self.assertAlmostEqual(self.phase(clk, 1) * 1e12, 70.0 - 100.0 + PERIOD * 1e12, delta=0.5)
+
+    def test_early_edge_after_the_change_is_left_out(self):
+        # the code change lets an edge out just after it, earlier than the new code's phase
+        steady = square(TIME, 30e-12, PERIOD / 2)
+        change = self.SEGMENTS[1] - blocks.CHANGE_LEAD
+        glitch = np.where((TIME >= change + 12e-12) & (TIME < change + 18e-12), VDD, steady)
+        self.assertAlmostEqual(self.phase(glitch, 0), self.phase(steady, 0), delta=0.1e-12)
+        self.assertEqual(blocks.rising_edges(TIME, glitch, VDD, change, self.SEGMENTS[1]).size, 1)
+
+    def test_parked_clock_fails(self):
+        with self.assertRaises(SimulationError):
+            self.phase(np.zeros_like(TIME), 1)
+
+
 def late(rise, stop_glitches=()):
     """A clock parked low until rise, with single short pulses at the glitch times before it."""
     clk = np.where(TIME >= rise - 2e-12, square(TIME, rise, PERIOD / 2), 0.0)
