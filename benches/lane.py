@@ -591,6 +591,8 @@ def main():
         figures, codes = model_figures(found, results)
         figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    if runner.retried:
+        log(f"run again with ngspice's default operating point: {', '.join(runner.retried)}")
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))

@@ -23,12 +23,16 @@ FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ur
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 # KLU for the transients of the decks with a channel or the clock path. It gave the clock and lane
-# waveforms of Sparse 1.3 to within 20 uV and 0.001 ps for about a fifth less CPU, but it breaks
-# .noise and can fail an operating point, so the small decks keep Sparse.
+# waveforms of Sparse 1.3 to within 20 uV and 0.001 ps past the first 60 ps, for a tenth to a fifth
+# less CPU. It breaks .noise and can fail an operating point, so the small decks keep Sparse.
 KLU = ".options klu"
 # source stepping straight away: about 120 Newton iterations to the operating point against 550 to
 # 900 by ngspice's own route through dynamic gmin stepping
 QUICK_OP = ".option noopiter gminsteps=0"
+# Where source stepping fails, ngspice goes on to its transient operating point and reports
+# success, and after the quick route that point can be wrong (the pad with the driver at VDD read
+# 0.624 V at ss_cold against 0.662 V by the default route), so such a deck runs again.
+STEPPING_FAILED = re.compile(r"(?im)^\s*warning: source stepping failed")
 
 
 class SimulationError(RuntimeError):
@@ -111,13 +115,16 @@ class Runner:
         return text, found
 
     def run_quick(self, name, body, expect=()):
-        """As run, with the operating point found by source stepping; a deck that fails so runs again
-        with ngspice's defaults, and its name is kept in retried."""
+        """As run, with the operating point found by source stepping. A deck that fails, or whose
+        source stepping fails, runs again with ngspice's defaults, and its name is kept in retried."""
         try:
-            return self.run(name, f"{QUICK_OP}\n{body}", expect)
+            text, found = self.run(name, f"{QUICK_OP}\n{body}", expect)
+            if not STEPPING_FAILED.search(text):
+                return text, found
         except SimulationError:
-            self.retried.append(name)
-            return self.run(name, body, expect)
+            pass
+        self.retried.append(name)
+        return self.run(name, body, expect)
 
     def table(self, name, columns):
         """Read a wrdata file written by a deck: one time (or frequency) column per vector pair."""

@@ -2,6 +2,7 @@
 # test_benches.py -- stimulus, mismatch draws and ngspice log checks
 # ==============================================================================
 
+import tempfile
 import unittest
 
 import numpy as np
@@ -123,6 +124,48 @@ class Logs(unittest.TestCase):
     def test_values_keeps_the_last(self):
         found = spice.values("a = 1.0\nb = 2e-3 at= 1\na = 3.5\n")
         self.assertEqual(found, {"a": 3.5, "b": 2e-3})
+
+
+class QuickOperatingPoint(unittest.TestCase):
+    """run_quick with ngspice replaced by a list of answers, one per run."""
+
+    def runner(self, answers):
+        runner = spice.Runner(tempfile.mkdtemp(prefix="havrix-test-"), "")
+        runner.bodies = []
+
+        def run(name, body, expect=()):
+            runner.bodies.append(body)
+            answer = answers.pop(0)
+            if isinstance(answer, Exception):
+                raise answer
+            return answer, spice.values(answer)
+        runner.run = run
+        return runner
+
+    def test_clean_quick_run_is_kept(self):
+        runner = self.runner(["Note: Source stepping completed\ny = 0.662\n"])
+        _, found = runner.run_quick("pad", "body")
+        self.assertEqual(found, {"y": 0.662})
+        self.assertEqual(runner.bodies, [f"{spice.QUICK_OP}\nbody"])
+        self.assertEqual(runner.retried, [])
+
+    def test_failed_stepping_runs_again_with_the_defaults(self):
+        runner = self.runner(["Warning: source stepping failed\nNote: Transient op finished successfully\ny = 0.624\n",
+                              "y = 0.662\n"])
+        _, found = runner.run_quick("pad", "body")
+        self.assertEqual(found, {"y": 0.662})
+        self.assertEqual(runner.bodies, [f"{spice.QUICK_OP}\nbody", "body"])
+        self.assertEqual(runner.retried, ["pad"])
+
+    def test_failed_quick_run_runs_again(self):
+        runner = self.runner([spice.SimulationError("pad: no value for y"), "y = 0.662\n"])
+        self.assertEqual(runner.run_quick("pad", "body")[1], {"y": 0.662})
+        self.assertEqual(runner.retried, ["pad"])
+
+    def test_failure_with_the_defaults_too_raises(self):
+        runner = self.runner(["Warning: source stepping failed\n", spice.SimulationError("pad: timestep too small")])
+        with self.assertRaises(spice.SimulationError):
+            runner.run_quick("pad", "body")
 
 
 if __name__ == "__main__":
