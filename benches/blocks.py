@@ -231,6 +231,8 @@ CHANGE_LEAD = 20e-12
 # the logic's input pin and wire on each deserialiser output
 LOGIC_LOAD = 10e-15
 SUPPLY_STEP = 0.010
+# the supply segment runs on this channel only, whose clock phases the margin estimate reads
+SUPPLY_CHANNEL = "long"
 # wck_en rises this long after the start, before the strobe reaches the pads
 ENABLE_RISE = 50e-12
 # idle strobe: driver noise at the pads, and its record
@@ -297,8 +299,8 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process="")
     on the real summers with the pad held pad_shift from vref, trimmed by codes, so that their
     decisions are steady; the change of each summer's y over KICK_LEAD up to each clock crossing
     is its slicer's kickback for that decision, returned as kick_v (towards zero, positive) with the
-    decision it belongs to. A last segment at the highest code runs with the supply SUPPLY_STEP
-    lower, and the clk0 edge's move gives supply_s_per_v.
+    decision it belongs to. On SUPPLY_CHANNEL a last segment at the highest code runs with the
+    supply SUPPLY_STEP lower, and the clk0 edge's move gives supply_s_per_v.
     """
     start = 100e-12
     lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES + LATE_START_CYCLES.get((channel, process), 0)
@@ -320,13 +322,16 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process="")
         lead = max(lead, int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES - (SEGMENT - 1))
         print(f"# clock_{channel}: clocks run from {running * 1e9:.2f} ns, deck run again with {lead} lead cycles", flush=True)
 
-    even = [segment_phase(time, clk0, vdd, segment_start, index, start) for index in range(len(DLY_PROBES) + 1)]
-    odd = [segment_phase(time, clk180, vdd, segment_start, index, start) for index in range(len(DLY_PROBES) + 1)]
-    supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
+    even = [segment_phase(time, clk0, vdd, segment_start, index, start) for index in range(len(segment_start))]
+    odd = [segment_phase(time, clk180, vdd, segment_start, index, start) for index in range(len(segment_start))]
+    found = {}
+    if channel == SUPPLY_CHANNEL:
+        found["supply_s_per_v"] = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
 
+    # kicks up to the end of the highest code's segment
     kicks = {}
     settled = max(segment_start[0], running + SETTLE_CYCLES * 2 * UI)
-    last = segment_start[-1] - CHANGE_LEAD - 2 * UI
+    last = segment_start[len(DLY_PROBES) - 1] + (SEGMENT - 1) * 2 * UI - CHANGE_LEAD
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
         change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
@@ -336,19 +341,20 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process="")
             raise SimulationError(f"clock path: the {half} slicer's decision was not steady with the pad held")
         kicks[half] = {"decision": int(decided[0]), "change_v": change}
     probes = np.arange(DLY_CODES)
-    return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:-1]),
-            "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:-1]), "kicks": kicks,
-            "supply_s_per_v": supply}
+    return found | {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:len(DLY_PROBES)]),
+                    "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:len(DLY_PROBES)]), "kicks": kicks}
 
 
 def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead):
     """The clock deck with lead strobe periods before its first segment: segment starts, stop and waves."""
-    cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
+    segments = len(DLY_PROBES) + (channel == SUPPLY_CHANNEL)
+    cycles = lead + SEGMENT * segments + 1
     stop = start + 2 * UI * cycles
-    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
+    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(segments)]
     lowered = segment_start[-1] - CHANGE_LEAD
-    lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
-             f"Vddterm vddterm 0 {vdd}",
+    supply = (f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})"
+              if channel == SUPPLY_CHANNEL else f"Vdd vdd 0 {vdd}")
+    lines = [supply, f"Vddterm vddterm 0 {vdd}",
              decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
              f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50", strobe(channel, vdd, cycles, start),
              clock_path(), enable(vdd), decks.slicers(codes, vdd)]
@@ -365,7 +371,7 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
         lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
     lines += [KLU, f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
-    runner.run_quick(f"clock_{channel}", "\n".join(lines))
+    runner.run(f"clock_{channel}", "\n".join(lines))
     return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
 
 
