@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import decks, measure, sizing, stimulus
 from benches.decks import TRIM_BITS, UI, bus, nodes
-from benches.spice import KLU, SimulationError
+from benches.spice import SimulationError
 from model.receiver import TRIM_CENTRE, TRIM_MAX
 
 TERMINATION_CODES = 32
@@ -107,8 +107,8 @@ def pad_pulse(runner, channel, codes, vdd):
     stop = start + len(pattern["victim"]) * UI + LONGEST_FLIGHT
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd, ctle_only=True),
              *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-             KLU, f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
-    runner.run(f"pad_{channel}", "\n".join(lines))
+             f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
+    runner.run_klu(f"pad_{channel}", "\n".join(lines))
     time, (pad,) = decks.wave(runner.table(f"pad_{channel}.dat", 1), 1)
     zero = pad[0]
     one = _dc_level(runner, channel, codes, vdd)
@@ -172,9 +172,9 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
         lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
                  decks.slicers(codes, vdd, halves=("even",)), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-                 KLU, f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
+                 f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
-        runner.run(f"{name}_{channel}", "\n".join(lines))
+        runner.run_klu(f"{name}_{channel}", "\n".join(lines))
         time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)
         for mark, launch in pattern["marks"].items():
             length = PULSE_WINDOW if mark in ("rise", "fall") else CROSSTALK_WINDOW
@@ -369,9 +369,9 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
         lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
-    lines += [KLU, f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
+    lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
-    runner.run(f"clock_{channel}", "\n".join(lines))
+    runner.run_klu(f"clock_{channel}", "\n".join(lines))
     return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
 
 
@@ -453,9 +453,9 @@ def idle_strobe(runner, codes, vdd):
              "xdp wp_level wp_line 0 dram_driver", "xdn wn_level wn_line 0 dram_driver",
              "xcp wp_line wckp channel_short", "xcn wn_line wckn channel_short", "Cpp wckp 0 250f", "Cpn wckn 0 250f",
              clock_path("vdd_clk"), "Vwck_en wck_en 0 0", bus("dly", 6, codes.get("dly", 0), vdd),
-             decks.slicers(codes, vdd), KLU, f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
+             decks.slicers(codes, vdd), f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
              "wrdata idle.dat supply " + " ".join(f"v({net})" for net in clocks), ".endc"]
-    runner.run("idle", "\n".join(lines))
+    runner.run_klu("idle", "\n".join(lines))
     time, (supply, *waves) = decks.wave(runner.table("idle.dat", 1 + len(clocks)), 1 + len(clocks))
     if time[0] != 0.0:
         raise SimulationError("idle strobe: the record does not start at the operating point")

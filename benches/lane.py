@@ -285,7 +285,7 @@ def lane_deck(corner, codes, folder, max_step, pattern="prbs7", channel="long", 
             decks.nodes("dout", 8), "eout clk_word vdd vddterm 0" + (f" {METERED_SUPPLY}" if short else "") + " rx_slice"]),
         *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*decks.nodes("dout", 8).split(), "eout", "clk_word"]),
         *([f"Vmeter_err vdd {METERED_SUPPLY} 0"] if short else []),
-        spice.KLU, f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
+        f".tran 2p {stop:.9e} 0 {max_step * 1e12:g}p", ".control", "run",
         "let ye = v(xslice.sum_e_p)-v(xslice.sum_e_n)", "let yo = v(xslice.sum_o_p)-v(xslice.sum_o_n)",
         "let supply = -i(Vdd)",
         "wrdata lane_analog.dat ye yo v(xslice.clk0) v(xslice.clk180) supply",
@@ -401,7 +401,7 @@ def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=(
     for max_step in steps:
         deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step, pattern, channel, legs)
         try:
-            runner.run("lane", deck)
+            runner.run_klu("lane", deck)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or max_step == steps[-1]:
@@ -411,6 +411,8 @@ def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=(
             log(f"lane: with steps of at most {max_step * 1e12:g} ps ngspice could not go on" +
                 (f" at {float(where[1]) * 1e9:.3f} ns on node {where[2]}" if where else "") +
                 "; run again with smaller steps")
+    if "lane" in runner.retried:
+        log("lane: the operating point failed under KLU, run again with Sparse 1.3")
     log(f"lane: transient with steps of at most {max_step * 1e12:g} ps")
     time, analog = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)

@@ -24,8 +24,10 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 
 # KLU for the transients of the decks with a channel or the clock path. It gave the clock and lane
 # waveforms of Sparse 1.3 to within 20 uV and 0.001 ps past the first 60 ps, for a tenth to a fifth
-# less CPU. It breaks .noise and can fail an operating point, so the small decks keep Sparse.
+# less CPU. It breaks .noise and can fail an operating point (the long channel's clock deck at
+# ss_hot with doubled wire loads), so the small decks keep Sparse and a failed one runs again.
 KLU = ".options klu"
+OP_FAILED = re.compile(r"(?i)\bop failed|operating point could not")
 # source stepping straight away: about 120 Newton iterations to the operating point against 550 to
 # 900 by ngspice's own route through dynamic gmin stepping
 QUICK_OP = ".option noopiter gminsteps=0"
@@ -123,6 +125,17 @@ class Runner:
                 return text, found
         except SimulationError:
             pass
+        self.retried.append(name)
+        return self.run(name, body, expect)
+
+    def run_klu(self, name, body, expect=()):
+        """As run, under KLU. A deck whose operating point fails so runs again with Sparse 1.3, and its
+        name is kept in retried; any other failure stands."""
+        try:
+            return self.run(name, f"{KLU}\n{body}", expect)
+        except SimulationError as error:
+            if not OP_FAILED.search(str(error)):
+                raise
         self.retried.append(name)
         return self.run(name, body, expect)
 

@@ -126,8 +126,8 @@ class Logs(unittest.TestCase):
         self.assertEqual(found, {"a": 3.5, "b": 2e-3})
 
 
-class QuickOperatingPoint(unittest.TestCase):
-    """run_quick with ngspice replaced by a list of answers, one per run."""
+class FakeRuns(unittest.TestCase):
+    """A runner whose ngspice is replaced by a list of answers, one per run."""
 
     def runner(self, answers):
         runner = spice.Runner(tempfile.mkdtemp(prefix="havrix-test-"), "")
@@ -141,6 +141,9 @@ class QuickOperatingPoint(unittest.TestCase):
             return answer, spice.values(answer)
         runner.run = run
         return runner
+
+
+class QuickOperatingPoint(FakeRuns):
 
     def test_clean_quick_run_is_kept(self):
         runner = self.runner(["Note: Source stepping completed\ny = 0.662\n"])
@@ -166,6 +169,28 @@ class QuickOperatingPoint(unittest.TestCase):
         runner = self.runner(["Warning: source stepping failed\n", spice.SimulationError("pad: timestep too small")])
         with self.assertRaises(spice.SimulationError):
             runner.run_quick("pad", "body")
+
+
+class KluFallback(FakeRuns):
+
+    def test_clean_run_stays_under_klu(self):
+        runner = self.runner(["y = 1.0\n"])
+        self.assertEqual(runner.run_klu("clock", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.bodies, [f"{spice.KLU}\nbody"])
+        self.assertEqual(runner.retried, [])
+
+    def test_failed_operating_point_runs_again_with_sparse(self):
+        runner = self.runner([spice.SimulationError("clock_long: Error: Transient op failed, timestep too small"),
+                              "y = 1.0\n"])
+        self.assertEqual(runner.run_klu("clock_long", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.bodies, [f"{spice.KLU}\nbody", "body"])
+        self.assertEqual(runner.retried, ["clock_long"])
+
+    def test_other_failure_is_not_run_again(self):
+        runner = self.runner([spice.SimulationError("lane: doAnalyses: TRAN:  Timestep too small"), "y = 1.0\n"])
+        with self.assertRaises(spice.SimulationError):
+            runner.run_klu("lane", "body")
+        self.assertEqual(len(runner.bodies), 1)
 
 
 if __name__ == "__main__":
