@@ -411,8 +411,8 @@ def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=(
             log(f"lane: with steps of at most {max_step * 1e12:g} ps ngspice could not go on" +
                 (f" at {float(where[1]) * 1e9:.3f} ns on node {where[2]}" if where else "") +
                 "; run again with smaller steps")
-    if "lane" in runner.retried:
-        log("lane: the operating point failed under KLU, run again with Sparse 1.3")
+    if "lane (Sparse 1.3)" in runner.retried:
+        log("lane: the start failed under KLU, run again with Sparse 1.3")
     log(f"lane: transient with steps of at most {max_step * 1e12:g} ps")
     time, analog = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)
@@ -594,7 +594,7 @@ def main():
         figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
     if runner.retried:
-        log(f"run again with ngspice's default operating point: {', '.join(runner.retried)}")
+        log(f"run again after a failed start: {', '.join(runner.retried)}")
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))

@@ -24,10 +24,13 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 
 # KLU for the transients of the decks with a channel or the clock path. It gave the clock and lane
 # waveforms of Sparse 1.3 to within 20 uV and 0.001 ps past the first 60 ps, for a tenth to a fifth
-# less CPU. It breaks .noise and can fail an operating point (the long channel's clock deck at
-# ss_hot with doubled wire loads), so the small decks keep Sparse and a failed one runs again.
+# less CPU. It breaks .noise and can fail an operating point or the first time step (the clock
+# decks at ss_hot and ff with doubled wire loads, the lane at tt), so the small decks keep Sparse
+# and a deck that fails so runs again.
 KLU = ".options klu"
 OP_FAILED = re.compile(r"(?i)\bop failed|operating point could not")
+STEP_FAILED = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
+FIRST_STEP = 1e-12
 # source stepping straight away: about 120 Newton iterations to the operating point against 550 to
 # 900 by ngspice's own route through dynamic gmin stepping
 QUICK_OP = ".option noopiter gminsteps=0"
@@ -67,6 +70,17 @@ def check_log(text, name="ngspice"):
         raise SimulationError(f"{name}: {line[:200]}")
     if failed := [first or second for first, second in FAILED_MEASURE.findall(text)]:
         raise SimulationError(f"{name}: measure {', '.join(failed)} failed")
+
+
+def failed_at_start(text):
+    """True for a failed operating point, or a time step too small before FIRST_STEP."""
+    if OP_FAILED.search(text):
+        return True
+    step = STEP_FAILED.search(text)
+    try:
+        return bool(step) and float(step[1]) < FIRST_STEP
+    except ValueError:
+        return False
 
 
 def values(text):
@@ -125,18 +139,18 @@ class Runner:
                 return text, found
         except SimulationError:
             pass
-        self.retried.append(name)
+        self.retried.append(f"{name} (default operating point)")
         return self.run(name, body, expect)
 
     def run_klu(self, name, body, expect=()):
-        """As run, under KLU. A deck whose operating point fails so runs again with Sparse 1.3, and its
+        """As run, under KLU. A deck that fails at its start so runs again with Sparse 1.3, and its
         name is kept in retried; any other failure stands."""
         try:
             return self.run(name, f"{KLU}\n{body}", expect)
         except SimulationError as error:
-            if not OP_FAILED.search(str(error)):
+            if not failed_at_start(str(error)):
                 raise
-        self.retried.append(name)
+        self.retried.append(f"{name} (Sparse 1.3)")
         return self.run(name, body, expect)
 
     def table(self, name, columns):

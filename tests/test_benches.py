@@ -158,12 +158,12 @@ class QuickOperatingPoint(FakeRuns):
         _, found = runner.run_quick("pad", "body")
         self.assertEqual(found, {"y": 0.662})
         self.assertEqual(runner.bodies, [f"{spice.QUICK_OP}\nbody", "body"])
-        self.assertEqual(runner.retried, ["pad"])
+        self.assertEqual(runner.retried, ["pad (default operating point)"])
 
     def test_failed_quick_run_runs_again(self):
         runner = self.runner([spice.SimulationError("pad: no value for y"), "y = 0.662\n"])
         self.assertEqual(runner.run_quick("pad", "body")[1], {"y": 0.662})
-        self.assertEqual(runner.retried, ["pad"])
+        self.assertEqual(runner.retried, ["pad (default operating point)"])
 
     def test_failure_with_the_defaults_too_raises(self):
         runner = self.runner(["Warning: source stepping failed\n", spice.SimulationError("pad: timestep too small")])
@@ -184,10 +184,25 @@ class KluFallback(FakeRuns):
                               "y = 1.0\n"])
         self.assertEqual(runner.run_klu("clock_long", "body")[1], {"y": 1.0})
         self.assertEqual(runner.bodies, [f"{spice.KLU}\nbody", "body"])
-        self.assertEqual(runner.retried, ["clock_long"])
+        self.assertEqual(runner.retried, ["clock_long (Sparse 1.3)"])
+
+    def test_first_step_failure_runs_again_with_sparse(self):
+        text = 'lane: doAnalyses: TRAN:  Timestep too small; time = 6.34766e-16, timestep = 1.875e-24: trouble with node "x.tail"'
+        runner = self.runner([spice.SimulationError(text), "y = 1.0\n"])
+        self.assertEqual(runner.run_klu("lane", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.retried, ["lane (Sparse 1.3)"])
+
+    def test_start_failures_told_from_later_ones(self):
+        self.assertTrue(spice.failed_at_start("Error: Transient op failed, timestep too small"))
+        self.assertTrue(spice.failed_at_start("Timestep too small; time = 0, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = 4.51e-09, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = garbled"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = e-, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start(""))
 
     def test_other_failure_is_not_run_again(self):
-        runner = self.runner([spice.SimulationError("lane: doAnalyses: TRAN:  Timestep too small"), "y = 1.0\n"])
+        runner = self.runner([spice.SimulationError("lane: doAnalyses: TRAN:  Timestep too small; time = 4.5e-09, "
+                                                    "timestep = 1e-20"), "y = 1.0\n"])
         with self.assertRaises(spice.SimulationError):
             runner.run_klu("lane", "body")
         self.assertEqual(len(runner.bodies), 1)
