@@ -1766,3 +1766,113 @@ leaves out the model's own trainings, the model's figures and the idle
 strobe's deck. The other block runs are those of the lane, because the short
 channel's training reads every one of them (the long channel's clock deck
 gives each slicer's kickback for the other decision).
+
+13 CPU time
+===========
+
+The plan holds CI at 12,000 CPU s, the block runs at 150 CPU s a corner and
+the lane transient at 0.5 to 0.8 CPU s a compared bit. In the whole sign-off
+run of 2026-12-20 21:31 UTC the block runs took 217 to 432 CPU s in each of
+their 21 runs (6,065 CPU s in all, 1,322 of them in the four runs of the
+planted fault ``clk180_driver_gate``), and the 13 lane transients 0.85 to
+1.13 CPU s a bit (3,122 CPU s in all). The notes below cut the block runs and
+the transients without leaving out a figure that the model or a row reads.
+The offset bench is not changed. Hand runs of single decks were made on copies
+of the decks of that whole run, on 2026-12-21, with ngspice's start-up file of
+``signoff``. Every CPU figure here was taken on the shared machine, where the
+same work moves by a tenth or more with the load, so each cut is judged by a
+deck run beside its own reference at the same time, or by counting.
+
+13.1 KLU for the channel and clock-path transients
+--------------------------------------------------
+
+ngspice ran every deck with its Sparse 1.3 solver. With ``.options klu`` the
+short channel's clock deck at tt took 42.5 CPU s against 51.7 s for the same
+deck with Sparse, run at the same time, and its clk0 and clk180 crossings
+agreed to 0.0005 ps. The lane deck at ff took 305 CPU s against 340 s, run at
+the same time, with the summer outputs and the deserialiser words within
+20 uV of each other after the first 53 ps, where the two operating points
+differ by at most 16 mV. The idle-strobe, pad and summer pulse decks ran
+about a tenth faster. A trim-search deck of a few hundred devices ran no
+faster, and KLU breaks ``.noise``, so KLU is used in the pad, pulse, clock,
+idle and lane decks only.
+
+Under KLU the operating point or the first time step failed where Sparse had
+run through: the long channel's clock deck at ss_hot and the short channel's
+at ff, both with doubled wire loads ("Transient op failed, timestep too
+small"), and the lane at tt ("Timestep too small" at 0.6 fs on the even
+slicer's tail node), in ``signoff sim`` runs of lane and lane_short
+(2026-12-21, ``build/attempt1``). The lane then tried its smaller steps,
+which cannot mend a failed start. A KLU deck whose operating point fails, or
+whose time step fails before 1 ps, now runs again with Sparse and is logged;
+a failure later in the transient stands, and the lane's smaller steps follow
+as before.
+
+13.2 Operating points by source stepping
+----------------------------------------
+
+ngspice reaches the operating point of a block deck through dynamic gmin
+stepping, which took 549 of the 1,500 Newton iterations of a trim-search deck
+at tt, and 0.9 of its 2.5 CPU s. Source stepping from the start (``.option
+noopiter gminsteps=0``, as the offset bench uses) took 116. The trim-search,
+level, gain, summer-level, tap-step, pad-level and noise decks now start that
+way; a noise deck at ss_cold fell from 1.19 to 0.24 CPU s, with the noise
+0.07 % higher. The clock decks do not: at ff source stepping failed on the
+long channel's clock deck after 7 CPU s, and the whole deck ran again.
+
+Source stepping failed on the pad deck with the DRAM driver at VDD at
+ss_cold, and ngspice went on to its transient operating point and reported
+success with the pad at 0.624 V, where the default route gives 0.662 V. The
+reference code then moved from 38 to 31 and every later figure of that
+blocks run with it (``build/cpu_blocks_ss_cold``, 2026-12-21). A deck whose
+source stepping fails now runs again with ngspice's defaults and is logged;
+at ss_cold the two pad decks and the noise decks do.
+
+13.3 The short channel's clock deck ran twice at the slow corners
+-----------------------------------------------------------------
+
+At ss the strobe receiver's tail bias comes up late (note 6.18), and the
+clocks on the short channel ran from 0.79 ns at ss_hot and 1.41 ns at
+ss_cold, after the deck's first segment. Each run therefore simulated the
+short channel's clock deck twice, 24 strobe periods and then 25 or 28. The
+deck now starts with four more lead periods at ss (9 in place of 5), the lead
+that ss_cold needed, and runs once. A later start still moves the segments
+and runs the deck again.
+
+13.4 Supply step on the long channel only
+-----------------------------------------
+
+Each clock deck ended with a segment at code 63 and a supply 10 mV lower,
+whose clk0 move gives the clock path's supply sensitivity. Only the long
+channel's is read, by the margin estimate and the printed
+``clock_ps_per_mv``. The short channel's deck leaves that segment out, three
+strobe periods of 24 (21 now at tt and ff, 25 at ss). The kickback is still
+read up to the end of the code-63 segment.
+
+13.5 A clock edge let out by a code change read into a phase
+-------------------------------------------------------------
+
+The phase of each delay code was read from the rising edges in the last
+strobe period of its segment, which ended at the next segment's start. The
+code changes 20 ps before that, and an edge still inside the line can come
+out early. In the whole sign-off run of 2026-12-20 the short channel's
+clk180 at tt rose at 1.3454 ns and again at 1.4333 ns, 88 ps apart, inside
+the window of code 0, whose phase read 39.3 ps against 77 ps from the other
+probes' trend. That phase feeds the model's sampling instants of codes 0 to
+16. The period read now ends where the code change begins. Read this way
+from the same records, the phases of the whole run moved by 39.4 ps at that
+one probe, and by at most 1.1 ps at any other probe of the blocks runs and
+the draw-2 lane.
+
+13.6 Cuts tried and not taken
+-----------------------------
+
+A largest step of 3 ps in the short channel's clock deck at tt cost 50.0
+CPU s against 51.7 s and moved the clock crossings by 0.6 to 2 ps, and lost
+one edge at a code change. Three delay probes (0, 32 and 63) in place of five
+would shorten each clock deck by six strobe periods, but the probes at 16 and
+48 lie up to 2.7 ps off the straight line through the others (ss_cold,
+draw 2). Two strobe periods a probe in place of three would shorten the
+decks by as much, but at code 63, where the line holds about two periods,
+the second period after the change lay 17 to 28 ps off the third at the slow
+corners.
