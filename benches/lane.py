@@ -401,7 +401,7 @@ def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=(
     for max_step in steps:
         deck, victim, aggressors, stop = lane_deck(corner, codes, runner.folder, max_step, pattern, channel, legs)
         try:
-            runner.run_klu("lane", deck)
+            runner.run("lane", deck)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or max_step == steps[-1]:
@@ -411,8 +411,6 @@ def run_lane(runner, corner, codes, log, pattern="prbs7", channel="long", legs=(
             log(f"lane: with steps of at most {max_step * 1e12:g} ps ngspice could not go on" +
                 (f" at {float(where[1]) * 1e9:.3f} ns on node {where[2]}" if where else "") +
                 "; run again with smaller steps")
-    if "lane (Sparse 1.3)" in runner.retried:
-        log("lane: the start failed under KLU, run again with Sparse 1.3")
     log(f"lane: transient with steps of at most {max_step * 1e12:g} ps")
     time, analog = decks.wave(runner.table("lane_analog.dat", 5), 5)
     word_time, words = decks.wave(runner.table("lane_words.dat", 10), 10)

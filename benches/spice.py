@@ -22,11 +22,11 @@ FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|inter
 FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
-# KLU for the transients of the decks with a channel or the clock path. It gave the clock and lane
-# waveforms of Sparse 1.3 to within 20 uV and 0.001 ps past the first 60 ps, for a tenth to a fifth
-# less CPU. It breaks .noise and can fail an operating point or the first time step (the clock
-# decks at ss_hot and ff with doubled wire loads, the lane at tt), so the small decks keep Sparse
-# and a deck that fails so runs again.
+# KLU for the transients of the pad, pulse, clock and idle decks. It gave the clock waveforms of
+# Sparse 1.3 to within 0.001 ps for about a fifth less CPU. It breaks .noise and can fail an
+# operating point or the first time step (the clock decks at ss_hot and ff with doubled wire loads,
+# and the lane's transient in 6 of 13 runs), so the small decks and the lane keep Sparse and a KLU
+# deck that fails so runs again.
 KLU = ".options klu"
 OP_FAILED = re.compile(r"(?i)\bop failed|operating point could not")
 STEP_FAILED = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
