@@ -1783,30 +1783,33 @@ of the decks of that whole run, on 2026-12-21, with ngspice's start-up file of
 same work moves by a tenth or more with the load, so each cut is judged by a
 deck run beside its own reference at the same time, or by counting.
 
-13.1 KLU for the channel and clock-path transients
---------------------------------------------------
+13.1 KLU for the pad, pulse, clock and idle decks
+-------------------------------------------------
 
 ngspice ran every deck with its Sparse 1.3 solver. With ``.options klu`` the
 short channel's clock deck at tt took 42.5 CPU s against 51.7 s for the same
 deck with Sparse, run at the same time, and its clk0 and clk180 crossings
-agreed to 0.0005 ps. The lane deck at ff took 305 CPU s against 340 s, run at
-the same time, with the summer outputs and the deserialiser words within
-20 uV of each other after the first 53 ps, where the two operating points
-differ by at most 16 mV. The idle-strobe, pad and summer pulse decks ran
-about a tenth faster. A trim-search deck of a few hundred devices ran no
-faster, and KLU breaks ``.noise``, so KLU is used in the pad, pulse, clock,
-idle and lane decks only.
+agreed to 0.0005 ps. The idle-strobe, pad and summer pulse decks ran about a
+tenth faster. A trim-search deck of a few hundred devices ran no faster, and
+KLU breaks ``.noise``, so the small decks keep Sparse.
 
-Under KLU the operating point or the first time step failed where Sparse had
-run through: the long channel's clock deck at ss_hot and the short channel's
-at ff, both with doubled wire loads ("Transient op failed, timestep too
-small"), and the lane at tt ("Timestep too small" at 0.6 fs on the even
-slicer's tail node), in ``signoff sim`` runs of lane and lane_short
-(2026-12-21, ``build/attempt1``). The lane then tried its smaller steps,
-which cannot mend a failed start. A KLU deck whose operating point fails, or
-whose time step fails before 1 ps, now runs again with Sparse and is logged;
-a failure later in the transient stands, and the lane's smaller steps follow
-as before.
+Under KLU the operating point or the first time step failed where Sparse ran
+through: the long channel's clock deck at ss_hot and the short channel's at
+ff, both with doubled wire loads ("Transient op failed, timestep too small"),
+in ``signoff sim`` runs of the lane on 2026-12-21 (``build/attempt1``). A KLU
+deck whose operating point fails, or whose time step fails before 1 ps, now
+runs again with Sparse and is logged. In the runs of note 13.7 this happened
+to 3 of 42 clock decks.
+
+The lane deck at ff took 305 CPU s under KLU against 340 s with Sparse, run at
+the same time, with the summer outputs and the deserialiser words within
+20 uV of each other after the first 53 ps. But the lane's first time step
+failed under KLU ("Timestep too small" at 0.6 fs on the even slicer's tail
+node) in 6 of its 13 runs of note 13.7 (lane at tt, lane at ff with doubled
+wire loads, and lane_short at every corner), each time after most of the
+operating point's cost, and the reruns with Sparse left the 13 transients at
+3,278 CPU s against 3,122 s in the whole run. The lane therefore keeps
+Sparse.
 
 13.2 Operating points by source stepping
 ----------------------------------------
@@ -1862,7 +1865,11 @@ probes' trend. That phase feeds the model's sampling instants of codes 0 to
 16. The period read now ends where the code change begins. Read this way
 from the same records, the phases of the whole run moved by 39.4 ps at that
 one probe, and by at most 1.1 ps at any other probe of the blocks runs and
-the draw-2 lane.
+the draw-2 lane. The supply segment's period ends 20 ps earlier too, which
+moved the clock path's supply sensitivity at ss_cold from 0.460 to
+0.517 ps/mV and at ff from 0.149 to 0.139 ps/mV (tt and ss_hot within
+0.0001), and the margin estimate's jitter at ss_cold from 2.35 to 2.63 ps
+(blocks runs of note 13.7 against the whole run).
 
 13.6 Cuts tried and not taken
 -----------------------------
