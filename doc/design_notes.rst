@@ -1883,3 +1883,86 @@ draw 2). Two strobe periods a probe in place of three would shorten the
 decks by as much, but at code 63, where the line holds about two periods,
 the second period after the change lay 17 to 28 ps off the third at the slow
 corners.
+
+13.7 Runs and result
+--------------------
+
+The runs below are ``signoff sim signoff/havrix.toml BENCH --corner C --out
+build/cpu_v_NAME`` or ``build/cpu_w_NAME -j 1`` on the schematic on
+2026-12-21, four at once, with the lane's two wire factors as separate runs
+(``--at wirefactor=1`` or ``2``); the fault's are the same on a copy with
+``tests/faults/clk180_driver_gate.patch`` applied. The ``cpu_v`` runs had the
+lane under KLU: the lane at tt and at ff with doubled loads and every
+lane_short run fell back to Sparse after a failed start, so their lane
+figures are Sparse's and their lane CPU includes the failed attempt; the
+others were run again with the lane on Sparse (``cpu_w``). The table gives
+the block runs' and the lane transient's CPU s beside the whole sign-off run
+of 2026-12-20 21:31 UTC.
+
+.. list-table:: CPU s by run, whole sign-off run of 2026-12-20 against the runs of 2026-12-21 (schematic)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Block runs before
+     - Block runs after
+     - Lane transient before
+     - Lane transient after
+   * - blocks
+     - tt, ss_hot, ss_cold, ff
+     - 258, 286, 303, 217
+     - 216, 231, 265, 255
+     - 
+     - 
+   * - lane
+     - tt, ss_hot, ss_cold, ff
+     - 280, 302, 336, 244
+     - 230, 214, 226, 204
+     - 221, 230, 227, 279
+     - 260, 259, 227, 338
+   * - lane, wirefactor 2
+     - tt, ss_hot, ss_cold, ff
+     - 255, 302, 329, 239
+     - 222, 278, 267, 260
+     - 238, 221, 211, 264
+     - 274, 268, 246, 311
+   * - lane_draw2
+     - ss_cold
+     - 255
+     - 198
+     - 248
+     - 240
+   * - lane_short
+     - tt, ss_hot, ss_cold, ff
+     - 266, 291, 341, 237
+     - 226, 250, 270, 207
+     - 234, 243, 217, 289
+     - 284, 301, 237, 310
+   * - blocks with clk180_driver_gate
+     - tt, ss_hot, ss_cold, ff
+     - 260, 338, 432, 292
+     - 238, 262, 262, 249
+     - 
+     - 
+
+The block runs fell from 6,065 to 5,030 CPU s over the 21 runs. The lane
+transients rose from 3,122 to 3,554 CPU s, although seven of them ran the
+same deck with the same solver as before. The machine was shared with other
+work, and the same deck took 15 to 20 % longer than in the whole run, so
+these totals understate the cut. To measure it, the blocks bench of the
+branch before this section and of this one were run at the same time at
+ss_cold and ff (``build/cpu_ab_*``, 2026-12-21). The block runs took 363 and
+267 CPU s at ss_cold, and 262 and 234 CPU s at ff: 26 % less at the slow
+corners, where the short channel's clock deck no longer runs twice, and 11 %
+less at ff. Scaled to the whole run's block runs, that is about 910 CPU s
+less in the 11 runs at ss and 280 CPU s less in the 10 at tt and ff, so
+about 1,200 CPU s a CI run, with the lane transients unchanged. That is
+short of the 2,000 CPU s that CI must lose before the logic's flow goes in,
+and the block runs stay above 150 CPU s a corner and the lane transient
+above 0.8 CPU s a bit.
+
+Every row that was met in the whole run is met in these runs at every
+corner, and the model's gap to the transistors is 2.1 to 12.9 % (at most
+20 %). The fault ``clk180_driver_gate`` still fails
+``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
+0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
