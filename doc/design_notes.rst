@@ -1963,6 +1963,11 @@ above 0.8 CPU s a bit.
 
 Every row that was met in the whole run is met in these runs at every
 corner, and the model's gap to the transistors is 2.1 to 12.9 % (at most
-20 %). The fault ``clk180_driver_gate`` still fails
+20 %). The lane at ff with doubled wire loads, where no row reads the error
+bits, gave one error bit unlike its own bit in 32 (none in the whole run):
+its block runs led the logic to a trim_even of 150 and a level of 21 where
+they had given 148 and 22. This was not looked into further. The timing
+margin at ss_cold, missed before, fell from 0.017 to 0.002 UI with the
+jitter of note 13.5. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
