@@ -61,6 +61,9 @@ class Decks:
             self.retried.append(name)
             return self.runner.run(name, body, expect)
 
+    # the block decks that ask for the quick operating point take this class's own route
+    run_quick = run
+
 
 def decisions(slice_decks, name, codes, vdd, pad_source):
     """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.

@@ -192,3 +192,28 @@ class Kickback(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class GainThroughOffsetDecks(unittest.TestCase):
+    """The block gain deck run by the offset bench takes the bench's own quick route."""
+
+    class Runner:
+        def __init__(self):
+            self.bodies = []
+
+        def run(self, name, body, expect=()):
+            self.bodies.append(body)
+            return "", {"y_low": -0.01, "y_high": 0.03, "pad_low": 0.48, "pad_high": 0.52}
+
+    def test_known_gain_with_the_quick_operating_point(self):
+        runner = self.Runner()
+        gain = blocks.dc_gain(offset.Decks(runner), {"odt": 31, "vref_code": 0, "ctle_code": 4}, 0.7, 0.5, 0.02)
+        self.assertAlmostEqual(gain, 1.0, places=9)
+        self.assertEqual(len(runner.bodies), 1)
+        self.assertTrue(runner.bodies[0].startswith(offset.QUICK_OP))
+
+    def test_swapped_levels_give_the_same_sign(self):
+        runner = self.Runner()
+        runner.run = lambda name, body, expect=(): ("", {"y_low": 0.03, "y_high": -0.01, "pad_low": 0.52, "pad_high": 0.48})
+        self.assertAlmostEqual(blocks.dc_gain(offset.Decks(runner), {"odt": 31, "vref_code": 0, "ctle_code": 4},
+                                              0.7, 0.5, 0.02), 1.0, places=9)
