@@ -1968,6 +1968,9 @@ bits, gave one error bit unlike its own bit in 32 (none in the whole run):
 its block runs led the logic to a trim_even of 150 and a level of 21 where
 they had given 148 and 22. This was not looked into further. The timing
 margin at ss_cold, missed before, fell from 0.017 to 0.002 UI with the
-jitter of note 13.5. The fault ``clk180_driver_gate`` still fails
+jitter of note 13.5. The idle clock path's supply current, read at the idle
+deck's operating point, now found under KLU, was 5.0 uA at ss_cold against
+7.1 uA before (6.05 against 6.07 uA at tt, the same at ss_hot and ff), within
+its 100 uA. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
