@@ -1949,7 +1949,10 @@ The block runs fell from 6,065 to 5,030 CPU s over the 21 runs. The lane
 transients rose from 3,122 to 3,554 CPU s, although seven of them ran the
 same deck with the same solver as before. The machine was shared with other
 work, and the same deck took 15 to 20 % longer than in the whole run, so
-these totals understate the cut. To measure it, the blocks bench of the
+these totals understate the cut. The offset bench, unchanged but for the
+route of its gain deck, gave exactly the figures of the whole run at the four
+corners (``build/cpu_off_*``, 2026-12-21) in 364 to 452 CPU s against 325 to
+408 s, 8 to 12 % more for the same work. To measure the cut, the blocks bench of the
 branch before this section and of this one were run at the same time at
 ss_cold and ff (``build/cpu_ab_*``, 2026-12-21). The block runs took 363 and
 267 CPU s at ss_cold, and 262 and 234 CPU s at ff: 26 % less at the slow
