@@ -1777,7 +1777,7 @@ their 21 runs (6,065 CPU s in all, 1,322 of them in the four runs of the
 planted fault ``clk180_driver_gate``), and the 13 lane transients 0.85 to
 1.13 CPU s a bit (3,122 CPU s in all). The notes below cut the block runs and
 the transients without leaving out a figure that the model or a row reads.
-The offset bench is not changed. Hand runs of single decks were made on copies
+The offset bench's decks are not changed. Hand runs of single decks were made on copies
 of the decks of that whole run, on 2026-12-21, with ngspice's start-up file of
 ``signoff``. Every CPU figure here was taken on the shared machine, where the
 same work moves by a tenth or more with the load, so each cut is judged by a
