@@ -108,7 +108,7 @@ def pad_pulse(runner, channel, codes, vdd):
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd, ctle_only=True),
              *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
              f".tran 2p {stop:.4e}", ".control", "run", f"wrdata pad_{channel}.dat v(pad)", ".endc"]
-    runner.run(f"pad_{channel}", "\n".join(lines))
+    runner.run_klu(f"pad_{channel}", "\n".join(lines))
     time, (pad,) = decks.wave(runner.table(f"pad_{channel}.dat", 1), 1)
     zero = pad[0]
     one = _dc_level(runner, channel, codes, vdd)
@@ -137,7 +137,7 @@ def _dc_level(runner, channel, codes, vdd):
              "xdrv dq_level dq_line 0 dram_driver", decks.channel_line(channel, "dq_line", "pad"),
              *(["Va1 agg1_level 0 0", "Va2 agg2_level 0 0"] if channel == "long" else []),
              ".control", "op", "let pad_one = v(pad)", "print pad_one", ".endc"]
-    _, found = runner.run(f"pad_one_{channel}", "\n".join(lines), ["pad_one"])
+    _, found = runner.run_quick(f"pad_one_{channel}", "\n".join(lines), ["pad_one"])
     return found["pad_one"]
 
 
@@ -174,7 +174,7 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
                  f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
-        runner.run(f"{name}_{channel}", "\n".join(lines))
+        runner.run_klu(f"{name}_{channel}", "\n".join(lines))
         time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)
         for mark, launch in pattern["marks"].items():
             length = PULSE_WINDOW if mark in ("rise", "fall") else CROSSTALK_WINDOW
@@ -214,6 +214,10 @@ DELAY_LINE = "delay_line_drawn"
 # strobe periods from its start to its arrival at the pads, and to steady clocks
 FLIGHT_CYCLES = {"long": 8, "short": 2}
 SETTLE_CYCLES = 3
+# lead periods added by channel and process. At ss the strobe receiver's tail bias comes up late
+# (clocks running from 0.79 ns at ss_hot and 1.41 ns at ss_cold), so the short channel's deck with
+# the plain lead ran a second time at both slow corners.
+LATE_START_CYCLES = {("short", "ss"): 4}
 # a clock runs once its periods are this close to two UI; a late start runs the deck again, at most
 # this many times in all
 PERIOD_TOLERANCE = 0.1
@@ -222,9 +226,13 @@ START_RUNS = 3
 # inside the line when the code changed comes out between the two codes' phases, and at the
 # highest codes the line holds about two periods.
 SEGMENT = 3
+# the delay code and the supply step change this long before each segment starts
+CHANGE_LEAD = 20e-12
 # the logic's input pin and wire on each deserialiser output
 LOGIC_LOAD = 10e-15
 SUPPLY_STEP = 0.010
+# the supply segment runs on this channel only, whose clock phases the margin estimate reads
+SUPPLY_CHANNEL = "long"
 # wck_en rises this long after the start, before the strobe reaches the pads
 ENABLE_RISE = 50e-12
 # idle strobe: driver noise at the pads, and its record
@@ -284,24 +292,24 @@ def clock_path(supply="vdd"):
         *(f"Cload_{net} {net} 0 {LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"])])
 
 
-def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
+def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift, process=""):
     """Per delay code, the time from a strobe rising edge at the DRAM to clk0 (clk180) rising at the slicers.
 
     Codes between the probed ones are interpolated, and times are modulo two UI. The slicers sit
     on the real summers with the pad held pad_shift from vref, trimmed by codes, so that their
     decisions are steady; the change of each summer's y over KICK_LEAD up to each clock crossing
     is its slicer's kickback for that decision, returned as kick_v (towards zero, positive) with the
-    decision it belongs to. A last segment at the highest code runs with the supply SUPPLY_STEP
-    lower, and the clk0 edge's move gives supply_s_per_v.
+    decision it belongs to. On SUPPLY_CHANNEL a last segment at the highest code runs with the
+    supply SUPPLY_STEP lower, and the clk0 edge's move gives supply_s_per_v.
     """
     start = 100e-12
-    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES
+    lead = FLIGHT_CYCLES[channel] + SETTLE_CYCLES + LATE_START_CYCLES.get((channel, process), 0)
     for attempt in range(START_RUNS):
         segment_start, stop, waves = _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
         time, (clk0, clk180, ye, yo, q_even, q_odd) = waves
 
         # the code stays at its first probe until segment 1, so the clocks' start is read up to there
-        steady = segment_start[1] - 20e-12
+        steady = segment_start[1] - CHANGE_LEAD
         running = max(clock_start(time, clock, vdd, start, steady, stop) for clock in (clk0, clk180))
         # the first period measured is the last of segment 0
         measured = segment_start[0] + (SEGMENT - 1) * 2 * UI
@@ -314,20 +322,16 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
         lead = max(lead, int(np.ceil((running - start) / (2 * UI))) + SETTLE_CYCLES - (SEGMENT - 1))
         print(f"# clock_{channel}: clocks run from {running * 1e9:.2f} ns, deck run again with {lead} lead cycles", flush=True)
 
-    even, odd, held = [], [], []
-    for index in range(len(DLY_PROBES) + 1):
-        last = segment_start[index] + SEGMENT * 2 * UI
-        first = last - 2 * UI
-        for wave, found in ((clk0, even), (clk180, odd)):
-            edges = rising_edges(time, wave, vdd, first, last)
-            if not edges.size:
-                raise SimulationError(f"clock path: no rising clock edge in segment {index}")
-            found.append(mean_phase(edges - start))
-    supply = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
+    even = [segment_phase(time, clk0, vdd, segment_start, index, start) for index in range(len(segment_start))]
+    odd = [segment_phase(time, clk180, vdd, segment_start, index, start) for index in range(len(segment_start))]
+    found = {}
+    if channel == SUPPLY_CHANNEL:
+        found["supply_s_per_v"] = phase_shift(even[-2], even[-1]) / SUPPLY_STEP
 
+    # kicks up to the end of the highest code's segment
     kicks = {}
     settled = max(segment_start[0], running + SETTLE_CYCLES * 2 * UI)
-    last = segment_start[-1] - 20e-12 - 2 * UI
+    last = segment_start[len(DLY_PROBES) - 1] + (SEGMENT - 1) * 2 * UI - CHANGE_LEAD
     for half, clock, y, decision in (("even", clk0, ye, q_even), ("odd", clk180, yo, q_odd)):
         change = kickback(time, y, clock, vdd, settled, last)
         edges = measure.crossings(time, clock, vdd / 2, rising=True)
@@ -337,19 +341,20 @@ def clock_phases(runner, channel, codes, vdd, vref_volts, pad_shift):
             raise SimulationError(f"clock path: the {half} slicer's decision was not steady with the pad held")
         kicks[half] = {"decision": int(decided[0]), "change_v": change}
     probes = np.arange(DLY_CODES)
-    return {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:-1]),
-            "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:-1]), "kicks": kicks,
-            "supply_s_per_v": supply}
+    return found | {"sample_even_s": _unwrapped_interp(probes, DLY_PROBES, even[:len(DLY_PROBES)]),
+                    "sample_odd_s": _unwrapped_interp(probes, DLY_PROBES, odd[:len(DLY_PROBES)]), "kicks": kicks}
 
 
 def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead):
     """The clock deck with lead strobe periods before its first segment: segment starts, stop and waves."""
-    cycles = lead + SEGMENT * (len(DLY_PROBES) + 1) + 1
+    segments = len(DLY_PROBES) + (channel == SUPPLY_CHANNEL)
+    cycles = lead + SEGMENT * segments + 1
     stop = start + 2 * UI * cycles
-    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(len(DLY_PROBES) + 1)]
-    lowered = segment_start[-1] - 20e-12
-    lines = [f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})",
-             f"Vddterm vddterm 0 {vdd}",
+    segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(segments)]
+    lowered = segment_start[-1] - CHANGE_LEAD
+    supply = (f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})"
+              if channel == SUPPLY_CHANNEL else f"Vdd vdd 0 {vdd}")
+    lines = [supply, f"Vddterm vddterm 0 {vdd}",
              decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
              f"Vsrc src 0 {vref_volts + pad_shift}", "Rsrc src pad 50", strobe(channel, vdd, cycles, start),
              clock_path(), enable(vdd), decks.slicers(codes, vdd)]
@@ -359,15 +364,28 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
         points, level = [(0.0, 0.0)], 0.0
         for index, code in enumerate(DLY_PROBES):
             target = vdd if code >> bit & 1 else 0.0
-            edge = segment_start[index] - 20e-12
+            edge = segment_start[index] - CHANGE_LEAD
             if target != level:
                 points += [(max(edge, 1e-12), level), (max(edge, 1e-12) + 10e-12, target)]
                 level = target
         lines.append(stimulus.pwl_source(f"Vdly{bit}", f"dly{bit}", points))
     lines += [f".tran 2p {stop:.4e}", ".control", "run", "let ye = v(sum_e_p)-v(sum_e_n)", "let yo = v(sum_o_p)-v(sum_o_n)",
               f"wrdata clock_{channel}.dat v(clk0) v(clk180) ye yo v(d_e) v(d_o)", ".endc"]
-    runner.run(f"clock_{channel}", "\n".join(lines))
+    runner.run_klu(f"clock_{channel}", "\n".join(lines))
     return segment_start, stop, decks.wave(runner.table(f"clock_{channel}.dat", 6), 6)
+
+
+def segment_phase(time, wave, vdd, segment_start, index, start):
+    """Phase after start, modulo two UI, of a clock's rising edges in the last period of a segment.
+
+    The period ends where the next code change begins, since an edge still inside the line at
+    the change can come out within CHANGE_LEAD of it, earlier than its code's phase.
+    """
+    last = segment_start[index] + SEGMENT * 2 * UI - CHANGE_LEAD
+    edges = rising_edges(time, wave, vdd, last - 2 * UI, last)
+    if not edges.size:
+        raise SimulationError(f"clock path: no rising clock edge in segment {index}")
+    return mean_phase(edges - start)
 
 
 def clock_running(time, wave, vdd, first, last):
@@ -437,7 +455,7 @@ def idle_strobe(runner, codes, vdd):
              clock_path("vdd_clk"), "Vwck_en wck_en 0 0", bus("dly", 6, codes.get("dly", 0), vdd),
              decks.slicers(codes, vdd), f".tran 2p {IDLE_STOP:.4e}", ".control", "run", "let supply = -i(Vclk)",
              "wrdata idle.dat supply " + " ".join(f"v({net})" for net in clocks), ".endc"]
-    runner.run("idle", "\n".join(lines))
+    runner.run_klu("idle", "\n".join(lines))
     time, (supply, *waves) = decks.wave(runner.table("idle.dat", 1 + len(clocks)), 1 + len(clocks))
     if time[0] != 0.0:
         raise SimulationError("idle strobe: the record does not start at the operating point")
@@ -514,7 +532,7 @@ def tap_steps(runner, codes, vdd):
         lines += [f"alter {high} dc = 0", f"alter {low} dc = {vdd}"]
     lines.append(".endc")
     wanted = [f"{name}_{tag}_{half}" for name in cases for tag in ("one", "zero") for half in "eo"]
-    _, found = runner.run("taps", "\n".join(lines), wanted)
+    _, found = runner.run_quick("taps", "\n".join(lines), wanted)
     steps = {}
     for name, (h1, h2, _, _) in cases.items():
         full = h1 or h2
@@ -539,7 +557,7 @@ def _decisions(runner, name, codes, vdd, pad_source):
              pad_source, f".tran 2p {stop:.4e}", ".control", "run",
              f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
              f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
-    _, found = runner.run(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
+    _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
     return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "odd", "error")}
 
 
@@ -572,7 +590,7 @@ def dc_gain(runner, codes, vdd, pad_level, delta):
         lines += [f"alter Vsrc dc = {level}", "op", f"let y_{tag} = v(sum_e_p)-v(sum_e_n)", f"let pad_{tag} = v(pad)",
                   f"print y_{tag} pad_{tag}"]
     lines.append(".endc")
-    _, found = runner.run("dc_gain", "\n".join(lines), ["y_low", "y_high", "pad_low", "pad_high"])
+    _, found = runner.run_quick("dc_gain", "\n".join(lines), ["y_low", "y_high", "pad_low", "pad_high"])
     return (found["y_high"] - found["y_low"]) / (found["pad_high"] - found["pad_low"])
 
 
@@ -622,7 +640,7 @@ def summer_levels(runner, codes, vdd):
     lines = [decks.supplies(vdd), decks.front_end(off, vdd), decks.slicers(off, vdd), "Cidle pad 0 1f",
              "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", ".control", "op",
              "let y_even = v(sum_e_p)-v(sum_e_n)", "let y_odd = v(sum_o_p)-v(sum_o_n)", "print y_even y_odd", ".endc"]
-    _, found = runner.run("summer_levels", "\n".join(lines), ["y_even", "y_odd"])
+    _, found = runner.run_quick("summer_levels", "\n".join(lines), ["y_even", "y_odd"])
     return {"even": found["y_even"], "odd": found["y_odd"]}
 
 
@@ -667,5 +685,5 @@ def noise(runner, codes, vdd, pad_level):
              "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", f"Vsrc src 0 dc {pad_level} ac 1", "Rsrc src pad 40",
              ".noise v(sum_e_p, sum_e_n) Vsrc dec 20 1e8 4e10", ".control", "run", "setplot noise2",
              "let noise_rms = onoise_total", "print noise_rms", ".endc"]
-    _, found = runner.run("noise", "\n".join(lines), ["noise_rms"])
+    _, found = runner.run_quick("noise", "\n".join(lines), ["noise_rms"])
     return found["noise_rms"]

@@ -102,7 +102,8 @@ def measure_blocks(runner, corner, log, idle_strobe=True):
     kick_shift, cut = sizing.kick_shift(found["dc_gain"], room, found["slicers"], searches, TRIM_MAX)
     log(f"clock decks: pad held {kick_shift * 1e3:.0f} mV from vref" +
         (", all the received swing allows and less than the trims' measured error asks" if cut else ""))
-    found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift)
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    found["clocks"] = {channel: blocks.clock_phases(runner, channel, trimmed, vdd, vref_volts, shift, process)
                        for channel, shift in (("long", kick_shift), ("short", -kick_shift))}
     for half in ("even", "odd"):
         changes = {found["clocks"][channel]["kicks"][half]["decision"]: found["clocks"][channel]["kicks"][half]["change_v"]
@@ -590,6 +591,8 @@ def main():
         figures, codes = model_figures(found, results)
         figures |= dfe_figures(found, codes, log)
     log("lane codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    if runner.retried:
+        log(f"run again after a failed start: {', '.join(runner.retried)}")
     block_seconds = sum(runner.cpu_seconds.values())
     log(f"block runs: {block_seconds:.0f} CPU s in {len(runner.cpu_seconds)} decks; largest " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in sorted(runner.cpu_seconds.items(), key=lambda item: -item[1])[:6]))

@@ -22,6 +22,23 @@ FATAL = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|inter
 FAILED_MEASURE = re.compile(r"(?im)^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
+# KLU for the transients of the pad, pulse, clock and idle decks. It gave the clock waveforms of
+# Sparse 1.3 to within 0.001 ps for about a fifth less CPU. It breaks .noise and can fail an
+# operating point or the first time step (the clock decks at ss_hot and ff with doubled wire loads,
+# and the lane's transient in 6 of 13 runs), so the small decks and the lane keep Sparse and a KLU
+# deck that fails so runs again.
+KLU = ".options klu"
+OP_FAILED = re.compile(r"(?i)\bop failed|operating point could not")
+STEP_FAILED = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
+FIRST_STEP = 1e-12
+# source stepping straight away: about 120 Newton iterations to the operating point against 550 to
+# 900 by ngspice's own route through dynamic gmin stepping
+QUICK_OP = ".option noopiter gminsteps=0"
+# Where source stepping fails, ngspice goes on to its transient operating point and reports
+# success, and after the quick route that point can be wrong (the pad with the driver at VDD read
+# 0.624 V at ss_cold against 0.662 V by the default route), so such a deck runs again.
+STEPPING_FAILED = re.compile(r"(?im)^\s*warning: source stepping failed")
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, stopped early or left out a result."""
@@ -55,6 +72,17 @@ def check_log(text, name="ngspice"):
         raise SimulationError(f"{name}: measure {', '.join(failed)} failed")
 
 
+def failed_at_start(text):
+    """True for a failed operating point, or a time step too small before FIRST_STEP."""
+    if OP_FAILED.search(text):
+        return True
+    step = STEP_FAILED.search(text)
+    try:
+        return bool(step) and float(step[1]) < FIRST_STEP
+    except ValueError:
+        return False
+
+
 def values(text):
     """The 'name = number' lines of a log, last value of each name."""
     found = {}
@@ -75,6 +103,7 @@ class Runner:
         self.trailer = "\n".join(f".param {name}={value}" for name, value in (params or {}).items())
         self.minutes = minutes
         self.cpu_seconds = {}
+        self.retried = []
 
     def run(self, name, body, expect=()):
         """Run a deck body and return (log text, values). expect names values that must be present."""
@@ -100,6 +129,29 @@ class Runner:
         if missing := [key for key in expect if key.lower() not in found or not np.isfinite(found[key.lower()])]:
             raise SimulationError(f"{name}: no value for {', '.join(missing)}")
         return text, found
+
+    def run_quick(self, name, body, expect=()):
+        """As run, with the operating point found by source stepping. A deck that fails, or whose
+        source stepping fails, runs again with ngspice's defaults, and its name is kept in retried."""
+        try:
+            text, found = self.run(name, f"{QUICK_OP}\n{body}", expect)
+            if not STEPPING_FAILED.search(text):
+                return text, found
+        except SimulationError:
+            pass
+        self.retried.append(f"{name} (default operating point)")
+        return self.run(name, body, expect)
+
+    def run_klu(self, name, body, expect=()):
+        """As run, under KLU. A deck that fails at its start so runs again with Sparse 1.3, and its
+        name is kept in retried; any other failure stands."""
+        try:
+            return self.run(name, f"{KLU}\n{body}", expect)
+        except SimulationError as error:
+            if not failed_at_start(str(error)):
+                raise
+        self.retried.append(f"{name} (Sparse 1.3)")
+        return self.run(name, body, expect)
 
     def table(self, name, columns):
         """Read a wrdata file written by a deck: one time (or frequency) column per vector pair."""

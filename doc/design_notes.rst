@@ -2054,3 +2054,214 @@ every CI run and then failed for want of memory. The bench is therefore not
 in the sign-off configuration. ``make flow`` runs it alone, and the eight flow
 rows stand on the open list as not built, with the reason above. The report
 reader's tests (``tests/test_flow.py``) run in CI.
+
+13 CPU time
+===========
+
+The plan holds CI at 12,000 CPU s, the block runs at 150 CPU s a corner and
+the lane transient at 0.5 to 0.8 CPU s a compared bit. In the whole sign-off
+run of 2026-12-20 21:31 UTC the block runs took 217 to 432 CPU s in each of
+their 21 runs (6,065 CPU s in all, 1,322 of them in the four runs of the
+planted fault ``clk180_driver_gate``), and the 13 lane transients 0.85 to
+1.13 CPU s a bit (3,122 CPU s in all). The notes below cut the block runs and
+the transients without leaving out a figure that the model or a row reads.
+The offset bench's decks are not changed. Hand runs of single decks were made on copies
+of the decks of that whole run, on 2026-12-21, with ngspice's start-up file of
+``signoff``. Every CPU figure here was taken on the shared machine, where the
+same work moves by a tenth or more with the load, so each cut is judged by a
+deck run beside its own reference at the same time, or by counting.
+
+13.1 KLU for the pad, pulse, clock and idle decks
+-------------------------------------------------
+
+ngspice ran every deck with its Sparse 1.3 solver. With ``.options klu`` the
+short channel's clock deck at tt took 42.5 CPU s against 51.7 s for the same
+deck with Sparse, run at the same time, and its clk0 and clk180 crossings
+agreed to 0.0005 ps. The idle-strobe, pad and summer pulse decks ran about a
+tenth faster. A trim-search deck of a few hundred devices ran no faster, and
+KLU breaks ``.noise``, so the small decks keep Sparse.
+
+Under KLU the operating point or the first time step failed where Sparse ran
+through: the long channel's clock deck at ss_hot and the short channel's at
+ff, both with doubled wire loads ("Transient op failed, timestep too small"),
+in ``signoff sim`` runs of the lane on 2026-12-21 (``build/attempt1``). A KLU
+deck whose operating point fails, or whose time step fails before 1 ps, now
+runs again with Sparse and is logged. In the runs of note 13.7 this happened
+to 3 of 42 clock decks.
+
+The lane deck at ff took 305 CPU s under KLU against 340 s with Sparse, run at
+the same time, with the summer outputs and the deserialiser words within
+20 uV of each other after the first 53 ps. But the lane's first time step
+failed under KLU ("Timestep too small" at 0.6 fs on the even slicer's tail
+node) in 6 of its 13 runs of note 13.7 (lane at tt, lane at ff with doubled
+wire loads, and lane_short at every corner), each time after most of the
+operating point's cost, and the reruns with Sparse left the 13 transients at
+3,278 CPU s against 3,122 s in the whole run. The lane therefore keeps
+Sparse.
+
+13.2 Operating points by source stepping
+----------------------------------------
+
+ngspice reaches the operating point of a block deck through dynamic gmin
+stepping, which took 549 of the 1,500 Newton iterations of a trim-search deck
+at tt, and 0.9 of its 2.5 CPU s. Source stepping from the start (``.option
+noopiter gminsteps=0``, as the offset bench uses) took 116. The trim-search,
+level, gain, summer-level, tap-step, pad-level and noise decks now start that
+way; a noise deck at ss_cold fell from 1.19 to 0.24 CPU s, with the noise
+0.07 % higher. The clock decks do not: at ff source stepping failed on the
+long channel's clock deck after 7 CPU s, and the whole deck ran again.
+
+Source stepping failed on the pad deck with the DRAM driver at VDD at
+ss_cold, and ngspice went on to its transient operating point and reported
+success with the pad at 0.624 V, where the default route gives 0.662 V. The
+reference code then moved from 38 to 31 and every later figure of that
+blocks run with it (``build/cpu_blocks_ss_cold``, 2026-12-21). A deck whose
+source stepping fails now runs again with ngspice's defaults and is logged;
+at ss_cold the two pad decks and the noise decks do.
+
+13.3 The short channel's clock deck ran twice at the slow corners
+-----------------------------------------------------------------
+
+At ss the strobe receiver's tail bias comes up late (note 6.18), and the
+clocks on the short channel ran from 0.79 ns at ss_hot and 1.41 ns at
+ss_cold, after the deck's first segment. Each run therefore simulated the
+short channel's clock deck twice, 24 strobe periods and then 25 or 28. The
+deck now starts with four more lead periods at ss (9 in place of 5), the lead
+that ss_cold needed, and runs once. A later start still moves the segments
+and runs the deck again.
+
+13.4 Supply step on the long channel only
+-----------------------------------------
+
+Each clock deck ended with a segment at code 63 and a supply 10 mV lower,
+whose clk0 move gives the clock path's supply sensitivity. Only the long
+channel's is read, by the margin estimate and the printed
+``clock_ps_per_mv``. The short channel's deck leaves that segment out, three
+strobe periods of 24 (21 now at tt and ff, 25 at ss). The kickback is still
+read up to the end of the code-63 segment.
+
+13.5 A clock edge let out by a code change read into a phase
+-------------------------------------------------------------
+
+The phase of each delay code was read from the rising edges in the last
+strobe period of its segment, which ended at the next segment's start. The
+code changes 20 ps before that, and an edge still inside the line can come
+out early. In the whole sign-off run of 2026-12-20 the short channel's
+clk180 at tt rose at 1.3454 ns and again at 1.4333 ns, 88 ps apart, inside
+the window of code 0, whose phase read 39.3 ps against 77 ps from the other
+probes' trend. That phase feeds the model's sampling instants of codes 0 to
+16. The period read now ends where the code change begins. Read this way
+from the same records, the phases of the whole run moved by 39.4 ps at that
+one probe, and by at most 1.1 ps at any other probe of the blocks runs and
+the draw-2 lane. The supply segment's period ends 20 ps earlier too, which
+moved the clock path's supply sensitivity at ss_cold from 0.460 to
+0.517 ps/mV and at ff from 0.149 to 0.139 ps/mV (tt and ss_hot within
+0.0001), and the margin estimate's jitter at ss_cold from 2.35 to 2.63 ps
+(blocks runs of note 13.7 against the whole run).
+
+13.6 Cuts tried and not taken
+-----------------------------
+
+A largest step of 3 ps in the short channel's clock deck at tt cost 50.0
+CPU s against 51.7 s and moved the clock crossings by 0.6 to 2 ps, and lost
+one edge at a code change. Three delay probes (0, 32 and 63) in place of five
+would shorten each clock deck by six strobe periods, but the probes at 16 and
+48 lie up to 2.7 ps off the straight line through the others (ss_cold,
+draw 2). Two strobe periods a probe in place of three would shorten the
+decks by as much, but at code 63, where the line holds about two periods,
+the second period after the change lay 17 to 28 ps off the third at the slow
+corners.
+
+13.7 Runs and result
+--------------------
+
+The runs below are ``signoff sim signoff/havrix.toml BENCH --corner C --out
+build/cpu_v_NAME`` or ``build/cpu_w_NAME -j 1`` on the schematic on
+2026-12-21, four at once, with the lane's two wire factors as separate runs
+(``--at wirefactor=1`` or ``2``); the fault's are the same on a copy with
+``tests/faults/clk180_driver_gate.patch`` applied. The ``cpu_v`` runs had the
+lane under KLU: the lane at tt and at ff with doubled loads and every
+lane_short run fell back to Sparse after a failed start, so their lane
+figures are Sparse's and their lane CPU includes the failed attempt; the
+others were run again with the lane on Sparse (``cpu_w``). The table gives
+the block runs' and the lane transient's CPU s beside the whole sign-off run
+of 2026-12-20 21:31 UTC.
+
+.. list-table:: CPU s by run, whole sign-off run of 2026-12-20 against the runs of 2026-12-21 (schematic)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Block runs before
+     - Block runs after
+     - Lane transient before
+     - Lane transient after
+   * - blocks
+     - tt, ss_hot, ss_cold, ff
+     - 258, 286, 303, 217
+     - 216, 231, 265, 255
+     - 
+     - 
+   * - lane
+     - tt, ss_hot, ss_cold, ff
+     - 280, 302, 336, 244
+     - 230, 214, 226, 204
+     - 221, 230, 227, 279
+     - 260, 259, 227, 338
+   * - lane, wirefactor 2
+     - tt, ss_hot, ss_cold, ff
+     - 255, 302, 329, 239
+     - 222, 278, 267, 260
+     - 238, 221, 211, 264
+     - 274, 268, 246, 311
+   * - lane_draw2
+     - ss_cold
+     - 255
+     - 198
+     - 248
+     - 240
+   * - lane_short
+     - tt, ss_hot, ss_cold, ff
+     - 266, 291, 341, 237
+     - 226, 250, 270, 207
+     - 234, 243, 217, 289
+     - 284, 301, 237, 310
+   * - blocks with clk180_driver_gate
+     - tt, ss_hot, ss_cold, ff
+     - 260, 338, 432, 292
+     - 238, 262, 262, 249
+     - 
+     - 
+
+The block runs fell from 6,065 to 5,030 CPU s over the 21 runs. The lane
+transients rose from 3,122 to 3,554 CPU s, although seven of them ran the
+same deck with the same solver as before. The machine was shared with other
+work, and the same deck took 15 to 20 % longer than in the whole run, so
+these totals understate the cut. The offset bench, unchanged but for the
+route of its gain deck, gave exactly the figures of the whole run at the four
+corners (``build/cpu_off_*``, 2026-12-21) in 364 to 452 CPU s against 325 to
+408 s, 8 to 12 % more for the same work. To measure the cut, the blocks bench of the
+branch before this section and of this one were run at the same time at
+ss_cold and ff (``build/cpu_ab_*``, 2026-12-21). The block runs took 363 and
+267 CPU s at ss_cold, and 262 and 234 CPU s at ff: 26 % less at the slow
+corners, where the short channel's clock deck no longer runs twice, and 11 %
+less at ff. Scaled to the whole run's block runs, that is about 910 CPU s
+less in the 11 runs at ss and 280 CPU s less in the 10 at tt and ff, so
+about 1,200 CPU s a CI run, with the lane transients unchanged. That is
+short of the 2,000 CPU s that CI must lose before the logic's flow goes in,
+and the block runs stay above 150 CPU s a corner and the lane transient
+above 0.8 CPU s a bit.
+
+Every row that was met in the whole run is met in these runs at every
+corner, and the model's gap to the transistors is 2.1 to 12.9 % (at most
+20 %). The lane at ff with doubled wire loads, where no row reads the error
+bits, gave one error bit unlike its own bit in 32 (none in the whole run):
+its block runs led the logic to a trim_even of 150 and a level of 21 where
+they had given 148 and 22. This was not looked into further. The timing
+margin at ss_cold, missed before, fell from 0.017 to 0.002 UI with the
+jitter of note 13.5. The idle clock path's supply current, read at the idle
+deck's operating point, now found under KLU, was 5.0 uA at ss_cold against
+7.1 uA before (6.05 against 6.07 uA at tt, the same at ss_hot and ff), within
+its 100 uA. The fault ``clk180_driver_gate`` still fails
+``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
+0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).

@@ -2,6 +2,7 @@
 # test_benches.py -- stimulus, mismatch draws and ngspice log checks
 # ==============================================================================
 
+import tempfile
 import unittest
 
 import numpy as np
@@ -123,6 +124,88 @@ class Logs(unittest.TestCase):
     def test_values_keeps_the_last(self):
         found = spice.values("a = 1.0\nb = 2e-3 at= 1\na = 3.5\n")
         self.assertEqual(found, {"a": 3.5, "b": 2e-3})
+
+
+class FakeRuns(unittest.TestCase):
+    """A runner whose ngspice is replaced by a list of answers, one per run."""
+
+    def runner(self, answers):
+        runner = spice.Runner(tempfile.mkdtemp(prefix="havrix-test-"), "")
+        runner.bodies = []
+
+        def run(name, body, expect=()):
+            runner.bodies.append(body)
+            answer = answers.pop(0)
+            if isinstance(answer, Exception):
+                raise answer
+            return answer, spice.values(answer)
+        runner.run = run
+        return runner
+
+
+class QuickOperatingPoint(FakeRuns):
+
+    def test_clean_quick_run_is_kept(self):
+        runner = self.runner(["Note: Source stepping completed\ny = 0.662\n"])
+        _, found = runner.run_quick("pad", "body")
+        self.assertEqual(found, {"y": 0.662})
+        self.assertEqual(runner.bodies, [f"{spice.QUICK_OP}\nbody"])
+        self.assertEqual(runner.retried, [])
+
+    def test_failed_stepping_runs_again_with_the_defaults(self):
+        runner = self.runner(["Warning: source stepping failed\nNote: Transient op finished successfully\ny = 0.624\n",
+                              "y = 0.662\n"])
+        _, found = runner.run_quick("pad", "body")
+        self.assertEqual(found, {"y": 0.662})
+        self.assertEqual(runner.bodies, [f"{spice.QUICK_OP}\nbody", "body"])
+        self.assertEqual(runner.retried, ["pad (default operating point)"])
+
+    def test_failed_quick_run_runs_again(self):
+        runner = self.runner([spice.SimulationError("pad: no value for y"), "y = 0.662\n"])
+        self.assertEqual(runner.run_quick("pad", "body")[1], {"y": 0.662})
+        self.assertEqual(runner.retried, ["pad (default operating point)"])
+
+    def test_failure_with_the_defaults_too_raises(self):
+        runner = self.runner(["Warning: source stepping failed\n", spice.SimulationError("pad: timestep too small")])
+        with self.assertRaises(spice.SimulationError):
+            runner.run_quick("pad", "body")
+
+
+class KluFallback(FakeRuns):
+
+    def test_clean_run_stays_under_klu(self):
+        runner = self.runner(["y = 1.0\n"])
+        self.assertEqual(runner.run_klu("clock", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.bodies, [f"{spice.KLU}\nbody"])
+        self.assertEqual(runner.retried, [])
+
+    def test_failed_operating_point_runs_again_with_sparse(self):
+        runner = self.runner([spice.SimulationError("clock_long: Error: Transient op failed, timestep too small"),
+                              "y = 1.0\n"])
+        self.assertEqual(runner.run_klu("clock_long", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.bodies, [f"{spice.KLU}\nbody", "body"])
+        self.assertEqual(runner.retried, ["clock_long (Sparse 1.3)"])
+
+    def test_first_step_failure_runs_again_with_sparse(self):
+        text = 'lane: doAnalyses: TRAN:  Timestep too small; time = 6.34766e-16, timestep = 1.875e-24: trouble with node "x.tail"'
+        runner = self.runner([spice.SimulationError(text), "y = 1.0\n"])
+        self.assertEqual(runner.run_klu("lane", "body")[1], {"y": 1.0})
+        self.assertEqual(runner.retried, ["lane (Sparse 1.3)"])
+
+    def test_start_failures_told_from_later_ones(self):
+        self.assertTrue(spice.failed_at_start("Error: Transient op failed, timestep too small"))
+        self.assertTrue(spice.failed_at_start("Timestep too small; time = 0, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = 4.51e-09, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = garbled"))
+        self.assertFalse(spice.failed_at_start("Timestep too small; time = e-, timestep = 1e-20"))
+        self.assertFalse(spice.failed_at_start(""))
+
+    def test_other_failure_is_not_run_again(self):
+        runner = self.runner([spice.SimulationError("lane: doAnalyses: TRAN:  Timestep too small; time = 4.5e-09, "
+                                                    "timestep = 1e-20"), "y = 1.0\n"])
+        with self.assertRaises(spice.SimulationError):
+            runner.run_klu("lane", "body")
+        self.assertEqual(len(runner.bodies), 1)
 
 
 if __name__ == "__main__":
