@@ -60,7 +60,9 @@ lane and its worked cases on the revised plan.
      - Logic on the controller clock, a Gray-pointer FIFO per slice, word
        clocks constrained at 0.6667 ns.
      - Logic bench cases ``random_word_phases`` and ``strobe_stopped``; the
-       word-clock constraint belongs to the flow, not built yet.
+       word clocks are constrained at 0.6667 ns in ``flow/constraint.sdc``,
+       with the FIFO crossings bounded by one word period, and the flow
+       has not routed yet (design note 12.7).
    * - DR4
      - The first trim spanned only the slicer input pair's sigma, about 2.9
        sigma of the whole drawn chain, and a capacitive trim loses reach at
@@ -113,8 +115,11 @@ lane and its worked cases on the revised plan.
        faults aim at short benches.
      - The ``blocks`` and ``lane`` runs print their CPU seconds. The two
        circuit faults rerun the ``ctle`` bench (about 17 CPU s in all) and
-       the ``blocks`` bench (about 1,350 CPU s over four corners), the
-       logic fault the ``logic`` bench (design notes section 10).
+       the ``blocks`` bench (967 CPU s of block runs over four corners in
+       the release run of 2026-12-21), the logic fault the ``logic`` bench
+       (design notes section 10). The datasheet, section 9, records CI's
+       CPU time. The layout's fault is not planted, because the flow does
+       not route (design note 12.8).
    * - R2.1
      - The plan did not say which data bit the one error bit of a word
        belongs to. A deserialiser that returns the newest even bit's error,
@@ -272,10 +277,13 @@ lane and its worked cases on the revised plan.
        12,450 to 14,400 CPU s.
      - Risks CI's time limit on two cores
      - The offset bench puts the three slicers of a draw in one deck, the
-       lane's time step is set by process from the start, and the block
-       runs' clock decks are shorter. The offset bench at ss_cold (410 CPU
-       s) and the block runs (199 to 343 CPU s) stay over the plan's 400 and
-       150 CPU s.
+       lane's time step is set by process from the start, the block runs'
+       clock decks are shorter, and the block decks run under KLU or find
+       their operating points by source stepping (design notes section 13).
+       The offset bench at ss_cold (443 CPU s) and the block runs (189 to
+       267 CPU s) stay over the plan's 400 and 150 CPU s, and the logic's
+       flow, at 3,014 CPU s to global routing against 900, is kept out of
+       CI until it routes.
      - ``time`` around ``.ci/run`` on a clean clone: 7,592 CPU s, 23.4
        minutes on 8 cores, in the closing run of 2026-12-20 before
        ``lane_short`` and the circuit faults, and 12,759 CPU s, 41.5 minutes
