@@ -143,33 +143,33 @@ slice at once, so that the eight engines start together. Addresses with ``reg_ad
 offsets 0xE and 0xF, read 0. Every register is on the controller clock and is reset by ``rst_n``.
 The registers of slice s are listed below.
 
-==========  ====================================  =====  =====  =============================================================================================
-Offset      Field                                 Width  Reset  Meaning
-==========  ====================================  =====  =====  =============================================================================================
-0x0         ``odt``                               5      0      termination code, read and write
-0x1         ``vref_code``                         6      0      reference code, read and write
-0x2         ``ctle_code``                         3      0      CTLE code, read and write
-0x3         ``dly``                               6      0      strobe delay code, read and write
-0x4         ``trim_even``                         8      128    read and write, loaded by calibration
-0x5         ``trim_odd``                          8      128    read and write, loaded by calibration
-0x6         ``trim_err``                          8      128    read and write, loaded by calibration
-0x7         ``h1``                                6      0      read and write, loaded by adaptation
-0x8         ``h2``                                5      0      read and write, loaded by adaptation
-0x9         ``level``                             6      0      read and write, loaded by adaptation
-0xA bit 0   ``start``                             1      0      pulse: restarts training from any phase, reads 0
-0xA bit 1   ``pattern_ready``                     1      0      level: the DRAM sends PRBS7, adaptation may start
-0xA bit 2   ``short_mode``                        1      0      level: short-channel mode, acts in mission only
-0xA bit 3   ``prbs_loopback``                     1      0      level: the checker takes the slice's PRBS7 generator
-0xA bit 4   ``prbs_inject``                       1      0      pulse: inverts one generated bit, reads 0
-0xB bit 0   ``cal_done``                          1      0      read only, the three trims were accepted
-0xB bit 1   ``cal_timeout``                       1      0      read only, strobe or calibration ended without accepted trims
-0xB bit 2   ``adapt_done``                        1      0      read only, adaptation converged
-0xB bit 3   ``adapt_timeout``                     1      0      read only, pattern wait or adaptation ended without convergence
-0xB bit 4   ``prbs_lock``                         1      0      read only, the checker has locked
-0xB 10:8    phase                                 3      0      read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
-0xC         ``prbs_errors``                       16     0      read only, wrong bits since lock, saturating
-0xD         ``train_cycles``                      16     0      read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out, saturating
-==========  ====================================  =====  =====  =============================================================================================
+==========  ====================================  =====  =====  ========  =============================================================================================
+Offset      Field                                 Width  Reset  Domain    Meaning
+==========  ====================================  =====  =====  ========  =============================================================================================
+0x0         ``odt``                               5      0      ``clk``   termination code, read and write
+0x1         ``vref_code``                         6      0      ``clk``   reference code, read and write
+0x2         ``ctle_code``                         3      0      ``clk``   CTLE code, read and write
+0x3         ``dly``                               6      0      ``clk``   strobe delay code, read and write
+0x4         ``trim_even``                         8      128    ``clk``   read and write, loaded by calibration
+0x5         ``trim_odd``                          8      128    ``clk``   read and write, loaded by calibration
+0x6         ``trim_err``                          8      128    ``clk``   read and write, loaded by calibration
+0x7         ``h1``                                6      0      ``clk``   read and write, loaded by adaptation
+0x8         ``h2``                                5      0      ``clk``   read and write, loaded by adaptation
+0x9         ``level``                             6      0      ``clk``   read and write, loaded by adaptation
+0xA bit 0   ``start``                             1      0      ``clk``   pulse: restarts training from any phase, reads 0
+0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, adaptation may start
+0xA bit 2   ``short_mode``                        1      0      ``clk``   level: short-channel mode, acts in mission only
+0xA bit 3   ``prbs_loopback``                     1      0      ``clk``   level: the checker takes the slice's PRBS7 generator
+0xA bit 4   ``prbs_inject``                       1      0      ``clk``   pulse: inverts one generated bit, reads 0
+0xB bit 0   ``cal_done``                          1      0      ``clk``   read only, the three trims were accepted
+0xB bit 1   ``cal_timeout``                       1      0      ``clk``   read only, strobe or calibration ended without accepted trims
+0xB bit 2   ``adapt_done``                        1      0      ``clk``   read only, adaptation converged
+0xB bit 3   ``adapt_timeout``                     1      0      ``clk``   read only, pattern wait or adaptation ended without convergence
+0xB bit 4   ``prbs_lock``                         1      0      ``clk``   read only, the checker has locked
+0xB 10:8    phase                                 3      0      ``clk``   read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
+0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since lock, saturating
+0xD         ``train_cycles``                      16     0      ``clk``   read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out, saturating
+==========  ====================================  =====  =====  ========  =============================================================================================
 
 A write is masked to the field's width. A write to the control register sets all five bits, so
 ``pattern_ready``, ``short_mode`` and ``prbs_loopback`` must be written again with each ``start``.
@@ -486,12 +486,15 @@ Run                          Commit      CPU s   Wall minutes  Sign-off verdict
 ===========================  ==========  ======  ============  =====================
 2026-12-20 22:13 UTC         3696dcc     12,759  41.5          SIGNOFF OPEN
 2026-12-20 23:09 UTC         8c11bda     11,422  38.1          SIGNOFF OPEN
+2026-12-21 03:21 UTC         f5c5684     10,574  33.2          SIGNOFF OPEN
 ===========================  ==========  ======  ============  =====================
 
-The last clean-clone run is inside the plan's 12,000 CPU s and over its 30 minutes. CI's CPU time
-varies by about a tenth between runs of the same work, and the block runs (240 to 390 CPU s a run
-against 150) and the lane transients (0.99 to 1.41 CPU s a compared bit against 0.5 to 0.8) are
-what is over the plan.
+The last clean-clone run is inside the plan's 12,000 CPU s and over its 30 minutes. It leaves out
+the logic's OpenROAD flow, which does not route yet and took 3,014 CPU s to global routing alone
+(design notes section 12), so the budget is not shown for the whole specification. CI's CPU time
+varies by about a tenth between runs of the same work. The block runs (189 to 267 CPU s a run
+against 150) and the lane transients (0.69 to 1.13 CPU s a compared bit against 0.5 to 0.8) are
+over the plan.
 
 10 Plots
 ========
@@ -669,10 +672,10 @@ on 2026-12-21 at 02:38 UTC on the tree of commit 68a569d. A row under a key of t
      - the flow took 3,014 CPU s to the end of global routing (pin access 2,215 s of it) against 900 for the whole flow, in the run of 2026-12-21 (design note 12.7)
    * - ci_wall_time
      - —
-     - the closing .ci/run on a clean clone of commit 3696dcc took 41.5 minutes on 8 cores against the plan's 30 (38.1 on commit 8c11bda, 39.6 in the whole sign-off run of 2026-12-20 21:31 UTC): its spec stage took 30 minutes, and its faults stage 10.6 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
+     - the closing .ci/run on a clean clone of commit f5c5684 took 33.2 minutes on 8 cores against the plan's 30 (34.0 in the release run of 2026-12-21 02:38 UTC): its spec stage took 25.2 minutes, led by the lane runs of 517 to 601 CPU s each, and its faults stage 7.5 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
    * - ci_cpu
      - —
-     - CI's CPU time sits at the plan's 12,000 CPU s and varies by about a tenth between runs of the same work: 12,759 CPU s (user and system, by time) in the .ci/run on a clean clone of commit 3696dcc, 11,422 in the one on commit 8c11bda and 11,475 in the whole sign-off run of 2026-12-20 21:31 UTC, with the same figures. The block runs (240 to 390 CPU s a run against 150, in 21 runs with the fault's) and the lane transients (0.99 to 1.41 CPU s a bit against 0.5 to 0.8) are what is over
+     - CI took 10,574 CPU s (user and system, by time) in the .ci/run on a clean clone of commit f5c5684 and 10,877 in the release run of 2026-12-21 02:38 UTC, inside the plan's 12,000 only because the logic's flow is left out: the flow took 3,014 CPU s to global routing alone, and its planted fault would rerun it, so the whole specification does not fit the budget until the flow comes near the plan's 900 CPU s
 
 .. list-table:: Parts of the specification not built
    :header-rows: 1

@@ -287,8 +287,10 @@ lane and its worked cases on the revised plan.
      - ``time`` around ``.ci/run`` on a clean clone: 7,592 CPU s, 23.4
        minutes on 8 cores, in the closing run of 2026-12-20 before
        ``lane_short`` and the circuit faults, and 12,759 CPU s, 41.5 minutes
-       with them (commit 3696dcc), over the plan's 12,000 and 30 minutes and
-       listed as open; every bench prints its CPU seconds.
+       with them (commit 3696dcc), and 10,574 CPU s, 33.2 minutes after
+       the cuts of design notes section 13 (commit f5c5684, 2026-12-21),
+       with the logic's flow left out; the wall time and the flow stay
+       open. Every bench prints its CPU seconds.
    * - DR21
      - ``short_mode`` set before ``start`` turned the error slicer off
        through calibration, and a code written during adaptation left its

@@ -182,21 +182,20 @@ alone. `doc/wire_bathtub_ss_hot.png` is the model's bathtub at ss_hot from the l
 `lane_ss_hot_w1` and `lane_ss_hot_w2`, and `doc/wire_training_tt.png` the logic's training trace
 at tt on the measurements of `lane_tt_w1` (`make wire-plots`).
 
-The closing run of `.ci/run` on a clean clone of commit 3696dcc (2026-12-20, 22:13 UTC, with
-`../shared` beside it and an empty HOME) passed its 248 unit tests and ended `signoff run` with
-SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3. Its 136 figures
-equal those of the recorded run. It took 41.5 minutes on 8 cores and 12,759 CPU s (user and
-system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so both are missed and listed
-as open items. The same work cost 11,475 CPU s and 39.6 minutes in the recorded run, and every
-bench took 5 to 20 % more CPU in the closing run. A last run of `.ci/run` on a clean clone of
-commit 8c11bda (2026-12-20, 23:09 UTC, documents changed only) exited 0 with the same 136 figures
-and SIGNOFF OPEN, in 38.1 minutes and 11,422 CPU s. In it a lane run cost 554 to 661 CPU s with its
-block runs (240 to 390 CPU s of them) and 0.99 to 1.41 CPU s a compared bit in its transient, a
-`lane_short` run 590 to 647 CPU s, the offset bench 371 to 479 CPU s a corner, the logic bench
-110 CPU s, and the faults check 634 s of wall time, most of it the `blocks` bench of the fault
-`clk180_driver_gate`, which sign-off runs at two corners at a time. The eye of the typical lane at
+The closing run of `.ci/run` on a clean clone of commit f5c5684 (2026-12-21, 03:21 UTC, with
+`../shared` beside it and an empty HOME) passed its 310 unit tests and ended `signoff run` with
+SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3. Its 154 figures
+equal those of the recorded run. It took 33.2 minutes on 8 cores and 10,574 CPU s (user and
+system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so the wall time is missed and
+listed as an open item. The CPU time is inside the budget only because the logic's flow is left
+out of sign-off (below). In the recorded run a lane run cost 517 to 601 CPU s with its block runs
+(189 to 267 CPU s a run, 217 to 390 before the cuts of design notes section 13) and 0.69 to 1.13
+CPU s a compared bit in its transient, a `lane_short` run 486 to 551 CPU s, the offset bench 341 to
+443 CPU s a corner, the logic bench 92 CPU s, and the faults check 558 s of wall time, most of it
+the `blocks` bench of the fault `clk180_driver_gate`, which sign-off runs at two corners at a time. The eye of the typical lane at
 the summer outputs is `doc/lane_eye_tt.png` (made by `benches/plot_eye.py` from the tt lane of the
-closing CI run on commit 708d025, whose lane figures are those of the recorded run); the channels' loss
+closing CI run on commit 708d025, whose tt lane gave 123.07 mV and 0.768 UI as the recorded run
+does); the channels' loss
 is `doc/channel_loss.png`.
 
 The logic's OpenROAD flow (`flow/`, `make flow`) is written but does not route yet. Its run of
