@@ -2126,8 +2126,8 @@ At ss the strobe receiver's tail bias comes up late (note 6.18), and the
 clocks on the short channel ran from 0.79 ns at ss_hot and 1.41 ns at
 ss_cold, after the deck's first segment. Each run therefore simulated the
 short channel's clock deck twice, 24 strobe periods and then 25 or 28. The
-deck now starts with four more lead periods at ss (9 in place of 5), the lead
-that ss_cold needed, and runs once. A later start still moves the segments
+deck now starts with four more strobe periods ahead of its first segment at
+ss (9 in place of 5), the start that ss_cold needed, and runs once. A later start still moves the segments
 and runs the deck again.
 
 13.4 Supply step on the long channel only

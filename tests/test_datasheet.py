@@ -120,7 +120,7 @@ class Record(unittest.TestCase):
         folder = run_folder(self.folder.name)
         self.assertEqual(datasheet.read_flow_figures(folder), {})
         (folder / "spec" / "flow" / "tt").mkdir(parents=True)
-        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.log"))
+        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.txt"))
         figures = datasheet.read_flow_figures(folder)
         self.assertEqual(figures[datasheet.FLOW_CELLS], 18250)
         self.assertEqual(figures[datasheet.FLOW_AREA], 5120.5)
@@ -129,7 +129,7 @@ class Record(unittest.TestCase):
     def test_garbled_flow_figure_fails(self):
         folder = run_folder(self.folder.name)
         (folder / "spec" / "flow" / "tt").mkdir(parents=True)
-        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.log").replace("= 18250", "= 18k"))
+        (folder / "spec" / "flow" / "tt" / "command.log").write_text(case("flow.txt").replace("= 18250", "= 18k"))
         with self.assertRaises(datasheet.RecordError):
             datasheet.read_flow_figures(folder)
 

@@ -31,7 +31,7 @@ def case(name):
 
 
 def reports():
-    return {"slow": case("flow_report_slow.log"), "fast": case("flow_report_fast.log")}
+    return {"slow": case("flow_report_slow.txt"), "fast": case("flow_report_fast.txt")}
 
 
 def replace_once(text, old, new):
@@ -138,7 +138,7 @@ class Refusals(unittest.TestCase):
 
     def test_swapped_corners(self):
         with self.assertRaises(ReportError):
-            self.figures(slow=case("flow_report_fast.log"), fast=case("flow_report_slow.log"))
+            self.figures(slow=case("flow_report_fast.txt"), fast=case("flow_report_slow.txt"))
 
     def test_empty_reports(self):
         for name in ("sdc", "slow", "fast", "route"):
@@ -147,23 +147,23 @@ class Refusals(unittest.TestCase):
 
     def test_session_stopped(self):
         with self.assertRaises(ReportError):
-            self.figures(slow=replace_once(case("flow_report_slow.log"), "havrix_report end\n", ""))
+            self.figures(slow=replace_once(case("flow_report_slow.txt"), "havrix_report end\n", ""))
 
     def test_slack_line_missing_or_garbled(self):
-        text = case("flow_report_fast.log")
+        text = case("flow_report_fast.txt")
         hold = [line for line in text.splitlines() if line.startswith("worst slack min")][0]
         for broken in ("", "worst slack min nan", "worst slack min -", "worst slack min 12.3.4"):
             with self.subTest(line=broken), self.assertRaises(ReportError):
                 self.figures(fast=replace_once(text, hold, broken))
 
     def test_slack_line_twice(self):
-        text = case("flow_report_slow.log")
+        text = case("flow_report_slow.txt")
         setup = [line for line in text.splitlines() if line.startswith("worst slack max")][0]
         with self.assertRaises(ReportError):
             self.figures(slow=replace_once(text, setup, setup + "\n" + setup))
 
     def test_unit_missing_or_unknown(self):
-        text = case("flow_report_slow.log")
+        text = case("flow_report_slow.txt")
         unit = [line for line in text.splitlines() if line.strip().startswith("time ")][0]
         for broken in ("", unit.replace("ps", "us")):
             with self.subTest(line=broken), self.assertRaises(ReportError):
@@ -172,7 +172,7 @@ class Refusals(unittest.TestCase):
     def test_unit_scales_slack_and_periods(self):
         texts = {}
         for corner in ("slow", "fast"):
-            text = case(f"flow_report_{corner}.log")
+            text = case(f"flow_report_{corner}.txt")
             unit = [line for line in text.splitlines() if line.strip().startswith("time ")][0]
             texts[corner] = replace_once(text, unit, unit.replace("ps", "ns"))
         found = self.figures(slow=texts["slow"], fast=texts["fast"])
@@ -182,7 +182,7 @@ class Refusals(unittest.TestCase):
             self.figures(slow=texts["slow"])
 
     def test_corners_read_different_layouts(self):
-        text = case("flow_report_fast.log")
+        text = case("flow_report_fast.txt")
         cells = [line for line in text.splitlines() if line.startswith("havrix_cells ")][0]
         with self.assertRaises(ReportError):
             self.figures(fast=replace_once(text, cells, "havrix_cells 12"))
@@ -200,7 +200,7 @@ class Refusals(unittest.TestCase):
 
     def test_router_unfinished_or_uncounted(self):
         with self.assertRaises(ReportError):
-            self.figures(route=case("flow_route_stopped.log"))
+            self.figures(route=case("flow_route_stopped.txt"))
         with self.assertRaises(ReportError):
             self.figures(route=ROUTE_DONE.replace("Complete detail routing.", ""))
         with self.assertRaises(ReportError):
