@@ -487,6 +487,7 @@ Run                          Commit      CPU s   Wall minutes  Sign-off verdict
 2026-12-20 22:13 UTC         3696dcc     12,759  41.5          SIGNOFF OPEN
 2026-12-20 23:09 UTC         8c11bda     11,422  38.1          SIGNOFF OPEN
 2026-12-21 03:21 UTC         f5c5684     10,574  33.2          SIGNOFF OPEN
+2026-12-21 03:57 UTC         25cd427     9,664   30.1          SIGNOFF OPEN
 ===========================  ==========  ======  ============  =====================
 
 The last clean-clone run is inside the plan's 12,000 CPU s and over its 30 minutes. It leaves out
@@ -672,10 +673,10 @@ on 2026-12-21 at 02:38 UTC on the tree of commit 68a569d. A row under a key of t
      - the flow took 3,014 CPU s to the end of global routing (pin access 2,215 s of it) against 900 for the whole flow, in the run of 2026-12-21 (design note 12.7)
    * - ci_wall_time
      - —
-     - the closing .ci/run on a clean clone of commit f5c5684 took 33.2 minutes on 8 cores against the plan's 30 (34.0 in the release run of 2026-12-21 02:38 UTC): its spec stage took 25.2 minutes, led by the lane runs of 517 to 601 CPU s each, and its faults stage 7.5 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
+     - the .ci/run on a clean clone of commit f5c5684 took 33.2 minutes on 8 cores against the plan's 30, and the one on commit 25cd427 30.1 minutes (34.0 in the release run of 2026-12-21 02:38 UTC): its spec stage took 25.2 minutes, led by the lane runs of 517 to 601 CPU s each, and its faults stage 7.5 minutes, most of it the blocks bench of the fault clk180_driver_gate at four corners, which sign-off runs two at a time
    * - ci_cpu
      - —
-     - CI took 10,574 CPU s (user and system, by time) in the .ci/run on a clean clone of commit f5c5684 and 10,877 in the release run of 2026-12-21 02:38 UTC, inside the plan's 12,000 only because the logic's flow is left out: the flow took 3,014 CPU s to global routing alone, and its planted fault would rerun it, so the whole specification does not fit the budget until the flow comes near the plan's 900 CPU s
+     - CI took 10,574 CPU s (user and system, by time) in the .ci/run on a clean clone of commit f5c5684, 9,664 in the one on commit 25cd427, and 10,877 in the release run of 2026-12-21 02:38 UTC, inside the plan's 12,000 only because the logic's flow is left out: the flow took 3,014 CPU s to global routing alone, and its planted fault would rerun it, so the whole specification does not fit the budget until the flow comes near the plan's 900 CPU s
 
 .. list-table:: Parts of the specification not built
    :header-rows: 1

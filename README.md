@@ -187,8 +187,10 @@ The closing run of `.ci/run` on a clean clone of commit f5c5684 (2026-12-21, 03:
 SIGNOFF OPEN, every failure on `signoff/pending` and the faults check at 3 of 3. Its 154 figures
 equal those of the recorded run. It took 33.2 minutes on 8 cores and 10,574 CPU s (user and
 system, by `time`), against the plan's 30 minutes and 12,000 CPU s, so the wall time is missed and
-listed as an open item. The CPU time is inside the budget only because the logic's flow is left
-out of sign-off (below). In the recorded run a lane run cost 517 to 601 CPU s with its block runs
+listed as an open item. A last run on a clean clone of commit 25cd427 (03:57 UTC, test inputs
+renamed and documents changed only) exited 0 with the same 154 figures and SIGNOFF OPEN, in 30.1
+minutes and 9,664 CPU s, so CPU time varies by about a tenth between runs of the same work. The
+CPU time is inside the budget only because the logic's flow is left out of sign-off (below). In the recorded run a lane run cost 517 to 601 CPU s with its block runs
 (189 to 267 CPU s a run, 217 to 390 before the cuts of design notes section 13) and 0.69 to 1.13
 CPU s a compared bit in its transient, a `lane_short` run 486 to 551 CPU s, the offset bench 341 to
 443 CPU s a corner, the logic bench 92 CPU s, and the faults check 558 s of wall time, most of it
