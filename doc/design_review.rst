@@ -13,8 +13,9 @@ the cases R2.1 and R2.2, which were found by reading alone and are entered
 here as they held for the plan. The figures in the failing cases are the
 review's worked cases on the plan, not runs of this design; a figure of this
 design names its run. The review of the first lane and of the revised plan
-added DR9 to DR21. Their failing cases are that review's runs of the first
-lane and its worked cases on the revised plan.
+added DR9 to DR21, and the review of the lane with its logic flow added DR22
+to DR30. Their failing cases are that review's runs and its worked cases on
+the revised plan. DR23 to DR29 belong to later parts and say so.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +297,94 @@ lane and its worked cases on the revised plan.
        through calibration, and a code written during adaptation left its
        loop open.
      - False time-outs
-     - Code writes and ``short_mode`` take effect only in mission; written
-       during training they wait.
-     - Logic case ``writes_during_training``. Bench ``lane_short`` writes
-       ``short_mode`` in mission after the RTL's training on the short
-       channel and drives the transistor slice with the lane's ports.
+     - ``short_mode`` is a stored level that acts only in mission. The
+       first fix held a code written during training until mission; the
+       lean logic refuses it instead and sets a sticky status bit (DR30).
+     - Logic cases ``writes_during_training`` and ``code_write_refused``.
+       Bench ``lane_short`` writes ``short_mode`` in mission after the
+       RTL's training on the short channel and drives the transistor slice
+       with the lane's ports.
+   * - DR22
+     - One training engine a slice, each with its own phase machine,
+       counters and code histories, and an asynchronous reset on every
+       register, synthesised to 48,225 ASAP7 cells with 7,317 flip-flops
+       and 5,779 tie cells. Pin access alone took 2,215 CPU s and the
+       detailed router outgrew the machine's memory, so no layout routed.
+     - Blocks the flow rows and the layout fault
+     - One sequencer for the lane and one shared end-of-step unit,
+       per-slice state only, synchronous reset outside the reset
+       synchronisers and the FIFOs' write-side control, convergence with
+       no stored history, at most 20,000 cells, 4,000 flip-flops and 200
+       tie cells after the floorplan, and the flow within 3,500 CPU s and
+       10 GB on the review's machine.
+     - Bench ``flow`` in ``signoff/havrix.toml`` prints ``cells``,
+       ``flip_flops``, ``tie_cells``, ``core_area_um2``, ``cpu_s`` and
+       ``peak_memory_gb`` beside the eight flow rows, and the project rows
+       ``flow_cells`` and ``flow_tie_cells`` hold the cell budgets.
+   * - DR23
+     - At ff the data slicer's clock edge moves the summer output by about
+       15 mV before the integration nodes split, inside the sampling
+       aperture where the tap-1 bench, the model's settled fraction and
+       the lane's eye are read.
+     - Decisions near the threshold flip, and the ff figures are not what
+       the slicer sees
+     - Not built yet. The kick is to be kept off the summer outputs.
+     - Not covered yet. The tap-1 row at every corner with the summer read
+       at the start of integration, and the lane over more draws.
+   * - DR24
+     - The strobe receiver's tail gate is fed through a device with 0.24 V
+       of drive at ss_cold, so the first clock edge comes 1.07 ns after
+       ``wck_en``.
+     - Late start at the cold end
+     - Not built yet. A local decoupled mirror for the tail gate.
+     - Not covered yet. First clock edge within 0.6 ns of ``wck_en``.
+   * - DR25
+     - The parked divider's nodes float to 0.21 to 0.42 V at ff with
+       0.665 V and 105 C, and each start picks one of four word phases.
+     - Idle current and a word phase that training does not set
+     - Not built yet. A divider held in reset while ``wck_en`` is low.
+     - Not covered yet. The idle rows at that crossed corner and a
+       start-up case.
+   * - DR26
+     - The tap-1 bench drives each summer from its own ideal source and
+       clocks, not the slice's shared CTLE output and clock drivers.
+     - The tap-1 row can pass while the slice is slower
+     - Not built yet. Tap-1 timed on the slice's own CTLE output, clock
+       drivers and wire capacitors.
+     - Not covered yet. The tap-1 row on the new bench at every corner.
+   * - DR27
+     - On other mismatch draws 11 to 15 of 24 to 30 error bits disagree
+       with the check's level, which is taken far from the lane's trim
+       code.
+     - The error slicer is unchecked on every draw but one
+     - Not built yet. The error slicer's threshold measured at the lane's
+       own codes.
+     - Not covered yet. The eout rows at the second draw.
+   * - DR28
+     - Mismatch draws follow netlist order, so a device added to one cell
+       moves every later draw.
+     - Design fixes are refused for the wrong reason
+     - Not built yet. Draws keyed by instance path and seed.
+     - Not covered yet. A unit test and ``make draws`` over eight draws.
+   * - DR29
+     - About twenty unregulated CMOS stages give the clock path 0.14 to
+       0.52 ps/mV, and the clk0-to-clk180 spacing is off by up to 6.24 ps
+       over 20 draws.
+     - The lane would not hold 1e-12 at the slow corners
+     - Beyond the specification, after DR22 to DR28.
+     - Not covered yet. The stretch timing-margin row, missed and printed.
+   * - DR30
+     - The revised logic's per-slice state came to about 26,000 cells
+       against a first budget of 16,000, tie cells appear only at the
+       floorplan's tie-fanout repair, refusing every write during training
+       refused ``pattern_ready``, and a convergence rule that counts
+       reversals never converges a code held at a range end.
+     - False time-outs and a budget that fails by construction
+     - One shared end-of-step unit, 20,000 cells and 200 tie cells counted
+       after the floorplan, only code writes refused, ``start`` and
+       ``pattern_ready`` always taken, ``short_mode`` acting only in
+       mission, and convergence as a 2-LSB band kept for 16 steps with a
+       step held at a range end counting as kept.
+     - Bench ``flow``'s cell, tie-cell, CPU and memory figures. Logic
+       cases ``code_write_refused``, ``retrain_from_short_mode`` and
+       ``h2_held_at_zero``, and the reset test with every output known.
