@@ -47,6 +47,8 @@ BROADCAST = 0x80
 START, PATTERN_READY, SHORT_MODE, LOOPBACK, INJECT = 1, 2, 4, 8, 16
 PHASES = ("idle", "strobe", "calibrate", "pattern", "adapt", "mission", "stopped", "unknown")
 FLAGS = ("cal_done", "cal_timeout", "adapt_done", "adapt_timeout", "prbs_lock")
+# a code write refused in training sets this status bit until the next start
+REFUSED_BIT = 5
 TIMEOUTS = ("cal_timeout", "adapt_timeout")
 
 # output ports of the lane: name, bits a slice
@@ -65,6 +67,7 @@ def address(slice_index, register):
 
 def decode_status(word):
     found = {name: bool(word >> bit & 1) for bit, name in enumerate(FLAGS)}
+    found["write_refused"] = bool(word >> REFUSED_BIT & 1)
     found["phase"] = PHASES[word >> 8 & 7]
     return found
 
@@ -304,7 +307,7 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
             "reason": (f"no training time: {', '.join(raised)}" if raised else
                        None if flags["adapt_done"] else f"no training time: training ended in {flags['phase']}"),
             "prbs_errors": registers["prbs_errors"], "flipped": run.flipped,
-            "phase_seen": dict(run.phase_since), "words": run.written * CHUNK_WORDS})
+            "phase_seen": dict(run.phase_since), "cal_seen": run.cal_seen, "words": run.written * CHUNK_WORDS})
     return {"slices": results, "cycles": cycle, "hung": finishing is None}
 
 

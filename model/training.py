@@ -42,6 +42,7 @@ SETTLE_CYCLES = 16
 STEP_LIMIT = 3 * 64
 VOTE_THRESHOLD = 16
 STABLE_STEPS = 16
+BAND = 2
 CODE_LIMITS = {"level": LEVEL_MAX, "h1": H1_MAX, "h2": H2_MAX}
 START_CODES = {"level": 0, "h1": 0, "h2": 0}
 
@@ -139,15 +140,25 @@ def votes(words, errors):
             "h2": int((sign * (2 * words[counted, 4].astype(int) - 1)).sum())}
 
 
-def stable(history):
-    if len(history) < STABLE_STEPS:
-        return False
-    window = history[-STABLE_STEPS:]
-    return all(max(step[name] for step in window) - min(step[name] for step in window) <= 2 for name in CODE_LIMITS)
+def kept_steps(places, kept, before, after):
+    """Steps for which every code has stayed within a band of three codes (2 LSB).
+
+    places holds each code's place in its band, 0 at the bottom. A code that leaves its band takes
+    the band along with the code at the band's edge, and the count starts again at 1; a code held
+    at a range end stays in its band.
+    """
+    left = False
+    for name in CODE_LIMITS:
+        place = places[name] + after[name] - before[name]
+        if not 0 <= place <= BAND:
+            left = True
+            place = min(max(place, 0), BAND)
+        places[name] = place
+    return 1 if left else min(kept + 1, STABLE_STEPS)
 
 
 def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
-    """Adapt level, h1 and h2 together until every code dithers within one LSB, or a limit is hit.
+    """Adapt level, h1 and h2 together until every code has kept within its band, or a limit is hit.
 
     idle is the number of bits before PRBS7 starts, or None for a line that stays idle.
     """
@@ -170,7 +181,8 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
     accumulators = {name: 0 for name in CODE_LIMITS}
     decisions = np.zeros(count, np.int8)
     y = np.zeros(count)
-    history, flags = [], {"adapt_timeout": False, "no_activity": False}
+    places, kept = {name: 0 for name in CODE_LIMITS}, 0
+    flags = {"adapt_timeout": False, "no_activity": False}
     cycles, idle_steps = 0, 0
 
     # words start on a bit of the even slicer
@@ -189,6 +201,7 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
         # votes of a step that looks like PRBS7
         is_active = active(decisions[stop - step_bits:stop])
         changed = False
+        before = dict(codes)
         if is_active:
             idle_steps = 0
             for name, vote in votes(words, errors).items():
@@ -198,10 +211,10 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
                     changed |= moved != codes[name]
                     codes[name] = moved
                     accumulators[name] = 0
-            history.append(dict(codes))
+            kept = kept_steps(places, kept, before, codes)
         else:
             idle_steps += 1
-            history.clear()
+            kept = 0
             accumulators = {name: 0 for name in CODE_LIMITS}
         # settling, words unused
         if changed:
@@ -210,7 +223,7 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
             position, cycles = stop, cycles + SETTLE_CYCLES
         trace.append({"step": step, "cycle": first_cycle + cycles, "active": is_active, **codes})
 
-        if stable(history):
+        if kept >= STABLE_STEPS:
             return codes, cycles, flags
         if idle_steps >= IDLE_STEP_LIMIT:
             flags["no_activity"] = True

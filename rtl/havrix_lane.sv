@@ -48,34 +48,71 @@ module havrix_lane #(
     havrix_reset_sync controller_reset (.clk(clk), .rst_n(rst_n), .rst_out_n(clk_rst_n));
 
     // ---------------------------------------------------------------------------
-    // Register block
+    // Register port
     // ---------------------------------------------------------------------------
 
-    logic [SLICES-1:0]                training, trims_found, taps_found;
-    logic [SLICES-1:0][TRIM_BITS-1:0] found_even, found_odd, found_error;
-    logic [SLICES-1:0][5:0]           found_h1, found_level;
-    logic [SLICES-1:0][4:0]           found_h2;
-    logic [SLICES-1:0][15:0]          status, prbs_errors, train_cycles;
+    logic                             start;
+    logic [SLICES-1:0]                code_write, control_write;
+    logic [SLICES-1:0][15:0]          readback;
+    logic [15:0]                      train_cycles;
 
-    logic [SLICES-1:0][4:0]           odt_set;
-    logic [SLICES-1:0][5:0]           vref_set, dly_set, h1_set, level_set;
-    logic [SLICES-1:0][2:0]           ctle_set;
-    logic [SLICES-1:0][4:0]           h2_set;
-    logic [SLICES-1:0][TRIM_BITS-1:0] trim_even_set, trim_odd_set, trim_error_set;
-    logic [SLICES-1:0]                start, pattern_ready, short_mode, prbs_loopback, prbs_inject;
-
-    havrix_registers #(.SLICES(SLICES), .TRIM_BITS(TRIM_BITS)) registers (
+    havrix_registers #(.SLICES(SLICES)) registers (
         .clk(clk), .rst_n(clk_rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-        .training(training), .trims_found(trims_found),
-        .found_even(found_even), .found_odd(found_odd), .found_error(found_error),
-        .taps_found(taps_found), .found_h1(found_h1), .found_h2(found_h2), .found_level(found_level),
-        .status(status), .prbs_errors(prbs_errors), .train_cycles(train_cycles),
-        .odt(odt_set), .vref_code(vref_set), .ctle_code(ctle_set), .dly(dly_set),
-        .trim_even(trim_even_set), .trim_odd(trim_odd_set), .trim_err(trim_error_set),
-        .h1(h1_set), .h2(h2_set), .level(level_set),
-        .start(start), .pattern_ready(pattern_ready), .short_mode(short_mode),
-        .prbs_loopback(prbs_loopback), .prbs_inject(prbs_inject));
+        .start(start), .code_write(code_write), .control_write(control_write),
+        .readback(readback), .train_cycles(train_cycles));
+
+    // ---------------------------------------------------------------------------
+    // Sequencer
+    // ---------------------------------------------------------------------------
+
+    logic [SLICES-1:0] filled, dropped, ready, adapt_done;
+    logic [2:0]        phase, unit_slice, unit_op;
+    logic [3:0]        unit_step;
+    logic [1:0]        slicer;
+    logic              training, counting, count_first, clearing, phase_end, unit_fire;
+
+    havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
+        .clk(clk), .rst_n(clk_rst_n), .start(start),
+        .all_filled(&filled), .all_ready(&(ready | dropped)), .all_done(&(adapt_done | dropped)),
+        .phase(phase), .training(training), .counting(counting), .count_first(count_first),
+        .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
+        .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
+        .train_cycles(train_cycles));
+
+    // ---------------------------------------------------------------------------
+    // End-of-step unit, on one slice a cycle
+    // ---------------------------------------------------------------------------
+
+    logic [SLICES-1:0][11:0]          count, last;
+    logic [SLICES-1:0]                last_above, pattern_ready;
+    logic [SLICES-1:0][TRIM_BITS-1:0] trim_tested;
+    logic [SLICES-1:0][1:0]           level_move, h1_move, h2_move;
+    logic [SLICES-1:0][5:0]           places;
+    logic [SLICES-1:0][4:0]           kept;
+    logic [SLICES-1:0][3:0]           idle;
+
+    logic [TRIM_BITS-1:0] trim_next;
+    logic                 trim_load, above, trims_accepted, trim_refused, ready_next;
+    logic [5:0]           level_next, h1_next, places_next;
+    logic [4:0]           h2_next, kept_next;
+    logic [3:0]           idle_next;
+    logic                 active, converged, idle_expired;
+
+    havrix_step_unit #(.TRIM_BITS(TRIM_BITS)) step_unit (
+        .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
+        .count(count[unit_slice]), .last(last[unit_slice]), .last_above(last_above[unit_slice]),
+        .trim(trim_tested[unit_slice]), .pattern_ready(pattern_ready[unit_slice]),
+        .level_move(level_move[unit_slice]), .h1_move(h1_move[unit_slice]), .h2_move(h2_move[unit_slice]),
+        .level(level[unit_slice]), .h1(h1[unit_slice]), .h2(h2[unit_slice]),
+        .places(places[unit_slice]),
+        .kept(kept[unit_slice]), .idle(idle[unit_slice]),
+        .trim_next(trim_next), .trim_load(trim_load), .above(above), .trims_accepted(trims_accepted),
+        .trim_refused(trim_refused), .ready(ready_next),
+        .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),
+        .places_next(places_next),
+        .kept_next(kept_next), .idle_next(idle_next), .active(active), .converged(converged),
+        .idle_expired(idle_expired));
 
     // ---------------------------------------------------------------------------
     // Slices
@@ -83,37 +120,37 @@ module havrix_lane #(
 
     for (genvar s = 0; s < SLICES; s++) begin : slice
         logic [17:0] pair;
-        logic        pair_valid, filled;
-        logic        cal_done, cal_timeout, adapt_done, adapt_timeout, prbs_lock;
-        logic [2:0]  phase;
+        logic        pair_valid, reading;
 
         havrix_word_fifo fifo (
             .word_clk(word_clk[s]), .rst_n(rst_n), .dout(dout[s]), .eout(eout[s]),
             .clk(clk), .clk_rst_n(clk_rst_n),
-            .pair(pair), .pair_valid(pair_valid), .filled(filled));
+            .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]));
 
-        havrix_engine #(.TRIM_BITS(TRIM_BITS)) engine (
+        havrix_slice #(.TRIM_BITS(TRIM_BITS)) state (
             .clk(clk), .rst_n(clk_rst_n),
-            .start(start[s]), .pattern_ready(pattern_ready[s]), .short_mode(short_mode[s]),
-            .prbs_loopback(prbs_loopback[s]), .prbs_inject(prbs_inject[s]),
-            .pair(pair), .pair_valid(pair_valid), .filled(filled),
-            .odt_set(odt_set[s]), .vref_set(vref_set[s]), .ctle_set(ctle_set[s]), .dly_set(dly_set[s]),
-            .trim_even_set(trim_even_set[s]), .trim_odd_set(trim_odd_set[s]), .trim_error_set(trim_error_set[s]),
-            .h1_set(h1_set[s]), .h2_set(h2_set[s]), .level_set(level_set[s]),
+            .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
+            .start(start), .phase(phase), .training(training), .counting(counting),
+            .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
+            .take(unit_fire && unit_slice == 3'(s)), .op(unit_op),
+            .trim_next(trim_next), .trim_load(trim_load), .above(above), .trims_accepted(trims_accepted),
+            .trim_refused(trim_refused), .ready_next(ready_next),
+            .active(active), .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),
+            .places_next(places_next),
+            .kept_next(kept_next), .idle_next(idle_next), .converged(converged), .idle_expired(idle_expired),
+            .count(count[s]), .last(last[s]), .last_above(last_above[s]), .trim_tested(trim_tested[s]),
+            .pattern_ready(pattern_ready[s]),
+            .level_move(level_move[s]), .h1_move(h1_move[s]), .h2_move(h2_move[s]),
+            .places(places[s]),
+            .kept(kept[s]), .idle(idle[s]),
+            .dropped(dropped[s]), .ready(ready[s]), .adapt_done(adapt_done[s]),
+            .code_write(code_write[s]), .code_index(reg_addr[3:0]), .write_data(reg_wdata),
+            .control_write(control_write[s]), .readback(readback[s]),
             .odt(odt[s]), .vref_code(vref_code[s]), .ctle_code(ctle_code[s]), .dly(dly[s]),
             .trim_even(trim_even[s]), .trim_odd(trim_odd[s]), .trim_err(trim_err[s]),
             .h1(h1[s]), .h2(h2[s]), .level(level[s]),
             .cal_short(cal_short[s]), .tap_en(tap_en[s]), .err_en(err_en[s]), .wck_en(wck_en[s]),
-            .training(training[s]), .trims_found(trims_found[s]),
-            .found_even(found_even[s]), .found_odd(found_odd[s]), .found_error(found_error[s]),
-            .taps_found(taps_found[s]), .found_h1(found_h1[s]), .found_h2(found_h2[s]),
-            .found_level(found_level[s]),
-            .cal_done(cal_done), .cal_timeout(cal_timeout), .adapt_done(adapt_done),
-            .adapt_timeout(adapt_timeout), .prbs_lock(prbs_lock), .prbs_errors(prbs_errors[s]),
-            .train_cycles(train_cycles[s]), .phase(phase),
             .rx_data(rx_data[s]), .rx_valid(rx_valid[s]));
-
-        assign status[s] = {5'b0, phase, 3'b0, prbs_lock, adapt_timeout, adapt_done, cal_timeout, cal_done};
     end
 
 endmodule

@@ -9,6 +9,8 @@ module havrix_prbs_check (
     input  logic        enable,
     input  logic [15:0] bits,
     input  logic        valid,
+    output logic [15:0] wrong_bits,
+    input  logic [4:0]  wrong,
     output logic        lock,
     output logic [15:0] errors
 );
@@ -17,8 +19,7 @@ module havrix_prbs_check (
 
     logic [6:0]  state, predicted_state, received_state;
     logic [22:0] line;
-    logic [15:0] wrong_bits;
-    logic [4:0]  wrong;
+    logic [16:0] total;
     logic        seeded;
     logic [6:0]  clean_cycles;
 
@@ -30,15 +31,14 @@ module havrix_prbs_check (
     end
     assign predicted_state = {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
     assign wrong_bits      = line[22:7] ^ bits;
-    assign wrong = 5'(wrong_bits[0])  + 5'(wrong_bits[1])  + 5'(wrong_bits[2])  + 5'(wrong_bits[3])  +
-                   5'(wrong_bits[4])  + 5'(wrong_bits[5])  + 5'(wrong_bits[6])  + 5'(wrong_bits[7])  +
-                   5'(wrong_bits[8])  + 5'(wrong_bits[9])  + 5'(wrong_bits[10]) + 5'(wrong_bits[11]) +
-                   5'(wrong_bits[12]) + 5'(wrong_bits[13]) + 5'(wrong_bits[14]) + 5'(wrong_bits[15]);
+
+    // the slice counts the wrong bits in the adder tree that its training uses
+    assign total = 17'(errors) + 17'(wrong);
 
     // the last seven bits received, newest at bit 0, are the state that follows them
     assign received_state = {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state        <= '0;
             seeded       <= 1'b0;
@@ -59,10 +59,7 @@ module havrix_prbs_check (
                 seeded <= received_state != '0;
             end else if (lock) begin
                 state <= predicted_state;
-                if (errors > 16'hffff - 16'(wrong))
-                    errors <= 16'hffff;
-                else
-                    errors <= errors + 16'(wrong);
+                errors <= total[16] ? 16'hffff : total[15:0];
             end else if (wrong != '0) begin
                 state        <= received_state;
                 seeded       <= received_state != '0;

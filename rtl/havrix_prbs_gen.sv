@@ -21,14 +21,13 @@ module havrix_prbs_gen (
         assign line[n] = line[n - 7] ^ line[n - 6];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    assign bits = {line[22:8], line[7] ^ inject};
+
+    always_ff @(posedge clk) begin
+        if (!rst_n)
             state <= 7'h7f;
-            bits  <= '0;
-        end else if (enable) begin
+        else if (enable)
             state <= {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
-            bits  <= {line[22:8], line[7] ^ inject};
-        end
     end
 
 endmodule

@@ -12,6 +12,7 @@ module havrix_word_fifo (
     input  logic        clk_rst_n,
     output logic [17:0] pair,
     output logic        pair_valid,
+    output logic        reading,
     output logic        filled
 );
 
@@ -22,6 +23,10 @@ module havrix_word_fifo (
 
     function automatic logic [ADDRESS_BITS:0] to_gray(input logic [ADDRESS_BITS:0] value);
         return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [ADDRESS_BITS:0] to_binary(input logic [ADDRESS_BITS:0] gray);
+        return {gray[3], ^gray[3:2], ^gray[3:1], ^gray};
     endfunction
 
     logic [17:0] memory [DEPTH];
@@ -35,39 +40,40 @@ module havrix_word_fifo (
     logic                  running;
     logic                  second;
     logic [8:0]            held;
-    logic [ADDRESS_BITS:0] write_bin, write_gray;
-    logic [ADDRESS_BITS:0] read_gray_word, read_bin_word;
+    logic [ADDRESS_BITS:0] write_gray, write_bin;
+    logic [ADDRESS_BITS:0] read_gray_word;
     logic                  full;
     logic [ADDRESS_BITS:0] read_gray;
 
     havrix_reset_sync word_reset (.clk(word_clk), .rst_n(rst_n), .rst_out_n(word_rst_n));
+
+    // The read pointer's synchroniser has no reset: the write side waits 16 word clocks after
+    // reset, long enough for it to carry the read pointer.
     havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) read_pointer_sync (
-        .clk(word_clk), .rst_n(word_rst_n), .d(read_gray), .q(read_gray_word));
+        .clk(word_clk), .d(read_gray), .q(read_gray_word));
 
     // the write side starts only after 16 word clocks, so a divider still starting is never written
-    assign running       = warm[4];
-    assign read_bin_word = {read_gray_word[3], ^read_gray_word[3:2], ^read_gray_word[3:1], ^read_gray_word};
-    assign full          = (write_bin - read_bin_word) == (ADDRESS_BITS + 1)'(DEPTH);
+    assign running   = warm[4];
+    assign write_bin = to_binary(write_gray);
+    assign full      = (write_bin - to_binary(read_gray_word)) == (ADDRESS_BITS + 1)'(DEPTH);
 
     always_ff @(posedge word_clk or negedge word_rst_n) begin
         if (!word_rst_n) begin
             warm       <= '0;
             second     <= 1'b0;
-            held       <= '0;
-            write_bin  <= '0;
             write_gray <= '0;
         end else if (!running) begin
             warm <= warm + 5'd1;
-        end else if (!second) begin
-            held   <= {eout, dout};
-            second <= 1'b1;
         end else begin
-            second <= 1'b0;
-            if (!full) begin
-                write_bin  <= write_bin + 1'b1;
+            second <= !second;
+            if (second && !full)
                 write_gray <= to_gray(write_bin + 1'b1);
-            end
         end
+    end
+
+    always_ff @(posedge word_clk) begin
+        if (!second)
+            held <= {eout, dout};
     end
 
     // pair: 16 data bits oldest first, then the older word's eout, then the newer's
@@ -81,16 +87,16 @@ module havrix_word_fifo (
     // ---------------------------------------------------------------------------
 
     logic [ADDRESS_BITS:0] read_bin;
-    logic [ADDRESS_BITS:0] write_gray_clk, write_bin_clk, stored;
+    logic [ADDRESS_BITS:0] write_gray_clk, stored;
 
     havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) write_pointer_sync (
-        .clk(clk), .rst_n(clk_rst_n), .d(write_gray), .q(write_gray_clk));
+        .clk(clk), .d(write_gray), .q(write_gray_clk));
 
-    assign write_bin_clk = {write_gray_clk[3], ^write_gray_clk[3:2], ^write_gray_clk[3:1], ^write_gray_clk};
-    assign stored        = write_bin_clk - read_bin;
+    assign stored  = to_binary(write_gray_clk) - read_bin;
+    assign reading = filled && stored != '0;
 
     // reading starts at half full and stops when the FIFO runs dry, so stale words are never read
-    always_ff @(posedge clk or negedge clk_rst_n) begin
+    always_ff @(posedge clk) begin
         if (!clk_rst_n) begin
             read_bin   <= '0;
             read_gray  <= '0;
@@ -98,14 +104,13 @@ module havrix_word_fifo (
             pair_valid <= 1'b0;
             filled     <= 1'b0;
         end else begin
-            pair_valid <= 1'b0;
+            pair_valid <= reading;
             if (!filled) begin
                 filled <= stored >= (ADDRESS_BITS + 1)'(START_LEVEL);
             end else if (stored == '0) begin
                 filled <= 1'b0;
             end else begin
                 pair       <= memory[read_bin[ADDRESS_BITS-1:0]];
-                pair_valid <= 1'b1;
                 read_bin   <= read_bin + 1'b1;
                 read_gray  <= to_gray(read_bin + 1'b1);
             end

@@ -163,11 +163,13 @@ async def training(dut):
         against_reference(results[index], scenes[index].meas, scenes[index], problems, f"slice {index}")
     verdicts.judge("reference_codes", problems)
 
+    # the lane's pattern wait holds until the late slice is ready
     problems = []
-    trained(results[3], problems, "late pattern")
-    if results[3]["train_cycles"] <= results[0]["train_cycles"]:
-        problems.append(f"late pattern trained in {results[3]['train_cycles']} cycles, "
-                        f"no later than {results[0]['train_cycles']}")
+    result = results[3]
+    trained(result, problems, "late pattern")
+    began = result["phase_seen"].get("adapt")
+    if began is None or result["cal_seen"] is None or began - result["cal_seen"] < scenes[3].ready_after:
+        problems.append(f"late pattern: adaptation began at cycle {began}, cal_done seen at {result['cal_seen']}")
     verdicts.judge("pattern_late", problems)
 
     problems = []
@@ -228,13 +230,16 @@ async def mission(dut):
     log_results(dut, outcome)
     results = outcome["slices"]
 
-    # a write in training waits for mission, so neither loop is left open
+    # code writes in training are refused, so neither loop is opened; short_mode waits for mission
     problems = []
     result = results[0]
     trained(result, problems, "writes in training")
-    for name, expected in (("h1", 9), ("level", 20)):
-        if result["codes"][name] != expected or result["ports"][name] != expected:
-            problems.append(f"{name} register {result['codes'][name]}, port {result['ports'][name]}, written {expected}")
+    if not result["flags"]["write_refused"]:
+        problems.append("the refused writes left no status bit")
+    for name in ("h1", "level"):
+        if result["codes"][name] != result["ports"][name]:
+            problems.append(f"{name} register {result['codes'][name]} against its port {result['ports'][name]}")
+    against_reference(result, meas, scenes[0], problems, "writes in training")
     if (result["ports"]["ctle_code"], result["ports"]["tap_en"], result["ports"]["err_en"]) != (0, 0, 0):
         problems.append(f"short mode not in force in mission: {result['ports']}")
     verdicts.judge("writes_during_training", problems)

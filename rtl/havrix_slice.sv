@@ -1,0 +1,432 @@
+// ==============================================================================
+// havrix_slice.sv -- training state, codes and mission data of one slice
+// ==============================================================================
+`timescale 1ps/1fs
+
+module havrix_slice #(
+    parameter int TRIM_BITS = 8
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+
+    // pairs from the slice's FIFO
+    input  logic [17:0]          pair,
+    input  logic                 pair_valid,
+    input  logic                 reading,
+    input  logic                 filled,
+
+    // sequencer
+    input  logic                 start,
+    input  logic [2:0]           phase,
+    input  logic                 training,
+    input  logic                 counting,
+    input  logic                 count_first,
+    input  logic                 clearing,
+    input  logic                 phase_end,
+    input  logic [1:0]           slicer,
+
+    // end-of-step unit: this slice's turn, and the unit's results
+    input  logic                 take,
+    input  logic [2:0]           op,
+    input  logic [TRIM_BITS-1:0] trim_next,
+    input  logic                 trim_load,
+    input  logic                 above,
+    input  logic                 trims_accepted,
+    input  logic                 trim_refused,
+    input  logic                 ready_next,
+    input  logic                 active,
+    input  logic [5:0]           level_next,
+    input  logic [5:0]           h1_next,
+    input  logic [4:0]           h2_next,
+    input  logic [5:0]           places_next,
+    input  logic [4:0]           kept_next,
+    input  logic [3:0]           idle_next,
+    input  logic                 converged,
+    input  logic                 idle_expired,
+
+    // state for the unit
+    output logic [11:0]          count,
+    output logic [11:0]          last,
+    output logic                 last_above,
+    output logic [TRIM_BITS-1:0] trim_tested,
+    output logic                 pattern_ready,
+    output logic [1:0]           level_move,
+    output logic [1:0]           h1_move,
+    output logic [1:0]           h2_move,
+    output logic [5:0]           places,
+    output logic [4:0]           kept,
+    output logic [3:0]           idle,
+
+    // goals of the phases, for the sequencer
+    output logic                 dropped,
+    output logic                 ready,
+    output logic                 adapt_done,
+
+    // register port
+    input  logic                 code_write,
+    input  logic [3:0]           code_index,
+    input  logic [15:0]          write_data,
+    input  logic                 control_write,
+    output logic [15:0]          readback,
+
+    // codes and controls to the slice
+    output logic [4:0]           odt,
+    output logic [5:0]           vref_code,
+    output logic [2:0]           ctle_code,
+    output logic [5:0]           dly,
+    output logic [TRIM_BITS-1:0] trim_even,
+    output logic [TRIM_BITS-1:0] trim_odd,
+    output logic [TRIM_BITS-1:0] trim_err,
+    output logic [5:0]           h1,
+    output logic [4:0]           h2,
+    output logic [5:0]           level,
+    output logic                 cal_short,
+    output logic                 tap_en,
+    output logic                 err_en,
+    output logic                 wck_en,
+
+    // mission data
+    output logic [15:0]          rx_data,
+    output logic                 rx_valid
+);
+
+    localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, CALIBRATE = 3'd2, PATTERN = 3'd3,
+                           ADAPT = 3'd4, MISSION = 3'd5, STOPPED = 3'd6;
+    localparam logic [2:0] OP_SEARCH = 3'd1, OP_READY = 3'd3, OP_ADAPT = 3'd4;
+    localparam logic [1:0] EVEN = 2'd0, ODD = 2'd1;
+
+    localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
+
+    logic        cal_done, cal_timeout, adapt_timeout, refused;
+    logic [15:0] status, prbs_errors;
+    logic short_mode, prbs_loopback, prbs_inject, prbs_lock;
+    logic in_calibration, adapting, in_mission;
+    logic [4:0] odt_code;
+    logic [2:0] ctle_setting;
+
+    assign dropped        = cal_timeout || adapt_timeout;
+    assign in_calibration = phase == CALIBRATE && !dropped;
+    assign adapting       = (phase == PATTERN || phase == ADAPT) && !dropped;
+    assign in_mission     = phase == MISSION && !dropped;
+    assign trim_tested    = slicer == EVEN ? trim_even : slicer == ODD ? trim_odd : trim_err;
+
+    // ---------------------------------------------------------------------------
+    // Counts of a step
+    // ---------------------------------------------------------------------------
+
+    // calibration counts the ones of the slicer under test, the other phases every data bit
+    logic [17:0] counted;
+    logic [15:0] changes;
+    logic [4:0]  ones, transitions;
+    logic        last_bit;
+
+    // the checker's wrong bits share the adder tree in mission
+    logic [15:0] wrong_bits;
+
+    always_comb begin
+        if (phase == MISSION)
+            counted = {2'b00, wrong_bits};
+        else if (phase != CALIBRATE)
+            counted = {2'b00, pair[15:0]};
+        else if (slicer == EVEN)
+            counted = pair & 18'h05555;
+        else if (slicer == ODD)
+            counted = pair & 18'h0aaaa;
+        else
+            counted = pair & 18'h30000;
+    end
+
+    assign changes = {pair[15:1] ^ pair[14:0], !count_first && (pair[0] ^ last_bit)};
+
+    // sums written out, which simulate far faster than a loop
+    assign ones = 5'(counted[0])  + 5'(counted[1])  + 5'(counted[2])  + 5'(counted[3])  + 5'(counted[4])  +
+                  5'(counted[5])  + 5'(counted[6])  + 5'(counted[7])  + 5'(counted[8])  + 5'(counted[9])  +
+                  5'(counted[10]) + 5'(counted[11]) + 5'(counted[12]) + 5'(counted[13]) + 5'(counted[14]) +
+                  5'(counted[15]) + 5'(counted[16]) + 5'(counted[17]);
+    assign transitions = 5'(changes[0])  + 5'(changes[1])  + 5'(changes[2])  + 5'(changes[3])  +
+                         5'(changes[4])  + 5'(changes[5])  + 5'(changes[6])  + 5'(changes[7])  +
+                         5'(changes[8])  + 5'(changes[9])  + 5'(changes[10]) + 5'(changes[11]) +
+                         5'(changes[12]) + 5'(changes[13]) + 5'(changes[14]) + 5'(changes[15]);
+
+    // Votes of a pair. Each word votes when its dout6 (d[n]) is one: level by e, h1 by e times
+    // d[n-1] (dout5), h2 by e times d[n-2] (dout4), each bit taken as +1 or -1.
+    logic [7:0] older, newer;
+    logic [7:0] level_votes, h1_votes, h2_votes;
+    logic [2:0] level_now, h1_now, h2_now;
+
+    assign older = pair[7:0];
+    assign newer = pair[15:8];
+
+    function automatic logic [2:0] vote(input logic [1:0] agree, input logic [1:0] counts);
+        return 3'(counts[0] ? (agree[0] ? 3'd1 : 3'd7) : 3'd0) + 3'(counts[1] ? (agree[1] ? 3'd1 : 3'd7) : 3'd0);
+    endfunction
+
+    assign level_now = vote({pair[17], pair[16]}, {newer[6], older[6]});
+    assign h1_now    = vote({pair[17] == newer[5], pair[16] == older[5]}, {newer[6], older[6]});
+    assign h2_now    = vote({pair[17] == newer[4], pair[16] == older[4]}, {newer[6], older[6]});
+
+    always_ff @(posedge clk) begin
+        if (pair_valid)
+            last_bit <= pair[15];
+    end
+
+    // a code moves when its votes reach 16 either way
+    function automatic logic [1:0] threshold(input logic [7:0] votes);
+        return {$signed(votes) >= 8'sd16, $signed(votes) <= -8'sd16};
+    endfunction
+
+    assign level_move = threshold(level_votes);
+    assign h1_move    = threshold(h1_votes);
+    assign h2_move    = threshold(h2_votes);
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            count       <= '0;
+            last        <= '0;
+            last_above  <= 1'b0;
+            level_votes <= '0;
+            h1_votes    <= '0;
+            h2_votes    <= '0;
+        end else begin
+            if (clearing) begin
+                count <= '0;
+                if (phase != CALIBRATE)
+                    last <= '0;
+            end else if (counting && pair_valid) begin
+                count <= count + 12'(ones);
+                if (phase != CALIBRATE)
+                    last <= last + 12'(transitions);
+            end
+            if (take && op == OP_SEARCH) begin
+                last       <= count;
+                last_above <= above;
+            end
+
+            if (phase != ADAPT) begin
+                level_votes <= '0;
+                h1_votes    <= '0;
+                h2_votes    <= '0;
+            end else if (take && op == OP_ADAPT) begin
+                if (!active || level_move != '0)
+                    level_votes <= '0;
+                if (!active || h1_move != '0)
+                    h1_votes <= '0;
+                if (!active || h2_move != '0)
+                    h2_votes <= '0;
+            end else if (counting && pair_valid) begin
+                level_votes <= level_votes + {{5{level_now[2]}}, level_now};
+                h1_votes    <= h1_votes + {{5{h1_now[2]}}, h1_now};
+                h2_votes    <= h2_votes + {{5{h2_now[2]}}, h2_now};
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Flags
+    // ---------------------------------------------------------------------------
+
+    logic taking;
+
+    // a slice with a flag, or adapted, takes no more results
+    assign taking = take && !dropped && !(op == OP_ADAPT && adapt_done);
+
+    always_ff @(posedge clk) begin
+        if (!rst_n || start) begin
+            cal_done      <= 1'b0;
+            cal_timeout   <= 1'b0;
+            adapt_done    <= 1'b0;
+            adapt_timeout <= 1'b0;
+            ready         <= 1'b0;
+            kept          <= '0;
+            idle          <= '0;
+        end else if (!dropped) begin
+            // a FIFO that runs dry while counting means the strobe stopped
+            if (phase == STROBE && phase_end && !filled)
+                cal_timeout <= 1'b1;
+            if (counting && !pair_valid && phase == CALIBRATE)
+                cal_timeout <= 1'b1;
+            if (counting && !pair_valid && !adapt_done && (phase == PATTERN || phase == ADAPT))
+                adapt_timeout <= 1'b1;
+
+            if (taking && trim_refused)
+                cal_timeout <= 1'b1;
+            if (taking && trims_accepted && slicer == 2'd2)
+                cal_done <= 1'b1;
+            if (taking && op == OP_READY && ready_next)
+                ready <= 1'b1;
+            if (phase == PATTERN && phase_end && !ready)
+                adapt_timeout <= 1'b1;
+            if (taking && op == OP_ADAPT) begin
+                kept <= kept_next;
+                idle <= idle_next;
+                if (converged)
+                    adapt_done <= 1'b1;
+                if (idle_expired)
+                    adapt_timeout <= 1'b1;
+            end
+            if (phase == ADAPT && phase_end && !adapt_done)
+                adapt_timeout <= 1'b1;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Code registers: written by the host outside training, by training within it
+    // ---------------------------------------------------------------------------
+
+    logic entering;
+
+    assign entering = phase == STROBE && phase_end && filled && !dropped && !start;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            odt_code     <= '0;
+            vref_code    <= '0;
+            ctle_setting <= '0;
+            dly          <= '0;
+            trim_even    <= CENTRE;
+            trim_odd     <= CENTRE;
+            trim_err     <= CENTRE;
+            h1           <= '0;
+            h2           <= '0;
+            level        <= '0;
+            places       <= '0;
+            refused      <= 1'b0;
+        end else begin
+            if (start)
+                refused <= 1'b0;
+            if (code_write && training)
+                refused <= 1'b1;
+
+            if (code_write && !training)
+                case (code_index)
+                    4'h0: odt_code     <= write_data[4:0];
+                    4'h1: vref_code    <= write_data[5:0];
+                    4'h2: ctle_setting <= write_data[2:0];
+                    4'h3: dly          <= write_data[5:0];
+                    4'h4: trim_even    <= write_data[TRIM_BITS-1:0];
+                    4'h5: trim_odd     <= write_data[TRIM_BITS-1:0];
+                    4'h6: trim_err     <= write_data[TRIM_BITS-1:0];
+                    4'h7: h1           <= write_data[5:0];
+                    4'h8: h2           <= write_data[4:0];
+                    4'h9: level        <= write_data[5:0];
+                    default: ;
+                endcase
+
+            // taps and level start from 0, and calibration runs with them off
+            if (entering) begin
+                h1         <= '0;
+                h2         <= '0;
+                level      <= '0;
+                places     <= '0;
+            end
+
+            if (taking && trim_load)
+                case (slicer)
+                    EVEN:    trim_even <= trim_next;
+                    ODD:     trim_odd  <= trim_next;
+                    default: trim_err  <= trim_next;
+                endcase
+
+            if (taking && op == OP_ADAPT) begin
+                level      <= level_next;
+                h1         <= h1_next;
+                h2         <= h2_next;
+                places     <= places_next;
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Controls and static levels to the slice
+    // ---------------------------------------------------------------------------
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            pattern_ready <= 1'b0;
+            short_mode    <= 1'b0;
+            prbs_loopback <= 1'b0;
+            prbs_inject   <= 1'b0;
+        end else begin
+            prbs_inject <= control_write && write_data[4];
+            if (control_write)
+                {prbs_loopback, short_mode, pattern_ready} <= write_data[3:1];
+        end
+    end
+
+    // short_mode acts only in mission
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            odt       <= '0;
+            ctle_code <= '0;
+            cal_short <= 1'b0;
+            tap_en    <= 1'b0;
+            err_en    <= 1'b0;
+            wck_en    <= 1'b0;
+        end else begin
+            odt       <= in_calibration ? 5'h1f : odt_code;
+            ctle_code <= in_mission && short_mode ? 3'd0 : ctle_setting;
+            cal_short <= in_calibration;
+            tap_en    <= adapting || (in_mission && !short_mode);
+            err_en    <= in_calibration || adapting || (in_mission && !short_mode);
+            wck_en    <= phase != IDLE;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Mission data and PRBS
+    // ---------------------------------------------------------------------------
+
+    logic [15:0] generated, checked;
+    logic        loopback_held;
+
+    assign checked = prbs_loopback ? generated : pair[15:0];
+    // the pair register also carries training words, which stay off the mission port
+    assign rx_data = pair[15:0] & {16{rx_valid}};
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            loopback_held <= 1'b0;
+            rx_valid      <= 1'b0;
+        end else begin
+            loopback_held <= prbs_loopback;
+            rx_valid      <= in_mission && reading;
+        end
+    end
+
+    // the checker starts again whenever its source changes between the line and the generator
+    havrix_prbs_gen prbs_generator (
+        .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback), .inject(prbs_inject),
+        .bits(generated));
+
+    havrix_prbs_check prbs_checker (
+        .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback == loopback_held),
+        .bits(checked), .valid(prbs_loopback || pair_valid), .wrong_bits(wrong_bits), .wrong(ones),
+        .lock(prbs_lock), .errors(prbs_errors));
+
+    assign status = {5'b0, dropped ? STOPPED : phase, 2'b0, refused, prbs_lock, adapt_timeout, adapt_done,
+                     cal_timeout, cal_done};
+
+    // ---------------------------------------------------------------------------
+    // Register read, by the index within the slice's block
+    // ---------------------------------------------------------------------------
+
+    always_comb begin
+        case (code_index)
+            4'h0:    readback = 16'(odt_code);
+            4'h1:    readback = 16'(vref_code);
+            4'h2:    readback = 16'(ctle_setting);
+            4'h3:    readback = 16'(dly);
+            4'h4:    readback = 16'(trim_even);
+            4'h5:    readback = 16'(trim_odd);
+            4'h6:    readback = 16'(trim_err);
+            4'h7:    readback = 16'(h1);
+            4'h8:    readback = 16'(h2);
+            4'h9:    readback = 16'(level);
+            4'ha:    readback = 16'({prbs_loopback, short_mode, pattern_ready, 1'b0});
+            4'hb:    readback = status;
+            4'hc:    readback = prbs_errors;
+            default: readback = '0;
+        endcase
+    end
+
+endmodule

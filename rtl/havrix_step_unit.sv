@@ -1,0 +1,191 @@
+// ==============================================================================
+// havrix_step_unit.sv -- end-of-step arithmetic shared by the slices
+// ==============================================================================
+`timescale 1ps/1fs
+
+module havrix_step_unit #(
+    parameter int TRIM_BITS = 8
+) (
+    input  logic [2:0]           op,
+    input  logic [3:0]           step,
+    input  logic                 error_slicer,
+
+    // state of the slice in turn
+    input  logic [11:0]          count,
+    input  logic [11:0]          last,
+    input  logic                 last_above,
+    input  logic [TRIM_BITS-1:0] trim,
+    input  logic                 pattern_ready,
+    input  logic [1:0]           level_move,
+    input  logic [1:0]           h1_move,
+    input  logic [1:0]           h2_move,
+    input  logic [5:0]           level,
+    input  logic [5:0]           h1,
+    input  logic [4:0]           h2,
+    input  logic [5:0]           places,
+    input  logic [4:0]           kept,
+    input  logic [3:0]           idle,
+
+    // offset search
+    output logic [TRIM_BITS-1:0] trim_next,
+    output logic                 trim_load,
+    output logic                 above,
+    output logic                 trims_accepted,
+    output logic                 trim_refused,
+
+    // pattern wait
+    output logic                 ready,
+
+    // adaptation
+    output logic [5:0]           level_next,
+    output logic [5:0]           h1_next,
+    output logic [4:0]           h2_next,
+    output logic [5:0]           places_next,
+    output logic [4:0]           kept_next,
+    output logic [3:0]           idle_next,
+    output logic                 active,
+    output logic                 converged,
+    output logic                 idle_expired
+);
+
+    localparam logic [2:0] OP_INIT = 3'd0, OP_SEARCH = 3'd1, OP_ACCEPT = 3'd2, OP_READY = 3'd3;
+
+    localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
+    localparam logic [TRIM_BITS-1:0] TOP    = '1;
+
+    // 2,048 data decisions (half 1,024) or 512 error decisions (half 256) a step; the bands are
+    // three binomial sigmas, 3 sqrt(N) / 2, rounded down because counts are whole
+    localparam logic [11:0] HALF_DATA  = 12'd1024;
+    localparam logic [11:0] HALF_ERROR = 12'd256;
+    localparam logic [11:0] BAND_DATA  = 12'd67;
+    localparam logic [11:0] BAND_ERROR = 12'd33;
+
+    // shares of ones and of transitions between 3/8 and 5/8 of 512 bits and of their 511 neighbours
+    localparam logic [11:0] ONES_LOW         = 12'd192;
+    localparam logic [11:0] ONES_HIGH        = 12'd320;
+    localparam logic [11:0] TRANSITIONS_LOW  = 12'd192;
+    localparam logic [11:0] TRANSITIONS_HIGH = 12'd319;
+
+    localparam int STABLE_STEPS   = 16;
+    localparam int IDLE_LIMIT     = 16;
+
+    // ---------------------------------------------------------------------------
+    // Successive approximation
+    // ---------------------------------------------------------------------------
+
+    logic [11:0]          half, band;
+    logic [TRIM_BITS-1:0] tested_bit, search;
+
+    assign half       = error_slicer ? HALF_ERROR : HALF_DATA;
+    assign band       = error_slicer ? BAND_ERROR : BAND_DATA;
+    assign above      = count > half;
+    assign tested_bit = TRIM_BITS'(1) << (TRIM_BITS - int'(step));
+    assign search     = above ? trim : trim & ~tested_bit;
+
+    // ---------------------------------------------------------------------------
+    // Acceptance of the final pair of codes
+    // ---------------------------------------------------------------------------
+
+    // The ninth count fell on the code of the pair that the eighth left open. After an eighth count
+    // above half the search code is odd, so the open code is never the top one, and a top trim then
+    // means the search itself ended there with no code above it.
+    logic                 has_high;
+    logic [11:0]          count_low, count_high, distance_low, distance_high;
+    logic [TRIM_BITS-1:0] low_code, chosen;
+
+    assign has_high      = !(last_above && trim == TOP);
+    assign low_code      = (last_above && has_high) ? trim - 1'b1 : trim;
+    assign count_low     = (last_above && has_high) ? last : count;
+    assign count_high    = last_above ? count : last;
+    assign distance_low  = count_low  > half ? count_low  - half : half - count_low;
+    assign distance_high = count_high > half ? count_high - half : half - count_high;
+    assign chosen        = (!has_high || distance_low <= distance_high) ? low_code : low_code + 1'b1;
+
+    always_comb begin
+        trim_next      = trim;
+        trim_load      = 1'b0;
+        trims_accepted = 1'b0;
+        trim_refused   = 1'b0;
+        case (op)
+            OP_INIT: begin
+                trim_next = CENTRE;
+                trim_load = 1'b1;
+            end
+            OP_SEARCH: begin
+                trim_load = 1'b1;
+                if (step != 4'(TRIM_BITS))
+                    trim_next = search | (tested_bit >> 1);
+                else
+                    trim_next = (above && search != TOP) ? search + 1'b1 : search;
+            end
+            OP_ACCEPT: begin
+                trim_next = chosen;
+                trim_load = 1'b1;
+                if ((has_high && count_low > half && count_high <= half) ||
+                    distance_low <= band || (has_high && distance_high <= band))
+                    trims_accepted = 1'b1;
+                else
+                    trim_refused = 1'b1;
+            end
+            default: ;
+        endcase
+    end
+
+    // ---------------------------------------------------------------------------
+    // Activity of the window: ones in count, transitions in last
+    // ---------------------------------------------------------------------------
+
+    logic inactive;
+
+    assign active   = count >= ONES_LOW && count <= ONES_HIGH &&
+                      last >= TRANSITIONS_LOW && last <= TRANSITIONS_HIGH;
+    assign ready    = op == OP_READY && active && pattern_ready;
+    assign inactive = !active;
+
+    // ---------------------------------------------------------------------------
+    // Code moves
+    // ---------------------------------------------------------------------------
+
+    // one LSB up or down (move[1] up, move[0] down), held at 0 and at the top code
+    function automatic logic [5:0] moved(input logic [5:0] code, input logic [1:0] move, input logic [5:0] top);
+        if (move[1])
+            return code == top ? code : code + 6'd1;
+        if (move[0])
+            return code == '0 ? code : code - 6'd1;
+        return code;
+    endfunction
+
+    // Each code keeps its place in a band of three codes (0 at the bottom). A code that leaves
+    // its band takes the band along, at the band's edge, and the steps kept count again from 1.
+    function automatic logic [2:0] placed(input logic [1:0] place, input logic [5:0] code, input logic [5:0] next);
+        if (next > code)
+            return place == 2'd2 ? {1'b1, 2'd2} : {1'b0, place + 2'd1};
+        if (next < code)
+            return place == 2'd0 ? {1'b1, 2'd0} : {1'b0, place - 2'd1};
+        return {1'b0, place};
+    endfunction
+
+    logic [5:0] level_moved, h1_moved, h2_moved;
+    logic [2:0] level_place, h1_place, h2_place;
+    logic       left;
+
+    assign level_moved = inactive ? level : moved(level, level_move, 6'd63);
+    assign h1_moved    = inactive ? h1 : moved(h1, h1_move, 6'd63);
+    assign h2_moved    = inactive ? {1'b0, h2} : moved({1'b0, h2}, h2_move, 6'd31);
+    assign level_next  = level_moved;
+    assign h1_next     = h1_moved;
+    assign h2_next     = h2_moved[4:0];
+
+    assign level_place = placed(places[5:4], level, level_moved);
+    assign h1_place    = placed(places[3:2], h1, h1_moved);
+    assign h2_place    = placed(places[1:0], {1'b0, h2}, h2_moved);
+    assign places_next = {level_place[1:0], h1_place[1:0], h2_place[1:0]};
+    assign left        = level_place[2] || h1_place[2] || h2_place[2];
+
+    assign kept_next = inactive ? '0 : left ? 5'd1 : kept == 5'(STABLE_STEPS) ? kept : kept + 5'd1;
+    assign idle_next = inactive ? idle + 4'd1 : '0;
+
+    assign converged    = !inactive && kept_next == 5'(STABLE_STEPS);
+    assign idle_expired = inactive && idle == 4'(IDLE_LIMIT - 1);
+
+endmodule
