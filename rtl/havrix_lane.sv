@@ -41,7 +41,8 @@ module havrix_lane #(
     output logic [7:0]                  rx_valid
 );
 
-    localparam int SLICES = 8;
+    localparam int         SLICES = 8;
+    localparam logic [2:0] STROBE = 3'd1, OP_ADAPT = 3'd4;
 
     logic clk_rst_n;
 
@@ -84,35 +85,43 @@ module havrix_lane #(
     // End-of-step unit, on one slice a cycle
     // ---------------------------------------------------------------------------
 
-    logic [SLICES-1:0][11:0]          count, last;
-    logic [SLICES-1:0]                last_above, pattern_ready;
+    logic [SLICES-1:0][15:0]          count;
+    logic [SLICES-1:0][11:0]          last;
+    logic [SLICES-1:0]                pattern_ready;
     logic [SLICES-1:0][TRIM_BITS-1:0] trim_tested;
     logic [SLICES-1:0][1:0]           level_move, h1_move, h2_move;
-    logic [SLICES-1:0][5:0]           places;
-    logic [SLICES-1:0][4:0]           kept;
-    logic [SLICES-1:0][3:0]           idle;
 
-    logic [TRIM_BITS-1:0] trim_next;
-    logic                 trim_load, above, trims_accepted, trim_refused, ready_next;
-    logic [5:0]           level_next, h1_next, places_next;
-    logic [4:0]           h2_next, kept_next;
-    logic [3:0]           idle_next;
+    logic [TRIM_BITS-1:0] trim_result, trim_next;
+    logic                 trim_load, trims_accepted, trim_refused, ready_next, unit_taking;
+    logic [5:0]           level_result, h1_result, level_next, h1_next;
+    logic [4:0]           h2_result, h2_next;
     logic                 active, converged, idle_expired;
 
+    logic [15:0] count_in_turn;
+
+    assign count_in_turn = count[unit_slice];
+
+    // a slice with a flag, or adapted, takes no more results
+    assign unit_taking = unit_fire && !dropped[unit_slice] && !(unit_op == OP_ADAPT && adapt_done[unit_slice]);
+
     havrix_step_unit #(.TRIM_BITS(TRIM_BITS)) step_unit (
-        .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
-        .count(count[unit_slice]), .last(last[unit_slice]), .last_above(last_above[unit_slice]),
+        .clk(clk), .rst_n(clk_rst_n), .clear(start || (phase == STROBE && phase_end)), .fire(unit_fire),
+        .taking(unit_taking), .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
+        .count(count_in_turn[11:0]), .last(last[unit_slice]),
         .trim(trim_tested[unit_slice]), .pattern_ready(pattern_ready[unit_slice]),
         .level_move(level_move[unit_slice]), .h1_move(h1_move[unit_slice]), .h2_move(h2_move[unit_slice]),
         .level(level[unit_slice]), .h1(h1[unit_slice]), .h2(h2[unit_slice]),
-        .places(places[unit_slice]),
-        .kept(kept[unit_slice]), .idle(idle[unit_slice]),
-        .trim_next(trim_next), .trim_load(trim_load), .above(above), .trims_accepted(trims_accepted),
+        .trim_next(trim_result), .trim_load(trim_load), .trims_accepted(trims_accepted),
         .trim_refused(trim_refused), .ready(ready_next),
-        .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),
-        .places_next(places_next),
-        .kept_next(kept_next), .idle_next(idle_next), .active(active), .converged(converged),
+        .level_next(level_result), .h1_next(h1_result), .h2_next(h2_result),
+        .active(active), .converged(converged),
         .idle_expired(idle_expired));
+
+    // the unit's results in training, the host's writes outside it
+    assign trim_next  = training ? trim_result  : reg_wdata[TRIM_BITS-1:0];
+    assign h1_next    = training ? h1_result    : reg_wdata[5:0];
+    assign h2_next    = training ? h2_result    : reg_wdata[4:0];
+    assign level_next = training ? level_result : reg_wdata[5:0];
 
     // ---------------------------------------------------------------------------
     // Slices
@@ -133,16 +142,13 @@ module havrix_lane #(
             .start(start), .phase(phase), .training(training), .counting(counting),
             .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
             .take(unit_fire && unit_slice == 3'(s)), .op(unit_op),
-            .trim_next(trim_next), .trim_load(trim_load), .above(above), .trims_accepted(trims_accepted),
+            .trim_next(trim_next), .trim_load(trim_load), .trims_accepted(trims_accepted),
             .trim_refused(trim_refused), .ready_next(ready_next),
             .active(active), .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),
-            .places_next(places_next),
-            .kept_next(kept_next), .idle_next(idle_next), .converged(converged), .idle_expired(idle_expired),
-            .count(count[s]), .last(last[s]), .last_above(last_above[s]), .trim_tested(trim_tested[s]),
+            .converged(converged), .idle_expired(idle_expired),
+            .count(count[s]), .last(last[s]), .trim_tested(trim_tested[s]),
             .pattern_ready(pattern_ready[s]),
             .level_move(level_move[s]), .h1_move(h1_move[s]), .h2_move(h2_move[s]),
-            .places(places[s]),
-            .kept(kept[s]), .idle(idle[s]),
             .dropped(dropped[s]), .ready(ready[s]), .adapt_done(adapt_done[s]),
             .code_write(code_write[s]), .code_index(reg_addr[3:0]), .write_data(reg_wdata),
             .control_write(control_write[s]), .readback(readback[s]),

@@ -1,5 +1,5 @@
 // ==============================================================================
-// havrix_prbs_check.sv -- self-seeding PRBS7 checker with error count
+// havrix_prbs_check.sv -- self-seeding PRBS7 checker
 // ==============================================================================
 `timescale 1ps/1fs
 
@@ -12,14 +12,13 @@ module havrix_prbs_check (
     output logic [15:0] wrong_bits,
     input  logic [4:0]  wrong,
     output logic        lock,
-    output logic [15:0] errors
+    output logic        count_errors
 );
 
     localparam int LOCK_CYCLES = 64;
 
     logic [6:0]  state, predicted_state, received_state;
     logic [22:0] line;
-    logic [16:0] total;
     logic        seeded;
     logic [6:0]  clean_cycles;
 
@@ -32,8 +31,8 @@ module havrix_prbs_check (
     assign predicted_state = {line[16], line[17], line[18], line[19], line[20], line[21], line[22]};
     assign wrong_bits      = line[22:7] ^ bits;
 
-    // the slice counts the wrong bits in the adder tree that its training uses
-    assign total = 17'(errors) + 17'(wrong);
+    // the slice counts the wrong bits, and keeps the sum, in the adder and register of its training
+    assign count_errors = enable && valid && lock;
 
     // the last seven bits received, newest at bit 0, are the state that follows them
     assign received_state = {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
@@ -44,13 +43,11 @@ module havrix_prbs_check (
             seeded       <= 1'b0;
             clean_cycles <= '0;
             lock         <= 1'b0;
-            errors       <= '0;
         end else if (!enable) begin
             if (seeded) begin
                 seeded       <= 1'b0;
                 clean_cycles <= '0;
                 lock         <= 1'b0;
-                errors       <= '0;
             end
         end else if (valid) begin
             // an all-zero state would predict zeros for ever, and PRBS7 never holds it
@@ -59,7 +56,6 @@ module havrix_prbs_check (
                 seeded <= received_state != '0;
             end else if (lock) begin
                 state <= predicted_state;
-                errors <= total[16] ? 16'hffff : total[15:0];
             end else if (wrong != '0) begin
                 state        <= received_state;
                 seeded       <= received_state != '0;

@@ -30,7 +30,6 @@ module havrix_slice #(
     input  logic [2:0]           op,
     input  logic [TRIM_BITS-1:0] trim_next,
     input  logic                 trim_load,
-    input  logic                 above,
     input  logic                 trims_accepted,
     input  logic                 trim_refused,
     input  logic                 ready_next,
@@ -38,24 +37,17 @@ module havrix_slice #(
     input  logic [5:0]           level_next,
     input  logic [5:0]           h1_next,
     input  logic [4:0]           h2_next,
-    input  logic [5:0]           places_next,
-    input  logic [4:0]           kept_next,
-    input  logic [3:0]           idle_next,
     input  logic                 converged,
     input  logic                 idle_expired,
 
     // state for the unit
-    output logic [11:0]          count,
+    output logic [15:0]          count,
     output logic [11:0]          last,
-    output logic                 last_above,
     output logic [TRIM_BITS-1:0] trim_tested,
     output logic                 pattern_ready,
     output logic [1:0]           level_move,
     output logic [1:0]           h1_move,
     output logic [1:0]           h2_move,
-    output logic [5:0]           places,
-    output logic [4:0]           kept,
-    output logic [3:0]           idle,
 
     // goals of the phases, for the sequencer
     output logic                 dropped,
@@ -98,7 +90,9 @@ module havrix_slice #(
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
 
     logic        cal_done, cal_timeout, adapt_timeout, refused;
-    logic [15:0] status, prbs_errors;
+    logic [15:0] status;
+    logic        count_errors;
+    logic [16:0] count_total;
     logic short_mode, prbs_loopback, prbs_inject, prbs_lock;
     logic in_calibration, adapting, in_mission;
     logic [4:0] odt_code;
@@ -123,18 +117,10 @@ module havrix_slice #(
     // the checker's wrong bits share the adder tree in mission
     logic [15:0] wrong_bits;
 
-    always_comb begin
-        if (phase == MISSION)
-            counted = {2'b00, wrong_bits};
-        else if (phase != CALIBRATE)
-            counted = {2'b00, pair[15:0]};
-        else if (slicer == EVEN)
-            counted = pair & 18'h05555;
-        else if (slicer == ODD)
-            counted = pair & 18'h0aaaa;
-        else
-            counted = pair & 18'h30000;
-    end
+    assign counted = phase == MISSION   ? {2'b00, wrong_bits} :
+                     phase != CALIBRATE ? {2'b00, pair[15:0]} :
+                     slicer == EVEN     ? pair & 18'h05555 :
+                     slicer == ODD      ? pair & 18'h0aaaa : pair & 18'h30000;
 
     assign changes = {pair[15:1] ^ pair[14:0], !count_first && (pair[0] ^ last_bit)};
 
@@ -179,28 +165,33 @@ module havrix_slice #(
     assign h1_move    = threshold(h1_votes);
     assign h2_move    = threshold(h2_votes);
 
+    // in mission the count holds the checker's errors, from its lock on and saturating at 16 bits
+    assign count_total = 17'(count) + 17'(ones);
+
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             count       <= '0;
             last        <= '0;
-            last_above  <= 1'b0;
             level_votes <= '0;
             h1_votes    <= '0;
             h2_votes    <= '0;
         end else begin
-            if (clearing) begin
+            if (phase == MISSION) begin
+                if (!prbs_lock)
+                    count <= '0;
+                else if (count_errors)
+                    count <= count_total[16] ? 16'hffff : count_total[15:0];
+            end else if (clearing) begin
                 count <= '0;
                 if (phase != CALIBRATE)
                     last <= '0;
             end else if (counting && pair_valid) begin
-                count <= count + 12'(ones);
+                count <= count_total[15:0];
                 if (phase != CALIBRATE)
                     last <= last + 12'(transitions);
             end
-            if (take && op == OP_SEARCH) begin
-                last       <= count;
-                last_above <= above;
-            end
+            if (take && op == OP_SEARCH)
+                last <= count[11:0];
 
             if (phase != ADAPT) begin
                 level_votes <= '0;
@@ -237,8 +228,6 @@ module havrix_slice #(
             adapt_done    <= 1'b0;
             adapt_timeout <= 1'b0;
             ready         <= 1'b0;
-            kept          <= '0;
-            idle          <= '0;
         end else if (!dropped) begin
             // a FIFO that runs dry while counting means the strobe stopped
             if (phase == STROBE && phase_end && !filled)
@@ -257,8 +246,6 @@ module havrix_slice #(
             if (phase == PATTERN && phase_end && !ready)
                 adapt_timeout <= 1'b1;
             if (taking && op == OP_ADAPT) begin
-                kept <= kept_next;
-                idle <= idle_next;
                 if (converged)
                     adapt_done <= 1'b1;
                 if (idle_expired)
@@ -273,9 +260,21 @@ module havrix_slice #(
     // Code registers: written by the host outside training, by training within it
     // ---------------------------------------------------------------------------
 
-    logic entering;
+    // The trim, tap and level buses carry the unit's results in training and the host's data
+    // outside it, so every code register has one source.
+    logic       entering, adapted;
+    logic [9:0] host;
 
     assign entering = phase == STROBE && phase_end && filled && !dropped && !start;
+    assign adapted  = taking && op == OP_ADAPT;
+    assign host     = code_write && !training ? 10'(1 << code_index) : '0;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n || start)
+            refused <= 1'b0;
+        else if (code_write && training)
+            refused <= 1'b1;
+    end
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -286,53 +285,37 @@ module havrix_slice #(
             trim_even    <= CENTRE;
             trim_odd     <= CENTRE;
             trim_err     <= CENTRE;
-            h1           <= '0;
-            h2           <= '0;
-            level        <= '0;
-            places       <= '0;
-            refused      <= 1'b0;
         end else begin
-            if (start)
-                refused <= 1'b0;
-            if (code_write && training)
-                refused <= 1'b1;
+            if (host[0])
+                odt_code <= write_data[4:0];
+            if (host[1])
+                vref_code <= write_data[5:0];
+            if (host[2])
+                ctle_setting <= write_data[2:0];
+            if (host[3])
+                dly <= write_data[5:0];
+            if (host[4] || (taking && trim_load && slicer == EVEN))
+                trim_even <= trim_next;
+            if (host[5] || (taking && trim_load && slicer == ODD))
+                trim_odd <= trim_next;
+            if (host[6] || (taking && trim_load && slicer == 2'd2))
+                trim_err <= trim_next;
+        end
+    end
 
-            if (code_write && !training)
-                case (code_index)
-                    4'h0: odt_code     <= write_data[4:0];
-                    4'h1: vref_code    <= write_data[5:0];
-                    4'h2: ctle_setting <= write_data[2:0];
-                    4'h3: dly          <= write_data[5:0];
-                    4'h4: trim_even    <= write_data[TRIM_BITS-1:0];
-                    4'h5: trim_odd     <= write_data[TRIM_BITS-1:0];
-                    4'h6: trim_err     <= write_data[TRIM_BITS-1:0];
-                    4'h7: h1           <= write_data[5:0];
-                    4'h8: h2           <= write_data[4:0];
-                    4'h9: level        <= write_data[5:0];
-                    default: ;
-                endcase
-
-            // taps and level start from 0, and calibration runs with them off
-            if (entering) begin
-                h1         <= '0;
-                h2         <= '0;
-                level      <= '0;
-                places     <= '0;
-            end
-
-            if (taking && trim_load)
-                case (slicer)
-                    EVEN:    trim_even <= trim_next;
-                    ODD:     trim_odd  <= trim_next;
-                    default: trim_err  <= trim_next;
-                endcase
-
-            if (taking && op == OP_ADAPT) begin
-                level      <= level_next;
-                h1         <= h1_next;
-                h2         <= h2_next;
-                places     <= places_next;
-            end
+    // taps and level start from 0, and calibration runs with them off
+    always_ff @(posedge clk) begin
+        if (!rst_n || entering) begin
+            h1     <= '0;
+            h2     <= '0;
+            level  <= '0;
+        end else begin
+            if (host[7] || adapted)
+                h1 <= h1_next;
+            if (host[8] || adapted)
+                h2 <= h2_next;
+            if (host[9] || adapted)
+                level <= level_next;
         end
     end
 
@@ -401,7 +384,7 @@ module havrix_slice #(
     havrix_prbs_check prbs_checker (
         .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback == loopback_held),
         .bits(checked), .valid(prbs_loopback || pair_valid), .wrong_bits(wrong_bits), .wrong(ones),
-        .lock(prbs_lock), .errors(prbs_errors));
+        .lock(prbs_lock), .count_errors(count_errors));
 
     assign status = {5'b0, dropped ? STOPPED : phase, 2'b0, refused, prbs_lock, adapt_timeout, adapt_done,
                      cal_timeout, cal_done};
@@ -424,7 +407,7 @@ module havrix_slice #(
             4'h9:    readback = 16'(level);
             4'ha:    readback = 16'({prbs_loopback, short_mode, pattern_ready, 1'b0});
             4'hb:    readback = status;
-            4'hc:    readback = prbs_errors;
+            4'hc:    readback = phase == MISSION ? count : '0;
             default: readback = '0;
         endcase
     end

@@ -6,6 +6,11 @@
 module havrix_step_unit #(
     parameter int TRIM_BITS = 8
 ) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 clear,
+    input  logic                 fire,
+    input  logic                 taking,
     input  logic [2:0]           op,
     input  logic [3:0]           step,
     input  logic                 error_slicer,
@@ -13,7 +18,6 @@ module havrix_step_unit #(
     // state of the slice in turn
     input  logic [11:0]          count,
     input  logic [11:0]          last,
-    input  logic                 last_above,
     input  logic [TRIM_BITS-1:0] trim,
     input  logic                 pattern_ready,
     input  logic [1:0]           level_move,
@@ -22,14 +26,10 @@ module havrix_step_unit #(
     input  logic [5:0]           level,
     input  logic [5:0]           h1,
     input  logic [4:0]           h2,
-    input  logic [5:0]           places,
-    input  logic [4:0]           kept,
-    input  logic [3:0]           idle,
 
     // offset search
     output logic [TRIM_BITS-1:0] trim_next,
     output logic                 trim_load,
-    output logic                 above,
     output logic                 trims_accepted,
     output logic                 trim_refused,
 
@@ -40,15 +40,13 @@ module havrix_step_unit #(
     output logic [5:0]           level_next,
     output logic [5:0]           h1_next,
     output logic [4:0]           h2_next,
-    output logic [5:0]           places_next,
-    output logic [4:0]           kept_next,
-    output logic [3:0]           idle_next,
     output logic                 active,
     output logic                 converged,
     output logic                 idle_expired
 );
 
-    localparam logic [2:0] OP_INIT = 3'd0, OP_SEARCH = 3'd1, OP_ACCEPT = 3'd2, OP_READY = 3'd3;
+    localparam logic [2:0] OP_INIT = 3'd0, OP_SEARCH = 3'd1, OP_ACCEPT = 3'd2, OP_READY = 3'd3,
+                           OP_ADAPT = 3'd4;
 
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
     localparam logic [TRIM_BITS-1:0] TOP    = '1;
@@ -68,6 +66,32 @@ module havrix_step_unit #(
 
     localparam int STABLE_STEPS   = 16;
     localparam int IDLE_LIMIT     = 16;
+
+    // ---------------------------------------------------------------------------
+    // State that only the unit uses, in a ring of the eight slices
+    // ---------------------------------------------------------------------------
+
+    // The ring turns once a slice, so the slice in turn is always at its head and no slice
+    // needs a read port: whether the last search count lay above half, each code's place in
+    // its band, the steps kept and the inactive steps in a row.
+    logic [7:0][15:0] ring;
+    logic [15:0]      head, head_next;
+    logic             last_above, above;
+    logic [5:0]       places, places_next;
+    logic [4:0]       kept, kept_next;
+    logic [3:0]       idle, idle_next;
+
+    assign head      = ring[0];
+    assign {last_above, places, kept, idle} = head;
+    assign head_next = {op == OP_SEARCH ? above : last_above,
+                        op == OP_ADAPT ? {places_next, kept_next, idle_next} : {places, kept, idle}};
+
+    always_ff @(posedge clk) begin
+        if (!rst_n || clear)
+            ring <= '0;
+        else if (fire)
+            ring <= {taking ? head_next : head, ring[7:1]};
+    end
 
     // ---------------------------------------------------------------------------
     // Successive approximation
