@@ -140,17 +140,19 @@ class SliceRun:
         self.pending_writes = list(scene.writes)
         self.control = 0
         self.loopback_from = None
+        self.taps_after_restart = False
 
 
 # ------------------------------------------------------------------------------
 # Testbench loop, run inside cocotb
 # ------------------------------------------------------------------------------
 
-async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
+async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None, restart=False):
     """Reset the lane, write the codes, start training and close every slice's loop on its model.
 
-    scenes has one entry per slice, None for a slice left idle with its strobe stopped. Returns
-    each slice's registers, flags and ports read at the end, and the cycles run.
+    scenes has one entry per slice, None for a slice left idle with its strobe stopped. With
+    restart, start is written once more when every slice has finished, and the lane trains again
+    from there. Returns each slice's registers, flags and ports read at the end, and the cycles run.
     """
     from cocotb.triggers import Timer
 
@@ -197,6 +199,7 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
     cycle = 8
     poll = 0
     finishing = None
+    restarted = None
     while True:
         await Timer(CHUNK_CYCLES * CYCLE_FS, unit="fs")
         cycle += CHUNK_CYCLES
@@ -226,6 +229,9 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
         codes = _read_codes(dut)
         if trace is not None:
             trace.append({"cycle": cycle, "codes": codes})
+        if restarted is not None:
+            for run in active:
+                run.taps_after_restart |= codes["tap_en"][run.index] == 1
         loaded = split(int(dut.chunks_loaded.value), 16)
         changed = False
         words_value = None
@@ -272,7 +278,17 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
         for run in active:
             _act(run, cycle, queue_write)
 
-        if finishing is None and all(_done(run, cycle) for run in active):
+        if restart and restarted is None and all(_done(run, cycle) for run in active):
+            # start is taken for the whole lane from any slice's control register
+            restarted = cycle
+            first = active[0]
+            queue_write(address(first.index, CONTROL), first.control | START)
+            for run in active:
+                run.phase = "restarting"
+                run.phase_since = {}
+                run.cal_seen = None
+            log(f"start written again at cycle {cycle}")
+        elif finishing is None and all(_done(run, cycle) for run in active):
             finishing = cycle
             for run in active:
                 for register, name in [(index, name) for index, name in enumerate(CODE_NAMES)] + \
@@ -307,8 +323,9 @@ async def run_lane(dut, scenes, cycle_limit=CYCLE_LIMIT, log=print, trace=None):
             "reason": (f"no training time: {', '.join(raised)}" if raised else
                        None if flags["adapt_done"] else f"no training time: training ended in {flags['phase']}"),
             "prbs_errors": registers["prbs_errors"], "flipped": run.flipped,
-            "phase_seen": dict(run.phase_since), "cal_seen": run.cal_seen, "words": run.written * CHUNK_WORDS})
-    return {"slices": results, "cycles": cycle, "hung": finishing is None}
+            "phase_seen": dict(run.phase_since), "cal_seen": run.cal_seen, "words": run.written * CHUNK_WORDS,
+            "taps_after_restart": run.taps_after_restart})
+    return {"slices": results, "cycles": cycle, "hung": finishing is None, "restarted": restarted}
 
 
 def _observe(run, status, cycle):

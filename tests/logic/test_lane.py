@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
+import model.receiver  # noqa: E402
 from benches.closed_loop import (CONTROL, LOOK_FS, SHORT_MODE, SLICES, SliceScene,  # noqa: E402
                                  run_lane)
+from model.choose import choose_dly  # noqa: E402
 
 MEASUREMENTS = ROOT / "tests" / "cases" / "logic_measurements.json"
 PHASE_SEED = 2026
@@ -25,7 +27,12 @@ HALF_WORD_FS = 333333
 TIME_LIMIT_US = 40.0
 # the RTL and the reference draw their noise differently, so codes near a threshold may differ
 TRIM_TOLERANCE = 1
-TAP_TOLERANCE = 2
+TAP_TOLERANCE = 1
+# a second post-cursor of about -3.9 mV at the short channel's sampling phases
+NEGATIVE_POST_CURSOR_V = 0.016
+REFUSED_TRIM = 77
+MISSION_VREF = 45
+RETRAIN_CYCLE_LIMIT = 80000
 
 
 # ------------------------------------------------------------------------------
@@ -60,6 +67,20 @@ class Verdicts:
 
 def measurements():
     return json.loads(MEASUREMENTS.read_text())
+
+
+def negative_post_cursor(meas, channel, volts):
+    """A copy of meas whose front-end pulses dip by volts at the second post-cursor of both halves."""
+    m = model.receiver.measurements(meas)
+    receiver = model.receiver.Receiver(m, channel, choose_dly(m, channel))
+    found = copy.deepcopy(meas)
+    front = found["frontend"][channel]
+    times = np.arange(len(front["rise"])) * front["dt_s"]
+    for half in receiver.halves.values():
+        bump = np.clip(1 - np.abs(times - (half.phase + 2 * m.ui)) / (m.ui / 2), 0, None)
+        for name in ("rise", "fall"):
+            front[name] = (np.asarray(front[name]) - volts / 2 * bump).tolist()
+    return found
 
 
 def word_delays(count):
@@ -118,7 +139,7 @@ def log_results(dut, outcome):
 @cocotb.test()
 async def training(dut):
     verdicts = Verdicts(["channels_trained", "line_at_vdd", "noise_seeds", "reference_codes", "pattern_late",
-                         "pattern_never", "timeout_offset_beyond_range", "strobe_stopped", "random_word_phases"])
+                         "h2_held_at_zero", "timeout_offset_beyond_range", "strobe_stopped", "random_word_phases"])
     meas = measurements()
     beyond = copy.deepcopy(meas)
     beyond["slicers"]["even"]["offset_v"] = 0.250
@@ -126,13 +147,14 @@ async def training(dut):
     # the first search step the wrong way, and the search then ends on a pair it must refuse.
     near_centre = copy.deepcopy(meas)
     near_centre["slicers"]["even"]["offset_v"] = 1.0e-3
+    dipped = negative_post_cursor(meas, "short", NEGATIVE_POST_CURSOR_V)
     delays = word_delays(SLICES)
     scenes = [
         SliceScene(near_centre, "long", 11, line_at_vdd=True, delay_fs=delays[0]),
         SliceScene(near_centre, "short", 12, line_at_vdd=True, delay_fs=delays[1]),
         SliceScene(meas, "long", 13, noise=False, delay_fs=delays[2]),
         SliceScene(meas, "long", 14, delay_fs=delays[3], pattern_after=600, ready_after=1200),
-        SliceScene(meas, "long", 15, delay_fs=delays[4], ready_after=None),
+        SliceScene(dipped, "short", 15, delay_fs=delays[4]),
         SliceScene(beyond, "long", 16, delay_fs=delays[5]),
         SliceScene(meas, "long", 17, delay_fs=delays[6], strobe=False),
         SliceScene(meas, "short", 18, delay_fs=delays[7], stop_in=("adapt", 200)),
@@ -172,11 +194,14 @@ async def training(dut):
         problems.append(f"late pattern: adaptation began at cycle {began}, cal_done seen at {result['cal_seen']}")
     verdicts.judge("pattern_late", problems)
 
+    # h2 held at 0 against a negative post-cursor counts as kept, so adaptation converges
     problems = []
-    timed_out(results[4], "adapt_timeout", problems, "pattern never ready")
-    if not results[4]["flags"]["cal_done"]:
-        problems.append("pattern never ready: calibration did not finish")
-    verdicts.judge("pattern_never", problems)
+    result = results[4]
+    trained(result, problems, "negative post-cursor")
+    if result["codes"]["h2"] != 0:
+        problems.append(f"negative post-cursor: h2 {result['codes']['h2']}, not held at 0")
+    against_reference(result, dipped, scenes[4], problems, "negative post-cursor")
+    verdicts.judge("h2_held_at_zero", problems)
 
     problems = []
     timed_out(results[5], "cal_timeout", problems, "offset beyond range")
@@ -210,7 +235,8 @@ async def training(dut):
 @cocotb.test()
 async def mission(dut):
     verdicts = Verdicts(["writes_during_training", "short_mode_keeps_codes", "prbs_injected_errors",
-                         "prbs_generator_loopback", "timeout_trim_polarity", "noise_more_seeds"])
+                         "prbs_generator_loopback", "timeout_trim_polarity", "noise_more_seeds", "code_write_refused",
+                         "timeout_one_slice_of_eight"])
     meas = measurements()
     flipped = copy.deepcopy(meas)
     flipped["slicers"]["odd"]["trim_step_v"] *= -1
@@ -222,7 +248,8 @@ async def mission(dut):
         SliceScene(meas, "long", 23, noise=False, delay_fs=delays[2], flips=5, mission_cycles=400),
         SliceScene(meas, "long", 24, noise=False, delay_fs=delays[3], loopback_injects=3, mission_cycles=400),
         SliceScene(flipped, "long", 25, delay_fs=delays[4]),
-        SliceScene(meas, "long", 26, delay_fs=delays[5]),
+        SliceScene(meas, "long", 26, delay_fs=delays[5], writes=[("calibrate", 200, 4, REFUSED_TRIM),
+                                                                  ("mission", 32, 1, MISSION_VREF)]),
         SliceScene(meas, "short", 27, delay_fs=delays[6]),
         SliceScene(meas, "short", 28, delay_fs=delays[7], line_at_vdd=True),
     ]
@@ -284,5 +311,80 @@ async def mission(dut):
         trained(results[index], problems, f"slice {index} seed {scenes[index].seed}")
         against_reference(results[index], meas, scenes[index], problems, f"slice {index}")
     verdicts.judge("noise_more_seeds", problems)
+
+    # a trim written in calibration is refused and flagged; a code written in mission is taken
+    problems = []
+    result = results[5]
+    trained(result, problems, "refused write")
+    if not result["flags"]["write_refused"]:
+        problems.append("the refused trim write left no status bit")
+    if result["codes"]["trim_even"] == REFUSED_TRIM or result["ports"]["trim_even"] != result["codes"]["trim_even"]:
+        problems.append(f"trim_even register {result['codes']['trim_even']}, port {result['ports']['trim_even']} "
+                        f"after the refused write of {REFUSED_TRIM}")
+    if result["codes"]["vref_code"] != MISSION_VREF or result["ports"]["vref_code"] != MISSION_VREF:
+        problems.append(f"vref_code register {result['codes']['vref_code']}, port {result['ports']['vref_code']} "
+                        f"after the write of {MISSION_VREF} in mission")
+    for index in (1, 2, 3, 6, 7):
+        if results[index]["flags"]["write_refused"]:
+            problems.append(f"slice {index} flags a refused write that it never had")
+    verdicts.judge("code_write_refused", problems)
+
+    # the slice whose calibration cannot succeed holds none of the other seven
+    problems = []
+    timed_out(results[4], "cal_timeout", problems, "odd trim of the wrong polarity")
+    for index in (0, 1, 2, 3, 5, 6, 7):
+        trained(results[index], problems, f"slice {index}")
+    verdicts.judge("timeout_one_slice_of_eight", problems)
+
+    assert not verdicts.failed(), verdicts.failed()
+
+
+# ------------------------------------------------------------------------------
+# Retraining from short-channel mode, a strobe stopped in calibration, no pattern
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def retrain(dut):
+    verdicts = Verdicts(["retrain_from_short_mode", "strobe_stopped_in_calibration", "pattern_never"])
+    meas = measurements()
+    delays = word_delays(SLICES)
+    scenes = [
+        SliceScene(meas, "short", 31, delay_fs=delays[0], writes=[("mission", 16, CONTROL, SHORT_MODE)]),
+        SliceScene(meas, "long", 32, delay_fs=delays[1], stop_in=("calibrate", 3000)),
+        SliceScene(meas, "long", 33, delay_fs=delays[2], ready_after=None),
+        SliceScene(meas, "long", 34, delay_fs=delays[3]),
+    ] + [None] * (SLICES - 4)
+    outcome = await run_lane(dut, scenes, cycle_limit=RETRAIN_CYCLE_LIMIT, log=dut._log.info, restart=True)
+    log_results(dut, outcome)
+    results = outcome["slices"]
+
+    # short_mode stays stored through the second training and acts again in mission
+    problems = []
+    result = results[0]
+    if outcome["restarted"] is None:
+        problems.append("start was not written again")
+    trained(result, problems, "retrained from short mode")
+    if not result["taps_after_restart"]:
+        problems.append("the taps stayed off in the second training")
+    if (result["ports"]["ctle_code"], result["ports"]["tap_en"], result["ports"]["err_en"]) != (0, 0, 0):
+        problems.append(f"short mode not in force after the second training: {result['ports']}")
+    if result["codes"]["ctle_code"] != scenes[0].codes["ctle_code"]:
+        problems.append(f"the CTLE register lost its code: {result['codes']['ctle_code']}")
+    against_reference(result, meas, scenes[0], problems, "retrained from short mode")
+    verdicts.judge("retrain_from_short_mode", problems)
+
+    problems = []
+    timed_out(results[1], "cal_timeout", problems, "strobe stopped in calibration")
+    for index in (0, 3):
+        trained(results[index], problems, f"slice {index}")
+    if outcome["hung"]:
+        problems.append("the lane hung")
+    verdicts.judge("strobe_stopped_in_calibration", problems)
+
+    problems = []
+    timed_out(results[2], "adapt_timeout", problems, "pattern never ready")
+    if not results[2]["flags"]["cal_done"]:
+        problems.append("pattern never ready: calibration did not finish")
+    verdicts.judge("pattern_never", problems)
 
     assert not verdicts.failed(), verdicts.failed()
