@@ -143,16 +143,16 @@ def votes(words, errors):
 def kept_steps(places, kept, before, after):
     """Steps for which every code has stayed within a band of three codes (2 LSB).
 
-    places holds each code's place in its band, 0 at the bottom. A code that leaves its band takes
-    the band along with the code at the band's edge, and the count starts again at 1; a code held
-    at a range end stays in its band.
+    places holds each code's place in its band, 0 at the bottom. A code that leaves its band gets a
+    new band centred on it, and the count starts again at 1; a code held at a range end stays in
+    its band.
     """
     left = False
     for name in CODE_LIMITS:
         place = places[name] + after[name] - before[name]
         if not 0 <= place <= BAND:
             left = True
-            place = min(max(place, 0), BAND)
+            place = BAND // 2
         places[name] = place
     return 1 if left else min(kept + 1, STABLE_STEPS)
 
@@ -181,7 +181,7 @@ def adapt(receiver, limits, generator, start_state, idle, trace, first_cycle):
     accumulators = {name: 0 for name in CODE_LIMITS}
     decisions = np.zeros(count, np.int8)
     y = np.zeros(count)
-    places, kept = {name: 0 for name in CODE_LIMITS}, 0
+    places, kept = {name: BAND // 2 for name in CODE_LIMITS}, 0
     flags = {"adapt_timeout": False, "no_activity": False}
     cycles, idle_steps = 0, 0
 

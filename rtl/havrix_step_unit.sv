@@ -86,9 +86,10 @@ module havrix_step_unit #(
     assign head_next = {op == OP_SEARCH ? above : last_above,
                         op == OP_ADAPT ? {places_next, kept_next, idle_next} : {places, kept, idle}};
 
+    // every code starts at the centre of its band
     always_ff @(posedge clk) begin
         if (!rst_n || clear)
-            ring <= '0;
+            ring <= {8{16'b0_010101_00000_0000}};
         else if (fire)
             ring <= {taking ? head_next : head, ring[7:1]};
     end
@@ -180,12 +181,12 @@ module havrix_step_unit #(
     endfunction
 
     // Each code keeps its place in a band of three codes (0 at the bottom). A code that leaves
-    // its band takes the band along, at the band's edge, and the steps kept count again from 1.
+    // its band gets a new band centred on it, and the steps kept count again from 1.
     function automatic logic [2:0] placed(input logic [1:0] place, input logic [5:0] code, input logic [5:0] next);
         if (next > code)
-            return place == 2'd2 ? {1'b1, 2'd2} : {1'b0, place + 2'd1};
+            return place == 2'd2 ? {1'b1, 2'd1} : {1'b0, place + 2'd1};
         if (next < code)
-            return place == 2'd0 ? {1'b1, 2'd0} : {1'b0, place - 2'd1};
+            return place == 2'd0 ? {1'b1, 2'd1} : {1'b0, place - 2'd1};
         return {1'b0, place};
     endfunction
 
