@@ -71,14 +71,14 @@ module havrix_lane #(
     logic [2:0]        phase, unit_slice, unit_op;
     logic [3:0]        unit_step;
     logic [1:0]        slicer;
-    logic              training, counting, count_first, clearing, phase_end, unit_fire;
+    logic              training, counting, count_first, clearing, phase_end, unit_load, unit_fire;
 
     havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
         .clk(clk), .rst_n(clk_rst_n), .start(start),
         .all_filled(&filled), .all_ready(&(ready | dropped)), .all_done(&(adapt_done | dropped)),
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-        .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
+        .unit_load(unit_load), .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
         .train_cycles(train_cycles));
 
     // ---------------------------------------------------------------------------
@@ -97,20 +97,42 @@ module havrix_lane #(
     logic [4:0]           h2_result, h2_next;
     logic                 active, converged, idle_expired;
 
-    logic [15:0] count_in_turn;
+    // The state of the slice in turn is registered a cycle before the unit takes it, which keeps
+    // the slice multiplexer out of the search's compare and choose.
+    logic [2:0]           turn;
+    logic [11:0]          turn_count, turn_last;
+    logic [TRIM_BITS-1:0] turn_trim;
+    logic [5:0]           turn_level, turn_h1, turn_moves;
+    logic [4:0]           turn_h2;
+    logic                 turn_ready, turn_idle;
+    logic [15:0]          count_in_turn;
 
     assign count_in_turn = count[unit_slice];
 
+    always_ff @(posedge clk) begin
+        if (unit_load) begin
+            turn       <= unit_slice;
+            turn_count <= count_in_turn[11:0];
+            turn_last  <= last[unit_slice];
+            turn_trim  <= trim_tested[unit_slice];
+            turn_level <= level[unit_slice];
+            turn_h1    <= h1[unit_slice];
+            turn_h2    <= h2[unit_slice];
+            turn_moves <= {level_move[unit_slice], h1_move[unit_slice], h2_move[unit_slice]};
+            turn_ready <= pattern_ready[unit_slice];
+            turn_idle  <= dropped[unit_slice] || (unit_op == OP_ADAPT && adapt_done[unit_slice]);
+        end
+    end
+
     // a slice with a flag, or adapted, takes no more results
-    assign unit_taking = unit_fire && !dropped[unit_slice] && !(unit_op == OP_ADAPT && adapt_done[unit_slice]);
+    assign unit_taking = unit_fire && !turn_idle;
 
     havrix_step_unit #(.TRIM_BITS(TRIM_BITS)) step_unit (
         .clk(clk), .rst_n(clk_rst_n), .clear(start || (phase == STROBE && phase_end)), .fire(unit_fire),
         .taking(unit_taking), .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
-        .count(count_in_turn[11:0]), .last(last[unit_slice]),
-        .trim(trim_tested[unit_slice]), .pattern_ready(pattern_ready[unit_slice]),
-        .level_move(level_move[unit_slice]), .h1_move(h1_move[unit_slice]), .h2_move(h2_move[unit_slice]),
-        .level(level[unit_slice]), .h1(h1[unit_slice]), .h2(h2[unit_slice]),
+        .count(turn_count), .last(turn_last), .trim(turn_trim), .pattern_ready(turn_ready),
+        .level_move(turn_moves[5:4]), .h1_move(turn_moves[3:2]), .h2_move(turn_moves[1:0]),
+        .level(turn_level), .h1(turn_h1), .h2(turn_h2),
         .trim_next(trim_result), .trim_load(trim_load), .trims_accepted(trims_accepted),
         .trim_refused(trim_refused), .ready(ready_next),
         .level_next(level_result), .h1_next(h1_result), .h2_next(h2_result),
@@ -141,7 +163,7 @@ module havrix_lane #(
             .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
             .start(start), .phase(phase), .training(training), .counting(counting),
             .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-            .take(unit_fire && unit_slice == 3'(s)), .op(unit_op),
+            .take(unit_fire && turn == 3'(s)), .op(unit_op),
             .trim_next(trim_next), .trim_load(trim_load), .trims_accepted(trims_accepted),
             .trim_refused(trim_refused), .ready_next(ready_next),
             .active(active), .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),

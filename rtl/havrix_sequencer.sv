@@ -23,7 +23,8 @@ module havrix_sequencer #(
     output logic        phase_end,
     output logic [1:0]  slicer,
 
-    // end-of-step unit, one slice a cycle
+    // end-of-step unit, one slice a cycle: its state is loaded, then taken a cycle later
+    output logic        unit_load,
     output logic        unit_fire,
     output logic [2:0]  unit_slice,
     output logic [2:0]  unit_op,
@@ -41,7 +42,7 @@ module havrix_sequencer #(
     // schedule in controller cycles
     localparam int STROBE_LIMIT   = 1024;
     localparam int SETTLE_WAIT    = 750;
-    localparam int PROCESS_CYCLES = 9;
+    localparam int PROCESS_CYCLES = 10;
     localparam int TRIM_SETTLE    = 64;
     localparam int TRIM_COUNT     = 256;
     localparam int TAP_SETTLE     = 16;
@@ -73,7 +74,8 @@ module havrix_sequencer #(
     // End-of-step unit
     // ---------------------------------------------------------------------------
 
-    assign unit_fire  = stage == PROCESS && tick < 10'd8;
+    assign unit_load  = stage == PROCESS && tick < 10'd8;
+    assign unit_fire  = stage == PROCESS && tick != '0 && tick < 10'd9;
     assign unit_slice = tick[2:0];
     assign unit_step  = step[3:0];
 
