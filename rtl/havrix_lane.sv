@@ -72,10 +72,12 @@ module havrix_lane #(
     logic [3:0]        unit_step;
     logic [1:0]        slicer;
     logic              training, counting, count_first, clearing, phase_end, unit_load, unit_fire;
+    logic              step_moved, unit_moved;
 
     havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
         .clk(clk), .rst_n(clk_rst_n), .start(start),
         .all_filled(&filled), .all_ready(&(ready | dropped)), .all_done(&(adapt_done | dropped)),
+        .moved(step_moved),
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
         .unit_load(unit_load), .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
@@ -96,6 +98,14 @@ module havrix_lane #(
     logic [5:0]           level_result, h1_result, level_next, h1_next;
     logic [4:0]           h2_result, h2_next;
     logic                 active, converged, idle_expired;
+
+    // whether any slice's code moved in this unit stage
+    always_ff @(posedge clk) begin
+        if (!clk_rst_n || counting)
+            step_moved <= 1'b0;
+        else if (unit_taking && unit_moved)
+            step_moved <= 1'b1;
+    end
 
     // The state of the slice in turn is registered a cycle before the unit takes it, which keeps
     // the slice multiplexer out of the search's compare and choose.
@@ -136,7 +146,7 @@ module havrix_lane #(
         .trim_next(trim_result), .trim_load(trim_load), .trims_accepted(trims_accepted),
         .trim_refused(trim_refused), .ready(ready_next),
         .level_next(level_result), .h1_next(h1_result), .h2_next(h2_result),
-        .active(active), .converged(converged),
+        .active(active), .code_moved(unit_moved), .converged(converged),
         .idle_expired(idle_expired));
 
     // the unit's results in training, the host's writes outside it

@@ -15,6 +15,9 @@ module havrix_sequencer #(
     input  logic        all_ready,
     input  logic        all_done,
 
+    // a code moved at the end of this step, so the next count waits for it to settle
+    input  logic        moved,
+
     output logic [2:0]  phase,
     output logic        training,
     output logic        counting,
@@ -47,7 +50,7 @@ module havrix_sequencer #(
     localparam int TRIM_COUNT     = 256;
     localparam int TAP_SETTLE     = 16;
     localparam int TAP_COUNT      = 32;
-    localparam int WINDOW_LIMIT   = 36;
+    localparam int WINDOW_LIMIT   = 48;
     localparam int STEP_LIMIT     = 192;
     localparam int LAST_TRIM_STEP = TRIM_BITS + 1;
 
@@ -59,7 +62,7 @@ module havrix_sequencer #(
     assign training    = phase == STROBE || phase == CALIBRATE || phase == PATTERN || phase == ADAPT;
     assign counting    = stage == COUNT && (phase == CALIBRATE || phase == PATTERN || phase == ADAPT);
     assign count_first = counting && tick == '0;
-    assign clearing    = stage == SETTLE || stage == WAIT;
+    assign clearing    = stage == SETTLE || stage == WAIT || (stage == PROCESS && stage_end);
 
     always_comb begin
         case (stage)
@@ -155,9 +158,10 @@ module havrix_sequencer #(
                             WAIT, SETTLE: stage <= COUNT;
                             COUNT:        stage <= PROCESS;
                             default: begin
-                                stage <= SETTLE;
+                                stage <= moved ? SETTLE : COUNT;
                                 step  <= step + 8'd1;
                                 if (phase_end) begin
+                                    stage <= SETTLE;
                                     step  <= '0;
                                     phase <= phase == PATTERN ? ADAPT : MISSION;
                                 end

@@ -41,6 +41,7 @@ module havrix_step_unit #(
     output logic [5:0]           h1_next,
     output logic [4:0]           h2_next,
     output logic                 active,
+    output logic                 code_moved,
     output logic                 converged,
     output logic                 idle_expired
 );
@@ -206,6 +207,7 @@ module havrix_step_unit #(
     assign h2_place    = placed(places[1:0], {1'b0, h2}, h2_moved);
     assign places_next = {level_place[1:0], h1_place[1:0], h2_place[1:0]};
     assign left        = level_place[2] || h1_place[2] || h2_place[2];
+    assign code_moved  = op == OP_ADAPT && (level_moved != level || h1_moved != h1 || h2_moved[4:0] != h2);
 
     assign kept_next = inactive ? '0 : left ? 5'd1 : kept == 5'(STABLE_STEPS) ? kept : kept + 5'd1;
     assign idle_next = inactive ? idle + 4'd1 : '0;
