@@ -135,7 +135,9 @@ module havrix_slice #(
                          5'(changes[12]) + 5'(changes[13]) + 5'(changes[14]) + 5'(changes[15]);
 
     // Votes of a pair. Each word votes when its dout6 (d[n]) is one: level by e, h1 by e times
-    // d[n-1] (dout5), h2 by e times d[n-2] (dout4), each bit taken as +1 or -1.
+    // d[n-1] (dout5), h2 by e times d[n-2] (dout4), each bit taken as +1 or -1. A pair adds its
+    // votes plus 2 (0 to 4), and a step's count starts 64 below the carried votes, since a step
+    // counts exactly 32 pairs.
     logic [7:0] older, newer;
     logic [7:0] level_votes, h1_votes, h2_votes;
     logic [2:0] level_now, h1_now, h2_now;
@@ -144,7 +146,12 @@ module havrix_slice #(
     assign newer = pair[15:8];
 
     function automatic logic [2:0] vote(input logic [1:0] agree, input logic [1:0] counts);
-        return 3'(counts[0] ? (agree[0] ? 3'd1 : 3'd7) : 3'd0) + 3'(counts[1] ? (agree[1] ? 3'd1 : 3'd7) : 3'd0);
+        return 3'({counts[0] && agree[0], !counts[0]}) + 3'({counts[1] && agree[1], !counts[1]});
+    endfunction
+
+    // votes less 64, which only changes the top two bits
+    function automatic logic [7:0] below(input logic [7:0] votes);
+        return {votes[7:6] + 2'b11, votes[5:0]};
     endfunction
 
     assign level_now = vote({pair[17], pair[16]}, {newer[6], older[6]});
@@ -194,20 +201,17 @@ module havrix_slice #(
                 last <= count[11:0];
 
             if (phase != ADAPT) begin
-                level_votes <= '0;
-                h1_votes    <= '0;
-                h2_votes    <= '0;
+                level_votes <= -8'sd64;
+                h1_votes    <= -8'sd64;
+                h2_votes    <= -8'sd64;
             end else if (take && op == OP_ADAPT) begin
-                if (!active || level_move != '0)
-                    level_votes <= '0;
-                if (!active || h1_move != '0)
-                    h1_votes <= '0;
-                if (!active || h2_move != '0)
-                    h2_votes <= '0;
+                level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
+                h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
+                h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
             end else if (counting && pair_valid) begin
-                level_votes <= level_votes + {{5{level_now[2]}}, level_now};
-                h1_votes    <= h1_votes + {{5{h1_now[2]}}, h1_now};
-                h2_votes    <= h2_votes + {{5{h2_now[2]}}, h2_now};
+                level_votes <= level_votes + 8'(level_now);
+                h1_votes    <= h1_votes + 8'(h1_now);
+                h2_votes    <= h2_votes + 8'(h2_now);
             end
         end
     end
