@@ -172,42 +172,48 @@ module havrix_step_unit #(
     // Code moves
     // ---------------------------------------------------------------------------
 
-    // one LSB up or down (move[1] up, move[0] down), held at 0 and at the top code
-    function automatic logic [5:0] moved(input logic [5:0] code, input logic [1:0] move, input logic [5:0] top);
+    // One LSB up or down (move[1] up, move[0] down), held at 0 and at the top code; the result
+    // is the step taken, up or down.
+    function automatic logic [1:0] stepped(input logic [5:0] code, input logic [1:0] move, input logic [5:0] top);
         if (move[1])
-            return code == top ? code : code + 6'd1;
-        if (move[0])
-            return code == '0 ? code : code - 6'd1;
-        return code;
+            return {code != top, 1'b0};
+        return {1'b0, move[0] && code != '0};
     endfunction
 
     // Each code keeps its place in a band of three codes (0 at the bottom). A code that leaves
     // its band gets a new band centred on it, and the steps kept count again from 1.
-    function automatic logic [2:0] placed(input logic [1:0] place, input logic [5:0] code, input logic [5:0] next);
-        if (next > code)
+    function automatic logic [2:0] placed(input logic [1:0] place, input logic [1:0] taken);
+        if (taken[1])
             return place == 2'd2 ? {1'b1, 2'd1} : {1'b0, place + 2'd1};
-        if (next < code)
+        if (taken[0])
             return place == 2'd0 ? {1'b1, 2'd1} : {1'b0, place - 2'd1};
         return {1'b0, place};
     endfunction
 
-    logic [5:0] level_moved, h1_moved, h2_moved;
+    function automatic logic [5:0] shifted(input logic [5:0] code, input logic [1:0] taken);
+        return taken[1] ? code + 6'd1 : taken[0] ? code - 6'd1 : code;
+    endfunction
+
+    logic [1:0] level_step, h1_step, h2_step;
+    logic [5:0] h2_wide;
     logic [2:0] level_place, h1_place, h2_place;
     logic       left;
 
-    assign level_moved = inactive ? level : moved(level, level_move, 6'd63);
-    assign h1_moved    = inactive ? h1 : moved(h1, h1_move, 6'd63);
-    assign h2_moved    = inactive ? {1'b0, h2} : moved({1'b0, h2}, h2_move, 6'd31);
-    assign level_next  = level_moved;
-    assign h1_next     = h1_moved;
-    assign h2_next     = h2_moved[4:0];
+    // an inactive step moves nothing
+    assign level_step = inactive ? 2'b00 : stepped(level, level_move, 6'd63);
+    assign h1_step    = inactive ? 2'b00 : stepped(h1, h1_move, 6'd63);
+    assign h2_step    = inactive ? 2'b00 : stepped({1'b0, h2}, h2_move, 6'd31);
+    assign level_next = shifted(level, level_step);
+    assign h1_next    = shifted(h1, h1_step);
+    assign h2_wide    = shifted({1'b0, h2}, h2_step);
+    assign h2_next    = h2_wide[4:0];
 
-    assign level_place = placed(places[5:4], level, level_moved);
-    assign h1_place    = placed(places[3:2], h1, h1_moved);
-    assign h2_place    = placed(places[1:0], {1'b0, h2}, h2_moved);
+    assign level_place = placed(places[5:4], level_step);
+    assign h1_place    = placed(places[3:2], h1_step);
+    assign h2_place    = placed(places[1:0], h2_step);
     assign places_next = {level_place[1:0], h1_place[1:0], h2_place[1:0]};
     assign left        = level_place[2] || h1_place[2] || h2_place[2];
-    assign code_moved  = op == OP_ADAPT && (level_moved != level || h1_moved != h1 || h2_moved[4:0] != h2);
+    assign code_moved  = op == OP_ADAPT && (level_step != '0 || h1_step != '0 || h2_step != '0);
 
     assign kept_next = inactive ? '0 : left ? 5'd1 : kept == 5'(STABLE_STEPS) ? kept : kept + 5'd1;
     assign idle_next = inactive ? idle + 4'd1 : '0;
