@@ -139,25 +139,24 @@ Port                                                      Direction  Width      
 
 Each slice has a block of 16 addresses at 16·s, with ``reg_addr[7]`` low, ``reg_addr[6:4]`` the
 slice and ``reg_addr[3:0]`` the offset. A write to address 0x80 writes the control register of every
-slice at once, so that the eight engines start together. Addresses with ``reg_addr[7]`` set, and
-offsets 0xE and 0xF, read 0. Every register is on the controller clock and is reset by ``rst_n``.
-The registers of slice s are listed below.
+slice at once. Addresses with ``reg_addr[7]`` set, and offsets 0xE and 0xF, read 0. Every register
+is on the controller clock and is reset by ``rst_n``. The registers of slice s are listed below.
 
 ==========  ====================================  =====  =====  ========  =============================================================================================
 Offset      Field                                 Width  Reset  Domain    Meaning
 ==========  ====================================  =====  =====  ========  =============================================================================================
-0x0         ``odt``                               5      0      ``clk``   termination code, read and write
-0x1         ``vref_code``                         6      0      ``clk``   reference code, read and write
-0x2         ``ctle_code``                         3      0      ``clk``   CTLE code, read and write
-0x3         ``dly``                               6      0      ``clk``   strobe delay code, read and write
-0x4         ``trim_even``                         8      128    ``clk``   read and write, loaded by calibration
-0x5         ``trim_odd``                          8      128    ``clk``   read and write, loaded by calibration
-0x6         ``trim_err``                          8      128    ``clk``   read and write, loaded by calibration
-0x7         ``h1``                                6      0      ``clk``   read and write, loaded by adaptation
-0x8         ``h2``                                5      0      ``clk``   read and write, loaded by adaptation
-0x9         ``level``                             6      0      ``clk``   read and write, loaded by adaptation
-0xA bit 0   ``start``                             1      0      ``clk``   pulse: restarts training from any phase, reads 0
-0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, adaptation may start
+0x0         ``odt``                               5      0      ``clk``   termination code, read, written outside training
+0x1         ``vref_code``                         6      0      ``clk``   reference code, read, written outside training
+0x2         ``ctle_code``                         3      0      ``clk``   CTLE code, read, written outside training
+0x3         ``dly``                               6      0      ``clk``   strobe delay code, read, written outside training
+0x4         ``trim_even``                         8      128    ``clk``   read, written outside training, loaded by calibration
+0x5         ``trim_odd``                          8      128    ``clk``   read, written outside training, loaded by calibration
+0x6         ``trim_err``                          8      128    ``clk``   read, written outside training, loaded by calibration
+0x7         ``h1``                                6      0      ``clk``   read, written outside training, loaded by adaptation
+0x8         ``h2``                                5      0      ``clk``   read, written outside training, loaded by adaptation
+0x9         ``level``                             6      0      ``clk``   read, written outside training, loaded by adaptation
+0xA bit 0   ``start``                             1      0      ``clk``   pulse: restarts the training of the whole lane from any phase, reads 0
+0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, the slice may leave the pattern wait
 0xA bit 2   ``short_mode``                        1      0      ``clk``   level: short-channel mode, acts in mission only
 0xA bit 3   ``prbs_loopback``                     1      0      ``clk``   level: the checker takes the slice's PRBS7 generator
 0xA bit 4   ``prbs_inject``                       1      0      ``clk``   pulse: inverts one generated bit, reads 0
@@ -166,17 +165,22 @@ Offset      Field                                 Width  Reset  Domain    Meanin
 0xB bit 2   ``adapt_done``                        1      0      ``clk``   read only, adaptation converged
 0xB bit 3   ``adapt_timeout``                     1      0      ``clk``   read only, pattern wait or adaptation ended without convergence
 0xB bit 4   ``prbs_lock``                         1      0      ``clk``   read only, the checker has locked
+0xB bit 5   ``write_refused``                     1      0      ``clk``   read only, a code write was refused in training; cleared by ``start``
 0xB 10:8    phase                                 3      0      ``clk``   read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
-0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since lock, saturating
-0xD         ``train_cycles``                      16     0      ``clk``   read only, controller cycles from the start of calibration to ``adapt_done`` or a time-out, saturating
+0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since lock, saturating; reads 0 outside mission
+0xD         ``train_cycles``                      16     0      ``clk``   read only, the lane's controller cycles from the start of calibration to the end of adaptation, saturating
 ==========  ====================================  =====  =====  ========  =============================================================================================
 
-A write is masked to the field's width. A write to the control register sets all five bits, so
-``pattern_ready``, ``short_mode`` and ``prbs_loopback`` must be written again with each ``start``.
-A code written while its slice is in training (strobe to adaptation) is held and takes effect when
-the slice enters mission or stops, over the trained value, and until then the register reads its
-old value. Trained codes are loaded at the clock edge that leaves calibration or adaptation, so the
-codes to the slice never fall back to the old register values for a cycle.
+One sequencer trains the eight slices together, so the lane is in training from the strobe phase
+to the end of adaptation, whatever the state of each slice. A code write (offsets 0x0 to 0x9) in
+training is refused, leaves the register unchanged and sets that slice's ``write_refused``. The
+control register is always written, so ``pattern_ready`` ends the pattern wait and ``start`` acts in
+any phase. A ``start`` bit written to any slice's control register, or to 0x80, restarts the whole
+lane. A write is masked to the field's width. A write to the control register sets all five bits,
+so ``pattern_ready``, ``short_mode`` and ``prbs_loopback`` must be written again with each
+``start``. A slice with a time-out flag reads phase 6 and holds its codes while the others go on.
+``train_cycles`` is the same for every slice and is the training time of each slice that ends with
+``adapt_done`` and no time-out flag.
 
 4 Training
 ==========

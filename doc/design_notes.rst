@@ -2265,3 +2265,169 @@ deck's operating point, now found under KLU, was 5.0 uA at ss_cold against
 its 100 uA. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
+
+14 Lean byte-lane logic
+=======================
+
+The byte-lane logic was rebuilt after the first one failed to route (note
+12.7). One sequencer steps the eight slices through the phases together, one
+end-of-step unit does each step's arithmetic for the slices in turn, and each
+slice keeps only its FIFO, counts, votes, codes and flags (``rtl/README.rst``).
+Controller-clock registers reset synchronously, and only the reset
+synchronisers and each FIFO's write-side control (98 flip-flops) reset
+asynchronously. The one sequencer makes ``start`` act on the whole lane, and a
+code write in training is now refused and flagged rather than held, so the
+case ``writes_during_training`` now expects the refusal. The notes below give
+the failures met on the way. Cell counts are Yosys's generic count (Yosys
+0.69, ``yosys -p "read_slang rtl/*.sv; synth -top havrix_lane; stat"``, all
+run on 2026-12-21), which is logic, not layout.
+
+The cuts measured are listed below. An asynchronously reset flip-flop is a
+``$_DFF_PN0_`` or ``$_DFFE_PN0*_`` cell of that count.
+
+.. list-table:: Yosys counts of the lean logic's cuts, 2026-12-21
+   :header-rows: 1
+
+   * - Commit
+     - Cut
+     - Cells
+     - Flip-flops
+     - Asynchronously reset
+   * - a960a41
+     - first cut
+     - 17,408
+     - 3,230
+     - 98
+   * - 1ec9b43
+     - one source a code register, the unit's own state in a ring, PRBS errors in the slice's counter
+     - 16,175
+     - 3,134
+     - 98
+   * - 26b04c9
+     - a code's new band centred on it (note 14.4)
+     - 16,194
+     - 3,134
+     - 98
+   * - 1c55e43
+     - the slice in turn registered before the unit
+     - 16,145
+     - 3,194
+     - 98
+   * - cf7161e
+     - settling only after a code moved (note 14.5)
+     - 16,179
+     - 3,195
+     - 98
+   * - 7eb14d6
+     - a step's votes counted from 64 below the carried votes, with no sign extension
+     - 15,848
+     - 3,195
+     - 98
+   * - c693703
+     - a code's step and band place taken from its move and range end
+     - 15,767
+     - 3,195
+     - 98
+
+Of the last cut, each slice takes 1,699 cells (533 of them its FIFO and 123
+its PRBS checker and generator), and the unit 753, the sequencer 283, the
+register decode 363 and the lane's multiplexers 562 (Yosys with ``read_slang
+--keep-hierarchy``). Mapped by Yosys and ABC on the kit's SLVT libraries at
+the slow corner (a script outside the tree: ``synth -flatten``,
+``dfflibmap``, ``abc -liberty`` on the AO, OA, INVBUF, SIMPLE and SEQ
+libraries, no buffering and one shared tie cell) the same RTL gave 17,137
+cells with 3,195 flip-flops, 98 of them DFFASRHQNx1. The flow's own count
+after its floorplan, its tie cells and its timing were not measured here.
+
+14.1 First cut above the cell budget
+------------------------------------
+
+The first cut gave 17,408 cells, about 20,900 at the flow's ratio of 1.2 to
+the generic count, above the 20,000 of the budget. The slices' share was
+1,350 cells each beside their FIFOs: the register read multiplexer took about
+310 a slice, each trim, tap and level register chose between the host's data,
+the unit's result and a clear, and the PRBS checker had its own 16-bit adder
+and error register. The host's data and the unit's results now reach the
+slices on one bus for each code (host writes are refused in training and the
+unit writes only in training), the state that only the unit uses (the last
+search count's side, the band places, the steps kept and the inactive steps)
+moved into a ring of eight entries in the unit that turns once a slice, and the
+checker's error count is now the slice's count register, added through the
+same adder tree. That gave 16,175 cells.
+
+14.2 Training words on the mission port after reset
+---------------------------------------------------
+
+The reset test counted 128 unknown output bits, all of ``rx_data``, with the
+slices' data unknown. ``rx_data`` was wired to the FIFO's pair register, which
+also carries training words and loaded the unknown words once the FIFOs ran.
+``rx_data`` is now the pair register gated by ``rx_valid``, so it reads 0
+outside mission, and the test counts 0 unknown bits.
+
+14.3 Two constructs Icarus refused
+----------------------------------
+
+Icarus 13 stopped on a part-select of a variable-indexed element in a port
+connection (``count[unit_slice][11:0]``) with "Array index expressions must
+be constant here", and printed "sorry: constant selects in always_*
+processes" for an ``always_comb`` of constant part-selects. The element is now
+taken into a net first and the selection is a continuous assignment. Neither
+construct had drawn a warning from ``read_slang``.
+
+14.4 A band at the code's edge held convergence back
+----------------------------------------------------
+
+With a leaving code placed at the edge of its new band, the reference took 76
+adaptation steps on the long channel with seed 11 against 43 for the first
+logic's rule (span of the last 16 codes), because a code that had climbed to
+its value sat at the top of the band it had climbed through, and its first
+step up left that band. The RTL trained the blocks at typical in 13,130
+cycles (17.5 us) against 11,999 before. A leaving code now gets a band
+centred on it. Over seeds 100 to 129 on both channels the reference then takes
+62.7 steps on average against 55.2 for the span rule, and no trained code
+differs from the span rule's by more than one. This is the one change made to
+the reference's convergence rule (``model/training.py``): a band of three codes
+kept for 16 steps, a code held at a range end counting as kept.
+
+14.5 One lane waits for its slowest slice
+-----------------------------------------
+
+With one sequencer, a slice whose pattern never comes holds every slice in the
+pattern wait to its limit, a slice whose pattern comes late delays the others,
+and the lane adapts until its slowest slice has converged. The case
+``pattern_late`` had compared the late slice's training time with another
+slice's, which is now the same lane count, so it now checks that adaptation
+began only after its ``pattern_ready`` was written, and the slice whose
+pattern never comes moved to a lane of its own (the test ``retrain``), where
+it holds that lane 2,766 cycles in the pattern wait. A step of adaptation
+first waited 16 cycles after every unit stage, and it now waits only when a code
+of some slice moved, as the first logic and the reference do. In the
+testbench's lanes of seven trained slices the training time is 19.5 to 20.2
+us, against 16.3 to 17.5 us for the first logic's slices, each of which ended
+on its own.
+
+14.6 A search misled by noise near the band's edge
+--------------------------------------------------
+
+On a copy of the tree with the word-clock phases drawn from seed 7 and every
+noise seed raised by 100 (outside CI), one healthy slice (short channel,
+seed 118) refused its error slicer's trim and raised ``cal_timeout``. A
+count of 254 at code 44, 2 below half by chance, cleared that bit, so the
+search ended on codes 43 and 44, whose counts of 435 and 291 lie on the same
+side of half and outside its band of 33 (the reference, with its own draws,
+found 44 and 45 at 312 and 117). The acceptance rule is the plan's (section
+2) and was kept, so a slice whose error slicer sits near the band's edge can
+fail calibration by chance. This was not measured over more seeds.
+
+14.7 Training time against the first logic
+------------------------------------------
+
+The blocks bench at typical (``signoff sim signoff/havrix.toml blocks
+--corner tt``, 2026-12-21, schematic with the logic around the model) trained
+the first logic's one slice in 11,999 cycles (16.0 us). The lean logic takes
+9,690 cycles for calibration against 9,390, because every step ends with a
+unit stage of ten cycles. With the rules of the final cut it trained the long
+channel in 12,932 cycles (17.24 us) and the short channel in 12,942 cycles
+(17.26 us), with trims 149, 157 and 153 against 150, 156 and 153, and level
+23, h1 6 and h2 0 on the long channel as before (commit cf7161e; the two later
+commits leave the training cycle for cycle unchanged in the logic bench).
