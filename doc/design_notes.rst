@@ -2426,8 +2426,11 @@ The blocks bench at typical (``signoff sim signoff/havrix.toml blocks
 --corner tt``, 2026-12-21, schematic with the logic around the model) trained
 the first logic's one slice in 11,999 cycles (16.0 us). The lean logic takes
 9,690 cycles for calibration against 9,390, because every step ends with a
-unit stage of ten cycles. With the rules of the final cut it trained the long
-channel in 12,932 cycles (17.24 us) and the short channel in 12,942 cycles
-(17.26 us), with trims 149, 157 and 153 against 150, 156 and 153, and level
-23, h1 6 and h2 0 on the long channel as before (commit cf7161e; the two later
-commits leave the training cycle for cycle unchanged in the logic bench).
+unit stage of ten cycles. At commit c693703 it trained the long channel in
+12,932 cycles (17.24 us) and the short channel in 12,942 cycles (17.26 us),
+with trims 149, 157 and 153 against 150, 156 and 153, and level 23, h1 6 and
+h2 0 on the long channel as before. The short channel ended at level 31, h1 0
+and h2 0. The blocks' second post-cursor at typical is -4.5 mV, so h2 is held
+at 0 on both channels there. The bench printed 162 CPU s for its block runs
+and 7 CPU s for its Python, in 3 minutes 5 seconds of wall time; its whole
+CPU time was not measured.
