@@ -40,7 +40,14 @@ module havrix_registers #(
     // Writes: start is taken for the whole lane
     // ---------------------------------------------------------------------------
 
-    assign start = reg_write && reg_wdata[0] && (broadcast || (!reg_addr[7] && index == CONTROL));
+    // Start reaches most of the lane's registers, so it leaves here from a register, a cycle
+    // after its write, rather than straight from the port.
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            start <= 1'b0;
+        else
+            start <= reg_write && reg_wdata[0] && (broadcast || (!reg_addr[7] && index == CONTROL));
+    end
 
     for (genvar s = 0; s < SLICES; s++) begin : slice_write
         logic selected;
