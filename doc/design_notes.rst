@@ -2328,15 +2328,20 @@ The cuts measured are listed below. An asynchronously reset flip-flop is a
      - 15,767
      - 3,195
      - 98
+   * - bebdcbb
+     - ``start`` sent from a register
+     - 15,744
+     - 3,196
+     - 98
 
 Of the last cut, each slice takes 1,699 cells (533 of them its FIFO and 123
-its PRBS checker and generator), and the unit 753, the sequencer 283, the
-register decode 363 and the lane's multiplexers 562 (Yosys with ``read_slang
+its PRBS checker and generator), and the unit 753, the sequencer 303, the
+register decode 364 and the lane's multiplexers 562 (Yosys with ``read_slang
 --keep-hierarchy``). Mapped by Yosys and ABC on the kit's SLVT libraries at
 the slow corner (a script outside the tree: ``synth -flatten``,
 ``dfflibmap``, ``abc -liberty`` on the AO, OA, INVBUF, SIMPLE and SEQ
-libraries, no buffering and one shared tie cell) the same RTL gave 17,137
-cells with 3,195 flip-flops, 98 of them DFFASRHQNx1. The flow's own count
+libraries, no buffering and one shared tie cell) the same RTL gave 17,110
+cells with 3,196 flip-flops, 98 of them DFFASRHQNx1. The flow's own count
 after its floorplan, its tie cells and its timing were not measured here.
 
 14.1 First cut above the cell budget
@@ -2417,7 +2422,13 @@ search ended on codes 43 and 44, whose counts of 435 and 291 lie on the same
 side of half and outside its band of 33 (the reference, with its own draws,
 found 44 and 45 at 312 and 117). The acceptance rule is the plan's (section
 2) and was kept, so a slice whose error slicer sits near the band's edge can
-fail calibration by chance. This was not measured over more seeds.
+fail calibration by chance. This was not measured over more seeds. The same
+copy of the final commit (bebdcbb) gave ``failures = 3`` of 20: the same
+refusal in ``strobe_stopped``, and in ``line_at_vdd`` and ``reference_codes``
+an h1 of 12 against the reference's 10 on the long channel (seed 111), two
+codes apart where the cases allow one. A code that has converged may sit
+anywhere in its band of three codes, so two runs with their own noise can end
+two codes apart.
 
 14.7 Training time against the first logic
 ------------------------------------------
@@ -2426,11 +2437,11 @@ The blocks bench at typical (``signoff sim signoff/havrix.toml blocks
 --corner tt``, 2026-12-21, schematic with the logic around the model) trained
 the first logic's one slice in 11,999 cycles (16.0 us). The lean logic takes
 9,690 cycles for calibration against 9,390, because every step ends with a
-unit stage of ten cycles. At commit c693703 it trained the long channel in
+unit stage of ten cycles. At commit bebdcbb it trained the long channel in
 12,932 cycles (17.24 us) and the short channel in 12,942 cycles (17.26 us),
 with trims 149, 157 and 153 against 150, 156 and 153, and level 23, h1 6 and
 h2 0 on the long channel as before. The short channel ended at level 31, h1 0
 and h2 0. The blocks' second post-cursor at typical is -4.5 mV, so h2 is held
-at 0 on both channels there. The bench printed 162 CPU s for its block runs
-and 7 CPU s for its Python, in 3 minutes 5 seconds of wall time; its whole
-CPU time was not measured.
+at 0 on both channels there. The bench printed 182.5 CPU s for its block runs
+(``block_cpu_s``) in 3 minutes 29 seconds of wall time, with a logic bench
+running beside it. Its whole CPU time was not measured.
