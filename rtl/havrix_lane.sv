@@ -80,7 +80,8 @@ module havrix_lane #(
         .moved(step_moved),
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-        .unit_load(unit_load), .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
+        .unit_load(unit_load), .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op),
+        .unit_step(unit_step),
         .train_cycles(train_cycles));
 
     // ---------------------------------------------------------------------------

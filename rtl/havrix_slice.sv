@@ -90,13 +90,12 @@ module havrix_slice #(
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
 
     logic        cal_done, cal_timeout, adapt_timeout, refused;
+    logic        short_mode, prbs_loopback, prbs_inject, prbs_lock, count_errors;
+    logic        in_calibration, adapting, in_mission;
+    logic [4:0]  odt_code;
+    logic [2:0]  ctle_setting;
     logic [15:0] status;
-    logic        count_errors;
     logic [16:0] count_total;
-    logic short_mode, prbs_loopback, prbs_inject, prbs_lock;
-    logic in_calibration, adapting, in_mission;
-    logic [4:0] odt_code;
-    logic [2:0] ctle_setting;
 
     assign dropped        = cal_timeout || adapt_timeout;
     assign in_calibration = phase == CALIBRATE && !dropped;
@@ -367,6 +366,7 @@ module havrix_slice #(
     logic        loopback_held;
 
     assign checked = prbs_loopback ? generated : pair[15:0];
+
     // the pair register also carries training words, which stay off the mission port
     assign rx_data = pair[15:0] & {16{rx_valid}};
 
