@@ -42,7 +42,7 @@ module havrix_lane #(
 );
 
     localparam int         SLICES = 8;
-    localparam logic [2:0] STROBE = 3'd1, OP_ADAPT = 3'd4;
+    localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, MISSION = 3'd5, OP_ADAPT = 3'd4;
 
     logic clk_rst_n;
 
@@ -157,6 +157,32 @@ module havrix_lane #(
     assign level_next = training ? level_result : reg_wdata[5:0];
 
     // ---------------------------------------------------------------------------
+    // Decode and sources shared by the slices
+    // ---------------------------------------------------------------------------
+
+    // Every slice takes its code writes and register reads by these one-hot fields, decoded once
+    // for the lane, and the count reads 0 outside mission.
+    logic [9:0]  code_field;
+    logic [12:0] read_field;
+    logic [15:0] generated;
+    logic        strobe_on;
+
+    assign code_field = training ? '0 : 10'(1 << reg_addr[3:0]);
+    assign read_field = 13'(1 << reg_addr[3:0]) & {phase == MISSION, 12'hfff};
+
+    havrix_prbs_gen prbs_generator (
+        .clk(clk), .rst_n(clk_rst_n), .enable(phase == MISSION), .bits(generated));
+
+    always_ff @(posedge clk) begin
+        if (!clk_rst_n)
+            strobe_on <= 1'b0;
+        else
+            strobe_on <= phase != IDLE;
+    end
+
+    assign wck_en = {SLICES{strobe_on}};
+
+    // ---------------------------------------------------------------------------
     // Slices
     // ---------------------------------------------------------------------------
 
@@ -183,12 +209,13 @@ module havrix_lane #(
             .pattern_ready(pattern_ready[s]),
             .level_move(level_move[s]), .h1_move(h1_move[s]), .h2_move(h2_move[s]),
             .dropped(dropped[s]), .ready(ready[s]), .adapt_done(adapt_done[s]),
-            .code_write(code_write[s]), .code_index(reg_addr[3:0]), .write_data(reg_wdata),
-            .control_write(control_write[s]), .readback(readback[s]),
+            .code_write(code_write[s]), .code_field(code_field), .read_field(read_field),
+            .write_data(reg_wdata), .control_write(control_write[s]), .readback(readback[s]),
+            .generated(generated),
             .odt(odt[s]), .vref_code(vref_code[s]), .ctle_code(ctle_code[s]), .dly(dly[s]),
             .trim_even(trim_even[s]), .trim_odd(trim_odd[s]), .trim_err(trim_err[s]),
             .h1(h1[s]), .h2(h2[s]), .level(level[s]),
-            .cal_short(cal_short[s]), .tap_en(tap_en[s]), .err_en(err_en[s]), .wck_en(wck_en[s]),
+            .cal_short(cal_short[s]), .tap_en(tap_en[s]), .err_en(err_en[s]),
             .rx_data(rx_data[s]), .rx_valid(rx_valid[s]));
     end
 

@@ -7,7 +7,6 @@ module havrix_prbs_gen (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
-    input  logic        inject,
     output logic [15:0] bits
 );
 
@@ -21,7 +20,7 @@ module havrix_prbs_gen (
         assign line[n] = line[n - 7] ^ line[n - 6];
     end
 
-    assign bits = {line[22:8], line[7] ^ inject};
+    assign bits = line[22:7];
 
     always_ff @(posedge clk) begin
         if (!rst_n)

@@ -56,10 +56,14 @@ module havrix_slice #(
 
     // register port
     input  logic                 code_write,
-    input  logic [3:0]           code_index,
+    input  logic [9:0]           code_field,
+    input  logic [12:0]          read_field,
     input  logic [15:0]          write_data,
     input  logic                 control_write,
     output logic [15:0]          readback,
+
+    // the lane's PRBS generator
+    input  logic [15:0]          generated,
 
     // codes and controls to the slice
     output logic [4:0]           odt,
@@ -75,7 +79,6 @@ module havrix_slice #(
     output logic                 cal_short,
     output logic                 tap_en,
     output logic                 err_en,
-    output logic                 wck_en,
 
     // mission data
     output logic [15:0]          rx_data,
@@ -270,7 +273,7 @@ module havrix_slice #(
 
     assign entering = phase == STROBE && phase_end && filled && !dropped && !start;
     assign adapted  = taking && op == OP_ADAPT;
-    assign host     = code_write && !training ? 10'(1 << code_index) : '0;
+    assign host     = code_field & {10{code_write}};
 
     always_ff @(posedge clk) begin
         if (!rst_n || start)
@@ -347,14 +350,12 @@ module havrix_slice #(
             cal_short <= 1'b0;
             tap_en    <= 1'b0;
             err_en    <= 1'b0;
-            wck_en    <= 1'b0;
         end else begin
             odt       <= in_calibration ? 5'h1f : odt_code;
             ctle_code <= in_mission && short_mode ? 3'd0 : ctle_setting;
             cal_short <= in_calibration;
             tap_en    <= adapting || (in_mission && !short_mode);
             err_en    <= in_calibration || adapting || (in_mission && !short_mode);
-            wck_en    <= phase != IDLE;
         end
     end
 
@@ -362,10 +363,11 @@ module havrix_slice #(
     // Mission data and PRBS
     // ---------------------------------------------------------------------------
 
-    logic [15:0] generated, checked;
+    logic [15:0] checked;
     logic        loopback_held;
 
-    assign checked = prbs_loopback ? generated : pair[15:0];
+    // an inject inverts the slice's first generated bit of the cycle
+    assign checked = prbs_loopback ? {generated[15:1], generated[0] ^ prbs_inject} : pair[15:0];
 
     // the pair register also carries training words, which stay off the mission port
     assign rx_data = pair[15:0] & {16{rx_valid}};
@@ -381,10 +383,6 @@ module havrix_slice #(
     end
 
     // the checker starts again whenever its source changes between the line and the generator
-    havrix_prbs_gen prbs_generator (
-        .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback), .inject(prbs_inject),
-        .bits(generated));
-
     havrix_prbs_check prbs_checker (
         .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback == loopback_held),
         .bits(checked), .valid(prbs_loopback || pair_valid), .wrong_bits(wrong_bits), .wrong(ones),
@@ -397,23 +395,18 @@ module havrix_slice #(
     // Register read, by the index within the slice's block
     // ---------------------------------------------------------------------------
 
-    always_comb begin
-        case (code_index)
-            4'h0:    readback = 16'(odt_code);
-            4'h1:    readback = 16'(vref_code);
-            4'h2:    readback = 16'(ctle_setting);
-            4'h3:    readback = 16'(dly);
-            4'h4:    readback = 16'(trim_even);
-            4'h5:    readback = 16'(trim_odd);
-            4'h6:    readback = 16'(trim_err);
-            4'h7:    readback = 16'(h1);
-            4'h8:    readback = 16'(h2);
-            4'h9:    readback = 16'(level);
-            4'ha:    readback = 16'({prbs_loopback, short_mode, pattern_ready, 1'b0});
-            4'hb:    readback = status;
-            4'hc:    readback = phase == MISSION ? count : '0;
-            default: readback = '0;
-        endcase
-    end
+    assign readback = ({16{read_field[0]}}  & 16'(odt_code))     |
+                      ({16{read_field[1]}}  & 16'(vref_code))    |
+                      ({16{read_field[2]}}  & 16'(ctle_setting)) |
+                      ({16{read_field[3]}}  & 16'(dly))          |
+                      ({16{read_field[4]}}  & 16'(trim_even))    |
+                      ({16{read_field[5]}}  & 16'(trim_odd))     |
+                      ({16{read_field[6]}}  & 16'(trim_err))     |
+                      ({16{read_field[7]}}  & 16'(h1))           |
+                      ({16{read_field[8]}}  & 16'(h2))           |
+                      ({16{read_field[9]}}  & 16'(level))        |
+                      ({16{read_field[10]}} & 16'({prbs_loopback, short_mode, pattern_ready, 1'b0})) |
+                      ({16{read_field[11]}} & status)            |
+                      ({16{read_field[12]}} & count);
 
 endmodule
