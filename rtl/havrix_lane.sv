@@ -71,7 +71,7 @@ module havrix_lane #(
     logic [2:0]        phase, unit_slice, unit_op;
     logic [3:0]        unit_step;
     logic [1:0]        slicer;
-    logic              training, counting, count_first, clearing, phase_end, unit_load, unit_fire;
+    logic              training, counting, count_first, clearing, phase_end, unit_fire;
     logic              step_moved, unit_moved;
 
     havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
@@ -80,7 +80,7 @@ module havrix_lane #(
         .moved(step_moved),
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-        .unit_load(unit_load), .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op),
+        .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op),
         .unit_step(unit_step),
         .train_cycles(train_cycles));
 
@@ -120,19 +120,18 @@ module havrix_lane #(
 
     assign count_in_turn = count[unit_slice];
 
+    // loaded on every clock, since the unit takes it only on the cycle after a load
     always_ff @(posedge clk) begin
-        if (unit_load) begin
-            turn       <= unit_slice;
-            turn_count <= count_in_turn[11:0];
-            turn_last  <= last[unit_slice];
-            turn_trim  <= trim_tested[unit_slice];
-            turn_level <= level[unit_slice];
-            turn_h1    <= h1[unit_slice];
-            turn_h2    <= h2[unit_slice];
-            turn_moves <= {level_move[unit_slice], h1_move[unit_slice], h2_move[unit_slice]};
-            turn_ready <= pattern_ready[unit_slice];
-            turn_idle  <= dropped[unit_slice] || (unit_op == OP_ADAPT && adapt_done[unit_slice]);
-        end
+        turn       <= unit_slice;
+        turn_count <= count_in_turn[11:0];
+        turn_last  <= last[unit_slice];
+        turn_trim  <= trim_tested[unit_slice];
+        turn_level <= level[unit_slice];
+        turn_h1    <= h1[unit_slice];
+        turn_h2    <= h2[unit_slice];
+        turn_moves <= {level_move[unit_slice], h1_move[unit_slice], h2_move[unit_slice]};
+        turn_ready <= pattern_ready[unit_slice];
+        turn_idle  <= dropped[unit_slice] || (unit_op == OP_ADAPT && adapt_done[unit_slice]);
     end
 
     // a slice with a flag, or adapted, takes no more results

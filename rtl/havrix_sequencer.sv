@@ -27,7 +27,6 @@ module havrix_sequencer #(
     output logic [1:0]  slicer,
 
     // end-of-step unit, one slice a cycle: its state is loaded, then taken a cycle later
-    output logic        unit_load,
     output logic        unit_fire,
     output logic [2:0]  unit_slice,
     output logic [2:0]  unit_op,
@@ -77,7 +76,6 @@ module havrix_sequencer #(
     // End-of-step unit
     // ---------------------------------------------------------------------------
 
-    assign unit_load  = stage == PROCESS && tick < 10'd8;
     assign unit_fire  = stage == PROCESS && tick != '0 && tick < 10'd9;
     assign unit_slice = tick[2:0];
     assign unit_step  = step[3:0];

@@ -160,10 +160,9 @@ module havrix_slice #(
     assign h1_now    = vote({pair[17] == newer[5], pair[16] == older[5]}, {newer[6], older[6]});
     assign h2_now    = vote({pair[17] == newer[4], pair[16] == older[4]}, {newer[6], older[6]});
 
-    always_ff @(posedge clk) begin
-        if (pair_valid)
-            last_bit <= pair[15];
-    end
+    // read only on the pair after a valid one while counting
+    always_ff @(posedge clk)
+        last_bit <= pair[15];
 
     // a code moves when its votes reach 16 either way
     function automatic logic [1:0] threshold(input logic [7:0] votes);

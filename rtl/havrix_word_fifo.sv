@@ -71,10 +71,9 @@ module havrix_word_fifo (
         end
     end
 
-    always_ff @(posedge word_clk) begin
-        if (!second)
-            held <= {eout, dout};
-    end
+    // the older word is taken on every clock, and the pair is written as the newer word arrives
+    always_ff @(posedge word_clk)
+        held <= {eout, dout};
 
     // pair: 16 data bits oldest first, then the older word's eout, then the newer's
     always_ff @(posedge word_clk) begin
@@ -95,12 +94,16 @@ module havrix_word_fifo (
     assign stored  = to_binary(write_gray_clk) - read_bin;
     assign reading = filled && stored != '0;
 
+    // The pair register loads on every clock and is read only with pair_valid, so it needs
+    // neither an enable nor a reset.
+    always_ff @(posedge clk)
+        pair <= memory[read_bin[ADDRESS_BITS-1:0]];
+
     // reading starts at half full and stops when the FIFO runs dry, so stale words are never read
     always_ff @(posedge clk) begin
         if (!clk_rst_n) begin
             read_bin   <= '0;
             read_gray  <= '0;
-            pair       <= '0;
             pair_valid <= 1'b0;
             filled     <= 1'b0;
         end else begin
@@ -110,7 +113,6 @@ module havrix_word_fifo (
             end else if (stored == '0) begin
                 filled <= 1'b0;
             end else begin
-                pair       <= memory[read_bin[ADDRESS_BITS-1:0]];
                 read_bin   <= read_bin + 1'b1;
                 read_gray  <= to_gray(read_bin + 1'b1);
             end
