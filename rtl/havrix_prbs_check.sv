@@ -20,7 +20,7 @@ module havrix_prbs_check (
     logic [6:0]  state, predicted_state, received_state;
     logic [22:0] line;
     logic        seeded;
-    logic [6:0]  clean_cycles;
+    logic [5:0]  clean_cycles;
 
     // prediction from the own register, so that one wrong bit counts once: with the state's bits
     // oldest first, each bit is the xor of the bits seven and six before it
@@ -62,8 +62,8 @@ module havrix_prbs_check (
                 clean_cycles <= '0;
             end else begin
                 state        <= predicted_state;
-                clean_cycles <= clean_cycles + 7'd1;
-                if (clean_cycles == 7'(LOCK_CYCLES - 1))
+                clean_cycles <= clean_cycles + 6'd1;
+                if (clean_cycles == 6'(LOCK_CYCLES - 1))
                     lock <= 1'b1;
             end
         end

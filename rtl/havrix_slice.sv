@@ -180,9 +180,6 @@ module havrix_slice #(
         if (!rst_n) begin
             count       <= '0;
             last        <= '0;
-            level_votes <= '0;
-            h1_votes    <= '0;
-            h2_votes    <= '0;
         end else begin
             if (phase == MISSION) begin
                 if (!prbs_lock)
@@ -196,24 +193,27 @@ module havrix_slice #(
             end else if (counting && pair_valid) begin
                 count <= count_total[15:0];
                 if (phase != CALIBRATE)
-                    last <= last + 12'(transitions);
+                    last <= 12'(last[9:0] + 10'(transitions));
             end
             if (take && op == OP_SEARCH)
                 last <= count[11:0];
+        end
+    end
 
-            if (phase != ADAPT) begin
-                level_votes <= -8'sd64;
-                h1_votes    <= -8'sd64;
-                h2_votes    <= -8'sd64;
-            end else if (take && op == OP_ADAPT) begin
-                level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
-                h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
-                h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
-            end else if (counting && pair_valid) begin
-                level_votes <= level_votes + 8'(level_now);
-                h1_votes    <= h1_votes + 8'(h1_now);
-                h2_votes    <= h2_votes + 8'(h2_now);
-            end
+    // the votes start again outside adaptation, which covers reset too
+    always_ff @(posedge clk) begin
+        if (phase != ADAPT) begin
+            level_votes <= -8'sd64;
+            h1_votes    <= -8'sd64;
+            h2_votes    <= -8'sd64;
+        end else if (take && op == OP_ADAPT) begin
+            level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
+            h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
+            h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
+        end else if (counting && pair_valid) begin
+            level_votes <= level_votes + 8'(level_now);
+            h1_votes    <= h1_votes + 8'(h1_now);
+            h2_votes    <= h2_votes + 8'(h2_now);
         end
     end
 
