@@ -160,9 +160,9 @@ module havrix_slice #(
     assign h1_now    = vote({pair[17] == newer[5], pair[16] == older[5]}, {newer[6], older[6]});
     assign h2_now    = vote({pair[17] == newer[4], pair[16] == older[4]}, {newer[6], older[6]});
 
-    // read only on the pair after a valid one while counting
-    always_ff @(posedge clk)
+    always_ff @(posedge clk) begin
         last_bit <= pair[15];
+    end
 
     // a code moves when its votes reach 16 either way
     function automatic logic [1:0] threshold(input logic [7:0] votes);
@@ -176,28 +176,24 @@ module havrix_slice #(
     // in mission the count holds the checker's errors, from its lock on and saturating at 16 bits
     assign count_total = 17'(count) + 17'(ones);
 
+    // the sequencer's wait after reset clears both counts
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            count       <= '0;
-            last        <= '0;
-        end else begin
-            if (phase == MISSION) begin
-                if (!prbs_lock)
-                    count <= '0;
-                else if (count_errors)
-                    count <= count_total[16] ? 16'hffff : count_total[15:0];
-            end else if (clearing) begin
+        if (phase == MISSION) begin
+            if (!prbs_lock)
                 count <= '0;
-                if (phase != CALIBRATE)
-                    last <= '0;
-            end else if (counting && pair_valid) begin
-                count <= count_total[15:0];
-                if (phase != CALIBRATE)
-                    last <= 12'(last[9:0] + 10'(transitions));
-            end
-            if (take && op == OP_SEARCH)
-                last <= count[11:0];
+            else if (count_errors)
+                count <= count_total[16] ? 16'hffff : count_total[15:0];
+        end else if (clearing) begin
+            count <= '0;
+            if (phase != CALIBRATE)
+                last <= '0;
+        end else if (counting && pair_valid) begin
+            count <= count_total[15:0];
+            if (phase != CALIBRATE)
+                last <= 12'(last[9:0] + 10'(transitions));
         end
+        if (take && op == OP_SEARCH)
+            last <= count[11:0];
     end
 
     // the votes start again outside adaptation, which covers reset too

@@ -55,7 +55,7 @@ module havrix_word_fifo (
     // the write side starts only after 16 word clocks, so a divider still starting is never written
     assign running   = warm[4];
     assign write_bin = to_binary(write_gray);
-    assign full      = (write_bin - to_binary(read_gray_word)) == (ADDRESS_BITS + 1)'(DEPTH);
+    assign full      = write_gray == {~read_gray_word[3:2], read_gray_word[1:0]};
 
     always_ff @(posedge word_clk or negedge word_rst_n) begin
         if (!word_rst_n) begin
