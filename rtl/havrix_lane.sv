@@ -42,7 +42,7 @@ module havrix_lane #(
 );
 
     localparam int         SLICES = 8;
-    localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, MISSION = 3'd5, OP_ADAPT = 3'd4;
+    localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, CALIBRATE = 3'd2, MISSION = 3'd5, OP_ADAPT = 3'd4;
 
     logic clk_rst_n;
 
@@ -179,6 +179,24 @@ module havrix_lane #(
             strobe_on <= phase != IDLE;
     end
 
+    // The bits that each slice counts are chosen here, from registers, to keep the phase and slicer
+    // decode out of the count's adder path. They follow the phase a cycle late, which no count
+    // sees, because a wait or a unit stage follows every change of phase or slicer.
+    logic [17:0] count_mask;
+    logic        count_mission;
+
+    always_ff @(posedge clk) begin
+        if (!clk_rst_n) begin
+            count_mask    <= 18'h0ffff;
+            count_mission <= 1'b0;
+        end else begin
+            count_mask    <= phase != CALIBRATE ? 18'h0ffff :
+                             slicer == 2'd0     ? 18'h05555 :
+                             slicer == 2'd1     ? 18'h0aaaa : 18'h30000;
+            count_mission <= phase == MISSION;
+        end
+    end
+
     assign wck_en = {SLICES{strobe_on}};
 
     // ---------------------------------------------------------------------------
@@ -199,6 +217,7 @@ module havrix_lane #(
             .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
             .start(start), .phase(phase), .training(training), .counting(counting),
             .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
+            .count_mask(count_mask), .count_mission(count_mission),
             .take(unit_fire && turn == 3'(s)), .op(unit_op),
             .trim_next(trim_next), .trim_load(trim_load), .trims_accepted(trims_accepted),
             .trim_refused(trim_refused), .ready_next(ready_next),

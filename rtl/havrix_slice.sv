@@ -24,6 +24,8 @@ module havrix_slice #(
     input  logic                 clearing,
     input  logic                 phase_end,
     input  logic [1:0]           slicer,
+    input  logic [17:0]          count_mask,
+    input  logic                 count_mission,
 
     // end-of-step unit: this slice's turn, and the unit's results
     input  logic                 take,
@@ -110,7 +112,8 @@ module havrix_slice #(
     // Counts of a step
     // ---------------------------------------------------------------------------
 
-    // calibration counts the ones of the slicer under test, the other phases every data bit
+    // calibration counts the ones of the slicer under test, the other phases every data bit,
+    // mission the checker's wrong bits
     logic [17:0] counted;
     logic [15:0] changes;
     logic [4:0]  ones, transitions;
@@ -119,10 +122,7 @@ module havrix_slice #(
     // the checker's wrong bits share the adder tree in mission
     logic [15:0] wrong_bits;
 
-    assign counted = phase == MISSION   ? {2'b00, wrong_bits} :
-                     phase != CALIBRATE ? {2'b00, pair[15:0]} :
-                     slicer == EVEN     ? pair & 18'h05555 :
-                     slicer == ODD      ? pair & 18'h0aaaa : pair & 18'h30000;
+    assign counted = count_mission ? {2'b00, wrong_bits} : pair & count_mask;
 
     assign changes = {pair[15:1] ^ pair[14:0], !count_first && (pair[0] ^ last_bit)};
 
