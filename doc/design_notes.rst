@@ -2283,7 +2283,9 @@ the failures met on the way. Cell counts are Yosys's generic count (Yosys
 run on 2026-12-21), which is logic, not layout.
 
 The cuts measured are listed below. An asynchronously reset flip-flop is a
-``$_DFF_PN0_`` or ``$_DFFE_PN0*_`` cell of that count.
+``$_DFF_PN0_`` or ``$_DFFE_PN0*_`` cell of that count. Commit dab756c, which
+only changed comments and the layout of a port list, gives the counts of
+bebdcbb.
 
 .. list-table:: Yosys counts of the lean logic's cuts, 2026-12-21
    :header-rows: 1
@@ -2333,8 +2335,33 @@ The cuts measured are listed below. An asynchronously reset flip-flop is a
      - 15,744
      - 3,196
      - 98
+   * - b65181b
+     - one PRBS generator and one strobe enable for the lane, code and read decode shared
+     - 15,482
+     - 3,147
+     - 98
+   * - 419a5c4
+     - held word, pair register and the unit's copy of the slice in turn without enables
+     - 15,584
+     - 3,147
+     - 98
+   * - 68e5211
+     - lock count in six bits, transitions in ten, votes and counts cleared by the schedule
+     - 15,469
+     - 3,139
+     - 98
+   * - f3471fc
+     - FIFO full found from the Gray pointers
+     - 15,433
+     - 3,139
+     - 98
+   * - 74cb0d2
+     - the counted bits chosen from lane registers (note 14.9)
+     - 15,832
+     - 3,143
+     - 98
 
-Of the last cut, each slice takes 1,699 cells (533 of them its FIFO and 123
+At commit bebdcbb each slice took 1,699 cells (533 of them its FIFO and 123
 its PRBS checker and generator), and the unit 753, the sequencer 303, the
 register decode 364 and the lane's multiplexers 562 (Yosys with ``read_slang
 --keep-hierarchy``). Mapped by Yosys and ABC on the kit's SLVT libraries at
@@ -2444,4 +2471,109 @@ h2 0 on the long channel as before. The short channel ended at level 31, h1 0
 and h2 0. The blocks' second post-cursor at typical is -4.5 mV, so h2 is held
 at 0 on both channels there. The bench printed 182.5 CPU s for its block runs
 (``block_cpu_s``) in 3 minutes 29 seconds of wall time, with a logic bench
-running beside it. Its whole CPU time was not measured.
+running beside it. Its whole CPU time was not measured. At commits f3471fc
+and 74cb0d2 the same run (``--out build/blocks_tt_cut`` and
+``build/blocks_tt_cut2``, 2026-12-21) gave the same cycles, training times
+and codes on both channels. It printed 128.4 and 160.0 CPU s for its block
+runs and took 148 and 178 CPU s in all (user and system, by ``time``) in 2
+minutes 30 seconds and 2 minutes 59 seconds, each with a logic bench beside
+it.
+
+14.8 Cells after the floorplan above the budget, and a generic count that misled
+-----------------------------------------------------------------------------------
+
+The flow counted 20,899 cells after its floorplan on commit 4c07f1e, against
+the budget of 20,000. The flow's own synthesis and floorplan were then run on
+each cut since commit bebdcbb, one thread, in trees copied under ``build/`` (``make
+floorplan`` of the flow with ``flow/config.mk``, 2026-12-21, logic mapped to
+the kit's cells, not placed). The cells after the floorplan are the
+floorplan's instances less the synthesis buffers it removes plus its 107 tie
+cells, and are listed below.
+
+.. list-table:: Cells after the flow's floorplan, 2026-12-21
+   :header-rows: 1
+
+   * - Commit
+     - Instances
+     - Buffers removed
+     - Cells after the floorplan
+   * - dab756c
+     - 21,600
+     - 1,339
+     - 20,368
+   * - b65181b
+     - 20,769
+     - 1,319
+     - 19,557
+   * - 419a5c4
+     - 20,232
+     - 1,228
+     - 19,111
+   * - 68e5211
+     - 20,102
+     - 1,219
+     - 18,990
+   * - f3471fc
+     - 20,079
+     - 1,181
+     - 19,005
+   * - 74cb0d2
+     - 20,158
+     - 1,187
+     - 19,078
+
+The generic count did not follow the flow's. Taking the enables off the held
+word, the pair register and the unit's copy of the slice in turn raised the
+Yosys count by 102 and cut 446 cells after the floorplan, because a flip-flop
+with an enable is one generic cell but in the kit, which has no such
+flip-flop, a flip-flop and about two gates. Each cut is therefore judged by
+the flow's floorplan count, with the Yosys count kept for the bench. Two cuts
+were tried and dropped. A read bus ORed over the slices, each slice gated by
+its address, raised the Yosys count by 43. A ring in the unit that turned on
+every clock, with a unit stage of 16 cycles so that every stretch between
+stages was a multiple of eight, raised the floorplan count by 316 and made
+every step six cycles longer.
+
+Timed by hand in OpenROAD on the flow's synthesised netlists
+(``1_synth.odb`` with its SDC and the slow SLVT libraries, no wires,
+2026-12-21), the worst setup slack of the controller clock was 496 ps for
+both dab756c and f3471fc, on a slice's count adder, and the worst over every
+clock rose from 202 to 300 ps, because the FIFO's full flag now comes from
+the Gray pointers. After placement the count adder's path failed (note
+14.9).
+
+Commit 74cb0d2 is within the cell budget by 922. Scaled by cell count from
+the cut-down copy of the first logic (21,327 instances in 4,394 CPU s on the
+review's machine, the plan, section 4.7), a flow within its 3,500 CPU s needs
+about 17,000 cells, which 74cb0d2 does not reach. Its flow was not run past
+placement here, so its CPU time was not measured. The flow's hierarchical
+synthesis of commit 419a5c4 (the same settings with
+``SYNTH_HIERARCHICAL=1``, synthesis buffers included) puts 864 cells in each
+FIFO, 1,222 in each slice's state and 146 in its PRBS checker, 1,104 in the
+end-of-step unit, 979 in the lane's multiplexers and copy of the slice in
+turn, 386 in the sequencer and 335 in the register decode. In each FIFO the
+144 entry bits alone take about 288 gates to hold their values, and the
+entries are fixed at eight of 18 bits. Closing the rest of the gap needs cuts
+to what a slice counts (the transitions, the three vote accumulators, the
+ones and the PRBS errors in one adder), and those change the reference's
+training as well, so they were not made here.
+
+14.9 The slicer decode in the count's adder path
+------------------------------------------------
+
+The flow's first run (commit 4c07f1e) failed setup at the slow corner by
+27 ps. Its failing path was not read here. On commit f3471fc taken through
+the flow's placement (``make place``, two threads, 2026-12-21) and timed in
+OpenROAD with parasitics estimated from the placement at the slow corner,
+the worst path ran from the sequencer's ``slicer`` register through the
+calibration's choice of counted bits in every slice (fanouts of 67, 66 and
+18 on the way, so that the first counted bit was ready 641 ps after the
+clock) to a slice's count register, at a slack of -54 ps. The counted bits
+are now chosen in the lane from registers (a mask and the mission flag), one cycle
+after the phase and slicer, which no count sees, because a wait or a unit
+stage follows every change of phase or slicer. The same run on commit
+74cb0d2 gave a worst slack of +163 ps, on the path from the lane's PRBS
+generator to a slice's count register. The choice costs 399 generic cells in
+Yosys, because the masks are no longer constants in each slice, and 73 cells
+after the floorplan. Neither run had the clock tree or the flow's timing
+repair, so these slacks are estimates, not the flow's.
