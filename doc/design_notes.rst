@@ -2265,3 +2265,315 @@ deck's operating point, now found under KLU, was 5.0 uA at ss_cold against
 its 100 uA. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
+
+14 Lean byte-lane logic
+=======================
+
+The byte-lane logic was rebuilt after the first one failed to route (note
+12.7). One sequencer steps the eight slices through the phases together, one
+end-of-step unit does each step's arithmetic for the slices in turn, and each
+slice keeps only its FIFO, counts, votes, codes and flags (``rtl/README.rst``).
+Controller-clock registers reset synchronously, and only the reset
+synchronisers and each FIFO's write-side control (98 flip-flops) reset
+asynchronously. The one sequencer makes ``start`` act on the whole lane, and a
+code write in training is now refused and flagged rather than held, so the
+case ``writes_during_training`` now expects the refusal. The notes below give
+the failures met on the way. Cell counts are Yosys's generic count (Yosys
+0.69, ``yosys -p "read_slang rtl/*.sv; synth -top havrix_lane; stat"``, all
+run on 2026-12-21), which is logic, not layout.
+
+The cuts measured are listed below. An asynchronously reset flip-flop is a
+``$_DFF_PN0_`` or ``$_DFFE_PN0*_`` cell of that count. Commit dab756c, which
+only changed comments and the layout of a port list, gives the counts of
+bebdcbb.
+
+.. list-table:: Yosys counts of the lean logic's cuts, 2026-12-21
+   :header-rows: 1
+
+   * - Commit
+     - Cut
+     - Cells
+     - Flip-flops
+     - Asynchronously reset
+   * - a960a41
+     - first cut
+     - 17,408
+     - 3,230
+     - 98
+   * - 1ec9b43
+     - one source a code register, the unit's own state in a ring, PRBS errors in the slice's counter
+     - 16,175
+     - 3,134
+     - 98
+   * - 26b04c9
+     - a code's new band centred on it (note 14.4)
+     - 16,194
+     - 3,134
+     - 98
+   * - 1c55e43
+     - the slice in turn registered before the unit
+     - 16,145
+     - 3,194
+     - 98
+   * - cf7161e
+     - settling only after a code moved (note 14.5)
+     - 16,179
+     - 3,195
+     - 98
+   * - 7eb14d6
+     - a step's votes counted from 64 below the carried votes, with no sign extension
+     - 15,848
+     - 3,195
+     - 98
+   * - c693703
+     - a code's step and band place taken from its move and range end
+     - 15,767
+     - 3,195
+     - 98
+   * - bebdcbb
+     - ``start`` sent from a register
+     - 15,744
+     - 3,196
+     - 98
+   * - b65181b
+     - one PRBS generator and one strobe enable for the lane, code and read decode shared
+     - 15,482
+     - 3,147
+     - 98
+   * - 419a5c4
+     - held word, pair register and the unit's copy of the slice in turn without enables
+     - 15,584
+     - 3,147
+     - 98
+   * - 68e5211
+     - lock count in six bits, transitions in ten, votes and counts cleared by the schedule
+     - 15,469
+     - 3,139
+     - 98
+   * - f3471fc
+     - FIFO full found from the Gray pointers
+     - 15,433
+     - 3,139
+     - 98
+   * - 74cb0d2
+     - the counted bits chosen from lane registers (note 14.9)
+     - 15,832
+     - 3,143
+     - 98
+
+At commit bebdcbb each slice took 1,699 cells (533 of them its FIFO and 123
+its PRBS checker and generator), and the unit 753, the sequencer 303, the
+register decode 364 and the lane's multiplexers 562 (Yosys with ``read_slang
+--keep-hierarchy``). Mapped by Yosys and ABC on the kit's SLVT libraries at
+the slow corner (a script outside the tree: ``synth -flatten``,
+``dfflibmap``, ``abc -liberty`` on the AO, OA, INVBUF, SIMPLE and SEQ
+libraries, no buffering and one shared tie cell) the same RTL gave 17,110
+cells with 3,196 flip-flops, 98 of them DFFASRHQNx1. The flow's own count
+after its floorplan, its tie cells and its timing were not measured here.
+
+14.1 First cut above the cell budget
+------------------------------------
+
+The first cut gave 17,408 cells, about 20,900 at the flow's ratio of 1.2 to
+the generic count, above the 20,000 of the budget. The slices' share was
+1,350 cells each beside their FIFOs: the register read multiplexer took about
+310 a slice, each trim, tap and level register chose between the host's data,
+the unit's result and a clear, and the PRBS checker had its own 16-bit adder
+and error register. The host's data and the unit's results now reach the
+slices on one bus for each code (host writes are refused in training and the
+unit writes only in training), the state that only the unit uses (the last
+search count's side, the band places, the steps kept and the inactive steps)
+moved into a ring of eight entries in the unit that turns once a slice, and the
+checker's error count is now the slice's count register, added through the
+same adder tree. That gave 16,175 cells.
+
+14.2 Training words on the mission port after reset
+---------------------------------------------------
+
+The reset test counted 128 unknown output bits, all of ``rx_data``, with the
+slices' data unknown. ``rx_data`` was wired to the FIFO's pair register, which
+also carries training words and loaded the unknown words once the FIFOs ran.
+``rx_data`` is now the pair register gated by ``rx_valid``, so it reads 0
+outside mission, and the test counts 0 unknown bits.
+
+14.3 Two constructs Icarus refused
+----------------------------------
+
+Icarus 13 stopped on a part-select of a variable-indexed element in a port
+connection (``count[unit_slice][11:0]``) with "Array index expressions must
+be constant here", and printed "sorry: constant selects in always_*
+processes" for an ``always_comb`` of constant part-selects. The element is now
+taken into a net first and the selection is a continuous assignment. Neither
+construct had drawn a warning from ``read_slang``.
+
+14.4 A band at the code's edge held convergence back
+----------------------------------------------------
+
+With a leaving code placed at the edge of its new band, the reference took 76
+adaptation steps on the long channel with seed 11 against 43 for the first
+logic's rule (span of the last 16 codes), because a code that had climbed to
+its value sat at the top of the band it had climbed through, and its first
+step up left that band. The RTL trained the blocks at typical in 13,130
+cycles (17.5 us) against 11,999 before. A leaving code now gets a band
+centred on it. Over seeds 100 to 129 on both channels the reference then takes
+62.7 steps on average against 55.2 for the span rule, and no trained code
+differs from the span rule's by more than one. This is the one change made to
+the reference's convergence rule (``model/training.py``): a band of three codes
+kept for 16 steps, a code held at a range end counting as kept.
+
+14.5 One lane waits for its slowest slice
+-----------------------------------------
+
+With one sequencer, a slice whose pattern never comes holds every slice in the
+pattern wait to its limit, a slice whose pattern comes late delays the others,
+and the lane adapts until its slowest slice has converged. The case
+``pattern_late`` had compared the late slice's training time with another
+slice's, which is now the same lane count, so it now checks that adaptation
+began only after its ``pattern_ready`` was written, and the slice whose
+pattern never comes moved to a lane of its own (the test ``retrain``), where
+it holds that lane 2,766 cycles in the pattern wait. A step of adaptation
+first waited 16 cycles after every unit stage, and it now waits only when a code
+of some slice moved, as the first logic and the reference do. In the
+testbench's lanes of seven trained slices the training time is 19.5 to 20.2
+us, against 16.3 to 17.5 us for the first logic's slices, each of which ended
+on its own.
+
+14.6 A search misled by noise near the band's edge
+--------------------------------------------------
+
+On a copy of the tree with the word-clock phases drawn from seed 7 and every
+noise seed raised by 100 (outside CI), one healthy slice (short channel,
+seed 118) refused its error slicer's trim and raised ``cal_timeout``. A
+count of 254 at code 44, 2 below half by chance, cleared that bit, so the
+search ended on codes 43 and 44, whose counts of 435 and 291 lie on the same
+side of half and outside its band of 33 (the reference, with its own draws,
+found 44 and 45 at 312 and 117). The acceptance rule is the plan's (section
+2) and was kept, so a slice whose error slicer sits near the band's edge can
+fail calibration by chance. This was not measured over more seeds. The same
+copy of the final commit (bebdcbb) gave ``failures = 3`` of 20: the same
+refusal in ``strobe_stopped``, and in ``line_at_vdd`` and ``reference_codes``
+an h1 of 12 against the reference's 10 on the long channel (seed 111), two
+codes apart where the cases allow one. A code that has converged may sit
+anywhere in its band of three codes, so two runs with their own noise can end
+two codes apart.
+
+14.7 Training time against the first logic
+------------------------------------------
+
+The blocks bench at typical (``signoff sim signoff/havrix.toml blocks
+--corner tt``, 2026-12-21, schematic with the logic around the model) trained
+the first logic's one slice in 11,999 cycles (16.0 us). The lean logic takes
+9,690 cycles for calibration against 9,390, because every step ends with a
+unit stage of ten cycles. At commit bebdcbb it trained the long channel in
+12,932 cycles (17.24 us) and the short channel in 12,942 cycles (17.26 us),
+with trims 149, 157 and 153 against 150, 156 and 153, and level 23, h1 6 and
+h2 0 on the long channel as before. The short channel ended at level 31, h1 0
+and h2 0. The blocks' second post-cursor at typical is -4.5 mV, so h2 is held
+at 0 on both channels there. The bench printed 182.5 CPU s for its block runs
+(``block_cpu_s``) in 3 minutes 29 seconds of wall time, with a logic bench
+running beside it. Its whole CPU time was not measured. At commits f3471fc
+and 74cb0d2 the same run (``--out build/blocks_tt_cut`` and
+``build/blocks_tt_cut2``, 2026-12-21) gave the same cycles, training times
+and codes on both channels. It printed 128.4 and 160.0 CPU s for its block
+runs and took 148 and 178 CPU s in all (user and system, by ``time``) in 2
+minutes 30 seconds and 2 minutes 59 seconds, each with a logic bench beside
+it.
+
+14.8 Cells after the floorplan above the budget, and a generic count that misled
+-----------------------------------------------------------------------------------
+
+The flow counted 20,899 cells after its floorplan on commit 4c07f1e, against
+the budget of 20,000. The flow's own synthesis and floorplan were then run on
+each cut since commit bebdcbb, one thread, in trees copied under ``build/`` (``make
+floorplan`` of the flow with ``flow/config.mk``, 2026-12-21, logic mapped to
+the kit's cells, not placed). The cells after the floorplan are the
+floorplan's instances less the synthesis buffers it removes plus its 107 tie
+cells, and are listed below.
+
+.. list-table:: Cells after the flow's floorplan, 2026-12-21
+   :header-rows: 1
+
+   * - Commit
+     - Instances
+     - Buffers removed
+     - Cells after the floorplan
+   * - dab756c
+     - 21,600
+     - 1,339
+     - 20,368
+   * - b65181b
+     - 20,769
+     - 1,319
+     - 19,557
+   * - 419a5c4
+     - 20,232
+     - 1,228
+     - 19,111
+   * - 68e5211
+     - 20,102
+     - 1,219
+     - 18,990
+   * - f3471fc
+     - 20,079
+     - 1,181
+     - 19,005
+   * - 74cb0d2
+     - 20,158
+     - 1,187
+     - 19,078
+
+The generic count did not follow the flow's. Taking the enables off the held
+word, the pair register and the unit's copy of the slice in turn raised the
+Yosys count by 102 and cut 446 cells after the floorplan, because a flip-flop
+with an enable is one generic cell but in the kit, which has no such
+flip-flop, a flip-flop and about two gates. Each cut is therefore judged by
+the flow's floorplan count, with the Yosys count kept for the bench. Two cuts
+were tried and dropped. A read bus ORed over the slices, each slice gated by
+its address, raised the Yosys count by 43. A ring in the unit that turned on
+every clock, with a unit stage of 16 cycles so that every stretch between
+stages was a multiple of eight, raised the floorplan count by 316 and made
+every step six cycles longer.
+
+Timed by hand in OpenROAD on the flow's synthesised netlists
+(``1_synth.odb`` with its SDC and the slow SLVT libraries, no wires,
+2026-12-21), the worst setup slack of the controller clock was 496 ps for
+both dab756c and f3471fc, on a slice's count adder, and the worst over every
+clock rose from 202 to 300 ps, because the FIFO's full flag now comes from
+the Gray pointers. After placement the count adder's path failed (note
+14.9).
+
+Commit 74cb0d2 is within the cell budget by 922. Scaled by cell count from
+the cut-down copy of the first logic (21,327 instances in 4,394 CPU s on the
+review's machine, the plan, section 4.7), a flow within its 3,500 CPU s needs
+about 17,000 cells, which 74cb0d2 does not reach. Its flow was not run past
+placement here, so its CPU time was not measured. The flow's hierarchical
+synthesis of commit 419a5c4 (the same settings with
+``SYNTH_HIERARCHICAL=1``, synthesis buffers included) puts 864 cells in each
+FIFO, 1,222 in each slice's state and 146 in its PRBS checker, 1,104 in the
+end-of-step unit, 979 in the lane's multiplexers and copy of the slice in
+turn, 386 in the sequencer and 335 in the register decode. In each FIFO the
+144 entry bits alone take about 288 gates to hold their values, and the
+entries are fixed at eight of 18 bits. Closing the rest of the gap needs cuts
+to what a slice counts (the transitions, the three vote accumulators, the
+ones and the PRBS errors in one adder), and those change the reference's
+training as well, so they were not made here.
+
+14.9 The slicer decode in the count's adder path
+------------------------------------------------
+
+The flow's first run (commit 4c07f1e) failed setup at the slow corner by
+27 ps. Its failing path was not read here. On commit f3471fc taken through
+the flow's placement (``make place``, two threads, 2026-12-21) and timed in
+OpenROAD with parasitics estimated from the placement at the slow corner,
+the worst path ran from the sequencer's ``slicer`` register through the
+calibration's choice of counted bits in every slice (fanouts of 67, 66 and
+18 on the way, so that the first counted bit was ready 641 ps after the
+clock) to a slice's count register, at a slack of -54 ps. The counted bits
+are now chosen in the lane from registers (a mask and the mission flag), one cycle
+after the phase and slicer, which no count sees, because a wait or a unit
+stage follows every change of phase or slicer. The same run on commit
+74cb0d2 gave a worst slack of +163 ps, on the path from the lane's PRBS
+generator to a slice's count register. The choice costs 399 generic cells in
+Yosys, because the masks are no longer constants in each slice, and 73 cells
+after the floorplan. Neither run had the clock tree or the flow's timing
+repair, so these slacks are estimates, not the flow's.
