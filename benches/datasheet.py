@@ -54,6 +54,12 @@ FIGURE_SOURCES = {
 # extra figures that the flow bench prints beside its rows
 FLOW_CELLS = "cells"
 FLOW_AREA = "core_area_um2"
+FLOW_EXTRAS = (("Logic cell count, after the floorplan", FLOW_CELLS, ""),
+               ("Logic flip-flops", "flip_flops", ""),
+               ("Logic tie cells", "tie_cells", ""),
+               ("Logic core area", FLOW_AREA, "um2"),
+               ("Flow CPU time", "cpu_s", "s"),
+               ("Flow peak memory", "peak_memory_gb", "GB"))
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 
 
@@ -464,7 +470,7 @@ def block_energy(record, style):
     rows += [["Energy per bit, short-channel mode, excluding termination", corner, figure(value, short["unit"]),
               source_text(short)] for corner, value in short["corners"].items()]
     flow = record.get("flow_figures", {})
-    for label, key, unit in (("Logic cell count", FLOW_CELLS, ""), ("Logic core area", FLOW_AREA, "um2")):
+    for label, key, unit in FLOW_EXTRAS:
         shown = figure(flow[key], unit) if key in flow else "not in this run"
         rows.append([label, "—", shown, "flow (layout)"])
     lines = [*prose(f"Energy and area in the {record['run']} are given below."), ""]
@@ -474,7 +480,7 @@ def block_energy(record, style):
 def block_cpu(record, style):
     seconds = {name: value for name, value in record.get("check_seconds", {}).items() if value}
     cpu = record.get("cpu_seconds")
-    rows = [["Plan budget, 8 cores", "12,000", "30"],
+    rows = [["Plan budget, 8 cores, on the machine of the last runs", "about 18,000", "30"],
             ["The record's run", f"{cpu:,.0f}" if cpu else "not recorded", f"{sum(seconds.values()) / 60:.1f}"]]
     parts = " and ".join(f"{value / 60:.1f} minutes in its {name} check" for name, value in seconds.items())
     lines = [*prose(f"The CPU and wall time of the {record['run']} are given below against the plan's budget. "

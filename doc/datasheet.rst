@@ -454,8 +454,12 @@ Energy per bit, short-channel mode, excluding termination  tt       0.305 pJ    
 Energy per bit, short-channel mode, excluding termination  ss_hot   0.2285 pJ        schematic (lane_short)
 Energy per bit, short-channel mode, excluding termination  ss_cold  0.2596 pJ        schematic (lane_short)
 Energy per bit, short-channel mode, excluding termination  ff       0.4222 pJ        schematic (lane_short)
-Logic cell count                                           —        not in this run  flow (layout)
+Logic cell count, after the floorplan                      —        not in this run  flow (layout)
+Logic flip-flops                                           —        not in this run  flow (layout)
+Logic tie cells                                            —        not in this run  flow (layout)
 Logic core area                                            —        not in this run  flow (layout)
+Flow CPU time                                              —        not in this run  flow (layout)
+Flow peak memory                                           —        not in this run  flow (layout)
 =========================================================  =======  ===============  ======================
 
 .. end energy
@@ -473,12 +477,12 @@ The CPU and wall time of the whole release sign-off run (signoff run signoff/hav
 plan's budget. Its wall time is that of sign-off's checks, 0.0 minutes in its lock check and 24.7
 minutes in its spec check and 9.3 minutes in its faults check.
 
-====================  ======  ============
-Run                   CPU s   Wall minutes
-====================  ======  ============
-Plan budget, 8 cores  12,000  30
-The record's run      10,877  34.0
-====================  ======  ============
+=====================================================  ============  ============
+Run                                                    CPU s         Wall minutes
+=====================================================  ============  ============
+Plan budget, 8 cores, on the machine of the last runs  about 18,000  30
+The record's run                                       10,877        34.0
+=====================================================  ============  ============
 
 .. end cpu
 

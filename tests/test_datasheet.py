@@ -230,12 +230,19 @@ class Write(unittest.TestCase):
             self.record["rows"].append(dict(row, name=f"energy_per_bit{'_short' if row['name'] == 'residual' else ''}",
                                             unit="pJ"))
         without = "\n".join(datasheet.block_energy(self.record, "rst"))
-        self.assertEqual(without.count("not in this run"), 2)
-        self.record["flow_figures"] = {"cells": 18250, "core_area_um2": 5120.5}
+        self.assertEqual(without.count("not in this run"), len(datasheet.FLOW_EXTRAS))
+        self.record["flow_figures"] = {"cells": 18250, "flip_flops": 3140, "tie_cells": 107, "core_area_um2": 5120.5,
+                                       "cpu_s": 5851.2, "peak_memory_gb": 8.5}
         text = "\n".join(datasheet.block_energy(self.record, "rst"))
         self.assertIn("18250", text)
+        self.assertIn("3140", text)
         self.assertIn("5120 um2", text)
+        self.assertIn("5851 s", text)
+        self.assertIn("8.5 GB", text)
         self.assertNotIn("not in this run", text)
+        del self.record["flow_figures"]["tie_cells"]
+        text = "\n".join(datasheet.block_energy(self.record, "rst"))
+        self.assertEqual(text.count("not in this run"), 1)
 
     def test_garbled_pending_fails(self):
         with tempfile.TemporaryDirectory() as base:
