@@ -30,11 +30,10 @@ TRAINING_SEED = 3
 START = 100e-12
 TAIL = 1.6e-9
 MOST_LATENCY = 48
-# largest time step of the lane transient by process. 2 ps throughout moved the eye by about 1 mV at
-# tt against 3 ps and cost a quarter more; 3 ps and 2.5 ps each stopped on the pad node at ff after
-# a slicer change, where 2 ps ran through, so ff starts at 2 ps. ss takes 3 ps to hold its lane run
-# near 450 CPU s, since at 2.5 ps its transient alone cost 0.91 CPU s a bit.
-MAX_STEPS = {"tt": 2.5e-12, "ss": 3e-12, "ff": 2e-12}
+# largest time step of the lane transient by process. Most steps are at this limit. 3 ps and 2.5 ps
+# each stopped on the pad node at ff after a slicer change, where 2 ps ran through, so ff starts at
+# 2 ps; 4 ps stopped on the pad node at tt when the first bits arrived.
+MAX_STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 # smaller steps, tried in turn only while ngspice still stops on a time step too small
 FALLBACK_STEPS = (2.5e-12, 2e-12, 1.5e-12)
 # eout is checked only where y lies this far from the level, beyond the level's measurement error

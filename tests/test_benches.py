@@ -1,13 +1,16 @@
 # ==============================================================================
-# test_benches.py -- stimulus, mismatch draws and ngspice log checks
+# test_benches.py -- stimulus, draws, ngspice logs and deck timing
 # ==============================================================================
 
+import os
+import re
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
-from benches import netlist, spice, stimulus
+from benches import blocks, lane, netlist, spice, stimulus
 
 UI = stimulus.UI
 
@@ -210,3 +213,58 @@ class KluFallback(FakeRuns):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrimDecisions(FakeRuns):
+
+    CODES = {"odt": 31, "vref_code": 3, "ctle_code": 4, "cal_short": 1, "tap_en": 0, "level": 0}
+
+    def test_resolved_strongarm_needs_one_deck(self):
+        runner = self.runner(["q_even = 0.69\nq_error = 0.01\nodd_p = 0.02\nodd_n = 0.69\n"])
+        runner.run_quick = runner.run
+        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", largest_step="2.5p")
+        self.assertEqual(found, {"even": 1, "error": 0, "odd": 1})
+        self.assertEqual(len(runner.bodies), 1)
+        stop = float(re.search(r"^\.tran 2p (\S+) 0 2\.5p$", runner.bodies[0], re.M)[1])
+        self.assertAlmostEqual(stop, blocks.DECISION_START + 4 * UI, delta=1e-14)
+
+    def test_unresolved_strongarm_reads_the_latch_later(self):
+        runner = self.runner(["q_even = 0.01\nq_error = 0.69\nodd_p = 0.40\nodd_n = 0.35\n", "q_odd = 0.01\n"])
+        runner.run_quick = runner.run
+        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f")
+        self.assertEqual(found, {"even": 0, "error": 1, "odd": 0})
+        self.assertIn("find v(d_o)", runner.bodies[1])
+        self.assertNotIn("out_p", runner.bodies[1])
+
+
+class ClockDeckLength(FakeRuns):
+
+    def test_deck_ends_with_the_last_segment(self):
+        runner = self.runner([""])
+        runner.run_klu = runner.run
+
+        def table(name, columns):
+            raise StopIteration(name)
+        runner.table = table
+        codes = {"odt": 11, "vref_code": 39, "ctle_code": 6, "h1": 0, "h2": 0, "level": 0}
+        with self.assertRaises(StopIteration):
+            blocks._clock_deck(runner, "short", codes, 0.7, 0.5, 0.09, 100e-12, 5)
+        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
+        segments = len(blocks.DLY_PROBES)
+        self.assertAlmostEqual(stop, 100e-12 + (5 + blocks.SEGMENT * segments) * 2 * UI, delta=1e-13)
+
+
+class LaneSteps(unittest.TestCase):
+
+    def steps(self, process):
+        with mock.patch.dict(os.environ, {"SIGNOFF_PROCESS": process}):
+            return lane.lane_steps(type("Corner", (), {"name": process})())
+
+    def test_each_process_starts_at_its_own_step(self):
+        self.assertEqual(self.steps("tt"), [3e-12, 2.5e-12, 2e-12, 1.5e-12])
+        self.assertEqual(self.steps("ss"), [3e-12, 2.5e-12, 2e-12, 1.5e-12])
+        self.assertEqual(self.steps("ff"), [2e-12, 1.5e-12])
+
+    def test_unknown_process_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            self.steps("")
