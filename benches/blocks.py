@@ -13,7 +13,8 @@ TERMINATION_CODES = 32
 VREF_CODES = 64
 CTLE_CODES = 8
 DLY_CODES = 64
-DLY_PROBES = (0, 16, 32, 48, 63)
+# delay codes whose phase is simulated; the codes between are interpolated
+DLY_PROBES = (0, 32, 63)
 PULSE_WINDOW = 20
 CROSSTALK_WINDOW = 12
 LEVEL_PROBE = 8
@@ -507,8 +508,15 @@ def clock_figures(found):
 
 
 def _unwrapped_interp(codes, probes, phases):
+    """Phases at every code, modulo two UI, from the phases at the probes.
+
+    A higher code never gives an earlier edge, so each probe's phase is unwrapped to lie from an
+    eighth of a period before the one below it to seven eighths after. The probes are 31 or 32
+    codes apart, which is up to 116 ps of the 167 ps period at ss_cold.
+    """
     period = 2 * UI
-    unwrapped = np.unwrap(np.asarray(phases) * 2 * np.pi / period) * period / (2 * np.pi)
+    steps = (np.diff(phases) + period / 8) % period - period / 8
+    unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
     return (np.interp(codes, probes, unwrapped) % period).tolist()
 
 

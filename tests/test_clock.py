@@ -245,3 +245,17 @@ class SupplyJitter(unittest.TestCase):
                     self.meas["clock"]["supply_s_per_v"] = value
                 with self.assertRaises(model.ModelError):
                     model.margin(self.meas, "long", self.codes, 1)
+
+
+class ProbeInterpolation(unittest.TestCase):
+
+    def test_steps_beyond_half_a_period_unwrap_forwards(self):
+        phases = [86e-12, (86e-12 + 115e-12) % PERIOD, (86e-12 + 230e-12) % PERIOD]
+        found = blocks._unwrapped_interp(np.arange(64), (0, 32, 63), phases)
+        self.assertAlmostEqual(found[16], 86e-12 + 57.5e-12, delta=1e-15)
+        self.assertAlmostEqual(found[63], (86e-12 + 230e-12) % PERIOD, delta=1e-15)
+
+    def test_small_backward_step_stays_backward(self):
+        found = blocks._unwrapped_interp(np.arange(64), (0, 32, 63), [100e-12, 98e-12, 150e-12])
+        self.assertAlmostEqual(found[16], 99e-12, delta=1e-15)
+        self.assertAlmostEqual(found[48], (98e-12 + 52e-12 * 16 / 31) % PERIOD, delta=1e-15)
