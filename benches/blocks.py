@@ -22,6 +22,9 @@ LEVEL_PROBE = 8
 # every corner and, at the front end's gain of about 0.5, inside the trim range at y
 SHIFT = 0.06
 LONGEST_FLIGHT = 2.0e-9
+# largest time step of the summer-output pulse decks. With no clock running most of their steps
+# sit at the limit; 3 ps moved the records by at most 0.8 mV against 2 ps, 4 ps by 1.7 mV.
+PULSE_STEP = "3p"
 # y this long before a clock edge is taken as free of that edge's kickback
 KICK_LEAD = 20e-12
 # trim-search decks: first clock edge and largest time step. 4 ps stopped the offset bench's decks
@@ -177,7 +180,7 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
         lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
                  decks.slicers(codes, vdd, halves=("even",)), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-                 f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
+                 f".tran 2p {stop:.4e} 0 {PULSE_STEP}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
         runner.run_klu(f"{name}_{channel}", "\n".join(lines))
         time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)

@@ -237,7 +237,7 @@ class TrimDecisions(FakeRuns):
         self.assertNotIn("out_p", runner.bodies[1])
 
 
-class ClockDeckLength(FakeRuns):
+class DeckTiming(FakeRuns):
 
     def test_deck_ends_with_the_last_segment(self):
         runner = self.runner([""])
@@ -252,6 +252,18 @@ class ClockDeckLength(FakeRuns):
         stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
         segments = len(blocks.DLY_PROBES)
         self.assertAlmostEqual(stop, 100e-12 + (5 + blocks.SEGMENT * segments) * 2 * UI, delta=1e-13)
+
+    def test_pulse_decks_take_the_larger_step(self):
+        runner = self.runner([""])
+        runner.run_klu = runner.run
+
+        def table(name, columns):
+            raise StopIteration(name)
+        runner.table = table
+        codes = {"odt": 11, "vref_code": 39, "ctle_code": 6}
+        with self.assertRaises(StopIteration):
+            blocks.front_end_pulse(runner, "short", codes, 0.7, 1e-9)
+        self.assertRegex(runner.bodies[0], r"(?m)^\.tran 2p \S+ 0 3p$")
 
 
 class LaneSteps(unittest.TestCase):
