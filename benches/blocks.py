@@ -564,7 +564,7 @@ def tap_steps(runner, codes, vdd):
 # Slicer thresholds
 # ------------------------------------------------------------------------------
 
-def decisions(runner, name, codes, vdd, pad_source, start=DECISION_START, largest_step=None):
+def decisions(runner, name, codes, vdd, pad_source, start=DECISION_START, largest_step=None, odd_half=True):
     """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
 
     The first evaluation after the clocks start is left out: no kick has yet moved the summer
@@ -572,9 +572,18 @@ def decisions(runner, name, codes, vdd, pad_source, start=DECISION_START, larges
     their edge. The deck ends just before the odd half's clock falls, so the odd slicer's own
     StrongARM outputs give its decision. Near its threshold a StrongARM can still be resolving
     there, and the deck then runs again up to 1.8 UI after the odd edge, where the latch is read.
+    odd_half False leaves out the odd half's slicers, on which no even decision depends, and ends
+    the deck once the even half is read.
     """
     even_at, odd_at = start + 3.8 * UI, start + 3.97 * UI
     limit = f" 0 {largest_step}" if largest_step else ""
+    if not odd_half:
+        lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd, halves=("even",)),
+                 decks.clocks(vdd, 2, start), pad_source, f".tran 2p {start + 3.85 * UI:.4e}{limit}", ".control", "run",
+                 f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
+                 ".endc"]
+        _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_error"])
+        return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, start),
              pad_source, f".tran 2p {start + 4.0 * UI:.4e}{limit}", ".control", "run",
              f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
@@ -607,7 +616,7 @@ def trim_search(runner, name, codes, vdd, pad_source, slicers=("even", "odd", "e
     for bit in reversed(range(TRIM_BITS)):
         trial = {slicer: found[slicer] | 1 << bit for slicer in slicers}
         decided = decisions(runner, f"{name}_b{bit}", codes | {keys[slicer]: trial[slicer] for slicer in slicers}, vdd,
-                            pad_source, largest_step=DECISION_STEP)
+                            pad_source, largest_step=DECISION_STEP, odd_half="odd" in slicers)
         for slicer in slicers:
             if decided[slicer]:
                 found[slicer] = trial[slicer]

@@ -237,6 +237,17 @@ class TrimDecisions(FakeRuns):
         self.assertNotIn("out_p", runner.bodies[1])
 
 
+    def test_even_half_alone_ends_at_its_reading(self):
+        runner = self.runner(["q_even = 0.69\nq_error = 0.01\n"])
+        runner.run_quick = runner.run
+        found = blocks.decisions(runner, "level_b7", self.CODES, 0.7, "Cidle pad 0 1f", odd_half=False)
+        self.assertEqual(found, {"even": 1, "error": 0})
+        self.assertNotIn("xslc_o", runner.bodies[0])
+        self.assertNotIn("xdummy", runner.bodies[0])
+        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
+        self.assertAlmostEqual(stop, blocks.DECISION_START + 3.85 * UI, delta=1e-14)
+
+
 class DeckTiming(FakeRuns):
 
     def test_deck_ends_with_the_last_segment(self):
