@@ -213,6 +213,9 @@ set noaskquit
 * Two input levels per half and polarity, aimed at 40 mV and 28 mV of slicer
 * input from a nominal gain of 1.6 and h1 of 85 mV. The secant through the two
 * sampled values gives the input for 20 mV at the sampling instant.
+* Both runs take steps of up to 2 ps. Against 1 ps that moved the settling
+* time by 0.1 ps and the settled tap-1 share by 1 % at most, at tt, ss_hot
+* and ss_cold.
 
 let gain = 1.6
 let h1 = 0.085
@@ -236,7 +239,7 @@ alterparam xo_p2 = $&xopb
 alterparam xo_n2 = $&xonb
 alterparam hold = 0
 reset
-tran 1p 840p 0 1p
+tran 2p 840p 0 2p
 
 let half = v(vdd)[0]/2
 let ye = v(sum_e_p) - v(sum_e_n)
@@ -288,7 +291,7 @@ alterparam xo_p2 = $&xop
 alterparam xo_n2 = $&xon
 alterparam hold = 1
 reset
-tran 1p 1170p 0 1p
+tran 2p 1170p 0 2p
 
 let ui = 83.3333e-12
 let half = v(vdd)[0]/2
