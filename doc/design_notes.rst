@@ -2265,3 +2265,371 @@ deck's operating point, now found under KLU, was 5.0 uA at ss_cold against
 its 100 uA. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
+
+13.8 Trim searches on the offset bench's decision deck
+------------------------------------------------------
+
+The plan (section 4.7) now takes a cut that moves a figure within its margin,
+even one that moves a clock edge by a picosecond, and notes 13.8 to 13.16 cut
+the block runs and the lane transient again. Their runs are ``signoff sim
+signoff/havrix.toml BENCH --corner C --out build/NAME -j 1`` on the schematic
+on 2026-12-21 between 07:27 and 08:55 UTC, two of them at a time on a machine
+shared with other work (a load of 2 to 7 on its 8 cores), and hand runs of
+single decks from those runs with the start-up file of ``signoff``. A deck's
+time where the bench prints none is the gap between the times at which its log
+and the one before were written.
+
+The four trim searches of a block run (calibration, pad above and below vref,
+and the error slicer's level) took 32 decks of three clock cycles from 60 ps,
+with steps of at most 2 ps, and read the odd slicer's latch 1.8 UI after its
+second edge. They now use the decision deck of the offset bench (notes 8.1
+and 8.2), and both benches call the one function: the clocks start at 20 ps,
+the deck ends just before the odd clock falls and reads the odd StrongARM's
+own outputs, and steps are at most 2.5 ps. A StrongARM still resolving there
+runs its deck again up to the latch, which no deck of these runs needed. The
+offset bench's decks are unchanged, word for word.
+
+The trim decks took 55.8 s at tt and 63.7 s at ss_cold before
+(``build/base_blocks_tt``, ``build/base_blocks_ss_cold``) and 41.2 and
+44.5 s after (``build/cut1_blocks_tt``, ``build/cut1_blocks_ss_cold``, which
+also hold note 13.9). Every search ended on the same code except the odd
+slicer's below vref, 52 for 53 at tt and 60 for 62 at ss_cold. That moved the
+odd slicer's trim step from 0.945 to 0.936 mV (tt) and from 0.884 to
+0.864 mV (ss_cold), and its offset by 0.26 and 0.43 mV. The lane codes and
+every printed figure stayed the same, but the timing margin, 0.10692 to
+0.10694 UI at tt and 0.00210 to 0.00215 UI at ss_cold.
+
+13.9 Clock decks end at their last segment
+------------------------------------------
+
+Each clock deck ran one strobe period past its last segment, which nothing
+reads. It now stops at the end of that segment, 20 ps after the last period
+read. ngspice's steps up to the stop do not change, and the clock phases,
+kicks and supply sensitivity of ``build/cut1_blocks_tt`` equal those of
+``build/base_blocks_tt`` to the last digit. The long channel's deck is 29
+periods in place of 30, the short channel's 20 in place of 21 (24 for 25 at
+ss).
+
+13.10 Three delay probes
+------------------------
+
+Note 13.6 left the clock decks at five delay probes (0, 16, 32, 48 and 63)
+because the phases at 16 and 48 lie up to 2.7 ps off the line through the
+others. The decks now probe codes 0, 32 and 63, six strobe periods fewer on
+each: 23 periods on the long channel and 14 (18 at ss) on the short. The
+runs of the change (``build/exp_probes/build/probes_blocks_tt`` and
+``probes_blocks_ss_cold``, on a copy of the tree of note 13.9 with the
+change) against ``build/cut1_blocks_tt`` and ``build/cut1_blocks_ss_cold``
+gave the figures below. The block runs took 123 against 148 CPU s at tt and
+180 against 192 CPU s at ss_cold, the clock decks 39 against 68 and 67
+against 81 CPU s, with more load on the machine during the ss_cold run.
+
+.. list-table:: Figures with three delay probes against five (schematic, blocks bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt, five
+     - tt, three
+     - ss_cold, five
+     - ss_cold, three
+   * - Largest phase move at any code (ps)
+     -
+     - 2.0
+     -
+     - 2.3
+   * - Clock path supply sensitivity (ps/mV)
+     - 0.247
+     - 0.246
+     - 0.517
+     - 0.467
+   * - Estimate's jitter (ps rms)
+     - 1.33
+     - 1.33
+     - 2.63
+     - 2.39
+   * - Timing margin (UI, stretch, missed)
+     - 0.107
+     - 0.110
+     - 0.002
+     - 0.014
+   * - Kickback, even and odd (mV)
+     - 7.2, 4.2
+     - 6.8, 4.6
+     - 5.6, 5.5
+     - 5.6, 5.8
+   * - Short channel eye, DFE off (UI, at least 0.55)
+     - 0.797
+     - 0.797
+     - 0.789
+     - 0.797
+   * - Training, long channel (us, at most 40)
+     - 16.00
+     - 16.02
+     - 15.85
+     - 15.79
+   * - Lane codes h1, level and dly
+     - 6, 23, 21
+     - 6, 23, 21
+     - 8, 20, 10
+     - 7, 19, 10
+
+The supply sensitivity is read from the code-63 segment and the lowered
+supply's segment after it, which now follow code 32 and fall earlier in the
+deck. Four probes (0, 21, 42 and 63, ``build/exp_probes4``) gave 0.336 ps/mV
+at ss_cold with phases within 3.1 ps of five, and note 13.5 moved the same
+figure from 0.460 to 0.517 ps/mV by shifting its window 20 ps. The figure
+depends on where the segments lie in the deck by a third of its value at
+ss_cold (within 0.002 ps/mV at tt), and the estimate's supply jitter with it.
+No row reads it but the stretch timing margin, which stays missed.
+
+The first run with three probes at ss_cold took the phases' steps of 114 to
+116 ps between probes, more than half the 167 ps period, as steps of about
+-52 ps when it unwrapped them, and the phases between the probes were wrong
+by up to 83 ps. That run still met every row it holds (the short channel's
+eye 0.797 UI, training 15.9 us) and moved the trained dly from 10 to 28.
+Since a higher code never gives an earlier edge, the probes' phases are now
+unwrapped forwards, each from an eighth of a period before the one below it
+to seven eighths after.
+
+13.11 Pulse decks with steps of up to 3 ps
+------------------------------------------
+
+The summer-output pulse decks run no clock, and most of their steps sat at
+the 2 ps limit. Hand runs of the long channel's rise deck (tt and ss_cold)
+and the short channel's (tt) took 32 % fewer Newton iterations with steps of
+up to 3 ps (3,670 against 5,426 on the long channel at tt), and moved the
+part of each record that the bench reads by at most 0.44 and 0.15 mV (long channel,
+tt and ss_cold, 186 and 145 mV peak) and 0.77 mV (short channel, 289 mV
+peak), 0.02 to 0.10 mV rms. Steps of up to 4 ps moved the short channel's
+record by 1.7 mV and were not taken. The pad decks keep 2 ps. With this cut
+the blocks runs (``build/cut5_blocks_tt``, ``build/cut5_blocks_ss_cold``)
+moved the short channel's eye from 0.797 to 0.805 UI at tt (0.797 at
+ss_cold), the long channel's training from 16.02 to 16.19 us at tt, and the
+DFE-on eye in the model by 0.07 and 0.16 mV against the runs of note 13.10, with the
+same lane codes.
+
+13.12 Error slicer's level search without the odd half
+------------------------------------------------------
+
+The level search reads only the error slicer, which sits on the even summer.
+Its eight decks now leave out the odd data slicer and the odd half's dummy
+error slicer, as the pulse decks do, and end once the even half is read, at
+3.85 UI. At ss_cold (``build/ab_final_ss_cold`` against
+``build/cut5_blocks_ss_cold``) the level search gave the same code and every
+figure of the run was the same. Its decks took 0.63 s each against 1.30 s for
+the other searches' decks of the same run.
+
+13.13 Tap-1 deck with steps of up to 2 ps
+-----------------------------------------
+
+The tap-1 deck, which the block runs read for the settled tap-1 share and the
+tap1 bench for its rows, took steps of at most 1 ps in both its runs. It now
+takes 2 ps. Hand runs of the deck of the blocks runs at tt and ss_cold, two at
+a time, took 9.1 against 13.6 CPU s and 9.1 against 12.8 CPU s. The tap1
+bench at ss_hot (``build/tap1_final_ss_hot`` against
+``build/exp_base/build/tap1_base_ss_hot``, run at the same time) gave the
+figures below, with tt and ss_cold from the hand runs. Each cell gives the
+figure with steps of 1 ps and then with 2 ps.
+
+.. list-table:: Tap-1 deck with steps of up to 2 ps against 1 ps (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Settling time (ps, at most 70)
+     - Settled share, even half
+     - Settled share, odd half
+   * - tt
+     - 26.53 to 26.60
+     - 1.0253 to 1.0345
+     - 0.9961 to 0.9953
+   * - ss_hot
+     - 30.95 to 30.93
+     - 1.0198 to 1.0255
+     - 0.9922 to 0.9940
+   * - ss_hot, doubled wire loads
+     - 32.80 to 32.90
+     - 1.0308 to 1.0351
+     - 0.9935 to 0.9928
+   * - ss_cold
+     - 28.85 to 28.95
+     - 0.9914 to 0.9928
+     - 1.0030 to 1.0016
+
+The blocks run at ss_hot with the cuts of notes 13.8 to 13.13
+(``build/ab_final_ss_hot``, 08:41 UTC, beside
+``build/exp_base/build/ab_base_ss_hot`` for the tree before note 13.8) chose
+CTLE code 4 for the long channel where the earlier tree chose 5. Put one at a
+time into the measurements of the earlier run, only the new settled tap-1
+shares (1.0255 and 0.9940 against 1.0198 and 0.9922) move that choice, so at
+ss_hot it lies within 0.6 % of the tap-1 share of flipping. With code 4 the
+long channel trained to h1 8 and level 19 (9 and 23 before) and the DFE-on
+eye in the model fell from 101.0 to 98.4 mV. With the probes of note 13.10
+the supply sensitivity went from 0.393 to 0.302 ps/mV and the timing margin
+from 0.035 to 0.055 UI. The lane at ss_hot with these codes
+(``build/last_lane_ss_hot``, 08:46 UTC) gave 0 errors in 256 bits, an eye of
+89.2 mV against 95.8 mV in the release run of 2026-12-21 02:38 UTC (at least
+50 mV), a width of 0.804 UI, a model gap of 10.3 % and 32 error bits checked
+with none unlike its bit. These two ss_hot runs also carried the CTLE deck of
+note 13.15 on 240 frequencies, which was then left out. With the 480 points
+of the earlier run in place of the 240 the model makes the same choice, and
+every later deck and the lane depend on the codes alone.
+
+13.14 Lane transient at tt with steps of up to 3 ps
+---------------------------------------------------
+
+At tt 9,226 of the lane's 12,948 steps sat at its 2.5 ps limit and covered
+85 % of the run (``build/base_lane_tt``, doubled wire loads). The lane at tt
+now starts at 3 ps, as at ss; ff keeps 2 ps. Hand runs of the tt lane deck of
+``build/base_lane_tt`` took 46,730 Newton iterations and 11,526 time points
+with 3 ps against 52,221 and 13,000 with 2.5 ps, 10.5 % fewer iterations,
+and 177 against 224 CPU s (the 3 ps run under less load). Read by the bench's
+own code from both records, the lane gave 0 errors in 256 bits in both, an
+eye of 124.8 against 123.1 mV, a width of 0.780 against 0.768 UI, 0.3146
+against 0.3142 pJ a bit, a model gap of 8.2 against 9.7 %, and 32 error bits
+checked with none unlike its bit.
+
+13.15 Cuts tried and not taken in the second round
+--------------------------------------------------
+
+The lane at tt with steps of up to 4 ps stopped at 1.79 ns with a time step
+too small on the pad node, where the first bits arrive, and would have run
+again at 2.5 ps.
+
+Hand runs of the short channel's clock deck at tt (from
+``build/base_blocks_tt``) took 7,961 Newton iterations and 30.3 CPU s as
+they stand. With steps of up to 3 ps and ``trtol=14`` they took 6,175 and
+27.2 CPU s and moved the phases by 0.7 to 3.5 ps and the kicks by 0.5 and
+0.7 mV, a tenth of them, for a tenth of the deck's time. The Gear method took
+35.0 CPU s and moved the phases by 1 ps, and ``reltol=2e-3`` took the same
+steps as before. None was taken.
+
+A trim deck with steps of up to 10 ps ended its transient after 26 time
+points, and one with 4 ps before the odd slicer's reading, each with no error
+in its log but the failed measures, which the bench stops on.
+
+Four delay probes in place of three (note 13.10) would keep three more strobe
+periods in each clock deck, and moved the supply sensitivity at ss_cold more
+than three did.
+
+The CTLE deck on 240 frequencies in place of 480 took 5.5 against 5.1 s in
+the blocks runs at ss_hot made at the same time, and 4.5 against 6.1 s in
+hand runs one after the other. It moved the filtered pulses that the CTLE
+choice reads by at most 0.044 % at tt and ss_cold and left the choice
+unchanged there, but it saves a second or two a run where that choice is a
+close one (note 13.13), and was not taken.
+
+13.16 Runs and result of the second round
+-----------------------------------------
+
+The blocks bench of the tree before note 13.8 (commit af1f98d, unpacked in
+``build/exp_base``) and of this branch were run at the same time at tt
+(``build/exp_base/build/ab_base_tt``, ``build/ab_final_tt``, 08:18 UTC, with
+notes 13.8 to 13.11), at ss_cold (``ab_base_ss_cold``,
+``build/ab_final_ss_cold``, 08:22 UTC, with notes 13.8 to 13.12) and at
+ss_hot (``ab_base_ss_hot``, ``build/ab_final_ss_hot``, 08:41 UTC, with notes
+13.8 to 13.13). The whole bench counts its
+block runs, the closed loop of the logic in Icarus and its Python. The runs
+at 08:31 UTC and later saw less load on the machine. The lane runs use
+``--at wirefactor=1``.
+
+.. list-table:: CPU s on the developers' machine, runs of 2026-12-21 (schematic)
+   :header-rows: 1
+
+   * - Run
+     - Folder, time (UTC)
+     - Block runs
+     - Lane transient (CPU s a bit)
+     - Whole run
+   * - blocks tt, tree before note 13.8
+     - ``exp_base/build/ab_base_tt``, 08:18
+     - 180
+     -
+     - 197
+   * - blocks tt, notes 13.8 to 13.11
+     - ``ab_final_tt``, 08:18
+     - 148
+     -
+     - 165
+   * - blocks tt, every cut
+     - ``final_blocks_tt``, 08:31
+     - 111
+     -
+     - 128
+   * - blocks ss_cold, tree before note 13.8
+     - ``exp_base/build/ab_base_ss_cold``, 08:22
+     - 186
+     -
+     - 205
+   * - blocks ss_cold, notes 13.8 to 13.12
+     - ``ab_final_ss_cold``, 08:22
+     - 157
+     -
+     - 174
+   * - lane tt, tree before note 13.8
+     - ``base_lane_tt``, 07:36
+     - 150
+     - 223 (0.87)
+     - 380
+   * - lane tt, notes 13.8 to 13.11 and 13.14
+     - ``final_lane_tt``, 08:11
+     - 147
+     - 206 (0.81)
+     - 361
+   * - lane ss_cold, notes 13.8 to 13.11
+     - ``final_lane_ss_cold``, 08:11
+     - 175
+     - 203 (0.79)
+     - 385
+   * - blocks ss_hot, tree before note 13.8
+     - ``exp_base/build/ab_base_ss_hot``, 08:41
+     - 153
+     -
+     - 167
+   * - blocks ss_hot, notes 13.8 to 13.13
+     - ``ab_final_ss_hot``, 08:41
+     - 114
+     -
+     - 128
+   * - blocks ff, every cut
+     - ``final_blocks_ff``, 08:46
+     - 115
+     -
+     - 132
+   * - lane tt, every cut
+     - ``last_lane_tt``, 08:34
+     - 106
+     - 167 (0.65)
+     - 279
+   * - lane ss_hot, every cut
+     - ``last_lane_ss_hot``, 08:46
+     - 116
+     - 165 (0.65)
+     - 286
+   * - lane ss_cold, every cut
+     - ``last_lane_ss_cold``, 08:34
+     - 125
+     - 162 (0.63)
+     - 293
+
+The bench's own CPU figure moved with the load by more than some cuts, so
+each cut is also counted in the notes above by its decks' Newton iterations
+or time points in hand runs made two at a time. Counted so, a block run at tt loses about
+23 s in its clock decks (58 against 81 CPU s, 25 and 33 % fewer iterations),
+15 to 20 s in its trim searches and 4 s more in the level search, 5 s in its
+pulse decks and 4 s in its tap-1 deck, about 53 of its 180 CPU s, and the
+lane transient at tt 10 % of its iterations. Over the 21 block runs of a CI
+run (189 to 267 CPU s each in the release run of 2026-12-21 02:38 UTC) that
+is about 1,300 CPU s on this machine, with about 60 more in the three tt lane
+transients and 25 in the tap1 bench, near 730 CPU s on the review's machine
+against the 3,500 of the flow.
+
+Every row met before is met in these runs. The lane gave 0 errors in 256 bits
+and no error bit unlike its own bit in each lane run above, and the planted
+fault ``clk180_driver_gate`` still fails ``eye_width_short_dfe_off`` at tt
+with every cut (0.422 UI against 0.55, ``build/exp_fault/build/fault_tt`` on
+a copy of the tree with the patch applied). A KLU deck failed its start and
+ran again with Sparse 1.3 in three of these runs (the idle deck at ss_hot
+twice, the short channel's clock deck at ff), as note 13.1 provides. The lane
+at ff, the lane with doubled wire loads, ``lane_draw2``, ``lane_short`` and
+the offset bench were not run after the cuts. The offset bench's decks are
+the same as before, word for word.
