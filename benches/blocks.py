@@ -27,10 +27,6 @@ LONGEST_FLIGHT = 2.0e-9
 PULSE_STEP = "3p"
 # y this long before a clock edge is taken as free of that edge's kickback
 KICK_LEAD = 20e-12
-# trim-search decks: first clock edge and largest time step. 4 ps stopped the offset bench's decks
-# on a time step too small at the termination legs.
-DECISION_START = 20e-12
-DECISION_STEP = "2.5p"
 
 
 # ------------------------------------------------------------------------------
@@ -564,28 +560,19 @@ def tap_steps(runner, codes, vdd):
 # Slicer thresholds
 # ------------------------------------------------------------------------------
 
-def decisions(runner, name, codes, vdd, pad_source, start=DECISION_START, largest_step=None, odd_half=True):
-    """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
+def decisions(runner, name, codes, vdd, pad_source, start):
+    """One evaluation of each of the three slicers at the codes given, the offset bench's decision
+    deck. Returns {slicer: 0 or 1}.
 
-    The first evaluation after the clocks start is left out: no kick has yet moved the summer
-    outputs to where every later one finds them. The even half's latches are read 1.8 UI after
-    their edge. The deck ends just before the odd half's clock falls, so the odd slicer's own
+    The first evaluation after the clocks start at start is left out: no kick has yet moved the
+    summer outputs to where every later one finds them. The even half's latches are read 1.8 UI
+    after their edge. The deck ends just before the odd half's clock falls, so the odd slicer's own
     StrongARM outputs give its decision. Near its threshold a StrongARM can still be resolving
     there, and the deck then runs again up to 1.8 UI after the odd edge, where the latch is read.
-    odd_half False leaves out the odd half's slicers, on which no even decision depends, and ends
-    the deck once the even half is read.
     """
     even_at, odd_at = start + 3.8 * UI, start + 3.97 * UI
-    limit = f" 0 {largest_step}" if largest_step else ""
-    if not odd_half:
-        lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd, halves=("even",)),
-                 decks.clocks(vdd, 2, start), pad_source, f".tran 2p {start + 3.85 * UI:.4e}{limit}", ".control", "run",
-                 f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
-                 ".endc"]
-        _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_error"])
-        return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
     lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, start),
-             pad_source, f".tran 2p {start + 4.0 * UI:.4e}{limit}", ".control", "run",
+             pad_source, f".tran 2p {start + 4.0 * UI:.4e}", ".control", "run",
              f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
              f"meas tran odd_p find v(xslc_o.out_p) at={odd_at:.4e}",
              f"meas tran odd_n find v(xslc_o.out_n) at={odd_at:.4e}", ".endc"]
@@ -593,11 +580,30 @@ def decisions(runner, name, codes, vdd, pad_source, start=DECISION_START, larges
     decided = {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
     odd = strongarm_decision(found["odd_p"], found["odd_n"], vdd)
     if odd is None:
-        lines[5] = f".tran 2p {start + 4.85 * UI:.4e}{limit}"
+        lines[5] = f".tran 2p {start + 4.85 * UI:.4e}"
         lines[-3:-1] = [f"meas tran q_odd find v(d_o) at={start + 4.8 * UI:.4e}"]
         _, found = runner.run_quick(f"{name}_late", "\n".join(lines), ["q_odd"])
         odd = int(measure.logic_levels([found["q_odd"]], vdd)[0])
     return decided | {"odd": odd}
+
+
+def _decisions(runner, name, codes, vdd, pad_source):
+    """One evaluation of each slicer at the trim and level codes given, for the block runs' trim
+    searches. Returns {slicer: 0 or 1}.
+
+    The offset bench's shorter deck moved the error slicer's code above vref by 2 at ff, and the
+    level step read from it by 4 %, so the logic trained the lane's level one code lower and two
+    error bits came out unlike their own bit.
+    """
+    cycles = 3
+    stop = decks.CLOCK_START + 4.9 * UI
+    even_at, odd_at = decks.CLOCK_START + 3.8 * UI, decks.CLOCK_START + 4.8 * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, cycles),
+             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
+             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
+    _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
+    return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "odd", "error")}
 
 
 def strongarm_decision(out_p, out_n, vdd):
@@ -615,8 +621,7 @@ def trim_search(runner, name, codes, vdd, pad_source, slicers=("even", "odd", "e
     found = {slicer: 0 for slicer in slicers}
     for bit in reversed(range(TRIM_BITS)):
         trial = {slicer: found[slicer] | 1 << bit for slicer in slicers}
-        decided = decisions(runner, f"{name}_b{bit}", codes | {keys[slicer]: trial[slicer] for slicer in slicers}, vdd,
-                            pad_source, largest_step=DECISION_STEP, odd_half="odd" in slicers)
+        decided = _decisions(runner, f"{name}_b{bit}", codes | {keys[slicer]: trial[slicer] for slicer in slicers}, vdd, pad_source)
         for slicer in slicers:
             if decided[slicer]:
                 found[slicer] = trial[slicer]

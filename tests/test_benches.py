@@ -222,30 +222,19 @@ class TrimDecisions(FakeRuns):
     def test_resolved_strongarm_needs_one_deck(self):
         runner = self.runner(["q_even = 0.69\nq_error = 0.01\nodd_p = 0.02\nodd_n = 0.69\n"])
         runner.run_quick = runner.run
-        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", largest_step="2.5p")
+        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", 20e-12)
         self.assertEqual(found, {"even": 1, "error": 0, "odd": 1})
         self.assertEqual(len(runner.bodies), 1)
-        stop = float(re.search(r"^\.tran 2p (\S+) 0 2\.5p$", runner.bodies[0], re.M)[1])
-        self.assertAlmostEqual(stop, blocks.DECISION_START + 4 * UI, delta=1e-14)
+        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
+        self.assertAlmostEqual(stop, 20e-12 + 4 * UI, delta=1e-14)
 
     def test_unresolved_strongarm_reads_the_latch_later(self):
         runner = self.runner(["q_even = 0.01\nq_error = 0.69\nodd_p = 0.40\nodd_n = 0.35\n", "q_odd = 0.01\n"])
         runner.run_quick = runner.run
-        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f")
+        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", 20e-12)
         self.assertEqual(found, {"even": 0, "error": 1, "odd": 0})
         self.assertIn("find v(d_o)", runner.bodies[1])
         self.assertNotIn("out_p", runner.bodies[1])
-
-
-    def test_even_half_alone_ends_at_its_reading(self):
-        runner = self.runner(["q_even = 0.69\nq_error = 0.01\n"])
-        runner.run_quick = runner.run
-        found = blocks.decisions(runner, "level_b7", self.CODES, 0.7, "Cidle pad 0 1f", odd_half=False)
-        self.assertEqual(found, {"even": 1, "error": 0})
-        self.assertNotIn("xslc_o", runner.bodies[0])
-        self.assertNotIn("xdummy", runner.bodies[0])
-        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
-        self.assertAlmostEqual(stop, blocks.DECISION_START + 3.85 * UI, delta=1e-14)
 
 
 class DeckTiming(FakeRuns):
