@@ -2266,14 +2266,14 @@ its 100 uA. The fault ``clk180_driver_gate`` still fails
 ``eye_width_short_dfe_off`` at every corner (0.422, 0.414, 0.414 and
 0.453 UI at tt, ss_hot, ss_cold and ff, against 0.55).
 
-13.8 Trim searches on the offset bench's decision deck
-------------------------------------------------------
+13.8 Trim searches on the offset bench's decision deck, withdrawn
+-----------------------------------------------------------------
 
 The plan (section 4.7) now takes a cut that moves a figure within its margin,
 even one that moves a clock edge by a picosecond, and notes 13.8 to 13.16 cut
 the block runs and the lane transient again. Their runs are ``signoff sim
 signoff/havrix.toml BENCH --corner C --out build/NAME -j 1`` on the schematic
-on 2026-12-21 between 07:27 and 08:55 UTC, two of them at a time on a machine
+on 2026-12-21 between 07:27 and 09:20 UTC, two of them at a time on a machine
 shared with other work (a load of 2 to 7 on its 8 cores), and hand runs of
 single decks from those runs with the start-up file of ``signoff``. A deck's
 time where the bench prints none is the gap between the times at which its log
@@ -2298,6 +2298,24 @@ odd slicer's trim step from 0.945 to 0.936 mV (tt) and from 0.884 to
 0.864 mV (ss_cold), and its offset by 0.26 and 0.43 mV. The lane codes and
 every printed figure stayed the same, but the timing margin, 0.10692 to
 0.10694 UI at tt and 0.00210 to 0.00215 UI at ss_cold.
+
+The lane at ff with every cut of this section (``build/last_lane_ff``,
+08:53 UTC) gave 0 errors but two error bits unlike their own bit in 32, so
+``eout_bit_order`` failed. The blocks runs at ff of the tree before note 13.8
+(``build/exp_base/build/ab_base_ff``) and of this one with note 13.12 undone
+(``build/exp_nolevel/build/nolevel_ff``), both at 09:00 UTC, show the cause.
+With the shorter deck the error slicer's search above vref ended on 183 where
+it had ended on 181, and the level search one code higher. The level step is
+read from the difference of those two codes, about 15, and rose from 6.07 to
+6.29 mV. The logic then trained the lane's level at 21 in place of 22, and the
+data trims 2 and 1 codes higher. At code 21 the error slicer decided one on
+two even bits of 122 and 118 mV, while the level that the bench reckons from
+the measured steps lies at 156 mV, more than 25 mV above every one-level bit
+of the run, so the check at ff rests on the trained code. The trim searches
+of the block runs have their own deck again, as before note 13.8, and the
+offset bench keeps the shared function and its own decks. The runs of notes
+13.9 to 13.14 carried the shorter deck, and their trim codes differ from this
+tree's by the codes given here.
 
 13.9 Clock decks end at their last segment
 ------------------------------------------
@@ -2408,8 +2426,8 @@ ss_cold), the long channel's training from 16.02 to 16.19 us at tt, and the
 DFE-on eye in the model by 0.07 and 0.16 mV against the runs of note 13.10, with the
 same lane codes.
 
-13.12 Error slicer's level search without the odd half
-------------------------------------------------------
+13.12 Error slicer's level search without the odd half, withdrawn
+-----------------------------------------------------------------
 
 The level search reads only the error slicer, which sits on the even summer.
 Its eight decks now leave out the odd data slicer and the odd half's dummy
@@ -2418,6 +2436,7 @@ error slicer, as the pulse decks do, and end once the even half is read, at
 ``build/cut5_blocks_ss_cold``) the level search gave the same code and every
 figure of the run was the same. Its decks took 0.63 s each against 1.30 s for
 the other searches' decks of the same run.
+It was built on the shorter deck of note 13.8 and went with it.
 
 13.13 Tap-1 deck with steps of up to 2 ps
 -----------------------------------------
@@ -2610,26 +2629,58 @@ at 08:31 UTC and later saw less load on the machine. The lane runs use
      - 125
      - 162 (0.63)
      - 293
+   * - lane ff, notes 13.8 to 13.14
+     - ``last_lane_ff``, 08:53
+     - 130
+     - 204 (0.80)
+     - 340
+   * - lane tt, the tree as it stands
+     - ``fix_lane_tt``, 09:05
+     - 114
+     - 198 (0.77)
+     - 319
+   * - lane ff, the tree as it stands
+     - ``fix_lane_ff``, 09:05
+     - 127
+     - 274 (1.07)
+     - 409
+   * - lane ss_hot, the tree as it stands
+     - ``fix_lane_ss_hot``, 09:13
+     - 133
+     - 185 (0.72)
+     - 323
+   * - lane ss_cold, the tree as it stands
+     - ``fix_lane_ss_cold``, 09:13
+     - 138
+     - 155 (0.61)
+     - 298
 
 The bench's own CPU figure moved with the load by more than some cuts, so
 each cut is also counted in the notes above by its decks' Newton iterations
-or time points in hand runs made two at a time. Counted so, a block run at tt loses about
-23 s in its clock decks (58 against 81 CPU s, 25 and 33 % fewer iterations),
-15 to 20 s in its trim searches and 4 s more in the level search, 5 s in its
-pulse decks and 4 s in its tap-1 deck, about 53 of its 180 CPU s, and the
-lane transient at tt 10 % of its iterations. Over the 21 block runs of a CI
-run (189 to 267 CPU s each in the release run of 2026-12-21 02:38 UTC) that
-is about 1,300 CPU s on this machine, with about 60 more in the three tt lane
-transients and 25 in the tap1 bench, near 730 CPU s on the review's machine
-against the 3,500 of the flow.
+or time points in hand runs made two at a time. Counted so, a block run at tt
+of the tree as it stands, whose trim searches are those of the tree before
+note 13.8, loses about 23 s in its clock decks (58 against 81 CPU s, 25 and
+33 % fewer iterations), 5 s in its pulse decks and 4 s in its tap-1 deck,
+about 32 of its 180 CPU s (18 %), and the lane transient at tt 10 % of its
+iterations. Over the 21 block runs of a CI run (189 to 267 CPU s each in the
+release run of 2026-12-21 02:38 UTC) that is about 800 CPU s on this machine,
+with about 60 more in the three tt lane transients and 25 in the tap1 bench,
+near 470 CPU s on the review's machine against the 3,500 of the flow.
 
-Every row met before is met in these runs. The lane gave 0 errors in 256 bits
-and no error bit unlike its own bit in each lane run above, and the planted
+Every row met before is met in these runs but ``eout_bit_order`` in
+``last_lane_ff`` (note 13.8). The lane gave 0 errors in 256 bits in each lane
+run above, and no error bit unlike its own bit but in that run. With the tree
+as it stands the lane at ss_hot trained CTLE code 4, trim_err 152 and level
+21 (note 13.13) and gave an eye of 89.2 mV, and at ss_cold it took the codes
+of ``last_lane_ss_cold``. The planted
 fault ``clk180_driver_gate`` still fails ``eye_width_short_dfe_off`` at tt
-with every cut (0.422 UI against 0.55, ``build/exp_fault/build/fault_tt`` on
+with the cuts of notes 13.8 to 13.13 (0.422 UI against 0.55, ``build/exp_fault/build/fault_tt`` on
 a copy of the tree with the patch applied). A KLU deck failed its start and
-ran again with Sparse 1.3 in three of these runs (the idle deck at ss_hot
-twice, the short channel's clock deck at ff), as note 13.1 provides. The lane
-at ff, the lane with doubled wire loads, ``lane_draw2``, ``lane_short`` and
-the offset bench were not run after the cuts. The offset bench's decks are
-the same as before, word for word.
+ran again with Sparse 1.3 in five of these runs (the idle deck at ss_hot
+twice, the short channel's clock deck at ff twice and the long channel's at
+ss_hot once), as note 13.1 provides.
+The lane with doubled wire loads, ``lane_draw2`` and the offset bench were not
+run after the cuts, and ``lane_short`` only at tt with the cuts of notes 13.8
+to 13.14 (``build/last_short_tt``, 08:53 UTC), which gave 0 errors in 256 bits
+in 247 CPU s, 116 of them in its block runs and 123 in its transient (0.48 a
+bit). The offset bench's decks are the same as before, word for word.
