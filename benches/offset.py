@@ -66,9 +66,39 @@ class Decks:
 
 
 def decisions(slice_decks, name, codes, vdd, pad_source):
-    """One evaluation of each of the three slicers at the codes given, as the block runs' trim
-    search makes it. Returns {slicer: 0 or 1}."""
-    return blocks.decisions(slice_decks, name, codes, vdd, pad_source, START)
+    """One evaluation of each of the three slicers at the codes given. Returns {slicer: 0 or 1}.
+
+    The first evaluation after the clocks start is left out, as in the calibration: no kick has yet
+    moved the summer outputs to where every later one finds them. The even half's latches are read
+    1.8 UI after their edge. The deck ends just before the odd half's clock falls, so the odd
+    slicer's own StrongARM outputs give its decision. Near its threshold a StrongARM can still be
+    resolving there, and the deck then runs again up to 1.8 UI after the odd edge, where the latch
+    is read.
+    """
+    even_at, odd_at = START + 3.8 * UI, START + 3.97 * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 2, START),
+             pad_source, f".tran 2p {START + 4.0 * UI:.4e}", ".control", "run",
+             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_error find v(e_even) at={even_at:.4e}",
+             f"meas tran odd_p find v(xslc_o.out_p) at={odd_at:.4e}",
+             f"meas tran odd_n find v(xslc_o.out_n) at={odd_at:.4e}", ".endc"]
+    _, found = slice_decks.run(name, "\n".join(lines), ["q_even", "q_error", "odd_p", "odd_n"])
+    decided = {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "error")}
+    odd = strongarm_decision(found["odd_p"], found["odd_n"], vdd)
+    if odd is None:
+        lines[5] = f".tran 2p {START + 4.85 * UI:.4e}"
+        lines[-3:-1] = [f"meas tran q_odd find v(d_o) at={START + 4.8 * UI:.4e}"]
+        _, found = slice_decks.run(f"{name}_late", "\n".join(lines), ["q_odd"])
+        odd = int(measure.logic_levels([found["q_odd"]], vdd)[0])
+    return decided | {"odd": odd}
+
+
+def strongarm_decision(out_p, out_n, vdd):
+    """1 when out_p has fallen, 0 when out_n has, None while the two lie within half the supply."""
+    if not all(np.isfinite(value) and -0.1 * vdd < value < 1.1 * vdd for value in (out_p, out_n)):
+        raise spice.SimulationError(f"StrongARM outputs {out_p} and {out_n} lie outside the supply")
+    if abs(out_p - out_n) < 0.5 * vdd:
+        return None
+    return int(out_p < out_n)
 
 
 # ------------------------------------------------------------------------------

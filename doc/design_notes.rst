@@ -2282,12 +2282,12 @@ and the one before were written.
 The four trim searches of a block run (calibration, pad above and below vref,
 and the error slicer's level) took 32 decks of three clock cycles from 60 ps,
 with steps of at most 2 ps, and read the odd slicer's latch 1.8 UI after its
-second edge. They now use the decision deck of the offset bench (notes 8.1
-and 8.2), and both benches call the one function: the clocks start at 20 ps,
-the deck ends just before the odd clock falls and reads the odd StrongARM's
-own outputs, and steps are at most 2.5 ps. A StrongARM still resolving there
-runs its deck again up to the latch, which no deck of these runs needed. The
-offset bench's decks are unchanged, word for word.
+second edge. They were moved to the decision deck of the offset bench (notes
+8.1 and 8.2), with both benches calling one function: the clocks start at
+20 ps, the deck ends just before the odd clock falls and reads the odd
+StrongARM's own outputs, and steps are at most 2.5 ps. A StrongARM still
+resolving there runs its deck again up to the latch, which no deck of these
+runs needed. The offset bench's decks stayed the same, word for word.
 
 The trim decks took 55.8 s at tt and 63.7 s at ss_cold before
 (``build/base_blocks_tt``, ``build/base_blocks_ss_cold``) and 41.2 and
@@ -2313,7 +2313,7 @@ two even bits of 122 and 118 mV, while the level that the bench reckons from
 the measured steps lies at 156 mV, more than 25 mV above every one-level bit
 of the run, so the check at ff rests on the trained code. The trim searches
 of the block runs have their own deck again, as before note 13.8, and the
-offset bench keeps the shared function and its own decks. The runs of notes
+offset bench keeps its own. The runs of notes
 13.9 to 13.14 carried the shorter deck, and their trim codes differ from this
 tree's by the codes given here.
 

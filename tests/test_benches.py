@@ -215,28 +215,6 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class TrimDecisions(FakeRuns):
-
-    CODES = {"odt": 31, "vref_code": 3, "ctle_code": 4, "cal_short": 1, "tap_en": 0, "level": 0}
-
-    def test_resolved_strongarm_needs_one_deck(self):
-        runner = self.runner(["q_even = 0.69\nq_error = 0.01\nodd_p = 0.02\nodd_n = 0.69\n"])
-        runner.run_quick = runner.run
-        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", 20e-12)
-        self.assertEqual(found, {"even": 1, "error": 0, "odd": 1})
-        self.assertEqual(len(runner.bodies), 1)
-        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
-        self.assertAlmostEqual(stop, 20e-12 + 4 * UI, delta=1e-14)
-
-    def test_unresolved_strongarm_reads_the_latch_later(self):
-        runner = self.runner(["q_even = 0.01\nq_error = 0.69\nodd_p = 0.40\nodd_n = 0.35\n", "q_odd = 0.01\n"])
-        runner.run_quick = runner.run
-        found = blocks.decisions(runner, "cal_b7", self.CODES, 0.7, "Cidle pad 0 1f", 20e-12)
-        self.assertEqual(found, {"even": 0, "error": 1, "odd": 0})
-        self.assertIn("find v(d_o)", runner.bodies[1])
-        self.assertNotIn("out_p", runner.bodies[1])
-
-
 class DeckTiming(FakeRuns):
 
     def test_deck_ends_with_the_last_segment(self):

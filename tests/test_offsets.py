@@ -162,15 +162,15 @@ class Windows(unittest.TestCase):
 class StrongArmDecision(unittest.TestCase):
 
     def test_each_side_and_undecided(self):
-        self.assertEqual(blocks.strongarm_decision(0.02, 0.69, 0.7), 1)
-        self.assertEqual(blocks.strongarm_decision(0.69, 0.02, 0.7), 0)
-        self.assertIsNone(blocks.strongarm_decision(0.45, 0.30, 0.7))
-        self.assertIsNone(blocks.strongarm_decision(0.70, 0.70, 0.7))
+        self.assertEqual(offset.strongarm_decision(0.02, 0.69, 0.7), 1)
+        self.assertEqual(offset.strongarm_decision(0.69, 0.02, 0.7), 0)
+        self.assertIsNone(offset.strongarm_decision(0.45, 0.30, 0.7))
+        self.assertIsNone(offset.strongarm_decision(0.70, 0.70, 0.7))
 
     def test_outside_the_supply_fails(self):
         for values in ((float("nan"), 0.7), (0.02, 1.2), (-0.3, 0.7)):
             with self.subTest(values=values), self.assertRaises(SimulationError):
-                blocks.strongarm_decision(*values, 0.7)
+                offset.strongarm_decision(*values, 0.7)
 
 
 class Kickback(unittest.TestCase):
