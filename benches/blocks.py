@@ -13,7 +13,8 @@ TERMINATION_CODES = 32
 VREF_CODES = 64
 CTLE_CODES = 8
 DLY_CODES = 64
-DLY_PROBES = (0, 16, 32, 48, 63)
+# delay codes whose phase is simulated; the codes between are interpolated
+DLY_PROBES = (0, 32, 63)
 PULSE_WINDOW = 20
 CROSSTALK_WINDOW = 12
 LEVEL_PROBE = 8
@@ -21,6 +22,9 @@ LEVEL_PROBE = 8
 # every corner and, at the front end's gain of about 0.5, inside the trim range at y
 SHIFT = 0.06
 LONGEST_FLIGHT = 2.0e-9
+# largest time step of the summer-output pulse decks. With no clock running most of their steps
+# sit at the limit; 3 ps moved the records by at most 0.8 mV against 2 ps, 4 ps by 1.7 mV.
+PULSE_STEP = "3p"
 # y this long before a clock edge is taken as free of that edge's kickback
 KICK_LEAD = 20e-12
 
@@ -172,7 +176,7 @@ def front_end_pulse(runner, channel, codes, vdd, lead):
         lines = [decks.supplies(vdd), decks.front_end(codes | {"tap_en": 0}, vdd),
                  decks.slicers(codes, vdd, halves=("even",)), "Vclk0 clk0 0 0", "Vclk180 clk180 0 0",
                  *_driven(channel, pattern["victim"], pattern["aggressors"], vdd, start),
-                 f".tran 2p {stop:.4e}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
+                 f".tran 2p {stop:.4e} 0 {PULSE_STEP}", ".control", "run", "let y = v(sum_e_p)-v(sum_e_n)",
                  f"wrdata {name}_{channel}.dat y", ".endc"]
         runner.run_klu(f"{name}_{channel}", "\n".join(lines))
         time, (y,) = decks.wave(runner.table(f"{name}_{channel}.dat", 1), 1)
@@ -349,8 +353,9 @@ def _clock_deck(runner, channel, codes, vdd, vref_volts, pad_shift, start, lead)
     """The clock deck with lead strobe periods before its first segment: segment starts, stop and waves."""
     segments = len(DLY_PROBES) + (channel == SUPPLY_CHANNEL)
     cycles = lead + SEGMENT * segments + 1
-    stop = start + 2 * UI * cycles
     segment_start = [start + (lead + index * SEGMENT) * 2 * UI for index in range(segments)]
+    # the last period read ends CHANGE_LEAD before the segment does
+    stop = segment_start[-1] + SEGMENT * 2 * UI
     lowered = segment_start[-1] - CHANGE_LEAD
     supply = (f"Vdd vdd 0 PWL(0 {vdd} {lowered:.6e} {vdd} {lowered + 10e-12:.6e} {vdd - SUPPLY_STEP})"
               if channel == SUPPLY_CHANNEL else f"Vdd vdd 0 {vdd}")
@@ -502,8 +507,15 @@ def clock_figures(found):
 
 
 def _unwrapped_interp(codes, probes, phases):
+    """Phases at every code, modulo two UI, from the phases at the probes.
+
+    A higher code never gives an earlier edge, so each probe's phase is unwrapped to lie from an
+    eighth of a period before the one below it to seven eighths after. The probes are 31 or 32
+    codes apart, which is up to 116 ps of the 167 ps period at ss_cold.
+    """
     period = 2 * UI
-    unwrapped = np.unwrap(np.asarray(phases) * 2 * np.pi / period) * period / (2 * np.pi)
+    steps = (np.diff(phases) + period / 8) % period - period / 8
+    unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
     return (np.interp(codes, probes, unwrapped) % period).tolist()
 
 
@@ -549,7 +561,13 @@ def tap_steps(runner, codes, vdd):
 # ------------------------------------------------------------------------------
 
 def _decisions(runner, name, codes, vdd, pad_source):
-    """One evaluation of each slicer at the trim and level codes given. Returns {slicer: 0 or 1}."""
+    """One evaluation of each slicer at the trim and level codes given, for the block runs' trim
+    searches. Returns {slicer: 0 or 1}.
+
+    The offset bench's shorter deck moved the error slicer's code above vref by 2 at ff, and the
+    level step read from it by 4 %, so the logic trained the lane's level one code lower and two
+    error bits came out unlike their own bit.
+    """
     cycles = 3
     stop = decks.CLOCK_START + 4.9 * UI
     even_at, odd_at = decks.CLOCK_START + 3.8 * UI, decks.CLOCK_START + 4.8 * UI

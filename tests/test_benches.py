@@ -1,13 +1,16 @@
 # ==============================================================================
-# test_benches.py -- stimulus, mismatch draws and ngspice log checks
+# test_benches.py -- stimulus, draws, ngspice logs and deck timing
 # ==============================================================================
 
+import os
+import re
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
-from benches import netlist, spice, stimulus
+from benches import blocks, lane, netlist, spice, stimulus
 
 UI = stimulus.UI
 
@@ -210,3 +213,48 @@ class KluFallback(FakeRuns):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DeckTiming(FakeRuns):
+
+    def test_deck_ends_with_the_last_segment(self):
+        runner = self.runner([""])
+        runner.run_klu = runner.run
+
+        def table(name, columns):
+            raise StopIteration(name)
+        runner.table = table
+        codes = {"odt": 11, "vref_code": 39, "ctle_code": 6, "h1": 0, "h2": 0, "level": 0}
+        with self.assertRaises(StopIteration):
+            blocks._clock_deck(runner, "short", codes, 0.7, 0.5, 0.09, 100e-12, 5)
+        stop = float(re.search(r"^\.tran 2p (\S+)$", runner.bodies[0], re.M)[1])
+        segments = len(blocks.DLY_PROBES)
+        self.assertAlmostEqual(stop, 100e-12 + (5 + blocks.SEGMENT * segments) * 2 * UI, delta=1e-13)
+
+    def test_pulse_decks_take_the_larger_step(self):
+        runner = self.runner([""])
+        runner.run_klu = runner.run
+
+        def table(name, columns):
+            raise StopIteration(name)
+        runner.table = table
+        codes = {"odt": 11, "vref_code": 39, "ctle_code": 6}
+        with self.assertRaises(StopIteration):
+            blocks.front_end_pulse(runner, "short", codes, 0.7, 1e-9)
+        self.assertRegex(runner.bodies[0], r"(?m)^\.tran 2p \S+ 0 3p$")
+
+
+class LaneSteps(unittest.TestCase):
+
+    def steps(self, process):
+        with mock.patch.dict(os.environ, {"SIGNOFF_PROCESS": process}):
+            return lane.lane_steps(type("Corner", (), {"name": process})())
+
+    def test_each_process_starts_at_its_own_step(self):
+        self.assertEqual(self.steps("tt"), [3e-12, 2.5e-12, 2e-12, 1.5e-12])
+        self.assertEqual(self.steps("ss"), [3e-12, 2.5e-12, 2e-12, 1.5e-12])
+        self.assertEqual(self.steps("ff"), [2e-12, 1.5e-12])
+
+    def test_unknown_process_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            self.steps("")
