@@ -27,10 +27,14 @@ lane:
 logic:
 	$(PYTHON) benches/logic.py
 
-# The logic's OpenROAD flow in a clean build folder, outside CI and sign-off until its
-# detailed routing finishes (design note 12.7).
+# The logic's OpenROAD flow in a clean build folder, as sign-off runs it. A constraint that
+# breaks its row stops the bench after the floorplan with status 0, so the job fails when
+# no routed figure was printed.
 flow:
-	$(PYTHON) benches/flow.py --out build/flow
+	@mkdir -p build
+	@$(PYTHON) benches/flow.py --out build/flow > build/flow.log; status=$$?; cat build/flow.log; \
+	test $$status -eq 0 || exit $$status; \
+	grep -q '^route_violations = ' build/flow.log || { echo "make flow: the flow stopped before placement" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

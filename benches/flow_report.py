@@ -4,9 +4,12 @@
 
 import math
 import re
+import tomllib
 
 CORNERS = ("slow", "fast")
 UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
+CONSTRAINTS = ("period_ns", "word_period_ns", "derate_pct")
+PRINTED_DECIMALS = 4
 
 
 class ReportError(ValueError):
@@ -67,6 +70,118 @@ def constraints(sdc, scale):
     derate = min(min(100 * (1 - value) for value in derates["early"]),
                  min(100 * (value - 1) for value in derates["late"]))
     return {"period_ns": periods["clk"], "word_period_ns": max(words), "derate_pct": derate}
+
+
+def worse_constraints(first, second):
+    """The looser of two readings of the constraints: the longer periods and the smaller derate."""
+    return {"period_ns": max(first["period_ns"], second["period_ns"]),
+            "word_period_ns": max(first["word_period_ns"], second["word_period_ns"]),
+            "derate_pct": min(first["derate_pct"], second["derate_pct"])}
+
+
+def constraint_limits(text):
+    """Bounds of the rows that hold the flow's constraints, {figure: (min, max)}, from the limits file."""
+    try:
+        rows = tomllib.loads(text).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"the limits file can't be read: {error}") from None
+    bounds = {}
+    for row in rows:
+        bench, _, name = str(row.get("figure", "")).partition(".")
+        if bench == "flow" and name in CONSTRAINTS:
+            if name in bounds:
+                raise ReportError(f"the limits file holds two rows on flow.{name}")
+            if "min" not in row and "max" not in row:
+                raise ReportError(f"the row on flow.{name} has no bound")
+            bounds[name] = (row.get("min"), row.get("max"))
+    missing = [name for name in CONSTRAINTS if name not in bounds]
+    if missing:
+        raise ReportError(f"the limits file holds no row on {', '.join('flow.' + name for name in missing)}")
+    return bounds
+
+
+def broken_constraints(found, bounds):
+    """Messages for the constraints that break their rows; empty when every one holds.
+
+    Each figure is judged as the bench prints it, to four decimals, as its row judges it.
+    """
+    broken = []
+    for name in CONSTRAINTS:
+        low, high = bounds[name]
+        value = round(found[name], PRINTED_DECIMALS)
+        if low is not None and value < low:
+            broken.append(f"{name} {value:.4f} is below its row's least {low}")
+        if high is not None and value > high:
+            broken.append(f"{name} {value:.4f} is above its row's most {high}")
+    return broken
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+def floorplan(log):
+    """Cells, flip-flops, tie cells and core area after the tie-fanout repair, from the floorplan step's log.
+
+    The cell counts are those of report_cell_usage, which leaves out the kinds it finds none of, so a
+    kind that is not listed counts zero. The listed counts must add up to the report's total.
+    """
+    heads = re.findall(r"^Cell type report:", log, re.M)
+    if len(heads) != 1:
+        raise ReportError(f"the floorplan log has {len(heads)} cell type reports, not one")
+    rows = {}
+    for line in log[log.index("Cell type report:"):].splitlines()[1:]:
+        found = re.fullmatch(r"\s+(\S.*?)\s+(\d+)\s+(\S+)", line)
+        if not found:
+            break
+        if found[1] in rows:
+            raise ReportError(f"the cell type report lists {found[1]} twice")
+        rows[found[1]] = int(found[2])
+        _number(found[3], f"area of {found[1]}")
+    total = rows.pop("Total", None)
+    if total is None:
+        raise ReportError("the cell type report has no total: it was cut short")
+    if total <= 0 or sum(rows.values()) != total:
+        raise ReportError(f"the cell type report's kinds add up to {sum(rows.values())}, not its total {total}")
+
+    areas = re.findall(r"^\[INFO IFP-0102\] Core area:\s+(\S+) um\^2$", log, re.M)
+    if len(areas) != 1:
+        raise ReportError(f"the floorplan log gives {len(areas)} core areas, not one")
+    area = _number(areas[0], "core area")
+    if area <= 0:
+        raise ReportError(f"the floorplan log gives a core area of {areas[0]} um2")
+    return {"cells": total, "flip_flops": rows.get("Sequential cell", 0), "tie_cells": rows.get("Tie cell", 0),
+            "core_area_um2": area, "time_unit_ns": _unit(log, r"^\s*time\s+(\d*\.?\d*)(fs|ps|ns)\s*$", "floorplan log")}
+
+
+# ------------------------------------------------------------------------------
+# Run cost
+# ------------------------------------------------------------------------------
+
+STEP_TIME = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) \(\S+\)\. "
+                       r"Peak memory: (\S+)KB\.$", re.M)
+
+
+def step_costs(logs):
+    """CPU seconds (user and system) summed over the flow's steps and the largest peak memory in GB.
+
+    logs maps each step to its log, which ends on the time line that the flow writes for every step.
+    GNU time gives the memory in KiB, taken here as 1024 bytes each and given in decimal GB.
+    """
+    if not logs:
+        raise ReportError("no step log of the flow")
+    cpu = {}
+    memory = {}
+    for step, text in logs.items():
+        lines = STEP_TIME.findall(text)
+        if len(lines) != 1:
+            raise ReportError(f"the log of step {step} has {len(lines)} time lines, not one")
+        _, user, system, peak = lines[0]
+        cpu[step] = _number(user, f"{step} user time") + _number(system, f"{step} system time")
+        memory[step] = _number(peak, f"{step} peak memory") * 1024 / 1e9
+        if cpu[step] < 0 or memory[step] <= 0:
+            raise ReportError(f"the log of step {step} gives {user} s user, {system} s system and {peak} KB")
+    return {"cpu_s": sum(cpu.values()), "peak_memory_gb": max(memory.values()), "steps": cpu, "memory": memory}
 
 
 # ------------------------------------------------------------------------------

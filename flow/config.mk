@@ -52,7 +52,8 @@ export PLACE_DENSITY     = 0.60
 # repaired after placement, so the floorplan only takes out the synthesis buffers.
 export REMOVE_ABC_BUFFERS = 1
 
-export POST_PDN_TCL = $(FLOW_DIR)/place_pins.tcl
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/floorplan_cells.tcl
+export POST_PDN_TCL       = $(FLOW_DIR)/place_pins.tcl
 
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
@@ -84,7 +85,7 @@ export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
 
 export SKIP_REPORT_METRICS = 1
-export NUM_CORES           = 3
+export NUM_CORES           = 4
 
 # no drop analysis in the final report
 export PWR_NETS_VOLTAGES =
