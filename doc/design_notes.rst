@@ -1791,17 +1791,52 @@ The byte-lane logic (``rtl/``, top ``havrix_lane``) goes through the stock
 OpenROAD flow scripts on the ASAP7 platform with the settings of
 ``flow/config.mk``, the constraints of ``flow/constraint.sdc`` and a step
 after clock tree synthesis (``flow/post_cts.tcl``) that sets the tree's flag,
-reads the SDC again and repairs setup and hold on the built tree. The flow
-bench (``benches/flow.py``, run by ``make flow``) builds in a clean
-folder under its own output folder and never in the flow's own tree. It then
-reads the routed layout once at each corner in a session of its own
-(``flow/report.tcl``, with the extracted parasitics of the final report) and
-prints the rows' figures with the cell count, the core area and the CPU time
-of its processes. Synthesis maps on the slow library (``CORNER = WC``), and
-placement, the tree and the repair time the slow and fast corners together
-(``CORNERS = slow fast``, the platform's WC and BC NLDM libraries). The slow
-library is the platform's 0.63 V, 100 C view and the fast one its 0.77 V,
-25 C view. The flow's ``make lvs`` fails as installed and is not used.
+reads the SDC again and repairs setup and hold on the built tree. Synthesis
+maps on the slow library (``CORNER = WC``), and placement, the tree and the
+repair time the slow and fast corners together (``CORNERS = slow fast``, the
+platform's WC and BC NLDM libraries). The slow library is the platform's
+0.63 V, 100 C view and the fast one its 0.77 V, 25 C view. The flow's ``make
+lvs`` fails as installed and is not used.
+
+The flow bench (``benches/flow.py``, bench ``flow`` of the sign-off
+configuration, also run by ``make flow``) builds in a clean folder under its
+own output folder and never in the flow's own tree. It runs in two parts.
+The first part runs synthesis and the floorplan, and reads the constraints
+that the flow loaded from the SDC that OpenSTA writes after the floorplan
+(``2_1_floorplan.sdc``), in the time unit of the step's own log. When a period
+or the derate breaks its row, the bench prints the figures known at that
+point and stops, so a constraint slip costs about two minutes and not a
+whole flow. The second part runs the flow to its final report and its final
+SDC, and reads the routed layout once at each corner in a session of its own
+(``flow/report.tcl``, with the extracted parasitics of the final report). The
+constraints printed are the looser of those read after the floorplan and
+those of the final SDC.
+
+The bench prints the figures below. Each comes from the flow's own reports
+and step logs, and the bench fails when one is missing or cannot be read.
+
+.. list-table:: Figures of the flow bench
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - ``period_ns``, ``word_period_ns``, ``derate_pct``
+     - ``create_clock`` and ``set_timing_derate`` lines of the SDC after the
+       floorplan and of the final SDC, the looser of the two
+   * - ``cells``, ``flip_flops``, ``tie_cells``
+     - ``report_cell_usage`` at the end of the floorplan step
+       (``flow/floorplan_cells.tcl``), after the tie-fanout repair and before
+       tap cells: its total, sequential cells and tie cells
+   * - ``core_area_um2``
+     - the floorplan step's core area
+   * - ``setup_slack_slow_ns`` to ``hold_slack_fast_ns``
+     - worst slack of ``flow/report.tcl`` at each corner on the final layout
+   * - ``route_violations``
+     - the detailed router's last count of violations
+   * - ``cpu_s``, ``peak_memory_gb``
+     - user and system CPU time summed over the step logs' time lines, and
+       the largest peak memory of any step (KiB of GNU time, given in
+       decimal GB)
 
 The clocks and port budgets below are those of the SDC. Times are in ps in the
 SDC and in ns here.
@@ -1866,15 +1901,19 @@ The flow's settings that are not the platform's defaults are listed below.
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - no setup repair in the floorplan (12.2)
+   * - ``POST_FLOORPLAN_TCL``
+     - ``flow/floorplan_cells.tcl``
+     - cell count after the tie-fanout repair, for the bench
    * - ``POST_PDN_TCL``
      - ``flow/place_pins.tcl``
      - pins placed with the grid, so that the placement without pins is skipped
    * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``, ``ENABLE_DPO``
      - 0, 0, 0
      - run cost
-   * - ``HOLD_SLACK_MARGIN``
-     - 20 ps
+   * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
+     - 20 ps, 50 ps
      - cover for routed parasitics, since repair runs on placement estimates
+       (12.7)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - repair with the budgets counted from the built tree
@@ -1885,8 +1924,8 @@ The flow's settings that are not the platform's defaults are listed below.
      - 1, empty, empty
      - no metric reports and no drop analysis
    * - ``NUM_CORES``
-     - 3
-     - threads of the placer and routers
+     - 4
+     - threads of the placer and routers, the flow's share of the machine
 
 12.1 Word buses named as two-dimensional ports
 ----------------------------------------------

@@ -63,9 +63,11 @@ export ENABLE_DPO             = 0
 # Timing repair
 # ------------------------------------------------------------------------------
 
-# margins in ps, the library's unit
+# Margins in ps, the library's unit. The repair runs on placement parasitics, and on the first
+# logic the routes of global routing took the slow corner's setup slack from +0.3 to -44 ps, so
+# setup is repaired to 50 ps.
 export HOLD_SLACK_MARGIN  = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 50
 
 # repair after the tree runs in post_cts.tcl, with the SDC read again on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
