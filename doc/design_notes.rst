@@ -2075,24 +2075,60 @@ takes it near 900 CPU s.
 12.8 Planted fault in the layout
 --------------------------------
 
-The slip chosen for the layout's planted fault drops ``set ::clock_tree_built
-1`` from ``flow/post_cts.tcl``. The SDC read again after the tree then leaves
-every clock ideal, and the repair on the tree sees no latency. In the run
-above, that repair met 721 hold ends at -110 ps at worst (20 ps margin
-included) with 974 buffers, so the slip is expected to leave negative hold
-slack at the slow corner (row ``flow_hold_slow``). It is not planted: a fault
-must turn a met row into a failing one, and no flow row is met while the flow
-does not route.
+The layout's planted fault (``flow_word_clock_period``, patch
+``tests/faults/flow_word_clock_period.patch``, row ``flow_word_period``)
+creates every word clock in ``flow/constraint.sdc`` at the controller's
+period, as a copied ``create_clock`` line would. The flow then loads word
+clocks of 1.3333 ns against the row's 0.6667 ns. The bench reads them from
+the SDC after the floorplan, prints the figures known there and stops, so the
+row is missed and the rows of the routed layout get no figure. The row is
+held at one corner, so sign-off runs the bench once in the patched copy, and
+the fault costs synthesis and the floorplan only.
 
-12.9 Flow kept out of sign-off
-------------------------------
+The patch was applied to a copy of the tree on the first logic (commit
+``af1f98d``) and the rows named by the fault were run there with ``signoff
+run signoff/havrix.toml --only =spec --items=flow_word_period -j 4``
+(2026-12-21, 1 min 49 s, 114 CPU s in the flow's steps). The row failed with
+"1.3333 ns (at most 0.6667) at tt" and the bench printed the line below
+before its figures::
 
-With detailed routing unfinished and the flow at several times its CPU
-budget, the bench ``flow`` would have added well over an hour of CPU time to
-every CI run and then failed for want of memory. The bench is therefore not
-in the sign-off configuration. ``make flow`` runs it alone, and the eight flow
-rows stand on the open list as not built, with the reason above. The report
-reader's tests (``tests/test_flow.py``) run in CI.
+   # constraint slip: word_period_ns 1.3333 is above its row's most 0.6667; the flow is stopped before placement
+
+The first slip considered, ``set ::clock_tree_built 1`` dropped from
+``flow/post_cts.tcl``, shows only as hold slack on the routed layout, so its
+fault would rerun the whole flow.
+
+12.9 Flow in sign-off
+---------------------
+
+The bench ``flow`` is in the sign-off configuration with ``no_corners``,
+because the flow times the routed logic at its own slow and fast corners and
+no die corner of the slice moves it. Its rows are judged at ``tt`` only. Two
+project rows hold the plan's size budgets, ``flow_cells`` (at most 20,000
+cells after the floorplan, tie cells included) and ``flow_tie_cells`` (at
+most 200). The reader's tests (``tests/test_flow.py``) run in CI with the
+other unit tests.
+
+12.10 Final SDC never written
+-----------------------------
+
+The bench asked the flow for ``6_report.log`` and then read ``6_final.sdc``.
+The final report's target writes the final database, DEF, SPEF and netlist
+but not the SDC, which only the ``finish`` target or the file's own target
+copies from ``5_route.sdc``, so the bench would have stopped on a finished
+route. It now asks for both files.
+
+12.11 Figures of a stopped bench dropped by sign-off
+----------------------------------------------------
+
+The bench first printed its figures on a constraint slip and then exited
+with status 1. In the patched copy of 12.8, sign-off reported the row as
+unmeasured ("error flow_word_period: 1 of 1 runs gave no value ... the
+command of bench flow exited with 1"), because it takes no figure from a
+command that exits with a status other than 0, and a fault whose row is an
+error rather than a miss is not caught. The bench now exits with status 0
+after printing the figures of a slip, and the row fails as missed. ``make
+flow`` fails when the bench printed no ``route_violations``.
 
 13 CPU time
 ===========
