@@ -42,7 +42,7 @@ module havrix_lane #(
 );
 
     localparam int         SLICES = 8;
-    localparam logic [2:0] STROBE = 3'd1, OP_ADAPT = 3'd4;
+    localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, MISSION = 3'd5, OP_ADAPT = 3'd4;
 
     logic clk_rst_n;
 
@@ -72,13 +72,16 @@ module havrix_lane #(
     logic [3:0]        unit_step;
     logic [1:0]        slicer;
     logic              training, counting, count_first, clearing, phase_end, unit_fire;
+    logic              step_moved, unit_moved;
 
     havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
         .clk(clk), .rst_n(clk_rst_n), .start(start),
         .all_filled(&filled), .all_ready(&(ready | dropped)), .all_done(&(adapt_done | dropped)),
+        .moved(step_moved),
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-        .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op), .unit_step(unit_step),
+        .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op),
+        .unit_step(unit_step),
         .train_cycles(train_cycles));
 
     // ---------------------------------------------------------------------------
@@ -97,24 +100,53 @@ module havrix_lane #(
     logic [4:0]           h2_result, h2_next;
     logic                 active, converged, idle_expired;
 
-    logic [15:0] count_in_turn;
+    // whether any slice's code moved in this unit stage
+    always_ff @(posedge clk) begin
+        if (!clk_rst_n || counting)
+            step_moved <= 1'b0;
+        else if (unit_taking && unit_moved)
+            step_moved <= 1'b1;
+    end
+
+    // The state of the slice in turn is registered a cycle before the unit takes it, which keeps
+    // the slice multiplexer out of the search's compare and choose.
+    logic [2:0]           turn;
+    logic [11:0]          turn_count, turn_last;
+    logic [TRIM_BITS-1:0] turn_trim;
+    logic [5:0]           turn_level, turn_h1, turn_moves;
+    logic [4:0]           turn_h2;
+    logic                 turn_ready, turn_idle;
+    logic [15:0]          count_in_turn;
 
     assign count_in_turn = count[unit_slice];
 
+    // loaded on every clock, since the unit takes it only on the cycle after a load
+    always_ff @(posedge clk) begin
+        turn       <= unit_slice;
+        turn_count <= count_in_turn[11:0];
+        turn_last  <= last[unit_slice];
+        turn_trim  <= trim_tested[unit_slice];
+        turn_level <= level[unit_slice];
+        turn_h1    <= h1[unit_slice];
+        turn_h2    <= h2[unit_slice];
+        turn_moves <= {level_move[unit_slice], h1_move[unit_slice], h2_move[unit_slice]};
+        turn_ready <= pattern_ready[unit_slice];
+        turn_idle  <= dropped[unit_slice] || (unit_op == OP_ADAPT && adapt_done[unit_slice]);
+    end
+
     // a slice with a flag, or adapted, takes no more results
-    assign unit_taking = unit_fire && !dropped[unit_slice] && !(unit_op == OP_ADAPT && adapt_done[unit_slice]);
+    assign unit_taking = unit_fire && !turn_idle;
 
     havrix_step_unit #(.TRIM_BITS(TRIM_BITS)) step_unit (
         .clk(clk), .rst_n(clk_rst_n), .clear(start || (phase == STROBE && phase_end)), .fire(unit_fire),
         .taking(unit_taking), .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
-        .count(count_in_turn[11:0]), .last(last[unit_slice]),
-        .trim(trim_tested[unit_slice]), .pattern_ready(pattern_ready[unit_slice]),
-        .level_move(level_move[unit_slice]), .h1_move(h1_move[unit_slice]), .h2_move(h2_move[unit_slice]),
-        .level(level[unit_slice]), .h1(h1[unit_slice]), .h2(h2[unit_slice]),
+        .count(turn_count), .last(turn_last), .trim(turn_trim), .pattern_ready(turn_ready),
+        .level_move(turn_moves[5:4]), .h1_move(turn_moves[3:2]), .h2_move(turn_moves[1:0]),
+        .level(turn_level), .h1(turn_h1), .h2(turn_h2),
         .trim_next(trim_result), .trim_load(trim_load), .trims_accepted(trims_accepted),
         .trim_refused(trim_refused), .ready(ready_next),
         .level_next(level_result), .h1_next(h1_result), .h2_next(h2_result),
-        .active(active), .converged(converged),
+        .active(active), .code_moved(unit_moved), .converged(converged),
         .idle_expired(idle_expired));
 
     // the unit's results in training, the host's writes outside it
@@ -122,6 +154,32 @@ module havrix_lane #(
     assign h1_next    = training ? h1_result    : reg_wdata[5:0];
     assign h2_next    = training ? h2_result    : reg_wdata[4:0];
     assign level_next = training ? level_result : reg_wdata[5:0];
+
+    // ---------------------------------------------------------------------------
+    // Decode and sources shared by the slices
+    // ---------------------------------------------------------------------------
+
+    // Every slice takes its code writes and register reads by these one-hot fields, decoded once
+    // for the lane, and the count reads 0 outside mission.
+    logic [9:0]  code_field;
+    logic [12:0] read_field;
+    logic [15:0] generated;
+    logic        strobe_on;
+
+    assign code_field = training ? '0 : 10'(1 << reg_addr[3:0]);
+    assign read_field = 13'(1 << reg_addr[3:0]) & {phase == MISSION, 12'hfff};
+
+    havrix_prbs_gen prbs_generator (
+        .clk(clk), .rst_n(clk_rst_n), .enable(phase == MISSION), .bits(generated));
+
+    always_ff @(posedge clk) begin
+        if (!clk_rst_n)
+            strobe_on <= 1'b0;
+        else
+            strobe_on <= phase != IDLE;
+    end
+
+    assign wck_en = {SLICES{strobe_on}};
 
     // ---------------------------------------------------------------------------
     // Slices
@@ -141,7 +199,7 @@ module havrix_lane #(
             .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
             .start(start), .phase(phase), .training(training), .counting(counting),
             .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
-            .take(unit_fire && unit_slice == 3'(s)), .op(unit_op),
+            .take(unit_fire && turn == 3'(s)), .op(unit_op),
             .trim_next(trim_next), .trim_load(trim_load), .trims_accepted(trims_accepted),
             .trim_refused(trim_refused), .ready_next(ready_next),
             .active(active), .level_next(level_next), .h1_next(h1_next), .h2_next(h2_next),
@@ -150,12 +208,13 @@ module havrix_lane #(
             .pattern_ready(pattern_ready[s]),
             .level_move(level_move[s]), .h1_move(h1_move[s]), .h2_move(h2_move[s]),
             .dropped(dropped[s]), .ready(ready[s]), .adapt_done(adapt_done[s]),
-            .code_write(code_write[s]), .code_index(reg_addr[3:0]), .write_data(reg_wdata),
-            .control_write(control_write[s]), .readback(readback[s]),
+            .code_write(code_write[s]), .code_field(code_field), .read_field(read_field),
+            .write_data(reg_wdata), .control_write(control_write[s]), .readback(readback[s]),
+            .generated(generated),
             .odt(odt[s]), .vref_code(vref_code[s]), .ctle_code(ctle_code[s]), .dly(dly[s]),
             .trim_even(trim_even[s]), .trim_odd(trim_odd[s]), .trim_err(trim_err[s]),
             .h1(h1[s]), .h2(h2[s]), .level(level[s]),
-            .cal_short(cal_short[s]), .tap_en(tap_en[s]), .err_en(err_en[s]), .wck_en(wck_en[s]),
+            .cal_short(cal_short[s]), .tap_en(tap_en[s]), .err_en(err_en[s]),
             .rx_data(rx_data[s]), .rx_valid(rx_valid[s]));
     end
 

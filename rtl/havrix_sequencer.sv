@@ -15,6 +15,9 @@ module havrix_sequencer #(
     input  logic        all_ready,
     input  logic        all_done,
 
+    // a code moved at the end of this step, so the next count waits for it to settle
+    input  logic        moved,
+
     output logic [2:0]  phase,
     output logic        training,
     output logic        counting,
@@ -23,7 +26,7 @@ module havrix_sequencer #(
     output logic        phase_end,
     output logic [1:0]  slicer,
 
-    // end-of-step unit, one slice a cycle
+    // end-of-step unit, one slice a cycle: its state is loaded, then taken a cycle later
     output logic        unit_fire,
     output logic [2:0]  unit_slice,
     output logic [2:0]  unit_op,
@@ -41,12 +44,12 @@ module havrix_sequencer #(
     // schedule in controller cycles
     localparam int STROBE_LIMIT   = 1024;
     localparam int SETTLE_WAIT    = 750;
-    localparam int PROCESS_CYCLES = 9;
+    localparam int PROCESS_CYCLES = 10;
     localparam int TRIM_SETTLE    = 64;
     localparam int TRIM_COUNT     = 256;
     localparam int TAP_SETTLE     = 16;
     localparam int TAP_COUNT      = 32;
-    localparam int WINDOW_LIMIT   = 36;
+    localparam int WINDOW_LIMIT   = 48;
     localparam int STEP_LIMIT     = 192;
     localparam int LAST_TRIM_STEP = TRIM_BITS + 1;
 
@@ -58,7 +61,7 @@ module havrix_sequencer #(
     assign training    = phase == STROBE || phase == CALIBRATE || phase == PATTERN || phase == ADAPT;
     assign counting    = stage == COUNT && (phase == CALIBRATE || phase == PATTERN || phase == ADAPT);
     assign count_first = counting && tick == '0;
-    assign clearing    = stage == SETTLE || stage == WAIT;
+    assign clearing    = stage == SETTLE || stage == WAIT || (stage == PROCESS && stage_end);
 
     always_comb begin
         case (stage)
@@ -73,7 +76,7 @@ module havrix_sequencer #(
     // End-of-step unit
     // ---------------------------------------------------------------------------
 
-    assign unit_fire  = stage == PROCESS && tick < 10'd8;
+    assign unit_fire  = stage == PROCESS && tick != '0 && tick < 10'd9;
     assign unit_slice = tick[2:0];
     assign unit_step  = step[3:0];
 
@@ -153,9 +156,10 @@ module havrix_sequencer #(
                             WAIT, SETTLE: stage <= COUNT;
                             COUNT:        stage <= PROCESS;
                             default: begin
-                                stage <= SETTLE;
+                                stage <= moved ? SETTLE : COUNT;
                                 step  <= step + 8'd1;
                                 if (phase_end) begin
+                                    stage <= SETTLE;
                                     step  <= '0;
                                     phase <= phase == PATTERN ? ADAPT : MISSION;
                                 end

@@ -56,10 +56,14 @@ module havrix_slice #(
 
     // register port
     input  logic                 code_write,
-    input  logic [3:0]           code_index,
+    input  logic [9:0]           code_field,
+    input  logic [12:0]          read_field,
     input  logic [15:0]          write_data,
     input  logic                 control_write,
     output logic [15:0]          readback,
+
+    // the lane's PRBS generator
+    input  logic [15:0]          generated,
 
     // codes and controls to the slice
     output logic [4:0]           odt,
@@ -75,7 +79,6 @@ module havrix_slice #(
     output logic                 cal_short,
     output logic                 tap_en,
     output logic                 err_en,
-    output logic                 wck_en,
 
     // mission data
     output logic [15:0]          rx_data,
@@ -90,13 +93,12 @@ module havrix_slice #(
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
 
     logic        cal_done, cal_timeout, adapt_timeout, refused;
+    logic        short_mode, prbs_loopback, prbs_inject, prbs_lock, count_errors;
+    logic        in_calibration, adapting, in_mission;
+    logic [4:0]  odt_code;
+    logic [2:0]  ctle_setting;
     logic [15:0] status;
-    logic        count_errors;
     logic [16:0] count_total;
-    logic short_mode, prbs_loopback, prbs_inject, prbs_lock;
-    logic in_calibration, adapting, in_mission;
-    logic [4:0] odt_code;
-    logic [2:0] ctle_setting;
 
     assign dropped        = cal_timeout || adapt_timeout;
     assign in_calibration = phase == CALIBRATE && !dropped;
@@ -135,7 +137,9 @@ module havrix_slice #(
                          5'(changes[12]) + 5'(changes[13]) + 5'(changes[14]) + 5'(changes[15]);
 
     // Votes of a pair. Each word votes when its dout6 (d[n]) is one: level by e, h1 by e times
-    // d[n-1] (dout5), h2 by e times d[n-2] (dout4), each bit taken as +1 or -1.
+    // d[n-1] (dout5), h2 by e times d[n-2] (dout4), each bit taken as +1 or -1. A pair adds its
+    // votes plus 2 (0 to 4), and a step's count starts 64 below the carried votes, since a step
+    // counts exactly 32 pairs.
     logic [7:0] older, newer;
     logic [7:0] level_votes, h1_votes, h2_votes;
     logic [2:0] level_now, h1_now, h2_now;
@@ -144,17 +148,21 @@ module havrix_slice #(
     assign newer = pair[15:8];
 
     function automatic logic [2:0] vote(input logic [1:0] agree, input logic [1:0] counts);
-        return 3'(counts[0] ? (agree[0] ? 3'd1 : 3'd7) : 3'd0) + 3'(counts[1] ? (agree[1] ? 3'd1 : 3'd7) : 3'd0);
+        return 3'({counts[0] && agree[0], !counts[0]}) + 3'({counts[1] && agree[1], !counts[1]});
+    endfunction
+
+    // votes less 64, which only changes the top two bits
+    function automatic logic [7:0] below(input logic [7:0] votes);
+        return {votes[7:6] + 2'b11, votes[5:0]};
     endfunction
 
     assign level_now = vote({pair[17], pair[16]}, {newer[6], older[6]});
     assign h1_now    = vote({pair[17] == newer[5], pair[16] == older[5]}, {newer[6], older[6]});
     assign h2_now    = vote({pair[17] == newer[4], pair[16] == older[4]}, {newer[6], older[6]});
 
-    always_ff @(posedge clk) begin
-        if (pair_valid)
-            last_bit <= pair[15];
-    end
+    // read only on the pair after a valid one while counting
+    always_ff @(posedge clk)
+        last_bit <= pair[15];
 
     // a code moves when its votes reach 16 either way
     function automatic logic [1:0] threshold(input logic [7:0] votes);
@@ -194,20 +202,17 @@ module havrix_slice #(
                 last <= count[11:0];
 
             if (phase != ADAPT) begin
-                level_votes <= '0;
-                h1_votes    <= '0;
-                h2_votes    <= '0;
+                level_votes <= -8'sd64;
+                h1_votes    <= -8'sd64;
+                h2_votes    <= -8'sd64;
             end else if (take && op == OP_ADAPT) begin
-                if (!active || level_move != '0)
-                    level_votes <= '0;
-                if (!active || h1_move != '0)
-                    h1_votes <= '0;
-                if (!active || h2_move != '0)
-                    h2_votes <= '0;
+                level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
+                h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
+                h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
             end else if (counting && pair_valid) begin
-                level_votes <= level_votes + {{5{level_now[2]}}, level_now};
-                h1_votes    <= h1_votes + {{5{h1_now[2]}}, h1_now};
-                h2_votes    <= h2_votes + {{5{h2_now[2]}}, h2_now};
+                level_votes <= level_votes + 8'(level_now);
+                h1_votes    <= h1_votes + 8'(h1_now);
+                h2_votes    <= h2_votes + 8'(h2_now);
             end
         end
     end
@@ -267,7 +272,7 @@ module havrix_slice #(
 
     assign entering = phase == STROBE && phase_end && filled && !dropped && !start;
     assign adapted  = taking && op == OP_ADAPT;
-    assign host     = code_write && !training ? 10'(1 << code_index) : '0;
+    assign host     = code_field & {10{code_write}};
 
     always_ff @(posedge clk) begin
         if (!rst_n || start)
@@ -344,14 +349,12 @@ module havrix_slice #(
             cal_short <= 1'b0;
             tap_en    <= 1'b0;
             err_en    <= 1'b0;
-            wck_en    <= 1'b0;
         end else begin
             odt       <= in_calibration ? 5'h1f : odt_code;
             ctle_code <= in_mission && short_mode ? 3'd0 : ctle_setting;
             cal_short <= in_calibration;
             tap_en    <= adapting || (in_mission && !short_mode);
             err_en    <= in_calibration || adapting || (in_mission && !short_mode);
-            wck_en    <= phase != IDLE;
         end
     end
 
@@ -359,10 +362,12 @@ module havrix_slice #(
     // Mission data and PRBS
     // ---------------------------------------------------------------------------
 
-    logic [15:0] generated, checked;
+    logic [15:0] checked;
     logic        loopback_held;
 
-    assign checked = prbs_loopback ? generated : pair[15:0];
+    // an inject inverts the slice's first generated bit of the cycle
+    assign checked = prbs_loopback ? {generated[15:1], generated[0] ^ prbs_inject} : pair[15:0];
+
     // the pair register also carries training words, which stay off the mission port
     assign rx_data = pair[15:0] & {16{rx_valid}};
 
@@ -377,10 +382,6 @@ module havrix_slice #(
     end
 
     // the checker starts again whenever its source changes between the line and the generator
-    havrix_prbs_gen prbs_generator (
-        .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback), .inject(prbs_inject),
-        .bits(generated));
-
     havrix_prbs_check prbs_checker (
         .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback == loopback_held),
         .bits(checked), .valid(prbs_loopback || pair_valid), .wrong_bits(wrong_bits), .wrong(ones),
@@ -393,23 +394,18 @@ module havrix_slice #(
     // Register read, by the index within the slice's block
     // ---------------------------------------------------------------------------
 
-    always_comb begin
-        case (code_index)
-            4'h0:    readback = 16'(odt_code);
-            4'h1:    readback = 16'(vref_code);
-            4'h2:    readback = 16'(ctle_setting);
-            4'h3:    readback = 16'(dly);
-            4'h4:    readback = 16'(trim_even);
-            4'h5:    readback = 16'(trim_odd);
-            4'h6:    readback = 16'(trim_err);
-            4'h7:    readback = 16'(h1);
-            4'h8:    readback = 16'(h2);
-            4'h9:    readback = 16'(level);
-            4'ha:    readback = 16'({prbs_loopback, short_mode, pattern_ready, 1'b0});
-            4'hb:    readback = status;
-            4'hc:    readback = phase == MISSION ? count : '0;
-            default: readback = '0;
-        endcase
-    end
+    assign readback = ({16{read_field[0]}}  & 16'(odt_code))     |
+                      ({16{read_field[1]}}  & 16'(vref_code))    |
+                      ({16{read_field[2]}}  & 16'(ctle_setting)) |
+                      ({16{read_field[3]}}  & 16'(dly))          |
+                      ({16{read_field[4]}}  & 16'(trim_even))    |
+                      ({16{read_field[5]}}  & 16'(trim_odd))     |
+                      ({16{read_field[6]}}  & 16'(trim_err))     |
+                      ({16{read_field[7]}}  & 16'(h1))           |
+                      ({16{read_field[8]}}  & 16'(h2))           |
+                      ({16{read_field[9]}}  & 16'(level))        |
+                      ({16{read_field[10]}} & 16'({prbs_loopback, short_mode, pattern_ready, 1'b0})) |
+                      ({16{read_field[11]}} & status)            |
+                      ({16{read_field[12]}} & count);
 
 endmodule
