@@ -42,10 +42,12 @@ export ADDER_MAP_FILE =
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 50
+# Detailed routing takes most of the flow's CPU time, and a looser floorplan saved a tenth of it
+# on a cut-down copy of the first logic (the plan, section 4.7), for 0.8 GB more memory.
+export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
 
 # The floorplan's setup repair meets the unbuffered reset net's recovery paths (7,800 ends at
 # -865 ps) and spends 100 s on them to no effect. The net is buffered when the design is
@@ -63,11 +65,11 @@ export ENABLE_DPO             = 0
 # Timing repair
 # ------------------------------------------------------------------------------
 
-# Margins in ps, the library's unit. The repair runs on placement parasitics, and on the first
-# logic the routes of global routing took the slow corner's setup slack from +0.3 to -44 ps, so
-# setup is repaired to 50 ps.
+# Margins in ps, the library's unit. The repair runs on placement parasitics, and the routed
+# layout of the lean logic's first cut lost 79 ps of setup slack against them at the slow corner
+# (+52 ps after the repair, -27 ps routed), so setup is repaired to 100 ps.
 export HOLD_SLACK_MARGIN  = 20
-export SETUP_SLACK_MARGIN = 50
+export SETUP_SLACK_MARGIN = 100
 
 # repair after the tree runs in post_cts.tcl, with the SDC read again on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -85,6 +87,11 @@ export SKIP_LAST_GASP          = 1
 
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
+
+# Global routing finds the pins' access points, and nothing moves after it, so the detailed
+# router takes them from the database instead of finding them again (800 CPU s on the first
+# cut). The platform has no antenna diode, so no cell is added after global routing either.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 export SKIP_REPORT_METRICS = 1
 export NUM_CORES           = 4
