@@ -97,10 +97,13 @@ channels:
 plots:
 	$(PYTHON) channels/plot.py
 
-# doc/flow_layout.png from the layout that make flow left; the GDS is streamed there first
+# doc/flow_layout.png from the layout that make flow left. The GDS is streamed from its final DEF
+# by do-gds, which checks no dependency: the gds target would run the whole flow again once any
+# source is newer than the layout.
 FLOW_WORK ?= build/flow/orfs
 flow-plot:
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) gds
+	test -f $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.def
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) do-gds
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.gds doc/flow_layout.png
 
 # ------------------------------------------------------------------------------

@@ -2130,6 +2130,17 @@ error rather than a miss is not caught. The bench now exits with status 0
 after printing the figures of a slip, and the row fails as missed. ``make
 flow`` fails when the bench printed no ``route_violations``.
 
+12.12 Layout plot ran the flow again
+------------------------------------
+
+``make flow-plot`` asked the flow for its ``gds`` target, whose rule depends
+on every step back to synthesis. After a merge of new RTL and a change of
+``flow/config.mk`` the sources were newer than the layout, so make started
+the whole flow again in the finished build folder and overwrote its first
+steps, alongside a flow run in another folder. It was stopped in detailed
+routing. The target now streams the final DEF with ``do-gds``, which checks
+no dependency, and stops when there is no final DEF.
+
 13 CPU time
 ===========
 
