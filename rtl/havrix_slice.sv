@@ -24,6 +24,8 @@ module havrix_slice #(
     input  logic                 clearing,
     input  logic                 phase_end,
     input  logic [1:0]           slicer,
+    input  logic [17:0]          count_mask,
+    input  logic                 count_mission,
 
     // end-of-step unit: this slice's turn, and the unit's results
     input  logic                 take,
@@ -110,7 +112,8 @@ module havrix_slice #(
     // Counts of a step
     // ---------------------------------------------------------------------------
 
-    // calibration counts the ones of the slicer under test, the other phases every data bit
+    // calibration counts the ones of the slicer under test, the other phases every data bit,
+    // mission the checker's wrong bits
     logic [17:0] counted;
     logic [15:0] changes;
     logic [4:0]  ones, transitions;
@@ -119,10 +122,7 @@ module havrix_slice #(
     // the checker's wrong bits share the adder tree in mission
     logic [15:0] wrong_bits;
 
-    assign counted = phase == MISSION   ? {2'b00, wrong_bits} :
-                     phase != CALIBRATE ? {2'b00, pair[15:0]} :
-                     slicer == EVEN     ? pair & 18'h05555 :
-                     slicer == ODD      ? pair & 18'h0aaaa : pair & 18'h30000;
+    assign counted = count_mission ? {2'b00, wrong_bits} : pair & count_mask;
 
     assign changes = {pair[15:1] ^ pair[14:0], !count_first && (pair[0] ^ last_bit)};
 
@@ -160,9 +160,9 @@ module havrix_slice #(
     assign h1_now    = vote({pair[17] == newer[5], pair[16] == older[5]}, {newer[6], older[6]});
     assign h2_now    = vote({pair[17] == newer[4], pair[16] == older[4]}, {newer[6], older[6]});
 
-    // read only on the pair after a valid one while counting
-    always_ff @(posedge clk)
+    always_ff @(posedge clk) begin
         last_bit <= pair[15];
+    end
 
     // a code moves when its votes reach 16 either way
     function automatic logic [1:0] threshold(input logic [7:0] votes);
@@ -176,44 +176,40 @@ module havrix_slice #(
     // in mission the count holds the checker's errors, from its lock on and saturating at 16 bits
     assign count_total = 17'(count) + 17'(ones);
 
+    // the sequencer's wait after reset clears both counts
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            count       <= '0;
-            last        <= '0;
-            level_votes <= '0;
-            h1_votes    <= '0;
-            h2_votes    <= '0;
-        end else begin
-            if (phase == MISSION) begin
-                if (!prbs_lock)
-                    count <= '0;
-                else if (count_errors)
-                    count <= count_total[16] ? 16'hffff : count_total[15:0];
-            end else if (clearing) begin
+        if (phase == MISSION) begin
+            if (!prbs_lock)
                 count <= '0;
-                if (phase != CALIBRATE)
-                    last <= '0;
-            end else if (counting && pair_valid) begin
-                count <= count_total[15:0];
-                if (phase != CALIBRATE)
-                    last <= last + 12'(transitions);
-            end
-            if (take && op == OP_SEARCH)
-                last <= count[11:0];
+            else if (count_errors)
+                count <= count_total[16] ? 16'hffff : count_total[15:0];
+        end else if (clearing) begin
+            count <= '0;
+            if (phase != CALIBRATE)
+                last <= '0;
+        end else if (counting && pair_valid) begin
+            count <= count_total[15:0];
+            if (phase != CALIBRATE)
+                last <= 12'(last[9:0] + 10'(transitions));
+        end
+        if (take && op == OP_SEARCH)
+            last <= count[11:0];
+    end
 
-            if (phase != ADAPT) begin
-                level_votes <= -8'sd64;
-                h1_votes    <= -8'sd64;
-                h2_votes    <= -8'sd64;
-            end else if (take && op == OP_ADAPT) begin
-                level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
-                h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
-                h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
-            end else if (counting && pair_valid) begin
-                level_votes <= level_votes + 8'(level_now);
-                h1_votes    <= h1_votes + 8'(h1_now);
-                h2_votes    <= h2_votes + 8'(h2_now);
-            end
+    // the votes start again outside adaptation, which covers reset too
+    always_ff @(posedge clk) begin
+        if (phase != ADAPT) begin
+            level_votes <= -8'sd64;
+            h1_votes    <= -8'sd64;
+            h2_votes    <= -8'sd64;
+        end else if (take && op == OP_ADAPT) begin
+            level_votes <= !active || level_move != '0 ? -8'sd64 : below(level_votes);
+            h1_votes    <= !active || h1_move != '0 ? -8'sd64 : below(h1_votes);
+            h2_votes    <= !active || h2_move != '0 ? -8'sd64 : below(h2_votes);
+        end else if (counting && pair_valid) begin
+            level_votes <= level_votes + 8'(level_now);
+            h1_votes    <= h1_votes + 8'(h1_now);
+            h2_votes    <= h2_votes + 8'(h2_now);
         end
     end
 
