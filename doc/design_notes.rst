@@ -1896,8 +1896,8 @@ The flow's settings that are not the platform's defaults are listed below.
      - the calibration's arithmetic meets the period only on prefix adders
        of plain gates and SLVT cells (12.3)
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 50 %, 0.60
-     - room for the hold buffers and the router (routing not yet shown, 12.7)
+     - 35 %, 0.45
+     - fewer passes of the detailed router (12.14)
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - no setup repair in the floorplan (12.2)
@@ -1913,13 +1913,16 @@ The flow's settings that are not the platform's defaults are listed below.
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 20 ps, 50 ps
      - cover for routed parasitics, since repair runs on placement estimates
-       (12.7)
+       (12.13)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - repair with the budgets counted from the built tree
    * - ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_LAST_GASP``
      - 1, 1
      - one repair, after the tree
+   * - ``DETAILED_ROUTE_ARGS``
+     - the flow's own arguments with ``-no_pin_access``
+     - access points taken from global routing, not found twice (12.14)
    * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
      - 1, empty, empty
      - no metric reports and no drop analysis
@@ -1988,89 +1991,135 @@ the repair on the tree. The controller's side of the register port is now
 variables (``IO_PLACER_H``, ``IO_PLACER_V``), which the flow clears before the
 power-grid step, and the step stopped. The script now names M4 and M5.
 
-12.7 CPU time and the unfinished route
---------------------------------------
+12.7 CPU time and memory
+------------------------
 
-The flow bench run of 2026-12-21 (``signoff sim signoff/havrix.toml flow
---corner tt --out build/flow_check``, started 01:28 UTC, three threads)
-reached detailed routing and was stopped there. Its steps logged the CPU
-times below (user and system, from the flow's own step logs), against the
-plan's 900 CPU s for the whole flow.
+The plan's budget for the flow is 3,500 CPU s and 10 GB of memory on the
+review's machine. The same work takes about 1.9 times the CPU seconds on the
+machine of the runs below (the plan, section 4.7), so the budget there is
+about 6,650 CPU s. Memory does not scale with the machine. The runs below
+are layout runs of ``python3 benches/flow.py`` on four threads, each on the
+logic of the commit named, with the settings of ``flow/config.mk`` at the
+time. Their CPU times are user and system seconds from the flow's own step
+logs, summed over the steps of each group.
 
-.. list-table:: CPU time of the flow's steps, run of 2026-12-21
+.. list-table:: Flow runs on the lean logic, 2026-12-21
    :header-rows: 1
 
-   * - Step
-     - CPU s
-     - Wall time
-   * - Synthesis (Yosys, ABC, netlist read in)
-     - 124
-     - 1 min 55 s
-   * - Floorplan, tap cells, power grid
-     - 61
-     - 53 s
-   * - Placement (global, repair, detailed)
-     - 217
-     - 2 min 54 s
-   * - Clock tree and repair after it
-     - 243
-     - 2 min 16 s
-   * - Global routing (pin access 2,215 s of it)
-     - 2,369
-     - 13 min 47 s
-   * - Detailed routing, stopped at 20 % of its first pass
-     - 1,416
-     - 8 min 16 s
-
-Up to global routing the flow took 3,014 CPU s, more than three times the
-budget, and pin access alone (2,215 CPU s, 12 min 24 s on three threads) took
-more than twice the budget. The netlist holds 48,225 cells after synthesis
-and 49,364 cells of logic with 7,463 others (tap cells and 5,779 tie cells)
-before routing. The tie cells hold high the unused set or reset inputs of the
-kit's only flip-flop with an asynchronous reset (DFFASRHQNx1). The detailed router
-was run first with ``-no_pin_access`` to take the access points from global
-routing. Its memory grew to 8.8 GB at 20 % of the first pass (4.8 GB at
-10 %), and it was stopped at 10.6 GB, near half of the machine's memory. It was
-then run again from the same global routing with the flow's own arguments
-(the option is not kept). Its own pin access took 1,959 CPU s (10 min 53 s),
-and its memory again reached 8.8 GB at 20 % of the first pass, so it was
-stopped too, after 3,630 CPU s. At about 0.4 GB for each percent of the first
-pass the router would not finish that pass in the machine's 23 GB. No run has
-reached a routed layout, the final report or the slack at both corners after
-routing.
-
-The table below gives ``flow/report.tcl`` on the globally routed layout of
-that run (``5_1_grt.odb``, parasitics estimated from global routing, one
-corner in each session). These are figures of a layout that is not yet
-routed in detail and none of them stands for a row.
-
-.. list-table:: Figures on the globally routed layout, run of 2026-12-21
-   :header-rows: 1
-
-   * - Figure
-     - Slow
-     - Fast
-   * - Setup slack (ns)
-     - -0.044
-     - 0.259
-   * - Hold slack (ns)
-     - 0.031
-     - 0.018
-   * - Cells
-     - 49,364
-     - 49,364
+   * - Run
+     - 1
+     - 2
+     - 3
+   * - Started (UTC)
+     - 07:52
+     - 08:34
+     - 09:05
+   * - Logic commit
+     - ``4c07f1e``
+     - ``419a5c4``
+     - ``1ba26c9``
+   * - Utilisation, density, setup margin
+     - 50 %, 0.60, 50 ps
+     - 35 %, 0.45, 100 ps
+     - 35 %, 0.45, 100 ps
+   * - Detailed router's own pin access
+     - yes
+     - no
+     - no
+   * - Cells, flip-flops, tie cells
+     - 20,899, 3,134, 107
+     - 19,110, 3,147, 107
+     - 19,077, 3,143, 107
    * - Core area (um2)
-     - 12,884
-     - 12,884
+     - 5,855
+     - 7,905
+     - 7,872
+   * - Synthesis (CPU s)
+     - 35
+     - 33
+     - 33
+   * - Floorplan, tap cells, power grid
+     - 30
+     - 27
+     - 27
+   * - Placement
+     - 103
+     - 128
+     - 95
+   * - Clock tree and repair
+     - 77
+     - 72
+     - 60
+   * - Global routing
+     - 888
+     - 519
+     - 678
+   * - Detailed routing
+     - 7,161
+     - 5,008
+     - 5,188
+   * - Fill and final report
+     - 60
+     - 64
+     - 55
+   * - Total CPU s
+     - 8,354
+     - 5,851
+     - 6,137
+   * - Review's machine, CPU s (total / 1.9)
+     - 4,397
+     - 3,080
+     - 3,230
+   * - Wall time
+     - 40 min 20 s
+     - 30 min 49 s
+     - 30 min 13 s
+   * - Peak memory (GB, detailed routing)
+     - 7.98
+     - 8.50
+     - 8.50
+   * - Setup and hold slack, slow (ns)
+     - -0.0268, +0.0354
+     - +0.0832, +0.0349
+     - +0.0466, +0.0355
+   * - Setup and hold slack, fast (ns)
+     - +0.2625, +0.0204
+     - +0.2337, +0.0203
+     - +0.2067, +0.0199
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - 0
 
-The repair after the tree met setup at +0.27 ps on placement parasitics with
-no setup margin, and the longer wires of global routing took the slow corner
-to -44 ps, on the adaptation's dither counts, the calibration's choice and the
-register read data. A setup margin on that repair, or the repair after global
-routing, would be the next step. The CPU budget is not met with this RTL on
-this flow: the register count (7,317 clock sinks, 5,789 of them on ``clk``)
-and the tie cells set the pin-access work, and no flow setting tried here
-takes it near 900 CPU s.
+Pin access in global routing took 839 CPU s of the first run's global
+routing, and the detailed router found the same access points again for
+about 800 CPU s more (12.14). The first two passes of the detailed router
+took 1,915 and 2,539 CPU s in the first run and 1,660 and 2,057 in the
+second. For about five minutes at the start of the second run's detailed
+routing another flow ran beside it (12.12), so its CPU time may be a little
+high.
+
+The flow's rows stand on the third run, on the final cut of the lean logic:
+every row is met, and its 6,137 CPU s are about 3,230 on the review's
+machine, within the 3,500 of the budget by about 8 %, with 8.50 GB at the
+peak against 10 GB. Its first two passes of the detailed router took 1,763
+and 2,064 CPU s. Its global routing took 678 CPU s against 519 in the second
+run on nearly the same cells. That spread between runs, about 160 CPU s, is
+within the margin left. The slow corner's setup slack fell from +83 ps in the
+second run to +47 ps on the new logic's paths. The figure nearest its row is
+the fast corner's hold slack, +20 ps, which the repair's hold margin sets.
+
+``doc/flow_layout.png`` is the third run's routed layout, streamed from its
+final DEF and drawn by ``flow/plot_layout.py`` (``make flow-plot``,
+2026-12-21 09:38 UTC, metals M1 to M9 in colour).
+
+The first logic (48,225 cells after synthesis, 7,317 flip-flops and 5,779
+tie cells) never routed. In its run of 2026-12-21 (started 01:28 UTC, three
+threads) the flow took 3,014 CPU s to the end of global routing, pin access
+2,215 s of it, and the detailed router's memory grew about 0.4 GB for each
+percent of its first pass, to 8.8 GB at 20 %, with or without
+``-no_pin_access``. Two attempts were stopped there, and that logic was
+replaced (the plan, section 5).
 
 12.8 Planted fault in the layout
 --------------------------------
@@ -2085,14 +2134,19 @@ row is missed and the rows of the routed layout get no figure. The row is
 held at one corner, so sign-off runs the bench once in the patched copy, and
 the fault costs synthesis and the floorplan only.
 
-The patch was applied to a copy of the tree on the first logic (commit
-``af1f98d``) and the rows named by the fault were run there with ``signoff
-run signoff/havrix.toml --only =spec --items=flow_word_period -j 4``
-(2026-12-21, 1 min 49 s, 114 CPU s in the flow's steps). The row failed with
-"1.3333 ns (at most 0.6667) at tt" and the bench printed the line below
-before its figures::
+The patch was applied to a copy of the tree and the row named by the fault
+was run there as sign-off's faults check runs it, with ``signoff run
+signoff/havrix.toml --only =spec --items=flow_word_period -j 4``. On the
+final cut of the lean logic (merge of ``1ba26c9``, 2026-12-21 09:37 UTC) it
+took 47 s and 45 CPU s in the flow's steps, and the row failed with "1.3333
+ns (at most 0.6667) at tt". The bench printed the line below before its
+figures, among them ``word_period_ns = 1.3333`` and ``cells = 19077``::
 
    # constraint slip: word_period_ns 1.3333 is above its row's most 0.6667; the flow is stopped before placement
+
+The same run on the first logic (commit ``af1f98d``) took 1 min 49 s. The
+faults check itself was not run, since it plants every fault of the
+configuration and reruns the circuit benches at four corners.
 
 The first slip considered, ``set ::clock_tree_built 1`` dropped from
 ``flow/post_cts.tcl``, shows only as hold slack on the routed layout, so its
@@ -2107,7 +2161,13 @@ no die corner of the slice moves it. Its rows are judged at ``tt`` only. Two
 project rows hold the plan's size budgets, ``flow_cells`` (at most 20,000
 cells after the floorplan, tie cells included) and ``flow_tie_cells`` (at
 most 200). The reader's tests (``tests/test_flow.py``) run in CI with the
-other unit tests.
+other unit tests. The bench's time-out is 90 minutes, three times the wall
+time of the runs in 12.7 on four threads. The flow adds about 3,230 CPU s
+of the review's machine to every CI run. Its planted fault costs only
+synthesis and the floorplan (12.8), because sign-off takes the clean row from
+the same run's flow. Sign-off runs the clean row again in a copy when the
+project's files pass 3 GB, so build folders of earlier flows (about 0.5 GB
+each) must not be left in the tree that CI signs off.
 
 12.10 Final SDC never written
 -----------------------------
@@ -2140,6 +2200,34 @@ the whole flow again in the finished build folder and overwrote its first
 steps, alongside a flow run in another folder. It was stopped in detailed
 routing. The target now streams the final DEF with ``do-gds``, which checks
 no dependency, and stops when there is no final DEF.
+
+12.13 Setup slack lost in routing
+---------------------------------
+
+In the first run on the lean logic the repair on the built tree, with a
+setup margin of 50 ps, left 52 ps of setup slack on placement parasitics,
+and the routed layout gave -26.8 ps at the slow corner. The worst paths ran
+from the sequencer's choice of slice (a register with a fanout of 45) through
+the end-of-step unit to each slice's trim codes, 35 gates deep, and their
+clock arrived 24 ps later at the launching register than at the capturing
+one. The margin was raised to 100 ps. In the second run the repair reached
+78 ps on placement parasitics, and the routed slow corner gave +83.2 ps.
+
+12.14 Flow over its CPU budget
+------------------------------
+
+The first run on the lean logic took 8,354 CPU s, about 4,400 on the
+review's machine against 3,500, with 20,899 cells after the floorplan.
+Detailed routing took 7,161 CPU s of it, and began by finding every pin's
+access points again (799 CPU s), which global routing had already found and
+stored, although nothing is placed or resized after global routing and the
+platform has no antenna diode to add. The detailed router now takes the
+access points from the database (``-no_pin_access``), and the floorplan is
+looser (35 % utilisation and a density of 0.45 in place of 50 % and 0.60),
+which saved a tenth of the router's time on a cut-down copy of the first
+logic (the plan, section 4.7). With these settings and 19,110 cells the second
+run took 5,851 CPU s, about 3,080 on the review's machine, with a peak of
+8.50 GB against 7.98.
 
 13 CPU time
 ===========

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-PIXELS = 800
+PIXELS = 640
 
 # ASAP7 GDS layer of each routing metal, lowest first, and its colour
 METALS = [
