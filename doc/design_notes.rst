@@ -1805,7 +1805,7 @@ The first part runs synthesis and the floorplan, and reads the constraints
 that the flow loaded from the SDC that OpenSTA writes after the floorplan
 (``2_1_floorplan.sdc``), in the time unit of the step's own log. When a period
 or the derate breaks its row, the bench prints the figures known at that
-point and stops, so a constraint slip costs about two minutes and not a
+point and stops, so a constraint slip costs about a minute and not a
 whole flow. The second part runs the flow to its final report and its final
 SDC, and reads the routed layout once at each corner in a session of its own
 (``flow/report.tcl``, with the extracted parasitics of the final report). The
