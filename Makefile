@@ -27,10 +27,14 @@ lane:
 logic:
 	$(PYTHON) benches/logic.py
 
-# The logic's OpenROAD flow in a clean build folder, outside CI and sign-off until its
-# detailed routing finishes (design note 12.7).
+# The logic's OpenROAD flow in a clean build folder, as sign-off runs it. A constraint that
+# breaks its row stops the bench after the floorplan with status 0, so the job fails when
+# no routed figure was printed.
 flow:
-	$(PYTHON) benches/flow.py --out build/flow
+	@mkdir -p build
+	@$(PYTHON) benches/flow.py --out build/flow > build/flow.log; status=$$?; cat build/flow.log; \
+	test $$status -eq 0 || exit $$status; \
+	grep -q '^route_violations = ' build/flow.log || { echo "make flow: the flow stopped before placement" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -93,10 +97,13 @@ channels:
 plots:
 	$(PYTHON) channels/plot.py
 
-# doc/flow_layout.png from the layout that make flow left; the GDS is streamed there first
+# doc/flow_layout.png from the layout that make flow left. The GDS is streamed from its final DEF
+# by do-gds, which checks no dependency: the gds target would run the whole flow again once any
+# source is newer than the layout.
 FLOW_WORK ?= build/flow/orfs
 flow-plot:
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) gds
+	test -f $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.def
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) do-gds
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_WORK)/results/asap7/havrix_lane/base/6_final.gds doc/flow_layout.png
 
 # ------------------------------------------------------------------------------

@@ -1791,17 +1791,52 @@ The byte-lane logic (``rtl/``, top ``havrix_lane``) goes through the stock
 OpenROAD flow scripts on the ASAP7 platform with the settings of
 ``flow/config.mk``, the constraints of ``flow/constraint.sdc`` and a step
 after clock tree synthesis (``flow/post_cts.tcl``) that sets the tree's flag,
-reads the SDC again and repairs setup and hold on the built tree. The flow
-bench (``benches/flow.py``, run by ``make flow``) builds in a clean
-folder under its own output folder and never in the flow's own tree. It then
-reads the routed layout once at each corner in a session of its own
-(``flow/report.tcl``, with the extracted parasitics of the final report) and
-prints the rows' figures with the cell count, the core area and the CPU time
-of its processes. Synthesis maps on the slow library (``CORNER = WC``), and
-placement, the tree and the repair time the slow and fast corners together
-(``CORNERS = slow fast``, the platform's WC and BC NLDM libraries). The slow
-library is the platform's 0.63 V, 100 C view and the fast one its 0.77 V,
-25 C view. The flow's ``make lvs`` fails as installed and is not used.
+reads the SDC again and repairs setup and hold on the built tree. Synthesis
+maps on the slow library (``CORNER = WC``), and placement, the tree and the
+repair time the slow and fast corners together (``CORNERS = slow fast``, the
+platform's WC and BC NLDM libraries). The slow library is the platform's
+0.63 V, 100 C view and the fast one its 0.77 V, 25 C view. The flow's ``make
+lvs`` fails as installed and is not used.
+
+The flow bench (``benches/flow.py``, bench ``flow`` of the sign-off
+configuration, also run by ``make flow``) builds in a clean folder under its
+own output folder and never in the flow's own tree. It runs in two parts.
+The first part runs synthesis and the floorplan, and reads the constraints
+that the flow loaded from the SDC that OpenSTA writes after the floorplan
+(``2_1_floorplan.sdc``), in the time unit of the step's own log. When a period
+or the derate breaks its row, the bench prints the figures known at that
+point and stops, so a constraint slip costs about a minute and not a
+whole flow. The second part runs the flow to its final report and its final
+SDC, and reads the routed layout once at each corner in a session of its own
+(``flow/report.tcl``, with the extracted parasitics of the final report). The
+constraints printed are the looser of those read after the floorplan and
+those of the final SDC.
+
+The bench prints the figures below. Each comes from the flow's own reports
+and step logs, and the bench fails when one is missing or cannot be read.
+
+.. list-table:: Figures of the flow bench
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - ``period_ns``, ``word_period_ns``, ``derate_pct``
+     - ``create_clock`` and ``set_timing_derate`` lines of the SDC after the
+       floorplan and of the final SDC, the looser of the two
+   * - ``cells``, ``flip_flops``, ``tie_cells``
+     - ``report_cell_usage`` at the end of the floorplan step
+       (``flow/floorplan_cells.tcl``), after the tie-fanout repair and before
+       tap cells: its total, sequential cells and tie cells
+   * - ``core_area_um2``
+     - the floorplan step's core area
+   * - ``setup_slack_slow_ns`` to ``hold_slack_fast_ns``
+     - worst slack of ``flow/report.tcl`` at each corner on the final layout
+   * - ``route_violations``
+     - the detailed router's last count of violations
+   * - ``cpu_s``, ``peak_memory_gb``
+     - user and system CPU time summed over the step logs' time lines, and
+       the largest peak memory of any step (KiB of GNU time, given in
+       decimal GB)
 
 The clocks and port budgets below are those of the SDC. Times are in ps in the
 SDC and in ns here.
@@ -1861,32 +1896,39 @@ The flow's settings that are not the platform's defaults are listed below.
      - the calibration's arithmetic meets the period only on prefix adders
        of plain gates and SLVT cells (12.3)
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 50 %, 0.60
-     - room for the hold buffers and the router (routing not yet shown, 12.7)
+     - 35 %, 0.45
+     - fewer passes of the detailed router (12.14)
    * - ``REMOVE_ABC_BUFFERS``
      - 1
      - no setup repair in the floorplan (12.2)
+   * - ``POST_FLOORPLAN_TCL``
+     - ``flow/floorplan_cells.tcl``
+     - cell count after the tie-fanout repair, for the bench
    * - ``POST_PDN_TCL``
      - ``flow/place_pins.tcl``
      - pins placed with the grid, so that the placement without pins is skipped
    * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``, ``ENABLE_DPO``
      - 0, 0, 0
      - run cost
-   * - ``HOLD_SLACK_MARGIN``
-     - 20 ps
+   * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
+     - 20 ps, 50 ps
      - cover for routed parasitics, since repair runs on placement estimates
+       (12.13)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - repair with the budgets counted from the built tree
    * - ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_LAST_GASP``
      - 1, 1
      - one repair, after the tree
+   * - ``DETAILED_ROUTE_ARGS``
+     - the flow's own arguments with ``-no_pin_access``
+     - access points taken from global routing, not found twice (12.14)
    * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
      - 1, empty, empty
      - no metric reports and no drop analysis
    * - ``NUM_CORES``
-     - 3
-     - threads of the placer and routers
+     - 4
+     - threads of the placer and routers, the flow's share of the machine
 
 12.1 Word buses named as two-dimensional ports
 ----------------------------------------------
@@ -1949,111 +1991,243 @@ the repair on the tree. The controller's side of the register port is now
 variables (``IO_PLACER_H``, ``IO_PLACER_V``), which the flow clears before the
 power-grid step, and the step stopped. The script now names M4 and M5.
 
-12.7 CPU time and the unfinished route
---------------------------------------
+12.7 CPU time and memory
+------------------------
 
-The flow bench run of 2026-12-21 (``signoff sim signoff/havrix.toml flow
---corner tt --out build/flow_check``, started 01:28 UTC, three threads)
-reached detailed routing and was stopped there. Its steps logged the CPU
-times below (user and system, from the flow's own step logs), against the
-plan's 900 CPU s for the whole flow.
+The plan's budget for the flow is 3,500 CPU s and 10 GB of memory on the
+review's machine. The same work takes about 1.9 times the CPU seconds on the
+machine of the runs below (the plan, section 4.7), so the budget there is
+about 6,650 CPU s. Memory does not scale with the machine. The runs below
+are layout runs of ``python3 benches/flow.py`` on four threads, each on the
+logic of the commit named, with the settings of ``flow/config.mk`` at the
+time. Their CPU times are user and system seconds from the flow's own step
+logs, summed over the steps of each group.
 
-.. list-table:: CPU time of the flow's steps, run of 2026-12-21
+.. list-table:: Flow runs on the lean logic, 2026-12-21
    :header-rows: 1
 
-   * - Step
-     - CPU s
-     - Wall time
-   * - Synthesis (Yosys, ABC, netlist read in)
-     - 124
-     - 1 min 55 s
-   * - Floorplan, tap cells, power grid
-     - 61
-     - 53 s
-   * - Placement (global, repair, detailed)
-     - 217
-     - 2 min 54 s
-   * - Clock tree and repair after it
-     - 243
-     - 2 min 16 s
-   * - Global routing (pin access 2,215 s of it)
-     - 2,369
-     - 13 min 47 s
-   * - Detailed routing, stopped at 20 % of its first pass
-     - 1,416
-     - 8 min 16 s
-
-Up to global routing the flow took 3,014 CPU s, more than three times the
-budget, and pin access alone (2,215 CPU s, 12 min 24 s on three threads) took
-more than twice the budget. The netlist holds 48,225 cells after synthesis
-and 49,364 cells of logic with 7,463 others (tap cells and 5,779 tie cells)
-before routing. The tie cells hold high the unused set or reset inputs of the
-kit's only flip-flop with an asynchronous reset (DFFASRHQNx1). The detailed router
-was run first with ``-no_pin_access`` to take the access points from global
-routing. Its memory grew to 8.8 GB at 20 % of the first pass (4.8 GB at
-10 %), and it was stopped at 10.6 GB, near half of the machine's memory. It was
-then run again from the same global routing with the flow's own arguments
-(the option is not kept). Its own pin access took 1,959 CPU s (10 min 53 s),
-and its memory again reached 8.8 GB at 20 % of the first pass, so it was
-stopped too, after 3,630 CPU s. At about 0.4 GB for each percent of the first
-pass the router would not finish that pass in the machine's 23 GB. No run has
-reached a routed layout, the final report or the slack at both corners after
-routing.
-
-The table below gives ``flow/report.tcl`` on the globally routed layout of
-that run (``5_1_grt.odb``, parasitics estimated from global routing, one
-corner in each session). These are figures of a layout that is not yet
-routed in detail and none of them stands for a row.
-
-.. list-table:: Figures on the globally routed layout, run of 2026-12-21
-   :header-rows: 1
-
-   * - Figure
-     - Slow
-     - Fast
-   * - Setup slack (ns)
-     - -0.044
-     - 0.259
-   * - Hold slack (ns)
-     - 0.031
-     - 0.018
-   * - Cells
-     - 49,364
-     - 49,364
+   * - Run
+     - 1
+     - 2
+     - 3
+   * - Started (UTC)
+     - 07:52
+     - 08:34
+     - 09:05
+   * - Logic commit
+     - ``4c07f1e``
+     - ``419a5c4``
+     - ``1ba26c9``
+   * - Utilisation, density, setup margin
+     - 50 %, 0.60, 50 ps
+     - 35 %, 0.45, 100 ps
+     - 35 %, 0.45, 100 ps
+   * - Detailed router's own pin access
+     - yes
+     - no
+     - no
+   * - Cells, flip-flops, tie cells
+     - 20,899, 3,134, 107
+     - 19,110, 3,147, 107
+     - 19,077, 3,143, 107
    * - Core area (um2)
-     - 12,884
-     - 12,884
+     - 5,855
+     - 7,905
+     - 7,872
+   * - Synthesis (CPU s)
+     - 35
+     - 33
+     - 33
+   * - Floorplan, tap cells, power grid
+     - 30
+     - 27
+     - 27
+   * - Placement
+     - 103
+     - 128
+     - 95
+   * - Clock tree and repair
+     - 77
+     - 72
+     - 60
+   * - Global routing
+     - 888
+     - 519
+     - 678
+   * - Detailed routing
+     - 7,161
+     - 5,008
+     - 5,188
+   * - Fill and final report
+     - 60
+     - 64
+     - 55
+   * - Total CPU s
+     - 8,354
+     - 5,851
+     - 6,137
+   * - Review's machine, CPU s (total / 1.9)
+     - 4,397
+     - 3,080
+     - 3,230
+   * - Wall time
+     - 40 min 20 s
+     - 30 min 49 s
+     - 30 min 13 s
+   * - Peak memory (GB, detailed routing)
+     - 7.98
+     - 8.50
+     - 8.50
+   * - Setup and hold slack, slow (ns)
+     - -0.0268, +0.0354
+     - +0.0832, +0.0349
+     - +0.0466, +0.0355
+   * - Setup and hold slack, fast (ns)
+     - +0.2625, +0.0204
+     - +0.2337, +0.0203
+     - +0.2067, +0.0199
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - 0
 
-The repair after the tree met setup at +0.27 ps on placement parasitics with
-no setup margin, and the longer wires of global routing took the slow corner
-to -44 ps, on the adaptation's dither counts, the calibration's choice and the
-register read data. A setup margin on that repair, or the repair after global
-routing, would be the next step. The CPU budget is not met with this RTL on
-this flow: the register count (7,317 clock sinks, 5,789 of them on ``clk``)
-and the tie cells set the pin-access work, and no flow setting tried here
-takes it near 900 CPU s.
+Pin access in global routing took 839 CPU s of the first run's global
+routing, and the detailed router found the same access points again for
+about 800 CPU s more (12.14). The first two passes of the detailed router
+took 1,915 and 2,539 CPU s in the first run and 1,660 and 2,057 in the
+second. For about five minutes at the start of the second run's detailed
+routing another flow ran beside it (12.12), so its CPU time may be a little
+high.
+
+The flow's rows stand on the third run, on the final cut of the lean logic:
+every row is met, and its 6,137 CPU s are about 3,230 on the review's
+machine, within the 3,500 of the budget by about 8 %, with 8.50 GB at the
+peak against 10 GB. Its first two passes of the detailed router took 1,763
+and 2,064 CPU s. Its global routing took 678 CPU s against 519 in the second
+run on nearly the same cells. That spread between runs, about 160 CPU s, is
+within the margin left. The slow corner's setup slack fell from +83 ps in the
+second run to +47 ps on the new logic's paths. The figure nearest its row is
+the fast corner's hold slack, +20 ps, which the repair's hold margin sets.
+
+``doc/flow_layout.png`` is the third run's routed layout, streamed from its
+final DEF and drawn by ``flow/plot_layout.py`` (``make flow-plot``,
+2026-12-21 09:38 UTC, metals M1 to M9 in colour).
+
+The first logic (48,225 cells after synthesis, 7,317 flip-flops and 5,779
+tie cells) never routed. In its run of 2026-12-21 (started 01:28 UTC, three
+threads) the flow took 3,014 CPU s to the end of global routing, pin access
+2,215 s of it, and the detailed router's memory grew about 0.4 GB for each
+percent of its first pass, to 8.8 GB at 20 %, with or without
+``-no_pin_access``. Two attempts were stopped there, and that logic was
+replaced (the plan, section 5).
 
 12.8 Planted fault in the layout
 --------------------------------
 
-The slip chosen for the layout's planted fault drops ``set ::clock_tree_built
-1`` from ``flow/post_cts.tcl``. The SDC read again after the tree then leaves
-every clock ideal, and the repair on the tree sees no latency. In the run
-above, that repair met 721 hold ends at -110 ps at worst (20 ps margin
-included) with 974 buffers, so the slip is expected to leave negative hold
-slack at the slow corner (row ``flow_hold_slow``). It is not planted: a fault
-must turn a met row into a failing one, and no flow row is met while the flow
-does not route.
+The layout's planted fault (``flow_word_clock_period``, patch
+``tests/faults/flow_word_clock_period.patch``, row ``flow_word_period``)
+creates every word clock in ``flow/constraint.sdc`` at the controller's
+period, as a copied ``create_clock`` line would. The flow then loads word
+clocks of 1.3333 ns against the row's 0.6667 ns. The bench reads them from
+the SDC after the floorplan, prints the figures known there and stops, so the
+row is missed and the rows of the routed layout get no figure. The row is
+held at one corner, so sign-off runs the bench once in the patched copy, and
+the fault costs synthesis and the floorplan only.
 
-12.9 Flow kept out of sign-off
+The patch was applied to a copy of the tree and the row named by the fault
+was run there as sign-off's faults check runs it, with ``signoff run
+signoff/havrix.toml --only =spec --items=flow_word_period -j 4``. On the
+final cut of the lean logic (merge of ``1ba26c9``, 2026-12-21 09:37 UTC) it
+took 47 s and 45 CPU s in the flow's steps, and the row failed with "1.3333
+ns (at most 0.6667) at tt". The bench printed the line below before its
+figures, among them ``word_period_ns = 1.3333`` and ``cells = 19077``::
+
+   # constraint slip: word_period_ns 1.3333 is above its row's most 0.6667; the flow is stopped before placement
+
+The same run on the first logic (commit ``af1f98d``) took 1 min 49 s. The
+faults check itself was not run, since it plants every fault of the
+configuration and reruns the circuit benches at four corners.
+
+The first slip considered, ``set ::clock_tree_built 1`` dropped from
+``flow/post_cts.tcl``, shows only as hold slack on the routed layout, so its
+fault would rerun the whole flow.
+
+12.9 Flow in sign-off
+---------------------
+
+The bench ``flow`` is in the sign-off configuration with ``no_corners``,
+because the flow times the routed logic at its own slow and fast corners and
+no die corner of the slice moves it. Its rows are judged at ``tt`` only. Two
+project rows hold the plan's size budgets, ``flow_cells`` (at most 20,000
+cells after the floorplan, tie cells included) and ``flow_tie_cells`` (at
+most 200). The reader's tests (``tests/test_flow.py``) run in CI with the
+other unit tests. The bench's time-out is 90 minutes, three times the wall
+time of the runs in 12.7 on four threads. The flow adds about 3,230 CPU s
+of the review's machine to every CI run. Its planted fault costs only
+synthesis and the floorplan (12.8), because sign-off takes the clean row from
+the same run's flow. Sign-off runs the clean row again in a copy when the
+project's files pass 3 GB, so build folders of earlier flows (about 0.5 GB
+each) must not be left in the tree that CI signs off.
+
+12.10 Final SDC never written
+-----------------------------
+
+The bench asked the flow for ``6_report.log`` and then read ``6_final.sdc``.
+The final report's target writes the final database, DEF, SPEF and netlist
+but not the SDC, which only the ``finish`` target or the file's own target
+copies from ``5_route.sdc``, so the bench would have stopped on a finished
+route. It now asks for both files.
+
+12.11 Figures of a stopped bench dropped by sign-off
+----------------------------------------------------
+
+The bench first printed its figures on a constraint slip and then exited
+with status 1. In the patched copy of 12.8, sign-off reported the row as
+unmeasured ("error flow_word_period: 1 of 1 runs gave no value ... the
+command of bench flow exited with 1"), because it takes no figure from a
+command that exits with a status other than 0, and a fault whose row is an
+error rather than a miss is not caught. The bench now exits with status 0
+after printing the figures of a slip, and the row fails as missed. ``make
+flow`` fails when the bench printed no ``route_violations``.
+
+12.12 Layout plot ran the flow again
+------------------------------------
+
+``make flow-plot`` asked the flow for its ``gds`` target, whose rule depends
+on every step back to synthesis. After a merge of new RTL and a change of
+``flow/config.mk`` the sources were newer than the layout, so make started
+the whole flow again in the finished build folder and overwrote its first
+steps, alongside a flow run in another folder. It was stopped in detailed
+routing. The target now streams the final DEF with ``do-gds``, which checks
+no dependency, and stops when there is no final DEF.
+
+12.13 Setup slack lost in routing
+---------------------------------
+
+In the first run on the lean logic the repair on the built tree, with a
+setup margin of 50 ps, left 52 ps of setup slack on placement parasitics,
+and the routed layout gave -26.8 ps at the slow corner. The worst paths ran
+from the sequencer's choice of slice (a register with a fanout of 45) through
+the end-of-step unit to each slice's trim codes, 35 gates deep, and their
+clock arrived 24 ps later at the launching register than at the capturing
+one. The margin was raised to 100 ps. In the second run the repair reached
+78 ps on placement parasitics, and the routed slow corner gave +83.2 ps.
+
+12.14 Flow over its CPU budget
 ------------------------------
 
-With detailed routing unfinished and the flow at several times its CPU
-budget, the bench ``flow`` would have added well over an hour of CPU time to
-every CI run and then failed for want of memory. The bench is therefore not
-in the sign-off configuration. ``make flow`` runs it alone, and the eight flow
-rows stand on the open list as not built, with the reason above. The report
-reader's tests (``tests/test_flow.py``) run in CI.
+The first run on the lean logic took 8,354 CPU s, about 4,400 on the
+review's machine against 3,500, with 20,899 cells after the floorplan.
+Detailed routing took 7,161 CPU s of it, and began by finding every pin's
+access points again (799 CPU s), which global routing had already found and
+stored, although nothing is placed or resized after global routing and the
+platform has no antenna diode to add. The detailed router now takes the
+access points from the database (``-no_pin_access``), and the floorplan is
+looser (35 % utilisation and a density of 0.45 in place of 50 % and 0.60),
+which saved a tenth of the router's time on a cut-down copy of the first
+logic (the plan, section 4.7). With these settings and 19,110 cells the second
+run took 5,851 CPU s, about 3,080 on the review's machine, with a peak of
+8.50 GB against 7.98.
 
 13 CPU time
 ===========
