@@ -158,7 +158,7 @@ Offset      Field                                 Width  Reset  Domain    Meanin
 0xA bit 0   ``start``                             1      0      ``clk``   pulse: restarts the training of the whole lane from any phase, reads 0
 0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, the slice may leave the pattern wait
 0xA bit 2   ``short_mode``                        1      0      ``clk``   level: short-channel mode, acts in mission only
-0xA bit 3   ``prbs_loopback``                     1      0      ``clk``   level: the checker takes the slice's PRBS7 generator
+0xA bit 3   ``prbs_loopback``                     1      0      ``clk``   level: the checker takes the lane's PRBS7 generator  
 0xA bit 4   ``prbs_inject``                       1      0      ``clk``   pulse: inverts one generated bit, reads 0
 0xB bit 0   ``cal_done``                          1      0      ``clk``   read only, the three trims were accepted
 0xB bit 1   ``cal_timeout``                       1      0      ``clk``   read only, strobe or calibration ended without accepted trims
@@ -188,21 +188,28 @@ so ``pattern_ready``, ``short_mode`` and ``prbs_loopback`` must be written again
 4.1 Sequence
 ------------
 
-A write of ``start`` puts a slice into the strobe phase from any phase, clears its flags and
-``train_cycles``, and raises ``wck_en``, which stays high until reset. Each phase has its own
-cycle limit. Calibration, the pattern wait and adaptation also stop, with their phase's flag, after
-256 cycles without a pair from the FIFO. A slice that times out goes to the stopped phase (6) with
-its codes from the registers. The phases are listed below.
+One sequencer steps the eight slices through the phases together. A write of ``start`` puts the
+lane into the strobe phase from any phase, clears every slice's flags and raises ``wck_en``, which
+stays high until reset. A phase ends when every slice without a time-out flag has reached its goal,
+or at the phase's limit, where each slice that has not reached it raises the flag of the table. A
+slice with a flag holds its codes, drops ``cal_short``, ``tap_en`` and ``err_en``, reads phase 6,
+and the others go on. The phases are listed below.
 
 ==============  ================================================================  ===================================================  ======================================  ==================
-Phase           Slice state                                                       Ends when                                            Limit (controller cycles)               Flag on time-out
+Phase           Slice state                                                       Goal of a slice                                      Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
-Strobe          ``wck_en`` high, FIFO filling                                     the FIFO holds four pairs                            1,024                                   ``cal_timeout``
-Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    the three searches end, accepted (``cal_done``)      12,288                                  ``cal_timeout``
-Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          a 512-bit window is active with ``pattern_ready``    750 + 2,048                             ``adapt_timeout``
-Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code within 2 LSB for 16 active steps          12,288, 192 steps, or 16 idle steps     ``adapt_timeout``
+Strobe          ``wck_en`` high, FIFO filling                                     its FIFO holds four pairs                            1,024                                   ``cal_timeout``
+Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    three trims accepted (``cal_done``)                  9,690, the schedule itself              ``cal_timeout``
+Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          an active 512-bit window with ``pattern_ready``      750 + 48 windows (2,766)                ``adapt_timeout``
+Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code kept within its band for 16 steps         192 steps, or 16 idle steps in a row    ``adapt_timeout``
 Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
 ==============  ================================================================  ===================================================  ======================================  ==================
+
+Every step ends with a unit stage of ten cycles, in which one shared end-of-step unit takes each
+slice's counts in turn and writes back its next trim, its code moves and its convergence. A search
+step is a unit stage, 64 settling cycles and 256 counted pairs (330 cycles). A window of the
+pattern wait is 32 counted pairs and a unit stage (42 cycles), and a step of adaptation the same,
+with 16 settling cycles before the count whenever a code of any slice moved in the last unit stage.
 
 Calibration and the pattern wait each begin with a settling wait of 750 cycles (1 µs), because
 closing the calibration switch on a line that sat at VDD dumps the line's charge onto VREF, and
@@ -217,8 +224,8 @@ of the range. The pair of codes is accepted when
 their counts lie on opposite sides of half, or when either count lies within three binomial sigmas
 of half (67 for a data slicer, 33 for the error slicer), and the code whose count lies nearer half
 is kept (the lower on a tie). A search that ends at a range end with one-sided counts is refused,
-and a refusal raises ``cal_timeout`` once the three searches have ended. With the FIFO streaming,
-calibration takes 750 + 3 × 9 × 320 = 9,390 cycles (12.5 µs).
+and a refusal raises ``cal_timeout`` once the three searches have ended. Calibration takes
+750 + 3 × (10 × 10 + 9 × 320) = 9,690 cycles (12.9 µs).
 
 A 512-bit window (32 pairs) is active when its count of ones lies between 192 and 320 and its count
 of transitions between neighbouring bits between 192 and 319. An idle line gives all ones and is
@@ -228,9 +235,11 @@ Adaptation takes a vote from each word whose ``dout6`` is one, with s = +1 when 
 -1 otherwise: the level by s, h1 by s times d[n-1] (``dout5``) and h2 by s times d[n-2]
 (``dout4``), each bit taken as +1 or -1. A step is one window of 32 pairs. At the end of an active
 step each code whose accumulator has reached 16 in magnitude moves one LSB towards its sign (held
-at 0 and at its top code, 63 for the level and h1, 31 for h2), and the 16 cycles after a move are
-not used. An inactive window clears the accumulators and the history of codes. Adaptation ends with
-``adapt_done`` when the last 16 active steps hold each code within a span of 2 LSB.
+at 0 and at its top code, 63 for the level and h1, 31 for h2). An inactive window clears the
+accumulators. Each code keeps a band of three codes (2 LSB), stored as its place in the band, and
+a code that leaves its band gets a new one centred on it. A slice ends with ``adapt_done`` when
+every code has stayed within its band for 16 active steps in a row. A code held at a range end
+stays within its band, so h2 held at 0 against a negative second post-cursor converges.
 
 In mission the PRBS7 checker (x^7 + x^6 + 1) seeds itself from the last seven received bits,
 predicts every following bit from its own register so that one wrong bit counts once, sets
