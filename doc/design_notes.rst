@@ -2108,6 +2108,11 @@ run on nearly the same cells. That spread between runs, about 160 CPU s, is
 within the margin left. The slow corner's setup slack fell from +83 ps in the
 second run to +47 ps on the new logic's paths. The figure nearest its row is
 the fast corner's hold slack, +20 ps, which the repair's hold margin sets.
+The same tree through sign-off (``signoff sim signoff/havrix.toml flow --out
+build/flow_sim -j 4``, started 09:40 UTC) gave the same layout figures and
+counts, met all ten flow rows, and logged 5,252 CPU s (about 2,760 on the
+review's machine) and 8.50 GB, so the CPU time of one run of the same work
+varies by about a sixth on this machine.
 
 ``doc/flow_layout.png`` is the third run's routed layout, streamed from its
 final DEF and drawn by ``flow/plot_layout.py`` (``make flow-plot``,
