@@ -290,8 +290,11 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
        ``lane_short`` and the circuit faults, and 12,759 CPU s, 41.5 minutes
        with them (commit 3696dcc), and 10,574 CPU s, 33.2 minutes after
        the cuts of design notes section 13 (commit f5c5684, 2026-12-21),
-       with the logic's flow left out; the wall time and the flow stay
-       open. Every bench prints its CPU seconds.
+       with the logic's flow left out, and 11,274 CPU s, 44.7 minutes with
+       the lean logic's flow and its planted fault (commit 93714f9,
+       2026-12-21), inside the plan's budget of about 18,000 CPU s on that
+       machine; the wall time stays open. Every bench prints its CPU
+       seconds.
    * - DR21
      - ``short_mode`` set before ``start`` turned the error slicer off
        through calibration, and a code written during adaptation left its
@@ -320,7 +323,11 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
      - Bench ``flow`` in ``signoff/havrix.toml`` prints ``cells``,
        ``flip_flops``, ``tie_cells``, ``core_area_um2``, ``cpu_s`` and
        ``peak_memory_gb`` beside the eight flow rows, and the project rows
-       ``flow_cells`` and ``flow_tie_cells`` hold the cell budgets.
+       ``flow_cells`` and ``flow_tie_cells`` hold the cell budgets. In the
+       release run of 2026-12-21 09:48 UTC the lean logic gave 19,077
+       cells, 3,143 flip-flops and 107 tie cells after the floorplan,
+       routed with no violation and met every flow row in 5,981 CPU s and
+       8.47 GB.
    * - DR23
      - At ff the data slicer's clock edge moves the summer output by about
        15 mV before the integration nodes split, inside the sampling
