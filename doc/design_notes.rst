@@ -2864,6 +2864,65 @@ to 13.14 (``build/last_short_tt``, 08:53 UTC), which gave 0 errors in 256 bits
 in 247 CPU s, 116 of them in its block runs and 123 in its transient (0.48 a
 bit). The offset bench's decks are the same as before, word for word.
 
+13.17 CPU time of the whole run
+-------------------------------
+
+The whole release sign-off run of 2026-12-21 09:48 UTC (commit 1f753c4,
+``signoff run signoff/havrix.toml --release -j 8``) took 12,059 CPU s with
+the logic's flow and its planted fault, and the clean-clone ``.ci/run`` on
+commit 93714f9 beside it 11,274 CPU s, with the same row figures. The plan's
+budgets are given for the review's machine, and the table below scales them
+by 1.9 for this one. Every bench is within its budget, and so is CI.
+
+.. list-table:: CPU s a run in the release run of 2026-12-21 09:48 UTC
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - Plan budget, scaled by 1.9
+   * - ``blocks`` (block runs)
+     - 4
+     - 125 to 168
+     - 190
+   * - ``lane`` (wirefactor 1 and 2)
+     - 8
+     - 173 to 276, block runs 74 to 91, 0.37 to 0.72 CPU s a bit
+     - 532
+   * - ``lane_draw2``
+     - 1
+     - 281
+     - 532
+   * - ``lane_short``
+     - 4
+     - 324 to 421
+     - 532
+   * - ``offset``
+     - 4
+     - 263 to 353
+     - 418
+   * - ``logic``
+     - 1
+     - 72
+     - 152
+   * - ``flow``
+     - 1
+     - 5,981, peak 8.47 GB
+     - 6,650, 10 GB
+   * - faults
+     - 4
+     - 194 s of wall time
+     - 1,000
+
+The lane runs cost a third to a half of what the same benches cost in the
+release run of 02:38 UTC (517 to 601 CPU s), more than the cuts of notes
+13.9 to 13.14 explain (a lane at tt fell from 380 to 319 CPU s when both
+trees ran side by side), so part of the fall is the machine's own variation
+between runs. The wall time is not within the plan's 30 minutes (44.7 minutes
+for the clean-clone run, which shared the machine with the release run for
+about 40 minutes), because the flow alone takes about 30 minutes on its four
+threads.
+
 14 Lean byte-lane logic
 =======================
 
