@@ -511,13 +511,16 @@ Run                          Commit      CPU s   Wall minutes  Sign-off verdict
 2026-12-21 03:21 UTC         f5c5684     10,574  33.2          SIGNOFF OPEN
 2026-12-21 03:57 UTC         25cd427     9,664   30.1          SIGNOFF OPEN
 2026-12-21 10:09 UTC         93714f9     11,274  44.7          SIGNOFF OPEN
+2026-12-21 10:55 UTC         c420af4     13,238  47.8          SIGNOFF OPEN
 ===========================  ==========  ======  ============  =====================
 
 The runs before 2026-12-21 10:09 UTC leave out the logic's OpenROAD flow, which did not route the
-first byte-lane logic. The last run has the flow and its planted fault, and it is inside the plan's
-CPU budget of about 18,000 CPU s on this machine and over its 30 minutes. It shared the machine's
-8 cores with the recorded release run for about 40 of its 44.7 minutes, and the flow alone takes
-about 30 minutes of wall time on its 4 threads (design notes, section 12). Its row figures equal
+first byte-lane logic. The last two runs have the flow and its planted fault, and they are inside
+the plan's CPU budget of about 18,000 CPU s on this machine and over its 30 minutes. The run of
+10:09 UTC shared the machine's 8 cores with the recorded release run for about 40 of its 44.7
+minutes. The last run had the machine to itself, and its wall time is set by the flow, which
+started 9 minutes into sign-off and took about 33 minutes on its 4 threads (design notes, section
+12). Its row figures equal
 those of the record, value for value. CI's CPU time varies by about a tenth between runs of the same work.
 
 10 Plots
@@ -661,6 +664,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - 54 devices against 30, and a step above 4 ps at both slow corners (design notes 6.1 and 6.17)
    * - ci_wall_time
      - —
-     - the .ci/run on a clean clone of commit 93714f9 (2026-12-21 10:09 UTC) took 44.7 minutes on 8 cores against the plan's 30, and the release sign-off run beside it 57.1 minutes, the two sharing the machine for about 40 minutes; the logic's flow alone takes about 30 minutes of wall time on its 4 threads (run of 09:05 UTC, design notes section 12), so CI cannot end inside 30 minutes while the flow runs in it
+     - the .ci/run on a clean clone of commit c420af4 (2026-12-21 10:55 UTC, the machine to itself) took 47.8 minutes on 8 cores against the plan's 30, and the one on commit 93714f9 44.7 minutes beside the release run: the logic's flow starts about 9 minutes into sign-off and takes about 33 minutes on its 4 threads, so CI cannot end inside 30 minutes while the flow runs in it as it stands (design notes 12.7 and 13.17)
 
 .. end unmet

@@ -2920,8 +2920,11 @@ release run of 02:38 UTC (517 to 601 CPU s), more than the cuts of notes
 trees ran side by side), so part of the fall is the machine's own variation
 between runs. The wall time is not within the plan's 30 minutes (44.7 minutes
 for the clean-clone run, which shared the machine with the release run for
-about 40 minutes), because the flow alone takes about 30 minutes on its four
-threads.
+about 40 minutes, and 47.8 minutes and 13,238 CPU s for a last clean-clone
+run on commit c420af4 with the machine to itself), because the flow starts
+about 9 minutes into sign-off and takes about 33 minutes on its four threads.
+Listing the flow bench first, so that it starts with the other benches, was
+not tried.
 
 14 Lean byte-lane logic
 =======================

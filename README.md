@@ -207,7 +207,10 @@ CPU s, and the faults check 194 s of wall time (design notes sections 12 and 13)
 about 40 minutes) passed its 327 unit tests and ended `signoff run` with SIGNOFF OPEN, its one
 failed row on `signoff/pending` and the faults check at 4 of 4, with the row figures of the record,
 value for value. It took 44.7 minutes and 11,274 CPU s, inside the plan's CPU budget (about 18,000
-CPU s on this machine) and over its 30 minutes, which is on the open list. The eye of the
+CPU s on this machine) and over its 30 minutes, which is on the open list. A last run on a clean
+clone of commit c420af4 (10:55 UTC, documents and open items changed only, the machine to itself)
+exited 0 with the same row figures and verdict in 47.8 minutes and 13,238 CPU s. Its wall time is
+set by the flow, which started 9 minutes into sign-off and took about 33 minutes. The eye of the
 typical lane at the summer outputs is `doc/lane_eye_tt.png` (made by `benches/plot_eye.py` from the
 tt lane of the closing CI run on commit 708d025, whose tt lane gave 123.07 mV and 0.768 UI, against
 124.8 mV and 0.768 UI in the recorded run); the channels' loss is `doc/channel_loss.png`. The
