@@ -55,7 +55,7 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
-# Longer runs outside CI, two cores, results recorded in doc/
+# Longer runs outside CI (reports/), two cores, results recorded in doc/
 # ------------------------------------------------------------------------------
 
 OUT ?= build/robust
@@ -63,28 +63,28 @@ WIRE_JOBS ?= 4
 
 # block benches at the crossed corners; writes doc/crossed_corners.rst
 crossed:
-	$(PYTHON) benches/crossed.py $(OUT)/crossed --jobs 2
+	$(PYTHON) reports/crossed.py $(OUT)/crossed --jobs 2
 
 # the lane at four more mismatch draws and with PRBS15 at ss_hot
 draws:
-	$(PYTHON) benches/draws.py $(OUT)/draws --jobs 2
+	$(PYTHON) reports/draws.py $(OUT)/draws --jobs 2
 
 # every margin at every corner with the wire loads as drawn and doubled, at most four runs at once;
 # writes doc/wire_margins.json and doc/wire_margins.rst, and fails when a figure is not given
 wire-margins:
-	status=0; $(PYTHON) benches/wire_margins.py run build/wire_margins --jobs $(WIRE_JOBS) || status=$$?; \
-	$(PYTHON) benches/wire_margins.py report || status=1; exit $$status
+	status=0; $(PYTHON) reports/wire_margins.py run build/wire_margins --jobs $(WIRE_JOBS) || status=$$?; \
+	$(PYTHON) reports/wire_margins.py report || status=1; exit $$status
 
 # the report again from the committed record
 wire-report:
-	$(PYTHON) benches/wire_margins.py report
+	$(PYTHON) reports/wire_margins.py report
 
 # model bathtub at ss_hot and the training trace at tt, from the lane runs of wire-margins
 WIRE_LANES := build/wire_margins
 wire-plots:
-	$(PYTHON) benches/plot_bathtub.py $(WIRE_LANES)/lane_ss_hot_w1/spec/lane/ss_hot_wirefactor_1.0 \
+	$(PYTHON) reports/plot_bathtub.py $(WIRE_LANES)/lane_ss_hot_w1/spec/lane/ss_hot_wirefactor_1.0 \
 	    $(WIRE_LANES)/lane_ss_hot_w2/spec/lane/ss_hot_wirefactor_2.0
-	$(PYTHON) benches/plot_training.py $(WIRE_LANES)/lane_tt_w1/spec/lane/tt_wirefactor_1.0 \
+	$(PYTHON) reports/plot_training.py $(WIRE_LANES)/lane_tt_w1/spec/lane/tt_wirefactor_1.0 \
 	    --title "tt, long channel, wirefactor 1"
 
 # ------------------------------------------------------------------------------
@@ -112,7 +112,7 @@ flow-plot:
 
 # clk0 to clk180 spacing of the drawn clock path over 20 mismatch draws at typical
 clock-spacing:
-	$(PYTHON) benches/clock_spacing.py --corner tt --seeds 20 --out build/clock_spacing_tt
+	$(PYTHON) reports/clock_spacing.py --corner tt --seeds 20 --out build/clock_spacing_tt
 
 # ------------------------------------------------------------------------------
 # Datasheet
@@ -125,8 +125,8 @@ RUN         ?= whole sign-off run in $(RECORD_FROM), recorded $(shell date -u '+
 RUN_CPU     ?=
 
 datasheet-record:
-	$(PYTHON) benches/datasheet.py record $(RECORD_FROM) --run "$(RUN)" $(if $(RUN_CPU),--cpu-seconds $(RUN_CPU))
+	$(PYTHON) reports/datasheet.py record $(RECORD_FROM) --run "$(RUN)" $(if $(RUN_CPU),--cpu-seconds $(RUN_CPU))
 
 # the generated parts of doc/datasheet.rst and README.md section 2, from the record and signoff/pending
 datasheet:
-	$(PYTHON) benches/datasheet.py write
+	$(PYTHON) reports/datasheet.py write

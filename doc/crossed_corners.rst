@@ -2,7 +2,7 @@
 Havrix crossed corners
 ======================
 
-This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is
+This file is written by ``make crossed`` (``reports/crossed.py``) from its runs and is
 not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of
 cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,
 in build/final/crossed, from 2026-12-20 18:09 to 18:23 UTC on the tree 5702f41.

@@ -851,7 +851,7 @@ differential offset shifts the rising and the falling crossing in opposite
 directions, so the spacing moves by twice the offset over the slope. A first
 cut with 192 fins a side in the CML pair and the first lane's delay line gave
 +3.79 ps at code 0 on seed 2 (the first four seeds of the spacing sweep,
-``benches/clock_spacing.py`` at tt). The same deck with only one block drawn
+``reports/clock_spacing.py`` at tt). The same deck with only one block drawn
 gave +4.6 ps for the receiver and -3.9 ps at code 63 for the delay line. The
 CML pair is now 512 fins a side (2.5 mV sigma across the pair), the
 self-biased stage twice its first size, and every device and capacitor of the
@@ -936,7 +936,7 @@ at ss_hot of the same day gave 0.312 ps/mV and 1.64 ps rms in all.
 6.14 Spacing of clk0 and clk180 over mismatch draws
 ---------------------------------------------------
 
-The spacing sweep (``make clock-spacing``, ``benches/clock_spacing.py`` at
+The spacing sweep (``make clock-spacing``, ``reports/clock_spacing.py`` at
 tt, run on 2026-12-20, schematic) draws the whole netlist for seeds 1 to 20,
 runs the strobe through the long channel's copy into the drawn strobe
 receiver and delay line with the divider, the deserialiser and 4 fF for the

@@ -8,7 +8,7 @@ error slicers and the tap-1 path carry ``cwire*wirefactor``, which is 1 as drawn
 Every margin of the slice was measured again with ``wirefactor`` 2, and the lane
 was rerun with it. The CTLE deck carries ``cwire`` alone.
 
-This file is written by ``make wire-margins`` (``benches/wire_margins.py``) from the
+This file is written by ``make wire-margins`` (``reports/wire_margins.py``) from the
 record ``doc/wire_margins.json`` and is not edited by hand. The record holds the
 figures of the target's own ``signoff sim`` runs in ``build/wire_margins``, made
 between 2026-12-20 20:25 and 2026-12-20 21:10 UTC.
@@ -65,9 +65,9 @@ The runs ran on 4 trees, committed while the runs went on. Between the
 first and the last of them only these files changed, none of which a bench reads:
 
 - ``Makefile``
-- ``benches/plot_bathtub.py``
-- ``benches/plot_training.py``
-- ``benches/wire_margins.py``
+- ``reports/plot_bathtub.py``
+- ``reports/plot_training.py``
+- ``reports/wire_margins.py``
 - ``doc/wire_bathtub_ss_hot.png``
 - ``doc/wire_training_tt.png``
 - ``tests/cases/wire_lane.log``

@@ -9,7 +9,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches import datasheet
+from reports import datasheet
 
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = CASES / "datasheet_config.toml"

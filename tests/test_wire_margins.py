@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import closed_loop, plot_bathtub, plot_training, wire_margins
+from benches import closed_loop
+from reports import plot_bathtub, plot_training, wire_margins
 
 CASES = Path(__file__).resolve().parent / "cases"
 LANE_LOG = (CASES / "wire_lane_output.txt").read_text()

@@ -20,7 +20,7 @@ PENDING = "signoff/pending"
 DATASHEET = "doc/datasheet.rst"
 README = "README.md"
 ATTEMPTS = "doc/attempts"
-COMMAND = "make datasheet (python3 benches/datasheet.py write)"
+COMMAND = "make datasheet (python3 reports/datasheet.py write)"
 
 STATUS = re.compile(r"(not measured|(measured|met|missed)( on the (schematic|layout))?)( \(stretch\))?")
 VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL")
@@ -225,7 +225,7 @@ def build_record(folder, run, config=CONFIG, cpu_seconds=None):
 
     faults = report["checks"]["faults"]
     return {
-        "generator": "benches/datasheet.py record (make datasheet-record)",
+        "generator": "reports/datasheet.py record (make datasheet-record)",
         "run": run,
         "cpu_seconds": cpu_seconds,
         "verdict": report["verdict"],

@@ -151,7 +151,7 @@ def revision():
 def document(folder, results, started, finished, tree):
     title = "Havrix crossed corners"
     lines = ["=" * len(title), title, "=" * len(title), "",
-             "This file is written by ``make crossed`` (``benches/crossed.py``) from its runs and is",
+             "This file is written by ``make crossed`` (``reports/crossed.py``) from its runs and is",
              "not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of",
              "cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,",
              f"in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}, from "

@@ -17,12 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.crossed import revision, rst_table  # noqa: E402
+from reports.crossed import revision, rst_table  # noqa: E402
 
 CONFIG = "signoff/havrix.toml"
 RECORD = ROOT / "doc" / "wire_margins.json"
 DOCUMENT = ROOT / "doc" / "wire_margins.rst"
-GENERATOR = "benches/wire_margins.py (make wire-margins)"
+GENERATOR = "reports/wire_margins.py (make wire-margins)"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff")
 FACTORS = (1, 2)
@@ -359,7 +359,7 @@ def report(data):
         "Every margin of the slice was measured again with ``wirefactor`` 2, and the lane",
         "was rerun with it. The CTLE deck carries ``cwire`` alone.",
         "",
-        "This file is written by ``make wire-margins`` (``benches/wire_margins.py``) from the",
+        "This file is written by ``make wire-margins`` (``reports/wire_margins.py``) from the",
         "record ``doc/wire_margins.json`` and is not edited by hand. The record holds the",
         f"figures of the target's own ``signoff sim`` runs in ``{data['folder']}``, made",
         f"between {data['started']} and {data['finished']} UTC.",

@@ -11,7 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import closed_loop, plot_bathtub  # noqa: E402
+from benches import closed_loop  # noqa: E402
+from reports import plot_bathtub  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "wire_training_tt.png"
