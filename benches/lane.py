@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
-from benches import blocks, closed_loop, decks, measure, netlist, sizing, spice, stimulus  # noqa: E402
+from benches import blocks, closed_loop, decks, measure, netlist, sizing, spice, stimulus, tap1  # noqa: E402
 from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
 from benches.closed_loop import CODE_PORTS  # noqa: E402
 from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
@@ -121,10 +121,12 @@ def measure_blocks(runner, corner, log, idle_strobe=True):
 
 
 def tap1_fractions(runner, corner):
-    """Settled share of tap-1 one UI after the launching edge, per half, from the tap-1 bench deck."""
+    """Settled share of tap-1 per half at the receiving slicer's start of integration, where the
+    tap1 bench reads it, from the tap1 deck and its figures."""
     deck = spice.ROOT / "benches" / "tap1.sp"
     lines = [line for line in deck.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
-    _, found = runner.run("tap1", "\n".join(lines), ["f1_even", "f1_odd"])
+    runner.run("tap1", "\n".join(lines))
+    found = tap1.figures(*tap1.read_table(runner.folder / "tap1.dat"))
     return {"even": found["f1_even"], "odd": found["f1_odd"]}
 
 

@@ -1,163 +1,192 @@
-* tap1 -- tap-1 loop of both DFE halves
+* tap1 -- tap-1 loop of both DFE halves on the slice's front end and clocks
 * ==============================================================================
-* tap1.sp -- tap-1 loop timing of the two DFE halves
+* tap1.sp -- tap-1 loop timing on the slice's CTLE, summers and clock drivers
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Timing and stimulus
 * ------------------------------------------------------------------------------
-* Clock rising edges leave the sources at tclk + k*period (clk0) and half a
-* period later (clk180). Each summer's input changes a quarter period after its
-* own sampling instant, so that no input edge falls inside the window in which
-* the other half's decision lands on it. In the hold cycles the change is
-* pushed past the next window to leave a quiet stretch for the final value.
+* Slot k is the sampling instant te0 + k*ui, even slots on clk0 and odd slots
+* on clk180. te0 is the second rising edge of clk0, found by a short run
+* before the others. Pad levels are offsets from 0.722 vdd, the reference at
+* code 37.
+*
+* At full-scale h1 a small input only makes the decisions alternate. A
+* decision can repeat the one before it only where the summer input is larger
+* than h1, and the front end reaches that only below vref, because it
+* compresses above. A launch to - therefore repeats the other half's - at a
+* large negative level. A launch to + needs both halves at - and the input
+* back at a small level, and the front end takes more than a UI to get there,
+* so the clock at the delay line's input pauses for one period (no edge at
+* slots 2-3 and 9-10) while the pad moves. At ss_hot the large level puts the
+* pad about 35 mV below the low end of the received swing, where the front
+* end's gain is still within 7 % of its gain at vref.
+*
+*   slot  -2      lev_p    even +, the first edge out of the operating point
+*   slots -1..1   lev_ne   launch at slot 0, even -
+*   slots  2..6   lev_xe   launch at slot 4, even +
+*   slots  7..8   lev_no   even -, after the odd -
+*   slots  9..13  lev_xo   launch at slot 11, odd +
+*   slots 14..16  lev_no   launch at slot 15, odd -
+*
+* Each launch flips its half's decision at 20 mV, so the other summer takes a
+* full tap-1 step, and the pad holds its level from a UI and a half before the
+* launch to the end of the final-value window two slots after it.
 
 .param period = 166.6667p
 .param ui     = {period/2}
-.param tclk   = 40p
-.param tbuf   = 12p
-.param edge   = 20p
-.param xcm    = {vdd - 0.19}
-.param xsetup = 0.15
-.param rsrc   = 300
+.param tclk   = 20p
+.param edge   = 33.3p
+.param xcm    = {0.722*vdd}
+.param te0    = 300p
 
-* input levels for a one and a zero on each half, set by the control block
-.param xe_p = -0.05  xe_n = 0.05  xo_p = 0.14  xo_n = -0.14
-.param xe_p2 = -0.06 xe_n2 = 0.06 xo_p2 = 0.13 xo_n2 = -0.13
-.param hold = 0
+* offsets from the reference, set by the control section
+.param lev_p  = 0
+.param lev_ne = 0
+.param lev_xe = 0
+.param lev_no = 0
+.param lev_xo = 0
 
-* transition centres, a quarter period after each half's nominal sampling instant
-.param move_e1 = {tclk + 5p + tbuf + 0*period + period/4}
-.param move_e2 = {move_e1 + period}
-.param move_e3 = {move_e1 + 2*period}
-.param move_e4 = {move_e1 + 3*period + hold*ui}
-.param move_e5 = {move_e1 + 4*period}
-.param move_e6 = {move_e1 + 5*period}
-.param move_o1 = {move_e1 + ui}
-.param move_o2 = {move_o1 + period}
-.param move_o3 = {move_o1 + 2*period + hold*ui}
-.param move_o4 = {move_o1 + 3*period}
-.param move_o5 = {move_o1 + 4*period}
-.param move_o6 = {move_o1 + 5*period + hold*ui}
+* level changes: between two sampling instants, or early in a pause
+.param ramp   = {edge/2}
+.param move1  = {te0 - 1.5*ui}
+.param move2  = {te0 + 2*ui + 10p}
+.param move7  = {te0 + 6.5*ui}
+.param move9  = {te0 + 9*ui}
+.param move14 = {te0 + 13.5*ui}
 
 * ------------------------------------------------------------------------------
-* Supply and bias
+* Supplies, reference and bias
 * ------------------------------------------------------------------------------
 
-Vdd    vdd  0  {vdd}
-xbias  vdd  0  nbias  bias
-Cw_nbias  nbias  0  {cwire}
+Vdd      vdd      0  {vdd}
+Vddterm  vddterm  0  {vdd}
+Vhigh    high     0  {vdd}
+
+xvref  vrefn vdd 0 high 0 0 high 0 high  vref
+xbias  vdd 0 nbias  bias
 
 * ------------------------------------------------------------------------------
-* Clocks
+* Pad and front end
 * ------------------------------------------------------------------------------
+* The channel's 50 ohm drives the pad, and the termination is off (code 31).
 
-* two inverters, the last one a fanout of about four into two slicers
-.subckt tap1_clock_buffer in out vdd vss
-Nn1  mid  in   vss  vss  nmos_slvt l=20n nfin=4
-Np1  mid  in   vdd  vdd  pmos_slvt l=20n nfin=8
-Nn2  out  mid  vss  vss  nmos_slvt l=20n nfin=12
-Np2  out  mid  vdd  vdd  pmos_slvt l=20n nfin=24
-Cw_mid  mid  vss  {cwire}
-.ends tap1_clock_buffer
+Vsrc  src  0  pwl(0 {xcm+lev_p}
++ {move1-ramp}  {xcm+lev_p}   {move1+ramp}  {xcm+lev_ne}
++ {move2-ramp}  {xcm+lev_ne}  {move2+ramp}  {xcm+lev_xe}
++ {move7-ramp}  {xcm+lev_xe}  {move7+ramp}  {xcm+lev_no}
++ {move9-ramp}  {xcm+lev_no}  {move9+ramp}  {xcm+lev_xo}
++ {move14-ramp} {xcm+lev_xo}  {move14+ramp} {xcm+lev_no})
+Rsrc  src  dq  50
+Cpad  dq   0   250f
 
-Vpclk0    pclk0    0  pulse(0 {vdd} {tclk} 10p 10p {ui - 10p} {period})
-Vpclk180  pclk180  0  pulse(0 {vdd} {tclk + ui} 10p 10p {ui - 10p} {period})
-xck0      pclk0    clk0    vdd  0  tap1_clock_buffer
-xck180    pclk180  clk180  vdd  0  tap1_clock_buffer
-Cw_clk0    clk0    0  {cwire}
-Cw_clk180  clk180  0  {cwire}
-
-* ------------------------------------------------------------------------------
-* Summer inputs
-* ------------------------------------------------------------------------------
-* Decisions run 1 1 0 0 in bit order, so every even and every odd decision
-* flips and each summer takes a full tap-1 step once a period. Cycle 0 starts
-* the pattern with a large input.
-
-.param xe0 = xsetup xe1 = xe_n xe2 = xe_p xe3 = xe_n2 xe4 = xe_p2 xe5 = xe_n2 xe6 = xe_p2
-.param xo0 = {2*xsetup} xo1 = xo_n xo2 = xo_p xo3 = xo_n2 xo4 = xo_p2 xo5 = xo_n2 xo6 = xo_p2
-
-Vin_e_p  in_e_p  0  pwl(0 {xcm+xe0/2}
-+ {move_e1-edge/2} {xcm+xe0/2} {move_e1+edge/2} {xcm+xe1/2} {move_e2-edge/2} {xcm+xe1/2} {move_e2+edge/2} {xcm+xe2/2}
-+ {move_e3-edge/2} {xcm+xe2/2} {move_e3+edge/2} {xcm+xe3/2} {move_e4-edge/2} {xcm+xe3/2} {move_e4+edge/2} {xcm+xe4/2}
-+ {move_e5-edge/2} {xcm+xe4/2} {move_e5+edge/2} {xcm+xe5/2} {move_e6-edge/2} {xcm+xe5/2} {move_e6+edge/2} {xcm+xe6/2})
-Vin_e_n  in_e_n  0  pwl(0 {xcm-xe0/2}
-+ {move_e1-edge/2} {xcm-xe0/2} {move_e1+edge/2} {xcm-xe1/2} {move_e2-edge/2} {xcm-xe1/2} {move_e2+edge/2} {xcm-xe2/2}
-+ {move_e3-edge/2} {xcm-xe2/2} {move_e3+edge/2} {xcm-xe3/2} {move_e4-edge/2} {xcm-xe3/2} {move_e4+edge/2} {xcm-xe4/2}
-+ {move_e5-edge/2} {xcm-xe4/2} {move_e5+edge/2} {xcm-xe5/2} {move_e6-edge/2} {xcm-xe5/2} {move_e6+edge/2} {xcm-xe6/2})
-Vin_o_p  in_o_p  0  pwl(0 {xcm+xo0/2}
-+ {move_o1-edge/2} {xcm+xo0/2} {move_o1+edge/2} {xcm+xo1/2} {move_o2-edge/2} {xcm+xo1/2} {move_o2+edge/2} {xcm+xo2/2}
-+ {move_o3-edge/2} {xcm+xo2/2} {move_o3+edge/2} {xcm+xo3/2} {move_o4-edge/2} {xcm+xo3/2} {move_o4+edge/2} {xcm+xo4/2}
-+ {move_o5-edge/2} {xcm+xo4/2} {move_o5+edge/2} {xcm+xo5/2} {move_o6-edge/2} {xcm+xo5/2} {move_o6+edge/2} {xcm+xo6/2})
-Vin_o_n  in_o_n  0  pwl(0 {xcm-xo0/2}
-+ {move_o1-edge/2} {xcm-xo0/2} {move_o1+edge/2} {xcm-xo1/2} {move_o2-edge/2} {xcm-xo1/2} {move_o2+edge/2} {xcm-xo2/2}
-+ {move_o3-edge/2} {xcm-xo2/2} {move_o3+edge/2} {xcm-xo3/2} {move_o4-edge/2} {xcm-xo3/2} {move_o4+edge/2} {xcm-xo4/2}
-+ {move_o5-edge/2} {xcm-xo4/2} {move_o5+edge/2} {xcm-xo5/2} {move_o6-edge/2} {xcm-xo5/2} {move_o6+edge/2} {xcm-xo6/2})
-
-* through the CTLE's output resistance
-Rsrc_e_p  in_e_p  sum_in_e_p  {rsrc*rscale}
-Rsrc_e_n  in_e_n  sum_in_e_n  {rsrc*rscale}
-Rsrc_o_p  in_o_p  sum_in_o_p  {rsrc*rscale}
-Rsrc_o_n  in_o_n  sum_in_o_n  {rsrc*rscale}
-Cw_sum_in_e_p  sum_in_e_p  0  {cwire}
-Cw_sum_in_e_n  sum_in_e_n  0  {cwire}
-Cw_sum_in_o_p  sum_in_o_p  0  {cwire}
-Cw_sum_in_o_n  sum_in_o_n  0  {cwire}
+xterm  dq vddterm 0 high high high high high  termination
+xctle  dq vrefn ctle_p ctle_n 0 0 0 0 nbias vdd 0  ctle
 
 * ------------------------------------------------------------------------------
 * Even half
 * ------------------------------------------------------------------------------
 
-xsum_e  sum_in_e_p sum_in_e_n sum_e_p sum_e_n d_o d_ob d_e d_eb
+xsum_e ctle_p ctle_n sum_e_p sum_e_n d_o d_ob d_e d_eb
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd 0  summer
-xslc_e  sum_e_p sum_e_n clk0 d_e d_eb
+xslc_e sum_e_p sum_e_n clk0 d_e d_eb
 + trim_even7 trim_even6 trim_even5 trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 nbias vdd 0  slicer
-xerr    sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
+xerr   sum_e_p sum_e_n clk0 e_even level5 level4 level3 level2 level1 level0
 + trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd 0  error_slicer
 
 * ------------------------------------------------------------------------------
 * Odd half
 * ------------------------------------------------------------------------------
 
-xsum_o  sum_in_o_p sum_in_o_n sum_o_p sum_o_n d_e d_eb d_o d_ob
+xsum_o ctle_p ctle_n sum_o_p sum_o_n d_e d_eb d_o d_ob
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h2_4 h2_3 h2_2 h2_1 h2_0 tap_en nbias vdd 0  summer
-xslc_o  sum_o_p sum_o_n clk180 d_o d_ob
+xslc_o sum_o_p sum_o_n clk180 d_o d_ob
 + trim_odd7 trim_odd6 trim_odd5 trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 nbias vdd 0  slicer
-xdummy  sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
+xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
 + trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd 0  error_slicer
 
+* latches start in the state of the lead-in
+.ic v(d_e)=0.6 v(d_eb)=0 v(d_o)=0 v(d_ob)=0.6
+
 * ------------------------------------------------------------------------------
-* Decision loads
+* Clocks
 * ------------------------------------------------------------------------------
-* The deserialiser's input stage on each data decision, and the wires.
+* The delay line's input is driven from a source, at code 0; its drivers, not
+* the code, set the edges that the slicers see. Rising edges of clk_in give
+* clk0, falling edges clk180. The line's first edge out of the operating point
+* comes up to 34 ps late (ss_hot), so the slot grid starts at its second.
 
-Ndes_e_n  des_e  d_e  0    0    nmos_lvt l=20n nfin=2
-Ndes_e_p  des_e  d_e  vdd  vdd  pmos_lvt l=20n nfin=2
-Ndes_o_n  des_o  d_o  0    0    nmos_lvt l=20n nfin=2
-Ndes_o_p  des_o  d_o  vdd  vdd  pmos_lvt l=20n nfin=2
-Cw_des_e  des_e  0  {cwire}
-Cw_des_o  des_o  0  {cwire}
+Vclk  clk_in  0  pwl(0 0
++ {tclk+0*ui-7.5p} 0 {tclk+0*ui+7.5p} {vdd}  {tclk+1*ui-7.5p} {vdd} {tclk+1*ui+7.5p} 0
++ {tclk+2*ui-7.5p} 0 {tclk+2*ui+7.5p} {vdd}  {tclk+3*ui-7.5p} {vdd} {tclk+3*ui+7.5p} 0
++ {tclk+6*ui-7.5p} 0 {tclk+6*ui+7.5p} {vdd}  {tclk+7*ui-7.5p} {vdd} {tclk+7*ui+7.5p} 0
++ {tclk+8*ui-7.5p} 0 {tclk+8*ui+7.5p} {vdd}  {tclk+9*ui-7.5p} {vdd} {tclk+9*ui+7.5p} 0
++ {tclk+10*ui-7.5p} 0 {tclk+10*ui+7.5p} {vdd}  {tclk+13*ui-7.5p} {vdd} {tclk+13*ui+7.5p} 0
++ {tclk+14*ui-7.5p} 0 {tclk+14*ui+7.5p} {vdd}  {tclk+15*ui-7.5p} {vdd} {tclk+15*ui+7.5p} 0
++ {tclk+16*ui-7.5p} 0 {tclk+16*ui+7.5p} {vdd}  {tclk+17*ui-7.5p} {vdd} {tclk+17*ui+7.5p} 0
++ {tclk+18*ui-7.5p} 0 {tclk+18*ui+7.5p} {vdd})
+xdly  clk_in clk0 clk180 0 0 0 0 0 0 vdd 0  delay_line
 
-Cw_sum_e_p  sum_e_p  0  {cwire*wirefactor}
-Cw_sum_e_n  sum_e_n  0  {cwire*wirefactor}
-Cw_sum_o_p  sum_o_p  0  {cwire*wirefactor}
-Cw_sum_o_n  sum_o_n  0  {cwire*wirefactor}
-Cw_d_e      d_e      0  {cwire*wirefactor}
-Cw_d_eb     d_eb     0  {cwire*wirefactor}
-Cw_d_o      d_o      0  {cwire*wirefactor}
-Cw_d_ob     d_ob     0  {cwire*wirefactor}
-Cw_e_even   e_even   0  {cwire}
-Cw_e_dummy  e_dummy  0  {cwire}
+* ------------------------------------------------------------------------------
+* Next stages
+* ------------------------------------------------------------------------------
+* The divider and the deserialiser are left out because they nearly tripled
+* the deck's CPU time. Their input gates stay, as inverters of the same fins:
+* the retiming latches on d_e and e_even, the two 3 GHz latches on d_o, the
+* first divider stage and two latch clocks on clk0, two latch clocks on
+* clk180.
 
-* latches start in the state the pattern expects, not at their metastable point
-.ic v(d_e)=0 v(d_eb)=0.6 v(d_o)=0 v(d_ob)=0.6
+Nload_de_n    load_de    d_e     0    0    nmos_lvt   l=20n nfin=1
+Nload_de_p    load_de    d_e     vdd  vdd  pmos_lvt   l=20n nfin=1
+Nload_ee_n    load_ee    e_even  0    0    nmos_lvt   l=20n nfin=1
+Nload_ee_p    load_ee    e_even  vdd  vdd  pmos_lvt   l=20n nfin=1
+Nload_do_n    load_do    d_o     0    0    nmos_lvt   l=20n nfin=2
+Nload_do_p    load_do    d_o     vdd  vdd  pmos_lvt   l=20n nfin=2
+Nload_c0_n    load_c0    clk0    0    0    nmos_slvt  l=20n nfin=5
+Nload_c0_p    load_c0    clk0    vdd  vdd  pmos_slvt  l=20n nfin=6
+Nload_c180_n  load_c180  clk180  0    0    nmos_lvt   l=20n nfin=2
+Nload_c180_p  load_c180  clk180  vdd  vdd  pmos_lvt   l=20n nfin=1
+
+* ------------------------------------------------------------------------------
+* Wires between blocks
+* ------------------------------------------------------------------------------
+* As in the slice: summer outputs, decisions and the error bit scale with
+* wirefactor, and each decision carries its crossing wire to the other half's
+* tap-1 pair as well.
+
+Cw_sum_e_p     sum_e_p    0  {cwire*wirefactor}
+Cw_sum_e_n     sum_e_n    0  {cwire*wirefactor}
+Cw_sum_o_p     sum_o_p    0  {cwire*wirefactor}
+Cw_sum_o_n     sum_o_n    0  {cwire*wirefactor}
+Cw_d_e         d_e        0  {cwire*wirefactor}
+Cw_d_eb        d_eb       0  {cwire*wirefactor}
+Cw_d_o         d_o        0  {cwire*wirefactor}
+Cw_d_ob        d_ob       0  {cwire*wirefactor}
+Cw_tap1_d_e    d_e        0  {cwire*wirefactor}
+Cw_tap1_d_eb   d_eb       0  {cwire*wirefactor}
+Cw_tap1_d_o    d_o        0  {cwire*wirefactor}
+Cw_tap1_d_ob   d_ob       0  {cwire*wirefactor}
+Cw_e_even      e_even     0  {cwire*wirefactor}
+Cw_e_dummy     e_dummy    0  {cwire*wirefactor}
+
+Cw_vrefn       vrefn      0  {cwire}
+Cw_nbias       nbias      0  {cwire}
+Cw_ctle_p      ctle_p     0  {cwire}
+Cw_ctle_n      ctle_n     0  {cwire}
+Cw_clk_in      clk_in     0  {cwire}
+Cw_clk0        clk0       0  {cwire}
+Cw_clk180      clk180     0  {cwire}
+Cw_load_de     load_de    0  {cwire}
+Cw_load_ee     load_ee    0  {cwire}
+Cw_load_do     load_do    0  {cwire}
+Cw_load_c0     load_c0    0  {cwire}
+Cw_load_c180   load_c180  0  {cwire}
 
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
-* h1 at full scale, h2 off so that only tap 1 moves the summers, trims at
-* mid-scale, error slicer enabled at mid level.
+* h1 at full scale and h2 off, so that only tap 1 moves the summers; trims at
+* mid-scale; the error slicer enabled at level code 32.
 
 Vh1_5  h1_5  0  {vdd}
 Vh1_4  h1_4  0  {vdd}
@@ -206,211 +235,126 @@ Verr_en  err_en  0  {vdd}
 
 .control
 set noaskquit
+* The measured run takes steps of 1 ps because the kick, a move over 10 to
+* 15 ps, read 9 % low at tt and 18 % low at ff with 2 ps, against 0.5 ps. The
+* other runs need settled reads only and take 2 ps; with 3 ps ngspice stopped
+* at ff on a time step too small.
+set settled_step = 2p
+set kick_step = 1p
+
+* --------------------------------------------------------------------------
+* Slot 0 and first guess
+* --------------------------------------------------------------------------
+* The pad stays at the reference until te0 is known. The latches start at
+* even + and odd -, so at the operating point the even summer carries the tap
+* state of every launch, and the two summers differ by twice the tap-1 step.
+* A second operating point 150 mV lower gives the gains, and with them the
+* first guess of each launch's level. The odd summer's launches take the even
+* summer's level, as the two are the same circuit on the same input.
+
+tran $settled_step 360p 0 $settled_step
+let half = v(vdd)[0]/2
+meas tran first_edge when v(clk0)=$&half rise=2
+let stop = first_edge + 17*83.33335e-12 + 10e-12
+set stop_value = "$&stop"
+let stop = first_edge + 15*83.33335e-12 + 15e-12
+set stop_cal_value = "$&stop"
+let even_ref = v(sum_e_p)[0] - v(sum_e_n)[0]
+let odd_ref = v(sum_o_p)[0] - v(sum_o_n)[0]
+set even_ref_value = "$&even_ref"
+set odd_ref_value = "$&odd_ref"
+alterparam te0 = $&first_edge
+
+alterparam lev_p = -0.15
+reset
+tran 1p 1p
+let even_ref = $even_ref_value
+let odd_ref = $odd_ref_value
+let gain_e = (even_ref - (v(sum_e_p)[0] - v(sum_e_n)[0]))/0.15
+let gain_o = (odd_ref - (v(sum_o_p)[0] - v(sum_o_n)[0]))/0.15
+let tap_step = (even_ref - odd_ref)/2
+print gain_e gain_o tap_step
+if (gain_e lt 0.2) | (gain_e gt 1.2) | (gain_o lt 0.2) | (gain_o gt 1.2) | (tap_step lt 0.03)
+  echo "tap1: front-end gain or tap-1 step out of range at the operating point, no figures"
+  quit 1
+end
+let guess_ne = (-0.020 - even_ref)/gain_e
+let guess_xe = (0.020 - even_ref)/gain_e
+let guess_no = (-0.020 - even_ref)/gain_o
+let guess_xo = (0.020 - even_ref)/gain_o
+set gain_e_value = "$&gain_e"
+set gain_o_value = "$&gain_o"
+set guess_ne_value = "$&guess_ne"
+set guess_xe_value = "$&guess_xe"
+set guess_no_value = "$&guess_no"
+set guess_xo_value = "$&guess_xo"
+alterparam lev_p = 0
 
 * --------------------------------------------------------------------------
 * Calibration run
 * --------------------------------------------------------------------------
-* Two input levels per half and polarity, aimed at 40 mV and 28 mV of slicer
-* input from a nominal gain of 1.6 and h1 of 85 mV. The secant through the two
-* sampled values gives the input for 20 mV at the sampling instant.
-* Both runs take steps of up to 2 ps. Against 1 ps that moved the settling
-* time by 0.1 ps and the settled tap-1 share by 1 % at most, at tt, ss_hot
-* and ss_cold.
+* The first guess lands within about 6 mV of 20 mV, and one Newton step with
+* the operating points' gain brings each launch to within 1 mV. Reads of other
+* slots are no help here: the summers stand a few mV apart from slot to slot
+* (kick residue, tap legs' held gates), and a secant through them missed by up
+* to 5 mV.
 
-let gain = 1.6
-let h1 = 0.085
-let ya = 0.040
-let yb = 0.028
-let xepa = (ya - h1)/gain
-let xena = (h1 - ya)/gain
-let xopa = (ya + h1)/gain
-let xona = -(ya + h1)/gain
-let xepb = (yb - h1)/gain
-let xenb = (h1 - yb)/gain
-let xopb = (yb + h1)/gain
-let xonb = -(yb + h1)/gain
-alterparam xe_p = $&xepa
-alterparam xe_n = $&xena
-alterparam xo_p = $&xopa
-alterparam xo_n = $&xona
-alterparam xe_p2 = $&xepb
-alterparam xe_n2 = $&xenb
-alterparam xo_p2 = $&xopb
-alterparam xo_n2 = $&xonb
-alterparam hold = 0
+alterparam lev_ne = $guess_ne_value
+alterparam lev_xe = $guess_xe_value
+alterparam lev_no = $guess_no_value
+alterparam lev_xo = $guess_xo_value
 reset
-tran 2p 840p 0 2p
+tran $settled_step $stop_cal_value 0 $settled_step
 
 let half = v(vdd)[0]/2
+let lead = 10e-12
 let ye = v(sum_e_p) - v(sum_e_n)
 let yo = v(sum_o_p) - v(sum_o_n)
-meas tran cal_clk_e1 when v(clk0)=$&half rise=2
-meas tran cal_clk_e2 when v(clk0)=$&half rise=3
-meas tran cal_clk_e3 when v(clk0)=$&half rise=4
-meas tran cal_clk_e4 when v(clk0)=$&half rise=5
-meas tran cal_clk_o1 when v(clk180)=$&half rise=2
-meas tran cal_clk_o2 when v(clk180)=$&half rise=3
-meas tran cal_clk_o3 when v(clk180)=$&half rise=4
-meas tran cal_clk_o4 when v(clk180)=$&half rise=5
-meas tran cal_ye1 find ye at=$&cal_clk_e1
-meas tran cal_ye2 find ye at=$&cal_clk_e2
-meas tran cal_ye3 find ye at=$&cal_clk_e3
-meas tran cal_ye4 find ye at=$&cal_clk_e4
-meas tran cal_yo1 find yo at=$&cal_clk_o1
-meas tran cal_yo2 find yo at=$&cal_clk_o2
-meas tran cal_yo3 find yo at=$&cal_clk_o3
-meas tran cal_yo4 find yo at=$&cal_clk_o4
+meas tran cal_t0 when v(clk0)=$&half rise=2
+meas tran cal_t4 when v(clk0)=$&half rise=3
+meas tran cal_t11 when v(clk180)=$&half rise=5
+meas tran cal_t15 when v(clk180)=$&half rise=7
+let at = cal_t0 - lead
+meas tran cal_y0 find ye at=$&at
+let at = cal_t4 - lead
+meas tran cal_y4 find ye at=$&at
+let at = cal_t11 - lead
+meas tran cal_y11 find yo at=$&at
+let at = cal_t15 - lead
+meas tran cal_y15 find yo at=$&at
 
-* every calibration sample must already carry the intended decision
-let calsign = (cal_ye1 lt 0) & (cal_ye2 gt 0) & (cal_ye3 lt 0) & (cal_ye4 gt 0)
-let calsign = calsign & (cal_yo1 lt 0) & (cal_yo2 gt 0) & (cal_yo3 lt 0) & (cal_yo4 gt 0)
+let calsign = (cal_y0 lt 0) & (cal_y4 gt 0) & (cal_y11 gt 0) & (cal_y15 lt 0)
 if calsign = 0
-  echo "tap1: calibration decisions do not follow the pattern, no figures"
+  echo "tap1: calibration reads do not follow the pattern, no figures"
   quit 1
 end
 
-* secant per half and polarity
-let xep = xepb + (0.020 - cal_ye4)*(xepa - xepb)/(cal_ye2 - cal_ye4)
-let xen = xenb + (-0.020 - cal_ye3)*(xena - xenb)/(cal_ye1 - cal_ye3)
-let xop = xopb + (0.020 - cal_yo4)*(xopa - xopb)/(cal_yo2 - cal_yo4)
-let xon = xonb + (-0.020 - cal_yo3)*(xona - xonb)/(cal_yo1 - cal_yo3)
+let gain_e = $gain_e_value
+let gain_o = $gain_o_value
+let level_ne = $guess_ne_value + (-0.020 - cal_y0)/gain_e
+let level_xe = $guess_xe_value + (0.020 - cal_y4)/gain_e
+let level_no = $guess_no_value + (-0.020 - cal_y15)/gain_o
+let level_xo = $guess_xo_value + (0.020 - cal_y11)/gain_o
+print level_ne level_xe level_no level_xo
 
 * --------------------------------------------------------------------------
 * Measured run
 * --------------------------------------------------------------------------
-* The solved levels on every cycle. Steps launched in cycles 2 and 5 are
-* measured, each followed by a hold cycle that gives its final value.
 
-alterparam xe_p = $&xep
-alterparam xe_n = $&xen
-alterparam xo_p = $&xop
-alterparam xo_n = $&xon
-alterparam xe_p2 = $&xep
-alterparam xe_n2 = $&xen
-alterparam xo_p2 = $&xop
-alterparam xo_n2 = $&xon
-alterparam hold = 1
+alterparam lev_ne = $&level_ne
+alterparam lev_xe = $&level_xe
+alterparam lev_no = $&level_no
+alterparam lev_xo = $&level_xo
 reset
-tran 2p 1170p 0 2p
+tran $kick_step $stop_value 0 $kick_step
 
-let ui = 83.3333e-12
-let half = v(vdd)[0]/2
 let ye = v(sum_e_p) - v(sum_e_n)
 let yo = v(sum_o_p) - v(sum_o_n)
-meas tran clk_e2 when v(clk0)=$&half rise=3
-meas tran clk_e3 when v(clk0)=$&half rise=4
-meas tran clk_e5 when v(clk0)=$&half rise=6
-meas tran clk_e6 when v(clk0)=$&half rise=7
-meas tran clk_o2 when v(clk180)=$&half rise=3
-meas tran clk_o3 when v(clk180)=$&half rise=4
-meas tran clk_o5 when v(clk180)=$&half rise=6
-meas tran clk_o6 when v(clk180)=$&half rise=7
-
-* slicer input at each measured sampling instant
-meas tran vin_e2 find ye at=$&clk_e2
-meas tran vin_e5 find ye at=$&clk_e5
-meas tran vin_o2 find yo at=$&clk_o2
-meas tran vin_o5 find yo at=$&clk_o5
-
-* odd summer, steps launched by the even slicer
-let final_from = clk_e3 - 40e-12
-let final_to = clk_e3 - 5e-12
-let window_to = clk_e2 + ui
-meas tran odd2_start find yo at=$&clk_e2
-meas tran odd2_final avg yo from=$&final_from to=$&final_to
-let odd2_step = odd2_final - odd2_start
-let odd2_error = abs(yo - odd2_final)/abs(odd2_step)
-meas tran odd2_settled when odd2_error=0.1 cross=LAST from=$&clk_e2 to=$&window_to
-meas tran odd2_at_ui find yo at=$&window_to
-
-let final_from = clk_e6 - 40e-12
-let final_to = clk_e6 - 5e-12
-let window_to = clk_e5 + ui
-meas tran odd5_start find yo at=$&clk_e5
-meas tran odd5_final avg yo from=$&final_from to=$&final_to
-let odd5_step = odd5_final - odd5_start
-let odd5_error = abs(yo - odd5_final)/abs(odd5_step)
-meas tran odd5_settled when odd5_error=0.1 cross=LAST from=$&clk_e5 to=$&window_to
-meas tran odd5_at_ui find yo at=$&window_to
-
-* even summer, steps launched by the odd slicer
-let final_from = clk_o3 - 40e-12
-let final_to = clk_o3 - 5e-12
-let window_to = clk_o2 + ui
-meas tran even2_start find ye at=$&clk_o2
-meas tran even2_final avg ye from=$&final_from to=$&final_to
-let even2_step = even2_final - even2_start
-let even2_error = abs(ye - even2_final)/abs(even2_step)
-meas tran even2_settled when even2_error=0.1 cross=LAST from=$&clk_o2 to=$&window_to
-meas tran even2_at_ui find ye at=$&window_to
-
-let final_from = clk_o6 - 40e-12
-let final_to = clk_o6 - 5e-12
-let window_to = clk_o5 + ui
-meas tran even5_start find ye at=$&clk_o5
-meas tran even5_final avg ye from=$&final_from to=$&final_to
-let even5_step = even5_final - even5_start
-let even5_error = abs(ye - even5_final)/abs(even5_step)
-meas tran even5_settled when even5_error=0.1 cross=LAST from=$&clk_o5 to=$&window_to
-meas tran even5_at_ui find ye at=$&window_to
-
-* --------------------------------------------------------------------------
-* Checks and figures
-* --------------------------------------------------------------------------
-* Every step must have the expected sign and size, every slicer input must be
-* within 2 mV of 20 mV, and every step must sit inside its band one UI after
-* launch. Otherwise settle_ps is left out.
-
-let odd2_fraction = (odd2_at_ui - odd2_start)/odd2_step
-let odd5_fraction = (odd5_at_ui - odd5_start)/odd5_step
-let even2_fraction = (even2_at_ui - even2_start)/even2_step
-let even5_fraction = (even5_at_ui - even5_start)/even5_step
-let to_odd = (odd2_settled - clk_e2)*(odd2_settled - clk_e2 gt odd5_settled - clk_e5)
-let to_odd = to_odd + (odd5_settled - clk_e5)*(odd2_settled - clk_e2 le odd5_settled - clk_e5)
-let to_even = (even2_settled - clk_o2)*(even2_settled - clk_o2 gt even5_settled - clk_o5)
-let to_even = to_even + (even5_settled - clk_o5)*(even2_settled - clk_o2 le even5_settled - clk_o5)
-let settle_to_odd_ps = to_odd*1e12
-let settle_to_even_ps = to_even*1e12
-let settle = settle_to_odd_ps*(to_odd gt to_even) + settle_to_even_ps*(to_odd le to_even)
-let f1_odd = odd2_fraction*(odd2_fraction lt odd5_fraction) + odd5_fraction*(odd2_fraction ge odd5_fraction)
-let f1_even = even2_fraction*(even2_fraction lt even5_fraction) + even5_fraction*(even2_fraction ge even5_fraction)
-let a = abs(vin_e2)
-let b = abs(vin_e5)
-let c = abs(vin_o2)
-let d = abs(vin_o5)
-let ab = a*(a lt b) + b*(a ge b)
-let cd = c*(c lt d) + d*(c ge d)
-let vin_min_mv = 1e3*(ab*(ab lt cd) + cd*(ab ge cd))
-let ab = a*(a gt b) + b*(a le b)
-let cd = c*(c gt d) + d*(c le d)
-let vin_max_mv = 1e3*(ab*(ab gt cd) + cd*(ab le cd))
-let a = abs(odd2_step)
-let b = abs(odd5_step)
-let c = abs(even2_step)
-let d = abs(even5_step)
-let ab = a*(a lt b) + b*(a ge b)
-let cd = c*(c lt d) + d*(c ge d)
-let step_min_mv = 1e3*(ab*(ab lt cd) + cd*(ab ge cd))
-let fraction_low = f1_odd*(f1_odd lt f1_even) + f1_even*(f1_odd ge f1_even)
-let a = odd2_fraction
-let b = odd5_fraction
-let c = even2_fraction
-let d = even5_fraction
-let ab = a*(a gt b) + b*(a le b)
-let cd = c*(c gt d) + d*(c le d)
-let fraction_high = ab*(ab gt cd) + cd*(ab le cd)
-print vin_min_mv vin_max_mv step_min_mv settle_to_even_ps settle_to_odd_ps fraction_low fraction_high
-
-let ok = (vin_min_mv gt 18) & (vin_max_mv lt 22) & (step_min_mv gt 50)
-let ok = ok & (fraction_low gt 0.9) & (fraction_high lt 1.1)
-let ok = ok & (odd2_step lt 0) & (odd5_step gt 0) & (even2_step lt 0) & (even5_step gt 0)
-if ok = 0
-  echo "tap1: a check failed (slicer input, step size or sign, band at one UI), settle_ps not printed"
-  quit 1
-end
-echo "settle_ps = $&settle"
-echo "f1_even = $&f1_even"
-echo "f1_odd = $&f1_odd"
+let int_e = v(xslc_e.int_p) - v(xslc_e.int_n)
+let int_o = v(xslc_o.int_p) - v(xslc_o.int_n)
+let out_e = v(xslc_e.out_p) - v(xslc_e.out_n)
+let out_o = v(xslc_o.out_p) - v(xslc_o.out_n)
+wrdata tap1.dat v(vdd) v(src) v(clk0) v(clk180) ye yo int_e int_o out_e out_o v(d_e) v(d_o)
 .endc
 
 .end

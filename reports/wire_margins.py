@@ -157,7 +157,8 @@ def run_log(out, bench, corner):
     if len(folders) > 1:
         raise RecordError(f"{out}: {len(folders)} run folders for {bench} at {corner}, expected one")
     for folder in folders:
-        for name in ("command.log", "run.log"):
+        # a deck with a post script prints its figures in the post's log
+        for name in ("post.log", "command.log", "run.log"):
             if (folder / name).is_file():
                 return folder / name
     return None
