@@ -19,8 +19,8 @@
 * back at a small level, and the front end takes more than a UI to get there,
 * so the clock at the delay line's input pauses for one period (no edge at
 * slots 2-3 and 9-10) while the pad moves. At ss_hot the large level puts the
-* pad about 35 mV below the low end of the received swing, where the front
-* end's gain is still within 7 % of its gain at vref.
+* pad up to 34 mV below the low end of the received swing, where the front
+* end's gain is still within 3 % of its gain at vref.
 *
 *   slot  -2      lev_p    even +, the first edge out of the operating point
 *   slots -1..1   lev_ne   launch at slot 0, even -
@@ -293,11 +293,11 @@ alterparam lev_p = 0
 * --------------------------------------------------------------------------
 * Calibration run
 * --------------------------------------------------------------------------
-* The first guess lands within about 6 mV of 20 mV, and one Newton step with
+* The first guess lands within 10 mV of 20 mV, and one Newton step with
 * the operating points' gain brings each launch to within 1 mV. Reads of other
 * slots are no help here: the summers stand a few mV apart from slot to slot
 * (kick residue, tap legs' held gates), and a secant through them missed by up
-* to 5 mV.
+* to 7 mV.
 
 alterparam lev_ne = $guess_ne_value
 alterparam lev_xe = $guess_xe_value

@@ -589,6 +589,9 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - ctle_boost_max_fast_hot_low
      - 5.615 dB at ff temp=105 vdd=0.665
      - 5.61 dB against 6 dB on the CTLE's highest code at ff with 0.665 V and 105 C (bench ctle, pad at the low end of the swing): where fast devices meet the low supply and the hot end the switches' on-resistance and the low R and C take the top code. Three attempts are recorded in doc/attempts/ctle_boost_max_fast_hot_low.rst; the third, a decoded fourth branch, meets it (6.30 dB) but moves the lane's mismatch draw, with which the ff lane stopped in its clock deck (design notes 4.13 and 6.19). Attempts are recorded in "Attempts: CTLE top code at the crossed corners".
+   * - tap1_kick
+     - —
+     - 9.6 to 23.1 mV against 5 mV (tt 14.8, ss_hot 9.6, ss_cold 11.0, ff 23.1 mV; bench tap1, 2026-12-21 13:33 UTC, schematic): the data slicer's clock edge moves its summer output between 10 ps before the clock's 50 % crossing and the split of the slicer, most on edges with a large input (design note 3.19). The fix is to keep the slicers' kick off the summer outputs (design review DR23); no attempt is recorded yet
 
 .. list-table:: Stretch rows missed
    :header-rows: 1
@@ -624,7 +627,7 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - CTLE highest code 5.42 dB against 6 dB at ss_hot with rscale and cscale 0.85; the attempts of doc/attempts/ctle_boost_max_fast_hot_low.rst hold for this crossing too (the decoded branch gave 6.26 dB)
    * - tap1_slow_passives
      - —
-     - the tap1 bench stops on its own checks at ff with rscale and cscale 1.15, and the blocks bench with it, because it reads the summer where the slicer is already deciding at ff and its kickback has moved the output by 15 to 20 mV; a reading at 5 % of the clock edge passed there (24.9 ps) on a copy, and is not taken because it also moves the settled tap-1 fraction that the model reads at every corner (design note 4.14)
+     - the tap1 bench, which now reads the summer 10 ps before the clock's 50 % crossing, meets its settling rows at ff with rscale and cscale 1.15 (31.5 ps, 33.5 ps with doubled wire loads) and gives a kick of 30.8 mV against the 5 mV of tap1_kick (signoff sim of the make crossed configuration, 2026-12-21 13:46 UTC, design note 3.19); the blocks bench, which read the old deck and stopped with it, was not run there again
    * - offset_slow_passives
      - —
      - slicer residual after trim 8.33 mV against 8 mV at ff with rscale and cscale 1.15 (20 draws, no trim at a range end); not mended

@@ -336,8 +336,10 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
      - Decisions near the threshold flip, and the ff figures are not what
        the slicer sees
      - Not built yet. The kick is to be kept off the summer outputs.
-     - Not covered yet. The tap-1 row at every corner with the summer read
-       at the start of integration, and the lane over more draws.
+     - The project row ``tap1_kick`` (at most 5 mV at every corner) on the
+       tap1 bench, which reads the summer at the start of integration; it
+       reads 9.6 to 23.1 mV with the slicers as they stand and is open
+       (design note 3.19). The lane over more draws is not covered yet.
    * - DR24
      - The strobe receiver's tail gate is fed through a device with 0.24 V
        of drive at ss_cold, so the first clock edge comes 1.07 ns after
@@ -356,9 +358,13 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
      - The tap-1 bench drives each summer from its own ideal source and
        clocks, not the slice's shared CTLE output and clock drivers.
      - The tap-1 row can pass while the slice is slower
-     - Not built yet. Tap-1 timed on the slice's own CTLE output, clock
-       drivers and wire capacitors.
-     - Not covered yet. The tap-1 row on the new bench at every corner.
+     - Built. The tap1 bench drives the pad and times tap-1 on the slice's
+       own CTLE output, summers, slicers, wire capacitors and the delay
+       line's clock drivers, and reads each summer 10 ps before its clock's
+       50 % crossing (design note 3.19).
+     - The rows ``tap1_settle``, ``tap1_settle_wire2x`` and
+       ``tap1_settle_typical_fast`` on the new bench, met at every corner on
+       2026-12-21 (25.4 to 37.0 ps), beside the old bench's figures.
    * - DR27
      - On other mismatch draws 11 to 15 of 24 to 30 error bits disagree
        with the check's level, which is taken far from the lane's trim
