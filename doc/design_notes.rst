@@ -410,61 +410,61 @@ do.
 3.19 Tap-1 bench on the slice's own front end and clocks
 --------------------------------------------------------
 
-The tap1 bench drove each summer from an ideal source of its own through
-300 ohm, clocked the slicers from ideal sources through a bench buffer, and
-read the slicer input and the settled tap-1 share at the clock's 50 %
-crossing. At ff that instant lies inside the slicer's kick (note 9.2), and
-the shared CTLE output, the delay line's clock drivers and the crossing wires
-of the tap-1 pairs were not in the deck (design review DR26). The deck now
-drives the pad from the channel's 50 ohm with the termination off (code 31),
-the reference at code 37 and the CTLE at code 0. Both summers sit on the
-CTLE's shared output with the data slicers, the error slicer, the odd half's
-dummy and every wire capacitor of the slice, the crossing wires of the tap-1
-pairs included, and the clocks come from the delay line's own drivers at code
-0 with its input driven from a source. The divider and the deserialiser are
-replaced by inverters of their input gates, because with them the deck took
-nearly three times the CPU time.
+The tap1 bench drove each summer from an ideal source of its own through 300
+ohm, clocked the slicers from ideal sources through a bench buffer, and read
+the slicer input and the settled tap-1 share at the clock's 50 % crossing. At
+ff that instant lies inside the slicer's kick (note 9.2), and the shared CTLE
+output, the delay line's clock drivers and the crossing wires of the tap-1
+pairs were not in the deck (design review DR26). The deck now drives the pad
+from the channel's 50 ohm with the termination off (code 31), the reference at
+code 37 and the CTLE at code 0. Both summers sit on the CTLE's shared output
+with the data slicers, the error slicer, the odd half's dummy and every wire
+capacitor of the slice, the crossing wires of the tap-1 pairs included, and
+the clocks come from the delay line's own drivers at code 0 with its input
+driven from a source. The divider and the deserialiser are replaced by
+inverters of their input gates, because with them the deck took nearly three
+times the CPU time.
 
-Every summer is read 10 ps before its clock's 50 % crossing, where
-integration starts. ``settle_ps`` keeps its definition: from the launching
-clock's 50 % crossing to the last entry of the other summer into the band of
-10 % of its tap-1 step around its final value, at the full-scale h1 code with
-20 mV at the launching slicer, the worse of both halves. The summer must be
-inside the band at the receiving slicer's read, and the final value is the
-mean over the 30 ps that end two slots after the launch at the read instant.
-The settled shares ``f1_even`` and ``f1_odd``, which the block runs pass to
-the model, are read at the same instant. ``kick_mv`` is the largest move of
-either summer from its read instant to the split of its data slicer, over
-every clock edge from the first launch to the last receiving edge whose pad
-level was held from a UI before the read to the split. The split is the
-first instant at which the integration nodes stand 50 mV apart, or the
-regenerating output nodes where the integration nodes never do: for a 20 mV
-input they peak at 27 to 40 mV apart before regeneration pulls both down (tt,
-steps of 0.5 ps). The figures are computed by ``benches/tap1.py`` from the
-deck's waveforms.
+Every summer is read 10 ps before its clock's 50 % crossing, where integration
+starts. ``settle_ps`` keeps its definition. It runs from the launching clock's
+50 % crossing to the last entry of the other summer into the band of 10 % of
+its tap-1 step around its final value, at the full-scale h1 code with 20 mV at
+the launching slicer, the worse of both halves. The summer must be inside the
+band at the receiving slicer's read, and the final value is the mean over the
+30 ps that end two slots after the launch at the read instant. The settled
+shares ``f1_even`` and ``f1_odd``, which the block runs pass to the model, are
+read at the same instant. ``kick_mv`` is the largest move of either summer
+from its read instant to the split of its data slicer, over every clock edge
+from the first launch to the last receiving edge whose pad level was held from
+a UI before the read to the split. The split is the first instant at which the
+integration nodes stand 50 mV apart, or the regenerating output nodes where
+the integration nodes never do. For a 20 mV input the integration nodes peak
+at 27 to 40 mV apart before regeneration pulls both down (tt, steps of 0.5
+ps). The figures are computed by ``benches/tap1.py`` from the deck's
+waveforms.
 
 At full-scale h1 a small input only makes the decisions alternate, and a
 decision can repeat the one before it only where the summer input exceeds h1.
-The front end compresses above vref (its gain at tt falls from 0.57 at vref
-to 0.32 at the top of the swing), so every repeat is made below vref. At
-ss_hot that puts the pad at 0.26 to 0.27 V for the launches to -, 29 to 34 mV
-under the low end of the received swing, where the front end's gain is 0.435
-against 0.445 at vref (DC sweeps of the pad with the tap-1 pair held,
-2026-12-21). A launch to + needs both halves at - and a
-small input, and the front end takes more than a UI to settle, so the clock at
-the delay line's input pauses for one period before each such launch while
-the pad moves. At code 4 the CTLE's boost branch kept the summers moving two
-UI after a level change (a gain of 0.90 read between 1.5 and 2.5 UI after a
-change, against 0.60 at code 0 and 0.57 at DC), so code 0 is used. The delay line's first edge
-out of the operating point came up to 34 ps later than the edges that follow
-(ss_hot), so the slot grid starts at its second edge.
+The front end compresses above vref (its gain at tt falls from 0.57 at vref to
+0.32 at the top of the swing), so every repeat is made below vref. At ss_hot
+that puts the pad at 0.26 to 0.27 V for the launches to -, 29 to 34 mV under
+the low end of the received swing, where the front end's gain is 0.435 against
+0.445 at vref (DC sweeps of the pad with the tap-1 pair held, 2026-12-21). A
+launch to + needs both halves at - and a small input, and the front end takes
+more than a UI to settle, so the clock at the delay line's input pauses for
+one period before each such launch while the pad moves. At code 4 the CTLE's
+boost branch kept the summers moving two UI after a level change (a gain of
+0.90 read between 1.5 and 2.5 UI after a change, against 0.60 at code 0 and
+0.57 at DC), so code 0 is used. The delay line's first edge out of the
+operating point came up to 34 ps later than the edges that follow (ss_hot), so
+the slot grid starts at its second edge.
 
-Each launch's pad level is calibrated to 20 mV in a run of its own. The
-first guess comes from two operating points, with the pad at vref and 150 mV
-below it, and lands within 10 mV of 20 mV at every corner, and one Newton step
-with their gain brings each launch to 19.0 to 20.2 mV in the measured run (the
-bench fails outside 18 to 22 mV). A secant through the reads of other slots
-of the same run missed by up to 7 mV, because a summer stands 2 to 5 mV apart
+Each launch's pad level is calibrated to 20 mV in a run of its own. The first
+guess comes from two operating points, with the pad at vref and 150 mV below
+it, and lands within 10 mV of 20 mV at every corner, and one Newton step with
+their gain brings each launch to 19.0 to 20.2 mV in the measured run (the
+bench fails outside 18 to 22 mV). A secant through the reads of other slots of
+the same run missed by up to 7 mV, because a summer stands 2 to 5 mV apart
 from one slot to the next at the same level and tap state, with the kick's
 residue and the tap legs' held gates.
 
@@ -552,41 +552,41 @@ to 13:56 UTC, load average 2 to 5 on 8 cores).
      - 23.0
      - 8.2, 23.7
 
-Every settling row is met with the new deck, ``tap1_settle_typical_fast``
-at tt and ff too, and ff no longer reads the kick (25.4 against 81.2 ps). The
+Every settling row is met with the new deck, ``tap1_settle_typical_fast`` at
+tt and ff too, and ff no longer reads the kick (25.4 against 81.2 ps). The
 kick is 8.6 to 23.1 mV against the 5 mV of ``tap1_kick``, which is missed at
-every corner and listed as open, since keeping the kick off the summer
-outputs is the slicers' fix of design review DR23. The largest kicks come on
-edges with about 150 mV at the slicer, whose integration nodes split 2 to 5 ps
+every corner and listed as open, since keeping the kick off the summer outputs
+is the slicers' fix of design review DR23. The largest kicks come on edges
+with about 150 mV at the slicer, whose integration nodes split 2 to 5 ps
 before the clock's 50 % crossing (14.8 mV at tt, 23.1 mV at ff), and on the
-launches to + at ff (11.5 and 15.2 mV); the 20 mV launches to - give 3.6 to
+launches to + at ff (11.5 and 15.2 mV). The 20 mV launches to - give 3.6 to
 7.7 mV. At the slow corners the delay line's clocks take about 35 ps from 10
 to 90 %, so 10 ps before the 50 % crossing a clock has already risen by 17 to
 27 % of the supply, and the summers have begun to move (up to 11 mV at ss_hot
 before its reads), which the settled shares of up to 1.087 there hold. A
-reading tied to the clock's level would see that move; the bench keeps the
-instant of 10 ps before the crossing. At ff with resistors and capacitors
-15 % high, where the old deck stopped on its own checks (note 4.14), the
-new one gives 31.5 ps and a kick of 30.8 mV (``signoff sim`` of the crossed
+reading tied to the clock's level would see that move, but the bench keeps the
+instant of 10 ps before the crossing. At ff with resistors and capacitors 15 %
+high, where the old deck stopped on its own checks (note 4.14), the new one
+gives 31.5 ps and a kick of 30.8 mV (``signoff sim`` of the crossed
 configuration of ``make crossed``, 13:46 UTC).
 
-The measured run takes steps of at most 1 ps and the calibration runs 2 ps.
-Against steps of 0.5 ps in the measured run (hand runs of the deck with
-signoff's header, 2026-12-21) the settling time moved by at most 0.03 ps, the
-settled shares by at most 0.002 and the kick by 2 to 3 % (tt 14.76 against
+The measured run takes steps of at most 1 ps, the first-edge and calibration
+runs 2 ps. Against steps of 0.5 ps in the measured run (hand runs of the deck
+with signoff's header, 2026-12-21) the settling time moved by at most 0.03 ps,
+the settled shares by at most 0.002 and the kick by 2 to 3 % (tt 14.76 against
 15.05 mV, ff 23.14 against 23.86 mV, ss_hot 9.58 against 9.81 mV). With 2 ps
 the kick read 9 % low at tt and 18 % low at ff, and 1.5 ps, 5 % low, saved
 about a tenth of the CPU time, so neither is taken. With 3 ps the calibration
 run stopped at ff on a time step too small. The bench costs 22 to 27 CPU s a
 run here against 7 to 9 for the old deck, about three times, and is over the
-plan's 10 CPU s a run on the review's machine (about 19 here). The block
-runs read the same deck for the model's settled shares: in the blocks run at
-tt (``signoff sim signoff/havrix.toml blocks --corner tt``, 13:47 UTC,
-``build/blocks_tt``) it took 20 of the 165 CPU s of 51 decks, against about
-9 before (note 13.13), so each of the 17 block and lane runs of CI costs about
-11 CPU s more. That run gave the short channel's eye and both training times of
-the release run at tt, and a timing margin of 0.1067 against 0.1062 UI; the lane and the other corners' block runs were not run with the
-new deck.
+plan's 10 CPU s a run on the review's machine (about 19 here). The block runs
+read the same deck for the model's settled shares. In the blocks run at tt
+(``signoff sim signoff/havrix.toml blocks --corner tt``, 13:47 UTC,
+``build/blocks_tt``) it took 20 of the 165 CPU s of 51 decks, against about 9
+before (note 13.13), so each of the 17 block and lane runs of CI costs about
+11 CPU s more. That run gave the short channel's eye and both training times
+of the release run at tt, and a timing margin of 0.1067 against 0.1062 UI. The
+lane and the other corners' block runs were not run with the new deck.
 
 4 Front end
 ===========
