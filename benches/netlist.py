@@ -2,6 +2,7 @@
 # netlist.py -- per-instance cells and mismatch draws for the benches
 # ==============================================================================
 
+import hashlib
 import re
 
 import numpy as np
@@ -80,15 +81,24 @@ def device_sigma(line):
     return SIGMA_1FIN / np.sqrt(fins)
 
 
+def device_draw(seed, path, sigma):
+    """One device's threshold draw, from a generator seeded by the seed and the device's instance path.
+
+    A hash of the two, not Python's salted hash, seeds the generator, so a draw stays put when
+    devices are added or removed anywhere else and is the same in every process.
+    """
+    digest = hashlib.sha256(f"{seed}/{path.lower()}".encode()).digest()
+    return float(np.random.default_rng(int.from_bytes(digest[:16], "big")).normal(0.0, sigma))
+
+
 def drawn(text, seed):
     """The netlist with a copy of each drawn cell per instance, each FinFET given a threshold draw.
 
-    seed None gives the copies with no draw. The clock path is drawn after the data path, so that
-    a seed gives the data path the same draw with or without it. Returns (text, {copy: [(device,
+    seed None gives the copies with no draw. Each draw is keyed by the seed and the device's path
+    (instance.device), so it does not depend on netlist order. Returns (text, {copy: [(device,
     delvtrand, sigma)]}).
     """
     cells = subcircuits(text)
-    generator = None if seed is None else np.random.default_rng(seed)
     extra, draws = [], {}
     for instance, (copy, original) in INSTANCES.items():
         if original not in cells and instance in CLOCK_PATH:
@@ -98,10 +108,11 @@ def drawn(text, seed):
         ports, body = cells[original]
         lines, draws[copy] = [], []
         for line in body:
-            if line[:1] in "Nn" and generator is not None:
+            if line[:1] in "Nn" and seed is not None:
+                device = line.split()[0]
                 sigma = device_sigma(line)
-                value = float(generator.normal(0.0, sigma))
-                draws[copy].append((line.split()[0], value, sigma))
+                value = device_draw(seed, f"{instance}.{device}", sigma)
+                draws[copy].append((device, value, sigma))
                 line = f"{line} delvtrand={value:.6g}"
             lines.append(line)
         extra.append("\n".join([f".subckt {copy} {' '.join(ports)}", *lines, f".ends {copy}"]))

@@ -68,6 +68,10 @@ Nz a a vss vss nmos_lvt l=20n nfin=8
 """
 
 
+# draw of seed 1 at xsum_e.nin1 for a sigma of 1, as keyed by SHA-256 of "1/xsum_e.nin1"
+REFERENCE_DRAW = 1.2840667659924851
+
+
 class Mismatch(unittest.TestCase):
 
     def test_sigma_follows_fins(self):
@@ -88,9 +92,48 @@ class Mismatch(unittest.TestCase):
         first = netlist.drawn(CELLS, 3)[1]
         self.assertEqual(first, netlist.drawn(CELLS, 3)[1])
         self.assertNotEqual(first, netlist.drawn(CELLS, 4)[1])
-        values = [value / sigma for seed in range(300)
-                  for _, value, sigma in netlist.drawn(CELLS, seed)[1]["summer_even"][:1]]
-        self.assertAlmostEqual(float(np.std(values)), 1.0, delta=0.12)
+        for copy in ("summer_even", "slicer_even"):
+            values = [value / sigma for seed in range(400)
+                      for _, value, sigma in netlist.drawn(CELLS, seed)[1][copy][:1]]
+            self.assertAlmostEqual(float(np.mean(values)), 0.0, delta=0.15)
+            self.assertAlmostEqual(float(np.std(values)), 1.0, delta=0.1)
+
+    def test_draw_scales_with_the_device_sigma(self):
+        # Nx has nfin=1 nf=4, so 20 mV, and the draw of 1 fin keyed the same way is twice it
+        (device, value, sigma), = netlist.drawn(CELLS, 11)[1]["slicer_even"]
+        self.assertEqual(device, "Nx")
+        self.assertAlmostEqual(sigma, 0.020)
+        self.assertAlmostEqual(value, netlist.device_draw(11, "xslc_e.Nx", 0.040) / 2)
+
+    def test_copies_of_one_cell_draw_apart(self):
+        draws = netlist.drawn(CELLS, 5)[1]
+        for first, second in (("summer_even", "summer_odd"), ("slicer_even", "slicer_odd"),
+                              ("error_slicer_main", "error_slicer_dummy")):
+            for (name, value, _), (other, other_value, _) in zip(draws[first], draws[second]):
+                self.assertEqual(name, other)
+                self.assertNotEqual(value, other_value)
+
+    def test_added_device_moves_no_other_draw(self):
+        before = netlist.drawn(CELLS, 9)[1]
+        grown = CELLS.replace("R1 vdd x {100*rscale}", "Nadded x x vss vss nmos_lvt l=20n nfin=2\nR1 vdd x {100*rscale}")
+        after = netlist.drawn(grown, 9)[1]
+        for copy in ("summer_even", "summer_odd"):
+            self.assertEqual([name for name, _, _ in after[copy]], ["Nin1", "Nin2", "Nadded"])
+            self.assertEqual(after[copy][:2], before[copy])
+        for copy, devices in before.items():
+            if not copy.startswith("summer"):
+                self.assertEqual(after[copy], devices)
+
+    def test_reordered_devices_keep_their_draws(self):
+        swapped = CELLS.replace("Nin1 x a s vss nmos_slvt l=20n nfin=16   $ input pair\n", "")
+        swapped = swapped.replace("R1 vdd x", "Nin1 x a s vss nmos_slvt l=20n nfin=16\nR1 vdd x")
+        before = dict((name, value) for name, value, _ in netlist.drawn(CELLS, 2)[1]["summer_odd"])
+        after = dict((name, value) for name, value, _ in netlist.drawn(swapped, 2)[1]["summer_odd"])
+        self.assertEqual(before, after)
+
+    def test_key_is_stable_and_not_salted(self):
+        self.assertAlmostEqual(netlist.device_draw(1, "xsum_e.Nin1", 1.0), REFERENCE_DRAW, places=12)
+        self.assertEqual(netlist.device_draw(1, "xsum_e.Nin1", 1.0), netlist.device_draw(1, "XSUM_E.NIN1", 1.0))
 
     def test_no_seed_draws_nothing(self):
         text, draws = netlist.drawn(CELLS, None)
