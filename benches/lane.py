@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
-from benches import blocks, closed_loop, decks, measure, netlist, sizing, spice, stimulus  # noqa: E402
+from benches import blocks, closed_loop, decks, eout, measure, netlist, sizing, spice, stimulus  # noqa: E402
 from benches.decks import TRIM_BITS, UI, bus  # noqa: E402
 from benches.closed_loop import CODE_PORTS  # noqa: E402
 from model.receiver import TRIM_CENTRE, TRIM_MAX  # noqa: E402
@@ -36,8 +36,6 @@ MOST_LATENCY = 48
 MAX_STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 # smaller steps, tried in turn only while ngspice still stops on a time step too small
 FALLBACK_STEPS = (2.5e-12, 2e-12, 1.5e-12)
-# eout is checked only where y lies this far from the level, beyond the level's measurement error
-EOUT_DEAD_BAND = 10e-3
 # short-channel mode: the two error slicers' supply on its own ammeter, and the tap legs probed
 METERED_INSTANCES = ("xerr", "xdummy")
 METERED_SUPPLY = "vdd_err"
@@ -465,10 +463,14 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     widths = [measure.eye_width(time, wave, instants[half], halves[half][1], threshold[half], UI, 1e-12)
               for half, wave in (("even", ye), ("odd", yo))]
 
-    # each eout against its own bit's summer output and level
-    level = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
-    checked, mismatches = _check_eout(sampled, word_edges, latency, instants["even"], halves["even"][0], victim,
-                                      sample_latency, level)
+    # each eout against its own bit's summer output and the error slicer's threshold at the lane's codes
+    before = sum(runner.cpu_seconds.values())
+    level = eout.threshold(runner, codes, vdd, found["vref"]["volts"][codes["vref_code"]])
+    search_seconds = sum(runner.cpu_seconds.values()) - before
+    estimate = slicer_threshold(slicers["error"], codes["trim_err"]) + codes["level"] * slicers["error"]["level_step_v"]
+    log(f"error slicer at trim {codes['trim_err']} and level {codes['level']}: threshold {level} on y, measured in "
+        f"{search_seconds:.0f} CPU s; the block runs' offset and level step give {estimate * 1e3:.1f} mV")
+    checked, mismatches = _check_eout(sampled, latency, instants["even"], halves["even"][0], sample_latency, level)
 
     start, stop = compared_window()
     energy = measure.energy_per_bit(time, supply, vdd, start, stop, 1 / UI)
@@ -476,7 +478,8 @@ def lane_figures(runner, corner, found, codes, log, pattern="prbs7"):
     gap = abs(modelled["eye_height_v"] - height) / abs(height) * 100 if height else float("inf")
     log(f"eye height {height * 1e3:.1f} mV (worse half {worst}), model {modelled['eye_height_v'] * 1e3:.1f} mV")
     return {"errors": errors, "bits": bits, "eye_height_mv": height * 1e3, "eye_width_ui": min(widths),
-            "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches}
+            "energy_pj_bit": energy * 1e12, "model_gap_pct": gap, "eout_checked": checked, "eout_mismatches": mismatches,
+            "eout_threshold_mv": level.value * 1e3, "eout_cpu_s": search_seconds}
 
 
 def compared_window():
@@ -541,20 +544,13 @@ def _sample_latency(time, ye, yo, instants, threshold, victim):
     return best
 
 
-def _check_eout(sampled, word_edges, latency, even_instants, even_values, victim, sample_latency, level):
-    """Compare each eout with the sign of y - level of the even bit in dout6 of its word."""
+def _check_eout(sampled, latency, even_instants, even_values, sample_latency, threshold):
+    """Compare each eout with the error slicer's threshold at y of the even bit in dout6 of its word."""
     by_bit = {int(np.floor((instant - START) / UI)) - sample_latency: value
               for instant, value in zip(even_instants, even_values)}
-    checked = mismatches = 0
-    for word in range(sampled.shape[1]):
-        bit = word * 8 + 6 + latency
-        if bit not in by_bit or abs(by_bit[bit] - level) < EOUT_DEAD_BAND:
-            continue
-        checked += 1
-        mismatches += int(sampled[8, word] != int(by_bit[bit] > level))
-    if not checked:
-        raise measure.MeasurementError("no eout could be checked against its bit")
-    return checked, mismatches
+    pairs = [(int(sampled[8, word]), by_bit[word * 8 + 6 + latency]) for word in range(sampled.shape[1])
+             if word * 8 + 6 + latency in by_bit]
+    return eout.check(pairs, threshold)
 
 
 # ------------------------------------------------------------------------------
@@ -612,8 +608,8 @@ def main():
     python_seconds = own.ru_utime + own.ru_stime
     log(f"script: {python_seconds:.0f} CPU s in Python")
     if arguments.bench == "lane":
-        figures["run_cpu_s"] = block_seconds + figures["lane_cpu_s"] + python_seconds
-        log(f"lane run: {figures['run_cpu_s']:.0f} CPU s with its block runs and Python")
+        figures["run_cpu_s"] = block_seconds + figures["lane_cpu_s"] + figures["eout_cpu_s"] + python_seconds
+        log(f"lane run: {figures['run_cpu_s']:.0f} CPU s with its block runs, the error slicer's search and Python")
     elif arguments.bench == "lane_short":
         # every child counts here, the Icarus closed loop and its build too
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
