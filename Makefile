@@ -65,9 +65,13 @@ WIRE_JOBS ?= 4
 crossed:
 	$(PYTHON) reports/crossed.py $(OUT)/crossed --jobs 2
 
-# the lane at four more mismatch draws and with PRBS15 at ss_hot
+# the lane over eight mismatch draws at every corner, and with PRBS15 at ss_hot; writes doc/draws.rst
+# and prints a signoff/pending row for every stop and every run with errors. DRAW_OPTIONS picks a
+# smaller run, for example --corners tt --draws 1,2.
+DRAW_JOBS    ?= 2
+DRAW_OPTIONS ?=
 draws:
-	$(PYTHON) reports/draws.py $(OUT)/draws --jobs 2
+	$(PYTHON) reports/draws.py $(OUT)/draws --jobs $(DRAW_JOBS) $(DRAW_OPTIONS)
 
 # every margin at every corner with the wire loads as drawn and doubled, at most four runs at once;
 # writes doc/wire_margins.json and doc/wire_margins.rst, and fails when a figure is not given

@@ -1,104 +1,326 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# draws.py -- the lane over more mismatch draws and a second pattern
+# draws.py -- the lane over mismatch draws at every corner
 # ==============================================================================
 
 import argparse
+import datetime
+import math
+import re
+import shlex
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER = "ss_hot"
-# draw 1 is the lane's own and draw 2 is held by a project row
-DRAWS = (3, 4, 5, 6)
-SECOND_PATTERN = "prbs15"
+DOCUMENT = ROOT / "doc" / "draws.rst"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff")
+# draw 1 is the lane bench's own and draw 2 that of lane_draw2
+DRAWS = (1, 2, 3, 4, 5, 6, 7, 8)
+# the second pattern runs once, at this corner and draw
+SECOND_PATTERN = ("prbs15", "ss_hot", 1)
 CELLS = ["termination", "vref", "bias", "ctle", "summer", "slicer", "error_slicer",
          "strobe_rx", "delay_line", "divider", "deserialiser"]
-FIGURES = ("errors", "bits", "eye_height_mv", "eye_width_ui", "run_cpu_s")
+FIGURES = ("errors", "bits", "eye_height_mv", "eye_width_ui", "model_gap_pct", "eout_mismatches", "eout_checked",
+           "run_cpu_s")
+ASSIGNMENT = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
+FAILED = re.compile(r"^\s*lane\.py failed: (.+)$")
+TRACEBACK_END = re.compile(r"^\s*(\w+(?:Error|Exception|Interrupt)\b.*)$")
 
 
-def benches():
-    """(bench name, lane.py arguments) of every run."""
-    found = [(f"lane_draw{draw}", f"--draw {draw}") for draw in DRAWS]
-    found.append((f"lane_{SECOND_PATTERN}", f"--draw 1 --pattern {SECOND_PATTERN}"))
+class DrawsError(ValueError):
+    """A run's log that can't be read."""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Run:
+    """One lane run: a corner, a mismatch draw and the data pattern."""
+
+    def __init__(self, corner, draw, pattern="prbs7"):
+        self.corner, self.draw, self.pattern = corner, draw, pattern
+
+    @property
+    def bench(self):
+        return f"draw{self.draw}" + ("" if self.pattern == "prbs7" else f"_{self.pattern}")
+
+    @property
+    def key(self):
+        return f"{self.corner}_{self.bench}"
+
+    @property
+    def options(self):
+        return f"--draw {self.draw}" + ("" if self.pattern == "prbs7" else f" --pattern {self.pattern}")
+
+
+def runs(corners=CORNERS, draws=DRAWS):
+    """Every run of the selection: each draw at each corner, and the second pattern where selected."""
+    found = [Run(corner, draw) for draw in draws for corner in corners]
+    pattern, corner, draw = SECOND_PATTERN
+    if corner in corners and draw in draws:
+        found.append(Run(corner, draw, pattern))
     return found
 
 
-def configuration(folder):
-    """A configuration on top of the project's one, with a lane bench for each run."""
+def configuration(folder, selected):
+    """A configuration on top of the project's one, with a lane bench for each draw and pattern."""
     lines = ['include = "signoff/havrix.toml"', ""]
-    for name, options in benches():
-        lines += ["[[bench]]", f'name    = "{name}"', f'command = "python3 benches/lane.py lane {options}"',
+    for bench, options in sorted({(run.bench, run.options) for run in selected}):
+        lines += ["[[bench]]", f'name    = "{bench}"', f'command = "python3 benches/lane.py lane {options}"',
                   f"cell    = {CELLS!r}".replace("'", '"'), "minutes = 60", ""]
     path = folder / "draws.toml"
     path.write_text("\n".join(lines))
     return path
 
 
-def run(folder, config, corner, name):
-    out = folder / name
-    line = ["signoff", "sim", str(config), name, "--corner", corner, "--out", str(out), "-j", "1"]
-    log = folder / f"{name}.txt"
-    with open(log, "w") as stream:
+def bench_log(folder, run):
+    """The log that lane.py wrote for the run, or None where signoff left none."""
+    path = folder / run.key / "spec" / run.bench / run.corner / "command.log"
+    return path if path.is_file() else None
+
+
+def execute(folder, config, run):
+    """One run through signoff sim; its own output and exit status are kept beside its folder."""
+    line = ["signoff", "sim", str(config), run.bench, "--corner", run.corner, "--out", str(folder / run.key), "-j", "1"]
+    with open(folder / f"{run.key}.txt", "w") as stream:
+        stream.write(shlex.join(line) + "\n")
+        stream.flush()
         done = subprocess.run(line, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    (folder / f"{run.key}.status").write_text(f"{done.returncode}\n")
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+def parse_figures(text):
+    """The figures that a lane log prints, as {name: value}.
+
+    A figure line whose value is not a finite number, or a figure printed twice with different
+    values, makes the log unreadable.
+    """
+    if not text.strip():
+        raise DrawsError("the log is empty")
     figures = {}
     for line in text.split("\n"):
-        if line.startswith(f"{name} ") and ": " in line:
-            for pair in line.split(": ", 1)[1].split(", "):
-                key, _, value = pair.partition("=")
-                try:
-                    figures[key] = float(value.split("..")[0])
-                except ValueError:
-                    pass
-    stopped = done.returncode != 0 or any(key not in figures for key in FIGURES)
-    reason = ""
-    if stopped:
-        lines = [line.strip() for line in text.split("\n") if line.strip()]
-        reason = next((line for line in reversed(lines) if "failed" in line.lower() or "error" in line.lower()),
-                      lines[-1] if lines else "no output")
-    return {"bench": name, "out": out, "figures": figures, "stopped": stopped, "reason": reason}
+        if not (match := ASSIGNMENT.match(line)):
+            continue
+        name, value = match[1], match[2].strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise DrawsError(f"figure line not read: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise DrawsError(f"figure {name} is not a finite number: {value}")
+        if figures.get(name, number) != number:
+            raise DrawsError(f"figure {name} is printed twice with different values")
+        figures[name] = number
+    return figures
 
 
-def table(results, corner):
-    header = ["Run", "Corner", "Errors", "Bits", "Eye height (mV)", "Eye width (UI)", "CPU s", "Folder"]
+def stop_cause(text):
+    """Why a run stopped, from its log: the bench's failure line or a crash's last line, else None."""
+    lines = [line.strip() for line in text.split("\n") if line.strip()]
+    for line in reversed(lines):
+        if match := FAILED.match(line):
+            return match[1]
+    for line in reversed(lines):
+        if match := TRACEBACK_END.match(line):
+            return f"crashed: {match[1]}"
+    return None
+
+
+def outcome(text, status=None):
+    """A run's result from its log: (figures or None, cause of the stop or '').
+
+    A run counts as ran only when the log holds every figure of FIGURES and neither a failure line
+    nor a crash. status is signoff's exit status where known; a run that printed everything and
+    still exited otherwise than 0 or 1 (1 is a missed row) counts as stopped.
+    """
+    if text is None:
+        return None, "signoff left no log of the bench"
+    if cause := stop_cause(text):
+        return None, cause
+    try:
+        figures = parse_figures(text)
+    except DrawsError as error:
+        return None, f"log not read: {error}"
+    if missing := [name for name in FIGURES if name not in figures]:
+        last = [line.strip() for line in text.split("\n") if line.strip()][-1]
+        return None, f"{', '.join(missing)} not printed; the log ends: {last}"
+    if status not in (None, 0, 1):
+        return None, f"signoff exited with {status} after the figures"
+    return figures, ""
+
+
+def signoff_cause(text):
+    """Where signoff kept no log of the bench: its own last line that reads as a failure."""
+    lines = [line.strip() for line in (text or "").split("\n") if line.strip()]
+    for line in reversed(lines):
+        if re.search(r"(?i)error|failed|refus", line):
+            return line
+    return lines[-1] if lines else "signoff printed nothing"
+
+
+def result(folder, run):
+    """The outcome of a run already made in folder: {'run', 'figures', 'cause', 'status'}."""
+    status_path, output = folder / f"{run.key}.status", folder / f"{run.key}.txt"
+    if not output.is_file():
+        return {"run": run, "figures": None, "cause": "not run", "status": None}
+    status = int(status_path.read_text()) if status_path.is_file() else None
+    log = bench_log(folder, run)
+    if log is None:
+        return {"run": run, "figures": None, "status": status,
+                "cause": f"signoff left no log of the bench: {signoff_cause(output.read_text(errors='replace'))}"}
+    figures, cause = outcome(log.read_text(errors="replace"), status)
+    return {"run": run, "figures": figures, "cause": cause, "status": status}
+
+
+# ------------------------------------------------------------------------------
+# Open items and document
+# ------------------------------------------------------------------------------
+
+def pending_lines(results):
+    """A signoff/pending row for every stop, every run with errors and every run with eout mismatches."""
     rows = []
-    for result in results:
-        figures = result["figures"]
-        if result["stopped"]:
-            rows.append([result["bench"], corner, "stopped", "", "", "", "", result["out"].name])
-        else:
-            rows.append([result["bench"], corner, f"{figures['errors']:.0f}", f"{figures['bits']:.0f}",
-                         f"{figures['eye_height_mv']:.1f}", f"{figures['eye_width_ui']:.3f}",
-                         f"{figures['run_cpu_s']:.0f}", result["out"].name])
+    for found in results:
+        run, figures = found["run"], found["figures"]
+        where = f"at {run.corner} on draw {run.draw}" + ("" if run.pattern == "prbs7" else f" with {run.pattern.upper()}")
+        if figures is None:
+            rows.append((f"draws:{run.key}", f"the lane {where} stopped: {found['cause']} (make draws)"))
+            continue
+        if figures["errors"]:
+            rows.append((f"draws:{run.key}", f"{figures['errors']:.0f} errors in {figures['bits']:.0f} bits "
+                                             f"{where} (make draws)"))
+        if figures["eout_mismatches"]:
+            rows.append((f"draws:{run.key}_eout", f"{figures['eout_mismatches']:.0f} of {figures['eout_checked']:.0f} "
+                                                  f"error bits unlike their own bit {where} (make draws)"))
+    width = max((len(key) for key, _ in rows), default=0) + 2
+    return [f"{key.ljust(width)}{cause}" for key, cause in rows]
+
+
+def rst_table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def revision():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
+def document(results, command, folder, started, finished, tree):
+    title = "Havrix mismatch draws"
+    place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    lines = ["=" * len(title), title, "=" * len(title), "",
+             "This file is written by ``make draws`` (``reports/draws.py``) from its runs and is not",
+             f"edited by hand. It holds the runs of ``{command}``, made in {place}",
+             f"from {started:%Y-%m-%d %H:%M} to {finished:%Y-%m-%d %H:%M} UTC on the tree {tree}.",
+             "Each run is ``signoff sim`` of the whole lane on the schematic (the netlists of cells/",
+             "in ngspice on the ASAP7 models, no layout) at one corner and one fixed mismatch draw,",
+             "with PRBS7 on the victim unless the table names another pattern. Draw 1 is the lane",
+             "bench's own and draw 2 that of lane_draw2. Causes and remedies of failures are kept in",
+             "the design notes, section Lane benches.", ""]
+
+    lines += ["1 Runs", "======", "",
+              "The table gives each run's figures as the lane bench printed them. Eye height and",
+              "width are at the summer output on the long channel, the model gap is the model's eye",
+              "height against the transistors', and the eout columns count the error bits unlike",
+              "the error slicer's measured threshold at their own bit and the error bits checked.",
+              "CPU s is the run's own figure with its block runs.", ""]
+    rows = []
+    for found in results:
+        run, figures = found["run"], found["figures"]
+        head = [run.corner, run.draw, run.pattern.upper()]
+        if figures is None:
+            rows.append(head + ["stopped"] + [""] * 7)
+            continue
+        rows.append(head + [f"{figures['errors']:.0f}", f"{figures['bits']:.0f}", f"{figures['eye_height_mv']:.1f}",
+                            f"{figures['eye_width_ui']:.3f}", f"{figures['model_gap_pct']:.1f}",
+                            f"{figures['eout_mismatches']:.0f}", f"{figures['eout_checked']:.0f}",
+                            f"{figures['run_cpu_s']:.0f}"])
+    lines += rst_table(["Corner", "Draw", "Pattern", "Errors", "Bits", "Eye height (mV)", "Eye width (UI)",
+                        "Model gap (%)", "eout mismatches", "eout checked", "CPU s"], rows)
+
+    lines += ["", "2 Stopped runs", "==============", ""]
+    stopped = [found for found in results if found["figures"] is None]
+    if stopped:
+        lines += ["Every run that gave no figures is listed with the cause read from its log.", ""]
+        lines += rst_table(["Corner", "Draw", "Pattern", "Cause"],
+                           [[found["run"].corner, found["run"].draw, found["run"].pattern.upper(), found["cause"]]
+                            for found in stopped])
+    else:
+        lines += ["Every run gave its figures."]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def corner_list(text):
+    found = tuple(dict.fromkeys(item.strip() for item in text.split(",") if item.strip()))
+    if not found or any(corner not in CORNERS for corner in found):
+        raise SystemExit(f"draws.py: corners {text!r} must be among {', '.join(CORNERS)}")
+    return found
+
+
+def draw_list(text):
+    try:
+        found = tuple(dict.fromkeys(int(item) for item in text.split(",") if item.strip()))
+    except ValueError:
+        found = ()
+    if not found or min(found) < 1:
+        raise SystemExit(f"draws.py: draws {text!r} must be whole numbers from 1, comma-separated")
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Havrix lane over more mismatch draws and a second pattern")
+    parser = argparse.ArgumentParser(description="Havrix lane over mismatch draws at every corner")
     parser.add_argument("folder", type=Path, help="folder for the runs")
-    parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, one core each")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners to run, comma-separated")
+    parser.add_argument("--draws", default=",".join(map(str, DRAWS)), help="mismatch draws to run, comma-separated")
+    parser.add_argument("--document", type=Path, default=DOCUMENT, help="results file to write")
+    parser.add_argument("--report", action="store_true", help="write the results of the runs already in folder")
     arguments = parser.parse_args()
+    corners, draws = corner_list(arguments.corners), draw_list(arguments.draws)
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    config = configuration(folder)
+    selected = runs(corners, draws)
+    config = configuration(folder, selected)
+    command = shlex.join(["python3", "reports/draws.py", *sys.argv[1:]])
 
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda item: run(folder, config, arguments.corner, item[0]), benches()))
-    text = table(results, arguments.corner)
-    (folder / "results.rst").write_text(text + "\n")
-    print(text)
-    for result in results:
-        if result["stopped"]:
-            print(f"{result['bench']} stopped: {result['reason']}", file=sys.stderr)
-    if any(result["stopped"] for result in results):
+    started = datetime.datetime.now(datetime.timezone.utc)
+    if not arguments.report:
+        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            list(pool.map(lambda run: execute(folder, config, run), selected))
+    finished = datetime.datetime.now(datetime.timezone.utc)
+    results = [result(folder, run) for run in selected]
+    if arguments.report:
+        stamps = [(folder / f"{run.key}.txt").stat().st_mtime for run in selected if (folder / f"{run.key}.txt").is_file()]
+        if stamps:
+            started = datetime.datetime.fromtimestamp(min(stamps), datetime.timezone.utc)
+            finished = datetime.datetime.fromtimestamp(max(stamps), datetime.timezone.utc)
+    tree = revision() + (", read back later" if arguments.report else "")
+    arguments.document.write_text(document(results, command, folder, started, finished, tree))
+
+    for found in results:
+        figures = found["figures"]
+        state = (f"stopped: {found['cause']}" if figures is None else
+                 f"{figures['errors']:.0f} errors in {figures['bits']:.0f} bits, eye {figures['eye_height_mv']:.1f} mV "
+                 f"{figures['eye_width_ui']:.3f} UI, eout {figures['eout_mismatches']:.0f} of {figures['eout_checked']:.0f}")
+        print(f"{found['run'].key:24s} {state}")
+    print(f"results written to {arguments.document}")
+    if rows := pending_lines(results):
+        print("for signoff/pending:")
+        print("\n".join(rows))
         sys.exit(1)
 
 

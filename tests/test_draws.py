@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_draws.py -- lane runs over mismatch draws: logs, open items, document
+# ==============================================================================
+
+import datetime
+import tempfile
+import unittest
+from pathlib import Path
+
+from reports import draws
+
+CASES = Path(__file__).resolve().parent / "cases"
+RAN = (CASES / "draws_ran.txt").read_text()
+ERRORS = (CASES / "draws_errors.txt").read_text()
+STOPPED = (CASES / "draws_stopped.txt").read_text()
+CRASHED = (CASES / "draws_crashed.txt").read_text()
+TRUNCATED = (CASES / "draws_truncated.txt").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Selection
+# ------------------------------------------------------------------------------
+
+class Selection(unittest.TestCase):
+
+    def test_whole_run_covers_every_corner_and_draw(self):
+        selected = draws.runs()
+        self.assertEqual(len(selected), 8 * 4 + 1)
+        self.assertEqual({run.corner for run in selected}, {"tt", "ss_hot", "ss_cold", "ff"})
+        self.assertTrue({1, 2} <= {run.draw for run in selected})
+        self.assertEqual([(run.corner, run.draw) for run in selected if run.pattern == "prbs15"], [("ss_hot", 1)])
+
+    def test_smaller_run_keeps_the_second_pattern_only_where_selected(self):
+        self.assertEqual([run.key for run in draws.runs(("tt",), (1, 2))], ["tt_draw1", "tt_draw2"])
+        self.assertIn("ss_hot_draw1_prbs15", [run.key for run in draws.runs(("ss_hot",), (1,))])
+
+    def test_options_pick_corners_and_draws(self):
+        self.assertEqual(draws.corner_list("tt, ff,tt"), ("tt", "ff"))
+        self.assertEqual(draws.draw_list("2,1,2"), (2, 1))
+
+    def test_unknown_corner_or_garbled_draws_fail(self):
+        for text in ("", "tt,fs", "TT"):
+            with self.subTest(text=text), self.assertRaises(SystemExit):
+                draws.corner_list(text)
+        for text in ("", "1,x", "0", "-2", "1.5"):
+            with self.subTest(text=text), self.assertRaises(SystemExit):
+                draws.draw_list(text)
+
+    def test_benches_do_not_take_the_project_bench_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = draws.configuration(Path(folder), draws.runs(("ss_hot",), (1, 2))).read_text()
+        self.assertIn('name    = "draw2"', text)
+        self.assertIn('command = "python3 benches/lane.py lane --draw 1 --pattern prbs15"', text)
+        self.assertNotIn('"lane_draw2"', text)
+        self.assertEqual(text.count("[[bench]]"), 3)
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+class Logs(unittest.TestCase):
+
+    def test_clean_run_known_answer(self):
+        figures, cause = draws.outcome(RAN, 0)
+        self.assertEqual(cause, "")
+        self.assertEqual(figures["errors"], 0)
+        self.assertEqual(figures["bits"], 256)
+        self.assertAlmostEqual(figures["eye_height_mv"], 120.428)
+        self.assertAlmostEqual(figures["eye_width_ui"], 0.744)
+        self.assertAlmostEqual(figures["model_gap_pct"], 8.56546)
+        self.assertEqual((figures["eout_mismatches"], figures["eout_checked"]), (0, 29))
+
+    def test_run_with_errors_keeps_its_figures(self):
+        figures, cause = draws.outcome(ERRORS, 1)
+        self.assertEqual(cause, "")
+        self.assertEqual((figures["errors"], figures["eout_mismatches"]), (3, 2))
+
+    def test_stopped_run_gives_the_bench_failure(self):
+        self.assertEqual(draws.outcome(STOPPED, 1),
+                         (None, "the odd slicer did not decide both ways on the clock decks"))
+
+    def test_failure_after_figures_still_stops(self):
+        figures, cause = draws.outcome(RAN + "lane.py failed: lane: the transient stopped at 3.1 ns of 27.4\n", 1)
+        self.assertIsNone(figures)
+        self.assertEqual(cause, "lane: the transient stopped at 3.1 ns of 27.4")
+
+    def test_crash_gives_its_last_line(self):
+        self.assertEqual(draws.outcome(CRASHED, 1), (None, "crashed: KeyError: 'lane'"))
+
+    def test_cut_off_log_names_what_is_missing(self):
+        figures, cause = draws.outcome(TRUNCATED, None)
+        self.assertIsNone(figures)
+        self.assertTrue(cause.startswith("eye_height_mv, eye_width_ui, model_gap_pct"), cause)
+        self.assertTrue(cause.endswith("the log ends: eye_hei"), cause)
+
+    def test_garbled_figure_stops_the_run(self):
+        for bad in ("eye_height_mv = 120.4mV", "eye_height_mv = nan", "eye_height_mv = inf", "eye_height_mv ="):
+            with self.subTest(bad=bad):
+                figures, cause = draws.outcome(RAN.replace("eye_height_mv = 120.428", bad), 0)
+                self.assertIsNone(figures)
+                self.assertTrue(cause.startswith("log not read"), cause)
+
+    def test_figure_printed_twice_differently_stops_the_run(self):
+        figures, cause = draws.outcome(RAN + "errors = 1\n", 0)
+        self.assertIsNone(figures)
+        self.assertIn("printed twice", cause)
+
+    def test_empty_or_missing_log_stops_the_run(self):
+        self.assertEqual(draws.outcome(" \n", 0), (None, "log not read: the log is empty"))
+        self.assertEqual(draws.outcome(None, 1), (None, "signoff left no log of the bench"))
+
+    def test_signoff_failure_after_the_figures_stops_the_run(self):
+        self.assertEqual(draws.outcome(RAN, 2), (None, "signoff exited with 2 after the figures"))
+
+
+class Folder(unittest.TestCase):
+    """result() on a run folder laid out as signoff sim leaves it."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="havrix-draws-"))
+        self.run = draws.Run("tt", 3)
+
+    def write(self, log=None, output="signoff sim ...\n", status=0):
+        (self.folder / f"{self.run.key}.txt").write_text(output)
+        (self.folder / f"{self.run.key}.status").write_text(f"{status}\n")
+        if log is not None:
+            path = self.folder / self.run.key / "spec" / "draw3" / "tt" / "command.log"
+            path.parent.mkdir(parents=True)
+            path.write_text(log)
+
+    def test_run_read_from_its_bench_log(self):
+        self.write(RAN)
+        found = draws.result(self.folder, self.run)
+        self.assertEqual((found["figures"]["bits"], found["cause"], found["status"]), (256, "", 0))
+
+    def test_run_not_made_is_listed(self):
+        self.assertEqual(draws.result(self.folder, self.run)["cause"], "not run")
+
+    def test_run_without_a_bench_log_takes_signoff_words(self):
+        self.write(None, "SIGNOFF ERROR: no bench draw3 in draws.toml\n", 2)
+        found = draws.result(self.folder, self.run)
+        self.assertIsNone(found["figures"])
+        self.assertIn("SIGNOFF ERROR: no bench draw3", found["cause"])
+
+
+# ------------------------------------------------------------------------------
+# Open items and document
+# ------------------------------------------------------------------------------
+
+def results():
+    return [{"run": draws.Run("tt", 1), "figures": draws.outcome(RAN)[0], "cause": "", "status": 0},
+            {"run": draws.Run("ss_hot", 5), "figures": None, "status": 1,
+             "cause": "the odd slicer did not decide both ways on the clock decks"},
+            {"run": draws.Run("ff", 4), "figures": draws.outcome(ERRORS)[0], "cause": "", "status": 0},
+            {"run": draws.Run("ss_hot", 1, "prbs15"), "figures": draws.outcome(RAN)[0], "cause": "", "status": 0}]
+
+
+class OpenItems(unittest.TestCase):
+
+    def test_every_stop_and_every_run_with_errors_is_listed(self):
+        rows = draws.pending_lines(results())
+        self.assertEqual([row.split()[0] for row in rows], ["draws:ss_hot_draw5", "draws:ff_draw4", "draws:ff_draw4_eout"])
+        self.assertIn("stopped: the odd slicer did not decide both ways on the clock decks", rows[0])
+        self.assertIn("3 errors in 256 bits at ff on draw 4", rows[1])
+        self.assertIn("2 of 29 error bits", rows[2])
+
+    def test_rows_read_as_pending_rows(self):
+        for row in draws.pending_lines(results()):
+            key, _, cause = row.partition("  ")
+            self.assertRegex(key, r"^draws:\w+$")
+            self.assertTrue(cause.strip())
+
+    def test_clean_runs_give_no_row(self):
+        self.assertEqual(draws.pending_lines(results()[:1]), [])
+
+
+class Document(unittest.TestCase):
+
+    def setUp(self):
+        start = datetime.datetime(2026, 12, 21, 13, 0, tzinfo=datetime.timezone.utc)
+        self.text = draws.document(results(), "python3 reports/draws.py build/robust/draws --jobs 2",
+                                   draws.ROOT / "build" / "robust" / "draws", start,
+                                   start + datetime.timedelta(hours=3), "abc1234")
+
+    def test_names_its_generator_command_date_and_tree(self):
+        self.assertIn("``make draws`` (``reports/draws.py``)", self.text)
+        self.assertIn("``python3 reports/draws.py build/robust/draws --jobs 2``", self.text)
+        self.assertIn("from 2026-12-21 13:00 to 2026-12-21 16:00 UTC on the tree abc1234", self.text)
+
+    def test_every_run_has_a_row_and_the_stop_its_cause(self):
+        lines = self.text.split("\n")
+        self.assertEqual(len([line for line in lines if line.startswith(("tt ", "ss_hot ", "ff "))]), 5)
+        self.assertRegex(self.text, r"(?m)^ss_hot\s+5\s+PRBS7\s+stopped$")
+        self.assertRegex(self.text, r"(?m)^ss_hot\s+5\s+PRBS7\s+the odd slicer did not decide both ways")
+        self.assertRegex(self.text, r"(?m)^ff\s+4\s+PRBS7\s+3\s+256\s+120\.4\s+0\.744\s+8\.6\s+2\s+29\s+368$")
+        self.assertRegex(self.text, r"(?m)^ss_hot\s+1\s+PRBS15\s+0\s+256")
+
+    def test_no_stop_says_so(self):
+        text = draws.document(results()[:1], "c", draws.ROOT, datetime.datetime.now(datetime.timezone.utc),
+                              datetime.datetime.now(datetime.timezone.utc), "t")
+        self.assertIn("Every run gave its figures.", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
