@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import json
 import math
 import re
 import shlex
@@ -15,6 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCUMENT = ROOT / "doc" / "draws.rst"
+# the command, tree, selection and times of a run, kept in its folder
+RECORD = "run.json"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff")
 # draw 1 is the lane bench's own and draw 2 that of lane_draw2
 DRAWS = (1, 2, 3, 4, 5, 6, 7, 8)
@@ -220,8 +223,9 @@ def document(results, command, folder, started, finished, tree):
     place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     lines = ["=" * len(title), title, "=" * len(title), "",
              "This file is written by ``make draws`` (``reports/draws.py``) from its runs and is not",
-             f"edited by hand. It holds the runs of ``{command}``, made in {place}",
-             f"from {started:%Y-%m-%d %H:%M} to {finished:%Y-%m-%d %H:%M} UTC on the tree {tree}.",
+             f"edited by hand. The runs were made in {place} by the command below, from",
+             f"{started:%Y-%m-%d %H:%M} to {finished:%Y-%m-%d %H:%M} UTC on the tree {tree}.", "", "::", "",
+             f"    {command}", "",
              "Each run is ``signoff sim`` of the whole lane on the schematic (the netlists of cells/",
              "in ngspice on the ASAP7 models, no layout) at one corner and one fixed mismatch draw,",
              "with PRBS7 on the victim unless the table names another pattern. Draw 1 is the lane",
@@ -281,6 +285,25 @@ def draw_list(text):
     return found
 
 
+def read_record(folder):
+    """The command, tree, selection and times that a run left in folder."""
+    path = folder / RECORD
+    try:
+        record = json.loads(path.read_text())
+        started = datetime.datetime.fromisoformat(record["started"])
+        selection = (tuple(record["corners"]), tuple(record["draws"]))
+        command, tree = str(record["command"]), str(record["tree"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"draws.py: {path} can't be read ({error}), so the runs' command and tree are unknown")
+    finished = record.get("finished")
+    if finished is None:
+        stamps = [stamp.stat().st_mtime for stamp in folder.glob("*.status")]
+        finished = datetime.datetime.fromtimestamp(max(stamps), datetime.timezone.utc) if stamps else started
+    else:
+        finished = datetime.datetime.fromisoformat(finished)
+    return command, tree, selection, started, finished
+
+
 def main():
     parser = argparse.ArgumentParser(description="Havrix lane over mismatch draws at every corner")
     parser.add_argument("folder", type=Path, help="folder for the runs")
@@ -288,29 +311,30 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners to run, comma-separated")
     parser.add_argument("--draws", default=",".join(map(str, DRAWS)), help="mismatch draws to run, comma-separated")
     parser.add_argument("--document", type=Path, default=DOCUMENT, help="results file to write")
-    parser.add_argument("--report", action="store_true", help="write the results of the runs already in folder")
+    parser.add_argument("--report", action="store_true",
+                        help="write the results of the runs already in folder, with the selection they were made with")
     arguments = parser.parse_args()
-    corners, draws = corner_list(arguments.corners), draw_list(arguments.draws)
     folder = arguments.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    selected = runs(corners, draws)
-    config = configuration(folder, selected)
-    command = shlex.join(["python3", "reports/draws.py", *sys.argv[1:]])
 
-    started = datetime.datetime.now(datetime.timezone.utc)
-    if not arguments.report:
+    if arguments.report:
+        command, tree, (corners, draws), started, finished = read_record(folder)
+        selected = runs(corners, draws)
+    else:
+        corners, draws = corner_list(arguments.corners), draw_list(arguments.draws)
+        folder.mkdir(parents=True, exist_ok=True)
+        command, tree = shlex.join(["python3", "reports/draws.py", *sys.argv[1:]]), revision()
+        started = datetime.datetime.now(datetime.timezone.utc)
+        record = {"command": command, "tree": tree, "started": started.isoformat(), "corners": corners, "draws": draws}
+        (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+        selected = runs(corners, draws)
+        config = configuration(folder, selected)
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             list(pool.map(lambda run: execute(folder, config, run), selected))
-    finished = datetime.datetime.now(datetime.timezone.utc)
-    results = [result(folder, run) for run in selected]
-    if arguments.report:
-        stamps = [(folder / f"{run.key}.txt").stat().st_mtime for run in selected if (folder / f"{run.key}.txt").is_file()]
-        if stamps:
-            started = datetime.datetime.fromtimestamp(min(stamps), datetime.timezone.utc)
-            finished = datetime.datetime.fromtimestamp(max(stamps), datetime.timezone.utc)
-    tree = revision() + (", read back later" if arguments.report else "")
-    arguments.document.write_text(document(results, command, folder, started, finished, tree))
+        finished = datetime.datetime.now(datetime.timezone.utc)
+        (folder / RECORD).write_text(json.dumps(record | {"finished": finished.isoformat()}, indent=1) + "\n")
 
+    results = [result(folder, run) for run in selected]
+    arguments.document.write_text(document(results, command, folder, started, finished, tree))
     for found in results:
         figures = found["figures"]
         state = (f"stopped: {found['cause']}" if figures is None else

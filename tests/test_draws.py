@@ -2,10 +2,15 @@
 # test_draws.py -- lane runs over mismatch draws: logs, open items, document
 # ==============================================================================
 
+import contextlib
 import datetime
+import io
+import json
+import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from reports import draws
 
@@ -144,6 +149,56 @@ class Folder(unittest.TestCase):
         self.assertIn("SIGNOFF ERROR: no bench draw3", found["cause"])
 
 
+class Report(unittest.TestCase):
+    """main() --report on a folder of runs: the record of the run, the document and the exit status."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="havrix-draws-"))
+        record = {"command": "python3 reports/draws.py build/x --corners tt --draws 1,3", "tree": "abc1234",
+                  "started": "2026-12-21T13:00:00+00:00", "finished": "2026-12-21T13:20:00+00:00",
+                  "corners": ["tt"], "draws": [1, 3]}
+        (self.folder / draws.RECORD).write_text(json.dumps(record))
+        for run, log in ((draws.Run("tt", 1), RAN), (draws.Run("tt", 3), STOPPED)):
+            (self.folder / f"{run.key}.txt").write_text("signoff sim ...\n")
+            (self.folder / f"{run.key}.status").write_text("0\n")
+            path = self.folder / run.key / "spec" / run.bench / "tt" / "command.log"
+            path.parent.mkdir(parents=True)
+            path.write_text(log)
+
+    def main(self, *options):
+        document = self.folder / "draws.rst"
+        output = io.StringIO()
+        with mock.patch.object(sys, "argv", ["draws.py", str(self.folder), "--report", "--document", str(document),
+                                             *options]), contextlib.redirect_stdout(output):
+            try:
+                draws.main()
+                status = 0
+            except SystemExit as stop:
+                status = stop.code
+        return status, output.getvalue(), document.read_text() if document.is_file() else None
+
+    def test_stop_is_written_and_listed_and_fails(self):
+        status, output, text = self.main()
+        self.assertEqual(status, 1)
+        self.assertIn("draws:tt_draw3  the lane at tt on draw 3 stopped: the odd slicer did not decide", output)
+        self.assertIn("python3 reports/draws.py build/x --corners tt --draws 1,3", text)
+        self.assertIn("2026-12-21 13:00 to 2026-12-21 13:20 UTC on the tree abc1234", text)
+        self.assertRegex(text, r"(?m)^tt\s+3\s+PRBS7\s+the odd slicer did not decide both ways on the clock decks$")
+
+    def test_selection_comes_from_the_record(self):
+        _, output, _ = self.main("--corners", "ff", "--draws", "7")
+        self.assertIn("tt_draw1 ", output)
+        self.assertNotIn("ff_draw7", output)
+
+    def test_missing_or_garbled_record_fails(self):
+        (self.folder / draws.RECORD).write_text("{garbled")
+        self.assertIsInstance(self.main()[0], str)
+        (self.folder / draws.RECORD).unlink()
+        status, _, text = self.main()
+        self.assertIn("can't be read", status)
+        self.assertIsNone(text)
+
+
 # ------------------------------------------------------------------------------
 # Open items and document
 # ------------------------------------------------------------------------------
@@ -185,8 +240,9 @@ class Document(unittest.TestCase):
 
     def test_names_its_generator_command_date_and_tree(self):
         self.assertIn("``make draws`` (``reports/draws.py``)", self.text)
-        self.assertIn("``python3 reports/draws.py build/robust/draws --jobs 2``", self.text)
-        self.assertIn("from 2026-12-21 13:00 to 2026-12-21 16:00 UTC on the tree abc1234", self.text)
+        self.assertIn("\n    python3 reports/draws.py build/robust/draws --jobs 2\n", self.text)
+        self.assertIn("in build/robust/draws by the command below", self.text)
+        self.assertIn("2026-12-21 13:00 to 2026-12-21 16:00 UTC on the tree abc1234", self.text)
 
     def test_every_run_has_a_row_and_the_stop_its_cause(self):
         lines = self.text.split("\n")
