@@ -635,17 +635,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - —
      - the blocks bench at ss with 0.735 V and 0 C stops in its clock deck: the clocks are found running, then clk0 gives no edge in the first segment's measured period (make crossed and a rerun of that bench, 2026-12-20); cause not found. On another draw at ss_cold the strobe receiver started 1.6 ns after wck_en because its tail-bias pass device (lvt, 2 fins) sits near threshold; an slvt device started it at 0.59 ns but the ff clock deck then lost its operating point, so it is not taken (design note 6.18)
 
-.. list-table:: Mismatch draws outside CI
-   :header-rows: 1
-   :widths: 20 20 60
-
-   * - Item
-     - Figure in the record's run
-     - Reason
-   * - eout_reference
-     - —
-     - on draw 3 at ss_hot (make draws) 16 of 31 eout bits disagree with the check's level, which takes the level step from a trim search far from the lane's trim code; the error slicer and word order are right (design note 3.17), and the lane's own draws give no mismatch
-
 .. list-table:: Budgets of the plan not met
    :header-rows: 1
    :widths: 20 20 60
@@ -658,7 +647,7 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - clk0-to-clk180 spacing outside +-3 ps of half a period on 8 of 20 mismatch draws at tt, worst 6.24 ps (make clock-spacing, design note 6.14)
    * - error_level_range
      - —
-     - the error slicer's level decides up to about 150 mV at the summer output (about 125 mV at ff) against 0 to 200 mV; the trained level sits at codes 19 to 25 (design note 8.6)
+     - the error slicer's level decides up to about 150 mV at the summer output (about 125 mV at ff) against 0 to 200 mV; the trained level sits at codes 19 to 25, and with the error slicer's trim 26 codes above its centre the level stopped deciding one between codes 12 and 16 at tt (design notes 8.6 and 3.20)
    * - delay_line
      - —
      - 54 devices against 30, and a step above 4 ps at both slow corners (design notes 6.1 and 6.17)

@@ -393,7 +393,8 @@ The model also reads that level step, so the level code that training gives
 puts the error slicer near half the amplitude the model aims for (about
 47 mV against 86 mV in that ss_hot run). The sign-sign loops of h1 and h2
 need only the sign of the error, so this moves the trained level, not the
-taps' convergence; it is not changed here.
+taps' convergence; it is not changed here. Note 3.20 gives the cause of the
+search deck's stop and the check that replaced this one.
 
 3.18 Lane operating point with the strobe receiver enabled
 ----------------------------------------------------------
@@ -406,6 +407,160 @@ source stepping had failed, and a copy of the deck converged with ``wck_en``
 low. The lane deck now finds its operating point with ``wck_en`` low and
 raises it at 50 ps, before the strobe starts at 100 ps, as the clock decks
 do.
+
+3.19 Mismatch draws followed netlist order
+------------------------------------------
+
+Each device's threshold draw was the next number of one generator seeded with
+the draw's seed, taken in netlist order, so a device added to one cell moved
+the draw of every device after it. The CTLE's fourth boost branch of note
+4.13 was refused for that reason, because it put the lane on another draw on
+which the ff clock deck stopped. Each device now takes its draw from a
+generator of its own, seeded from the SHA-256 hash of the seed and the
+device's instance path (``1/xsum_e.nin1`` for the even summer's Nin1 in
+draw 1), not from Python's salted hash. A device added, removed or moved in
+one cell leaves every other draw in place, and the two copies of a cell draw
+apart. Unit tests add a device to the summer and check every other draw, the
+sigma and mean over 400 seeds, the scaling with fins, and the two copies of
+each cell.
+
+Every draw is new with this change: draw 1 of the lane, draw 2 of
+``lane_draw2`` and seeds 101 to 120 of the offset bench. The offset bench was
+run at every corner on the tree of commit c34869e on 2026-12-21 (schematic,
+``signoff sim signoff/havrix.toml offset --corner C --out build/offset_C -j 1``,
+one run after another), and the table gives its figures with the bench's own
+CPU seconds and the wall time of each run.
+
+=======  =============  ==============  ============  ==================  ======  ======
+Corner   Residual (mV)  Raw sigma (mV)  Raw max (mV)  Trim range (sigma)  CPU s   Wall s
+=======  =============  ==============  ============  ==================  ======  ======
+tt       2.57           27.3            79.2          6.25                299     308
+ss_hot   2.45           26.0            75.8          6.15                269     276
+ss_cold  3.04           26.2            74.6          6.42                304     311
+ff       3.10           28.2            78.8          6.06                276     282
+=======  =============  ==============  ============  ==================  ======  ======
+
+Every offset row is met at every corner, with no trim at a range end and
+the trim steps unchanged (1.56 to 1.70 mV). The raw sigma is 26 to 28 mV
+against 28 to 30 mV on the old seeds in the release run of 2026-12-21.
+
+The lane benches were run on the tree of commit 3dfaca6 on 2026-12-21
+(schematic, ``signoff sim signoff/havrix.toml BENCH --corner C --out
+build/NAME -j 1``, at most two at once). The lane at tt runs its row at
+doubled wire loads too. The table gives the figures as the benches printed
+them, with each run's own CPU figure (block runs, lane transient, the error
+slicer's search of note 3.20 and Python; for lane_short the closed loop too).
+
+===================  =======  ======  ===========  ==========  =========  ============  =====
+Bench and corner     Errors   Bits    Eye (mV)     Width (UI)  Gap (%)    eout          CPU s
+===================  =======  ======  ===========  ==========  =========  ============  =====
+lane, tt             0        256     120.4        0.744       8.6        0 of 29       339
+lane, tt, wire 2x    0        256     119.0        0.756       8.1        0 of 31       327
+lane_draw2, ss_cold  0        256     97.4         0.780       12.3       0 of 31       329
+lane_short, tt       0        256     107.3                                             285
+===================  =======  ======  ===========  ==========  =========  ============  =====
+
+Every row that these runs hold is met, the new rows ``eout_bit_order_draw2``
+and ``eout_checked_draw2`` among them. The lane at tt gave 0.368 pJ a bit
+against 0.315 pJ on the old draw in the release run, inside the 1.5 pJ limit,
+and lane_short 0.301 pJ. The one row that the new draw 1 missed was
+``eout_bit_order`` with the old reference of note 3.17. A first lane run at tt
+on commit c34869e, before the check of note 3.20, gave 4 of 21 error bits
+unlike the block runs' level of 70.1 mV, all of them ones at y between 54.9
+and 59.1 mV, while the error slicer's threshold measured since is 47.9 mV.
+The lane at the other corners, the blocks bench and lane_short away from tt,
+and the planted faults were not run on the new draws in this round.
+
+3.20 Error bits checked at the error slicer's measured threshold
+----------------------------------------------------------------
+
+The eout check of note 3.17 took the error slicer's level from the block
+runs' level step, which is read far from the lane's trim code, and so gave
+mismatches on every draw but the project's. The pad search that was to
+replace it stopped at every corner, because the error slicer decided 0 with
+the pad at VDD. The cause was found by running the lane at tt on the tree of
+that search (commit aa275ba, the strobe receiver's lvt pass device, draw 1 of
+the old order, ``signoff sim ... lane --corner tt --at wirefactor=1``,
+2026-12-21). The other corners were not run again. The lane trained the error slicer's trim to 154 and its level to
+23, and the search stopped with the slicer at 0 at both ends of its range. In
+copies of the search deck at those codes the error slicer decided 0 at every
+pad level, with y at 129 mV by the operating point (pad at VDD) and still at
+206 mV (pad driven to 0.9 V, past the received swing). At level 8 the decision turned between 46
+and 75 mV, at level 12 between 75 and 103 mV, and at levels 16 and 20 it
+never turned up to the pad at VDD. With the trim 26 codes above its centre,
+the trim pair already takes part of the imbalance that the level pair needs,
+so the level's working range (note 8.6) ends between codes 12 and 16. The
+lane's own 32 error bits on that run were all 0, 17 of them on ones with y up
+to 121.7 mV, so the search deck was right. The level that the earlier check
+computed from the block runs, 144.7 mV on that run, lay above every sample, so
+that check would have found no mismatch there with an error slicer that never
+decided one. The search deck
+holds no strobe receiver, so the receiver could act only through the clock
+phases that training ran on and hence through the trained codes.
+
+The check now measures the error slicer's threshold on y at the lane's own
+trim and level codes. Each deck holds the slice's front end, summers and
+slicers at those codes with the termination and taps off, the pad driven from
+50 ohm, and bench clocks. It reads the error slicer's decision at the second
+even edge and y at that edge's 50 % crossing, where the lane reads y, so the
+kick of the slicers is in both. Both ends of the pad range (100 mV below vref,
+and VDD, the highest level the pad reaches in the lane) are decided first,
+then 8 halvings place the threshold to under 1 mV of y. Where both ends give
+the same decision the threshold lies beyond the received swing, and the
+check keeps it as a bound. Bits whose y lies 10 mV or more on the side of the
+bound are checked, and the others are left out, so a slicer out of its range
+is still checked against its own behaviour and ``eout_checked`` shows how many
+bits that left. The lane prints the threshold (``eout_threshold_mv``) and the
+search's CPU time (``eout_cpu_s``). The measurement is in benches/eout.py with
+unit tests for a known threshold, both bounds, an inverted slicer, a y that
+does not rise with the pad, and garbled or missing answers.
+
+The search takes 10 decks and cost 11.7 to 17.2 CPU s a run here, 4 to 5 %
+of a lane run of 327 to 379 CPU s, against the lane's budget of about 530 CPU s
+on this machine (280 on the review's machine). The table gives the measured
+thresholds against the block runs' estimate and the check's result on every
+run of this round.
+
+=========================  =====  =====  ==============  =============  ===========
+Run                        Trim   Level  Threshold (mV)  Estimate (mV)  eout
+=========================  =====  =====  ==============  =============  ===========
+lane, tt                   103    17     47.9            70.1           0 of 29
+lane, tt, wire 2x          103    17     48.6            71.2           0 of 31
+lane_draw2, ss_cold        132    17     33.3            46.2           0 of 31
+make draws, tt, draw 2     131    20     44.3            64.5           0 of 32
+=========================  =====  =====  ==============  =============  ===========
+
+No error bit disagrees with its own bit on either project draw, at tt and
+ss_cold, so the eout check holds and the open item ``draws:eout_reference``
+is taken off. The model still reads the block runs' level step, so the level
+that training gives can leave the error slicer's working range where the
+trim sits well above its centre, as on the old tree above. The check then
+holds only on one side, and the level loop in silicon would walk the code
+down. This is the model's level step of note 3.17, not changed here.
+
+3.21 Lane over draws at every corner
+------------------------------------
+
+``make draws`` (reports/draws.py) now runs the lane at every corner over eight
+draws (1 to 8, the project's two among them), and at draw 1 with PRBS15 at
+ss_hot as before, outside CI. It takes ``--jobs``, ``--corners`` and
+``--draws`` (``make draws DRAW_OPTIONS="--corners tt --draws 1,2"`` for a
+smaller run) and writes the document Havrix mismatch draws (doc/draws.rst)
+with each run's errors, bits, eye height and width, model gap, error bits
+unlike their own bit and error bits checked. A run that stops is listed with
+the cause read from its own log, and every stop and every run with errors
+or error-bit mismatches is printed as a row ready for the open list under
+``draws:``. The run's command, tree and selection are kept in its folder, so
+``--report`` can write the document again from the runs.
+
+A smoke run of two draws at tt (``make draws OUT=build/smoke2
+DRAW_OPTIONS="--corners tt --draws 1,2"``, two runs at once, commit 739d486,
+2026-12-21 13:27 to 13:34 UTC, schematic) gave no error in 256 bits on either
+draw, eyes of 120.4 and 127.3 mV, widths of 0.744 and 0.780 UI, model gaps of
+8.6 and 5.0 %, and no error bit unlike its own bit (29 and 32 checked), in 362
+and 373 CPU s a run and 400 s of wall time. That run is the one in
+doc/draws.rst. An earlier smoke run on commit 35bb313 gave the same figures.
+The recorded run of eight draws at every corner is not made in this round.
 
 4 Front end
 ===========
