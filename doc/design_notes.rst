@@ -474,29 +474,33 @@ and the planted faults were not run on the new draws in this round.
 3.20 Error bits checked at the error slicer's measured threshold
 ----------------------------------------------------------------
 
-The eout check of note 3.17 took the error slicer's level from the block
-runs' level step, which is read far from the lane's trim code, and so gave
-mismatches on every draw but the project's. The pad search that was to
-replace it stopped at every corner, because the error slicer decided 0 with
-the pad at VDD. The cause was found by running the lane at tt on the tree of
-that search (commit aa275ba, the strobe receiver's lvt pass device, draw 1 of
-the old order, ``signoff sim ... lane --corner tt --at wirefactor=1``,
-2026-12-21). The other corners were not run again. The lane trained the error slicer's trim to 154 and its level to
-23, and the search stopped with the slicer at 0 at both ends of its range. In
-copies of the search deck at those codes the error slicer decided 0 at every
-pad level, with y at 129 mV by the operating point (pad at VDD) and still at
-206 mV (pad driven to 0.9 V, past the received swing). At level 8 the decision turned between 46
-and 75 mV, at level 12 between 75 and 103 mV, and at levels 16 and 20 it
-never turned up to the pad at VDD. With the trim 26 codes above its centre,
-the trim pair already takes part of the imbalance that the level pair needs,
-so the level's working range (note 8.6) ends between codes 12 and 16. The
-lane's own 32 error bits on that run were all 0, 17 of them on ones with y up
-to 121.7 mV, so the search deck was right. The level that the earlier check
+The eout check of note 3.17 took the error slicer's level from the block runs'
+level step, which is read far from the lane's trim code, and so gave
+mismatches on every draw but the project's. The pad search that was to replace
+it stopped at every corner, because the error slicer decided 0 with the pad at
+VDD. The cause was found by running the lane at tt on the tree of that search
+(commit aa275ba, the strobe receiver's lvt pass device, draw 1 of the old
+order, ``signoff sim ... lane --corner tt --at wirefactor=1``, 2026-12-21).
+The other corners were not run again. The lane trained the error slicer's trim
+to 154 and its level to 23, and the search stopped with the slicer at 0 at
+both ends of its range. In copies of the search deck at those codes the error
+slicer decided 0 at every pad level, with y at 129 mV by the operating point
+(pad at VDD) and still at 206 mV (pad driven to 0.9 V, past the received
+swing). At level 8 the decision turned between 46 and 75 mV, at level 12
+between 75 and 103 mV, and at levels 16 and 20 it never turned up to the pad
+at VDD. At the centre trim (128) the same slicer decided one at level 23
+already with y at 46 mV. The level's working range (note 8.6) therefore
+depends on the trim code. With the trim 26 codes above its centre, which this
+draw's offset asks for, the trim pair already takes part of the imbalance that
+the level pair needs, and the range ends between codes 12 and 16.
+
+The lane's own 32 error bits on that run were all 0, 17 of them on ones with y
+up to 121.7 mV, so the search deck was right. The level that the earlier check
 computed from the block runs, 144.7 mV on that run, lay above every sample, so
 that check would have found no mismatch there with an error slicer that never
-decided one. The search deck
-holds no strobe receiver, so the receiver could act only through the clock
-phases that training ran on and hence through the trained codes.
+decided one. The search deck holds no strobe receiver, so the receiver could
+act only through the clock phases that training ran on and hence through the
+trained codes.
 
 The check now measures the error slicer's threshold on y at the lane's own
 trim and level codes. Each deck holds the slice's front end, summers and
