@@ -15,7 +15,8 @@ review's worked cases on the plan, not runs of this design; a figure of this
 design names its run. The review of the first lane and of the revised plan
 added DR9 to DR21, and the review of the lane with its logic flow added DR22
 to DR30. Their failing cases are that review's runs and its worked cases on
-the revised plan. DR23 to DR29 belong to later parts and say so.
+the revised plan. DR23 to DR29 belong to later parts, and each says whether
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -364,15 +365,24 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
        with the check's level, which is taken far from the lane's trim
        code.
      - The error slicer is unchecked on every draw but one
-     - Not built yet. The error slicer's threshold measured at the lane's
-       own codes.
-     - Not covered yet. The eout rows at the second draw.
+     - The error slicer's threshold is searched on the summer output at the
+       lane's own trim and level codes, and each error bit is checked
+       against it (design note 3.20).
+     - Project rows ``eout_bit_order`` and ``eout_checked`` on every lane
+       run, and ``eout_bit_order_draw2`` and ``eout_checked_draw2`` at
+       ss_cold. On 2026-12-21 no error bit disagreed in the lane at tt
+       (0 of 29) or at the second draw at ss_cold (0 of 31).
+       ``make draws`` prints the eout figures of every draw.
    * - DR28
      - Mismatch draws follow netlist order, so a device added to one cell
        moves every later draw.
      - Design fixes are refused for the wrong reason
-     - Not built yet. Draws keyed by instance path and seed.
-     - Not covered yet. A unit test and ``make draws`` over eight draws.
+     - Each device's draw is keyed by the seed and its instance path
+       through SHA-256 (design note 3.19).
+     - Unit tests in ``tests/test_benches.py`` (an added device moves no
+       other draw, the sigma, both copies of a cell). ``make draws`` runs
+       the lane over eight draws at every corner; only a smoke run of two
+       draws at tt is recorded so far (doc/draws.rst).
    * - DR29
      - About twenty unregulated CMOS stages give the clock path 0.14 to
        0.52 ps/mV, and the clk0-to-clk180 spacing is off by up to 6.24 ps
