@@ -45,24 +45,44 @@ Csink_bias  sink_bias  vss        {500f*cscale}
 * Degeneration and boost
 * ------------------------------------------------------------------------------
 
-* Each boost branch is a capacitor in series with a resistor and its switch.
-* The resistor caps what a branch can add at 6 GHz, which keeps the top code
-* at 6 dB or more at ss_hot while the low steps stay under 1.5 dB at tt. The
-* weights are not binary because the boost in dB grows slower than the branch
-* conductance. Each switch is part of its branch resistance and counts in the
-* weight. Ctop sits above the plain divider ratio to lift every code by the
-* same amount, so that code 0 is just under 0 dB at ss_cold.
+* Each boost branch is a capacitor in series with a resistor and its switch,
+* and each switch is part of its branch resistance. The weights are not binary
+* because the boost in dB grows slower than the branch conductance, and they
+* are set for steps of about 1.45 dB at tt. The capacitors are large enough
+* that every branch is mostly resistive at 6 GHz, so low capacitors (the
+* fast-passives crossing) take little of the top code. Ctop sits above the
+* plain divider ratio to lift every code by the same amount, so that code 0 is
+* just under 0 dB at ss_cold.
 Rdegen   source_in   source_ref  {520*rscale}
 
-Cboost0  source_in  boost_cap0  {37.8f*cscale}
-Rboost0  boost_cap0  boost_sw0  {1.55k*rscale}
-Nboost0  boost_sw0   ctle_code0  source_ref  vss  nmos_slvt l=20n nfin=18  $ about 0.5 kohm on at tt, part of the branch
-Cboost1  source_in  boost_cap1  {65.1f*cscale}
-Rboost1  boost_cap1  boost_sw1  {609*rscale}
-Nboost1  boost_sw1   ctle_code1  source_ref  vss  nmos_slvt l=20n nfin=34  $ about 0.25 kohm on at tt, part of the branch
-Cboost2  source_in  boost_cap2  {143f*cscale}
-Rboost2  boost_cap2  boost_sw2  {238*rscale}
-Nboost2  boost_sw2   ctle_code2  source_ref  vss  nmos_slvt l=20n nfin=71  $ about 0.12 kohm on at tt, part of the branch
+Cboost0  source_in   boost_cap0  {62f*cscale}
+Rboost0  boost_cap0  boost_sw0   {1.88k*rscale}
+Nboost0  boost_sw0   ctle_code0  source_ref  vss  nmos_slvt l=20n nfin=30   $ 0.27 kohm on at tt, under a fifth of the branch at ss_hot
+Cboost1  source_in   boost_cap1  {105f*cscale}
+Rboost1  boost_cap1  boost_sw1   {760*rscale}
+Nboost1  boost_sw1   ctle_code1  source_ref  vss  nmos_slvt l=20n nfin=55   $ 0.15 kohm on at tt, a fifth of the branch at ss_hot
+Cboost2  source_in   boost_cap2  {220f*cscale}
+Rboost2  boost_cap2  boost_sw2   {310*rscale}
+Nboost2  boost_sw2   ctle_code2  source_ref  vss  nmos_slvt l=20n nfin=110  $ 75 ohm on at tt, under a quarter of the branch at ss_hot
+
+* The fourth branch is on for codes 6 and 7 only. With three binary branches
+* the steps above code 4 shrank to about 0.6 dB at tt, and the top code fell
+* short of 6 dB at the fast-hot-low and fast-passives crossings. Two switches
+* in series decode the two bits without logic.
+Cboost3     source_in   boost_cap3  {200f*cscale}
+Rboost3     boost_cap3  boost_sw3   {950*rscale}
+Nboost3_hi  boost_sw3   ctle_code2  boost_mid3  vss  nmos_slvt l=20n nfin=120  $ 0.14 kohm on at tt for the pair
+Nboost3_lo  boost_mid3  ctle_code1  source_ref  vss  nmos_slvt l=20n nfin=120  $ matched to Nboost3_hi
+
+* A bleed holds each switch node at source_ref. An off switch leaves its node
+* on sub-picoamp leakage, and at ss_cold the operating point then converged
+* only through ngspice's transient fallback. The bleeds add about 0.01 dB to
+* code 0.
+Rbleed0     boost_sw0   source_ref  {1meg*rscale}
+Rbleed1     boost_sw1   source_ref  {1meg*rscale}
+Rbleed2     boost_sw2   source_ref  {1meg*rscale}
+Rbleed3     boost_sw3   source_ref  {1meg*rscale}
+Rbleed3_mid boost_mid3  source_ref  {1meg*rscale}
 
 * ------------------------------------------------------------------------------
 * Common-gate output stage
@@ -114,9 +134,12 @@ Cw_source_rep  source_rep  vss  {cwire}
 Cw_boost_cap0  boost_cap0  vss  {cwire}
 Cw_boost_cap1  boost_cap1  vss  {cwire}
 Cw_boost_cap2  boost_cap2  vss  {cwire}
+Cw_boost_cap3  boost_cap3  vss  {cwire}
 Cw_boost_sw0   boost_sw0   vss  {cwire}
 Cw_boost_sw1   boost_sw1   vss  {cwire}
 Cw_boost_sw2   boost_sw2   vss  {cwire}
+Cw_boost_sw3   boost_sw3   vss  {cwire}
+Cw_boost_mid3  boost_mid3  vss  {cwire}
 Cw_cal_b       cal_b       vss  {cwire}
 Cw_outp        outp        vss  {cwire}
 Cw_outn        outn        vss  {cwire}
