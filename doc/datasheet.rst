@@ -325,6 +325,10 @@ fast_passives   ss_hot with rscale and cscale 0.85         CTLE top code 5.42 dB
 slow_passives   ff with rscale and cscale 1.15             ctle met; slicer residual 8.33 mV; the tap1 and blocks benches stopped
 ==============  =========================================  ==================================================================================
 
+The CTLE of design note 4.15, taken after those runs, gives 6.37 dB on its top code at fast_hot_low
+and 6.25 dB at fast_passives (single-bench ``signoff sim`` of the ctle bench at those crossings,
+2026-12-21, commit c121c98, schematic).
+
 6 Electrical and logic characteristics
 ======================================
 
@@ -586,9 +590,9 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - Item
      - Figure in the record's run
      - Reason
-   * - ctle_boost_max_fast_hot_low
-     - 5.615 dB at ff temp=105 vdd=0.665
-     - 5.61 dB against 6 dB on the CTLE's highest code at ff with 0.665 V and 105 C (bench ctle, pad at the low end of the swing): where fast devices meet the low supply and the hot end the switches' on-resistance and the low R and C take the top code. Three attempts are recorded in doc/attempts/ctle_boost_max_fast_hot_low.rst; the third, a decoded fourth branch, meets it (6.30 dB) but moves the lane's mismatch draw, with which the ff lane stopped in its clock deck (design notes 4.13 and 6.19). Attempts are recorded in "Attempts: CTLE top code at the crossed corners".
+   * - eout_bit_order
+     - 0 bits at tt
+     - 9 of 27 error bits unlike the check's level at ss_hot (bench lane, draw 1), against none before: the CTLE's fourth boost branch added two devices, and the lane's draw, given out in netlist order, moved on every later device, on which the check's level is wrong (design notes 3.17 and 4.15); a copy of the lane that kept every other device's draw gave none of 32. The lane was not run at the other corners with this CTLE
 
 .. list-table:: Stretch rows missed
    :header-rows: 1
@@ -619,9 +623,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - Item
      - Figure in the record's run
      - Reason
-   * - ctle_fast_passives
-     - —
-     - CTLE highest code 5.42 dB against 6 dB at ss_hot with rscale and cscale 0.85; the attempts of doc/attempts/ctle_boost_max_fast_hot_low.rst hold for this crossing too (the decoded branch gave 6.26 dB)
    * - tap1_slow_passives
      - —
      - the tap1 bench stops on its own checks at ff with rscale and cscale 1.15, and the blocks bench with it, because it reads the summer where the slicer is already deciding at ff and its kickback has moved the output by 15 to 20 mV; a reading at 5 % of the clock edge passed there (24.9 ps) on a copy, and is not taken because it also moves the settled tap-1 fraction that the model reads at every corner (design note 4.14)

@@ -675,7 +675,8 @@ lane's fixed mismatch draw on every later device, because the draw is given
 out in netlist order, and with that draw the lane at ff stopped in its clock
 deck (note 6.19), so the branch is not in this cell yet. The row
 ``ctle_boost_max_fast_hot_low`` stays missed and on the open list, and the
-attempts are recorded in doc/attempts.
+attempts are recorded in doc/attempts. Note 4.15 takes a fourth branch into
+the cell.
 
 4.14 Tap-1 bench read the slicer's kickback at slow passives
 ------------------------------------------------------------
@@ -694,6 +695,204 @@ ss_cold, about 8 ps more than this bench because the window starts earlier).
 That reading also moves the settled tap-1 fraction that the model reads at
 every corner, so it is not taken in this round, and the crossing stays on the
 open list.
+
+4.15 Fourth boost branch for the top code
+-----------------------------------------
+
+The CTLE now has a fourth boost branch of 200 fF and 950 ohm, switched by two
+devices of 120 fins in series on ctle_code2 and ctle_code1, so that it is on
+for codes 6 and 7 only. With three binary branches the steps above code 4
+were only 0.44 to 0.64 dB at tt, and the top code could not be raised
+without a larger step lower down (note 4.13). The three binary branches were
+reweighted around the new one for steps of at most 1.46 dB at tt. Their
+switches went from 18, 34 and 71 fins to 30, 55 and 110, because the switch's
+on-resistance at ss_hot and the low supply took much of each branch, and
+their capacitors from 37.8, 65.1 and 143 fF to 62, 105 and 220 fF, which
+leaves every branch mostly resistive at 6 GHz, so that the low capacitors of
+fast_passives take less of the top code. No branch carries DC current, so
+the CTLE's DC gain, output common mode, saturation margins and power are
+unchanged.
+
+The table compares the cell before and after the change. Code 7 is the least
+boost over the three pad levels, code 0 the greatest, and the step the
+largest between neighbouring codes with the pad near vref. The locked corners
+and the project row's setting (ff at 0.665 V and 105 C) come from ``signoff
+sim signoff/havrix.toml ctle`` at each corner, and the crossings from
+``signoff sim`` of the ctle bench at the corners of the configuration that
+``benches/crossed.py`` writes (2026-12-21, commits 76417f5 before and c121c98
+after, schematic).
+
+.. list-table:: CTLE boost at 6 GHz before and after the fourth branch
+   :header-rows: 1
+
+   * - Corner
+     - Code 7 before (dB)
+     - Code 7 after (dB)
+     - Code 0 before (dB)
+     - Code 0 after (dB)
+     - Step before (dB)
+     - Step after (dB)
+   * - tt
+     - 6.51
+     - 7.14
+     - -0.22
+     - -0.21
+     - 1.49
+     - 1.46
+   * - ss_hot
+     - 6.10
+     - 6.64
+     - -0.19
+     - -0.18
+     - 1.39
+     - 1.37
+   * - ss_cold
+     - 6.22
+     - 6.97
+     - -0.04
+     - -0.03
+     - 1.35
+     - 1.38
+   * - ff
+     - 6.32
+     - 7.16
+     - -0.26
+     - -0.25
+     - 1.43
+     - 1.52
+   * - fast_hot_low
+     - 5.61
+     - 6.37
+     - -0.25
+     - -0.24
+     - 1.27
+     - 1.36
+   * - fast_passives
+     - 5.42
+     - 6.25
+     - -0.13
+     - -0.12
+     - 1.16
+     - 1.30
+   * - slow_cold_high
+     - 6.45
+     - 7.17
+     - -0.05
+     - -0.03
+     - 1.40
+     - 1.42
+   * - slow_passives
+     - 7.03
+     - 7.45
+     - -0.34
+     - -0.33
+     - 1.74
+     - 1.64
+
+The step is held at tt, where the plan sets it. At ff the step from code 5 to
+code 6 is now 1.52 dB. At slow_passives the old figures of code 0 at the low
+end of the swing came from the false operating point of note 4.16, while its
+code 7 and its step did not.
+
+Each variant below was tried on a copy of the cell with the bleeds of note
+4.16, in copies of the ctle bench's deck at the locked corners and the two
+crossings. All but the first had their four branch sizes (capacitor and
+switch scaled up, resistor down, together) solved for steps of 1.45 dB at tt.
+The table gives code 7 at the two crossings and the largest step at tt.
+
+.. list-table:: Fourth-branch variants
+   :header-rows: 1
+
+   * - Variant
+     - fast_hot_low (dB)
+     - fast_passives (dB)
+     - Step at tt (dB)
+   * - Fourth branch of 90 fF and 1 kohm, 60 fins, on the old branches
+     - 6.16
+     - 5.96
+     - 1.48
+   * - Switches 3 times wider
+     - 6.15
+     - 6.19
+     - 1.45
+   * - Switches 6 times wider
+     - 5.93
+     - 6.14
+     - 1.45
+   * - Switches 2 times wider
+     - 6.21
+     - 6.17
+     - 1.45
+   * - Switches 2 times wider, capacitors doubled (taken, then rounded)
+     - 6.35
+     - 6.25
+     - 1.46
+   * - Switches 2 times wider, capacitors 4 times
+     - 6.41
+     - 6.28
+     - 1.45
+   * - Fourth branch on code 7 only, three switches in series
+     - 6.33
+     - 6.31
+     - 1.45
+
+Wider switches than three times lost top code at fast_hot_low. Capacitors four
+times larger gained 0.03 dB for twice the capacitance and move every branch's
+zero further down, and a branch on code 7 alone needs a third series switch
+for no gain at fast_hot_low, so neither was taken.
+
+The lane at ss_hot with the new cell (``signoff sim signoff/havrix.toml lane
+--corner ss_hot``, 2026-12-21, commit c121c98, schematic, mismatch draw 1)
+gave no error in 256 bits, an eye of 93.7 mV and 0.78 UI with CTLE code 4 on
+the long channel, and no error and 94.2 mV with doubled wire loads. It
+missed the project row ``eout_bit_order``, with 9 of 27 error bits unlike the
+check's level, and its model gap grew to 15.3 %. The lane's draw still
+follows netlist order (finding DR28 of the design review), so the branch's
+two devices moved every later device's draw, and the error-bit check is
+known to be wrong on other draws (note 3.17). A copy of the lane bench whose
+netlist script drew the two new devices from a stream of their own, so that
+every other device kept its draw, gave no error, 94.1 mV and 0.756 UI, a
+model gap of 6.5 % and none of 32 error bits unlike the level. The lane was
+not run at the other corners with the new cell. The fourth branch of note
+4.13 also added two devices, and on its draw the lane at ss_cold stopped on
+a late clock start (note 6.18) and the lane at ff in its clock deck (note
+6.19).
+
+4.16 Operating point through ngspice's transient fallback
+---------------------------------------------------------
+
+At ss_cold the ctle bench reached two of its 39 operating points only through
+ngspice's transient fallback, after gmin stepping and source stepping had
+failed. Both were the AC runs at code 4 with the pad near vref, and two more
+operating points needed source stepping. The cause was the node between each
+boost resistor and its switch. With the switch off that node has no DC path
+but the switch's leakage. At ss_cold, with code 0 and the driver at -0.1 V,
+Nboost0 carried 0.39 pA in its channel, 0.17 and 0.85 pA of drain and source
+GIDL and 0.24 and 0.34 pA through its gate, with conductances of 2 to 20 pS,
+close to ngspice's gmin of 1 pS. The node sat at 0.213 V against 0.266 V on
+source_ref, where the solver rather than the circuit put it, and the matrix
+then held conductances about ten decades apart.
+
+The same conditioning gave a wrong operating point with no warning. At
+slow_passives the old cell's operating point at code 0 with the pad at the
+low end put the pad at 0.268 V with 5.90 mA in the driver, while code 7 with
+the same drive gave 0.327 V and 7.36 mA, and the pad's level does not depend
+on the code. The bench read its low-end figures there from that point (pad
+0.268 V, least saturation margin 108.5 mV against 144.7 mV now).
+
+A 1 Mohm bleed now ties every switch node, and the fourth branch's middle
+node, to source_ref, where an off switch with no current would leave it. The
+bleeds add about 0.01 dB to code 0. On copies of the bench's deck at 36
+settings (ss, tt and ff at 0, 50 and 105 C and 0.665 and 0.735 V, with
+rscale and cscale at 0.85 and 1.15 or the reverse) the old cell needed source
+stepping 4 times and the transient fallback twice in 1,404 operating points,
+all at ss, 0 C and 0.665 V. The same cell with the bleeds alone, and the new
+cell, needed neither. The new cell also ran the bench at every locked corner
+and crossing without either. Its single-corner runs took 19.7 CPU s for the
+four corners against 25.3 CPU s, most of it at ss_cold (5.4 CPU s against
+10.7 CPU s). Most operating points of the deck are still reached through
+dynamic gmin stepping, as they are for the termination and reference without
+the CTLE and summers.
 
 5 Summer and slicers
 ====================
@@ -1569,6 +1768,32 @@ on a copy and ``build/faults_ctle_base``). The same slip left every row of
 the ``blocks`` bench met at tt (``build/faults_boost_vss_blocks``, copy). The
 model chose CTLE code 3 for both channels, the short channel's eye width
 was 0.859 UI, and training took 16.0 and 15.9 us.
+
+The patch was remade on Nboost2's line in the CTLE of note 4.15 and still
+fails the row at every corner, as the table below gives (``signoff run
+signoff/havrix.toml --only =spec --items=ctle_boost_max -j 1 --seed 0`` on a
+patched copy and on the tree, 2026-12-21, schematic). The whole faults check
+was not run for it, because that check reruns every fault, the flow's among
+them.
+
+.. list-table:: Boost at 6 GHz, highest code, with the CTLE of note 4.15 (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Without (dB)
+     - With (dB)
+   * - tt
+     - 7.14
+     - 3.85
+   * - ss_hot
+     - 6.64
+     - 3.36
+   * - ss_cold
+     - 6.97
+     - 3.71
+   * - ff
+     - 7.16
+     - 3.99
 
 10.2 clk180 driver on the clk0 driver's stage
 ---------------------------------------------

@@ -48,3 +48,25 @@ draw the lane at ss_cold first stopped on a late clock start (design note
 6.18) and the lane at ff then stopped in its long-channel clock
 deck on unsteady even-slicer decisions (design note 6.19), whose cause is not
 found. The branch waits for that clock-deck fault to be understood.
+
+4 Taken into the design
+=======================
+
+The decoded fourth branch of attempt 3 was taken into ``cells/ctle.sp`` with
+new sizes (design note 4.15): 200 fF and 950 ohm, switched by two devices of
+120 fins, with the three binary branches reweighted around it (switches of
+30, 55 and 110 fins, capacitors of 62, 105 and 220 fF) for steps of at most
+1.46 dB at tt. Every boost switch node also has a 1 Mohm bleed to source_ref,
+which the operating point needs at ss_cold (design note 4.16). Code 7 gives
+6.37 dB at fast_hot_low, 6.25 dB at fast_passives and 6.64 to 7.16 dB at the
+locked corners, and code 0 at most -0.03 dB (single-bench ``signoff sim`` runs
+of 2026-12-21 on commit c121c98, schematic). The row
+``ctle_boost_max_fast_hot_low`` is met and has left the open list, and so has
+the fast_passives crossing.
+
+The lane's mismatch draw still follows netlist order in this design, so the
+branch's two devices move every later draw, as in attempt 3. The lane at
+ss_hot with it gave no error in 256 bits and an eye of 93.7 mV, but missed
+the error-bit check (design note 4.15), which held with every other device's
+draw kept. The lanes at ss_cold and ff, which stopped on attempt 3's draw,
+were not run.

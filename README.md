@@ -143,18 +143,19 @@ fault must fail. The results are listed below.
 
 The record is that of a whole run made with `--release`, which fails every open item instead of
 listing it, so it ends SIGNOFF FAIL where a run without it ends SIGNOFF OPEN; the figures and
-checks are otherwise the same. Its one failed row, `ctle_boost_max_fast_hot_low`, is on the open
-list. In that run (2026-12-21 09:48 UTC, commit 1f753c4) the lane's codes at tt were odt 11,
-vref_code 39, ctle_code 6 and dly 21, chosen by the model, and trims 149, 157 and 153, level 22,
-h1 6 and h2 0, found by the RTL around the model in 12,900 controller cycles (17.2 us). The
-model's own training, run beside it, agreed within one code at every corner. Over the corners h1
-adapts to 4 to 9 codes against post-cursors 1 of 5.4 to 10.9 mV, and h2 to 0 against post-cursors
-2 of -1.1 to -4.5 mV that a subtracting tap cannot cancel. The model's eye with the DFE on is
-96.4 mV at ss_hot against 79.4 mV with it off. The technique's own figure is printed by every
-`blocks` and `lane` run: at tt sign-sign LMS on the model converged to h1 6, h2 0 and level 22
-after offset trim, and to level 36 without it, a level biased by the error slicer's untrimmed
-offset. The logic's closed loop cost 7.1 to 9.3 CPU s for both channels in that run's `blocks`
-runs.
+checks are otherwise the same. Its one failed row, `ctle_boost_max_fast_hot_low`, was then on the
+open list. The CTLE of design note 4.15, taken after that run, meets it with 6.37 dB (single-bench
+`signoff sim`, 2026-12-21, commit c121c98, schematic). In that run (2026-12-21 09:48 UTC, commit
+1f753c4) the lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the
+model, and trims 149, 157 and 153, level 22, h1 6 and h2 0, found by the RTL around the model in
+12,900 controller cycles (17.2 us). The model's own training, run beside it, agreed within one code
+at every corner. Over the corners h1 adapts to 4 to 9 codes against post-cursors 1 of 5.4 to 10.9
+mV, and h2 to 0 against post-cursors 2 of -1.1 to -4.5 mV that a subtracting tap cannot cancel. The
+model's eye with the DFE on is 96.4 mV at ss_hot against 79.4 mV with it off. The technique's own
+figure is printed by every `blocks` and `lane` run: at tt sign-sign LMS on the model converged to h1
+6, h2 0 and level 22 after offset trim, and to level 36 without it, a level biased by the error
+slicer's untrimmed offset. The logic's closed loop cost 7.1 to 9.3 CPU s for both channels in that
+run's `blocks` runs.
 
 Short-channel mode was run on the whole transistor slice by the bench `lane_short` in the same
 run. At each corner the RTL trained one slice on the short channel around the model, and
