@@ -325,6 +325,10 @@ fast_passives   ss_hot with rscale and cscale 0.85         CTLE top code 5.42 dB
 slow_passives   ff with rscale and cscale 1.15             ctle met; slicer residual 8.33 mV; the tap1 and blocks benches stopped
 ==============  =========================================  ==================================================================================
 
+The CTLE of design note 4.15, taken after those runs, gives 6.37 dB on its top code at fast_hot_low
+and 6.25 dB at fast_passives (single-bench ``signoff sim`` of the ctle bench at those crossings,
+2026-12-21, commit c121c98, schematic).
+
 6 Electrical and logic characteristics
 ======================================
 
@@ -586,12 +590,12 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - Item
      - Figure in the record's run
      - Reason
-   * - ctle_boost_max_fast_hot_low
-     - 5.615 dB at ff temp=105 vdd=0.665
-     - 5.61 dB against 6 dB on the CTLE's highest code at ff with 0.665 V and 105 C (bench ctle, pad at the low end of the swing): where fast devices meet the low supply and the hot end the switches' on-resistance and the low R and C take the top code. Three attempts are recorded in doc/attempts/ctle_boost_max_fast_hot_low.rst; the third, a decoded fourth branch, meets it (6.30 dB) but moves the lane's mismatch draw, with which the ff lane stopped in its clock deck (design notes 4.13 and 6.19). Attempts are recorded in "Attempts: CTLE top code at the crossed corners".
+   * - eout_bit_order
+     - 0 bits at tt
+     - 9 of 27 error bits unlike the check's level at ss_hot (bench lane, draw 1), against none before: the CTLE's fourth boost branch added two devices, and the lane's draw, given out in netlist order, moved on every later device, on which the check's level is wrong (design notes 3.17 and 4.15); a copy of the lane that kept every other device's draw gave none of 32. The lane was not run at the other corners with this CTLE
    * - tap1_kick
      - —
-     - 9.6 to 23.1 mV against 5 mV (tt 14.8, ss_hot 9.6, ss_cold 11.0, ff 23.1 mV; bench tap1, 2026-12-21 13:33 UTC, schematic): the data slicer's clock edge moves its summer output between 10 ps before the clock's 50 % crossing and the split of the slicer, most on edges with a large input (design note 3.19). The fix is to keep the slicers' kick off the summer outputs (design review DR23); no attempt is recorded yet
+     - 9.6 to 23.1 mV against 5 mV (tt 14.8, ss_hot 9.6, ss_cold 11.0, ff 23.1 mV; bench tap1, 2026-12-21 13:33 UTC, schematic): the data slicer's clock edge moves its summer output between 10 ps before the clock's 50 % crossing and the split of the slicer, most on edges with a large input (design note 3.22). The fix is to keep the slicers' kick off the summer outputs (design review DR23); no attempt is recorded yet
 
 .. list-table:: Stretch rows missed
    :header-rows: 1
@@ -622,12 +626,9 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - Item
      - Figure in the record's run
      - Reason
-   * - ctle_fast_passives
-     - —
-     - CTLE highest code 5.42 dB against 6 dB at ss_hot with rscale and cscale 0.85; the attempts of doc/attempts/ctle_boost_max_fast_hot_low.rst hold for this crossing too (the decoded branch gave 6.26 dB)
    * - tap1_slow_passives
      - —
-     - the tap1 bench, which now reads the summer 10 ps before the clock's 50 % crossing, meets its settling rows at ff with rscale and cscale 1.15 (31.5 ps, 33.5 ps with doubled wire loads) and gives a kick of 30.8 mV against the 5 mV of tap1_kick (signoff sim of the make crossed configuration, 2026-12-21 13:46 UTC, design note 3.19); the blocks bench, which read the old deck and stopped with it, was not run there again
+     - the tap1 bench, which now reads the summer 10 ps before the clock's 50 % crossing, meets its settling rows at ff with rscale and cscale 1.15 (31.5 ps, 33.5 ps with doubled wire loads) and gives a kick of 30.8 mV against the 5 mV of tap1_kick (signoff sim of the make crossed configuration, 2026-12-21 13:46 UTC, design note 3.22); the blocks bench, which read the old deck and stopped with it, was not run there again
    * - offset_slow_passives
      - —
      - slicer residual after trim 8.33 mV against 8 mV at ff with rscale and cscale 1.15 (20 draws, no trim at a range end); not mended
@@ -637,17 +638,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - clock_cold_high
      - —
      - the blocks bench at ss with 0.735 V and 0 C stops in its clock deck: the clocks are found running, then clk0 gives no edge in the first segment's measured period (make crossed and a rerun of that bench, 2026-12-20); cause not found. On another draw at ss_cold the strobe receiver started 1.6 ns after wck_en because its tail-bias pass device (lvt, 2 fins) sits near threshold; an slvt device started it at 0.59 ns but the ff clock deck then lost its operating point, so it is not taken (design note 6.18)
-
-.. list-table:: Mismatch draws outside CI
-   :header-rows: 1
-   :widths: 20 20 60
-
-   * - Item
-     - Figure in the record's run
-     - Reason
-   * - eout_reference
-     - —
-     - on draw 3 at ss_hot (make draws) 16 of 31 eout bits disagree with the check's level, which takes the level step from a trim search far from the lane's trim code; the error slicer and word order are right (design note 3.17), and the lane's own draws give no mismatch
 
 .. list-table:: Budgets of the plan not met
    :header-rows: 1
@@ -661,7 +651,7 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - clk0-to-clk180 spacing outside +-3 ps of half a period on 8 of 20 mismatch draws at tt, worst 6.24 ps (make clock-spacing, design note 6.14)
    * - error_level_range
      - —
-     - the error slicer's level decides up to about 150 mV at the summer output (about 125 mV at ff) against 0 to 200 mV; the trained level sits at codes 19 to 25 (design note 8.6)
+     - the error slicer's level decides up to about 150 mV at the summer output (about 125 mV at ff) against 0 to 200 mV; the trained level sits at codes 19 to 25, and with the error slicer's trim 26 codes above its centre the level stopped deciding one between codes 12 and 16 at tt (design notes 8.6 and 3.20)
    * - delay_line
      - —
      - 54 devices against 30, and a step above 4 ps at both slow corners (design notes 6.1 and 6.17)

@@ -393,7 +393,8 @@ The model also reads that level step, so the level code that training gives
 puts the error slicer near half the amplitude the model aims for (about
 47 mV against 86 mV in that ss_hot run). The sign-sign loops of h1 and h2
 need only the sign of the error, so this moves the trained level, not the
-taps' convergence; it is not changed here.
+taps' convergence; it is not changed here. Note 3.20 gives the cause of the
+search deck's stop and the check that replaced this one.
 
 3.18 Lane operating point with the strobe receiver enabled
 ----------------------------------------------------------
@@ -407,7 +408,165 @@ low. The lane deck now finds its operating point with ``wck_en`` low and
 raises it at 50 ps, before the strobe starts at 100 ps, as the clock decks
 do.
 
-3.19 Tap-1 bench on the slice's own front end and clocks
+3.19 Mismatch draws followed netlist order
+------------------------------------------
+
+Each device's threshold draw was the next number of one generator seeded with
+the draw's seed, taken in netlist order, so a device added to one cell moved
+the draw of every device after it. The CTLE's fourth boost branch of note
+4.13 was refused for that reason, because it put the lane on another draw on
+which the ff clock deck stopped. Each device now takes its draw from a
+generator of its own, seeded from the SHA-256 hash of the seed and the
+device's instance path (``1/xsum_e.nin1`` for the even summer's Nin1 in
+draw 1), not from Python's salted hash. A device added, removed or moved in
+one cell leaves every other draw in place, and the two copies of a cell draw
+apart. Unit tests add a device to the summer and check every other draw, the
+sigma and mean over 400 seeds, the scaling with fins, and the two copies of
+each cell.
+
+Every draw is new with this change: draw 1 of the lane, draw 2 of
+``lane_draw2`` and seeds 101 to 120 of the offset bench. The offset bench was
+run at every corner on the tree of commit c34869e on 2026-12-21 (schematic,
+``signoff sim signoff/havrix.toml offset --corner C --out build/offset_C -j 1``,
+one run after another), and the table gives its figures with the bench's own
+CPU seconds and the wall time of each run.
+
+=======  =============  ==============  ============  ==================  ======  ======
+Corner   Residual (mV)  Raw sigma (mV)  Raw max (mV)  Trim range (sigma)  CPU s   Wall s
+=======  =============  ==============  ============  ==================  ======  ======
+tt       2.57           27.3            79.2          6.25                299     308
+ss_hot   2.45           26.0            75.8          6.15                269     276
+ss_cold  3.04           26.2            74.6          6.42                304     311
+ff       3.10           28.2            78.8          6.06                276     282
+=======  =============  ==============  ============  ==================  ======  ======
+
+Every offset row is met at every corner, with no trim at a range end and
+the trim steps unchanged (1.56 to 1.70 mV). The raw sigma is 26 to 28 mV
+against 28 to 30 mV on the old seeds in the release run of 2026-12-21.
+
+The lane benches were run on the tree of commit 3dfaca6 on 2026-12-21
+(schematic, ``signoff sim signoff/havrix.toml BENCH --corner C --out
+build/NAME -j 1``, at most two at once). The lane at tt runs its row at
+doubled wire loads too. The table gives the figures as the benches printed
+them, with each run's own CPU figure (block runs, lane transient, the error
+slicer's search of note 3.20 and Python; for lane_short the closed loop too).
+
+===================  =======  ======  ===========  ==========  =========  ============  =====
+Bench and corner     Errors   Bits    Eye (mV)     Width (UI)  Gap (%)    eout          CPU s
+===================  =======  ======  ===========  ==========  =========  ============  =====
+lane, tt             0        256     120.4        0.744       8.6        0 of 29       339
+lane, tt, wire 2x    0        256     119.0        0.756       8.1        0 of 31       327
+lane_draw2, ss_cold  0        256     97.4         0.780       12.3       0 of 31       329
+lane_short, tt       0        256     107.3                                             285
+===================  =======  ======  ===========  ==========  =========  ============  =====
+
+Every row that these runs hold is met, the new rows ``eout_bit_order_draw2``
+and ``eout_checked_draw2`` among them. The lane at tt gave 0.368 pJ a bit
+against 0.315 pJ on the old draw in the release run, inside the 1.5 pJ limit,
+and lane_short 0.301 pJ. The one row that the new draw 1 missed was
+``eout_bit_order`` with the old reference of note 3.17. A first lane run at tt
+on commit c34869e, before the check of note 3.20, gave 4 of 21 error bits
+unlike the block runs' level of 70.1 mV, all of them ones at y between 54.9
+and 59.1 mV, while the error slicer's threshold measured since is 47.9 mV.
+The lane at the other corners, the blocks bench and lane_short away from tt,
+and the planted faults were not run on the new draws in this round.
+
+3.20 Error bits checked at the error slicer's measured threshold
+----------------------------------------------------------------
+
+The eout check of note 3.17 took the error slicer's level from the block runs'
+level step, which is read far from the lane's trim code, and so gave
+mismatches on every draw but the project's. The pad search that was to replace
+it stopped at every corner, because the error slicer decided 0 with the pad at
+VDD. The cause was found by running the lane at tt on the tree of that search
+(commit aa275ba, the strobe receiver's lvt pass device, draw 1 of the old
+order, ``signoff sim ... lane --corner tt --at wirefactor=1``, 2026-12-21).
+The other corners were not run again. The lane trained the error slicer's trim
+to 154 and its level to 23, and the search stopped with the slicer at 0 at
+both ends of its range. In copies of the search deck at those codes the error
+slicer decided 0 at every pad level, with y at 129 mV by the operating point
+(pad at VDD) and still at 206 mV (pad driven to 0.9 V, past the received
+swing). At level 8 the decision turned between 46 and 75 mV, at level 12
+between 75 and 103 mV, and at levels 16 and 20 it never turned up to the pad
+at VDD. At the centre trim (128) the same slicer decided one at level 23
+already with y at 46 mV. The level's working range (note 8.6) therefore
+depends on the trim code. With the trim 26 codes above its centre, which this
+draw's offset asks for, the trim pair already takes part of the imbalance that
+the level pair needs, and the range ends between codes 12 and 16.
+
+The lane's own 32 error bits on that run were all 0, 17 of them on ones with y
+up to 121.7 mV, so the search deck was right. The level that the earlier check
+computed from the block runs, 144.7 mV on that run, lay above every sample, so
+that check would have found no mismatch there with an error slicer that never
+decided one. The search deck holds no strobe receiver, so the receiver could
+act only through the clock phases that training ran on and hence through the
+trained codes.
+
+The check now measures the error slicer's threshold on y at the lane's own
+trim and level codes. Each deck holds the slice's front end, summers and
+slicers at those codes with the termination and taps off, the pad driven from
+50 ohm, and bench clocks. It reads the error slicer's decision at the second
+even edge and y at that edge's 50 % crossing, where the lane reads y, so the
+kick of the slicers is in both. Both ends of the pad range (100 mV below vref,
+and VDD, the highest level the pad reaches in the lane) are decided first,
+then 8 halvings place the threshold to under 1 mV of y. Where both ends give
+the same decision the threshold lies beyond the received swing, and the
+check keeps it as a bound. Bits whose y lies 10 mV or more on the side of the
+bound are checked, and the others are left out, so a slicer out of its range
+is still checked against its own behaviour and ``eout_checked`` shows how many
+bits that left. The lane prints the threshold (``eout_threshold_mv``) and the
+search's CPU time (``eout_cpu_s``). The measurement is in benches/eout.py with
+unit tests for a known threshold, both bounds, an inverted slicer, a y that
+does not rise with the pad, and garbled or missing answers.
+
+The search takes 10 decks and cost 11.7 to 17.2 CPU s a run here, 4 to 5 %
+of a lane run of 327 to 379 CPU s, against the lane's budget of about 530 CPU s
+on this machine (280 on the review's machine). The table gives the measured
+thresholds against the block runs' estimate and the check's result on every
+run of this round.
+
+=========================  =====  =====  ==============  =============  ===========
+Run                        Trim   Level  Threshold (mV)  Estimate (mV)  eout
+=========================  =====  =====  ==============  =============  ===========
+lane, tt                   103    17     47.9            70.1           0 of 29
+lane, tt, wire 2x          103    17     48.6            71.2           0 of 31
+lane_draw2, ss_cold        132    17     33.3            46.2           0 of 31
+make draws, tt, draw 2     131    20     44.3            64.5           0 of 32
+=========================  =====  =====  ==============  =============  ===========
+
+No error bit disagrees with its own bit on either project draw, at tt and
+ss_cold, so the eout check holds and the open item ``draws:eout_reference``
+is taken off. The model still reads the block runs' level step, so the level
+that training gives can leave the error slicer's working range where the
+trim sits well above its centre, as on the old tree above. The check then
+holds only on one side, and the level loop in silicon would walk the code
+down. This is the model's level step of note 3.17, not changed here.
+
+3.21 Lane over draws at every corner
+------------------------------------
+
+``make draws`` (reports/draws.py) now runs the lane at every corner over eight
+draws (1 to 8, the project's two among them), and at draw 1 with PRBS15 at
+ss_hot as before, outside CI. It takes ``--jobs``, ``--corners`` and
+``--draws`` (``make draws DRAW_OPTIONS="--corners tt --draws 1,2"`` for a
+smaller run) and writes the document Havrix mismatch draws (doc/draws.rst)
+with each run's errors, bits, eye height and width, model gap, error bits
+unlike their own bit and error bits checked. A run that stops is listed with
+the cause read from its own log, and every stop and every run with errors
+or error-bit mismatches is printed as a row ready for the open list under
+``draws:``. The run's command, tree and selection are kept in its folder, so
+``--report`` can write the document again from the runs.
+
+A smoke run of two draws at tt (``make draws OUT=build/smoke2
+DRAW_OPTIONS="--corners tt --draws 1,2"``, two runs at once, commit 739d486,
+2026-12-21 13:27 to 13:34 UTC, schematic) gave no error in 256 bits on either
+draw, eyes of 120.4 and 127.3 mV, widths of 0.744 and 0.780 UI, model gaps of
+8.6 and 5.0 %, and no error bit unlike its own bit (29 and 32 checked), in 362
+and 373 CPU s a run and 400 s of wall time. That run is the one in
+doc/draws.rst. An earlier smoke run on commit 35bb313 gave the same figures.
+The recorded run of eight draws at every corner is not made in this round.
+
+3.22 Tap-1 bench on the slice's own front end and clocks
 --------------------------------------------------------
 
 The tap1 bench drove each summer from an ideal source of its own through 300
@@ -856,7 +1015,8 @@ lane's fixed mismatch draw on every later device, because the draw is given
 out in netlist order, and with that draw the lane at ff stopped in its clock
 deck (note 6.19), so the branch is not in this cell yet. The row
 ``ctle_boost_max_fast_hot_low`` stays missed and on the open list, and the
-attempts are recorded in doc/attempts.
+attempts are recorded in doc/attempts. Note 4.15 takes a fourth branch into
+the cell.
 
 4.14 Tap-1 bench read the slicer's kickback at slow passives
 ------------------------------------------------------------
@@ -874,9 +1034,207 @@ slow corners (24.9 ps at slow_passives, 39.5 ps at ss_hot, 37.4 ps at
 ss_cold, about 8 ps more than this bench because the window starts earlier).
 That reading also moves the settled tap-1 fraction that the model reads at
 every corner, so it is not taken in this round, and the crossing stays on the
-open list. The bench of note 3.19 reads the summer and the settled
+open list. The bench of note 3.22 reads the summer and the settled
 share 10 ps before the clock's 50 % crossing, and the model takes that share;
 it gives 31.5 ps at this crossing.
+
+4.15 Fourth boost branch for the top code
+-----------------------------------------
+
+The CTLE now has a fourth boost branch of 200 fF and 950 ohm, switched by two
+devices of 120 fins in series on ctle_code2 and ctle_code1, so that it is on
+for codes 6 and 7 only. With three binary branches the steps above code 4
+were only 0.44 to 0.64 dB at tt, and the top code could not be raised
+without a larger step lower down (note 4.13). The three binary branches were
+reweighted around the new one for steps of at most 1.46 dB at tt. Their
+switches went from 18, 34 and 71 fins to 30, 55 and 110, because the switch's
+on-resistance at ss_hot and the low supply took much of each branch, and
+their capacitors from 37.8, 65.1 and 143 fF to 62, 105 and 220 fF, which
+leaves every branch mostly resistive at 6 GHz, so that the low capacitors of
+fast_passives take less of the top code. No branch carries DC current, so
+the CTLE's DC gain, output common mode, saturation margins and power are
+unchanged.
+
+The table compares the cell before and after the change. Code 7 is the least
+boost over the three pad levels, code 0 the greatest, and the step the
+largest between neighbouring codes with the pad near vref. The locked corners
+and the project row's setting (ff at 0.665 V and 105 C) come from ``signoff
+sim signoff/havrix.toml ctle`` at each corner, and the crossings from
+``signoff sim`` of the ctle bench at the corners of the configuration that
+``benches/crossed.py`` writes (2026-12-21, commits 76417f5 before and c121c98
+after, schematic).
+
+.. list-table:: CTLE boost at 6 GHz before and after the fourth branch
+   :header-rows: 1
+
+   * - Corner
+     - Code 7 before (dB)
+     - Code 7 after (dB)
+     - Code 0 before (dB)
+     - Code 0 after (dB)
+     - Step before (dB)
+     - Step after (dB)
+   * - tt
+     - 6.51
+     - 7.14
+     - -0.22
+     - -0.21
+     - 1.49
+     - 1.46
+   * - ss_hot
+     - 6.10
+     - 6.64
+     - -0.19
+     - -0.18
+     - 1.39
+     - 1.37
+   * - ss_cold
+     - 6.22
+     - 6.97
+     - -0.04
+     - -0.03
+     - 1.35
+     - 1.38
+   * - ff
+     - 6.32
+     - 7.16
+     - -0.26
+     - -0.25
+     - 1.43
+     - 1.52
+   * - fast_hot_low
+     - 5.61
+     - 6.37
+     - -0.25
+     - -0.24
+     - 1.27
+     - 1.36
+   * - fast_passives
+     - 5.42
+     - 6.25
+     - -0.13
+     - -0.12
+     - 1.16
+     - 1.30
+   * - slow_cold_high
+     - 6.45
+     - 7.17
+     - -0.05
+     - -0.03
+     - 1.40
+     - 1.42
+   * - slow_passives
+     - 7.03
+     - 7.45
+     - -0.34
+     - -0.33
+     - 1.74
+     - 1.64
+
+The step is held at tt, where the plan sets it. At ff the step from code 5 to
+code 6 is now 1.52 dB. At slow_passives the old figures of code 0 at the low
+end of the swing came from the false operating point of note 4.16, while its
+code 7 and its step did not.
+
+Each variant below was tried on a copy of the cell with the bleeds of note
+4.16, in copies of the ctle bench's deck at the locked corners and the two
+crossings. All but the first had their four branch sizes (capacitor and
+switch scaled up, resistor down, together) solved for steps of 1.45 dB at tt.
+The table gives code 7 at the two crossings and the largest step at tt.
+
+.. list-table:: Fourth-branch variants
+   :header-rows: 1
+
+   * - Variant
+     - fast_hot_low (dB)
+     - fast_passives (dB)
+     - Step at tt (dB)
+   * - Fourth branch of 90 fF and 1 kohm, 60 fins, on the old branches
+     - 6.16
+     - 5.96
+     - 1.48
+   * - Switches 3 times wider
+     - 6.15
+     - 6.19
+     - 1.45
+   * - Switches 6 times wider
+     - 5.93
+     - 6.14
+     - 1.45
+   * - Switches 2 times wider
+     - 6.21
+     - 6.17
+     - 1.45
+   * - Switches 2 times wider, capacitors doubled (taken, then rounded)
+     - 6.35
+     - 6.25
+     - 1.46
+   * - Switches 2 times wider, capacitors 4 times
+     - 6.41
+     - 6.28
+     - 1.45
+   * - Fourth branch on code 7 only, three switches in series
+     - 6.33
+     - 6.31
+     - 1.45
+
+Wider switches than three times lost top code at fast_hot_low. Capacitors four
+times larger gained 0.03 dB for twice the capacitance and move every branch's
+zero further down, and a branch on code 7 alone needs a third series switch
+for no gain at fast_hot_low, so neither was taken.
+
+The lane at ss_hot with the new cell (``signoff sim signoff/havrix.toml lane
+--corner ss_hot``, 2026-12-21, commit c121c98, schematic, mismatch draw 1)
+gave no error in 256 bits, an eye of 93.7 mV and 0.78 UI with CTLE code 4 on
+the long channel, and no error and 94.2 mV with doubled wire loads. It
+missed the project row ``eout_bit_order``, with 9 of 27 error bits unlike the
+check's level, and its model gap grew to 15.3 %. The lane's draw still
+follows netlist order (finding DR28 of the design review), so the branch's
+two devices moved every later device's draw, and the error-bit check is
+known to be wrong on other draws (note 3.17). A copy of the lane bench whose
+netlist script drew the two new devices from a stream of their own, so that
+every other device kept its draw, gave no error, 94.1 mV and 0.756 UI, a
+model gap of 6.5 % and none of 32 error bits unlike the level. The lane was
+not run at the other corners with the new cell. The fourth branch of note
+4.13 also added two devices, and on its draw the lane at ss_cold stopped on
+a late clock start (note 6.18) and the lane at ff in its clock deck (note
+6.19).
+
+4.16 Operating point through ngspice's transient fallback
+---------------------------------------------------------
+
+At ss_cold the ctle bench reached two of its 39 operating points only through
+ngspice's transient fallback, after gmin stepping and source stepping had
+failed. Both were the AC runs at code 4 with the pad near vref, and two more
+operating points needed source stepping. The cause was the node between each
+boost resistor and its switch. With the switch off that node has no DC path
+but the switch's leakage. At ss_cold, with code 0 and the driver at -0.1 V,
+Nboost0 carried 0.39 pA in its channel, 0.17 and 0.85 pA of drain and source
+GIDL and 0.24 and 0.34 pA through its gate, with conductances of 2 to 20 pS,
+close to ngspice's gmin of 1 pS. The node sat at 0.213 V against 0.266 V on
+source_ref, where the solver rather than the circuit put it, and the matrix
+then held conductances about ten decades apart.
+
+The same conditioning gave a wrong operating point with no warning. At
+slow_passives the old cell's operating point at code 0 with the pad at the
+low end put the pad at 0.268 V with 5.90 mA in the driver, while code 7 with
+the same drive gave 0.327 V and 7.36 mA, and the pad's level does not depend
+on the code. The bench read its low-end figures there from that point (pad
+0.268 V, least saturation margin 108.5 mV against 144.7 mV now).
+
+A 1 Mohm bleed now ties every switch node, and the fourth branch's middle
+node, to source_ref, where an off switch with no current would leave it. The
+bleeds add about 0.01 dB to code 0. On copies of the bench's deck at 36
+settings (ss, tt and ff at 0, 50 and 105 C and 0.665 and 0.735 V, with
+rscale and cscale at 0.85 and 1.15 or the reverse) the old cell needed source
+stepping 4 times and the transient fallback twice in 1,404 operating points,
+all at ss, 0 C and 0.665 V. The same cell with the bleeds alone, and the new
+cell, needed neither. The new cell also ran the bench at every locked corner
+and crossing without either. Its single-corner runs took 19.7 CPU s for the
+four corners against 25.3 CPU s, most of it at ss_cold (5.4 CPU s against
+10.7 CPU s). Most operating points of the deck are still reached through
+dynamic gmin stepping, as they are for the termination and reference without
+the CTLE and summers.
 
 5 Summer and slicers
 ====================
@@ -1663,7 +2021,7 @@ before clk0 reaches half the supply. This is the kickback of note 4.14, which
 at ff already arrives inside the window. The even half's settled fraction at
 ff (1.028, and 1.043 doubled) is read at the same instant and holds part of
 that kickback, and the model reads it at ff. The bench was not changed, for
-the reason given in note 4.14. The bench of note 3.19 reads the summer 10 ps before the
+the reason given in note 4.14. The bench of note 3.22 reads the summer 10 ps before the
 clock's 50 % crossing and gives 25.4 ps at ff.
 
 9.3 Record read-back stopped on the crossed CTLE run
@@ -1753,6 +2111,32 @@ on a copy and ``build/faults_ctle_base``). The same slip left every row of
 the ``blocks`` bench met at tt (``build/faults_boost_vss_blocks``, copy). The
 model chose CTLE code 3 for both channels, the short channel's eye width
 was 0.859 UI, and training took 16.0 and 15.9 us.
+
+The patch was remade on Nboost2's line in the CTLE of note 4.15 and still
+fails the row at every corner, as the table below gives (``signoff run
+signoff/havrix.toml --only =spec --items=ctle_boost_max -j 1 --seed 0`` on a
+patched copy and on the tree, 2026-12-21, schematic). The whole faults check
+was not run for it, because that check reruns every fault, the flow's among
+them.
+
+.. list-table:: Boost at 6 GHz, highest code, with the CTLE of note 4.15 (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Without (dB)
+     - With (dB)
+   * - tt
+     - 7.14
+     - 3.85
+   * - ss_hot
+     - 6.64
+     - 3.36
+   * - ss_cold
+     - 6.97
+     - 3.71
+   * - ff
+     - 7.16
+     - 3.99
 
 10.2 clk180 driver on the clk0 driver's stage
 ---------------------------------------------

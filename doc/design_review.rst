@@ -15,7 +15,8 @@ review's worked cases on the plan, not runs of this design; a figure of this
 design names its run. The review of the first lane and of the revised plan
 added DR9 to DR21, and the review of the lane with its logic flow added DR22
 to DR30. Their failing cases are that review's runs and its worked cases on
-the revised plan. DR23 to DR29 belong to later parts and say so.
+the revised plan. DR23 to DR29 belong to later parts, and each says whether
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +340,7 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
      - The project row ``tap1_kick`` (at most 5 mV at every corner) on the
        tap1 bench, which reads the summer at the start of integration; it
        reads 9.6 to 23.1 mV with the slicers as they stand and is open
-       (design note 3.19). The lane over more draws is not covered yet.
+       (design note 3.22). The lane over more draws is not covered yet.
    * - DR24
      - The strobe receiver's tail gate is fed through a device with 0.24 V
        of drive at ss_cold, so the first clock edge comes 1.07 ns after
@@ -361,7 +362,7 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
      - Built. The tap1 bench drives the pad and times tap-1 on the slice's
        own CTLE output, summers, slicers, wire capacitors and the delay
        line's clock drivers, and reads each summer 10 ps before its clock's
-       50 % crossing (design note 3.19).
+       50 % crossing (design note 3.22).
      - The rows ``tap1_settle``, ``tap1_settle_wire2x`` and
        ``tap1_settle_typical_fast`` on the new bench, met at every corner on
        2026-12-21 (25.4 to 37.0 ps), beside the old bench's figures.
@@ -370,15 +371,24 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
        with the check's level, which is taken far from the lane's trim
        code.
      - The error slicer is unchecked on every draw but one
-     - Not built yet. The error slicer's threshold measured at the lane's
-       own codes.
-     - Not covered yet. The eout rows at the second draw.
+     - The error slicer's threshold is searched on the summer output at the
+       lane's own trim and level codes, and each error bit is checked
+       against it (design note 3.20).
+     - Project rows ``eout_bit_order`` and ``eout_checked`` on every lane
+       run, and ``eout_bit_order_draw2`` and ``eout_checked_draw2`` at
+       ss_cold. On 2026-12-21 no error bit disagreed in the lane at tt
+       (0 of 29) or at the second draw at ss_cold (0 of 31).
+       ``make draws`` prints the eout figures of every draw.
    * - DR28
      - Mismatch draws follow netlist order, so a device added to one cell
        moves every later draw.
      - Design fixes are refused for the wrong reason
-     - Not built yet. Draws keyed by instance path and seed.
-     - Not covered yet. A unit test and ``make draws`` over eight draws.
+     - Each device's draw is keyed by the seed and its instance path
+       through SHA-256 (design note 3.19).
+     - Unit tests in ``tests/test_benches.py`` (an added device moves no
+       other draw, the sigma, both copies of a cell). ``make draws`` runs
+       the lane over eight draws at every corner; only a smoke run of two
+       draws at tt is recorded so far (doc/draws.rst).
    * - DR29
      - About twenty unregulated CMOS stages give the clock path 0.14 to
        0.52 ps/mV, and the clk0-to-clk180 spacing is off by up to 6.24 ps
