@@ -633,7 +633,11 @@ in a copy of the tree of commit e349797 (2026-12-21, 12:49 to 12:50 UTC), the
 new ones the same command on this tree at commit f01a77e (13:33 to 13:36 UTC).
 Both are schematic. The CPU seconds are those of each run's deck, run again in
 its own folder with the old and the new deck of a corner back to back (13:52
-to 13:56 UTC, load average 2 to 5 on 8 cores).
+to 13:56 UTC, load average 2 to 5 on 8 cores). The cells that the old deck
+uses are the same on main at commit 44979c5. The new deck run again on this
+tree merged with that commit, which gives the CTLE its fourth boost branch
+(commit 2c6d76a, 14:08 to 14:14 UTC), gave every figure of the table within
+0.2 %, in 17 to 24 CPU s a run at a load average near 4.
 
 .. list-table:: Tap-1 bench, old and new deck (schematic)
    :header-rows: 1
@@ -727,7 +731,8 @@ reading tied to the clock's level would see that move, but the bench keeps the
 instant of 10 ps before the crossing. At ff with resistors and capacitors 15 %
 high, where the old deck stopped on its own checks (note 4.14), the new one
 gives 31.5 ps and a kick of 30.8 mV (``signoff sim`` of the crossed
-configuration of ``make crossed``, 13:46 UTC).
+configuration of ``make crossed``, 13:46 UTC, and again on the merged tree at
+14:14 UTC).
 
 The measured run takes steps of at most 1 ps, the first-edge and calibration
 runs 2 ps. Against steps of 0.5 ps in the measured run (hand runs of the deck
@@ -736,7 +741,7 @@ the settled shares by at most 0.002 and the kick by 2 to 3 % (tt 14.76 against
 15.05 mV, ff 23.14 against 23.86 mV, ss_hot 9.58 against 9.81 mV). With 2 ps
 the kick read 9 % low at tt and 18 % low at ff, and 1.5 ps, 5 % low, saved
 about a tenth of the CPU time, so neither is taken. With 3 ps the calibration
-run stopped at ff on a time step too small. The bench costs 22 to 27 CPU s a
+run stopped at ff on a time step too small. The bench costs 17 to 27 CPU s a
 run here against 7 to 9 for the old deck, about three times, and is over the
 plan's 10 CPU s a run on the review's machine (about 19 here). The block runs
 read the same deck for the model's settled shares. In the blocks run at tt
