@@ -58,8 +58,8 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path.name} holds values that are not numbers")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path.name}: time does not rise")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path.name}: time runs backwards")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
 
 

@@ -237,7 +237,7 @@ Verr_en  err_en  0  {vdd}
 set noaskquit
 * The measured run takes steps of 1 ps because the kick, a move over 10 to
 * 15 ps, read 9 % low at tt and 18 % low at ff with 2 ps, against 0.5 ps. The
-* other runs need settled reads only and take 2 ps; with 3 ps ngspice stopped
+* other runs need settled reads only and take 2 ps. With 3 ps ngspice stopped
 * at ff on a time step too small.
 set settled_step = 2p
 set kick_step = 1p
@@ -295,9 +295,9 @@ alterparam lev_p = 0
 * --------------------------------------------------------------------------
 * The first guess lands within 10 mV of 20 mV, and one Newton step with
 * the operating points' gain brings each launch to within 1 mV. Reads of other
-* slots are no help here: the summers stand a few mV apart from slot to slot
-* (kick residue, tap legs' held gates), and a secant through them missed by up
-* to 7 mV.
+* slots are no help here, because the summers stand a few mV apart from slot
+* to slot (kick residue, tap legs' held gates), and a secant through them
+* missed by up to 7 mV.
 
 alterparam lev_ne = $guess_ne_value
 alterparam lev_xe = $guess_xe_value
