@@ -245,6 +245,16 @@ IDLE_NOISE_STEP = 20e-12
 IDLE_STOP = 0.3e-9
 IDLE_SETTLE = 0.1e-9
 IDLE_SEED = 13
+# strobe starts: wck_en rises with the strobe running at the pads, falls, and rises again at the
+# same strobe phase, a whole number of word periods (WORD_CYCLES strobe periods) later. Lengths
+# are in strobe periods.
+START_LEAD = 3
+START_RUN = 9
+START_GAP = 3
+WORD_CYCLES = 4
+# the word phase is read on the word clock's edges from this long after wck_en rises to its fall,
+# a window longer than one word period
+WORD_SETTLE = 0.7e-9
 
 
 def strobe(channel, vdd, cycles, start):
@@ -290,7 +300,7 @@ def clock_path(supply="vdd"):
     return "\n".join([
         f"xwck wckp wckn wck_en clk_in vddterm nbias {supply} 0 {STROBE_RX}",
         f"xdly clk_in clk0 clk180 {nodes('dly', 6)} {supply} 0 {DELAY_LINE}",
-        f"xdiv clk0 clk_3g clk_1g5 {supply} 0 divider",
+        f"xdiv clk0 wck_en clk_3g clk_1g5 {supply} 0 divider",
         f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word {supply} 0 deserialiser",
         *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5")),
         *(f"Cload_{net} {net} 0 {LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"])])
@@ -468,6 +478,81 @@ def idle_strobe(runner, codes, vdd):
     return {"edges": edge_count(time[keep], [wave[keep] for wave in waves], vdd), "supply_a": float(supply[0])}
 
 
+def strobe_starts(runner, codes, vdd):
+    """Two starts of the clock path with the strobe running at the pads, on the short channel's copy.
+
+    Returns each start's clock start (from wck_en at half the supply to the first clk0 edge) and
+    word phase.
+    """
+    period = 2 * UI
+    strobe_start = 100e-12
+    first = strobe_start + START_LEAD * period
+    second = first + (START_RUN + START_GAP) * period
+    stop = second + START_RUN * period
+    cycles = int(np.ceil((stop - strobe_start) / period)) + 1
+    edge = 20e-12
+    enable_points = [(0.0, 0.0), (first, 0.0), (first + edge, vdd), (first + START_RUN * period, vdd),
+                     (first + START_RUN * period + edge, 0.0), (second, 0.0), (second + edge, vdd)]
+    lines = [decks.supplies(vdd), decks.front_end(codes | {"odt": 31, "cal_short": 0, "tap_en": 0}, vdd),
+             f"Vsrc src 0 {vdd}", "Rsrc src pad 50", strobe("short", vdd, cycles, strobe_start), clock_path(),
+             stimulus.pwl_source("Vwck_en", "wck_en", enable_points), bus("dly", 6, codes.get("dly", 0), vdd),
+             decks.slicers(codes, vdd), f".tran 2p {stop:.4e}", ".control", "run",
+             "wrdata starts.dat v(wck_en) v(clk0) v(clk_word)", ".endc"]
+    runner.run_klu("starts", "\n".join(lines))
+    time, (enable_wave, clk0, clk_word) = decks.wave(runner.table("starts.dat", 3), 3)
+    return start_records(time, enable_wave, clk0, clk_word, vdd)
+
+
+def start_records(time, enable_wave, clk0, clk_word, vdd):
+    """Clock start and word phase of every rise of wck_en, each start running until wck_en falls.
+
+    The clock start is the first clk0 rising edge after wck_en. The enable is not timed to the
+    strobe, so the first period may be short, but clk0 must run at the strobe period from the next
+    edge on, or the first edge was a stray one. clk0 must stop while wck_en is low, or the next rise
+    is no new start.
+    """
+    rises = measure.crossings(time, enable_wave, vdd / 2, rising=True)
+    falls = measure.crossings(time, enable_wave, vdd / 2, rising=False)
+    if rises.size < 2:
+        raise SimulationError(f"strobe starts: wck_en rose {rises.size} times, not twice or more")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = float(later[0]) if later.size else float(time[-1])
+        edges = rising_edges(time, clk0, vdd, rise, end)
+        running = clock_running(time, clk0, vdd, rise, end)
+        if running - edges[0] > (1 + PERIOD_TOLERANCE) * 2 * UI:
+            raise SimulationError(f"strobe starts: clk0 rose {(edges[0] - rise) * 1e9:.2f} ns after wck_en but runs "
+                                  f"at its period only from {(running - rise) * 1e9:.2f} ns")
+        found.append({"start_s": edges[0] - rise, "phase": word_phase(time, clk0, clk_word, vdd, rise, rise + WORD_SETTLE, end)})
+    for fall in falls:
+        after = rises[rises > fall]
+        if after.size and rising_edges(time, clk0, vdd, (fall + after[0]) / 2, after[0]).size:
+            raise SimulationError(f"strobe starts: clk0 still runs {(after[0] - fall) * 1e9:.2f} ns after wck_en fell")
+    return found
+
+
+def word_phase(time, clk0, clk_word, vdd, rise, first, last):
+    """The word phase of a start: clk0 rising edges from rise to each clk_word rising edge in (first,
+    last], modulo WORD_CYCLES. Every such word clock edge must give the same phase."""
+    words = rising_edges(time, clk_word, vdd, first, last)
+    if not words.size:
+        raise SimulationError(f"word phase: no word clock edge from {first * 1e9:.2f} to {last * 1e9:.2f} ns")
+    clocks = rising_edges(time, clk0, vdd, rise, last)
+    phases = {int(np.count_nonzero(clocks < word)) % WORD_CYCLES for word in words}
+    if len(phases) != 1:
+        raise SimulationError(f"word phase: the word clock moves within a start (phases {sorted(phases)})")
+    return phases.pop()
+
+
+def start_figures(starts):
+    """The latest clock start over the starts, and how many starts' word phase differs from the first's."""
+    if len(starts) < 2:
+        raise SimulationError("strobe starts: a word phase needs two starts to compare")
+    return {"clock_start_ns": max(start["start_s"] for start in starts) * 1e9,
+            "word_phase_changes": sum(start["phase"] != starts[0]["phase"] for start in starts[1:])}
+
+
 def rising_edges(time, wave, vdd, first, last):
     """Rising crossings of half the supply inside (first, last]."""
     edges = measure.crossings(time, wave, vdd / 2, rising=True)
@@ -501,9 +586,13 @@ def edge_count(time, waves, vdd):
 
 
 def clock_figures(found):
-    """The clock path's printed figures: supply sensitivity and the idle strobe."""
-    return {"clock_ps_per_mv": found["clocks"]["long"]["supply_s_per_v"] * 1e12 * 1e-3,
-            "idle_clock_edges": found["idle"]["edges"], "idle_clock_supply_ua": found["idle"]["supply_a"] * 1e6}
+    """The clock path's printed figures: supply sensitivity, the idle strobe, and the strobe starts
+    where they were run."""
+    figures = {"clock_ps_per_mv": found["clocks"]["long"]["supply_s_per_v"] * 1e12 * 1e-3,
+               "idle_clock_edges": found["idle"]["edges"], "idle_clock_supply_ua": found["idle"]["supply_a"] * 1e6}
+    if "starts" in found:
+        figures |= start_figures(found["starts"])
+    return figures
 
 
 def _unwrapped_interp(codes, probes, phases):

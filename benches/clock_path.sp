@@ -217,7 +217,7 @@ Cpad_n   wckn    0      250f
 Xbias    vdd_bias 0 nbias  bias
 Xwck     wckp wckn wck_en clk_in vddterm nbias vdd_srx 0  strobe_rx
 Xdly     clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd_dly 0  delay_line
-Xdiv     clk0 clk_3g clk_1g5 vdd_div 0  divider
+Xdiv     clk0 wck_en clk_3g clk_1g5 vdd_div 0  divider
 Xdes     d_even d_odd e_even clk0 clk180 clk_3g clk_1g5
 +        dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout clk_word vdd_des 0  deserialiser
 

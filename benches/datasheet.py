@@ -48,6 +48,8 @@ FIGURE_SOURCES = {
     "blocks.train_short_us": "logic around the model",
     "blocks.idle_clock_edges": "schematic",
     "blocks.idle_clock_supply_ua": "schematic",
+    "blocks.clock_start_ns": "schematic",
+    "blocks.word_phase_changes": "schematic",
     "lane.model_gap_pct": "model against schematic",
 }
 

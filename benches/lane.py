@@ -48,10 +48,11 @@ SUMMERS = ("xsum_e", "xsum_o")
 # Block runs
 # ------------------------------------------------------------------------------
 
-def measure_blocks(runner, corner, log, idle_strobe=True):
+def measure_blocks(runner, corner, log, idle_strobe=True, starts=False):
     """Every figure that the model reads, from short decks at the corner, with the codes they imply.
 
-    idle_strobe False leaves out the idle strobe's deck, which only the clock path's figures read.
+    idle_strobe False leaves out the idle strobe's deck, and starts True adds the strobe starts' deck;
+    only the clock path's figures read them.
     """
     vdd = corner.vdd
     found = {"corner": corner.name, "vdd": vdd, "ui_s": UI, "jitter_s_rms": 0.5e-12}
@@ -114,6 +115,10 @@ def measure_blocks(runner, corner, log, idle_strobe=True):
                                                          for half in ("even", "odd")))
     if idle_strobe:
         found["idle"] = blocks.idle_strobe(runner, trimmed, vdd)
+    if starts:
+        found["starts"] = blocks.strobe_starts(runner, trimmed, vdd)
+        log("strobe starts: " + ", ".join(f"first clk0 edge {start['start_s'] * 1e9:.3f} ns after wck_en, word phase "
+                                          f"{start['phase']}" for start in found["starts"]))
 
     found["noise"]["frontend_v_rms"] = found["noise"]["codes_v_rms"][long_codes["ctle_code"]]
     found["codes"] = long_codes
@@ -580,7 +585,8 @@ def main():
     runner = spice.Runner(corner.folder, decks.includes(corner.header, cells), {"vdd": corner.vdd} | corner.params)
     log(f"mismatch draw {arguments.draw}: {sum(map(len, draws.values()))} devices drawn")
 
-    found = measure_blocks(runner, corner, log, idle_strobe=arguments.bench != "lane_short")
+    found = measure_blocks(runner, corner, log, idle_strobe=arguments.bench != "lane_short",
+                           starts=arguments.bench == "blocks")
     (corner.folder / "measurements.json").write_text(json.dumps(found, indent=1))
     if arguments.bench == "lane_short":
         # the long channel's training and the model's figures are no part of this run

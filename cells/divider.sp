@@ -2,16 +2,14 @@
 * divider.sp -- TSPC divide-by-2 and divide-by-4 clocks
 * ==============================================================================
 
-.subckt divider clk0 clk_3g clk_1g5 vdd vss
+.subckt divider clk0 wck_en clk_3g clk_1g5 vdd vss
 
 * ------------------------------------------------------------------------------
 * First stage, toggles on clk0 rising
 * ------------------------------------------------------------------------------
 
 * True single-phase flip-flop with its inverting output fed back to its input.
-* It has no static state to reset: whatever level the operating point leaves
-* on q1, the first clk0 rising edge that finds y1 precharged writes the
-* complement of q1, and the stage toggles from then on.
+* From reset, the first clk0 rising edge takes q1 high.
 N1_in_p    in1_p  q1    vdd     vdd  pmos_slvt  l=20n nfin=2   $ twice the pull-down, x1 rises within the low phase
 N1_clk_p   x1     clk0  in1_p   vdd  pmos_slvt  l=20n nfin=2   $ in series with N1_in_p
 N1_in_n    x1     q1    vss     vss  nmos_slvt  l=20n nfin=1   $ discharges x1 only
@@ -37,6 +35,18 @@ N2_out_n   q2     q1    hold2   vss  nmos_slvt  l=20n nfin=2   $ in series with 
 N2_hold_n  hold2  y2    vss     vss  nmos_slvt  l=20n nfin=2   $ matched to N2_out_n
 
 * ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* While wck_en is low clk0 is parked low, so y1 and y2 precharge high, the
+* pull-downs hold q1 and q2 at ground, and x1 and x2 are driven high. Every
+* node is then static at a rail, and each start gives the same word phase.
+Nrst_p     rst    wck_en  vdd     vdd  pmos_lvt   l=20n nfin=1   $ minimum, a static level
+Nrst_n     rst    wck_en  vss     vss  nmos_lvt   l=20n nfin=1   $ minimum, a static level
+N1_rst_n   q1     rst     vss     vss  nmos_slvt  l=20n nfin=4   $ holds q1 against N1_out_p while clk0 edges drain after wck_en falls
+N2_rst_n   q2     rst     vss     vss  nmos_slvt  l=20n nfin=2   $ as N1_rst_n, against N2_out_p
+
+* ------------------------------------------------------------------------------
 * Output buffers
 * ------------------------------------------------------------------------------
 
@@ -49,9 +59,10 @@ Nbuf15_n   clk_1g5  q2  vss  vss  nmos_slvt  l=20n nfin=2   $ balances Nbuf15_p
 * Dynamic node bleeds
 * ------------------------------------------------------------------------------
 
-* With clk0 held at either level some of these nodes are left connected only
-* to off devices, and the operating point then fails at ff. 30 Mohm to the
-* rail each one is precharged towards fixes it and is negligible at 3 GHz.
+* With the divider enabled and clk0 held at either level some of these nodes
+* are left connected only to off devices, and the operating point then fails
+* at ff. 30 Mohm to the rail that each sits at in reset fixes it and is
+* negligible at 3 GHz.
 Rbleed_x1   x1   vdd  {30meg*rscale}
 Rbleed_y1   y1   vdd  {30meg*rscale}
 Rbleed_q1   q1   vss  {30meg*rscale}
@@ -77,5 +88,6 @@ Cw_q2       q2       vss  {cwire}
 Cw_hold2    hold2    vss  {cwire}
 Cw_clk_3g   clk_3g   vss  {cwire}
 Cw_clk_1g5  clk_1g5  vss  {cwire}
+Cw_rst      rst      vss  {cwire}
 
 .ends divider

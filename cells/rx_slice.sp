@@ -65,7 +65,7 @@ xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
 
 xwck   wckp wckn wck_en clk_in vddterm nbias vdd vss  strobe_rx
 xdly   clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd vss  delay_line
-xdiv   clk0 clk_3g clk_1g5 vdd vss  divider
+xdiv   clk0 wck_en clk_3g clk_1g5 vdd vss  divider
 
 * ------------------------------------------------------------------------------
 * Deserialiser

@@ -163,6 +163,106 @@ class Start(unittest.TestCase):
             blocks.clock_running(TIME, clk, VDD, 0.1e-9, 1.9e-9)
 
 
+def pulses(time, rises, high, vdd=VDD):
+    """Pulses whose rising edges reach half of vdd at the given times, each high for high seconds."""
+    ramp = 4e-12
+    wave = np.zeros_like(time)
+    for rise in rises:
+        start = rise - ramp / 2
+        wave = np.where((time >= start) & (time < start + ramp), vdd * (time - start) / ramp, wave)
+        wave = np.where((time >= start + ramp) & (time < start + high), vdd, wave)
+        wave = np.where((time >= start + high) & (time < start + high + ramp), vdd * (1 - (time - start - high) / ramp), wave)
+    return wave
+
+
+STARTS_TIME = np.arange(0, 4.2e-9, 0.2e-12)
+# wck_en reaches half the supply at 0.61 ns and 2.61 ns and falls at 2.11 ns
+ENABLE = np.interp(STARTS_TIME, [0, 0.6e-9, 0.62e-9, 2.1e-9, 2.12e-9, 2.6e-9, 2.62e-9, 5e-9],
+                   [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+
+
+def clk0_from(first, count):
+    return first + np.arange(count) * PERIOD
+
+
+class StrobeStarts(unittest.TestCase):
+
+    def word_clock(self, clocks, after):
+        """A word clock rising 40 ps after every fourth clk0 edge, from the edge of index after on."""
+        return pulses(STARTS_TIME, clocks[after::4] + 40e-12, 2 * PERIOD)
+
+    def starts(self, first_delay=0.25e-9, second_delay=0.40e-9, first_word=2, second_word=2, glitch=None, early=None):
+        first = clk0_from(0.61e-9 + first_delay, 8)
+        second = clk0_from(2.61e-9 + second_delay, 8)
+        rises = np.concatenate([first, second] + ([[glitch]] if glitch else []) + ([[early]] if early else []))
+        clk0 = pulses(STARTS_TIME, np.sort(rises), PERIOD / 2)
+        words = np.maximum(self.word_clock(first, first_word), self.word_clock(second, second_word))
+        return blocks.start_records(STARTS_TIME, ENABLE, clk0, words, VDD)
+
+    def test_known_starts_and_phases(self):
+        found = self.starts()
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0]["start_s"] * 1e12, 250.0, delta=0.5)
+        self.assertAlmostEqual(found[1]["start_s"] * 1e12, 400.0, delta=0.5)
+        # a word edge after the edges of index 2, 6, ...: three clk0 edges before it
+        self.assertEqual(found[0]["phase"], 3)
+        self.assertEqual(found[1]["phase"], 3)
+
+    def test_short_first_period_counts_from_the_first_edge(self):
+        # an edge 60 ps before the steady clock, as an enable between strobe edges gives
+        found = self.starts(early=0.61e-9 + 0.19e-9)
+        self.assertAlmostEqual(found[0]["start_s"] * 1e12, 190.0, delta=0.5)
+        self.assertAlmostEqual(found[1]["start_s"] * 1e12, 400.0, delta=0.5)
+
+    def test_stray_edge_long_before_the_clock_fails(self):
+        with self.assertRaises(SimulationError):
+            self.starts(early=0.61e-9 + 0.02e-9)
+
+    def test_phase_moves_with_the_word_clock(self):
+        found = self.starts(first_word=2, second_word=3)
+        self.assertEqual([start["phase"] for start in found], [3, 0])
+
+    def test_clock_still_running_in_the_gap_fails(self):
+        with self.assertRaises(SimulationError):
+            self.starts(glitch=2.5e-9)
+
+    def test_one_start_fails(self):
+        clk0 = pulses(STARTS_TIME, clk0_from(0.86e-9, 8), PERIOD / 2)
+        with self.assertRaises(SimulationError):
+            blocks.start_records(STARTS_TIME, np.minimum(ENABLE, np.where(STARTS_TIME < 2.3e-9, VDD, 0.0)), clk0,
+                                 self.word_clock(clk0_from(0.86e-9, 8), 2), VDD)
+
+    def test_word_clock_missing_or_moving_fails(self):
+        clocks = clk0_from(0.2e-9, 12)
+        clk0 = pulses(STARTS_TIME, clocks, PERIOD / 2)
+        with self.assertRaises(SimulationError):
+            blocks.word_phase(STARTS_TIME, clk0, np.zeros_like(STARTS_TIME), VDD, 0.1e-9, 0.5e-9, 2.1e-9)
+        moving = pulses(STARTS_TIME, clocks[[2, 7]] + 40e-12, 2 * PERIOD)
+        with self.assertRaises(SimulationError):
+            blocks.word_phase(STARTS_TIME, clk0, moving, VDD, 0.1e-9, 0.5e-9, 2.1e-9)
+
+    def test_garbled_wave_fails(self):
+        enable = ENABLE.copy()
+        enable[100] = np.nan
+        with self.assertRaises(ValueError):
+            blocks.start_records(STARTS_TIME, enable, np.zeros_like(STARTS_TIME), np.zeros_like(STARTS_TIME), VDD)
+
+    def test_figures_take_the_latest_start_in_either_order(self):
+        early, late_start = {"start_s": 0.2e-9, "phase": 1}, {"start_s": 0.5e-9, "phase": 1}
+        for order in ([early, late_start], [late_start, early]):
+            self.assertAlmostEqual(blocks.start_figures(order)["clock_start_ns"], 0.5, delta=1e-9)
+
+    def test_figures_count_phases_unlike_the_first(self):
+        def phases(*values):
+            return blocks.start_figures([{"start_s": 0.1e-9, "phase": value} for value in values])["word_phase_changes"]
+        self.assertEqual(phases(2, 2), 0)
+        self.assertEqual(phases(2, 1), 1)
+        self.assertEqual(phases(1, 2), 1)
+        self.assertEqual(phases(2, 1, 1), 2)
+        with self.assertRaises(SimulationError):
+            blocks.start_figures([{"start_s": 0.1e-9, "phase": 2}])
+
+
 CELLS = """
 .subckt ctle a vss
 N1 a a vss vss nmos_lvt l=20n nfin=4
