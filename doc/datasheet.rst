@@ -35,7 +35,8 @@ the logic on a 1.5 GHz word clock.
 The forwarded strobe is terminated and converted to CMOS from both of its inputs. A 6-bit
 switched-load delay line places the sampling clocks clk0 and clk180, and a divider makes the
 3 GHz and 1.5 GHz clocks of the deserialiser. While ``wck_en`` is low the clock path is parked at a
-rail, so an idle or absent strobe cannot clock the slicers, the divider or the deserialiser.
+rail and the divider is held in reset, so an idle or absent strobe cannot clock the slicers, the
+divider or the deserialiser, and every start of the strobe gives the same word phase.
 
 The blocks of the slice are listed below. Each is one SPICE subcircuit, and ``cells/rx_slice.sp``
 joins them.
@@ -52,7 +53,7 @@ Data slicer (2)   ``cells/slicer.sp``        StrongARM, one-stage SR latch, 8-bi
 Error slicer (2)  ``cells/error_slicer.sp``  data slicer with a 6-bit level pair, a clocked dummy on the odd half
 Strobe receiver   ``cells/strobe_rx.sp``     50 Ω terminations, differential to CMOS, parked by ``wck_en``
 Delay line        ``cells/delay_line.sp``    14 loaded inverter stages, 6-bit code, clk0 and clk180
-Divider           ``cells/divider.sp``       3 GHz and 1.5 GHz clocks
+Divider           ``cells/divider.sp``       3 GHz and 1.5 GHz clocks, reset while ``wck_en`` is low
 Deserialiser      ``cells/deserialiser.sp``  1:8 with the error bit, outputs for 10 fF of pin and wire
 ================  =========================  ==============================================================
 
@@ -99,7 +100,7 @@ Pin                        Direction  Width  Clock domain        Meaning
 ``trim_error[7:0]``        in         8      static              error slicer trim (and its dummy's), centre code 128
 ``level[5:0]``             in         6      static              error slicer level, rising with the code
 ``err_en``                 in         1      static              high enables the error slicer and its dummy
-``wck_en``                 in         1      static              high enables the strobe receiver, low parks the clock path
+``wck_en``                 in         1      static              high enables the strobe receiver, low parks the clock path and resets the divider
 ``dly[5:0]``               in         6      static              strobe delay, placing clk0 and clk180
 ``dout[7:0]``              out        8      ``clk_word``        deserialised word, ``dout0`` oldest, even bits on even indices
 ``eout``                   out        1      ``clk_word``        error sample of the even bit in ``dout6``
@@ -628,12 +629,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - offset_slow_passives
      - —
      - slicer residual after trim 8.33 mV against 8 mV at ff with rscale and cscale 1.15 (20 draws, no trim at a range end); not mended
-   * - idle_strobe_fast_hot_low
-     - —
-     - with the strobe idle and wck_en low the clock path gave 4 edges and 100.6 uA at ff with 0.665 V and 105 C, against 0 edges and 100 uA at the locked corners; leakage at the fast hot end lifts a parked node, cause not found
-   * - clock_cold_high
-     - —
-     - the blocks bench at ss with 0.735 V and 0 C stops in its clock deck: the clocks are found running, then clk0 gives no edge in the first segment's measured period (make crossed and a rerun of that bench, 2026-12-20); cause not found. On another draw at ss_cold the strobe receiver started 1.6 ns after wck_en because its tail-bias pass device (lvt, 2 fins) sits near threshold; an slvt device started it at 0.59 ns but the ff clock deck then lost its operating point, so it is not taken (design note 6.18)
 
 .. list-table:: Mismatch draws outside CI
    :header-rows: 1

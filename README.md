@@ -34,7 +34,7 @@ levels written by the logic.
 | Error slicer | `cells/error_slicer.sp` | data slicer plus a 6-bit level pair (even half, dummy on odd) |
 | Strobe receiver | `cells/strobe_rx.sp` | terminated strobe, converted from both inputs, parked by `wck_en` |
 | Delay line | `cells/delay_line.sp` | 6-bit switched-load delay, clk0 and clk180 |
-| Divider | `cells/divider.sp` | 3 GHz and 1.5 GHz clocks |
+| Divider | `cells/divider.sp` | 3 GHz and 1.5 GHz clocks, reset while `wck_en` is low |
 | Deserialiser | `cells/deserialiser.sp` | 1:8 with the error bit, word clock at 1.5 GHz |
 
 `cells/rx_slice.sp` joins the blocks and is included by the benches. The byte lane's logic in
