@@ -1097,6 +1097,224 @@ The kick of the odd half's reset on the shared CTLE output, which lands at
 another time for each delay code, is the first suspect; it was not checked.
 The lane's own draw does not show it, and it is not mended.
 
+6.20 Strobe receiver's tail gate charged late at the cold end
+-------------------------------------------------------------
+
+The receiver's 48-fin tail took its gate from nbias (about 0.42 V at
+ss_cold) through an lvt NMOS of 2 fins with only the supply on its gate, so
+the device had about 0.24 V of drive and sat near its threshold. The gate
+charged for over a nanosecond after ``wck_en`` rose and then hung on 20 fF
+through megohms. In a hand deck of the clock path at ss_cold (mismatch
+draw 1) it was still rising by 11.5 mV/ns 1.5 ns after ``wck_en``. The gate
+now takes nbias through an slvt PMOS of 8 fins with ``en_b`` on its gate. At
+that level the PMOS is the half of a transmission gate that conducts, with
+about 0.4 V of drive at every corner, and the NMOS half would add nothing, so
+the cell keeps its device count and the delay line keeps its mismatch draw.
+In the same hand deck the gate settles within about 0.3 ns, and charging it
+takes about 7 mV from nbias, which recovers in about 2 ns, so the gate then
+drifts by 1.8 mV/ns. The tail's kick at twice the strobe frequency is
+1.3 mV peak to peak on the gate with either device, because at that
+frequency the gate's own 20 fF sets it. A PMOS of 4 fins gave its first clk0
+edge 0.50 ns after ``wck_en`` at ss_cold.
+
+The blocks bench now times the start (note 6.24). The table gives the time
+from ``wck_en`` to the first clk0 edge, the later of two starts. The old
+cell's figures come from the bench's start deck run by hand on the netlist of
+commit 76417f5 with draw 1, at tt, ss_hot and slow_cold_high with the trim
+codes of the ss_cold blocks run. The new cell's come from the blocks runs of
+note 6.24.
+
+==============  =============  =============
+Corner          Old cell (ns)  New cell (ns)
+==============  =============  =============
+tt              0.366          0.325
+ss_hot          0.687          0.379
+ss_cold         0.850          0.335
+ff              0.313          0.180
+slow_cold_high  0.511          0.326
+fast_hot_low    not run        0.212
+==============  =============  =============
+
+The crossing slow_cold_high (ss at 0.735 V and 0 C), whose blocks run had
+stopped in its clock deck in the crossed run of 2026-12-20, ran through on
+commit 76417f5 as well (``signoff sim signoff/havrix.toml blocks --corner
+ss_cold --at vdd=0.735`` on an export of that commit, 2026-12-21), so that
+stop does not show on the tree as it stands, and its cause was not found.
+The blocks run of this change at that crossing is in note 6.24.
+
+6.21 A local mirror made the clock path follow the supply
+---------------------------------------------------------
+
+The first fix tried was a local mirror. An 8-fin diode was fed from the supply
+through 3.75 kohm with 50 fF on its gate, and the enable was a 64-fin switch
+in the source that the diode shared with the tail, so the switch's drop sat
+inside the mirror and the resistor held the gate at the supply while disabled.
+In the hand deck of note 6.20 it gave the first clk0 edge 0.07 to 0.09 ns
+after ``wck_en`` and held the kick on the tail gate to 0.6 mV peak to peak at
+ss_cold. In blocks runs at tt, ss_cold and ff (``signoff sim``, 2026-12-21)
+it raised the clock path's supply sensitivity from 0.246, 0.467 and 0.122
+ps/mV on commit 76417f5 to 0.333, 0.537 and 0.213 ps/mV, and the model's
+timing margin at 1e-12 fell from 0.106 to 0.055 UI at tt and from 0.151 to
+0.106 UI at ff, where the stretch row had been met. The mirror's current is
+(VDD - Vgs)/R and its gate settles in about 0.1 ns, so within the 0.5 ns
+supply segment of the clock deck the tail current follows the supply, while
+nbias behind its 1 pF does not. In a hand deck at tt (long channel, code 63, a
+10 mV supply step) the clk0 edge moved by 0.315 ps/mV 0.5 ns after the step
+with the mirror, 0.216 ps/mV with the old cell and 0.221 ps/mV with the PMOS
+of note 6.20. The mirror was not taken. With the PMOS the blocks runs of note
+6.24 give 0.251, 0.494 and 0.126 ps/mV and margins of 0.106, 0.013 and 0.151
+UI at the same corners.
+
+6.22 Operating point lost with an slvt pass device
+--------------------------------------------------
+
+The blocks bench on an export of commit d763b9c, the tree of note 6.18 with
+an slvt NMOS pass device of 4 fins, stopped at ff in the long channel's clock
+deck with "Transient op failed, timestep too small" after dynamic gmin, true
+gmin and source stepping had failed. The benches then ran Sparse 1.3 alone.
+Copies of that deck's operating point were run with one change each. The
+direct Newton solve failed on every copy, and dynamic gmin stepping then
+converged on every copy but the deck as it stood: under KLU, with an rshunt
+of 1e12 ohm, with the device's threshold draw (16.6 mV) left out, with 2 fins,
+as an lvt device of 2 or 4 fins, with nodesets on the slicers' latch outputs
+or on the delay line's first stages, with either half's slicers or the delay
+line left out, and with clk180 held low. At the converged point the receiver
+was parked as with the lvt device (tail gate at 11 uV against 0.6 uV, clk_in
+at 6 uV), and under KLU the deck's transient ran through with clk0 at its
+166.7 ps period. The stronger device therefore made no fault in the circuit.
+It moved an operating point that ngspice reaches only by gmin stepping across
+the edge of convergence.
+
+The likely reason that point is marginal is the latches that nothing sets
+while the clocks are parked: the SR latches of the slicers on clk0, held only
+by their keepers, and the StrongARMs of the odd half, which clk180 parks in
+evaluation. Each has two stable states and an unstable one between them.
+ngspice warned of singular matrices at a keeper of the error slicer and a
+load of its dummy's StrongARM, and the idle deck of this change settled with one such latch
+between its states (note 6.25). The clock decks now run under KLU first and
+fall back to Sparse 1.3 only when that fails at the start, and the slvt PMOS
+of note 6.20 reached its operating point at every corner and crossing in the
+runs of note 6.24.
+
+6.23 Parked divider floated and started at any word phase
+---------------------------------------------------------
+
+With ``wck_en`` low clk0 is parked low, and the TSPC divider's outputs q1
+and q2 were left with only off devices and 30 Mohm bleeds to hold them. At ff
+with 0.665 V and 105 C the slvt leakage lifted them. At the operating point
+of a hand deck with the pads held at VDD through 40 ohm and draw 1, q1 sat at
+0.424 V, q2 at 0.208 V, x2 at 0.254 V and y2 at 0.352 V, and the divider drew
+63.3 uA of the clock path's 91.3 uA as crossing current in the stages that
+q1 and q2 drive. A divider with no reset also starts from whatever its nodes
+hold, so each start of the strobe took its own word phase.
+
+The divider now takes ``wck_en``, and while it is low a local inverter turns
+on two pull-downs that hold q1 and q2 at ground. With clk0 low, y1 and y2
+precharge high and x1 and x2 are driven high, so every node sits at a rail,
+and the first clk0 edge after the enable takes q1 high at every start. The
+reset lets go one inverter delay after ``wck_en`` rises, long before the
+first clk0 edge. The pull-down on q1 has 4 fins against the 3-fin PMOS that
+drives q1, because the clk0 edges still in the delay line when ``wck_en``
+falls arrive after the reset. In the same hand deck the divider drew 0.38 uA
+and the clock path 26.2 uA, with every divider node within 0.3 mV of a rail.
+
+The table gives the word phase of the two starts of the bench's start deck
+(note 6.24), the count of clk0 edges from ``wck_en`` to a word clock edge
+modulo 4, for the old cells (the hand runs of note 6.20) and the new ones.
+
+==============  =============  =============
+Corner          Old cells      New cells
+==============  =============  =============
+tt              2, 2           2, 2
+ss_hot          1, 3           2, 2
+ss_cold         2, 1           2, 2
+ff              2, 2           2, 2
+slow_cold_high  2, 3           2, 2
+fast_hot_low    not run        2, 2
+==============  =============  =============
+
+The blocks bench at the crossing fast_hot_low (``signoff sim
+signoff/havrix.toml blocks --corner ff --at vdd=0.665 --at temp=105``) now
+gives no edge and 41.1 uA with the strobe idle and ``wck_en`` low, against
+4 edges and 100.6 uA in the crossed run of 2026-12-20, so the idle rows hold
+there.
+
+6.24 Strobe starts in the blocks bench
+--------------------------------------
+
+The blocks bench runs a start deck at every corner. It holds the slice's
+front end and slicers with the pad at VDD, the clock path, and the strobe
+through the short channel's copy, which reaches the pads before ``wck_en``
+rises. ``wck_en`` rises 3 strobe periods after the strobe starts, falls 9
+periods later and rises again 3 periods after that, so the two starts are 12
+strobe periods (three word periods) apart and meet the strobe at the same
+phase. For each start the bench takes the first clk0 rising edge after
+``wck_en`` crosses half the supply. The enable is not timed to the strobe, so
+the first period can be short, and the bench stops with an error when clk0
+does not run at the strobe period from the next edge on, or still runs in the
+second half of the gap. The word phase of a start is the count of clk0
+rising edges from ``wck_en`` to each word clock rising edge, modulo 4, over
+the word clock edges from 0.7 ns after ``wck_en`` to its fall, and every such
+edge of one start must give the same count. The bench prints the later start
+as ``clock_start_ns`` and the number of starts whose word phase differs from
+the first's as ``word_phase_changes``. The project rows ``clock_start`` (at
+most 0.6 ns) and ``word_phase_restart`` (at most 0 starts) hold them at every
+corner.
+
+The blocks runs of commit c59e1ba (``signoff sim signoff/havrix.toml blocks
+--corner C``, 2026-12-21 13:47 to 13:57 UTC, two at a time, schematic) gave
+the figures below, with the crossings run with ``--at`` on the same commit
+(14:10 to 14:17 UTC). Every row of the blocks bench was met at the four
+corners but the stretch row of the timing margin, which was met at ff only.
+Start is ``clock_start_ns``, phase moves is ``word_phase_changes``, ps/mV is
+the clock path's supply sensitivity, and the CPU seconds are the user and
+system time of each whole run.
+
+==============  ==========  ===========  ==========  =========  =====  =====
+Where           Start (ns)  Phase moves  Idle edges  Idle (uA)  ps/mV  CPU s
+==============  ==========  ===========  ==========  =========  =====  =====
+tt              0.325       0            0           5.90       0.251  191
+ss_hot          0.379       0            0           19.5       0.323  194
+ss_cold         0.335       0            0           7.06       0.494  226
+ff              0.180       0            0           9.74       0.126  212
+slow_cold_high  0.326       0            0           13.4       0.306  187
+fast_hot_low    0.212       0            0           41.1       0.214  190
+==============  ==========  ===========  ==========  =========  =====  =====
+
+The model's timing margin at 1e-12, a stretch row, was 0.106, 0.043, 0.013
+and 0.151 UI at tt, ss_hot, ss_cold and ff, against 0.106, 0.012 and
+0.151 UI at tt, ss_cold and ff on commit 76417f5.
+
+The lane on the same commit at tt and at ss_cold (``signoff sim
+signoff/havrix.toml lane --corner C``, 2026-12-21 13:58 to 14:09 UTC, each
+with and without doubled wire loads) gave 0 errors in 256 bits in all four
+transients, eyes of 124.8 mV at tt and 100.6 mV at ss_cold (99.6 mV in the
+release run of 2026-12-21 09:48 UTC), eye widths of 0.768 and 0.744 UI, model
+gaps of 7.8 % and 1.7 %, and 32 error bits checked with none unlike its own
+bit, in 644 and 689 CPU s. The short-channel lane at tt (14:10 to 14:15 UTC)
+gave 0 errors in 256 bits and 0.303 pJ a bit in 305 CPU s.
+
+The start deck cost 36 to 37 CPU s a corner in these runs, about a fifth of
+each blocks run, which CI runs four times and the planted fault on the delay
+line four times more. On a copy with that fault applied, the blocks run at
+tt still ran through its start deck and missed the short channel's eye width
+(0.430 UI), as the fault must.
+
+6.25 Idle current read with a slicer latch between its states
+-------------------------------------------------------------
+
+The idle deck reads the clock path's current at the operating point, with
+clk0 parked low and clk180 parked high. At ss_cold it read 7.06 uA on the
+cells of this change against 5.00 uA on commit 76417f5. The operating point
+of the later run held e_even at 0.338 V and its complement at 0.330 V,
+between the two states of the error slicer's SR latch, which only its
+keepers hold while clk0 is low, and the deserialiser's retiming latch behind
+it drew crossing current. In the earlier run both sat at the rails. Which
+state the solver finds moves with small changes anywhere in the deck. On a
+copy of the idle deck at fast_hot_low, nodesets that start the slicers'
+latch outputs from a decision gave 29.7 uA against 35.5 uA without them. The
+row's limit of 100 uA holds either way, and the deck is not changed.
+
 7 Logic
 =======
 

@@ -15,7 +15,7 @@ review's worked cases on the plan, not runs of this design; a figure of this
 design names its run. The review of the first lane and of the revised plan
 added DR9 to DR21, and the review of the lane with its logic flow added DR22
 to DR30. Their failing cases are that review's runs and its worked cases on
-the revised plan. DR23 to DR29 belong to later parts and say so.
+the revised plan. DR23 and DR26 to DR29 belong to later parts and say so.
 
 .. list-table::
    :header-rows: 1
@@ -343,15 +343,24 @@ the revised plan. DR23 to DR29 belong to later parts and say so.
        of drive at ss_cold, so the first clock edge comes 1.07 ns after
        ``wck_en``.
      - Late start at the cold end
-     - Not built yet. A local decoupled mirror for the tail gate.
-     - Not covered yet. First clock edge within 0.6 ns of ``wck_en``.
+     - The tail gate takes nbias through an slvt PMOS of 8 fins with
+       ``en_b`` on its gate. A local mirror was tried and not taken,
+       because its tail current followed the supply and the clock path's
+       supply sensitivity rose (design notes 6.20 and 6.21).
+     - Project row ``clock_start`` (at most 0.6 ns at every corner) on the
+       blocks bench's two strobe starts: 0.180 to 0.379 ns at the four
+       corners and 0.326 ns at ss with 0.735 V and 0 C (design note 6.24).
    * - DR25
      - The parked divider's nodes float to 0.21 to 0.42 V at ff with
        0.665 V and 105 C, and each start picks one of four word phases.
      - Idle current and a word phase that training does not set
-     - Not built yet. A divider held in reset while ``wck_en`` is low.
-     - Not covered yet. The idle rows at that crossed corner and a
-       start-up case.
+     - The divider takes ``wck_en`` and holds q1 and q2 at ground while it
+       is low, so every node sits at a rail (design note 6.23).
+     - Project rows ``idle_strobe_edges`` and ``idle_strobe_supply`` at
+       every corner, and at the crossed corner in a ``signoff sim`` run of
+       the blocks bench with ``--at`` (0 edges, 41.1 uA), and
+       ``word_phase_restart`` (no start with another word phase) on the
+       blocks bench's two strobe starts at every corner (design note 6.24).
    * - DR26
      - The tap-1 bench drives each summer from its own ideal source and
        clocks, not the slice's shared CTLE output and clock drivers.
