@@ -21,7 +21,7 @@ Nen_n     en_b   wck_en  vss   vss  nmos_lvt   l=20n nfin=1
 * The tail gate takes nbias, about 0.42 V at ss_cold, through a PMOS, the half
 * of a transmission gate that conducts at that level. An NMOS pass with the
 * supply on its gate sits near threshold there.
-Npass     tgate  en_b    nbias vdd  pmos_slvt  l=20n nfin=8    $ clk0 running 0.33 ns after wck_en at ss_cold, 0.50 ns with 4 fins
+Npass     tgate  en_b    nbias vdd  pmos_slvt  l=20n nfin=8    $ first clk0 edge 0.34 ns after wck_en at ss_cold, 0.50 ns with 4 fins
 Nshut     tgate  en_b    vss   vss  nmos_lvt   l=20n nfin=2    $ tail off while disabled
 Ctgate    tgate  vss     {20f*cscale}
 
