@@ -65,10 +65,10 @@ its top. Each slice's words enter a FIFO in their own word-clock domain, paired 
 data bits and two error bits), through Gray-coded pointers and two-stage synchronisers. The
 controller clock reads one pair a cycle, which is the last 2:1 step to 16 bits. A slice's write
 side starts only after 16 word clocks, and its read side once four pairs are stored, so a slice
-whose strobe is absent stays empty and never returns stale words. The register block, the eight
-training engines, calibration, adaptation and the PRBS7 generator and checker run on the controller
-clock, and every cycle limit counts controller cycles, so a stopped strobe ends in a time-out and
-never a hang.
+whose strobe is absent stays empty and never returns stale words. The register block, the lane's
+sequencer with its shared end-of-step unit and each slice's own codes, calibration, adaptation and
+the PRBS7 generator and checker run on the controller clock, and every cycle limit counts
+controller cycles, so a stopped strobe ends in a time-out and never a hang.
 
 In each word ``dout0`` is the oldest bit, even bits sit on even indices, and ``eout`` is the error
 sample of the even bit in ``dout6``. Adaptation therefore reads d[n], d[n-1] and d[n-2] as
