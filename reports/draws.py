@@ -11,11 +11,15 @@ import re
 import shlex
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCUMENT = ROOT / "doc" / "draws.rst"
+LIMITS = ROOT / "signoff" / "havrix.limits.toml"
+# held by the rows of their own below
+COUNTED = ("errors", "eout_mismatches")
 # the command, tree, selection and times of a run, kept in its folder
 RECORD = "run.json"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff")
@@ -186,8 +190,37 @@ def result(folder, run):
 # Open items and document
 # ------------------------------------------------------------------------------
 
-def pending_lines(results):
-    """A signoff/pending row for every stop, every run with errors and every run with eout mismatches."""
+def lane_rows(text):
+    """The locked rows of the lane bench that a draw's run can be judged by: no settings of their own."""
+    rows = []
+    for row in tomllib.loads(text).get("spec", []):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench != "lane" or row.get("at") or figure in COUNTED or ("min" not in row and "max" not in row):
+            continue
+        rows.append({"name": row["name"], "figure": figure, "min": row.get("min"), "max": row.get("max"),
+                     "corners": row.get("corners"), "stretch": bool(row.get("stretch"))})
+    if not rows:
+        raise DrawsError("the limits hold no lane row to judge the draws by")
+    return rows
+
+
+def missed_rows(figures, corner, rows):
+    """(row, value) of every lane row that a run's figures miss at its corner."""
+    missed = []
+    for row in rows:
+        if row["corners"] is not None and corner not in row["corners"]:
+            continue
+        if row["figure"] not in figures:
+            raise DrawsError(f"the run gave no {row['figure']} for the row {row['name']}")
+        value = figures[row["figure"]]
+        if (row["min"] is not None and value < row["min"]) or (row["max"] is not None and value > row["max"]):
+            missed.append((row, value))
+    return missed
+
+
+def pending_lines(results, rows=None):
+    """A signoff/pending row for every stop, every run with errors or eout mismatches and every lane row missed."""
+    rows_judged = lane_rows(LIMITS.read_text()) if rows is None else rows
     rows = []
     for found in results:
         run, figures = found["run"], found["figures"]
@@ -201,6 +234,11 @@ def pending_lines(results):
         if figures["eout_mismatches"]:
             rows.append((f"draws:{run.key}_eout", f"{figures['eout_mismatches']:.0f} of {figures['eout_checked']:.0f} "
                                                   f"error bits unlike their own bit {where} (make draws)"))
+        for row, value in missed_rows(figures, run.corner, rows_judged):
+            bound = f"at least {row['min']:g}" if row["min"] is not None and value < row["min"] else f"at most {row['max']:g}"
+            kind = "stretch row" if row["stretch"] else "row"
+            rows.append((f"draws:{run.key}_{row['name']}", f"{row['figure']} {value:.4g} against {bound} of the "
+                                                          f"{kind} {row['name']} {where} (make draws)"))
     width = max((len(key) for key, _ in rows), default=0) + 2
     return [f"{key.ljust(width)}{cause}" for key, cause in rows]
 

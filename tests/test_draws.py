@@ -230,6 +230,70 @@ class OpenItems(unittest.TestCase):
         self.assertEqual(draws.pending_lines(results()[:1]), [])
 
 
+LIMITS = """
+[[spec]]
+name = "prbs_long"
+figure = "lane.errors"
+max = 0
+
+[[spec]]
+name = "eye_height_slow"
+figure = "lane.eye_height_mv"
+min = 50
+corners = ["ss_hot", "ss_cold"]
+
+[[spec]]
+name = "model_agreement"
+figure = "lane.model_gap_pct"
+max = 20
+
+[[spec]]
+name = "eye_height_wire2x"
+figure = "lane.eye_height_mv"
+min = 200
+at = { wirefactor = 2 }
+
+[[spec]]
+name = "ctle_boost_max"
+figure = "ctle.boost_max_db"
+min = 6
+"""
+
+
+class LaneRows(unittest.TestCase):
+
+    def setUp(self):
+        self.rows = draws.lane_rows(LIMITS)
+        self.figures = dict(draws.outcome(RAN)[0])
+
+    def test_only_lane_rows_without_settings_are_judged(self):
+        self.assertEqual([row["name"] for row in self.rows], ["eye_height_slow", "model_agreement"])
+
+    def test_a_gap_over_its_bound_is_listed_and_one_under_is_not(self):
+        self.figures["model_gap_pct"] = 24.2
+        rows = draws.pending_lines([{"run": draws.Run("tt", 5), "figures": self.figures, "cause": "", "status": 0}],
+                                   self.rows)
+        self.assertEqual([row.split()[0] for row in rows], ["draws:tt_draw5_model_agreement"])
+        self.assertIn("model_gap_pct 24.2 against at most 20", rows[0])
+        self.figures["model_gap_pct"] = 19.9
+        self.assertEqual(draws.missed_rows(self.figures, "tt", self.rows), [])
+
+    def test_a_row_applies_only_at_its_own_corners(self):
+        self.figures["eye_height_mv"] = 40.0
+        self.assertEqual(draws.missed_rows(self.figures, "tt", self.rows), [])
+        missed = draws.missed_rows(self.figures, "ss_cold", self.rows)
+        self.assertEqual([(row["name"], value) for row, value in missed], [("eye_height_slow", 40.0)])
+
+    def test_a_figure_missing_for_a_row_fails(self):
+        del self.figures["model_gap_pct"]
+        with self.assertRaises(draws.DrawsError):
+            draws.missed_rows(self.figures, "tt", self.rows)
+
+    def test_limits_with_no_lane_row_fail(self):
+        with self.assertRaises(draws.DrawsError):
+            draws.lane_rows('[[spec]]\nname = "a"\nfigure = "ctle.boost_max_db"\nmin = 6\n')
+
+
 class Document(unittest.TestCase):
 
     def setUp(self):
