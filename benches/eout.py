@@ -4,8 +4,8 @@
 
 import math
 
-from benches import decks, measure
-from benches.decks import UI
+from benches import blocks, decks, measure, stimulus
+from benches.decks import UI, nodes
 
 # the pad is searched from this far below vref up to VDD, the highest level it reaches in the lane
 PAD_BELOW = 0.10
@@ -14,6 +14,9 @@ HALVINGS = 8
 # eout is checked only where y lies this far from the threshold, beyond its measurement error and
 # the kick that the slicers' decisions leave on the summer
 DEAD_BAND = 10e-3
+# bench clock periods on the delay line's input, and the rising clk0 edge whose decision is read
+CLOCK_CYCLES = 4
+READ_EDGE = 2
 
 
 class Threshold:
@@ -100,18 +103,39 @@ def search(decide, low, high, halvings=HALVINGS):
 # Decks
 # ------------------------------------------------------------------------------
 
+def lane_clocks(codes, vdd, cycles=CLOCK_CYCLES):
+    """clk0 and clk180 from the slice's own delay line at the lane's dly code, loaded by the divider
+    and deserialiser as in the lane, with a bench clock in place of the strobe receiver.
+
+    The error slicer's threshold moves with the clk0 edge. At ff the bench clock buffer alone gave
+    a 32 ps edge against 17 ps in the lane, and on ff draw 4 the slicer then never decided 1.
+    """
+    if "dly" not in codes:
+        raise measure.MeasurementError("the error slicer's search needs the lane's dly code")
+    return "\n".join([
+        stimulus.pwl_source("Vpclk_in", "pclk_in", stimulus.clock(cycles, vdd, 0.0, decks.CLOCK_START)),
+        "xck_in pclk_in clk_in vdd 0 clock_driver",
+        f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 {blocks.DELAY_LINE}",
+        "xdiv clk0 wck_en clk_3g clk_1g5 vdd 0 divider",
+        f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
+        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5")),
+        *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"]),
+        decks.bus("dly", 6, codes["dly"], vdd), blocks.enable(vdd)])
+
+
 def decision(runner, name, codes, vdd, pad):
-    """The error slicer's decision at the second even clock edge with the pad held at pad, and y at
-    that edge's 50 % crossing, where the lane reads it.
+    """The error slicer's decision at the second rising clk0 edge with the pad held at pad, read at
+    that edge's falling half, and y at the rising 50 % crossing, where the lane reads it.
 
     The first edge is left out, as in the trim searches: no kick has yet moved the summer outputs
     to where every later one finds them.
     """
-    stop = decks.CLOCK_START + 4.9 * UI
-    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, 3),
+    stop = decks.CLOCK_START + (2 * CLOCK_CYCLES + 0.5) * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), lane_clocks(codes, vdd),
              f"Vsrc src 0 {pad:.6f}", "Rsrc src pad 50", f".tran 2p {stop:.4e}", ".control", "run",
-             "let y = v(sum_e_p)-v(sum_e_n)", f"meas tran y_edge find y when v(clk0)={vdd / 2:.6g} rise=2",
-             f"meas tran q_error find v(e_even) at={decks.CLOCK_START + 3.8 * UI:.4e}", ".endc"]
+             "let y = v(sum_e_p)-v(sum_e_n)",
+             f"meas tran y_edge find y when v(clk0)={vdd / 2:.6g} rise={READ_EDGE}",
+             f"meas tran q_error find v(e_even) when v(clk0)={vdd / 2:.6g} fall={READ_EDGE}", ".endc"]
     _, found = runner.run_quick(name, "\n".join(lines), ["y_edge", "q_error"])
     return int(measure.logic_levels([found["q_error"]], vdd)[0]), found["y_edge"]
 

@@ -103,7 +103,8 @@ class Decks(unittest.TestCase):
 
     def test_known_threshold_through_the_decks(self):
         runner = self.runner(0.0612)
-        codes = {"odt": 11, "vref_code": 39, "ctle_code": 7, "trim_err": 103, "level": 17, "h1": 6, "tap_en": 1}
+        codes = {"odt": 11, "vref_code": 39, "ctle_code": 7, "trim_err": 103, "level": 17, "h1": 6, "tap_en": 1,
+                 "dly": 44}
         found = eout.threshold(runner, codes, VDD, VREF)
         self.assertAlmostEqual(found.value, 0.0612, delta=0.5e-3)
         self.assertEqual(len(runner.bodies), 2 + eout.HALVINGS)
@@ -111,7 +112,7 @@ class Decks(unittest.TestCase):
     def test_decks_hold_the_lane_codes_with_termination_and_taps_off(self):
         runner = self.runner(0.05)
         eout.threshold(runner, {"odt": 11, "vref_code": 39, "ctle_code": 7, "trim_err": 103, "level": 17, "h1": 6,
-                                "tap_en": 1}, VDD, VREF)
+                                "tap_en": 1, "dly": 44}, VDD, VREF)
         body = runner.bodies[0]
         self.assertRegex(body, r"(?m)^Vodt0 odt0 0 0\.7$")
         self.assertRegex(body, r"(?m)^Vtap_en tap_en 0 0$")
@@ -120,11 +121,29 @@ class Decks(unittest.TestCase):
         self.assertRegex(body, r"(?m)^Vlevel4 level4 0 0\.7$")
         self.assertRegex(body, r"(?m)^Vtrim_error7 trim_error7 0 0$")
         self.assertRegex(body, r"(?m)^Vtrim_error6 trim_error6 0 0\.7$")
-        self.assertIn("when v(clk0)=0.35 rise=2", body)
+        self.assertIn("y when v(clk0)=0.35 rise=2", body)
+        self.assertIn("v(e_even) when v(clk0)=0.35 fall=2", body)
+
+    def test_clocks_come_from_the_delay_line_at_the_lane_code(self):
+        runner = self.runner(0.05)
+        eout.threshold(runner, {"odt": 11, "vref_code": 39, "ctle_code": 7, "dly": 44}, VDD, VREF)
+        body = runner.bodies[0]
+        # dly 44 is 101100
+        self.assertEqual(re.findall(r"(?m)^Vdly(\d) dly\d 0 (\S+)$", body),
+                         [("5", "0.7"), ("4", "0"), ("3", "0.7"), ("2", "0.7"), ("1", "0"), ("0", "0")])
+        self.assertRegex(body, r"(?m)^xdly clk_in clk0 clk180 dly5 dly4 dly3 dly2 dly1 dly0 vdd 0 delay_line_drawn$")
+        self.assertRegex(body, r"(?m)^xdes d_e d_o e_even clk0 clk180 ")
+        self.assertRegex(body, r"(?m)^xdiv clk0 wck_en ")
+        self.assertNotRegex(body, r"(?m)^x\S+ \S+ clk(0|180) vdd 0 clock_driver$")
+
+    def test_missing_delay_code_fails(self):
+        with self.assertRaises(MeasurementError):
+            eout.threshold(self.runner(0.05), {"odt": 11, "vref_code": 39, "ctle_code": 7}, VDD, VREF)
 
     def test_undecided_latch_fails(self):
         with self.assertRaises(MeasurementError):
-            eout.threshold(self.runner(0.05, q_high=0.35), {"odt": 11, "vref_code": 39, "ctle_code": 7}, VDD, VREF)
+            eout.threshold(self.runner(0.05, q_high=0.35), {"odt": 11, "vref_code": 39, "ctle_code": 7, "dly": 44},
+                           VDD, VREF)
 
 
 # ------------------------------------------------------------------------------
