@@ -752,6 +752,111 @@ before (note 13.13), so each of the 17 block and lane runs of CI costs about
 of the release run at tt, and a timing margin of 0.1067 against 0.1062 UI. The
 lane and the other corners' block runs were not run with the new deck.
 
+3.23 Error slicer's search clocked with a slower edge than the lane
+-------------------------------------------------------------------
+
+The lane over draws 1 to 8 at ff and ss_cold (``python3 reports/draws.py
+/work/pre/draws --jobs 4 --corners ff,ss_cold`` on commit 33f1a79,
+2026-12-21, schematic) gave no bit error, but error bits unlike the search
+of note 3.20 on three draws: 16 of 31 at ff draw 4, 10 of 31 at ss_cold
+draw 5 and 2 of 30 at ss_cold draw 3. At ff draw 4 the search found the
+error slicer at trim 158 and level 25 deciding 0 at every pad level up to VDD
+(y up to 126.1 mV), while in the lane each of the 16 ones (y from 94.9 to
+119.4 mV) gave an error bit of 1 and each of the 15 zeros gave 0. The word
+order was therefore right and the reference was wrong.
+
+The search decks drove clk0 and clk180 from the bench clock buffer of
+benches/drivers.sp, whose 8-fin output stage, loaded by the three slicers'
+tails, gave an edge of 31.8 ps from 20 to 80 % at ff. In the lane clk0 comes
+from the delay line and rises in 16.9 ps. Hand runs of the search deck on the
+netlist and codes stored with the ff draw-4 run (2026-12-21) gave the
+following decisions.
+
+=====================================  =======================  ========================
+Deck at trim 158, level 25             y of a one (mV)          Error slicer decides
+=====================================  =======================  ========================
+Bench buffer, pad held at VDD          126.1                    0
+Bench buffer, pad stepped every 2 UI   171.1 to 172.5           0
+Taps on or termination at code 14      100.1 to 126.1           0
+24-fin buffer (11.9 ps), pad held      86.4                     1
+24-fin buffer (11.9 ps), pad held      65.9                     0
+=====================================  =======================  ========================
+
+Sixty clock periods with the pad held moved the trim and level pairs'
+differential gate voltages by under 1 mV, so their settling is not the cause.
+The threshold of this slicer depends on the clock edge, most strongly with
+the trim far from its centre, where note 3.20 found its level range cut short.
+
+The search now clocks its slicers through the slice's own delay line at the
+lane's ``dly`` code, with the divider and deserialiser on clk0 and clk180 as
+in the lane and a bench clock on ``clk_in`` in place of the strobe receiver
+(``lane_clocks`` in benches/eout.py). The decision is read at the second
+falling crossing of clk0, because the delay line moves the edges. In this
+deck clk0 rises in 16.7 to 16.9 ps at ff draw 4 (16.9 ps in the lane) and in
+26.7 ps at ss_cold draw 5 (26.6 ps in the lane). Unit tests check the delay
+line's code and loads in the deck, the read instants and that a missing
+``dly`` code fails.
+
+The table gives the search of commit cb748d1 run by hand on the netlists
+and codes stored with each run, with the check applied again to the lane's
+stored waveforms.
+
+=====================  ==============  ==============  ===========  ===========  =====
+Run                    Old threshold   New threshold   Old eout     New eout     CPU s
+=====================  ==============  ==============  ===========  ===========  =====
+ff, draw 1             45.6 mV         47.2 mV         0 of 32      0 of 32      54.9
+ff, draw 4             above 126.1 mV  72.2 mV         16 of 31     0 of 32      56.4
+ff, draw 5             54.1 mV         57.9 mV         0 of 32      0 of 31      54.0
+ss_cold, draw 1        29.7 mV         32.3 mV         0 of 32      0 of 30      45.1
+ss_cold, draw 3        46.0 mV         49.2 mV         2 of 30      1 of 28      60.4
+ss_cold, draw 5        47.1 mV         57.1 mV         10 of 31     4 of 22      59.4
+=====================  ==============  ==============  ===========  ===========  =====
+
+The search costs 45 to 60 CPU s a run against 3 to 17 before, so a lane run
+grows by 30 to 57 CPU s, to about 410 to 440 CPU s at ff, inside the lane's
+budget of about 530 CPU s on this machine. No lane was run again with the new search.
+
+At ss_cold draw 5 the error bits of the ones do not follow a single
+threshold. Ones at 60.2 and 61.9 mV gave 1, and ones at 67.6 to 68.6 mV
+gave 0. Every one that gave 1 followed a one, but so did five of those that
+gave 0. A deck at that draw's codes
+with the pad stepped every 2 UI decided 1 on every one down to 72.6 mV, so
+the remaining 4 mismatches (and the 1 at ss_cold draw 3) are not explained.
+The block runs' trim searches use the same bench clock buffer, so the data
+slicers' offsets and the error slicer's level step are also read at the
+slower edge. This was not checked.
+
+3.24 Model eye read both halves on the even summer
+--------------------------------------------------
+
+The model gap on draw 5 (32.6 % at ff, 24.2 % at ss_cold, in the run of note
+3.23) comes from the odd half, the worse half of the lane in both. Compared
+bit by bit with the lane's y at the clock crossing, the model's odd zeros lay
+on average 46.6 mV (sd 7.6 mV) below the lane's at ff and 31.9 mV below at
+ss_cold, while its odd ones lay within 4.6 mV and its even bits within 8.5 mV
+on average. The
+front end's pulse responses (``front_end_pulse`` in benches/blocks.py) are
+recorded on the even summer only, and the model applies them to both halves.
+Operating points of the stored netlists with the slicers in reset show that
+the odd summer of draw 5 has a lower gain than the even one, not only an
+offset. The table gives y of each summer against the pad.
+
+=========================  ===========  ===========  ===========  ===========
+Pad from vref (mV)         ff even      ff odd       ss_cold even ss_cold odd
+=========================  ===========  ===========  ===========  ===========
+-200                       -152.1       -106.3       -116.0       -82.2
+0                          -14.6        8.4          -9.7         6.1
++197 (VDD)                 111.3        120.5        81.8         83.5
+=========================  ===========  ===========  ===========  ===========
+
+Over this range the odd summer's slope is 0.571 against 0.663 for the even
+summer at ff (14 % lower), and 0.438 against 0.523 at ss_cold (16 % lower). At ff draw 3,
+where the gap is 6.8 %, the two summers differ by 17 to 24 mV over the same
+range, an offset that the eye height does not see. The fix is to record the
+pulses on both summers and give each half its own pulse and levels in the
+model. It is not made in this round, so the model gap stays above the
+specification's 20 % on draw 5.
+
 4 Front end
 ===========
 
