@@ -144,7 +144,7 @@ def threshold(runner, codes, vdd, vref_volts):
     """The error slicer's Threshold on y at the lane's trim and level codes.
 
     The termination is off and the pad is driven from 50 ohm, taps off, as in the block runs'
-    trim searches.
+    trim searches, but the clocks come from the delay line as in the lane.
     """
     driven = codes | {"odt": 31, "cal_short": 0, "tap_en": 0}
     return search(lambda pad, name: decision(runner, f"error_level_{name}", driven, vdd, pad),

@@ -820,8 +820,12 @@ At ss_cold draw 5 the error bits of the ones do not follow a single
 threshold. Ones at 60.2 and 61.9 mV gave 1, and ones at 67.6 to 68.6 mV
 gave 0. Every one that gave 1 followed a one, but so did five of those that
 gave 0. A deck at that draw's codes
-with the pad stepped every 2 UI decided 1 on every one down to 72.6 mV, so
-the remaining 4 mismatches (and the 1 at ss_cold draw 3) are not explained.
+with the pad stepped every 2 UI decided 1 on every one down to 72.6 mV. Read
+10 ps before the clock's crossing, the search gives 57.9 mV. Read there in
+the lane, the ones that gave 1 lie from 68.0 mV up and those that gave 0 up
+to 69.6 mV, with one at 74.9 mV, so the lane's error slicer sits about 11 mV
+higher than the search at that draw.
+The remaining 4 mismatches (and the 1 at ss_cold draw 3) are not explained.
 The block runs' trim searches use the same bench clock buffer, so the data
 slicers' offsets and the error slicer's level step are also read at the
 slower edge. This was not checked.
