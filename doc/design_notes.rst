@@ -812,9 +812,16 @@ ss_cold, draw 3        46.0 mV         49.2 mV         2 of 30      1 of 28     
 ss_cold, draw 5        47.1 mV         57.1 mV         10 of 31     4 of 22      59.4
 =====================  ==============  ==============  ===========  ===========  =====
 
-The search costs 45 to 60 CPU s a run against 3 to 17 before, so a lane run
-grows by 30 to 57 CPU s, to about 410 to 440 CPU s at ff, inside the lane's
-budget of about 530 CPU s on this machine. No lane was run again with the new search.
+The search cost 45 to 60 CPU s a run in these runs, made two at once, against
+3 to 17 CPU s before, so a lane run grows by up to about 57 CPU s, to at most
+about 440 CPU s at ff, inside the lane's budget of about 530 CPU s on this
+machine. The lane at ff draw 4 was run
+again on commit cb748d1 (``signoff sim`` of that draw's configuration from
+reports/draws.py, ``--corner ff -j 1``, 2026-12-21 15:04 to 15:10 UTC,
+schematic). It gave the threshold of 72.2 mV, 0 of 32 error bits unlike
+their own bit, no error in 256 bits and an eye of 124.0 mV as before, with
+the search at 36 CPU s and the whole run at 353 CPU s. The other draws were
+not run again.
 
 At ss_cold draw 5 the error bits of the ones do not follow a single
 threshold. Ones at 60.2 and 61.9 mV gave 1, and ones at 67.6 to 68.6 mV
