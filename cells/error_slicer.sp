@@ -8,19 +8,60 @@
 * nbias is on the port list of every slicer and is not used here.
 
 * ------------------------------------------------------------------------------
+* Clock gate
+* ------------------------------------------------------------------------------
+
+* With en low the pass gate opens and Npark holds clk_gate low, so a slicer
+* that is powered down stays in reset and none of its devices is clocked.
+Nen_inv_p      en_b          en            vdd           vdd  pmos_slvt l=20n nfin=1   $ a static control
+Nen_inv_n      en_b          en            vss           vss  nmos_slvt l=20n nfin=1   $ a static control
+Npass_n        clk_gate      en            clk           vss  nmos_slvt l=20n nfin=32  $ with Npass_p 2.6 ps of delay into the slicer's clock load at ss_hot, 3.6 ps at 16 fins
+Npass_p        clk_gate      en_b          clk           vdd  pmos_slvt l=20n nfin=32  $ passes the high level that Npass_n cannot
+Npark          clk_gate      en_b          vss           vss  nmos_slvt l=20n nfin=2   $ holds clk_gate low against leakage
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* The data slicer's, for the same summer load and kick, with three times its
+* degeneration. The gain of 1.2 (ss_hot) to 1.6 (ff) keeps the level's reach
+* at the summer near what the level pair gave on its own.
+Namp_p         cascode_n     inp           amp_source_p  vss  nmos_slvt l=20n nfin=32  $ as the data slicer
+Namp_n         cascode_p     inn           amp_source_n  vss  nmos_slvt l=20n nfin=32  $ matched to Namp_p
+Ncascode_p     amp_n         cascode_bias  cascode_n     vss  nmos_slvt l=20n nfin=32  $ as the data slicer
+Ncascode_n     amp_p         cascode_bias  cascode_p     vss  nmos_slvt l=20n nfin=32  $ matched to Ncascode_p
+Ramp_degen     amp_source_p  amp_source_n  {1.2k*rscale}
+Namp_tail_p    amp_source_p  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ as the data slicer
+Namp_tail_n    amp_source_n  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ matched to Namp_tail_p
+Ramp_load_p    vdd           amp_p         {2k*rscale}
+Ramp_load_n    vdd           amp_n         {2k*rscale}
+
+* With en low the bias and the cascode divider lose their supply and the
+* tails are held off.
+Namp_supply    amp_supply    en_b          vdd           vdd  pmos_slvt l=20n nfin=16  $ drops 1 % of the bias resistor's voltage
+Namp_off       amp_bias      en_b          vss           vss  nmos_slvt l=20n nfin=1   $ a static control
+Ramp_bias      amp_supply    amp_bias      {19.2k*rscale}
+Namp_bias      amp_bias      amp_bias      vss           vss  nmos_slvt l=20n nfin=8   $ as the data slicer
+Camp_bias      amp_bias      vss           {300f*cscale}
+
+Rcascode_up    amp_supply    cascode_bias  {26k*rscale}
+Rcascode_down  cascode_bias  vss           {174k*rscale}
+Ccascode_bias  cascode_bias  vss           {100f*cscale}
+
+* ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
 
 * As the data slicer, with the level pair on a third tail of its own. Each tail
 * has its own enable device, so that no common node ties the tails together.
-Ntail         tail         clk  foot         vss  nmos_slvt l=20n nfin=24   $ as the data slicer
-Ntrim_tail    trim_tail    clk  trim_foot    vss  nmos_slvt l=20n nfin=36   $ same tail fins per pair fin as Ntail
-Nlevel_tail   level_tail   clk  level_foot   vss  nmos_slvt l=20n nfin=30   $ same tail fins per pair fin as Ntail
+Ntail         tail         clk_gate  foot         vss  nmos_slvt l=20n nfin=24   $ as the data slicer
+Ntrim_tail    trim_tail    clk_gate  trim_foot    vss  nmos_slvt l=20n nfin=36   $ same tail fins per pair fin as Ntail
+Nlevel_tail   level_tail   clk_gate  level_foot   vss  nmos_slvt l=20n nfin=30   $ same tail fins per pair fin as Ntail
 Nenable       foot         en   vss          vss  nmos_slvt l=20n nfin=48   $ twice the tail, so it costs little speed
 Nenable_trim  trim_foot    en   vss          vss  nmos_slvt l=20n nfin=72   $ twice its tail
 Nenable_level level_foot   en   vss          vss  nmos_slvt l=20n nfin=48   $ as Nenable
-Nin_p     int_p  inp      tail         vss  nmos_slvt l=20n nfin=32   $ as the data slicer, for the same summer load
-Nin_n     int_n  inn      tail         vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
+Nin_p     int_p  amp_p    tail         vss  nmos_slvt l=20n nfin=32   $ as the data slicer
+Nin_n     int_n  amp_n    tail         vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
 Ntrim_p   int_p  trim_p   trim_tail    vss  nmos_slvt l=20n nfin=48   $ 1.5 times the input pair, for the error slicer's wider spread
 Ntrim_n   int_n  trim_n   trim_tail    vss  nmos_slvt l=20n nfin=48   $ matched to Ntrim_p
 Nlevel_p  int_p  level_p  level_tail   vss  nmos_slvt l=20n nfin=40   $ 1.25 times the input pair, where L stays near linear at tt
@@ -29,23 +70,14 @@ Ncross_p  out_p  out_n    int_p vss  nmos_slvt l=20n nfin=32   $ as the data sli
 Ncross_n  out_n  out_p    int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n    vdd   vdd  pmos_slvt l=20n nfin=8    $ as the data slicer
 Nload_n   out_n  out_p    vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nload_p
-Nreset_p  out_p  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ twice the data slicer's
-Nreset_n  out_n  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nreset_p
-Nclear_p  int_p  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ the three pairs' drains on int_p
-Nclear_n  int_n  clk      vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nclear_p
+Nreset_p  out_p  clk_gate vdd   vdd  pmos_slvt l=20n nfin=8    $ twice the data slicer's
+Nreset_n  out_n  clk_gate vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nreset_p
+Nclear_p  int_p  clk_gate vdd   vdd  pmos_slvt l=20n nfin=8    $ the three pairs' drains on int_p
+Nclear_n  int_n  clk_gate vdd   vdd  pmos_slvt l=20n nfin=8    $ matched to Nclear_p
 
 * The precharge devices are twice the data slicer's. At 4 fins the outputs
 * still held 14 mV of the last decision when the next evaluation began at
 * ss_hot, and the threshold moved by up to 9 mV with the decision before.
-
-* Clock charge against the kick, as the data slicer. The three tails pull the
-* integration nodes down faster, so the kick on the summer is larger. 1.4 fF
-* removed the decision-dependent shift in the data slicer but left the summer
-* output pulled at the sampling instant; 3.8 fF flattened the summer but moved
-* this slicer's own threshold by up to 11.6 mV between calibration and use at
-* ss_hot. 2.6 fF sits between the two.
-Ckick_p  clk  inp  {2.6f*cscale}
-Ckick_n  clk  inn  {2.6f*cscale}
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -134,6 +166,17 @@ Clhold_n   level_n  vss  {100f*cscale}
 * Wire loads
 * ------------------------------------------------------------------------------
 
+Cw_en_b         en_b         vss  {cwire*wirefactor}
+Cw_clk_gate     clk_gate     vss  {cwire*wirefactor}
+Cw_amp_p        amp_p        vss  {cwire*wirefactor}
+Cw_amp_n        amp_n        vss  {cwire*wirefactor}
+Cw_cascode_p    cascode_p    vss  {cwire*wirefactor}
+Cw_cascode_n    cascode_n    vss  {cwire*wirefactor}
+Cw_amp_source_p amp_source_p vss  {cwire*wirefactor}
+Cw_amp_source_n amp_source_n vss  {cwire*wirefactor}
+Cw_amp_bias     amp_bias     vss  {cwire*wirefactor}
+Cw_amp_supply   amp_supply   vss  {cwire*wirefactor}
+Cw_cascode_bias cascode_bias vss  {cwire*wirefactor}
 Cw_tail         tail         vss  {cwire*wirefactor}
 Cw_trim_tail    trim_tail    vss  {cwire*wirefactor}
 Cw_level_tail   level_tail   vss  {cwire*wirefactor}

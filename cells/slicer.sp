@@ -7,6 +7,38 @@
 * nbias is on the port list of every slicer and is not used here.
 
 * ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* The StrongARM's clock edge pulls its input pair's gates down by about 150 mV
+* of common mode. It now lands on amp_p and amp_n, and the summer sees only
+* what crosses the cascodes, about 0.5 mV at every corner. The two tails with
+* Ramp_degen between the sources leave no DC drop across the degeneration.
+Namp_p         cascode_n     inp           amp_source_p  vss  nmos_slvt l=20n nfin=32  $ 7 mV threshold sigma, near the summer load of the StrongARM pair it replaces
+Namp_n         cascode_p     inn           amp_source_n  vss  nmos_slvt l=20n nfin=32  $ matched to Namp_p
+Ncascode_p     amp_n         cascode_bias  cascode_n     vss  nmos_slvt l=20n nfin=32  $ holds the pair's drain within about 20 mV through the kick
+Ncascode_n     amp_p         cascode_bias  cascode_p     vss  nmos_slvt l=20n nfin=32  $ matched to Ncascode_p
+Ramp_degen     amp_source_p  amp_source_n  {400*rscale}
+Namp_tail_p    amp_source_p  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ 72 uA at 3 uA/fin, saturated with the summer at 0.42 V at ss_cold
+Namp_tail_n    amp_source_n  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ matched to Namp_tail_p
+Ramp_load_p    vdd           amp_p         {2k*rscale}
+Ramp_load_n    vdd           amp_n         {2k*rscale}
+
+* The gain runs from 1.7 (ss_hot) to 2.3 (ff), and amp_p and amp_n sit at
+* 0.53 to 0.58 V.
+
+* own resistor-referenced bias
+Ramp_bias      vdd           amp_bias      {19.2k*rscale}
+Namp_bias      amp_bias      amp_bias      vss           vss  nmos_slvt l=20n nfin=8   $ 24 uA, a third of a tail
+Camp_bias      amp_bias      vss           {300f*cscale}
+
+* Cascode gates at 0.87 vdd. With them at vdd the cascodes sat in triode
+* under the loads' drop and passed most of the kick.
+Rcascode_up    vdd           cascode_bias  {26k*rscale}
+Rcascode_down  cascode_bias  vss           {174k*rscale}
+Ccascode_bias  cascode_bias  vss           {100f*cscale}
+
+* ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
 
@@ -14,11 +46,11 @@
 * the input pair by an amount set by the two common modes, and its weight then
 * follows the summer's output common mode (a factor of 2.6 over 0.43 to 0.55 V).
 Ntail       tail       clk     vss   vss  nmos_slvt l=20n nfin=24   $ pulls the common source down within a few ps
-Ntrim_tail  trim_tail  clk     vss   vss  nmos_slvt l=20n nfin=30   $ same fins per pair fin as Ntail
-Nin_p     int_p  inp     tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hold the pair's offset sigma near 10 mV
-Nin_n     int_n  inn     tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
-Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=40   $ 1.25 times the input pair for the range, at its density so both compress alike
-Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=40   $ matched to Ntrim_p
+Ntrim_tail  trim_tail  clk     vss   vss  nmos_slvt l=20n nfin=45   $ same fins per pair fin as Ntail
+Nin_p     int_p  amp_p   tail       vss  nmos_slvt l=20n nfin=32   $ 32 fins hold the pair's offset sigma near 10 mV
+Nin_n     int_n  amp_n   tail       vss  nmos_slvt l=20n nfin=32   $ matched to Nin_p
+Ntrim_p   int_p  trim_p  trim_tail  vss  nmos_slvt l=20n nfin=60   $ 1.9 times the input pair, for the range at the summer after the preamplifier's gain
+Ntrim_n   int_n  trim_n  trim_tail  vss  nmos_slvt l=20n nfin=60   $ matched to Ntrim_p
 Ncross_p  out_p  out_n   int_p vss  nmos_slvt l=20n nfin=32   $ regeneration; at 8 fins its mismatch was the largest share of the offset
 Ncross_n  out_n  out_p   int_n vss  nmos_slvt l=20n nfin=32   $ matched to Ncross_p
 Nload_p   out_p  out_n   vdd   vdd  pmos_slvt l=20n nfin=8    $ restores the losing output to vdd
@@ -27,16 +59,6 @@ Nreset_p  out_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharge within
 Nreset_n  out_n  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nreset_p
 Nclear_p  int_p  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ precharges the integration node in the reset phase
 Nclear_n  int_n  clk     vdd   vdd  pmos_slvt l=20n nfin=4    $ matched to Nclear_p
-
-* The clock edge puts back about the charge that the input pair draws from
-* the summer as the tail turns on. Without it the common-mode kick meets the
-* unequal loads of the summer's tap pairs and becomes a threshold shift of
-* up to 27 mV that follows the last two decisions. 1.5 fF also keeps the
-* summer output flat through the clock's 50 % crossing: with 0.55 fF the
-* kick pulled y by up to 14 mV there on transitions at ff (about 5 mV per
-* decision of the other half and 6 mV against the bit being decided).
-Ckick_p  clk  inp  {1.5f*cscale}
-Ckick_n  clk  inn  {1.5f*cscale}
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -97,6 +119,14 @@ Chold_n   trim_n  vss  {100f*cscale}
 * Wire loads
 * ------------------------------------------------------------------------------
 
+Cw_amp_p          amp_p          vss  {cwire*wirefactor}
+Cw_amp_n          amp_n          vss  {cwire*wirefactor}
+Cw_cascode_p      cascode_p      vss  {cwire*wirefactor}
+Cw_cascode_n      cascode_n      vss  {cwire*wirefactor}
+Cw_amp_source_p   amp_source_p   vss  {cwire*wirefactor}
+Cw_amp_source_n   amp_source_n   vss  {cwire*wirefactor}
+Cw_amp_bias       amp_bias       vss  {cwire*wirefactor}
+Cw_cascode_bias   cascode_bias   vss  {cwire*wirefactor}
 Cw_tail        tail        vss  {cwire*wirefactor}
 Cw_trim_tail   trim_tail   vss  {cwire*wirefactor}
 Cw_int_p       int_p       vss  {cwire*wirefactor}
