@@ -393,7 +393,8 @@ The model also reads that level step, so the level code that training gives
 puts the error slicer near half the amplitude the model aims for (about
 47 mV against 86 mV in that ss_hot run). The sign-sign loops of h1 and h2
 need only the sign of the error, so this moves the trained level, not the
-taps' convergence; it is not changed here.
+taps' convergence; it is not changed here. Note 3.20 gives the cause of the
+search deck's stop and the check that replaced this one.
 
 3.18 Lane operating point with the strobe receiver enabled
 ----------------------------------------------------------
@@ -406,6 +407,350 @@ source stepping had failed, and a copy of the deck converged with ``wck_en``
 low. The lane deck now finds its operating point with ``wck_en`` low and
 raises it at 50 ps, before the strobe starts at 100 ps, as the clock decks
 do.
+
+3.19 Mismatch draws followed netlist order
+------------------------------------------
+
+Each device's threshold draw was the next number of one generator seeded with
+the draw's seed, taken in netlist order, so a device added to one cell moved
+the draw of every device after it. The CTLE's fourth boost branch of note
+4.13 was refused for that reason, because it put the lane on another draw on
+which the ff clock deck stopped. Each device now takes its draw from a
+generator of its own, seeded from the SHA-256 hash of the seed and the
+device's instance path (``1/xsum_e.nin1`` for the even summer's Nin1 in
+draw 1), not from Python's salted hash. A device added, removed or moved in
+one cell leaves every other draw in place, and the two copies of a cell draw
+apart. Unit tests add a device to the summer and check every other draw, the
+sigma and mean over 400 seeds, the scaling with fins, and the two copies of
+each cell.
+
+Every draw is new with this change: draw 1 of the lane, draw 2 of
+``lane_draw2`` and seeds 101 to 120 of the offset bench. The offset bench was
+run at every corner on the tree of commit c34869e on 2026-12-21 (schematic,
+``signoff sim signoff/havrix.toml offset --corner C --out build/offset_C -j 1``,
+one run after another), and the table gives its figures with the bench's own
+CPU seconds and the wall time of each run.
+
+=======  =============  ==============  ============  ==================  ======  ======
+Corner   Residual (mV)  Raw sigma (mV)  Raw max (mV)  Trim range (sigma)  CPU s   Wall s
+=======  =============  ==============  ============  ==================  ======  ======
+tt       2.57           27.3            79.2          6.25                299     308
+ss_hot   2.45           26.0            75.8          6.15                269     276
+ss_cold  3.04           26.2            74.6          6.42                304     311
+ff       3.10           28.2            78.8          6.06                276     282
+=======  =============  ==============  ============  ==================  ======  ======
+
+Every offset row is met at every corner, with no trim at a range end and
+the trim steps unchanged (1.56 to 1.70 mV). The raw sigma is 26 to 28 mV
+against 28 to 30 mV on the old seeds in the release run of 2026-12-21.
+
+The lane benches were run on the tree of commit 3dfaca6 on 2026-12-21
+(schematic, ``signoff sim signoff/havrix.toml BENCH --corner C --out
+build/NAME -j 1``, at most two at once). The lane at tt runs its row at
+doubled wire loads too. The table gives the figures as the benches printed
+them, with each run's own CPU figure (block runs, lane transient, the error
+slicer's search of note 3.20 and Python; for lane_short the closed loop too).
+
+===================  =======  ======  ===========  ==========  =========  ============  =====
+Bench and corner     Errors   Bits    Eye (mV)     Width (UI)  Gap (%)    eout          CPU s
+===================  =======  ======  ===========  ==========  =========  ============  =====
+lane, tt             0        256     120.4        0.744       8.6        0 of 29       339
+lane, tt, wire 2x    0        256     119.0        0.756       8.1        0 of 31       327
+lane_draw2, ss_cold  0        256     97.4         0.780       12.3       0 of 31       329
+lane_short, tt       0        256     107.3                                             285
+===================  =======  ======  ===========  ==========  =========  ============  =====
+
+Every row that these runs hold is met, the new rows ``eout_bit_order_draw2``
+and ``eout_checked_draw2`` among them. The lane at tt gave 0.368 pJ a bit
+against 0.315 pJ on the old draw in the release run, inside the 1.5 pJ limit,
+and lane_short 0.301 pJ. The one row that the new draw 1 missed was
+``eout_bit_order`` with the old reference of note 3.17. A first lane run at tt
+on commit c34869e, before the check of note 3.20, gave 4 of 21 error bits
+unlike the block runs' level of 70.1 mV, all of them ones at y between 54.9
+and 59.1 mV, while the error slicer's threshold measured since is 47.9 mV.
+The lane at the other corners, the blocks bench and lane_short away from tt,
+and the planted faults were not run on the new draws in this round.
+
+3.20 Error bits checked at the error slicer's measured threshold
+----------------------------------------------------------------
+
+The eout check of note 3.17 took the error slicer's level from the block runs'
+level step, which is read far from the lane's trim code, and so gave
+mismatches on every draw but the project's. The pad search that was to replace
+it stopped at every corner, because the error slicer decided 0 with the pad at
+VDD. The cause was found by running the lane at tt on the tree of that search
+(commit aa275ba, the strobe receiver's lvt pass device, draw 1 of the old
+order, ``signoff sim ... lane --corner tt --at wirefactor=1``, 2026-12-21).
+The other corners were not run again. The lane trained the error slicer's trim
+to 154 and its level to 23, and the search stopped with the slicer at 0 at
+both ends of its range. In copies of the search deck at those codes the error
+slicer decided 0 at every pad level, with y at 129 mV by the operating point
+(pad at VDD) and still at 206 mV (pad driven to 0.9 V, past the received
+swing). At level 8 the decision turned between 46 and 75 mV, at level 12
+between 75 and 103 mV, and at levels 16 and 20 it never turned up to the pad
+at VDD. At the centre trim (128) the same slicer decided one at level 23
+already with y at 46 mV. The level's working range (note 8.6) therefore
+depends on the trim code. With the trim 26 codes above its centre, which this
+draw's offset asks for, the trim pair already takes part of the imbalance that
+the level pair needs, and the range ends between codes 12 and 16.
+
+The lane's own 32 error bits on that run were all 0, 17 of them on ones with y
+up to 121.7 mV, so the search deck was right. The level that the earlier check
+computed from the block runs, 144.7 mV on that run, lay above every sample, so
+that check would have found no mismatch there with an error slicer that never
+decided one. The search deck holds no strobe receiver, so the receiver could
+act only through the clock phases that training ran on and hence through the
+trained codes.
+
+The check now measures the error slicer's threshold on y at the lane's own
+trim and level codes. Each deck holds the slice's front end, summers and
+slicers at those codes with the termination and taps off, the pad driven from
+50 ohm, and bench clocks. It reads the error slicer's decision at the second
+even edge and y at that edge's 50 % crossing, where the lane reads y, so the
+kick of the slicers is in both. Both ends of the pad range (100 mV below vref,
+and VDD, the highest level the pad reaches in the lane) are decided first,
+then 8 halvings place the threshold to under 1 mV of y. Where both ends give
+the same decision the threshold lies beyond the received swing, and the
+check keeps it as a bound. Bits whose y lies 10 mV or more on the side of the
+bound are checked, and the others are left out, so a slicer out of its range
+is still checked against its own behaviour and ``eout_checked`` shows how many
+bits that left. The lane prints the threshold (``eout_threshold_mv``) and the
+search's CPU time (``eout_cpu_s``). The measurement is in benches/eout.py with
+unit tests for a known threshold, both bounds, an inverted slicer, a y that
+does not rise with the pad, and garbled or missing answers.
+
+The search takes 10 decks and cost 11.7 to 17.2 CPU s a run here, 4 to 5 %
+of a lane run of 327 to 379 CPU s, against the lane's budget of about 530 CPU s
+on this machine (280 on the review's machine). The table gives the measured
+thresholds against the block runs' estimate and the check's result on every
+run of this round.
+
+=========================  =====  =====  ==============  =============  ===========
+Run                        Trim   Level  Threshold (mV)  Estimate (mV)  eout
+=========================  =====  =====  ==============  =============  ===========
+lane, tt                   103    17     47.9            70.1           0 of 29
+lane, tt, wire 2x          103    17     48.6            71.2           0 of 31
+lane_draw2, ss_cold        132    17     33.3            46.2           0 of 31
+make draws, tt, draw 2     131    20     44.3            64.5           0 of 32
+=========================  =====  =====  ==============  =============  ===========
+
+No error bit disagrees with its own bit on either project draw, at tt and
+ss_cold, so the eout check holds and the open item ``draws:eout_reference``
+is taken off. The model still reads the block runs' level step, so the level
+that training gives can leave the error slicer's working range where the
+trim sits well above its centre, as on the old tree above. The check then
+holds only on one side, and the level loop in silicon would walk the code
+down. This is the model's level step of note 3.17, not changed here.
+
+3.21 Lane over draws at every corner
+------------------------------------
+
+``make draws`` (reports/draws.py) now runs the lane at every corner over eight
+draws (1 to 8, the project's two among them), and at draw 1 with PRBS15 at
+ss_hot as before, outside CI. It takes ``--jobs``, ``--corners`` and
+``--draws`` (``make draws DRAW_OPTIONS="--corners tt --draws 1,2"`` for a
+smaller run) and writes the document Havrix mismatch draws (doc/draws.rst)
+with each run's errors, bits, eye height and width, model gap, error bits
+unlike their own bit and error bits checked. A run that stops is listed with
+the cause read from its own log, and every stop and every run with errors
+or error-bit mismatches is printed as a row ready for the open list under
+``draws:``. The run's command, tree and selection are kept in its folder, so
+``--report`` can write the document again from the runs.
+
+A smoke run of two draws at tt (``make draws OUT=build/smoke2
+DRAW_OPTIONS="--corners tt --draws 1,2"``, two runs at once, commit 739d486,
+2026-12-21 13:27 to 13:34 UTC, schematic) gave no error in 256 bits on either
+draw, eyes of 120.4 and 127.3 mV, widths of 0.744 and 0.780 UI, model gaps of
+8.6 and 5.0 %, and no error bit unlike its own bit (29 and 32 checked), in 362
+and 373 CPU s a run and 400 s of wall time. That run is the one in
+doc/draws.rst. An earlier smoke run on commit 35bb313 gave the same figures.
+The recorded run of eight draws at every corner is not made in this round.
+
+3.22 Tap-1 bench on the slice's own front end and clocks
+--------------------------------------------------------
+
+The tap1 bench drove each summer from an ideal source of its own through 300
+ohm, clocked the slicers from ideal sources through a bench buffer, and read
+the slicer input and the settled tap-1 share at the clock's 50 % crossing. At
+ff that instant lies inside the slicer's kick (note 9.2), and the shared CTLE
+output, the delay line's clock drivers and the crossing wires of the tap-1
+pairs were not in the deck (design review DR26). The deck now drives the pad
+from the channel's 50 ohm with the termination off (code 31), the reference at
+code 37 and the CTLE at code 0. Both summers sit on the CTLE's shared output
+with the data slicers, the error slicer, the odd half's dummy and every wire
+capacitor of the slice, the crossing wires of the tap-1 pairs included, and
+the clocks come from the delay line's own drivers at code 0 with its input
+driven from a source. The divider and the deserialiser are replaced by
+inverters of their input gates, because with them the deck took nearly three
+times the CPU time.
+
+Every summer is read 10 ps before its clock's 50 % crossing, where integration
+starts. ``settle_ps`` keeps its definition. It runs from the launching clock's
+50 % crossing to the last entry of the other summer into the band of 10 % of
+its tap-1 step around its final value, at the full-scale h1 code with 20 mV at
+the launching slicer, the worse of both halves. The summer must be inside the
+band at the receiving slicer's read, and the final value is the mean over the
+30 ps that end two slots after the launch at the read instant. The settled
+shares ``f1_even`` and ``f1_odd``, which the block runs pass to the model, are
+read at the same instant. ``kick_mv`` is the largest move of either summer
+from its read instant to the split of its data slicer, over every clock edge
+from the first launch to the last receiving edge whose pad level was held from
+a UI before the read to the split. The split is the first instant at which the
+integration nodes stand 50 mV apart, or the regenerating output nodes where
+the integration nodes never do. For a 20 mV input the integration nodes peak
+at 27 to 40 mV apart before regeneration pulls both down (tt, steps of 0.5
+ps). The figures are computed by ``benches/tap1.py`` from the deck's
+waveforms.
+
+At full-scale h1 a small input only makes the decisions alternate, and a
+decision can repeat the one before it only where the summer input exceeds h1.
+The front end compresses above vref (its gain at tt falls from 0.57 at vref to
+0.32 at the top of the swing), so every repeat is made below vref. At ss_hot
+that puts the pad at 0.26 to 0.27 V for the launches to -, 29 to 34 mV under
+the low end of the received swing, where the front end's gain is 0.435 against
+0.445 at vref (DC sweeps of the pad with the tap-1 pair held, 2026-12-21). A
+launch to + needs both halves at - and a small input, and the front end takes
+more than a UI to settle, so the clock at the delay line's input pauses for
+one period before each such launch while the pad moves. At code 4 the CTLE's
+boost branch kept the summers moving two UI after a level change (a gain of
+0.90 read between 1.5 and 2.5 UI after a change, against 0.60 at code 0 and
+0.57 at DC), so code 0 is used. The delay line's first edge out of the
+operating point came up to 34 ps later than the edges that follow (ss_hot), so
+the slot grid starts at its second edge.
+
+Each launch's pad level is calibrated to 20 mV in a run of its own. The first
+guess comes from two operating points, with the pad at vref and 150 mV below
+it, and lands within 10 mV of 20 mV at every corner, and one Newton step with
+their gain brings each launch to 19.0 to 20.2 mV in the measured run (the
+bench fails outside 18 to 22 mV). A secant through the reads of other slots of
+the same run missed by up to 7 mV, because a summer stands 2 to 5 mV apart
+from one slot to the next at the same level and tap state, with the kick's
+residue and the tap legs' held gates.
+
+The table gives the old and new bench at each corner. The old figures are
+``signoff sim signoff/havrix.toml tap1 --corner C --out build/old_C -j 1`` run
+in a copy of the tree of commit e349797 (2026-12-21, 12:49 to 12:50 UTC), the
+new ones the same command on this tree at commit f01a77e (13:33 to 13:36 UTC).
+Both are schematic. The CPU seconds are those of each run's deck, run again in
+its own folder with the old and the new deck of a corner back to back (13:52
+to 13:56 UTC, load average 2 to 5 on 8 cores). The cells that the old deck
+uses are the same on main at commit 44979c5. The new deck run again on this
+tree merged with that commit, which gives the CTLE its fourth boost branch
+(commit 2c6d76a, 14:08 to 14:14 UTC), gave every figure of the table within
+0.2 %, in 17 to 24 CPU s a run at a load average near 4.
+
+.. list-table:: Tap-1 bench, old and new deck (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Settling, old (ps)
+     - Settling, new (ps)
+     - New, into even and odd (ps)
+     - Settled share even, old and new
+     - Settled share odd, old and new
+     - Kick, new (mV)
+     - CPU s, old and new
+   * - tt
+     - 26.60
+     - 27.97
+     - 27.97, 27.47
+     - 1.035, 1.024
+     - 0.995, 1.013
+     - 14.8
+     - 7.3, 26.4
+   * - ss_hot
+     - 30.93
+     - 33.84
+     - 33.84, 33.58
+     - 1.026, 1.034
+     - 0.994, 1.048
+     - 9.6
+     - 7.2, 25.9
+   * - ss_cold
+     - 28.95
+     - 27.47
+     - 27.47, 27.05
+     - 0.993, 0.999
+     - 1.002, 1.018
+     - 11.0
+     - 8.9, 26.4
+   * - ff
+     - 81.15
+     - 25.40
+     - 25.40, 24.98
+     - 1.040, 1.002
+     - 0.997, 0.993
+     - 23.1
+     - 7.0, 23.3
+   * - tt, doubled wire loads
+     - 27.92
+     - 29.72
+     - 29.72, 29.33
+     - 1.044, 1.023
+     - 0.997, 1.010
+     - 15.4
+     - 7.9, 25.6
+   * - ss_hot, doubled wire loads
+     - 32.90
+     - 37.00
+     - 37.00, 36.82
+     - 1.035, 1.036
+     - 0.993, 1.050
+     - 8.6
+     - 7.9, 26.8
+   * - ss_cold, doubled wire loads
+     - 30.47
+     - 28.73
+     - 28.73, 28.44
+     - 1.000, 1.001
+     - 1.002, 1.018
+     - 9.9
+     - 8.3, 22.0
+   * - ff, doubled wire loads
+     - 81.33
+     - 26.16
+     - 26.16, 25.74
+     - 1.052, 1.000
+     - 0.997, 0.994
+     - 23.0
+     - 8.2, 23.7
+
+Every settling row is met with the new deck, ``tap1_settle_typical_fast`` at
+tt and ff too, and ff no longer reads the kick (25.4 against 81.2 ps). The
+kick is 8.6 to 23.1 mV against the 5 mV of ``tap1_kick``, which is missed at
+every corner and listed as open, since keeping the kick off the summer outputs
+is the slicers' fix of design review DR23. The largest kicks come on edges
+with about 150 mV at the slicer, whose integration nodes split 2 to 5 ps
+before the clock's 50 % crossing (14.8 mV at tt, 23.1 mV at ff), and on the
+launches to + at ff (11.5 and 15.2 mV). The 20 mV launches to - give 3.6 to
+7.7 mV. At the slow corners the delay line's clocks take about 35 ps from 10
+to 90 %, so 10 ps before the 50 % crossing a clock has already risen by 17 to
+27 % of the supply, and the summers have begun to move (up to 11 mV at ss_hot
+before its reads), which the settled shares of up to 1.087 there hold. A
+reading tied to the clock's level would see that move, but the bench keeps the
+instant of 10 ps before the crossing. At ff with resistors and capacitors 15 %
+high, where the old deck stopped on its own checks (note 4.14), the new one
+gives 31.5 ps and a kick of 30.8 mV (``signoff sim`` of the crossed
+configuration of ``make crossed``, 13:46 UTC, and again on the merged tree at
+14:14 UTC).
+
+The measured run takes steps of at most 1 ps, the first-edge and calibration
+runs 2 ps. Against steps of 0.5 ps in the measured run (hand runs of the deck
+with signoff's header, 2026-12-21) the settling time moved by at most 0.03 ps,
+the settled shares by at most 0.002 and the kick by 2 to 3 % (tt 14.76 against
+15.05 mV, ff 23.14 against 23.86 mV, ss_hot 9.58 against 9.81 mV). With 2 ps
+the kick read 9 % low at tt and 18 % low at ff, and 1.5 ps, 5 % low, saved
+about a tenth of the CPU time, so neither is taken. With 3 ps the calibration
+run stopped at ff on a time step too small. The bench costs 17 to 27 CPU s a
+run here against 7 to 9 for the old deck, about three times, and is over the
+plan's 10 CPU s a run on the review's machine (about 19 here). The block runs
+read the same deck for the model's settled shares. In the blocks run at tt
+(``signoff sim signoff/havrix.toml blocks --corner tt``, 13:47 UTC,
+``build/blocks_tt``) it took 20 of the 165 CPU s of 51 decks, against about 9
+before (note 13.13), so each of the 17 block and lane runs of CI costs about
+11 CPU s more. That run gave the short channel's eye and both training times
+of the release run at tt, and a timing margin of 0.1067 against 0.1062 UI. The
+lane and the other corners' block runs were not run with the new deck.
 
 4 Front end
 ===========
@@ -675,7 +1020,8 @@ lane's fixed mismatch draw on every later device, because the draw is given
 out in netlist order, and with that draw the lane at ff stopped in its clock
 deck (note 6.19), so the branch is not in this cell yet. The row
 ``ctle_boost_max_fast_hot_low`` stays missed and on the open list, and the
-attempts are recorded in doc/attempts.
+attempts are recorded in doc/attempts. Note 4.15 takes a fourth branch into
+the cell.
 
 4.14 Tap-1 bench read the slicer's kickback at slow passives
 ------------------------------------------------------------
@@ -693,7 +1039,207 @@ slow corners (24.9 ps at slow_passives, 39.5 ps at ss_hot, 37.4 ps at
 ss_cold, about 8 ps more than this bench because the window starts earlier).
 That reading also moves the settled tap-1 fraction that the model reads at
 every corner, so it is not taken in this round, and the crossing stays on the
-open list.
+open list. The bench of note 3.22 reads the summer and the settled
+share 10 ps before the clock's 50 % crossing, and the model takes that share;
+it gives 31.5 ps at this crossing.
+
+4.15 Fourth boost branch for the top code
+-----------------------------------------
+
+The CTLE now has a fourth boost branch of 200 fF and 950 ohm, switched by two
+devices of 120 fins in series on ctle_code2 and ctle_code1, so that it is on
+for codes 6 and 7 only. With three binary branches the steps above code 4
+were only 0.44 to 0.64 dB at tt, and the top code could not be raised
+without a larger step lower down (note 4.13). The three binary branches were
+reweighted around the new one for steps of at most 1.46 dB at tt. Their
+switches went from 18, 34 and 71 fins to 30, 55 and 110, because the switch's
+on-resistance at ss_hot and the low supply took much of each branch, and
+their capacitors from 37.8, 65.1 and 143 fF to 62, 105 and 220 fF, which
+leaves every branch mostly resistive at 6 GHz, so that the low capacitors of
+fast_passives take less of the top code. No branch carries DC current, so
+the CTLE's DC gain, output common mode, saturation margins and power are
+unchanged.
+
+The table compares the cell before and after the change. Code 7 is the least
+boost over the three pad levels, code 0 the greatest, and the step the
+largest between neighbouring codes with the pad near vref. The locked corners
+and the project row's setting (ff at 0.665 V and 105 C) come from ``signoff
+sim signoff/havrix.toml ctle`` at each corner, and the crossings from
+``signoff sim`` of the ctle bench at the corners of the configuration that
+``benches/crossed.py`` writes (2026-12-21, commits 76417f5 before and c121c98
+after, schematic).
+
+.. list-table:: CTLE boost at 6 GHz before and after the fourth branch
+   :header-rows: 1
+
+   * - Corner
+     - Code 7 before (dB)
+     - Code 7 after (dB)
+     - Code 0 before (dB)
+     - Code 0 after (dB)
+     - Step before (dB)
+     - Step after (dB)
+   * - tt
+     - 6.51
+     - 7.14
+     - -0.22
+     - -0.21
+     - 1.49
+     - 1.46
+   * - ss_hot
+     - 6.10
+     - 6.64
+     - -0.19
+     - -0.18
+     - 1.39
+     - 1.37
+   * - ss_cold
+     - 6.22
+     - 6.97
+     - -0.04
+     - -0.03
+     - 1.35
+     - 1.38
+   * - ff
+     - 6.32
+     - 7.16
+     - -0.26
+     - -0.25
+     - 1.43
+     - 1.52
+   * - fast_hot_low
+     - 5.61
+     - 6.37
+     - -0.25
+     - -0.24
+     - 1.27
+     - 1.36
+   * - fast_passives
+     - 5.42
+     - 6.25
+     - -0.13
+     - -0.12
+     - 1.16
+     - 1.30
+   * - slow_cold_high
+     - 6.45
+     - 7.17
+     - -0.05
+     - -0.03
+     - 1.40
+     - 1.42
+   * - slow_passives
+     - 7.03
+     - 7.45
+     - -0.34
+     - -0.33
+     - 1.74
+     - 1.64
+
+The step is held at tt, where the plan sets it. At ff the step from code 5 to
+code 6 is now 1.52 dB. At slow_passives the old figures of code 0 at the low
+end of the swing came from the false operating point of note 4.16, while its
+code 7 and its step did not.
+
+Each variant below was tried on a copy of the cell with the bleeds of note
+4.16, in copies of the ctle bench's deck at the locked corners and the two
+crossings. All but the first had their four branch sizes (capacitor and
+switch scaled up, resistor down, together) solved for steps of 1.45 dB at tt.
+The table gives code 7 at the two crossings and the largest step at tt.
+
+.. list-table:: Fourth-branch variants
+   :header-rows: 1
+
+   * - Variant
+     - fast_hot_low (dB)
+     - fast_passives (dB)
+     - Step at tt (dB)
+   * - Fourth branch of 90 fF and 1 kohm, 60 fins, on the old branches
+     - 6.16
+     - 5.96
+     - 1.48
+   * - Switches 3 times wider
+     - 6.15
+     - 6.19
+     - 1.45
+   * - Switches 6 times wider
+     - 5.93
+     - 6.14
+     - 1.45
+   * - Switches 2 times wider
+     - 6.21
+     - 6.17
+     - 1.45
+   * - Switches 2 times wider, capacitors doubled (taken, then rounded)
+     - 6.35
+     - 6.25
+     - 1.46
+   * - Switches 2 times wider, capacitors 4 times
+     - 6.41
+     - 6.28
+     - 1.45
+   * - Fourth branch on code 7 only, three switches in series
+     - 6.33
+     - 6.31
+     - 1.45
+
+Wider switches than three times lost top code at fast_hot_low. Capacitors four
+times larger gained 0.03 dB for twice the capacitance and move every branch's
+zero further down, and a branch on code 7 alone needs a third series switch
+for no gain at fast_hot_low, so neither was taken.
+
+The lane at ss_hot with the new cell (``signoff sim signoff/havrix.toml lane
+--corner ss_hot``, 2026-12-21, commit c121c98, schematic, mismatch draw 1)
+gave no error in 256 bits, an eye of 93.7 mV and 0.78 UI with CTLE code 4 on
+the long channel, and no error and 94.2 mV with doubled wire loads. It
+missed the project row ``eout_bit_order``, with 9 of 27 error bits unlike the
+check's level, and its model gap grew to 15.3 %. The lane's draw still
+follows netlist order (finding DR28 of the design review), so the branch's
+two devices moved every later device's draw, and the error-bit check is
+known to be wrong on other draws (note 3.17). A copy of the lane bench whose
+netlist script drew the two new devices from a stream of their own, so that
+every other device kept its draw, gave no error, 94.1 mV and 0.756 UI, a
+model gap of 6.5 % and none of 32 error bits unlike the level. The lane was
+not run at the other corners with the new cell. The fourth branch of note
+4.13 also added two devices, and on its draw the lane at ss_cold stopped on
+a late clock start (note 6.18) and the lane at ff in its clock deck (note
+6.19).
+
+4.16 Operating point through ngspice's transient fallback
+---------------------------------------------------------
+
+At ss_cold the ctle bench reached two of its 39 operating points only through
+ngspice's transient fallback, after gmin stepping and source stepping had
+failed. Both were the AC runs at code 4 with the pad near vref, and two more
+operating points needed source stepping. The cause was the node between each
+boost resistor and its switch. With the switch off that node has no DC path
+but the switch's leakage. At ss_cold, with code 0 and the driver at -0.1 V,
+Nboost0 carried 0.39 pA in its channel, 0.17 and 0.85 pA of drain and source
+GIDL and 0.24 and 0.34 pA through its gate, with conductances of 2 to 20 pS,
+close to ngspice's gmin of 1 pS. The node sat at 0.213 V against 0.266 V on
+source_ref, where the solver rather than the circuit put it, and the matrix
+then held conductances about ten decades apart.
+
+The same conditioning gave a wrong operating point with no warning. At
+slow_passives the old cell's operating point at code 0 with the pad at the
+low end put the pad at 0.268 V with 5.90 mA in the driver, while code 7 with
+the same drive gave 0.327 V and 7.36 mA, and the pad's level does not depend
+on the code. The bench read its low-end figures there from that point (pad
+0.268 V, least saturation margin 108.5 mV against 144.7 mV now).
+
+A 1 Mohm bleed now ties every switch node, and the fourth branch's middle
+node, to source_ref, where an off switch with no current would leave it. The
+bleeds add about 0.01 dB to code 0. On copies of the bench's deck at 36
+settings (ss, tt and ff at 0, 50 and 105 C and 0.665 and 0.735 V, with
+rscale and cscale at 0.85 and 1.15 or the reverse) the old cell needed source
+stepping 4 times and the transient fallback twice in 1,404 operating points,
+all at ss, 0 C and 0.665 V. The same cell with the bleeds alone, and the new
+cell, needed neither. The new cell also ran the bench at every locked corner
+and crossing without either. Its single-corner runs took 19.7 CPU s for the
+four corners against 25.3 CPU s, most of it at ss_cold (5.4 CPU s against
+10.7 CPU s). Most operating points of the deck are still reached through
+dynamic gmin stepping, as they are for the termination and reference without
+the CTLE and summers.
 
 5 Summer and slicers
 ====================
@@ -851,7 +1397,7 @@ differential offset shifts the rising and the falling crossing in opposite
 directions, so the spacing moves by twice the offset over the slope. A first
 cut with 192 fins a side in the CML pair and the first lane's delay line gave
 +3.79 ps at code 0 on seed 2 (the first four seeds of the spacing sweep,
-``benches/clock_spacing.py`` at tt). The same deck with only one block drawn
+``reports/clock_spacing.py`` at tt). The same deck with only one block drawn
 gave +4.6 ps for the receiver and -3.9 ps at code 63 for the delay line. The
 CML pair is now 512 fins a side (2.5 mV sigma across the pair), the
 self-biased stage twice its first size, and every device and capacitor of the
@@ -936,7 +1482,7 @@ at ss_hot of the same day gave 0.312 ps/mV and 1.64 ps rms in all.
 6.14 Spacing of clk0 and clk180 over mismatch draws
 ---------------------------------------------------
 
-The spacing sweep (``make clock-spacing``, ``benches/clock_spacing.py`` at
+The spacing sweep (``make clock-spacing``, ``reports/clock_spacing.py`` at
 tt, run on 2026-12-20, schematic) draws the whole netlist for seeds 1 to 20,
 runs the strobe through the long channel's copy into the drawn strobe
 receiver and delay line with the divider, the deserialiser and 4 fF for the
@@ -1096,6 +1642,224 @@ crossing the slicer's integration nodes were 2 to 4 mV apart the wrong way.
 The kick of the odd half's reset on the shared CTLE output, which lands at
 another time for each delay code, is the first suspect; it was not checked.
 The lane's own draw does not show it, and it is not mended.
+
+6.20 Strobe receiver's tail gate charged late at the cold end
+-------------------------------------------------------------
+
+The receiver's 48-fin tail took its gate from nbias (about 0.42 V at
+ss_cold) through an lvt NMOS of 2 fins with only the supply on its gate, so
+the device had about 0.24 V of drive and sat near its threshold. The gate
+charged for over a nanosecond after ``wck_en`` rose and then hung on 20 fF
+through megohms. In a hand deck of the clock path at ss_cold (mismatch
+draw 1) it was still rising by 11.5 mV/ns 1.5 ns after ``wck_en``. The gate
+now takes nbias through an slvt PMOS of 8 fins with ``en_b`` on its gate. At
+that level the PMOS is the half of a transmission gate that conducts, with
+about 0.4 V of drive at every corner, and the NMOS half would add nothing, so
+the cell keeps its device count and the delay line keeps its mismatch draw.
+In the same hand deck the gate settles within about 0.3 ns, and charging it
+takes about 7 mV from nbias, which recovers in about 2 ns, so the gate then
+drifts by 1.8 mV/ns. The tail's kick at twice the strobe frequency is
+1.3 mV peak to peak on the gate with either device, because at that
+frequency the gate's own 20 fF sets it. A PMOS of 4 fins gave its first clk0
+edge 0.50 ns after ``wck_en`` at ss_cold.
+
+The blocks bench now times the start (note 6.24). The table gives the time
+from ``wck_en`` to the first clk0 edge, the later of two starts. The old
+cell's figures come from the bench's start deck run by hand on the netlist of
+commit 76417f5 with draw 1, at tt, ss_hot and slow_cold_high with the trim
+codes of the ss_cold blocks run. The new cell's come from the blocks runs of
+note 6.24.
+
+==============  =============  =============
+Corner          Old cell (ns)  New cell (ns)
+==============  =============  =============
+tt              0.366          0.325
+ss_hot          0.687          0.379
+ss_cold         0.850          0.335
+ff              0.313          0.180
+slow_cold_high  0.511          0.326
+fast_hot_low    not run        0.212
+==============  =============  =============
+
+The crossing slow_cold_high (ss at 0.735 V and 0 C), whose blocks run had
+stopped in its clock deck in the crossed run of 2026-12-20, ran through on
+commit 76417f5 as well (``signoff sim signoff/havrix.toml blocks --corner
+ss_cold --at vdd=0.735`` on an export of that commit, 2026-12-21), so that
+stop does not show on the tree as it stands, and its cause was not found.
+The blocks run of this change at that crossing is in note 6.24.
+
+6.21 A local mirror made the clock path follow the supply
+---------------------------------------------------------
+
+The first fix tried was a local mirror. An 8-fin diode was fed from the supply
+through 3.75 kohm with 50 fF on its gate, and the enable was a 64-fin switch
+in the source that the diode shared with the tail, so the switch's drop sat
+inside the mirror and the resistor held the gate at the supply while disabled.
+In the hand deck of note 6.20 it gave the first clk0 edge 0.07 to 0.09 ns
+after ``wck_en`` and held the kick on the tail gate to 0.6 mV peak to peak at
+ss_cold. In blocks runs at tt, ss_cold and ff (``signoff sim``, 2026-12-21)
+it raised the clock path's supply sensitivity from 0.246, 0.467 and 0.122
+ps/mV on commit 76417f5 to 0.333, 0.537 and 0.213 ps/mV, and the model's
+timing margin at 1e-12 fell from 0.106 to 0.055 UI at tt and from 0.151 to
+0.106 UI at ff, where the stretch row had been met. The mirror's current is
+(VDD - Vgs)/R and its gate settles in about 0.1 ns, so within the 0.5 ns
+supply segment of the clock deck the tail current follows the supply, while
+nbias behind its 1 pF does not. In a hand deck at tt (long channel, code 63, a
+10 mV supply step) the clk0 edge moved by 0.315 ps/mV 0.5 ns after the step
+with the mirror, 0.216 ps/mV with the old cell and 0.221 ps/mV with the PMOS
+of note 6.20. The mirror was not taken. With the PMOS the blocks runs of note
+6.24 give 0.251, 0.494 and 0.126 ps/mV and margins of 0.106, 0.013 and 0.151
+UI at the same corners.
+
+6.22 Operating point lost with an slvt pass device
+--------------------------------------------------
+
+The blocks bench on an export of commit d763b9c, the tree of note 6.18 with
+an slvt NMOS pass device of 4 fins, stopped at ff in the long channel's clock
+deck with "Transient op failed, timestep too small" after dynamic gmin, true
+gmin and source stepping had failed. The benches then ran Sparse 1.3 alone.
+Copies of that deck's operating point were run with one change each. The
+direct Newton solve failed on every copy, and dynamic gmin stepping then
+converged on every copy but the deck as it stood: under KLU, with an rshunt
+of 1e12 ohm, with the device's threshold draw (16.6 mV) left out, with 2 fins,
+as an lvt device of 2 or 4 fins, with nodesets on the slicers' latch outputs
+or on the delay line's first stages, with either half's slicers or the delay
+line left out, and with clk180 held low. At the converged point the receiver
+was parked as with the lvt device (tail gate at 11 uV against 0.6 uV, clk_in
+at 6 uV), and under KLU the deck's transient ran through with clk0 at its
+166.7 ps period. The stronger device therefore made no fault in the circuit.
+It moved an operating point that ngspice reaches only by gmin stepping across
+the edge of convergence.
+
+The likely reason that point is marginal is the latches that nothing sets
+while the clocks are parked: the SR latches of the slicers on clk0, held only
+by their keepers, and the StrongARMs of the odd half, which clk180 parks in
+evaluation. Each has two stable states and an unstable one between them.
+ngspice warned of singular matrices at a keeper of the error slicer and a
+load of its dummy's StrongARM, and the idle deck of this change settled with one such latch
+between its states (note 6.25). The clock decks now run under KLU first and
+fall back to Sparse 1.3 only when that fails at the start, and the slvt PMOS
+of note 6.20 reached its operating point at every corner and crossing in the
+runs of note 6.24.
+
+6.23 Parked divider floated and started at any word phase
+---------------------------------------------------------
+
+With ``wck_en`` low clk0 is parked low, and the TSPC divider's outputs q1
+and q2 were left with only off devices and 30 Mohm bleeds to hold them. At ff
+with 0.665 V and 105 C the slvt leakage lifted them. At the operating point
+of a hand deck with the pads held at VDD through 40 ohm and draw 1, q1 sat at
+0.424 V, q2 at 0.208 V, x2 at 0.254 V and y2 at 0.352 V, and the divider drew
+63.3 uA of the clock path's 91.3 uA as crossing current in the stages that
+q1 and q2 drive. A divider with no reset also starts from whatever its nodes
+hold, so each start of the strobe took its own word phase.
+
+The divider now takes ``wck_en``, and while it is low a local inverter turns
+on two pull-downs that hold q1 and q2 at ground. With clk0 low, y1 and y2
+precharge high and x1 and x2 are driven high, so every node sits at a rail,
+and the first clk0 edge after the enable takes q1 high at every start. The
+reset lets go one inverter delay after ``wck_en`` rises, long before the
+first clk0 edge. The pull-down on q1 has 4 fins against the 3-fin PMOS that
+drives q1, because the clk0 edges still in the delay line when ``wck_en``
+falls arrive after the reset. In the same hand deck the divider drew 0.38 uA
+and the clock path 26.2 uA, with every divider node within 0.3 mV of a rail.
+
+The table gives the word phase of the two starts of the bench's start deck
+(note 6.24), the count of clk0 edges from ``wck_en`` to a word clock edge
+modulo 4, for the old cells (the hand runs of note 6.20) and the new ones.
+
+==============  =============  =============
+Corner          Old cells      New cells
+==============  =============  =============
+tt              2, 2           2, 2
+ss_hot          1, 3           2, 2
+ss_cold         2, 1           2, 2
+ff              2, 2           2, 2
+slow_cold_high  2, 3           2, 2
+fast_hot_low    not run        2, 2
+==============  =============  =============
+
+The blocks bench at the crossing fast_hot_low (``signoff sim
+signoff/havrix.toml blocks --corner ff --at vdd=0.665 --at temp=105``) now
+gives no edge and 41.1 uA with the strobe idle and ``wck_en`` low, against
+4 edges and 100.6 uA in the crossed run of 2026-12-20, so the idle rows hold
+there.
+
+6.24 Strobe starts in the blocks bench
+--------------------------------------
+
+The blocks bench runs a start deck at every corner. It holds the slice's
+front end and slicers with the pad at VDD, the clock path, and the strobe
+through the short channel's copy, which reaches the pads before ``wck_en``
+rises. ``wck_en`` rises 3 strobe periods after the strobe starts, falls 9
+periods later and rises again 3 periods after that, so the two starts are 12
+strobe periods (three word periods) apart and meet the strobe at the same
+phase. For each start the bench takes the first clk0 rising edge after
+``wck_en`` crosses half the supply. The enable is not timed to the strobe, so
+the first period can be short, and the bench stops with an error when clk0
+does not run at the strobe period from the next edge on, or still runs in the
+second half of the gap. The word phase of a start is the count of clk0
+rising edges from ``wck_en`` to each word clock rising edge, modulo 4, over
+the word clock edges from 0.7 ns after ``wck_en`` to its fall, and every such
+edge of one start must give the same count. The bench prints the later start
+as ``clock_start_ns`` and the number of starts whose word phase differs from
+the first's as ``word_phase_changes``. The project rows ``clock_start`` (at
+most 0.6 ns) and ``word_phase_restart`` (at most 0 starts) hold them at every
+corner.
+
+The blocks runs of commit c59e1ba (``signoff sim signoff/havrix.toml blocks
+--corner C``, 2026-12-21 13:47 to 13:57 UTC, two at a time, schematic) gave
+the figures below, with the crossings run with ``--at`` on the same commit
+(14:10 to 14:17 UTC). Every row of the blocks bench was met at the four
+corners but the stretch row of the timing margin, which was met at ff only.
+Start is ``clock_start_ns``, phase moves is ``word_phase_changes``, ps/mV is
+the clock path's supply sensitivity, and the CPU seconds are the user and
+system time of each whole run.
+
+==============  ==========  ===========  ==========  =========  =====  =====
+Where           Start (ns)  Phase moves  Idle edges  Idle (uA)  ps/mV  CPU s
+==============  ==========  ===========  ==========  =========  =====  =====
+tt              0.325       0            0           5.90       0.251  191
+ss_hot          0.379       0            0           19.5       0.323  194
+ss_cold         0.335       0            0           7.06       0.494  226
+ff              0.180       0            0           9.74       0.126  212
+slow_cold_high  0.326       0            0           13.4       0.306  187
+fast_hot_low    0.212       0            0           41.1       0.214  190
+==============  ==========  ===========  ==========  =========  =====  =====
+
+The model's timing margin at 1e-12, a stretch row, was 0.106, 0.043, 0.013
+and 0.151 UI at tt, ss_hot, ss_cold and ff, against 0.106, 0.012 and
+0.151 UI at tt, ss_cold and ff on commit 76417f5.
+
+The lane on the same commit at tt and at ss_cold (``signoff sim
+signoff/havrix.toml lane --corner C``, 2026-12-21 13:58 to 14:09 UTC, each
+with and without doubled wire loads) gave 0 errors in 256 bits in all four
+transients, eyes of 124.8 mV at tt and 100.6 mV at ss_cold (99.6 mV in the
+release run of 2026-12-21 09:48 UTC), eye widths of 0.768 and 0.744 UI, model
+gaps of 7.8 % and 1.7 %, and 32 error bits checked with none unlike its own
+bit, in 644 and 689 CPU s. The short-channel lane at tt (14:10 to 14:15 UTC)
+gave 0 errors in 256 bits and 0.303 pJ a bit in 305 CPU s.
+
+The start deck cost 36 to 37 CPU s a corner in these runs, about a fifth of
+each blocks run, which CI runs four times and the planted fault on the delay
+line four times more. On a copy with that fault applied, the blocks run at
+tt still ran through its start deck and missed the short channel's eye width
+(0.430 UI), as the fault must.
+
+6.25 Idle current read with a slicer latch between its states
+-------------------------------------------------------------
+
+The idle deck reads the clock path's current at the operating point, with
+clk0 parked low and clk180 parked high. At ss_cold it read 7.06 uA on the
+cells of this change against 5.00 uA on commit 76417f5. The operating point
+of the later run held e_even at 0.338 V and its complement at 0.330 V,
+between the two states of the error slicer's SR latch, which only its
+keepers hold while clk0 is low, and the deserialiser's retiming latch behind
+it drew crossing current. In the earlier run both sat at the rails. Which
+state the solver finds moves with small changes anywhere in the deck. On a
+copy of the idle deck at fast_hot_low, nodesets that start the slicers'
+latch outputs from a decision gave 29.7 uA against 35.5 uA without them. The
+row's limit of 100 uA holds either way, and the deck is not changed.
 
 7 Logic
 =======
@@ -1480,7 +2244,8 @@ before clk0 reaches half the supply. This is the kickback of note 4.14, which
 at ff already arrives inside the window. The even half's settled fraction at
 ff (1.028, and 1.043 doubled) is read at the same instant and holds part of
 that kickback, and the model reads it at ff. The bench was not changed, for
-the reason given in note 4.14.
+the reason given in note 4.14. The bench of note 3.22 reads the summer 10 ps before the
+clock's 50 % crossing and gives 25.4 ps at ff.
 
 9.3 Record read-back stopped on the crossed CTLE run
 ----------------------------------------------------
@@ -1569,6 +2334,32 @@ on a copy and ``build/faults_ctle_base``). The same slip left every row of
 the ``blocks`` bench met at tt (``build/faults_boost_vss_blocks``, copy). The
 model chose CTLE code 3 for both channels, the short channel's eye width
 was 0.859 UI, and training took 16.0 and 15.9 us.
+
+The patch was remade on Nboost2's line in the CTLE of note 4.15 and still
+fails the row at every corner, as the table below gives (``signoff run
+signoff/havrix.toml --only =spec --items=ctle_boost_max -j 1 --seed 0`` on a
+patched copy and on the tree, 2026-12-21, schematic). The whole faults check
+was not run for it, because that check reruns every fault, the flow's among
+them.
+
+.. list-table:: Boost at 6 GHz, highest code, with the CTLE of note 4.15 (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Without (dB)
+     - With (dB)
+   * - tt
+     - 7.14
+     - 3.85
+   * - ss_hot
+     - 6.64
+     - 3.36
+   * - ss_cold
+     - 6.97
+     - 3.71
+   * - ff
+     - 7.16
+     - 3.99
 
 10.2 clk180 driver on the clk0 driver's stage
 ---------------------------------------------

@@ -20,7 +20,7 @@ PENDING = "signoff/pending"
 DATASHEET = "doc/datasheet.rst"
 README = "README.md"
 ATTEMPTS = "doc/attempts"
-COMMAND = "make datasheet (python3 benches/datasheet.py write)"
+COMMAND = "make datasheet (python3 reports/datasheet.py write)"
 
 STATUS = re.compile(r"(not measured|(measured|met|missed)( on the (schematic|layout))?)( \(stretch\))?")
 VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL")
@@ -48,6 +48,8 @@ FIGURE_SOURCES = {
     "blocks.train_short_us": "logic around the model",
     "blocks.idle_clock_edges": "schematic",
     "blocks.idle_clock_supply_ua": "schematic",
+    "blocks.clock_start_ns": "schematic",
+    "blocks.word_phase_changes": "schematic",
     "lane.model_gap_pct": "model against schematic",
 }
 
@@ -225,7 +227,7 @@ def build_record(folder, run, config=CONFIG, cpu_seconds=None):
 
     faults = report["checks"]["faults"]
     return {
-        "generator": "benches/datasheet.py record (make datasheet-record)",
+        "generator": "reports/datasheet.py record (make datasheet-record)",
         "run": run,
         "cpu_seconds": cpu_seconds,
         "verdict": report["verdict"],
