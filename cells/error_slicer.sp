@@ -30,7 +30,7 @@ Namp_p         cascode_n     inp           amp_source_p  vss  nmos_slvt l=20n nf
 Namp_n         cascode_p     inn           amp_source_n  vss  nmos_slvt l=20n nfin=32  $ matched to Namp_p
 Ncascode_p     amp_n         cascode_bias  cascode_n     vss  nmos_slvt l=20n nfin=32  $ as the data slicer
 Ncascode_n     amp_p         cascode_bias  cascode_p     vss  nmos_slvt l=20n nfin=32  $ matched to Ncascode_p
-Ramp_degen     amp_source_p  amp_source_n  {1.2k*rscale}
+Ramp_degen     amp_source_p  amp_source_n  {1.2k*rscale}                               $ gain 1.2 to 1.6, for the level's reach
 Namp_tail_p    amp_source_p  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ as the data slicer
 Namp_tail_n    amp_source_n  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ matched to Namp_tail_p
 Ramp_load_p    vdd           amp_p         {2k*rscale}
@@ -46,7 +46,7 @@ Camp_bias      amp_bias      vss           {300f*cscale}
 
 Rcascode_up    amp_supply    cascode_bias  {26k*rscale}
 Rcascode_down  cascode_bias  vss           {174k*rscale}
-Ccascode_bias  cascode_bias  vss           {100f*cscale}
+Ccascode_bias  cascode_bias  vss           {100f*cscale}                               $ as the data slicer
 
 * ------------------------------------------------------------------------------
 * StrongARM

@@ -10,22 +10,19 @@
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-* The StrongARM's clock edge pulls its input pair's gates down by about 150 mV
-* of common mode. It now lands on amp_p and amp_n, and the summer sees only
-* what crosses the cascodes, about 0.5 mV at every corner. The two tails with
+* The StrongARM's clock edge pulls about 150 mV of common mode out of its input
+* pair's gates. The preamplifier takes that kick on amp_p and amp_n, and the
+* summer outputs keep well under a millivolt of it. The two tails with
 * Ramp_degen between the sources leave no DC drop across the degeneration.
 Namp_p         cascode_n     inp           amp_source_p  vss  nmos_slvt l=20n nfin=32  $ 7 mV threshold sigma, near the summer load of the StrongARM pair it replaces
 Namp_n         cascode_p     inn           amp_source_n  vss  nmos_slvt l=20n nfin=32  $ matched to Namp_p
 Ncascode_p     amp_n         cascode_bias  cascode_n     vss  nmos_slvt l=20n nfin=32  $ holds the pair's drain within about 20 mV through the kick
 Ncascode_n     amp_p         cascode_bias  cascode_p     vss  nmos_slvt l=20n nfin=32  $ matched to Ncascode_p
-Ramp_degen     amp_source_p  amp_source_n  {400*rscale}
+Ramp_degen     amp_source_p  amp_source_n  {400*rscale}                                $ gain 1.7 to 2.3; 1.2 kohm left the trim short of 4.5 sigma
 Namp_tail_p    amp_source_p  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ 72 uA at 3 uA/fin, saturated with the summer at 0.42 V at ss_cold
 Namp_tail_n    amp_source_n  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ matched to Namp_tail_p
-Ramp_load_p    vdd           amp_p         {2k*rscale}
-Ramp_load_n    vdd           amp_n         {2k*rscale}
-
-* The gain runs from 1.7 (ss_hot) to 2.3 (ff), and amp_p and amp_n sit at
-* 0.53 to 0.58 V.
+Ramp_load_p    vdd           amp_p         {2k*rscale}                                 $ amp_p at 0.53 to 0.58 V, 0.17 V across the cascodes
+Ramp_load_n    vdd           amp_n         {2k*rscale}                                 $ matched to Ramp_load_p
 
 * own resistor-referenced bias
 Ramp_bias      vdd           amp_bias      {19.2k*rscale}
@@ -36,7 +33,7 @@ Camp_bias      amp_bias      vss           {300f*cscale}
 * under the loads' drop and passed most of the kick.
 Rcascode_up    vdd           cascode_bias  {26k*rscale}
 Rcascode_down  cascode_bias  vss           {174k*rscale}
-Ccascode_bias  cascode_bias  vss           {100f*cscale}
+Ccascode_bias  cascode_bias  vss           {100f*cscale}                               $ holds the gates against the kick through Cgs
 
 * ------------------------------------------------------------------------------
 * StrongARM

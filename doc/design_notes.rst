@@ -1322,6 +1322,154 @@ together with the error slicer, and a kick that is not cancelled meets the tap
 pairs in different states. This is not yet measured on its own, and 7.4 mV
 leaves little room under the 8 mV row.
 
+5.7 Slicer kick landed on the summer outputs
+--------------------------------------------
+
+The tap1 bench of note 3.22 read ``kick_mv`` at 9.6 to 23.1 mV against the
+5 mV of the row ``tap1_kick``, and on other draws the lane's clock deck
+stopped at ff because a slicer did not decide the same way on every edge with
+the pad held from vref (note 6.19). As the StrongARM's tail turned on, its
+input pair drew its channel charge from the summer outputs and its
+integration nodes pulled the gates down through Cgd. The clock capacitors of
+note 5.6 put charge back, but from the first few picoseconds of the clock's
+edge, which the delay line's drivers spread over 22 ps (10 to 90 % at tt),
+while the tail draws later. On a design deck of the slice (below) the even
+summer's common mode rose by about 80 mV and fell again within the
+aperture, and the difference moved by 9 to 20 mV, away from zero on most
+edges.
+
+Each slicer now has a static preamplifier between the summer and its
+StrongARM: an NMOS pair of 32 fins with cascodes, two tails with a
+degeneration resistor between the sources, resistor loads and its own
+resistor-referenced bias. The StrongARM's kick lands on the preamplifier's
+outputs, whose common mode falls by about 150 mV at the edge, and the
+cascodes hold the pair's drains within about 20 mV. The clock capacitors are
+gone. The data slicer's preamplifier has a gain of 1.7 (ss_hot) to 2.3 (ff)
+and the error slicer's 1.2 to 1.6 (note 5.9). The summer's output resistor
+was not lowered, because the preamplifiers and the loss of the clock
+capacitors already take a fifth to a quarter off the settling time.
+
+The table gives the tap1 bench with the old and the new slicers. The new
+figures are ``signoff sim signoff/havrix.toml tap1 --corner C --out build/NAME
+-j 1`` on the tree of commit 37c97f5 (2026-12-21, 15:00 to 15:03 UTC,
+schematic), the old ones those of note 3.22. ``tap1_kick`` and every
+settling row are met at every corner. At the slow_passives crossing (ff with
+rscale and cscale 1.15, the configuration of ``make crossed``, 15:20 UTC) the
+bench gave 25.3 ps and 3.17 mV against 31.5 ps and 30.8 mV before, and at
+fast_passives 22.1 ps and 1.08 mV.
+
+=======  ==============  ==============  ===========  ===========  ==============
+Corner   Settling (ps)   Settling, wire  Kick (mV)    Kick, wire   Settled share,
+                         2x (ps)                      2x (mV)      even and odd
+=======  ==============  ==============  ===========  ===========  ==============
+tt       27.97, 22.83    29.72, 24.85    14.8, 1.61   15.4, 1.23   0.999, 0.999
+ss_hot   33.84, 25.78    37.00, 28.68    9.6, 1.37    8.6, 1.27    0.998, 0.998
+ss_cold  27.47, 20.37    28.73, 22.64    11.0, 1.15   9.9, 1.06    1.000, 1.000
+ff       25.40, 20.50    26.16, 22.19    23.1, 2.36   23.0, 1.92   0.999, 0.999
+=======  ==============  ==============  ===========  ===========  ==============
+
+Each pair of figures gives the old slicers first, and the settled shares are
+the new ones (0.993 to 1.050 before).
+
+Much of the new kick is the summer still moving with the data. A design deck
+of the slice (termination off, the pad driven from 50 ohm, the CTLE at code
+4, both summers with h1 at full scale, every slicer and wire of
+cells/rx_slice.sp, the delay line's drivers from a source at its input, and
+the pad levels calibrated so that every slicer sees 20 mV), run by hand
+outside sign-off on 2026-12-21 from 14:20 to 14:45 UTC, was run twice on the
+same stimulus, once as it stands and once with each StrongARM on ideal
+buffered copies of its preamplifier's outputs. With the window of
+``kick_mv`` the summers moved by at most 2.4 (tt), 2.6 (ss_hot), 2.3
+(ss_cold) and 2.0 mV (ff) in the first run and by 0.3, 0.3, 0.1 and 0.4 mV
+less or more in the second, so the slicers' own part is under half a
+millivolt. The old slicers on the same deck gave 9.8, 12.0, 7.3 and 20.4 mV.
+With 20 mV at the summer the integration nodes of either StrongARM, old or
+new, come at most 25 to 43 mV apart before regeneration pulls both down, so
+on most edges the window ends on the regenerating nodes, as note 3.22
+provides.
+
+The tap1 bench took 19 to 26 CPU s a run (the bench's own deck and its
+Python, with and without doubled wire loads, load average near 4) against
+23 to 26 CPU s with the old slicers in note 3.22.
+
+5.8 Cascodes at vdd passed the kick
+-----------------------------------
+
+A preamplifier with no cascodes left 5.7 mV of kick at ff on the design deck
+of note 5.7 (gain 1.5, 2.5 kohm loads), because the StrongARM pulls its
+outputs down by about 150 mV and the pair's Cgd passes that on. Cascodes with
+their gates at vdd gave 3.2 mV: the loads' drop left them 56 mV from drain to
+source at ff, in triode, and their sources followed the outputs by 90 mV. With
+the gates at 0.87 vdd from a divider they have 0.17 to 0.22 V across them at
+every corner, their sources move by about 20 mV, and the kick came to about
+1 mV. The divider's 100 fF holds the gates against the kick that reaches them
+through Cgs.
+
+5.9 Offset spread and trim reach after the preamplifier
+-------------------------------------------------------
+
+The first preamplifier had 1.2 kohm between its sources (gain 1.2 at ss_hot
+to 1.6 at ff). In offset runs at ss_hot and ff on the draws of netlist order
+(2026-12-21 13:16 UTC, ``build/off1_sh`` and ``build/off1_ff``, schematic)
+the raw sigma grew to 36.4 and 35.5 mV, and the data slicer's trim reached
+only 4.39 and 3.84 sigma. A scan at ss_hot on the slice with no draw, which
+moved one device of the even data slicer by three sigma at a time and
+repeated the trim search (a script outside the repository), gave per sigma at
+the summer output 7.1 mV for the preamplifier's pair device, 7.1 mV for
+either tail, whose mismatch acts through the degeneration, and 10.4 mV for a
+cross-coupled device of the StrongARM against 7.6 mV with the old slicer,
+whose StrongARM sat directly on the summer. The StrongARM's input now sits
+about 80 mV above the summer's common mode, where its integration nodes fall
+faster and its latch's offset, referred to its input, is larger, so the
+preamplifier's gain won back little of it. The degeneration is now 400 ohm
+(gain 1.7 to 2.3), the tails' share fell to 3.1 mV, and the data slicer's trim
+pair has 60 fins on a tail of 45 (from 40 and 30), 1.9 times its input pair,
+for the range at the summer.
+
+With this trim the scan gave 11.3 mV for the cross-coupled device, because
+the larger trim pair's current also speeds the integration nodes. A 2.6 kohm
+load, which put the StrongARM's input at 0.49 to 0.54 V (gain 2.1 to 3.0,
+trim pair 50 fins), gave raw sigmas of 31.1 and 32.0 mV but reached only 4.38
+sigma at ss_hot and 3.78 sigma at ff, with one trim at a range end, and was
+not taken.
+
+The table gives the offset bench on the keyed draws of note 3.19 with the
+cells of note 5.7 (``signoff sim signoff/havrix.toml offset --corner C --out
+build/NAME -j 1``, tree of commit 37c97f5, 2026-12-21 15:04 to 15:18 UTC, two
+runs at a time, schematic), with the runs of note 3.19 for the old slicers.
+Every offset row is met at every corner with no trim at a range end. The raw
+sigma is 32 to 35 mV against 26 to 28 mV, and the trim's reach is 5.0 to 6.1
+sigma against 6.1 to 6.4 sigma, least at ff.
+
+======= ============== ============== ============= ========== ============== ===========
+Corner  Residual (mV)  Raw sigma (mV) Raw max (mV)  Step (mV)  Trim range     CPU s
+                                                               (sigma)
+======= ============== ============== ============= ========== ============== ===========
+tt      2.57, 3.10     27.3, 32.2     79.2, 109.2   1.41       6.25, 5.60     299, 261
+ss_hot  2.45, 3.77     26.0, 33.8     75.8, 113.5   1.59       6.15, 5.74     269, 263
+ss_cold 3.04, 3.80     26.2, 35.5     74.6, 114.9   1.75       6.42, 6.12     304, 282
+ff      3.10, 1.95     28.2, 33.6     78.8, 125.7   1.33       6.06, 5.01     276, 268
+======= ============== ============== ============= ========== ============== ===========
+
+Each pair of figures gives the old slicers first.
+The step is the largest of the three slicers' on the slice with no draw
+(1.33 to 1.75 mV against 1.56 to 1.70 mV). The error slicer keeps its trim
+pair of 48 fins.
+
+5.10 Error slicers clocked while powered down
+---------------------------------------------
+
+In short-channel mode ``err_en`` turned off the error slicer's tails through
+their enable devices, but clk0 and clk180 still drove the gates of its three
+tails, its precharge devices and its clock capacitors, in the error slicer
+and in the odd half's dummy. The error slicer now takes its clock through a
+pass gate (an NMOS and a PMOS of 32 fins) that ``en`` opens, and an NMOS holds
+the inner clock low while ``en`` is low, so the slicer stays in reset. ``en``
+also takes the supply off its preamplifier's bias and cascode divider, so the
+preamplifier's tails draw nothing. On the design deck of note 5.7 a pass gate
+of 16 fins a device delayed the error slicer's clock by 3.6 ps at tt and 4.5
+ps at ss_hot against the data slicer's; 32 fins give 2.6 ps at ss_hot.
+
 6 Clock path and deserialiser
 =============================
 
