@@ -336,11 +336,13 @@ it is built.
        the lane's eye are read.
      - Decisions near the threshold flip, and the ff figures are not what
        the slicer sees
-     - Not built yet. The kick is to be kept off the summer outputs.
+     - Each slicer has a cascoded preamplifier between the summer and its
+       StrongARM, which takes the kick, and the clock capacitors are gone
+       (design notes 5.7 to 5.9).
      - The project row ``tap1_kick`` (at most 5 mV at every corner) on the
-       tap1 bench, which reads the summer at the start of integration; it
-       reads 9.6 to 23.1 mV with the slicers as they stand and is open
-       (design note 3.22). The lane over more draws is not covered yet.
+       tap1 bench, which reads the summer at the start of integration
+       (design note 3.22), met with 1.15 to 2.36 mV (design note 5.7). The
+       lane over more draws is not covered yet.
    * - DR24
      - The strobe receiver's tail gate is fed through a device with 0.24 V
        of drive at ss_cold, so the first clock edge comes 1.07 ns after
