@@ -41,21 +41,21 @@ divider or the deserialiser, and every start of the strobe gives the same word p
 The blocks of the slice are listed below. Each is one SPICE subcircuit, and ``cells/rx_slice.sp``
 joins them.
 
-================  =========================  ==============================================================
+================  =========================  ====================================================================
 Block             Cell                       Function
-================  =========================  ==============================================================
+================  =========================  ====================================================================
 Termination       ``cells/termination.sp``   five binary PMOS-switched legs to ``vddterm``, 50 Ω
 Reference         ``cells/vref.sp``          6-bit divider, 0.60 to 0.85 VDD
 Bias              ``cells/bias.sp``          resistor-referenced NMOS bias
 CTLE              ``cells/ctle.sp``          pad against VREF, 3-bit boost, calibration switch
 Summer (2)        ``cells/summer.sp``        gain about 1.7, tap-1 (6-bit) and tap-2 (5-bit) DACs
-Data slicer (2)   ``cells/slicer.sp``        StrongARM, one-stage SR latch, 8-bit trim
-Error slicer (2)  ``cells/error_slicer.sp``  data slicer with a 6-bit level pair, a clocked dummy on the odd half
+Data slicer (2)   ``cells/slicer.sp``        cascoded preamplifier, StrongARM, one-stage SR latch, 8-bit trim
+Error slicer (2)  ``cells/error_slicer.sp``  data slicer with a 6-bit level pair, clock gated by ``err_en``, a dummy on the odd half
 Strobe receiver   ``cells/strobe_rx.sp``     50 Ω terminations, differential to CMOS, parked by ``wck_en``
 Delay line        ``cells/delay_line.sp``    14 loaded inverter stages, 6-bit code, clk0 and clk180
 Divider           ``cells/divider.sp``       3 GHz and 1.5 GHz clocks, reset while ``wck_en`` is low
 Deserialiser      ``cells/deserialiser.sp``  1:8 with the error bit, outputs for 10 fF of pin and wire
-================  =========================  ==============================================================
+================  =========================  ====================================================================
 
 1.2 Byte-lane logic
 -------------------
@@ -594,9 +594,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - eout_bit_order
      - 0 bits at tt
      - 9 of 27 error bits unlike the check's level at ss_hot (bench lane, draw 1), against none before: the CTLE's fourth boost branch added two devices, and the lane's draw, given out in netlist order, moved on every later device, on which the check's level is wrong (design notes 3.17 and 4.15); a copy of the lane that kept every other device's draw gave none of 32. The lane was not run at the other corners with this CTLE
-   * - tap1_kick
-     - —
-     - 9.6 to 23.1 mV against 5 mV (tt 14.8, ss_hot 9.6, ss_cold 11.0, ff 23.1 mV; bench tap1, 2026-12-21 13:33 UTC, schematic): the data slicer's clock edge moves its summer output between 10 ps before the clock's 50 % crossing and the split of the slicer, most on edges with a large input (design note 3.22). The fix is to keep the slicers' kick off the summer outputs (design review DR23); no attempt is recorded yet
 
 .. list-table:: Stretch rows missed
    :header-rows: 1
@@ -627,9 +624,6 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
    * - Item
      - Figure in the record's run
      - Reason
-   * - tap1_slow_passives
-     - —
-     - the tap1 bench, which now reads the summer 10 ps before the clock's 50 % crossing, meets its settling rows at ff with rscale and cscale 1.15 (31.5 ps, 33.5 ps with doubled wire loads) and gives a kick of 30.8 mV against the 5 mV of tap1_kick (signoff sim of the make crossed configuration, 2026-12-21 13:46 UTC, design note 3.22); the blocks bench, which read the old deck and stopped with it, was not run there again
    * - offset_slow_passives
      - —
      - slicer residual after trim 8.33 mV against 8 mV at ff with rscale and cscale 1.15 (20 draws, no trim at a range end); not mended
