@@ -16,6 +16,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from reports.crossed import revision, rst_table  # noqa: E402
+
 DOCUMENT = ROOT / "doc" / "draws.rst"
 LIMITS = ROOT / "signoff" / "havrix.limits.toml"
 # held by the rows of their own below
@@ -241,19 +246,6 @@ def pending_lines(results, rows=None):
                                                           f"{kind} {row['name']} {where} (make draws)"))
     width = max((len(key) for key, _ in rows), default=0) + 2
     return [f"{key.ljust(width)}{cause}" for key, cause in rows]
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
-def revision():
-    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return found.stdout.strip() or "unknown"
 
 
 def document(results, command, folder, started, finished, tree):
