@@ -604,7 +604,7 @@ on 2026-12-21 at 09:48 UTC on the tree of commit 1f753c4. A row under a key of t
      - Reason
    * - timing_margin
      - 0.01242 UI at ss_cold
-     - the model's estimate of the opening at 1e-12 is 0.012 UI (ss_cold), 0.033 UI (ss_hot) and 0.106 UI (tt) against 0.15 UI, met at ff (0.151 UI), with the estimate's 2.0 to 2.3 mV rms noise and 0.8 to 2.4 ps rms jitter, which holds 0.5 ps of strobe jitter and the clock path's 0.12 to 0.47 ps/mV times 5 mV rms of supply noise (whole release sign-off run of 2026-12-21 09:48 UTC; the supply term depends on where the clock deck's delay probes fall, design note 13.10)
+     - the model's estimate of the opening at 1e-12 is 0.099 UI (ss_cold) and 0.118 UI (ss_hot) against 0.15 UI, met at tt (0.173 UI) and ff (0.227 UI), with the estimate's 2.1 to 2.5 mV rms noise and 0.8 to 2.5 ps rms jitter, which holds 0.5 ps of strobe jitter and the clock path's ps/mV times 5 mV rms of supply noise (blocks bench, signoff sim at each corner, 2026-12-21 15:21 to 15:48 UTC, design note 5.7; the supply term depends on where the clock deck's delay probes fall, design note 13.10)
 
 .. list-table:: Where sign-off cannot hold a case
    :header-rows: 1

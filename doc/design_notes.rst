@@ -1345,9 +1345,10 @@ resistor-referenced bias. The StrongARM's kick lands on the preamplifier's
 outputs, whose common mode falls by about 150 mV at the edge, and the
 cascodes hold the pair's drains within about 20 mV. The clock capacitors are
 gone. The data slicer's preamplifier has a gain of 1.7 (ss_hot) to 2.3 (ff)
-and the error slicer's 1.2 to 1.6 (note 5.9). The summer's output resistor
-was not lowered, because the preamplifiers and the loss of the clock
-capacitors already take a fifth to a quarter off the settling time.
+and the error slicer's 1.2 to 1.6 (note 5.9). The summer's output resistors
+were not lowered, because the summer outputs keep well under a millivolt of
+the kick now, and the summers' lighter load already takes a fifth to a
+quarter off the settling time.
 
 The table gives the tap1 bench with the old and the new slicers. The new
 figures are ``signoff sim signoff/havrix.toml tap1 --corner C --out build/NAME
@@ -1391,6 +1392,33 @@ provides.
 The tap1 bench took 19 to 26 CPU s a run (the bench's own deck and its
 Python, with and without doubled wire loads, load average near 4) against
 23 to 26 CPU s with the old slicers in note 3.22.
+
+The lane benches and the blocks bench were run on the same tree
+(``signoff sim signoff/havrix.toml BENCH --corner C --out build/NAME -j 1``,
+2026-12-21 15:13 to 15:48 UTC, at most two at once, schematic, the lane at
+ss_hot with ``--at wirefactor=1``). The table gives their figures with each
+run's own CPU figure, against the runs of note 3.19 where there is one. Every
+row that they hold is met. The clock decks' kick at the clock's 50 % point,
+which the model reads, is 0.3 to 0.7 mV.
+
+===================  ======  ====  ===========  ==========  =======  ===========  ========
+Bench and corner     Errors  Bits  Eye (mV)     Width (UI)  Gap (%)  eout         CPU s
+===================  ======  ====  ===========  ==========  =======  ===========  ========
+lane, tt             0       256   132.5        0.732       2.8      0 of 31      318
+lane, tt, wire 2x    0       256   133.0        0.720       2.2      0 of 31      274
+lane, ss_hot         0       256   93.5         0.732       9.2      0 of 29      317
+lane_short, tt       0       256   113.9                                          360
+===================  ======  ====  ===========  ==========  =======  ===========  ========
+
+The lane at tt gives 0.355 pJ a bit against 0.368 pJ on the same draw before
+(note 3.19) and 0.315 pJ in the release run, and lane_short 0.322 pJ against
+0.301 pJ. The four preamplifiers draw about 0.7 mA at tt. The blocks bench met
+every row at every corner (169 to 189 CPU s a run, 151 to 173 of them in the
+block runs) and at the slow_passives crossing, where it had stopped with the
+old tap1 deck (190 CPU s). Its timing margin at 1e-12, a stretch row, is
+0.173 UI at tt, 0.118 at ss_hot, 0.099 at ss_cold and 0.227 at ff, against
+0.106, 0.033, 0.012 and 0.151 UI in the release run. The lane at ss_cold and
+ff, lane_draw2 and the planted faults were not run with the new slicers.
 
 5.8 Cascodes at vdd passed the kick
 -----------------------------------
@@ -1456,6 +1484,16 @@ The step is the largest of the three slicers' on the slice with no draw
 (1.33 to 1.75 mV against 1.56 to 1.70 mV). The error slicer keeps its trim
 pair of 48 fins.
 
+The error slicer's preamplifier keeps 1.2 kohm, because the level pair sits
+after it and a gain near 2 would shrink the level's reach at the summer. On a
+hand deck of the error slicer alone (inputs from sources about 0.48 V at tt
+and 0.53 V at ff, trim at 128, ramped by bisection up to 0.25 V) the level's
+threshold at codes 16, 32, 40, 44 and 48 was 33.6, 71.9, 100.0, 119.8 and
+156.0 mV at tt against 38.4, 80.1, 105.4, 120.5 and 141.0 mV with the old
+error slicer, and at ff 35.7, 78.8, 112.3, 139.6 and 207.3 mV against 41.8,
+88.3, 119.1 and 143.7 mV with no decision of one at code 48. Neither decides
+one above code 48, so the level still stops short of 200 mV (note 8.6).
+
 5.10 Error slicers clocked while powered down
 ---------------------------------------------
 
@@ -1468,7 +1506,11 @@ the inner clock low while ``en`` is low, so the slicer stays in reset. ``en``
 also takes the supply off its preamplifier's bias and cascode divider, so the
 preamplifier's tails draw nothing. On the design deck of note 5.7 a pass gate
 of 16 fins a device delayed the error slicer's clock by 3.6 ps at tt and 4.5
-ps at ss_hot against the data slicer's; 32 fins give 2.6 ps at ss_hot.
+ps at ss_hot against the data slicer's; 32 fins give 2.6 ps at ss_hot. In
+lane_short at tt (note 5.7) the error slicer and its dummy drew 22.9 uA
+through their ammeter against 21.0 uA in note 11, nearly all of it in the
+static trim and level ladders. The clock that they no longer take was drawn
+by the delay line's drivers, outside that ammeter.
 
 6 Clock path and deserialiser
 =============================
