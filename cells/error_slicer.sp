@@ -15,7 +15,7 @@
 * that is powered down stays in reset and none of its devices is clocked.
 Nen_inv_p      en_b          en            vdd           vdd  pmos_slvt l=20n nfin=1   $ a static control
 Nen_inv_n      en_b          en            vss           vss  nmos_slvt l=20n nfin=1   $ a static control
-Npass_n        clk_gate      en            clk           vss  nmos_slvt l=20n nfin=32  $ with Npass_p 2.6 ps of delay into the slicer's clock load at ss_hot, 3.6 ps at 16 fins
+Npass_n        clk_gate      en            clk           vss  nmos_slvt l=20n nfin=32  $ with Npass_p 2.6 ps of delay into the slicer's clock load at ss_hot, 4.5 ps at 16 fins
 Npass_p        clk_gate      en_b          clk           vdd  pmos_slvt l=20n nfin=32  $ passes the high level that Npass_n cannot
 Npark          clk_gate      en_b          vss           vss  nmos_slvt l=20n nfin=2   $ holds clk_gate low against leakage
 

@@ -1395,8 +1395,8 @@ Python, with and without doubled wire loads, load average near 4) against
 
 The lane benches and the blocks bench were run on the same tree
 (``signoff sim signoff/havrix.toml BENCH --corner C --out build/NAME -j 1``,
-2026-12-21 15:13 to 15:48 UTC, at most two at once, schematic, the lane at
-ss_hot with ``--at wirefactor=1``). The table gives their figures with each
+2026-12-21 15:13 to 16:02 UTC, at most two at once, schematic, the lane away
+from tt with ``--at wirefactor=1``). The table gives their figures with each
 run's own CPU figure, against the runs of note 3.19 where there is one. Every
 row that they hold is met. The clock decks' kick at the clock's 50 % point,
 which the model reads, is 0.3 to 0.7 mV.
@@ -1407,6 +1407,8 @@ Bench and corner     Errors  Bits  Eye (mV)     Width (UI)  Gap (%)  eout       
 lane, tt             0       256   132.5        0.732       2.8      0 of 31      318
 lane, tt, wire 2x    0       256   133.0        0.720       2.2      0 of 31      274
 lane, ss_hot         0       256   93.5         0.732       9.2      0 of 29      317
+lane, ss_cold        0       256   102.1        0.732       3.5      0 of 21      346
+lane, ff             0       256   146.8        0.756       2.6      0 of 32      399
 lane_short, tt       0       256   113.9                                          360
 ===================  ======  ====  ===========  ==========  =======  ===========  ========
 
@@ -1417,8 +1419,9 @@ every row at every corner (169 to 189 CPU s a run, 151 to 173 of them in the
 block runs) and at the slow_passives crossing, where it had stopped with the
 old tap1 deck (190 CPU s). Its timing margin at 1e-12, a stretch row, is
 0.173 UI at tt, 0.118 at ss_hot, 0.099 at ss_cold and 0.227 at ff, against
-0.106, 0.033, 0.012 and 0.151 UI in the release run. The lane at ss_cold and
-ff, lane_draw2 and the planted faults were not run with the new slicers.
+0.106, 0.033, 0.012 and 0.151 UI in the release run. The lane with doubled
+wire loads away from tt, lane_draw2, lane_short away from tt and the planted
+faults were not run with the new slicers.
 
 5.8 Cascodes at vdd passed the kick
 -----------------------------------
