@@ -33,18 +33,18 @@ Ncascode_n     amp_p         cascode_bias  cascode_p     vss  nmos_slvt l=20n nf
 Ramp_degen     amp_source_p  amp_source_n  {1.2k*rscale}                               $ gain 1.2 to 1.6, for the level's reach
 Namp_tail_p    amp_source_p  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ as the data slicer
 Namp_tail_n    amp_source_n  amp_bias      vss           vss  nmos_slvt l=20n nfin=24  $ matched to Namp_tail_p
-Ramp_load_p    vdd           amp_p         {2k*rscale}
-Ramp_load_n    vdd           amp_n         {2k*rscale}
+Ramp_load_p    vdd           amp_p         {2k*rscale}                                 $ as the data slicer
+Ramp_load_n    vdd           amp_n         {2k*rscale}                                 $ matched to Ramp_load_p
 
 * With en low the bias and the cascode divider lose their supply and the
 * tails are held off.
 Namp_supply    amp_supply    en_b          vdd           vdd  pmos_slvt l=20n nfin=16  $ drops 1 % of the bias resistor's voltage
 Namp_off       amp_bias      en_b          vss           vss  nmos_slvt l=20n nfin=1   $ a static control
-Ramp_bias      amp_supply    amp_bias      {19.2k*rscale}
+Ramp_bias      amp_supply    amp_bias      {19.2k*rscale}                              $ about 24 uA at tt
 Namp_bias      amp_bias      amp_bias      vss           vss  nmos_slvt l=20n nfin=8   $ as the data slicer
 Camp_bias      amp_bias      vss           {300f*cscale}
 
-Rcascode_up    amp_supply    cascode_bias  {26k*rscale}
+Rcascode_up    amp_supply    cascode_bias  {26k*rscale}                                $ 0.87 of vdd with Rcascode_down, 3.5 uA
 Rcascode_down  cascode_bias  vss           {174k*rscale}
 Ccascode_bias  cascode_bias  vss           {100f*cscale}                               $ as the data slicer
 

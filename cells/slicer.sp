@@ -25,13 +25,13 @@ Ramp_load_p    vdd           amp_p         {2k*rscale}                          
 Ramp_load_n    vdd           amp_n         {2k*rscale}                                 $ matched to Ramp_load_p
 
 * own resistor-referenced bias
-Ramp_bias      vdd           amp_bias      {19.2k*rscale}
+Ramp_bias      vdd           amp_bias      {19.2k*rscale}                              $ about 24 uA at tt
 Namp_bias      amp_bias      amp_bias      vss           vss  nmos_slvt l=20n nfin=8   $ 24 uA, a third of a tail
 Camp_bias      amp_bias      vss           {300f*cscale}
 
 * Cascode gates at 0.87 vdd. With them at vdd the cascodes sat in triode
 * under the loads' drop and passed most of the kick.
-Rcascode_up    vdd           cascode_bias  {26k*rscale}
+Rcascode_up    vdd           cascode_bias  {26k*rscale}                                $ 0.87 of vdd with Rcascode_down, 3.5 uA
 Rcascode_down  cascode_bias  vss           {174k*rscale}
 Ccascode_bias  cascode_bias  vss           {100f*cscale}                               $ holds the gates against the kick through Cgs
 
