@@ -347,6 +347,17 @@ bench's checks at slow_passives (note 4.14), the offset residual there
 (8.33 mV), and the idle strobe at fast_hot_low (4 edges, 100.6 uA). The
 full table is doc/crossed_corners.rst, and each miss is on the open list.
 
+``make crossed`` on the tree with the slicers' preamplifiers, the strobe
+receiver's PMOS pass device, the divider's reset and the CTLE's fourth branch
+(commit ac9d446, 2026-12-21 15:29 to 15:51 UTC, schematic, beside a CI run
+and the draws run) ran every bench at every crossing with no stop. The CTLE's
+top code gave 6.37 dB at fast_hot_low, the idle strobe there 0 edges and
+31.2 uA, the first clock edge 0.21 ns after wck_en, and the offset residual
+at slow_passives 3.04 mV. The offset run at slow_passives now misses the
+trim's reach instead (4.06 sigma, one trim at a range end), because the raw
+sigma there grew to 38.0 mV with the preamplifier (note 5.9). The timing
+margin at fast_passives (0.126 UI) is the one stretch miss.
+
 3.16 Lane thresholds not referred to the summer's level
 -------------------------------------------------------
 
