@@ -376,7 +376,9 @@ it is built.
        50 % crossing (design note 3.22).
      - The rows ``tap1_settle``, ``tap1_settle_wire2x`` and
        ``tap1_settle_typical_fast`` on the new bench, met at every corner on
-       2026-12-21 (25.4 to 37.0 ps), beside the old bench's figures.
+       2026-12-21 (25.4 to 37.0 ps with the first slicers, 20.4 to 28.7 ps
+       with the preamplifiers), beside the old bench's figures (design notes
+       3.22 and 5.7).
    * - DR27
      - On other mismatch draws 11 to 15 of 24 to 30 error bits disagree
        with the check's level, which is taken far from the lane's trim
