@@ -575,7 +575,19 @@ draw, eyes of 120.4 and 127.3 mV, widths of 0.744 and 0.780 UI, model gaps of
 8.6 and 5.0 %, and no error bit unlike its own bit (29 and 32 checked), in 362
 and 373 CPU s a run and 400 s of wall time. That run is the one in
 doc/draws.rst. An earlier smoke run on commit 35bb313 gave the same figures.
-The recorded run of eight draws at every corner is not made in this round.
+
+The recorded run (``make draws OUT=/work/rec DRAW_JOBS=5``, tree ac9d446 with
+the slicers' preamplifiers, the strobe receiver's PMOS pass device, the
+divider's reset and the CTLE's fourth branch, 2026-12-21 15:29 to 16:35 UTC,
+schematic, beside a CI run on a shared machine) is the one in doc/draws.rst
+now. Of its 33 runs, 32 gave no error in 256 bits, with eyes of 88.8 to
+103.5 mV at ss_hot, 102.1 to 112.0 mV at ss_cold, 120.7 to 145.8 mV at tt
+and 135.7 to 160.9 mV at ff. The lane at ss_cold on draw 7 stopped in its
+clock deck on an odd-slicer decision that was not steady with the pad held
+30 mV from vref, the stop of note 6.19 on another draw. Draw 5 gave model
+gaps of 22.8 % at tt and 23.9 % at ss_hot (note 3.24), and draws 5 and 6
+gave 1 to 4 error bits unlike the searched threshold at tt and ff (note
+3.23). Each of these is on the open list under ``draws:``.
 
 3.22 Tap-1 bench on the slice's own front end and clocks
 --------------------------------------------------------
