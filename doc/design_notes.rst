@@ -2745,6 +2745,21 @@ machine shared with other runs. With 17 s for the CTLE fault and 103 s for
 the logic fault, the three faults come to about 1,470 CPU s, against 2,000
 CPU s for all four faults in Havrix architecture, section 4.7.
 
+10.4 Delay-line fault stops the blocks bench in its tap-1 deck
+--------------------------------------------------------------
+
+The clean-clone CI run on commit 31c5d4d (2026-12-21 15:38 UTC, beside the
+draws run) did not catch the planted fault clk180_driver_gate: the blocks
+bench exited with status 1 at all four corners, in its tap-1 deck, with
+"tap1: calibration reads do not follow the pattern, no figures". Since
+note 3.22 the tap-1 deck clocks both halves through the slice's own delay
+line, so a clk180 driver on the clk0 driver's stage breaks its calibration
+before the clock decks run. sign-off drops every figure of a bench that
+exits non-zero, so the eye width of the fault's row had no value and the
+fault counted as not caught. The fault is not mended in this round: the
+blocks bench needs figures past a failed tap-1 stage, or the fault a row
+that a bench measures with that clock path, and neither was tried.
+
 10.3 Slips tried and not taken
 ------------------------------
 
@@ -2906,6 +2921,24 @@ leaves out the model's own trainings, the model's figures and the idle
 strobe's deck. The other block runs are those of the lane, because the short
 channel's training reads every one of them (the long channel's clock deck
 gives each slicer's kickback for the other decision).
+
+11.4 Short-channel errors at ss_cold after this round's changes
+---------------------------------------------------------------
+
+The same CI run missed prbs_short at ss_cold: 16 errors in 256 bits, with
+an eye of 94.8 mV at the summer outputs (worse half even), codes trim_even
+108, trim_odd 127, trim_err 98, delay 58, ctle 0, and every error on one
+half (bits 76 to 298 of the received stream at even positions only, from
+the run's own words). tt, ss_hot and ff gave none. The run before, the
+release run of commit 1f753c4, gave none at every corner. This round's
+lane_short runs were at tt only (keyed draws, strobe receiver and
+preamplifiers each), so the miss was first seen in CI. A decision wrong on
+one half with an eye open by 95 mV at its summer points at that slicer's
+threshold in the lane, not the channel: the trims come from searches in the
+block runs, whose bench clock is slower than the delay line's (note 3.23),
+and the preamplifier in front of each StrongARM (note 5.7) changes how its
+offset follows the clock edge and the input common mode. The cause is not
+found, and the row is missed.
 
 12 Logic flow
 =============
