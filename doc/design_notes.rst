@@ -2937,8 +2937,21 @@ one half with an eye open by 95 mV at its summer points at that slicer's
 threshold in the lane, not the channel: the trims come from searches in the
 block runs, whose bench clock is slower than the delay line's (note 3.23),
 and the preamplifier in front of each StrongARM (note 5.7) changes how its
-offset follows the clock edge and the input common mode. The cause is not
-found, and the row is missed.
+offset follows the clock edge and the input common mode.
+
+Single ``signoff sim`` runs of lane_short at ss_cold (2026-12-21 16:41 to
+16:54 UTC, schematic, copies of the tree) narrow it down. The tree before
+the preamplifiers (commit 8eaa864) gave 0 errors. Commit 33b5d51 with the
+data slicer of 8eaa864 and the new error slicer gave 0 errors, and with the
+error slicer of 8eaa864 and the new data slicer 5 errors. In the CI run's
+waveforms the even summer output at clk0's 50 % crossing is never within
+36 mV of zero at ss_cold (58 mV median for ones, -72 mV for zeros), so the
+data slicer decides against an open eye. The preamplifier in front of the
+data slicer is therefore the cause. Its 2 kohm loads into the StrongARM's
+input pair set a pole that is slowest at ss_cold, and in short-channel mode
+no tap cancels the ISI that the slicer then sees; this was not measured. A
+wider preamplifier (lower load, more current) is the next attempt, with the
+offset, tap1 and lane benches rerun. The row is missed.
 
 12 Logic flow
 =============
