@@ -2950,10 +2950,9 @@ data slicer decides against an open eye. The preamplifier in front of the
 data slicer is therefore the cause. Its 2 kohm loads into the StrongARM's
 input pair set a pole that is slowest at ss_cold, and in short-channel mode
 no tap cancels the ISI that the slicer then sees; this was not measured. A
-wider preamplifier (lower load, more current) was the first attempt, with the
-offset, tap1 and lane benches rerun. A first attempt with a preamplifier
-1.67 times faster left 12 errors (doc/attempts/prbs_short_ss_cold.rst), so
-bandwidth is not the whole cause. The row is missed.
+first attempt with a preamplifier 1.67 times faster (lower loads, more
+current) left 12 errors (doc/attempts/prbs_short_ss_cold.rst), so bandwidth
+is not the whole cause. The row is missed.
 
 12 Logic flow
 =============
