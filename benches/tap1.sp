@@ -105,7 +105,7 @@ xslc_o sum_o_p sum_o_n clk180 d_o d_ob
 xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
 + trim_error7 trim_error6 trim_error5 trim_error4 trim_error3 trim_error2 trim_error1 trim_error0 err_en nbias vdd 0  error_slicer
 
-* latches start in the state of the lead-in
+* latches start in the state of the first clock pulse's decisions
 .ic v(d_e)=0.6 v(d_eb)=0 v(d_o)=0 v(d_ob)=0.6
 
 * ------------------------------------------------------------------------------
