@@ -649,21 +649,48 @@ def tap_steps(runner, codes, vdd):
 # Slicer thresholds
 # ------------------------------------------------------------------------------
 
-def _decisions(runner, name, codes, vdd, pad_source):
-    """One evaluation of each slicer at the trim and level codes given, for the block runs' trim
-    searches. Returns {slicer: 0 or 1}.
+# trim searches: bench clock periods into the delay line, the rising edge read, how long after it
+# the decision is read, and the delay code, which moves the edges but not their shape
+SEARCH_CYCLES = 4
+SEARCH_EDGE = 2
+READ_AFTER = 1.8
+SEARCH_DLY = 32
 
-    The offset bench's shorter deck moved the error slicer's code above vref by 2 at ff, and the
-    level step read from it by 4 %, so the logic trained the lane's level one code lower and two
-    error bits came out unlike their own bit.
+def slice_clocks(dly, vdd, cycles):
+    """clk0 and clk180 from the slice's own delay line at code dly, loaded by the divider and the
+    deserialiser as in the lane, with a bench clock in place of the strobe receiver.
+
+    A slicer's threshold moves with its clock edge. With the bench clock buffer's edge (about 14 ps
+    from 20 to 80 %) in place of the line's 7.5 ps at ss_cold, the even slicer's threshold on draw 1
+    sat 50 mV higher than in the lane, and at ff the error slicer never decided 1 on draw 4.
     """
-    cycles = 3
-    stop = decks.CLOCK_START + 4.9 * UI
-    even_at, odd_at = decks.CLOCK_START + 3.8 * UI, decks.CLOCK_START + 4.8 * UI
-    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd), decks.clocks(vdd, cycles),
-             pad_source, f".tran 2p {stop:.4e}", ".control", "run",
-             f"meas tran q_even find v(d_e) at={even_at:.4e}", f"meas tran q_odd find v(d_o) at={odd_at:.4e}",
-             f"meas tran q_error find v(e_even) at={even_at:.4e}", ".endc"]
+    return "\n".join([
+        stimulus.pwl_source("Vpclk_in", "pclk_in", stimulus.clock(cycles, vdd, 0.0, decks.CLOCK_START)),
+        "xck_in pclk_in clk_in vdd 0 clock_driver",
+        f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 {DELAY_LINE}",
+        "xdiv clk0 wck_en clk_3g clk_1g5 vdd 0 divider",
+        f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
+        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5")),
+        *(f"Cload_{net} {net} 0 {LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"]),
+        bus("dly", 6, dly, vdd), enable(vdd)])
+
+
+def _decisions(runner, name, codes, vdd, pad_source):
+    """One evaluation of each slicer at the trim and level codes given, clocked through the slice's
+    own delay line, for the block runs' trim searches. Returns {slicer: 0 or 1}.
+
+    Each slicer's decision of its second rising edge is read just before its next edge. The first
+    edge is left out, as its kick has not yet moved the summer outputs to where every later one
+    finds them.
+    """
+    stop = decks.CLOCK_START + (2 * SEARCH_CYCLES + 0.5) * UI
+    lines = [decks.supplies(vdd), decks.front_end(codes, vdd), decks.slicers(codes, vdd),
+             slice_clocks(SEARCH_DLY, vdd, SEARCH_CYCLES), pad_source, f".tran 2p {stop:.4e}", ".control", "run",
+             f"meas tran t_even when v(clk0)={vdd / 2:.6g} rise={SEARCH_EDGE}",
+             f"meas tran t_odd when v(clk180)={vdd / 2:.6g} rise={SEARCH_EDGE}",
+             f"let at = t_even + {READ_AFTER * UI:.4e}", "meas tran q_even find v(d_e) at=$&at",
+             "meas tran q_error find v(e_even) at=$&at",
+             f"let at = t_odd + {READ_AFTER * UI:.4e}", "meas tran q_odd find v(d_o) at=$&at", ".endc"]
     _, found = runner.run_quick(name, "\n".join(lines), ["q_even", "q_odd", "q_error"])
     return {slicer: int(measure.logic_levels([found[f"q_{slicer}"]], vdd)[0]) for slicer in ("even", "odd", "error")}
 

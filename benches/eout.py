@@ -4,8 +4,8 @@
 
 import math
 
-from benches import blocks, decks, measure, stimulus
-from benches.decks import UI, nodes
+from benches import blocks, decks, measure
+from benches.decks import UI
 
 # the pad is searched from this far below vref up to VDD, the highest level it reaches in the lane
 PAD_BELOW = 0.10
@@ -104,23 +104,10 @@ def search(decide, low, high, halvings=HALVINGS):
 # ------------------------------------------------------------------------------
 
 def lane_clocks(codes, vdd, cycles=CLOCK_CYCLES):
-    """clk0 and clk180 from the slice's own delay line at the lane's dly code, loaded by the divider
-    and deserialiser as in the lane, with a bench clock in place of the strobe receiver.
-
-    The error slicer's threshold moves with the clk0 edge. At ff the bench clock buffer alone gave
-    a 32 ps edge against 17 ps in the lane, and on ff draw 4 the slicer then never decided 1.
-    """
+    """clk0 and clk180 from the slice's own delay line at the lane's dly code (see blocks.slice_clocks)."""
     if "dly" not in codes:
         raise measure.MeasurementError("the error slicer's search needs the lane's dly code")
-    return "\n".join([
-        stimulus.pwl_source("Vpclk_in", "pclk_in", stimulus.clock(cycles, vdd, 0.0, decks.CLOCK_START)),
-        "xck_in pclk_in clk_in vdd 0 clock_driver",
-        f"xdly clk_in clk0 clk180 {nodes('dly', 6)} vdd 0 {blocks.DELAY_LINE}",
-        "xdiv clk0 wck_en clk_3g clk_1g5 vdd 0 divider",
-        f"xdes d_e d_o e_even clk0 clk180 clk_3g clk_1g5 {nodes('dout', 8)} eout clk_word vdd 0 deserialiser",
-        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_in", "clk0", "clk180", "clk_3g", "clk_1g5")),
-        *(f"Cload_{net} {net} 0 {blocks.LOGIC_LOAD:g}" for net in [*nodes("dout", 8).split(), "eout", "clk_word"]),
-        decks.bus("dly", 6, codes["dly"], vdd), blocks.enable(vdd)])
+    return blocks.slice_clocks(codes["dly"], vdd, cycles)
 
 
 def decision(runner, name, codes, vdd, pad):
