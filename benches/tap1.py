@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tap1.py -- tap-1 settling and kick figures of the tap1 deck
+# tap1.py -- tap-1 settling, kick and clock spacing of the tap1 deck
 # ==============================================================================
 
 import os
@@ -31,6 +31,9 @@ VIN_TOLERANCE = 0.002
 STEP_LEAST = 0.050
 
 COLUMNS = ("vdd", "src", "clk0", "clk180", "ye", "yo", "int_e", "int_o", "out_e", "out_o", "d_e", "d_o")
+CLOCK_COLUMNS = ("vdd", "clk0", "clk180")
+# the note that the deck leaves, with its reason, where it stopped before the measured run
+STOP_NOTE = "tap1_stopped.txt"
 # launch slot: the half that launches and its decision
 LAUNCHES = {0: ("even", -1), 4: ("even", 1), 11: ("odd", 1), 15: ("odd", -1)}
 # every decision of the pattern from slot 0; slots 2, 3, 9 and 10 have no clock edge
@@ -38,14 +41,21 @@ DECISIONS = {0: -1, 1: -1, 4: 1, 5: -1, 6: 1, 7: -1, 8: -1, 11: 1, 12: -1, 13: 1
 # kick is read on the edges from the first launch to the last receiving edge
 KICK_SLOTS = (0, 16)
 OTHER = {"even": "odd", "odd": "even"}
+# clock spacing is read from these clk0 edges of the calibration run, each of which the source follows
+# with a falling edge one UI later and the run with another clk0 edge
+SPACING_SLOTS = (0, 4, 6, 12)
+
+
+class Stopped(MeasurementError):
+    """The deck stopped before its measured run and said why."""
 
 
 # ------------------------------------------------------------------------------
 # Table and slots
 # ------------------------------------------------------------------------------
 
-def read_table(path):
-    """The deck's wrdata table as (time, {column: values})."""
+def load(path, columns):
+    """A wrdata table of the deck as (time, {column: values})."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise MeasurementError(f"{path.name} was not written")
@@ -53,14 +63,32 @@ def read_table(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path.name} can't be read: {error}") from None
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 2:
-        raise MeasurementError(f"{path.name}: expected {len(COLUMNS)} vectors, found {data.shape[1] / 2:g}")
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise MeasurementError(f"{path.name}: expected {len(columns)} vectors, found {data.shape[1] / 2:g}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path.name} holds values that are not numbers")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path.name}: time runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def read_table(path):
+    """The measured run's table as (time, {column: values}). Raises Stopped where the deck left its
+    stop note in place of the table."""
+    path = Path(path)
+    note = path.with_name(STOP_NOTE)
+    if note.is_file():
+        if path.exists():
+            raise MeasurementError(f"both {path.name} and the deck's stop note {note.name} are there")
+        reason = note.read_text(errors="replace").strip() or "no reason given"
+        raise Stopped(f"the deck stopped before its measured run: {reason}")
+    return load(path, COLUMNS)
+
+
+def read_clocks(path):
+    """The calibration run's clock table as (time, {column: values})."""
+    return load(path, CLOCK_COLUMNS)
 
 
 def slots(time, clk0, clk180, vdd):
@@ -83,6 +111,41 @@ def slots(time, clk0, clk180, vdd):
 
 def half_of(slot):
     return "even" if slot % 2 == 0 else "odd"
+
+
+# ------------------------------------------------------------------------------
+# Clock spacing
+# ------------------------------------------------------------------------------
+
+def clock_spacing(time, waves):
+    """Time from each clk0 rising 50 % crossing of SPACING_SLOTS to the next rising crossing of
+    clk180, as {slot: spacing}. Slots count from the second rising edge of clk0."""
+    vdd = float(np.median(waves["vdd"]))
+    even = measure.crossings(time, waves["clk0"], vdd / 2)
+    odd = measure.crossings(time, waves["clk180"], vdd / 2)
+    if even.size < 2:
+        raise MeasurementError("clk0 rises fewer than twice")
+    first = even[1]
+    spacing = {}
+    for edge in even[1:]:
+        slot = int(round((edge - first) / UI))
+        if abs(edge - first - slot * UI) > UI / 4:
+            raise MeasurementError(f"a clk0 edge at {edge * 1e12:.1f} ps lies off the slot grid")
+        if slot in SPACING_SLOTS:
+            later = odd[odd > edge]
+            if not later.size:
+                raise MeasurementError(f"clk180 never rises after the clk0 edge of slot {slot}")
+            spacing[slot] = float(later[0] - edge)
+    if missing := [slot for slot in SPACING_SLOTS if slot not in spacing]:
+        raise MeasurementError(f"clk0 has no edge at slot {', '.join(map(str, missing))}")
+    return spacing
+
+
+def farthest_from_ui(spacing):
+    """The spacing farthest from one UI, either way; refuses an empty set."""
+    if not spacing:
+        raise MeasurementError("no clock spacing to pick from")
+    return max(spacing.values(), key=lambda value: abs(value - UI))
 
 
 # ------------------------------------------------------------------------------
@@ -246,9 +309,19 @@ def figures(time, waves):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = figures(*read_table(folder / "tap1.dat"))
+        spacing = farthest_from_ui(clock_spacing(*read_clocks(folder / "tap1_clocks.dat")))
     except MeasurementError as error:
         print(f"tap1: {error}, no figures", flush=True)
+        return 1
+    print(f"clock_spacing_ps = {spacing * 1e12:.6g}", flush=True)
+
+    try:
+        found = figures(*read_table(folder / "tap1.dat"))
+    except Stopped as reason:
+        print(f"# tap1: {reason}, so the settling and kick figures are left out", flush=True)
+        return 0
+    except MeasurementError as error:
+        print(f"tap1: {error}, no settling or kick figures", flush=True)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

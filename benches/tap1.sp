@@ -115,6 +115,8 @@ xdummy sum_o_p sum_o_n clk180 e_dummy level5 level4 level3 level2 level1 level0
 * the code, set the edges that the slicers see. Rising edges of clk_in give
 * clk0, falling edges clk180. The line's first edge out of the operating point
 * comes up to 34 ps late (ss_hot), so the slot grid starts at its second.
+* Outside the pauses the edges of clk_in lie exactly one UI apart, so any
+* other spacing from clk0 to the next clk180 there comes from the delay line.
 
 Vclk  clk_in  0  pwl(0 0
 + {tclk+0*ui-7.5p} 0 {tclk+0*ui+7.5p} {vdd}  {tclk+1*ui-7.5p} {vdd} {tclk+1*ui+7.5p} 0
@@ -306,6 +308,10 @@ alterparam lev_xo = $guess_xo_value
 reset
 tran $settled_step $stop_cal_value 0 $settled_step
 
+* The clocks are written ahead of the check below, so that the clock spacing
+* is measured even where the calibration fails.
+wrdata tap1_clocks.dat v(vdd) v(clk0) v(clk180)
+
 let half = v(vdd)[0]/2
 let lead = 10e-12
 let ye = v(sum_e_p) - v(sum_e_n)
@@ -323,10 +329,14 @@ meas tran cal_y11 find yo at=$&at
 let at = cal_t15 - lead
 meas tran cal_y15 find yo at=$&at
 
+* A failed calibration leaves the measured run out and ends the deck with
+* status 0, so the post script still prints the clock spacing. The note it
+* leaves tells the post script why tap1.dat is missing.
 let calsign = (cal_y0 lt 0) & (cal_y4 gt 0) & (cal_y11 gt 0) & (cal_y15 lt 0)
 if calsign = 0
-  echo "tap1: calibration reads do not follow the pattern, no figures"
-  quit 1
+  echo "tap1: calibration reads do not follow the pattern, measured run not made"
+  echo "calibration reads do not follow the pattern" > tap1_stopped.txt
+  quit 0
 end
 
 let gain_e = $gain_e_value

@@ -1,10 +1,14 @@
 # ==============================================================================
-# test_tap1.py -- tap-1 settling and kick figures
+# test_tap1.py -- tap-1 settling, kick and clock spacing figures
 # ==============================================================================
 
+import contextlib
+import io
+import os
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -82,6 +86,50 @@ def pattern(taus=(6e-12, 6e-12), kicks=(0.003, 0.005), flip=None, step=0.25e-12)
         waves[f"out_{half}"] = np.zeros_like(time)
         waves[f"d_{half}"] = latch
     return time, waves
+
+
+# ------------------------------------------------------------------------------
+# Synthetic clocks of the calibration run
+# ------------------------------------------------------------------------------
+
+CLOCK_EDGE = 12e-12
+# rising edges of clk0 in the calibration run, by slot; the run ends 15 ps after slot 15
+CLOCK0_SLOTS = (-2, 0, 4, 6, 8, 12, 14)
+CLOCK_END = 15
+
+
+def square(time, rises, falls):
+    """A clock of VDD that rises at rises and falls at falls, each edge a ramp of CLOCK_EDGE centred
+    on its instant."""
+    level = np.zeros_like(time)
+    for instant, up in sorted([(rise, True) for rise in rises] + [(fall, False) for fall in falls]):
+        ramp = np.clip((time - instant + CLOCK_EDGE / 2) / CLOCK_EDGE, 0, 1)
+        level = np.where(time > instant - CLOCK_EDGE / 2, ramp if up else 1 - ramp, level)
+    return VDD * level
+
+
+def clocks(spacing=UI, shifts=None, fault=False, step=0.5e-12):
+    """clk0 and clk180 of the calibration run. clk180 rises spacing after each clk0 rise that the
+    source follows with a falling edge, plus shifts[slot]; with fault, it rises 5 ps ahead of clk0
+    and falls with it."""
+    time = np.arange(0.0, edge(CLOCK_END) + 15e-12, step)
+    rises0 = [edge(slot) for slot in CLOCK0_SLOTS]
+    if fault:
+        rises180 = [instant - 5e-12 for instant in rises0]
+        falls180 = [instant + UI - 5e-12 for instant in rises0]
+    else:
+        after = {-2: -1, 0: 1, 4: 5, 6: 7, 8: 11, 12: 13, 14: 15}
+        rises180 = [edge(after[slot] - 1) + spacing + (shifts or {}).get(slot, 0.0) for slot in CLOCK0_SLOTS]
+        falls180 = [edge(slot) for slot in CLOCK0_SLOTS[1:]]
+    falls0 = list(rises180) if not fault else [instant + UI for instant in rises0]
+    waves = {"vdd": np.full_like(time, VDD), "clk0": square(time, rises0, falls0),
+             "clk180": square(time, rises180, falls180)}
+    return time, waves
+
+
+def write_clocks(path, time, waves):
+    columns = [column for name in tap1.CLOCK_COLUMNS for column in (time, waves[name])]
+    np.savetxt(path, np.column_stack(columns))
 
 
 # ------------------------------------------------------------------------------
@@ -167,6 +215,72 @@ class Worst(unittest.TestCase):
             tap1.worst({}, max)
 
 
+class ClockSpacing(unittest.TestCase):
+
+    def test_known_answer(self):
+        spacing = tap1.clock_spacing(*clocks(78e-12))
+        self.assertEqual(sorted(spacing), list(tap1.SPACING_SLOTS))
+        for value in spacing.values():
+            self.assertAlmostEqual(value, 78e-12, delta=0.02e-12)
+
+    def test_swapped_clocks_read_the_rest_of_the_period(self):
+        time, waves = clocks(78e-12)
+        spacing = tap1.clock_spacing(time, waves | {"clk0": waves["clk180"], "clk180": waves["clk0"]})
+        self.assertAlmostEqual(spacing[4], 2 * UI - 78e-12, delta=0.02e-12)
+
+    def test_farthest_slot_either_way(self):
+        for shifts, wanted in (({4: 2e-12, 12: -2.5e-12}, UI - 2.5e-12), ({4: -2e-12, 12: 2.5e-12}, UI + 2.5e-12)):
+            found = tap1.farthest_from_ui(tap1.clock_spacing(*clocks(UI, shifts)))
+            self.assertAlmostEqual(found, wanted, delta=0.02e-12)
+
+    def test_farthest_in_both_orders(self):
+        for spacing in ({0: UI + 2e-12, 4: UI - 3e-12}, {0: UI - 3e-12, 4: UI + 2e-12}):
+            self.assertEqual(tap1.farthest_from_ui(spacing), UI - 3e-12)
+        for spacing in ({0: UI + 3e-12, 4: UI - 2e-12}, {0: UI - 2e-12, 4: UI + 3e-12}):
+            self.assertEqual(tap1.farthest_from_ui(spacing), UI + 3e-12)
+        with self.assertRaises(MeasurementError):
+            tap1.farthest_from_ui({})
+
+    def test_clk180_rising_with_clk0(self):
+        spacing = tap1.clock_spacing(*clocks(fault=True))
+        self.assertAlmostEqual(spacing[0], 4 * UI - 5e-12, delta=0.02e-12)
+        self.assertAlmostEqual(spacing[4], 2 * UI - 5e-12, delta=0.02e-12)
+        self.assertAlmostEqual(tap1.farthest_from_ui(spacing), 4 * UI - 5e-12, delta=0.02e-12)
+
+    def test_missing_edges_fail(self):
+        time, waves = clocks()
+        for name, wave in (("clk180", np.zeros_like(time)), ("clk0", np.where(time > edge(1), 0.0, waves["clk0"]))):
+            with self.assertRaises(MeasurementError):
+                tap1.clock_spacing(time, waves | {name: wave})
+        no_slot4 = np.where((time > edge(3)) & (time < edge(5) - 10e-12), 0.0, waves["clk0"])
+        with self.assertRaises(MeasurementError):
+            tap1.clock_spacing(time, waves | {"clk0": no_slot4})
+        late = np.where(time > edge(12) + 30e-12, 0.0, waves["clk180"])
+        with self.assertRaises(MeasurementError):
+            tap1.clock_spacing(time, waves | {"clk180": late})
+
+    def test_clk0_off_the_grid_fails(self):
+        time, waves = clocks()
+        shifted = np.interp(time - 30e-12, time, waves["clk0"])
+        with self.assertRaises(MeasurementError):
+            tap1.clock_spacing(time, waves | {"clk0": np.where(time > edge(5), shifted, waves["clk0"])})
+
+    def test_missing_or_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tap1_clocks.dat"
+            with self.assertRaises(MeasurementError):
+                tap1.read_clocks(path)
+            path.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
+            with self.assertRaises(MeasurementError):
+                tap1.read_clocks(path)
+            path.write_text("0 0.7 0 0 0 x\n1e-12 0.7 1e-12 0 1e-12 0\n")
+            with self.assertRaises(MeasurementError):
+                tap1.read_clocks(path)
+            write_clocks(path, *clocks())
+            time, waves = tap1.read_clocks(path)
+            self.assertAlmostEqual(tap1.farthest_from_ui(tap1.clock_spacing(time, waves)), UI, delta=0.02e-12)
+
+
 # ------------------------------------------------------------------------------
 # Whole run
 # ------------------------------------------------------------------------------
@@ -219,6 +333,75 @@ class Figures(unittest.TestCase):
         waves["clk180"] = np.where(time > edge(5) - 10e-12, shifted, waves["clk180"])
         with self.assertRaises(MeasurementError):
             tap1.figures(time, waves)
+
+
+class Post(unittest.TestCase):
+
+    def run_in(self, folder):
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(folder)}), contextlib.redirect_stdout(output):
+            status = tap1.main()
+        printed = [line for line in output.getvalue().split("\n") if line]
+        values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed if " = " in line}
+        return status, printed, values
+
+    def folder(self, fault=False, stopped=False, table=None):
+        holder = tempfile.TemporaryDirectory()
+        self.addCleanup(holder.cleanup)
+        folder = Path(holder.name)
+        write_clocks(folder / "tap1_clocks.dat", *clocks(fault=fault))
+        if stopped:
+            (folder / tap1.STOP_NOTE).write_text("calibration reads do not follow the pattern\n")
+        if table is not None:
+            (folder / "tap1.dat").write_text(table)
+        return folder
+
+    def measured_table(self):
+        time, waves = pattern()
+        return "\n".join(" ".join(f"{instant:.6e} {waves[name][index]:.6e}" for name in tap1.COLUMNS)
+                         for index, instant in enumerate(time)) + "\n"
+
+    def test_whole_run(self):
+        status, _, values = self.run_in(self.folder(table=self.measured_table()))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(values["clock_spacing_ps"], UI * 1e12, delta=0.02)
+        self.assertIn("settle_ps", values)
+        self.assertIn("kick_mv", values)
+
+    def test_stopped_deck_gives_the_spacing_alone(self):
+        status, printed, values = self.run_in(self.folder(stopped=True))
+        self.assertEqual(status, 0)
+        self.assertEqual(list(values), ["clock_spacing_ps"])
+        self.assertTrue(any(line.startswith("# tap1:") and "calibration reads" in line for line in printed))
+
+    def test_fault_prints_a_spacing_out_of_bounds(self):
+        status, _, values = self.run_in(self.folder(fault=True, stopped=True))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(values["clock_spacing_ps"], (4 * UI - 5e-12) * 1e12, delta=0.02)
+        self.assertGreater(values["clock_spacing_ps"], UI * 1e12 + 3)
+
+    def test_missing_clocks_fail(self):
+        folder = self.folder(stopped=True)
+        (folder / "tap1_clocks.dat").unlink()
+        status, _, values = self.run_in(folder)
+        self.assertEqual(status, 1)
+        self.assertEqual(values, {})
+
+    def test_missing_or_garbled_measured_table_fails(self):
+        for table in (None, "", "0 1 0 2\n1e-12 1 1e-12 2\n"):
+            status, _, _ = self.run_in(self.folder(table=table))
+            self.assertEqual(status, 1)
+
+    def test_stop_note_beside_a_table_fails(self):
+        status, _, _ = self.run_in(self.folder(stopped=True, table=self.measured_table()))
+        self.assertEqual(status, 1)
+
+    def test_stop_reaches_the_block_runs_as_a_failure(self):
+        folder = self.folder(stopped=True)
+        with self.assertRaises(MeasurementError) as caught:
+            tap1.read_table(folder / "tap1.dat")
+        self.assertIsInstance(caught.exception, tap1.Stopped)
+        self.assertIn("calibration reads", str(caught.exception))
 
 
 if __name__ == "__main__":
