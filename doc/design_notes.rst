@@ -2620,8 +2620,8 @@ comes with the logic's flow.
    * - ``clk180_driver_gate``
      - the clk180 driver of the delay line takes its gate from s15, as the
        clk0 driver does, instead of from s16
-     - ``eye_width_short_dfe_off``
-     - blocks (model)
+     - ``tap1_clock_spacing`` (``eye_width_short_dfe_off`` before note 10.4)
+     - tap1
 
 The figures of notes 10.1 and 10.2 come from the sub-run that the faults check
 makes for each fault, ``signoff run signoff/havrix.toml --only =spec
@@ -2745,20 +2745,131 @@ machine shared with other runs. With 17 s for the CTLE fault and 103 s for
 the logic fault, the three faults come to about 1,470 CPU s, against 2,000
 CPU s for all four faults in Havrix architecture, section 4.7.
 
-10.4 Delay-line fault stops the blocks bench in its tap-1 deck
+10.4 Delay-line fault caught by the tap1 bench's clock spacing
 --------------------------------------------------------------
 
 The clean-clone CI run on commit 31c5d4d (2026-12-21 15:38 UTC, beside the
-draws run) did not catch the planted fault clk180_driver_gate: the blocks
-bench exited with status 1 at all four corners, in its tap-1 deck, with
-"tap1: calibration reads do not follow the pattern, no figures". Since
-note 3.22 the tap-1 deck clocks both halves through the slice's own delay
-line, so a clk180 driver on the clk0 driver's stage breaks its calibration
-before the clock decks run. sign-off drops every figure of a bench that
-exits non-zero, so the eye width of the fault's row had no value and the
-fault counted as not caught. The fault is not mended in this round: the
-blocks bench needs figures past a failed tap-1 stage, or the fault a row
-that a bench measures with that clock path, and neither was tried.
+draws run) did not catch the planted fault ``clk180_driver_gate``. Since note
+3.22 the tap-1 deck clocks both halves through the slice's own delay line.
+With the clk180 driver on the clk0 driver's stage its calibration reads broke
+the pattern, and the deck ended with status 1 ("tap1: calibration reads do
+not follow the pattern, no figures"). The blocks bench runs the same deck for
+the model's settled shares, so it exited with status 1 at all four corners
+before its clock decks ran. Sign-off drops every figure of a bench that exits
+non-zero, so the fault's row ``eye_width_short_dfe_off`` had no value and the
+fault counted as not caught.
+
+The tap1 deck now writes the clocks of its calibration run to
+``tap1_clocks.dat`` before it checks the calibration reads. Where the reads
+break the pattern, it writes the reason to ``tap1_stopped.txt``, leaves the
+measured run out and ends with status 0. ``benches/tap1.py`` prints
+``clock_spacing_ps`` whenever the clock table can be read. It prints the
+settling and kick figures only from a measured table that passes its checks.
+Where the deck stopped, it prints a comment line with the deck's reason and
+leaves those figures out, so their rows fail in sign-off for want of a value.
+A missing or garbled clock table or measured table still ends the script with
+status 1. The blocks and lane benches read the deck's table through
+``tap1_fractions``, and a stopped deck still ends them with status 1, now
+with the deck's reason.
+
+``clock_spacing_ps`` runs from a rising 50 % crossing of clk0 to the next
+rising crossing of clk180. It is read at the clk0 edges of slots 0, 4, 6 and
+12, which the source follows with a falling edge one UI later and the
+calibration run with another clk0 edge, and the spacing farthest from one UI
+is printed. Slot 14 is left out because under the fault the clk180 edge after
+it would fall past the end of the calibration run. The row
+``tap1_clock_spacing`` holds the figure within 3 ps of half a period (80.3334
+to 86.3333 ps), the clock-spacing budget of Havrix architecture, section 3,
+at every corner, and the fault now names that row.
+
+The table gives the figure of ``signoff sim signoff/havrix.toml tap1
+--corner C --out build/sp_C -j 1`` on the tree (18:30 to 18:36 UTC) and of
+the same command on a copy of the tree with
+``tests/faults/clk180_driver_gate.patch`` applied (``build/fault_C``, 18:32
+to 18:34 UTC), both on 2026-12-21 with the deck and script of commit b14eb0b,
+whose later edits touched comments only, schematic. Each command also ran the
+deck with doubled wire loads, which gave the same spacing within 0.02 ps. The
+worst and least settling and kick figures that the README's record gives
+came out the same in these runs. Under the fault every corner printed the
+spacing, and the settling and kick rows had no value.
+
+.. list-table:: Clock spacing of the tap1 bench (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Tree (ps)
+     - Tree, slots 0, 4, 6, 12 (ps)
+     - With the fault (ps)
+   * - tt
+     - 83.17
+     - 83.29, 83.26, 83.17, 83.33
+     - 328.81
+   * - ss_hot
+     - 83.99
+     - 83.75, 83.78, 83.85, 83.99
+     - 328.64
+   * - ss_cold
+     - 84.94
+     - 84.85, 84.83, 84.76, 84.94
+     - 329.78
+   * - ff
+     - 82.97
+     - 83.02, 83.01, 82.97, 83.03
+     - 328.96
+
+With the fault clk180 rises a few ps ahead of clk0 on the same strobe edge,
+so the next clk180 edge after slot 0 comes just ahead of slot 4, close to
+four UI later. The tree's spacing lies 1.4 ps inside the bound at ss_cold and
+further in at the other corners. The calibration run's steps of 2 ps read the
+spacing within 0.15 ps of the measured run's steps of 1 ps at tt.
+
+The blocks row ``eye_width_short_dfe_off`` still has no value under the
+fault, because the blocks bench stops in its tap-1 deck. On the patched copy
+at tt (``signoff sim signoff/havrix.toml blocks --corner tt --out
+build/fault_blocks_tt -j 1``, 18:41 UTC) it exited with status 1 after 30 CPU
+s, with "lane.py failed: the deck stopped before its measured run:
+calibration reads do not follow the pattern". The faults check of
+sign-off was not run for this fault. Only the single-bench runs above were
+made. On the patched copy each command took 17 to 28 CPU s for its two runs
+of a corner, because the deck stops after its calibration run, against 238
+to 432 CPU s a corner for the fault's blocks runs before (note 13.7).
+
+The extra table costs no measurable CPU time. Each run's deck was run again
+in a folder of its own with ngspice and the start-up file of ``signoff``,
+with the deck of commit b14eb0b and then without its ``wrdata`` line, back to
+back (18:36 to 18:41 UTC, two at once, load average 2 to 3 on 8 cores). The
+two decks gave the same measured table in every run, so the clock table
+moves no other figure. Their CPU time differed by up to 6 s either way, with
+no lean toward either deck. The table gives user and system CPU seconds.
+
+.. list-table:: CPU seconds of a tap1 run, with and without the clock table
+   :header-rows: 1
+
+   * - Corner
+     - With
+     - Without
+     - Doubled wire loads, with
+     - Doubled wire loads, without
+   * - tt
+     - 25.7
+     - 31.3
+     - 29.7
+     - 35.5
+   * - ss_hot
+     - 22.6
+     - 24.4
+     - 33.6
+     - 32.5
+   * - ss_cold
+     - 18.4
+     - 24.3
+     - 25.8
+     - 31.2
+   * - ff
+     - 26.6
+     - 24.0
+     - 40.8
+     - 38.5
 
 10.3 Slips tried and not taken
 ------------------------------

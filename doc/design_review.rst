@@ -117,8 +117,10 @@ it is built.
        faults aim at short benches.
      - The ``blocks`` and ``lane`` runs print their CPU seconds. The two
        circuit faults rerun the ``ctle`` bench (about 17 CPU s in all) and
-       the ``blocks`` bench (967 CPU s of block runs over four corners in
-       the release run of 2026-12-21), the logic fault the ``logic`` bench
+       the ``tap1`` bench (17 to 28 CPU s a corner in single-bench runs on
+       a patched copy, design note 10.4), which took the place of the
+       ``blocks`` bench (967 CPU s of block runs over four corners in the
+       release run of 2026-12-21), the logic fault the ``logic`` bench
        (design notes section 10). The datasheet, section 9, records CI's
        CPU time. The layout's fault is not planted, because the flow does
        not route (design note 12.8).

@@ -153,8 +153,10 @@ SIGNOFF FAIL with two failures that the slicers' preamplifiers and the tap-1 dec
 brought in, which are not on the open list because a row once met fails when missed:
 `prbs_short` at ss_cold (16 errors in 256 bits, design note 11.4) and the planted fault
 `clk180_driver_gate`, which the blocks bench no longer reports because its tap-1 deck stops first
-(design note 10.4). The paragraphs below that name the release run give the figures of the whole
-release run of 2026-12-21 09:48 UTC on commit 1f753c4. In that run (2026-12-21 09:48 UTC, commit
+(design note 10.4). The fault now names the row `tap1_clock_spacing` of the tap1 bench, which a
+patched copy missed at every corner in single-bench runs of 2026-12-21 (design note 10.4). No whole
+run has judged the fault since. The paragraphs below that name the release run give the figures of
+the whole release run of 2026-12-21 09:48 UTC on commit 1f753c4. In that run (2026-12-21 09:48 UTC, commit
 1f753c4) the lane's codes at tt were odt 11, vref_code 39, ctle_code 6 and dly 21, chosen by the
 model, and trims 149, 157 and 153, level 22, h1 6 and h2 0, found by the RTL around the model in
 12,900 controller cycles (17.2 us). The model's own training, run beside it, agreed within one code
