@@ -813,8 +813,9 @@ the trim far from its centre, where note 3.20 found its level range cut short.
 The search now clocks its slicers through the slice's own delay line at the
 lane's ``dly`` code, with the divider and deserialiser on clk0 and clk180 as
 in the lane and a bench clock on ``clk_in`` in place of the strobe receiver
-(``lane_clocks`` in benches/eout.py). The decision is read at the second
-falling crossing of clk0, because the delay line moves the edges. In this
+(``lane_clocks`` in benches/eout.py, on ``slice_clocks`` of benches/blocks.py
+since note 11.4). The decision is read at the second falling crossing of
+clk0, because the delay line moves the edges. In this
 deck clk0 rises in 16.7 to 16.9 ps at ff draw 4 (16.9 ps in the lane) and in
 26.7 ps at ss_cold draw 5 (26.6 ps in the lane). Unit tests check the delay
 line's code and loads in the deck, the read instants and that a missing
@@ -3058,12 +3059,58 @@ error slicer of 8eaa864 and the new data slicer 5 errors. In the CI run's
 waveforms the even summer output at clk0's 50 % crossing is never within
 36 mV of zero at ss_cold (58 mV median for ones, -72 mV for zeros), so the
 data slicer decides against an open eye. The preamplifier in front of the
-data slicer is therefore the cause. Its 2 kohm loads into the StrongARM's
-input pair set a pole that is slowest at ss_cold, and in short-channel mode
-no tap cancels the ISI that the slicer then sees; this was not measured. A
-first attempt with a preamplifier 1.67 times faster (lower loads, more
-current) left 12 errors (doc/attempts/prbs_short_ss_cold.rst), so bandwidth
-is not the whole cause. The row is missed.
+data slicer was first taken for the cause, through its bandwidth. A
+preamplifier 1.67 times faster (lower loads, more current) left 12 errors
+(doc/attempts/prbs_short_ss_cold.rst), so bandwidth was not the cause.
+
+A rerun of lane_short at ss_cold with the preamplifier's outputs written
+(commit 82a802d with one more ``wrdata`` line, 2026-12-21 18:20 UTC) showed
+the even StrongARM deciding 1 at all 16 errors with its preamplifier's output
+at -53 to -63 mV, the same as at the zeros it decided rightly (-57 to -63
+mV). Every error was a zero after a one. Hand runs of the even slicer's drawn
+subcircuit alone, at trim code 108 with a staircase of y at the summer's
+common mode (0.544 V) and a bench clock, put its threshold as follows.
+
+==============================  ==============  ==============
+Clock ramp, 0 to VDD            Trim code 108   Trim code 128
+==============================  ==============  ==============
+10 ps                           -82 mV          -30 mV
+24 ps                           -38 mV          not run
+50 ps                           -14 mV          +22 mV
+==============================  ==============  ==============
+
+The slicer's threshold therefore moves by tens of millivolts with its clock
+edge. The block runs' trim searches clocked the slicers from the bench clock
+buffer, whose clk0 rose in 37 ps from 20 to 80 % at ss_cold. In the lane
+clk0 comes from the delay line and rose in 8.6 ps in short-channel mode. The
+offset and trim step that the logic trained the trims on were therefore
+those of a slower edge, and the even slicer's threshold sat near the zeros.
+The error slicer's search had met the same cause (note 3.23).
+
+The block runs' trim searches now clock the slicers through the slice's own
+delay line, with the divider and deserialiser on clk0 and clk180 as in the
+lane and a bench clock on ``clk_in`` (``slice_clocks`` in benches/blocks.py,
+which the error slicer's search of note 3.23 also uses). In these decks clk0
+rises in 16.6 ps at ss_cold. Each decision is read 1.8 UI after its slicer's
+second rising edge. lane_short at ss_cold then trained the even slicer to
+code 118 (108 before) and gave no error in 256 bits (``signoff sim`` on the
+tree of commit 31c32ef, 2026-12-21 18:29 to 18:38 UTC, schematic). The block
+runs of that run took 327 CPU s against 136 s, since each of the 32 search
+decks now carries the delay line, divider and deserialiser (6 to 9 CPU s a
+deck).
+
+The searches keep the error slicers enabled, as the logic's calibration
+does, while in short-channel mode ``err_en`` takes the error slicers off
+clk0 and clk180 (note 5.10), and clk0 then rises faster. The calibration
+search of that run, repeated by hand with ``err_en`` low, found the even
+slicer at code 132 against 118 with it high. At about 2.2 mV a code there,
+the trained codes carry some 30 mV of threshold into short-channel mode.
+Keeping the error slicers clocked with ``en`` low was tried and not taken:
+the load of their tails on clk0 still changes with the enable devices, clk0
+rose in 10.5 ps against 14.9 ps, and the codes were 129 and 116. The lane
+runs of note 11.5 meet the row with this shift. A data slicer whose
+threshold does not follow its clock edge, or error slicers on a clock driver
+of their own, would remove it. Neither was built.
 
 12 Logic flow
 =============

@@ -347,9 +347,11 @@ it is built.
        ``make draws`` over eight draws at every corner (doc/draws.rst):
        32 of 33 runs without error, and one stop at ss_cold on draw 7 on
        an odd-slicer decision not steady 30 mV from vref, on the open list.
-       The data slicer's preamplifier also brought 16 errors in
-       short-channel mode at ss_cold in the CI run of commit 31c5d4d
-       (design note 11.4), a miss that is not mended.
+       The CI run of commit 31c5d4d then gave 16 errors in short-channel
+       mode at ss_cold. The data slicer's threshold follows its clock
+       edge, and the block runs' trim searches had used a slower one;
+       they now clock the slicers through the delay line (design notes
+       11.4 and 11.5).
    * - DR24
      - The strobe receiver's tail gate is fed through a device with 0.24 V
        of drive at ss_cold, so the first clock edge comes 1.07 ns after
