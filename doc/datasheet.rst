@@ -674,6 +674,9 @@ is printed and gates nothing.
    * - tap1_cpu
      - —
      - the tap1 bench, now a deck on the slice's own front end, summers, slicers and clock drivers at a 1 ps step, takes 18 to 27 CPU s a run on this machine, and 26 to 41 CPU s with doubled wire loads, against the plan's 10 CPU s on the review's machine (about 19 here); a 2 ps step read the kick 9 to 18 % low (single-bench signoff sim runs of 2026-12-21, design note 3.22; the deck with its clock table, run again at each corner on 2026-12-21 18:36 to 18:41 UTC, design note 10.4)
+   * - search_cpu
+     - —
+     - the block runs' trim searches, clocked through the slice's own delay line with its divider and deserialiser since design note 11.4, take 6 to 9 CPU s a deck over 32 decks, and a lane or blocks run's block runs 283 to 371 CPU s against 136 to 238 before; lane runs took 552 to 712 CPU s and lane_short runs 542 to 651 CPU s (signoff sim at every corner, commit 22f96c7, 2026-12-21, seven runs sharing the machine) against the plan's 280 CPU s on the review's machine (about 530 here), and blocks runs 310 to 318 CPU s of block runs alone against its 100 (about 190); a search with fewer clock periods or a cheaper load on clk0 and clk180 was not tried
    * - ci_wall_time
      - —
      - the .ci/run on a clean clone of commit c420af4 (2026-12-21 10:55 UTC, the machine to itself) took 47.8 minutes on 8 cores against the plan's 30, and the one on commit 93714f9 44.7 minutes beside the release run: the logic's flow starts about 9 minutes into sign-off and takes about 33 minutes on its 4 threads, so CI cannot end inside 30 minutes while the flow runs in it as it stands (design notes 12.7 and 13.17); the run on commit 31c5d4d (2026-12-21 15:38 UTC, beside the draws and crossed-corner runs) took 60.5 minutes and 13,697 CPU s

@@ -3112,6 +3112,41 @@ runs of note 11.5 meet the row with this shift. A data slicer whose
 threshold does not follow its clock edge, or error slicers on a clock driver
 of their own, would remove it. Neither was built.
 
+11.5 Lane runs with the searches on the delay line's clock
+---------------------------------------------------------
+
+After the change of note 11.4 the lane and lane_short benches were run with
+``signoff sim`` at every corner on commit 22f96c7 (2026-12-21 18:49 to 19:15
+UTC, schematic, seven runs sharing the machine, so the CPU figures run high).
+Every row of the two benches was met. The table gives the errors in 256
+bits, the eye at the summer outputs, the trained trims and each run's CPU
+seconds with its block runs.
+
+=====================  ======  =========  ==================  ============
+Run                    Errors  Eye (mV)   Trims even, odd     CPU s (block)
+=====================  ======  =========  ==================  ============
+lane tt                0       132.5      114, 131            552 (283)
+lane ss_hot            0       94.9       115, 139            624 (339)
+lane ss_cold           0       102.1      118, 141            656 (358)
+lane ff                0       146.8      112, 121            712 (371)
+lane_short tt          0       113.9      114, 131            607 (338)
+lane_short ss_hot      0       89.1       115, 139            550 (342)
+lane_short ss_cold     0       94.2       118, 141            542 (327)
+lane_short ff          0       130.4      112, 121            651 (360)
+=====================  ======  =========  ==================  ============
+
+The model's gap to the lane's eye was 2.4 to 4.8 %, and 0.4 to 10.0 % with
+doubled wires. Every eout bit agreed with the error slicer's searched
+threshold (23 to 32 bits a run). The blocks bench at every corner met its
+rows, with the stretch timing margin at 0.099 UI (ss_cold), 0.110 UI
+(ss_hot), 0.182 UI (tt) and 0.238 UI (ff). The error slicer's threshold
+from the block runs' offset and level step still lies 0.5 to 23 mV above
+the one searched at the lane's codes (73.6 against 50.7 mV at ff), as it
+did before the change (74.6 against 60.3 mV at ff in the clean-clone CI
+run of commit 82a802d). Its cause was not looked into. The lane checks its
+error bits against the search at its own codes, so no row reads that
+estimate.
+
 12 Logic flow
 =============
 
