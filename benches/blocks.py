@@ -656,13 +656,14 @@ SEARCH_EDGE = 2
 READ_AFTER = 1.8
 SEARCH_DLY = 32
 
+
 def slice_clocks(dly, vdd, cycles):
     """clk0 and clk180 from the slice's own delay line at code dly, loaded by the divider and the
     deserialiser as in the lane, with a bench clock in place of the strobe receiver.
 
-    A slicer's threshold moves with its clock edge. With the bench clock buffer's edge (about 14 ps
-    from 20 to 80 %) in place of the line's 7.5 ps at ss_cold, the even slicer's threshold on draw 1
-    sat 50 mV higher than in the lane, and at ff the error slicer never decided 1 on draw 4.
+    A slicer's threshold moves with its clock edge. The bench clock buffer's clk0 rose in 37 ps from
+    20 to 80 % at ss_cold against 16.6 ps from the line; the even slicer trimmed on it left 16
+    short-channel errors on draw 1, and at ff the error slicer never decided 1 on draw 4.
     """
     return "\n".join([
         stimulus.pwl_source("Vpclk_in", "pclk_in", stimulus.clock(cycles, vdd, 0.0, decks.CLOCK_START)),
