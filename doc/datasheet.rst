@@ -603,7 +603,7 @@ nothing.
      - Reason
    * - timing_margin
      - 0.09941 UI at ss_cold
-     - the model's estimate of the opening at 1e-12 is 0.099 UI (ss_cold) and 0.118 UI (ss_hot) against 0.15 UI, met at tt (0.173 UI) and ff (0.227 UI), with the estimate's 2.1 to 2.5 mV rms noise and 0.8 to 2.5 ps rms jitter, which holds 0.5 ps of strobe jitter and the clock path's ps/mV times 5 mV rms of supply noise (blocks bench, signoff sim at each corner, 2026-12-21 15:21 to 15:48 UTC, design note 5.7; the supply term depends on where the clock deck's delay probes fall, design note 13.10)
+     - the model's estimate of the opening at 1e-12 is 0.099 UI (ss_cold) and 0.110 UI (ss_hot) against 0.15 UI, met at tt (0.182 UI) and ff (0.238 UI), with the estimate's 2.1 to 2.5 mV rms noise and 0.8 to 2.5 ps rms jitter, which holds 0.5 ps of strobe jitter and the clock path's ps/mV times 5 mV rms of supply noise (blocks bench in the clean-clone CI run of commit 49f7fca, 2026-12-21 19:22 UTC, design notes 5.7 and 11.5; the supply term depends on where the clock deck's delay probes fall, design note 13.10)
 
 .. list-table:: Where sign-off cannot hold a case
    :header-rows: 1
@@ -625,10 +625,10 @@ nothing.
      - Reason
    * - timing_margin_fast_passives
      - —
-     - stretch row: the model's timing margin at 1e-12 is 0.126 UI against 0.15 at ss_hot with rscale and cscale 0.85 (make crossed, 2026-12-21, tree ac9d446), as the stretch:timing_margin row at the slow corners
+     - stretch row: the model's timing margin at 1e-12 is 0.115 UI against 0.15 at ss_hot with rscale and cscale 0.85 (make crossed, 2026-12-21 20:18 to 20:36 UTC, tree 728dfd3; 0.126 UI on tree ac9d446 before the trim searches moved to the delay line's clock), as the stretch:timing_margin row at the slow corners
    * - offset_slow_passives
      - —
-     - least trim range 4.06 sigma against 4.5, and 1 of 20 trims at a range end, at ff with rscale and cscale 1.15 (make crossed, 2026-12-21 15:29 to 15:51 UTC, tree ac9d446, schematic); the residual after trim is 3.04 mV against 8 mV (8.33 mV before the slicers' preamplifiers). The raw offset sigma there is 38.0 mV against 32 to 36 mV at the locked corners, because the preamplifier adds its own offset and lifts the StrongARM's input common mode (design note 5.9); a larger trim pair or a lower preamplifier gain at ff was not tried
+     - least trim range 4.06 sigma against 4.5, and 1 of 20 trims at a range end, at ff with rscale and cscale 1.15 (make crossed, 2026-12-21 20:18 to 20:36 UTC, tree 728dfd3, schematic, the same figures as on tree ac9d446); the residual after trim is 3.04 mV against 8 mV (8.33 mV before the slicers' preamplifiers). The raw offset sigma there is 38.0 mV against 32 to 36 mV at the locked corners, because the preamplifier adds its own offset and lifts the StrongARM's input common mode (design note 5.9); a larger trim pair or a lower preamplifier gain at ff was not tried
 
 .. list-table:: Mismatch draws outside CI
    :header-rows: 1
@@ -637,24 +637,33 @@ nothing.
    * - Item
      - Figure in the record's run
      - Reason
-   * - ss_cold_draw7
-     - —
-     - the lane at ss_cold on draw 7 stopped in its blocks stage: the odd slicer's decision was not steady with the pad held 30 mV from vref in the clock deck (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run). The same stop met draw 1 at ff before the slicers' preamplifiers (design note 6.19); its cause on this draw is not found. The other 32 runs gave no error
    * - tt_draw5_model_agreement
      - —
-     - model gap 22.8 % against 20 % at tt on draw 5 (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run): the model applies the even summer's pulses to both halves, and on draw 5 the odd summer's gain is lower (design note 3.24); recording pulses on both summers is not built
+     - model gap 22.6 % against 20 % at tt on draw 5 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run): the model applies the even summer's pulses to both halves, and on draw 5 the odd summer's gain is lower (design note 3.24); recording pulses on both summers is not built
    * - ss_hot_draw5_model_agreement
      - —
-     - model gap 23.9 % against 20 % at ss_hot on draw 5 (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run), for the cause of draws:tt_draw5_model_agreement
-   * - tt_draw5_eout
+     - model gap 24.0 % against 20 % at ss_hot on draw 5 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), for the cause of draws:tt_draw5_model_agreement
+   * - ss_cold_draw5_eout
      - —
-     - 1 of 18 error bits unlike the error slicer's searched threshold at tt on draw 5 (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run); in the lane the error slicer decides some bits about 11 mV away from the search's threshold on this draw, cause not found (design note 3.23)
+     - 6 of 27 error bits unlike the error slicer's searched threshold at ss_cold on draw 5 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run): the error slicer decided 0 at six ones whose summer output stood 70 to 77 mV at the clock crossing and over the 30 ps before it, against a searched threshold of 52.0 mV, and 1 at others between 55 and 77 mV, so its threshold in the lane moves by some 20 mV from one decision to another; the cause is not found (design note 11.6)
+   * - ss_hot_draw5_eout
+     - —
+     - 5 of 26 error bits unlike the searched threshold at ss_hot on draw 5 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
    * - ff_draw5_eout
      - —
-     - 4 of 32 error bits unlike the searched threshold at ff on draw 5 (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run), as draws:tt_draw5_eout
+     - 3 of 32 error bits unlike the searched threshold at ff on draw 5 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
    * - ff_draw6_eout
      - —
-     - 1 of 22 error bits unlike the searched threshold at ff on draw 6 (make draws, 2026-12-21 15:29 to 16:35 UTC, tree ac9d446, schematic, 256 bits a run), as draws:tt_draw5_eout
+     - 2 of 29 error bits unlike the searched threshold at ff on draw 6 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
+   * - tt_draw4_eout
+     - —
+     - 1 of 30 error bits unlike the searched threshold at tt on draw 4 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
+   * - ss_hot_draw4_eout
+     - —
+     - 1 of 16 error bits unlike the searched threshold at ss_hot on draw 4 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
+   * - ff_draw4_eout
+     - —
+     - 1 of 19 error bits unlike the searched threshold at ff on draw 4 (make draws, 2026-12-21 20:18 to 20:58 UTC, tree 728dfd3, schematic, 256 bits a run), as draws:ss_cold_draw5_eout
 
 .. list-table:: Budgets of the plan not met
    :header-rows: 1

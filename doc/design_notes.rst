@@ -3147,6 +3147,34 @@ run of commit 82a802d). Its cause was not looked into. The lane checks its
 error bits against the search at its own codes, so no row reads that
 estimate.
 
+11.6 Mismatch draws and crossed corners after the change
+-------------------------------------------------------
+
+``make draws`` (eight draws at every corner and PRBS15 at ss_hot, 2026-12-21
+20:18 to 20:58 UTC, tree 728dfd3, schematic, doc/draws.rst) ran all 33 lanes
+without a stop or an error. The stop at ss_cold on draw 7 of the run before
+(an odd slicer not steady with the pad held 30 mV from vref) did not come
+back, and no run stopped in its clock decks. The eyes were 88.7 to 103.4 mV
+at ss_hot, 93.4 to 112.7 mV at ss_cold, 120.7 to 145.8 mV at tt and 135.8 to
+162.9 mV at ff. The model's gap on draw 5 stayed above 20 % at tt and ss_hot
+(note 3.24).
+
+Error bits unlike the error slicer's searched threshold rose from 6 bits on
+three runs to 19 bits on seven runs, all on draws 4, 5 and 6. At ss_cold on
+draw 5 the error slicer, at trim 91 and level 26 with a searched threshold
+of 52.0 mV, decided 0 at six ones whose summer output stood at 70 to 77 mV at
+the clock crossing and over the 30 ps before it, and 1 at other ones between
+55 and 77 mV. Its threshold in the lane therefore moves by some 20 mV from
+one decision to another, which the search with the pad held does not show.
+The cause was not found. Each of these runs is on the open list.
+
+``make crossed`` (2026-12-21 20:18 to 20:36 UTC, tree 728dfd3,
+doc/crossed_corners.rst) met every row at the four crossings but two. The
+stretch timing margin at fast_passives fell from 0.126 to 0.115 UI, and the
+offset bench at slow_passives kept its trim reach of 4.06 sigma with one trim
+at a range end, since that bench's decks were not changed. The new row
+``tap1_clock_spacing`` was met at every crossing (81.4 to 85.2 ps).
+
 12 Logic flow
 =============
 

@@ -344,9 +344,8 @@ it is built.
      - The project row ``tap1_kick`` (at most 5 mV at every corner) on the
        tap1 bench, which reads the summer at the start of integration
        (design note 3.22), met with 1.15 to 2.36 mV (design note 5.7).
-       ``make draws`` over eight draws at every corner (doc/draws.rst):
-       32 of 33 runs without error, and one stop at ss_cold on draw 7 on
-       an odd-slicer decision not steady 30 mV from vref, on the open list.
+       ``make draws`` over eight draws at every corner (doc/draws.rst,
+       tree 728dfd3): 33 runs without a stop or an error.
        The CI run of commit 31c5d4d then gave 16 errors in short-channel
        mode at ss_cold. The data slicer's threshold follows its clock
        edge, and the block runs' trim searches had used a slower one;
@@ -400,9 +399,9 @@ it is built.
        run, and ``eout_bit_order_draw2`` and ``eout_checked_draw2`` at
        ss_cold. On 2026-12-21 no error bit disagreed in the lane at tt
        (0 of 29) or at the second draw at ss_cold (0 of 31).
-       ``make draws`` prints the eout figures of every draw: 1 to 4
-       error bits disagree on draws 5 and 6 at tt and ff, on the open
-       list (design note 3.23).
+       ``make draws`` prints the eout figures of every draw: on tree
+       728dfd3 1 to 6 error bits disagree on seven runs of draws 4, 5
+       and 6, on the open list (design note 11.6).
    * - DR28
      - Mismatch draws follow netlist order, so a device added to one cell
        moves every later draw.
@@ -412,8 +411,8 @@ it is built.
      - Unit tests in ``tests/test_benches.py`` (an added device moves no
        other draw, the sigma, both copies of a cell). ``make draws`` runs
        the lane over eight draws at every corner, recorded in
-       doc/draws.rst (2026-12-21, tree ac9d446); its stop and misses are on
-       the open list.
+       doc/draws.rst (2026-12-21, tree 728dfd3); its misses are on the
+       open list.
    * - DR29
      - About twenty unregulated CMOS stages give the clock path 0.14 to
        0.52 ps/mV, and the clk0-to-clk180 spacing is off by up to 6.24 ps
