@@ -686,7 +686,7 @@ nothing.
      - the tap1 bench, now a deck on the slice's own front end, summers, slicers and clock drivers at a 1 ps step, takes 18 to 27 CPU s a run on this machine, and 26 to 41 CPU s with doubled wire loads, against the plan's 10 CPU s on the review's machine (about 19 here); a 2 ps step read the kick 9 to 18 % low (single-bench signoff sim runs of 2026-12-21, design note 3.22; the deck with its clock table, run again at each corner on 2026-12-21 18:36 to 18:41 UTC, design note 10.4)
    * - search_cpu
      - —
-     - the block runs' trim searches, clocked through the slice's own delay line with its divider and deserialiser since design note 11.4, take 32 decks of 4 to 9 CPU s each; in the clean-clone CI run of commit 49f7fca (2026-12-21 19:22 UTC) the block runs took 286 to 385 CPU s a run against 226 to 238 in the one of commit 82a802d, lane runs 460 to 557 CPU s and lane_short runs 507 to 625 CPU s, and in the one of commit a16d0df (21:00 UTC, the same code but for a docstring, on a machine that ran the tap1 deck in 13 CPU s against 30) block runs 159 to 186 CPU s, lane runs 284 to 340 and lane_short runs 258 to 311 CPU s, against the plan's 280 CPU s on the review's machine for lane and lane_short and 100 for blocks, whose block runs alone took 175 to 186 CPU s; a search with fewer clock periods or a cheaper load on clk0 and clk180 was not tried
+     - the block runs' trim searches, clocked through the slice's own delay line with its divider and deserialiser since design note 11.4, take 32 decks of 4 to 9 CPU s each; in the clean-clone CI run of commit 49f7fca (2026-12-21 19:22 UTC) the block runs took 286 to 385 CPU s a run against 226 to 238 in the one of commit 82a802d, lane runs 460 to 557 CPU s and lane_short runs 507 to 625 CPU s, and in the one of commit a16d0df (21:00 UTC, the same code but for a docstring, with the machine running faster) block runs 159 to 186 CPU s, lane runs 284 to 340 and lane_short runs 258 to 311 CPU s, against the plan's 280 CPU s on the review's machine for lane and lane_short and 100 for blocks, whose block runs alone took 175 to 186 CPU s; a search with fewer clock periods or a cheaper load on clk0 and clk180 was not tried
    * - ci_wall_time
      - —
      - the .ci/run on a clean clone of commit a16d0df (2026-12-21 21:00 UTC, the machine to itself) took 30.6 minutes and 9,806 CPU s (user 9,542 plus sys 264) on 8 cores against the plan's 30 minutes, and the one on commit 49f7fca (19:22 UTC, the same code but for a docstring) 49.3 minutes and 16,368 CPU s on the same machine running slower: the logic's flow starts behind the lane runs (10 and 17 minutes into sign-off) and takes 20 to 31 minutes on its 4 threads, so CI cannot end inside 30 minutes while the flow runs in it as it stands (design notes 12.7 and 13.17)

@@ -226,7 +226,8 @@ set by the flow, which started 9 minutes into sign-off and took about 33 minutes
 (commit a16d0df, with ../shared beside it, CI=true and an empty HOME, the machine to itself) passed
 its 436 unit tests and took 30.6 minutes and 9,806 CPU s (user 9,542, sys 264), of which the flow
 took 20 minutes from 10 minutes into sign-off. The run on commit 49f7fca took 49.3 minutes and
-16,368 CPU s on the same machine running slower (the tap1 deck took 30 CPU s against 13). The trim
+16,368 CPU s on the same machine running slower (its lane runs took 460 to 557 CPU s against 284
+to 340). The trim
 searches on the delay line's clock make each of the 17 runs with block runs dearer
 (budget:search_cpu on the open list). The eye of the
 typical lane at the summer outputs is `doc/lane_eye_tt.png` (made by `reports/plot_eye.py` from the
