@@ -47,8 +47,10 @@ BROADCAST = 0x80
 START, PATTERN_READY, SHORT_MODE, LOOPBACK, INJECT = 1, 2, 4, 8, 16
 PHASES = ("idle", "strobe", "calibrate", "pattern", "adapt", "mission", "stopped", "unknown")
 FLAGS = ("cal_done", "cal_timeout", "adapt_done", "adapt_timeout", "prbs_lock")
-# a code write refused in training sets this status bit until the next start
+# sticky status bits, cleared by the next start
 REFUSED_BIT = 5
+OVERFLOW_BIT = 6
+RELOCK_BIT = 7
 TIMEOUTS = ("cal_timeout", "adapt_timeout")
 
 # output ports of the lane: name, bits a slice
@@ -68,6 +70,8 @@ def address(slice_index, register):
 def decode_status(word):
     found = {name: bool(word >> bit & 1) for bit, name in enumerate(FLAGS)}
     found["write_refused"] = bool(word >> REFUSED_BIT & 1)
+    found["fifo_overflow"] = bool(word >> OVERFLOW_BIT & 1)
+    found["prbs_relock"] = bool(word >> RELOCK_BIT & 1)
     found["phase"] = PHASES[word >> 8 & 7]
     return found
 

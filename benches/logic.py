@@ -20,6 +20,13 @@ from benches import closed_loop  # noqa: E402
 
 CASES_MODULE = "test_lane"
 RESET_MODULE = "test_reset"
+CROSSING_MODULE = "test_crossing"
+CROSSING_HARNESS = closed_loop.LOGIC_TESTS / "havrix_crossing.sv"
+# a testbench model of the synchroniser with a transport delay, built in place of the RTL's own
+DELAYED_SYNC = closed_loop.LOGIC_TESTS / "havrix_sync_delayed.sv"
+# builds of the crossing harness: name, delayed synchronisers, cocotb tests, cases they decide
+CROSSING_RUNS = (("crossing", False, ("overflow", "slip"), ("fifo_overflow_flagged", "prbs_bit_slip_relock")),
+                 ("crossing_delayed", True, ("drift",), ("fifo_word_clock_drift",)))
 # cases whose calibration cannot succeed carry this prefix
 TIMEOUT_PREFIX = "timeout_"
 
@@ -55,6 +62,24 @@ def count_cases(verdicts, tests):
             "timeout_cases": sum(1 for name, verdict in verdicts.items()
                                  if name.startswith(TIMEOUT_PREFIX) and verdict["passed"]),
             "misses": misses, "failed_tests": failed_tests}
+
+
+def crossing_occupancy(report):
+    """The most entries the write side saw stored and the least stored at a read, over the drift runs."""
+    runs = report.get("runs") if isinstance(report, dict) else None
+    if not isinstance(runs, list) or not runs:
+        raise BenchError("the crossing report holds no drift run")
+    for run in runs:
+        for name in ("seen_most", "stored_least"):
+            value = run.get(name) if isinstance(run, dict) else None
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 16:
+                raise BenchError(f"a drift run's {name} is {value!r}, not a count of entries")
+    return max(run["seen_most"] for run in runs), min(run["stored_least"] for run in runs)
+
+
+def missing_cases(verdicts, names):
+    """Cases expected from a run that left no verdict."""
+    return [name for name in names if name not in verdicts]
 
 
 def reset_unknowns(report):
@@ -99,12 +124,44 @@ def read_json(path, what):
 
 def run_cases(folder):
     verdicts = folder / "verdicts.json"
-    if verdicts.exists():
-        verdicts.unlink()
+    report = folder / "crossing_report.json"
+    for path in (verdicts, report):
+        if path.exists():
+            path.unlink()
     runner = closed_loop.build(folder / "lane")
     results = closed_loop.simulate(runner, folder / "lane", CASES_MODULE, {"HAVRIX_VERDICTS": str(verdicts)},
                                    log_name="cases.log")
-    return read_json(verdicts, "the cases' verdicts"), closed_loop.read_results(results)
+    tests = closed_loop.read_results(results)
+    tests += run_crossing(folder, {"HAVRIX_VERDICTS": str(verdicts), "HAVRIX_CROSSING_REPORT": str(report)})
+    found = read_json(verdicts, "the cases' verdicts")
+    missing = missing_cases(found, [name for run in CROSSING_RUNS for name in run[3]])
+    if missing:
+        raise BenchError(f"no verdict for {', '.join(missing)}")
+    return found, tests, crossing_occupancy(read_json(report, "the crossing report"))
+
+
+def run_crossing(folder, environment):
+    """The crossing cases on one slice's FIFO and state, each build in its own simulation."""
+    from cocotb_tools.runner import get_runner
+    tests = []
+    for name, delayed, testcases, _ in CROSSING_RUNS:
+        sources = [path for path in closed_loop.RTL if not (delayed and path.name == "havrix_sync.sv")]
+        sources += [DELAYED_SYNC] if delayed else []
+        build = folder / name
+        results = build / "results.xml"
+        if results.exists():
+            results.unlink()
+        runner = get_runner("icarus")
+        runner.build(sources=[*map(str, sources), str(CROSSING_HARNESS)], hdl_toplevel="havrix_crossing",
+                     build_args=["-g2012"], build_dir=str(build), timescale=("1ps", "1fs"), always=True,
+                     log_file=str(build / "build.log"))
+        runner.test(hdl_toplevel="havrix_crossing", test_module=CROSSING_MODULE, testcase=list(testcases),
+                    test_dir=str(closed_loop.LOGIC_TESTS), build_dir=str(build), results_xml=str(results),
+                    extra_env=environment, log_file=str(build / "sim.log"), timescale=("1ps", "1fs"))
+        if not results.exists():
+            raise BenchError(f"the simulator wrote no results for {name}; see {build / 'sim.log'}")
+        tests += closed_loop.read_results(results)
+    return tests
 
 
 def run_reset(folder):
@@ -146,7 +203,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    verdicts, tests = run_cases(folder)
+    verdicts, tests, (seen_most, stored_least) = run_cases(folder)
     figures = count_cases(verdicts, tests)
     unknown = run_reset(folder)
     warnings = run_synthesis(folder)
@@ -164,6 +221,8 @@ def main():
     print(f"timeout_cases = {figures['timeout_cases']}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"synth_warnings = {warnings}")
+    print(f"crossing_seen_most = {seen_most}")
+    print(f"crossing_stored_least = {stored_least}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -205,17 +205,18 @@ module havrix_lane #(
 
     for (genvar s = 0; s < SLICES; s++) begin : slice
         logic [17:0] pair;
-        logic        pair_valid, reading;
+        logic        pair_valid, reading, overflow;
 
         havrix_word_fifo fifo (
             .word_clk(word_clk[s]), .rst_n(rst_n), .dout(dout[s]), .eout(eout[s]),
             .clk(clk), .clk_rst_n(clk_rst_n),
-            .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]));
+            .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
+            .overflow(overflow));
 
         havrix_slice #(.TRIM_BITS(TRIM_BITS)) state (
             .clk(clk), .rst_n(clk_rst_n),
             .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
-            .start(start), .phase(phase), .training(training), .counting(counting),
+            .overflow(overflow), .start(start), .phase(phase), .training(training), .counting(counting),
             .count_first(count_first), .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
             .count_mask(count_mask), .count_mission(count_mission),
             .take(unit_fire && turn == 3'(s)), .op(unit_op),

@@ -14,6 +14,7 @@ module havrix_slice #(
     input  logic                 pair_valid,
     input  logic                 reading,
     input  logic                 filled,
+    input  logic                 overflow,
 
     // sequencer
     input  logic                 start,
@@ -94,8 +95,8 @@ module havrix_slice #(
 
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
 
-    logic        cal_done, cal_timeout, adapt_timeout, refused;
-    logic        short_mode, prbs_loopback, prbs_inject, prbs_lock, count_errors;
+    logic        cal_done, cal_timeout, adapt_timeout, refused, overflowed;
+    logic        short_mode, prbs_loopback, prbs_inject, prbs_lock, prbs_relock, count_errors;
     logic        in_calibration, adapting, in_mission;
     logic [4:0]  odt_code;
     logic [2:0]  ctle_setting;
@@ -173,13 +174,14 @@ module havrix_slice #(
     assign h1_move    = threshold(h1_votes);
     assign h2_move    = threshold(h2_votes);
 
-    // in mission the count holds the checker's errors, from its lock on and saturating at 16 bits
+    // In mission the count holds the checker's errors from its first lock, saturating at 16 bits.
+    // It holds through a relock, so the errors of a slipped bit stay counted.
     assign count_total = 17'(count) + 17'(ones);
 
     // the sequencer's wait after reset clears both counts
     always_ff @(posedge clk) begin
         if (phase == MISSION) begin
-            if (!prbs_lock)
+            if (!prbs_lock && !prbs_relock)
                 count <= '0;
             else if (count_errors)
                 count <= count_total[16] ? 16'hffff : count_total[15:0];
@@ -238,6 +240,12 @@ module havrix_slice #(
             if (counting && !pair_valid && !adapt_done && (phase == PATTERN || phase == ADAPT))
                 adapt_timeout <= 1'b1;
 
+            // a pair dropped at a full FIFO stops the slice as a stopped strobe would
+            if (overflow && (phase == STROBE || phase == CALIBRATE))
+                cal_timeout <= 1'b1;
+            if (overflow && !adapt_done && (phase == PATTERN || phase == ADAPT))
+                adapt_timeout <= 1'b1;
+
             if (taking && trim_refused)
                 cal_timeout <= 1'b1;
             if (taking && trims_accepted && slicer == 2'd2)
@@ -275,6 +283,14 @@ module havrix_slice #(
             refused <= 1'b0;
         else if (code_write && training)
             refused <= 1'b1;
+    end
+
+    // dropped pairs, in any phase
+    always_ff @(posedge clk) begin
+        if (!rst_n || start)
+            overflowed <= 1'b0;
+        else if (overflow)
+            overflowed <= 1'b1;
     end
 
     always_ff @(posedge clk) begin
@@ -381,10 +397,10 @@ module havrix_slice #(
     havrix_prbs_check prbs_checker (
         .clk(clk), .rst_n(rst_n), .enable(in_mission && prbs_loopback == loopback_held),
         .bits(checked), .valid(prbs_loopback || pair_valid), .wrong_bits(wrong_bits), .wrong(ones),
-        .lock(prbs_lock), .count_errors(count_errors));
+        .lock(prbs_lock), .relock(prbs_relock), .count_errors(count_errors));
 
-    assign status = {5'b0, dropped ? STOPPED : phase, 2'b0, refused, prbs_lock, adapt_timeout, adapt_done,
-                     cal_timeout, cal_done};
+    assign status = {5'b0, dropped ? STOPPED : phase, prbs_relock, overflowed, refused, prbs_lock, adapt_timeout,
+                     adapt_done, cal_timeout, cal_done};
 
     // ---------------------------------------------------------------------------
     // Register read, by the index within the slice's block

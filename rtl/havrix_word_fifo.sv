@@ -13,13 +13,17 @@ module havrix_word_fifo (
     output logic [17:0] pair,
     output logic        pair_valid,
     output logic        reading,
-    output logic        filled
+    output logic        filled,
+    output logic        overflow
 );
 
     // the pointer decodes below are written out for four-bit pointers
     localparam int ADDRESS_BITS = 3;
     localparam int DEPTH        = 1 << ADDRESS_BITS;
-    localparam int START_LEVEL  = DEPTH / 2;
+    // Reading starts at two pairs, not at half full. The write side sees the read pointer two
+    // synchronisers and a word clock late, so a start at half full would run one entry from full
+    // and drop a pair when the word clock's phase drifts.
+    localparam int START_LEVEL  = 2;
 
     function automatic logic [ADDRESS_BITS:0] to_gray(input logic [ADDRESS_BITS:0] value);
         return value ^ (value >> 1);
@@ -43,6 +47,7 @@ module havrix_word_fifo (
     logic [ADDRESS_BITS:0] write_gray, write_bin;
     logic [ADDRESS_BITS:0] read_gray_word;
     logic                  full;
+    logic                  dropping, overflow_toggle;
     logic [ADDRESS_BITS:0] read_gray;
 
     havrix_reset_sync word_reset (.clk(word_clk), .rst_n(rst_n), .rst_out_n(word_rst_n));
@@ -57,17 +62,27 @@ module havrix_word_fifo (
     assign write_bin = to_binary(write_gray);
     assign full      = write_gray == {~read_gray_word[3:2], read_gray_word[1:0]};
 
+    // A pair that meets a full FIFO is dropped. The toggle flips only on the first pair dropped
+    // after a write, so its flips are at least two pairs apart and the controller clock never
+    // misses one.
     always_ff @(posedge word_clk or negedge word_rst_n) begin
         if (!word_rst_n) begin
-            warm       <= '0;
-            second     <= 1'b0;
-            write_gray <= '0;
+            warm            <= '0;
+            second          <= 1'b0;
+            write_gray      <= '0;
+            dropping        <= 1'b0;
+            overflow_toggle <= 1'b0;
         end else if (!running) begin
             warm <= warm + 5'd1;
         end else begin
             second <= !second;
-            if (second && !full)
-                write_gray <= to_gray(write_bin + 1'b1);
+            if (second) begin
+                dropping <= full;
+                if (!full)
+                    write_gray <= to_gray(write_bin + 1'b1);
+                else if (!dropping)
+                    overflow_toggle <= !overflow_toggle;
+            end
         end
     end
 
@@ -87,9 +102,19 @@ module havrix_word_fifo (
 
     logic [ADDRESS_BITS:0] read_bin;
     logic [ADDRESS_BITS:0] write_gray_clk, stored;
+    logic                  overflow_toggle_clk, overflow_seen;
 
     havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) write_pointer_sync (
         .clk(clk), .d(write_gray), .q(write_gray_clk));
+
+    havrix_sync #(.WIDTH(1)) overflow_sync (
+        .clk(clk), .d(overflow_toggle), .q(overflow_toggle_clk));
+
+    // overflow pulses once for each flip, and the copy loads on every clock, so it needs no reset
+    always_ff @(posedge clk)
+        overflow_seen <= overflow_toggle_clk;
+
+    assign overflow = overflow_toggle_clk != overflow_seen;
 
     assign stored  = to_binary(write_gray_clk) - read_bin;
     assign reading = filled && stored != '0;
@@ -99,7 +124,7 @@ module havrix_word_fifo (
     always_ff @(posedge clk)
         pair <= memory[read_bin[ADDRESS_BITS-1:0]];
 
-    // reading starts at half full and stops when the FIFO runs dry, so stale words are never read
+    // reading starts at two pairs and stops when the FIFO runs dry, so stale words are never read
     always_ff @(posedge clk) begin
         if (!clk_rst_n) begin
             read_bin   <= '0;
