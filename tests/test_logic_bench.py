@@ -14,6 +14,7 @@ from benches import closed_loop, logic
 from model.inputs import ModelError
 from model.receiver import TRIM_CENTRE
 from model.words import WordSource, pack
+from tests.logic.test_crossing import SLIP_ERROR_BOUND, drift_problems, slip_problems
 from tests.logic.test_reset import unknown_bits
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -115,6 +116,13 @@ class Decoding(unittest.TestCase):
         self.assertEqual([found[name] for name in closed_loop.FLAGS], [True, False, True, False, True])
         self.assertEqual(closed_loop.decode_status(0b10 | 0b110 << 8)["phase"], "stopped")
         self.assertTrue(closed_loop.decode_status(0b10)["cal_timeout"])
+
+    def test_sticky_bits(self):
+        # bit 6 the FIFO's overflow, bit 7 the checker's relock
+        found = closed_loop.decode_status(1 << 6 | 0b101 << 8)
+        self.assertEqual((found["fifo_overflow"], found["prbs_relock"], found["phase"]), (True, False, "mission"))
+        found = closed_loop.decode_status(1 << 7)
+        self.assertEqual((found["fifo_overflow"], found["prbs_relock"], found["write_refused"]), (False, True, False))
 
 
 # ------------------------------------------------------------------------------
@@ -253,3 +261,79 @@ class Synthesis(unittest.TestCase):
             with self.subTest(text=text[:20]):
                 with self.assertRaises(logic.BenchError):
                     logic.synth_warnings(text)
+
+
+# ------------------------------------------------------------------------------
+# Crossing cases: occupancy and the verdicts of a run
+# ------------------------------------------------------------------------------
+
+def drift_run(**changes):
+    run = {"start_fs": 1000, "delay_fs": 150000, "drift_fs": 700000, "lock_cycles": 80, "errors": 0,
+           "fifo_overflow": False, "prbs_relock": False, "prbs_lock": True, "dropped_pairs": 0, "gaps": 0,
+           "seen_most": 5, "stored_least": 3}
+    run.update(changes)
+    return run
+
+
+class Crossing(unittest.TestCase):
+
+    def test_occupancy_takes_the_worst_of_each_side(self):
+        runs = [drift_run(seen_most=5, stored_least=3), drift_run(seen_most=7, stored_least=4),
+                drift_run(seen_most=6, stored_least=2)]
+        for order in (runs, list(reversed(runs))):
+            self.assertEqual(logic.crossing_occupancy({"runs": order}), (7, 2))
+
+    def test_garbled_occupancy_fails(self):
+        for report in (None, {}, {"runs": []}, {"runs": [7]}, {"runs": [{"seen_most": 5}]},
+                       {"runs": [drift_run(seen_most=True)]}, {"runs": [drift_run(stored_least="2")]},
+                       {"runs": [drift_run(seen_most=-1)]}, {"runs": [drift_run(stored_least=99)]}):
+            with self.subTest(report=report), self.assertRaises(logic.BenchError):
+                logic.crossing_occupancy(report)
+
+    def test_missing_cases(self):
+        verdicts = {"fifo_overflow_flagged": {"passed": True, "message": None}}
+        self.assertEqual(logic.missing_cases(verdicts, ["fifo_overflow_flagged", "fifo_word_clock_drift"]),
+                         ["fifo_word_clock_drift"])
+        self.assertEqual(logic.missing_cases(verdicts, ["fifo_overflow_flagged"]), [])
+
+    def test_clean_drift_run(self):
+        self.assertEqual(drift_problems(drift_run()), [])
+
+    def test_each_fault_of_a_drift_run(self):
+        for change in ({"errors": 1}, {"dropped_pairs": 1}, {"gaps": 2}, {"fifo_overflow": True},
+                       {"prbs_relock": True}, {"prbs_lock": False}, {"lock_cycles": None}):
+            with self.subTest(change=change):
+                self.assertEqual(len(drift_problems(drift_run(**change))), 1)
+
+    def test_incomplete_drift_run_fails(self):
+        broken = drift_run()
+        del broken["gaps"]
+        with self.assertRaises(KeyError):
+            drift_problems(broken)
+
+    def test_slip_within_its_bound(self):
+        before = {"count": 100}
+        after = {"count": 100 + SLIP_ERROR_BOUND, "prbs_relock": True, "prbs_lock": True}
+        self.assertEqual(SLIP_ERROR_BOUND, 81)
+        self.assertEqual(slip_problems("slip", before, after, dict(after)), [])
+        self.assertEqual(slip_problems("slip", before, after | {"count": 101}, after | {"count": 101}), [])
+
+    def test_slip_faults(self):
+        before = {"count": 100}
+        after = {"count": 165, "prbs_relock": True, "prbs_lock": True}
+        for changed, settled in ((after | {"count": 100}, None), (after | {"count": 100 + SLIP_ERROR_BOUND + 1}, None),
+                                 (after | {"count": 99}, None), (after | {"prbs_relock": False}, None),
+                                 (after | {"prbs_lock": False}, None), (after, after | {"count": 166})):
+            with self.subTest(after=changed, settled=settled):
+                self.assertEqual(len(slip_problems("slip", before, changed, settled or dict(changed))), 1)
+
+    def test_slip_bound_from_prbs7(self):
+        # a slip leaves a shifted PRBS7 as the error pattern: at least 3 ones in every 16 bits, which the
+        # checker's rule needs, and at most 65 in 128, which with the slip's own cycle gives the bound
+        bits = [1, 0, 1, 0, 1, 1, 0]
+        while len(bits) < 127 * 3:
+            bits.append(bits[-7] ^ bits[-6])
+        windows = [sum(bits[start:start + 16]) for start in range(127)]
+        cycles = [sum(bits[start:start + 128]) for start in range(127)]
+        self.assertEqual((min(windows), max(windows)), (3, 11))
+        self.assertEqual(16 + max(cycles), SLIP_ERROR_BOUND)
