@@ -64,11 +64,25 @@ The logic in ``rtl/`` is synthesisable SystemVerilog, one module a file, with ``
 its top. Each slice's words enter a FIFO in their own word-clock domain, paired into 18 bits (16
 data bits and two error bits), through Gray-coded pointers and two-stage synchronisers. The
 controller clock reads one pair a cycle, which is the last 2:1 step to 16 bits. A slice's write
-side starts only after 16 word clocks, and its read side once four pairs are stored, so a slice
-whose strobe is absent stays empty and never returns stale words. The register block, the lane's
+side starts only after 16 word clocks, and its read side once two pairs are stored, so a slice
+whose strobe is absent stays empty and never returns stale words. A write into a full FIFO is
+dropped and sets the slice's sticky ``fifo_overflow`` bit, which in training also stops the slice
+with the flag of its phase. The register block, the lane's
 sequencer with its shared end-of-step unit and each slice's own codes, calibration, adaptation and
 the PRBS7 generator and checker run on the controller clock, and every cycle limit counts
 controller cycles, so a stopped strobe ends in a time-out and never a hang.
+
+The crossing's occupancy at its worst phase is given below, from the logic case
+``fifo_word_clock_drift`` of the run ``python3 benches/logic.py`` on commit 384dd67 (logic, 36
+runs of six seeded starting phases, crossing delays of 150, 300 and 600 ps and a drift of the word
+clock's phase by +700 ps and -700 ps after lock). No pair was dropped in any run.
+
+====================  ==========================================  ======================================
+Crossing delay        Most entries seen stored by the write side  Least seen stored by the read side
+====================  ==========================================  ======================================
+150 ps and 300 ps     6 of 8                                      2
+600 ps                7 of 8                                      2
+====================  ==========================================  ======================================
 
 In each word ``dout0`` is the oldest bit, even bits sit on even indices, and ``eout`` is the error
 sample of the even bit in ``dout6``. Adaptation therefore reads d[n], d[n-1] and d[n-2] as
@@ -167,6 +181,8 @@ Offset      Field                                 Width  Reset  Domain    Meanin
 0xB bit 3   ``adapt_timeout``                     1      0      ``clk``   read only, pattern wait or adaptation ended without convergence
 0xB bit 4   ``prbs_lock``                         1      0      ``clk``   read only, the checker has locked
 0xB bit 5   ``write_refused``                     1      0      ``clk``   read only, a code write was refused in training; cleared by ``start``
+0xB bit 6   ``fifo_overflow``                     1      0      ``clk``   read only, a word pair was dropped at a full FIFO; cleared by ``start``
+0xB bit 7   ``prbs_relock``                       1      0      ``clk``   read only, the checker dropped lock after a slip and locked again; cleared by ``start``
 0xB 10:8    phase                                 3      0      ``clk``   read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
 0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since lock, saturating; reads 0 outside mission
 0xD         ``train_cycles``                      16     0      ``clk``   read only, the lane's controller cycles from the start of calibration to the end of adaptation, saturating
@@ -199,7 +215,7 @@ and the others go on. The phases are listed below.
 ==============  ================================================================  ===================================================  ======================================  ==================
 Phase           Slice state                                                       Goal of a slice                                      Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
-Strobe          ``wck_en`` high, FIFO filling                                     its FIFO holds four pairs                            1,024                                   ``cal_timeout``
+Strobe          ``wck_en`` high, FIFO filling                                     its FIFO holds two pairs and reads                   1,024                                   ``cal_timeout``
 Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    three trims accepted (``cal_done``)                  9,690, the schedule itself              ``cal_timeout``
 Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          an active 512-bit window with ``pattern_ready``      750 + 48 windows (2,766)                ``adapt_timeout``
 Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code kept within its band for 16 steps         192 steps, or 16 idle steps in a row    ``adapt_timeout``
@@ -245,8 +261,15 @@ stays within its band, so h2 held at 0 against a negative second post-cursor con
 In mission the PRBS7 checker (x^7 + x^6 + 1) seeds itself from the last seven received bits,
 predicts every following bit from its own register so that one wrong bit counts once, sets
 ``prbs_lock`` after 64 error-free cycles and counts wrong bits in ``prbs_errors``. Before lock an
-error seeds it again. ``short_mode`` in mission sets ``ctle_code`` to 0 and drops ``tap_en`` and
-``err_en``, while every code register, the trained ones included, keeps its value.
+error seeds it again. Once locked, it drops lock, seeds again and sets ``prbs_relock`` after 8
+cycles in a row with at least 3 of their 16 bits wrong. A slipped bit or a lost pair makes about
+half of every later bit wrong, and every 16 bits of PRBS7 hold at least three ones, so a slip
+meets this rule on every cycle and adds at most 81 errors to ``prbs_errors``, which holds through
+the relock. Independent errors at a bit error ratio of 1e-2 meet it about once in 2e26 cycles.
+In the logic case ``prbs_bit_slip_relock`` (run ``python3 benches/logic.py`` on commit 384dd67) a
+slipped bit added 65 errors and a lost pair 64. ``short_mode`` in mission sets ``ctle_code`` to 0
+and drops ``tap_en`` and ``err_en``, while every code register, the trained ones included, keeps
+its value.
 
 During calibration the logic drives ``odt`` to 31, which turns every termination leg off (code 0
 turns them all on, about 32 Ω at tt). The offset bench and the block runs trim with code 31 too,
