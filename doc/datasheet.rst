@@ -67,10 +67,10 @@ controller clock reads one pair a cycle, which is the last 2:1 step to 16 bits. 
 side starts only after 16 word clocks, and its read side once two pairs are stored, so a slice
 whose strobe is absent stays empty and never returns stale words. A write into a full FIFO is
 dropped and sets the slice's sticky ``fifo_overflow`` bit, which in training also stops the slice
-with the flag of its phase. The register block, the lane's
-sequencer with its shared end-of-step unit and each slice's own codes, calibration, adaptation and
-the PRBS7 generator and checker run on the controller clock, and every cycle limit counts
-controller cycles, so a stopped strobe ends in a time-out and never a hang.
+with the flag of its phase. The register block, the lane's sequencer with its shared end-of-step
+unit and each slice's own codes, calibration, adaptation and the PRBS7 generator and checker run
+on the controller clock, and every cycle limit counts controller cycles, so a stopped strobe ends
+in a time-out and never a hang.
 
 The crossing's occupancy at its worst phase is given below, from the logic case
 ``fifo_word_clock_drift`` of the run ``python3 benches/logic.py`` on commit 384dd67 (logic, 36
@@ -182,9 +182,9 @@ Offset      Field                                 Width  Reset  Domain    Meanin
 0xB bit 4   ``prbs_lock``                         1      0      ``clk``   read only, the checker has locked
 0xB bit 5   ``write_refused``                     1      0      ``clk``   read only, a code write was refused in training; cleared by ``start``
 0xB bit 6   ``fifo_overflow``                     1      0      ``clk``   read only, a word pair was dropped at a full FIFO; cleared by ``start``
-0xB bit 7   ``prbs_relock``                       1      0      ``clk``   read only, the checker dropped lock after a slip and locked again; cleared by ``start``
+0xB bit 7   ``prbs_relock``                       1      0      ``clk``   read only, the checker lost lock to a slipped bit or a lost pair; cleared by ``start``
 0xB 10:8    phase                                 3      0      ``clk``   read only: 0 idle, 1 strobe, 2 calibration, 3 pattern wait, 4 adaptation, 5 mission, 6 stopped
-0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since lock, saturating; reads 0 outside mission
+0xC         ``prbs_errors``                       16     0      ``clk``   read only, wrong bits since the first lock, saturating; reads 0 outside mission
 0xD         ``train_cycles``                      16     0      ``clk``   read only, the lane's controller cycles from the start of calibration to the end of adaptation, saturating
 ==========  ====================================  =====  =====  ========  =============================================================================================
 
