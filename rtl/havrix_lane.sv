@@ -211,7 +211,7 @@ module havrix_lane #(
             .word_clk(word_clk[s]), .rst_n(rst_n), .dout(dout[s]), .eout(eout[s]),
             .clk(clk), .clk_rst_n(clk_rst_n),
             .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled[s]),
-            .overflow(overflow));
+            .start(start), .overflow(overflow));
 
         havrix_slice #(.TRIM_BITS(TRIM_BITS)) state (
             .clk(clk), .rst_n(clk_rst_n),

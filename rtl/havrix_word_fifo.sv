@@ -10,6 +10,7 @@ module havrix_word_fifo (
     input  logic        eout,
     input  logic        clk,
     input  logic        clk_rst_n,
+    input  logic        start,
     output logic [17:0] pair,
     output logic        pair_valid,
     output logic        reading,
@@ -100,9 +101,11 @@ module havrix_word_fifo (
     // Read side, on the controller clock
     // ---------------------------------------------------------------------------
 
-    logic [ADDRESS_BITS:0] read_bin;
+    logic [ADDRESS_BITS:0] read_bin, read_next;
     logic [ADDRESS_BITS:0] write_gray_clk, stored;
     logic                  overflow_toggle_clk, overflow_seen;
+    logic                  recentring, walking;
+    logic [ADDRESS_BITS:0] leap, leap_target, candidate, distance;
 
     havrix_sync #(.WIDTH(ADDRESS_BITS + 1)) write_pointer_sync (
         .clk(clk), .d(write_gray), .q(write_gray_clk));
@@ -124,6 +127,31 @@ module havrix_word_fifo (
     always_ff @(posedge clk)
         pair <= memory[read_bin[ADDRESS_BITS-1:0]];
 
+    // After start the read side recentres. It walks its pointer forward each cycle by the longest
+    // step that flips one bit of the Gray code and stays within the pairs it sees stored, until
+    // two or fewer are left, and then starts again at two pairs. The write side's synchroniser
+    // therefore catches either neighbour, and the pointer it sees moves at least one entry a
+    // cycle, so the walk can neither drop nor overwrite a pair. A jump straight to the write
+    // pointer could be caught as a mix of old and new bits that reads as full and drops a pair.
+    // One entry a cycle would never drain the FIFO, because the write side adds a pair a cycle.
+    assign walking = recentring && stored > (ADDRESS_BITS + 1)'(START_LEVEL);
+
+    always_comb begin
+        leap        = '0;
+        leap_target = read_bin;
+        for (int k = 0; k <= ADDRESS_BITS; k++) begin
+            candidate = read_bin ^ (ADDRESS_BITS + 1)'((2 << k) - 1);
+            distance  = candidate - read_bin;
+            if (distance <= stored && distance > leap) begin
+                leap        = distance;
+                leap_target = candidate;
+            end
+        end
+    end
+
+    assign read_next = reading ? read_bin + 1'b1 :
+                       walking ? leap_target     : read_bin;
+
     // reading starts at two pairs and stops when the FIFO runs dry, so stale words are never read
     always_ff @(posedge clk) begin
         if (!clk_rst_n) begin
@@ -131,15 +159,20 @@ module havrix_word_fifo (
             read_gray  <= '0;
             pair_valid <= 1'b0;
             filled     <= 1'b0;
+            recentring <= 1'b0;
         end else begin
             pair_valid <= reading;
-            if (!filled) begin
+            read_bin   <= read_next;
+            read_gray  <= to_gray(read_next);
+            if (start) begin
+                filled     <= 1'b0;
+                recentring <= 1'b1;
+            end else if (recentring) begin
+                recentring <= walking;
+            end else if (!filled) begin
                 filled <= stored >= (ADDRESS_BITS + 1)'(START_LEVEL);
             end else if (stored == '0) begin
                 filled <= 1'b0;
-            end else begin
-                read_bin   <= read_bin + 1'b1;
-                read_gray  <= to_gray(read_bin + 1'b1);
             end
         end
     end

@@ -14,7 +14,8 @@ from benches import closed_loop, logic
 from model.inputs import ModelError
 from model.receiver import TRIM_CENTRE
 from model.words import WordSource, pack
-from tests.logic.test_crossing import SLIP_ERROR_BOUND, drift_problems, slip_problems
+from tests.logic.test_crossing import (RECOVERED_SEEN_MOST, SLIP_ERROR_BOUND, drift_problems,
+                                       recovery_problems, slip_problems)
 from tests.logic.test_reset import unknown_bits
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -275,6 +276,19 @@ def drift_run(**changes):
     return run
 
 
+def recovery(**changes):
+    run = {"dropped_pairs": 0, "seen_most": 5, "stored_least": 3, "gaps": 0, "gray_jumps": 0, "lock_cycles": 80}
+    run.update(changes)
+    return run
+
+
+def recovered_flags(**changes):
+    flags = {"fifo_overflow": False, "cal_timeout": False, "adapt_timeout": False, "prbs_lock": True,
+             "prbs_relock": False, "count": 0}
+    flags.update(changes)
+    return flags
+
+
 class Crossing(unittest.TestCase):
 
     def test_occupancy_takes_the_worst_of_each_side(self):
@@ -326,6 +340,39 @@ class Crossing(unittest.TestCase):
                                  (after | {"prbs_lock": False}, None), (after, after | {"count": 166})):
             with self.subTest(after=changed, settled=settled):
                 self.assertEqual(len(slip_problems("slip", before, changed, settled or dict(changed))), 1)
+
+    def test_clean_recovery(self):
+        self.assertEqual(recovery_problems("phase 2", recovery(), recovered_flags()), [])
+
+    def test_recovery_occupancy_bound(self):
+        self.assertEqual(RECOVERED_SEEN_MOST, 6)
+        self.assertEqual(recovery_problems("phase 2", recovery(seen_most=6), recovered_flags()), [])
+        self.assertEqual(len(recovery_problems("phase 2", recovery(seen_most=7), recovered_flags())), 1)
+        self.assertEqual(len(recovery_problems("phase 2", recovery(seen_most=8), recovered_flags())), 1)
+
+    def test_each_fault_of_a_recovery(self):
+        for run, flags in ((recovery(dropped_pairs=1), recovered_flags()),
+                           (recovery(), recovered_flags(fifo_overflow=True)),
+                           (recovery(gaps=1), recovered_flags()),
+                           (recovery(gray_jumps=1), recovered_flags()),
+                           (recovery(), recovered_flags(cal_timeout=True)),
+                           (recovery(), recovered_flags(adapt_timeout=True)),
+                           (recovery(lock_cycles=None), recovered_flags(prbs_lock=False)),
+                           (recovery(), recovered_flags(count=1)),
+                           (recovery(), recovered_flags(prbs_relock=True)),
+                           (recovery(), recovered_flags(prbs_lock=False))):
+            with self.subTest(run=run, flags=flags):
+                self.assertEqual(len(recovery_problems("phase 2", run, flags)), 1)
+
+    def test_incomplete_recovery_fails(self):
+        broken = recovery()
+        del broken["gray_jumps"]
+        with self.assertRaises(KeyError):
+            recovery_problems("phase 2", broken, recovered_flags())
+        flags = recovered_flags()
+        del flags["count"]
+        with self.assertRaises(KeyError):
+            recovery_problems("phase 2", recovery(), flags)
 
     def test_slip_bound_from_prbs7(self):
         # a slip leaves a shifted PRBS7 as the error pattern: at least 3 ones in every 16 bits, which the

@@ -102,7 +102,8 @@ module havrix_crossing ();
 
     havrix_word_fifo fifo (
         .word_clk(word_clk), .rst_n(rst_n), .dout(dout), .eout(eout), .clk(clk), .clk_rst_n(clk_rst_n),
-        .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled), .overflow(overflow));
+        .start(start), .pair(pair), .pair_valid(pair_valid), .reading(reading), .filled(filled),
+        .overflow(overflow));
 
     always_ff @(posedge clk)
         count_mission <= phase == MISSION;
@@ -133,8 +134,9 @@ module havrix_crossing ();
     int         stored_least = 99;
     int         dropped_pairs = 0;
     int         gaps = 0;
+    int         gray_jumps = 0;
     int         seen;
-    logic [3:0] read_seen;
+    logic [3:0] read_seen, read_gray_before;
 
     assign read_seen = {fifo.read_gray_word[3], ^fifo.read_gray_word[3:2], ^fifo.read_gray_word[3:1],
                         ^fifo.read_gray_word};
@@ -154,6 +156,10 @@ module havrix_crossing ();
             stored_least = int'(fifo.stored);
         if (measuring && fifo.filled && fifo.stored == '0)
             gaps = gaps + 1;
+        // read pointer moves of more than one Gray bit
+        if (measuring && $countones(fifo.read_gray ^ read_gray_before) > 1)
+            gray_jumps = gray_jumps + 1;
+        read_gray_before = fifo.read_gray;
     end
 
     initial begin

@@ -20,7 +20,7 @@ CYCLE_FS = 1333334
 FIRST_EDGE_FS = 666667
 LOOK_FS = 100
 READ_FS = 10
-CALIBRATE, ADAPT, MISSION = 2, 4, 5
+STROBE, CALIBRATE, ADAPT, MISSION = 1, 2, 4, 5
 STATUS_FIELD, COUNT_FIELD = 11, 12
 LOCK_LIMIT_CYCLES = 600
 
@@ -36,6 +36,15 @@ HOLD_CYCLES = 240
 # overflow case: a word clock 3 % fast gains a pair every 25 cycles
 FAST_TRIM_FS = -20000
 FAST_CYCLES = 300
+
+# recovery after start, looked at once the read side has recentred: the write side may see as many
+# pairs stored as in the drift case at its shorter crossing delays, and no more
+RECENTRE_CYCLES = 16
+RECOVERY_CYCLES = 300
+RECOVERED_CHECK_CYCLES = 240
+RECOVERED_SEEN_MOST = 6
+# a start one cycle later in each phase walks the read pointer from a new place
+START_DELAYS = {CALIBRATE: 1, ADAPT: 2, MISSION: 3}
 
 # PRBS case: 8 cycles of a shifted PRBS7 hold at most 65 ones, and the slip's own cycle at most 16
 SLIP_ERROR_BOUND = 16 + 65
@@ -108,7 +117,8 @@ class Bench:
             for sync in (dut.fifo.read_pointer_sync, dut.fifo.write_pointer_sync, dut.fifo.overflow_sync):
                 sync.delay_fs.value = int(delay_fs)
         await self.wait(8)
-        for name, value in (("seen_most", 0), ("stored_least", 99), ("dropped_pairs", 0), ("gaps", 0)):
+        for name, value in (("seen_most", 0), ("stored_least", 99), ("dropped_pairs", 0), ("gaps", 0),
+                            ("gray_jumps", 0)):
             getattr(dut, name).value = value
         dut.rst_n.value = 1
         dut.word_start_fs.value = int(start_fs)
@@ -174,6 +184,30 @@ def slip_problems(label, before, after, settled, bound=SLIP_ERROR_BOUND):
     return problems
 
 
+def recovery_problems(label, recovery, flags):
+    """After start the FIFO must drop nothing, read again near its start level, and let the checker lock cleanly."""
+    problems = []
+    if recovery["dropped_pairs"] or flags["fifo_overflow"]:
+        problems.append(f"{label}: {recovery['dropped_pairs']} pairs dropped after start, "
+                        f"fifo_overflow {flags['fifo_overflow']}")
+    if recovery["seen_most"] > RECOVERED_SEEN_MOST:
+        problems.append(f"{label}: the write side saw {recovery['seen_most']} of 8 stored after start, "
+                        f"more than {RECOVERED_SEEN_MOST}")
+    if recovery["gray_jumps"]:
+        problems.append(f"{label}: the read pointer's Gray code changed in more than one bit "
+                        f"{recovery['gray_jumps']} times")
+    if recovery["gaps"]:
+        problems.append(f"{label}: the read side ran dry {recovery['gaps']} times after start")
+    if flags["cal_timeout"] or flags["adapt_timeout"]:
+        problems.append(f"{label}: a time-out flag set after start")
+    if recovery["lock_cycles"] is None:
+        problems.append(f"{label}: the checker never locked after start")
+    elif flags["count"] or flags["prbs_relock"] or not flags["prbs_lock"]:
+        problems.append(f"{label}: after start {flags['count']} errors, relock {flags['prbs_relock']}, "
+                        f"lock {flags['prbs_lock']}")
+    return problems
+
+
 # ------------------------------------------------------------------------------
 # Word clock drift on delayed crossings
 # ------------------------------------------------------------------------------
@@ -234,10 +268,28 @@ async def overflow(dut):
         dut.word_trim_fs.value = 0
         await bench.wait(100)
         after = await bench.registers()
+
+        # start as the lane gives it: the strobe phase, then mission once the FIFO reads again
+        await bench.wait(START_DELAYS[phase])
+        dropped_before_start = bench.harness("dropped_pairs")
         await bench.pulse_start()
+        dut.phase.value = STROBE
         await bench.wait(4)
         cleared = await bench.registers()
+        await bench.wait(RECENTRE_CYCLES - 4)
+        for name, value in (("seen_most", 0), ("stored_least", 99), ("gaps", 0)):
+            getattr(dut, name).value = value
+        await bench.wait(RECOVERY_CYCLES)
+        dut.phase.value = MISSION
+        lock_cycles = await bench.lock()
+        await bench.wait(RECOVERED_CHECK_CYCLES)
+        recovered = await bench.registers()
+        recovery = {"dropped_pairs": bench.harness("dropped_pairs") - dropped_before_start,
+                    "seen_most": bench.harness("seen_most"), "stored_least": bench.harness("stored_least"),
+                    "gaps": bench.harness("gaps"), "gray_jumps": bench.harness("gray_jumps"),
+                    "lock_cycles": lock_cycles}
         dut._log.info(f"{label}: {dropped} pairs dropped; during {during}; after {after}; after start {cleared}")
+        dut._log.info(f"{label}: recovery {recovery}; then {recovered}")
 
         if dropped == 0:
             problems.append(f"{label}: the fast word clock dropped no pair")
@@ -250,6 +302,7 @@ async def overflow(dut):
             problems.append(f"{label}: the slice reads phase {after['phase']}, not {phase_read}")
         if cleared["fifo_overflow"] or cleared["cal_timeout"] or cleared["adapt_timeout"]:
             problems.append(f"{label}: start left flags {cleared}")
+        problems += recovery_problems(label, recovery, recovered)
     verdicts.judge("fifo_overflow_flagged", problems)
     assert not verdicts.failed(), verdicts.failed()
 
