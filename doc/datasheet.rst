@@ -67,15 +67,17 @@ controller clock reads one pair a cycle, which is the last 2:1 step to 16 bits. 
 side starts only after 16 word clocks, and its read side once two pairs are stored, so a slice
 whose strobe is absent stays empty and never returns stale words. A write into a full FIFO is
 dropped and sets the slice's sticky ``fifo_overflow`` bit, which in training also stops the slice
-with the flag of its phase. The register block, the lane's sequencer with its shared end-of-step
-unit and each slice's own codes, calibration, adaptation and the PRBS7 generator and checker run
-on the controller clock, and every cycle limit counts controller cycles, so a stopped strobe ends
-in a time-out and never a hang.
+with the flag of its phase. ``start`` clears the bit and recentres every FIFO. Its read side steps
+its pointer forward, one bit of the Gray code a cycle, until at most two pairs are stored, and then
+starts again at two pairs, so a FIFO that overflowed trains from its normal occupancy. The register
+block, the lane's sequencer with its shared end-of-step unit and each slice's own codes,
+calibration, adaptation and the PRBS7 generator and checker run on the controller clock, and every
+cycle limit counts controller cycles, so a stopped strobe ends in a time-out and never a hang.
 
 The crossing's occupancy at its worst phase is given below, from the logic case
-``fifo_word_clock_drift`` of the run ``python3 benches/logic.py`` on commit 384dd67 (logic, 36
-runs of six seeded starting phases, crossing delays of 150, 300 and 600 ps and a drift of the word
-clock's phase by +700 ps and -700 ps after lock). No pair was dropped in any run.
+``fifo_word_clock_drift`` of the run ``python3 benches/logic.py --out build/logic`` on commit
+6021d43 (logic, 36 runs of six seeded starting phases, crossing delays of 150, 300 and 600 ps and a
+drift of the word clock's phase by +700 ps and -700 ps after lock). No pair was dropped in any run.
 
 ====================  ==========================================  ======================================
 Crossing delay        Most entries seen stored by the write side  Least seen stored by the read side
@@ -83,6 +85,10 @@ Crossing delay        Most entries seen stored by the write side  Least seen sto
 150 ps and 300 ps     6 of 8                                      2
 600 ps                7 of 8                                      2
 ====================  ==========================================  ======================================
+
+In the case ``fifo_overflow_flagged`` of the same run, a word clock 3 % fast dropped 7 pairs in
+each of three phases. After the ``start`` that followed, the write side saw at most 5 of 8 entries
+stored, no pair was dropped, and the PRBS7 checker locked with no error.
 
 In each word ``dout0`` is the oldest bit, even bits sit on even indices, and ``eout`` is the error
 sample of the even bit in ``dout6``. Adaptation therefore reads d[n], d[n-1] and d[n-2] as
@@ -266,10 +272,10 @@ cycles in a row with at least 3 of their 16 bits wrong. A slipped bit or a lost 
 half of every later bit wrong, and every 16 bits of PRBS7 hold at least three ones, so a slip
 meets this rule on every cycle and adds at most 81 errors to ``prbs_errors``, which holds through
 the relock. Independent errors at a bit error ratio of 1e-2 meet it about once in 2e26 cycles.
-In the logic case ``prbs_bit_slip_relock`` (run ``python3 benches/logic.py`` on commit 384dd67) a
-slipped bit added 65 errors and a lost pair 64. ``short_mode`` in mission sets ``ctle_code`` to 0
-and drops ``tap_en`` and ``err_en``, while every code register, the trained ones included, keeps
-its value.
+In the logic case ``prbs_bit_slip_relock`` (run ``python3 benches/logic.py --out build/logic`` on
+commit 6021d43) a slipped bit added 65 errors and a lost pair 65. ``short_mode`` in mission sets
+``ctle_code`` to 0 and drops ``tap_en`` and ``err_en``, while every code register, the trained
+ones included, keeps its value.
 
 During calibration the logic drives ``odt`` to 31, which turns every termination leg off (code 0
 turns them all on, about 32 Ω at tt). The offset bench and the block runs trim with code 31 too,
