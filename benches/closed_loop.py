@@ -92,12 +92,13 @@ class SliceScene:
     Times are controller cycles. pattern_after and ready_after count from the cycle the controller
     first reads cal_done (None for never). stop_in stops the strobe after that many cycles of the
     named phase. writes are (phase, cycles into it, register, value). Flips are data bits inverted
-    in mission once prbs_lock has been read.
+    in mission once prbs_lock has been read. source, when given, sends the words in place of the
+    model's WordSource (it takes the same calls).
     """
 
     def __init__(self, meas, channel, seed, noise=True, line_at_vdd=False, delay_fs=0, strobe=True,
                  stop_in=None, pattern_after=0, ready_after=0, writes=(), mission_cycles=256, flips=0,
-                 loopback_injects=0, codes=None):
+                 loopback_injects=0, codes=None, source=None):
         self.meas = meas
         self.channel = channel
         self.seed = seed
@@ -112,6 +113,7 @@ class SliceScene:
         self.mission_cycles = mission_cycles
         self.flips = flips
         self.loopback_injects = loopback_injects
+        self.source = source
         m = measurements(meas)
         self.dly = choose_dly(m, channel)
         self.codes = {"odt": 11, "vref_code": 39, "ctle_code": m.frontend(channel)["ctle_code"], "dly": self.dly}
@@ -124,8 +126,8 @@ class SliceRun:
     def __init__(self, index, scene):
         self.index = index
         self.scene = scene
-        self.source = WordSource(scene.meas, scene.channel, scene.seed, noise=scene.noise,
-                                 line_at_vdd=scene.line_at_vdd, dly=scene.dly)
+        self.source = scene.source or WordSource(scene.meas, scene.channel, scene.seed, noise=scene.noise,
+                                                 line_at_vdd=scene.line_at_vdd, dly=scene.dly)
         self.written = 0
         self.phase = "idle"
         self.phase_since = {}

@@ -20,6 +20,7 @@ from benches import closed_loop  # noqa: E402
 
 CASES_MODULE = "test_lane"
 RESET_MODULE = "test_reset"
+SWEEP_MODULE = "test_trim_sweep"
 # cases whose calibration cannot succeed carry this prefix
 TIMEOUT_PREFIX = "timeout_"
 
@@ -86,6 +87,30 @@ def synth_warnings(log):
     return front + len(re.findall(r"^Warning:", log, re.M))
 
 
+def sweep_figures(report):
+    """Searches and refusals of the trim sweep, checked from its report."""
+    if not isinstance(report, dict) or not isinstance(report.get("points"), list) or not report["points"]:
+        raise BenchError("the trim sweep's report has no points")
+    for name in ("searches", "refusals", "bound", "walked", "mismatches"):
+        value = report.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise BenchError(f"the trim sweep's {name} {value!r} is not a count")
+    for name in ("expected", "expected_without_walk"):
+        value = report.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
+            raise BenchError(f"the trim sweep's {name} {value!r} is not an expected count")
+    for point in report["points"]:
+        if not isinstance(point, dict) or any(isinstance(point.get(name), bool) or not isinstance(point.get(name), int)
+                                              for name in ("samples", "searches", "refusals", "walked")):
+            raise BenchError(f"the trim sweep's point {point!r} is incomplete")
+    if sum(point["searches"] for point in report["points"]) != report["searches"] or \
+            sum(point["refusals"] for point in report["points"]) != report["refusals"]:
+        raise BenchError("the trim sweep's points do not add up to its totals")
+    if report["refusals"] > report["searches"]:
+        raise BenchError("the trim sweep refused more searches than it ran")
+    return report
+
+
 def read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -124,6 +149,27 @@ def run_reset(folder):
     return reset_unknowns(read_json(report, "the reset test's report"))
 
 
+def run_sweep(folder):
+    from cocotb_tools.runner import get_runner
+    verdicts = folder / "sweep_verdicts.json"
+    report = folder / "trim_sweep.json"
+    for path in (verdicts, report):
+        if path.exists():
+            path.unlink()
+    build = folder / "sweep"
+    runner = get_runner("icarus")
+    runner.build(sources=[str(closed_loop.ROOT / "rtl" / "havrix_step_unit.sv")], hdl_toplevel="havrix_step_unit",
+                 build_args=["-g2012"], build_dir=str(build), timescale=("1ps", "1fs"), always=True,
+                 log_file=str(build / "build.log"))
+    results = build / "sweep.results.xml"
+    runner.test(hdl_toplevel="havrix_step_unit", test_module=SWEEP_MODULE, test_dir=str(closed_loop.LOGIC_TESTS),
+                build_dir=str(build), results_xml=str(results),
+                extra_env={"HAVRIX_VERDICTS": str(verdicts), "HAVRIX_SWEEP_REPORT": str(report)},
+                log_file=str(build / "sweep.log"), timescale=("1ps", "1fs"))
+    tests = closed_loop.read_results(results)
+    return read_json(verdicts, "the trim sweep's verdict"), tests, sweep_figures(read_json(report, "the trim sweep's report"))
+
+
 def run_synthesis(folder):
     log = folder / "synth.log"
     sources = " ".join(str(path) for path in closed_loop.RTL)
@@ -147,7 +193,9 @@ def main():
     started = time.time()
 
     verdicts, tests = run_cases(folder)
-    figures = count_cases(verdicts, tests)
+    sweep_verdicts, sweep_tests, sweep = run_sweep(folder)
+    verdicts.update(sweep_verdicts)
+    figures = count_cases(verdicts, tests + sweep_tests)
     unknown = run_reset(folder)
     warnings = run_synthesis(folder)
 
@@ -155,6 +203,12 @@ def main():
         print(f"# case {name}: {'passed' if verdict['passed'] else 'MISSED, ' + (verdict['message'] or '')}")
     for name in figures["failed_tests"]:
         print(f"# cocotb test {name} failed")
+    for point in sweep["points"]:
+        print(f"# trim sweep: {point['samples']} decisions, {point['slope']} sigma a code, crossing at "
+              f"{point['crossing']}: {point['refusals']} of {point['searches']} refused, {point['walked']} walked")
+    print(f"# trim sweep: {sweep['refusals']} of {sweep['searches']} refused against a bound of {sweep['bound']} "
+          f"(expected {sweep['expected']:.1e}, and {sweep['expected_without_walk']:.1f} with no walk toward half), "
+          f"{sweep['walked']} walked, {sweep['mismatches']} apart from the model's search")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
@@ -163,6 +217,8 @@ def main():
     print(f"cases = {figures['cases']}")
     print(f"timeout_cases = {figures['timeout_cases']}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"trim_refusals = {sweep['refusals']}")
+    print(f"trim_searches = {sweep['searches']}")
     print(f"synth_warnings = {warnings}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -29,6 +29,8 @@ CAL_STEP_CYCLES = 320
 CAL_SETTLE_CYCLES = 64
 CAL_SAMPLES_PER_CYCLE = {"even": 8, "odd": 8, "error": WORDS_PER_CYCLE}
 CAL_BAND_SIGMAS = 3.0
+# steps toward half that a one-sided final pair may take before the slicer is refused
+CAL_WALK_STEPS = 3
 
 # wait for the pattern, after its settling wait, in windows of 512 bits
 WAIT_LIMIT_CYCLES = 2048
@@ -55,20 +57,20 @@ def microseconds(cycles):
 # Offset calibration
 # ------------------------------------------------------------------------------
 
-def calibrate(slicer, sigma, samples, generator):
-    """Successive approximation of one slicer's trim on the count of ones at zero input.
+def search(count, samples):
+    """Successive approximation of one trim on the counts of ones that count(trim) returns.
 
-    TRIM_BITS steps find the highest code whose count is above half, and the last step counts the
+    TRIM_BITS steps find the highest code whose count is above half, and the next step counts the
     other code of the pair (that code and the next), or the top code again at the top of the range.
+    A pair whose counts lie on one side of half moves one code toward half and counts again, up to
+    CAL_WALK_STEPS times, and is refused when it is still one-sided at the last or at a range end.
     """
     half = samples / 2
     band = CAL_BAND_SIGMAS * math.sqrt(samples) / 2
     counts = []
 
-    def count(trim):
-        # the count of ones over the step is binomial in the chance that noise exceeds the threshold
-        chance = float(gaussian_tail(slicer_threshold(slicer, trim) / sigma))
-        found = int(generator.binomial(samples, chance))
+    def counted(trim):
+        found = int(count(trim))
         counts.append((trim, found))
         return found
 
@@ -76,24 +78,46 @@ def calibrate(slicer, sigma, samples, generator):
     trim = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = trim | 1 << bit
-        if count(trial) > half:
+        if counted(trial) > half:
             trim = trial
 
     # other code of the pair
     pair = (trim, trim + 1)
-    other = pair[1] if trim % 2 else pair[0]
-    count(min(other, TRIM_MAX))
+    code = min(pair[1] if trim % 2 else pair[0], TRIM_MAX)
+    counted(code)
 
     # A code on the threshold itself can fall on either side of half with noise, so a count within
     # three binomial sigmas of half passes as well as a straddling pair.
-    candidates = [value for value in pair if value <= TRIM_MAX]
-    last = {value: [found for code, found in counts if code == value][-1] for value in candidates}
-    opposite = len(candidates) == 2 and last[pair[0]] > half >= last[pair[1]]
-    near = any(abs(last[value] - half) <= band for value in candidates)
-    accepted = opposite or near
+    moves = 0
+    while True:
+        candidates = [value for value in pair if value <= TRIM_MAX]
+        last = {value: [found for tested, found in counts if tested == value][-1] for value in candidates}
+        opposite = len(candidates) == 2 and last[pair[0]] > half >= last[pair[1]]
+        near = any(abs(last[value] - half) <= band for value in candidates)
+        accepted = opposite or near
+        up = last[code] > half
+        if accepted or moves == CAL_WALK_STEPS or code == (TRIM_MAX if up else 0):
+            break
+        code += 1 if up else -1
+        pair = (code - 1, code) if up else (code, code + 1)
+        counted(code)
+        moves += 1
+
     chosen = min(candidates, key=lambda value: abs(last[value] - half))
-    return {"trim": chosen, "accepted": accepted, "counts": [list(entry) for entry in counts],
-            "residual_v": slicer_threshold(slicer, chosen)}
+    return {"trim": chosen, "accepted": accepted, "moves": moves, "counts": [list(entry) for entry in counts]}
+
+
+def calibrate(slicer, sigma, samples, generator):
+    """One slicer's trim searched on binomial counts of ones at zero input."""
+
+    def count(trim):
+        # the count of ones over the step is binomial in the chance that noise exceeds the threshold
+        chance = float(gaussian_tail(slicer_threshold(slicer, trim) / sigma))
+        return generator.binomial(samples, chance)
+
+    found = search(count, samples)
+    found["residual_v"] = slicer_threshold(slicer, found["trim"])
+    return found
 
 
 def calibrate_all(receiver, sigma, generator):
@@ -102,7 +126,8 @@ def calibrate_all(receiver, sigma, generator):
         slicer = receiver.error if name == "error" else receiver.halves[name].slicer
         samples = CAL_SAMPLES_PER_CYCLE[name] * (CAL_STEP_CYCLES - CAL_SETTLE_CYCLES)
         results[name] = calibrate(slicer, sigma, samples, generator)
-    return results, SETTLE_WAIT_CYCLES + len(SLICERS) * CAL_STEPS * CAL_STEP_CYCLES
+    steps = sum(CAL_STEPS + found["moves"] for found in results.values())
+    return results, SETTLE_WAIT_CYCLES + steps * CAL_STEP_CYCLES
 
 
 # ------------------------------------------------------------------------------

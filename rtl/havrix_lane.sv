@@ -71,7 +71,7 @@ module havrix_lane #(
     logic [2:0]        phase, unit_slice, unit_op;
     logic [3:0]        unit_step;
     logic [1:0]        slicer;
-    logic              training, counting, count_first, clearing, phase_end, unit_fire;
+    logic              training, counting, count_first, clearing, phase_end, unit_fire, unit_last;
     logic              step_moved, unit_moved;
 
     havrix_sequencer #(.TRIM_BITS(TRIM_BITS)) sequencer (
@@ -81,7 +81,7 @@ module havrix_lane #(
         .phase(phase), .training(training), .counting(counting), .count_first(count_first),
         .clearing(clearing), .phase_end(phase_end), .slicer(slicer),
         .unit_fire(unit_fire), .unit_slice(unit_slice), .unit_op(unit_op),
-        .unit_step(unit_step),
+        .unit_step(unit_step), .unit_last(unit_last),
         .train_cycles(train_cycles));
 
     // ---------------------------------------------------------------------------
@@ -100,7 +100,7 @@ module havrix_lane #(
     logic [4:0]           h2_result, h2_next;
     logic                 active, converged, idle_expired;
 
-    // whether any slice's code moved in this unit stage
+    // whether any slice's code moved in this unit stage, a trim's walk toward half included
     always_ff @(posedge clk) begin
         if (!clk_rst_n || counting)
             step_moved <= 1'b0;
@@ -139,7 +139,7 @@ module havrix_lane #(
 
     havrix_step_unit #(.TRIM_BITS(TRIM_BITS)) step_unit (
         .clk(clk), .rst_n(clk_rst_n), .clear(start || (phase == STROBE && phase_end)), .fire(unit_fire),
-        .taking(unit_taking), .op(unit_op), .step(unit_step), .error_slicer(slicer == 2'd2),
+        .taking(unit_taking), .op(unit_op), .step(unit_step), .last_step(unit_last), .error_slicer(slicer == 2'd2),
         .count(turn_count), .last(turn_last), .trim(turn_trim), .pattern_ready(turn_ready),
         .level_move(turn_moves[5:4]), .h1_move(turn_moves[3:2]), .h2_move(turn_moves[1:0]),
         .level(turn_level), .h1(turn_h1), .h2(turn_h2),

@@ -31,6 +31,7 @@ module havrix_sequencer #(
     output logic [2:0]  unit_slice,
     output logic [2:0]  unit_op,
     output logic [3:0]  unit_step,
+    output logic        unit_last,
 
     output logic [15:0] train_cycles
 );
@@ -52,6 +53,14 @@ module havrix_sequencer #(
     localparam int WINDOW_LIMIT   = 48;
     localparam int STEP_LIMIT     = 192;
     localparam int LAST_TRIM_STEP = TRIM_BITS + 1;
+
+    // A search whose final pair lies on one side of half moves toward half for at most three more
+    // steps, and the slicer is refused if its pair is still one-sided at the last. With counts whose
+    // mean moves 0.5 to 4 binomial sigmas a code, a healthy slicer is then refused with a probability
+    // below 5e-7, while an unbounded walk would let a slicer of the wrong trim polarity, which walks
+    // away from half, hold the whole lane for up to 255 steps.
+    localparam int WALK_STEPS     = 3;
+    localparam int LAST_WALK_STEP = LAST_TRIM_STEP + WALK_STEPS;
 
     logic [1:0] stage;
     logic [9:0] tick;
@@ -79,10 +88,11 @@ module havrix_sequencer #(
     assign unit_fire  = stage == PROCESS && tick != '0 && tick < 10'd9;
     assign unit_slice = tick[2:0];
     assign unit_step  = step[3:0];
+    assign unit_last  = step == 8'(LAST_WALK_STEP);
 
     always_comb begin
         case (phase)
-            CALIBRATE: unit_op = step == '0 ? OP_INIT : step == 8'(LAST_TRIM_STEP) ? OP_ACCEPT : OP_SEARCH;
+            CALIBRATE: unit_op = step == '0 ? OP_INIT : step >= 8'(LAST_TRIM_STEP) ? OP_ACCEPT : OP_SEARCH;
             PATTERN:   unit_op = OP_READY;
             default:   unit_op = OP_ADAPT;
         endcase
@@ -135,8 +145,9 @@ module havrix_sequencer #(
                             WAIT:    stage <= PROCESS;
                             SETTLE:  stage <= COUNT;
                             COUNT:   stage <= PROCESS;
+                            // another step only while a slice's pair walks toward half
                             default:
-                                if (step == 8'(LAST_TRIM_STEP)) begin
+                                if (step >= 8'(LAST_TRIM_STEP) && (!moved || unit_last)) begin
                                     step <= '0;
                                     if (slicer == 2'd2) begin
                                         phase  <= PATTERN;

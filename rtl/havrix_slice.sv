@@ -89,7 +89,7 @@ module havrix_slice #(
 
     localparam logic [2:0] IDLE = 3'd0, STROBE = 3'd1, CALIBRATE = 3'd2, PATTERN = 3'd3,
                            ADAPT = 3'd4, MISSION = 3'd5, STOPPED = 3'd6;
-    localparam logic [2:0] OP_SEARCH = 3'd1, OP_READY = 3'd3, OP_ADAPT = 3'd4;
+    localparam logic [2:0] OP_SEARCH = 3'd1, OP_ACCEPT = 3'd2, OP_READY = 3'd3, OP_ADAPT = 3'd4;
     localparam logic [1:0] EVEN = 2'd0, ODD = 2'd1;
 
     localparam logic [TRIM_BITS-1:0] CENTRE = TRIM_BITS'(1) << (TRIM_BITS - 1);
@@ -192,7 +192,7 @@ module havrix_slice #(
             if (phase != CALIBRATE)
                 last <= 12'(last[9:0] + 10'(transitions));
         end
-        if (take && op == OP_SEARCH)
+        if (take && (op == OP_SEARCH || op == OP_ACCEPT))
             last <= count[11:0];
     end
 

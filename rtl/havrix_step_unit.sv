@@ -13,6 +13,7 @@ module havrix_step_unit #(
     input  logic                 taking,
     input  logic [2:0]           op,
     input  logic [3:0]           step,
+    input  logic                 last_step,
     input  logic                 error_slicer,
 
     // state of the slice in turn
@@ -73,18 +74,18 @@ module havrix_step_unit #(
     // ---------------------------------------------------------------------------
 
     // The ring turns once a slice, so the slice in turn is always at its head and no slice
-    // needs a read port: whether the last search count lay above half, each code's place in
+    // needs a read port: whether the slice's search has settled on a trim, each code's place in
     // its band, the steps kept and the inactive steps in a row.
     logic [7:0][15:0] ring;
     logic [15:0]      head, head_next;
-    logic             last_above, above;
+    logic             settled, settled_next;
     logic [5:0]       places, places_next;
     logic [4:0]       kept, kept_next;
     logic [3:0]       idle, idle_next;
 
     assign head      = ring[0];
-    assign {last_above, places, kept, idle} = head;
-    assign head_next = {op == OP_SEARCH ? above : last_above,
+    assign {settled, places, kept, idle} = head;
+    assign head_next = {settled_next,
                         op == OP_ADAPT ? {places_next, kept_next, idle_next} : {places, kept, idle}};
 
     // every code starts at the centre of its band
@@ -100,6 +101,7 @@ module havrix_step_unit #(
     // ---------------------------------------------------------------------------
 
     logic [11:0]          half, band;
+    logic                 above;
     logic [TRIM_BITS-1:0] tested_bit, search;
 
     assign half       = error_slicer ? HALF_ERROR : HALF_DATA;
@@ -112,20 +114,32 @@ module havrix_step_unit #(
     // Acceptance of the final pair of codes
     // ---------------------------------------------------------------------------
 
-    // The ninth count fell on the code of the pair that the eighth left open. After an eighth count
-    // above half the search code is odd, so the open code is never the top one, and a top trim then
-    // means the search itself ended there with no code above it.
-    logic                 has_high;
+    // The pair is the code just counted and the one whose count is held in last, below it when
+    // that count lay above half. In the first acceptance step a top trim after an eighth count
+    // above half means the search itself ended there with no code above it, since the open code
+    // of the pair is never the top one after an eighth count above half.
+    logic                 first, last_above, has_high, accepted, walk_end, walking;
     logic [11:0]          count_low, count_high, distance_low, distance_high;
     logic [TRIM_BITS-1:0] low_code, chosen;
 
-    assign has_high      = !(last_above && trim == TOP);
+    assign first         = step == 4'(TRIM_BITS + 1);
+    assign last_above    = last > half;
+    assign has_high      = !(first && last_above && trim == TOP);
     assign low_code      = (last_above && has_high) ? trim - 1'b1 : trim;
     assign count_low     = (last_above && has_high) ? last : count;
     assign count_high    = last_above ? count : last;
     assign distance_low  = count_low  > half ? count_low  - half : half - count_low;
     assign distance_high = count_high > half ? count_high - half : half - count_high;
     assign chosen        = (!has_high || distance_low <= distance_high) ? low_code : low_code + 1'b1;
+    assign accepted      = (has_high && count_low > half && count_high <= half) ||
+                           distance_low <= band || (has_high && distance_high <= band);
+
+    // A pair left on one side of half moves one code toward half, up when the count just taken
+    // lay above it, and that code is counted in the next step.
+    assign walk_end = above ? trim == TOP : trim == '0;
+    assign walking  = op == OP_ACCEPT && !settled && !accepted && !walk_end && !last_step;
+
+    assign settled_next = op == OP_INIT ? 1'b0 : op == OP_ACCEPT ? settled || accepted : settled;
 
     always_comb begin
         trim_next      = trim;
@@ -144,15 +158,16 @@ module havrix_step_unit #(
                 else
                     trim_next = (above && search != TOP) ? search + 1'b1 : search;
             end
-            OP_ACCEPT: begin
-                trim_next = chosen;
-                trim_load = 1'b1;
-                if ((has_high && count_low > half && count_high <= half) ||
-                    distance_low <= band || (has_high && distance_high <= band))
-                    trims_accepted = 1'b1;
-                else
-                    trim_refused = 1'b1;
-            end
+            OP_ACCEPT:
+                if (!settled) begin
+                    trim_load = 1'b1;
+                    if (walking)
+                        trim_next = above ? trim + 1'b1 : trim - 1'b1;
+                    else
+                        trim_next = chosen;
+                    trims_accepted = accepted;
+                    trim_refused   = !accepted && !walking;
+                end
             default: ;
         endcase
     end
@@ -213,7 +228,7 @@ module havrix_step_unit #(
     assign h2_place    = placed(places[1:0], h2_step);
     assign places_next = {level_place[1:0], h1_place[1:0], h2_place[1:0]};
     assign left        = level_place[2] || h1_place[2] || h2_place[2];
-    assign code_moved  = op == OP_ADAPT && (level_step != '0 || h1_step != '0 || h2_step != '0);
+    assign code_moved  = walking || (op == OP_ADAPT && (level_step != '0 || h1_step != '0 || h2_step != '0));
 
     assign kept_next = inactive ? '0 : left ? 5'd1 : kept == 5'(STABLE_STEPS) ? kept : kept + 5'd1;
     assign idle_next = inactive ? idle + 4'd1 : '0;

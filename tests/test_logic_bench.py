@@ -14,7 +14,9 @@ from benches import closed_loop, logic
 from model.inputs import ModelError
 from model.receiver import TRIM_CENTRE
 from model.words import WordSource, pack
+from tests.logic.test_lane import CountScript, scripted_search, trim_scripts
 from tests.logic.test_reset import unknown_bits
+from tests.logic.test_trim_sweep import refusal_bound
 
 CASES = Path(__file__).resolve().parent / "cases"
 JUNIT = """<testsuites><testsuite name="x">
@@ -87,6 +89,87 @@ class Figures(unittest.TestCase):
 # ------------------------------------------------------------------------------
 # Results file and register decoding
 # ------------------------------------------------------------------------------
+
+def sweep_report(**changes):
+    points = [{"samples": 2048, "slope": 0.5, "crossing": 100.25, "searches": 208, "refusals": 1, "walked": 2},
+              {"samples": 512, "slope": 4.0, "crossing": 31.0, "searches": 208, "refusals": 0, "walked": 1}]
+    report = {"searches": 416, "refusals": 1, "bound": 2, "walked": 3, "mismatches": 0, "expected": 1.5e-4,
+              "expected_without_walk": 0.9, "points": points}
+    report.update(changes)
+    return report
+
+
+class Sweep(unittest.TestCase):
+
+    def test_report_read(self):
+        found = logic.sweep_figures(sweep_report())
+        self.assertEqual((found["refusals"], found["searches"], found["bound"]), (1, 416, 2))
+
+    def test_garbled_report_fails(self):
+        for changes in ({"points": []}, {"points": None}, {"refusals": "1"}, {"refusals": True}, {"searches": -1},
+                        {"bound": None}, {"expected": float("nan")}, {"expected_without_walk": None},
+                        {"searches": 417}, {"refusals": 2}, {"walked": 1.5}):
+            with self.subTest(changes=changes), self.assertRaises(logic.BenchError):
+                logic.sweep_figures(sweep_report(**changes))
+        for report in (None, [], {}):
+            with self.subTest(report=report), self.assertRaises(logic.BenchError):
+                logic.sweep_figures(report)
+        broken = sweep_report()
+        del broken["points"][1]["refusals"]
+        with self.assertRaises(logic.BenchError):
+            logic.sweep_figures(broken)
+
+    def test_more_refusals_than_searches_fail(self):
+        points = [dict(sweep_report()["points"][0], searches=1, refusals=2)]
+        with self.assertRaises(logic.BenchError):
+            logic.sweep_figures(sweep_report(points=points, searches=1, refusals=2))
+
+    def test_bound(self):
+        # two searches at 1e-4: more than one refusal has a chance of 1e-8, and none of 2e-4
+        bound, within = refusal_bound([1e-4], [0.5], [2])
+        self.assertEqual(bound, 1)
+        self.assertAlmostEqual(within, 0.75)
+
+    def test_bound_in_both_orders(self):
+        for new, old, searches in (([1e-4, 0.0], [0.5, 0.25], [2, 1]), ([0.0, 1e-4], [0.25, 0.5], [1, 2])):
+            bound, within = refusal_bound(new, old, searches)
+            self.assertEqual(bound, 1)
+            # none of the two at 0.5 and any of the one at 0.25, or one of the two and none of the one
+            self.assertAlmostEqual(within, 0.25 * 1.0 + 0.5 * 0.75)
+
+    def test_bound_grows_with_the_odds(self):
+        bound, _ = refusal_bound([1e-2], [0.5], [100])
+        self.assertGreater(bound, 5)
+
+
+class Scripted(unittest.TestCase):
+
+    def test_every_window_holds_the_count(self):
+        source = CountScript(trim_scripts()[0])
+        codes = {"cal_short": 1, "trim_even": 140, "trim_odd": 91, "trim_err": 43}
+        pairs = np.concatenate([source.words(8, codes) for _ in range(160)]).reshape(-1, 2, 9)
+        for start in (0, 1, 7, 300):
+            window = pairs[start:start + 256]
+            self.assertEqual((window[:, :, 0:8:2].sum(), window[:, :, 1:8:2].sum(), window[:, :, 8].sum()),
+                             (1144, 884, 435))
+
+    def test_visits_follow_code_changes(self):
+        source = CountScript(trim_scripts()[0])
+        found = []
+        for code in (44, 44, 42, 44):
+            codes = {"cal_short": 1, "trim_even": 128, "trim_odd": 128, "trim_err": code}
+            found.append(int(np.concatenate([source.words(8, codes) for _ in range(64)])[:, 8].sum()))
+        self.assertEqual(found, [254, 254, 475, 291])
+
+    def test_idle_outside_calibration(self):
+        words = CountScript(trim_scripts()[0]).words(8, {"cal_short": 0, "trim_even": 0, "trim_odd": 0,
+                                                         "trim_err": 0})
+        self.assertTrue((words == 1).all())
+
+    def test_recorded_counts_accepted_after_one_code(self):
+        found = scripted_search(CountScript(trim_scripts()[0]), "error")
+        self.assertEqual((found["trim"], found["accepted"], found["moves"]), (44, True, 1))
+
 
 class Decoding(unittest.TestCase):
 

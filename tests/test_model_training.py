@@ -66,6 +66,86 @@ class Calibration(unittest.TestCase):
                 self.assertIn(found["trim"], (0, receiver.TRIM_MAX))
 
 
+def scripted(counts, revisits=None):
+    """A count for each call of the search: counts(code), or revisits[code][visit] when listed."""
+    revisits = revisits or {}
+    visits = {}
+
+    def count(code):
+        visits[code] = visits.get(code, 0) + 1
+        if code in revisits:
+            return revisits[code][min(visits[code], len(revisits[code])) - 1]
+        return counts(code)
+    return count
+
+
+def recorded_error_counts(code):
+    # 435 at code 43, falling to 150 at 45; code 44 is scripted by visit
+    return min(512, 435 + 40 * (43 - code)) if code <= 43 else max(0, 150 - 60 * (code - 45))
+
+
+class SearchRule(unittest.TestCase):
+
+    def test_recorded_one_sided_pair_walks_up(self):
+        # codes 43 and 44 counted 435 and 291 after an earlier 254 at 44 (half 256, band 33)
+        found = training.search(scripted(recorded_error_counts, {44: [254, 291]}), 512)
+        self.assertTrue(found["accepted"])
+        self.assertEqual((found["trim"], found["moves"]), (44, 1))
+        self.assertEqual(found["counts"][-3:], [[43, 435], [44, 291], [45, 150]])
+
+    def test_recorded_pair_refused_without_walk(self):
+        with mock.patch.object(training, "CAL_WALK_STEPS", 0):
+            found = training.search(scripted(recorded_error_counts, {44: [254, 291]}), 512)
+        self.assertFalse(found["accepted"])
+        self.assertEqual((found["trim"], found["moves"]), (44, 0))
+
+    def test_pair_below_half_walks_down(self):
+        counts = {59: 950}
+        found = training.search(scripted(lambda code: 1300 if code <= 57 else 900 if code >= 60 else counts[code],
+                                         {58: [1200, 950]}), 2048)
+        self.assertTrue(found["accepted"])
+        self.assertEqual((found["trim"], found["moves"]), (58, 1))
+        self.assertEqual(found["counts"][-1], [57, 1300])
+
+    def test_two_codes_up(self):
+        counts = {99: 1400, 101: 1200}
+        found = training.search(scripted(lambda code: 1500 if code <= 98 else 600 if code >= 102 else counts[code],
+                                         {100: [900, 1300]}), 2048)
+        self.assertTrue(found["accepted"])
+        self.assertEqual((found["trim"], found["moves"]), (101, 2))
+
+    def test_walk_bound_refuses_mid_range(self):
+        # a trim of the wrong polarity misled at 192 walks away from half and stops after three codes
+        found = training.search(scripted(lambda code: min(2048, max(0, round(1024 + 300 * (code - 100.5)))),
+                                         {192: [0, 2048]}), 2048)
+        self.assertFalse(found["accepted"])
+        self.assertEqual(found["moves"], training.CAL_WALK_STEPS)
+        self.assertEqual([code for code, _ in found["counts"][-4:]], [192, 193, 194, 195])
+        self.assertEqual(len(found["counts"]), training.CAL_STEPS + training.CAL_WALK_STEPS)
+
+    def test_no_walk_past_a_range_end(self):
+        for count, end in ((2048, receiver.TRIM_MAX), (0, 0)):
+            found = training.search(lambda code: count, 2048)
+            with self.subTest(end=end):
+                self.assertFalse(found["accepted"])
+                self.assertEqual((found["trim"], found["moves"]), (end, 0))
+
+    def test_top_code_below_half_walks_down(self):
+        # the top code counted above half by the search and far below it by the ninth step
+        found = training.search(scripted(lambda code: 2048, {254: [1500, 1100], 255: [1100, 900]}), 2048)
+        self.assertTrue(found["accepted"])
+        self.assertEqual(found["counts"][-3:], [[255, 1100], [255, 900], [254, 1100]])
+        self.assertEqual((found["trim"], found["moves"]), (254, 1))
+
+    def test_cycles_count_the_walk(self):
+        halves = {name: mock.Mock(slicer={}) for name in model.inputs.HALVES}
+        fake = mock.Mock(error={}, halves=halves)
+        moves = iter([0, 2, 1])
+        with mock.patch.object(training, "calibrate", side_effect=lambda *args: {"moves": next(moves)}):
+            _, cycles = training.calibrate_all(fake, SIGMA, np.random.default_rng(1))
+        self.assertEqual(cycles, 750 + (3 * 9 + 3) * 320)
+
+
 # ------------------------------------------------------------------------------
 # Word format and votes
 # ------------------------------------------------------------------------------

@@ -388,3 +388,178 @@ async def retrain(dut):
     verdicts.judge("pattern_never", problems)
 
     assert not verdicts.failed(), verdicts.failed()
+
+
+# ------------------------------------------------------------------------------
+# Trim searches on scripted counts
+# ------------------------------------------------------------------------------
+
+WINDOWS = {"even": 2048, "odd": 2048, "error": 512}
+TRIM_PORTS = {"even": "trim_even", "odd": "trim_odd", "error": "trim_err"}
+# the schedule with no walk, and one search step
+CALIBRATION_CYCLES = 9690
+STEP_CYCLES = 330
+# status is polled once every 20 cycles a slice here, so each phase edge is seen up to that late
+PHASE_SEEN_CYCLES = 48
+
+
+def ramp(crossing, step, samples):
+    """Counts that fall by step a code and cross half at crossing."""
+    return lambda code: int(np.clip(round(samples / 2 + step * (crossing - code)), 0, samples))
+
+
+class CountScript:
+    """Words whose ones at each trim code follow a script, whatever window a step counts.
+
+    scripts maps a slicer to (counts, revisits): counts(code) is the count of a step at that code,
+    and revisits maps a code to its counts at the first, second and later visits (the last one
+    repeats). Each slicer's bits are a periodic sequence with exactly that many ones in every run of
+    a step's length, so the count does not depend on where the window falls. A visit is a run of
+    words at one code. Outside calibration the line idles at ones.
+    """
+
+    def __init__(self, scripts):
+        self.scripts = scripts
+        self.position = dict.fromkeys(WINDOWS, 0)
+        self.code = dict.fromkeys(WINDOWS)
+        self.visits = {slicer: {} for slicer in WINDOWS}
+
+    def count(self, slicer, code, visit):
+        counts, revisits = self.scripts[slicer]
+        if code in revisits:
+            return revisits[code][min(visit, len(revisits[code])) - 1]
+        return counts(code)
+
+    def start_pattern(self, *arguments):
+        pass
+
+    def words(self, count, codes):
+        words = np.ones((count, 9), np.int8)
+        if not codes["cal_short"]:
+            return words
+        for slicer, window in WINDOWS.items():
+            code = codes[TRIM_PORTS[slicer]]
+            if code != self.code[slicer]:
+                self.code[slicer] = code
+                self.visits[slicer][code] = self.visits[slicer].get(code, 0) + 1
+            ones = self.count(slicer, code, self.visits[slicer][code])
+            size = count if slicer == "error" else 4 * count
+            index = self.position[slicer] + np.arange(size + 1)
+            bits = np.diff(index * ones // window).astype(np.int8)
+            self.position[slicer] += size
+            if slicer == "error":
+                words[:, 8] = bits
+            else:
+                words[:, 0 if slicer == "even" else 1:8:2] = bits.reshape(count, 4)
+        return words
+
+
+def scripted_search(script, slicer):
+    """The model's search on a slicer's scripted counts, visits counted as the lane makes them."""
+    visits = {}
+    previous = [None]
+
+    def count(code):
+        if code != previous[0]:
+            visits[code] = visits.get(code, 0) + 1
+            previous[0] = code
+        return script.count(slicer, code, visits[code])
+
+    return model.training.search(count, WINDOWS[slicer])
+
+
+def flat(low, high, above, below, middle=None):
+    """Counts of above for codes up to low, below from high on, and middle (a dict) between."""
+    middle = middle or {}
+    return lambda code: above if code <= low else below if code >= high else middle[code]
+
+
+def trim_scripts():
+    """Counts of the five slices of the scripted lane, each slicer's as (counts, revisits)."""
+    return [
+        # the recorded error slicer: code 44 counted 254 then 291, and 435 at code 43
+        {"even": (ramp(140.6, 200, 2048), {}), "odd": (ramp(90.3, 200, 2048), {}),
+         "error": (lambda code: min(512, 435 + 40 * (43 - code)) if code <= 43 else max(0, 150 - 60 * (code - 45)),
+                   {44: [254, 291]})},
+        # an error slicer whose pair straddles at once, and would walk if it took a later step
+        {"even": (ramp(170.4, 200, 2048), {}), "odd": (ramp(60.5, 200, 2048), {}),
+         "error": (flat(99, 101, 400, 200, {100: 300}), {})},
+        # an even slicer whose second count at 58 falls below half, so its pair walks down
+        {"even": (flat(57, 60, 1300, 900, {59: 950}), {58: [1200, 950]}), "odd": (ramp(200.5, 150, 2048), {}),
+         "error": (ramp(30.2, 60, 512), {})},
+        # an odd slicer misled at code 100 that needs two codes up
+        {"even": (ramp(75.5, 300, 2048), {}),
+         "odd": (flat(98, 102, 1500, 600, {99: 1400, 101: 1200}), {100: [900, 1300]}),
+         "error": (ramp(180.7, 50, 512), {})},
+        # an odd slicer of the wrong polarity, misled at 192 so that its search ends mid-range
+        {"even": (ramp(110.5, 200, 2048), {}), "odd": (lambda code: 2048 - ramp(100.5, 300, 2048)(code), {192: [0, 2048]}),
+         "error": (ramp(70.5, 60, 512), {})},
+    ]
+
+
+@cocotb.test()
+async def recorded(dut):
+    verdicts = Verdicts(["trim_recorded_one_sided", "trim_walk_kept_codes", "timeout_trim_walk_bound"])
+    meas = measurements()
+    scripts = trim_scripts()
+    sources = [CountScript(script) for script in scripts]
+    expected = [{slicer: scripted_search(CountScript(script), slicer) for slicer in WINDOWS} for script in scripts]
+    delays = word_delays(SLICES)
+    scenes = [SliceScene(meas, "long", 40 + index, delay_fs=delays[index], source=source)
+              for index, source in enumerate(sources)] + [None] * (SLICES - len(sources))
+    outcome = await run_lane(dut, scenes, log=dut._log.info)
+    log_results(dut, outcome)
+    results = outcome["slices"]
+
+    def codes_as_model(index, problems):
+        for slicer, found in expected[index].items():
+            code = results[index]["codes"][TRIM_PORTS[slicer]]
+            if found["accepted"] and code != found["trim"]:
+                problems.append(f"slice {index}: {TRIM_PORTS[slicer]} {code} against the model's {found['trim']}")
+
+    def calibrated(index, problems):
+        flags = results[index]["flags"]
+        if flags["cal_timeout"] or not flags["cal_done"]:
+            problems.append(f"slice {index}: calibration flags {flags}")
+
+    # the recorded pair is one-sided, so it moves to 45 and is accepted there with 44 kept
+    problems = []
+    calibrated(0, problems)
+    codes_as_model(0, problems)
+    if results[0]["codes"]["trim_err"] != 44:
+        problems.append(f"slice 0: trim_err {results[0]['codes']['trim_err']}, not 44")
+    if expected[0]["error"]["moves"] != 1 or expected[0]["error"]["trim"] != 44:
+        problems.append(f"the model's search of the recorded counts: {expected[0]['error']}")
+    verdicts.judge("trim_recorded_one_sided", problems)
+
+    # slices whose pairs straddle keep their codes while others walk; one walk down, one of two codes
+    problems = []
+    for index in (1, 2, 3):
+        calibrated(index, problems)
+        codes_as_model(index, problems)
+    walks = {(index, slicer): found["moves"] for index, found_slices in enumerate(expected)
+             for slicer, found in found_slices.items() if found["moves"]}
+    if walks != {(0, "error"): 1, (2, "even"): 1, (3, "odd"): 2, (4, "odd"): 3}:
+        problems.append(f"the scripts walk {walks}")
+    phases = results[0]["phase_seen"]
+    if "calibrate" not in phases or "pattern" not in phases:
+        problems.append(f"slice 0 phases seen: {phases}")
+    else:
+        # one extra step in the even and error searches, three in the odd one
+        lasted = phases["pattern"] - phases["calibrate"]
+        if abs(lasted - (CALIBRATION_CYCLES + 5 * STEP_CYCLES)) > PHASE_SEEN_CYCLES:
+            problems.append(f"calibration lasted about {lasted} cycles, not {CALIBRATION_CYCLES + 5 * STEP_CYCLES}")
+    verdicts.judge("trim_walk_kept_codes", problems)
+
+    # a pair still one-sided after three codes is refused, mid-range
+    problems = []
+    timed_out(results[4], "cal_timeout", problems, "wrong polarity misled mid-range")
+    if results[4]["flags"]["cal_done"]:
+        problems.append("wrong polarity misled mid-range: cal_done raised")
+    if expected[4]["odd"]["accepted"]:
+        problems.append(f"the model's search accepted the wrong polarity: {expected[4]['odd']}")
+    verdicts.judge("timeout_trim_walk_bound", problems)
+
+    if outcome["hung"]:
+        verdicts.judge("trim_walk_kept_codes", ["the lane hung"])
+    assert not verdicts.failed(), verdicts.failed()
