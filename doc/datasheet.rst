@@ -200,7 +200,7 @@ and the others go on. The phases are listed below.
 Phase           Slice state                                                       Goal of a slice                                      Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
 Strobe          ``wck_en`` high, FIFO filling                                     its FIFO holds four pairs                            1,024                                   ``cal_timeout``
-Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    three trims accepted (``cal_done``)                  9,690, the schedule itself              ``cal_timeout``
+Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    three trims accepted (``cal_done``)                  9,690 with no walk, at most 12,660      ``cal_timeout``
 Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          an active 512-bit window with ``pattern_ready``      750 + 48 windows (2,766)                ``adapt_timeout``
 Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code kept within its band for 16 steps         192 steps, or 16 idle steps in a row    ``adapt_timeout``
 Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
@@ -221,12 +221,18 @@ A step sets the code under test, waits 64 cycles and counts ones over the next 2
 bits a pair (2,048, half 1,024) or the 2 error bits of a pair (512, half 256). Eight steps of
 successive approximation find the highest code whose count lies above half. A ninth step counts the
 other code of the final pair (the code found and the next one up), or the top code again at the top
-of the range. The pair of codes is accepted when
-their counts lie on opposite sides of half, or when either count lies within three binomial sigmas
-of half (67 for a data slicer, 33 for the error slicer), and the code whose count lies nearer half
-is kept (the lower on a tie). A search that ends at a range end with one-sided counts is refused,
-and a refusal raises ``cal_timeout`` once the three searches have ended. Calibration takes
-750 + 3 × (10 × 10 + 9 × 320) = 9,690 cycles (12.9 µs).
+of the range. The pair of codes is accepted when their counts lie on opposite sides of half, or
+when either count lies within three binomial sigmas of half (67 for a data slicer, 33 for the error
+slicer), and the code whose count lies nearer half is kept (the lower on a tie).
+
+A pair whose counts lie on one side of half, which one count misjudged near half earlier in the
+search can leave, moves one code toward half and counts that code in another step, and the new pair
+is judged by the same rule. The lane takes such a step only while the pair of some slice walks, at
+most three after the ninth, and every slice whose pair was accepted keeps its code. A pair still
+one-sided at a range end or after the third walk is refused and raises ``cal_timeout`` at once. A
+healthy slicer whose count moves 0.5 to 4 binomial sigmas a code is then refused with a probability
+below 5e-7. Calibration takes 750 + 3 × (10 × 10 + 9 × 320) = 9,690 cycles (12.9 µs) when no pair
+walks, and each walk step adds 330 cycles (0.44 µs), up to 12,660 cycles (16.9 µs).
 
 A 512-bit window (32 pairs) is active when its count of ones lies between 192 and 320 and its count
 of transitions between neighbouring bits between 192 and 319. An idle line gives all ones and is

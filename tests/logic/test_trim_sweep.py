@@ -271,7 +271,7 @@ async def trim_search_sweep(dut):
     bound, old_within = refusal_bound(new, old, searches)
     refusals = sum(point["refusals"] for point in points)
     if refusals > bound:
-        problems.append(f"{refusals} of {sum(searches)} searches refused, above the bound of {bound}")
+        problems.insert(0, f"{refusals} of {sum(searches)} searches refused, above the bound of {bound}")
 
     report = {"searches": sum(searches), "refusals": refusals, "bound": bound,
               "expected": float(np.dot(new, searches)), "expected_without_walk": float(np.dot(old, searches)),
