@@ -137,6 +137,10 @@ class Sweep(unittest.TestCase):
             # none of the two at 0.5 and any of the one at 0.25, or one of the two and none of the one
             self.assertAlmostEqual(within, 0.25 * 1.0 + 0.5 * 0.75)
 
+    def test_no_bound_within_the_tail_fails(self):
+        with self.assertRaises(ValueError):
+            refusal_bound([0.9], [0.5], [200])
+
     def test_bound_grows_with_the_odds(self):
         bound, _ = refusal_bound([1e-2], [0.5], [100])
         self.assertGreater(bound, 5)

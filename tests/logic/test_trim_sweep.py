@@ -54,8 +54,10 @@ def refusal_bound(new, old, searches):
     """The fewest refusals that a healthy rule exceeds with at most BOUND_RISK, and the chance that
     the rule without the walk stays within it."""
     tail = refusal_count_tail(new, searches, TAIL_LIMIT)
-    bound = next(count for count in range(TAIL_LIMIT) if 1.0 - tail[:count + 1].sum() <= BOUND_RISK)
-    return bound, float(refusal_count_tail(old, searches, TAIL_LIMIT)[:bound + 1].sum())
+    within = [count for count in range(TAIL_LIMIT) if 1.0 - tail[:count + 1].sum() <= BOUND_RISK]
+    if not within:
+        raise ValueError(f"no bound below {TAIL_LIMIT} refusals holds the rule's odds")
+    return within[0], float(refusal_count_tail(old, searches, TAIL_LIMIT)[:within[0] + 1].sum())
 
 
 class Slot:
