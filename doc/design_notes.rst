@@ -1,6 +1,6 @@
 =====================
 Havrix design notes
-=====================
+===================
 
 Each note records a design failure met while the first lane was built, with
 its cause, the fix taken and the run that shows it. The notes are grouped by
@@ -70,7 +70,8 @@ of slicers whose offset was well inside the trim range, where a code sits on
 the threshold and noise puts its count on the wrong side. A trim is now also
 accepted when a code of the pair was counted within three binomial sigmas of
 half. Over 5000 seeded draws at each of five noise levels no slicer inside
-the range was refused, and every refusal had its ideal code above 127.
+the range was refused, and every refusal had its ideal code above 127. The
+band did not cover a search misled early, which note 15.3 takes up.
 
 3 Lane benches
 ==============
@@ -805,7 +806,7 @@ with their segments moved back, at most three runs in all, when the clocks
 start late.
 
 6.19 Even slicer decisions not steady in the ff clock deck on another draw
----------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 With the lane's mismatch draw moved by the fourth CTLE branch of note 4.13,
 the blocks stage at ff stopped in the long-channel clock deck with "the even
@@ -1479,7 +1480,7 @@ short channel's deck leaves that segment out, three strobe periods of 24. The
 kickback is still read up to the end of the code-63 segment.
 
 13.5 A clock edge let out by a code change read into a phase
--------------------------------------------------------------
+------------------------------------------------------------
 
 The phase of each delay code was read from the edges in the last strobe period
 of its segment, but the code changes 20 ps before the segment ends and an edge
@@ -1712,7 +1713,7 @@ within one code of the first logic's. Commits f3471fc and 74cb0d2 gave the
 same cycles and codes.
 
 14.8 Cells after the floorplan above the budget, and a generic count that misled
------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------
 
 The flow counted 20,899 cells after its floorplan on commit 4c07f1e, against
 the budget of 20,000. The flow's own synthesis and floorplan (``make
@@ -1734,3 +1735,66 @@ bits in every slice to a count register, at -54 ps. The counted bits are now
 chosen in the lane from registers one cycle after the phase and slicer, which
 no count sees, and the same run on commit 74cb0d2 gave +163 ps. Neither run
 had the clock tree or the flow's repair, so these slacks are estimates.
+
+15 Word crossing, checker and trim search
+=========================================
+
+15.1 Word FIFO one entry from full, pairs dropped unflagged
+-----------------------------------------------------------
+
+The read side started at half full (four pairs), and the write side sees the
+read pointer through two synchronisers and a word clock late, so it saw 8 of 8
+entries stored. In the case ``fifo_word_clock_drift`` (crossing delays of 150,
+300 and 600 ps, six starting phases, the word clock moved by ±700 ps after
+lock) a copy of commit ba45b17 dropped a pair in 24 of 36 runs with nothing
+flagged. The read side now starts at two pairs, and a write into a full FIFO
+flips a toggle that crosses to the controller clock and sets the sticky
+``fifo_overflow`` bit and the flag of the phase. The logic bench of
+2026-12-22 on commit 384dd67 dropped no pair in 36 runs, with at most 7 of 8
+seen stored at 600 ps and 6 of 8 at 150 and 300 ps.
+
+15.2 Checker locked for ever after a slip
+-----------------------------------------
+
+Lock fell only when the checker was disabled, so after a dropped pair the old
+checker stayed locked and counted 2,073 to 4,628 errors (the drift case on the
+copy of ba45b17). It now seeds again after 8 cycles in a row with at least 3
+of 16 bits wrong and sets the sticky ``prbs_relock`` bit. A majority rule
+never met a slip, because any 16 bits of PRBS7 hold 3 to 11 ones, so the
+shifted sequence that a slip leaves as errors has too few. The case
+``prbs_bit_slip_relock`` on commit 384dd67 counted 65 errors for a slipped bit
+and 64 for a lost pair (bound 81), and 341 bits inverted at 1e-2 exactly, with
+no relock.
+
+15.3 Trim search refused healthy slicers
+----------------------------------------
+
+The search has no redundant step, so one count misjudged near half ends it on
+a pair that lies on one side of half, which the rule refused. The logic's own
+record shows it: the error slicer counted 254 at code 44 early in the search,
+then 435 at 43 and 291 at 44 (half 256, band 33). A one-sided pair now moves
+one code toward half and counts again, at most three times, and is refused
+only at a range end or after the third move. The walk is bounded because a
+trim of the wrong polarity walks away from half and, unbounded, would hold
+the whole lane for up to 255 steps; the plan asks for a refusal only at a
+range end, and the bound departs from it by a refusal probability of at most
+4.1e-7 a healthy slicer (exact sum over the search's paths at 0.5 to 4 sigma a
+code, against 5.1e-3 with no walk). The case ``trim_search_sweep`` on commit
+c72e5e7 refused 0 of 6,656 searches against a bound of 2, and a copy with the
+old rule refused 16. The blocks bench at tt on commit bfe796d gave training
+times of 16.73 and 16.71 us, unchanged, with no search walking.
+
+15.4 FIFO left near full after an overflow
+------------------------------------------
+
+``start`` cleared the flags but not the occupancy, so after an overflow the
+write side still saw 7 of 8 stored (the extended ``fifo_overflow_flagged`` on
+a copy of ba45b17). A jump of the read pointer to the write pointer changes
+several Gray bits at once, and an enumeration of old pointers, new pointers
+and write positions found mixes that read as full, while a step of one entry
+a cycle never drains a FIFO that is written every cycle. On ``start`` the read
+side now stops and walks its pointer by the longest step that changes one Gray
+bit and does not pass the write pointer, and starts again at two pairs. On
+commit 6021d43 the case saw at most 5 of 8 stored after ``start``, no move of
+more than one Gray bit and no error; a copy with a direct jump made one such
+move in each phase.
