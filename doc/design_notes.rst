@@ -1,6 +1,6 @@
 =====================
 Havrix design notes
-===================
+=====================
 
 Each note records a design failure met while the first lane was built, with
 its cause, the fix taken and the run that shows it. The notes are grouped by
