@@ -5,7 +5,7 @@ Havrix crossed corners
 This file is written by ``make crossed`` (``reports/crossed.py``) from its runs and is
 not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of
 cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,
-in /work/rec16/crossed, from 2026-12-21 20:18 to 20:36 UTC on the tree 728dfd3.
+in ../rec16/crossed, from 2026-12-21 20:18 to 20:36 UTC on the tree 728dfd3.
 Causes and remedies of the failures are kept in the design notes, section
 Lane benches, note Crossed corners.
 

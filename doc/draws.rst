@@ -3,12 +3,12 @@ Havrix mismatch draws
 =====================
 
 This file is written by ``make draws`` (``reports/draws.py``) from its runs and is not
-edited by hand. The runs were made in /work/rec16/draws by the command below, from
+edited by hand. The runs were made in ../rec16/draws by the command below, from
 2026-12-21 20:18 to 2026-12-21 20:58 UTC on the tree 728dfd3.
 
 ::
 
-    python3 reports/draws.py /work/rec16/draws --jobs 6
+    python3 reports/draws.py ../rec16/draws --jobs 6
 
 Each run is ``signoff sim`` of the whole lane on the schematic (the netlists of cells/
 in ngspice on the ASAP7 models, no layout) at one corner and one fixed mismatch draw,

@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import os
 import subprocess
 import sys
 import tomllib
@@ -143,6 +144,11 @@ def rst_table(header, rows):
     return lines + [rule]
 
 
+def project_path(folder):
+    """A folder as the reports name it, relative to the project's root, so no machine's own path shows."""
+    return Path(os.path.relpath(Path(folder).resolve(), ROOT)).as_posix()
+
+
 def revision():
     found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return found.stdout.strip() or "unknown"
@@ -154,7 +160,7 @@ def document(folder, results, started, finished, tree):
              "This file is written by ``make crossed`` (``reports/crossed.py``) from its runs and is",
              "not edited by hand. The runs are ``signoff sim`` on the schematic (the netlists of",
              "cells/ in ngspice on the ASAP7 models, no layout), each bench once at each crossing,",
-             f"in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}, from "
+             f"in {project_path(folder)}, from "
              f"{started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC on the tree {tree}.",
              "Causes and remedies of the failures are kept in the design notes, section",
              "Lane benches, note Crossed corners.", ""]

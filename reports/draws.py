@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from reports.crossed import revision, rst_table  # noqa: E402
+from reports.crossed import project_path, revision, rst_table  # noqa: E402
 
 DOCUMENT = ROOT / "doc" / "draws.rst"
 LIMITS = ROOT / "signoff" / "havrix.limits.toml"
@@ -248,9 +248,17 @@ def pending_lines(results, rows=None):
     return [f"{key.ljust(width)}{cause}" for key, cause in rows]
 
 
+def project_command(command, folder):
+    """A recorded command with its runs' folder named relative to the project, as the report names it."""
+    words = shlex.split(command)
+    target = Path(folder).resolve()
+    return shlex.join(project_path(word) if Path(word).resolve() == target else word for word in words)
+
+
 def document(results, command, folder, started, finished, tree):
     title = "Havrix mismatch draws"
-    place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    place = project_path(folder)
+    command = project_command(command, folder)
     lines = ["=" * len(title), title, "=" * len(title), "",
              "This file is written by ``make draws`` (``reports/draws.py``) from its runs and is not",
              f"edited by hand. The runs were made in {place} by the command below, from",
@@ -323,6 +331,7 @@ def read_record(folder):
         started = datetime.datetime.fromisoformat(record["started"])
         selection = (tuple(record["corners"]), tuple(record["draws"]))
         command, tree = str(record["command"]), str(record["tree"])
+        shlex.split(command)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"draws.py: {path} can't be read ({error}), so the runs' command and tree are unknown")
     finished = record.get("finished")
@@ -352,7 +361,7 @@ def main():
     else:
         corners, draws = corner_list(arguments.corners), draw_list(arguments.draws)
         folder.mkdir(parents=True, exist_ok=True)
-        command, tree = shlex.join(["python3", "reports/draws.py", *sys.argv[1:]]), revision()
+        command, tree = project_command(shlex.join(["python3", "reports/draws.py", *sys.argv[1:]]), folder), revision()
         started = datetime.datetime.now(datetime.timezone.utc)
         record = {"command": command, "tree": tree, "started": started.isoformat(), "corners": corners, "draws": draws}
         (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")

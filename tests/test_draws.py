@@ -193,6 +193,10 @@ class Report(unittest.TestCase):
     def test_missing_or_garbled_record_fails(self):
         (self.folder / draws.RECORD).write_text("{garbled")
         self.assertIsInstance(self.main()[0], str)
+        record = {"command": "python3 reports/draws.py 'build/x --jobs 2", "tree": "abc1234",
+                  "started": "2026-12-21T13:00:00+00:00", "corners": ["tt"], "draws": [1]}
+        (self.folder / draws.RECORD).write_text(json.dumps(record))
+        self.assertIn("can't be read", self.main()[0])
         (self.folder / draws.RECORD).unlink()
         status, _, text = self.main()
         self.assertIn("can't be read", status)
@@ -307,6 +311,22 @@ class Document(unittest.TestCase):
         self.assertIn("\n    python3 reports/draws.py build/robust/draws --jobs 2\n", self.text)
         self.assertIn("in build/robust/draws by the command below", self.text)
         self.assertIn("2026-12-21 13:00 to 2026-12-21 16:00 UTC on the tree abc1234", self.text)
+
+    def test_folder_outside_the_project_is_named_relative_to_it(self):
+        start = datetime.datetime(2026, 12, 21, 13, 0, tzinfo=datetime.timezone.utc)
+        folder = draws.ROOT.parent / "elsewhere" / "draws"
+        text = draws.document(results(), f"python3 reports/draws.py {folder} --jobs 6", folder, start, start,
+                              "abc1234")
+        self.assertIn("in ../elsewhere/draws by the command below", text)
+        self.assertIn("\n    python3 reports/draws.py ../elsewhere/draws --jobs 6\n", text)
+        self.assertNotIn(str(draws.ROOT.parent), text)
+
+    def test_command_keeps_every_other_word(self):
+        folder = draws.ROOT / "build" / "robust" / "draws"
+        self.assertEqual(draws.project_command(f"python3 reports/draws.py {folder} --corners tt --draws 1,2", folder),
+                         "python3 reports/draws.py build/robust/draws --corners tt --draws 1,2")
+        self.assertEqual(draws.project_command("python3 reports/draws.py /elsewhere/draws --jobs 2", folder),
+                         "python3 reports/draws.py /elsewhere/draws --jobs 2")
 
     def test_every_run_has_a_row_and_the_stop_its_cause(self):
         lines = self.text.split("\n")
