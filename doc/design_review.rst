@@ -16,7 +16,12 @@ design names its run. The review of the first lane and of the revised plan
 added DR9 to DR21, and the review of the lane with its logic flow added DR22
 to DR30. Their failing cases are that review's runs and its worked cases on
 the revised plan. DR23 to DR29 belong to later parts, and each says whether
-it is built.
+it is built. The review of the fourth landing added DR31 to DR42. Their
+failing cases are that review's short decks on the slicers and the clock
+path at ss_cold, its own statistical eye, its Icarus testbenches of the FIFO
+and the PRBS checker, and its reading of the RTL. DR31 to DR38 and DR42
+belong to the margin and read-eye parts of the plan (section 8, items 6 and
+7), which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -435,3 +440,127 @@ it is built.
      - Bench ``flow``'s cell, tie-cell, CPU and memory figures. Logic
        cases ``code_write_refused``, ``retrain_from_short_mode`` and
        ``h2_held_at_zero``, and the reset test with every output known.
+   * - DR31
+     - The cascode gates sit at a fixed 0.87 VDD, so at ss_cold the
+       preamplifier pair has about 0.09 V across it at the summer's common
+       mode. The data slicer's preamplifier gives 0.95 to 1.80 and the error
+       slicer's about 1.06 against 1.7 to 2.3 in the cell, and the latch's
+       offset reaches the summer multiplied.
+     - Raw offset spread and every threshold term behind the preamplifier
+       enlarged
+     - The cascode bias follows the summer's common mode through a replica,
+       for a gain of at least 2 at the trained tap codes at every corner.
+     - Not built (the plan, section 8, item 6). A slicer deck printing the
+       least preamplifier gain at the trained codes, held as a row at every
+       corner.
+   * - DR32
+     - With one latch NMOS shifted by 21 mV at ss_cold the threshold at the
+       summer is -109.5, -72.6 and -41.7 mV for clock edges of 10, 24 and
+       50 ps, and ``err_en`` changes clk0's load. Trims found with the
+       bench clock's 37 ps edge missed on the delay line's 8.6 ps edge.
+     - A trim holds only at the clock edge it was found with
+     - The gain of DR31, the latch sized with it, and clk0's edge the same
+       in both modes.
+     - Not built (the plan, section 8, item 6). Rows for the threshold move
+       over ±2 ps around the lane's own edge with a one-sigma latch draw,
+       and for clk0's edge with ``err_en`` high and low, at every corner.
+   * - DR33
+     - At ss_cold the data slicer's threshold moves by 10.4 mV with its
+       previous decision at a 10 ps edge (17.2 mV at 0.544 V), and the
+       error slicer's by 9.2 mV.
+     - A data-dependent threshold that neither the trim nor the model sees
+     - The gain of DR31 and a harder reset of the latch, the rest carried
+       by the model as a decision-dependent offset.
+     - Not built (the plan, section 8, item 6). A row for the move with the
+       previous decision (at most 3 mV at a 10 ps edge) at every corner,
+       and the eout figures of every draw in ``make draws``.
+   * - DR34
+     - The error slicer's level code 26 reaches about 58 mV at a common mode
+       of 0.4365 V and 74 mV at 0.49 V at ss_cold, since the preamplifier's
+       gain falls with the common mode.
+     - The adapted level and taps follow the tap codes
+     - DR31's gain, with the level step measured at the trained tap codes.
+     - Not built (the plan, section 8, item 6). The gap between the block
+       runs' and the lane's error-slicer thresholds printed by the lane
+       bench, and the eout figures of every draw.
+   * - DR35
+     - The odd half's dummy error slicer draws about 171 uA and clocks its
+       StrongARM, about 0.01 pJ/b of 0.3555 pJ/b at tt.
+     - Minor, energy
+     - Only the dummy's preamplifier input pair is kept to load the odd
+       summer, and its StrongARM is parked.
+     - Not built (the plan, section 8, item 6). Energy per bit at tt and the
+       tap-1 figures of both halves.
+   * - DR36
+     - At ss_cold the model's margin is 0.099 UI with 2.54 ps rms of jitter,
+       most of it the clock path's 0.497 ps/mV times 5 mV rms of supply
+       noise. Without the supply term it is 0.201 UI.
+     - Stretch timing margin missed at both slow corners
+     - The clock path from the strobe pads to the slicer clocks at 0.2
+       ps/mV or less at every corner.
+     - Not built (the plan, section 8, item 6). A row for the clock path's
+       ps/mV at every corner, and the stretch timing-margin row.
+   * - DR37
+     - Windows judged per half measure the same because of tap-1, a binary
+       search over 2.3 UI of delay joins two eyes and puts ``dly`` outside
+       both, the read-eye phase and a second adaptation take training to
+       33 to 41 us, and the slicer and trained-point rows as first written
+       cannot be met by a correct design.
+     - New rows that a correct design or search would fail
+     - Both halves judged together, the passing run that holds the start
+       kept and its edges bracketed, 28 steps within phase budgets, the
+       gain and latch sized together, and the trained point held within
+       0.08 UI of each half's eye centre.
+     - Not built (the plan, section 8, items 6 and 7). The read-eye logic
+       cases of the plan, section 7, the training rows from ``wck_en`` to
+       mission, and the slicer and trained-point rows at every corner.
+   * - DR38
+     - The estimate's threshold is in the slicer's coordinates while the
+       eye is in summer volts (12.3 mV off centre at ss_cold), its jitter
+       is cut at 5 sigma, and the crosstalk records carry the victim's
+       tail.
+     - The stretch row's figure is wrong in both directions
+     - The threshold in the lane bench's coordinates, the jitter taken to
+       at least 8 sigma with no renormalisation, and crosstalk records free
+       of the victim's tail.
+     - Not built (the plan, section 8, item 6). Unit tests of the threshold,
+       the jitter weights (a wall at 6 sigma gives 0.5 Q(6)) and a silent
+       aggressor, and the stretch row at every corner.
+   * - DR39
+     - The read side started at half full, so the write side saw 7 of 8
+       entries. With 150 ps on each pointer crossing, a word-clock move of
+       700 ps after lock dropped one pair at 6 of 20 phases with nothing
+       flagged.
+     - Silent loss of every later bit
+     - The read side starts at two pairs stored, and a write into a full
+       FIFO sets a sticky overflow bit that raises the slice's flag.
+     - Logic cases ``fifo_word_clock_drift`` (transport delay on the
+       pointer crossings, ±700 ps of drift after lock, no pair dropped) and
+       ``fifo_overflow_flagged``.
+   * - DR40
+     - Once locked, the PRBS checker never seeded again: one bit removed
+       after lock left ``prbs_lock`` high while the count saturated at
+       65,535.
+     - A slipped bit reads as a dead link
+     - The checker drops lock and seeds again after several cycles in a row
+       with most bits wrong, and sets a sticky relock bit.
+     - Logic case ``prbs_bit_slip_relock``.
+   * - DR41
+     - The trim search has no redundant step, so one count misjudged near
+       half can end it on a one-sided pair, which the rule refused: 0.12 to
+       0.44 % of healthy data slicers and up to 0.48 % of error slicers.
+     - 3 to 10 % of lanes lose a slice to ``cal_timeout``
+     - A one-sided final pair moves one code toward half and counts again,
+       and only a pair still one-sided at a range end is refused.
+     - Logic cases ``trim_search_sweep`` and ``trim_recorded_one_sided``.
+   * - DR42
+     - ``adapt_done`` and the unit's convergence state are cleared only by
+       ``start``, no settling wait follows a ``dly`` step, and the checker
+       runs only in mission with a count shared with the ones count.
+     - A read-eye phase or second adaptation would do nothing or measure
+       the wrong code
+     - Every code change is followed by a settling wait that flushes the
+       FIFO, a second adaptation clears ``adapt_done``, the convergence
+       state and the votes, and the checker counts errors in training.
+     - Not built (the plan, section 8, item 7). The read-eye and
+       second-adaptation logic cases, one of which must move a code.
