@@ -691,4 +691,39 @@ nothing.
      - —
      - the .ci/run on a clean clone of commit a16d0df (2026-12-21 21:00 UTC, the machine to itself) took 30.6 minutes and 9,806 CPU s (user 9,542 plus sys 264) on 8 cores against the plan's 30 minutes, and the one on commit 49f7fca (19:22 UTC, the same code but for a docstring) 49.3 minutes and 16,368 CPU s on the same machine running slower: the logic's flow starts behind the lane runs (10 and 17 minutes into sign-off) and takes 20 to 31 minutes on its 4 threads, so CI cannot end inside 30 minutes while the flow runs in it as it stands (design notes 12.7 and 13.17)
 
+.. list-table:: Parts of the specification not built
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Figure in the record's run
+     - Reason
+   * - slicer_preamplifier_gain
+     - —
+     - a cascode bias that follows the summer's common mode, for a preamplifier gain of at least 2 at the trained tap codes, and its row at every corner (design review DR31) wait for the margin part of the plan, section 8, item 6
+   * - slicer_clock_edge_threshold
+     - —
+     - the latch sized with the preamplifier's gain, clk0's edge the same with err_en high and low, and their rows at every corner (design review DR32) wait for the margin part of the plan, section 8, item 6
+   * - slicer_decision_memory
+     - —
+     - a harder reset of the latch, the model's decision-dependent offset and the row on the threshold's move with the previous decision (design review DR33) wait for the margin part of the plan, section 8, item 6
+   * - error_level_step
+     - —
+     - the error slicer's level step measured at the trained tap codes (design review DR34) waits for the preamplifier gain of the margin part of the plan, section 8, item 6
+   * - dummy_error_slicer
+     - —
+     - the odd half's dummy error slicer reduced to its preamplifier input pair with its StrongARM parked (design review DR35) waits for the margin part of the plan, section 8, item 6
+   * - clock_path_supply
+     - —
+     - the clock path at 0.2 ps/mV or less from the strobe pads to the slicer clocks, and its row at every corner (design review DR36) wait for the margin part of the plan, section 8, item 6
+   * - read_eye_training
+     - —
+     - read-eye training in the logic, with both halves judged together, the passing run that holds the start kept, its edges bracketed, the training rows from wck_en to mission and the trained-point rows (design review DR37) wait for the plan, section 8, items 6 and 7
+   * - margin_estimate
+     - —
+     - the 1e-12 estimate with its threshold in the lane bench's coordinates, jitter taken to 8 sigma and crosstalk records free of the victim's tail (design review DR38) waits for the margin part of the plan, section 8, item 6
+   * - training_state_for_scans
+     - —
+     - settling waits after every code change, a second adaptation that clears adapt_done, the convergence state and the votes, and the checker's error count in training (design review DR42) wait for the read-eye part of the plan, section 8, item 7
+
 .. end unmet
