@@ -479,10 +479,15 @@ def block_energy(record, style):
     return lines + table(style, ["Quantity", "Corner", "Figure", "From"], rows)
 
 
+# the plan's 10,000 CPU s on the review's machine, scaled by 1.9 for the machine of the last runs
+PLAN_CPU = "about 19,000"
+PLAN_MINUTES = "30"
+
+
 def block_cpu(record, style):
     seconds = {name: value for name, value in record.get("check_seconds", {}).items() if value}
     cpu = record.get("cpu_seconds")
-    rows = [["Plan budget, 8 cores, on the machine of the last runs", "about 18,000", "30"],
+    rows = [["Plan budget, 8 cores, on the machine of the last runs", PLAN_CPU, PLAN_MINUTES],
             ["The record's run", f"{cpu:,.0f}" if cpu else "not recorded", f"{sum(seconds.values()) / 60:.1f}"]]
     parts = " and ".join(f"{value / 60:.1f} minutes in its {name} check" for name, value in seconds.items())
     lines = [*prose(f"The CPU and wall time of the {record['run']} are given below against the plan's budget. "

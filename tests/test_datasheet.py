@@ -244,6 +244,19 @@ class Write(unittest.TestCase):
         text = "\n".join(datasheet.block_energy(self.record, "rst"))
         self.assertEqual(text.count("not in this run"), 1)
 
+    def test_cpu_block_known_answer(self):
+        self.record["cpu_seconds"] = 9806.4
+        self.record["check_seconds"] = {"lock": 0.0, "spec": 1788.0, "faults": 36.0}
+        text = "\n".join(datasheet.block_cpu(self.record, "rst"))
+        self.assertRegex(text, r"(?m)^The record's run\s+9,806\s+30\.4$")
+        self.assertRegex(text, r"(?m)^Plan budget, 8 cores, on the machine of the last runs\s+about 19,000\s+30$")
+        self.assertIn("29.8 minutes in its spec check and 0.6 minutes in its faults check", text)
+        self.assertNotIn("lock check", text)
+
+    def test_cpu_block_without_cpu_seconds(self):
+        self.record["cpu_seconds"] = None
+        self.assertRegex("\n".join(datasheet.block_cpu(self.record, "rst")), r"(?m)^The record's run\s+not recorded\s+")
+
     def test_garbled_pending_fails(self):
         with tempfile.TemporaryDirectory() as base:
             path = Path(base) / "pending"
