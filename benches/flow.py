@@ -160,8 +160,8 @@ def main():
     costs = step_costs(step_logs(work))
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# flow in {work}; {children.ru_utime + children.ru_stime:.1f} CPU s in this run's processes, "
-          f"{time.time() - started:.1f} s")
+    print(f"# flow in {work} on {make_variable(flow_home, work, 'NUM_CORES')} threads; "
+          f"{children.ru_utime + children.ru_stime:.1f} CPU s in this run's processes, {time.time() - started:.1f} s")
     print(f"# routed layout: {found['cells']} cells of logic, core {found['core_area_um2']:.1f} um2")
     print_start(worse_constraints(loaded, found), plan)
     for corner in CORNERS:
