@@ -571,8 +571,18 @@ sign-off, behind the lane runs. It routed alone after every other bench had ende
 time was close to the sum of the flow and the rest. Sign-off starts its bench runs in the order of
 their rows, locked rows first, and the specification's locked file now lists the flow's rows first,
 so the flow starts with sign-off. The flow's threaded steps (global placement, global and detailed
-routing) now take every core of the machine, so the system shares the cores between them and the
-other benches while those run, and the router has them all once they end.
+routing) now take the machine's cores, at most six, so the system shares the cores between them
+and the other benches while those run, and the router has its threads to itself once they end.
+
+Two runs of the flow bench alone (``signoff sim signoff/havrix.toml flow -j 1``, 2026-12-22, layout,
+the machine shared with other work) gave the figures of the record's run, and their final DEF
+files are identical. On eight threads the flow took 4,506 CPU s in its steps and 15.5 minutes, and
+the detailed router peaked at 10.09 GB against the plan's 10 GB, so the flow takes at most six
+threads. With the settings of commit 2f7a958 (six threads) it took 4,602 CPU s, 17.1 minutes and
+9.24 GB at its peak, against 4,081 CPU s and 8.61 GB on four threads in the record's run. Idle
+OpenMP threads are kept asleep, because on shared cores the spinning threads of global placement
+took 287 CPU s on eight threads against 15 CPU s asleep. No whole CI run has been made with these
+settings yet.
 
 10 Plots
 ========
@@ -726,7 +736,7 @@ nothing.
      - the block runs' trim searches, clocked through the slice's own delay line with its divider and deserialiser since design note 11.4, take 32 decks of 4 to 9 CPU s each; in the clean-clone CI run of commit 49f7fca (2026-12-21 19:22 UTC) the block runs took 286 to 385 CPU s a run against 226 to 238 in the one of commit 82a802d, lane runs 460 to 557 CPU s and lane_short runs 507 to 625 CPU s, and in the one of commit a16d0df (21:00 UTC, the same code but for a docstring, with the machine running faster) block runs 159 to 186 CPU s, lane runs 284 to 340 and lane_short runs 258 to 311 CPU s, against the plan's 280 CPU s on the review's machine for lane and lane_short and 100 for blocks, whose block runs alone took 175 to 186 CPU s; a search with fewer clock periods or a cheaper load on clk0 and clk180 was not tried
    * - ci_wall_time
      - —
-     - the .ci/run on a clean clone of commit a16d0df (2026-12-21 21:00 UTC, the machine to itself) took 30.6 minutes and 9,806 CPU s (user 9,542 plus sys 264) on 8 cores against the plan's 30 minutes, and the one on commit 49f7fca (19:22 UTC, the same code but for a docstring) 49.3 minutes and 16,368 CPU s on the same machine running slower: the logic's flow starts behind the lane runs (10 and 17 minutes into sign-off) and takes 20 to 31 minutes on its 4 threads, so CI cannot end inside 30 minutes while the flow runs in it as it stands (design notes 12.7 and 13.17)
+     - the .ci/run on a clean clone of commit a16d0df (2026-12-21 21:00 UTC, the machine to itself) took 30.6 minutes and 9,806 CPU s (user 9,542 plus sys 264) on 8 cores against the plan's 30 minutes, and the one on commit 49f7fca (19:22 UTC, the same code but for a docstring) 49.3 minutes and 16,368 CPU s on the same machine running slower, because the logic's flow started 10 and 17 minutes into sign-off, behind the lane runs, and routed on 4 threads after the other benches had ended (design notes 12.7 and 13.17); the locked file now lists the flow's rows first and the flow takes up to six threads (alone it took 17.1 minutes and 4,602 CPU s, signoff sim of the flow bench, 2026-12-22 00:36 UTC, layout), and no whole CI run has been made with both yet
 
 .. list-table:: Parts of the specification not built
    :header-rows: 1
