@@ -581,7 +581,7 @@ the detailed router peaked at 10.09 GB against the plan's 10 GB, so the flow tak
 threads. With the settings of commit 2f7a958 (six threads) it took 4,602 CPU s, 17.1 minutes and
 9.24 GB at its peak, against 4,081 CPU s and 8.61 GB on four threads in the record's run. Idle
 OpenMP threads are kept asleep, because on shared cores the spinning threads of global placement
-took 287 CPU s on eight threads against 15 CPU s asleep. No whole CI run has been made with these
+took 287 CPU s on eight threads against 13 CPU s asleep, with the same placement. No whole CI run has been made with these
 settings yet.
 
 10 Plots

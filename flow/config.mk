@@ -104,7 +104,7 @@ MACHINE_CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export NUM_CORES = $(shell echo $$(( $(MACHINE_CORES) < 6 ? $(MACHINE_CORES) : 6 )))
 
 # Idle OpenMP threads sleep instead of spinning. On shared cores the spinning threads of
-# global placement took 241 to 287 CPU s on eight threads against 12 CPU s asleep, with the
+# global placement took 241 to 287 CPU s on eight threads against 13 CPU s asleep, with the
 # same placement.
 export OMP_WAIT_POLICY = PASSIVE
 
