@@ -575,14 +575,14 @@ routing) now take the machine's cores, at most six, so the system shares the cor
 and the other benches while those run, and the router has its threads to itself once they end.
 
 Two runs of the flow bench alone (``signoff sim signoff/havrix.toml flow -j 1``, 2026-12-22, layout,
-the machine shared with other work) gave the figures of the record's run, and their final DEF
-files are identical. On eight threads the flow took 4,506 CPU s in its steps and 15.5 minutes, and
-the detailed router peaked at 10.09 GB against the plan's 10 GB, so the flow takes at most six
-threads. With the settings of commit 2f7a958 (six threads) it took 4,602 CPU s, 17.1 minutes and
-9.24 GB at its peak, against 4,081 CPU s and 8.61 GB on four threads in the record's run. Idle
-OpenMP threads are kept asleep, because on shared cores the spinning threads of global placement
-took 287 CPU s on eight threads against 13 CPU s asleep, with the same placement. No whole CI run has been made with these
-settings yet.
+the machine shared with other work) gave the figures of the record's run, and their final DEF files
+are identical. On eight threads the flow took 4,506 CPU s in its steps and 15.5 minutes, and the
+detailed router peaked at 10.09 GB against the plan's 10 GB, so the flow takes at most six threads.
+With the settings of commit 2f7a958 (six threads) it took 4,602 CPU s, 17.1 minutes and 9.24 GB at
+its peak, against 4,081 CPU s and 8.61 GB on four threads in the record's run. Idle OpenMP threads
+are kept asleep, because on shared cores the spinning threads of global placement took 287 CPU s on
+eight threads against 13 CPU s asleep, with the same placement. No whole CI run has been made with
+these settings yet.
 
 10 Plots
 ========
