@@ -95,17 +95,14 @@ export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_ste
 
 export SKIP_REPORT_METRICS = 1
 
-# The threaded steps (global placement, global and detailed routing) take the machine's cores,
-# at most six. In sign-off the flow starts beside the lane runs, the system shares the cores
-# among them, and the router has its threads to itself once the other benches end. Sign-off
-# gives its benches OMP_NUM_THREADS=1, which nproc obeys, so the count is taken without it.
-# The detailed router grows about 0.37 GB a thread and peaked at 10.09 GB on eight threads.
+# The threaded steps take the machine's cores, held at six because the detailed router grows
+# about 0.37 GB a thread (10.09 GB on eight). Sign-off sets OMP_NUM_THREADS=1 for its benches,
+# and nproc obeys it, so the cores are counted without it.
 MACHINE_CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export NUM_CORES = $(shell echo $$(( $(MACHINE_CORES) < 6 ? $(MACHINE_CORES) : 6 )))
 
-# Idle OpenMP threads sleep instead of spinning. On shared cores the spinning threads of
-# global placement took 241 to 287 CPU s on eight threads against 13 CPU s asleep, with the
-# same placement.
+# Idle OpenMP threads sleep, since on shared cores their spinning took global placement from
+# 13 to 287 CPU s on eight threads.
 export OMP_WAIT_POLICY = PASSIVE
 
 # no drop analysis in the final report
