@@ -1623,7 +1623,39 @@ not within the plan's 30 minutes, 44.7 minutes for that clean-clone run, which
 shared the machine, and 47.8 minutes for a last one on commit c420af4 with the
 machine to itself, because the flow starts about 9 minutes into sign-off and
 takes about 33 minutes on its four threads. Listing the flow bench first was
-not tried.
+not tried; note 13.18 takes the flow's rows to the head of the locked file and
+the flow off four threads.
+
+13.18 Flow on one thread under sign-off
+---------------------------------------
+
+With ``NUM_CORES`` taken from ``nproc``, the flow under ``signoff sim`` logged
+one thread, because sign-off gives its benches ``OMP_NUM_THREADS=1`` and
+``nproc`` obeys it. The cores are now counted with that variable and
+``OMP_THREAD_LIMIT`` removed (flow bench runs of 2026-12-22, 00:16 UTC on one
+thread, stopped, and 00:18 UTC on eight).
+
+13.19 OpenMP threads spinning on shared cores
+---------------------------------------------
+
+With other work on the cores, global placement on eight threads took 287 CPU s
+and 48.8 s of wall time with the default wait policy and 241 CPU s with
+``OMP_WAIT_POLICY=ACTIVE``, against 10 CPU s on one thread, because idle
+threads spin. With ``PASSIVE``, which ``flow/config.mk`` now sets, it took 13
+CPU s and 15.8 s, and every placement was the same instance for instance (hand
+runs of the placement step on a copy of the flow, 2026-12-22 about 00:27 UTC).
+
+13.20 Router memory on eight threads
+------------------------------------
+
+On eight threads the detailed router peaked at 10.09 GB, over the plan's
+10 GB, against 8.61 GB on four. The flow now takes the machine's cores up to
+six: 9.24 GB, 4,602 CPU s (about 2,420 on the review's machine) and 17.1
+minutes, with a final DEF identical to the eight-thread run's and every flow
+row at the figures of the record (flow bench runs of 2026-12-22 00:18 and
+00:36 UTC, logic of commit c45ed5d). With the locked file now listing the
+flow's rows first, the flow starts with sign-off and shares the cores that the
+other benches leave.
 
 14 Lean byte-lane logic
 =======================

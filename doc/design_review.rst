@@ -69,7 +69,8 @@ belong to the margin and read-eye parts of the plan (section 8, items 6 and
      - Logic bench cases ``random_word_phases`` and ``strobe_stopped``; the
        word clocks are constrained at 0.6667 ns in ``flow/constraint.sdc``,
        with the FIFO crossings bounded by one word period, and the flow
-       has not routed yet (design note 12.7).
+       routes the lean logic with no violation (design note 12.7). The
+       FIFO's own margin against a drifting word clock is DR39's.
    * - DR4
      - The first trim spanned only the slicer input pair's sigma, about 2.9
        sigma of the whole drawn chain, and a capacitive trim loses reach at
@@ -127,8 +128,8 @@ belong to the margin and read-eye parts of the plan (section 8, items 6 and
        ``blocks`` bench (967 CPU s of block runs over four corners in the
        release run of 2026-12-21), the logic fault the ``logic`` bench
        (design notes section 10). The datasheet, section 9, records CI's
-       CPU time. The layout's fault is not planted, because the flow does
-       not route (design note 12.8).
+       CPU time. The layout's fault (``flow_word_clock_period``) is caught
+       after the floorplan, before routing (design note 12.8).
    * - R2.1
      - The plan did not say which data bit the one error bit of a word
        belongs to. A deserialiser that returns the newest even bit's error,
@@ -534,25 +535,37 @@ belong to the margin and read-eye parts of the plan (section 8, items 6 and
      - Silent loss of every later bit
      - The read side starts at two pairs stored, and a write into a full
        FIFO sets a sticky overflow bit that raises the slice's flag.
-     - Logic cases ``fifo_word_clock_drift`` (transport delay on the
-       pointer crossings, ±700 ps of drift after lock, no pair dropped) and
-       ``fifo_overflow_flagged``.
+       ``start`` walks the read pointer back to the two-pair start.
+     - Logic cases ``fifo_word_clock_drift`` (transport delays of 150 to
+       600 ps on the pointer crossings, ±700 ps of drift after lock, no
+       pair dropped in 36 runs, where a copy of the old FIFO dropped one in
+       24) and ``fifo_overflow_flagged`` (the flag in each phase, and the
+       recovery after ``start``), design notes 15.1 and 15.4.
    * - DR40
      - Once locked, the PRBS checker never seeded again: one bit removed
        after lock left ``prbs_lock`` high while the count saturated at
        65,535.
      - A slipped bit reads as a dead link
-     - The checker drops lock and seeds again after several cycles in a row
-       with most bits wrong, and sets a sticky relock bit.
-     - Logic case ``prbs_bit_slip_relock``.
+     - The checker drops lock and seeds again after 8 cycles in a row with
+       at least 3 of 16 bits wrong, and sets a sticky relock bit. A
+       majority never meets a slip, because any 16 bits of PRBS7 hold 3 to
+       11 ones.
+     - Logic case ``prbs_bit_slip_relock`` (65 errors for a slipped bit, 65
+       for a lost pair, bound 81), design note 15.2.
    * - DR41
      - The trim search has no redundant step, so one count misjudged near
        half can end it on a one-sided pair, which the rule refused: 0.12 to
        0.44 % of healthy data slicers and up to 0.48 % of error slicers.
      - 3 to 10 % of lanes lose a slice to ``cal_timeout``
      - A one-sided final pair moves one code toward half and counts again,
-       and only a pair still one-sided at a range end is refused.
-     - Logic cases ``trim_search_sweep`` and ``trim_recorded_one_sided``.
+       at most three times, and is refused at a range end or after the
+       third move, so that a trim of the wrong polarity cannot hold the
+       lane. The bound departs from the plan's refusal only at a range end,
+       at a refusal probability of at most 4.1e-7 a healthy slicer.
+     - Logic cases ``trim_search_sweep`` (0 of 6,656 searches refused,
+       bound 2, against 16 with the old rule), ``trim_recorded_one_sided``,
+       ``trim_walk_kept_codes`` and ``timeout_trim_walk_bound``, design
+       note 15.3.
    * - DR42
      - ``adapt_done`` and the unit's convergence state are cleared only by
        ``start``, no settling wait follows a ``dly`` step, and the checker
