@@ -136,6 +136,13 @@ def sweep_figures(report):
     return report
 
 
+def remove(*paths):
+    """Results of an earlier run, which must never pass for this one's."""
+    for path in paths:
+        if path.exists():
+            path.unlink()
+
+
 def read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -150,9 +157,7 @@ def read_json(path, what):
 def run_cases(folder):
     verdicts = folder / "verdicts.json"
     report = folder / "crossing_report.json"
-    for path in (verdicts, report):
-        if path.exists():
-            path.unlink()
+    remove(verdicts, report)
     runner = closed_loop.build(folder / "lane")
     results = closed_loop.simulate(runner, folder / "lane", CASES_MODULE, {"HAVRIX_VERDICTS": str(verdicts)},
                                    log_name="cases.log")
@@ -174,8 +179,7 @@ def run_crossing(folder, environment):
         sources += [DELAYED_SYNC] if delayed else []
         build = folder / name
         results = build / "results.xml"
-        if results.exists():
-            results.unlink()
+        remove(results)
         runner = get_runner("icarus")
         runner.build(sources=[*map(str, sources), str(CROSSING_HARNESS)], hdl_toplevel="havrix_crossing",
                      build_args=["-g2012"], build_dir=str(build), timescale=("1ps", "1fs"), always=True,
@@ -192,8 +196,7 @@ def run_crossing(folder, environment):
 def run_reset(folder):
     from cocotb_tools.runner import get_runner
     report = folder / "reset_report.json"
-    if report.exists():
-        report.unlink()
+    remove(report)
     build = folder / "reset"
     runner = get_runner("icarus")
     runner.build(sources=[str(path) for path in closed_loop.RTL], hdl_toplevel="havrix_lane", build_args=["-g2012"],
@@ -210,9 +213,7 @@ def run_sweep(folder):
     from cocotb_tools.runner import get_runner
     verdicts = folder / "sweep_verdicts.json"
     report = folder / "trim_sweep.json"
-    for path in (verdicts, report):
-        if path.exists():
-            path.unlink()
+    remove(verdicts, report)
     build = folder / "sweep"
     runner = get_runner("icarus")
     runner.build(sources=[str(closed_loop.ROOT / "rtl" / "havrix_step_unit.sv")], hdl_toplevel="havrix_step_unit",

@@ -12,6 +12,7 @@ import numpy as np
 import model
 from model import receiver, training
 from model.inputs import ModelError
+from tests.logic.test_trim_sweep import scripted
 from tests.test_model import CURSORS, known_measurements, synthetic
 
 SIGMA = 1.64e-3
@@ -64,19 +65,6 @@ class Calibration(unittest.TestCase):
             with self.subTest(offset=offset):
                 self.assertFalse(found["accepted"])
                 self.assertIn(found["trim"], (0, receiver.TRIM_MAX))
-
-
-def scripted(counts, revisits=None):
-    """A count for each call of the search: counts(code), or revisits[code][visit] when listed."""
-    revisits = revisits or {}
-    visits = {}
-
-    def count(code):
-        visits[code] = visits.get(code, 0) + 1
-        if code in revisits:
-            return revisits[code][min(visits[code], len(revisits[code])) - 1]
-        return counts(code)
-    return count
 
 
 def recorded_error_counts(code):
