@@ -1830,3 +1830,15 @@ bit and does not pass the write pointer, and starts again at two pairs. On
 commit 6021d43 the case saw at most 5 of 8 stored after ``start``, no move of
 more than one Gray bit and no error; a copy with a direct jump made one such
 move in each phase.
+
+15.5 Timing margin at ss_cold moved with a step of h1
+-----------------------------------------------------
+
+The model's timing margin at 1e-12 at ss_cold fell from 0.099 UI to 0.093 UI
+with the crossing repair. The two-pair start delivers each word two pairs
+sooner, so the logic's noise falls differently against the code moves, and
+adaptation at ss_cold stopped at h1 10 in place of 9, within its ±1 LSB
+dither; every other code was the same. The blocks bench at ss_cold gave 0.0994
+UI with h1 9 on the tree before the repair (``signoff sim`` of 2026-12-22,
+commit 3034388) and 0.0928 UI with h1 10 in the clean-clone CI run of commit
+88893ca. The stretch row was missed at ss_cold before and is still missed.
