@@ -1655,7 +1655,9 @@ minutes, with a final DEF identical to the eight-thread run's and every flow
 row at the figures of the record (flow bench runs of 2026-12-22 00:18 and
 00:36 UTC, logic of commit c45ed5d). With the locked file now listing the
 flow's rows first, the flow starts with sign-off and shares the cores that the
-other benches leave.
+other benches leave. The clean-clone CI runs of 2026-12-22 00:57 and 01:32 UTC
+(commits 88893ca and 9b1729d) ended SIGNOFF PASS in 26.3 and 28.2 minutes,
+with 10,495 and 11,299 CPU s, against 30.6 and 49.3 minutes before.
 
 14 Lean byte-lane logic
 =======================
