@@ -1657,7 +1657,9 @@ row at the figures of the record (flow bench runs of 2026-12-22 00:18 and
 flow's rows first, the flow starts with sign-off and shares the cores that the
 other benches leave. The clean-clone CI runs of 2026-12-22 00:57 and 01:32 UTC
 (commits 88893ca and 9b1729d) ended SIGNOFF PASS in 26.3 and 28.2 minutes,
-with 10,495 and 11,299 CPU s, against 30.6 and 49.3 minutes before.
+with 10,495 and 11,299 CPU s, against 30.6 and 49.3 minutes before. A third,
+of 02:04 UTC on commit a807045, took 30.5 minutes and 12,191 CPU s for the
+same work, so the margin to 30 minutes is small on this machine.
 
 14 Lean byte-lane logic
 =======================
