@@ -112,7 +112,7 @@ Pin                        Direction  Width  Clock domain        Meaning
 ``odt[4:0]``               in         5      static              termination legs, each on while its bit is low: code 31 is off, code 0 all legs on
 ``vref_code[5:0]``         in         6      static              reference, rising with the code from 0.60 to 0.85 VDD
 ``ctle_code[2:0]``         in         3      static              CTLE boost, code 0 lowest, code 7 highest
-``cal_short``              in         1      static              high ties the CTLE's pad input to VREF for offset calibration
+``cal_short``              in         1      static              high ties the data pad to VREF for offset calibration, with the line undriven
 ``h1[5:0]``, ``h2[4:0]``   in         11     static              tap-1 and tap-2 weights of both summers
 ``tap_en``                 in         1      static              high powers the tap DACs
 ``trim_even[7:0]``         in         8      static              even data slicer trim, centre code 128
@@ -177,7 +177,7 @@ Offset      Field                                 Width  Reset  Domain    Meanin
 0x8         ``h2``                                5      0      ``clk``   read, written outside training, loaded by adaptation
 0x9         ``level``                             6      0      ``clk``   read, written outside training, loaded by adaptation
 0xA bit 0   ``start``                             1      0      ``clk``   pulse: restarts the training of the whole lane from any phase, reads 0
-0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, the slice may leave the pattern wait
+0xA bit 1   ``pattern_ready``                     1      0      ``clk``   level: the DRAM sends PRBS7, started after ``cal_done``, and the slice may leave the pattern wait
 0xA bit 2   ``short_mode``                        1      0      ``clk``   level: short-channel mode, acts in mission only
 0xA bit 3   ``prbs_loopback``                     1      0      ``clk``   level: the checker takes the lane's PRBS7 generator
 0xA bit 4   ``prbs_inject``                       1      0      ``clk``   pulse: inverts one generated bit, reads 0
@@ -222,7 +222,8 @@ and the others go on. The phases are listed below.
 Phase           Slice state                                                       Goal of a slice                                      Limit (controller cycles)               Flag on time-out
 ==============  ================================================================  ===================================================  ======================================  ==================
 Strobe          ``wck_en`` high, FIFO filling                                     its FIFO holds two pairs and reads                   1,024                                   ``cal_timeout``
-Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0    three trims accepted (``cal_done``)                  9,690 with no walk, at most 12,660      ``cal_timeout``
+Calibration     odt 31, ``cal_short`` and ``err_en`` high, taps and level at 0,   three trims accepted (``cal_done``)                  9,690 with no walk, at most 12,660      ``cal_timeout``
+                the DRAM's data line undriven
 Pattern wait    codes from the registers, ``tap_en`` and ``err_en`` high          an active 512-bit window with ``pattern_ready``      750 + 48 windows (2,766)                ``adapt_timeout``
 Adaptation      as the pattern wait, level, h1 and h2 from the LMS loop           every code kept within its band for 16 steps         192 steps, or 16 idle steps in a row    ``adapt_timeout``
 Mission         codes from the registers, PRBS7 checker running                   ``start`` again                                      none                                    none
@@ -284,8 +285,11 @@ commit 6021d43) a slipped bit added 65 errors and a lost pair 65. ``short_mode``
 ones included, keeps its value.
 
 During calibration the logic drives ``odt`` to 31, which turns every termination leg off (code 0
-turns them all on, about 32 Ω at tt). The offset bench and the block runs trim with code 31 too,
-and the closed loop's word source refuses a calibration word with any other code.
+turns them all on, about 32 Ω at tt). The DRAM must leave the data line undriven, with its driver
+and its own termination off, from ``start`` until ``cal_done`` is set, because ``cal_short`` ties
+the pad itself to VREF and a line held by the DRAM moves every trim. PRBS7 starts after
+``cal_done``. The offset bench and the block runs trim with ``odt`` at 31 too, and the closed loop's
+word source refuses a calibration word with any other code.
 
 4.2 Training times
 ------------------

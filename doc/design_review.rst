@@ -577,3 +577,10 @@ belong to the margin and read-eye parts of the plan (section 8, items 6 and
        state and the votes, and the checker counts errors in training.
      - Not built (the plan, section 8, item 7). The read-eye and
        second-adaptation logic cases, one of which must move a code.
+   * - DR43
+     - A line held by the DRAM in calibration drags VREF through
+       ``cal_short`` and moves every trim.
+     - Residual offset over its limit
+     - The DRAM leaves the line undriven until ``cal_done``
+       (datasheet, section 4.1).
+     - Not simulated; a requirement on the DRAM.
